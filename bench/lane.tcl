@@ -1,0 +1,194 @@
+#!/usr/bin/env tclsh
+# Lane bench: picks the receiver's codes from block simulations at this corner,
+# then runs the whole transistor lane with PRBS7 through pads and channel.
+
+set bench_dir [file dirname [file normalize [info script]]]
+set root [file dirname $bench_dir]
+source [file join $bench_dir measure.tcl]
+source [file join $bench_dir spice_run.tcl]
+
+# ENVIRONMENT
+foreach name {HEADER NETLIST DIR VDD VTT VREF CORNER} {
+    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+        puts stderr "lane: SIGNOFF_$name is not set"
+        exit 1
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set vtt $env(SIGNOFF_VTT)
+set vref $env(SIGNOFF_VREF)
+file mkdir $dir
+spice::write_init $dir
+
+# Cells named in LANE_BEHAVIOURAL run as the stand-ins of bench/behavioural.sp,
+# to isolate a failing block; the sign-off run never sets it.
+set behavioural {}
+if {[info exists env(LANE_BEHAVIOURAL)]} {
+    set behavioural $env(LANE_BEHAVIOURAL)
+}
+set cells [spice::cells_file $env(SIGNOFF_NETLIST) $behavioural [file join $dir lane_cells.spice]]
+
+# TIMING OF THE BENCH
+set ui 500e-12
+set word 4e-9
+set edge 50e-12
+set neighbour_edge 60e-12
+set settle 60e-9
+set words_run 36
+
+# TX bench clocks: clk250 rises at tx_clk_delay and ck0 1.2 ns later (mod 2 ns), which
+# keeps the serializer's bit order; the words change on the falling edge of clk250
+set tx_clk_delay 1.0e-9
+set tx_ck_delay 2.2e-9
+set tx_data_delay 2.0e-9
+
+# CODES FROM BLOCK SIMULATIONS
+source [file join $bench_dir lane_codes.tcl]
+set codes [lane_codes::pick $dir $env(SIGNOFF_HEADER) $cells $vdd $vtt $vref]
+foreach {key value} $codes {
+    puts "$key = $value"
+}
+
+# LANE DECK
+set total_bits [expr {$words_run * 8}]
+set sent [measure::prbs7 $total_bits]
+set neighbour_a [measure::prbs7 $total_bits 0x35]
+set neighbour_b [lreverse [measure::prbs7 $total_bits 0x4b]]
+set tstop [expr {$words_run * $word + 2e-9}]
+
+set deck [open [file join $dir lane.sp] w]
+puts $deck "Becil lane, corner $env(SIGNOFF_CORNER)"
+puts $deck ".include $env(SIGNOFF_HEADER)"
+puts $deck ".include $cells"
+puts $deck ".include [file join $root spice tx.sp]"
+puts $deck ".include [file join $root spice rx.sp]"
+puts $deck ".include [file join $root spice lane.sp]"
+puts $deck ".include [file join $root bench line3.sp]"
+puts $deck ""
+puts $deck "* SUPPLIES"
+puts $deck "Vdd_tx vdd_tx 0 {vdd}"
+puts $deck "Vdd_clk vdd_clk 0 {vdd}"
+puts $deck "Vdd_rx vdd_rx 0 {vdd}"
+puts $deck "Vdd_bench vdd_bench 0 {vdd}"
+puts $deck "Vtt_d vtt_d 0 {vtt}"
+puts $deck "Vtt_c vtt_c 0 {vtt}"
+puts $deck "Vtt_n vtt_n 0 {vtt}"
+puts $deck "Vref_s vref_s 0 {vref}"
+puts $deck "Rref vref_s vref 50"
+puts $deck ""
+puts $deck "* TX CLOCKS"
+puts $deck "Vclk250 clk250_s 0 PULSE(0 {vdd} $tx_clk_delay $edge $edge [expr {$word / 2 - $edge}] $word)"
+puts $deck "Rclk250 clk250_s clk250_tx 50"
+foreach phase {0 90 180 270} {
+    set delay [expr {$tx_ck_delay + $phase / 90 * $ui}]
+    puts $deck "Vck$phase ck${phase}_s 0 PULSE(0 {vdd} $delay $edge $edge [expr {$word / 4 - $edge}] [expr {$word / 2}])"
+    puts $deck "Rck$phase ck${phase}_s ck$phase 50"
+}
+puts $deck ""
+puts $deck "* TX DATA, PRBS7, bit j of each word on dj"
+for {set j 0} {$j < 8} {incr j} {
+    set stream {}
+    for {set w 0} {$w < $words_run} {incr w} {
+        lappend stream [lindex $sent [expr {8 * $w + $j}]]
+    }
+    puts $deck "Vd$j d${j}_s 0 [spice::pwl_bits $stream [expr {$tx_clk_delay + $tx_data_delay}] $word $edge "{vdd}"]"
+    puts $deck "Rd$j d${j}_s d$j 50"
+}
+puts $deck ""
+puts $deck "* CHANNELS, data and forwarded clock, each with two neighbours"
+puts $deck "Xline_d near_a tx_pad_d near_b far_a rx_pad_d far_b 0 line3"
+puts $deck "Xline_c near_c tx_pad_c near_e far_c rx_pad_c far_e 0 line3"
+set launch [expr {$tx_clk_delay + $tx_data_delay}]
+foreach {net bits} [list near_a $neighbour_a near_b $neighbour_b near_c [lrange $neighbour_b 7 end] near_e [lrange $neighbour_a 11 end]] {
+    puts $deck "V$net ${net}_s 0 [spice::pwl_bits $bits $launch $ui $neighbour_edge "{vdd}"]"
+    puts $deck "R$net ${net}_s $net 50"
+    puts $deck "Xesd_$net $net vdd_bench 0 pad_esd"
+}
+foreach net {far_a far_b far_c far_e} {
+    puts $deck "Xterm_$net $net vtt_n 0 rx_term"
+    puts $deck "Xesd_$net $net vdd_bench 0 pad_esd"
+}
+puts $deck ""
+puts $deck "* CODES"
+puts $deck "Vcal cal 0 0"
+set levels {}
+lappend levels sel0 [expr {[dict get $codes phase_sel] & 1}] sel1 [expr {([dict get $codes phase_sel] >> 1) & 1}]
+foreach bit [spice::code_bits [dict get $codes detune] 7] i {0 1 2 3 4 5 6} {
+    lappend levels dt$i $bit
+}
+for {set k 0} {$k < 4} {incr k} {
+    foreach bit [spice::code_bits [dict get $codes trim$k] 6] i {0 1 2 3 4 5} {
+        lappend levels s${k}t$i $bit
+    }
+    foreach bit [spice::code_bits [dict get $codes clk_trim$k] 8] i {0 1 2 3 4 5 6 7} {
+        lappend levels c${k}t$i $bit
+    }
+}
+foreach {net bit} $levels {
+    puts $deck "V$net $net 0 [expr {$bit ? {{vdd}} : 0}]"
+}
+puts $deck ""
+puts $deck "* LANE"
+set code_nets [lmap {net bit} $levels {set net}]
+puts $deck "Xlane d0 d1 d2 d3 d4 d5 d6 d7 clk250_tx ck0 ck90 ck180 ck270"
+puts $deck "+ tx_pad_d tx_pad_c rx_pad_d rx_pad_c vtt_d vtt_c vref cal [join $code_nets { }]"
+puts $deck "+ q0 q1 q2 q3 q4 q5 q6 q7 rx_clk250 vdd_tx vdd_clk vdd_rx 0 lane"
+puts $deck "* about 5 fF of logic input on each output"
+foreach net {q0 q1 q2 q3 q4 q5 q6 q7 rx_clk250} {
+    puts $deck "Xload_$net $net 0 cparasitic C=5f"
+}
+puts $deck ""
+puts $deck ".control"
+puts $deck "set wr_singlescale"
+puts $deck "set wr_vecnames"
+puts $deck "option numdgt=7"
+puts $deck "save v(rx_pad_d) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_clk250) i(vdd_tx) i(vdd_clk) i(vdd_rx) i(vtt_d) i(vtt_c)"
+puts $deck "tran 5p $tstop 0 20p"
+puts $deck "linearize"
+puts $deck "wrdata lane.txt v(rx_pad_d) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_clk250) i(vdd_tx) i(vdd_clk) i(vdd_rx) i(vtt_d) i(vtt_c)"
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+
+set cpu [spice::run $dir lane.sp]
+puts "cpu_s = $cpu"
+puts "cpu_s_per_ns = [format %.3f [expr {$cpu / ($tstop * 1e9)}]]"
+
+# MEASUREMENTS
+set table [measure::read_table [file join $dir lane.txt]]
+set times [measure::column $table time]
+
+set received [measure::sample_words $table v(rx_clk250) {v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)} [expr {$vdd / 2}] $settle]
+# the last word may be cut by the end of the run
+set received [lrange $received 0 end-8]
+set result [measure::compare_bits $sent $received]
+puts "errors = [dict get $result errors]"
+puts "bits = [dict get $result bits]"
+puts "latency_bits = [dict get $result offset]"
+
+set eye [measure::eye_height $times [measure::column $table v(rx_pad_d)] $ui $vtt $settle [lindex $times end]]
+puts "eye_mv = [format %.1f [expr {$eye * 1e3}]]"
+
+# ENERGY
+# Supply currents flow into the + node, so a source that delivers power reads negative.
+set t_start $settle
+set t_stop [lindex $times end]
+set seconds [expr {$t_stop - $t_start}]
+set bits_window [expr {$seconds / $ui}]
+set energy 0.0
+foreach {column share} {i(vdd_tx) 1.0 i(vdd_rx) 1.0 i(vdd_clk) 0.0625} {
+    set current [lmap i [measure::column $table $column] {expr {-$i}}]
+    set part [expr {$share * $vdd * [measure::integrate $times $current $t_start $t_stop]}]
+    puts "[string map {i( e_ ) _pj} $column] = [format %.3f [expr {$part / $bits_window * 1e12}]]"
+    set energy [expr {$energy + $part}]
+}
+# vtt as a push-pull regulator on vdd: vdd times the current it sources;
+# the clock line's termination is shared like its driver
+foreach {column share} {i(vtt_d) 1.0 i(vtt_c) 0.0625} {
+    set sourced [lmap i [measure::column $table $column] {expr {-$i}}]
+    set part [expr {$share * $vdd * [measure::integrate $times $sourced $t_start $t_stop positive]}]
+    puts "[string map {i( e_ ) _pj} $column] = [format %.3f [expr {$part / $bits_window * 1e12}]]"
+    set energy [expr {$energy + $part}]
+}
+puts "energy_pj = [format %.3f [expr {$energy / $bits_window * 1e12}]]"

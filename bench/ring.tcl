@@ -1,0 +1,234 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh bench/ring.tcl [--r4-slow], with the environment of signoff sim.
+
+source [file join [file dirname [file normalize [info script]]] ring_lib.tcl]
+
+set folder [file normalize [ring::setting SIGNOFF_DIR]]
+set front [expr {[ring::has_cell clk_amp] && [ring::has_cell pulse_inj] ? "real" : "bench"}]
+
+proc figure {name value} {
+    if {$value eq ""} {
+        puts "* $name not measured"
+    } else {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+proc locked_run {code args} {
+    global folder front
+    return [ring::run [file join $folder lock] -front $front -buffers 0 -code $code \
+        -settle 25 -window 8 -name lock {*}$args]
+}
+
+proc free_run {code} {
+    global folder front
+    return [ring::free_mhz [file join $folder free] $code -front $front -buffers 0 \
+        -settle 10 -window 5 -name free]
+}
+
+# R4 AT THE SLOW CORNER
+
+if {[lsearch -exact $argv --r4-slow] >= 0} {
+    foreach {label code} {lo 0 hi 127} {
+        set result [locked_run $code]
+        figure ${label}_mhz [dict get $result mhz]
+        figure ${label}_locked [dict get $result locked]
+    }
+    exit 0
+}
+
+# FREE-RUNNING CURVE
+
+set curve {}
+foreach code {0 32 64 96 127} {
+    lappend curve $code [free_run $code]
+}
+set free_lo [lindex $curve 1]
+set free_hi [lindex $curve end]
+figure free_mhz_lo $free_lo
+figure free_mhz_hi $free_hi
+figure mhz_per_code [expr {($free_hi - $free_lo) / 127.0}]
+
+# Code whose free-running frequency is nearest 500 MHz, by interpolation.
+set start ""
+set pairs {}
+foreach {code mhz} $curve {
+    lappend pairs [list $code $mhz]
+}
+foreach earlier [lrange $pairs 0 end-1] later [lrange $pairs 1 end] {
+    lassign $earlier code_a mhz_a
+    lassign $later code_b mhz_b
+    if {$mhz_a <= 500.0 && $mhz_b >= 500.0 && $mhz_b > $mhz_a} {
+        set start [expr {round($code_a + ($code_b - $code_a) * (500.0 - $mhz_a) / ($mhz_b - $mhz_a))}]
+    }
+}
+if {$start eq ""} {
+    puts "* the free-running curve does not cross 500 MHz, so no lock search was made"
+    figure cpu_s_per_ns [ring::cpu_per_ns]
+    exit 0
+}
+
+# LOCK EDGES
+
+# Near 500 MHz the ring may take longer to settle, so up to three codes are tried.
+set centre_run ""
+foreach offset {0 -4 4} {
+    set code [expr {max(0, min(127, $start + $offset))}]
+    set result [locked_run $code]
+    if {[dict get $result locked]} {
+        set start $code
+        set centre_run $result
+        break
+    }
+}
+if {$centre_run eq ""} {
+    puts "* no lock near code $start"
+    figure cpu_s_per_ns [ring::cpu_per_ns]
+    exit 0
+}
+
+proc edge {inside outside} {
+    if {[dict get [locked_run $outside] locked]} {
+        return $outside
+    }
+    while {abs($outside - $inside) > 1} {
+        set middle [expr {($inside + $outside) / 2}]
+        if {[dict get [locked_run $middle] locked]} {
+            set inside $middle
+        } else {
+            set outside $middle
+        }
+    }
+    return $inside
+}
+
+set low_edge [edge $start 0]
+set high_edge [edge $start 127]
+set centre [expr {($low_edge + $high_edge) / 2}]
+figure lock_code_lo $low_edge
+figure lock_code_hi $high_edge
+figure centre_code $centre
+if {$low_edge == 0 || $high_edge == 127} {
+    puts "* lock reaches the end of the code range, so the lock range is a lower bound"
+}
+set lock_range [expr {([free_run $high_edge] - [free_run $low_edge]) / 2.0}]
+figure lock_range_mhz $lock_range
+
+# PHASE AGAINST CODE
+
+# Phase is the lead of out0 on the pad clock against the centre code, in degrees of
+# the 2 ns period, so it rises with the code.
+set reference ""
+foreach offset {0 1 -1 2 -2} {
+    set result [locked_run [expr {$centre + $offset}]]
+    if {[dict get $result locked]} {
+        set centre [expr {$centre + $offset}]
+        set reference [lindex [dict get $result edges] 0]
+        break
+    }
+}
+if {$reference eq ""} {
+    puts "* no lock at the centre code"
+    figure cpu_s_per_ns [ring::cpu_per_ns]
+    exit 0
+}
+proc phase_of {code} {
+    global reference
+    set result [locked_run $code]
+    if {![dict get $result locked]} {
+        return ""
+    }
+    set lead [expr {$reference - [lindex [dict get $result edges] 0]}]
+    set lead [expr {$lead - 2000.0 * round($lead / 2000.0)}]
+    return [expr {$lead * 360.0 / 2000.0}]
+}
+
+set grid [list [list $centre 0.0]]
+foreach direction {-1 1} {
+    set limit [expr {$direction < 0 ? $low_edge : $high_edge}]
+    set step [expr {max(1, abs($limit - $centre) / 4)}]
+    for {set code [expr {$centre + $direction * $step}]} {$direction * ($limit - $code) >= 0} {incr code [expr {$direction * $step}]} {
+        set angle [phase_of $code]
+        if {$angle ne ""} {
+            lappend grid [list $code $angle]
+        }
+    }
+}
+set grid [lsort -integer -index 0 $grid]
+
+proc code_for {target} {
+    global grid
+    set best [lindex $grid 0 0]
+    set distance 1e9
+    foreach earlier [lrange $grid 0 end-1] later [lrange $grid 1 end] {
+        lassign $earlier code_a angle_a
+        lassign $later code_b angle_b
+        foreach {code angle} [list $code_a $angle_a $code_b $angle_b] {
+            if {abs($angle - $target) < $distance} {
+                set best $code
+                set distance [expr {abs($angle - $target)}]
+            }
+        }
+        if {($angle_a - $target) * ($angle_b - $target) < 0} {
+            return [expr {round($code_a + ($code_b - $code_a) * ($target - $angle_a) / ($angle_b - $angle_a))}]
+        }
+    }
+    return $best
+}
+
+# SKEW BEFORE AND AFTER TRIM
+
+# Deviation from the best 500 ps grid: half the spread of the edge residues.
+proc deviations {edges} {
+    set residues {}
+    foreach edge $edges quarter {0 1 2 3} {
+        set residue [expr {$edge - 500.0 * $quarter - [lindex $edges 0]}]
+        lappend residues [expr {$residue - 2000.0 * round($residue / 2000.0)}]
+    }
+    set middle [expr {([tcl::mathfunc::max {*}$residues] + [tcl::mathfunc::min {*}$residues]) / 2.0}]
+    return [lmap residue $residues {expr {$residue - $middle}}]
+}
+
+proc worst {values} {
+    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+}
+
+set slope ""
+foreach {label target} {0 0 p25 25 m25 -25 p45 45 m45 -45} {
+    set code [code_for $target]
+    set name [file join $folder skew_$label]
+    set probes [expr {$slope eq "" ? {0 64 0 192} : {}}]
+    set before [ring::run $name -front $front -code $code -settle 15 -window 4 -probes $probes -name pre]
+    if {![dict get $before locked]} {
+        puts "* code $code for $target degrees did not lock"
+        continue
+    }
+    if {$slope eq ""} {
+        lassign [dict get $before probes] early late
+        set slope [expr {($late - $early) / 128.0}]
+        figure trim_ps_per_code $slope
+    }
+    figure phase_code_$label $code
+    figure phase_deg_$label [phase_of $code]
+    set offsets [deviations [dict get $before edges]]
+    figure skew_pre_${label}_ps [worst $offsets]
+
+    # Trims from the measured deviations, then one correction from the trimmed run.
+    set trims [lmap offset $offsets {expr {max(0, min(255, 128 - round($offset / $slope)))}}]
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set after [ring::run $name -front $front -code $code -trims $trims -settle 15 -window 4 -name post]
+        set left [deviations [dict get $after edges]]
+        if {[worst $left] <= 5.0} {
+            break
+        }
+        set trims [lmap trim $trims offset $left {expr {max(0, min(255, $trim - round($offset / $slope)))}}]
+    }
+    figure skew_post_${label}_ps [worst $left]
+    puts "* trims at $label: $trims"
+}
+
+# PULSE AND POWER
+
+figure pulse_ps [dict get $centre_run pulse_ps]
+figure ring_mw [expr {[dict get $centre_run ring_ma] * [ring::corner_value vdd]}]
+figure cpu_s_per_ns [ring::cpu_per_ns]

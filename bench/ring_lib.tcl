@@ -1,0 +1,423 @@
+# Receiver clock path decks: pad clock, clk_amp, pulse_inj, ilo, ilo_dac and four clk_buf.
+
+namespace eval ring {
+    variable period_ps 2000.0
+    variable cpu_seconds 0.0
+    variable simulated_ns 0.0
+    variable runs 0
+}
+
+# ENVIRONMENT
+
+proc ring::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "ring: $name is not set; run under signoff sim or export it"
+    }
+    return $::env($name)
+}
+
+proc ring::corner_value {name} {
+    set value [ring::setting SIGNOFF_[string toupper $name]]
+    if {![string is double -strict $value]} {
+        error "ring: SIGNOFF_[string toupper $name] is not a number: $value"
+    }
+    return $value
+}
+
+proc ring::has_cell {cell} {
+    set handle [open [ring::setting SIGNOFF_NETLIST]]
+    set text [read $handle]
+    close $handle
+    return [regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]
+}
+
+proc ring::write_spiceinit {dir} {
+    set osdi [file join [ring::setting PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [list "set num_threads=1" "set ng_nomodcheck"]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join $osdi $model.osdi]
+        if {![file exists $path]} {
+            error "ring: missing $path"
+        }
+        lappend lines "osdi '$path'"
+    }
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# CODES
+
+proc ring::bits {code count} {
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $count)} {
+        error "ring: code $code does not fit $count bits"
+    }
+    set result {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend result [expr {($code >> $bit) & 1}]
+    }
+    return $result
+}
+
+# DECK
+
+# Options: -sel -code -trims -inject -front (real or bench) -buffers (1 or 0)
+# -settle and -window (periods of 2 ns), -probes (pairs of phase and trim code, each an
+# extra clk_buf on that phase) and -name.
+proc ring::options {arguments} {
+    set options [dict create -sel 0 -code 64 -trims {128 128 128 128} -inject 1 \
+        -front real -buffers 1 -settle 30 -window 10 -probes {} -name ring]
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "ring: unknown option $key"
+        }
+        dict set options $key $value
+    }
+    if {[llength [dict get $options -trims]] != 4} {
+        error "ring: -trims needs four codes"
+    }
+    foreach key {-settle -window} {
+        if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 2} {
+            error "ring: $key must be a count of periods, 2 or more"
+        }
+    }
+    if {[dict get $options -front] ni {real bench}} {
+        error "ring: -front is real or bench"
+    }
+    foreach {phase code} [dict get $options -probes] {
+        if {$phase ni {0 90 180 270}} {
+            error "ring: probe phase $phase is not a ring phase"
+        }
+        ring::bits $code 8
+    }
+    return $options
+}
+
+proc ring::deck_text {options} {
+    variable period_ps
+    set sel [dict get $options -sel]
+    set inject [dict get $options -inject]
+    set buffers [dict get $options -buffers]
+    set periods [expr {[dict get $options -settle] + [dict get $options -window]}]
+    set stop_ns [expr {1.0 + $periods * $period_ps / 1000.0}]
+    lassign [ring::bits $sel 2] sel0 sel1
+
+    set lines [list "* ring clock path, sel $sel, detune code [dict get $options -code], trims [dict get $options -trims]"]
+    lappend lines ".include \"[ring::setting SIGNOFF_HEADER]\"" ".include \"[ring::setting SIGNOFF_NETLIST]\"" ""
+
+    lappend lines "* SUPPLIES"
+    lappend lines "Vdd vdd 0 {vdd}" "Vring vring 0 {vdd}" "Vtt vtt 0 {vtt}" "Vload vload 0 {vdd}" ""
+
+    # A free-running run gets one clock edge only, to start the ring from its balanced
+    # operating point; every later edge is absent.
+    lappend lines "* PAD CLOCK"
+    if {$inject} {
+        lappend lines "Vclock source 0 PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)"
+    } else {
+        lappend lines "Vclock source 0 PWL(0 0 1n 0 1.06n {vdd} 3n {vdd} 3.06n 0)"
+    }
+    lappend lines "Rsource source pad 50" "Xterm pad vtt 0 rx_term" "Xesd pad vdd 0 pad_esd" ""
+
+    lappend lines "* INJECTION"
+    if {[dict get $options -front] eq "real"} {
+        lappend lines "Xamp pad clock vdd 0 clk_amp"
+        lappend lines "Vsel0 sel0 0 [expr {$sel0 ? "{vdd}" : 0}]" "Vsel1 sel1 0 [expr {$sel1 ? "{vdd}" : 0}]"
+        lappend lines "Xinject clock sel0 sel1 p0 p1 p2 p3 vdd 0 pulse_inj"
+    } else {
+        # Bench pulses, 110 ps wide at half swing, 150 ps after each pad edge.
+        for {set k 0} {$k < 4} {incr k} {
+            if {$k != $sel} {
+                lappend lines "Vpulse$k drive$k 0 0"
+            } elseif {$inject} {
+                lappend lines "Vpulse$k drive$k 0 PULSE(0 {vdd} 1.13n 40p 40p 70p 2n)"
+            } else {
+                lappend lines "Vpulse$k drive$k 0 PULSE(0 {vdd} 1.13n 40p 40p 70p 100u)"
+            }
+            lappend lines "Rpulse$k drive$k p$k 50"
+        }
+    }
+    lappend lines ""
+
+    lappend lines "* RING AND DETUNE DAC"
+    lappend lines "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vring 0 ilo"
+    set code_nodes {}
+    foreach bit [ring::bits [dict get $options -code] 7] index {0 1 2 3 4 5 6} {
+        lappend lines "Vcode$index d$index 0 [expr {$bit ? "{vdd}" : 0}]"
+        lappend code_nodes d$index
+    }
+    lappend lines "Xdac [join $code_nodes] tune vring 0 ilo_dac" ""
+
+    # Each output carries a slicer clock input copied as about 20 fF of kit gates,
+    # fed from its own supply so that the load does not count in vdd.
+    lappend lines "* PHASE BUFFERS AND SLICER LOADS"
+    foreach phase {0 90 180 270} trim [dict get $options -trims] {
+        if {$buffers} {
+            set trim_nodes {}
+            foreach bit [ring::bits $trim 8] index {0 1 2 3 4 5 6 7} {
+                lappend lines "Vtrim${phase}_$index t${phase}_$index 0 [expr {$bit ? "{vdd}" : 0}]"
+                lappend trim_nodes t${phase}_$index
+            }
+            lappend lines "Xbuffer$phase ph$phase [join $trim_nodes] out$phase vdd 0 clk_buf"
+        } else {
+            lappend lines "Vtap$phase ph$phase out$phase 0"
+        }
+        lappend lines {*}[ring::load out$phase]
+    }
+    set outputs {v(out0) v(out90) v(out180) v(out270)}
+    set index 0
+    foreach {phase trim} [dict get $options -probes] {
+        set trim_nodes {}
+        foreach bit [ring::bits $trim 8] position {0 1 2 3 4 5 6 7} {
+            lappend lines "Vprobe${index}_$position probe${index}_$position 0 [expr {$bit ? "{vdd}" : 0}]"
+            lappend trim_nodes probe${index}_$position
+        }
+        lappend lines "Xprobe$index ph$phase [join $trim_nodes] probe$index vdd 0 clk_buf"
+        lappend lines {*}[ring::load probe$index]
+        lappend outputs v(probe$index)
+        incr index
+    }
+    lappend lines ""
+
+    lappend lines "* RUN"
+    # The 10 ps step limit holds edge times to about 1 ps; 25 ps moved them by 4 ps.
+    set vectors [list v(pad) v(p$sel) {*}$outputs]
+    lappend lines ".control" "save [join $vectors] i(vring)"
+    lappend lines "tran 2p ${stop_ns}n 0 10p"
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    lappend lines "wrdata waves.txt [join $vectors]"
+    set from [expr {$stop_ns - [dict get $options -window] * $period_ps / 1000.0}]
+    lappend lines "meas tran ring_current avg i(vring) from=${from}n to=${stop_ns}n"
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc ring::load {node} {
+    return [list \
+        "XloadP_$node sink_$node $node vload vload sg13_lv_pmos w=6.5u l=0.13u ng=1 m=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u" \
+        "XloadN_$node sink_$node $node 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=1 m=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u"]
+}
+
+# SIMULATION
+
+proc ring::simulate {dir options} {
+    variable cpu_seconds
+    variable simulated_ns
+    variable runs
+    variable period_ps
+    file mkdir $dir
+    ring::write_spiceinit $dir
+    set name [dict get $options -name]
+    set deck [file join $dir $name.sp]
+    set handle [open $deck w]
+    puts $handle [ring::deck_text $options]
+    close $handle
+    file delete -force [file join $dir waves.txt] [file join $dir $name.log]
+
+    # bash reports the child's CPU time, which ngspice does not print in batch mode
+    set script "cd '$dir' && ngspice -b -o '$name.log' '$name.sp' >/dev/null 2>&1; status=\$?; times > '$name.cpu'; exit \$status"
+    set status [catch {exec bash -c $script} message]
+    set log [file join $dir $name.log]
+    if {![file exists $log]} {
+        error "ring: ngspice left no log for $deck: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "ring: ngspice failed on $deck, see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|Unable to open} $line]} {
+            error "ring: $line (see $log)"
+        }
+    }
+    if {![file exists [file join $dir waves.txt]]} {
+        error "ring: no waveforms from $deck, see $log"
+    }
+
+    set handle [open [file join $dir $name.cpu]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set seconds 0.0
+    foreach part [lindex $lines end] {
+        if {[regexp {^(\d+)m([\d.]+)s$} $part -> minutes rest]} {
+            set seconds [expr {$seconds + 60 * $minutes + $rest}]
+        }
+    }
+    set cpu_seconds [expr {$cpu_seconds + $seconds}]
+    set periods [expr {[dict get $options -settle] + [dict get $options -window]}]
+    set simulated_ns [expr {$simulated_ns + 1.0 + $periods * $period_ps / 1000.0}]
+    incr runs
+
+    set current ""
+    regexp -line {^ring_current\s*=\s*(\S+)} $text -> current
+    return [dict create log $log cpu $seconds ring_current $current]
+}
+
+# MEASUREMENT
+
+proc ring::read_waves {path} {
+    set handle [open $path]
+    set header [gets $handle]
+    set names [lrange $header 1 end]
+    set columns [dict create time {}]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    while {[gets $handle line] >= 0} {
+        if {[llength $line] != [llength $header]} {
+            continue
+        }
+        dict lappend columns time [lindex $line 0]
+        foreach name $names value [lrange $line 1 end] {
+            dict lappend columns $name $value
+        }
+    }
+    close $handle
+    if {[llength [dict get $columns time]] < 100} {
+        error "ring: $path holds too few points"
+    }
+    return $columns
+}
+
+# Rising crossings of level, linearly interpolated, in seconds.
+proc ring::rising {times values level} {
+    set result {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previous < $level && $value >= $level} {
+            lappend result [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $result
+}
+
+proc ring::after {times start} {
+    return [lmap time $times {expr {$time >= $start ? $time : [continue]}}]
+}
+
+proc ring::edge {times values level reference} {
+    set crossings [ring::after [ring::rising $times $values $level] $reference]
+    if {[llength $crossings] == 0} {
+        error "ring: an output has no rising edge after the pad reference"
+    }
+    return [ring::modulo [expr {([lindex $crossings 0] - $reference) * 1e12}]]
+}
+
+# Width at half swing of the first whole pulse after start, or "" without one.
+proc ring::pulse_width {times values level start} {
+    set rise ""
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time >= $start} {
+            set crossing [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            if {$previous < $level && $value >= $level} {
+                set rise $crossing
+            } elseif {$previous >= $level && $value < $level && $rise ne ""} {
+                return [expr {($crossing - $rise) * 1e12}]
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return ""
+}
+
+proc ring::modulo {value} {
+    variable period_ps
+    set value [expr {fmod($value, $period_ps)}]
+    return [expr {$value < 0 ? $value + $period_ps : $value}]
+}
+
+# Lock needs every period of out0 in the window within 10 ps of 2 ns and a total
+# drift against the pad clock of 4 ps or less.
+proc ring::measure {waves options} {
+    variable period_ps
+    set vdd [ring::corner_value vdd]
+    set vtt [ring::corner_value vtt]
+    set times [dict get $waves time]
+    set stop [lindex $times end]
+    set start [expr {$stop - [dict get $options -window] * $period_ps * 1e-12}]
+    set result [dict create locked 0 mhz 0.0 edges {} probes {} drift_ps {} period_ps {} pulse_ps {}]
+
+    set edges [ring::after [ring::rising $times [dict get $waves v(out0)] [expr {$vdd / 2}]] $start]
+    if {[llength $edges] < 3} {
+        return $result
+    }
+    set span [expr {([lindex $edges end] - [lindex $edges 0]) * 1e12}]
+    set period [expr {$span / ([llength $edges] - 1)}]
+    dict set result period_ps $period
+    dict set result mhz [expr {1e6 / $period}]
+    if {![dict get $options -inject]} {
+        return $result
+    }
+
+    set worst 0.0
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        set worst [expr {max($worst, abs(($later - $earlier) * 1e12 - $period_ps))}]
+    }
+    set cycles [expr {round($span / $period_ps)}]
+    set drift [expr {$span - $cycles * $period_ps}]
+    dict set result drift_ps $drift
+    dict set result locked [expr {$worst <= 10.0 && abs($drift) <= 4.0}]
+
+    set pad [ring::after [ring::rising $times [dict get $waves v(pad)] $vtt] $start]
+    if {[llength $pad] == 0} {
+        error "ring: no pad clock edge in the window"
+    }
+    set reference [lindex $pad 0]
+    set phases {}
+    foreach phase {0 90 180 270} {
+        lappend phases [ring::edge $times [dict get $waves v(out$phase)] [expr {$vdd / 2}] $reference]
+    }
+    dict set result edges $phases
+    set probes {}
+    for {set index 0} {[dict exists $waves v(probe$index)]} {incr index} {
+        lappend probes [ring::edge $times [dict get $waves v(probe$index)] [expr {$vdd / 2}] $reference]
+    }
+    dict set result probes $probes
+    dict set result pulse_ps [ring::pulse_width $times [dict get $waves v(p[dict get $options -sel])] [expr {$vdd / 2}] $start]
+    return $result
+}
+
+# MAIN CALLS
+
+# Returns a dict: locked (0 or 1), mhz, edges (ps modulo 2000 of out0 out90 out180
+# out270 after the rising vtt crossing at the pad), probes (the same for each probe),
+# period_ps, drift_ps, pulse_ps, ring_ma (ilo and ilo_dac together) and cpu_s.
+proc ring::run {dir args} {
+    set options [ring::options $args]
+    if {[dict get $options -front] eq "real"} {
+        foreach cell {clk_amp pulse_inj} {
+            if {![ring::has_cell $cell]} {
+                error "ring: the netlist holds no $cell; use -front bench"
+            }
+        }
+    }
+    if {[dict get $options -buffers] && ![ring::has_cell clk_buf]} {
+        error "ring: the netlist holds no clk_buf; use -buffers 0"
+    }
+    set run [ring::simulate $dir $options]
+    set result [ring::measure [ring::read_waves [file join $dir waves.txt]] $options]
+    dict set result cpu_s [dict get $run cpu]
+    set current [dict get $run ring_current]
+    dict set result ring_ma [expr {[string is double -strict $current] ? -1000.0 * $current : ""}]
+    return $result
+}
+
+proc ring::free_mhz {dir code args} {
+    return [dict get [ring::run $dir -code $code -inject 0 {*}$args] mhz]
+}
+
+proc ring::cpu_per_ns {} {
+    variable cpu_seconds
+    variable simulated_ns
+    if {$simulated_ns <= 0} {
+        error "ring: no run yet"
+    }
+    return [expr {$cpu_seconds / $simulated_ns}]
+}

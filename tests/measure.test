@@ -1,0 +1,161 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. bench measure.tcl]
+
+set scratch [makeDirectory measure_scratch]
+
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+# Square wave of period 2 ns, high 0.8 V from 1 to 2 ns, sampled every 0.1 ns.
+proc square_table {} {
+    set text "time clk\n"
+    for {set i 0} {$i <= 60} {incr i} {
+        set t [expr {$i * 1e-10}]
+        set v [expr {fmod($t, 2e-9) >= 1e-9 - 1e-15 ? 0.8 : 0.0}]
+        append text "$t $v\n"
+    }
+    return [write_file square.txt $text]
+}
+
+# TABLES
+test read-table {columns by name} -body {
+    set table [measure::read_table [write_file good.txt "time v(a)\n0 1\n1e-9 2\n2e-9 3\n"]]
+    list [measure::column $table time] [measure::column $table v(a)]
+} -result {{0 1e-9 2e-9} {1 2 3}}
+
+test read-table-missing {a missing file fails} -body {
+    measure::read_table [file join $scratch none.txt]
+} -returnCodes error -match glob -result {*no table*}
+
+test read-table-garbled {a field that is no number fails} -body {
+    measure::read_table [write_file bad.txt "time v\n0 1\n1e-9 nan?\n2e-9 3\n"]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-table-short-row {a row with a missing field fails} -body {
+    measure::read_table [write_file short.txt "time v\n0 1\n1e-9\n2e-9 3\n"]
+} -returnCodes error -match glob -result {*expected 2*}
+
+test column-missing {an absent column fails} -body {
+    measure::column [measure::read_table [write_file good2.txt "time v\n0 1\n1 2\n"]] w
+} -returnCodes error -match glob -result {*no column w*}
+
+# CROSSINGS
+test crossings-rise-fall {rising and falling edges are told apart} -body {
+    set times {0 1 2 3 4 5}
+    set values {0 1 0 1 1 0}
+    list [measure::crossings $times $values 0.5 rise] [measure::crossings $times $values 0.5 fall]
+} -result {{0.5 2.5} {1.5 4.5}}
+
+test crossings-bad-direction {an unknown direction fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rise, fall or both*}
+
+# PRBS7
+test prbs7-period {PRBS7 repeats after 127 bits and not before} -body {
+    set bits [measure::prbs7 254]
+    set first [lrange $bits 0 126]
+    list [expr {$first eq [lrange $bits 127 253]}] [expr {$first eq [lrange $bits 1 127]}] \
+        [tcl::mathop::+ {*}$first]
+} -result {1 0 64}
+
+test prbs7-zero-seed {a zero seed fails} -body {
+    measure::prbs7 10 0
+} -returnCodes error -match glob -result {*zero*}
+
+# BIT COMPARISON
+test compare-aligned {a delayed copy gives no errors at its offset} -body {
+    set sent [measure::prbs7 300]
+    set received [lrange $sent 37 [expr {37 + 199}]]
+    measure::compare_bits $sent $received
+} -result {errors 0 bits 200 offset 37}
+
+test compare-flipped {three flipped bits are three errors} -body {
+    set sent [measure::prbs7 300]
+    set received [lrange $sent 10 209]
+    foreach i {5 80 150} {
+        lset received $i [expr {1 - [lindex $received $i]}]
+    }
+    dict get [measure::compare_bits $sent $received] errors
+} -result 3
+
+test compare-inverted {an inverted stream is not taken as good} -body {
+    set sent [measure::prbs7 300]
+    set received [lmap bit [lrange $sent 10 209] {expr {1 - $bit}}]
+    expr {[dict get [measure::compare_bits $sent $received] errors] > 50}
+} -result 1
+
+test compare-stuck {a stuck output is not taken as good} -body {
+    set sent [measure::prbs7 300]
+    expr {[dict get [measure::compare_bits $sent [lrepeat 200 0]] errors] > 50}
+} -result 1
+
+test compare-empty {no received bits fails} -body {
+    measure::compare_bits [measure::prbs7 10] {}
+} -returnCodes error -match glob -result {*no received bits*}
+
+test compare-garbled {a bit that is neither 0 nor 1 fails} -body {
+    measure::compare_bits {0 1 1 0} {1 x}
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+# WORD SAMPLING
+test sample-words {data is read at rising clock edges only} -body {
+    set text "time clk d\n"
+    # edges at 0.5 and 4.5, data changes only between them
+    foreach {t c d} {0 0 1  1 1 1  2 1 1  3 0 0  4 0 0  5 1 0  6 1 1  7 0 1} {
+        append text "$t $c $d\n"
+    }
+    set table [measure::read_table [write_file words.txt $text]]
+    measure::sample_words $table clk {d} 0.5 0
+} -result {1 0}
+
+# PAD EYE
+test eye-known {two-level NRZ with a known opening} -body {
+    # levels 0.9 and 0.3 with 0.05 V of extra swing on alternate ones: eye 0.6 V
+    set times {}
+    set values {}
+    set bits {1 0 1 1 0 0 1 0 1 1 0 1}
+    for {set i 0} {$i < 12 * 50} {incr i} {
+        set bit [lindex $bits [expr {$i / 50}]]
+        set level [expr {$bit ? 0.9 + 0.05 * (($i / 50) % 2) : 0.3}]
+        lappend times [expr {$i * 10e-12}]
+        lappend values $level
+    }
+    format %.3f [measure::eye_height $times $values 500e-12 0.6 0 [lindex $times end] 10]
+} -result 0.600
+
+test eye-best-bin-either-order {the widest bin wins whichever comes first} -body {
+    # bin 0 is 0.2 V open and bin 1 is 0.4 V open, then the same with the bins swapped
+    set times {0 0.1 0.2 0.3 0.5 0.6 0.7 0.8}
+    set first [measure::eye_height $times {0.7 0.5 0.8 0.4 0.75 0.3 0.8 0.35} 1.0 0.55 0 0.99 2]
+    set second [measure::eye_height $times {0.75 0.3 0.8 0.35 0.7 0.5 0.8 0.4} 1.0 0.55 0 0.99 2]
+    list [format %.2f $first] [format %.2f $second]
+} -result {0.40 0.40}
+
+test eye-closed-side {a waveform that never crosses the midline fails} -body {
+    measure::eye_height {0 1 2 3} {0.9 0.8 0.9 0.8} 1.0 0.5 0 3
+} -returnCodes error -match glob -result {*both sides*}
+
+# ENERGY
+test integrate-constant {1 mA for 10 ns is 10 pC} -body {
+    format %.3e [measure::integrate {0 5e-9 10e-9 20e-9} {1e-3 1e-3 1e-3 1e-3} 0 10e-9]
+} -result 1.000e-11
+
+test integrate-positive {a regulator costs only what it sources} -body {
+    set times {0 1 2 3 4}
+    set values {2 2 -2 -2 2}
+    list [measure::integrate $times $values 0 1 positive] [measure::integrate $times $values 2 3 positive] \
+        [measure::integrate $times $values 2 3 all]
+} -result {2.0 0.0 -2.0}
+
+test integrate-window {a window outside the waveform fails} -body {
+    measure::integrate {0 1 2} {1 1 1} 0 3
+} -returnCodes error -match glob -result {*outside*}
+
+cleanupTests
