@@ -29,6 +29,7 @@ signoff: netlist
 # PLOTS
 plots:
 	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_eye.py
 
 clean:
 	rm -rf build

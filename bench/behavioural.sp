@@ -115,25 +115,32 @@ A21 [w0 w1 w2 w3 w4 w5 w6 w7] [q0 q1 q2 q3 q4 q5 q6 q7] bh_dac
 
 * RECEIVER, CLOCK
 .subckt clk_amp in out VDD VSS
-B1 x VSS V = V(in) > V(VDD)/2 ? V(VDD) : 0
+B1 x VSS V = V(VDD) / 2 * (1 + tanh((V(in) - V(VDD) / 2) / 0.02))
 R1 x out 1k
 C1 out VSS 25f
 .ends clk_amp
 
 .subckt pulse_inj clk sel0 sel1 p0 p1 p2 p3 VDD VSS
-* ideal line as the pulse delay, behind a buffer so that it does not load clk
-B1 buffered VSS V = V(clk)
-T1 buffered VSS late VSS Z0=1k TD=110p
+* smooth analog XOR of clk and clk 110 ps late, so the pulse edges carry no
+* time-step jitter; the delay is an ideal line behind a buffer
+B1 level VSS V = 0.5 * (1 + tanh((V(clk) - V(VDD) / 2) / 0.02))
+T1 level VSS late VSS Z0=1k TD=110p
 R1 late VSS 1k
-A1 [buffered late sel0 sel1] [c l s0 s1] bh_adc
-A2 [c l] pulse bh_xor
-A3 s0 s0b bh_inv
-A4 s1 s1b bh_inv
-A5 [pulse s0b s1b] g0 bh_and
-A6 [pulse s0 s1b] g1 bh_and
-A7 [pulse s0b s1] g2 bh_and
-A8 [pulse s0 s1] g3 bh_and
-A9 [g0 g1 g2 g3] [p0 p1 p2 p3] bh_dac
+B2 pulse VSS V = V(level) + V(late) - 2 * V(level) * V(late)
+B3 s0 VSS V = V(sel0) > V(VDD) / 2 ? 1 : 0
+B4 s1 VSS V = V(sel1) > V(VDD) / 2 ? 1 : 0
+B5 x0 VSS V = V(VDD) * V(pulse) * (1 - V(s0)) * (1 - V(s1))
+B6 x1 VSS V = V(VDD) * V(pulse) * V(s0) * (1 - V(s1))
+B7 x2 VSS V = V(VDD) * V(pulse) * (1 - V(s0)) * V(s1)
+B8 x3 VSS V = V(VDD) * V(pulse) * V(s0) * V(s1)
+R2 x0 p0 100
+R3 x1 p1 100
+R4 x2 p2 100
+R5 x3 p3 100
+C2 p0 VSS 10f
+C3 p1 VSS 10f
+C4 p2 VSS 10f
+C5 p3 VSS 10f
 .ends pulse_inj
 
 .subckt ilo p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS

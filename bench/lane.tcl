@@ -34,8 +34,8 @@ set ui 500e-12
 set word 4e-9
 set edge 50e-12
 set neighbour_edge 60e-12
-set settle 60e-9
-set words_run 36
+set settle 80e-9
+set words_run 40
 
 # TX bench clocks: clk250 rises at tx_clk_delay and ck0 1.2 ns later (mod 2 ns), which
 # keeps the serializer's bit order; the words change on the falling edge of clk250

@@ -7,7 +7,7 @@ namespace eval lane_codes {
     variable ui 500e-12
     variable period 2e-9
     # clock-path runs: settle, then measure
-    variable settle 50e-9
+    variable settle 70e-9
     variable window 12e-9
     variable max_iterations 6
 }
@@ -240,6 +240,40 @@ proc lane_codes::clock_path {dir header cells timing sel detune trims tag} {
     return $result
 }
 
+# FREE-RUNNING RING
+# The ring and its DAC alone with no injection; returns MHz at one detune code.
+proc lane_codes::free_mhz {dir header cells vdd code} {
+    set fh [open [file join $dir free_$code.sp] w]
+    puts $fh "Becil lane, free-running ring at detune $code"
+    puts $fh ".include $header"
+    puts $fh ".include $cells"
+    puts $fh "Vdd_rx vdd_rx 0 {vdd}"
+    set nets {}
+    foreach bit [spice::code_bits $code 7] i {0 1 2 3 4 5 6} {
+        puts $fh "Vdt$i dt$i 0 [expr {$bit ? {{vdd}} : 0}]"
+        lappend nets dt$i
+    }
+    puts $fh "Xring 0 0 0 0 tune ph0 ph90 ph180 ph270 vdd_rx 0 ilo"
+    puts $fh "Xdac [join $nets { }] tune vdd_rx 0 ilo_dac"
+    puts $fh "Xload ph0 0 cparasitic C=10f"
+    puts $fh ".control"
+    puts $fh "tran 5p 40n 0 20p"
+    puts $fh "meas tran t_first when v(ph0)=[expr {$vdd / 2}] rise=6"
+    puts $fh "meas tran t_last when v(ph0)=[expr {$vdd / 2}] rise=16"
+    puts $fh "echo \"free_result \$&t_first \$&t_last\""
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    set cpu [spice::run $dir free_$code.sp]
+    set fh [open [file join $dir free_$code.log]]
+    set text [read $fh]
+    close $fh
+    if {![regexp {free_result ([-0-9.eE+]+) ([-0-9.eE+]+)} $text -> first last] || $last <= $first} {
+        error "lane_codes: ring does not oscillate at detune $code"
+    }
+    return [dict create mhz [expr {10 / ($last - $first) * 1e-6}] cpu $cpu]
+}
+
 # CLOCK BUFFER DELAY PER CODE
 proc lane_codes::trim_step {dir header cells timing} {
     variable period
@@ -309,47 +343,74 @@ proc lane_codes::pick {dir header cells vdd vtt vref {timing {}}} {
     set centre [dict get $data centre]
     set cpu [expr {$cpu + [dict get $data cpu]}]
 
-    # detune: secant on slicer 0's phase error, from the DAC's centre code
+    # zero detune: the code where the free-running ring is at 500 MHz, by the
+    # secant on frequency; the logic measures detune from the middle of lock, which
+    # sits here
+    set target [expr {1e-6 / $period}]
+    set free [dict create]
+    foreach code {32 96} {
+        set run [free_mhz $dir $header $cells $vdd $code]
+        set cpu [expr {$cpu + [dict get $run cpu]}]
+        dict set free $code [dict get $run mhz]
+    }
+    for {set i 0} {$i < 3} {incr i} {
+        lassign [lrange [dict keys $free] end-1 end] a b
+        set slope [expr {([dict get $free $b] - [dict get $free $a]) / double($b - $a)}]
+        if {$slope <= 0} {
+            error "lane_codes: the ring does not run faster at a higher detune code"
+        }
+        set code [expr {max(0, min(127, int(round($b + ($target - [dict get $free $b]) / $slope))))}]
+        if {[dict exists $free $code]} {
+            break
+        }
+        set run [free_mhz $dir $header $cells $vdd $code]
+        set cpu [expr {$cpu + [dict get $run cpu]}]
+        dict set free $code [dict get $run mhz]
+    }
+    set zero_code $code
+    set mhz_per_code $slope
+
+    # detune: secant on slicer 0's phase error from zero detune, held within
+    # 20 codes of it so that the ring keeps most of its tracking bandwidth;
+    # the clock trims take what is left
     set sel 0
     set mid {128 128 128 128}
-    set code 64
-    set tried [dict create]
-    set best ""
+    set runs [dict create]
+    set code $zero_code
     for {set i 0} {$i < $max_iterations} {incr i} {
         set run [clock_path $dir $header $cells $timing $sel $code $mid "d$code"]
         set cpu [expr {$cpu + [dict get $run cpu]}]
         if {![dict get $run locked]} {
             error "lane_codes: ring not locked at detune $code"
         }
-        set error_ps [wrap [expr {[lindex [dict get $run phases] 0] - $centre}] $ui]
-        dict set tried $code $error_ps
-        if {$best eq "" || abs($error_ps) < abs([dict get $tried $best])} {
-            set best $code
-        }
-        if {abs($error_ps) < 5e-12 || [dict size $tried] >= 2 && abs($error_ps) < 10e-12} {
+        dict set run error [wrap [expr {[lindex [dict get $run phases] 0] - $centre}] $ui]
+        dict set runs $code $run
+        if {abs([dict get $run error]) < 15e-12} {
             break
         }
-        if {[dict size $tried] == 1} {
-            set next [expr {$code + ($error_ps > 0 ? 16 : -16)}]
+        if {[dict size $runs] == 1} {
+            set next [expr {$code + 8}]
         } else {
-            set codes [lsort -integer [dict keys $tried]]
-            set a [lindex [dict keys $tried] end-1]
-            set b $code
-            set slope [expr {([dict get $tried $b] - [dict get $tried $a]) / double($b - $a)}]
+            lassign [lrange [dict keys $runs] end-1 end] a b
+            set slope [expr {([dict get $runs $b error] - [dict get $runs $a error]) / double($b - $a)}]
             if {$slope == 0} {
                 break
             }
-            set next [expr {int(round($b - [dict get $tried $b] / $slope))}]
+            set next [expr {int(round($b - [dict get $runs $b error] / $slope))}]
         }
-        set next [expr {max(0, min(127, $next))}]
-        if {[dict exists $tried $next]} {
+        set next [expr {max($zero_code - 20, min($zero_code + 20, max(0, min(127, $next))))}]
+        if {[dict exists $runs $next]} {
             break
         }
         set code $next
     }
-    set detune $best
-    set run [clock_path $dir $header $cells $timing $sel $detune $mid "final"]
-    set cpu [expr {$cpu + [dict get $run cpu]}]
+    set detune ""
+    dict for {code run} $runs {
+        if {$detune eq "" || abs([dict get $run error]) < abs([dict get $runs $detune error])} {
+            set detune $code
+        }
+    }
+    set run [dict get $runs $detune]
 
     # clock trims: each slicer clock onto its own eye centre
     set step [trim_step $dir $header $cells $timing]
@@ -362,13 +423,27 @@ proc lane_codes::pick {dir header cells vdd vtt vref {timing {}}} {
         lappend clock_trims [expr {max(0, min(255, 128 - int(round($error_ps / [dict get $step step]))))}]
     }
 
+    # the trimmed clocks, once, for the error left
+    set check [clock_path $dir $header $cells $timing $sel $detune $clock_trims "trimmed"]
+    set cpu [expr {$cpu + [dict get $check cpu]}]
+    if {![dict get $check locked]} {
+        error "lane_codes: ring not locked with the clock trims"
+    }
+    set skew_post 0.0
+    foreach phase [dict get $check phases] {
+        set skew_post [expr {max($skew_post, abs([wrap [expr {$phase - $centre}] $ui]))}]
+    }
+
     set result [dict create phase_sel $sel detune $detune]
     for {set k 0} {$k < 4} {incr k} {
         dict set result trim$k [lindex $trims $k]
         dict set result clk_trim$k [lindex $clock_trims $k]
     }
     dict set result centre_ps [format %.1f [expr {$centre * 1e12}]]
+    dict set result zero_detune_code $zero_code
+    dict set result mhz_per_code [format %.2f $mhz_per_code]
     dict set result phase_error_pre_ps [format %.1f [expr {$skew_pre * 1e12}]]
+    dict set result phase_error_post_ps [format %.1f [expr {$skew_post * 1e12}]]
     dict set result trim_step_ps [format %.2f [expr {[dict get $step step] * 1e12}]]
     dict set result codes_cpu_s [format %.1f $cpu]
     return $result

@@ -155,6 +155,7 @@ foreach direction {-1 1} {
     }
 }
 set grid [lsort -integer -index 0 $grid]
+puts "* phase against code: [join [lmap point $grid {format %d:%.1f {*}$point}]]"
 
 proc code_for {target} {
     global grid
@@ -169,7 +170,8 @@ proc code_for {target} {
                 set distance [expr {abs($angle - $target)}]
             }
         }
-        if {($angle_a - $target) * ($angle_b - $target) < 0} {
+        # Interpolate along one branch only, since the phase jumps near zero detune.
+        if {($angle_a - $target) * ($angle_b - $target) < 0 && abs($angle_b - $angle_a) < 40.0} {
             return [expr {round($code_a + ($code_b - $code_a) * ($target - $angle_a) / ($angle_b - $angle_a))}]
         }
     }

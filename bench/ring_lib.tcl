@@ -124,7 +124,7 @@ proc ring::deck_text {options} {
         lappend lines "Vsel0 sel0 0 [expr {$sel0 ? "{vdd}" : 0}]" "Vsel1 sel1 0 [expr {$sel1 ? "{vdd}" : 0}]"
         lappend lines "Xinject clock sel0 sel1 p0 p1 p2 p3 vdd 0 pulse_inj"
     } else {
-        # Bench pulses, 110 ps wide at half swing, 150 ps after each pad edge.
+        # Bench pulses, 110 ps wide at half swing, 120 ps after each pad edge.
         for {set k 0} {$k < 4} {incr k} {
             if {$k != $sel} {
                 lappend lines "Vpulse$k drive$k 0 0"

@@ -151,48 +151,81 @@ T {as M11} 1260 940 0 0 0.2 0.2 {}
 
 T {INJECTION} -100 1200 0 0 0.4 0.4 {}
 T {pK pulls the partner of ring(90K) low, so ph(90K) rises at the pulse} -100 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M22 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M22 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=6.08u pd=6.08u}
 C {lab_pin.sym} 20 1270 0 0 {name=l85 sig_type=std_logic lab=ring180}
 C {lab_pin.sym} -20 1300 0 0 {name=l86 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 20 1330 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1300 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {width sets the lock range, about 115 MHz at typical} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M23 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+T {width sets the lock range, about 118 MHz at typical} 60 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M23 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=6.08u pd=6.08u}
 C {lab_pin.sym} 420 1270 0 0 {name=l89 sig_type=std_logic lab=ring270}
 C {lab_pin.sym} 380 1300 0 0 {name=l90 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 420 1330 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1300 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {as M22} 460 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M24 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M24 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=6.08u pd=6.08u}
 C {lab_pin.sym} 820 1270 0 0 {name=l93 sig_type=std_logic lab=ring0}
 C {lab_pin.sym} 780 1300 0 0 {name=l94 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 820 1330 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1300 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {as M22} 860 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M25 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M25 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=6.08u pd=6.08u}
 C {lab_pin.sym} 1220 1270 0 0 {name=l97 sig_type=std_logic lab=ring90}
 C {lab_pin.sym} 1180 1300 0 0 {name=l98 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1220 1330 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1300 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {as M22} 1260 1240 0 0 0.2 0.2 {}
 
-T {NODE CAPACITORS} 1500 1200 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1300 0 0 {name=C1 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1270 0 0 {name=l101 sig_type=std_logic lab=ring0}
-C {lab_pin.sym} 1600 1330 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {25 fF sets 500 MHz near 20 uA of tune} 1500 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1300 0 0 {name=C2 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
-T {as C1} 1760 1380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1800 1270 0 0 {name=l103 sig_type=std_logic lab=ring90}
-C {lab_pin.sym} 1800 1330 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 1300 0 0 {name=C3 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
-T {as C1} 1960 1380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 1270 0 0 {name=l105 sig_type=std_logic lab=ring180}
-C {lab_pin.sym} 2000 1330 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2200 1300 0 0 {name=C4 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
-T {as C1} 2160 1380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2200 1270 0 0 {name=l107 sig_type=std_logic lab=ring270}
-C {lab_pin.sym} 2200 1330 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {NODE CAPACITORS} 1500 1150 0 0 0.4 0.4 {}
+T {gate capacitors rather than MIM: thicker oxide at slow lowers them, which offsets part of the slower devices} 1500 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=M42 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 1620 1270 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1300 0 0 {name=l102 sig_type=std_logic lab=ring0}
+C {lab_pin.sym} 1620 1330 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 1300 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {gate load of the node, with M43 sized for 500 MHz near 22 uA of tune} 1660 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1450 0 0 {name=M43 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 1620 1420 0 0 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 1450 0 0 {name=l106 sig_type=std_logic lab=ring0}
+C {lab_pin.sym} 1620 1480 0 0 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 1450 0 0 {name=l108 sig_type=std_logic lab=VDD}
+T {pMOS half, keeps the load up while the node is low} 1660 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=M44 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 2020 1270 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 1300 0 0 {name=l110 sig_type=std_logic lab=ring90}
+C {lab_pin.sym} 2020 1330 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1300 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {as M42} 2060 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1450 0 0 {name=M45 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 2020 1420 0 0 {name=l113 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 1450 0 0 {name=l114 sig_type=std_logic lab=ring90}
+C {lab_pin.sym} 2020 1480 0 0 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 1450 0 0 {name=l116 sig_type=std_logic lab=VDD}
+T {as M43} 2060 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=M46 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 2420 1270 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 1300 0 0 {name=l118 sig_type=std_logic lab=ring180}
+C {lab_pin.sym} 2420 1330 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 1300 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {as M42} 2460 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1450 0 0 {name=M47 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 2420 1420 0 0 {name=l121 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 1450 0 0 {name=l122 sig_type=std_logic lab=ring180}
+C {lab_pin.sym} 2420 1480 0 0 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1450 0 0 {name=l124 sig_type=std_logic lab=VDD}
+T {as M43} 2460 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1300 0 0 {name=M48 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 2820 1270 0 0 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 1300 0 0 {name=l126 sig_type=std_logic lab=ring270}
+C {lab_pin.sym} 2820 1330 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 1300 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {as M42} 2860 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1450 0 0 {name=M49 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 2820 1420 0 0 {name=l129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 1450 0 0 {name=l130 sig_type=std_logic lab=ring270}
+C {lab_pin.sym} 2820 1480 0 0 {name=l131 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 1450 0 0 {name=l132 sig_type=std_logic lab=VDD}
+T {as M43} 2860 1390 0 0 0.2 0.2 {}
 
 T {PHASE BUFFERS} -100 1500 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -294,39 +327,39 @@ T {as M35} 2860 1740 0 0 0.2 0.2 {}
 
 T {WIRE LOADS} -100 2050 0 0 0.4 0.4 {}
 T {0.1 fF/um of estimated route: 20 um for ring nodes, tune and outputs, 10 um for the tails and bias} -100 2090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l173 sig_type=std_logic lab=ring0}
 C {lab_pin.sym} 0 2230 0 0 {name=l174 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 2200 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 2200 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 2170 0 0 {name=l175 sig_type=std_logic lab=ring90}
 C {lab_pin.sym} 200 2230 0 0 {name=l176 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 2200 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 2200 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 400 2170 0 0 {name=l177 sig_type=std_logic lab=ring180}
 C {lab_pin.sym} 400 2230 0 0 {name=l178 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 2200 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 2200 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 2170 0 0 {name=l179 sig_type=std_logic lab=ring270}
 C {lab_pin.sym} 600 2230 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 2200 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 2200 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 800 2170 0 0 {name=l181 sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 800 2230 0 0 {name=l182 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 2200 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 2200 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1000 2170 0 0 {name=l183 sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 1000 2230 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 2200 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 2200 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1200 2170 0 0 {name=l185 sig_type=std_logic lab=tune}
 C {lab_pin.sym} 1200 2230 0 0 {name=l186 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 2200 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 2200 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1400 2170 0 0 {name=l187 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1400 2230 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 2170 0 0 {name=l189 sig_type=std_logic lab=ph0}
 C {lab_pin.sym} 1600 2230 0 0 {name=l190 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 2200 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 2200 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1800 2170 0 0 {name=l191 sig_type=std_logic lab=ph90}
 C {lab_pin.sym} 1800 2230 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 2200 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2000 2200 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2000 2170 0 0 {name=l193 sig_type=std_logic lab=ph180}
 C {lab_pin.sym} 2000 2230 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 2200 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2200 2200 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2200 2170 0 0 {name=l195 sig_type=std_logic lab=ph270}
 C {lab_pin.sym} 2200 2230 0 0 {name=l196 sig_type=std_logic lab=VSS}

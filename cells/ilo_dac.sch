@@ -74,18 +74,18 @@ C {lab_pin.sym} -20 400 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 430 0 0 {name=l33 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 20 400 0 0 {name=l34 sig_type=std_logic lab=VDD}
 T {1/16 of M1 into the unit diode} 60 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M9 l=2u w=0.3u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M9 l=2u w=0.3u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 420 370 0 0 {name=l35 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 380 400 0 0 {name=l36 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 420 430 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {seven units, so one unit is about 0.33 uA (one code)} 460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M10 l=2u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {eleven units, so one unit is about 0.21 uA (one code)} 460 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M10 l=2u w=0.3u ng=1 m=55 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 820 370 0 0 {name=l39 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 400 0 0 {name=l40 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 820 430 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {32 units always on, keeps code 0 above 300 MHz at slow} 860 340 0 0 0.2 0.2 {}
+T {55 units always on, keeps code 0 above 300 MHz at slow} 860 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1220 370 0 0 {name=l43 sig_type=std_logic lab=tune}
 C {lab_pin.sym} 1180 400 0 0 {name=l44 sig_type=std_logic lab=VDD}

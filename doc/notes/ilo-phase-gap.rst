@@ -1,0 +1,25 @@
+ilo: locked phase jumps below the centre code
+=============================================
+
+The ring bench at typical with bench pulses and the first schematic (MIM node
+capacitors) found the lock band at detune codes 7 to 68 and the centre at 37.
+It was bench/ring.tcl run by hand with the typical environment, before clk_amp
+and pulse_inj existed. Above the centre the phase of out0 rises smoothly to
+about 37 degrees at code 65. Below it the phase reaches only -7 degrees (code
+35) before it jumps to the other side of the circle, so no code gives -25 or
+-45 degrees on the same injection point.
+
+The cause is a dead zone in the phase response. We measured it with single
+pulses on p0 into the free-running ring, in a hand-made deck with an ideal
+tune current and ideal node capacitors: a pulse that lands within about 230 ps
+after ring180 has finished falling moves the ring by less than 20 ps, because
+the pulled node is already held low by its own latch. Near zero detune the
+locked phase has to cross that zone, and it does so in one step.
+
+This is not fixed. The other three injection points cover the missing phases
+(their curves are 500 ps apart and each spans more than 700 ps of pulse
+position), so the phase sweep over all settings can still close, but the
+phase_step figure of ilo_phase must be checked with this in mind. Ways to
+narrow the zone are a slower, less regenerative fall (weaker latch nMOS, with
+the stuck state of ilo-stuck-state as the limit) or a ring node that never
+rests at a rail.
