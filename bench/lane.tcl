@@ -130,7 +130,15 @@ foreach {net bit} $levels {
 }
 puts $deck ""
 puts $deck "* LANE"
-set code_nets [lmap {net bit} $levels {set net}]
+# in the lane's port order, which groups the slicer trims before the clock trims
+set code_nets {sel0 sel1 dt0 dt1 dt2 dt3 dt4 dt5 dt6}
+foreach prefix {s c} width {6 8} {
+    for {set k 0} {$k < 4} {incr k} {
+        for {set i 0} {$i < $width} {incr i} {
+            lappend code_nets $prefix${k}t$i
+        }
+    }
+}
 puts $deck "Xlane d0 d1 d2 d3 d4 d5 d6 d7 clk250_tx ck0 ck90 ck180 ck270"
 puts $deck "+ tx_pad_d tx_pad_c rx_pad_d rx_pad_c vtt_d vtt_c vref cal [join $code_nets { }]"
 puts $deck "+ q0 q1 q2 q3 q4 q5 q6 q7 rx_clk250 vdd_tx vdd_clk vdd_rx 0 lane"

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh bench/ring.tcl [--r4-slow], with the environment of signoff sim.
 
 source [file join [file dirname [file normalize [info script]]] ring_lib.tcl]
 
@@ -180,21 +179,6 @@ proc code_for {target} {
 
 # SKEW BEFORE AND AFTER TRIM
 
-# Deviation from the best 500 ps grid: half the spread of the edge residues.
-proc deviations {edges} {
-    set residues {}
-    foreach edge $edges quarter {0 1 2 3} {
-        set residue [expr {$edge - 500.0 * $quarter - [lindex $edges 0]}]
-        lappend residues [expr {$residue - 2000.0 * round($residue / 2000.0)}]
-    }
-    set middle [expr {([tcl::mathfunc::max {*}$residues] + [tcl::mathfunc::min {*}$residues]) / 2.0}]
-    return [lmap residue $residues {expr {$residue - $middle}}]
-}
-
-proc worst {values} {
-    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
-}
-
 set slope ""
 foreach {label target} {0 0 p25 25 m25 -25 p45 45 m45 -45} {
     set code [code_for $target]
@@ -212,20 +196,25 @@ foreach {label target} {0 0 p25 25 m25 -25 p45 45 m45 -45} {
     }
     figure phase_code_$label $code
     figure phase_deg_$label [phase_of $code]
-    set offsets [deviations [dict get $before edges]]
-    figure skew_pre_${label}_ps [worst $offsets]
+    if {$label eq "0"} {
+        foreach phase {0 90 180 270} edge [dict get $before edges] {
+            figure out${phase}_ps $edge
+        }
+    }
+    set offsets [ring::deviations [dict get $before edges]]
+    figure skew_pre_${label}_ps [ring::worst $offsets]
 
     # Trims from the measured deviations, then one correction from the trimmed run.
     set trims [lmap offset $offsets {expr {max(0, min(255, 128 - round($offset / $slope)))}}]
     for {set pass 0} {$pass < 2} {incr pass} {
         set after [ring::run $name -front $front -code $code -trims $trims -settle 15 -window 4 -name post]
-        set left [deviations [dict get $after edges]]
-        if {[worst $left] <= 5.0} {
+        set left [ring::deviations [dict get $after edges]]
+        if {[ring::worst $left] <= 5.0} {
             break
         }
         set trims [lmap trim $trims offset $left {expr {max(0, min(255, $trim - round($offset / $slope)))}}]
     }
-    figure skew_post_${label}_ps [worst $left]
+    figure skew_post_${label}_ps [ring::worst $left]
     puts "* trims at $label: $trims"
 }
 

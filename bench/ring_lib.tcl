@@ -1,5 +1,3 @@
-# Receiver clock path decks: pad clock, clk_amp, pulse_inj, ilo, ilo_dac and four clk_buf.
-
 namespace eval ring {
     variable period_ps 2000.0
     variable cpu_seconds 0.0
@@ -333,8 +331,9 @@ proc ring::modulo {value} {
     return [expr {$value < 0 ? $value + $period_ps : $value}]
 }
 
-# Lock needs every period of out0 in the window within 10 ps of 2 ns and a total
-# drift against the pad clock of 4 ps or less.
+# Lock needs every pair of periods of out0 in the window within 10 ps of 4 ns and a
+# total drift against the pad clock of 4 ps or less. Pairs, because the pulses after
+# rising and falling pad edges alternate with the duty cycle of clk_amp.
 proc ring::measure {waves options} {
     variable period_ps
     set vdd [ring::corner_value vdd]
@@ -345,6 +344,9 @@ proc ring::measure {waves options} {
     set result [dict create locked 0 mhz 0.0 edges {} probes {} drift_ps {} period_ps {} pulse_ps {}]
 
     set edges [ring::after [ring::rising $times [dict get $waves v(out0)] [expr {$vdd / 2}]] $start]
+    if {[llength $edges] % 2 == 0} {
+        set edges [lrange $edges 1 end]
+    }
     if {[llength $edges] < 3} {
         return $result
     }
@@ -357,8 +359,8 @@ proc ring::measure {waves options} {
     }
 
     set worst 0.0
-    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
-        set worst [expr {max($worst, abs(($later - $earlier) * 1e12 - $period_ps))}]
+    foreach earlier [lrange $edges 0 end-2] later [lrange $edges 2 end] {
+        set worst [expr {max($worst, abs(($later - $earlier) * 1e12 - 2 * $period_ps))}]
     }
     set cycles [expr {round($span / $period_ps)}]
     set drift [expr {$span - $cycles * $period_ps}]
@@ -382,6 +384,24 @@ proc ring::measure {waves options} {
     dict set result probes $probes
     dict set result pulse_ps [ring::pulse_width $times [dict get $waves v(p[dict get $options -sel])] [expr {$vdd / 2}] $start]
     return $result
+}
+
+# Deviation from the best 500 ps grid: half the spread of the edge residues.
+proc ring::deviations {edges} {
+    if {[llength $edges] != 4} {
+        error "ring: four edges needed, got [llength $edges]"
+    }
+    set residues {}
+    foreach edge $edges quarter {0 1 2 3} {
+        set residue [expr {$edge - 500.0 * $quarter - [lindex $edges 0]}]
+        lappend residues [expr {$residue - 2000.0 * round($residue / 2000.0)}]
+    }
+    set middle [expr {([tcl::mathfunc::max {*}$residues] + [tcl::mathfunc::min {*}$residues]) / 2.0}]
+    return [lmap residue $residues {expr {$residue - $middle}}]
+}
+
+proc ring::worst {values} {
+    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
 }
 
 # MAIN CALLS

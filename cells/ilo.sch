@@ -151,25 +151,25 @@ T {as M11} 1260 940 0 0 0.2 0.2 {}
 
 T {INJECTION} -100 1200 0 0 0.4 0.4 {}
 T {pK pulls the partner of ring(90K) low, so ph(90K) rises at the pulse} -100 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M22 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=6.08u pd=6.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M22 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.782p ad=0.782p ps=5.28u pd=5.28u}
 C {lab_pin.sym} 20 1270 0 0 {name=l85 sig_type=std_logic lab=ring180}
 C {lab_pin.sym} -20 1300 0 0 {name=l86 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 20 1330 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1300 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {width sets the lock range, about 118 MHz at typical} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M23 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=6.08u pd=6.08u}
+T {width sets the lock range, 116 MHz at typical with 110 ps pulses} 60 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M23 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.782p ad=0.782p ps=5.28u pd=5.28u}
 C {lab_pin.sym} 420 1270 0 0 {name=l89 sig_type=std_logic lab=ring270}
 C {lab_pin.sym} 380 1300 0 0 {name=l90 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 420 1330 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1300 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {as M22} 460 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M24 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=6.08u pd=6.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M24 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.782p ad=0.782p ps=5.28u pd=5.28u}
 C {lab_pin.sym} 820 1270 0 0 {name=l93 sig_type=std_logic lab=ring0}
 C {lab_pin.sym} 780 1300 0 0 {name=l94 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 820 1330 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1300 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {as M22} 860 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M25 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=6.08u pd=6.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M25 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.782p ad=0.782p ps=5.28u pd=5.28u}
 C {lab_pin.sym} 1220 1270 0 0 {name=l97 sig_type=std_logic lab=ring90}
 C {lab_pin.sym} 1180 1300 0 0 {name=l98 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1220 1330 0 0 {name=l99 sig_type=std_logic lab=VSS}

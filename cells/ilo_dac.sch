@@ -139,7 +139,7 @@ C {lab_pin.sym} 2420 800 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {64 units} 2460 760 0 0 0.2 0.2 {}
 
 T {STEERING} -100 980 0 0 0.4 0.4 {}
-T {every switch 0.5 um, enough for 21 uA in bit 6 with mid-rail source} -100 1020 0 0 0.2 0.2 {}
+T {every switch 0.5 um, enough for the 13.5 uA of bit 6} -100 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 1070 0 0 {name=l75 sig_type=std_logic lab=tune}
 C {lab_pin.sym} -20 1100 0 0 {name=l76 sig_type=std_logic lab=d0}

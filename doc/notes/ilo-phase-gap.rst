@@ -16,6 +16,23 @@ after ring180 has finished falling moves the ring by less than 20 ps, because
 the pulled node is already held low by its own latch. Near zero detune the
 locked phase has to cross that zone, and it does so in one step.
 
+The present schematic (gate node capacitors, injection nMOS 2.3 um) shows the
+same behaviour. ``signoff sim signoff/becil.toml ring --corner typ`` with clk_amp
+and pulse_inj in place gave these phases of out0 against the centre code 60:
+
+=====  ======  =====  ======  =====
+code   degree  code   degree
+=====  ======  =====  ======  =====
+0      -136.3  75     11.8
+15     -122.3  90     21.6
+30     -106.1  105    62.2
+45     -24.2   120    69.3
+60     0.0
+=====  ======  =====  ======  =====
+
+The steps from code 30 to 45 and from 90 to 105 are the gaps. The bench picks
+code 105 (62 degrees) for +45 and code 45 (-24 degrees) for -45.
+
 This is not fixed. The other three injection points cover the missing phases
 (their curves are 500 ps apart and each spans more than 700 ps of pulse
 position), so the phase sweep over all settings can still close, but the
