@@ -1,8 +1,10 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist lane test signoff plots ring-slow clean
+.PHONY: all netlist lane test signoff plots ring ring-slow clean
 
 all: netlist
 
@@ -16,6 +18,14 @@ lane: netlist
 
 sim-%: netlist
 	signoff sim signoff/becil.toml $* --corner $(CORNER) -j 1
+
+# RECORDED SWEEPS
+# ring bench at typ (findings R1, R4, R5) and the detune extremes at slow (R4)
+ring: netlist
+	signoff sim signoff/becil.toml ring --corner typ -j 1 | tee runs/ring_typ.txt
+
+ring-slow: netlist
+	signoff sim signoff/becil.toml ring_slow --corner slow -j 1 | tee runs/ring_slow.txt
 
 # TESTS
 test:

@@ -32,20 +32,18 @@ set cells [spice::cells_file $env(SIGNOFF_NETLIST) $behavioural [file join $dir 
 # TIMING OF THE BENCH
 set ui 500e-12
 set word 4e-9
-set edge 50e-12
 set neighbour_edge 60e-12
 set settle 80e-9
 set words_run 40
 
-# TX bench clocks: clk250 rises at tx_clk_delay and ck0 1.2 ns later (mod 2 ns), which
-# keeps the serializer's bit order; the words change on the falling edge of clk250
-set tx_clk_delay 1.0e-9
-set tx_ck_delay 2.2e-9
-set tx_data_delay 2.0e-9
+# TX bench clocks: clk250 rises at tx_clk_delay and ck0 1.2 ns later (mod 2 ns),
+# which keeps the serializer's bit order; the words change on the falling edge
+# of clk250
+set timing [dict create vdd $vdd vtt $vtt tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9 tx_data_delay 2.0e-9]
 
 # CODES FROM BLOCK SIMULATIONS
 source [file join $bench_dir lane_codes.tcl]
-set codes [lane_codes::pick $dir $env(SIGNOFF_HEADER) $cells $vdd $vtt $vref]
+set codes [lane_codes::pick $dir $env(SIGNOFF_HEADER) $cells $vref $timing]
 foreach {key value} $codes {
     puts "$key = $value"
 }
@@ -77,29 +75,13 @@ puts $deck "Vtt_n vtt_n 0 {vtt}"
 puts $deck "Vref_s vref_s 0 {vref}"
 puts $deck "Rref vref_s vref 50"
 puts $deck ""
-puts $deck "* TX CLOCKS"
-puts $deck "Vclk250 clk250_s 0 PULSE(0 {vdd} $tx_clk_delay $edge $edge [expr {$word / 2 - $edge}] $word)"
-puts $deck "Rclk250 clk250_s clk250_tx 50"
-foreach phase {0 90 180 270} {
-    set delay [expr {$tx_ck_delay + $phase / 90 * $ui}]
-    puts $deck "Vck$phase ck${phase}_s 0 PULSE(0 {vdd} $delay $edge $edge [expr {$word / 4 - $edge}] [expr {$word / 2}])"
-    puts $deck "Rck$phase ck${phase}_s ck$phase 50"
-}
-puts $deck ""
-puts $deck "* TX DATA, PRBS7, bit j of each word on dj"
-for {set j 0} {$j < 8} {incr j} {
-    set stream {}
-    for {set w 0} {$w < $words_run} {incr w} {
-        lappend stream [lindex $sent [expr {8 * $w + $j}]]
-    }
-    puts $deck "Vd$j d${j}_s 0 [spice::pwl_bits $stream [expr {$tx_clk_delay + $tx_data_delay}] $word $edge "{vdd}"]"
-    puts $deck "Rd$j d${j}_s d$j 50"
-}
+puts $deck "* TX CLOCKS AND DATA, PRBS7"
+lane_codes::tx_sources $deck $sent $timing
 puts $deck ""
 puts $deck "* CHANNELS, data and forwarded clock, each with two neighbours"
 puts $deck "Xline_d near_a tx_pad_d near_b far_a rx_pad_d far_b 0 line3"
 puts $deck "Xline_c near_c tx_pad_c near_e far_c rx_pad_c far_e 0 line3"
-set launch [expr {$tx_clk_delay + $tx_data_delay}]
+set launch [expr {[dict get $timing tx_clk_delay] + [dict get $timing tx_data_delay]}]
 foreach {net bits} [list near_a $neighbour_a near_b $neighbour_b near_c [lrange $neighbour_b 7 end] near_e [lrange $neighbour_a 11 end]] {
     puts $deck "V$net ${net}_s 0 [spice::pwl_bits $bits $launch $ui $neighbour_edge "{vdd}"]"
     puts $deck "R$net ${net}_s $net 50"

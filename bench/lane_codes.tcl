@@ -29,10 +29,9 @@ proc lane_codes::deck_head {fh title header cells} {
     puts $fh "Rref vref_s vref 50"
 }
 
-# Transmitter with its bench clocks and data, both lines with quiet neighbours,
-# receiver pads and terminations. With clock_only, the forwarded clock's own
-# driver and line alone, as spice/tx.sp builds them.
-proc lane_codes::deck_tx {fh bits timing {clock_only 0}} {
+# Bench sources of the transmitter: clk250, and unless clock_only the four
+# 500 MHz phases and the eight data streams, bit j of each word on dj.
+proc lane_codes::tx_sources {fh bits timing {clock_only 0}} {
     variable ui
     dict with timing {}
     set word [expr {8 * $ui}]
@@ -40,24 +39,34 @@ proc lane_codes::deck_tx {fh bits timing {clock_only 0}} {
     puts $fh "Vclk250 clk250_s 0 PULSE(0 {vdd} $tx_clk_delay $edge $edge [expr {$word / 2 - $edge}] $word)"
     puts $fh "Rclk250 clk250_s clk250_tx 50"
     if {$clock_only} {
+        return
+    }
+    foreach phase {0 90 180 270} {
+        set delay [expr {$tx_ck_delay + $phase / 90 * $ui}]
+        puts $fh "Vck$phase ck${phase}_s 0 PULSE(0 {vdd} $delay $edge $edge [expr {$word / 4 - $edge}] [expr {$word / 2}])"
+        puts $fh "Rck$phase ck${phase}_s ck$phase 50"
+    }
+    set words [expr {[llength $bits] / 8}]
+    for {set j 0} {$j < 8} {incr j} {
+        set stream {}
+        for {set w 0} {$w < $words} {incr w} {
+            lappend stream [lindex $bits [expr {8 * $w + $j}]]
+        }
+        puts $fh "Vd$j d${j}_s 0 [spice::pwl_bits $stream [expr {$tx_clk_delay + $tx_data_delay}] $word $edge "{vdd}"]"
+        puts $fh "Rd$j d${j}_s d$j 50"
+    }
+}
+
+# Transmitter, both lines with quiet neighbours, receiver pads and
+# terminations. With clock_only, the forwarded clock's own driver and line
+# alone, as spice/tx.sp builds them.
+proc lane_codes::deck_tx {fh bits timing {clock_only 0}} {
+    tx_sources $fh $bits $timing $clock_only
+    if {$clock_only} {
         puts $fh "Xdrv_c clk250_tx tx_pad_c vdd_clk 0 tx_drv"
         puts $fh "Xesd_tx_c tx_pad_c vdd_clk 0 pad_esd"
         set lines {c {near_c tx_pad_c near_e far_c rx_pad_c far_e}}
     } else {
-        foreach phase {0 90 180 270} {
-            set delay [expr {$tx_ck_delay + $phase / 90 * $ui}]
-            puts $fh "Vck$phase ck${phase}_s 0 PULSE(0 {vdd} $delay $edge $edge [expr {$word / 4 - $edge}] [expr {$word / 2}])"
-            puts $fh "Rck$phase ck${phase}_s ck$phase 50"
-        }
-        set words [expr {[llength $bits] / 8}]
-        for {set j 0} {$j < 8} {incr j} {
-            set stream {}
-            for {set w 0} {$w < $words} {incr w} {
-                lappend stream [lindex $bits [expr {8 * $w + $j}]]
-            }
-            puts $fh "Vd$j d${j}_s 0 [spice::pwl_bits $stream [expr {$tx_clk_delay + $tx_data_delay}] $word $edge "{vdd}"]"
-            puts $fh "Rd$j d${j}_s d$j 50"
-        }
         puts $fh "Xtx d0 d1 d2 d3 d4 d5 d6 d7 clk250_tx ck0 ck90 ck180 ck270 tx_pad_d tx_pad_c vdd_tx vdd_clk 0 tx"
         set lines {d {near_a tx_pad_d near_b far_a rx_pad_d far_b} c {near_c tx_pad_c near_e far_c rx_pad_c far_e}}
     }
@@ -318,17 +327,12 @@ proc lane_codes::trim_step {dir header cells timing} {
 }
 
 # PICK
-proc lane_codes::pick {dir header cells vdd vtt vref {timing {}}} {
+# timing holds vdd, vtt and the bench's tx_clk_delay, tx_ck_delay and tx_data_delay.
+proc lane_codes::pick {dir header cells vref timing} {
     variable ui
     variable period
     variable max_iterations
-    dict set timing vdd $vdd
-    dict set timing vtt $vtt
-    foreach {key value} {tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9 tx_data_delay 2.0e-9} {
-        if {![dict exists $timing $key]} {
-            dict set timing $key [set ::$key]
-        }
-    }
+    set vdd [dict get $timing vdd]
     set cpu 0.0
 
     # slicer offset trims, by the logic's own binary search on output density

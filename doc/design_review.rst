@@ -27,9 +27,11 @@ Findings
      - critical
      - Each phase has its own delay trim in ``clk_buf``, set per slicer.
        The trim is 8 bits, not the planned 6 (see S1).
-     - Bench ``ring`` at typ: spacing of the four buffered phases before and
-       after trim at 0, +-25 and +-45 degrees. Bench ``lane`` picks each
-       slicer's trim.
+     - Bench ``ring`` at typ: largest deviation of the four buffered phases
+       from a 500 ps grid, before and after trim, 75 / 1.4 ps at 0 degrees,
+       140 / 0.5 ps at +22 degrees and 168 / 3.4 ps at +62 degrees
+       (schematic). The -45 degree code is not reached (listed). Bench
+       ``lane`` trims each slicer from its own clock phase.
    * - R2
      - A four-word FIFO drops words while the sweep moves ``rx_clk250``, and
        unlocked codes stall a word count until the lane times out.
@@ -50,16 +52,17 @@ Findings
      - major
      - Pulse width from a kit rppd and MIM delay, 7-bit DAC whose lowest code
        stays above 300 MHz at slow.
-     - Bench ``clk_front`` (pulse width at every corner), bench ``ring``
-       (lock range at typ), ``make ring-slow`` (lowest and highest codes at
-       slow, recorded in ``runs/ring_slow.txt``).
+     - Bench ``clk_front``: 183 / 155 / 153 ps at typ, slow and fast, outside
+       the window (listed). Bench ``ring`` at typ: 153 MHz one-sided lock
+       range with these pulses. ``make ring-slow``: code 0 free-running at
+       352 MHz, code 127 locked, recorded in ``runs/ring_slow.txt``.
    * - R5
      - The phase sweep and CI cost far more CPU time than planned.
      - major
      - The full sweep belongs to bench ``ilo_phase``; other benches measure
        few codes and interpolate.
-     - Benches ``lane`` and ``ring`` print ``cpu_s_per_ns``; figures are in
-       the README.
+     - Bench ``lane`` at typ: 3.4 CPU s a simulated ns, and 589 CPU s to
+       pick its codes. Bench ``ring``: 0.41 CPU s a simulated ns.
    * - R6
      - Logic cell budget too small for a sequencer per lane.
      - major
@@ -70,8 +73,9 @@ Findings
        tolerance.
      - minor
      - ``rx_term`` is rppd; ``tx_drv`` holds 50 ohm +-25 %.
-     - Bench ``channel`` prints ``term_ohm`` at each corner; bench ``tx``
-       prints the driver's output resistance.
+     - Row ``termination`` of bench ``channel``: 49.9 / 55.2 / 45.0 ohm at
+       typ, slow and fast. Bench ``tx``: 48.3 / 55.6 / 41.8 ohm driver
+       output resistance (high side).
 
 Second reading
 --------------

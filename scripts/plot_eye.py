@@ -35,7 +35,7 @@ def main():
     # two UI wide, starting half a UI before the folding origin
     phase = np.mod(time[keep] - SETTLE + UI / 2, 2 * UI) - UI / 2
     order = np.argsort(time[keep])
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     start = 0
     segment_phase = phase[order]
     segment_pad = pad[keep][order]

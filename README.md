@@ -24,7 +24,32 @@ transmitter, receiver and lane levels are SPICE in `spice/`. Benches are in
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (no block is drawn yet) unless the row says
+model. "lane, typ" is `signoff sim signoff/becil.toml lane --corner typ`
+(bench `bench/lane.tcl`), which picks its codes from block simulations and then
+runs the whole transistor lane; other rows name their bench.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 errors, whole lane, typ | 0 in 160 bits compared after lock | 0 errors, 127 bits or more | lane, typ |
+| Vertical eye at the receiver pad, typ | 443.6 mV | 200 mV at slow | lane, typ |
+| Energy per bit, typ | 4.73 pJ/bit | 18 pJ/bit | lane, typ |
+| CPU time of the lane | 3.42 s a simulated ns (555 s for 162 ns), codes 589 s | | lane, typ |
+| Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | channel, typ (line model) |
+| Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | channel, typ |
+| Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 50 ohm | channel |
+| 20 mV overdrive resolved, slow | 0.586 ns | 0.7 ns | slicer_speed, slow |
+| Residual slicer offset, worst of four | 4.14 mV (3 samples a corner) | 12 mV (12 samples) | slicer_offset |
+| Clock trim span, typ / slow / fast | 872 / 987 / 795 ps | 640 ps | clk_trim |
+| Clock trim largest step, typ / slow / fast | 3.85 / 4.43 / 3.41 ps | 5 ps | clk_trim |
+| clk_amp duty-cycle error, typ / slow / fast | 0.17 / 0.25 / 0.06 % | 0.5 % | clk_front |
+| Injection pulse width, typ / slow / fast | 183 / 155 / 153 ps | 100 to 125 ps (missed) | clk_front |
+| One-sided lock range, typ | 152.8 MHz | 110 to 125 MHz (missed) | ring, typ |
+| Phase skew of the four clocks before / after trim at +45 degrees, typ | 168 / 3.4 ps | 5 ps after trim | ring, typ |
+| CPU time of the ring bench | 0.41 s a simulated ns | | ring, typ |
+
+Rows that are not met or not built yet are listed with their reasons in
+`signoff/pending`.
 
 ## Set-up and use
 
