@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist lane test signoff plots ring ring-slow clean
+.PHONY: all netlist lane test signoff plots ring ring-slow ring-drift clean
 
 all: netlist
 
@@ -26,6 +26,11 @@ ring: netlist
 
 ring-slow: netlist
 	signoff sim signoff/becil.toml ring_slow --corner slow -j 1 | tee runs/ring_slow.txt
+
+# free-running ring over supply and temperature at typical process (case S2)
+ring-drift: netlist
+	signoff sim signoff/becil.toml ring_free --corner typ --at vdd=1.14,1.2,1.26 -j 1 | tee runs/ring_drift.txt
+	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
 
 # TESTS
 test:

@@ -106,8 +106,12 @@ Second reading
      - major
      - Background detune correction or a drift monitor that requests
        retraining (logic, not built yet).
-     - A bench that trains at one supply and temperature and measures phase
-       at another, not built yet.
+     - ``make ring-drift`` (``runs/ring_drift.txt``, schematic, typical
+       process): at a fixed code the free-running ring moves by -4.1 % and
+       +3.7 % over 1.14 to 1.26 V and by -12.6 % and +12.9 % over -40 to
+       105 C, so the case holds and is worse than stated. A bench that trains
+       at one supply and temperature and measures phase at another is not
+       built yet (listed).
    * - S3
      - The sweep prefers the DAC's centre code, which is not zero detune at a
        fast corner, and can pick a code 15 MHz from losing lock.

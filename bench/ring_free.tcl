@@ -1,0 +1,24 @@
+#!/usr/bin/env tclsh
+# Free-running ring frequency at fixed detune codes, for the drift case of the
+# design review: run it with signoff sim --at to move supply and temperature.
+
+set bench_dir [file dirname [file normalize [info script]]]
+source [file join $bench_dir measure.tcl]
+source [file join $bench_dir spice_run.tcl]
+source [file join $bench_dir lane_codes.tcl]
+
+foreach name {HEADER NETLIST DIR VDD} {
+    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+        puts stderr "ring_free: SIGNOFF_$name is not set"
+        exit 1
+    }
+}
+set dir $env(SIGNOFF_DIR)
+file mkdir $dir
+spice::write_init $dir
+
+# zero detune and the lane's code at typ
+foreach code {44 63} {
+    set run [lane_codes::free_mhz $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) $code]
+    puts [format "free_mhz_%d = %.2f" $code [dict get $run mhz]]
+}
