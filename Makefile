@@ -4,16 +4,21 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist lane test signoff plots ring ring-slow ring-drift clean
+.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift clean
 
 all: netlist
+
+# PACKAGES, installed once on a fresh machine
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null && echo 'package require tcltest 2' | tclsh 2>/dev/null || \
+	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl8.6 tcllib python3 python3-numpy python3-pytest >/dev/null)
 
 # NETLISTS
 netlist:
 	tclsh scripts/netlist.tcl
 
 # BENCHES, one corner
-lane: netlist
+lane: deps netlist
 	signoff sim signoff/becil.toml lane --corner $(CORNER) -j 1
 
 sim-%: netlist
@@ -33,7 +38,7 @@ ring-drift: netlist
 	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
 
 # TESTS
-test:
+test: deps
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests
 

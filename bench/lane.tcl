@@ -33,8 +33,8 @@ set cells [spice::cells_file $env(SIGNOFF_NETLIST) $behavioural [file join $dir 
 set ui 500e-12
 set word 4e-9
 set neighbour_edge 60e-12
-set settle 80e-9
-set words_run 40
+set settle 100e-9
+set words_run 45
 
 # TX bench clocks: clk250 rises at tx_clk_delay and ck0 1.2 ns later (mod 2 ns),
 # which keeps the serializer's bit order; the words change on the falling edge

@@ -7,7 +7,7 @@ namespace eval lane_codes {
     variable ui 500e-12
     variable period 2e-9
     # clock-path runs: settle, then measure
-    variable settle 70e-9
+    variable settle 100e-9
     variable window 12e-9
     variable max_iterations 6
 }
@@ -266,9 +266,10 @@ proc lane_codes::free_mhz {dir header cells vdd code} {
     puts $fh "Xdac [join $nets { }] tune vdd_rx 0 ilo_dac"
     puts $fh "Xload ph0 0 cparasitic C=10f"
     puts $fh ".control"
-    puts $fh "tran 5p 40n 0 20p"
-    puts $fh "meas tran t_first when v(ph0)=[expr {$vdd / 2}] rise=6"
-    puts $fh "meas tran t_last when v(ph0)=[expr {$vdd / 2}] rise=16"
+    # ten periods after five, inside 60 ns down to 290 MHz
+    puts $fh "tran 5p 60n 0 20p"
+    puts $fh "meas tran t_first when v(ph0)=[expr {$vdd / 2}] rise=5"
+    puts $fh "meas tran t_last when v(ph0)=[expr {$vdd / 2}] rise=15"
     puts $fh "echo \"free_result \$&t_first \$&t_last\""
     puts $fh ".endc"
     puts $fh ".end"

@@ -179,20 +179,21 @@ proc code_for {target} {
 
 # SKEW BEFORE AND AFTER TRIM
 
-set slope ""
+# Delay per trim code from two extra clk_buf on ph0 at codes 64 and 192. They load
+# ph0 more than the other phases, so this run gives no skew figure.
+set probe_run [ring::run [file join $folder slope] -front $front -code $centre -buffers 0 \
+    -probes {0 64 0 192} -settle 15 -window 4 -name slope]
+lassign [dict get $probe_run probes] early late
+set slope [expr {($late - $early) / 128.0}]
+figure trim_ps_per_code $slope
+
 foreach {label target} {0 0 p25 25 m25 -25 p45 45 m45 -45} {
     set code [code_for $target]
     set name [file join $folder skew_$label]
-    set probes [expr {$slope eq "" ? {0 64 0 192} : {}}]
-    set before [ring::run $name -front $front -code $code -settle 15 -window 4 -probes $probes -name pre]
+    set before [ring::run $name -front $front -code $code -settle 15 -window 4 -name pre]
     if {![dict get $before locked]} {
         puts "* code $code for $target degrees did not lock"
         continue
-    }
-    if {$slope eq ""} {
-        lassign [dict get $before probes] early late
-        set slope [expr {($late - $early) / 128.0}]
-        figure trim_ps_per_code $slope
     }
     figure phase_code_$label $code
     figure phase_deg_$label [phase_of $code]

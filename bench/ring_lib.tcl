@@ -418,8 +418,9 @@ proc ring::run {dir args} {
             }
         }
     }
-    if {[dict get $options -buffers] && ![ring::has_cell clk_buf]} {
-        error "ring: the netlist holds no clk_buf; use -buffers 0"
+    set probes [llength [dict get $options -probes]]
+    if {([dict get $options -buffers] || $probes) && ![ring::has_cell clk_buf]} {
+        error "ring: the netlist holds no clk_buf; use -buffers 0 and no -probes"
     }
     set run [ring::simulate $dir $options]
     set result [ring::measure [ring::read_waves [file join $dir waves.txt]] $options]

@@ -51,7 +51,8 @@ slicer      in ref clk t0 t1 t2 t3 t4 t5 outp outn VDD VSS                      
                                                                                  both outputs high while clk is low;
                                                                                  trim offset binary, 32 is zero, a higher
                                                                                  code raises the input-referred threshold
-sr_latch    sb rb q qb VDD VSS                                                   NAND set-reset latch, sb and rb active low;
+sr_latch    sb rb q qb VDD VSS                                                   NAND set-reset latch, sb and rb active low,
+                                                                                 each input behind two inverters;
                                                                                  q high after sb falls
 rx_demux    d0 d1 d2 d3 ck0 ck90 ck180 ck270 clk250 q0 q1 q2 q3 q4 q5 q6 q7      aligns the four decisions to one phase, then
             VDD VSS                                                              1:2 on clk250; q0 is the earliest bit of the

@@ -55,14 +55,15 @@ Findings
      - Bench ``clk_front``: 183 / 155 / 153 ps at typ, slow and fast, outside
        the window (listed). Bench ``ring`` at typ: 153 MHz one-sided lock
        range with these pulses. ``make ring-slow``: code 0 free-running at
-       352 MHz, code 127 locked, recorded in ``runs/ring_slow.txt``.
+       366 MHz, code 127 locked, recorded in ``runs/ring_slow.txt``.
    * - R5
      - The phase sweep and CI cost far more CPU time than planned.
      - major
      - The full sweep belongs to bench ``ilo_phase``; other benches measure
        few codes and interpolate.
      - Bench ``lane`` at typ: 3.4 CPU s a simulated ns, and 589 CPU s to
-       pick its codes. Bench ``ring``: 0.41 CPU s a simulated ns.
+       pick its codes. Bench ``ring``: 0.55 CPU s a simulated ns, of which
+       the four ``clk_buf`` are most.
    * - R6
      - Logic cell budget too small for a sequencer per lane.
      - major
