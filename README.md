@@ -32,9 +32,10 @@ runs the whole transistor lane; other rows name their bench.
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | PRBS7 errors, whole lane, typ | 0 in 160 bits compared after lock | 0 errors, 127 bits or more | lane, typ |
-| Vertical eye at the receiver pad, typ | 443.6 mV | 200 mV at slow | lane, typ |
-| Energy per bit, typ | 4.73 pJ/bit | 18 pJ/bit | lane, typ |
-| CPU time of the lane | 3.42 s a simulated ns (555 s for 162 ns), codes 589 s | | lane, typ |
+| Vertical eye at the receiver pad, typ | 443.2 mV | 200 mV at slow | lane, typ |
+| Energy per bit, typ | 4.74 pJ/bit | 18 pJ/bit | lane, typ |
+| CPU time of the lane | 4.8 s a simulated ns (875 s for 182 ns), 736 s more to pick the codes | | lane, typ |
+| PRBS7 errors, whole lane, fast | 0 in 152 bits, pad eye 464.7 mV | 0 errors | `signoff run` in CI, fast |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | channel, typ (line model) |
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | channel, typ |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 50 ohm | channel |
