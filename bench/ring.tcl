@@ -115,7 +115,7 @@ figure lock_range_mhz $lock_range
 
 # PHASE AGAINST CODE
 
-# Phase is the lead of out0 on the pad clock against the centre code, in degrees of
+# Phase is how far out0 runs ahead of the pad clock compared with the centre code, in degrees of
 # the 2 ns period, so it rises with the code.
 set reference ""
 foreach offset {0 1 -1 2 -2} {

@@ -120,3 +120,25 @@ Second reading
      - Detune measured from the middle of the locking codes found for each
        ``phase_sel`` (logic, not built yet).
      - Logic bench on slow and fast tables, not built yet.
+
+Found while building the first lane
+-----------------------------------
+
+These were not in either reading of the plan. They came out of the block
+benches, all on the schematic.
+
+- The injection pulse cannot hold 100 to 125 ps at every corner when its
+  width comes from a kit rppd and MIM delay alone, because the two move the
+  same way over the kit's corners (about +22 % and -20 % for the RC product)
+  while the gates around them spread further. ``pulse_inj`` gives 183, 155
+  and 153 ps at typ, slow and fast, so the lock range is wider than planned at
+  typ (153 MHz or more) and the DAC's code range cuts it at slow and fast.
+  The width needs a term with the opposite spread, or a replica of the ring
+  stage. Listed in ``signoff/pending``.
+- The locked phase has a dead zone near zero detune, where it jumps by 40 to
+  70 degrees (``doc/notes/ilo-phase-gap.rst``), so not every phase is reached
+  on one injection point. The phase-step row will show it once
+  ``ilo_phase`` exists.
+- ``clk_amp`` settles its self-bias with a 15 ns time constant, and the ring's
+  phase keeps moving until about 90 ns after power-up. The lane and its code
+  decks settle 100 ns before they measure.
