@@ -17,7 +17,6 @@ foreach name {HEADER NETLIST DIR VDD VTT VREF CORNER} {
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set vtt $env(SIGNOFF_VTT)
-set vref $env(SIGNOFF_VREF)
 file mkdir $dir
 spice::write_init $dir
 
@@ -43,7 +42,7 @@ set timing [dict create vdd $vdd vtt $vtt tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9
 
 # CODES FROM BLOCK SIMULATIONS
 source [file join $bench_dir lane_codes.tcl]
-set codes [lane_codes::pick $dir $env(SIGNOFF_HEADER) $cells $vref $timing]
+set codes [lane_codes::pick $dir $env(SIGNOFF_HEADER) $cells $timing]
 foreach {key value} $codes {
     puts "$key = $value"
 }

@@ -329,7 +329,7 @@ proc lane_codes::trim_step {dir header cells timing} {
 
 # PICK
 # timing holds vdd, vtt and the bench's tx_clk_delay, tx_ck_delay and tx_data_delay.
-proc lane_codes::pick {dir header cells vref timing} {
+proc lane_codes::pick {dir header cells timing} {
     variable ui
     variable period
     variable max_iterations
@@ -341,7 +341,9 @@ proc lane_codes::pick {dir header cells vref timing} {
     source [file join $root bench slicer_cal.tcl]
     set calibration [file join $dir slicer_cal]
     file mkdir $calibration
+    set before [spice::children_cpu]
     set trims [slicer_cal::codes $calibration]
+    set cpu [expr {$cpu + [spice::children_cpu] - $before}]
 
     # data eye centre against the clock pad
     set data [data_centre $dir $header $cells $timing]
