@@ -28,6 +28,8 @@ sim-%: netlist
 # ring bench at typ (findings R1, R4, R5) and the detune extremes at slow (R4)
 ring: netlist
 	signoff sim signoff/becil.toml ring --corner typ -j 1 | tee runs/ring_typ.txt
+	{ echo; echo 'All figures as the bench printed them:'; \
+	  grep -E '^[a-z_0-9]+ = ' build/signoff/becil.sim.ring/spec/ring/typ/command.log; } >> runs/ring_typ.txt
 
 ring-slow: netlist
 	signoff sim signoff/becil.toml ring_slow --corner slow -j 1 | tee runs/ring_slow.txt

@@ -28,7 +28,7 @@ Findings
      - Each phase has its own delay trim in ``clk_buf``, set per slicer.
        The trim is 8 bits, not the planned 6 (see S1).
      - Bench ``ring`` at typ: largest deviation of the four buffered phases
-       from a 500 ps grid, before and after trim, 75 / 1.4 ps at 0 degrees,
+       from a 500 ps grid, before and after trim, 75 / 0.7 ps at 0 degrees,
        140 / 0.5 ps at +22 degrees and 168 / 3.4 ps at +62 degrees
        (schematic). The -45 degree code is not reached (listed). Bench
        ``lane`` trims each slicer from its own clock phase.
@@ -62,7 +62,7 @@ Findings
      - The full sweep belongs to bench ``ilo_phase``; other benches measure
        few codes and interpolate.
      - Bench ``lane`` at typ: 3.4 CPU s a simulated ns, and 589 CPU s to
-       pick its codes. Bench ``ring``: 0.55 CPU s a simulated ns, of which
+       pick its codes. Bench ``ring``: 0.64 CPU s a simulated ns, of which
        the four ``clk_buf`` are most.
    * - R6
      - Logic cell budget too small for a sequencer per lane.

@@ -87,4 +87,5 @@ fails "an output that never rises" {ring::measure $quiet $options}
 file delete $empty
 
 
+unset env(SIGNOFF_VDD) env(SIGNOFF_VTT)
 cleanupTests

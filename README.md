@@ -46,8 +46,8 @@ runs the whole transistor lane; other rows name their bench.
 | clk_amp duty-cycle error, typ / slow / fast | 0.17 / 0.25 / 0.06 % | 0.5 % | clk_front |
 | Injection pulse width, typ / slow / fast | 183 / 155 / 153 ps | 100 to 125 ps (missed) | clk_front |
 | One-sided lock range, typ / slow | 152.8 or more / 102.8 or more MHz | 110 to 125 MHz (missed) | ring, typ and slow |
-| Phase skew of the four clocks before / after trim, typ, at 0 and +62 degrees | 75 / 1.4 and 168 / 3.4 ps | 5 ps after trim | ring, typ |
-| CPU time of the ring bench | 0.55 s a simulated ns | | ring, typ |
+| Phase skew of the four clocks before / after trim, typ, at 0 and +62 degrees | 75 / 0.7 and 168 / 3.4 ps | 5 ps after trim | ring, typ |
+| CPU time of the ring bench | 0.64 s a simulated ns | | `make ring` (runs/ring_typ.txt) |
 | Detune extremes at slow | code 0 free-running at 366 MHz, code 127 locked | above 300 MHz | `make ring-slow` |
 
 Rows that are not met or not built yet are listed with their reasons in
