@@ -61,8 +61,9 @@ Findings
      - major
      - The full sweep belongs to bench ``ilo_phase``; other benches measure
        few codes and interpolate.
-     - Bench ``lane`` at typ: 3.4 CPU s a simulated ns, and 589 CPU s to
-       pick its codes. Bench ``ring``: 0.64 CPU s a simulated ns, of which
+     - Bench ``lane`` at typ (``signoff sim``): 4.8 CPU s a simulated ns,
+       875 s for the 182 ns lane and 736 s to pick its codes, on a loaded
+       machine; 3.4 CPU s a simulated ns on a quiet one. Bench ``ring``: 0.64 CPU s a simulated ns, of which
        the four ``clk_buf`` are most.
    * - R6
      - Logic cell budget too small for a sequencer per lane.
