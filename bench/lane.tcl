@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Lane bench: picks the receiver's codes from block simulations at this corner,
-# then runs the whole transistor lane with PRBS7 through pads and channel.
 
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname $bench_dir]

@@ -1,7 +1,3 @@
-# Receiver codes for the lane bench, from block simulations at the bench's corner:
-# data timing through transmitter and channel, the clock path per detune code,
-# the clock buffers' delay per trim code, and each slicer's offset trim.
-
 namespace eval lane_codes {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable ui 500e-12

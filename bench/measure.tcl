@@ -1,5 +1,3 @@
-# Lane measurements: waveform tables, bit comparison, pad eye and supply energy.
-
 package require Tcl 8.6
 package provide becil::measure 1.0
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Free-running ring frequency at fixed detune codes, for the drift case of the
-# design review: run it with signoff sim --at to move supply and temperature.
 
 set bench_dir [file dirname [file normalize [info script]]]
 source [file join $bench_dir measure.tcl]

@@ -1,5 +1,3 @@
-# Running ngspice from the bench scripts.
-
 namespace eval spice {
     variable bench_dir [file dirname [file normalize [info script]]]
 }
