@@ -54,7 +54,10 @@ then runs the whole transistor lane; other rows name their bench, run with
 | Free-running ring at a fixed code over 1.14 to 1.26 V / -40 to 105 C | -4.1 to +3.7 % / -12.6 to +12.9 % | | `make ring-drift` |
 
 Rows that are not met or not built yet are listed with their reasons in
-`signoff/pending`.
+`signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line model,
+from `scripts/plot_channel.py`) and `doc/plots/eye_typ.png` (the receiver pad
+at typ in the signoff run, from `scripts/plot_eye.py`); `make plots` remakes
+them after a lane run.
 
 ## Set-up and use
 
