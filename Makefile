@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift clean
+.PHONY: all deps netlist lane lane-isolate test signoff plots ring ring-slow ring-drift clean
 
 all: netlist
 
@@ -20,6 +20,12 @@ netlist:
 # BENCHES, one corner
 lane: deps netlist
 	signoff sim signoff/becil.toml lane --corner $(CORNER) -j 1
+
+# lane with the behavioural stand-ins of bench/behavioural.sp for the cells in
+# STAND_IN, to isolate a failing block; never signed off
+STAND_IN ?= clk_amp
+lane-isolate: netlist
+	signoff sim bench/isolate.toml lane --corner $(CORNER) -j 1 -D stand_in="$(STAND_IN)"
 
 sim-%: netlist
 	signoff sim signoff/becil.toml $* --corner $(CORNER) -j 1

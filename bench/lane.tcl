@@ -18,13 +18,29 @@ set vtt $env(SIGNOFF_VTT)
 file mkdir $dir
 spice::write_init $dir
 
-# Cells named in LANE_BEHAVIOURAL run as the stand-ins of bench/behavioural.sp,
-# to isolate a failing block; the sign-off run never sets it.
-set behavioural {}
-if {[info exists env(LANE_BEHAVIOURAL)]} {
-    set behavioural $env(LANE_BEHAVIOURAL)
+# ARGUMENTS
+# --stand-in CELLS swaps the named cells for the behavioural stand-ins of
+# bench/behavioural.sp, to isolate a failing block (make lane-isolate); no
+# sign-off configuration passes it.
+set stand_ins {}
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        --stand-in {
+            if {[llength $arguments] == 0} {
+                puts stderr "lane: --stand-in needs a list of cells"
+                exit 1
+            }
+            set arguments [lassign $arguments stand_ins]
+        }
+        default {
+            puts stderr "lane: unknown argument $option"
+            exit 1
+        }
+    }
 }
-set cells [spice::cells_file $env(SIGNOFF_NETLIST) $behavioural [file join $dir lane_cells.spice]]
+set cells [spice::cells_file $env(SIGNOFF_NETLIST) $stand_ins [file join $dir lane_cells.spice]]
 
 # TIMING OF THE BENCH
 set ui 500e-12
