@@ -19,11 +19,17 @@ file mkdir $dir
 spice::write_init $dir
 
 # ARGUMENTS
+# The first argument names the bench: model stops after the model's figures at
+# the trained codes, lane goes on to the whole transistor lane on those codes.
 # --stand-in CELLS swaps the named cells for the behavioural stand-ins of
 # bench/behavioural.sp, to isolate a failing block (make lane-isolate); no
 # sign-off configuration passes it.
 set stand_ins {}
-set arguments $argv
+set arguments [lassign $argv bench]
+if {$bench ni {model lane}} {
+    puts stderr "lane: the first argument must be model or lane"
+    exit 1
+}
 while {[llength $arguments] > 0} {
     set arguments [lassign $arguments option]
     switch -- $option {
@@ -54,11 +60,76 @@ set words_run 45
 # of clk250
 set timing [dict create vdd $vdd vtt $vtt tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9 tx_data_delay 2.0e-9]
 
-# CODES FROM BLOCK SIMULATIONS
+# CODES FROM THE LOGIC, TRAINED ON THE MODEL
 source [file join $bench_dir lane_codes.tcl]
-set codes [lane_codes::pick $dir $env(SIGNOFF_HEADER) $cells $timing]
-foreach {key value} $codes {
-    puts "$key = $value"
+source [file join $bench_dir blocks.tcl]
+set python /usr/bin/python3
+set cpu_start [spice::children_cpu]
+proc model_command {args} {
+    global python root
+    set here [pwd]
+    cd $root
+    set status [catch {exec $python -m model {*}$args 2>@1} output]
+    cd $here
+    if {$status} {
+        error "lane: model $args failed: $output"
+    }
+    return $output
+}
+proc read_codes {path} {
+    set fh [open $path]
+    set codes [dict create]
+    foreach line [split [read $fh] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            close $fh
+            error "lane: unreadable line in $path: $line"
+        }
+        dict set codes {*}$line
+    }
+    close $fh
+    foreach name {status phase_sel detune trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3} {
+        if {![dict exists $codes $name]} {
+            error "lane: $path has no $name"
+        }
+    }
+    return $codes
+}
+
+set inputs [file join $dir model_inputs]
+set tables [file join $dir tables]
+blocks::run $dir $env(SIGNOFF_HEADER) $cells $timing $inputs
+model_command tables $inputs $tables
+set codes_file [file join $dir codes.txt]
+if {[catch {exec tclsh [file join $root tb train.tcl] $tables $codes_file [file join $dir training.csv] 2>@1} output]} {
+    puts stderr "lane: training failed: $output"
+    exit 1
+}
+set codes [read_codes $codes_file]
+if {[dict get $codes status] ne "DONE"} {
+    puts stderr "lane: training ended [dict get $codes status] with flags [dict get $codes flags]"
+    exit 1
+}
+foreach name {phase_sel detune trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3} {
+    puts "$name = [dict get $codes $name]"
+}
+
+# JITTER TRANSFER AND BUDGET AT THE TRAINED CODES
+blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs
+foreach line [split [model_command budget $inputs $codes_file] \n] {
+    if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
+        puts "$name = $value"
+    } elseif {[string trim $line] ne ""} {
+        puts stderr "lane: unparsed model line: $line"
+        exit 1
+    }
+}
+puts [format "codes_cpu_s = %.1f" [expr {[spice::children_cpu] - $cpu_start}]]
+if {$bench eq "model"} {
+    puts [format "cpu_s = %.1f" [expr {[spice::children_cpu] - $cpu_start}]]
+    exit 0
 }
 
 # LANE DECK
@@ -155,7 +226,7 @@ puts $deck ".end"
 close $deck
 
 set cpu [spice::run $dir lane.sp]
-puts "cpu_s = $cpu"
+puts "lane_cpu_s = $cpu"
 puts "cpu_s_per_ns = [format %.3f [expr {$cpu / ($tstop * 1e9)}]]"
 
 # MEASUREMENTS
@@ -172,6 +243,17 @@ puts "latency_bits = [dict get $result offset]"
 
 set eye [measure::eye_height $times [measure::column $table v(rx_pad_d)] $ui $vtt $settle [lindex $times end]]
 puts "eye_mv = [format %.1f [expr {$eye * 1e3}]]"
+
+# MODEL AGAINST TRANSISTORS
+# the model's pad eye of the very streams that the lane ran, over the same window
+set bits_file [file join $dir lane_bits.txt]
+blocks::write_bits $bits_file $sent $neighbour_a $neighbour_b $settle [lindex $times end]
+if {![regexp {eye_mv = ([-0-9.eE+]+)} [model_command lane_eye $inputs $bits_file] -> model_eye]} {
+    puts stderr "lane: the model printed no lane eye"
+    exit 1
+}
+puts "model_eye_mv = $model_eye"
+puts "model_error_pct = [format %.2f [expr {100.0 * abs($model_eye - $eye * 1e3) / ($eye * 1e3)}]]"
 
 # ENERGY
 # Supply currents flow into the + node, so a source that delivers power reads negative.
@@ -195,3 +277,4 @@ foreach {column share} {i(vtt_d) 1.0 i(vtt_c) 0.0625} {
     set energy [expr {$energy + $part}]
 }
 puts "energy_pj = [format %.3f [expr {$energy / $bits_window * 1e12}]]"
+puts [format "cpu_s = %.1f" [expr {[spice::children_cpu] - $cpu_start}]]
