@@ -4,14 +4,14 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift clean
+.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift model-tables clean
 
 all: netlist
 
 # PACKAGES, installed once on a fresh machine
 deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null && echo 'package require tcltest 2' | tclsh 2>/dev/null || \
-	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl8.6 tcllib python3 python3-numpy python3-pytest >/dev/null)
+	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null && echo 'package require tcltest 2' | tclsh 2>/dev/null || \
+	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl8.6 tcllib python3 python3-numpy python3-scipy python3-pytest >/dev/null)
 
 # NETLISTS
 netlist:
@@ -39,6 +39,17 @@ ring-drift: netlist
 	signoff sim signoff/becil.toml ring_free --corner typ --at vdd=1.14,1.2,1.26 -j 1 | tee runs/ring_drift.txt
 	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
 
+# MODEL TABLES for the logic bench, one corner (model-tables-typ, -slow, -fast)
+model-tables: model-tables-typ model-tables-slow model-tables-fast
+
+model-tables-%: netlist
+	signoff sim signoff/becil.toml model_blocks --corner $* -j 1 --out build/signoff/model_$* | tee runs/model_$*.txt
+	{ echo; echo 'All figures as the bench printed them:'; \
+	  grep -E '^[a-z_0-9]+ = ' build/signoff/model_$*/spec/model_blocks/$*/command.log; } >> runs/model_$*.txt
+	rm -rf tests/cases/model_$*
+	mkdir -p tests/cases
+	cp -r build/signoff/model_$*/spec/model_blocks/$*/tables tests/cases/model_$*
+
 # TESTS
 test: deps
 	tclsh tests/all.tcl
@@ -52,6 +63,7 @@ signoff: netlist
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py
+	$(PYTHON) scripts/plot_model.py
 
 clean:
 	rm -rf build

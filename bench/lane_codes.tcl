@@ -197,7 +197,6 @@ proc lane_codes::clock_path {dir header cells timing sel detune trims tag} {
         puts $fh "Xload$k vref vref ck$k 0 0 0 0 0 vdd_rx op$k on$k vdd_rx 0 slicer"
         incr k
     }
-    puts $fh "Xw_extra ck0 0 cparasitic C=20f"
     puts $fh ".control"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"

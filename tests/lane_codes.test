@@ -5,6 +5,7 @@ set bench [file join [file dirname [file dirname [file normalize [info script]]]
 source [file join $bench measure.tcl]
 source [file join $bench spice_run.tcl]
 source [file join $bench lane_codes.tcl]
+source [file join $bench blocks.tcl]
 
 # PHASE ARITHMETIC
 test circular-mean-wrap {times either side of the wrap average to the wrap} -body {
@@ -35,5 +36,102 @@ test pwl-bits {a stream of bits becomes edges at the bit boundaries} -body {
 test code-bits {codes come out LSB first} -body {
     list [spice::code_bits 6 4] [spice::code_bits 128 8]
 } -result {{0 1 1 0} {0 0 0 0 0 0 0 1}}
+
+# BLOCK SIMULATION HELPERS
+test code-pwl-schedule {a code bit follows its schedule with 50 ps edges} -body {
+    list [blocks::code_pwl {0 0 1e-8 3 2e-8 129} 0] [blocks::code_pwl {0 0 1e-8 3 2e-8 129} 7] \
+        [blocks::code_pwl {0 5 1e-8 5} 2]
+} -result {{PWL(0 0 1.0000e-08 0 1.0050e-08 {vdd})} {PWL(0 0 2.0000e-08 0 2.0050e-08 {vdd})} {PWL(0 {vdd})}}
+
+test code-pwl-falling {a bit that clears falls at its step} -body {
+    blocks::code_pwl {0 1 1e-9 0} 0
+} -result {PWL(0 {vdd} 1.0000e-09 {vdd} 1.0500e-09 0)}
+
+test manifest-lines {a manifest holds one name and value a line} -setup {
+    set path [makeFile {} manifest.txt]
+} -body {
+    blocks::write_manifest $path [dict create ui_ps 500.0 corner typ]
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set text
+} -cleanup {
+    removeFile manifest.txt
+} -result "ui_ps 500.0\ncorner typ\n"
+
+proc write_delay_table {path shift} {
+    # 1 V square wave on in, out the same wave shift later, 10 ps rows
+    set fh [open $path w]
+    puts $fh " time v(in) v(out128)"
+    for {set i 0} {$i <= 1200} {incr i} {
+        set t [expr {$i * 10e-12}]
+        set in [expr {fmod($t, 2e-9) < 1e-9 ? 1.0 : 0.0}]
+        set out [expr {$t >= $shift && fmod($t - $shift, 2e-9) < 1e-9 ? 1.0 : 0.0}]
+        puts $fh "$t $in $out"
+    }
+    close $fh
+}
+
+test mean-delay-known {delay of a shifted square wave, tight to a few ps} -setup {
+    set path [makeFile {} delay.txt]
+    write_delay_table $path 1.47e-9
+} -body {
+    expr {abs([blocks::mean_delay $path out128 1.0] - 1.47e-9) < 6e-12}
+} -cleanup {
+    removeFile delay.txt
+} -result 1
+
+test mean-delay-short {a shift under a period is not taken for the next edge} -setup {
+    set path [makeFile {} delay.txt]
+    write_delay_table $path 0.3e-9
+} -body {
+    expr {abs([blocks::mean_delay $path out128 1.0] - 0.3e-9) < 6e-12}
+} -cleanup {
+    removeFile delay.txt
+} -result 1
+
+test mean-delay-missing {a missing table fails} -body {
+    blocks::mean_delay /nonexistent/trims.txt out128 1.2
+} -returnCodes error -match glob -result {*no table*}
+
+test mean-delay-no-column {a table without the buffer's column fails} -setup {
+    set path [makeFile {} delay.txt]
+    write_delay_table $path 1e-9
+} -body {
+    blocks::mean_delay $path out64 1.0
+} -cleanup {
+    removeFile delay.txt
+} -returnCodes error -match glob -result {*no column v(out64)*}
+
+test clock-receiver-loads {every slicer clock carries its wire, slicer and latch, and ck0 nothing more} -setup {
+    set path [makeFile {} receiver.sp]
+} -body {
+    set fh [open $path w]
+    blocks::clock_receiver $fh
+    close $fh
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    list [regexp -all -line {^Xslice\d ck|^Xslice\d vref vref ck\d } $text] [regexp -all -line {^Xw_ck\d ck\d 0 cparasitic C=6f$} $text] \
+        [regexp -all {ck0 0 cparasitic} $text] [regexp -all -line {^Xlatch\d } $text]
+} -cleanup {
+    removeFile receiver.sp
+} -result {4 4 1 4}
+
+test write-bits {streams become strings of digits and times picoseconds} -setup {
+    set path [makeFile {} bits.txt]
+} -body {
+    blocks::write_bits $path {1 0 1} {0 0 1} {1 1 0} 100e-9 182e-9
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set text
+} -cleanup {
+    removeFile bits.txt
+} -result "victim 101\nneighbour_a 001\nneighbour_b 110\nwindow_start_ps 100000.0\nwindow_stop_ps 182000.0\n"
+
+test write-bits-garbled {a stream with another value fails} -body {
+    blocks::write_bits /tmp/unused.txt {1 0 2} {0} {1} 0 1
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
 
 cleanupTests

@@ -1,0 +1,1 @@
+"""Peak-distortion model of the Becil lane."""

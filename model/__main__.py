@@ -1,0 +1,92 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import budget as budgets
+from . import tables
+from .eye import waveform
+from .io import InputError, get_number, read_pairs
+from .blocks import read_pulses
+from .waveform import eye_height
+
+
+def command_tables(options):
+    model = tables.build(options.inputs)
+    tables.write(model, options.outdir)
+
+
+def command_pick(options):
+    codes = budgets.pick(tables.read(options.tables))
+    for name, value in codes.items():
+        print(f"{name} {value}")
+
+
+def command_budget(options):
+    model = tables.build(options.inputs)
+    codes = budgets.read_codes(options.codes)
+    for name, value in budgets.budget(options.inputs, codes, model):
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def read_bits(path):
+    values = read_pairs(path)
+    streams = {}
+    for name in ("victim", "neighbour_a", "neighbour_b"):
+        if name not in values or not set(values[name]) <= {"0", "1"}:
+            raise InputError(f"{path}: {name} must be a string of 0 and 1")
+        streams[name] = [int(c) for c in values[name]]
+    start = get_number(values, "window_start_ps", path)
+    stop = get_number(values, "window_stop_ps", path)
+    return streams, start, stop
+
+
+def lane_eye(inputs, bits_path, step=5.0):
+    """Pad eye (V) of the lane's own bit streams built from the pad pulse responses,
+    measured as the lane bench measures the transistor pad."""
+    pulses, baseline, _, ui, manifest = read_pulses(inputs, "v(rx_pad_d)")
+    streams, start, stop = read_bits(bits_path)
+    vtt = get_number(manifest, "vtt", "pulses.manifest")
+    times = np.arange(0.0, stop + step / 2, step)
+    bit = {name: get_number(manifest, f"{name}_bit", "pulses.manifest")
+           for name in ("victim", "neighbour_a", "neighbour_b")}
+    v = baseline + waveform(pulses["victim"], streams["victim"], bit["victim"], ui, times)
+    v += waveform(pulses["a"], streams["neighbour_a"], bit["neighbour_a"], ui, times)
+    v += waveform(pulses["b"], streams["neighbour_b"], bit["neighbour_b"], ui, times)
+    return eye_height(times, v, ui, vtt, start, stop)
+
+
+def command_lane_eye(options):
+    print(f"eye_mv = {lane_eye(options.inputs, options.bits) * 1e3:.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    sub = parser.add_subparsers(dest="command", required=True)
+    p = sub.add_parser("tables", help="write the five tables of the logic bench")
+    p.add_argument("inputs")
+    p.add_argument("outdir")
+    p.set_defaults(run=command_tables)
+    p = sub.add_parser("pick", help="codes from the tables alone")
+    p.add_argument("tables")
+    p.set_defaults(run=command_pick)
+    p = sub.add_parser("budget", help="horizontal opening, tracking and drift at the given codes")
+    p.add_argument("inputs")
+    p.add_argument("codes")
+    p.set_defaults(run=command_budget)
+    p = sub.add_parser("lane_eye", help="model pad eye of the lane's bit streams")
+    p.add_argument("inputs")
+    p.add_argument("bits")
+    p.set_defaults(run=command_lane_eye)
+    options = parser.parse_args(argv)
+    try:
+        options.run(options)
+    except InputError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

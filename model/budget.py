@@ -1,0 +1,250 @@
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks
+from . import eye as eyes
+from . import jitter
+from .io import InputError, read_pairs
+from .waveform import wrap
+
+UI_PS = 500.0
+PERIOD_PS = 2000.0
+BER = 1e-12
+RJ_RMS_UI = 0.02
+SJ_PP_UI = 0.2
+SJ_HZ = 20e6
+MISMATCH_UI = 5
+
+
+def read_codes(path):
+    codes = read_pairs(path)
+    if codes.get("status", "DONE") != "DONE":
+        raise InputError(f"{path}: training ended in {codes['status']} ({codes.get('flags', 'no flags')})")
+    result = {}
+    for name in ["phase_sel", "detune"] + [f"trim{k}" for k in range(4)] + [f"clk_trim{k}" for k in range(4)]:
+        if name not in codes:
+            raise InputError(f"{path}: no {name}")
+        try:
+            result[name] = int(codes[name])
+        except ValueError:
+            raise InputError(f"{path}: {name} is not an integer") from None
+    limits = {"phase_sel": 3, "detune": 127, **{f"trim{k}": 63 for k in range(4)},
+              **{f"clk_trim{k}": 255 for k in range(4)}}
+    for name, high in limits.items():
+        if not 0 <= result[name] <= high:
+            raise InputError(f"{path}: {name} = {result[name]} is out of range")
+    return result
+
+
+def phase_row(phases, sel, detune):
+    for row in phases:
+        if row[0] == sel and row[1] == detune:
+            return row
+    raise InputError(f"no phase entry for phase_sel {sel}, detune {detune}")
+
+
+def largest_step(phases):
+    """Largest gap between neighbouring locked phases of slicer 0's clock around the period."""
+    locked = np.sort([row[4][0] % PERIOD_PS for row in phases if row[2] == 0])
+    if locked.size < 2:
+        raise InputError("fewer than two locked settings")
+    gaps = np.diff(np.concatenate((locked, [locked[0] + PERIOD_PS])))
+    return float(gaps.max())
+
+
+def sampling_errors(times, trims, clk_trims, centre):
+    """Each slicer's sampling instant against the eye centre, ps, wrapped on one UI."""
+    return [float(wrap(t + trims[c] - centre, UI_PS)) for t, c in zip(times, clk_trims)]
+
+
+def opening_centre(inner, level):
+    """Middle of the opening about the eye's maximum, ps after the clock crossing."""
+    count = inner.size
+    peak = int(np.argmax(inner))
+    left = right = 0
+    while right < count and inner[(peak + right + 1) % count] > level:
+        right += 1
+    while left < count and inner[(peak - left - 1) % count] > level:
+        left += 1
+    return (peak + (right - left) / 2) % count
+
+
+def duty_residue(edges):
+    """Difference between the mean even and odd periods of a clock, ps."""
+    periods = np.diff(np.sort(edges))
+    if periods.size < 2:
+        raise InputError("too few clock periods for the duty-cycle residue")
+    return float(abs(periods[0::2].mean() - periods[1::2].mean()))
+
+
+def transfer(inputs):
+    """Jitter transfer from the step and the sine of the jitter run."""
+    values, pad, clock = blocks.jitter_run(inputs)
+    step_at = values["step_ps"]
+    sine_at = values["sine_ps"]
+    pad, pad_deviation = jitter.edge_deviation(pad, PERIOD_PS / 2, step_at)
+    moved = np.nonzero((pad > step_at) & (pad_deviation > values["step_size_ps"] / 2))[0]
+    if moved.size == 0:
+        raise InputError("jitter run: the pad clock did not step")
+    pad_step = pad[moved[0]]
+    held = (pad > pad_step + 2000) & (pad < sine_at)
+    step = pad_deviation[held].mean()
+    clock, clock_deviation = jitter.edge_deviation(clock, PERIOD_PS, step_at)
+    after = (clock > pad_step) & (clock < sine_at)
+    if after.sum() < 5:
+        raise InputError("jitter run: too few clock edges after the step")
+    times = (clock[after] - pad_step) * 1e-12
+    response = clock_deviation[after] / step
+    frequencies = np.arange(0.5e6, 250e6 + 1, 0.5e6)
+    gain = jitter.transfer_from_step(times, response, frequencies)
+    tracking = jitter.corner(frequencies, gain)
+    delay = jitter.group_delay_dc(times, response)
+
+    # sine check, after one period of settling
+    f = values["sine_mhz"] * 1e6
+    start = sine_at + 1e12 / f
+    pad_phasor = jitter.sine_phasor(pad[pad > start] * 1e-12, pad_deviation[pad > start], f)
+    clock_phasor = jitter.sine_phasor(clock[clock > start] * 1e-12, clock_deviation[clock > start], f)
+    sine_gain = clock_phasor / pad_phasor
+    step_gain = jitter.transfer_from_step(times, response, [f])[0]
+
+    quiet = np.concatenate((clock[clock < step_at], clock[(clock > pad_step + 20000) & (clock < sine_at)]))
+    segments = [clock[clock < step_at], clock[(clock > pad_step + 20000) & (clock < sine_at)]]
+    residues = [duty_residue(s) for s in segments if s.size >= 3]
+    if not residues or quiet.size < 3:
+        raise InputError("jitter run: too few quiet clock edges for the duty-cycle residue")
+    return {
+        "times": times, "response": response, "frequencies": frequencies, "gain": gain,
+        "tracking_hz": tracking, "delay_s": delay, "settled": float(response[-1]),
+        "sine_gain": sine_gain, "step_gain": step_gain, "sine_hz": f,
+        "duty_ps": max(residues),
+    }
+
+
+def width_ui(open_ps, terms):
+    """Opening at the decision level less every timing term (all in UI)."""
+    return open_ps / UI_PS - sum(terms.values())
+
+
+def budget(inputs, codes, model):
+    """Every term of the horizontal opening and the drift figures, as (name, value) pairs."""
+    corner = read_pairs(Path(inputs) / "corner.manifest")
+    t, inner = model["eye"]
+    offsets = model["offsets"]
+    trims = model["trims"]
+    params = model["params"]
+    sensitivity = params["sensitivity_uv"] * 1e-6
+    residual = max(abs(offsets[k, codes[f"trim{k}"]]) for k in range(4))
+    level = 2 * (residual + sensitivity)
+    open_ps = eyes.opening(model["eye_raw"][1], level, 1.0)
+    centre = opening_centre(inner, level)
+
+    sel, detune = codes["phase_sel"], codes["detune"]
+    row = phase_row(model["phases"], sel, detune)
+    if row[2] != 0:
+        raise InputError(f"phase_sel {sel}, detune {detune} is not locked 1:1 in the tables")
+    errors = sampling_errors(row[4], trims, [codes[f"clk_trim{k}"] for k in range(4)], centre)
+
+    h = transfer(inputs)
+    tracking = h["tracking_hz"]
+    lag = 1 / (2 * np.pi * tracking) if tracking else 0.0
+    transport = h["delay_s"] - lag
+    gain_20 = jitter.transfer_from_step(h["times"], h["response"], [SJ_HZ])[0]
+    ring_20 = gain_20 * np.exp(2j * np.pi * SJ_HZ * transport)
+
+    q = jitter.q_factor(BER)
+    terms = {
+        "rj_ui": 2 * q * RJ_RMS_UI,
+        "correlated_ui": jitter.correlated_residual(ring_20, SJ_HZ, MISMATCH_UI * UI_PS * 1e-12, SJ_PP_UI),
+        "half_step_ui": largest_step(model["phases"]) / 2 / UI_PS,
+        "skew_ui": 2 * max(abs(e) for e in errors) / UI_PS,
+        "duty_ui": h["duty_ps"] / UI_PS,
+        # opening lost to the slicer's sampling function, which the tables' eye already holds
+        "aperture_ui": (open_ps - eyes.opening(inner, level, 1.0)) / UI_PS,
+    }
+    width = width_ui(open_ps, terms)
+
+    figures = [("corner", corner.get("corner", "?")), ("width_ui", width),
+               ("tracking_mhz", tracking / 1e6 if tracking else 250.0),
+               ("opening_ui", open_ps / UI_PS), ("isi_xtalk_ui", 1 - open_ps / UI_PS)]
+    figures += list(terms.items())
+    figures += [
+        ("q", q), ("eye_mv", inner.max() * 1e3), ("eye_centre_ps", centre),
+        ("offset_residual_mv", residual * 1e3), ("sensitivity_mv", sensitivity * 1e3),
+        ("aperture_ps", params["aperture_ps"]), ("sampling_centroid_ps", params["sampling_centroid_ps"]),
+        ("sampling_area", params["sampling_area"]), ("duty_ps", h["duty_ps"]),
+        ("skew_ps", max(abs(e) for e in errors)), ("largest_step_ps", 2 * terms["half_step_ui"] * UI_PS),
+        ("clock_delay_ns", h["delay_s"] * 1e9), ("ring_lag_ns", lag * 1e9), ("transport_ns", transport * 1e9),
+        ("mismatch_ui", transport / (UI_PS * 1e-12)),
+        ("correlated_lane_ui", SJ_PP_UI * abs(1 - gain_20)),
+        ("step_settled", h["settled"]),
+        ("sine_mhz", h["sine_hz"] / 1e6), ("sine_gain", abs(h["sine_gain"])), ("step_gain", abs(h["step_gain"])),
+        ("sine_check_pct", 100 * abs(h["sine_gain"] - h["step_gain"]) / abs(h["step_gain"])),
+    ]
+
+    # drift that a trained lane tolerates
+    vdd = float(corner["vdd"])
+    d = blocks.drift(inputs, vdd)
+    slope = phase_slope(model["phases"], sel, detune)
+    ps_per_mhz = slope / d["dac_mhz_per_code"]
+    clock_per_c = ps_per_mhz * d["ring_mhz_per_c"] + d["buf_ps_per_c"]
+    clock_per_v = ps_per_mhz * d["ring_mhz_per_v"] + d["buf_ps_per_v"]
+    margin = max(0.0, width) * UI_PS / 2
+    figures += [
+        ("ring_mhz_per_c", d["ring_mhz_per_c"]), ("ring_mhz_per_v", d["ring_mhz_per_v"]),
+        ("dac_mhz_per_code", d["dac_mhz_per_code"]), ("locked_ps_per_mhz", ps_per_mhz),
+        ("clk_buf_mid_ps", d["buf_delay_ps"]), ("clk_buf_other_ps", d["buf_delay_other_ps"]),
+        ("clk_buf_other_c", d["other_temp_c"]),
+        ("clk_buf_ps_per_c", d["buf_ps_per_c"]), ("clk_buf_ps_per_v", d["buf_ps_per_v"]),
+        ("clock_ps_per_c", clock_per_c), ("clock_ps_per_v", clock_per_v),
+        ("margin_ps", margin),
+        ("drift_c", margin / abs(clock_per_c) if clock_per_c else float("inf")),
+        ("drift_mv", 1000 * margin / abs(clock_per_v) if clock_per_v else float("inf")),
+    ]
+    return figures
+
+
+def phase_slope(phases, sel, detune, span=4):
+    """ps of slicer 0's locked phase a detune code about detune, from the table."""
+    rows = {row[1]: row for row in phases if row[0] == sel and row[2] == 0}
+    low = max((c for c in rows if detune - span <= c < detune), default=None)
+    high = min((c for c in rows if detune < c <= detune + span), default=None)
+    if low is None and high is None:
+        raise InputError("no locked neighbour of the trained code for the phase slope")
+    low = detune if low is None else low
+    high = detune if high is None else high
+    return float(wrap(rows[high][4][0] - rows[low][4][0], PERIOD_PS)) / (high - low)
+
+
+def pick(contract):
+    """Codes from the tables alone: the locked setting whose slicer-0 sample is
+    nearest the eye centre, then each slicer's trims."""
+    eye = contract["eye"]
+    centre = float(np.argmax(eye))
+    offset = contract["offset"]
+    trims = [int(np.argmin(np.abs(offset[k]))) for k in range(4)]
+    best = None
+    locked = {}
+    for sel, detune, state, *_ in contract["phase"]:
+        if state == 0:
+            locked.setdefault(sel, []).append(detune)
+    for sel, detune, state, mhz, *times in contract["phase"]:
+        if state != 0:
+            continue
+        middle = (min(locked[sel]) + max(locked[sel])) / 2
+        key = (round(abs(float(wrap(times[0] - centre, UI_PS))), 1), abs(detune - middle))
+        if best is None or key < best[0]:
+            best = (key, sel, detune, times)
+    if best is None:
+        raise InputError("no locked setting in the tables")
+    _, sel, detune, times = best
+    codes = {"phase_sel": sel, "detune": detune}
+    for k in range(4):
+        codes[f"trim{k}"] = trims[k]
+    for k in range(4):
+        target = -float(wrap(times[k] - centre, UI_PS))
+        codes[f"clk_trim{k}"] = int(np.argmin(np.abs(contract["trim"] - target)))
+    codes["status"] = "DONE"
+    codes["flags"] = "none"
+    return codes

@@ -1,0 +1,223 @@
+import numpy as np
+import pytest
+
+from model import blocks, tables
+from model import budget as budgets
+from model.__main__ import main
+from model.io import InputError
+
+
+def write_offsets(path, values):
+    codes = [0, 8, 16, 24, 31, 32, 40, 48, 56, 63]
+    with open(path / "offsets.txt", "w") as out:
+        for k in range(4):
+            for code, value in zip(codes, values):
+                out.write(f"{k} {code} {value}\n")
+
+
+def test_offset_table_through_the_measured_codes(tmp_path):
+    values = [-0.05 + 0.0016 * c for c in [0, 8, 16, 24, 31, 32, 40, 48, 56, 63]]
+    write_offsets(tmp_path, values)
+    table = blocks.offset_table(tmp_path)
+    assert table.shape == (4, 64)
+    assert table[2, 40] == pytest.approx(values[6])
+    assert table[1, 4] == pytest.approx(-0.05 + 0.0016 * 4)
+    assert np.all(np.diff(table, axis=1) > 0)
+
+
+def test_offset_table_falling_or_short(tmp_path):
+    write_offsets(tmp_path, [0.05 - 0.0016 * c for c in [0, 8, 16, 24, 31, 32, 40, 48, 56, 63]])
+    with pytest.raises(InputError):
+        blocks.offset_table(tmp_path)
+    (tmp_path / "offsets.txt").write_text("0 0 0.1\n0 63 0.2\n")
+    with pytest.raises(InputError):
+        blocks.offset_table(tmp_path)
+
+
+def edges(start, period, count):
+    return start + period * np.arange(count)
+
+
+def test_classify_locked():
+    references = edges(300.0, 4000.0, 10)
+    clocks = [edges(300.0 + 700 + 500 * k, 2000.0, 20) for k in range(4)]
+    state, mhz, times = blocks.classify(clocks, 10000, 18000, references)
+    assert state == 0 and mhz == 500.0
+    assert times == pytest.approx([700, 1200, 1700, 200])
+
+
+def test_classify_free_ratio_and_stopped():
+    references = edges(0.0, 4000.0, 10)
+    free = [edges(0.0, 1900.0, 20)] * 4
+    assert blocks.classify(free, 10000, 18000, references)[:2] == (1, pytest.approx(1e6 / 1900))
+    half = [edges(0.0, 4000.0, 10)] * 4
+    assert blocks.classify(half, 8000, 24000, references)[:2] == (2, pytest.approx(250.0))
+    none = [np.array([])] * 4
+    assert blocks.classify(none, 0, 8000, references)[0] == 3
+
+
+def sweep(value):
+    points = {}
+    for sel in range(4):
+        for code in [0, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 127]:
+            points[(sel, code)] = value(sel, code)
+    return points
+
+
+def test_phase_table_interpolates_across_the_wrap():
+    def value(sel, code):
+        if code == 8:
+            return (0, 500.0, [1990.0, 490.0, 990.0, 1490.0])
+        if code == 16:
+            return (0, 500.0, [30.0, 530.0, 1030.0, 1530.0])
+        return (1, 450.0 + code, [0.0] * 4)
+    rows = blocks.phase_table(sweep(value))
+    assert len(rows) == 512
+    sel, code, state, mhz, times = rows[12]
+    assert (state, times[0]) == (0, pytest.approx(10.0))
+    # nearer the unlocked sample at 0 than the locked one at 8
+    assert rows[3][2] == 1 and rows[3][3] == pytest.approx(450.0)
+    assert rows[5][2] == 0
+    assert rows[4][2] == 1
+
+
+def test_phase_table_needs_both_ends():
+    points = sweep(lambda sel, code: (1, 400.0, [0.0] * 4))
+    del points[(2, 127)]
+    with pytest.raises(InputError):
+        blocks.phase_table(points)
+
+
+@pytest.mark.parametrize("times", [((0.60, 0.62), (0.40, 0.41)), ((0.62, 0.60), (0.41, 0.40))])
+def test_sensitivity_takes_the_slowest_slicer(times):
+    resolve = {2.0: list(times[0]), 20.0: list(times[1])}
+    mv, tau = blocks.sensitivity(resolve, 0.7)
+    assert tau == pytest.approx(0.21 / np.log(10))
+    assert mv == pytest.approx(2.0 * np.exp(-(0.7 - 0.62) / tau))
+
+
+def synthetic_model():
+    t = np.arange(500)
+    phases = []
+    for sel in range(4):
+        for code in range(128):
+            if 20 <= code < 100:
+                phases.append((sel, code, 0, 500.0, [(sel * 500 + code * 4 + 500 * k) % 2000 for k in range(4)]))
+            else:
+                phases.append((sel, code, 1, 400.0 + code, [0.0] * 4))
+    return {"eye": (t, (0.1 - 0.0005 * np.abs(t - 240.0))),
+            "offsets": np.tile(np.linspace(-0.05, 0.05, 64), (4, 1)),
+            "trims": np.arange(256) * 3.0 - 384.0,
+            "phases": phases,
+            "params": {"noise_uv": 600, "sensitivity_uv": 1200, "relock_ns": 6.0, "corner": "made_up"}}
+
+
+def test_contract_round_trip_and_pick(tmp_path):
+    tables.write(synthetic_model(), tmp_path)
+    lines = (tmp_path / "phase.txt").read_text().splitlines()
+    assert len(lines) == 512 and lines[0].startswith("0 0 1 400.00 0 0 0 0")
+    assert (tmp_path / "trim.txt").read_text().splitlines()[128] == "128 0.00"
+    assert len((tmp_path / "eye.txt").read_text().splitlines()) == 500
+    contract = tables.read(tmp_path)
+    codes = budgets.pick(contract)
+    assert codes["status"] == "DONE"
+    sel, detune = codes["phase_sel"], codes["detune"]
+    t0 = (sel * 500 + detune * 4) % 500
+    assert abs(t0 - 240) <= 2
+    trim0 = contract["trim"][codes["clk_trim0"]]
+    assert abs((t0 + trim0 - 240 + 250) % 500 - 250) <= 1.5
+
+
+def test_contract_read_rejects_bad_files(tmp_path):
+    tables.write(synthetic_model(), tmp_path)
+    lines = (tmp_path / "eye.txt").read_text().splitlines()
+    (tmp_path / "eye.txt").write_text("\n".join(lines[1:] + lines[:1]) + "\n")
+    with pytest.raises(InputError):
+        tables.read(tmp_path)
+    tables.write(synthetic_model(), tmp_path)
+    (tmp_path / "params.txt").write_text("noise_uv 600\n")
+    with pytest.raises(InputError):
+        tables.read(tmp_path)
+
+
+def test_codes_file(tmp_path):
+    path = tmp_path / "codes.txt"
+    good = "phase_sel 1\ndetune 40\n" + "".join(f"trim{k} 30\nclk_trim{k} 128\n" for k in range(4))
+    path.write_text(good + "status DONE\nflags none\n")
+    assert budgets.read_codes(path)["detune"] == 40
+    path.write_text(good + "status FAIL\nflags no_eye\n")
+    with pytest.raises(InputError):
+        budgets.read_codes(path)
+    path.write_text(good.replace("detune 40", "detune 200"))
+    with pytest.raises(InputError):
+        budgets.read_codes(path)
+    path.write_text(good.replace("trim2 30\n", ""))
+    with pytest.raises(InputError):
+        budgets.read_codes(path)
+
+
+def test_command_line_fails_on_missing_inputs(tmp_path, capsys):
+    assert main(["tables", str(tmp_path / "none"), str(tmp_path / "out")]) == 1
+    assert "model:" in capsys.readouterr().err
+    assert main(["pick", str(tmp_path)]) == 1
+
+
+def write_pulse_run(folder, height=0.4, xtalk=0.0):
+    """A bench run with a square one-UI victim bit and square neighbour bits."""
+    ui, launch = 500.0, 3000.0
+    times = np.arange(0.0, 38001.0, 5.0)
+    victim_start = launch + 16 * ui + 1200.0
+
+    def square(start, level):
+        return np.where((times >= start) & (times < start + ui), level, 0.0)
+
+    data = 0.35 + square(victim_start, height) + square(launch + 40 * ui + 100.0, xtalk) + square(launch + 56 * ui + 100.0, -xtalk)
+    clock = 0.6 + 0.3 * np.sign(np.sin(2 * np.pi * (times - 140.0) / 4000.0))
+    with open(folder / "pulses.txt", "w") as out:
+        out.write(" time v(rx_pad_d) v(in0) v(rx_pad_c)\n")
+        for row in zip(times * 1e-12, data, data, clock):
+            out.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    (folder / "pulses.manifest").write_text(
+        f"ui_ps {ui}\nvtt 0.6\nvictim_ps {launch + 16 * ui}\nvictim_bit 16\n"
+        f"neighbour_a_ps {launch + 40 * ui}\nneighbour_a_bit 40\n"
+        f"neighbour_b_ps {launch + 56 * ui}\nneighbour_b_bit 56\nstop_ps {launch + 70 * ui}\n")
+
+
+def test_lane_eye_of_square_pulses(tmp_path):
+    from model.__main__ import lane_eye
+    write_pulse_run(tmp_path)
+    rng = np.random.default_rng(3)
+    streams = {name: "".join(str(b) for b in rng.integers(0, 2, 360)) for name in ("victim", "neighbour_a", "neighbour_b")}
+    bits = tmp_path / "bits.txt"
+    bits.write_text("".join(f"{name} {value}\n" for name, value in streams.items())
+                    + "window_start_ps 100000\nwindow_stop_ps 182000\n")
+    assert lane_eye(tmp_path, bits) == pytest.approx(0.4)
+    write_pulse_run(tmp_path, xtalk=0.05)
+    # each neighbour can move either level by 50 mV
+    assert lane_eye(tmp_path, bits) == pytest.approx(0.3)
+
+
+def test_peak_eye_of_square_pulses(tmp_path):
+    write_pulse_run(tmp_path, xtalk=0.05)
+    t, inner = blocks.eye_against_clock(tmp_path)
+    assert inner.max() == pytest.approx(0.4 - 0.1)
+
+
+def test_lane_eye_garbled_bits(tmp_path):
+    from model.__main__ import lane_eye
+    write_pulse_run(tmp_path)
+    bits = tmp_path / "bits.txt"
+    bits.write_text("victim 0120\nneighbour_a 0\nneighbour_b 1\nwindow_start_ps 0\nwindow_stop_ps 1000\n")
+    with pytest.raises(InputError):
+        lane_eye(tmp_path, bits)
+    bits.write_text("victim 010\nneighbour_a 0\nwindow_start_ps 0\nwindow_stop_ps 1000\n")
+    with pytest.raises(InputError):
+        lane_eye(tmp_path, bits)
+
+
+def test_sampling_function_stack():
+    grid, weights, area = blocks.sampling_function({2.0: (0.0, 100.0), 4.0: (35.0, 65.0), 8.0: None}, 10.0)
+    assert weights.sum() == pytest.approx(1.0)
+    assert area == pytest.approx((2 * 110 + 2 * 40) / 1000)
+    assert (grid * weights).sum() == pytest.approx(49.5)
+    assert weights[grid == 40.0][0] == pytest.approx(2 * weights[grid == 10.0][0])
