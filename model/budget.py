@@ -83,7 +83,7 @@ def transfer(inputs):
     values, pad, clock = blocks.jitter_run(inputs)
     step_at = values["step_ps"]
     sine_at = values["sine_ps"]
-    pad, pad_deviation = jitter.edge_deviation(pad, PERIOD_PS / 2, step_at)
+    pad, pad_deviation = jitter.edge_deviation(pad, PERIOD_PS, step_at)
     moved = np.nonzero((pad > step_at) & (pad_deviation > values["step_size_ps"] / 2))[0]
     if moved.size == 0:
         raise InputError("jitter run: the pad clock did not step")

@@ -16,6 +16,8 @@ def edge_deviation(edges, period, reference_stop):
     edges = np.sort(np.asarray(edges, dtype=float))
     if edges.size < 6:
         raise InputError("too few edges for a phase response")
+    if np.any(np.abs(np.diff(edges) - period) > period / 2):
+        raise InputError("an edge is missing or extra, so the edges are not on one grid")
     n = np.arange(edges.size)
     residual = edges - n * period
     before = edges < reference_stop

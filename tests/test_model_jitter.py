@@ -69,9 +69,11 @@ def test_edge_deviation_grid_by_parity():
     assert np.allclose(deviation[8:], 20.0)
 
 
-def test_edge_deviation_too_few():
+def test_edge_deviation_too_few_or_missing():
     with pytest.raises(InputError):
         jitter.edge_deviation([0.0, 2000.0], 2000, 1000)
+    with pytest.raises(InputError):
+        jitter.edge_deviation([0.0, 2000.0, 4000.0, 8000.0, 10000.0, 12000.0, 14000.0], 2000, 5000)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -92,22 +94,21 @@ def test_sampling_errors_worst(errors):
 
 
 def write_jitter_run(folder, alternate=0.0, a=0.3, step=20.0, sine_peak=20.0):
-    """Pad edges every 1 ns on a 2 ns grid of the ring, and slicer 0's clock as a
-    first-order tracker with one update a 2 ns period; odd clock edges moved by
+    """Pad edges of a 250 MHz clock (one every 2 ns), and slicer 0's clock as a
+    first-order tracker with one update an edge; odd clock edges moved by
     alternate ps."""
     step_at, sine_at, stop = 108000.0, 138000.0, 168000.0
     frequency = 100e6
     pad, clock = [], []
     y = 0.0
-    for n in range(int(96000 / 1000), int(stop / 1000)):
-        t = n * 1000.0 + 300.0
+    for n in range(int(96000 / 2000), int(stop / 2000)):
+        t = n * 2000.0 + 300.0
         x = (step if t >= step_at else 0.0)
         if t >= sine_at:
             x += sine_peak * np.sin(2 * np.pi * frequency * (t - sine_at) * 1e-12)
         pad.append(t + x)
-        if n % 2 == 0:
-            y = a * y + (1 - a) * x
-            clock.append(t + 1500.0 + y + (alternate if (n // 2) % 2 else 0.0))
+        y = a * y + (1 - a) * x
+        clock.append(t + 1500.0 + y + (alternate if n % 2 else 0.0))
     grid = sorted({round(e + d, 3) for e in pad + clock for d in (-10.0, 10.0)} | {96000.0, stop})
 
     def square(edges, rising_only):
