@@ -134,4 +134,72 @@ test write-bits-garbled {a stream with another value fails} -body {
     blocks::write_bits /tmp/unused.txt {1 0 2} {0} {1} 0 1
 } -returnCodes error -match glob -result {*neither 0 nor 1*}
 
+# LOG PARSING OF THE CODE PICK
+# spice::run is replaced by one that writes a given log, so no simulator runs.
+proc fake_run {text} {
+    set ::fake_log $text
+    rename ::spice::run ::spice::run_real
+    proc ::spice::run {dir deck} {
+        set fh [open [file join $dir [file rootname $deck].log] w]
+        puts $fh $::fake_log
+        close $fh
+        return 1.5
+    }
+}
+proc real_run {} {
+    rename ::spice::run {}
+    rename ::spice::run_real ::spice::run
+}
+
+test free-mhz-known {ten periods over 20 ns read 500 MHz} -setup {
+    set dir [makeDirectory free]
+    fake_run "free_result 1.0e-8 3.0e-8"
+} -body {
+    set result [lane_codes::free_mhz $dir header.spice cells.spice 1.2 44]
+    list [format %.1f [dict get $result mhz]] [dict get $result cpu]
+} -cleanup {
+    real_run
+    removeDirectory free
+} -result {500.0 1.5}
+
+test free-mhz-dead {a ring with no edges fails} -setup {
+    set dir [makeDirectory free]
+    fake_run "no measure"
+} -body {
+    lane_codes::free_mhz $dir header.spice cells.spice 1.2 44
+} -cleanup {
+    real_run
+    removeDirectory free
+} -returnCodes error -match glob -result {*does not oscillate*}
+
+test trim-step-known {delay per code from codes 64 and 192} -setup {
+    set dir [makeDirectory trim]
+    fake_run "trim_step_result 1.25e-9 1.634e-9"
+} -body {
+    format %.3e [dict get [lane_codes::trim_step $dir header.spice cells.spice {vdd 1.2}] step]
+} -cleanup {
+    real_run
+    removeDirectory trim
+} -result 3.000e-12
+
+test trim-step-falling {a delay that falls with code fails} -setup {
+    set dir [makeDirectory trim]
+    fake_run "trim_step_result 1.69e-9 1.25e-9"
+} -body {
+    lane_codes::trim_step $dir header.spice cells.spice {vdd 1.2}
+} -cleanup {
+    real_run
+    removeDirectory trim
+} -returnCodes error -match glob -result {*does not rise*}
+
+test trim-step-garbled {a log without the result line fails} -setup {
+    set dir [makeDirectory trim]
+    fake_run "trim_step_result 1.2e-9"
+} -body {
+    lane_codes::trim_step $dir header.spice cells.spice {vdd 1.2}
+} -cleanup {
+    real_run
+    removeDirectory trim
+} -returnCodes error -match glob -result {*printed no delays*}
+
 cleanupTests
