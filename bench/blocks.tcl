@@ -377,9 +377,10 @@ proc blocks::phase_sweep {dir header cells timing inputs} {
 }
 
 # DRIFT
-# The free-running ring at one detune code and a clk_buf at code 128, at
-# vdd -5 %, vdd and +5 % in one deck, and again at a second temperature. The
-# first deck adds a ring at a second code for the DAC's MHz a code.
+# The free-running ring at one detune code with its clk_buf at code 128 and a
+# slicer, at vdd -5 %, vdd and +5 % in one deck, and again at a second
+# temperature. The first deck adds a ring at a second code for the DAC's MHz a
+# code.
 proc blocks::drift {dir header cells timing inputs} {
     variable drift_codes
     variable drift_step
@@ -401,7 +402,8 @@ proc blocks::drift {dir header cells timing inputs} {
         if {$run eq "base"} {
             lappend scales 1.0
         }
-        foreach scale $scales i {0 1 2 3} {
+        set i 0
+        foreach scale $scales {
             set supply [expr {$vdd * $scale}]
             set code [lindex $drift_codes [expr {$i == 3}]]
             puts $fh "Vdd$i vdd$i 0 $supply"
@@ -411,17 +413,14 @@ proc blocks::drift {dir header cells timing inputs} {
             }
             puts $fh "Xring$i 0 0 0 0 tune$i ph0_$i ph90_$i ph180_$i ph270_$i vdd$i 0 ilo"
             puts $fh "Xdac$i [join $nets { }] tune$i vdd$i 0 ilo_dac"
-            puts $fh "Xbufr$i ph0_$i vdd$i 0 0 0 0 0 0 0 ckr$i vdd$i 0 clk_buf"
-            puts $fh "Xw_ckr$i ckr$i 0 cparasitic C=6f"
-            puts $fh "Vin$i in_s$i 0 PULSE(0 $supply 1n 60p 60p [expr {$period / 2 - 60e-12}] $period)"
-            puts $fh "Rin$i in_s$i in$i 50"
-            puts $fh "Xbuf$i in$i 0 0 0 0 0 0 0 vdd$i out$i vdd$i 0 clk_buf"
-            puts $fh "Xw_out$i out$i 0 cparasitic C=6f"
-            puts $fh "Xload$i vref vref out$i 0 0 0 0 0 vdd$i op$i on$i vdd$i 0 slicer"
-            lappend vectors v(ph0_$i) v(in$i) v(out$i)
+            puts $fh "Xbuf$i ph0_$i vdd$i 0 0 0 0 0 0 0 ck$i vdd$i 0 clk_buf"
+            puts $fh "Xw_ck$i ck$i 0 cparasitic C=6f"
+            puts $fh "Xload$i vref vref ck$i 0 0 0 0 0 vdd$i op$i on$i vdd$i 0 slicer"
+            lappend vectors v(ph0_$i) v(ck$i)
             lappend rows $run $i $temperature $supply $code
+            incr i
         }
-        control $fh 40n 0 drift_$run.txt $vectors
+        control $fh 30n 0 drift_$run.txt $vectors
         close $fh
         set cpu [expr {$cpu + [spice::run $dir drift_$run.sp]}]
         set fh [open [file join $dir drift_$run.log]]

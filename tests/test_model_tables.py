@@ -229,12 +229,11 @@ def square_columns(times, period, delay, high):
 
 def write_drift_run(folder, rings, name):
     """rings: (index, supply, ring period ps, buffer delay ps) rows of one run."""
-    times = np.arange(0.0, 40000.0, 2.0)
+    times = np.arange(0.0, 30000.0, 2.0)
     columns = {}
     for i, supply, period, delay in rings:
         columns[f"v(ph0_{i})"] = square_columns(times, period, 100.0, supply)
-        columns[f"v(in{i})"] = square_columns(times, 2000.0, 1000.0, supply)
-        columns[f"v(out{i})"] = square_columns(times, 2000.0, 1000.0 + delay, supply)
+        columns[f"v(ck{i})"] = square_columns(times, period, 100.0 + delay, supply)
     names = list(columns)
     with open(folder / f"drift_{name}.txt", "w") as out:
         out.write(" time " + " ".join(names) + "\n")
@@ -247,7 +246,7 @@ def test_drift_figures(tmp_path):
                                (3, 1.2, 1800.0, 1470.0)], "base")
     write_drift_run(tmp_path, [(0, 1.2, 1950.0, 1490.0)], "other")
     (tmp_path / "drift.manifest").write_text("base 0 25 1.14 64\nbase 1 25 1.2 64\nbase 2 25 1.26 64\nbase 3 25 1.2 96\nother 0 45 1.2 64\n")
-    d = blocks.drift(tmp_path, 1.2)
+    d = blocks.drift(tmp_path, 1400.0)
     assert d["ring_mhz"] == pytest.approx(500.0, rel=1e-3)
     assert d["ring_mhz_per_c"] == pytest.approx((1e6 / 1950 - 500) / 20, rel=0.01)
     assert d["ring_mhz_per_v"] == pytest.approx((1e6 / 1900 - 1e6 / 2100) / 0.12, rel=0.01)
@@ -260,7 +259,7 @@ def test_drift_missing_run(tmp_path):
     write_drift_run(tmp_path, [(0, 1.2, 2000.0, 1470.0)], "base")
     (tmp_path / "drift.manifest").write_text("base 0 25 1.2 64\n")
     with pytest.raises(InputError):
-        blocks.drift(tmp_path, 1.2)
+        blocks.drift(tmp_path, 1400.0)
 
 
 def test_settling_time_of_a_decaying_phase():
