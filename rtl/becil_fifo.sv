@@ -1,0 +1,98 @@
+// Eight-entry dual-clock FIFO from a lane's ring clock to the common bit clock.
+module becil_fifo #(
+    parameter int START = 2               // synchronised fill; the real fill is then four or five
+) (
+    input  logic       wr_clk,
+    input  logic       rd_clk,
+    input  logic       rst_n,
+    input  logic       flush,             // asynchronous assert, released on both clocks
+    input  logic [7:0] wr_data,
+    output logic [7:0] rd_data,
+    output logic       rd_valid,
+    output logic       rd_clear,          // read side held in reset
+    output logic       underflow,         // sticky until the next flush
+    output logic       overflow
+);
+
+    // RESET, read side first
+    logic [1:0] rd_release;
+    logic       rd_hold;
+    assign rd_hold = !rst_n || flush;
+
+    always @(posedge rd_clk or posedge rd_hold)
+        if (rd_hold) rd_release <= 2'b00;
+        else         rd_release <= {rd_release[0], 1'b1};
+
+    assign rd_clear = !rd_release[1];
+
+    // The write side leaves reset only after the read side has, so the
+    // read always starts from an empty memory.
+    logic [1:0] wr_release;
+    always @(posedge wr_clk or posedge rd_clear)
+        if (rd_clear) wr_release <= 2'b00;
+        else          wr_release <= {wr_release[0], 1'b1};
+
+    logic wr_run, wr_clear;
+    assign wr_run   = wr_release[1];
+    assign wr_clear = !wr_release[1];
+
+    // WRITE SIDE
+    logic [7:0] memory [0:7];
+    logic [1:0] lap_tag [0:7];           // write lap of each entry
+    logic [4:0] wr_count;                 // address, then lap
+    logic [3:0] wr_gray;
+
+    always @(posedge wr_clk)
+        if (wr_run) memory[wr_count[2:0]] <= wr_data;
+
+    always @(posedge wr_clk or posedge wr_clear)
+        if (wr_clear) begin
+            wr_count <= '0;
+            wr_gray  <= '0;
+            for (int i = 0; i < 8; i++) lap_tag[i] <= 2'd3;
+        end else begin
+            lap_tag[wr_count[2:0]] <= wr_count[4:3];
+            wr_count <= wr_count + 5'd1;
+            wr_gray  <= (wr_count[3:0] + 4'd1) ^ ((wr_count[3:0] + 4'd1) >> 1);
+        end
+
+    // READ SIDE
+    logic [3:0] wr_gray_meta, wr_gray_sync, wr_seen;
+    logic [4:0] rd_count;
+    logic [3:0] fill;
+    logic       reading;
+
+    assign wr_seen = {wr_gray_sync[3], ^wr_gray_sync[3:2], ^wr_gray_sync[3:1], ^wr_gray_sync[3:0]};
+    assign fill = wr_seen - rd_count[3:0];
+
+    // Each entry carries the lap that wrote it, so a read of an entry from
+    // the lap before is an underflow and one from the lap after an overflow.
+    // The pointers alone cannot tell, because their synchronisers lag by two
+    // or three entries of eight.
+    logic [1:0] tag_read;
+    assign tag_read = lap_tag[rd_count[2:0]];
+
+    always @(posedge rd_clk or posedge rd_clear)
+        if (rd_clear) begin
+            wr_gray_meta <= '0;
+            wr_gray_sync <= '0;
+            rd_count     <= '0;
+            reading      <= 1'b0;
+            rd_data      <= '0;
+            rd_valid     <= 1'b0;
+            underflow    <= 1'b0;
+            overflow     <= 1'b0;
+        end else begin
+            wr_gray_meta <= wr_gray;
+            wr_gray_sync <= wr_gray_meta;
+            if (!reading && fill >= 4'(START)) reading <= 1'b1;
+            rd_valid <= reading;
+            if (reading) begin
+                rd_data  <= memory[rd_count[2:0]];
+                rd_count <= rd_count + 5'd1;
+                if (tag_read == rd_count[4:3] - 2'd1) underflow <= 1'b1;
+                else if (tag_read != rd_count[4:3]) overflow <= 1'b1;
+            end
+        end
+
+endmodule

@@ -1,0 +1,163 @@
+// One receive lane with its transmitter pattern, checker and code registers.
+module becil_lane (
+    input  logic        bit_clk,
+    input  logic        word_clk,
+    input  logic        rst_n,              // word_clk domain, released
+
+    // ANALOG PORTS
+    input  logic        rx_clk250,
+    input  logic [7:0]  rx_d,
+    output logic [5:0]  trim0, trim1, trim2, trim3,
+    output logic [7:0]  clk_trim0, clk_trim1, clk_trim2, clk_trim3,
+    output logic        cal_en,
+    output logic [1:0]  phase_sel,
+    output logic [6:0]  detune,
+
+    // DATA
+    output logic [7:0]  tx_d,
+    output logic [15:0] rx_word,
+    output logic        rx_word_valid,
+
+    // SEQUENCER
+    input  logic        flush,
+    input  logic        seq_select,
+    input  logic        seq_write_phase,
+    input  logic [1:0]  seq_phase_sel,
+    input  logic [6:0]  seq_detune,
+    input  logic        seq_write_cal,
+    input  logic        seq_cal_en,
+    input  logic [3:0]  seq_write_trim,
+    input  logic [5:0]  seq_trim,
+    input  logic [3:0]  seq_write_clk_trim,
+    input  logic [7:0]  seq_clk_trim,
+    input  logic        seq_write_status,
+    input  logic [1:0]  seq_status,
+    input  logic [4:0]  seq_flags_set,
+    input  logic        seq_flags_clear,
+    output logic        fifo_slip,
+    output logic        idle,               // 64 clean PRBS7 words in a row
+
+    // REGISTER PORT
+    input  logic [2:0]  reg_index,
+    input  logic        reg_write,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata
+);
+
+    localparam logic [1:0] BUSY = 2'd1;
+
+    // RECEIVE PATH
+    logic [7:0] fifo_data;
+    logic       fifo_valid, fifo_clear, underflow, overflow;
+
+    becil_fifo fifo (
+        .wr_clk(rx_clk250), .rd_clk(bit_clk), .rst_n(rst_n), .flush(flush),
+        .wr_data(rx_d), .rd_data(fifo_data), .rd_valid(fifo_valid), .rd_clear(fifo_clear),
+        .underflow(underflow), .overflow(overflow)
+    );
+
+    assign fifo_slip = underflow || overflow;
+
+    becil_rx_gear rx_gear (
+        .bit_clk(bit_clk), .word_clk(word_clk), .clear(fifo_clear),
+        .byte_data(fifo_data), .byte_valid(fifo_valid),
+        .word(rx_word), .word_valid(rx_word_valid)
+    );
+
+    // CHECKER
+    logic        checked;
+    logic [15:0] error_stream;
+    logic [6:0]  clean_words;
+    logic [15:0] error_words;
+
+    becil_prbs_chk prbs_checker (
+        .clk(word_clk), .clear(fifo_clear), .word(rx_word), .word_valid(rx_word_valid),
+        .checked(checked), .error_stream(error_stream), .error_slicer()
+    );
+
+    always @(posedge word_clk or negedge rst_n)
+        if (!rst_n) begin
+            clean_words <= '0;
+            error_words <= '0;
+        end else begin
+            if (!checked || error_stream != 0 || fifo_slip) clean_words <= '0;
+            else if (!clean_words[6])                       clean_words <= clean_words + 7'd1;
+            if (reg_write && reg_index == 3'd6)              error_words <= '0;
+            else if (checked && error_stream != 0 && error_words != 16'hffff)
+                error_words <= error_words + 16'd1;
+        end
+
+    assign idle = clean_words[6];
+
+    // TRANSMIT PATTERN
+    logic [15:0] tx_word;
+
+    becil_prbs_gen generator (.clk(word_clk), .rst_n(rst_n), .word(tx_word));
+    becil_tx_gear tx_gear (.bit_clk(bit_clk), .word_clk(word_clk), .rst_n(rst_n), .word(tx_word), .tx_d(tx_d));
+
+    // CODE AND STATUS REGISTERS
+    // A register write to a code overrides it, except while the sequencer
+    // owns the lane.
+    logic [1:0] status;
+    logic [4:0] flags;
+    logic       port_write;
+
+    assign port_write = reg_write && status != BUSY;
+
+    always @(posedge word_clk or negedge rst_n)
+        if (!rst_n) begin
+            trim0 <= 6'd32; trim1 <= 6'd32; trim2 <= 6'd32; trim3 <= 6'd32;
+            clk_trim0 <= 8'd128; clk_trim1 <= 8'd128; clk_trim2 <= 8'd128; clk_trim3 <= 8'd128;
+            cal_en    <= 1'b0;
+            phase_sel <= 2'd0;
+            detune    <= 7'd64;
+            status    <= '0;
+            flags     <= '0;
+        end else begin
+            if (seq_select) begin
+                if (seq_write_phase) begin
+                    phase_sel <= seq_phase_sel;
+                    detune    <= seq_detune;
+                end
+                if (seq_write_cal)         cal_en    <= seq_cal_en;
+                if (seq_write_trim[0])     trim0     <= seq_trim;
+                if (seq_write_trim[1])     trim1     <= seq_trim;
+                if (seq_write_trim[2])     trim2     <= seq_trim;
+                if (seq_write_trim[3])     trim3     <= seq_trim;
+                if (seq_write_clk_trim[0]) clk_trim0 <= seq_clk_trim;
+                if (seq_write_clk_trim[1]) clk_trim1 <= seq_clk_trim;
+                if (seq_write_clk_trim[2]) clk_trim2 <= seq_clk_trim;
+                if (seq_write_clk_trim[3]) clk_trim3 <= seq_clk_trim;
+                if (seq_write_status)      status    <= seq_status;
+                flags <= (seq_flags_clear ? 5'd0 : flags) | seq_flags_set;
+            end
+            if (port_write) begin
+                case (reg_index)
+                    3'd1: begin
+                        phase_sel <= reg_wdata[1:0];
+                        detune    <= reg_wdata[8:2];
+                        cal_en    <= reg_wdata[9];
+                    end
+                    3'd2: begin trim0 <= reg_wdata[5:0];     trim1 <= reg_wdata[13:8];     end
+                    3'd3: begin trim2 <= reg_wdata[5:0];     trim3 <= reg_wdata[13:8];     end
+                    3'd4: begin clk_trim0 <= reg_wdata[7:0]; clk_trim1 <= reg_wdata[15:8]; end
+                    3'd5: begin clk_trim2 <= reg_wdata[7:0]; clk_trim3 <= reg_wdata[15:8]; end
+                    default: ;
+                endcase
+            end
+        end
+
+    always @* begin
+        case (reg_index)
+            3'd0:    reg_rdata = {6'd0, overflow, underflow, idle, flags, status};
+            3'd1:    reg_rdata = {6'd0, cal_en, detune, phase_sel};
+            3'd2:    reg_rdata = {2'd0, trim1, 2'd0, trim0};
+            3'd3:    reg_rdata = {2'd0, trim3, 2'd0, trim2};
+            3'd4:    reg_rdata = {clk_trim1, clk_trim0};
+            3'd5:    reg_rdata = {clk_trim3, clk_trim2};
+            3'd6:    reg_rdata = error_words;
+            default: reg_rdata = '0;
+        endcase
+    end
+
+endmodule

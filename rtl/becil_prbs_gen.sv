@@ -1,0 +1,26 @@
+// PRBS7 generator, sixteen bits a word, earliest bit in bit 0.
+module becil_prbs_gen (
+    input  logic        clk,
+    input  logic        rst_n,
+    output logic [15:0] word
+);
+
+    // x^7 + x^6 + 1, so every bit is the XOR of the bits six and seven before
+    logic [6:0]  state;
+    logic [22:0] stream;
+
+    assign stream[6:0] = state;
+    for (genvar i = 0; i < 16; i++) begin : next_bit
+        assign stream[7 + i] = stream[i + 1] ^ stream[i];
+    end
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state <= 7'h7f;
+            word  <= '0;
+        end else begin
+            state <= stream[22:16];
+            word  <= stream[22:7];
+        end
+
+endmodule

@@ -1,0 +1,603 @@
+// Shared sequencer that trains the lanes in turn.
+module becil_seq (
+    input  logic        clk,                // word_clk
+    input  logic        rst_n,
+
+    // CONTROL
+    input  logic        start,
+    input  logic [15:0] lane_enable,
+    input  logic        request,
+    input  logic [3:0]  request_lane,
+    input  logic        request_recentre,   // else retrain
+    input  logic [7:0]  window,             // word_clk cycles a setting
+    input  logic [7:0]  relock,             // word_clk cycles after a phase change
+    input  logic [7:0]  cal_window,
+    input  logic [6:0]  recentre_span,
+    input  logic [15:0] watchdog_limit,     // units of 256 word_clk cycles
+    input  logic [3:0]  error_lane,
+    output logic        busy,
+    output logic [3:0]  lane,               // lane written
+    output logic [3:0]  observed_lane,
+    output logic [2:0]  step,
+
+    // OBSERVED LANE
+    input  logic [15:0] word,
+    input  logic        word_valid,
+    input  logic        fifo_slip,
+    input  logic        idle,
+    input  logic [1:0]  current_phase_sel,
+    input  logic [6:0]  current_detune,
+    output logic        checked,
+    output logic [15:0] error_slicer,
+
+    // LANE WRITES
+    output logic        flush,
+    output logic        write_phase,
+    output logic [1:0]  phase_sel,
+    output logic [6:0]  detune,
+    output logic        write_cal,
+    output logic        cal_en,
+    output logic [3:0]  write_trim,
+    output logic [5:0]  trim,
+    output logic [3:0]  write_clk_trim,
+    output logic [7:0]  clk_trim,
+    output logic        write_status,
+    output logic [1:0]  status,
+    output logic [4:0]  flags_set,
+    output logic        flags_clear
+);
+
+    localparam logic [1:0] BUSY = 2'd1, DONE = 2'd2, FAIL = 2'd3;
+    localparam logic [4:0] OFFSET_RANGE = 5'b00001, NO_EYE = 5'b00010, NO_EDGES = 5'b00100,
+                           TIMEOUT = 5'b01000, NOT_IDLE = 5'b10000;
+    localparam logic [7:0] FILL_TIMEOUT = 8'd24;
+    localparam logic [7:0] CAL_SETTLE = 8'd8, TRIM_SETTLE = 8'd8;   // FIFO, gear and checker history
+
+    typedef enum logic [1:0] {TRAIN, RETRAIN, RECENTRE} mode_t;
+    typedef enum logic [4:0] {
+        IDLE, NEXT_LANE, LANE_START, REQUEST_WAIT, REQUEST_CHECK,
+        CAL_SET, CAL_EVAL, CAL_NEXT,
+        SWEEP_BEGIN, PHASE_BEGIN, SWEEP_SET, SWEEP_EVAL, SCAN, PHASE_END, PICK, SETTLE_EVAL,
+        TRIM_START, TRIM_SET, TRIM_EVAL, TRIM_DONE,
+        FINISH, FAILED, LANE_END,
+        MEASURE_SETTLE, MEASURE_FLUSH, MEASURE_FILL, MEASURE_WINDOW
+    } state_t;
+
+    state_t state, measure_return;
+    mode_t  mode;
+
+    // OWN CHECKER
+    logic [3:0]  checked_lane;
+    logic        checker_clear;
+    logic [15:0] error_stream;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            checked_lane  <= '0;
+            checker_clear <= 1'b1;
+        end else begin
+            checked_lane  <= observed_lane;
+            checker_clear <= flush || checked_lane != observed_lane;
+        end
+
+    becil_prbs_chk prbs_checker (
+        .clk(clk), .clear(checker_clear), .word(word), .word_valid(word_valid),
+        .checked(checked), .error_stream(error_stream), .error_slicer(error_slicer)
+    );
+
+    // STATE
+    logic        start_pending, request_pending, pending_recentre;
+    logic [3:0]  pending_lane;
+    logic [15:0] lanes_left;
+    logic [23:0] watchdog;
+    logic [4:0]  fail_flags;
+
+    logic [7:0]  timer, measure_window;
+    logic        measure_flush;
+    logic [8:0]  words;
+    logic [9:0]  ones;
+    logic        stream_error;
+    logic [3:0]  slicer_error;
+
+    logic [1:0]  slicer;
+    logic [1:0]  cal_phase;                 // code 0, code 63, search
+    logic [2:0]  search_bit;
+    logic [5:0]  cal_code;
+
+    logic [1:0]  sweep_phase;
+    logic [6:0]  sweep_code, code_low, code_high, scan_code;
+    logic [127:0] good;
+    logic        lock_found;
+    logic [6:0]  lock_low, lock_high;
+    logic [7:0]  run_length;
+    logic [6:0]  run_start;
+    logic [7:0]  best_length;
+    logic [1:0]  best_phase;
+    logic [6:0]  best_code;
+    logic [8:0]  best_distance;
+    logic [1:0]  trained_phase;
+    logic [6:0]  trained_code;
+
+    logic [7:0]  trim_code, edge_low;
+    logic        trim_rising, low_found;
+
+    // SCAN CANDIDATE
+    logic [7:0]  candidate_length;
+    logic [6:0]  candidate_start, candidate_code;
+    logic signed [9:0] candidate_offset;
+    logic [8:0]  candidate_distance;
+    logic        candidate_better;
+
+    always @* begin
+        candidate_length   = run_length + 8'd1;
+        candidate_start    = run_length == 0 ? scan_code : run_start;
+        candidate_code     = candidate_start + 7'((candidate_length - 8'd1) >> 1);
+        // twice the centre against the sum of the lock edges, to keep halves
+        candidate_offset   = 10'(2 * candidate_start) + 10'(candidate_length) - 10'd1
+                             - 10'(lock_low) - 10'(lock_high);
+        candidate_distance = candidate_offset < 0 ? 9'(-candidate_offset) : 9'(candidate_offset);
+        candidate_better   = candidate_length > best_length ||
+                             (candidate_length == best_length && candidate_distance < best_distance);
+    end
+
+    logic [9:0] slicer_ones;
+    always @*
+        slicer_ones = 10'(word[slicer]) + 10'(word[4 + slicer]) + 10'(word[8 + slicer]) + 10'(word[12 + slicer]);
+
+    // more ones than zeros: the threshold is still below vref
+    logic density_high, trim_bad;
+    assign density_high = ones > 10'(2 * words);
+    assign trim_bad     = words != 9'(window) || slicer_error[slicer] || fifo_slip;
+
+    assign busy          = state != IDLE;
+    assign observed_lane = busy ? lane : error_lane;
+
+    always @*
+        case (state)
+            CAL_SET, CAL_EVAL, CAL_NEXT:                          step = 3'd1;
+            SWEEP_BEGIN, PHASE_BEGIN, SWEEP_SET, SWEEP_EVAL,
+            SCAN, PHASE_END, PICK, SETTLE_EVAL:                   step = 3'd2;
+            TRIM_START, TRIM_SET, TRIM_EVAL, TRIM_DONE:           step = 3'd3;
+            MEASURE_SETTLE, MEASURE_FLUSH, MEASURE_FILL, MEASURE_WINDOW:
+                case (measure_return)
+                    CAL_EVAL:   step = 3'd1;
+                    TRIM_EVAL:  step = 3'd3;
+                    default:    step = 3'd2;
+                endcase
+            IDLE:                                                 step = 3'd0;
+            default:                                              step = 3'd4;
+        endcase
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state            <= IDLE;
+            measure_return   <= IDLE;
+            mode             <= TRAIN;
+            start_pending    <= 1'b0;
+            request_pending  <= 1'b0;
+            pending_recentre <= 1'b0;
+            pending_lane     <= '0;
+            lanes_left       <= '0;
+            lane             <= '0;
+            watchdog         <= '0;
+            fail_flags       <= '0;
+            timer            <= '0;
+            measure_window   <= '0;
+            measure_flush    <= 1'b0;
+            words            <= '0;
+            ones             <= '0;
+            stream_error     <= 1'b0;
+            slicer_error     <= '0;
+            slicer           <= '0;
+            cal_phase        <= '0;
+            search_bit       <= '0;
+            cal_code         <= '0;
+            sweep_phase      <= '0;
+            sweep_code       <= '0;
+            code_low         <= '0;
+            code_high        <= '0;
+            scan_code        <= '0;
+            good             <= '0;
+            lock_found       <= 1'b0;
+            lock_low         <= '0;
+            lock_high        <= '0;
+            run_length       <= '0;
+            run_start        <= '0;
+            best_length      <= '0;
+            best_phase       <= '0;
+            best_code        <= '0;
+            best_distance    <= '0;
+            trained_phase    <= '0;
+            trained_code     <= '0;
+            trim_code        <= '0;
+            edge_low         <= '0;
+            trim_rising      <= 1'b0;
+            low_found        <= 1'b0;
+            flush            <= 1'b0;
+            write_phase      <= 1'b0;
+            phase_sel        <= '0;
+            detune           <= '0;
+            write_cal        <= 1'b0;
+            cal_en           <= 1'b0;
+            write_trim       <= '0;
+            trim             <= '0;
+            write_clk_trim   <= '0;
+            clk_trim         <= '0;
+            write_status     <= 1'b0;
+            status           <= '0;
+            flags_set        <= '0;
+            flags_clear      <= 1'b0;
+        end else begin
+            flush          <= 1'b0;
+            write_phase    <= 1'b0;
+            write_cal      <= 1'b0;
+            write_trim     <= '0;
+            write_clk_trim <= '0;
+            write_status   <= 1'b0;
+            flags_set      <= '0;
+            flags_clear    <= 1'b0;
+
+            if (start) start_pending <= 1'b1;
+            if (request) begin
+                request_pending  <= 1'b1;
+                pending_lane     <= request_lane;
+                pending_recentre <= request_recentre;
+            end
+
+            // WATCHDOG
+            if (state == IDLE || state == NEXT_LANE || state == LANE_END)
+                watchdog <= '0;
+            else
+                watchdog <= watchdog + 24'd1;
+
+            if (state != IDLE && state != NEXT_LANE && state != LANE_END && state != FAILED &&
+                watchdog[23:8] >= watchdog_limit) begin
+                fail_flags <= TIMEOUT;
+                state      <= FAILED;
+            end else case (state)
+
+                // LANE ORDER
+                IDLE:
+                    if (start_pending) begin
+                        start_pending <= 1'b0;
+                        lanes_left    <= lane_enable;
+                        lane          <= '0;
+                        mode          <= TRAIN;
+                        state         <= NEXT_LANE;
+                    end else if (request_pending) begin
+                        request_pending <= 1'b0;
+                        lane            <= pending_lane;
+                        if (pending_recentre) mode <= RECENTRE;
+                        else                  mode <= RETRAIN;
+                        state           <= REQUEST_WAIT;
+                    end
+
+                NEXT_LANE:
+                    if (lanes_left[lane])  state <= LANE_START;
+                    else if (lane == 4'd15) state <= IDLE;
+                    else                    lane  <= lane + 4'd1;
+
+                LANE_START: begin
+                    write_status <= 1'b1;
+                    status       <= BUSY;
+                    flags_clear  <= 1'b1;
+                    write_cal    <= 1'b1;
+                    cal_en       <= 1'b1;
+                    slicer       <= '0;
+                    cal_phase    <= '0;
+                    state        <= CAL_SET;
+                end
+
+                // REQUESTS
+                REQUEST_WAIT:
+                    state <= REQUEST_CHECK;
+
+                REQUEST_CHECK:
+                    if (!idle) begin
+                        flags_set <= NOT_IDLE;
+                        state     <= LANE_END;
+                    end else begin
+                        trained_phase <= current_phase_sel;
+                        trained_code  <= current_detune;
+                        write_status  <= 1'b1;
+                        status        <= BUSY;
+                        flags_clear   <= 1'b1;
+                        state         <= SWEEP_BEGIN;
+                    end
+
+                // OFFSET CALIBRATION
+                CAL_SET: begin
+                    write_trim[slicer] <= 1'b1;
+                    case (cal_phase)
+                        2'd0:    trim <= 6'd0;
+                        2'd1:    trim <= 6'd63;
+                        default: trim <= cal_code | (6'd1 << search_bit);
+                    endcase
+                    measure_flush  <= slicer == 0 && cal_phase == 0;
+                    measure_window <= cal_window;
+                    measure_return <= CAL_EVAL;
+                    timer          <= CAL_SETTLE;
+                    state          <= MEASURE_SETTLE;
+                end
+
+                CAL_EVAL:
+                    if (words != 9'(cal_window)) begin
+                        fail_flags <= TIMEOUT;
+                        state      <= FAILED;
+                    end else case (cal_phase)
+                        2'd0:
+                            if (density_high) begin
+                                cal_phase <= 2'd1;
+                                state     <= CAL_SET;
+                            end else begin
+                                fail_flags <= OFFSET_RANGE;
+                                state      <= FAILED;
+                            end
+                        2'd1:
+                            if (density_high) begin
+                                fail_flags <= OFFSET_RANGE;
+                                state      <= FAILED;
+                            end else begin
+                                cal_phase  <= 2'd2;
+                                search_bit <= 3'd5;
+                                cal_code   <= '0;
+                                state      <= CAL_SET;
+                            end
+                        default: begin
+                            if (density_high) cal_code <= cal_code | (6'd1 << search_bit);
+                            if (search_bit == 0) state <= CAL_NEXT;
+                            else begin
+                                search_bit <= search_bit - 3'd1;
+                                state      <= CAL_SET;
+                            end
+                        end
+                    endcase
+
+                CAL_NEXT: begin
+                    write_trim[slicer] <= 1'b1;
+                    trim               <= cal_code;
+                    cal_phase          <= '0;
+                    if (slicer == 2'd3) begin
+                        write_cal <= 1'b1;
+                        cal_en    <= 1'b0;
+                        state     <= SWEEP_BEGIN;
+                    end else begin
+                        slicer <= slicer + 2'd1;
+                        state  <= CAL_SET;
+                    end
+                end
+
+                // PHASE SWEEP
+                SWEEP_BEGIN: begin
+                    best_length   <= '0;
+                    best_distance <= '1;
+                    if (mode == RECENTRE) begin
+                        sweep_phase <= trained_phase;
+                        code_low    <= trained_code > recentre_span ? trained_code - recentre_span : 7'd0;
+                        code_high   <= 8'(trained_code) + 8'(recentre_span) > 8'd127 ? 7'd127
+                                       : trained_code + recentre_span;
+                    end else begin
+                        write_clk_trim <= 4'hf;
+                        clk_trim       <= 8'd128;
+                        sweep_phase    <= '0;
+                        code_low       <= 7'd0;
+                        code_high      <= 7'd127;
+                    end
+                    state <= PHASE_BEGIN;
+                end
+
+                PHASE_BEGIN: begin
+                    good       <= '0;
+                    lock_found <= 1'b0;
+                    lock_low   <= '0;
+                    lock_high  <= '0;
+                    sweep_code <= code_low;
+                    state      <= SWEEP_SET;
+                end
+
+                SWEEP_SET: begin
+                    write_phase    <= 1'b1;
+                    phase_sel      <= sweep_phase;
+                    detune         <= sweep_code;
+                    measure_flush  <= 1'b1;
+                    measure_window <= window;
+                    measure_return <= SWEEP_EVAL;
+                    timer          <= relock;
+                    state          <= MEASURE_SETTLE;
+                end
+
+                SWEEP_EVAL: begin
+                    if (words == 9'(window) && !fifo_slip) begin
+                        good[sweep_code] <= !stream_error;
+                        if (!lock_found) lock_low <= sweep_code;
+                        lock_high  <= sweep_code;
+                        lock_found <= 1'b1;
+                    end
+                    if (sweep_code == code_high) begin
+                        scan_code  <= code_low;
+                        run_length <= '0;
+                        state      <= SCAN;
+                    end else begin
+                        sweep_code <= sweep_code + 7'd1;
+                        state      <= SWEEP_SET;
+                    end
+                end
+
+                SCAN: begin
+                    if (good[scan_code]) begin
+                        run_length <= candidate_length;
+                        run_start  <= candidate_start;
+                        if (candidate_better) begin
+                            best_length   <= candidate_length;
+                            best_distance <= candidate_distance;
+                            best_phase    <= sweep_phase;
+                            best_code     <= candidate_code;
+                        end
+                    end else begin
+                        run_length <= '0;
+                    end
+                    if (scan_code == code_high) state <= PHASE_END;
+                    else                        scan_code <= scan_code + 7'd1;
+                end
+
+                PHASE_END:
+                    if (mode != RECENTRE && sweep_phase != 2'd3) begin
+                        sweep_phase <= sweep_phase + 2'd1;
+                        state       <= PHASE_BEGIN;
+                    end else begin
+                        state <= PICK;
+                    end
+
+                PICK: begin
+                    write_phase <= best_length != 0 || mode == RECENTRE;
+                    if (best_length == 0) begin
+                        phase_sel <= trained_phase;
+                        detune    <= trained_code;
+                        if (mode == RECENTRE) flags_set <= NO_EYE;
+                        else begin
+                            fail_flags <= NO_EYE;
+                            state      <= FAILED;
+                        end
+                    end else begin
+                        phase_sel <= best_phase;
+                        detune    <= best_code;
+                    end
+                    // relock on the chosen code and restart the FIFO
+                    if (best_length != 0 || mode == RECENTRE) begin
+                        measure_flush  <= 1'b1;
+                        measure_window <= window;
+                        measure_return <= SETTLE_EVAL;
+                        timer          <= relock;
+                        state          <= MEASURE_SETTLE;
+                    end
+                end
+
+                SETTLE_EVAL:
+                    if (mode == RECENTRE) state <= FINISH;
+                    else begin
+                        slicer <= '0;
+                        state  <= TRIM_START;
+                    end
+
+                // CLOCK TRIM
+                TRIM_START: begin
+                    trim_code   <= 8'd127;
+                    trim_rising <= 1'b0;
+                    low_found   <= 1'b0;
+                    state       <= TRIM_SET;
+                end
+
+                TRIM_SET: begin
+                    write_clk_trim[slicer] <= 1'b1;
+                    clk_trim               <= trim_code;
+                    measure_flush          <= 1'b0;
+                    measure_window         <= window;
+                    measure_return         <= TRIM_EVAL;
+                    timer                  <= TRIM_SETTLE;
+                    state                  <= MEASURE_SETTLE;
+                end
+
+                TRIM_EVAL: begin
+                    state <= TRIM_SET;
+                    if (!trim_rising) begin
+                        if (trim_bad || trim_code == 0) begin
+                            low_found   <= trim_bad;
+                            edge_low    <= trim_code + 8'd1;
+                            trim_rising <= 1'b1;
+                            trim_code   <= 8'd129;
+                        end else trim_code <= trim_code - 8'd1;
+                    end else begin
+                        if (trim_bad || trim_code == 8'd255) begin
+                            write_clk_trim[slicer] <= 1'b1;
+                            if (trim_bad && low_found)
+                                clk_trim <= 8'((9'(edge_low) + 9'(trim_code) - 9'd1) >> 1);
+                            else begin
+                                clk_trim  <= 8'd128;
+                                flags_set <= NO_EDGES;
+                            end
+                            state <= TRIM_DONE;
+                        end else trim_code <= trim_code + 8'd1;
+                    end
+                end
+
+                TRIM_DONE:
+                    if (slicer == 2'd3) state <= FINISH;
+                    else begin
+                        slicer <= slicer + 2'd1;
+                        state  <= TRIM_START;
+                    end
+
+                // END OF A LANE
+                FINISH: begin
+                    write_status <= 1'b1;
+                    status       <= DONE;
+                    state        <= LANE_END;
+                end
+
+                FAILED: begin
+                    write_status <= 1'b1;
+                    status       <= FAIL;
+                    flags_set    <= fail_flags;
+                    write_cal    <= 1'b1;
+                    cal_en       <= 1'b0;
+                    state        <= LANE_END;
+                end
+
+                LANE_END:
+                    if (mode == TRAIN) begin
+                        lanes_left[lane] <= 1'b0;
+                        state            <= NEXT_LANE;
+                    end else begin
+                        state <= IDLE;
+                    end
+
+                // MEASUREMENT
+                MEASURE_SETTLE:
+                    if (timer <= 8'd1) begin
+                        if (measure_flush) begin
+                            flush <= 1'b1;
+                            timer <= 8'd3;
+                            state <= MEASURE_FLUSH;
+                        end else begin
+                            timer <= FILL_TIMEOUT;
+                            state <= MEASURE_FILL;
+                        end
+                    end else timer <= timer - 8'd1;
+
+                MEASURE_FLUSH:
+                    if (timer == 0) begin
+                        timer <= FILL_TIMEOUT;
+                        state <= MEASURE_FILL;
+                    end else timer <= timer - 8'd1;
+
+                MEASURE_FILL: begin
+                    words        <= '0;
+                    ones         <= '0;
+                    stream_error <= 1'b0;
+                    slicer_error <= '0;
+                    if (checked) begin
+                        timer <= measure_window;
+                        state <= MEASURE_WINDOW;
+                    end else if (timer == 0) begin
+                        state <= measure_return;
+                    end else timer <= timer - 8'd1;
+                end
+
+                MEASURE_WINDOW: begin
+                    if (checked) begin
+                        words        <= words + 9'd1;
+                        ones         <= ones + slicer_ones;
+                        stream_error <= stream_error || error_stream != 0;
+                        for (int k = 0; k < 4; k++)
+                            if (error_slicer[k] || error_slicer[4 + k] || error_slicer[8 + k] || error_slicer[12 + k])
+                                slicer_error[k] <= 1'b1;
+                    end
+                    if (timer <= 8'd1) state <= measure_return;
+                    else               timer <= timer - 8'd1;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+
+endmodule

@@ -1,0 +1,431 @@
+// Behavioural lane that answers the RTL's codes from one corner's tables.
+`timescale 1ps/1ps
+module becil_lane_model #(
+    parameter int SEED = 1
+) (
+    input  logic       bit_clk,
+    input  logic [7:0] tx_d,
+    input  logic [5:0] trim0, trim1, trim2, trim3,
+    input  logic [7:0] clk_trim0, clk_trim1, clk_trim2, clk_trim3,
+    input  logic       cal_en,
+    input  logic [1:0] phase_sel,
+    input  logic [6:0] detune,
+    output logic       rx_clk250,
+    output logic [7:0] rx_d
+);
+
+    // TABLES
+    int    threshold_uv [0:255];            // slicer * 64 + code
+    int    lock_state   [0:511];            // phase_sel * 128 + detune
+    real   ring_mhz     [0:511];
+    real   edge_ps      [0:2047];           // setting * 4 + slicer
+    real   trim_delay   [0:255];
+    real   eye_mv       [0:499];
+    int    noise_uv, sensitivity_uv;
+    real   relock_ns;
+    string corner;
+    int    eye_centre_ps;
+    bit    loaded = 0;
+
+    // BENCH CONDITIONS
+    real   shift_ps      = 0;               // clock to data
+    int    drift_codes   = 0;               // ring drift in detune codes
+    bit    live_data     = 0;               // random data in place of tx_d
+    bit    clean_ratio   = 0;               // other-ratio locks sample the stream
+    int    slip_setting  = -1;              // swallow edges at this setting
+    int    stopped_until = 0;
+
+    localparam real RX_DELAY_PS = 700.0;    // ring edge to rx_clk250
+    localparam int  LATENCY_BITS = 64;
+
+    int seed = SEED;
+
+    task automatic fail_table(input string name, input int line);
+        $display("lane_model: %s garbled at line %0d", name, line + 1);
+        $fatal(1);
+    endtask
+
+    task automatic load(input string dir);
+        int fh, count, a, b, c;
+        real x, y, t0, t1, t2, t3;
+        logic [255:0] key, word;
+        bit have_noise, have_sensitivity, have_relock, have_corner;
+
+        fh = $fopen({dir, "/offset.txt"}, "r");
+        if (fh == 0) begin $display("lane_model: no %s/offset.txt", dir); $fatal(1); end
+        for (int i = 0; i < 256; i++) begin
+            count = $fscanf(fh, "%d %d %d\n", a, b, c);
+            if (count != 3 || a != i / 64 || b != i % 64) fail_table("offset.txt", i);
+            threshold_uv[i] = c;
+        end
+        if (!$feof(fh)) begin
+            count = $fscanf(fh, "%d", a);
+            if (count == 1) fail_table("offset.txt", 256);
+        end
+        $fclose(fh);
+
+        fh = $fopen({dir, "/phase.txt"}, "r");
+        if (fh == 0) begin $display("lane_model: no %s/phase.txt", dir); $fatal(1); end
+        for (int i = 0; i < 512; i++) begin
+            count = $fscanf(fh, "%d %d %d %f %f %f %f %f\n", a, b, c, x, t0, t1, t2, t3);
+            if (count != 8 || a != i / 128 || b != i % 128 || c < 0 || c > 3) fail_table("phase.txt", i);
+            if (c == 0 && (t0 < 0 || t0 >= 2000 || t1 < 0 || t1 >= 2000 || t2 < 0 || t2 >= 2000 || t3 < 0 || t3 >= 2000))
+                fail_table("phase.txt", i);
+            if (c == 3 && x != 0) fail_table("phase.txt", i);
+            lock_state[i] = c;
+            ring_mhz[i]   = x;
+            edge_ps[4 * i] = t0; edge_ps[4 * i + 1] = t1; edge_ps[4 * i + 2] = t2; edge_ps[4 * i + 3] = t3;
+        end
+        if (!$feof(fh)) begin
+            count = $fscanf(fh, "%d", a);
+            if (count == 1) fail_table("phase.txt", 512);
+        end
+        $fclose(fh);
+
+        fh = $fopen({dir, "/trim.txt"}, "r");
+        if (fh == 0) begin $display("lane_model: no %s/trim.txt", dir); $fatal(1); end
+        for (int i = 0; i < 256; i++) begin
+            count = $fscanf(fh, "%d %f\n", a, x);
+            if (count != 2 || a != i) fail_table("trim.txt", i);
+            trim_delay[i] = x;
+        end
+        if (trim_delay[128] != 0) fail_table("trim.txt", 128);
+        if (!$feof(fh)) begin
+            count = $fscanf(fh, "%d", a);
+            if (count == 1) fail_table("trim.txt", 256);
+        end
+        $fclose(fh);
+
+        fh = $fopen({dir, "/eye.txt"}, "r");
+        if (fh == 0) begin $display("lane_model: no %s/eye.txt", dir); $fatal(1); end
+        eye_centre_ps = 0;
+        for (int i = 0; i < 500; i++) begin
+            count = $fscanf(fh, "%d %f\n", a, y);
+            if (count != 2 || a != i) fail_table("eye.txt", i);
+            eye_mv[i] = y;
+            if (y > eye_mv[eye_centre_ps]) eye_centre_ps = i;
+        end
+        if (!$feof(fh)) begin
+            count = $fscanf(fh, "%d", a);
+            if (count == 1) fail_table("eye.txt", 500);
+        end
+        $fclose(fh);
+
+        fh = $fopen({dir, "/params.txt"}, "r");
+        if (fh == 0) begin $display("lane_model: no %s/params.txt", dir); $fatal(1); end
+        {have_noise, have_sensitivity, have_relock, have_corner} = 4'b0;
+        while (!$feof(fh)) begin
+            count = $fscanf(fh, "%s ", key);
+            if (count != 1) break;
+            if (key == "noise_uv") begin
+                have_noise = $fscanf(fh, "%d\n", noise_uv) == 1;
+            end else if (key == "sensitivity_uv") begin
+                have_sensitivity = $fscanf(fh, "%d\n", sensitivity_uv) == 1;
+            end else if (key == "relock_ns") begin
+                have_relock = $fscanf(fh, "%f\n", relock_ns) == 1;
+            end else begin
+                count = $fscanf(fh, "%s\n", word);
+                if (count != 1) fail_table("params.txt", 0);
+                if (key == "corner") begin
+                    corner = $sformatf("%0s", word);
+                    have_corner = 1;
+                end
+            end
+        end
+        $fclose(fh);
+        if (!(have_noise && have_sensitivity && have_relock && have_corner) || noise_uv <= 0 || relock_ns <= 0) begin
+            $display("lane_model: %s/params.txt lacks noise_uv, sensitivity_uv, relock_ns or corner", dir);
+            $fatal(1);
+        end
+        loaded = 1;
+    endtask
+
+    // LOOK-UPS
+    function automatic int setting_of(input int sel, input int code);
+        int shifted;
+        shifted = code - drift_codes;
+        if (shifted < 0 || shifted > 127) return -1;
+        return sel * 128 + shifted;
+    endfunction
+
+    function automatic int state_of(input int setting);
+        if (setting < 0) return 1;
+        return lock_state[setting];
+    endfunction
+
+    function automatic real frequency_of(input int sel, input int code, input int setting);
+        if (setting >= 0) return ring_mhz[setting];
+        // past the table's ends, continue its slope
+        return code - drift_codes < 0
+            ? ring_mhz[sel * 128] - (drift_codes - code) * (ring_mhz[sel * 128 + 1] - ring_mhz[sel * 128])
+            : ring_mhz[sel * 128 + 127] + (code - drift_codes - 127) * (ring_mhz[sel * 128 + 127] - ring_mhz[sel * 128 + 126]);
+    endfunction
+
+    function automatic int trim_code_of(input int slicer);
+        case (slicer)
+            0: return clk_trim0;
+            1: return clk_trim1;
+            2: return clk_trim2;
+            default: return clk_trim3;
+        endcase
+    endfunction
+
+    function automatic int offset_code_of(input int slicer);
+        case (slicer)
+            0: return trim0;
+            1: return trim1;
+            2: return trim2;
+            default: return trim3;
+        endcase
+    endfunction
+
+    // Sampling instant of a slicer at the pad. The table wraps each edge into one ring period; slicer k follows
+    // slicer 0 within the same period.
+    function automatic real sample_ps(input int setting, input int slicer, input int clock_trim);
+        real lag;
+        lag = edge_ps[4 * setting + slicer] - edge_ps[4 * setting];
+        if (lag < 0) lag = lag + 2000.0;
+        return edge_ps[4 * setting] + lag + trim_delay[clock_trim] + shift_ps;
+    endfunction
+
+    function automatic real eye_at(input real t);
+        int index;
+        index = int'($floor(t - 500.0 * $floor(t / 500.0))) % 500;
+        return eye_mv[index];
+    endfunction
+
+    function automatic bit right_at(input real t, input int slicer, input int offset_code);
+        int threshold;
+        threshold = threshold_uv[64 * slicer + offset_code];
+        if (threshold < 0) threshold = -threshold;
+        return eye_at(t) * 1000.0 / 2.0 > threshold + sensitivity_uv;
+    endfunction
+
+    // index of the bit whose UI holds pad time t
+    function automatic longint bit_at(input real t);
+        return longint'($floor((t - (eye_centre_ps - 250.0)) / 500.0));
+    endfunction
+
+    // EXPECTED RESULTS
+    // The same rules as the sequencer, applied to the tables: a setting is
+    // good when the ring locks 1:1, every slicer at clock trim 128 lands
+    // inside its eye, and the four decisions are consecutive bits.
+    function automatic bit locking_at(input int sel, input int code);
+        int setting;
+        setting = setting_of(sel, code);
+        return state_of(setting) == 0 && setting != slip_setting;
+    endfunction
+
+    function automatic bit good_at(input int sel, input int code, input bit trained_trims);
+        int setting;
+        real t;
+        longint first;
+        setting = setting_of(sel, code);
+        if (!locking_at(sel, code)) return 0;
+        for (int k = 0; k < 4; k++) begin
+            t = sample_ps(setting, k, trained_trims ? trim_code_of(k) : 128);
+            if (!right_at(t, k, offset_code_of(k))) return 0;
+            if (k == 0) first = bit_at(t);
+            else if (bit_at(t) != first + k) return 0;
+        end
+        return 1;
+    endfunction
+
+    // best setting as {phase_sel, detune, run length}, length 0 for none
+    function automatic int best_setting(input int sel_low, input int sel_high, input int code_low, input int code_high,
+                                        input bit trained_trims);
+        int best_length, best_sel, best_code, best_distance, length, start, lock_low, lock_high, distance;
+        bit found;
+        best_length = 0; best_sel = 0; best_code = 0; best_distance = 1 << 20;
+        for (int sel = sel_low; sel <= sel_high; sel++) begin
+            found = 0; lock_low = 0; lock_high = 0;
+            for (int code = code_low; code <= code_high; code++)
+                if (locking_at(sel, code)) begin
+                    if (!found) lock_low = code;
+                    lock_high = code;
+                    found = 1;
+                end
+            length = 0; start = 0;
+            for (int code = code_low; code <= code_high; code++)
+                if (good_at(sel, code, trained_trims)) begin
+                    if (length == 0) start = code;
+                    length = length + 1;
+                    distance = 2 * start + length - 1 - lock_low - lock_high;
+                    if (distance < 0) distance = -distance;
+                    if (length > best_length || length == best_length && distance < best_distance) begin
+                        best_length = length; best_distance = distance;
+                        best_sel = sel; best_code = start + (length - 1) / 2;
+                    end
+                end else length = 0;
+        end
+        return best_sel << 16 | best_code << 8 | (best_length > 255 ? 255 : best_length);
+    endfunction
+
+    // centre of slicer k's eye in clock trim codes, -1 if an edge is missing
+    function automatic int trim_centre(input int sel, input int code, input int slicer);
+        int setting, low, high;
+        setting = setting_of(sel, code);
+        low = -1; high = -1;
+        for (int c = 127; c >= 0; c--)
+            if (!right_at(sample_ps(setting, slicer, c), slicer, offset_code_of(slicer))) begin
+                low = c + 1;
+                break;
+            end
+        for (int c = 129; c <= 255; c++)
+            if (!right_at(sample_ps(setting, slicer, c), slicer, offset_code_of(slicer))) begin
+                high = c - 1;
+                break;
+            end
+        if (low < 0 || high < 0) return -1;
+        return (low + high) / 2;
+    endfunction
+
+    // distance of a slicer's sampling instant from its eye centre, ps
+    function automatic real centre_error_ps(input int slicer);
+        real t, d;
+        t = sample_ps(setting_of(phase_sel, detune), slicer, trim_code_of(slicer));
+        d = t - eye_centre_ps;
+        d = d - 500.0 * $floor(d / 500.0 + 0.5);
+        return d;
+    endfunction
+
+    function automatic int threshold_at(input int slicer, input int code);
+        return threshold_uv[64 * slicer + code];
+    endfunction
+
+    function automatic real offset_lsb_uv(input int slicer);
+        return (threshold_uv[64 * slicer + 63] - threshold_uv[64 * slicer]) / 63.0;
+    endfunction
+
+    function automatic real mhz_per_code(input int sel, input int code);
+        int setting;
+        setting = sel * 128 + (code > 126 ? 126 : code);
+        return ring_mhz[setting + 1] - ring_mhz[setting];
+    endfunction
+
+    // TRANSMITTED STREAM
+    logic [7:0] sent [0:511];
+    longint     sent_count = 0;
+
+    always @(posedge bit_clk) begin
+        sent[sent_count % 512] = live_data ? 8'($urandom(seed)) : tx_d;
+        sent_count = sent_count + 1;
+    end
+
+    function automatic bit sent_bit(input longint index);
+        return sent[(index / 8) % 512][index % 8];
+    endfunction
+
+    // DECISIONS
+    function automatic bit decide(input int slicer, input real pad_ps, input bit relocking, input int state);
+        int offset_code, noise;
+        longint index;
+        offset_code = offset_code_of(slicer);
+        if (cal_en) begin
+            noise = $dist_normal(seed, 0, noise_uv);
+            return noise > threshold_uv[64 * slicer + offset_code];
+        end
+        if (relocking || state != 0 && !clean_ratio) return 1'($urandom(seed));
+        if (state == 0 && !right_at(pad_ps, slicer, offset_code)) return 1'($urandom(seed));
+        index = bit_at(pad_ps) - LATENCY_BITS;
+        if (index < 0) return 1'($urandom(seed));
+        return sent_bit(index);
+    endfunction
+
+    // RING CLOCK AND DATA
+    // Per-slicer sampling results are cached until a code or a bench
+    // condition changes, because each costs a table walk.
+    int     setting, state, last_code, swallowed, cached_drift;
+    real    period_ps, edge_time, pad_time, relock_end, phase_ps, since_change;
+    bit     relocking;
+    logic [7:0]  next_d, random_d;
+    logic [65:0] key, cached_key;
+    bit     in_eye [0:3];
+    longint bit_offset [0:3];
+    longint cycle;
+
+    task automatic refresh;
+        real t;
+        setting = setting_of(phase_sel, detune);
+        state   = state_of(setting);
+        if (state == 0)
+            for (int k = 0; k < 4; k++) begin
+                t = sample_ps(setting, k, trim_code_of(k));
+                in_eye[k]     = right_at(t, k, offset_code_of(k));
+                bit_offset[k] = bit_at(t - 6000.0) - LATENCY_BITS;
+            end
+        cached_key   = key;
+        cached_drift = drift_codes;
+    endtask
+
+    initial begin
+        rx_clk250 = 1'b0;
+        rx_d      = '0;
+        wait (loaded);
+        last_code    = -1;
+        relock_end   = 0;
+        swallowed    = 0;
+        cached_drift = -1000;
+        forever begin
+            key = {phase_sel, detune, trim0, trim1, trim2, trim3, clk_trim0, clk_trim1, clk_trim2, clk_trim3, cal_en};
+            if (key !== cached_key || drift_codes != cached_drift) refresh;
+            if (phase_sel * 128 + detune != last_code) begin
+                relock_end = $realtime + relock_ns * 1000.0;
+                swallowed  = 0;
+                last_code  = phase_sel * 128 + detune;
+            end
+            relocking = $realtime < relock_end;
+
+            if (state == 3) begin
+                rx_clk250 = 1'b0;
+                #4000;
+            end else if (state == 0) begin
+                // next edge on the 4 ns grid of the forwarded clock, half a period ahead
+                // whole picoseconds, so the edge arithmetic below is exact
+                phase_ps  = $floor(edge_ps[4 * setting] + RX_DELAY_PS + 0.5);
+                edge_time = 2000.0 + phase_ps + 4000.0 * $ceil(($realtime - phase_ps) / 4000.0);
+                cycle     = longint'($floor((edge_time - phase_ps + 1.0) / 4000.0)) - 2;
+                random_d = 8'($urandom(seed));
+                for (int half = 0; half < 2; half++)
+                    for (int k = 0; k < 4; k++) begin
+                        longint index;
+                        index = 8 * cycle + 4 * half + bit_offset[k];
+                        if (cal_en)
+                            next_d[4 * half + k] = $dist_normal(seed, 0, noise_uv) > threshold_uv[64 * k + offset_code_of(k)];
+                        else if (relocking || !in_eye[k] || index < 0)
+                            next_d[4 * half + k] = random_d[4 * half + k];
+                        else
+                            next_d[4 * half + k] = sent_bit(index);
+                    end
+                if (edge_time - 2000.0 > $realtime) #(edge_time - 2000.0 - $realtime);
+                rx_d = next_d;
+                since_change = $realtime - (relock_end - relock_ns * 1000.0);
+                if (setting == slip_setting && !relocking && since_change > 350000.0 && swallowed < 5) begin
+                    swallowed = swallowed + 1;
+                    #4000;
+                end else begin
+                    #2000;
+                    rx_clk250 = 1'b1;
+                    #2000;
+                    rx_clk250 = 1'b0;
+                end
+            end else begin
+                // free-running or locked at another ratio
+                period_ps = 2.0e6 / frequency_of(phase_sel, detune, setting);
+                if (!cal_en && (relocking || !clean_ratio))
+                    next_d = 8'($urandom(seed));
+                else
+                    for (int half = 0; half < 2; half++)
+                        for (int k = 0; k < 4; k++)
+                            next_d[4 * half + k] = decide(k, $realtime + (half * 4 + k + 0.5) * period_ps / 8.0,
+                                                          relocking, state);
+                rx_d = next_d;
+                #(period_ps / 2.0);
+                rx_clk250 = 1'b1;
+                #(period_ps / 2.0);
+                rx_clk250 = 1'b0;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,338 @@
+// Self-checking training bench around becil_top and two lane models.
+`timescale 1ps/1ps
+module becil_tb;
+
+    parameter int LANES = 16;
+    localparam int CYCLE_LIMIT = 400000;    // word_clk cycles for one training
+
+    logic bit_clk = 0, word_clk = 0, rst_n = 0;
+    always #2000 bit_clk = !bit_clk;
+    initial begin
+        #2000;
+        forever begin
+            word_clk = !word_clk;
+            #4000;
+        end
+    end
+
+    logic [LANES-1:0]   rx_clk250;
+    logic [8*LANES-1:0] rx_d;
+    logic [6*LANES-1:0] trim0, trim1, trim2, trim3;
+    logic [8*LANES-1:0] clk_trim0, clk_trim1, clk_trim2, clk_trim3;
+    logic [LANES-1:0]   cal_en;
+    logic [2*LANES-1:0] phase_sel;
+    logic [7*LANES-1:0] detune;
+    logic [8*LANES-1:0] tx_d;
+    logic [16*LANES-1:0] rx_word;
+    logic [LANES-1:0]   rx_word_valid;
+    logic [8:0]         reg_addr = 0;
+    logic               reg_write = 0;
+    logic [15:0]        reg_wdata = 0, reg_rdata;
+
+    becil_top #(.LANES(LANES)) dut (.*);
+
+    // LANE MODELS, lanes 0 and 1; the others keep rx_clk250 still
+    for (genvar i = 0; i < 2; i++) begin : model
+        becil_lane_model #(.SEED(11 + 7 * i)) lane (
+            .bit_clk(bit_clk), .tx_d(tx_d[8*i +: 8]),
+            .trim0(trim0[6*i +: 6]), .trim1(trim1[6*i +: 6]), .trim2(trim2[6*i +: 6]), .trim3(trim3[6*i +: 6]),
+            .clk_trim0(clk_trim0[8*i +: 8]), .clk_trim1(clk_trim1[8*i +: 8]),
+            .clk_trim2(clk_trim2[8*i +: 8]), .clk_trim3(clk_trim3[8*i +: 8]),
+            .cal_en(cal_en[i]), .phase_sel(phase_sel[2*i +: 2]), .detune(detune[7*i +: 7]),
+            .rx_clk250(rx_clk250[i]), .rx_d(rx_d[8*i +: 8])
+        );
+    end
+    if (LANES > 2) begin : still
+        assign rx_clk250[LANES-1:2] = '0;
+        assign rx_d[8*LANES-1:16]   = '0;
+    end
+
+    // REGISTER ACCESS
+    task automatic write_register(input int address, input int data);
+        @(posedge word_clk) #1000;
+        reg_addr  = 9'(address);
+        reg_wdata = 16'(data);
+        reg_write = 1'b1;
+        @(posedge word_clk) #1000;
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(input int address, output int data);
+        @(posedge word_clk) #1000;
+        reg_addr = 9'(address);
+        #100;
+        data = reg_rdata;
+    endtask
+
+    function automatic int lane_address(input int lane, input int index);
+        return 256 + 8 * lane + index;
+    endfunction
+
+    task automatic wait_words(input int count);
+        repeat (count) @(posedge word_clk);
+    endtask
+
+    // RESULTS
+    int misses = 0;
+    logic [255:0] case_name;
+
+    task automatic report(input string name, input bit pass, input string detail);
+        $display("case %0s %s %0s", name, pass ? "pass" : "MISS", detail);
+        if (!pass) misses++;
+    endtask
+
+    typedef struct packed {
+        logic [1:0]      status;
+        logic [4:0]      flags;
+        logic [1:0]      phase_sel;
+        logic [6:0]      detune;
+        logic [3:0][5:0] trim;
+        logic [3:0][7:0] clk_trim;
+        logic            underflow, overflow;
+    } lane_codes_t;
+
+    task automatic read_lane(input int lane, output lane_codes_t codes);
+        int value;
+        read_register(lane_address(lane, 0), value);
+        codes.status = value & 3; codes.flags = value >> 2 & 31;
+        codes.underflow = value >> 8 & 1; codes.overflow = value >> 9 & 1;
+        read_register(lane_address(lane, 1), value);
+        codes.phase_sel = value & 3; codes.detune = value >> 2 & 127;
+        read_register(lane_address(lane, 2), value);
+        codes.trim[0] = value & 63; codes.trim[1] = value >> 8 & 63;
+        read_register(lane_address(lane, 3), value);
+        codes.trim[2] = value & 63; codes.trim[3] = value >> 8 & 63;
+        read_register(lane_address(lane, 4), value);
+        codes.clk_trim[0] = value & 255; codes.clk_trim[1] = value >> 8 & 255;
+        read_register(lane_address(lane, 5), value);
+        codes.clk_trim[2] = value & 255; codes.clk_trim[3] = value >> 8 & 255;
+    endtask
+
+    function automatic int trim_of(input lane_codes_t c, input int k);
+        return c.trim >> (6 * k) & 63;
+    endfunction
+
+    function automatic int clk_trim_of(input lane_codes_t c, input int k);
+        return c.clk_trim >> (8 * k) & 255;
+    endfunction
+
+    function automatic string codes_text(input lane_codes_t c);
+        return $sformatf("status=%0d flags=%05b phase_sel=%0d detune=%0d trim=%0d,%0d,%0d,%0d clk_trim=%0d,%0d,%0d,%0d",
+                         c.status, c.flags, c.phase_sel, c.detune, c.trim[0], c.trim[1], c.trim[2], c.trim[3],
+                         c.clk_trim[0], c.clk_trim[1], c.clk_trim[2], c.clk_trim[3]);
+    endfunction
+
+    // Runs training of the enabled lanes and returns the word_clk cycles taken.
+    task automatic train(input int mask, output int cycles, output bit hung);
+        int value;
+        write_register(1, mask);
+        write_register(0, 1);
+        cycles = 0;
+        hung = 0;
+        do begin
+            wait_words(64);
+            cycles += 64;
+            read_register(0, value);
+        end while ((value & 1) && cycles < CYCLE_LIMIT);
+        hung = value & 1;
+    endtask
+
+    task automatic wait_idle(output int cycles);
+        int value;
+        cycles = 0;
+        do begin
+            wait_words(16);
+            cycles += 16;
+            read_register(0, value);
+        end while ((value & 1) && cycles < CYCLE_LIMIT);
+    endtask
+
+    // error words over a stretch of live traffic, with the FIFO flags
+    task automatic traffic_errors(input int lane, input int words, output int errors, output int slips);
+        int value;
+        write_register(lane_address(lane, 6), 0);
+        wait_words(words);
+        read_register(lane_address(lane, 6), errors);
+        read_register(lane_address(lane, 0), value);
+        slips = value >> 8 & 3;
+    endtask
+
+    // TRAINED LANE AGAINST THE TABLES
+    task automatic check_trained(input string name, input int lane, input lane_codes_t c);
+        int best, sel, code, centre, errors, slips;
+        real lsb, error_ps, worst_ps;
+        bit pass;
+        string detail;
+
+        if (lane == 0) best = model[0].lane.best_setting(0, 3, 0, 127, 0);
+        else           best = model[1].lane.best_setting(0, 3, 0, 127, 0);
+        sel  = best >> 16 & 3;
+        code = best >> 8 & 255;
+
+        pass = c.status == 2 && c.flags == 0;
+        detail = codes_text(c);
+
+        // offsets within one LSB and a little of zero
+        for (int k = 0; k < 4; k++) begin
+            int threshold;
+            threshold = lane == 0 ? model[0].lane.threshold_at(k, trim_of(c, k))
+                                  : model[1].lane.threshold_at(k, trim_of(c, k));
+            lsb = lane == 0 ? model[0].lane.offset_lsb_uv(k) : model[1].lane.offset_lsb_uv(k);
+            if (threshold > 1.2 * lsb || threshold < -1.2 * lsb) pass = 0;
+            detail = {detail, $sformatf(" residual%0d_uv=%0d", k, threshold)};
+        end
+
+        // phase against the best setting of the tables
+        if ((best & 255) == 0 || c.phase_sel != sel || c.detune > code + 1 || c.detune + 1 < code) pass = 0;
+        detail = {detail, $sformatf(" expected=%0d/%0d run=%0d", sel, code, best & 255)};
+
+        // clock trims against each eye's centre
+        worst_ps = 0;
+        for (int k = 0; k < 4; k++) begin
+            centre = lane == 0 ? model[0].lane.trim_centre(c.phase_sel, c.detune, k)
+                               : model[1].lane.trim_centre(c.phase_sel, c.detune, k);
+            if (centre < 0 || clk_trim_of(c, k) > centre + 2 || clk_trim_of(c, k) + 2 < centre) pass = 0;
+            error_ps = lane == 0 ? model[0].lane.centre_error_ps(k) : model[1].lane.centre_error_ps(k);
+            if (error_ps < 0) error_ps = -error_ps;
+            if (error_ps > worst_ps) worst_ps = error_ps;
+            detail = {detail, $sformatf(" centre%0d=%0d", k, centre)};
+        end
+        detail = {detail, $sformatf(" worst_centre_error_ps=%.1f", worst_ps)};
+
+        // error-free traffic latest training
+        wait_words(64);
+        traffic_errors(lane, 1000, errors, slips);
+        if (errors != 0 || slips != 0) pass = 0;
+        detail = {detail, $sformatf(" error_words=%0d/1000 slips=%0d", errors, slips)};
+        report(name, pass, detail);
+    endtask
+
+    // FIFO RESETS OF LANE 0
+    int flushes = 0;
+    always @(posedge dut.lane[0].lane.fifo.rd_clear) flushes++;
+
+    // CASES
+    logic [2047:0] tables0, tables1 = 0, followup;
+    logic [255:0]  name0, name1;
+    real   shift0, shift1;
+    int    cycles, expected_flags, bound;
+    bit    hung;
+    lane_codes_t codes, trained, latest;
+
+    initial begin
+        if (!$value$plusargs("case=%s", case_name)) begin
+            $display("becil_tb: no +case");
+            $fatal(1);
+        end
+        if (!$value$plusargs("tables=%s", tables0)) begin
+            $display("becil_tb: no +tables");
+            $fatal(1);
+        end
+        model[0].lane.load($sformatf("%0s", tables0));
+        if ($value$plusargs("shift=%f", shift0)) model[0].lane.shift_ps = shift0;
+        if ($test$plusargs("clean_ratio")) model[0].lane.clean_ratio = 1;
+        if (!$value$plusargs("tables1=%s", tables1) && $test$plusargs("two_lanes")) tables1 = tables0;
+        if (tables1 != 0) begin
+            model[1].lane.load($sformatf("%0s", tables1));
+            if ($value$plusargs("shift1=%f", shift1)) model[1].lane.shift_ps = shift1;
+        end
+        if (!$value$plusargs("followup=%s", followup)) followup = 0;
+
+        // a slip in the window of the setting that would have won
+        if ($test$plusargs("slip")) begin
+            int best;
+            best = model[0].lane.best_setting(0, 3, 0, 127, 0);
+            model[0].lane.slip_setting = (best >> 16 & 3) * 128 + (best >> 8 & 255);
+            $display("note slip at phase_sel=%0d detune=%0d", best >> 16 & 3, best >> 8 & 255);
+        end
+
+        repeat (10) @(posedge word_clk);
+        rst_n = 1;
+        repeat (10) @(posedge word_clk);
+        // relock wait from the tables, in word_clk cycles with two to spare
+        write_register(4, int'($ceil(model[0].lane.relock_ns / 8.0)) + 2);
+        write_register(6, 32);              // recentre span
+
+        if ($test$plusargs("expect_offset_range") || $test$plusargs("expect_no_eye")) begin
+                train(1, cycles, hung);
+                read_lane(0, codes);
+                expected_flags = $test$plusargs("expect_offset_range") ? 5'b00001 : 5'b00010;
+                // four slicers of eight measurements, each at most 101 cycles
+                // at cal_window 64, and the poll's 64 cycles
+                bound = $test$plusargs("expect_offset_range") ? 3300 : CYCLE_LIMIT;
+                report($sformatf("%0s", case_name), !hung && codes.status == 3 && codes.flags == expected_flags && cycles <= bound,
+                       $sformatf("%s cycles=%0d bound=%0d", codes_text(codes), cycles, bound));
+        end else if ($test$plusargs("two_lanes")) begin
+                train(3, cycles, hung);
+                if (hung) report(case_name, 0, "sequencer still busy");
+                read_lane(0, codes);
+                if (!$value$plusargs("name0=%s", name0)) name0 = case_name;
+                if (!$value$plusargs("name1=%s", name1)) name1 = case_name;
+                check_trained($sformatf("%0s", name0), 0, codes);
+                read_lane(1, codes);
+                check_trained($sformatf("%0s", name1), 1, codes);
+                $display("note cycles=%0d", cycles);
+        end else begin
+                train(1, cycles, hung);
+                read_lane(0, codes);
+                if (hung) report($sformatf("%0s", case_name), 0, {"sequencer still busy ", codes_text(codes)});
+                else check_trained($sformatf("%0s", case_name), 0, codes);
+                $display("note cycles=%0d", cycles);
+        end
+
+        // REQUESTS ON A TRAINED LANE
+        if (followup != 0) begin
+            int errors, slips, value, best, drift, sel, code;
+
+            // live traffic that is not PRBS7: both requests refused
+            read_lane(0, trained);
+            model[0].lane.live_data = 1;
+            wait_words(200);
+            flushes = 0;
+            write_register(2, 0);           // retrain lane 0
+            wait_idle(cycles);
+            write_register(2, 16);          // recentre lane 0
+            wait_idle(cycles);
+            read_lane(0, latest);
+            report($sformatf("%0s_not_idle", case_name), latest.flags == 5'b10000 && latest.status == trained.status &&
+                   latest.phase_sel == trained.phase_sel && latest.detune == trained.detune &&
+                   latest.trim == trained.trim && latest.clk_trim == trained.clk_trim && flushes == 0,
+                   $sformatf("%s fifo_resets=%0d", codes_text(latest), flushes));
+            model[0].lane.live_data = 0;
+            wait_words(200);
+
+            // 15 C of ring drift at about 0.9 MHz/C, then a recentre
+            drift = int'($floor(13.5 / model[0].lane.mhz_per_code(trained.phase_sel, trained.detune) + 0.5));
+            model[0].lane.drift_codes = drift;
+            wait_words(50);
+            traffic_errors(0, 500, errors, slips);
+            $display("note drift_codes=%0d error_words_before_recentre=%0d", drift, errors);
+            write_register(2, 16);
+            wait_idle(cycles);
+            read_lane(0, latest);
+            best = model[0].lane.best_setting(trained.phase_sel, trained.phase_sel,
+                                              trained.detune > 32 ? trained.detune - 32 : 0,
+                                              trained.detune + 32 > 127 ? 127 : trained.detune + 32, 1);
+            sel = best >> 16 & 3;
+            code = best >> 8 & 255;
+            wait_words(64);
+            traffic_errors(0, 1000, errors, slips);
+            report($sformatf("%0s_recentre_drift", case_name), latest.status == 2 && latest.flags == 0 && latest.phase_sel == sel &&
+                   latest.detune <= code + 1 && latest.detune + 1 >= code && errors == 0 && slips == 0,
+                   $sformatf("%s trained_detune=%0d expected=%0d cycles=%0d error_words=%0d/1000 slips=%0d",
+                             codes_text(latest), trained.detune, code, cycles, errors, slips));
+
+            // a retrain on clean PRBS7 latest the drift
+            if ($sformatf("%0s", followup) == "retrain") begin
+                write_register(2, 0);
+                wait_idle(cycles);
+                read_lane(0, latest);
+                check_trained($sformatf("%0s_retrain_drift", case_name), 0, latest);
+            end
+        end
+
+        $display("misses = %0d", misses);
+        $finish;
+    end
+
+endmodule

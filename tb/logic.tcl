@@ -1,0 +1,124 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tables_root [file join $root tests cases logic]
+set table_files {offset.txt phase.txt trim.txt eye.txt params.txt}
+
+foreach tool {iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        puts stderr "logic: $tool not found"
+        exit 1
+    }
+}
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set dir $env(SIGNOFF_DIR)
+} else {
+    set dir [file join $root build logic]
+}
+file mkdir $dir
+
+# CASES: name, tables, bench arguments
+set typ [file join $tables_root typ]
+set cases [list \
+    [list typ          typ          {+followup=yes}] \
+    [list slow         slow         {}] \
+    [list fast         fast         {+followup=retrain}] \
+    [list delays_0     typ          {+two_lanes +shift=0 +shift1=1000 +name0=delay_0000 +name1=delay_1000}] \
+    [list delays_250   typ          {+two_lanes +shift=250 +shift1=1250 +name0=delay_0250 +name1=delay_1250}] \
+    [list delays_500   typ          {+two_lanes +shift=500 +shift1=1500 +name0=delay_0500 +name1=delay_1500}] \
+    [list delays_750   typ          {+two_lanes +shift=750 +shift1=1750 +name0=delay_0750 +name1=delay_1750}] \
+    [list offset_range offset_range {+expect_offset_range}] \
+    [list stopped      stopped      {}] \
+    [list lock21       lock21       {+clean_ratio}] \
+    [list no_eye       no_eye       {+expect_no_eye}] \
+    [list fifo_slip    typ          {+slip}] \
+]
+
+foreach case $cases {
+    set folder [file join $tables_root [lindex $case 1]]
+    foreach name $table_files {
+        if {![file readable [file join $folder $name]]} {
+            puts stderr "logic: missing table [file join $folder $name]"
+            exit 1
+        }
+    }
+}
+
+proc children_cpu {} {
+    set fh [open /proc/self/stat]
+    set fields [split [lindex [split [read $fh] )] 1]]
+    close $fh
+    # cutime and cstime, after the state field
+    return [expr {([lindex $fields 14] + [lindex $fields 15]) / 100.0}]
+}
+
+proc run {log args} {
+    if {[catch {exec {*}$args >& $log} message]} {
+        puts stderr "logic: [lindex $args 0] failed, see $log"
+        if {[file exists $log]} {
+            set fh [open $log]
+            puts stderr [string trim [read $fh]]
+            close $fh
+        }
+        exit 1
+    }
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    if {[regexp {(?m)^(VVP ERROR|FATAL|ERROR)} $text]} {
+        puts stderr "logic: errors in $log"
+        puts stderr [string trim $text]
+        exit 1
+    }
+    return $text
+}
+
+# BUILD
+# The training bench holds two lanes, the most that it models, to keep the
+# bench near its CPU target; the reset test holds all sixteen.
+set rtl [lsort [glob [file join $root rtl *.sv]]]
+run [file join $dir build_train.log] iverilog -g2012 -Pbecil_tb.LANES=2 -o [file join $dir train.vvp] \
+    {*}$rtl [file join $root tb becil_lane_model.sv] [file join $root tb becil_tb.sv]
+run [file join $dir build_fifo.log] iverilog -g2012 -o [file join $dir fifo.vvp] {*}$rtl [file join $root tb fifo_tb.sv]
+run [file join $dir build_reset.log] iverilog -g2012 -o [file join $dir reset.vvp] {*}$rtl [file join $root tb reset_tb.sv]
+
+# CASES
+set results {}
+set failures 0
+
+proc collect {name text} {
+    global results failures
+    set found 0
+    foreach {line status} [regexp -all -inline -line {^case \S+ (pass|MISS).*$} $text] {
+        lappend results $line
+        if {$status ne "pass"} {incr failures}
+        incr found
+    }
+    if {$found == 0} {
+        puts stderr "logic: case $name printed no result"
+        exit 1
+    }
+}
+
+foreach case $cases {
+    lassign $case name folder arguments
+    set text [run [file join $dir $name.log] vvp -n [file join $dir train.vvp] +case=$name \
+                  +tables=[file join $tables_root $folder] {*}$arguments]
+    collect $name $text
+}
+
+collect fifo_phase_walk [run [file join $dir fifo.log] vvp -n [file join $dir fifo.vvp] +words=10000]
+
+set text [run [file join $dir reset.log] vvp -n [file join $dir reset.vvp]]
+if {![regexp -line {^x_outputs = (\d+)$} $text -> x_outputs]} {
+    puts stderr "logic: reset test printed no x_outputs"
+    exit 1
+}
+foreach line [regexp -all -inline -line {^unknown .*$} $text] {lappend results $line}
+
+# REPORT
+foreach line $results {puts $line}
+puts "cases = [llength [lsearch -all -regexp $results {^case }]]"
+puts "failures = $failures"
+puts "x_outputs = $x_outputs"
+puts "cpu_s = [format %.1f [children_cpu]]"
