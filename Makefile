@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift clean
+.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift logic train logic-tables logic-cells clean
 
 all: netlist
 
@@ -38,6 +38,30 @@ ring-slow: netlist
 ring-drift: netlist
 	signoff sim signoff/becil.toml ring_free --corner typ --at vdd=1.14,1.2,1.26 -j 1 | tee runs/ring_drift.txt
 	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
+
+# LOGIC
+# bench logic at its one corner; training of lane 0 on one folder of tables
+TABLES ?= tests/cases/logic/typ
+
+logic:
+	signoff sim signoff/becil.toml logic --corner typ -j 1
+
+train:
+	mkdir -p build/train
+	tclsh tb/train.tcl $(TABLES) build/train/codes.txt build/train/trace.csv
+	$(PYTHON) scripts/plot_training.py build/train/trace.csv
+
+logic-tables:
+	tclsh tests/cases/logic/make_tables.tcl tests/cases/logic
+
+# generic Yosys cells of becil_top, recorded with the command that made them
+logic-cells:
+	mkdir -p build/yosys
+	{ echo 'yosys -p "read_slang rtl/*.sv; hierarchy -top becil_top; synth -top becil_top; stat"'; \
+	  cd build/yosys && TMPDIR=/tmp yosys -q -p "read_slang $(addprefix ../../,$(wildcard rtl/*.sv)); \
+	  hierarchy -top becil_top; synth -top becil_top; tee -o stat.txt stat" >/dev/null && \
+	  sed -n '/becil_top/,$$p' stat.txt; } > runs/logic_cells.txt
+	cat runs/logic_cells.txt
 
 # TESTS
 test: deps

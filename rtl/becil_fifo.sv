@@ -10,8 +10,7 @@ module becil_fifo #(
     output logic [7:0] rd_data,
     output logic       rd_valid,
     output logic       rd_clear,          // read side held in reset
-    output logic       underflow,         // sticky until the next flush
-    output logic       overflow
+    output logic       slip               // underflow or overflow, sticky until the next flush
 );
 
     // RESET, read side first
@@ -38,8 +37,8 @@ module becil_fifo #(
 
     // WRITE SIDE
     logic [7:0] memory [0:7];
-    logic [1:0] lap_tag [0:7];           // write lap of each entry
-    logic [4:0] wr_count;                 // address, then lap
+    logic       lap_tag [0:7];            // write lap of each entry
+    logic [3:0] wr_count;                 // address, then lap
     logic [3:0] wr_gray;
 
     always @(posedge wr_clk)
@@ -49,27 +48,27 @@ module becil_fifo #(
         if (wr_clear) begin
             wr_count <= '0;
             wr_gray  <= '0;
-            for (int i = 0; i < 8; i++) lap_tag[i] <= 2'd3;
+            for (int i = 0; i < 8; i++) lap_tag[i] <= 1'b1;
         end else begin
-            lap_tag[wr_count[2:0]] <= wr_count[4:3];
-            wr_count <= wr_count + 5'd1;
-            wr_gray  <= (wr_count[3:0] + 4'd1) ^ ((wr_count[3:0] + 4'd1) >> 1);
+            lap_tag[wr_count[2:0]] <= wr_count[3];
+            wr_count <= wr_count + 4'd1;
+            wr_gray  <= (wr_count + 4'd1) ^ ((wr_count + 4'd1) >> 1);
         end
 
     // READ SIDE
     logic [3:0] wr_gray_meta, wr_gray_sync, wr_seen;
-    logic [4:0] rd_count;
+    logic [3:0] rd_count;
     logic [3:0] fill;
     logic       reading;
 
     assign wr_seen = {wr_gray_sync[3], ^wr_gray_sync[3:2], ^wr_gray_sync[3:1], ^wr_gray_sync[3:0]};
-    assign fill = wr_seen - rd_count[3:0];
+    assign fill = wr_seen - rd_count;
 
-    // Each entry carries the lap that wrote it, so a read of an entry from
-    // the lap before is an underflow and one from the lap after an overflow.
-    // The pointers alone cannot tell, because their synchronisers lag by two
-    // or three entries of eight.
-    logic [1:0] tag_read;
+    // Each entry carries the parity of the lap that wrote it, so a read of
+    // an entry from the lap before (underflow) or after (overflow) shows.
+    // Flags from the pointers would lag by the two or three entries of the
+    // synchronisers, which is most of the margin of an eight-entry FIFO.
+    logic tag_read;
     assign tag_read = lap_tag[rd_count[2:0]];
 
     always @(posedge rd_clk or posedge rd_clear)
@@ -80,8 +79,7 @@ module becil_fifo #(
             reading      <= 1'b0;
             rd_data      <= '0;
             rd_valid     <= 1'b0;
-            underflow    <= 1'b0;
-            overflow     <= 1'b0;
+            slip         <= 1'b0;
         end else begin
             wr_gray_meta <= wr_gray;
             wr_gray_sync <= wr_gray_meta;
@@ -89,9 +87,8 @@ module becil_fifo #(
             rd_valid <= reading;
             if (reading) begin
                 rd_data  <= memory[rd_count[2:0]];
-                rd_count <= rd_count + 5'd1;
-                if (tag_read == rd_count[4:3] - 2'd1) underflow <= 1'b1;
-                else if (tag_read != rd_count[4:3]) overflow <= 1'b1;
+                rd_count <= rd_count + 4'd1;
+                if (tag_read != rd_count[3]) slip <= 1'b1;
             end
         end
 

@@ -48,15 +48,13 @@ module becil_lane (
 
     // RECEIVE PATH
     logic [7:0] fifo_data;
-    logic       fifo_valid, fifo_clear, underflow, overflow;
+    logic       fifo_valid, fifo_clear;
 
     becil_fifo fifo (
         .wr_clk(rx_clk250), .rd_clk(bit_clk), .rst_n(rst_n), .flush(flush),
         .wr_data(rx_d), .rd_data(fifo_data), .rd_valid(fifo_valid), .rd_clear(fifo_clear),
-        .underflow(underflow), .overflow(overflow)
+        .slip(fifo_slip)
     );
-
-    assign fifo_slip = underflow || overflow;
 
     becil_rx_gear rx_gear (
         .bit_clk(bit_clk), .word_clk(word_clk), .clear(fifo_clear),
@@ -68,7 +66,7 @@ module becil_lane (
     logic        checked;
     logic [15:0] error_stream;
     logic [6:0]  clean_words;
-    logic [15:0] error_words;
+    logic [7:0]  error_words;
 
     becil_prbs_chk prbs_checker (
         .clk(word_clk), .clear(fifo_clear), .word(rx_word), .word_valid(rx_word_valid),
@@ -83,8 +81,8 @@ module becil_lane (
             if (!checked || error_stream != 0 || fifo_slip) clean_words <= '0;
             else if (!clean_words[6])                       clean_words <= clean_words + 7'd1;
             if (reg_write && reg_index == 3'd6)              error_words <= '0;
-            else if (checked && error_stream != 0 && error_words != 16'hffff)
-                error_words <= error_words + 16'd1;
+            else if (checked && error_stream != 0 && error_words != 8'hff)
+                error_words <= error_words + 8'd1;
         end
 
     assign idle = clean_words[6];
@@ -149,13 +147,13 @@ module becil_lane (
 
     always @* begin
         case (reg_index)
-            3'd0:    reg_rdata = {6'd0, overflow, underflow, idle, flags, status};
+            3'd0:    reg_rdata = {7'd0, fifo_slip, idle, flags, status};
             3'd1:    reg_rdata = {6'd0, cal_en, detune, phase_sel};
             3'd2:    reg_rdata = {2'd0, trim1, 2'd0, trim0};
             3'd3:    reg_rdata = {2'd0, trim3, 2'd0, trim2};
             3'd4:    reg_rdata = {clk_trim1, clk_trim0};
             3'd5:    reg_rdata = {clk_trim3, clk_trim2};
-            3'd6:    reg_rdata = error_words;
+            3'd6:    reg_rdata = {8'd0, error_words};
             default: reg_rdata = '0;
         endcase
     end

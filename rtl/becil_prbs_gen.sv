@@ -14,13 +14,10 @@ module becil_prbs_gen (
         assign stream[7 + i] = stream[i + 1] ^ stream[i];
     end
 
+    assign word = stream[22:7];
+
     always @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            state <= 7'h7f;
-            word  <= '0;
-        end else begin
-            state <= stream[22:16];
-            word  <= stream[22:7];
-        end
+        if (!rst_n) state <= 7'h7f;
+        else        state <= stream[22:16];
 
 endmodule

@@ -10,21 +10,18 @@ module becil_rx_gear (
 );
 
     // word_clk is bit_clk divided by two from the same root, so its edge
-    // takes the two bytes of the bit_clk edges before it.
-    logic [7:0] byte_last, byte_before;
-    logic       valid_last, valid_before;
+    // takes the byte registered on the bit_clk edge before it and the one
+    // before that. The byte input is a register.
+    logic [7:0] byte_before;
+    logic       valid_before;
 
     always @(posedge bit_clk or posedge clear)
         if (clear) begin
-            byte_last    <= '0;
             byte_before  <= '0;
-            valid_last   <= 1'b0;
             valid_before <= 1'b0;
         end else begin
-            byte_last    <= byte_data;
-            byte_before  <= byte_last;
-            valid_last   <= byte_valid;
-            valid_before <= valid_last;
+            byte_before  <= byte_data;
+            valid_before <= byte_valid;
         end
 
     always @(posedge word_clk or posedge clear)
@@ -32,8 +29,8 @@ module becil_rx_gear (
             word       <= '0;
             word_valid <= 1'b0;
         end else begin
-            word       <= {byte_last, byte_before};
-            word_valid <= valid_last && valid_before;
+            word       <= {byte_data, byte_before};
+            word_valid <= byte_valid && valid_before;
         end
 
 endmodule

@@ -88,14 +88,14 @@ module becil_tb;
         logic [6:0]      detune;
         logic [3:0][5:0] trim;
         logic [3:0][7:0] clk_trim;
-        logic            underflow, overflow;
+        logic            slip;
     } lane_codes_t;
 
     task automatic read_lane(input int lane, output lane_codes_t codes);
         int value;
         read_register(lane_address(lane, 0), value);
         codes.status = value & 3; codes.flags = value >> 2 & 31;
-        codes.underflow = value >> 8 & 1; codes.overflow = value >> 9 & 1;
+        codes.slip = value >> 8 & 1;
         read_register(lane_address(lane, 1), value);
         codes.phase_sel = value & 3; codes.detune = value >> 2 & 127;
         read_register(lane_address(lane, 2), value);
@@ -154,7 +154,7 @@ module becil_tb;
         wait_words(words);
         read_register(lane_address(lane, 6), errors);
         read_register(lane_address(lane, 0), value);
-        slips = value >> 8 & 3;
+        slips = value >> 8 & 1;
     endtask
 
     // TRAINED LANE AGAINST THE TABLES
@@ -207,6 +207,69 @@ module becil_tb;
         report(name, pass, detail);
     endtask
 
+    // TRAINING TRACE
+    int word_cycle = 0;
+    int trace = 0;
+    always @(posedge word_clk) if (rst_n) word_cycle++;
+
+    always @(posedge word_clk)
+        if (trace != 0)
+            case (dut.seq.state)
+                dut.seq.CAL_EVAL:
+                    $fdisplay(trace, "%0d,cal,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0s", word_cycle,
+                              phase_sel[1:0], detune[6:0], dut.seq.slicer, lane_trim(dut.seq.slicer), 128,
+                              dut.seq.words, dut.seq.ones, dut.seq.fifo_slip, dut.seq.stream_error,
+                              dut.seq.density_high ? "high" : "low");
+                dut.seq.SWEEP_EVAL, dut.seq.SETTLE_EVAL:
+                    $fdisplay(trace, "%0d,%0s,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0s", word_cycle,
+                              dut.seq.state == dut.seq.SWEEP_EVAL ? "sweep" : "settle",
+                              phase_sel[1:0], detune[6:0], 0, 0, 128, dut.seq.words, 0, dut.seq.fifo_slip,
+                              dut.seq.stream_error,
+                              dut.seq.words == 9'(dut.seq.window) && !dut.seq.fifo_slip && !dut.seq.stream_error
+                              ? "good" : "bad");
+                dut.seq.TRIM_EVAL:
+                    $fdisplay(trace, "%0d,trim,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0s", word_cycle,
+                              phase_sel[1:0], detune[6:0], dut.seq.slicer, 0, dut.seq.trim_code,
+                              dut.seq.words, 0, dut.seq.fifo_slip, dut.seq.slicer_error[dut.seq.slicer],
+                              dut.seq.trim_bad ? "bad" : "good");
+                default: ;
+            endcase
+
+    function automatic int lane_trim(input int slicer);
+        case (slicer)
+            0: return trim0[5:0];
+            1: return trim1[5:0];
+            2: return trim2[5:0];
+            default: return trim3[5:0];
+        endcase
+    endfunction
+
+    // CODES FOR THE TRANSISTOR LANE
+    task automatic write_codes(input string path, input lane_codes_t c, input bit hung);
+        int fh;
+        string flags;
+        fh = $fopen(path, "w");
+        if (fh == 0) begin
+            $display("becil_tb: cannot write %s", path);
+            $fatal(1);
+        end
+        flags = "";
+        if (c.flags[0]) flags = {flags, ",offset_range"};
+        if (c.flags[1]) flags = {flags, ",no_eye"};
+        if (c.flags[2]) flags = {flags, ",no_edges"};
+        if (c.flags[3] || hung) flags = {flags, ",timeout"};
+        if (c.flags[4]) flags = {flags, ",not_idle"};
+        if (flags.len() == 0) flags = "none";
+        else                  flags = flags.substr(1, flags.len() - 1);
+        $fdisplay(fh, "phase_sel %0d", c.phase_sel);
+        $fdisplay(fh, "detune %0d", c.detune);
+        for (int k = 0; k < 4; k++) $fdisplay(fh, "trim%0d %0d", k, trim_of(c, k));
+        for (int k = 0; k < 4; k++) $fdisplay(fh, "clk_trim%0d %0d", k, clk_trim_of(c, k));
+        $fdisplay(fh, "status %s", c.status == 2 && !hung ? "DONE" : "FAIL");
+        $fdisplay(fh, "flags %s", flags);
+        $fclose(fh);
+    endtask
+
     // FIFO RESETS OF LANE 0
     int flushes = 0;
     always @(posedge dut.lane[0].lane.fifo.rd_clear) flushes++;
@@ -214,12 +277,21 @@ module becil_tb;
     // CASES
     logic [2047:0] tables0, tables1 = 0, followup;
     logic [255:0]  name0, name1;
+    logic [2047:0] codes_path, trace_path;
     real   shift0, shift1;
     int    cycles, expected_flags, bound;
     bit    hung;
     lane_codes_t codes, trained, latest;
 
     initial begin
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace = $fopen($sformatf("%0s", trace_path), "w");
+            if (trace == 0) begin
+                $display("becil_tb: cannot write the trace");
+                $fatal(1);
+            end
+            $fdisplay(trace, "cycle,step,phase_sel,detune,slicer,trim,clk_trim,words,ones,slip,error,result");
+        end
         if (!$value$plusargs("case=%s", case_name)) begin
             $display("becil_tb: no +case");
             $fatal(1);
@@ -252,6 +324,15 @@ module becil_tb;
         // relock wait from the tables, in word_clk cycles with two to spare
         write_register(4, int'($ceil(model[0].lane.relock_ns / 8.0)) + 2);
         write_register(6, 32);              // recentre span
+
+        if ($value$plusargs("codes=%s", codes_path)) begin
+            train(1, cycles, hung);
+            read_lane(0, codes);
+            write_codes($sformatf("%0s", codes_path), codes, hung);
+            $display("trained %s cycles=%0d", codes_text(codes), cycles);
+            if (trace != 0) $fclose(trace);
+            $finish;
+        end
 
         if ($test$plusargs("expect_offset_range") || $test$plusargs("expect_no_eye")) begin
                 train(1, cycles, hung);
