@@ -10,8 +10,9 @@ all: netlist
 
 # PACKAGES, installed once on a fresh machine
 deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null && echo 'package require tcltest 2' | tclsh 2>/dev/null || \
-	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl8.6 tcllib python3 python3-numpy python3-pytest >/dev/null)
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null && echo 'package require tcltest 2' | tclsh 2>/dev/null || \
+	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl8.6 tcllib python3 python3-numpy python3-pytest \
+	     python3-matplotlib >/dev/null)
 
 # NETLISTS
 netlist:

@@ -1,46 +1,286 @@
 Training logic
 ==============
 
-The logic is not built yet. This note holds the rules that it must follow
-when it is, so that the cases found against the plan are not lost.
+The logic is SystemVerilog in ``rtl/``. ``becil_top`` holds 16 lanes, one
+shared sequencer and a register port. The sequencer trains the enabled lanes
+one after another: offset calibration of the four slicers, a sweep of the 512
+phase settings, then the clock trim of each slicer. Every wait has a fixed
+length or a time-out, and a watchdog ends a lane that runs too long, so a
+lane always ends in ``DONE`` or ``FAIL``.
 
-The sequencer trains the 16 lanes in turn on the 125 MHz word clock:
-offset calibration of each slicer, then a sweep of ``phase_sel`` and
-``detune``, then each slicer's clock trim. Every wait has a time-out, and a
-lane that cannot finish ends in ``FAIL`` with a flag, never in a hang.
+Three clocks come from the forwarded clock at the receiver. ``bit_clk``
+(250 MHz) and ``word_clk`` (125 MHz, ``bit_clk`` divided by two) share one
+root, so a ``word_clk`` edge samples registers of the ``bit_clk`` edge before
+it with no synchroniser. Each lane also has its own ``rx_clk250`` from its
+ring, which is asynchronous to both. The register port, the sequencer and the
+code registers run on ``word_clk``.
 
-Rules
+Lane
+----
+
+``becil_lane`` contains the receive path, the transmit pattern, a checker and
+the lane's code registers.
+
+- ``rx_d[7:0]`` is written on ``rx_clk250`` into an eight-entry FIFO
+  (``becil_fifo``) with a Gray write pointer, and read on every ``bit_clk``
+  edge once the synchronised pointer shows two entries, which puts the real
+  fill at four or five. There is no flow control.
+- Each entry carries the parity of the write lap, so a read of an entry from
+  the lap before (underflow) or the lap after (overflow) sets the sticky
+  ``slip`` flag at once. Flags taken from the synchronised pointers would lag
+  by two or three entries of the eight.
+- A flush asserts the read side's reset at once and releases it on
+  ``bit_clk``. The write side stays in reset until the read side is out, and
+  is released on ``rx_clk250``, so a stopped ring holds it in reset.
+- ``becil_rx_gear`` pairs two bytes into a 16-bit word on ``word_clk``, bit 0
+  earliest.
+- ``becil_prbs_gen`` makes PRBS7 (x^7 + x^6 + 1), 16 bits a word, and
+  ``becil_tx_gear`` sends it as two bytes of ``tx_d`` on ``bit_clk``.
+- ``becil_prbs_chk`` seeds itself from the data: every bit is checked
+  against the bits six and seven before it. The lane counts words with an
+  error, and counts clean words up to 64, which is the ``idle`` condition
+  for requests.
+
+Sequencer
+---------
+
+``becil_seq`` works on one lane at a time and writes that lane's codes
+through a shared write bus. It has its own checker on the observed lane. Its
+slicer check uses the bits 24 and 28 before each bit, because every fourth
+bit of PRBS7 is PRBS7 again, so an error stays in the bit positions of the
+slicer that made it. Slicer k owns bit positions k, k + 4, k + 8 and k + 12.
+
+Each measurement waits a settling time, optionally flushes the FIFO, waits at
+most 24 cycles for the first checked word, then counts words, ones and errors
+over a window of ``word_clk`` cycles. The settling time is the relock wait
+after a phase change and 8 cycles after a trim change. The 8 cycles cover the
+FIFO, the gear and the two words of checker history.
+
+Training runs in three steps.
+
+1. Calibration sets ``cal_en`` and measures each slicer first at trim 0 and
+   63. Unless the decisions are mostly ones at code 0 and mostly zeros at
+   code 63, the lane ends in ``FAIL`` with ``offset_range``. Otherwise a
+   six-step binary search finds the highest code with more ones than zeros.
+   A window with fewer words than ``cal_window`` (a stopped ring) ends the
+   lane with ``timeout``.
+2. The phase sweep sets every ``phase_sel`` and ``detune`` in turn, with all
+   clock trims at 128. It waits ``relock`` cycles, flushes the FIFO and
+   counts over ``window`` cycles. A setting is locking if a full window of
+   words arrived with no slip, and good if it is locking and had no error.
+   Unlocked codes, a stopped ring and 2:1 locking are therefore bad, because
+   the FIFO runs dry or overflows at any rate other than 250 MHz. For each
+   ``phase_sel`` the good codes are scanned for runs. The longest run wins,
+   and between runs of equal length the one whose centre is nearest the
+   middle of the locking codes of its own ``phase_sel`` wins (code 64 is not
+   zero detune). The lane gets the centre code of that run, relocks and
+   flushes. With no good setting it ends in ``FAIL`` with ``no_eye``.
+3. Each slicer's clock trim is stepped out from 128 four codes at a time
+   until a window shows a slicer error, a slip or a short window, then back
+   in one code at a time to the first good code. This is done below and
+   above 128, and the trim is set midway between the two last good codes.
+   If either side reaches code 0 or 255 without an error, the slicer keeps
+   128 and the lane is flagged ``no_edges``.
+
+Runs are counted along ``detune`` within one ``phase_sel``, never across
+``phase_sel`` values, because neighbouring codes of two injection points are
+not neighbours in phase.
+
+Requests
+--------
+
+A retrain request reruns the phase sweep and the clock trims of one lane,
+keeping its offset trims. A recentre request sweeps only the current
+``phase_sel`` over the trained detune plus or minus ``recentre_span`` codes,
+with the trained clock trims, and takes the centre of the longest good run.
+If it finds none it restores the trained codes and sets ``no_eye`` but leaves
+the status at ``DONE``.
+
+A request is taken only when the lane's own checker has seen 64 clean PRBS7
+words in a row. Otherwise the sequencer sets ``not_idle`` and leaves the codes
+and the FIFO alone. Requests wait while a training is running.
+
+Times
 -----
 
-- Calibration binary-searches each slicer's 6-bit trim on output density
-  with ``cal`` high. A slicer whose output never changes sign over the range
-  ends the lane in ``FAIL`` with ``offset_range``.
-- A phase setting is good only if a full window of words arrived with no
-  FIFO flag and no checker error, so unlocked codes, a stopped ring and 2:1
-  locking score bad.
-- Detune is measured from the middle of the locking codes found for that
-  ``phase_sel``, not from the DAC's code 64, because code 64 is not zero
-  detune at every corner. The sweep takes the centre of the longest good run
-  and, between equal runs, the one nearest that middle.
-- Each slicer's clock trim (8 bits, code 128 at mid-range) is swept until
-  both edges of that slicer's eye are found. A slicer whose two edges are not
-  both found is flagged, and its trim is not centred on one edge.
-- After training, detune is corrected in the background from the drift of
-  the ring's phase, or a drift monitor requests retraining before the timing
-  margin is used up. Supply and temperature can move the free-running
-  frequency by several percent after training.
+At the defaults (``window`` 32, ``cal_window`` 64) one setting of the sweep
+takes about ``relock`` + 44 cycles, so a whole training at ``relock`` 17 is
+about 37,600 ``word_clk`` cycles (0.30 ms) for one lane, and a recentre over
+65 codes about 3,900 cycles (31 us). A lane with a slicer beyond its trim
+range ends within 32 measurements of at most 101 cycles, 3,300 cycles
+(26 us), after the start. The watchdog default of 512 x 256 cycles (1.05 ms)
+must be raised with a longer ``window`` or ``relock``.
 
 Ports
 -----
 
-=========================  =====  ==========================================
-Port (per lane)            Width  Function
-=========================  =====  ==========================================
-``trim0`` .. ``trim3``     6      slicer offset trims, 32 is zero
-``clk_trim0`` .. ``3``     8      slicer clock delay trims, 128 is mid-range
-``cal_en``                 1      slicer inputs to ``vref``
-``phase_sel``              2      injection point
-``detune``                 7      ring detune DAC, a higher code runs faster
-``rx_d``                   8      received word, in
-``rx_clk250``              1      ring clock divided by two, in
-=========================  =====  ==========================================
+Per-lane buses of ``becil_top`` are packed, lane i in slice i (for example
+``detune[7*i +: 7]``).
+
+==========================  ===========  =====  =============================================
+Port                        Width        Dir    Function
+==========================  ===========  =====  =============================================
+``bit_clk``                 1            in     250 MHz from the forwarded clock
+``word_clk``                1            in     ``bit_clk`` divided by two, same root
+``rst_n``                   1            in     asynchronous reset, released on ``word_clk``
+``rx_clk250``               16           in     each lane's ring clock divided by two
+``rx_d``                    16 x 8       in     four decisions of two ring periods, bit 0 first
+``trim0`` .. ``trim3``      16 x 6       out    slicer offset trims, 32 is mid-range
+``clk_trim0`` .. ``3``      16 x 8       out    slicer clock trims, 128 is mid-range
+``cal_en``                  16           out    slicer inputs to ``vref``
+``phase_sel``               16 x 2       out    injection point
+``detune``                  16 x 7       out    ring detune DAC, a higher code runs faster
+``tx_d``                    16 x 8       out    PRBS7 for the transmitter, bit 0 first
+``rx_word``                 16 x 16      out    received word on ``word_clk``, bit 0 first
+``rx_word_valid``           16           out    ``rx_word`` holds data read from the FIFO
+``reg_addr``                9            in     register address
+``reg_write``               1            in     write strobe, ``word_clk``
+``reg_wdata``               16           in     write data
+``reg_rdata``               16           out    read data of ``reg_addr``, combinational
+==========================  ===========  =====  =============================================
+
+Registers
+---------
+
+Global registers have ``reg_addr[8]`` low. A lane's registers are at
+``256 + 8 x lane + index``. A write to a lane's code registers overrides its
+codes and is ignored while the sequencer is busy. Status values are 0
+``IDLE``, 1 ``BUSY``, 2 ``DONE`` and 3 ``FAIL``. The five flag bits are, from
+bit 0, ``offset_range``, ``no_eye``, ``no_edges``, ``timeout`` and
+``not_idle``.
+
+===========  ==================  ====  ======================================================
+Address      Name                Type  Fields (default)
+===========  ==================  ====  ======================================================
+0x000        ``CONTROL``         R/W   write bit 0: start training of the enabled lanes;
+                                       read [0] busy, [4:1] lane, [7:5] step (1 calibration,
+                                       2 sweep, 3 clock trim)
+0x001        ``LANE_ENABLE``     R/W   [15:0] lanes to train (0x0001)
+0x002        ``REQUEST``         R/W   a write requests [3:0] lane, [4] recentre, else retrain
+0x003        ``WINDOW``          R/W   [7:0] word_clk cycles a setting (32)
+0x004        ``RELOCK``          R/W   [7:0] word_clk cycles after a phase change (24)
+0x005        ``CAL_WINDOW``      R/W   [7:0] words a calibration decision (64)
+0x006        ``RECENTRE_SPAN``   R/W   [6:0] detune codes each side of the trained code (16)
+0x007        ``WATCHDOG``        R/W   [15:0] limit of a lane, units of 256 cycles (512)
+0x008        ``ERROR_LANE``      R/W   [3:0] lane whose bit errors are counted while idle;
+                                       a write clears the counts
+0x010-0x01F  ``BIT_ERRORS``      R     [7:0] slicer-check errors of bit position n,
+                                       saturating, observed lane
+lane + 0     ``STATUS``          R     [1:0] status, [6:2] flags, [7] idle, [8] FIFO slip
+lane + 1     ``PHASE``           R/W   [1:0] ``phase_sel``, [8:2] ``detune`` (64), [9] ``cal_en``
+lane + 2     ``TRIM01``          R/W   [5:0] ``trim0``, [13:8] ``trim1`` (32)
+lane + 3     ``TRIM23``          R/W   [5:0] ``trim2``, [13:8] ``trim3`` (32)
+lane + 4     ``CLK_TRIM01``      R/W   [7:0] ``clk_trim0``, [15:8] ``clk_trim1`` (128)
+lane + 5     ``CLK_TRIM23``      R/W   [7:0] ``clk_trim2``, [15:8] ``clk_trim3`` (128)
+lane + 6     ``ERROR_WORDS``     R/W   [7:0] words with a stream error, saturating; a write
+                                       clears it
+===========  ==================  ====  ======================================================
+
+The bench and ``tb/train.tcl`` set ``RELOCK`` from the tables' ``relock_ns``
+(rounded up to cycles, plus two) and ``RECENTRE_SPAN`` to 32, because the
+good run of a typical lane is 15 to 25 codes long and a recentre must see
+both of its ends after a drift of five or six codes.
+
+Bench
+-----
+
+The bench is ``tb/logic.tcl``, run as the command bench ``logic``
+(``make logic``, which is ``signoff sim signoff/becil.toml logic --corner
+typ -j 1``). It builds three Icarus benches and prints one line for each
+case, then ``failures`` (cases missed), ``x_outputs`` and ``cpu_s``. It stops
+with a non-zero exit when Icarus is missing, a table file is missing or
+garbled, or a simulation gives no result.
+
+The lane model (``tb/becil_lane_model.sv``) reads one corner's five tables
+and answers the codes that the RTL drives. Slicer k samples at its table edge
+plus the clock trim delay (plus a bench clock-to-data shift), within the
+same ring period as slicer 0. A decision is right when half the eye opening
+at that instant exceeds the threshold at its trim code plus the sensitivity,
+and a seeded random bit otherwise. With ``cal_en`` high a decision is one when
+a seeded normal sample of ``noise_uv`` exceeds the threshold. Unlocked rings
+run ``rx_clk250`` at half the ring frequency with random decisions, stopped
+rings hold it low, and a code change gives random decisions for
+``relock_ns``.
+
+For every trained lane the bench computes the best setting from the tables
+by the sequencer's own rules and requires the same ``phase_sel``, a detune
+within one code, offset residuals within 1.2 trim LSB, clock trims within two
+codes of each eye centre, and then 1,000 words of traffic with no error word
+and no slip. The training cases use a ``becil_top`` of two lanes, because the
+lane model drives at most two. The reset test uses all sixteen.
+
+Until the model writes real corner tables the cases use synthetic tables
+from ``tests/cases/logic/make_tables.tcl`` (``make logic-tables``), made to
+resemble the first lane: zero detune near code 44 at 2.5 MHz a code, each
+``phase_sel`` locked over +-55 MHz and +-55 degrees about its own centre,
+raw slicer offsets up to 18 mV with a 1.3 mV trim LSB, 3.4 ps a clock-trim
+code, and a 300 mV eye 0.55 UI wide. Slow and fast are shifted and scaled by
+10 to 40 %.
+
+===================  ===========================================================
+Case                 What it checks
+===================  ===========================================================
+typ, slow, fast      training on each corner's tables against the tables' best
+typ_not_idle,        retrain and recentre on random data: refused, ``not_idle``,
+fast_not_idle        codes unchanged, no FIFO reset
+typ_recentre_drift,  15 C of ring drift (13.5 MHz, 5 codes at typ and fast),
+fast_recentre_drift  then a recentre: the tables' best in its window, no errors
+fast_retrain_drift   an accepted retrain after the drift
+delay_0000 ..        clock-to-data shifts of 0 to 1750 ps in 250 ps steps, two
+delay_1750           lanes trained in turn in each run
+offset_range         slicer 2 offset of 58 mV: ``FAIL offset_range`` within
+                     3,300 cycles
+stopped              rings stopped at four settings, two of them the typ best
+lock21               codes below 300 MHz lock 2:1 and give a clean decimated
+                     stream, which must still score bad
+no_eye               eye closed at every instant: ``FAIL no_eye``
+no_edges             clock trim of 0.3 ps a code, so no edge is in reach:
+                     ``DONE``, ``no_edges``, every clock trim at 128
+watchdog             a watchdog limit of 16 x 256 cycles, shorter than a
+                     training: ``FAIL timeout`` within 4,200 cycles
+fifo_slip            five ``rx_clk250`` edges swallowed inside the window of the
+                     setting that would have won
+fifo_phase_walk      ``rx_clk250`` stepped against ``bit_clk`` over 4 ns in 16
+                     steps of 10,000 words, on one lane: no word lost
+reset (x_outputs)    ``becil_top`` with 16 lanes, every ``rx_clk250`` still and
+                     ``rx_d`` unknown: every output bit and every register
+                     after reset must be known
+===================  ===========================================================
+
+Results
+-------
+
+``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the synthetic
+tables: 22 cases, ``failures = 0``, ``x_outputs = 0``, ``cpu_s = 224``
+(Icarus 13). The bench is over its planned 3 CPU minutes. The training
+cases take 10 to 20 CPU seconds each, most of it in the 512-setting sweep.
+
+=================  =========  ======  ===========  ================  ===================
+Tables             phase_sel  detune  offset trims  clock trims       worst centre error
+=================  =========  ======  ===========  ================  ===================
+typ                0          38      22 45 27 38  136 132 137 131   1.3 ps
+slow               0          92      22 46 26 39  114 118 115 117   2.0 ps
+fast               0          33      22 46 26 39  108 112 109 111   1.5 ps
+=================  =========  ======  ===========  ================  ===================
+
+The centre error is the distance of each slicer's sampling instant from the
+centre of the synthetic eye, from the lane model. It is not a margin of the
+circuit.
+
+``tclsh tb/train.tcl TABLES_DIR CODES_FILE [TRACE_FILE]`` trains lane 0 on
+one folder of tables and writes ``codes.txt`` (``name value`` lines, flags
+joined by commas or ``none``) and a CSV trace of every measurement. It exits
+non-zero when the lane ends in ``FAIL`` unless ``--allow-fail`` comes first.
+``make train`` runs it on the typ tables and draws the trace
+(``scripts/plot_training.py``, ``doc/plots/training_trace.png``).
+
+Size
+----
+
+``make logic-cells`` records the generic Yosys count of ``becil_top``
+(``runs/logic_cells.txt``): 17,684 cells, of which 4,708 are flip-flops.
+Mapped to the SG13G2 typical Liberty with ``dfflibmap`` and ``abc`` (no
+buffering or placement) it is 18,188 cells, against the plan's budget of
+14,000. Each lane has about 950 mapped cells and 254 flip-flops, of which 66
+are codes and 72 the FIFO memory. The sequencer and the registers take about
+3,000. The count from the stock flow is later work.

@@ -18,33 +18,30 @@ module becil_lane (
     output logic [15:0] rx_word,
     output logic        rx_word_valid,
 
-    // SEQUENCER
+    // CODE WRITES, from the sequencer or the register port
     input  logic        flush,
-    input  logic        seq_select,
-    input  logic        seq_write_phase,
-    input  logic [1:0]  seq_phase_sel,
-    input  logic [6:0]  seq_detune,
-    input  logic        seq_write_cal,
-    input  logic        seq_cal_en,
-    input  logic [3:0]  seq_write_trim,
-    input  logic [5:0]  seq_trim,
-    input  logic [3:0]  seq_write_clk_trim,
-    input  logic [7:0]  seq_clk_trim,
-    input  logic        seq_write_status,
-    input  logic [1:0]  seq_status,
-    input  logic [4:0]  seq_flags_set,
-    input  logic        seq_flags_clear,
+    input  logic        select,
+    input  logic        write_phase,
+    input  logic [1:0]  phase_value,
+    input  logic [6:0]  detune_value,
+    input  logic        write_cal,
+    input  logic        cal_value,
+    input  logic [3:0]  write_trim,
+    input  logic [11:0] trim_pair,          // slicers 1 and 3 high, 0 and 2 low
+    input  logic [3:0]  write_clk_trim,
+    input  logic [15:0] clk_trim_pair,
+    input  logic        write_status,
+    input  logic [1:0]  status_value,
+    input  logic [4:0]  flags_set,
+    input  logic        flags_clear,
     output logic        fifo_slip,
     output logic        idle,               // 64 clean PRBS7 words in a row
 
-    // REGISTER PORT
+    // REGISTER READ
+    input  logic        clear_errors,
     input  logic [2:0]  reg_index,
-    input  logic        reg_write,
-    input  logic [15:0] reg_wdata,
     output logic [15:0] reg_rdata
 );
-
-    localparam logic [1:0] BUSY = 2'd1;
 
     // RECEIVE PATH
     logic [7:0] fifo_data;
@@ -80,7 +77,7 @@ module becil_lane (
         end else begin
             if (!checked || error_stream != 0 || fifo_slip) clean_words <= '0;
             else if (!clean_words[6])                       clean_words <= clean_words + 7'd1;
-            if (reg_write && reg_index == 3'd6)              error_words <= '0;
+            if (clear_errors)                                error_words <= '0;
             else if (checked && error_stream != 0 && error_words != 8'hff)
                 error_words <= error_words + 8'd1;
         end
@@ -94,13 +91,8 @@ module becil_lane (
     becil_tx_gear tx_gear (.bit_clk(bit_clk), .word_clk(word_clk), .rst_n(rst_n), .word(tx_word), .tx_d(tx_d));
 
     // CODE AND STATUS REGISTERS
-    // A register write to a code overrides it, except while the sequencer
-    // owns the lane.
     logic [1:0] status;
     logic [4:0] flags;
-    logic       port_write;
-
-    assign port_write = reg_write && status != BUSY;
 
     always @(posedge word_clk or negedge rst_n)
         if (!rst_n) begin
@@ -111,38 +103,22 @@ module becil_lane (
             detune    <= 7'd64;
             status    <= '0;
             flags     <= '0;
-        end else begin
-            if (seq_select) begin
-                if (seq_write_phase) begin
-                    phase_sel <= seq_phase_sel;
-                    detune    <= seq_detune;
-                end
-                if (seq_write_cal)         cal_en    <= seq_cal_en;
-                if (seq_write_trim[0])     trim0     <= seq_trim;
-                if (seq_write_trim[1])     trim1     <= seq_trim;
-                if (seq_write_trim[2])     trim2     <= seq_trim;
-                if (seq_write_trim[3])     trim3     <= seq_trim;
-                if (seq_write_clk_trim[0]) clk_trim0 <= seq_clk_trim;
-                if (seq_write_clk_trim[1]) clk_trim1 <= seq_clk_trim;
-                if (seq_write_clk_trim[2]) clk_trim2 <= seq_clk_trim;
-                if (seq_write_clk_trim[3]) clk_trim3 <= seq_clk_trim;
-                if (seq_write_status)      status    <= seq_status;
-                flags <= (seq_flags_clear ? 5'd0 : flags) | seq_flags_set;
+        end else if (select) begin
+            if (write_phase) begin
+                phase_sel <= phase_value;
+                detune    <= detune_value;
             end
-            if (port_write) begin
-                case (reg_index)
-                    3'd1: begin
-                        phase_sel <= reg_wdata[1:0];
-                        detune    <= reg_wdata[8:2];
-                        cal_en    <= reg_wdata[9];
-                    end
-                    3'd2: begin trim0 <= reg_wdata[5:0];     trim1 <= reg_wdata[13:8];     end
-                    3'd3: begin trim2 <= reg_wdata[5:0];     trim3 <= reg_wdata[13:8];     end
-                    3'd4: begin clk_trim0 <= reg_wdata[7:0]; clk_trim1 <= reg_wdata[15:8]; end
-                    3'd5: begin clk_trim2 <= reg_wdata[7:0]; clk_trim3 <= reg_wdata[15:8]; end
-                    default: ;
-                endcase
-            end
+            if (write_cal)         cal_en    <= cal_value;
+            if (write_trim[0])     trim0     <= trim_pair[5:0];
+            if (write_trim[1])     trim1     <= trim_pair[11:6];
+            if (write_trim[2])     trim2     <= trim_pair[5:0];
+            if (write_trim[3])     trim3     <= trim_pair[11:6];
+            if (write_clk_trim[0]) clk_trim0 <= clk_trim_pair[7:0];
+            if (write_clk_trim[1]) clk_trim1 <= clk_trim_pair[15:8];
+            if (write_clk_trim[2]) clk_trim2 <= clk_trim_pair[7:0];
+            if (write_clk_trim[3]) clk_trim3 <= clk_trim_pair[15:8];
+            if (write_status)      status    <= status_value;
+            flags <= (flags_clear ? 5'd0 : flags) | flags_set;
         end
 
     always @* begin

@@ -9,10 +9,14 @@ module becil_prbs_gen (
     logic [6:0]  state;
     logic [22:0] stream;
 
-    assign stream[6:0] = state;
-    for (genvar i = 0; i < 16; i++) begin : next_bit
-        assign stream[7 + i] = stream[i + 1] ^ stream[i];
-    end
+    function automatic logic [22:0] extend(input logic [6:0] seed);
+        logic [22:0] bits;
+        bits[6:0] = seed;
+        for (int i = 0; i < 16; i++) bits[7 + i] = bits[i + 1] ^ bits[i];
+        return bits;
+    endfunction
+
+    assign stream = extend(state);
 
     assign word = stream[22:7];
 

@@ -118,8 +118,21 @@ module becil_seq (
     logic [1:0]  trained_phase;
     logic [6:0]  trained_code;
 
-    logic [7:0]  trim_code, edge_low;
-    logic        trim_rising, low_found;
+    logic [7:0]  trim_code, edge_low, last_good, outward_code, inward_code, edge_code;
+    logic        trim_rising, trim_fine, low_found;
+
+    // next trim code away from and toward 128, and the end of the range
+    always @* begin
+        if (trim_rising) begin
+            outward_code = trim_code > 8'd251 ? 8'd255 : trim_code + 8'd4;
+            inward_code  = trim_code - 8'd1;
+            edge_code    = 8'd255;
+        end else begin
+            outward_code = trim_code < 8'd4 ? 8'd0 : trim_code - 8'd4;
+            inward_code  = trim_code + 8'd1;
+            edge_code    = 8'd0;
+        end
+    end
 
     // SCAN CANDIDATE
     logic [7:0]  candidate_length;
@@ -211,6 +224,8 @@ module becil_seq (
             trained_code     <= '0;
             trim_code        <= '0;
             edge_low         <= '0;
+            last_good        <= '0;
+            trim_fine        <= 1'b0;
             trim_rising      <= 1'b0;
             low_found        <= 1'b0;
             flush            <= 1'b0;
@@ -480,9 +495,13 @@ module becil_seq (
                     end
 
                 // CLOCK TRIM
+                // Each side steps out four codes at a time to the first bad
+                // code, then back in one code at a time to the first good one.
                 TRIM_START: begin
-                    trim_code   <= 8'd127;
+                    trim_code   <= 8'd124;
+                    last_good   <= 8'd128;
                     trim_rising <= 1'b0;
+                    trim_fine   <= 1'b0;
                     low_found   <= 1'b0;
                     state       <= TRIM_SET;
                 end
@@ -499,24 +518,31 @@ module becil_seq (
 
                 TRIM_EVAL: begin
                     state <= TRIM_SET;
-                    if (!trim_rising) begin
-                        if (trim_bad || trim_code == 0) begin
-                            low_found   <= trim_bad;
-                            edge_low    <= trim_code + 8'd1;
-                            trim_rising <= 1'b1;
-                            trim_code   <= 8'd129;
-                        end else trim_code <= trim_code - 8'd1;
+                    if (!trim_bad && !trim_fine && trim_code != edge_code) begin
+                        last_good <= trim_code;
+                        trim_code <= outward_code;
+                    end else if (trim_bad && trim_code != inward_code && inward_code != last_good) begin
+                        trim_fine <= 1'b1;
+                        trim_code <= inward_code;
                     end else begin
-                        if (trim_bad || trim_code == 8'd255) begin
+                        // edge found, or the end of the range reached with no error
+                        if (!trim_rising) begin
+                            low_found   <= trim_bad || trim_fine;
+                            edge_low    <= trim_bad ? inward_code : trim_code;
+                            trim_rising <= 1'b1;
+                            trim_fine   <= 1'b0;
+                            last_good   <= 8'd128;
+                            trim_code   <= 8'd132;
+                        end else begin
                             write_clk_trim[slicer] <= 1'b1;
-                            if (trim_bad && low_found)
-                                clk_trim <= 8'((9'(edge_low) + 9'(trim_code) - 9'd1) >> 1);
+                            if ((trim_bad || trim_fine) && low_found)
+                                clk_trim <= 8'((9'(edge_low) + 9'(trim_bad ? inward_code : trim_code)) >> 1);
                             else begin
                                 clk_trim  <= 8'd128;
                                 flags_set <= NO_EDGES;
                             end
                             state <= TRIM_DONE;
-                        end else trim_code <= trim_code + 8'd1;
+                        end
                     end
                 end
 

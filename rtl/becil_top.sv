@@ -87,12 +87,54 @@ module becil_top #(
         .write_status(write_status), .status(status_value), .flags_set(flags_set), .flags_clear(flags_clear)
     );
 
+    // CODE WRITES
+    // The register port overrides a lane's codes only while the sequencer
+    // is idle, through the same write bus, so every code register has one
+    // source.
+    logic        port_codes;
+    logic [3:0]  port_lane;
+    logic [2:0]  port_index;
+    logic        bus_write_phase, bus_write_cal, bus_cal;
+    logic [1:0]  bus_phase;
+    logic [6:0]  bus_detune;
+    logic [3:0]  bus_write_trim, bus_write_clk_trim;
+    logic [11:0] bus_trim;
+    logic [15:0] bus_clk_trim;
+
+    assign port_codes = reg_write && reg_addr[8] && !busy;
+    assign port_lane  = reg_addr[6:3];
+    assign port_index = reg_addr[2:0];
+
+    always @* begin
+        if (busy) begin
+            bus_write_phase    = write_phase;
+            bus_phase          = phase_value;
+            bus_detune         = detune_value;
+            bus_write_cal      = write_cal;
+            bus_cal            = cal_value;
+            bus_write_trim     = write_trim;
+            bus_trim           = {trim_value, trim_value};
+            bus_write_clk_trim = write_clk_trim;
+            bus_clk_trim       = {clk_trim_value, clk_trim_value};
+        end else begin
+            bus_write_phase    = port_index == 3'd1;
+            bus_phase          = reg_wdata[1:0];
+            bus_detune         = reg_wdata[8:2];
+            bus_write_cal      = port_index == 3'd1;
+            bus_cal            = reg_wdata[9];
+            bus_write_trim     = port_index == 3'd2 ? 4'b0011 : port_index == 3'd3 ? 4'b1100 : 4'b0000;
+            bus_trim           = {reg_wdata[13:8], reg_wdata[5:0]};
+            bus_write_clk_trim = port_index == 3'd4 ? 4'b0011 : port_index == 3'd5 ? 4'b1100 : 4'b0000;
+            bus_clk_trim       = reg_wdata;
+        end
+    end
+
     // LANES
     logic [LANES-1:0] lane_slip, lane_idle;
 
     for (genvar i = 0; i < LANES; i++) begin : lane
         logic selected;
-        assign selected = busy && seq_lane == 4'(i);
+        assign selected = busy ? seq_lane == 4'(i) : port_codes && port_lane == 4'(i);
 
         becil_lane lane (
             .bit_clk(bit_clk), .word_clk(word_clk), .rst_n(word_rst_n),
@@ -102,16 +144,16 @@ module becil_top #(
             .clk_trim2(clk_trim2[8*i +: 8]), .clk_trim3(clk_trim3[8*i +: 8]),
             .cal_en(cal_en[i]), .phase_sel(phase_sel[2*i +: 2]), .detune(detune[7*i +: 7]),
             .tx_d(tx_d[8*i +: 8]), .rx_word(rx_word[16*i +: 16]), .rx_word_valid(rx_word_valid[i]),
-            .flush(flush && selected), .seq_select(selected),
-            .seq_write_phase(write_phase), .seq_phase_sel(phase_value), .seq_detune(detune_value),
-            .seq_write_cal(write_cal), .seq_cal_en(cal_value),
-            .seq_write_trim(write_trim), .seq_trim(trim_value),
-            .seq_write_clk_trim(write_clk_trim), .seq_clk_trim(clk_trim_value),
-            .seq_write_status(write_status), .seq_status(status_value),
-            .seq_flags_set(flags_set), .seq_flags_clear(flags_clear),
+            .flush(flush && busy && seq_lane == 4'(i)), .select(selected),
+            .write_phase(bus_write_phase), .phase_value(bus_phase), .detune_value(bus_detune),
+            .write_cal(bus_write_cal), .cal_value(bus_cal),
+            .write_trim(bus_write_trim), .trim_pair(bus_trim),
+            .write_clk_trim(bus_write_clk_trim), .clk_trim_pair(bus_clk_trim),
+            .write_status(write_status && busy), .status_value(status_value),
+            .flags_set(busy ? flags_set : 5'd0), .flags_clear(flags_clear && busy),
             .fifo_slip(lane_slip[i]), .idle(lane_idle[i]),
-            .reg_index(lane_index), .reg_write(lane_write[i]), .reg_wdata(reg_wdata),
-            .reg_rdata(lane_rdata[16*i +: 16])
+            .clear_errors(lane_write[i] && lane_index == 3'd6),
+            .reg_index(lane_index), .reg_rdata(lane_rdata[16*i +: 16])
         );
     end
 

@@ -334,15 +334,18 @@ module becil_tb;
             $finish;
         end
 
-        if ($test$plusargs("expect_offset_range") || $test$plusargs("expect_no_eye")) begin
-                train(1, cycles, hung);
-                read_lane(0, codes);
-                expected_flags = $test$plusargs("expect_offset_range") ? 5'b00001 : 5'b00010;
-                // four slicers of eight measurements, each at most 101 cycles
-                // at cal_window 64, and the poll's 64 cycles
-                bound = $test$plusargs("expect_offset_range") ? 3300 : CYCLE_LIMIT;
-                report($sformatf("%0s", case_name), !hung && codes.status == 3 && codes.flags == expected_flags && cycles <= bound,
-                       $sformatf("%s cycles=%0d bound=%0d", codes_text(codes), cycles, bound));
+        if ($value$plusargs("expect_flags=%d", expected_flags)) begin
+            int expected_status, value;
+            if (!$value$plusargs("expect_status=%d", expected_status)) expected_status = 3;
+            if (!$value$plusargs("bound=%d", bound)) bound = CYCLE_LIMIT;
+            if ($value$plusargs("watchdog=%d", value)) write_register(7, value);
+            train(1, cycles, hung);
+            read_lane(0, codes);
+            // a lane with no edges keeps the sweep's clock trims
+            report($sformatf("%0s", case_name),
+                   !hung && codes.status == expected_status && codes.flags == expected_flags && cycles <= bound &&
+                   (expected_flags != 4 || codes.clk_trim == {4{8'd128}}),
+                   $sformatf("%s cycles=%0d bound=%0d", codes_text(codes), cycles, bound));
         end else if ($test$plusargs("two_lanes")) begin
                 train(3, cycles, hung);
                 if (hung) report(case_name, 0, "sequencer still busy");

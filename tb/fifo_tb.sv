@@ -26,11 +26,11 @@ module fifo_tb;
         .rx_clk250(rx_clk250), .rx_d(rx_d),
         .trim0(), .trim1(), .trim2(), .trim3(), .clk_trim0(), .clk_trim1(), .clk_trim2(), .clk_trim3(),
         .cal_en(), .phase_sel(), .detune(), .tx_d(), .rx_word(rx_word), .rx_word_valid(rx_word_valid),
-        .flush(1'b0), .seq_select(1'b0), .seq_write_phase(1'b0), .seq_phase_sel(2'd0), .seq_detune(7'd0),
-        .seq_write_cal(1'b0), .seq_cal_en(1'b0), .seq_write_trim(4'd0), .seq_trim(6'd0),
-        .seq_write_clk_trim(4'd0), .seq_clk_trim(8'd0), .seq_write_status(1'b0), .seq_status(2'd0),
-        .seq_flags_set(5'd0), .seq_flags_clear(1'b0), .fifo_slip(fifo_slip), .idle(idle),
-        .reg_index(3'd6), .reg_write(1'b0), .reg_wdata(16'd0), .reg_rdata(reg_rdata)
+        .flush(1'b0), .select(1'b0), .write_phase(1'b0), .phase_value(2'd0), .detune_value(7'd0),
+        .write_cal(1'b0), .cal_value(1'b0), .write_trim(4'd0), .trim_pair(12'd0),
+        .write_clk_trim(4'd0), .clk_trim_pair(16'd0), .write_status(1'b0), .status_value(2'd0),
+        .flags_set(5'd0), .flags_clear(1'b0), .fifo_slip(fifo_slip), .idle(idle),
+        .clear_errors(1'b0), .reg_index(3'd6), .reg_rdata(reg_rdata)
     );
 
     // PRBS7 STREAM, eight bits an rx_clk250 edge

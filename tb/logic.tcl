@@ -27,10 +27,12 @@ set cases [list \
     [list delays_250   typ          {+two_lanes +shift=250 +shift1=1250 +name0=delay_0250 +name1=delay_1250}] \
     [list delays_500   typ          {+two_lanes +shift=500 +shift1=1500 +name0=delay_0500 +name1=delay_1500}] \
     [list delays_750   typ          {+two_lanes +shift=750 +shift1=1750 +name0=delay_0750 +name1=delay_1750}] \
-    [list offset_range offset_range {+expect_offset_range}] \
+    [list offset_range offset_range {+expect_flags=1 +bound=3300}] \
     [list stopped      stopped      {}] \
     [list lock21       lock21       {+clean_ratio}] \
-    [list no_eye       no_eye       {+expect_no_eye}] \
+    [list no_eye       no_eye       {+expect_flags=2}] \
+    [list no_edges     no_edges     {+expect_flags=4 +expect_status=2}] \
+    [list watchdog     typ          {+expect_flags=8 +watchdog=16 +bound=4200}] \
     [list fifo_slip    typ          {+slip}] \
 ]
 
@@ -44,12 +46,13 @@ foreach case $cases {
     }
 }
 
+set clock_ticks [exec getconf CLK_TCK]
 proc children_cpu {} {
     set fh [open /proc/self/stat]
     set fields [split [lindex [split [read $fh] )] 1]]
     close $fh
-    # cutime and cstime, after the state field
-    return [expr {([lindex $fields 14] + [lindex $fields 15]) / 100.0}]
+    # cutime and cstime of the finished children, after the state field
+    return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($::clock_ticks)}]
 }
 
 proc run {log args} {
@@ -86,11 +89,11 @@ run [file join $dir build_reset.log] iverilog -g2012 -o [file join $dir reset.vv
 set results {}
 set failures 0
 
-proc collect {name text} {
+proc collect {name text cpu} {
     global results failures
     set found 0
     foreach {line status} [regexp -all -inline -line {^case \S+ (pass|MISS).*$} $text] {
-        lappend results $line
+        lappend results "$line run_cpu_s=[format %.1f $cpu]"
         if {$status ne "pass"} {incr failures}
         incr found
     }
@@ -102,12 +105,15 @@ proc collect {name text} {
 
 foreach case $cases {
     lassign $case name folder arguments
+    set start [children_cpu]
     set text [run [file join $dir $name.log] vvp -n [file join $dir train.vvp] +case=$name \
                   +tables=[file join $tables_root $folder] {*}$arguments]
-    collect $name $text
+    collect $name $text [expr {[children_cpu] - $start}]
 }
 
-collect fifo_phase_walk [run [file join $dir fifo.log] vvp -n [file join $dir fifo.vvp] +words=10000]
+set start [children_cpu]
+set text [run [file join $dir fifo.log] vvp -n [file join $dir fifo.vvp] +words=10000]
+collect fifo_phase_walk $text [expr {[children_cpu] - $start}]
 
 set text [run [file join $dir reset.log] vvp -n [file join $dir reset.vvp]]
 if {![regexp -line {^x_outputs = (\d+)$} $text -> x_outputs]} {

@@ -26,6 +26,7 @@ set cases {
     stopped      {corner typ stopped {{0 37} {0 38} {2 5} {3 127}}}
     lock21       {corner typ ring_lo_mhz 252}
     no_eye       {corner typ eye_mv 20 eye_floor_mv -30}
+    no_edges     {corner typ trim_ps 0.3}
 }
 
 proc wrap {t period} {
