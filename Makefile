@@ -55,13 +55,19 @@ train:
 logic-tables:
 	tclsh tests/cases/logic/make_tables.tcl tests/cases/logic
 
-# generic Yosys cells of becil_top, recorded with the command that made them
+# Yosys cells of becil_top, generic and mapped to the kit's typical Liberty
+# (no buffering or placement), recorded with the commands that made them
+STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LOGIC_SYNTH = read_slang $(addprefix ../../,$(wildcard rtl/*.sv)); hierarchy -top becil_top; synth -top becil_top; \
+	tee -o generic.txt stat; dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); opt_clean; \
+	tee -o sg13g2.txt stat -liberty $(STDCELL_LIB)
+
 logic-cells:
 	mkdir -p build/yosys
-	{ echo 'yosys -p "read_slang rtl/*.sv; hierarchy -top becil_top; synth -top becil_top; stat"'; \
-	  cd build/yosys && TMPDIR=/tmp yosys -q -p "read_slang $(addprefix ../../,$(wildcard rtl/*.sv)); \
-	  hierarchy -top becil_top; synth -top becil_top; tee -o stat.txt stat" >/dev/null && \
-	  sed -n '/becil_top/,$$p' stat.txt; } > runs/logic_cells.txt
+	cd build/yosys && TMPDIR=/tmp yosys -q -p '$(LOGIC_SYNTH)' >/dev/null
+	{ echo "cd build/yosys && yosys -q -p '$(LOGIC_SYNTH)'"; echo; echo 'Generic cells:'; \
+	  grep -E '^ +[0-9]+ +(cells|[$$]_)' build/yosys/generic.txt; echo; echo 'SG13G2 cells:'; \
+	  grep -E '^ +[0-9]+ +[0-9.E+]+ +(cells|sg13g2_)' build/yosys/sg13g2.txt; } > runs/logic_cells.txt
 	cat runs/logic_cells.txt
 
 # TESTS

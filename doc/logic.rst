@@ -251,9 +251,10 @@ Results
 -------
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the synthetic
-tables: 22 cases, ``failures = 0``, ``x_outputs = 0``, ``cpu_s = 224``
-(Icarus 13). The bench is over its planned 3 CPU minutes. The training
-cases take 10 to 20 CPU seconds each, most of it in the 512-setting sweep.
+tables: 24 cases, ``failures = 0``, ``x_outputs = 0``, ``cpu_s = 192.8``
+(Icarus 13, on a machine shared with other work), against the planned 3 CPU
+minutes. A training case takes 9 to 14 CPU seconds, most of it in the
+512-setting sweep, and a run of two lanes twice that.
 
 =================  =========  ======  ===========  ================  ===================
 Tables             phase_sel  detune  offset trims  clock trims       worst centre error
@@ -277,10 +278,12 @@ non-zero when the lane ends in ``FAIL`` unless ``--allow-fail`` comes first.
 Size
 ----
 
-``make logic-cells`` records the generic Yosys count of ``becil_top``
-(``runs/logic_cells.txt``): 17,684 cells, of which 4,708 are flip-flops.
-Mapped to the SG13G2 typical Liberty with ``dfflibmap`` and ``abc`` (no
-buffering or placement) it is 18,188 cells, against the plan's budget of
-14,000. Each lane has about 950 mapped cells and 254 flip-flops, of which 66
-are codes and 72 the FIFO memory. The sequencer and the registers take about
-3,000. The count from the stock flow is later work.
+``make logic-cells`` records the Yosys count of ``becil_top``
+(``runs/logic_cells.txt``): 17,724 generic cells, of which 4,717 are
+flip-flops. Mapped to the SG13G2 typical Liberty with ``dfflibmap`` and
+``abc`` (no buffering or placement) it is 18,292 cells, against the plan's
+budget of 14,000. Each lane has about 950 mapped cells and 254 flip-flops, of
+which 66 are codes and 72 the FIFO memory and its lap bits. The sequencer and
+the registers take about 3,000. Sharing one PRBS7 generator between the
+lanes would save about 1,000 cells, at the price of the same pattern on
+neighbouring lanes. The count from the stock flow is later work.

@@ -63,7 +63,7 @@ def main(trace, output):
     bottom.set_xlim(0, 255)
     bottom.set_xlabel("clk_trim code")
     bottom.set_ylabel("slicer")
-    bottom.set_title("Clock trim from 128 outward until an error on each side", fontsize=9)
+    bottom.set_title("Clock trim: out from 128 by four codes to an error, back by one to a clean window", fontsize=9)
 
     figure.tight_layout()
     figure.savefig(output, dpi=100)
