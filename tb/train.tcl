@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tb/train.tcl [--allow-fail] TABLES_DIR CODES_FILE [TRACE_FILE]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 

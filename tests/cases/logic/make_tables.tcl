@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh make_tables.tcl OUTPUT_DIR [CASE ...]
 
 set pi [expr {acos(-1.0)}]
 
