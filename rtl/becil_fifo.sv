@@ -1,6 +1,6 @@
 // Eight-entry dual-clock FIFO from a lane's ring clock to the common bit clock.
 module becil_fifo #(
-    parameter int START = 2               // synchronised fill; the real fill is then four or five
+    parameter int START = 2               // synchronised fill, a real fill of four or five
 ) (
     input  logic       wr_clk,
     input  logic       rd_clk,

@@ -157,7 +157,7 @@ module becil_seq (
     always @*
         slicer_ones = 10'(word[slicer]) + 10'(word[4 + slicer]) + 10'(word[8 + slicer]) + 10'(word[12 + slicer]);
 
-    // more ones than zeros: the threshold is still below vref
+    // more ones than zeros, so the threshold is still below vref
     logic density_high, trim_bad;
     assign density_high = ones > 10'(2 * words);
     assign trim_bad     = words != 9'(window) || slicer_error[slicer] || fifo_slip;
