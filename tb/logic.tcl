@@ -23,10 +23,13 @@ set cases [list \
     [list typ          typ          {+followup=yes}] \
     [list slow         slow         {}] \
     [list fast         fast         {+followup=retrain}] \
-    [list delays_0     typ          {+two_lanes +shift=0 +shift1=1000 +name0=delay_0000 +name1=delay_1000}] \
-    [list delays_250   typ          {+two_lanes +shift=250 +shift1=1250 +name0=delay_0250 +name1=delay_1250}] \
-    [list delays_500   typ          {+two_lanes +shift=500 +shift1=1500 +name0=delay_0500 +name1=delay_1500}] \
-    [list delays_750   typ          {+two_lanes +shift=750 +shift1=1750 +name0=delay_0750 +name1=delay_1750}] \
+    [list two_lanes    typ          {+two_lanes +shift=0 +shift1=1000 +name0=delay_0000 +name1=delay_1000}] \
+    [list delay_0250   typ          {+shift=250}] \
+    [list delay_0500   typ          {+shift=500}] \
+    [list delay_0750   typ          {+shift=750}] \
+    [list delay_1250   typ          {+shift=1250}] \
+    [list delay_1500   typ          {+shift=1500}] \
+    [list delay_1750   typ          {+shift=1750}] \
     [list offset_range offset_range {+expect_flags=1 +bound=3300}] \
     [list stopped      stopped      {}] \
     [list lock21       lock21       {+clean_ratio}] \
