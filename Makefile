@@ -45,7 +45,9 @@ ring-drift: netlist
 TABLES ?= tests/cases/logic/typ
 
 logic:
-	signoff sim signoff/becil.toml logic --corner typ -j 1
+	signoff sim signoff/becil.toml logic --corner typ -j 1 | tee runs/logic_typ.txt
+	{ echo; echo 'Cases and figures as the bench printed them:'; \
+	  grep -E '^(case |unknown |[a-z_]+ = )' build/signoff/becil.sim.logic/spec/logic/typ/command.log; } >> runs/logic_typ.txt
 
 train:
 	mkdir -p build/train

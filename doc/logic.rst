@@ -226,8 +226,9 @@ fast_not_idle        codes unchanged, no FIFO reset
 typ_recentre_drift,  15 C of ring drift (13.5 MHz, 5 codes at typ and fast),
 fast_recentre_drift  then a recentre: the tables' best in its window, no errors
 fast_retrain_drift   an accepted retrain after the drift
-delay_0000 ..        clock-to-data shifts of 0 to 1750 ps in 250 ps steps; lanes
-delay_1750           0 and 1 are trained in turn for 0 and 1000 ps
+delay_0000 ..        eight clock-to-data shifts, multiples of 312.5 ps within the
+delay_1875           2 ns circle, each at its own place in the UI (62.5 ps apart);
+                     lanes 0 and 1 are trained in turn for 0 and 1250 ps
 offset_range         slicer 2 offset of 58 mV: ``FAIL offset_range`` within
                      3,300 cycles
 stopped              rings stopped at four settings, two of them the typ best
@@ -251,10 +252,12 @@ Results
 -------
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the synthetic
-tables: 24 cases, ``failures = 0``, ``x_outputs = 0``, ``cpu_s = 167.1``
-(Icarus 13, on a machine shared with other work), against the planned 3 CPU
-minutes. A training case takes 6 to 12 CPU seconds, most of it in the
-512-setting sweep. The run of two lanes takes 24.
+tables (``make logic``, recorded in ``runs/logic_typ.txt``): 24 cases,
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 156.9`` (Icarus 13, on a
+machine shared with other work), against the planned 3 CPU minutes. A
+training case takes 6 to 13 CPU seconds, most of it in the 512-setting
+sweep. The run of two lanes takes 24, and the fast case with its three
+requests 15.
 
 =================  =========  ======  ===========  ================  ===================
 Tables             phase_sel  detune  offset trims  clock trims       worst centre error

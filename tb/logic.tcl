@@ -18,18 +18,20 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file mkdir $dir
 
 # CASES: name, tables, bench arguments
+# The clock-to-data shifts are multiples of 312.5 ps around the 2 ns circle,
+# so that no two of them fall on the same place in the UI.
 set typ [file join $tables_root typ]
 set cases [list \
     [list typ          typ          {+followup=yes}] \
     [list slow         slow         {}] \
     [list fast         fast         {+followup=retrain}] \
-    [list two_lanes    typ          {+two_lanes +shift=0 +shift1=1000 +name0=delay_0000 +name1=delay_1000}] \
-    [list delay_0250   typ          {+shift=250}] \
-    [list delay_0500   typ          {+shift=500}] \
-    [list delay_0750   typ          {+shift=750}] \
-    [list delay_1250   typ          {+shift=1250}] \
-    [list delay_1500   typ          {+shift=1500}] \
-    [list delay_1750   typ          {+shift=1750}] \
+    [list two_lanes    typ          {+two_lanes +shift=0 +shift1=1250 +name0=delay_0000 +name1=delay_1250}] \
+    [list delay_0188   typ          {+shift=187.5}] \
+    [list delay_0313   typ          {+shift=312.5}] \
+    [list delay_0625   typ          {+shift=625}] \
+    [list delay_0938   typ          {+shift=937.5}] \
+    [list delay_1563   typ          {+shift=1562.5}] \
+    [list delay_1875   typ          {+shift=1875}] \
     [list offset_range offset_range {+expect_flags=1 +bound=3300}] \
     [list stopped      stopped      {}] \
     [list lock21       lock21       {+clean_ratio}] \
