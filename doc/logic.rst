@@ -259,13 +259,13 @@ training case takes 6 to 13 CPU seconds, most of it in the 512-setting
 sweep. The run of two lanes takes 24, and the fast case with its three
 requests 15.
 
-=================  =========  ======  ===========  ================  ===================
-Tables             phase_sel  detune  offset trims  clock trims       worst centre error
-=================  =========  ======  ===========  ================  ===================
-typ                0          38      22 45 27 38  136 132 137 131   1.3 ps
-slow               0          92      22 46 26 39  114 118 115 117   2.0 ps
-fast               0          33      22 46 26 39  108 112 109 111   1.5 ps
-=================  =========  ======  ===========  ================  ===================
+========  =========  ======  ============  ===============  ==================
+Tables    phase_sel  detune  offset trims  clock trims      worst centre error
+========  =========  ======  ============  ===============  ==================
+typ       0          38      22 45 27 38   136 132 137 131  1.3 ps
+slow      0          92      22 46 26 39   114 118 115 117  2.1 ps
+fast      0          33      22 46 26 39   108 112 109 111  1.5 ps
+========  =========  ======  ============  ===============  ==================
 
 The centre error is the distance of each slicer's sampling instant from the
 centre of the synthetic eye, from the lane model. It is not a margin of the
