@@ -98,7 +98,9 @@ the status at ``DONE``.
 
 A request is taken only when the lane's own checker has seen 64 clean PRBS7
 words in a row. Otherwise the sequencer sets ``not_idle`` and leaves the codes
-and the FIFO alone. Requests wait while a training is running.
+and the FIFO alone. A FIFO slip does not block a request, because the flush
+that the request brings is what clears it. Requests wait while a training is
+running.
 
 Times
 -----
@@ -207,7 +209,10 @@ by the sequencer's own rules and requires the same ``phase_sel``, a detune
 within one code, offset residuals within 1.2 trim LSB, clock trims within two
 codes of each eye centre, and then 1,000 words of traffic with no error word
 and no slip. The training cases use a ``becil_top`` of two lanes, because the
-lane model drives at most two. The reset test uses all sixteen.
+lane model drives at most two. The reset test uses all sixteen. The
+two-lane case also passed once on the full top (``iverilog -g2012`` of the
+same files without ``-Pbecil_tb.LANES=2``, then ``vvp`` with ``+two_lanes
++shift=0 +shift1=1250``), in 96 CPU seconds against 24.
 
 Until the model writes real corner tables the cases use synthetic tables
 from ``tests/cases/logic/make_tables.tcl`` (``make logic-tables``), made to

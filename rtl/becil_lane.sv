@@ -75,7 +75,7 @@ module becil_lane (
             clean_words <= '0;
             error_words <= '0;
         end else begin
-            if (!checked || error_stream != 0 || fifo_slip) clean_words <= '0;
+            if (!checked || error_stream != 0)              clean_words <= '0;
             else if (!clean_words[6])                       clean_words <= clean_words + 7'd1;
             if (clear_errors)                                error_words <= '0;
             else if (checked && error_stream != 0 && error_words != 8'hff)
