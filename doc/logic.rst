@@ -258,7 +258,7 @@ Results
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the synthetic
 tables (``make logic``, recorded in ``runs/logic_typ.txt``): 24 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 156.9`` (Icarus 13, on a
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 152.0`` (Icarus 13, on a
 machine shared with other work), against the planned 3 CPU minutes. A
 training case takes 6 to 13 CPU seconds, most of it in the 512-setting
 sweep. The run of two lanes takes 24, and the fast case with its three
@@ -287,9 +287,9 @@ Size
 ----
 
 ``make logic-cells`` records the Yosys count of ``becil_top``
-(``runs/logic_cells.txt``): 17,724 generic cells, of which 4,717 are
+(``runs/logic_cells.txt``): 17,786 generic cells, of which 4,717 are
 flip-flops. Mapped to the SG13G2 typical Liberty with ``dfflibmap`` and
-``abc`` (no buffering or placement) it is 18,292 cells, against the plan's
+``abc`` (no buffering or placement) it is 18,347 cells, against the plan's
 budget of 14,000. Each lane has about 950 mapped cells and 254 flip-flops, of
 which 66 are codes and 72 the FIFO memory and its lap bits. The sequencer and
 the registers take about 3,000. Sharing one PRBS7 generator between the
