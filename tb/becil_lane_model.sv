@@ -33,7 +33,6 @@ module becil_lane_model #(
     bit    live_data     = 0;               // random data in place of tx_d
     bit    clean_ratio   = 0;               // other-ratio locks sample the stream
     int    slip_setting  = -1;              // swallow edges at this setting
-    int    stopped_until = 0;
 
     localparam real RX_DELAY_PS = 700.0;    // ring edge to rx_clk250
     localparam int  LATENCY_BITS = 64;
@@ -179,8 +178,8 @@ module becil_lane_model #(
         endcase
     endfunction
 
-    // Sampling instant of a slicer at the pad. The table wraps each edge into one ring period; slicer k follows
-    // slicer 0 within the same period.
+    // Sampling instant of a slicer at the pad. The table wraps each edge
+    // into one ring period, and slicer k follows slicer 0 within it.
     function automatic real sample_ps(input int setting, input int slicer, input int clock_trim);
         real lag;
         lag = edge_ps[4 * setting + slicer] - edge_ps[4 * setting];
@@ -336,7 +335,7 @@ module becil_lane_model #(
     // Per-slicer sampling results are cached until a code or a bench
     // condition changes, because each costs a table walk.
     int     setting, state, last_code, swallowed, cached_drift;
-    real    period_ps, edge_time, pad_time, relock_end, phase_ps, since_change;
+    real    period_ps, edge_time, relock_end, phase_ps, since_change;
     bit     relocking;
     logic [7:0]  next_d, random_d;
     logic [65:0] key, cached_key;

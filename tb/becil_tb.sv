@@ -172,7 +172,7 @@ module becil_tb;
         pass = c.status == 2 && c.flags == 0;
         detail = codes_text(c);
 
-        // offsets within one LSB and a little of zero
+        // offset residuals within 1.2 trim LSB
         for (int k = 0; k < 4; k++) begin
             int threshold;
             threshold = lane == 0 ? model[0].lane.threshold_at(k, trim_of(c, k))
@@ -199,7 +199,7 @@ module becil_tb;
         end
         detail = {detail, $sformatf(" worst_centre_error_ps=%.1f", worst_ps)};
 
-        // error-free traffic latest training
+        // error-free traffic after training
         wait_words(64);
         traffic_errors(lane, 1000, errors, slips);
         if (errors != 0 || slips != 0) pass = 0;
@@ -406,7 +406,7 @@ module becil_tb;
                    $sformatf("%s trained_detune=%0d expected=%0d cycles=%0d error_words=%0d/1000 slips=%0d",
                              codes_text(latest), trained.detune, code, cycles, errors, slips));
 
-            // a retrain on clean PRBS7 latest the drift
+            // a retrain on clean PRBS7 after the drift
             if ($sformatf("%0s", followup) == "retrain") begin
                 write_register(2, 0);
                 wait_idle(cycles);
