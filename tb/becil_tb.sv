@@ -172,7 +172,7 @@ module becil_tb;
         pass = c.status == 2 && c.flags == 0;
         detail = codes_text(c);
 
-        // offsets within one LSB and a little of zero
+        // offset residuals within 1.2 trim LSB
         for (int k = 0; k < 4; k++) begin
             int threshold;
             threshold = lane == 0 ? model[0].lane.threshold_at(k, trim_of(c, k))
@@ -199,7 +199,7 @@ module becil_tb;
         end
         detail = {detail, $sformatf(" worst_centre_error_ps=%.1f", worst_ps)};
 
-        // error-free traffic latest training
+        // error-free traffic after training
         wait_words(64);
         traffic_errors(lane, 1000, errors, slips);
         if (errors != 0 || slips != 0) pass = 0;
@@ -334,15 +334,18 @@ module becil_tb;
             $finish;
         end
 
-        if ($test$plusargs("expect_offset_range") || $test$plusargs("expect_no_eye")) begin
-                train(1, cycles, hung);
-                read_lane(0, codes);
-                expected_flags = $test$plusargs("expect_offset_range") ? 5'b00001 : 5'b00010;
-                // four slicers of eight measurements, each at most 101 cycles
-                // at cal_window 64, and the poll's 64 cycles
-                bound = $test$plusargs("expect_offset_range") ? 3300 : CYCLE_LIMIT;
-                report($sformatf("%0s", case_name), !hung && codes.status == 3 && codes.flags == expected_flags && cycles <= bound,
-                       $sformatf("%s cycles=%0d bound=%0d", codes_text(codes), cycles, bound));
+        if ($value$plusargs("expect_flags=%d", expected_flags)) begin
+            int expected_status, value;
+            if (!$value$plusargs("expect_status=%d", expected_status)) expected_status = 3;
+            if (!$value$plusargs("bound=%d", bound)) bound = CYCLE_LIMIT;
+            if ($value$plusargs("watchdog=%d", value)) write_register(7, value);
+            train(1, cycles, hung);
+            read_lane(0, codes);
+            // a lane with no edges keeps the sweep's clock trims
+            report($sformatf("%0s", case_name),
+                   !hung && codes.status == expected_status && codes.flags == expected_flags && cycles <= bound &&
+                   (expected_flags != 4 || codes.clk_trim == {4{8'd128}}),
+                   $sformatf("%s cycles=%0d bound=%0d", codes_text(codes), cycles, bound));
         end else if ($test$plusargs("two_lanes")) begin
                 train(3, cycles, hung);
                 if (hung) report(case_name, 0, "sequencer still busy");
@@ -403,7 +406,7 @@ module becil_tb;
                    $sformatf("%s trained_detune=%0d expected=%0d cycles=%0d error_words=%0d/1000 slips=%0d",
                              codes_text(latest), trained.detune, code, cycles, errors, slips));
 
-            // a retrain on clean PRBS7 latest the drift
+            // a retrain on clean PRBS7 after the drift
             if ($sformatf("%0s", followup) == "retrain") begin
                 write_register(2, 0);
                 wait_idle(cycles);
