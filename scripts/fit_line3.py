@@ -22,6 +22,9 @@ LENGTH = 12e-3
 SECTIONS = 24
 
 # FIT
+MAX_SKIN_ERROR_R = 0.05
+MAX_SKIN_ERROR_X = 0.10
+MAX_DIEL_ERROR = 0.05
 FIT_FREQ = np.logspace(7, 10, 61)
 SKIN_POLES = 2 * pi * np.logspace(np.log10(3e7), np.log10(3e10), 6)
 DIEL_POLES = 2 * pi * np.logspace(6.5, 10.5, 6)
@@ -36,6 +39,8 @@ EPS0 = 1 / (MU0 * C_LIGHT**2)
 # SINGLE LINE, HAMMERSTAD AND JENSEN
 
 def hammerstad_jensen(u, eps_r):
+    if not (np.isfinite(u) and u > 0 and np.isfinite(eps_r) and eps_r >= 1):
+        raise ValueError("microstrip needs a positive width ratio and eps_r of 1 or more")
     a = (1 + np.log((u**4 + (u / 52)**2) / (u**4 + 0.432)) / 49
          + np.log(1 + (u / 18.1)**3) / 18.7)
     b = 0.564 * ((eps_r - 0.9) / (eps_r + 3))**0.053
@@ -109,6 +114,9 @@ def line_parameters():
 
 
 def internal_impedance(freq, rdc):
+    freq = np.asarray(freq, dtype=float)
+    if not (np.all(np.isfinite(freq)) and np.all(freq > 0) and np.isfinite(rdc) and rdc > 0):
+        raise ValueError("internal impedance needs positive frequencies and resistance")
     delta = np.sqrt(RHO / (pi * freq * MU0))
     rough = 1 + 2 / pi * np.arctan(1.4 * (ROUGHNESS / delta)**2)
     corner = RHO / (8 * pi * MU0 * THICKNESS**2)
@@ -149,7 +157,17 @@ def fit_dielectric(tand_eff):
 # NETLIST
 
 def value(x):
+    if not np.isfinite(x):
+        raise ValueError("non-finite element value %r" % x)
     return "%.4g" % x
+
+
+def check_fit(error_r, error_x, error_g):
+    # A poor fit still writes a netlist, so it must stop the script instead.
+    for name, error, limit in (("skin R", error_r, MAX_SKIN_ERROR_R), ("skin X", error_x, MAX_SKIN_ERROR_X),
+                               ("dielectric G", error_g, MAX_DIEL_ERROR)):
+        if not (np.isfinite(error) and error <= limit):
+            raise ValueError("%s fit off by %s against %.0f %%" % (name, error, limit * 100))
 
 
 def netlist(p, r0, skin, c_inf, diel):
@@ -217,6 +235,7 @@ def main():
     p = line_parameters()
     r0, skin, error_r, error_x = fit_skin(p["Rdc"])
     c_inf, diel, error_g = fit_dielectric(p["tand_eff"])
+    check_fit(error_r, error_x, error_g)
     OUTPUT.write_text(netlist(p, r0, skin, c_inf, diel))
 
     c_victim = p["Cg"] + 2 * p["Cm"]

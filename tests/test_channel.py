@@ -98,6 +98,11 @@ def run_ngspice(folder, deck, output, names):
                             text=True, timeout=600)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited {result.returncode}: {result.stderr[-400:]}")
+    # ngspice -b exits 0 after an error in its control section
+    failures = [line for line in (result.stdout + result.stderr).splitlines()
+                if line.lstrip().lower().startswith("error") or "failed!" in line]
+    if failures:
+        raise RuntimeError(f"ngspice reported: {failures[0]}")
     return read_table(folder / output, names)
 
 
@@ -219,3 +224,20 @@ def test_missing_ngspice_output_fails(tmp_path):
     deck = "broken\n.control\nwrdata none.txt v(nothing)\n.endc\n.end\n"
     with pytest.raises(RuntimeError):
         run_ngspice(tmp_path, deck, "none.txt", ["frequency", "v(b2)"])
+
+
+def test_ngspice_error_beside_good_output_fails(tmp_path):
+    deck = """error beside output
+r1 a 0 1k
+v1 a 0 dc 1
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let lost = v(nothing) * 2
+wrdata good.txt v(a)
+.endc
+.end
+"""
+    with pytest.raises(RuntimeError, match="ngspice reported"):
+        run_ngspice(tmp_path, deck, "good.txt", ["v(a)"])
