@@ -4,14 +4,14 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift clean
+.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift slicer-trim demux-corners clean
 
 all: netlist
 
 # PACKAGES, installed once on a fresh machine
 deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null && echo 'package require tcltest 2' | tclsh 2>/dev/null || \
-	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl8.6 tcllib python3 python3-numpy python3-pytest >/dev/null)
+	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null && echo 'package require tcltest 2' | tclsh 2>/dev/null || \
+	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl8.6 tcllib python3 python3-numpy python3-scipy python3-pytest >/dev/null)
 
 # NETLISTS
 netlist:
@@ -38,6 +38,13 @@ ring-slow: netlist
 ring-drift: netlist
 	signoff sim signoff/becil.toml ring_free --corner typ --at vdd=1.14,1.2,1.26 -j 1 | tee runs/ring_drift.txt
 	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
+
+# slicer trim reach and step, and the demux behind the slicers, at every corner
+slicer-trim: netlist
+	for corner in typ slow fast; do signoff sim signoff/becil.toml slicer_trim --corner $$corner -j 1 || exit 1; done | tee runs/slicer_trim.txt
+
+demux-corners: netlist
+	for corner in typ slow fast; do signoff sim signoff/becil.toml demux --corner $$corner -j 1 || exit 1; done | tee runs/demux.txt
 
 # TESTS
 test: deps

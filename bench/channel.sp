@@ -46,6 +46,7 @@ print loss_db delay_ps next_db fext_db pad_ff
 ac lin 1 1e6 1e6
 let term_ohm = 1 / real(-i(vterm))
 print term_ohm
+shell sh $ROOT/bench/cpu_s.sh
 .endc
 
 .end

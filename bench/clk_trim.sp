@@ -130,6 +130,10 @@ while code < 256
 end
 
 * FIGURES
+if step_min gt step_max
+  echo "Error: no two neighbouring codes were run"
+  quit 1
+end
 let range = $delay_max - $delay_min
 echo "codes_run = $&runs"
 echo "delay_min_ps = $delay_min"
@@ -145,6 +149,7 @@ echo "rise_ps = $rise"
 echo "fall_ps = $fall"
 echo "pwr_uw = $power"
 echo "cin_ff = $input_cap"
+shell sh $ROOT/bench/cpu_s.sh
 .endc
 
 .end

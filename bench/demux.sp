@@ -1,56 +1,123 @@
-Demux bench: rx_demux and clk_div2 on four 500 MHz phases, PRBS7 at 2 Gb/s
+Demux bench: rx_demux and clk_div2 behind the receiver's slicers and latches, PRBS7 at 2 Gb/s
 
 * SUPPLIES
 Vdemux vdd_demux 0 {vdd}
 Vdiv vdd_div 0 {vdd}
+Vfront vdd_front 0 {vdd}
 Vbench vdd_bench 0 {vdd}
+Vtt vtt 0 {vtt}
+Vcal cal 0 0
 
 * RING PHASES
-* ck0 crosses 50 % at 1.025 ns and every 2 ns after, the others follow 500 ps apart.
+* Each phase comes through a copy of clk_buf's last two stages and its output resistor,
+* so its edges are the lane's. ck0 crosses 50 % near 1.115 ns and every 2 ns after, the
+* others follow 500 ps apart.
 Vck0 ck0_src 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
 Vck90 ck90_src 0 pulse(0 {vdd} 1.5n 50p 50p 950p 2n)
 Vck180 ck180_src 0 pulse(0 {vdd} 0 50p 50p 950p 2n)
 Vck270 ck270_src 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
-Rck0 ck0_src ck0 50
-Rck90 ck90_src ck90 50
-Rck180 ck180_src ck180 50
-Rck270 ck270_src ck270 50
+Rck0 ck0_src ck0_in 50
+Xck0_p1 ck0_mid ck0_in vdd_bench vdd_bench sg13_lv_pmos w=10u l=0.13u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xck0_n1 ck0_mid ck0_in 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xck0_p2 ck0_drive ck0_mid vdd_bench vdd_bench sg13_lv_pmos w=30u l=0.13u ng=1 m=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+Xck0_n2 ck0_drive ck0_mid 0 0 sg13_lv_nmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+Xck0_r ck0_drive ck0 0 rppd w=1e-6 l=0.6e-6 m=1 b=0
+Xck0_w ck0 0 cparasitic C=6f
+Rck90 ck90_src ck90_in 50
+Xck90_p1 ck90_mid ck90_in vdd_bench vdd_bench sg13_lv_pmos w=10u l=0.13u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xck90_n1 ck90_mid ck90_in 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xck90_p2 ck90_drive ck90_mid vdd_bench vdd_bench sg13_lv_pmos w=30u l=0.13u ng=1 m=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+Xck90_n2 ck90_drive ck90_mid 0 0 sg13_lv_nmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+Xck90_r ck90_drive ck90 0 rppd w=1e-6 l=0.6e-6 m=1 b=0
+Xck90_w ck90 0 cparasitic C=6f
+Rck180 ck180_src ck180_in 50
+Xck180_p1 ck180_mid ck180_in vdd_bench vdd_bench sg13_lv_pmos w=10u l=0.13u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xck180_n1 ck180_mid ck180_in 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xck180_p2 ck180_drive ck180_mid vdd_bench vdd_bench sg13_lv_pmos w=30u l=0.13u ng=1 m=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+Xck180_n2 ck180_drive ck180_mid 0 0 sg13_lv_nmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+Xck180_r ck180_drive ck180 0 rppd w=1e-6 l=0.6e-6 m=1 b=0
+Xck180_w ck180 0 cparasitic C=6f
+Rck270 ck270_src ck270_in 50
+Xck270_p1 ck270_mid ck270_in vdd_bench vdd_bench sg13_lv_pmos w=10u l=0.13u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xck270_n1 ck270_mid ck270_in 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xck270_p2 ck270_drive ck270_mid vdd_bench vdd_bench sg13_lv_pmos w=30u l=0.13u ng=1 m=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+Xck270_n2 ck270_drive ck270_mid 0 0 sg13_lv_nmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+Xck270_r ck270_drive ck270 0 rppd w=1e-6 l=0.6e-6 m=1 b=0
+Xck270_w ck270 0 cparasitic C=6f
 
-* SR LATCH OUTPUTS
-* dK carries bit 4g+K of the PRBS7 stream below. It changes 250 ps after the rising edge of
-* ck(90K) in even groups g and 100 ps after it in odd groups, so both the latest and the
-* earliest change of the latch are exercised. 1 kohm stands for the NAND output.
-Vd0 d0_src 0 pwl(
-+ 0 0  7.1n 0 7.15n {vdd}  9.25n {vdd} 9.3n 0  11.1n 0 11.15n {vdd}
-+ 15.1n {vdd} 15.15n 0  19.1n 0 19.15n {vdd}  25.25n {vdd} 25.3n 0  27.1n 0 27.15n {vdd}
-+ 29.25n {vdd} 29.3n 0  31.1n 0 31.15n {vdd}  33.25n {vdd} 33.3n 0  37.25n 0 37.3n {vdd}
-+ 47.1n {vdd} 47.15n 0  49.25n 0 49.3n {vdd}  51.1n {vdd} 51.15n 0  59.1n 0 59.15n {vdd}
-+ 65.25n {vdd} 65.3n 0
+* DATA PAD
+* Bit 4g+K of the PRBS7 stream below is at the pad for the 500 ps centred on the edge of
+* ck(90K) in group g, from a 50 ohm source with 60 ps edges into rx_term. Even groups are
+* 20 mV either side of vtt, which the slicers resolve late (0.59 ns at slow), and odd
+* groups 150 mV, which they resolve early, so both the latest and the earliest change
+* of the latches are exercised.
+Vpad pad_source 0 pwl(
++ 0 {vtt-0.04} 2.835n {vtt-0.04} 2.895n {vtt-0.30} 3.835n {vtt-0.30} 3.895n {vtt+0.30}
++ 4.335n {vtt+0.30} 4.395n {vtt-0.30} 4.835n {vtt-0.30} 4.895n {vtt-0.04} 6.835n {vtt-0.04}
++ 6.895n {vtt+0.30} 7.835n {vtt+0.30} 7.895n {vtt-0.30} 8.835n {vtt-0.30} 8.895n {vtt-0.04}
++ 9.835n {vtt-0.04} 9.895n {vtt+0.04} 10.335n {vtt+0.04} 10.395n {vtt-0.04} 10.835n {vtt-0.04}
++ 10.895n {vtt+0.30} 11.335n {vtt+0.30} 11.395n {vtt-0.30} 12.835n {vtt-0.30} 12.895n {vtt+0.04}
++ 14.835n {vtt+0.04} 14.895n {vtt-0.30} 15.835n {vtt-0.30} 15.895n {vtt+0.30} 16.335n {vtt+0.30}
++ 16.395n {vtt-0.30} 16.835n {vtt-0.30} 16.895n {vtt-0.04} 17.835n {vtt-0.04} 17.895n {vtt+0.04}
++ 18.335n {vtt+0.04} 18.395n {vtt-0.04} 18.835n {vtt-0.04} 18.895n {vtt+0.30} 19.835n {vtt+0.30}
++ 19.895n {vtt-0.30} 20.835n {vtt-0.30} 20.895n {vtt+0.04} 22.335n {vtt+0.04} 22.395n {vtt-0.04}
++ 22.835n {vtt-0.04} 22.895n {vtt+0.30} 23.335n {vtt+0.30} 23.395n {vtt-0.30} 23.835n {vtt-0.30}
++ 23.895n {vtt+0.30} 24.335n {vtt+0.30} 24.395n {vtt-0.30} 24.835n {vtt-0.30} 24.895n {vtt-0.04}
++ 25.335n {vtt-0.04} 25.395n {vtt+0.04} 26.835n {vtt+0.04} 26.895n {vtt+0.30} 27.835n {vtt+0.30}
++ 27.895n {vtt-0.30} 28.335n {vtt-0.30} 28.395n {vtt+0.30} 28.835n {vtt+0.30} 28.895n {vtt-0.04}
++ 30.835n {vtt-0.04} 30.895n {vtt+0.30} 32.335n {vtt+0.30} 32.395n {vtt-0.30} 32.835n {vtt-0.30}
++ 32.895n {vtt-0.04} 33.835n {vtt-0.04} 33.895n {vtt+0.04} 34.335n {vtt+0.04} 34.395n {vtt-0.04}
++ 34.835n {vtt-0.04} 34.895n {vtt-0.30} 35.335n {vtt-0.30} 35.395n {vtt+0.30} 35.835n {vtt+0.30}
++ 35.895n {vtt-0.30} 36.835n {vtt-0.30} 36.895n {vtt+0.04} 37.835n {vtt+0.04} 37.895n {vtt-0.04}
++ 38.335n {vtt-0.04} 38.395n {vtt+0.04} 38.835n {vtt+0.04} 38.895n {vtt+0.30} 39.335n {vtt+0.30}
++ 39.395n {vtt-0.30} 39.835n {vtt-0.30} 39.895n {vtt+0.30} 40.335n {vtt+0.30} 40.395n {vtt-0.30}
++ 40.835n {vtt-0.30} 40.895n {vtt+0.04} 41.835n {vtt+0.04} 41.895n {vtt-0.04} 42.335n {vtt-0.04}
++ 42.395n {vtt+0.04} 42.835n {vtt+0.04} 42.895n {vtt+0.30} 44.335n {vtt+0.30} 44.395n {vtt-0.30}
++ 44.835n {vtt-0.30} 44.895n {vtt+0.04} 45.835n {vtt+0.04} 45.895n {vtt-0.04} 46.835n {vtt-0.04}
++ 46.895n {vtt-0.30} 47.335n {vtt-0.30} 47.395n {vtt+0.30} 48.335n {vtt+0.30} 48.395n {vtt-0.30}
++ 48.835n {vtt-0.30} 48.895n {vtt+0.04} 49.335n {vtt+0.04} 49.395n {vtt-0.04} 50.335n {vtt-0.04}
++ 50.395n {vtt+0.04} 50.835n {vtt+0.04} 50.895n {vtt-0.30} 51.335n {vtt-0.30} 51.395n {vtt+0.30}
++ 52.835n {vtt+0.30} 52.895n {vtt-0.04} 53.335n {vtt-0.04} 53.395n {vtt+0.04} 54.835n {vtt+0.04}
++ 54.895n {vtt-0.30} 55.835n {vtt-0.30} 55.895n {vtt+0.30} 56.835n {vtt+0.30} 56.895n {vtt-0.04}
++ 57.835n {vtt-0.04} 57.895n {vtt+0.04} 58.335n {vtt+0.04} 58.395n {vtt-0.04} 58.835n {vtt-0.04}
++ 58.895n {vtt+0.30} 59.335n {vtt+0.30} 59.395n {vtt-0.30} 59.835n {vtt-0.30} 59.895n {vtt+0.30}
++ 60.335n {vtt+0.30} 60.395n {vtt-0.30} 60.835n {vtt-0.30} 60.895n {vtt+0.04} 62.835n {vtt+0.04}
++ 62.895n {vtt+0.30} 64.335n {vtt+0.30} 64.395n {vtt-0.30} 64.835n {vtt-0.30} 64.895n {vtt-0.04}
++ 66.835n {vtt-0.04} 66.895n {vtt-0.30} 67.335n {vtt-0.30} 67.395n {vtt+0.30} 67.835n {vtt+0.30}
++ 67.895n {vtt-0.30} 68.835n {vtt-0.30} 68.895n {vtt-0.04} 70.335n {vtt-0.04} 70.395n {vtt+0.04}
++ 70.835n {vtt+0.04} 70.895n {vtt+0.30} 71.335n {vtt+0.30} 71.395n {vtt-0.30} 72.835n {vtt-0.30}
++ 72.895n {vtt-0.04} 73.335n {vtt-0.04} 73.395n {vtt+0.04} 73.835n {vtt+0.04} 73.895n {vtt-0.04}
++ 74.335n {vtt-0.04} 74.395n {vtt+0.04}
 + )
-Vd1 d1_src 0 pwl(
-+ 0 0  7.6n 0 7.65n {vdd}  9.75n {vdd} 9.8n 0  13.75n 0 13.8n {vdd}
-+ 15.6n {vdd} 15.65n 0  19.6n 0 19.65n {vdd}  23.6n {vdd} 23.65n 0  25.75n 0 25.8n {vdd}
-+ 29.75n {vdd} 29.8n 0  31.6n 0 31.65n {vdd}  33.75n {vdd} 33.8n 0  35.6n 0 35.65n {vdd}
-+ 39.6n {vdd} 39.65n 0  41.75n 0 41.8n {vdd}  49.75n {vdd} 49.8n 0  51.6n 0 51.65n {vdd}
-+ 55.6n {vdd} 55.65n 0  61.75n 0 61.8n {vdd}  65.75n {vdd} 65.8n 0  67.6n 0 67.65n {vdd}
-+ )
-Vd2 d2_src 0 pwl(
-+ 0 0  4.1n 0 4.15n {vdd}  6.25n {vdd} 6.3n 0  10.25n 0 10.3n {vdd}
-+ 12.1n {vdd} 12.15n 0  14.25n 0 14.3n {vdd}  20.1n {vdd} 20.15n 0  22.25n 0 22.3n {vdd}
-+ 28.1n {vdd} 28.15n 0  32.1n 0 32.15n {vdd}  36.1n {vdd} 36.15n 0  40.1n 0 40.15n {vdd}
-+ 42.25n {vdd} 42.3n 0  44.1n 0 44.15n {vdd}  46.25n {vdd} 46.3n 0  48.1n 0 48.15n {vdd}
-+ 50.25n {vdd} 50.3n 0  52.1n 0 52.15n {vdd}  66.25n {vdd} 66.3n 0
-+ )
-Vd3 d3_src 0 pwl(
-+ 0 0  14.75n 0 14.8n {vdd}  16.6n {vdd} 16.65n 0  26.75n 0 26.8n {vdd}
-+ 30.75n {vdd} 30.8n 0  38.75n 0 38.8n {vdd}  40.6n {vdd} 40.65n 0  42.75n 0 42.8n {vdd}
-+ 44.6n {vdd} 44.65n 0  50.75n 0 50.8n {vdd}  58.75n {vdd} 58.8n 0  62.75n 0 62.8n {vdd}
-+ 64.6n {vdd} 64.65n 0
-+ )
-Rd0 d0_src d0 1k
-Rd1 d1_src d1 1k
-Rd2 d2_src d2 1k
-Rd3 d3_src d3 1k
+Rpad pad_source pad 50
+Xesd pad vdd_front 0 pad_esd
+Xterm pad vtt 0 rx_term
+Xw_pad pad 0 cparasitic C=15f
+
+* REFERENCE, as in the receiver
+Vref vref_source 0 {vref}
+Rref vref_source vref 50
+Xw_ref vref 0 cparasitic C=20f
+Xc_ref vref 0 cap_cmim w=36u l=36u
+
+* SLICERS AND LATCHES, trims at mid code
+Vtrim_hi trim_hi 0 {vdd}
+Xmux0 pad vref cal in0 vdd_front 0 rx_calmux
+Xslicer0 in0 vref ck0 0 0 0 0 0 trim_hi op0 on0 vdd_front 0 slicer
+Xlatch0 op0 on0 d0 db0 vdd_front 0 sr_latch
+Xw_d0 d0 0 cparasitic C=3f
+Xmux1 pad vref cal in1 vdd_front 0 rx_calmux
+Xslicer1 in1 vref ck90 0 0 0 0 0 trim_hi op1 on1 vdd_front 0 slicer
+Xlatch1 op1 on1 d1 db1 vdd_front 0 sr_latch
+Xw_d1 d1 0 cparasitic C=3f
+Xmux2 pad vref cal in2 vdd_front 0 rx_calmux
+Xslicer2 in2 vref ck180 0 0 0 0 0 trim_hi op2 on2 vdd_front 0 slicer
+Xlatch2 op2 on2 d2 db2 vdd_front 0 sr_latch
+Xw_d2 d2 0 cparasitic C=3f
+Xmux3 pad vref cal in3 vdd_front 0 rx_calmux
+Xslicer3 in3 vref ck270 0 0 0 0 0 trim_hi op3 on3 vdd_front 0 slicer
+Xlatch3 op3 on3 d3 db3 vdd_front 0 sr_latch
+Xw_d3 d3 0 cparasitic C=3f
 
 * DEVICES UNDER TEST
 xdemux d0 d1 d2 d3 ck0 ck90 ck180 ck270 clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd_demux 0 rx_demux
@@ -121,12 +188,20 @@ while i le 18
   let xb = x[1,npts-1]
   let change = ((xa lt 0)*(xb ge 0) + (xa ge 0)*(xb lt 0)) * (tv ge window_from) * (tv le window_to)
   let tchange = tv + grid*xa/((xa - xb)*change + 1 - change)
+  if vecmax(change) lt 1
+    echo "Error: $sigs[$&i] does not change in the window"
+    quit 1
+  end
 
   let y = v($clks[$&i]) - vh
   let ya = y[0,npts-2]
   let yb = y[1,npts-1]
   let edge = $rises[$&i]*(ya lt 0)*(yb ge 0) + (1 - $rises[$&i])*(ya ge 0)*(yb lt 0)
   let edge = edge * (tv ge window_from)
+  if vecmax(edge) lt 1
+    echo "Error: $clks[$&i] has no edge in the window"
+    quit 1
+  end
   let tedge = tv + grid*ya/((ya - yb)*edge + 1 - edge)
   let first = vecmin(tedge*edge + 1 - edge)
 
@@ -154,6 +229,10 @@ let y = clk250 - vh
 let ya = y[0,npts-2]
 let yb = y[1,npts-1]
 let edge = (ya lt 0)*(yb ge 0)*(tv ge 12n)
+if vecmax(edge) lt 1
+  echo "Error: clk250 has no rising edge after 12 ns"
+  quit 1
+end
 let tedge = tv + grid*ya/((ya - yb)*edge + 1 - edge)
 let word_clock = vecmin(tedge*edge + 1 - edge)
 
@@ -164,6 +243,10 @@ foreach bit q0 q1 q2 q3 q4 q5 q6 q7
   let xa = x[0,npts-2]
   let xb = x[1,npts-1]
   let change = ((xa lt 0)*(xb ge 0) + (xa ge 0)*(xb lt 0)) * (tv ge window_from) * (tv le window_to)
+  if vecmax(change) lt 1
+    echo "Error: $bit does not change in the window"
+    quit 1
+  end
   let tchange = tv + grid*xa/((xa - xb)*change + 1 - change)
   let next_edge = word_clock + 4n*ceil((tchange - word_clock)/4n)
   let setup = vecmin((next_edge - tchange)*change + 1 - change)*1e12
@@ -183,6 +266,10 @@ foreach phase ck0 ck270
   let ya = y[0,npts-2]
   let yb = y[1,npts-1]
   let edge = (ya lt 0)*(yb ge 0)*(tv ge window_from)
+  if vecmax(edge) lt 1
+    echo "Error: $phase has no rising edge in the window"
+    quit 1
+  end
   let tedge = tv + grid*ya/((ya - yb)*edge + 1 - edge)
   let first = vecmin(tedge*edge + 1 - edge)
   let lag_$phase = (word_clock - first - 2n*floor((word_clock - first)/2n))*1e12
@@ -234,8 +321,20 @@ while offset le length(prbs) - words*8
   let offset = offset + 4
 end
 
+if word_offset lt 0
+  echo "Error: no word alignment matched the stream"
+  quit 1
+end
+
 * Latency from the ck0 edge that samples q0's bit to the word clock edge that captures it.
-let latency_ps = (word_clock - 1.025n - 2n*word_offset/4)*1e12
+* Bit 4g sits at the pad around the ck0 edge of group g, and group 0 is the first edge.
+let y = ck0 - vh
+let ya = y[0,npts-2]
+let yb = y[1,npts-1]
+let edge = (ya lt 0)*(yb ge 0)*(tv ge 0.5n)
+let tedge = tv + grid*ya/((ya - yb)*edge + 1 - edge)
+let group0_ck0 = vecmin(tedge*edge + 1 - edge)
+let latency_ps = (word_clock - group0_ck0 - 2n*word_offset/4)*1e12
 
 * POWER
 let start = floor(word_clock/grid + 0.5)
@@ -250,6 +349,7 @@ print words word_errors
 print setup_ps hold_ps gear_setup_ps gear_hold_ps word_setup_ps word_hold_ps
 print clk250_delay_ps div_delay_ps latency_ps
 print pwr_uw div_pwr_uw
+shell sh $ROOT/bench/cpu_s.sh
 .endc
 
 .end

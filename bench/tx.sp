@@ -138,11 +138,22 @@ let fall_min = 1
 let fall_max = 0
 let k = 1
 while k le 16
+  * a failed measure keeps the last value, so each starts from -1 and is checked
+  let edge = -1
   meas tran edge trig v(pad_d) val=$&level20 td=$&settled rise=$&k targ v(pad_d) val=$&level80 td=$&settled rise=$&k > /dev/null
+  if edge le 0
+    echo "Error: rising edge $&k of pad_d not measured"
+    quit 1
+  end
   let rise_sum = rise_sum + edge
   let rise_min = edge * (edge lt rise_min) + rise_min * (edge ge rise_min)
   let rise_max = edge * (edge gt rise_max) + rise_max * (edge le rise_max)
+  let edge = -1
   meas tran edge trig v(pad_d) val=$&level80 td=$&settled fall=$&k targ v(pad_d) val=$&level20 td=$&settled fall=$&k > /dev/null
+  if edge le 0
+    echo "Error: falling edge $&k of pad_d not measured"
+    quit 1
+  end
   let fall_sum = fall_sum + edge
   let fall_min = edge * (edge lt fall_min) + fall_min * (edge ge fall_min)
   let fall_max = edge * (edge gt fall_max) + fall_max * (edge le fall_max)
@@ -197,5 +208,6 @@ while n le 142
 end
 echo "bits_compared = $&bits_compared"
 echo "bit_errors = $&bit_errors"
+shell sh $ROOT/bench/cpu_s.sh
 .endc
 .end
