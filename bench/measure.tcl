@@ -34,7 +34,9 @@ proc measure::read_table {path} {
         }
         set index 0
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            # ngspice writes nan where a vector could not be evaluated
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                || [string match -nocase *inf* $field]} {
                 error "measure: $path line $row has a field that is not a number: $field"
             }
             lset columns $index end+1 $field
@@ -55,8 +57,15 @@ proc measure::column {table name} {
     return [dict get $table $name]
 }
 
+proc measure::check_waveform {times values} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: waveform needs two or more points and as many values as times"
+    }
+}
+
 # Linear interpolation of v(t) at time x; t must rise.
 proc measure::value_at {times values x} {
+    check_waveform $times $values
     set count [llength $times]
     if {$x < [lindex $times 0] || $x > [lindex $times end]} {
         error "measure: time $x outside the waveform"
@@ -86,6 +95,7 @@ proc measure::crossings {times values level {direction rise}} {
     if {$direction ni {rise fall both}} {
         error "measure: direction must be rise, fall or both"
     }
+    check_waveform $times $values
     set result {}
     set previous_t [lindex $times 0]
     set previous_v [lindex $values 0]
@@ -183,6 +193,7 @@ proc measure::eye_height {times values ui midline t_start t_stop {bins 50}} {
     if {$ui <= 0 || $bins < 1 || $t_stop <= $t_start} {
         error "measure: eye needs a positive unit interval, bins and window"
     }
+    check_waveform $times $values
     set upper [lrepeat $bins {}]
     set lower [lrepeat $bins {}]
     foreach t $times v $values {
@@ -230,6 +241,7 @@ proc measure::integrate {times values t_start t_stop {mode all}} {
     if {$t_stop <= $t_start} {
         error "measure: integration window is empty"
     }
+    check_waveform $times $values
     if {$t_start < [lindex $times 0] || $t_stop > [lindex $times end]} {
         error "measure: integration window outside the waveform"
     }

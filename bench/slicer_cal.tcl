@@ -11,6 +11,7 @@ namespace eval slicer_cal {
     variable density_cycles 2     ;# decisions per trial code in the code search
     variable max_cycles 7
     variable marker "@@slicer_cal@@"
+    variable unresolved 0         ;# reads still regenerating, since the session opened
 
     # Bisection brackets either side of vref, in volts, and their steps: 0.5 mV
     # at the trimmed code, 1 mV at code 32. A trimmed offset outside its
@@ -186,6 +187,7 @@ proc slicer_cal::code_points {s prefix suffix} {
 # NGSPICE SESSION
 
 proc slicer_cal::open_session {dir} {
+    variable unresolved 0
     write_spiceinit $dir
     set deck [write_deck $dir]
     set here [pwd]
@@ -312,9 +314,15 @@ proc slicer_cal::decide {session cal codes steps} {
         for {set j 0} {$j < $cycles} {incr j} {
             set outp [measured $lines outp_${s}_$j]
             set outn [measured $lines outn_${s}_$j]
-            # a slicer that has not resolved by the read is no decision
+            # Neither output falling is a slicer that did not evaluate. One that
+            # is still regenerating at the read (a trial within a fraction of a
+            # millivolt of its threshold at slow) is read by its sign and counted.
+            if {min($outp, $outn) > 0.5 * $vdd} {
+                error "slicer_cal: slicer $s did not evaluate in cycle $j (outp $outp, outn $outn)"
+            }
             if {abs($outp - $outn) < 0.5 * $vdd} {
-                error "slicer_cal: slicer $s unresolved in cycle $j (outp $outp, outn $outn)"
+                variable unresolved
+                incr unresolved
             }
             lappend decision_row [expr {$outp < $outn ? 1 : 0}]
             lappend pad_row [expr {[measured $lines pad_${s}_$j] - $vref}]
@@ -527,7 +535,7 @@ proc slicer_cal::characterize_in {session {decide slicer_cal::decide}} {
 }
 
 # Edges of slicer 0's clock (10 to 90 %) and the swing of vref in the last run,
-# in seconds and volts.
+# in seconds and volts, and the count of reads still regenerating.
 proc slicer_cal::probe {session} {
     set vdd [environment SIGNOFF_VDD]
     set low [expr {0.1 * $vdd}]
@@ -538,8 +546,9 @@ proc slicer_cal::probe {session} {
         "meas tran clock_fall trig v(clk0) val=$high fall=1 td=$from targ v(clk0) val=$low fall=1 td=$from" \
         "meas tran vref_max max v(vref) from=$from" \
         "meas tran vref_min min v(vref) from=$from"]]
+    variable unresolved
     return [dict create clock_rise [measured $lines clock_rise] clock_fall [measured $lines clock_fall] \
-                vref_swing [expr {[measured $lines vref_max] - [measured $lines vref_min]}]]
+                vref_swing [expr {[measured $lines vref_max] - [measured $lines vref_min]}] unresolved $unresolved]
 }
 
 # FIGURES

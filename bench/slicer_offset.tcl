@@ -41,6 +41,7 @@ if {$argv eq "--sweep"} {
     puts [format "clock_rise_ps = %.1f" [expr {1e12 * [dict get $result clock_rise]}]]
     puts [format "clock_fall_ps = %.1f" [expr {1e12 * [dict get $result clock_fall]}]]
     puts "vref_swing_mv = [millivolts [dict get $result vref_swing]]"
+    puts "unresolved_reads = [dict get $result unresolved]"
 } else {
     puts stderr "slicer_offset: unknown arguments $argv"
     exit 1

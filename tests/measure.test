@@ -38,6 +38,11 @@ test read-table-garbled {a field that is no number fails} -body {
     measure::read_table [write_file bad.txt "time v\n0 1\n1e-9 nan?\n2e-9 3\n"]
 } -returnCodes error -match glob -result {*not a number*}
 
+test read-table-nan {a nan that ngspice wrote fails} -body {
+    list [catch {measure::read_table [write_file nan.txt "time v\n0 1\n1e-9 nan\n2e-9 3\n"]}] \
+        [catch {measure::read_table [write_file inf.txt "time v\n0 1\n1e-9 -inf\n2e-9 3\n"]}]
+} -result {1 1}
+
 test read-table-short-row {a row with a missing field fails} -body {
     measure::read_table [write_file short.txt "time v\n0 1\n1e-9\n2e-9 3\n"]
 } -returnCodes error -match glob -result {*expected 2*}
@@ -52,6 +57,10 @@ test crossings-rise-fall {rising and falling edges are told apart} -body {
     set values {0 1 0 1 1 0}
     list [measure::crossings $times $values 0.5 rise] [measure::crossings $times $values 0.5 fall]
 } -result {{0.5 2.5} {1.5 4.5}}
+
+test crossings-unequal-lists {times and values of different length fail} -body {
+    measure::crossings {0 1 2} {0 1} 0.5 rise
+} -returnCodes error -match glob -result {*as many values as times*}
 
 test crossings-bad-direction {an unknown direction fails} -body {
     measure::crossings {0 1} {0 1} 0.5 up

@@ -1,0 +1,43 @@
+Offset bench cost after the shared-reference deck
+================================================
+
+``slicer_offset`` cost 78 CPU seconds a sample at typical on this machine
+(``signoff sim signoff/becil.toml slicer_offset --corner typ --samples 2``,
+schematic, 156 CPU seconds for two samples) and 75 CPU minutes over the 36
+samples of the clean-clone run, against 1 CPU minute a sample in the plan.
+The deck of the receiver's shared reference, pad and quadrature clocks
+costs about 0.7 CPU seconds a simulated ns, more than the old deck, because
+the four clocks and the pad switch at different times within each cycle.
+
+Cause
+-----
+
+Each sample ran a trim search and two bisections of 11 steps, one over six
+sweep codes and one at the trimmed code, and every run began with a warm-up
+cycle that was not read: 117 cycles of 2 ns in all.
+
+Fix
+---
+
+- Each slicer clock is high at the operating point and falls half a period
+  before its first read edge. The tail then starts near ground, as in steady
+  clocking, so the warm-up cycle is gone. Offsets read in the first and in
+  later cycles at the same code agreed within 0.5 mV.
+- One bisection measures code 32 (raw, 7 steps over +-64 mV) and the
+  trimmed code (residual, 6 steps over +-16 mV) side by side. A residual
+  outside +-16 mV is bisected again over +-128 mV.
+- The reach and step of the trim (codes 0, 31, 32, 33, 62 and 63) left the
+  sampled bench. ``make slicer-trim`` runs them as bench ``slicer_trim``
+  (``slicer_offset.tcl --sweep``) at every corner without mismatch.
+- The two slicers of each pair change code at the same time, and each run's
+  settings and measures go to ngspice in one batch.
+
+A sample now takes 6 search runs of 2 cycles and 6 bisection runs of 2
+cycles and one of 1 cycle.
+
+Run
+---
+
+``signoff sim signoff/becil.toml slicer_offset --corner typ --samples 3 -j 1``
+(schematic): ``cpu_s`` 38.9 to 42.0 a sample, 121 CPU seconds for the whole
+command with signoff's own work.
