@@ -170,14 +170,16 @@ proc slicer_cal::pad_points {} {
     return [join $points " "]
 }
 
-# Code bit PWL points for slicer s, with a 50 ps step while its clock is low.
-# Slicers 0 and 1 change together, as do 2 and 3, to halve the breakpoints.
+# Code bit PWL points for slicer s. The code of cycle j steps in 50 ps just
+# after the slicer's clock falls, because a trim that changes later in the
+# reset phase kicks the integrating nodes, and 250 ps before the edge the
+# offset still carried up to 20 mV of the previous code.
 proc slicer_cal::code_points {s prefix suffix} {
     variable max_cycles
-    variable quarter
+    variable period
     set points [list 0 "${prefix}code_${s}_0$suffix"]
     for {set j 1} {$j < $max_cycles} {incr j} {
-        set change [expr {[edge_time [expr {$s & 2}] $j] - $quarter / 2}]
+        set change [expr {[edge_time $s $j] - $period / 2 + 0.05}]
         lappend points [format %.4fn [expr {$change - 0.025}]] "${prefix}code_${s}_[expr {$j - 1}]$suffix"
         lappend points [format %.4fn [expr {$change + 0.025}]] "${prefix}code_${s}_$j$suffix"
     }

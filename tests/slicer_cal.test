@@ -209,11 +209,13 @@ test pad-slots {each slicer's pad level is centred on its own clock edge} -body 
     list [format %.3f [expr {$edge - $start}]] [format %.3f [expr {$end - $edge}]]
 } -result {0.220 0.220}
 
-test code-change-while-clock-low {a slicer's code changes 250 ps before the first clock of its pair} -body {
-    set points [slicer_cal::code_points 1 "" ""]
-    set index [lsearch -exact $points code_1_1]
-    set change [string trimright [lindex $points [expr {$index - 1}]] n]
-    format %.3f [expr {[slicer_cal::edge_time 0 1] - ($change - 0.025)}]
-} -result 0.250
+test code-change-after-own-fall {each slicer's code changes 50 ps after its own clock falls} -body {
+    lmap s {0 1 2 3} {
+        set points [slicer_cal::code_points $s "" ""]
+        set index [lsearch -exact $points code_${s}_2]
+        set change [string trimright [lindex $points [expr {$index - 1}]] n]
+        format %.3f [expr {[slicer_cal::edge_time $s 2] - ($change - 0.025)}]
+    }
+} -result {0.950 0.950 0.950 0.950}
 
 cleanupTests

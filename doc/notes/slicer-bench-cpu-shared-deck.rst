@@ -29,8 +29,7 @@ Fix
 - The reach and step of the trim (codes 0, 31, 32, 33, 62 and 63) left the
   sampled bench. ``make slicer-trim`` runs them as bench ``slicer_trim``
   (``slicer_offset.tcl --sweep``) at every corner without mismatch.
-- The two slicers of each pair change code at the same time, and each run's
-  settings and measures go to ngspice in one batch.
+- Each run's settings and measures go to ngspice in one batch.
 
 A sample now takes 6 search runs of 2 cycles and 6 bisection runs of 2
 cycles and one of 1 cycle.

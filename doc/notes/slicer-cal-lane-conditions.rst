@@ -27,6 +27,14 @@ moved by up to 10 mV with the neighbours' levels. With the slots centred on
 the slicer's clock, neighbours at +20 and -20 mV left slicer 0's offset the
 same within the 0.125 mV resolution (typical, sample 1).
 
+We also moved the code steps to save breakpoints, first to 250 ps before each
+clock edge. The trim sweep then read a 20 mV step between codes 31 and 32 on
+slicers 0 and 2 and 1.7 mV on slicers 1 and 3, which had 750 ps. A trim that
+changes late in the reset phase kicks the integrating nodes, and the reset
+device has not restored them by the edge. Each code now steps 50 ps after
+its own slicer's clock falls, as in the old deck. The trims are static in the
+lane, so this was the bench alone.
+
 A bisection whose flip lies outside its bracket used to return the bracket's
 edge. It now leaves the entry empty, and the bench bisects again over
 +-128 mV or fails.
