@@ -37,6 +37,21 @@ cycles and one of 1 cycle.
 Run
 ---
 
-``signoff sim signoff/becil.toml slicer_offset --corner typ --samples 3 -j 1``
-(schematic): ``cpu_s`` 38.9 to 42.0 a sample, 121 CPU seconds for the whole
-command with signoff's own work.
+``signoff sim signoff/becil.toml slicer_offset --corner CORNER --samples 3 -j 1``
+(schematic), with other benches running on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cpu_s a sample
+     - Whole command, CPU s a sample
+   * - typ
+     - 41.5 to 47.2
+     - 45
+   * - slow
+     - 36.9 to 55.4
+     - 44
+   * - fast
+     - 38.2 to 59.1
+     - 46

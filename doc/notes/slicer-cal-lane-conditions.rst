@@ -42,7 +42,38 @@ edge. It now leaves the entry empty, and the bench bisects again over
 Results
 -------
 
-``signoff sim signoff/becil.toml slicer_offset --corner typ --samples 3 -j 1``
-(schematic) gave a residual of 0.61 to 1.74 mV, a raw offset of 2.0 to
-14.0 mV, clock edges of 51 to 55 ps rising and 42 ps falling, and vref moving
-by 1.5 to 2.1 mV peak to peak under the kickback.
+``signoff sim signoff/becil.toml slicer_offset --corner CORNER --samples 3 -j 1``
+(schematic, worst of four slicers, over three mismatch samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residual (mV)
+     - Raw at code 32 (mV)
+     - Clock rise / fall (ps)
+     - vref swing (mV)
+   * - typ
+     - 1.18 to 1.74
+     - 9.8 to 13.9
+     - 51 to 55 / 42
+     - 1.7 to 2.1
+   * - slow
+     - 0.52 to 1.50
+     - 6.5 to 10.8
+     - 68 to 70 / 52 to 54
+     - 1.0 to 1.2
+   * - fast
+     - 2.81 to 3.83
+     - 13.5 to 18.3
+     - 43 to 44 / 34 to 35
+     - 2.2 to 2.4
+
+At fast every residual is 1.5 to 3.8 mV negative, so the calibration path
+(cal high, vref on both inputs) and the pad path differ by about 2.5 mV there.
+Without mismatch (bench ``slicer_trim``, ``make slicer-trim``, recorded in
+``runs/slicer_trim.txt``) the offset at code 32 through the pad is -7.2 mV at
+typical, against +4.3 mV in the old deck. The reach from code 0 to code 63 is
+-56.7 to +45.6 mV at typical, -43.6 to +38.4 mV at slow and -69.9 to
++50.2 mV at fast, with a largest step of 2.8, 2.4 and 2.0 mV. At slow the
+upper end falls 1.6 mV short of the +40 mV that the trim was drawn for.
