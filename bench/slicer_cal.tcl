@@ -229,10 +229,14 @@ proc slicer_cal::ask {session commands} {
     variable marker
     set chan [dict get $session chan]
     set log [dict get $session log]
-    foreach command $commands {
-        puts $chan $command
+    if {[catch {
+        foreach command $commands {
+            puts $chan $command
+        }
+        puts $chan "echo $marker"
+    } message]} {
+        error "slicer_cal: ngspice ended before '[lindex $commands 0]': $message"
     }
-    puts $chan "echo $marker"
     set lines {}
     while {1} {
         if {[gets $chan line] < 0} {

@@ -218,4 +218,98 @@ test code-change-after-own-fall {each slicer's code changes 50 ps after its own 
     }
 } -result {0.950 0.950 0.950 0.950}
 
+# DECISIONS FROM A STUB NGSPICE
+# The stub answers echo and meas lines as ngspice does in pipe mode. In mode
+# "normal" odd slicers read the pad above vref (outp low), in "stuck" no
+# output falls, in "slow" both are still regenerating and in "error" and
+# "die" the transient fails.
+set stub_dir [makeDirectory slicer_stub]
+set fh [open [file join $stub_dir ngspice] w]
+puts $fh {#!/usr/bin/env tclsh
+set mode $env(STUB_MODE)
+while {[gets stdin line] >= 0} {
+    if {[regexp {^echo (.*)$} $line -> text]} {
+        puts $text
+    } elseif {$line eq "quit"} {
+        puts "ngspice-45 done"
+        exit 0
+    } elseif {[string match tran* $line] && $mode eq "error"} {
+        puts "doAnalyses: TRAN:  Timestep too small"
+    } elseif {[string match tran* $line] && $mode eq "die"} {
+        exit 3
+    } elseif {[regexp {^meas tran (out([pn])_(\d)_\d+) } $line -> name side slicer]} {
+        set low [expr {$side eq "p" ? $slicer % 2 : 1 - $slicer % 2}]
+        switch $mode {
+            stuck {set value 1.15}
+            slow {set value [expr {$side eq "p" ? 0.40 : 0.55}]}
+            default {set value [expr {$low ? 0.05 : 1.15}]}
+        }
+        puts [format "%-20s=  %e" $name $value]
+    } elseif {[regexp {^meas tran (pad_\d_\d+) } $line -> name]} {
+        puts [format "%-20s=  %e" $name 0.605]
+    }
+    flush stdout
+}}
+close $fh
+file attributes [file join $stub_dir ngspice] -permissions 0755
+
+proc stub_session {mode script} {
+    set names {PATH STUB_MODE SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_HEADER SIGNOFF_NETLIST}
+    set saved {}
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+    }
+    set ::env(PATH) "$::stub_dir:$::env(PATH)"
+    set ::env(STUB_MODE) $mode
+    foreach {name value} {SIGNOFF_VDD 1.2 SIGNOFF_VREF 0.6 SIGNOFF_HEADER header.spice
+                          SIGNOFF_NETLIST cells.spice} {
+        set ::env($name) $value
+    }
+    set status [catch {
+        set session [slicer_cal::open_session $::stub_dir]
+        set inner [catch {uplevel 1 [list {*}$script $session]} result]
+        slicer_cal::close_session $session
+        if {$inner} {
+            error $result
+        }
+        set result
+    } result]
+    foreach name $names {
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+    return -code [expr {$status ? "error" : "ok"}] $result
+}
+
+proc one_cycle {session} {
+    set result [slicer_cal::decide $session 0 [lrepeat 4 {32}] [lrepeat 4 {0.0}]]
+    list [dict get $result decisions] [lmap row [dict get $result pads] {format %.3f [lindex $row 0]}] \
+        $slicer_cal::unresolved
+}
+
+test decide-sign {outp below outn is a one, and the pad is read against vref} -constraints unix -body {
+    stub_session normal one_cycle
+} -result {{0 1 0 1} {0.005 0.005 0.005 0.005} 0}
+
+test decide-no-evaluation {a slicer whose outputs both stay high fails} -constraints unix -body {
+    stub_session stuck one_cycle
+} -returnCodes error -match glob -result {*did not evaluate*}
+
+test decide-regenerating {a read still regenerating goes by its sign and is counted} -constraints unix -body {
+    stub_session slow one_cycle
+} -result {{1 1 1 1} {0.005 0.005 0.005 0.005} 4}
+
+test decide-simulator-error {a transient that fails ends the search} -constraints unix -body {
+    stub_session error one_cycle
+} -returnCodes error -match glob -result {*ngspice failed*Timestep too small*}
+
+test decide-simulator-died {ngspice ending mid-run ends the search} -constraints unix -body {
+    stub_session die one_cycle
+} -returnCodes error -match glob -result {*ngspice ended*}
+
 cleanupTests
