@@ -21,11 +21,12 @@ read as the pad voltage less the bench vref at the clock edge.
 
 Each slicer reads the pad in its own 500 ps slot, so the next slicer's level
 arrives 250 ps after the clock, as in the lane. Our first slots were centred on
-the clock source rather than on the clock at the slicer, 90 ps later. The
-level then changed only 160 ps after the decision started and the offsets
-moved by up to 10 mV with the neighbours' levels. With the slots centred on
-the slicer's clock, neighbours at +20 and -20 mV left slicer 0's offset the
-same within the 0.125 mV resolution (typical, sample 1).
+the clock source rather than on the clock at the slicer, 90 to 130 ps later.
+The level then changed 120 to 160 ps after the decision started, and the
+offsets of one sample read up to 10 mV away from those with centred slots.
+With the slots centred on the slicer's clock, neighbours at +20 and -20 mV
+gave slicer 0 the same offset, -1.38 mV in both runs (typical, sample 1,
+nine bisection steps over +-64 mV).
 
 We also moved the code steps to save breakpoints, first to 250 ps before each
 clock edge. The trim sweep then read a 20 mV step between codes 31 and 32 on
