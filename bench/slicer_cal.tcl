@@ -13,10 +13,10 @@ namespace eval slicer_cal {
     variable marker "@@slicer_cal@@"
     variable unresolved 0         ;# reads still regenerating, since the session opened
 
-    # Bisection brackets either side of vref, in volts, and their steps: 0.5 mV
+    # Bisection brackets either side of vref, in volts, and their steps: 0.25 mV
     # at the trimmed code, 1 mV at code 32. A trimmed offset outside its
     # bracket is bisected again over the wide one.
-    variable residual_bracket {0.016 6}
+    variable residual_bracket {0.016 7}
     variable raw_bracket {0.064 7}
     variable wide_bracket {0.128 10}
     variable sweep_codes {0 31 32 33 62 63}
