@@ -23,35 +23,39 @@ Fix
   before its first read edge. The tail then starts near ground, as in steady
   clocking, so the warm-up cycle is gone. Offsets read in the first and in
   later cycles at the same code agreed within 0.5 mV.
-- One bisection measures code 32 (raw, 7 steps over +-64 mV) and the
-  trimmed code (residual, 6 steps over +-16 mV) side by side. A residual
-  outside +-16 mV is bisected again over +-128 mV.
+- One bisection measures code 32 (raw, 7 steps over +-64 mV, a 1 mV final
+  bracket) and the trimmed code (residual, 7 steps over +-16 mV, 0.25 mV)
+  side by side. A residual outside +-16 mV is bisected again over
+  +-128 mV.
 - The reach and step of the trim (codes 0, 31, 32, 33, 62 and 63) left the
   sampled bench. ``make slicer-trim`` runs them as bench ``slicer_trim``
   (``slicer_offset.tcl --sweep``) at every corner without mismatch.
 - Each run's settings and measures go to ngspice in one batch.
 
-A sample now takes 6 search runs of 2 cycles and 6 bisection runs of 2
-cycles and one of 1 cycle.
+A sample now takes 6 search runs and 7 bisection runs, each of 2 cycles.
 
 Run
 ---
 
-``signoff sim signoff/becil.toml slicer_offset --corner CORNER --samples 3 -j 1``
-(schematic), with other benches running on the machine:
+``signoff sim signoff/becil.toml slicer_offset --corner CORNER --samples 12 -j 2``
+(schematic, ``runs/slicer_offset.txt``), with other benches running on the
+machine:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - cpu_s a sample
-     - Whole command, CPU s a sample
+     - Whole command, CPU s
    * - typ
-     - 41.5 to 47.2
-     - 45
+     - 28 to 57
+     - 487
    * - slow
-     - 36.9 to 55.4
-     - 44
+     - 30 to 51
+     - 497
    * - fast
-     - 38.2 to 59.1
-     - 46
+     - 39 to 52
+     - 536
+
+The 36 samples cost 25.3 CPU minutes, 42 CPU seconds a sample, against
+75 CPU minutes before.

@@ -43,8 +43,9 @@ edge. It now leaves the entry empty, and the bench bisects again over
 Results
 -------
 
-``signoff sim signoff/becil.toml slicer_offset --corner CORNER --samples 3 -j 1``
-(schematic, worst of four slicers, over three mismatch samples):
+``signoff sim signoff/becil.toml slicer_offset --corner CORNER --samples 12 -j 2``
+(schematic, worst of four slicers over twelve mismatch samples, recorded in
+``runs/slicer_offset.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -55,22 +56,26 @@ Results
      - Clock rise / fall (ps)
      - vref swing (mV)
    * - typ
-     - 1.18 to 1.74
-     - 9.8 to 13.9
-     - 51 to 55 / 42
-     - 1.7 to 2.1
+     - 1.10 to 2.08
+     - 6.9 to 18.9
+     - 51 to 56 / 41 to 43
+     - 1.5 to 2.1
    * - slow
-     - 0.52 to 1.50
-     - 6.5 to 10.8
-     - 68 to 70 / 52 to 54
-     - 1.0 to 1.2
+     - 0.16 to 1.92
+     - 3.4 to 14.9
+     - 68 to 71 / 51 to 54
+     - 1.1 to 1.2
    * - fast
-     - 2.81 to 3.83
-     - 13.5 to 18.3
-     - 43 to 44 / 34 to 35
-     - 2.2 to 2.4
+     - 2.69 to 4.01
+     - 11.7 to 23.1
+     - 43 to 45 / 33 to 35
+     - 1.9 to 2.6
 
-At fast every residual is 1.5 to 3.8 mV negative, so the calibration path
+The residual is read to a 0.25 mV bracket and the raw offset to 1 mV. The
+old deck gave a worst residual of 4.14 mV and a worst raw offset of 17.3 mV
+over the same 36 samples.
+
+At fast the residuals of the three runs we looked at were all 1.5 to 3.8 mV negative, so the calibration path
 (cal high, vref on both inputs) and the pad path differ by about 2.5 mV there.
 Without mismatch (bench ``slicer_trim``, ``make slicer-trim``, recorded in
 ``runs/slicer_trim.txt``) the offset at code 32 through the pad is -7.2 mV at
