@@ -73,10 +73,13 @@ Results
 
 The residual is read to a 0.25 mV bracket and the raw offset to 1 mV. The
 old deck gave a worst residual of 4.14 mV and a worst raw offset of 17.3 mV
-over the same 36 samples.
+over 12 samples at each corner in the clean-clone sign-off run.
 
-At fast the residuals of the three runs we looked at were all 1.5 to 3.8 mV negative, so the calibration path
-(cal high, vref on both inputs) and the pad path differ by about 2.5 mV there.
+At fast every residual of the 48 slicers lies between -4.0 and -1.6 mV, and
+at typical between -2.1 and +0.4 mV, so the calibration path (cal high, vref
+on both inputs) and the pad path differ by about 1 mV at typical and 3 mV at
+fast.
+
 Without mismatch (bench ``slicer_trim``, ``make slicer-trim``, recorded in
 ``runs/slicer_trim.txt``) the offset at code 32 through the pad is -7.2 mV at
 typical, against +4.3 mV in the old deck. The reach from code 0 to code 63 is
