@@ -26,7 +26,7 @@ foreach file [lsort [glob -directory $test_dir *.test]] {
     rename ::exit {}
     rename ::tests_exit ::exit
 
-    if {$status == 1} {
+    if {$status ni {0 2}} {
         puts "$name: error while loading: $message"
         lappend file_errors $name
     } elseif {$::tcltest::numTests(Total) == $before} {
