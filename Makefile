@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlist lane lane-isolate test signoff plots ring ring-slow ring-drift clean
 .PHONY: model-tables logic train logic-tables logic-cells
+.PHONY: slicer-trim demux-corners
 
 all: netlist
 
@@ -89,6 +90,13 @@ logic-cells:
 	  grep -E '^ +[0-9]+ +(cells|[$$]_)' build/yosys/generic.txt; echo; echo 'SG13G2 cells:'; \
 	  grep -E '^ +[0-9]+ +[0-9.E+]+ +(cells|sg13g2_)' build/yosys/sg13g2.txt; } > runs/logic_cells.txt
 	cat runs/logic_cells.txt
+
+# slicer trim reach and step, and the demux behind the slicers, at every corner
+slicer-trim: netlist
+	for corner in typ slow fast; do signoff sim signoff/becil.toml slicer_trim --corner $$corner -j 1 || exit 1; done | tee runs/slicer_trim.txt
+
+demux-corners: netlist
+	for corner in typ slow fast; do signoff sim signoff/becil.toml demux --corner $$corner -j 1 || exit 1; done | tee runs/demux.txt
 
 # TESTS
 test: deps
