@@ -96,24 +96,17 @@ def offset_table(inputs):
 
 
 # CLOCK TRIM
-def _mean_delay(t, reference, output, vdd, after, expected=None):
-    """Mean delay from the rising edges of reference after a time to those of
-    output: the next output edge, or the one nearest the expected delay."""
+def _mean_delay(t, reference, output, vdd, after):
+    """Mean delay from the rising edges of reference after a time to the next
+    rising edge of output; the delay must be under one period."""
     ins = crossings(t, reference, vdd / 2, "rise")
     ins = ins[ins > after]
     outs = crossings(t, output, vdd / 2, "rise")
     delays = []
     for x in ins:
-        if expected is None:
-            later = outs[outs > x]
-            if later.size:
-                delays.append(later[0] - x)
-        elif outs.size:
-            # edges past the end of the run have no partner within 400 ps
-            miss = outs - x - expected
-            nearest = np.argmin(np.abs(miss))
-            if abs(miss[nearest]) < 400.0:
-                delays.append(outs[nearest] - x)
+        later = outs[outs > x]
+        if later.size:
+            delays.append(later[0] - x)
     if not delays:
         raise InputError("no output edge after an input edge")
     return float(np.mean(delays))
@@ -314,10 +307,9 @@ def sensitivity(resolve, available_ns):
 
 
 # DRIFT
-def drift(inputs, expected_ps):
-    """Free-running ring and clk_buf drift: MHz/C, MHz/V, MHz a detune code, ps/C,
-    ps/V. The buffer's delay may exceed the ring's period, so each output edge is
-    the one nearest the expected delay."""
+def drift(inputs):
+    """Free-running ring and clk_buf drift: MHz/C, MHz/V, MHz a detune code, ps/C
+    and ps/V, the buffer driven by the ring as in the lane."""
     inputs = Path(inputs)
     rows = read_rows(inputs / "drift.manifest", (str, int, float, float, int))
     figures = {}
@@ -335,7 +327,7 @@ def drift(inputs, expected_ps):
             if edges.size < 4:
                 raise InputError(f"drift_{run}: the ring does not oscillate at {supply:g} V, {temperature:g} C")
             mhz = 1e6 * (edges.size - 1) / (edges[-1] - edges[0])
-            delay = _mean_delay(t, table[f"v(ph0_{i})"], table[f"v(ck{i})"], supply, 10000, expected_ps)
+            delay = _mean_delay(t, table[f"v(ph0_{i})"], table[f"v(ck{i})"], supply, 10000)
             figures[(run, i)] = (temperature, supply, code, mhz, delay)
     try:
         low, base, high, other_code = (figures[("base", i)] for i in range(4))

@@ -184,7 +184,7 @@ def budget(inputs, codes, model):
     ]
 
     # drift that a trained lane tolerates
-    d = blocks.drift(inputs, params["clk_buf_mid_ps"])
+    d = blocks.drift(inputs)
     slope = phase_slope(model["phases"], sel, detune)
     ps_per_mhz = slope / d["dac_mhz_per_code"]
     clock_per_c = ps_per_mhz * d["ring_mhz_per_c"] + d["buf_ps_per_c"]

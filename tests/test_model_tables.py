@@ -246,7 +246,7 @@ def test_drift_figures(tmp_path):
                                (3, 1.2, 1800.0, 1470.0)], "base")
     write_drift_run(tmp_path, [(0, 1.2, 1950.0, 1490.0)], "other")
     (tmp_path / "drift.manifest").write_text("base 0 25 1.14 64\nbase 1 25 1.2 64\nbase 2 25 1.26 64\nbase 3 25 1.2 96\nother 0 45 1.2 64\n")
-    d = blocks.drift(tmp_path, 1400.0)
+    d = blocks.drift(tmp_path)
     assert d["ring_mhz"] == pytest.approx(500.0, rel=1e-3)
     assert d["ring_mhz_per_c"] == pytest.approx((1e6 / 1950 - 500) / 20, rel=0.01)
     assert d["ring_mhz_per_v"] == pytest.approx((1e6 / 1900 - 1e6 / 2100) / 0.12, rel=0.01)
@@ -259,7 +259,7 @@ def test_drift_missing_run(tmp_path):
     write_drift_run(tmp_path, [(0, 1.2, 2000.0, 1470.0)], "base")
     (tmp_path / "drift.manifest").write_text("base 0 25 1.2 64\n")
     with pytest.raises(InputError):
-        blocks.drift(tmp_path, 1400.0)
+        blocks.drift(tmp_path)
 
 
 def test_settling_time_of_a_decaying_phase():
