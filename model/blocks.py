@@ -128,6 +128,10 @@ def trim_table(inputs):
     table = read_wrdata(inputs / "trims.txt", ["v(in)"] + [f"v(out{c})" for c in codes])
     t = _ps(table)
     delay = np.array([_mean_delay(t, table["v(in)"], table[f"v(out{c})"], vdd, 3000) for c in codes])
+    # at slow the top codes delay by more than the 2 ns period of the input
+    for index in range(1, delay.size):
+        while delay[index] < delay[index - 1] - PERIOD_PS / 2:
+            delay[index] += PERIOD_PS
     if np.any(np.diff(delay) <= 0):
         raise InputError("trims: the clock trim is not monotonic in code")
     trims = PchipInterpolator(codes, delay)(np.arange(256))
@@ -136,31 +140,52 @@ def trim_table(inputs):
 
 
 # PHASE SWEEP
-def classify(edges, window_start, window_stop, references):
-    """Lock state, ring MHz and slicer phases (ps) from the edges in one window.
+def settled_phase(edges, references):
+    """Phase (ps) that a geometric settling of the pair-averaged phases tends to,
+    or None when the steps do not shrink. Pairs cancel the alternation of
+    the duty-cycle residue."""
+    phase = phases(edges, references, PERIOD_PS)
+    if phase.size < 4:
+        return None
+    phase = phase[0] + wrap(phase - phase[0], PERIOD_PS)
+    phase = np.unwrap(phase, period=PERIOD_PS)
+    pairs = (phase[:-1] + phase[1:]) / 2
+    steps = np.diff(pairs)[-3:]
+    last = steps[-1]
+    # pairs scatter by a few ps where alternate edges sit 160 ps apart
+    if abs(last) < 3.0 or np.all(np.abs(steps) < 6.0):
+        return float(pairs[-1] % PERIOD_PS)
+    ratios = steps[1:] / steps[:-1]
+    if np.all((ratios > -0.2) & (ratios < 0.8)):
+        ratio = min(max(float(ratios[-1]), 0.0), 0.8)
+        return float((pairs[-1] + last * ratio / (1 - ratio)) % PERIOD_PS)
+    return None
 
-    edges is a list of four arrays of rising edges (ps), slicer 0 first.
+
+def classify(edges, window_start, window_stop, references):
+    """Lock state, ring MHz and slicer phases (ps) from the edges in one dwell.
+
+    edges is a list of four arrays of rising edges (ps), slicer 0 first. A 10 ns
+    dwell holds about five edges and the ring relocks in 4 to 8 ns, so the
+    locked phase is the limit of its settling (settled_phase), and a dwell
+    whose phase steps do not shrink is not locked 1:1.
     """
     inside = [e[(e >= window_start) & (e < window_stop)] for e in edges]
     first = inside[0]
     if first.size < 3:
         return 3, 0.0, [0.0] * 4
-    periods = np.diff(first)
-    period = periods.mean()
-    mhz = 1e6 / period
-    # pairs of edges, since alternate periods differ by the duty-cycle residue
-    phase = phases(first, references, PERIOD_PS)
-    drift = abs(wrap(circular_mean(phase[-2:], PERIOD_PS) - circular_mean(phase[:2], PERIOD_PS), PERIOD_PS))
-    steady = drift < 5.0 and np.ptp(periods) < 60.0
-    if steady and abs(period - PERIOD_PS) < 2.0:
-        return 0, 500.0, [float(circular_mean(phases(e, references, PERIOD_PS), PERIOD_PS)) for e in inside]
+    period = (first[-1] - first[0]) / (first.size - 1)
+    if abs(period - PERIOD_PS) < 50.0:
+        times = [settled_phase(e, references) for e in inside]
+        if all(t is not None for t in times):
+            return 0, 500.0, times
     for ratio in (2.0, 0.5, 1.5, 2 / 3, 3.0):
-        if abs(period - PERIOD_PS * ratio) < 2.0 * ratio and np.ptp(periods) < 60.0:
-            return 2, float(mhz), [0.0] * 4
-    return 1, float(mhz), [0.0] * 4
+        if abs(period - PERIOD_PS * ratio) < 2.0 * ratio:
+            return 2, float(1e6 / period), [0.0] * 4
+    return 1, float(1e6 / period), [0.0] * 4
 
 
-def sweep_points(inputs, vdd, vtt, window=8000.0):
+def sweep_points(inputs, vdd, vtt, window=10000.0):
     """Measured sweep points: {(sel, code): (state, mhz, [t0..t3])} and the
     relock times (ns) after each change of code within a phase_sel."""
     inputs = Path(inputs)
@@ -226,7 +251,8 @@ def phase_table(points):
 # SLICER TIMING
 def slicer_timing(inputs):
     """Flip windows (ps from the clock edge) for each deficit, the arrival step
-    (ps) and the resolution times (ns) at each overdrive."""
+    (ps), the resolution times (ns) at each overdrive, and whether a window
+    reached the end of the sweep."""
     inputs = Path(inputs)
     manifest = read_pairs(inputs / "slicer_timing.manifest")
     vdd = get_number(manifest, "vdd", "slicer_timing.manifest")
@@ -264,17 +290,20 @@ def slicer_timing(inputs):
     arrivals = sorted(arrivals)
     step = float(np.min(np.diff(arrivals)))
     windows = {}
+    cut = False
     for density, flipped in sorted(flips.items()):
         if not flipped:
             windows[density] = None
             continue
-        if min(flipped) == arrivals[0] or max(flipped) == arrivals[-1]:
-            raise InputError("slicer_timing: the aperture reaches the end of the swept arrivals")
+        if min(flipped) == arrivals[0]:
+            raise InputError("slicer_timing: a pulse before the clock edge changed a decision")
+        # at slow the widest window runs past the sweep, which then bounds it
+        cut = cut or max(flipped) == arrivals[-1]
         windows[density] = (min(flipped), max(flipped))
     lowest = min(windows)
     if windows[lowest] is None:
         raise InputError("slicer_timing: no pulse changed a decision")
-    return windows, step, resolve
+    return windows, step, resolve, cut
 
 
 def sampling_function(windows, step):

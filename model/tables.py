@@ -21,7 +21,7 @@ def build(inputs):
     if "corner" not in corner:
         raise InputError("corner.manifest: no corner")
 
-    windows, step, resolve = blocks.slicer_timing(inputs)
+    windows, step, resolve, cut = blocks.slicer_timing(inputs)
     offsets_ps, weights, stack_area = blocks.sampling_function(windows, step)
     t, raw = blocks.eye_against_clock(inputs, "v(in0)")
     t, inner = blocks.eye_against_clock(inputs, "v(in0)", (offsets_ps, weights))
@@ -44,6 +44,7 @@ def build(inputs):
         "aperture_ps": round(aperture, 1),
         "sampling_centroid_ps": round(float((offsets_ps * weights).sum()), 1),
         "sampling_area": round(stack_area, 3),
+        "aperture_cut": int(cut),
         "regeneration_ps": round(tau_ns * 1000, 1),
         "regeneration_uv": round(regeneration_mv * 1000, 3),
         "clk_buf_mid_ps": round(buffer_delay, 1),

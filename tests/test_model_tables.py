@@ -269,3 +269,33 @@ def test_settling_time_of_a_decaying_phase():
     clock = 10000.0 + 700.0 + 2000.0 * np.arange(20) + error
     # pairs within 2 ps from the pair starting at edge 5 (errors 1.25 and 0.6)
     assert blocks.settling_time(clock, references, 10000.0, 50000.0, 700.0) == pytest.approx((clock[5] - 10000.0) / 1000)
+
+
+def write_trim_run(folder, delay_of):
+    codes = [0, 32, 64, 96, 127, 128, 160, 192, 224, 255]
+    times = np.arange(0.0, 12000.0, 2.0)
+    columns = {"v(in)": square_columns(times, 2000.0, 1000.0, 1.2)}
+    for code in codes:
+        columns[f"v(out{code})"] = square_columns(times, 2000.0, 1000.0 + delay_of(code), 1.2)
+    names = list(columns)
+    with open(folder / "trims.txt", "w") as out:
+        out.write(" time " + " ".join(names) + "\n")
+        for index, t in enumerate(times):
+            out.write(f"{t * 1e-12:.9e} " + " ".join(f"{columns[n][index]:.3f}" for n in names) + "\n")
+    (folder / "trims.manifest").write_text("codes " + ",".join(str(c) for c in codes) + "\nvdd 1.2\n")
+
+
+def test_trim_table_past_one_period(tmp_path):
+    # 1.4 ns at code 0 and 4 ps a code, so the top codes delay by more than 2 ns
+    write_trim_run(tmp_path, lambda code: 1400.0 + 4.0 * code)
+    trims, middle = blocks.trim_table(tmp_path)
+    assert middle == pytest.approx(1912.0, abs=1.0)
+    assert trims[255] == pytest.approx(4.0 * 127, abs=1.0)
+    assert trims[0] == pytest.approx(-4.0 * 128, abs=1.0)
+    assert trims[128] == 0.0
+
+
+def test_trim_table_falling(tmp_path):
+    write_trim_run(tmp_path, lambda code: 1400.0 - 1.0 * code)
+    with pytest.raises(InputError):
+        blocks.trim_table(tmp_path)
