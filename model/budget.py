@@ -15,6 +15,7 @@ RJ_RMS_UI = 0.02
 SJ_PP_UI = 0.2
 SJ_HZ = 20e6
 MISMATCH_UI = 5
+NYQUIST_HZ = 250e6
 
 
 def read_codes(path):
@@ -96,7 +97,7 @@ def transfer(inputs):
         raise InputError("jitter run: too few clock edges after the step")
     times = (clock[after] - pad_step) * 1e-12
     response = clock_deviation[after] / step
-    frequencies = np.arange(0.5e6, 250e6 + 1, 0.5e6)
+    frequencies = np.arange(0.5e6, NYQUIST_HZ + 1, 0.5e6)
     gain = jitter.transfer_from_step(times, response, frequencies)
     tracking = jitter.corner(frequencies, gain)
     delay = jitter.group_delay_dc(times, response)
@@ -165,8 +166,11 @@ def budget(inputs, codes, model):
     }
     width = width_ui(open_ps, terms)
 
+    # with one sample a 2 ns period, a gain still above -3 dB at 250 MHz leaves only a floor
     figures = [("corner", corner.get("corner", "?")), ("width_ui", width),
-               ("tracking_mhz", tracking / 1e6 if tracking else 250.0),
+               ("tracking_mhz", tracking / 1e6 if tracking else NYQUIST_HZ / 1e6),
+               ("tracking_above_nyquist", int(tracking is None)),
+               ("width_without_step_ui", width + terms["half_step_ui"]),
                ("opening_ui", open_ps / UI_PS), ("isi_xtalk_ui", 1 - open_ps / UI_PS)]
     figures += list(terms.items())
     figures += [
@@ -218,11 +222,14 @@ def phase_slope(phases, sel, detune, span=4):
 
 def pick(contract):
     """Codes from the tables alone: the locked setting whose slicer-0 sample is
-    nearest the eye centre, then each slicer's trims."""
+    nearest the centre of the opening, then each slicer's trims."""
     eye = contract["eye"]
-    centre = float(np.argmax(eye))
     offset = contract["offset"]
     trims = [int(np.argmin(np.abs(offset[k]))) for k in range(4)]
+    # each slicer is centred between the eye's edges at its decision level, as training does
+    sensitivity = float(contract["params"]["sensitivity_uv"]) * 1e-3
+    level = 2 * (max(abs(offset[k, trims[k]]) * 1e3 for k in range(4)) + sensitivity)
+    centre = opening_centre(eye, level)
     best = None
     locked = {}
     for sel, detune, state, *_ in contract["phase"]:
