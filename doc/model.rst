@@ -147,7 +147,9 @@ and with ``clk_buf``'s delay. The locked phase moves by ``locked_ps_per_mhz``
 
 - ``clock_ps_per_c`` = ``locked_ps_per_mhz`` x ``ring_mhz_per_c`` +
   ``clk_buf_ps_per_c``, and likewise per volt;
-- ``margin_ps`` = half the opening, ``width_ui`` x UI / 2;
+- ``margin_ps`` = half the opening without the phase-step term
+  (``width_without_step_ui`` x UI / 2), because the trims of a trained lane
+  already centre each slicer;
 - ``drift_c`` = ``margin_ps`` / ``clock_ps_per_c`` is the temperature step that
   a trained lane tolerates, and so the recentre interval; ``drift_mv`` is the
   supply step.

@@ -193,7 +193,8 @@ def budget(inputs, codes, model):
     ps_per_mhz = slope / d["dac_mhz_per_code"]
     clock_per_c = ps_per_mhz * d["ring_mhz_per_c"] + d["buf_ps_per_c"]
     clock_per_v = ps_per_mhz * d["ring_mhz_per_v"] + d["buf_ps_per_v"]
-    margin = max(0.0, width) * UI_PS / 2
+    # a trained lane's trims already centre each slicer, so the phase step is no part of its margin
+    margin = max(0.0, width + terms["half_step_ui"]) * UI_PS / 2
     figures += [
         ("ring_mhz_per_c", d["ring_mhz_per_c"]), ("ring_mhz_per_v", d["ring_mhz_per_v"]),
         ("dac_mhz_per_code", d["dac_mhz_per_code"]), ("locked_ps_per_mhz", ps_per_mhz),

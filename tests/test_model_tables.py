@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -299,3 +301,13 @@ def test_trim_table_falling(tmp_path):
     write_trim_run(tmp_path, lambda code: 1400.0 - 1.0 * code)
     with pytest.raises(InputError):
         blocks.trim_table(tmp_path)
+
+
+def test_committed_tables_keep_the_contract():
+    folders = sorted((Path(__file__).parent / "cases").glob("model_*"))
+    assert folders
+    for folder in folders:
+        contract = tables.read(folder)
+        assert contract["params"]["corner"] == folder.name.split("_", 1)[1]
+        assert any(row[2] == 0 for row in contract["phase"])
+        assert contract["trim"][128] == 0.0
