@@ -63,21 +63,30 @@ record a line). We fill them as follows.
   and bisect either side of the major carry.
 - ``trim.txt``: a monotone cubic through the ten buffers' delays, less the
   delay at code 128. The trim is not additive either (the single bits add up to
-  15 ps more than code 255 at typical).
-- ``phase.txt``: each sampled code is classified over the last 8 ns of its
-  dwell. It is locked (state 0) when slicer 0's clock period is within 2 ps of
-  2 ns and its phase moves less than 5 ps over the window, locked at another
-  ratio (state 2) for a period of 4, 1, 3, 4/3 or 6 ns, stopped (state 3) with
-  fewer than three edges, and free-running otherwise. Phases of codes between
+  15 ps more than code 255 at typical). At slow the top codes delay by more
+  than the 2 ns period of the bench edge, so each delay is taken past the
+  previous one.
+- ``phase.txt``: a 10 ns dwell holds about five edges of each slicer clock, and
+  the ring relocks in 4 to 9 ns, so each sampled code is judged by the limit of
+  its settling. The phases of each clock are averaged over pairs of edges
+  (alternate periods differ by the duty-cycle residue), and the pair averages
+  must settle geometrically (or move less than 3 ps at the last step) for the
+  code to count as locked (state 0), with that limit as its phase. A period of
+  4, 1, 3, 4/3 or 6 ns is another ratio (state 2), fewer than three edges is
+  stopped (state 3), and anything else is free-running. Phases of codes between
   two locked samples are interpolated on the 2 ns circle. A code between a
-  locked and an unlocked sample takes the state of the nearer one.
+  locked and an unlocked sample takes the state of the nearer one. A code whose
+  ring is still far from settled after 10 ns is not locked by this rule, so the
+  table errs toward fewer locked settings.
 - ``eye.txt``: the peak-distortion inner opening at the slicer input. At each
   instant the cursor is the best one, every other sample of the victim pulse
   subtracts its magnitude, and every sample of each neighbour's pulse does the
   same.
-- ``params.txt``: ``noise_uv``, ``sensitivity_uv``, ``relock_ns`` and
-  ``corner``, then ``aperture_ps``, ``regeneration_ps``, ``regeneration_uv``
-  and ``clk_buf_mid_ps``.
+- ``params.txt``: ``noise_uv``, ``sensitivity_uv``, ``relock_ns`` (the longest
+  relock seen, bounded by the 10 ns dwell) and ``corner``, then
+  ``aperture_ps``, ``sampling_centroid_ps``, ``sampling_area``,
+  ``aperture_cut``, ``regeneration_ps``, ``regeneration_uv`` and
+  ``clk_buf_mid_ps``.
 
 A slow settling of the bench (a fraction of a mV over the run) would count as
 ISI in every later UI of a record, so each pulse record is taken against a line
@@ -86,9 +95,11 @@ through the quiet levels before it and before the next record.
 Horizontal opening
 ------------------
 
-The opening at an estimated 1e-12 is the width of the eye above the decision
-level, 2 (residual offset + sensitivity), less the timing terms below. Each
-term is in UI.
+The opening at an estimated 1e-12 (``width_ui``) is the width of the
+unweighted eye above the decision level, 2 (residual offset + sensitivity),
+less the timing terms below. Each term is in UI. ``width_without_step_ui``
+leaves out the phase-step term, because the trims span more than the largest
+gap today.
 
 =======================  ==========================================================
 Term                     Definition
@@ -96,12 +107,13 @@ Term                     Definition
 ``rj_ui``                2 Q sigma, with sigma = 0.02 UI rms and Q = 7.034 at 1e-12
 ``correlated_ui``        0.2 UIpp x abs(1 - H(f) exp(-j 2 pi f 5 UI)) at 20 MHz
 ``half_step_ui``         half the largest gap between neighbouring locked phases of
-                         slicer 0's clock in the phase table
-``skew_ui``              twice the worst slicer's distance from the opening's
-                         centre at the trained codes
+                         slicer 0's clock in the phase table, over every locked
+                         setting sorted around the 2 ns circle
+``skew_ui``              twice the worst slicer's distance from the centre of the
+                         opening at the trained codes
 ``duty_ui``              difference between the mean alternate periods of slicer
                          0's clock at the trained codes
-``aperture_ui``          slicer aperture (below)
+``aperture_ui``          opening lost to the slicer's sampling function (below)
 =======================  ==========================================================
 
 The residual offset is the worst slicer's threshold at its trained trim code.
@@ -114,10 +126,22 @@ The input noise of a decision (``noise_uv`` = 600) is assumed, not simulated.
 ngspice's devices are silent in transient, and a ``.noise`` run does not give
 the noise of a clocked comparator.
 
-The aperture is the span of arrival times over which a 5-10-5 ps pulse of
-1 mV ns flips a decision that sits 2 mV below threshold. That is the window in
-which the slicer's sampling function is denser than 1/UI. Arrivals are stepped
-by 10 ps from -60 to +300 ps about the clock edge at the slicer.
+The slicer's sampling function comes from the slicer timing run. Slicer k sits
+2, 3, 5 or 8 mV below its threshold, and a 5-10-5 ps pulse of 1 mV ns arrives
+at times stepped by 10 ps from -40 to +260 ps about its clock edge. The pulse
+flips slicer k where the sampling function exceeds 2, 3, 5 or 8 per ns, so the
+four flip windows stack into the function. Its area should be 1
+(``sampling_area`` is 0.90 at typical and 1.02 at slow). ``aperture_ps`` is the
+widest window (the function above 1/UI), which is the window over which a
+narrow pulse changes a decision. At slow that window runs past +260 ps and
+``aperture_cut`` is 1, so the figure is a floor.
+
+The eye of ``eye.txt`` is the eye as the slicer sees it. Every pulse is first
+weighted by the sampling function, so the table's time is the slicer's clock
+edge and includes the delay to the centre of the function (``sampling_centroid_ps``,
+97 ps at typical). ``aperture_ui`` in the budget is the opening lost to that
+weighting, which is much less than the window itself because the eye is
+nearly square.
 
 Jitter transfer
 ---------------
@@ -126,13 +150,16 @@ H(f) is the transform of the differences of slicer 0's clock phase after a
 20 ps step of the forwarded clock, sampled at every rising edge and normalized
 by the step measured at the pad. The response is taken as settled at 1 after
 the last sample. The tracking bandwidth ``tracking_mhz`` is the first -3 dB
-point. The same run then modulates the clock with a 100 MHz sine, and
-``sine_check_pct`` compares the measured gain with H at that frequency.
+point. With one sample a 2 ns period H is known up to 250 MHz, and where it
+stays above -3 dB there, ``tracking_mhz`` prints 250 and
+``tracking_above_nyquist`` is 1. The same run then modulates the clock with a
+100 MHz sine, and ``sine_check_pct`` compares the measured gain with H at that
+frequency.
 
 H includes the clock path's own delay from the pad to slicer 0 (clock
 amplifier, injector, ring and ``clk_buf``). Its low-frequency delay is the
 first moment of the step's differences (``clock_delay_ns``). We take the ring's
-own lag as 1/(2 pi f3dB) and call the rest the transport delay
+own lag as 1/(2 pi f3dB) (none where H stays above -3 dB) and call the rest the transport delay
 (``transport_ns``, ``mismatch_ui``), which is the real clock-to-data mismatch of
 this lane because data and clock lines are matched. The budget uses H with the
 transport delay taken out and the 5 UI of the specification, and
@@ -209,3 +236,65 @@ of the schematic at each corner. They were made by ``make model-tables-typ``
 ``signoff sim signoff/becil.toml model_blocks --corner CORNER -j 1`` and
 copies the run's ``tables`` folder. The run's figures are recorded in
 ``runs/model_CORNER.txt``.
+
+Results
+-------
+
+Model figures from schematic blocks, bench ``model_blocks`` at each corner,
+recorded with their commands in ``runs/model_typ.txt``, ``model_slow.txt`` and
+``model_fast.txt``. The codes come from ``pick``, not from the Icarus
+training.
+
+==========================  ========  ========  ========
+Figure                      typ       slow      fast
+==========================  ========  ========  ========
+codes (phase_sel, detune)   3, 69     2, 104    FAST_CODES
+``width_ui``                0.022     -0.020    FAST_WIDTH
+``width_without_step_ui``   0.584     0.610     FAST_NOSTEP
+``tracking_mhz``            209       >250      FAST_TRACK
+``opening_ui``              0.976     0.977     FAST_OPEN
+``rj_ui``                   0.281     0.281     0.281
+``correlated_ui``           0.076     0.042     FAST_CORR
+``half_step_ui``            0.562     0.631     FAST_STEP
+``skew_ui``                 0.004     0.007     FAST_SKEW
+``duty_ui``                 0.025     0.025     FAST_DUTY
+``aperture_ui``             0.006     0.012     FAST_APUI
+``aperture_ps`` (window)    190       >260      FAST_APPS
+``eye_mv`` at the slicer    434       411       FAST_EYE
+``offset_residual_mv``      0.75      0.11      FAST_OFF
+``sensitivity_mv``          4.22      4.25      FAST_SENS
+``clock_delay_ns``          4.53      4.40      FAST_DELAY
+``mismatch_ui``             7.5       8.8       FAST_MISM
+``correlated_lane_ui``      0.107     0.087     FAST_LANE
+``clk_buf_mid_ps``          1036      1425      FAST_BUF
+``clk_buf_ps_per_c``        0.33      0.53      FAST_BUFC
+``clock_ps_per_c``          -2.8      0.44      FAST_CLKC
+``clock_ps_per_v``          -2628     -2562     FAST_CLKV
+``drift_c``                 52        347       FAST_DRC
+``drift_mv``                56        60        FAST_DRV
+CPU s (blocks + jitter)     2398      2236      FAST_CPU
+==========================  ========  ========  ========
+
+What the figures say:
+
+- The eye itself is nearly square (``opening_ui`` 0.98). The row fails on the
+  phase-step term, because the locked phases of slicer 0's clock leave a gap
+  of 562 ps at typical and 631 ps at slow. Part of the gap is the ring's known
+  phase jumps near zero detune, and part is the sweep's 10 ns dwell, which
+  counts a slowly settling code as unlocked.
+- The ring tracks the forwarded clock within one or two injections. The
+  tracking bandwidth is 209 MHz at typical and above the 250 MHz that a 2 ns
+  sample can show at slow, against the 100 MHz of fbit/4L.
+- The forwarded clock's jitter reaches slicer 0 4.5 ns after the pad at
+  typical and 4.4 ns at slow. Less the ring's own lag, that is 3.8 ns (7.5 UI)
+  and 4.4 ns (8.8 UI) of clock-to-data mismatch, against the 5 UI that the
+  specification assumes. ``clk_buf`` alone gives 1.04 ns at typical
+  when the ring drives it, against 1.47 ns from a 60 ps bench edge.
+- The sampling point moves by about 2.6 ps for each 1 mV of supply, mostly
+  through ``clk_buf``, so a supply step of about 55 mV uses the margin, while
+  temperature takes 52 C at typical.
+
+The model's pad eye of the lane's own bit streams (``lane_eye`` with the
+streams of ``bench/lane.tcl``, a 100 to 182 ns window) is 456.7 mV at typical
+and 435.3 mV at slow, against 443.2 and 416.3 mV on the transistor lane of the
+last sign-off run, 3.0 % and 4.6 % apart.
