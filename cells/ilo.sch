@@ -150,7 +150,7 @@ C {lab_pin.sym} 1220 1000 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {as M11} 1260 940 0 0 0.2 0.2 {}
 
 T {INJECTION} -100 1200 0 0 0.4 0.4 {}
-T {pK pulls the partner of ring(90K) low, so ph(90K) rises at the pulse} -100 1160 0 0 0.2 0.2 {}
+T {pK pulls the partner of ring(90K) low and, in the other stage, the node that follows it} -100 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M22 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.782p ad=0.782p ps=5.28u pd=5.28u}
 C {lab_pin.sym} 20 1270 0 0 {name=l85 sig_type=std_logic lab=ring180}
 C {lab_pin.sym} -20 1300 0 0 {name=l86 sig_type=std_logic lab=p0}
@@ -175,6 +175,30 @@ C {lab_pin.sym} 1180 1300 0 0 {name=l98 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1220 1330 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1300 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {as M22} 1260 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 1370 0 0 {name=l200 sig_type=std_logic lab=ring270}
+C {lab_pin.sym} -20 1400 0 0 {name=l201 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 20 1430 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1400 0 0 {name=l203 sig_type=std_logic lab=VSS}
+T {pulls the next-stage node too, so some device acts wherever the pulse lands and the phase response has no flat zone} 60 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 420 1370 0 0 {name=l204 sig_type=std_logic lab=ring0}
+C {lab_pin.sym} 380 1400 0 0 {name=l205 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 420 1430 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1400 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {as M50} 460 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=M52 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 820 1370 0 0 {name=l208 sig_type=std_logic lab=ring90}
+C {lab_pin.sym} 780 1400 0 0 {name=l209 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 820 1430 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1400 0 0 {name=l211 sig_type=std_logic lab=VSS}
+T {as M50} 860 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=M53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1220 1370 0 0 {name=l212 sig_type=std_logic lab=ring180}
+C {lab_pin.sym} 1180 1400 0 0 {name=l213 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1220 1430 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1400 0 0 {name=l215 sig_type=std_logic lab=VSS}
+T {as M50} 1260 1340 0 0 0.2 0.2 {}
 
 T {NODE CAPACITORS} 1500 1150 0 0 0.4 0.4 {}
 T {gate capacitors rather than MIM: thicker oxide at slow lowers them, which offsets part of the slower devices} 1500 1190 0 0 0.2 0.2 {}
