@@ -234,14 +234,8 @@ proc ring::simulate {dir options} {
     }
 
     set handle [open [file join $dir $name.cpu]]
-    set lines [split [string trim [read $handle]] \n]
+    set seconds [ring::child_cpu [read $handle]]
     close $handle
-    set seconds 0.0
-    foreach part [lindex $lines end] {
-        if {[regexp {^(\d+)m([\d.]+)s$} $part -> minutes rest]} {
-            set seconds [expr {$seconds + 60 * $minutes + $rest}]
-        }
-    }
     set cpu_seconds [expr {$cpu_seconds + $seconds}]
     set periods [expr {[dict get $options -settle] + [dict get $options -window]}]
     set simulated_ns [expr {$simulated_ns + 1.0 + $periods * $period_ps / 1000.0}]
@@ -250,6 +244,23 @@ proc ring::simulate {dir options} {
     set current ""
     regexp -line {^ring_current\s*=\s*(\S+)} $text -> current
     return [dict create log $log cpu $seconds ring_current $current]
+}
+
+# Child CPU seconds (user plus system) from the last line of bash's times.
+proc ring::child_cpu {text} {
+    set lines [split [string trim $text] \n]
+    set parts [lindex $lines end]
+    if {[llength $parts] != 2} {
+        error "ring: no CPU times in \"$text\""
+    }
+    set seconds 0.0
+    foreach part $parts {
+        if {![regexp {^(\d+)m([\d.]+)s$} $part -> minutes rest]} {
+            error "ring: unreadable CPU time $part"
+        }
+        set seconds [expr {$seconds + 60 * $minutes + $rest}]
+    }
+    return $seconds
 }
 
 # MEASUREMENT
@@ -348,7 +359,7 @@ proc ring::measure {waves options} {
         set edges [lrange $edges 1 end]
     }
     if {[llength $edges] < 3} {
-        return $result
+        error "ring: out0 has fewer than three rising edges in the window, so the ring is not running"
     }
     set span [expr {([lindex $edges end] - [lindex $edges 0]) * 1e12}]
     set period [expr {$span / ([llength $edges] - 1)}]
@@ -441,4 +452,106 @@ proc ring::cpu_per_ns {} {
         error "ring: no run yet"
     }
     return [expr {$cpu_seconds / $simulated_ns}]
+}
+
+# PHASE TRACKING
+
+# Pairs of edge time (s) and phase (ps, 0 to 2000) of each edge against the latest
+# reference edge at or before it. Edges before the first reference are dropped.
+proc ring::phases {edges references} {
+    if {[llength $references] == 0} {
+        error "ring: no reference edges"
+    }
+    set result {}
+    set index 0
+    set count [llength $references]
+    foreach edge $edges {
+        while {$index + 1 < $count && [lindex $references $index+1] <= $edge} {
+            incr index
+        }
+        set reference [lindex $references $index]
+        if {$reference > $edge} {
+            continue
+        }
+        lappend result $edge [ring::modulo [expr {($edge - $reference) * 1e12}]]
+    }
+    return $result
+}
+
+# Removes the wraps of a phase sequence, so that no step exceeds half the period.
+proc ring::unwrap {values} {
+    variable period_ps
+    if {[llength $values] == 0} {
+        return {}
+    }
+    set result [list [lindex $values 0]]
+    set offset 0.0
+    set previous [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        set step [expr {$value + $offset - $previous}]
+        set offset [expr {$offset - $period_ps * round($step / $period_ps)}]
+        set previous [expr {$value + $offset}]
+        lappend result $previous
+    }
+    return $result
+}
+
+proc ring::mean {values} {
+    if {[llength $values] == 0} {
+        error "ring: mean of nothing"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Lock over a window of unwrapped phases: no slip (span within limit) and a drift
+# between the first and last quarter of the window within drift.
+proc ring::steady {phases {limit 40.0} {drift 4.0}} {
+    set count [llength $phases]
+    if {$count < 8} {
+        error "ring: $count phases are too few to judge lock"
+    }
+    set unwrapped [ring::unwrap $phases]
+    set span [expr {[tcl::mathfunc::max {*}$unwrapped] - [tcl::mathfunc::min {*}$unwrapped]}]
+    set quarter [expr {$count / 4}]
+    set first [ring::mean [lrange $unwrapped 0 $quarter-1]]
+    set last [ring::mean [lrange $unwrapped end-[expr {$quarter - 1}] end]]
+    return [expr {$span <= $limit && abs($last - $first) <= $drift}]
+}
+
+# Largest gap between neighbouring phases around the period, in ps.
+proc ring::largest_gap {phases} {
+    variable period_ps
+    if {[llength $phases] < 2} {
+        error "ring: a gap needs two phases or more"
+    }
+    set sorted [lsort -real [lmap phase $phases {ring::modulo $phase}]]
+    set gap [expr {[lindex $sorted 0] + $period_ps - [lindex $sorted end]}]
+    foreach earlier [lrange $sorted 0 end-1] later [lrange $sorted 1 end] {
+        set gap [expr {max($gap, $later - $earlier)}]
+    }
+    return $gap
+}
+
+# Largest step between neighbouring entries of an unwrapped sequence, in ps.
+proc ring::largest_step {values} {
+    if {[llength $values] < 2} {
+        error "ring: a step needs two values or more"
+    }
+    set step 0.0
+    foreach earlier [lrange $values 0 end-1] later [lrange $values 1 end] {
+        set step [expr {max($step, abs($later - $earlier))}]
+    }
+    return $step
+}
+
+# Overlap in ps of two arcs given as {start end} in ps, b starting after a on the circle.
+proc ring::overlap {a b} {
+    variable period_ps
+    lassign $a start_a end_a
+    lassign $b start_b end_b
+    if {$end_a < $start_a || $end_b < $start_b} {
+        error "ring: an arc must end after it starts"
+    }
+    set overlap [expr {$end_a - $start_b}]
+    return [expr {$overlap - $period_ps * round($overlap / $period_ps)}]
 }
