@@ -103,9 +103,9 @@ proc free_mhz {current} {
 # Locked: no slip over the 100 ns watch, and back within 5 ps of the old phase,
 # with no slip, in the last 10 ns after the 50 ps step of the pulses.
 proc locked {current} {
-    global settle_ns watch_ns step_ns stop_ns
+    global settle_ns watch_ns step_ns stop_ns supply
     set starts [pulse_centres $stop_ns $step_ns]
-    set edges [lindex [run lock [format %.4g $current] $starts $stop_ns] 0]
+    lassign [run lock [format %.4g $current] $starts $stop_ns] edges supply
     set references [lmap start $starts {expr {($start + 0.08) * 1e-9}}]
     set phases [ring::phases $edges $references]
     set watch {}
@@ -170,18 +170,26 @@ if {![locked $centre]} {
     puts stderr "ilo_alone: no lock at the 500 MHz tune current [format %.3g $centre] A"
     exit 1
 }
-set ring_current [lindex [run lock [format %.4g $centre] [pulse_centres $stop_ns $step_ns] $stop_ns] 1]
+set ring_current $supply
 
-# LOCK EDGES: bisection on log current between the centre and a current where the
-# ring does not lock
-proc edge {centre factor} {
-    set outside [expr {$centre * $factor}]
-    if {[locked $outside]} {
-        puts stderr "ilo_alone: still locked at [format %.3g $outside] A, so the edge is out of reach"
+# LOCK EDGES: bisection on log current between the centre and the nearest of a few
+# currents, further and further out, where the ring does not lock
+proc edge {centre factors} {
+    set inside $centre
+    set outside ""
+    foreach factor $factors {
+        set current [expr {$centre * $factor}]
+        if {![locked $current]} {
+            set outside $current
+            break
+        }
+        set inside $current
+    }
+    if {$outside eq ""} {
+        puts stderr "ilo_alone: still locked at [format %.3g $inside] A, so the edge is out of reach"
         exit 1
     }
-    set inside $centre
-    for {set step 0} {$step < 6} {incr step} {
+    for {set step 0} {$step < 5} {incr step} {
         set middle [expr {sqrt($inside * $outside)}]
         if {[locked $middle]} {
             set inside $middle
@@ -191,8 +199,8 @@ proc edge {centre factor} {
     }
     return $inside
 }
-set low [edge $centre 0.2]
-set high [edge $centre 4.0]
+set low [edge $centre {0.2 0.1 0.05}]
+set high [edge $centre {4.0 8.0}]
 set low_mhz [free_mhz $low]
 set high_mhz [free_mhz $high]
 

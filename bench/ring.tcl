@@ -3,14 +3,20 @@
 source [file join [file dirname [file normalize [info script]]] ring_lib.tcl]
 
 set folder [file normalize [ring::setting SIGNOFF_DIR]]
-set front [expr {[ring::has_cell clk_amp] && [ring::has_cell pulse_inj] ? "real" : "bench"}]
+foreach cell {clk_amp pulse_inj} {
+    if {![ring::has_cell $cell]} {
+        puts stderr "ring: the netlist holds no $cell"
+        exit 1
+    }
+}
+set front real
 
 proc figure {name value} {
     if {$value eq ""} {
-        puts "* $name not measured"
-    } else {
-        puts [format "%s = %.6g" $name $value]
+        puts stderr "ring: $name was not measured"
+        exit 1
     }
+    puts [format "%s = %.6g" $name $value]
 }
 
 proc locked_run {code args} {
@@ -62,9 +68,8 @@ foreach earlier [lrange $pairs 0 end-1] later [lrange $pairs 1 end] {
     }
 }
 if {$start eq ""} {
-    puts "* the free-running curve does not cross 500 MHz, so no lock search was made"
-    figure cpu_s_per_ns [ring::cpu_per_ns]
-    exit 0
+    puts stderr "ring: the free-running curve does not cross 500 MHz, so no lock search was made"
+    exit 1
 }
 
 # LOCK EDGES
@@ -81,9 +86,8 @@ foreach offset {0 -4 4} {
     }
 }
 if {$centre_run eq ""} {
-    puts "* no lock near code $start"
-    figure cpu_s_per_ns [ring::cpu_per_ns]
-    exit 0
+    puts stderr "ring: no lock near code $start"
+    exit 1
 }
 
 proc edge {inside outside} {
@@ -103,7 +107,9 @@ proc edge {inside outside} {
 
 set low_edge [edge $start 0]
 set high_edge [edge $start 127]
-set centre [expr {($low_edge + $high_edge) / 2}]
+# Phases are referred to the zero-detune code, not the middle of the lock band, which
+# the DAC's code range can cut.
+set centre $start
 figure lock_code_lo $low_edge
 figure lock_code_hi $high_edge
 figure centre_code $centre
@@ -127,9 +133,8 @@ foreach offset {0 1 -1 2 -2} {
     }
 }
 if {$reference eq ""} {
-    puts "* no lock at the centre code"
-    figure cpu_s_per_ns [ring::cpu_per_ns]
-    exit 0
+    puts stderr "ring: no lock at the centre code"
+    exit 1
 }
 proc phase_of {code} {
     global reference
@@ -192,8 +197,8 @@ foreach {label target} {0 0 p25 25 m25 -25 p45 45 m45 -45} {
     set name [file join $folder skew_$label]
     set before [ring::run $name -front $front -code $code -settle 15 -window 4 -name pre]
     if {![dict get $before locked]} {
-        puts "* code $code for $target degrees did not lock"
-        continue
+        puts stderr "ring: code $code for $target degrees did not lock"
+        exit 1
     }
     figure phase_code_$label $code
     figure phase_deg_$label [phase_of $code]

@@ -156,7 +156,7 @@ C {lab_pin.sym} 20 1270 0 0 {name=l85 sig_type=std_logic lab=ring180}
 C {lab_pin.sym} -20 1300 0 0 {name=l86 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 20 1330 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1300 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {width sets the lock range, 116 MHz at typical with 110 ps pulses} 60 1240 0 0 0.2 0.2 {}
+T {pulls the partner of ring0 low; with M50 and M62 it sets the lock range} 60 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M23 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.782p ad=0.782p ps=5.28u pd=5.28u}
 C {lab_pin.sym} 420 1270 0 0 {name=l89 sig_type=std_logic lab=ring270}
 C {lab_pin.sym} 380 1300 0 0 {name=l90 sig_type=std_logic lab=p1}
@@ -199,6 +199,92 @@ C {lab_pin.sym} 1180 1400 0 0 {name=l213 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1220 1430 0 0 {name=l214 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1400 0 0 {name=l215 sig_type=std_logic lab=VSS}
 T {as M50} 1260 1340 0 0 0.2 0.2 {}
+T {COMPLEMENTARY INJECTION} -100 2350 0 0 0.4 0.4 {}
+T {pK also pulls the partner of its pulled node up, through a local inverter} -100 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 2470 0 0 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2500 0 0 {name=l217 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 20 2530 0 0 {name=l218 sig_type=std_logic lab=p0_n}
+C {lab_pin.sym} 20 2500 0 0 {name=l219 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2650 0 0 {name=M58 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 2620 0 0 {name=l220 sig_type=std_logic lab=p0_n}
+C {lab_pin.sym} -20 2650 0 0 {name=l221 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 20 2680 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2650 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=M62 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 2770 0 0 {name=l224 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2800 0 0 {name=l225 sig_type=std_logic lab=p0_n}
+C {lab_pin.sym} 20 2830 0 0 {name=l226 sig_type=std_logic lab=ring0}
+C {lab_pin.sym} 20 2800 0 0 {name=l227 sig_type=std_logic lab=VDD}
+T {small inverter, a few ps behind the pulse; only the selected one switches} 60 2440 0 0 0.2 0.2 {}
+T {half the pMOS} 60 2590 0 0 0.2 0.2 {}
+T {pulls ring0 up while M22 pulls ring180 down; it takes the bump out of the delay side of the phase response} 60 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2500 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 420 2470 0 0 {name=l228 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 2500 0 0 {name=l229 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 420 2530 0 0 {name=l230 sig_type=std_logic lab=p1_n}
+C {lab_pin.sym} 420 2500 0 0 {name=l231 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2650 0 0 {name=M59 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 420 2620 0 0 {name=l232 sig_type=std_logic lab=p1_n}
+C {lab_pin.sym} 380 2650 0 0 {name=l233 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 420 2680 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2650 0 0 {name=l235 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2800 0 0 {name=M63 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 420 2770 0 0 {name=l236 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 2800 0 0 {name=l237 sig_type=std_logic lab=p1_n}
+C {lab_pin.sym} 420 2830 0 0 {name=l238 sig_type=std_logic lab=ring90}
+C {lab_pin.sym} 420 2800 0 0 {name=l239 sig_type=std_logic lab=VDD}
+T {as M54} 460 2440 0 0 0.2 0.2 {}
+T {as M58} 460 2590 0 0 0.2 0.2 {}
+T {as M62, on ring90} 460 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2500 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 820 2470 0 0 {name=l240 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 2500 0 0 {name=l241 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 820 2530 0 0 {name=l242 sig_type=std_logic lab=p2_n}
+C {lab_pin.sym} 820 2500 0 0 {name=l243 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2650 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 820 2620 0 0 {name=l244 sig_type=std_logic lab=p2_n}
+C {lab_pin.sym} 780 2650 0 0 {name=l245 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 820 2680 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 2650 0 0 {name=l247 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2800 0 0 {name=M64 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 820 2770 0 0 {name=l248 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 2800 0 0 {name=l249 sig_type=std_logic lab=p2_n}
+C {lab_pin.sym} 820 2830 0 0 {name=l250 sig_type=std_logic lab=ring180}
+C {lab_pin.sym} 820 2800 0 0 {name=l251 sig_type=std_logic lab=VDD}
+T {as M54} 860 2440 0 0 0.2 0.2 {}
+T {as M58} 860 2590 0 0 0.2 0.2 {}
+T {as M62, on ring180} 860 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2500 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1220 2470 0 0 {name=l252 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 2500 0 0 {name=l253 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1220 2530 0 0 {name=l254 sig_type=std_logic lab=p3_n}
+C {lab_pin.sym} 1220 2500 0 0 {name=l255 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2650 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1220 2620 0 0 {name=l256 sig_type=std_logic lab=p3_n}
+C {lab_pin.sym} 1180 2650 0 0 {name=l257 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1220 2680 0 0 {name=l258 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2650 0 0 {name=l259 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2800 0 0 {name=M65 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1220 2770 0 0 {name=l260 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 2800 0 0 {name=l261 sig_type=std_logic lab=p3_n}
+C {lab_pin.sym} 1220 2830 0 0 {name=l262 sig_type=std_logic lab=ring270}
+C {lab_pin.sym} 1220 2800 0 0 {name=l263 sig_type=std_logic lab=VDD}
+T {as M54} 1260 2440 0 0 0.2 0.2 {}
+T {as M58} 1260 2590 0 0 0.2 0.2 {}
+T {as M62, on ring270} 1260 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 2200 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2400 2170 0 0 {name=l264 sig_type=std_logic lab=p0_n}
+C {lab_pin.sym} 2400 2230 0 0 {name=l265 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2600 2200 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2600 2170 0 0 {name=l266 sig_type=std_logic lab=p1_n}
+C {lab_pin.sym} 2600 2230 0 0 {name=l267 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2800 2200 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2800 2170 0 0 {name=l268 sig_type=std_logic lab=p2_n}
+C {lab_pin.sym} 2800 2230 0 0 {name=l269 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 2200 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 2170 0 0 {name=l270 sig_type=std_logic lab=p3_n}
+C {lab_pin.sym} 3000 2230 0 0 {name=l271 sig_type=std_logic lab=VSS}
 
 T {NODE CAPACITORS} 1500 1150 0 0 0.4 0.4 {}
 T {gate capacitors rather than MIM: thicker oxide at slow lowers them, which offsets part of the slower devices} 1500 1190 0 0 0.2 0.2 {}
@@ -350,7 +436,7 @@ C {lab_pin.sym} 2820 1800 0 0 {name=l172 sig_type=std_logic lab=VSS}
 T {as M35} 2860 1740 0 0 0.2 0.2 {}
 
 T {WIRE LOADS} -100 2050 0 0 0.4 0.4 {}
-T {0.1 fF/um of estimated route: 20 um for ring nodes, tune and outputs, 10 um for the tails and bias} -100 2090 0 0 0.2 0.2 {}
+T {0.1 fF/um of estimated route: 20 um for ring nodes, tune and outputs, 10 um for the tails, bias and inverted pulses} -100 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l173 sig_type=std_logic lab=ring0}
 C {lab_pin.sym} 0 2230 0 0 {name=l174 sig_type=std_logic lab=VSS}

@@ -85,6 +85,46 @@ set quiet [waves {100e-12 600e-12 1100e-12 1600e-12}]
 dict set quiet v(out90) [lrepeat [llength [dict get $quiet time]] 0.0]
 fails "an output that never rises" {ring::measure $quiet $options}
 file delete $empty
+set dead [waves {100e-12 600e-12 1100e-12 1600e-12}]
+dict set dead v(out0) [lrepeat [llength [dict get $dead time]] 0.6]
+fails "a ring that does not run" {ring::measure $dead $options}
+fails "a free run of a ring that does not run" {ring::measure $dead [ring::options {-window 10 -settle 5 -inject 0}]}
+
+# CPU TIMES
+check "CPU from bash times" {abs([ring::child_cpu "0m0.010s 0m0.000s\n1m2.500s 0m0.250s"] - 62.75) < 1e-9}
+fails "CPU times missing" {ring::child_cpu ""}
+fails "CPU times garbled" {ring::child_cpu "0m0.01s 0m0.00s\n62.5 0.25"}
+fails "CPU times with one field" {ring::child_cpu "0m0.01s 0m0.00s\n1m2.5s"}
+
+# PHASES AGAINST A REFERENCE
+set phases [ring::phases {1.1e-9 3.3e-9 5.25e-9 7.9e-9} {1e-9 5e-9}]
+check "phase of each edge after the latest reference" {[lmap {time phase} $phases {format %.1f $phase}] eq {100.0 300.0 250.0 900.0}}
+check "edges before the first reference are dropped" {[llength [ring::phases {0.5e-9 1.2e-9} {1e-9}]] == 2}
+fails "no reference edges" {ring::phases {1e-9} {}}
+check "unwrap across the period, rising" {[ring::unwrap {1990 10 30}] eq {1990 2010.0 2030.0}}
+check "unwrap across the period, falling" {[ring::unwrap {10 1990 1970}] eq {10 -10.0 -30.0}}
+
+# LOCK OVER A WINDOW
+check "steady phases are locked" {[ring::steady {500 501 499 500 500 501 499 500}] == 1}
+check "a slow drift is not locked" {[ring::steady {500 502 504 506 508 510 512 514}] == 0}
+check "a slip through the wrap is not locked" {[ring::steady {100 400 700 1000 1300 1600 1900 200}] == 0}
+check "alternating 2 ps pairs are locked" {[ring::steady {500 502 500 502 500 502 500 502}] == 1}
+fails "too few phases to judge" {ring::steady {1 2 3}}
+
+# GAPS AND STEPS, BOTH ORDERS
+check "largest gap inside the circle" {abs([ring::largest_gap {0 100 1500}] - 1400) < 1e-9}
+check "largest gap, other order" {abs([ring::largest_gap {1500 100 0}] - 1400) < 1e-9}
+check "largest gap across the wrap" {abs([ring::largest_gap {1600 400 1000}] - 800) < 1e-9}
+check "largest gap of an even grid" {abs([ring::largest_gap {0 500 1000 1500 2000}] - 500) < 1e-9}
+check "phases outside the period are folded" {abs([ring::largest_gap {-100 2100}] - 1800) < 1e-9}
+fails "one phase has no gap" {ring::largest_gap {5}}
+check "largest step rising" {abs([ring::largest_step {0 10 45 50}] - 35) < 1e-9}
+check "largest step falling, other order" {abs([ring::largest_step {50 45 10 0}] - 35) < 1e-9}
+fails "one value has no step" {ring::largest_step {5}}
+check "overlap of arcs" {abs([ring::overlap {0 600} {500 1100}] - 100) < 1e-9}
+check "gap between arcs is negative" {abs([ring::overlap {0 400} {500 1100}] + 100) < 1e-9}
+check "overlap across the wrap" {abs([ring::overlap {1500 2100} {0 600}] - 100) < 1e-9}
+fails "an arc that ends before it starts" {ring::overlap {600 0} {500 1100}}
 
 
 unset env(SIGNOFF_VDD) env(SIGNOFF_VTT)

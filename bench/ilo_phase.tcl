@@ -1,0 +1,290 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [file normalize [info script]]] ring_lib.tcl]
+
+set folder [file normalize [ring::setting SIGNOFF_DIR]]
+file mkdir $folder
+foreach cell {pad_esd rx_term clk_amp pulse_inj ilo ilo_dac clk_buf} {
+    if {![ring::has_cell $cell]} {
+        puts stderr "ilo_phase: the netlist holds no $cell"
+        exit 1
+    }
+}
+set vdd [ring::corner_value vdd]
+set vtt [ring::corner_value vtt]
+
+# Each code dwells two pad periods (8 ns) after a 40 ns start at the zero-detune code.
+# The pulses after rising and falling pad edges pull the ring to phases some 10 ps
+# apart, so a phase is the mean of the two ring edges of one pad period.
+set start_ns 40.0
+set dwell_ns 8.0
+set cpu 0.0
+
+proc write_deck {dir name lines} {
+    file mkdir $dir
+    ring::write_spiceinit $dir
+    set handle [open [file join $dir $name.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc simulate {dir name} {
+    global cpu
+    set script "cd '$dir' && ngspice -b -o '$name.log' '$name.sp' >/dev/null 2>&1; status=\$?; times > '$name.cpu'; exit \$status"
+    if {[catch {exec bash -c $script} message]} {
+        error "ilo_phase: ngspice failed in $dir: $message"
+    }
+    set handle [open [file join $dir $name.log]]
+    set log [read $handle]
+    close $handle
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted} $line]} {
+            error "ilo_phase: $line (see $dir)"
+        }
+    }
+    set handle [open [file join $dir $name.cpu]]
+    set cpu [expr {$cpu + [ring::child_cpu [read $handle]]}]
+    close $handle
+    return [ring::read_waves [file join $dir waves.txt]]
+}
+
+proc header {} {
+    return [list "* ilo_phase" ".include \"[ring::setting SIGNOFF_HEADER]\"" \
+        ".include \"[ring::setting SIGNOFF_NETLIST]\"" "" "Vdd vdd 0 {vdd}" "Vtt vtt 0 {vtt}" \
+        "Vref vref 0 {vref}" "Vload vload 0 {vdd}"]
+}
+
+# ZERO DETUNE: ring and DAC alone, started by one pulse on p0
+
+proc free_mhz {code} {
+    global folder
+    set dir [file join $folder free_$code]
+    set lines [header]
+    lappend lines "Vstart drive0 0 PWL(0 0 1n 0 1.04n {vdd} 1.12n {vdd} 1.16n 0)" "Rstart drive0 p0 50"
+    foreach k {1 2 3} {
+        lappend lines "Rquiet$k p$k 0 50"
+    }
+    foreach bit [ring::bits $code 7] index {0 1 2 3 4 5 6} {
+        lappend lines "Vcode$index d$index 0 [expr {$bit ? "{vdd}" : 0}]"
+    }
+    lappend lines "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo" \
+        "Xdac d0 d1 d2 d3 d4 d5 d6 tune vdd 0 ilo_dac"
+    foreach phase {0 90 180 270} {
+        lappend lines {*}[ring::load ph$phase]
+    }
+    lappend lines ".control" "save v(ph0)" "tran 2p 40n 0 10p" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata waves.txt v(ph0)" ".endc" ".end"
+    write_deck $dir free $lines
+    set waves [simulate $dir free]
+    global vdd
+    set edges [ring::after [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]] 20e-9]
+    if {[llength $edges] < 3} {
+        error "ilo_phase: the ring does not run at code $code"
+    }
+    return [expr {1e-6 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+set low [free_mhz 32]
+set high [free_mhz 96]
+if {$high <= $low} {
+    puts stderr "ilo_phase: the ring does not run faster at a higher code"
+    exit 1
+}
+set slope [expr {($high - $low) / 64.0}]
+set zero [expr {max(0, min(127, round(32 + (500.0 - $low) / $slope)))}]
+set mhz [free_mhz $zero]
+set zero [expr {max(0, min(127, round($zero + (500.0 - $mhz) / $slope)))}]
+
+# DECKS: one phase_sel, codes from the start code outward one at a time
+
+proc code_source {index codes} {
+    global start_ns dwell_ns
+    set previous [expr {([lindex $codes 0] >> $index) & 1}]
+    set points [list 0 [expr {$previous ? "{vdd}" : 0}]]
+    set time $start_ns
+    foreach code [lrange $codes 1 end] {
+        set bit [expr {($code >> $index) & 1}]
+        if {$bit != $previous} {
+            lappend points [format %.4fn $time] [expr {$previous ? "{vdd}" : 0}] \
+                [format %.4fn [expr {$time + 0.05}]] [expr {$bit ? "{vdd}" : 0}]
+            set previous $bit
+        }
+        set time [expr {$time + $dwell_ns}]
+    }
+    return "PWL([join $points { }])"
+}
+
+proc sweep {sel direction state codes} {
+    global folder start_ns dwell_ns vdd vtt unsettled
+    set name sel${sel}_$direction
+    set dir [file join $folder $name]
+    set stop [expr {$start_ns + $dwell_ns * ([llength $codes] - 1)}]
+    lassign [ring::bits $sel 2] sel0 sel1
+    set lines [header]
+    lappend lines "* PAD CLOCK, 50 ohm and 60 ps edges" \
+        "Vclock source 0 PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)" "Rsource source pad 50" \
+        "Xterm pad vtt 0 rx_term" "Xesd pad vdd 0 pad_esd" "Xwire pad 0 cparasitic C=5f"
+    lappend lines "Xamp pad clock vdd 0 clk_amp" \
+        "Vsel0 sel0 0 [expr {$sel0 ? "{vdd}" : 0}]" "Vsel1 sel1 0 [expr {$sel1 ? "{vdd}" : 0}]" \
+        "Xinject clock sel0 sel1 p0 p1 p2 p3 vdd 0 pulse_inj"
+    lappend lines "* RING AND DAC"
+    for {set index 0} {$index < 7} {incr index} {
+        lappend lines "Vcode$index d$index 0 [code_source $index $codes]"
+    }
+    lappend lines "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo" \
+        "Xdac d0 d1 d2 d3 d4 d5 d6 tune vdd 0 ilo_dac"
+    if {$state == 0} {
+        lappend lines ".ic v(xring.ring0)={vdd} v(xring.ring180)=0"
+    } else {
+        lappend lines ".ic v(xring.ring0)=0 v(xring.ring180)={vdd}"
+    }
+    # Slicer 0's buffer whole at mid-code with the slicer's clock input as kit gates;
+    # the other phases see the first stage of their buffers.
+    lappend lines "* BUFFERS" \
+        "Xbuffer0 ph0 0 0 0 0 0 0 0 vdd ck0 vdd 0 clk_buf" "Xwire0 ck0 0 cparasitic C=6f" \
+ {*}[ring::load ck0]
+    foreach phase {90 180 270} {
+        lappend lines \
+            "XfirstP$phase first$phase ph$phase vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u" \
+            "XfirstN$phase first$phase ph$phase 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
+            "Xwire$phase first$phase 0 cparasitic C=4f"
+    }
+    lappend lines ".control" "save v(pad) v(ck0)" "tran 2p ${stop}n 0 10p" "set wr_singlescale" \
+        "set wr_vecnames" "wrdata waves.txt v(pad) v(ck0)" ".endc" ".end"
+    write_deck $dir $name $lines
+
+    set waves [simulate $dir $name]
+    set times [dict get $waves time]
+    set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
+    set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
+    set phases [ring::phases $clock $pad]
+
+    # Per code: the mean of the last pad period against the one before it. A code
+    # that has not settled within 1 ps is counted; one that moves by more than
+    # 300 ps, or is still moving by more than 20 ps, has slipped and ends the band.
+    set result {}
+    set previous ""
+    set index -1
+    foreach code $codes {
+        incr index
+        set end [expr {($start_ns + $dwell_ns * $index) * 1e-9}]
+        set begin [expr {$end - 8e-9}]
+        set window {}
+        foreach {time phase} $phases {
+            if {$time >= $begin && $time < $end} {
+                lappend window $phase
+            }
+        }
+        if {[llength $window] != 4} {
+            break
+        }
+        set window [ring::unwrap $window]
+        set earlier [ring::mean [lrange $window 0 1]]
+        set value [ring::mean [lrange $window 2 3]]
+        if {$previous ne ""} {
+            set value [lindex [ring::unwrap [list $previous $value]] 1]
+            set shift [expr {$value - $previous}]
+            set earlier [expr {$earlier - 2000.0 * round(($earlier - $value) / 2000.0)}]
+            if {abs($shift) > 300.0 || abs($value - $earlier) > 20.0} {
+                break
+            }
+        }
+        if {abs($value - $earlier) > 1.0} {
+            dict incr unsettled $name
+        }
+        lappend result $code $value
+        set previous $value
+    }
+    return $result
+}
+
+proc codes_from {start last} {
+    set step [expr {$last >= $start ? 1 : -1}]
+    set codes {}
+    for {set code $start} {$step * ($last - $code) >= 0} {incr code $step} {
+        lappend codes $code
+    }
+    return $codes
+}
+
+set all {}
+set unsettled [dict create]
+foreach sel {0 1 2 3} {
+    set up [sweep $sel up 0 [codes_from $zero 127]]
+    set down [sweep $sel down 1 [codes_from $zero 0]]
+    if {[llength $up] < 2 || [llength $down] < 2} {
+        puts stderr "ilo_phase: phase_sel $sel is not locked at the start code $zero"
+        exit 1
+    }
+    dict set starts $sel [list [lindex $up 1] [lindex $down 1]]
+
+    # one curve in code order: the down sweep reversed, then the up sweep
+    set ordered {}
+    set codes {}
+    foreach {value code} [lreverse $down] {
+        lappend ordered $value
+        lappend codes $code
+    }
+    foreach {code value} [lrange $up 2 end] {
+        lappend ordered $value
+        lappend codes $code
+    }
+    set ordered [ring::unwrap $ordered]
+    set codes_down [lmap {code value} $down {set code}]
+    set codes_up [lmap {code value} $up {set code}]
+    dict set bands $sel [list [tcl::mathfunc::min {*}$codes_down] [tcl::mathfunc::max {*}$codes_up]]
+    dict set curves $sel $ordered
+    lappend all {*}$ordered
+    puts "* phase_sel $sel code:ps [join [lmap code $codes value $ordered {format %d:%.1f $code [ring::modulo $value]}]]"
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+figure zero_code $zero
+figure mhz_per_code $slope
+figure max_step_ps [ring::largest_gap $all]
+set worst_state 0.0
+set worst_pair 0.0
+foreach sel {0 1 2 3} {
+    lassign [dict get $bands $sel] first last
+    figure lock_code_lo_$sel $first
+    figure lock_code_hi_$sel $last
+    set curve [dict get $curves $sel]
+    set span [expr {[tcl::mathfunc::max {*}$curve] - [tcl::mathfunc::min {*}$curve]}]
+    figure cover_deg_$sel [expr {$span * 360.0 / 2000.0}]
+    figure point_step_ps_$sel [ring::largest_step $curve]
+    lassign [dict get $starts $sel] from_up from_down
+    set state [expr {abs([lindex [ring::unwrap [list $from_up $from_down]] 1] - $from_up)}]
+    set worst_state [expr {max($worst_state, $state)}]
+    if {$sel < 2} {
+        set other [lindex [dict get $starts [expr {$sel + 2}]] 0]
+        set apart [ring::modulo [expr {$other - $from_up}]]
+        set worst_pair [expr {max($worst_pair, abs($apart - 1000.0))}]
+    }
+    dict set arcs $sel [list [tcl::mathfunc::min {*}$curve] [tcl::mathfunc::max {*}$curve]]
+}
+figure start_state_ps $worst_state
+figure unsettled_codes [tcl::mathop::+ 0 {*}[dict values $unsettled]]
+figure opposite_error_ps $worst_pair
+
+# Overlap of each point's arc with the arc that starts next around the circle.
+set order [lsort -real -index 1 [lmap sel {0 1 2 3} {list $sel [ring::modulo [lindex [dict get $arcs $sel] 0]]}]]
+set least ""
+foreach item $order next [concat [lrange $order 1 end] [lrange $order 0 0]] {
+    set a [dict get $arcs [lindex $item 0]]
+    set b [dict get $arcs [lindex $next 0]]
+    set shift [expr {[lindex $a 0] - [ring::modulo [lindex $a 0]]}]
+    set a [lmap value $a {expr {$value - $shift}}]
+    set shift [expr {[lindex $b 0] - [ring::modulo [lindex $b 0]]}]
+    set b [lmap value $b {expr {$value - $shift}}]
+    set overlap [ring::overlap $a $b]
+    set least [expr {$least eq "" ? $overlap : min($least, $overlap)}]
+}
+figure overlap_deg [expr {$least * 360.0 / 2000.0}]
+figure cpu_s $cpu
+if {$worst_state > 5.0 || $worst_pair > 20.0} {
+    puts stderr "ilo_phase: start states or opposite settings disagree"
+    exit 1
+}
