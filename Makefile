@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift clean
+.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift ilo-alone ilo-phase ring-span phase-plot clean
 
 all: netlist
 
@@ -38,6 +38,29 @@ ring-slow: netlist
 ring-drift: netlist
 	signoff sim signoff/becil.toml ring_free --corner typ --at vdd=1.14,1.2,1.26 -j 1 | tee runs/ring_drift.txt
 	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
+
+# ring alone at every corner (ilo_lock), and the phase sweep with its lock bands and
+# coverage (R4, R8, R13); the recorded figures name the command that made them
+ilo-alone: netlist
+	for corner in typ slow fast; do \
+	  { echo "\$$ signoff sim signoff/ilo.toml ilo_alone --corner $$corner -j 1"; \
+	    signoff sim signoff/ilo.toml ilo_alone --corner $$corner -j 1; } | tee runs/ilo_alone_$$corner.txt; \
+	done
+
+ilo-phase: netlist
+	echo "\$$ signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1" > runs/ilo_phase_$(CORNER).txt
+	signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 >> runs/ilo_phase_$(CORNER).txt
+	{ echo; echo 'As the bench printed it:'; \
+	  cat build/signoff/becil.sim.ilo_phase/spec/ilo_phase/$(CORNER)/command.log; } >> runs/ilo_phase_$(CORNER).txt
+
+ring-span: netlist
+	for corner in typ slow fast; do \
+	  { echo "\$$ signoff sim signoff/becil.toml ring_span --corner $$corner -j 1"; \
+	    signoff sim signoff/becil.toml ring_span --corner $$corner -j 1; } | tee runs/ring_span_$$corner.txt; \
+	done
+
+phase-plot:
+	$(PYTHON) scripts/plot_phase.py runs/ilo_phase_typ.txt
 
 # TESTS
 test: deps

@@ -189,7 +189,7 @@ proc edge {centre factors} {
         puts stderr "ilo_alone: still locked at [format %.3g $inside] A, so the edge is out of reach"
         exit 1
     }
-    for {set step 0} {$step < 5} {incr step} {
+    for {set step 0} {$step < 6} {incr step} {
         set middle [expr {sqrt($inside * $outside)}]
         if {[locked $middle]} {
             set inside $middle
@@ -199,8 +199,8 @@ proc edge {centre factors} {
     }
     return $inside
 }
-set low [edge $centre {0.2 0.1 0.05}]
-set high [edge $centre {4.0 8.0}]
+set low [edge $centre {0.5 0.2 0.1 0.05}]
+set high [edge $centre {2.0 4.0 8.0}]
 set low_mhz [free_mhz $low]
 set high_mhz [free_mhz $high]
 

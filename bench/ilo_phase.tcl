@@ -84,6 +84,7 @@ proc free_mhz {code} {
     return [expr {1e-6 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
+set bottom [free_mhz 0]
 set low [free_mhz 32]
 set high [free_mhz 96]
 if {$high <= $low} {
@@ -94,6 +95,16 @@ set slope [expr {($high - $low) / 64.0}]
 set zero [expr {max(0, min(127, round(32 + (500.0 - $low) / $slope)))}]
 set mhz [free_mhz $zero]
 set zero [expr {max(0, min(127, round($zero + (500.0 - $mhz) / $slope)))}]
+
+# With --span the bench stops after the free-running span of the DAC (R13).
+if {[lsearch -exact $argv --span] >= 0} {
+    set top [free_mhz 127]
+    foreach {name value} [list free_mhz_0 $bottom free_mhz_32 $low free_mhz_96 $high free_mhz_127 $top \
+            zero_code $zero mhz_per_code $slope cpu_s $cpu] {
+        puts [format "%s = %.6g" $name $value]
+    }
+    exit 0
+}
 
 # DECKS: one phase_sel, codes from the start code outward one at a time
 
@@ -242,6 +253,7 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+figure free_mhz_0 $bottom
 figure zero_code $zero
 figure mhz_per_code $slope
 figure max_step_ps [ring::largest_gap $all]
@@ -273,13 +285,7 @@ figure opposite_error_ps $worst_pair
 set order [lsort -real -index 1 [lmap sel {0 1 2 3} {list $sel [ring::modulo [lindex [dict get $arcs $sel] 0]]}]]
 set least ""
 foreach item $order next [concat [lrange $order 1 end] [lrange $order 0 0]] {
-    set a [dict get $arcs [lindex $item 0]]
-    set b [dict get $arcs [lindex $next 0]]
-    set shift [expr {[lindex $a 0] - [ring::modulo [lindex $a 0]]}]
-    set a [lmap value $a {expr {$value - $shift}}]
-    set shift [expr {[lindex $b 0] - [ring::modulo [lindex $b 0]]}]
-    set b [lmap value $b {expr {$value - $shift}}]
-    set overlap [ring::overlap $a $b]
+    set overlap [ring::overlap [dict get $arcs [lindex $item 0]] [dict get $arcs [lindex $next 0]]]
     set least [expr {$least eq "" ? $overlap : min($least, $overlap)}]
 }
 figure overlap_deg [expr {$least * 360.0 / 2000.0}]

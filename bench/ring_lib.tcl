@@ -552,6 +552,6 @@ proc ring::overlap {a b} {
     if {$end_a < $start_a || $end_b < $start_b} {
         error "ring: an arc must end after it starts"
     }
-    set overlap [expr {$end_a - $start_b}]
-    return [expr {$overlap - $period_ps * round($overlap / $period_ps)}]
+    set start_b [expr {$start_a + [ring::modulo [expr {$start_b - $start_a}]]}]
+    return [expr {$end_a - $start_b}]
 }

@@ -124,6 +124,8 @@ fails "one value has no step" {ring::largest_step {5}}
 check "overlap of arcs" {abs([ring::overlap {0 600} {500 1100}] - 100) < 1e-9}
 check "gap between arcs is negative" {abs([ring::overlap {0 400} {500 1100}] + 100) < 1e-9}
 check "overlap across the wrap" {abs([ring::overlap {1500 2100} {0 600}] - 100) < 1e-9}
+check "overlap of long arcs" {abs([ring::overlap {0 1600} {500 2100}] - 1100) < 1e-9}
+check "overlap of unwrapped arcs" {abs([ring::overlap {-300 300} {2200 2800}] - 100) < 1e-9}
 fails "an arc that ends before it starts" {ring::overlap {600 0} {500 1100}}
 
 

@@ -33,10 +33,6 @@ code   degree  code   degree
 The steps from code 30 to 45 and from 90 to 105 are the gaps. The bench picks
 code 105 (62 degrees) for +45 and code 45 (-24 degrees) for -45.
 
-This is not fixed. The other three injection points cover the missing phases
-(their curves are 500 ps apart and each spans more than 700 ps of pulse
-position), so the phase sweep over all settings can still close, but the
-phase_step figure of ilo_phase must be checked with this in mind. Ways to
-narrow the zone are a slower, less regenerative fall (weaker latch nMOS, with
-the stuck state of ilo-stuck-state as the limit) or a ring node that never
-rests at a rail.
+The dead zone is removed in the present schematic by injecting into both
+stages (ilo-flat-phase-response). The figures above are from the ring before
+that change.
