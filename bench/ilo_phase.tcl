@@ -170,42 +170,8 @@ proc sweep {sel direction state codes} {
     set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
     set phases [ring::phases $clock $pad]
 
-    # Per code: the mean of the last pad period against the one before it. A code
-    # that has not settled within 1 ps is counted; one that moves by more than
-    # 300 ps, or is still moving by more than 20 ps, has slipped and ends the band.
-    set result {}
-    set previous ""
-    set index -1
-    foreach code $codes {
-        incr index
-        set end [expr {($start_ns + $dwell_ns * $index) * 1e-9}]
-        set begin [expr {$end - 8e-9}]
-        set window {}
-        foreach {time phase} $phases {
-            if {$time >= $begin && $time < $end} {
-                lappend window $phase
-            }
-        }
-        if {[llength $window] != 4} {
-            break
-        }
-        set window [ring::unwrap $window]
-        set earlier [ring::mean [lrange $window 0 1]]
-        set value [ring::mean [lrange $window 2 3]]
-        if {$previous ne ""} {
-            set value [lindex [ring::unwrap [list $previous $value]] 1]
-            set shift [expr {$value - $previous}]
-            set earlier [expr {$earlier - 2000.0 * round(($earlier - $value) / 2000.0)}]
-            if {abs($shift) > 300.0 || abs($value - $earlier) > 20.0} {
-                break
-            }
-        }
-        if {abs($value - $earlier) > 1.0} {
-            dict incr unsettled $name
-        }
-        lappend result $code $value
-        set previous $value
-    }
+    lassign [ring::code_phases $phases $codes $start_ns $dwell_ns] result count
+    dict incr unsettled $name $count
     return $result
 }
 
@@ -218,35 +184,13 @@ proc codes_from {start last} {
     return $codes
 }
 
-set all {}
 set unsettled [dict create]
 foreach sel {0 1 2 3} {
-    set up [sweep $sel up 0 [codes_from $zero 127]]
-    set down [sweep $sel down 1 [codes_from $zero 0]]
-    if {[llength $up] < 2 || [llength $down] < 2} {
-        puts stderr "ilo_phase: phase_sel $sel is not locked at the start code $zero"
-        exit 1
-    }
-    dict set starts $sel [list [lindex $up 1] [lindex $down 1]]
-
-    # one curve in code order: the down sweep reversed, then the up sweep
-    set ordered {}
-    set codes {}
-    foreach {value code} [lreverse $down] {
-        lappend ordered $value
-        lappend codes $code
-    }
-    foreach {code value} [lrange $up 2 end] {
-        lappend ordered $value
-        lappend codes $code
-    }
-    set ordered [ring::unwrap $ordered]
-    set codes_down [lmap {code value} $down {set code}]
-    set codes_up [lmap {code value} $up {set code}]
-    dict set bands $sel [list [tcl::mathfunc::min {*}$codes_down] [tcl::mathfunc::max {*}$codes_up]]
-    dict set curves $sel $ordered
-    lappend all {*}$ordered
-    puts "* phase_sel $sel code:ps [join [lmap code $codes value $ordered {format %d:%.1f $code [ring::modulo $value]}]]"
+    dict set sweeps $sel [list [sweep $sel up 0 [codes_from $zero 127]] [sweep $sel down 1 [codes_from $zero 0]]]
+}
+if {[catch {ring::phase_summary $sweeps} lines]} {
+    puts stderr "ilo_phase: $lines"
+    exit 1
 }
 
 proc figure {name value} {
@@ -256,41 +200,15 @@ proc figure {name value} {
 figure free_mhz_0 $bottom
 figure zero_code $zero
 figure mhz_per_code $slope
-figure max_step_ps [ring::largest_gap $all]
-set worst_state 0.0
-set worst_pair 0.0
-foreach sel {0 1 2 3} {
-    lassign [dict get $bands $sel] first last
-    figure lock_code_lo_$sel $first
-    figure lock_code_hi_$sel $last
-    set curve [dict get $curves $sel]
-    set span [expr {[tcl::mathfunc::max {*}$curve] - [tcl::mathfunc::min {*}$curve]}]
-    figure cover_deg_$sel [expr {$span * 360.0 / 2000.0}]
-    figure point_step_ps_$sel [ring::largest_step $curve]
-    lassign [dict get $starts $sel] from_up from_down
-    set state [expr {abs([lindex [ring::unwrap [list $from_up $from_down]] 1] - $from_up)}]
-    set worst_state [expr {max($worst_state, $state)}]
-    if {$sel < 2} {
-        set other [lindex [dict get $starts [expr {$sel + 2}]] 0]
-        set apart [ring::modulo [expr {$other - $from_up}]]
-        set worst_pair [expr {max($worst_pair, abs($apart - 1000.0))}]
-    }
-    dict set arcs $sel [list [tcl::mathfunc::min {*}$curve] [tcl::mathfunc::max {*}$curve]]
-}
-figure start_state_ps $worst_state
+puts [join $lines \n]
 figure unsettled_codes [tcl::mathop::+ 0 {*}[dict values $unsettled]]
-figure opposite_error_ps $worst_pair
-
-# Overlap of each point's arc with the arc that starts next around the circle.
-set order [lsort -real -index 1 [lmap sel {0 1 2 3} {list $sel [ring::modulo [lindex [dict get $arcs $sel] 0]]}]]
-set least ""
-foreach item $order next [concat [lrange $order 1 end] [lrange $order 0 0]] {
-    set overlap [ring::overlap [dict get $arcs [lindex $item 0]] [dict get $arcs [lindex $next 0]]]
-    set least [expr {$least eq "" ? $overlap : min($least, $overlap)}]
-}
-figure overlap_deg [expr {$least * 360.0 / 2000.0}]
 figure cpu_s $cpu
-if {$worst_state > 5.0 || $worst_pair > 20.0} {
+foreach line $lines {
+    if {[regexp {^(start_state_ps|opposite_error_ps) = (\S+)$} $line -> name value]} {
+        set $name $value
+    }
+}
+if {$start_state_ps > 5.0 || $opposite_error_ps > 20.0} {
     puts stderr "ilo_phase: start states or opposite settings disagree"
     exit 1
 }

@@ -16,7 +16,7 @@ file mkdir $dir
 spice::write_init $dir
 
 # zero detune and the lane's code at typ
-foreach code {44 63} {
+foreach code {54 74} {
     set run [lane_codes::free_mhz $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) $code]
     puts [format "free_mhz_%d = %.2f" $code [dict get $run mhz]]
 }

@@ -555,3 +555,117 @@ proc ring::overlap {a b} {
     set start_b [expr {$start_a + [ring::modulo [expr {$start_b - $start_a}]]}]
     return [expr {$end_a - $start_b}]
 }
+
+# PHASE SWEEP
+
+# Locked phase of each code of a sweep whose codes change every dwell_ns after
+# start_ns, from phases (pairs of edge time and phase against the pad). A code is
+# read from the last pad period of its dwell, the mean of two ring edges, since
+# the pulses after rising and falling pad edges pull the ring some 10 ps apart.
+# It has settled when the pad period before gives the same within 1 ps. The sweep
+# ends at the first code without four edges in its last 8 ns or whose phase moves
+# by more than 300 ps (a slip). Returns the pairs of code and unwrapped phase, and
+# the count of codes that had not settled.
+proc ring::code_phases {phases codes start_ns dwell_ns} {
+    if {$dwell_ns < 8.0} {
+        error "ring: a dwell of $dwell_ns ns holds less than two pad periods"
+    }
+    set points {}
+    set unsettled 0
+    set previous ""
+    set index -1
+    foreach code $codes {
+        incr index
+        set end [expr {($start_ns + $dwell_ns * $index) * 1e-9}]
+        set begin [expr {$end - 8e-9}]
+        set window {}
+        foreach {time phase} $phases {
+            if {$time >= $begin && $time < $end} {
+                lappend window $phase
+            }
+        }
+        if {[llength $window] != 4} {
+            break
+        }
+        set window [ring::unwrap $window]
+        set earlier [ring::mean [lrange $window 0 1]]
+        set value [ring::mean [lrange $window 2 3]]
+        if {$previous ne ""} {
+            set value [lindex [ring::unwrap [list $previous $value]] 1]
+            if {abs($value - $previous) > 300.0} {
+                break
+            }
+        }
+        set earlier [expr {$earlier - 2000.0 * round(($earlier - $value) / 2000.0)}]
+        if {abs($value - $earlier) > 1.0} {
+            incr unsettled
+        }
+        lappend points $code $value
+        set previous $value
+    }
+    return [list $points $unsettled]
+}
+
+# Figures of the eight sweeps. sweeps maps each phase_sel to its up and down lists
+# of code and phase pairs, both starting at the zero-detune code. Returns lines:
+# one comment line a phase_sel with its curve, then "name = value" lines.
+proc ring::phase_summary {sweeps} {
+    set lines {}
+    set all {}
+    foreach sel {0 1 2 3} {
+        if {![dict exists $sweeps $sel]} {
+            error "ring: no sweeps for phase_sel $sel"
+        }
+        lassign [dict get $sweeps $sel] up down
+        if {[llength $up] < 2 || [llength $down] < 2} {
+            error "ring: phase_sel $sel is not locked at the start code"
+        }
+        dict set starts $sel [list [lindex $up 1] [lindex $down 1]]
+        set values {}
+        set codes {}
+        foreach {value code} [lreverse $down] {
+            lappend values $value
+            lappend codes $code
+        }
+        foreach {code value} [lrange $up 2 end] {
+            lappend values $value
+            lappend codes $code
+        }
+        set values [ring::unwrap $values]
+        dict set bands $sel [list [lindex $codes 0] [lindex $codes end]]
+        dict set curves $sel $values
+        lappend all {*}$values
+        lappend lines "* phase_sel $sel code:ps [join [lmap code $codes value $values {format %d:%.1f $code [ring::modulo $value]}]]"
+    }
+    lappend lines [format "max_step_ps = %.6g" [ring::largest_gap $all]]
+    set worst_state 0.0
+    set worst_pair 0.0
+    foreach sel {0 1 2 3} {
+        lassign [dict get $bands $sel] first last
+        set curve [dict get $curves $sel]
+        set low [tcl::mathfunc::min {*}$curve]
+        set high [tcl::mathfunc::max {*}$curve]
+        lappend lines "lock_code_lo_$sel = $first" "lock_code_hi_$sel = $last"
+        lappend lines [format "cover_deg_%d = %.6g" $sel [expr {($high - $low) * 360.0 / 2000.0}]]
+        lappend lines [format "point_step_ps_%d = %.6g" $sel [ring::largest_step $curve]]
+        lassign [dict get $starts $sel] from_up from_down
+        set state [expr {abs([lindex [ring::unwrap [list $from_up $from_down]] 1] - $from_up)}]
+        set worst_state [expr {max($worst_state, $state)}]
+        if {$sel < 2} {
+            set apart [ring::modulo [expr {[lindex [dict get $starts [expr {$sel + 2}]] 0] - $from_up}]]
+            set worst_pair [expr {max($worst_pair, abs($apart - 1000.0))}]
+        }
+        dict set arcs $sel [list $low $high]
+    }
+    lappend lines [format "start_state_ps = %.6g" $worst_state] [format "opposite_error_ps = %.6g" $worst_pair]
+
+    # overlap of each point's arc with the arc that starts next around the circle
+    set order [lsort -real -index 1 [lmap sel {0 1 2 3} {list $sel [ring::modulo [lindex [dict get $arcs $sel] 0]]}]]
+    set least ""
+    foreach item $order next [concat [lrange $order 1 end] [lrange $order 0 0]] {
+        set overlap [ring::overlap [dict get $arcs [lindex $item 0]] [dict get $arcs [lindex $next 0]]]
+        set least [expr {$least eq "" ? $overlap : min($least, $overlap)}]
+    }
+    lappend lines [format "overlap_deg = %.6g" [expr {$least * 360.0 / 2000.0}]]
+    return $lines
+}

@@ -126,6 +126,70 @@ check "gap between arcs is negative" {abs([ring::overlap {0 400} {500 1100}] + 1
 check "overlap across the wrap" {abs([ring::overlap {1500 2100} {0 600}] - 100) < 1e-9}
 check "overlap of long arcs" {abs([ring::overlap {0 1600} {500 2100}] - 1100) < 1e-9}
 check "overlap of unwrapped arcs" {abs([ring::overlap {-300 300} {2200 2800}] - 100) < 1e-9}
+# CODE PHASES OF A SWEEP
+# ring edges every 2 ns from 1.5 ns; each code adds 5 ps from its third edge on,
+# with a kick of 6 ps on its second edge; pad edges every 4 ns from 0.
+proc sweep_edges {count {slip_at -1}} {
+    set phases {}
+    set value 100.0
+    for {set index 0} {$index < $count} {incr index} {
+        foreach edge {0 1 2 3} {
+            set time [expr {(8.0 * $index + 2.0 * $edge + 1.5) * 1e-9}]
+            set phase [expr {$edge >= 2 && $index > 0 ? $value + 5.0 : $value}]
+            if {$edge == 1 && $index > 0} {
+                set phase [expr {$phase + 6.0}]
+            }
+            if {$index == $slip_at && $edge >= 2} {
+                set phase [expr {$phase + 700.0}]
+            }
+            lappend phases $time [ring::modulo $phase]
+        }
+        if {$index > 0} {
+            set value [expr {$value + 5.0}]
+        }
+    }
+    return $phases
+}
+lassign [ring::code_phases [sweep_edges 6] {10 11 12 13 14 15} 8.0 8.0] points count
+check "five ps a code from the last pad period" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {10:100 11:105 12:110 13:115 14:120 15:125}}
+check "codes with a kick in the pad period before are unsettled" {$count == 5}
+lassign [ring::code_phases [sweep_edges 6 3] {10 11 12 13 14 15} 8.0 8.0] points count
+check "a slip ends the sweep" {[llength $points] == 6}
+lassign [ring::code_phases [lrange [sweep_edges 6] 0 end-2] {10 11 12 13 14 15} 8.0 8.0] points count
+check "a code with three edges ends the sweep" {[llength $points] == 10}
+fails "a dwell shorter than two pad periods" {ring::code_phases [sweep_edges 6] {10 11} 8.0 6.0}
+
+# SUMMARY OF EIGHT SWEEPS
+# four points 500 ps apart, each 5 ps a code over codes 40 to 60
+proc point {offset from to step} {
+    set points {}
+    for {set code $from} {$step * ($to - $code) >= 0} {incr code $step} {
+        lappend points $code [expr {$offset + 5.0 * ($code - 50)}]
+    }
+    return $points
+}
+foreach sel {0 1 2 3} {
+    dict set sweeps $sel [list [point [expr {500.0 * $sel}] 50 60 1] [point [expr {500.0 * $sel}] 50 40 -1]]
+}
+set summary [join [ring::phase_summary $sweeps] \n]
+proc summary_value {summary name} {
+    regexp -line "^$name = (\\S+)\$" $summary -> value
+    return $value
+}
+check "largest gap of four points 100 ps long" {abs([summary_value $summary max_step_ps] - 400) < 1e-6}
+check "band of a point" {[summary_value $summary lock_code_lo_2] == 40 && [summary_value $summary lock_code_hi_2] == 60}
+check "coverage of a point, 100 ps" {abs([summary_value $summary cover_deg_1] - 18) < 1e-6}
+check "overlap is the gap, negative" {abs([summary_value $summary overlap_deg] + 72) < 1e-6}
+check "opposite settings 1000 ps apart" {abs([summary_value $summary opposite_error_ps]) < 1e-6}
+dict set sweeps 2 [list [point 1030.0 50 60 1] [point 1000.0 50 40 -1]]
+set summary [join [ring::phase_summary $sweeps] \n]
+check "start states 30 ps apart" {abs([summary_value $summary start_state_ps] - 30) < 1e-6}
+check "opposite setting 30 ps off" {abs([summary_value $summary opposite_error_ps] - 30) < 1e-6}
+dict unset sweeps 3
+fails "a missing phase_sel" {ring::phase_summary $sweeps}
+dict set sweeps 3 [list {50 1500.0} {}]
+fails "a phase_sel not locked at the start" {ring::phase_summary $sweeps}
+
 fails "an arc that ends before it starts" {ring::overlap {600 0} {500 1100}}
 
 
