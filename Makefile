@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all deps netlist lane lane-isolate test signoff plots ring ring-slow ring-drift clean
 .PHONY: model-tables logic train logic-tables logic-cells
 .PHONY: slicer-trim demux-corners
+.PHONY: ilo-alone ilo-phase ring-span phase-plot
 
 all: netlist
 
@@ -97,6 +98,29 @@ slicer-trim: netlist
 
 demux-corners: netlist
 	for corner in typ slow fast; do signoff sim signoff/becil.toml demux --corner $$corner -j 1 || exit 1; done | tee runs/demux.txt
+
+# ring alone at every corner (ilo_lock), and the phase sweep with its lock bands and
+# coverage (R4, R8, R13); the recorded figures name the command that made them
+ilo-alone: netlist
+	for corner in typ slow fast; do \
+	  { echo "\$$ signoff sim signoff/ilo.toml ilo_alone --corner $$corner -j 1"; \
+	    signoff sim signoff/ilo.toml ilo_alone --corner $$corner -j 1; } | tee runs/ilo_alone_$$corner.txt; \
+	done
+
+ilo-phase: netlist
+	echo "\$$ signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1" > runs/ilo_phase_$(CORNER).txt
+	signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 >> runs/ilo_phase_$(CORNER).txt
+	{ echo; echo 'As the bench printed it:'; \
+	  cat build/signoff/becil.sim.ilo_phase/spec/ilo_phase/$(CORNER)/command.log; } >> runs/ilo_phase_$(CORNER).txt
+
+ring-span: netlist
+	for corner in typ slow fast; do \
+	  { echo "\$$ signoff sim signoff/becil.toml ring_span --corner $$corner -j 1"; \
+	    signoff sim signoff/becil.toml ring_span --corner $$corner -j 1; } | tee runs/ring_span_$$corner.txt; \
+	done
+
+phase-plot:
+	$(PYTHON) scripts/plot_phase.py runs/ilo_phase_typ.txt
 
 # TESTS
 test: deps
