@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift clean
+.PHONY: all deps netlist lane test signoff plots ring ring-slow ring-drift crossed clean
 
 all: netlist
 
@@ -38,6 +38,21 @@ ring-slow: netlist
 ring-drift: netlist
 	signoff sim signoff/becil.toml ring_free --corner typ --at vdd=1.14,1.2,1.26 -j 1 | tee runs/ring_drift.txt
 	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
+
+# CROSSED CORNERS
+# each block's shortest bench at the crossings of the specified range (bench/crossed.toml), failures kept
+CROSSED := channel tx slicer_speed demux clk_front clk_trim slicer_offset
+CROSSED_CORNERS := slow_cold,fast_hot,slow_bcs,fast_wcs
+# mismatch samples: a few for the offset bench, none elsewhere
+samples_slicer_offset := 2
+
+crossed: $(addprefix crossed-,$(CROSSED))
+
+crossed-%: netlist
+	@command="signoff sim bench/crossed.toml $* --corner $(CROSSED_CORNERS) --samples $(or $(samples_$*),0) -j 1 --out build/crossed/$*"; \
+	{ echo "$$command"; echo; } > runs/crossed_$*.txt; \
+	/usr/bin/time -f 'CPU %U s user, %S s system' $$command 2>&1 | tee -a runs/crossed_$*.txt; \
+	echo "exit status $${PIPESTATUS[0]}" | tee -a runs/crossed_$*.txt
 
 # TESTS
 test: deps

@@ -51,117 +51,125 @@ XV2 q2 0 cparasitic C=1f
 XV3 q3 0 cparasitic C=1f
 
 * RUN
-* The coupling settles in the first 100 ns. Everything below is measured over the next ten periods.
+* The clock starts at 1 ns and the replica bias settles within 20 ns. Everything below is measured over the next ten periods.
 .param half={vdd/2} low={0.1*vdd} high={0.9*vdd}
-.tran 5p 146n 100n
+.tran 5p 62n 20n
 
 * DUTY CYCLE
-* After 105 ns the first crossing of clk is a rising one, so rise=k and fall=k bound the same high phase.
-.meas tran h1 trig v(clk) val={half} rise=1 td=105n targ v(clk) val={half} fall=1 td=105n
-.meas tran h2 trig v(clk) val={half} rise=2 td=105n targ v(clk) val={half} fall=2 td=105n
-.meas tran h3 trig v(clk) val={half} rise=3 td=105n targ v(clk) val={half} fall=3 td=105n
-.meas tran h4 trig v(clk) val={half} rise=4 td=105n targ v(clk) val={half} fall=4 td=105n
-.meas tran h5 trig v(clk) val={half} rise=5 td=105n targ v(clk) val={half} fall=5 td=105n
-.meas tran h6 trig v(clk) val={half} rise=6 td=105n targ v(clk) val={half} fall=6 td=105n
-.meas tran h7 trig v(clk) val={half} rise=7 td=105n targ v(clk) val={half} fall=7 td=105n
-.meas tran h8 trig v(clk) val={half} rise=8 td=105n targ v(clk) val={half} fall=8 td=105n
-.meas tran h9 trig v(clk) val={half} rise=9 td=105n targ v(clk) val={half} fall=9 td=105n
-.meas tran h10 trig v(clk) val={half} rise=10 td=105n targ v(clk) val={half} fall=10 td=105n
+* After 21 ns the first crossing of clk is a rising one, so rise=k and fall=k bound the same high phase.
+.meas tran h1 trig v(clk) val={half} rise=1 td=21n targ v(clk) val={half} fall=1 td=21n
+.meas tran h2 trig v(clk) val={half} rise=2 td=21n targ v(clk) val={half} fall=2 td=21n
+.meas tran h3 trig v(clk) val={half} rise=3 td=21n targ v(clk) val={half} fall=3 td=21n
+.meas tran h4 trig v(clk) val={half} rise=4 td=21n targ v(clk) val={half} fall=4 td=21n
+.meas tran h5 trig v(clk) val={half} rise=5 td=21n targ v(clk) val={half} fall=5 td=21n
+.meas tran h6 trig v(clk) val={half} rise=6 td=21n targ v(clk) val={half} fall=6 td=21n
+.meas tran h7 trig v(clk) val={half} rise=7 td=21n targ v(clk) val={half} fall=7 td=21n
+.meas tran h8 trig v(clk) val={half} rise=8 td=21n targ v(clk) val={half} fall=8 td=21n
+.meas tran h9 trig v(clk) val={half} rise=9 td=21n targ v(clk) val={half} fall=9 td=21n
+.meas tran h10 trig v(clk) val={half} rise=10 td=21n targ v(clk) val={half} fall=10 td=21n
 .meas tran duty_err_pct param='((h1+h2+h3+h4+h5+h6+h7+h8+h9+h10)/10/2n-1)*50'
+.meas tran duty_first_pct param='abs(h1/2n-1)*50'
 
 * PULSE WIDTHS
 * Odd pulses follow rising clock edges and even pulses falling ones.
-.meas tran a1 trig v(p2) val={half} rise=1 td=105n targ v(p2) val={half} fall=1 td=105n
-.meas tran b1 trig v(p2) val={half} rise=2 td=105n targ v(p2) val={half} fall=2 td=105n
-.meas tran a2 trig v(p2) val={half} rise=3 td=105n targ v(p2) val={half} fall=3 td=105n
-.meas tran b2 trig v(p2) val={half} rise=4 td=105n targ v(p2) val={half} fall=4 td=105n
-.meas tran a3 trig v(p2) val={half} rise=5 td=105n targ v(p2) val={half} fall=5 td=105n
-.meas tran b3 trig v(p2) val={half} rise=6 td=105n targ v(p2) val={half} fall=6 td=105n
-.meas tran a4 trig v(p2) val={half} rise=7 td=105n targ v(p2) val={half} fall=7 td=105n
-.meas tran b4 trig v(p2) val={half} rise=8 td=105n targ v(p2) val={half} fall=8 td=105n
-.meas tran a5 trig v(p2) val={half} rise=9 td=105n targ v(p2) val={half} fall=9 td=105n
-.meas tran b5 trig v(p2) val={half} rise=10 td=105n targ v(p2) val={half} fall=10 td=105n
-.meas tran a6 trig v(p2) val={half} rise=11 td=105n targ v(p2) val={half} fall=11 td=105n
-.meas tran b6 trig v(p2) val={half} rise=12 td=105n targ v(p2) val={half} fall=12 td=105n
-.meas tran a7 trig v(p2) val={half} rise=13 td=105n targ v(p2) val={half} fall=13 td=105n
-.meas tran b7 trig v(p2) val={half} rise=14 td=105n targ v(p2) val={half} fall=14 td=105n
-.meas tran a8 trig v(p2) val={half} rise=15 td=105n targ v(p2) val={half} fall=15 td=105n
-.meas tran b8 trig v(p2) val={half} rise=16 td=105n targ v(p2) val={half} fall=16 td=105n
-.meas tran a9 trig v(p2) val={half} rise=17 td=105n targ v(p2) val={half} fall=17 td=105n
-.meas tran b9 trig v(p2) val={half} rise=18 td=105n targ v(p2) val={half} fall=18 td=105n
-.meas tran a10 trig v(p2) val={half} rise=19 td=105n targ v(p2) val={half} fall=19 td=105n
-.meas tran b10 trig v(p2) val={half} rise=20 td=105n targ v(p2) val={half} fall=20 td=105n
+.meas tran a1 trig v(p2) val={half} rise=1 td=21n targ v(p2) val={half} fall=1 td=21n
+.meas tran b1 trig v(p2) val={half} rise=2 td=21n targ v(p2) val={half} fall=2 td=21n
+.meas tran a2 trig v(p2) val={half} rise=3 td=21n targ v(p2) val={half} fall=3 td=21n
+.meas tran b2 trig v(p2) val={half} rise=4 td=21n targ v(p2) val={half} fall=4 td=21n
+.meas tran a3 trig v(p2) val={half} rise=5 td=21n targ v(p2) val={half} fall=5 td=21n
+.meas tran b3 trig v(p2) val={half} rise=6 td=21n targ v(p2) val={half} fall=6 td=21n
+.meas tran a4 trig v(p2) val={half} rise=7 td=21n targ v(p2) val={half} fall=7 td=21n
+.meas tran b4 trig v(p2) val={half} rise=8 td=21n targ v(p2) val={half} fall=8 td=21n
+.meas tran a5 trig v(p2) val={half} rise=9 td=21n targ v(p2) val={half} fall=9 td=21n
+.meas tran b5 trig v(p2) val={half} rise=10 td=21n targ v(p2) val={half} fall=10 td=21n
+.meas tran a6 trig v(p2) val={half} rise=11 td=21n targ v(p2) val={half} fall=11 td=21n
+.meas tran b6 trig v(p2) val={half} rise=12 td=21n targ v(p2) val={half} fall=12 td=21n
+.meas tran a7 trig v(p2) val={half} rise=13 td=21n targ v(p2) val={half} fall=13 td=21n
+.meas tran b7 trig v(p2) val={half} rise=14 td=21n targ v(p2) val={half} fall=14 td=21n
+.meas tran a8 trig v(p2) val={half} rise=15 td=21n targ v(p2) val={half} fall=15 td=21n
+.meas tran b8 trig v(p2) val={half} rise=16 td=21n targ v(p2) val={half} fall=16 td=21n
+.meas tran a9 trig v(p2) val={half} rise=17 td=21n targ v(p2) val={half} fall=17 td=21n
+.meas tran b9 trig v(p2) val={half} rise=18 td=21n targ v(p2) val={half} fall=18 td=21n
+.meas tran a10 trig v(p2) val={half} rise=19 td=21n targ v(p2) val={half} fall=19 td=21n
+.meas tran b10 trig v(p2) val={half} rise=20 td=21n targ v(p2) val={half} fall=20 td=21n
 .meas tran width_rise_ps param='(a1+a2+a3+a4+a5+a6+a7+a8+a9+a10)/10*1e12'
 .meas tran width_fall_ps param='(b1+b2+b3+b4+b5+b6+b7+b8+b9+b10)/10*1e12'
+.meas tran shortest_a param='min(min(min(min(a1,a2),min(a3,a4)),min(min(a5,a6),min(a7,a8))),min(a9,a10))'
+.meas tran shortest_b param='min(min(min(min(b1,b2),min(b3,b4)),min(min(b5,b6),min(b7,b8))),min(b9,b10))'
+.meas tran longest_a param='max(max(max(max(a1,a2),max(a3,a4)),max(max(a5,a6),max(a7,a8))),max(a9,a10))'
+.meas tran longest_b param='max(max(max(max(b1,b2),max(b3,b4)),max(max(b5,b6),max(b7,b8))),max(b9,b10))'
+.meas tran width_min_ps param='min(shortest_a,shortest_b)*1e12'
+.meas tran width_max_ps param='max(longest_a,longest_b)*1e12'
 
 * PULSE SPACING
 * Signed: positive when a falling-edge pulse comes late after the rising-edge pulse before it.
-.meas tran s1 trig v(p2) val={half} rise=1 td=105n targ v(p2) val={half} rise=2 td=105n
-.meas tran s2 trig v(p2) val={half} rise=3 td=105n targ v(p2) val={half} rise=4 td=105n
-.meas tran s3 trig v(p2) val={half} rise=5 td=105n targ v(p2) val={half} rise=6 td=105n
-.meas tran s4 trig v(p2) val={half} rise=7 td=105n targ v(p2) val={half} rise=8 td=105n
-.meas tran s5 trig v(p2) val={half} rise=9 td=105n targ v(p2) val={half} rise=10 td=105n
-.meas tran s6 trig v(p2) val={half} rise=11 td=105n targ v(p2) val={half} rise=12 td=105n
-.meas tran s7 trig v(p2) val={half} rise=13 td=105n targ v(p2) val={half} rise=14 td=105n
-.meas tran s8 trig v(p2) val={half} rise=15 td=105n targ v(p2) val={half} rise=16 td=105n
-.meas tran s9 trig v(p2) val={half} rise=17 td=105n targ v(p2) val={half} rise=18 td=105n
-.meas tran s10 trig v(p2) val={half} rise=19 td=105n targ v(p2) val={half} rise=20 td=105n
+.meas tran s1 trig v(p2) val={half} rise=1 td=21n targ v(p2) val={half} rise=2 td=21n
+.meas tran s2 trig v(p2) val={half} rise=3 td=21n targ v(p2) val={half} rise=4 td=21n
+.meas tran s3 trig v(p2) val={half} rise=5 td=21n targ v(p2) val={half} rise=6 td=21n
+.meas tran s4 trig v(p2) val={half} rise=7 td=21n targ v(p2) val={half} rise=8 td=21n
+.meas tran s5 trig v(p2) val={half} rise=9 td=21n targ v(p2) val={half} rise=10 td=21n
+.meas tran s6 trig v(p2) val={half} rise=11 td=21n targ v(p2) val={half} rise=12 td=21n
+.meas tran s7 trig v(p2) val={half} rise=13 td=21n targ v(p2) val={half} rise=14 td=21n
+.meas tran s8 trig v(p2) val={half} rise=15 td=21n targ v(p2) val={half} rise=16 td=21n
+.meas tran s9 trig v(p2) val={half} rise=17 td=21n targ v(p2) val={half} rise=18 td=21n
+.meas tran s10 trig v(p2) val={half} rise=19 td=21n targ v(p2) val={half} rise=20 td=21n
 .meas tran pulse_skew_ps param='((s1+s2+s3+s4+s5+s6+s7+s8+s9+s10)/10-2n)*1e12'
 
 * DELAY AND EDGES
-.meas tran latency trig v(pad) val={vtt} rise=1 td=105n targ v(p2) val={half} rise=1 td=105n
-.meas tran rising trig v(p2) val={low} rise=1 td=105n targ v(p2) val={high} rise=1 td=105n
-.meas tran falling trig v(p2) val={high} fall=1 td=105n targ v(p2) val={low} fall=1 td=105n
+.meas tran latency trig v(pad) val={vtt} rise=1 td=21n targ v(p2) val={half} rise=1 td=21n
+.meas tran rising trig v(p2) val={low} rise=1 td=21n targ v(p2) val={high} rise=1 td=21n
+.meas tran falling trig v(p2) val={high} fall=1 td=21n targ v(p2) val={low} fall=1 td=21n
 .meas tran delay_ps param='latency*1e12'
 .meas tran edge_rise_ps param='rising*1e12'
 .meas tran edge_fall_ps param='falling*1e12'
 
 * POWER
-.meas tran idut avg i(Vdut) from=105n to=145n
+.meas tran idut avg i(Vdut) from=21n to=61n
 .meas tran pwr_uw param='-idut*vdd*1e6'
 
 * UNSELECTED OUTPUTS
-.meas tran top0 max v(p0) from=105n to=145n
-.meas tran top1 max v(p1) from=105n to=145n
-.meas tran top3 max v(p3) from=105n to=145n
-.meas tran bot0 min v(p0) from=105n to=145n
-.meas tran bot1 min v(p1) from=105n to=145n
-.meas tran bot3 min v(p3) from=105n to=145n
+.meas tran top0 max v(p0) from=21n to=61n
+.meas tran top1 max v(p1) from=21n to=61n
+.meas tran top3 max v(p3) from=21n to=61n
+.meas tran bot0 min v(p0) from=21n to=61n
+.meas tran bot1 min v(p1) from=21n to=61n
+.meas tran bot3 min v(p3) from=21n to=61n
 .meas tran off_max_mv param='max(max(max(top0,top1),top3),-min(min(bot0,bot1),bot3))*1e3'
 
 * 300 MVPP INPUT
-.meas tran k1 trig v(clk300) val={half} rise=1 td=105n targ v(clk300) val={half} fall=1 td=105n
-.meas tran k2 trig v(clk300) val={half} rise=2 td=105n targ v(clk300) val={half} fall=2 td=105n
-.meas tran k3 trig v(clk300) val={half} rise=3 td=105n targ v(clk300) val={half} fall=3 td=105n
-.meas tran k4 trig v(clk300) val={half} rise=4 td=105n targ v(clk300) val={half} fall=4 td=105n
-.meas tran k5 trig v(clk300) val={half} rise=5 td=105n targ v(clk300) val={half} fall=5 td=105n
-.meas tran k6 trig v(clk300) val={half} rise=6 td=105n targ v(clk300) val={half} fall=6 td=105n
-.meas tran k7 trig v(clk300) val={half} rise=7 td=105n targ v(clk300) val={half} fall=7 td=105n
-.meas tran k8 trig v(clk300) val={half} rise=8 td=105n targ v(clk300) val={half} fall=8 td=105n
-.meas tran k9 trig v(clk300) val={half} rise=9 td=105n targ v(clk300) val={half} fall=9 td=105n
-.meas tran k10 trig v(clk300) val={half} rise=10 td=105n targ v(clk300) val={half} fall=10 td=105n
+.meas tran k1 trig v(clk300) val={half} rise=1 td=21n targ v(clk300) val={half} fall=1 td=21n
+.meas tran k2 trig v(clk300) val={half} rise=2 td=21n targ v(clk300) val={half} fall=2 td=21n
+.meas tran k3 trig v(clk300) val={half} rise=3 td=21n targ v(clk300) val={half} fall=3 td=21n
+.meas tran k4 trig v(clk300) val={half} rise=4 td=21n targ v(clk300) val={half} fall=4 td=21n
+.meas tran k5 trig v(clk300) val={half} rise=5 td=21n targ v(clk300) val={half} fall=5 td=21n
+.meas tran k6 trig v(clk300) val={half} rise=6 td=21n targ v(clk300) val={half} fall=6 td=21n
+.meas tran k7 trig v(clk300) val={half} rise=7 td=21n targ v(clk300) val={half} fall=7 td=21n
+.meas tran k8 trig v(clk300) val={half} rise=8 td=21n targ v(clk300) val={half} fall=8 td=21n
+.meas tran k9 trig v(clk300) val={half} rise=9 td=21n targ v(clk300) val={half} fall=9 td=21n
+.meas tran k10 trig v(clk300) val={half} rise=10 td=21n targ v(clk300) val={half} fall=10 td=21n
 .meas tran duty_err_300_pct param='((k1+k2+k3+k4+k5+k6+k7+k8+k9+k10)/10/2n-1)*50'
+.meas tran duty_first_300_pct param='abs(k1/2n-1)*50'
 
-.meas tran c1 trig v(q2) val={half} rise=1 td=105n targ v(q2) val={half} fall=1 td=105n
-.meas tran d1 trig v(q2) val={half} rise=2 td=105n targ v(q2) val={half} fall=2 td=105n
-.meas tran c2 trig v(q2) val={half} rise=3 td=105n targ v(q2) val={half} fall=3 td=105n
-.meas tran d2 trig v(q2) val={half} rise=4 td=105n targ v(q2) val={half} fall=4 td=105n
-.meas tran c3 trig v(q2) val={half} rise=5 td=105n targ v(q2) val={half} fall=5 td=105n
-.meas tran d3 trig v(q2) val={half} rise=6 td=105n targ v(q2) val={half} fall=6 td=105n
-.meas tran c4 trig v(q2) val={half} rise=7 td=105n targ v(q2) val={half} fall=7 td=105n
-.meas tran d4 trig v(q2) val={half} rise=8 td=105n targ v(q2) val={half} fall=8 td=105n
-.meas tran c5 trig v(q2) val={half} rise=9 td=105n targ v(q2) val={half} fall=9 td=105n
-.meas tran d5 trig v(q2) val={half} rise=10 td=105n targ v(q2) val={half} fall=10 td=105n
+.meas tran c1 trig v(q2) val={half} rise=1 td=21n targ v(q2) val={half} fall=1 td=21n
+.meas tran d1 trig v(q2) val={half} rise=2 td=21n targ v(q2) val={half} fall=2 td=21n
+.meas tran c2 trig v(q2) val={half} rise=3 td=21n targ v(q2) val={half} fall=3 td=21n
+.meas tran d2 trig v(q2) val={half} rise=4 td=21n targ v(q2) val={half} fall=4 td=21n
+.meas tran c3 trig v(q2) val={half} rise=5 td=21n targ v(q2) val={half} fall=5 td=21n
+.meas tran d3 trig v(q2) val={half} rise=6 td=21n targ v(q2) val={half} fall=6 td=21n
+.meas tran c4 trig v(q2) val={half} rise=7 td=21n targ v(q2) val={half} fall=7 td=21n
+.meas tran d4 trig v(q2) val={half} rise=8 td=21n targ v(q2) val={half} fall=8 td=21n
+.meas tran c5 trig v(q2) val={half} rise=9 td=21n targ v(q2) val={half} fall=9 td=21n
+.meas tran d5 trig v(q2) val={half} rise=10 td=21n targ v(q2) val={half} fall=10 td=21n
 .meas tran width_rise_300_ps param='(c1+c2+c3+c4+c5)/5*1e12'
 .meas tran width_fall_300_ps param='(d1+d2+d3+d4+d5)/5*1e12'
 
-.meas tran t1 trig v(q2) val={half} rise=1 td=105n targ v(q2) val={half} rise=2 td=105n
-.meas tran t2 trig v(q2) val={half} rise=3 td=105n targ v(q2) val={half} rise=4 td=105n
-.meas tran t3 trig v(q2) val={half} rise=5 td=105n targ v(q2) val={half} rise=6 td=105n
-.meas tran t4 trig v(q2) val={half} rise=7 td=105n targ v(q2) val={half} rise=8 td=105n
-.meas tran t5 trig v(q2) val={half} rise=9 td=105n targ v(q2) val={half} rise=10 td=105n
+.meas tran t1 trig v(q2) val={half} rise=1 td=21n targ v(q2) val={half} rise=2 td=21n
+.meas tran t2 trig v(q2) val={half} rise=3 td=21n targ v(q2) val={half} rise=4 td=21n
+.meas tran t3 trig v(q2) val={half} rise=5 td=21n targ v(q2) val={half} rise=6 td=21n
+.meas tran t4 trig v(q2) val={half} rise=7 td=21n targ v(q2) val={half} rise=8 td=21n
+.meas tran t5 trig v(q2) val={half} rise=9 td=21n targ v(q2) val={half} rise=10 td=21n
 .meas tran pulse_skew_300_ps param='((t1+t2+t3+t4+t5)/5-2n)*1e12'
-.meas tran latency300 trig v(pad300) val={vtt} rise=1 td=105n targ v(q2) val={half} rise=1 td=105n
+.meas tran latency300 trig v(pad300) val={vtt} rise=1 td=21n targ v(q2) val={half} rise=1 td=21n
 .meas tran delay_300_ps param='latency300*1e12'
 
 .end
