@@ -25,11 +25,11 @@ C {lab_pin.sym} 20 -400 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {On while cal is low; width for
 the RC above at 0.57 V} -60 -350 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M2 l=0.13u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.37p ad=5.32p ps=38.64u pd=31.04u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M2 l=0.13u w=56u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11.69p ad=10.64p ps=69.68u pd=62.08u}
 C {lab_pin.sym} 420 -430 2 0 {name=l5 sig_type=std_logic lab=pad}
 C {lab_pin.sym} 380 -400 0 0 {name=l6 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 420 -370 2 0 {name=l7 sig_type=std_logic lab=out}
-C {lab_pin.sym} 420 -400 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -400 2 0 {name=l8 sig_type=std_logic lab=vref}
 T {Same width as M1; at mid-rail
 the two carry about equal shares} 340 -350 0 0 0.2 0.2 {}
 
@@ -43,11 +43,11 @@ T {Same as the data gate, so the slicer
 sees the same source resistance and
 kickback while it is calibrated} -60 50 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M4 l=0.13u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.37p ad=5.32p ps=38.64u pd=31.04u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M4 l=0.13u w=56u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11.69p ad=10.64p ps=69.68u pd=62.08u}
 C {lab_pin.sym} 420 -30 2 0 {name=l13 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=cal_b}
 C {lab_pin.sym} 420 30 2 0 {name=l15 sig_type=std_logic lab=out}
-C {lab_pin.sym} 420 0 2 0 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 0 2 0 {name=l16 sig_type=std_logic lab=vref}
 T {Matches M2} 340 50 0 0 0.2 0.2 {}
 
 T {CONTROL} 800 -200 0 0 0.4 0.4 {}
