@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: model-tables logic train logic-tables logic-cells
 .PHONY: slicer-trim demux-corners
 .PHONY: ilo-alone ilo-phase ring-span phase-plot
+.PHONY: crossed
 
 all: netlist
 
@@ -121,6 +122,21 @@ ring-span: netlist
 
 phase-plot:
 	$(PYTHON) scripts/plot_phase.py runs/ilo_phase_typ.txt
+
+# CROSSED CORNERS
+# each block's shortest bench at the crossings of the specified range (bench/crossed.toml), failures kept
+CROSSED := channel tx slicer_speed demux clk_front clk_trim slicer_offset
+CROSSED_CORNERS := slow_cold,fast_hot,slow_bcs,fast_wcs
+# mismatch samples: a few for the offset bench, none elsewhere
+samples_slicer_offset := 2
+
+crossed: $(addprefix crossed-,$(CROSSED))
+
+crossed-%: netlist
+	@command="signoff sim bench/crossed.toml $* --corner $(CROSSED_CORNERS) --samples $(or $(samples_$*),0) -j 1 --out build/crossed/$*"; \
+	{ echo "$$command"; echo; } > runs/crossed_$*.txt; \
+	/usr/bin/time -f 'CPU %U s user, %S s system' $$command 2>&1 | tee -a runs/crossed_$*.txt; \
+	echo "exit status $${PIPESTATUS[0]}" | tee -a runs/crossed_$*.txt
 
 # TESTS
 test: deps
