@@ -52,8 +52,9 @@ set cells [spice::cells_file $env(SIGNOFF_NETLIST) $stand_ins [file join $dir la
 set ui 500e-12
 set word 4e-9
 set neighbour_edge 60e-12
-set settle 100e-9
-set words_run 45
+# clk_amp's replica bias settles within 20 ns, the ring locks within the next 20
+set settle 40e-9
+set words_run 30
 
 # TX bench clocks: clk250 rises at tx_clk_delay and ck0 1.2 ns later (mod 2 ns),
 # which keeps the serializer's bit order; the words change on the falling edge
@@ -72,7 +73,8 @@ proc model_command {args} {
     set status [catch {exec $python -m model {*}$args 2>@1} output]
     cd $here
     if {$status} {
-        error "lane: model $args failed: $output"
+        puts stderr "lane: model $args failed: $output"
+        exit 1
     }
     return $output
 }
@@ -100,7 +102,10 @@ proc read_codes {path} {
 
 set inputs [file join $dir model_inputs]
 set tables [file join $dir tables]
-blocks::run $dir $env(SIGNOFF_HEADER) $cells $timing $inputs
+if {[catch {blocks::run $dir $env(SIGNOFF_HEADER) $cells $timing $inputs} message]} {
+    puts stderr "lane: block simulations failed: $message"
+    exit 1
+}
 model_command tables $inputs $tables
 set codes_file [file join $dir codes.txt]
 if {[catch {exec tclsh [file join $root tb train.tcl] $tables $codes_file [file join $dir training.csv] 2>@1} output]} {
@@ -117,7 +122,10 @@ foreach name {phase_sel detune trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_t
 }
 
 # JITTER TRANSFER AND BUDGET AT THE TRAINED CODES
-blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs
+if {[catch {blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs} message]} {
+    puts stderr "lane: jitter transfer run failed: $message"
+    exit 1
+}
 foreach line [split [model_command budget $inputs $codes_file] \n] {
     if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
         puts "$name = $value"
