@@ -2,7 +2,7 @@ namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable ui 500e-12
     variable period 2e-9
-    variable settle 100e-9            ;# clk_amp's self-bias
+    variable settle 40e-9             ;# clk_amp replica bias and ring lock
     variable dwell 10e-9              ;# each detune code of the phase sweep
     variable sel_dwell 10e-9          ;# added after a change of phase_sel
     variable sweep_codes {0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127}
@@ -154,12 +154,21 @@ proc blocks::offsets {dir inputs} {
     set folder [file join $dir slicer_cal]
     file mkdir $folder
     set before [spice::children_cpu]
-    set slicer_cal::max_cycles [expr {[llength $offset_codes] + 1}]
+    set count [llength $offset_codes]
+    set slicer_cal::max_cycles $count
+    lassign $slicer_cal::wide_bracket span steps
     set session [slicer_cal::open_session $folder]
-    set status [catch {slicer_cal::bisect $session [lrepeat 4 $offset_codes]} offsets options]
+    set status [catch {slicer_cal::bisect $session [lrepeat 4 $offset_codes] [lrepeat $count $span] [lrepeat $count $steps]} offsets options]
     slicer_cal::close_session $session
     if {$status} {
         return -options $options $offsets
+    }
+    foreach row $offsets k {0 1 2 3} {
+        foreach code $offset_codes value $row {
+            if {$value eq ""} {
+                error "blocks: slicer $k flips outside +-$span V at trim code $code"
+            }
+        }
     }
     set fh [open [file join $inputs offsets.txt] w]
     foreach row $offsets k {0 1 2 3} {
