@@ -149,7 +149,7 @@ proc blocks::offsets {dir inputs} {
     variable root
     variable offset_codes
     if {![namespace exists ::slicer_cal]} {
-        source [file join $root bench slicer_cal.tcl]
+        uplevel #0 [list source [file join $root bench slicer_cal.tcl]]
     }
     set folder [file join $dir slicer_cal]
     file mkdir $folder

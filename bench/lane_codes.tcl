@@ -333,7 +333,7 @@ proc lane_codes::pick {dir header cells timing} {
 
     # slicer offset trims, by the logic's own binary search on output density
     variable root
-    source [file join $root bench slicer_cal.tcl]
+    uplevel #0 [list source [file join $root bench slicer_cal.tcl]]
     set calibration [file join $dir slicer_cal]
     file mkdir $calibration
     set before [spice::children_cpu]
