@@ -131,7 +131,7 @@ The slicer's sampling function comes from the slicer timing run. Slicer k sits
 at times stepped by 10 ps from -40 to +260 ps about its clock edge. The pulse
 flips slicer k where the sampling function exceeds 2, 3, 5 or 8 per ns, so the
 four flip windows stack into the function. Its area should be 1
-(``sampling_area`` is 0.90 at typical and 1.02 at slow). ``aperture_ps`` is the
+(``sampling_area`` is 0.90 at typical, 1.02 at slow and 0.87 at fast). ``aperture_ps`` is the
 widest window (the function above 1/UI), which is the window over which a
 narrow pulse changes a decision. At slow that window runs past +260 ps and
 ``aperture_cut`` is 1, so the figure is a floor.
@@ -248,53 +248,57 @@ training.
 ==========================  ========  ========  ========
 Figure                      typ       slow      fast
 ==========================  ========  ========  ========
-codes (phase_sel, detune)   3, 69     2, 104    FAST_CODES
-``width_ui``                0.022     -0.020    FAST_WIDTH
-``width_without_step_ui``   0.584     0.610     FAST_NOSTEP
-``tracking_mhz``            209       >250      FAST_TRACK
-``opening_ui``              0.976     0.977     FAST_OPEN
+codes (phase_sel, detune)   3, 69     2, 104    1, 45
+``width_ui``                0.022     -0.020    0.030
+``width_without_step_ui``   0.584     0.610     0.562
+``tracking_mhz``            209       >250      149
+``opening_ui``              0.976     0.977     0.978
 ``rj_ui``                   0.281     0.281     0.281
-``correlated_ui``           0.076     0.042     FAST_CORR
-``half_step_ui``            0.562     0.631     FAST_STEP
-``skew_ui``                 0.004     0.007     FAST_SKEW
-``duty_ui``                 0.025     0.025     FAST_DUTY
-``aperture_ui``             0.006     0.012     FAST_APUI
-``aperture_ps`` (window)    190       >260      FAST_APPS
-``eye_mv`` at the slicer    434       411       FAST_EYE
-``offset_residual_mv``      0.75      0.11      FAST_OFF
-``sensitivity_mv``          4.22      4.25      FAST_SENS
-``clock_delay_ns``          4.53      4.40      FAST_DELAY
-``mismatch_ui``             7.5       8.8       FAST_MISM
-``correlated_lane_ui``      0.107     0.087     FAST_LANE
-``clk_buf_mid_ps``          1036      1425      FAST_BUF
-``clk_buf_ps_per_c``        0.33      0.53      FAST_BUFC
-``clock_ps_per_c``          -2.8      0.44      FAST_CLKC
-``clock_ps_per_v``          -2628     -2562     FAST_CLKV
-``drift_c``                 52        347       FAST_DRC
-``drift_mv``                56        60        FAST_DRV
-CPU s (blocks + jitter)     2398      2236      FAST_CPU
+``correlated_ui``           0.076     0.042     0.113
+``half_step_ui``            0.562     0.631     0.533
+``skew_ui``                 0.004     0.007     0.004
+``duty_ui``                 0.025     0.025     0.014
+``aperture_ui``             0.006     0.012     0.003
+``aperture_ps`` (window)    190       >260      140
+``eye_mv`` at the slicer    434       411       457
+``offset_residual_mv``      0.75      0.11      0.28
+``sensitivity_mv``          4.22      4.25      4.22
+``clock_delay_ns``          4.53      4.40      2.21
+``mismatch_ui``             7.5       8.8       2.3
+``correlated_lane_ui``      0.107     0.087     0.079
+``clk_buf_mid_ps``          1036      1425      758
+``clk_buf_ps_per_c``        0.33      0.53      1.07
+``clock_ps_per_c``          -2.7      0.35      -7.9
+``clock_ps_per_v``          -2603     -2749     -3309
+``drift_c``                 54        439       18
+``drift_mv``                56        55        42
+CPU s (blocks + jitter)     2398      2236      2769
 ==========================  ========  ========  ========
 
 What the figures say:
 
 - The eye itself is nearly square (``opening_ui`` 0.98). The row fails on the
   phase-step term, because the locked phases of slicer 0's clock leave a gap
-  of 562 ps at typical and 631 ps at slow. Part of the gap is the ring's known
+  of 562 ps at typical, 631 ps at slow and 533 ps at fast. Part of the gap is the ring's known
   phase jumps near zero detune, and part is the sweep's 10 ns dwell, which
   counts a slowly settling code as unlocked.
 - The ring tracks the forwarded clock within one or two injections. The
-  tracking bandwidth is 209 MHz at typical and above the 250 MHz that a 2 ns
-  sample can show at slow, against the 100 MHz of fbit/4L.
+  tracking bandwidth is 209 MHz at typical, 149 MHz at fast and above the
+  250 MHz that a 2 ns sample can show at slow, against the 100 MHz of
+  fbit/4L. The 100 MHz sine agrees with the step within 4 % at typical and
+  3 % at slow, but not at fast (24 %), where the step's gain at 100 MHz is
+  1.19.
 - The forwarded clock's jitter reaches slicer 0 4.5 ns after the pad at
-  typical and 4.4 ns at slow. Less the ring's own lag, that is 3.8 ns (7.5 UI)
-  and 4.4 ns (8.8 UI) of clock-to-data mismatch, against the 5 UI that the
+  typical, 4.4 ns at slow and 2.2 ns at fast. Less the ring's own lag, that is
+  7.5, 8.8 and 2.3 UI of clock-to-data mismatch, against the 5 UI that the
   specification assumes. ``clk_buf`` alone gives 1.04 ns at typical
   when the ring drives it, against 1.47 ns from a 60 ps bench edge.
-- The sampling point moves by about 2.6 ps for each 1 mV of supply, mostly
-  through ``clk_buf``, so a supply step of about 55 mV uses the margin, while
-  temperature takes 52 C at typical.
+- The sampling point moves by 2.6 to 3.3 ps for each 1 mV of supply, mostly
+  through ``clk_buf``, so a supply step of 42 to 56 mV uses the margin. A
+  temperature step of 54 C does at typical and 18 C at fast, which sets the
+  recentre interval.
 
 The model's pad eye of the lane's own bit streams (``lane_eye`` with the
-streams of ``bench/lane.tcl``, a 100 to 182 ns window) is 456.7 mV at typical
-and 435.3 mV at slow, against 443.2 and 416.3 mV on the transistor lane of the
-last sign-off run, 3.0 % and 4.6 % apart.
+streams of ``bench/lane.tcl``, a 100 to 182 ns window) is 456.7 mV at typical,
+435.3 mV at slow and 469.8 mV at fast, against 443.2, 416.3 and 464.9 mV on the
+transistor lane of the last sign-off run, 3.0 %, 4.6 % and 1.1 % apart.

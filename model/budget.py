@@ -130,7 +130,6 @@ def width_ui(open_ps, terms):
 
 def budget(inputs, codes, model):
     """Every term of the horizontal opening and the drift figures, as (name, value) pairs."""
-    corner = read_pairs(Path(inputs) / "corner.manifest")
     t, inner = model["eye"]
     offsets = model["offsets"]
     trims = model["trims"]
@@ -167,7 +166,7 @@ def budget(inputs, codes, model):
     width = width_ui(open_ps, terms)
 
     # with one sample a 2 ns period, a gain still above -3 dB at 250 MHz leaves only a floor
-    figures = [("corner", corner.get("corner", "?")), ("width_ui", width),
+    figures = [("width_ui", width),
                ("tracking_mhz", tracking / 1e6 if tracking else NYQUIST_HZ / 1e6),
                ("tracking_above_nyquist", int(tracking is None)),
                ("width_without_step_ui", width + terms["half_step_ui"]),
@@ -210,14 +209,16 @@ def budget(inputs, codes, model):
 
 
 def phase_slope(phases, sel, detune, span=4):
-    """ps of slicer 0's locked phase a detune code about detune, from the table."""
+    """ps of slicer 0's locked phase a detune code about detune, from the locked
+    codes at least span away on either side; the table copies a sampled code to
+    its neighbours, so nearer codes may show no slope."""
     rows = {row[1]: row for row in phases if row[0] == sel and row[2] == 0}
-    low = max((c for c in rows if detune - span <= c < detune), default=None)
-    high = min((c for c in rows if detune < c <= detune + span), default=None)
-    if low is None and high is None:
-        raise InputError("no locked neighbour of the trained code for the phase slope")
-    low = detune if low is None else low
-    high = detune if high is None else high
+    if detune not in rows:
+        raise InputError("the trained code is not locked in the table")
+    low = max((c for c in rows if c <= detune - span), default=detune)
+    high = min((c for c in rows if c >= detune + span), default=detune)
+    if low == high:
+        raise InputError("no locked code either side of the trained code for the phase slope")
     return float(wrap(rows[high][4][0] - rows[low][4][0], PERIOD_PS)) / (high - low)
 
 

@@ -19,7 +19,7 @@ CORNERS = ("typ", "slow", "fast")
 
 def main():
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=80)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         folder = ROOT / "tests" / "cases" / f"model_{corner}"
         if not folder.is_dir():
             sys.exit(f"plot_model: no tables in {folder}")
@@ -30,7 +30,8 @@ def main():
         shift = np.roll(eye, 250 - centre)
         axes.plot(np.arange(500) - 250, shift, label=f"{corner} (peak at {centre} ps)")
         level = 2 * (float(contract["params"]["sensitivity_uv"]) * 1e-3)
-        axes.axhline(level, color="gray", linewidth=0.5, linestyle=":")
+        axes.axhline(level, color="gray", linewidth=0.5, linestyle=":",
+                     label="decision level at zero offset" if index == 0 else None)
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set_xlabel("sampling instant from the eye centre (ps)")
     axes.set_ylabel("inner eye at the slicer (mV)")

@@ -163,3 +163,18 @@ def test_jitter_run_missing(tmp_path):
     (tmp_path / "jitter.manifest").write_text("step_ps 108000\n")
     with pytest.raises(InputError):
         budgets.transfer(tmp_path)
+
+
+@pytest.mark.parametrize("detune, slope", [(21, -1.25), (30, -5.0)])
+def test_phase_slope_skips_copied_codes(detune, slope):
+    # codes 20 to 23 copy the sample at 24 (1000 ps), then 5 ps a code down to 1960 at 32
+    rows = []
+    for code in range(40):
+        if code < 20:
+            rows.append((0, code, 1, 480.0, [0.0] * 4))
+        elif code < 24:
+            rows.append((0, code, 0, 500.0, [1000.0, 0, 0, 0]))
+        else:
+            rows.append((0, code, 0, 500.0, [(1000.0 - 5.0 * (code - 24)) % 2000, 0, 0, 0]))
+    # at 21 only the later side is locked: (995 - 1000) / 4
+    assert budgets.phase_slope(rows, 0, detune) == pytest.approx(slope)
