@@ -187,17 +187,19 @@ Interfaces
 Tcl, in ``bench/blocks.tcl`` (sourced after ``measure.tcl``, ``spice_run.tcl``
 and ``lane_codes.tcl``):
 
-====================================================  ==================================================
-Procedure                                             Does
-====================================================  ==================================================
-``blocks::run dir header cells timing inputs``        every block run above except jitter; writes the
-                                                      model's inputs into ``inputs``; returns CPU s
-``blocks::jitter dir header cells timing codes        step and sine run at ``codes`` (a dict with
-inputs``                                              ``phase_sel``, ``detune``, ``clk_trim0..3``);
-                                                      writes ``jitter.*`` into ``inputs``; returns CPU s
-``blocks::write_bits path victim a b start stop``     the lane's three bit lists and its eye window (s)
-                                                      for ``lane_eye``
-====================================================  ==================================================
+========================================================  ============================================
+Procedure                                                 Does
+========================================================  ============================================
+``blocks::run dir header cells timing inputs``            every block run above except jitter; writes
+                                                          the model's inputs into ``inputs``; returns
+                                                          CPU s
+``blocks::jitter dir header cells timing codes inputs``   step and sine run at ``codes`` (a dict with
+                                                          ``phase_sel``, ``detune``,
+                                                          ``clk_trim0..3``); writes ``jitter.*`` into
+                                                          ``inputs``; returns CPU s
+``blocks::write_bits path victim a b start stop``         the lane's three bit lists and its eye
+                                                          window (s) for ``lane_eye``
+========================================================  ============================================
 
 ``timing`` is the dict of ``bench/lane.tcl`` (``vdd``, ``vtt``,
 ``tx_clk_delay``, ``tx_ck_delay``, ``tx_data_delay``), and may hold ``vref``.
