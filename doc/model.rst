@@ -29,10 +29,11 @@ offsets         ``slicer_cal`` bisection at codes 0, 8, 16, 24, 31,    threshold
                 32, 40, 48, 56 and 63 of all four slicers
 trims           ten ``clk_buf`` at codes 0, 32, 64, 96, 127, 128,      added delay against code
                 160, 192, 224 and 255, each loaded by a slicer
-slicer_timing   four slicers behind their muxes and own ``clk_buf``    aperture, resolution time at
-                on quadrature clocks, ``vref`` network of rx.sp        2 and 20 mV
-drift           free-running ring and ``clk_buf`` at vdd -5 %, vdd,    MHz/C, MHz/V, MHz a code,
-                +5 %, and at a second temperature 20 C away            ps/C and ps/V of the buffer
+slicer_timing   four slicers behind their muxes and own ``clk_buf``    sampling function, aperture,
+                on quadrature clocks, ``vref`` network of rx.sp        resolution time at 2 and 20 mV
+drift           free-running ring driving its ``clk_buf`` and a        MHz/C, MHz/V, MHz a code,
+                slicer, at vdd -5 %, vdd, +5 %, and at a second        ps/C and ps/V of the buffer
+                temperature 20 C away
 phase_sweep     forwarded clock through its driver and line, the       lock state, ring MHz and the
                 whole receiver clock path with the slicers as load;    four slicer clock phases at
                 every eighth detune code of each phase_sel, 10 ns      every eighth code
@@ -50,6 +51,11 @@ exceptions:
 - In the phase sweep and the jitter run, ``rx_demux`` and ``clk_div2`` are left
   off the slicer clocks. With them the sweep costs 3.5 CPU s a simulated ns
   against 2.5, so their clock-pin load is missing.
+- The offsets come from the deck of ``bench/slicer_cal.tcl``, with an ideal
+  ``vref`` and all four slicer clocks on one edge.
+- The trim buffers are fed from one 60 ps bench edge through 50 ohm. From that
+  edge ``clk_buf`` takes 1.47 ns at code 128 and typical, against 1.04 ns when
+  the ring drives it, so only the differences between codes are used.
 
 Tables
 ------
@@ -70,18 +76,18 @@ record a line). We fill them as follows.
   the ring relocks in 4 to 9 ns, so each sampled code is judged by the limit of
   its settling. The phases of each clock are averaged over pairs of edges
   (alternate periods differ by the duty-cycle residue), and the pair averages
-  must settle geometrically (or move less than 3 ps at the last step) for the
-  code to count as locked (state 0), with that limit as its phase. A period of
+  must settle geometrically (or move less than 3 ps at the last step, or less
+  than 6 ps at each of the last three) for the code to count as locked (state 0), with that limit as its phase. A period of
   4, 1, 3, 4/3 or 6 ns is another ratio (state 2), fewer than three edges is
   stopped (state 3), and anything else is free-running. Phases of codes between
   two locked samples are interpolated on the 2 ns circle. A code between a
   locked and an unlocked sample takes the state of the nearer one. A code whose
   ring is still far from settled after 10 ns is not locked by this rule, so the
   table errs toward fewer locked settings.
-- ``eye.txt``: the peak-distortion inner opening at the slicer input. At each
-  instant the cursor is the best one, every other sample of the victim pulse
-  subtracts its magnitude, and every sample of each neighbour's pulse does the
-  same.
+- ``eye.txt``: the peak-distortion inner opening at the slicer input, as the
+  slicer sees it through its sampling function (below). At each instant the
+  cursor is the best one, every other sample of the victim pulse subtracts its
+  magnitude, and every sample of each neighbour's pulse does the same.
 - ``params.txt``: ``noise_uv``, ``sensitivity_uv``, ``relock_ns`` (the longest
   relock seen, bounded by the 10 ns dwell) and ``corner``, then
   ``aperture_ps``, ``sampling_centroid_ps``, ``sampling_area``,
@@ -120,7 +126,7 @@ The residual offset is the worst slicer's threshold at its trained trim code.
 The sensitivity is the overdrive that regenerates to 0.8 vdd of output split
 within 0.7 ns, extrapolated as t = t0 + tau ln(1/v) from the slowest slicer's
 times at 2 and 20 mV, plus Q times the input noise. The regeneration part is
-well under 1 uV at every corner, so the noise term sets it.
+32 uV or less at every corner, so the noise term sets it.
 
 The input noise of a decision (``noise_uv`` = 600) is assumed, not simulated.
 ngspice's devices are silent in transient, and a ``.noise`` run does not give
@@ -131,8 +137,8 @@ The slicer's sampling function comes from the slicer timing run. Slicer k sits
 at times stepped by 10 ps from -40 to +260 ps about its clock edge. The pulse
 flips slicer k where the sampling function exceeds 2, 3, 5 or 8 per ns, so the
 four flip windows stack into the function. Its area should be 1
-(``sampling_area`` is 0.90 at typical, 1.02 at slow and 0.87 at fast). ``aperture_ps`` is the
-widest window (the function above 1/UI), which is the window over which a
+(``sampling_area`` is 0.90 at typical, 1.02 at slow and 0.87 at fast).
+``aperture_ps`` is the widest window (the function above 1/UI), which is the window over which a
 narrow pulse changes a decision. At slow that window runs past +260 ps and
 ``aperture_cut`` is 1, so the figure is a floor.
 
