@@ -29,10 +29,11 @@ offsets         ``slicer_cal`` bisection at codes 0, 8, 16, 24, 31,    threshold
                 32, 40, 48, 56 and 63 of all four slicers
 trims           ten ``clk_buf`` at codes 0, 32, 64, 96, 127, 128,      added delay against code
                 160, 192, 224 and 255, each loaded by a slicer
-slicer_timing   four slicers behind their muxes and own ``clk_buf``    aperture, resolution time at
-                on quadrature clocks, ``vref`` network of rx.sp        2 and 20 mV
-drift           free-running ring and ``clk_buf`` at vdd -5 %, vdd,    MHz/C, MHz/V, MHz a code,
-                +5 %, and at a second temperature 20 C away            ps/C and ps/V of the buffer
+slicer_timing   four slicers behind their muxes and own ``clk_buf``    sampling function, aperture,
+                on quadrature clocks, ``vref`` network of rx.sp        resolution time at 2 and 20 mV
+drift           free-running ring driving its ``clk_buf`` and a        MHz/C, MHz/V, MHz a code,
+                slicer, at vdd -5 %, vdd, +5 %, and at a second        ps/C and ps/V of the buffer
+                temperature 20 C away
 phase_sweep     forwarded clock through its driver and line, the       lock state, ring MHz and the
                 whole receiver clock path with the slicers as load;    four slicer clock phases at
                 every eighth detune code of each phase_sel, 10 ns      every eighth code
@@ -50,6 +51,11 @@ exceptions:
 - In the phase sweep and the jitter run, ``rx_demux`` and ``clk_div2`` are left
   off the slicer clocks. With them the sweep costs 3.5 CPU s a simulated ns
   against 2.5, so their clock-pin load is missing.
+- The offsets come from the deck of ``bench/slicer_cal.tcl``, with an ideal
+  ``vref`` and all four slicer clocks on one edge.
+- The trim buffers are fed from one 60 ps bench edge through 50 ohm. From that
+  edge ``clk_buf`` takes 1.47 ns at code 128 and typical, against 1.04 ns when
+  the ring drives it, so only the differences between codes are used.
 
 Tables
 ------
@@ -70,18 +76,18 @@ record a line). We fill them as follows.
   the ring relocks in 4 to 9 ns, so each sampled code is judged by the limit of
   its settling. The phases of each clock are averaged over pairs of edges
   (alternate periods differ by the duty-cycle residue), and the pair averages
-  must settle geometrically (or move less than 3 ps at the last step) for the
-  code to count as locked (state 0), with that limit as its phase. A period of
+  must settle geometrically (or move less than 3 ps at the last step, or less
+  than 6 ps at each of the last three) for the code to count as locked (state 0), with that limit as its phase. A period of
   4, 1, 3, 4/3 or 6 ns is another ratio (state 2), fewer than three edges is
   stopped (state 3), and anything else is free-running. Phases of codes between
   two locked samples are interpolated on the 2 ns circle. A code between a
   locked and an unlocked sample takes the state of the nearer one. A code whose
   ring is still far from settled after 10 ns is not locked by this rule, so the
   table errs toward fewer locked settings.
-- ``eye.txt``: the peak-distortion inner opening at the slicer input. At each
-  instant the cursor is the best one, every other sample of the victim pulse
-  subtracts its magnitude, and every sample of each neighbour's pulse does the
-  same.
+- ``eye.txt``: the peak-distortion inner opening at the slicer input, as the
+  slicer sees it through its sampling function (below). At each instant the
+  cursor is the best one, every other sample of the victim pulse subtracts its
+  magnitude, and every sample of each neighbour's pulse does the same.
 - ``params.txt``: ``noise_uv``, ``sensitivity_uv``, ``relock_ns`` (the longest
   relock seen, bounded by the 10 ns dwell) and ``corner``, then
   ``aperture_ps``, ``sampling_centroid_ps``, ``sampling_area``,
@@ -120,7 +126,7 @@ The residual offset is the worst slicer's threshold at its trained trim code.
 The sensitivity is the overdrive that regenerates to 0.8 vdd of output split
 within 0.7 ns, extrapolated as t = t0 + tau ln(1/v) from the slowest slicer's
 times at 2 and 20 mV, plus Q times the input noise. The regeneration part is
-well under 1 uV at every corner, so the noise term sets it.
+32 uV or less at every corner, so the noise term sets it.
 
 The input noise of a decision (``noise_uv`` = 600) is assumed, not simulated.
 ngspice's devices are silent in transient, and a ``.noise`` run does not give
@@ -131,8 +137,8 @@ The slicer's sampling function comes from the slicer timing run. Slicer k sits
 at times stepped by 10 ps from -40 to +260 ps about its clock edge. The pulse
 flips slicer k where the sampling function exceeds 2, 3, 5 or 8 per ns, so the
 four flip windows stack into the function. Its area should be 1
-(``sampling_area`` is 0.90 at typical and 1.02 at slow). ``aperture_ps`` is the
-widest window (the function above 1/UI), which is the window over which a
+(``sampling_area`` is 0.90 at typical, 1.02 at slow and 0.87 at fast).
+``aperture_ps`` is the widest window (the function above 1/UI), which is the window over which a
 narrow pulse changes a decision. At slow that window runs past +260 ps and
 ``aperture_cut`` is 1, so the figure is a floor.
 
@@ -187,17 +193,19 @@ Interfaces
 Tcl, in ``bench/blocks.tcl`` (sourced after ``measure.tcl``, ``spice_run.tcl``
 and ``lane_codes.tcl``):
 
-====================================================  ==================================================
-Procedure                                             Does
-====================================================  ==================================================
-``blocks::run dir header cells timing inputs``        every block run above except jitter; writes the
-                                                      model's inputs into ``inputs``; returns CPU s
-``blocks::jitter dir header cells timing codes        step and sine run at ``codes`` (a dict with
-inputs``                                              ``phase_sel``, ``detune``, ``clk_trim0..3``);
-                                                      writes ``jitter.*`` into ``inputs``; returns CPU s
-``blocks::write_bits path victim a b start stop``     the lane's three bit lists and its eye window (s)
-                                                      for ``lane_eye``
-====================================================  ==================================================
+========================================================  ============================================
+Procedure                                                 Does
+========================================================  ============================================
+``blocks::run dir header cells timing inputs``            every block run above except jitter; writes
+                                                          the model's inputs into ``inputs``; returns
+                                                          CPU s
+``blocks::jitter dir header cells timing codes inputs``   step and sine run at ``codes`` (a dict with
+                                                          ``phase_sel``, ``detune``,
+                                                          ``clk_trim0..3``); writes ``jitter.*`` into
+                                                          ``inputs``; returns CPU s
+``blocks::write_bits path victim a b start stop``         the lane's three bit lists and its eye
+                                                          window (s) for ``lane_eye``
+========================================================  ============================================
 
 ``timing`` is the dict of ``bench/lane.tcl`` (``vdd``, ``vtt``,
 ``tx_clk_delay``, ``tx_ck_delay``, ``tx_data_delay``), and may hold ``vref``.
@@ -248,53 +256,57 @@ training.
 ==========================  ========  ========  ========
 Figure                      typ       slow      fast
 ==========================  ========  ========  ========
-codes (phase_sel, detune)   3, 69     2, 104    FAST_CODES
-``width_ui``                0.022     -0.020    FAST_WIDTH
-``width_without_step_ui``   0.584     0.610     FAST_NOSTEP
-``tracking_mhz``            209       >250      FAST_TRACK
-``opening_ui``              0.976     0.977     FAST_OPEN
+codes (phase_sel, detune)   3, 69     2, 104    1, 45
+``width_ui``                0.022     -0.020    0.030
+``width_without_step_ui``   0.584     0.610     0.562
+``tracking_mhz``            209       >250      149
+``opening_ui``              0.976     0.977     0.978
 ``rj_ui``                   0.281     0.281     0.281
-``correlated_ui``           0.076     0.042     FAST_CORR
-``half_step_ui``            0.562     0.631     FAST_STEP
-``skew_ui``                 0.004     0.007     FAST_SKEW
-``duty_ui``                 0.025     0.025     FAST_DUTY
-``aperture_ui``             0.006     0.012     FAST_APUI
-``aperture_ps`` (window)    190       >260      FAST_APPS
-``eye_mv`` at the slicer    434       411       FAST_EYE
-``offset_residual_mv``      0.75      0.11      FAST_OFF
-``sensitivity_mv``          4.22      4.25      FAST_SENS
-``clock_delay_ns``          4.53      4.40      FAST_DELAY
-``mismatch_ui``             7.5       8.8       FAST_MISM
-``correlated_lane_ui``      0.107     0.087     FAST_LANE
-``clk_buf_mid_ps``          1036      1425      FAST_BUF
-``clk_buf_ps_per_c``        0.33      0.53      FAST_BUFC
-``clock_ps_per_c``          -2.8      0.44      FAST_CLKC
-``clock_ps_per_v``          -2628     -2562     FAST_CLKV
-``drift_c``                 52        347       FAST_DRC
-``drift_mv``                56        60        FAST_DRV
-CPU s (blocks + jitter)     2398      2236      FAST_CPU
+``correlated_ui``           0.076     0.042     0.113
+``half_step_ui``            0.562     0.631     0.533
+``skew_ui``                 0.004     0.007     0.004
+``duty_ui``                 0.025     0.025     0.014
+``aperture_ui``             0.006     0.012     0.003
+``aperture_ps`` (window)    190       >260      140
+``eye_mv`` at the slicer    434       411       457
+``offset_residual_mv``      0.75      0.11      0.28
+``sensitivity_mv``          4.22      4.25      4.22
+``clock_delay_ns``          4.53      4.40      2.21
+``mismatch_ui``             7.5       8.8       2.3
+``correlated_lane_ui``      0.107     0.087     0.079
+``clk_buf_mid_ps``          1036      1425      758
+``clk_buf_ps_per_c``        0.33      0.53      1.07
+``clock_ps_per_c``          -2.7      0.35      -7.9
+``clock_ps_per_v``          -2603     -2749     -3309
+``drift_c``                 54        439       18
+``drift_mv``                56        55        42
+CPU s (blocks + jitter)     2398      2236      2769
 ==========================  ========  ========  ========
 
 What the figures say:
 
 - The eye itself is nearly square (``opening_ui`` 0.98). The row fails on the
   phase-step term, because the locked phases of slicer 0's clock leave a gap
-  of 562 ps at typical and 631 ps at slow. Part of the gap is the ring's known
+  of 562 ps at typical, 631 ps at slow and 533 ps at fast. Part of the gap is the ring's known
   phase jumps near zero detune, and part is the sweep's 10 ns dwell, which
   counts a slowly settling code as unlocked.
 - The ring tracks the forwarded clock within one or two injections. The
-  tracking bandwidth is 209 MHz at typical and above the 250 MHz that a 2 ns
-  sample can show at slow, against the 100 MHz of fbit/4L.
+  tracking bandwidth is 209 MHz at typical, 149 MHz at fast and above the
+  250 MHz that a 2 ns sample can show at slow, against the 100 MHz of
+  fbit/4L. The 100 MHz sine agrees with the step within 4 % at typical and
+  3 % at slow, but not at fast (24 %), where the step's gain at 100 MHz is
+  1.19.
 - The forwarded clock's jitter reaches slicer 0 4.5 ns after the pad at
-  typical and 4.4 ns at slow. Less the ring's own lag, that is 3.8 ns (7.5 UI)
-  and 4.4 ns (8.8 UI) of clock-to-data mismatch, against the 5 UI that the
+  typical, 4.4 ns at slow and 2.2 ns at fast. Less the ring's own lag, that is
+  7.5, 8.8 and 2.3 UI of clock-to-data mismatch, against the 5 UI that the
   specification assumes. ``clk_buf`` alone gives 1.04 ns at typical
   when the ring drives it, against 1.47 ns from a 60 ps bench edge.
-- The sampling point moves by about 2.6 ps for each 1 mV of supply, mostly
-  through ``clk_buf``, so a supply step of about 55 mV uses the margin, while
-  temperature takes 52 C at typical.
+- The sampling point moves by 2.6 to 3.3 ps for each 1 mV of supply, mostly
+  through ``clk_buf``, so a supply step of 42 to 56 mV uses the margin. A
+  temperature step of 54 C does at typical and 18 C at fast, which sets the
+  recentre interval.
 
 The model's pad eye of the lane's own bit streams (``lane_eye`` with the
-streams of ``bench/lane.tcl``, a 100 to 182 ns window) is 456.7 mV at typical
-and 435.3 mV at slow, against 443.2 and 416.3 mV on the transistor lane of the
-last sign-off run, 3.0 % and 4.6 % apart.
+streams of ``bench/lane.tcl``, a 100 to 182 ns window) is 456.7 mV at typical,
+435.3 mV at slow and 469.8 mV at fast, against 443.2, 416.3 and 464.9 mV on the
+transistor lane of the last sign-off run, 3.0 %, 4.6 % and 1.1 % apart.
