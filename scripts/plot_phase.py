@@ -39,12 +39,11 @@ def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else RUN
     text = run.read_text()
     zero = figure_value(text, "zero_code")
-    per_code = figure_value(text, "mhz_per_code")
     curves = read_curves(text)
 
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=80)
     for sel, points in sorted(curves.items()):
-        detune = [(code - zero) * per_code for code, _ in points]
+        detune = [code - zero for code, _ in points]
         phase = [value for _, value in points]
         # break the line where it wraps around the period
         start = 0
@@ -53,10 +52,10 @@ def main():
                 axes.plot(detune[start:index], phase[start:index], color=f"C{sel}", linewidth=1.0,
                           label=f"phase_sel {sel}" if start == 0 else None)
                 start = index
-    axes.set_xlabel("detune from the zero-detune code (MHz)")
+    axes.set_xlabel("detune code, from the zero-detune code")
     axes.set_ylabel("slicer 0 clock after pad edge (ps)")
     axes.set_ylim(0, PERIOD_PS)
-    axes.set_title("Locked phase against detune, typical corner, schematic")
+    axes.set_title("Locked phase against detune, typ, schematic")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()

@@ -55,3 +55,12 @@ Because each pulse now sets the ring almost completely, the ring also copies
 the timing difference between the pulses after rising and falling pad edges.
 Slicer 0's clock alternates by about 10 ps from one ring period to the next at
 typical, where the first ring averaged part of it.
+
+The same strength pins the edge of the pulled node to the pulse, and detune
+moves mainly the other edge. Where slicer 0's clock comes from a pinned edge,
+its phase hardly moves. Bench ``ilo_phase`` at typical found no jump on any
+injection point, but a coverage of 136, 82 and 14 degrees for phase_sel 0, 1
+and 2 over the whole code range, so the four points do not close the circle.
+This is not fixed. The injection has to leave both edges free to move (weaker
+injection with the flat zone kept out, or injection spread over both edges of
+the pair) before the phase step row can be met.
