@@ -56,9 +56,13 @@ the timing difference between the pulses after rising and falling pad edges.
 Slicer 0's clock alternates by about 10 ps from one ring period to the next at
 typical, where the first ring averaged part of it.
 
-The same strength pins the edge of the pulled node to the pulse, and detune
-moves mainly the other edge. Where slicer 0's clock comes from a pinned edge,
-its phase hardly moves. Bench ``ilo_phase`` at typical found no jump on any
+The same strength pins one edge of the pulled node to the pulse. The node is
+held low to the end of the pulse and rises right after it, and detune moves
+mainly its falling edge, so the duty cycle takes up the detune. A tune ramp on
+the ring alone with pulses on p2 (hand-made deck, typical, 12 to 38 uA) moved
+the falling edge of ph0 by 720 ps and its rising edge by 240 ps, most of that
+below 18 uA. Slicers sample on the rising edge, so where slicer 0's clock comes
+from a pinned edge its phase hardly moves. Bench ``ilo_phase`` at typical found no jump on any
 injection point, but a coverage of 136, 82 and 14 degrees for phase_sel 0, 1
 and 2 over the whole code range, so the four points do not close the circle.
 This is not fixed. The injection has to leave both edges free to move (weaker
