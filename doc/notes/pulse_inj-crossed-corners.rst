@@ -37,28 +37,37 @@ Results
 -------
 
 Schematic, ``clk_front`` bench, 600 mVpp at the pad, shortest and longest of
-the twenty pulses measured on p2.
+the twenty pulses measured on p2. The 300 mVpp pad gives the same widths
+within 0.1 ps.
 
-============================  ============  ============
-Point                         width_min_ps  width_max_ps
-============================  ============  ============
-typ                           132.0         132.6
-slow                          see runs      see runs
-fast                          see runs      see runs
-============================  ============  ============
+=================================  =====  =====  ==========  ==========
+Point                              min    max    edge rise   edge fall
+=================================  =====  =====  ==========  ==========
+typ                                127.1  127.7  54 ps       51 ps
+slow                               155.3  155.7  73 ps       71 ps
+fast                               105.8  106.2  40 ps       39 ps
+ss, 1.14 V, -40 C, wcs             172.5  172.7  66 ps       60 ps
+ff, 1.14 V, 105 C, bcs             110.5  111.5  51 ps       55 ps
+ss, 1.14 V, 105 C, bcs             119.5  120.5  69 ps       72 ps
+ff, 1.26 V, -40 C, wcs             123.8  124.1  40 ps       40 ps
+ss, 1.14 V, -40 C, bcs             144.2  144.7  66 ps       59 ps
+ff, 1.14 V, -40 C, bcs             116.6  117.1  46 ps       45 ps
+ff, 1.14 V, 105 C, wcs             131.3  132.0  51 ps       55 ps
+=================================  =====  =====  ==========  ==========
 
-The figures at the four crossings are in ``runs/crossed_clk_front.txt``. The
-prototype of the same sizes gave 132 (typ), 163 (slow), 109 (fast), 178 (ss,
--40 C), 117 (ff, 1.14 V, 105 C), 132 (ss, bcs), 127 (ff, wcs), 151 (ss, -40 C,
-bcs) and 136 ps (ff, 1.14 V, 105 C, wcs).
+Every point gives one pulse per clock edge on p2 only (pulse spacing within
+10 ps of 2 ns, unselected outputs under 22 mV). The output edges are slower
+than before (49 and 55 ps at slow then), because each output is now a NOR
+with a two-high pMOS stack.
 
-The width moves the ring's lock range. With the pulses about 20 % shorter at
-typical than before (183 ps), the lock range of the ring bench has to be
+The width moves the ring's lock range. The pulses are about 30 % shorter at
+typical than before (183 ps), so the lock range of the ring bench has to be
 measured again.
 
 Run
 ---
 
-Hand-written prototype decks outside the repository at every point above,
-then ``signoff sim signoff/becil.toml clk_front`` at typ, slow and fast and
-``make crossed-clk_front``.
+Hand-written prototype decks outside the repository, then
+``signoff sim signoff/becil.toml clk_front`` at typ, slow and fast
+(``runs/clk_front_*.txt``) and ``make crossed-clk_front``
+(``runs/crossed_clk_front.txt``).

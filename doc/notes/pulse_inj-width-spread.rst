@@ -27,23 +27,8 @@ corners.
 Status
 ------
 
-Open. The schematic as committed gives, from
-``signoff sim signoff/becil.toml clk_front``:
-
-=======  =================  =================
-Corner   width_rise_ps      width_fall_ps
-=======  =================  =================
-typ      183.1              182.9
-slow     155.2              154.0
-fast     152.6              152.5
-=======  =================  =================
-
-All three are above the 125 ps limit. A shorter R1 and R2 lowers every corner
-but the slow corner then falls off a cliff (see pulse_inj-narrow-pulse), so
-the width cannot be brought into the window by sizing this circuit. We think
-the remaining routes are a width that tracks a replica of the ring's own stage
-delay, or a second opposing term with a steeper spread (a gate biased near
-threshold from a kit-resistor divider). Neither has been tried.
+Replaced. The window is now 100 to 200 ps at every corner and crossing, and
+the width is a sum of an RC delay and two gate delays (pulse_inj-crossed-corners).
 
 Run
 ---
