@@ -56,14 +56,16 @@ proc blocks::clock_receiver {fh} {
     puts $fh "Xpulse clk sel0 sel1 p0 p1 p2 p3 vdd_rx 0 pulse_inj"
     puts $fh "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd_rx 0 ilo"
     puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 tune vdd_rx 0 ilo_dac"
-    set k 0
-    foreach phase {0 90 180 270} {
-        puts $fh "Xbuf$k ph$phase c${k}t0 c${k}t1 c${k}t2 c${k}t3 c${k}t4 c${k}t5 c${k}t6 c${k}t7 ck$k vdd_rx 0 clk_buf"
-        puts $fh "Xw_ck$k ck$k 0 cparasitic C=6f"
-        puts $fh "Xslice$k vref vref ck$k 0 0 0 0 0 vdd_rx op$k on$k vdd_rx 0 slicer"
-        puts $fh "Xlatch$k op$k on$k q$k qb$k vdd_rx 0 sr_latch"
-        puts $fh "Xw_q$k q$k 0 cparasitic C=3f"
-        incr k
+    puts $fh "Xbuf0 ph0 c0t0 c0t1 c0t2 c0t3 c0t4 c0t5 c0t6 c0t7 ck0 vdd_rx 0 clk_buf"
+    puts $fh "Xw_ck0 ck0 0 cparasitic C=6f"
+    puts $fh "Xslice0 vref vref ck0 0 0 0 0 0 vdd_rx op0 on0 vdd_rx 0 slicer"
+    puts $fh "Xlatch0 op0 on0 q0 qb0 vdd_rx 0 sr_latch"
+    puts $fh "Xw_q0 q0 0 cparasitic C=3f"
+    # the other three phases drive the first stage of their buffers only
+    foreach phase {90 180 270} {
+        puts $fh "Xfirst_p$phase first$phase ph$phase vdd_rx vdd_rx sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u"
+        puts $fh "Xfirst_n$phase first$phase ph$phase 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+        puts $fh "Xw_first$phase first$phase 0 cparasitic C=4f"
     }
 }
 
@@ -245,7 +247,9 @@ proc blocks::mean_delay {path out vdd} {
 # Slicer k's input sits deficit k below its threshold at code 32, and in each
 # aperture cycle a 1 mV ns pulse arrives at a stepped time from the clock edge,
 # so slicer k flips where its sampling function exceeds deficit / (1 mV ns).
-# The last two cycles hold 2 and 20 mV of overdrive.
+# The last two cycles hold 5 and 20 mV of overdrive. The thresholds come from
+# the offset deck, whose pad path differs from this one by up to 3 mV, so the
+# smaller overdrive is 5 mV rather than 2.
 proc blocks::slicer_timing {dir header cells timing inputs thresholds buffer_delay} {
     variable period
     variable ui
@@ -296,7 +300,7 @@ proc blocks::slicer_timing {dir header cells timing inputs thresholds buffer_del
                 }
                 lappend schedule $k $j aperture [lindex $arrivals $index] $deficit
             } elseif {$index >= [llength $arrivals]} {
-                set overdrive [expr {$index == [llength $arrivals] ? 2.0 : 20.0}]
+                set overdrive [expr {$index == [llength $arrivals] ? 5.0 : 20.0}]
                 set next [expr {$base + $overdrive * 1e-3}]
                 set change [expr {$edge - $period / 2}]
                 lappend points [format %.5e [expr {$change - 25e-12}]] [format %.6f $level] \
@@ -373,7 +377,7 @@ proc blocks::phase_sweep {dir header cells timing inputs} {
         }
     }
     clock_receiver $fh
-    control $fh $tstop 0 phase_sweep.txt {v(rx_pad_c) v(ck0) v(ck1) v(ck2) v(ck3)}
+    control $fh $tstop 0 phase_sweep.txt {v(rx_pad_c) v(ph0) v(ph90) v(ph180) v(ph270) v(ck0)}
     close $fh
     set cpu [spice::run $dir phase_sweep.sp]
     file copy -force [file join $dir phase_sweep.txt] [file join $inputs phase_sweep.txt]

@@ -30,7 +30,7 @@ offsets         ``slicer_cal`` bisection at codes 0, 8, 16, 24, 31,    threshold
 trims           ten ``clk_buf`` at codes 0, 32, 64, 96, 127, 128,      added delay against code
                 160, 192, 224 and 255, each loaded by a slicer
 slicer_timing   four slicers behind their muxes and own ``clk_buf``    sampling function, aperture,
-                on quadrature clocks, ``vref`` network of rx.sp        resolution time at 2 and 20 mV
+                on quadrature clocks, ``vref`` network of rx.sp        resolution time at 5 and 20 mV
 drift           free-running ring driving its ``clk_buf`` and a        MHz/C, MHz/V, MHz a code,
                 slicer, at vdd -5 %, vdd, +5 %, and at a second        ps/C and ps/V of the buffer
                 temperature 20 C away
@@ -125,7 +125,7 @@ Term                     Definition
 The residual offset is the worst slicer's threshold at its trained trim code.
 The sensitivity is the overdrive that regenerates to 0.8 vdd of output split
 within 0.7 ns, extrapolated as t = t0 + tau ln(1/v) from the slowest slicer's
-times at 2 and 20 mV, plus Q times the input noise. The regeneration part is
+times at 5 and 20 mV, plus Q times the input noise. The regeneration part is
 32 uV or less at every corner, so the noise term sets it.
 
 The input noise of a decision (``noise_uv`` = 600) is assumed, not simulated.

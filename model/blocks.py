@@ -189,11 +189,13 @@ def sweep_points(inputs, vdd, vtt, window=10000.0):
     """Measured sweep points: {(sel, code): (state, mhz, [t0..t3])} and the
     relock times (ns) after each change of code within a phase_sel."""
     inputs = Path(inputs)
-    table = read_wrdata(inputs / "phase_sweep.txt", ("v(rx_pad_c)", "v(ck0)", "v(ck1)", "v(ck2)", "v(ck3)"))
+    names = ("v(rx_pad_c)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(ck0)")
+    table = read_wrdata(inputs / "phase_sweep.txt", names)
     schedule = read_rows(inputs / "phase_sweep.schedule", (int, int, float, float))
     t = _ps(table)
     references = crossings(t, table["v(rx_pad_c)"], vtt, "rise")
-    edges = [crossings(t, table[f"v(ck{k})"], vdd / 2, "rise") for k in range(4)]
+    ring = [crossings(t, table[f"v(ph{90 * k})"], vdd / 2, "rise") for k in range(4)]
+    edges = buffered_edges(ring, crossings(t, table["v(ck0)"], vdd / 2, "rise"))
     points = {}
     relock = []
     previous = None
@@ -204,6 +206,21 @@ def sweep_points(inputs, vdd, vtt, window=10000.0):
             relock.append(settling_time(edges[0], references, start, stop, times[0]))
         previous = (sel, code)
     return points, relock
+
+
+def buffered_edges(ring, clock0):
+    """Slicer clock edges from the ring's four phases. Only slicer 0's buffer is
+    simulated whole, so every phase takes its delay (ck0 against the ph0 edge
+    before it), interpolated in time."""
+    pairs = []
+    for edge in clock0:
+        before = ring[0][ring[0] < edge]
+        if before.size and edge - before[-1] < PERIOD_PS:
+            pairs.append((edge, edge - before[-1]))
+    if len(pairs) < 2:
+        raise InputError("phase sweep: slicer 0's clock has no edges after ph0")
+    at, delay = np.array(pairs).T
+    return [clock0] + [edges + np.interp(edges, at, delay) for edges in ring[1:]]
 
 
 def settling_time(edges, references, start, stop, final, tolerance=2.0):

@@ -311,3 +311,32 @@ def test_committed_tables_keep_the_contract():
         assert contract["params"]["corner"] == folder.name.split("_", 1)[1]
         assert any(row[2] == 0 for row in contract["phase"])
         assert contract["trim"][128] == 0.0
+
+
+# BUFFERED EDGES
+def test_buffered_edges_take_slicer_0_delay():
+    ring = [np.arange(10) * 2000.0 + 500.0 * k for k in range(4)]
+    clock0 = ring[0] + 1040.0
+    edges = blocks.buffered_edges(ring, clock0)
+    assert np.allclose(edges[0], clock0)
+    for k in (1, 2, 3):
+        assert np.allclose(edges[k], ring[k] + 1040.0)
+
+
+def test_buffered_edges_follow_a_changing_delay():
+    ring = [np.arange(10) * 2000.0 + 500.0 * k for k in range(4)]
+    delay = 1000.0 + 2.0 * np.arange(10)
+    clock0 = ring[0] + delay
+    edges = blocks.buffered_edges(ring, clock0)
+    # ph90 lies a quarter period after ph0, so it takes the delay a quarter period on
+    index = np.arange(1, 9)
+    expected = ring[1][index] + 1000.0 + 2.0 * (ring[1][index] - 1000.0) / 2002.0
+    assert np.allclose(edges[1][index], expected)
+    assert np.all(edges[1][index] > ring[1][index] + delay[index - 1])
+    assert np.all(edges[1][index] < ring[1][index] + delay[index])
+
+
+def test_buffered_edges_without_clock_fail():
+    ring = [np.arange(10) * 2000.0 + 500.0 * k for k in range(4)]
+    with pytest.raises(blocks.InputError):
+        blocks.buffered_edges(ring, np.array([]))
