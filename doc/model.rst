@@ -35,9 +35,9 @@ drift           free-running ring driving its ``clk_buf`` and a        MHz/C, MH
                 slicer, at vdd -5 %, vdd, +5 %, and at a second        ps/C and ps/V of the buffer
                 temperature 20 C away
 phase_sweep     forwarded clock through its driver and line, the       lock state, ring MHz and the
-                whole receiver clock path with the slicers as load;    four slicer clock phases at
-                every eighth detune code of each phase_sel, 10 ns      every eighth code
-                each, after 100 ns of settling
+                receiver clock path with slicer 0's buffer, slicer     four slicer clock phases at
+                and latch whole; every eighth detune code of each      every eighth code
+                phase_sel, 10 ns each, after 40 ns of settling
 jitter          as phase_sweep at the trained codes; the forwarded     step response and one sine
                 clock steps by 20 ps, then carries a 20 ps, 100 MHz    of slicer 0's clock phase
                 sine
@@ -48,11 +48,14 @@ exceptions:
 
 - In the pulse run the slicer clocks are held low, so the slicer input is the
   precharged pair's gate load and no kickback reaches the pulse.
-- In the phase sweep and the jitter run, ``rx_demux`` and ``clk_div2`` are left
-  off the slicer clocks. With them the sweep costs 3.5 CPU s a simulated ns
-  against 2.5, so their clock-pin load is missing.
-- The offsets come from the deck of ``bench/slicer_cal.tcl``, with an ideal
-  ``vref`` and all four slicer clocks on one edge.
+- In the phase sweep and the jitter run only slicer 0's ``clk_buf``, slicer and
+  latch are whole. The other three ring phases drive the first stage of their
+  buffers, and their slicer clocks are taken as the ring's edges plus slicer 0's
+  buffer delay at that instant. ``rx_demux`` and ``clk_div2`` are left off. With
+  the whole clock path the sweep cost 2.5 to 3.5 CPU s a simulated ns, against
+  0.77 now (575 CPU s for the 750 ns sweep at typ).
+- The offsets come from the deck of ``bench/slicer_cal.tcl``, which has the
+  receiver's ``vref`` network, quadrature clocks and the pad path.
 - The trim buffers are fed from one 60 ps bench edge through 50 ohm. From that
   edge ``clk_buf`` takes 1.47 ns at code 128 and typical, against 1.04 ns when
   the ring drives it, so only the differences between codes are used.
