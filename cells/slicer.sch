@@ -109,23 +109,6 @@ C {lab_pin.sym} 4020 -770 2 0 {name=l43 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 4020 -800 2 0 {name=l44 sig_type=std_logic lab=VDD}
 T {Matches M10} 3940 -750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -800 0 0 {name=M50 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 4420 -830 2 0 {name=l901 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 4380 -800 0 0 {name=l902 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 4420 -770 2 0 {name=l903 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 4420 -800 2 0 {name=l904 sig_type=std_logic lab=VSS}
-T {Regeneration path that bypasses the
-pair. The pair runs below threshold at
-ss and -40 C, and xp then falls through
-M50 as soon as outn leads} 4340 -750 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -800 0 0 {name=M51 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 4820 -830 2 0 {name=l905 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 4780 -800 0 0 {name=l906 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 4820 -770 2 0 {name=l907 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 4820 -800 2 0 {name=l908 sig_type=std_logic lab=VSS}
-T {Matches M50} 4740 -750 0 0 0.2 0.2 {}
-
 T {TRIM BIT DRIVERS} -40 -600 0 0 0.4 0.4 {}
 T {Each driver is scaled with the weight of the group it feeds, so every
 unit capacitor sees the same driver resistance and the weights stay binary
@@ -308,109 +291,109 @@ xn those of the clear bits. A fixed off-unit on xp and fixed on-units on xn
 set the centre (M42, M49). A larger load on xp raises the
 threshold, about 1.7 mV a code at typical. Groups are drawn as fingers of one
 device, not as multiples, so the kit gives each group its own width spread.} -40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M36 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M36 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 370 2 0 {name=l141 sig_type=std_logic lab=b0}
 C {lab_pin.sym} -20 400 0 0 {name=l142 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 430 2 0 {name=l143 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 400 2 0 {name=l144 sig_type=std_logic lab=VSS}
-T {Unit; 0.2 um length sets the
-LSB near 1.9 mV with M50 and M51} -60 450 0 0 0.2 0.2 {}
+T {Unit; 0.28 um length sets
+the LSB near 1.7 mV} -60 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M37 l=0.2u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.057p ps=1.96u pd=1.06u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M37 l=0.3u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.057p ps=1.96u pd=1.06u}
 C {lab_pin.sym} 420 370 2 0 {name=l145 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 380 400 0 0 {name=l146 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 420 430 2 0 {name=l147 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 420 400 2 0 {name=l148 sig_type=std_logic lab=VSS}
 T {Two units} 340 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M38 l=0.2u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.159p ad=0.114p ps=3.02u pd=2.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M38 l=0.3u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.159p ad=0.114p ps=3.02u pd=2.12u}
 C {lab_pin.sym} 820 370 2 0 {name=l149 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 780 400 0 0 {name=l150 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 820 430 2 0 {name=l151 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 820 400 2 0 {name=l152 sig_type=std_logic lab=VSS}
 T {Four units} 740 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M39 l=0.2u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.273p ad=0.228p ps=5.14u pd=4.24u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M39 l=0.3u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.273p ad=0.228p ps=5.14u pd=4.24u}
 C {lab_pin.sym} 1220 370 2 0 {name=l153 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1180 400 0 0 {name=l154 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1220 430 2 0 {name=l155 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1220 400 2 0 {name=l156 sig_type=std_logic lab=VSS}
 T {Eight units} 1140 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M40 l=0.2u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.501p ad=0.456p ps=9.38u pd=8.48u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M40 l=0.3u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.501p ad=0.456p ps=9.38u pd=8.48u}
 C {lab_pin.sym} 1620 370 2 0 {name=l157 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 1580 400 0 0 {name=l158 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1620 430 2 0 {name=l159 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 1620 400 2 0 {name=l160 sig_type=std_logic lab=VSS}
 T {16 units} 1540 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M41 l=0.2u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.957p ad=0.912p ps=17.86u pd=16.96u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M41 l=0.3u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.957p ad=0.912p ps=17.86u pd=16.96u}
 C {lab_pin.sym} 2020 370 2 0 {name=l161 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 1980 400 0 0 {name=l162 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2020 430 2 0 {name=l163 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 2020 400 2 0 {name=l164 sig_type=std_logic lab=VSS}
 T {32 units} 1940 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M42 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M42 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2420 370 2 0 {name=l165 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 400 0 0 {name=l166 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2420 430 2 0 {name=l167 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 400 2 0 {name=l168 sig_type=std_logic lab=VSS}
 T {Always off; pairs with one unit of M49} 2340 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M43 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M43 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 670 2 0 {name=l169 sig_type=std_logic lab=p0}
 C {lab_pin.sym} -20 700 0 0 {name=l170 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 730 2 0 {name=l171 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 20 700 2 0 {name=l172 sig_type=std_logic lab=VSS}
 T {Mirror of M36} -60 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M44 l=0.2u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.057p ps=1.96u pd=1.06u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M44 l=0.3u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.057p ps=1.96u pd=1.06u}
 C {lab_pin.sym} 420 670 2 0 {name=l173 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 380 700 0 0 {name=l174 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 420 730 2 0 {name=l175 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 420 700 2 0 {name=l176 sig_type=std_logic lab=VSS}
 T {Two units} 340 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=M45 l=0.2u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.159p ad=0.114p ps=3.02u pd=2.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=M45 l=0.3u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.159p ad=0.114p ps=3.02u pd=2.12u}
 C {lab_pin.sym} 820 670 2 0 {name=l177 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 780 700 0 0 {name=l178 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 820 730 2 0 {name=l179 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 820 700 2 0 {name=l180 sig_type=std_logic lab=VSS}
 T {Four units} 740 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M46 l=0.2u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.273p ad=0.228p ps=5.14u pd=4.24u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M46 l=0.3u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.273p ad=0.228p ps=5.14u pd=4.24u}
 C {lab_pin.sym} 1220 670 2 0 {name=l181 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1180 700 0 0 {name=l182 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1220 730 2 0 {name=l183 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1220 700 2 0 {name=l184 sig_type=std_logic lab=VSS}
 T {Eight units} 1140 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=M47 l=0.2u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.501p ad=0.456p ps=9.38u pd=8.48u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=M47 l=0.3u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.501p ad=0.456p ps=9.38u pd=8.48u}
 C {lab_pin.sym} 1620 670 2 0 {name=l185 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 1580 700 0 0 {name=l186 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1620 730 2 0 {name=l187 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 1620 700 2 0 {name=l188 sig_type=std_logic lab=VSS}
 T {16 units} 1540 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=M48 l=0.2u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.957p ad=0.912p ps=17.86u pd=16.96u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=M48 l=0.3u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.957p ad=0.912p ps=17.86u pd=16.96u}
 C {lab_pin.sym} 2020 670 2 0 {name=l189 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 1980 700 0 0 {name=l190 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2020 730 2 0 {name=l191 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 2020 700 2 0 {name=l192 sig_type=std_logic lab=VSS}
 T {32 units} 1940 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=M49 l=0.2u w=1.65u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.33p ad=0.33p ps=6.16u pd=6.16u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=M49 l=0.3u w=0.9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.18p ad=0.18p ps=3.36u pd=3.36u}
 C {lab_pin.sym} 2420 670 2 0 {name=l193 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 700 0 0 {name=l194 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2420 730 2 0 {name=l195 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 700 2 0 {name=l196 sig_type=std_logic lab=VSS}
-T {Always on, 11 units. One unit balances
-the off unit M42. The other 10 cancel the
-offset that the mux resistance on in (and
-none on ref) adds through kickback, so
-code 32 reads within 4 mV of zero at every
-corner and crossing.} 2340 750 0 0 0.2 0.2 {}
+T {Always on, 15 units. One unit balances
+the off unit M42. The other 14 cancel the
++14 mV that the mux resistance on in (and
+none on ref) adds through kickback, at every
+corner, so code 32 reads near zero in the
+receiver.} 2340 750 0 0 0.2 0.2 {}
 
 T {WIRE LOADS} -40 950 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}

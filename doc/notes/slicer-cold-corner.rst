@@ -6,63 +6,58 @@ At ss, 1.14 V and -40 C a 20 mV overdrive took 1.034 ns to full logic against
 work at mid-rail, where the cold ss devices have several times less overdrive
 than hot ones.
 
-Cause
------
+Calibration mux
+---------------
 
-The input pair runs below threshold at the cold point. In a StrongARM the
-regeneration current also flows through the pair, so both the integration
-and the regeneration slowed down. Widening the pair does not help for long,
-because the pair's drain capacitance dilutes the trim capacitors. A 36 um
-pair resolved in 0.65 ns but cut the trim reach at slow to -3.4 to +39.9 mV,
-and with the trim capacitors scaled to restore the reach the integrating
-nodes are as slow as before.
+The nMOS of each transmission gate is nearly off at the cold point, and the
+pMOS lost a further 0.1 V of drive to body effect, since its well sat at VDD
+and its source at 0.57 V. Both pMOS wells are now tied to vref and the pMOS is
+56 um. The pad never rises far enough above vref to open the well diode. The
+on resistance is 454 ohm at the cold point (9.5 ps with the 21 fF that the
+slicer input shows while it evaluates), 173 ohm at slow, 104 ohm at typical
+and 62 ohm at fast.
 
-In the mux the nMOS of each transmission gate is nearly off at the cold
-point, and the pMOS lost a further 0.1 V of drive to body effect, since its
-well sat at VDD and its source at 0.57 V.
+The lower resistance changed the kickback offset that the always-on trim
+units on xn cancel, so the trim was re-centred. The trim units are 0.30 um
+long instead of 0.28 um, and M49 is 6 units instead of 15. Nominal figures
+from ``slicer_offset``:
 
-Fix
----
+=========================  ========  ===============  =====
+Point                      raw (mV)  reach (mV)       LSB
+=========================  ========  ===============  =====
+typ                        1.5       -52.4 to 60.2    1.72
+slow                       2.1       -41.6 to 47.9    1.72
+fast                       1.6       -62.6 to 73.4    2.66
+ss, 1.14 V, -40 C, wcs     2.6       -25.5 to 31.3    0.94
+ff, 1.14 V, 105 C, bcs     2.6       -76.0 to 87.9    3.28
+=========================  ========  ===============  =====
 
-- M50 and M51 (0.6 um) connect xp and xn to the tail, gated by the opposite
-  outputs. They add the same current to both nodes while both outputs are
-  high, and once one output leads they pull its own integrating node down
-  without going through the pair. Their current does not depend on the input
-  common mode, so the gain is largest where the pair is weakest.
-- The extra current also raises the trim gain, most of all at the cold point,
-  so the trim units are 0.20 um long instead of 0.28 um.
-- The always-on unit on xn (M49) is 11 units instead of 15, to re-centre the
-  trim after the mux change below.
-- Both pMOS wells of rx_calmux are tied to vref, and the pMOS is 56 um. The
-  pad never rises far enough above vref to open the well diode.
+At the cold point the old trim reached only -24.9 to +35.7 mV too, so the
+reach there was short before this change. The LSB at ff, 1.14 V, 105 C was
+2.34 mV before it. With 12 mismatch samples the worst residual after trim is
+2.3 (slow), 2.7 (typ) and 3.7 mV (fast), and the largest step between
+neighbouring codes reaches 3.3 (slow) and 3.6 mV (fast) in single samples.
 
-Results
--------
+Resolution time
+---------------
 
-Schematic, nominal devices. Resolution time from ``slicer_speed``, trim reach
-and LSB from ``slicer_offset`` with no mismatch.
+The row is still missed at the cold point (1.005 ns). The input pair runs
+below threshold there, and in a StrongARM the regeneration current also
+flows through the pair. What we tried:
 
-=========================  ==========  ========  ================  =====
-Point                      resolve     mux       reach (mV)        LSB
-=========================  ==========  ========  ================  =====
-typ                        0.350 ns    104 ohm   -64.0 to 55.7     1.88
-slow                       0.491 ns    173 ohm   -50.2 to 44.3     1.88
-fast                       0.252 ns    62 ohm    -79.0 to 63.5     2.66
-ss, 1.14 V, -40 C, wcs     0.635 ns    454 ohm   -121.3 to 45.1    1.72
-ff, 1.14 V, 105 C, bcs     0.280 ns    65 ohm    -69.9 to 65.2     2.66
-=========================  ==========  ========  ================  =====
-
-The mux now gives 9.5 ps with the 21 fF that the slicer input shows while it
-evaluates at the cold point. The old trim reached only -24.9 to +35.7 mV
-there.
-
-With 12 mismatch samples the worst residual offset after trim is 3.4 mV at
-slow and 7.7 mV at fast, against 12 mV. The fast corner misses the 6 mV
-stretch, which it met at 3.7 mV without M50 and M51: the residual there
-follows the trim's step near code 36, not the mismatch. The largest step
-between neighbouring codes reaches 3.75 mV (slow) and 4.4 mV (fast) in single
-samples, above the 3 mV target, against 3.3 and 3.6 mV without M50 and M51.
-These are open.
+- Input pair 36 um and tail 28 um: 0.647 ns, but the trim reach at slow fell
+  to -3.4 to +39.9 mV, because the pair's drain capacitance dilutes the trim
+  capacitors. With the trim capacitors scaled to restore the reach, the
+  integrating nodes are as slow as with 14 um.
+- Input pair and tail 36 um: 0.643 ns, reach -2.3 to +39.8 mV, LSB 5.5 mV.
+- Two 0.6 um nMOS from xp and xn to the tail, gated by the opposite outputs,
+  so that regeneration bypasses the pair, with 0.20 um trim units and 11
+  always-on units: 0.635 ns at the cold point and a reach of at least
+  +-44 mV at every corner and crossing. The worst residual rose to 7.7 mV at
+  fast (stretch 6 mV missed) and the largest step to 4.4 mV, and in two
+  12-sample runs at typical ngspice ended without a message in one sample
+  each (``runs/slicer_offset_*_assist.txt``). We left it out until that crash
+  is understood.
 
 Latch
 -----
@@ -84,7 +79,7 @@ each data step 1 ns after a rising edge.
 Run
 ---
 
-Hand-written prototype decks outside the repository at every corner, then
+Hand-written prototype decks outside the repository, then
 ``signoff sim bench/crossed.toml slicer_speed`` and
 ``signoff sim bench/crossed.toml slicer_offset --samples 0`` at typ, slow,
 fast and the crossings, for each step above. Recorded runs:
