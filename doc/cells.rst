@@ -65,14 +65,18 @@ Receiver, clock
 =========  ===================================================================  ==============================================
 Cell       Ports                                                                Function
 =========  ===================================================================  ==============================================
-clk_amp    in out VDD VSS                                                       AC-coupled self-biased inverter amplifier
-                                                                                 for the 250 MHz forwarded clock
+clk_amp    in out VDD VSS                                                       AC-coupled inverter amplifier for the
+                                                                                 250 MHz forwarded clock, biased by a replica
+                                                                                 of its first stage
 pulse_inj  clk sel0 sel1 p0 p1 p2 p3 VDD VSS                                    one pulse per edge of clk (500 MHz), width
-                                                                                 from a kit rppd and MIM delay, routed to pK
-                                                                                 where K = 2 sel1 + sel0; others held low
-ilo        p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS                        two-stage differential ring, four injection
-                                                                                 devices; pK injects so that the ring locks
-                                                                                 with ph(90K) nearest the pulse
+                                                                                 from a kit rppd and MIM delay plus two gate
+                                                                                 delays, routed to pK where K = 2 sel1 + sel0;
+                                                                                 others held low
+ilo        p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS                        two-stage differential ring; each injection
+                                                                                 point pulls its node and the following node
+                                                                                 of the other stage down and the partner node
+                                                                                 up, so that the ring locks with ph(90K)
+                                                                                 nearest the pulse
 ilo_dac    d0 d1 d2 d3 d4 d5 d6 tune VDD VSS                                    7-bit current-steering detune DAC; a higher
                                                                                  code runs the ring faster
 clk_buf    in t0 t1 t2 t3 t4 t5 t6 t7 out VDD VSS                               clock buffer with 8-bit delay trim, code 128

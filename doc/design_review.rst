@@ -30,46 +30,54 @@ Findings
      - Bench ``ring`` at typ: largest deviation of the four buffered phases
        from a 500 ps grid, before and after trim, 75 / 0.7 ps at 0 degrees,
        140 / 0.5 ps at +22 degrees and 168 / 3.4 ps at +62 degrees
-       (schematic). The -45 degree code is not reached (listed). Bench
-       ``lane`` trims each slicer from its own clock phase.
+       (schematic, first ring; ``runs/ring_typ.txt`` is that ring's run and
+       was not repeated on the ring of the training work). Bench ``lane``
+       trims each slicer from the logic's clock-trim sweep.
    * - R2
      - A four-word FIFO drops words while the sweep moves ``rx_clk250``, and
        unlocked codes stall a word count until the lane times out.
      - critical
      - Eight-entry FIFO read from four entries on, scoring over a fixed
        window of word clocks, a time-out on every wait.
-     - Logic bench, not built yet (listed in ``signoff/pending``).
+     - Bench ``logic``: case ``fifo_phase_walk`` (16 steps over 4 ns,
+       170,000 words, none lost), cases ``stopped``, ``lock21`` and
+       ``fifo_slip``, and the reset test with every ``rx_clk250`` still
+       (``x_outputs`` 0).
    * - R3
      - The timing budget summed to exactly 0.75 UI and two terms were low,
        leaving 0.23 UI against 0.25 UI.
      - major
      - Lock range of 110 MHz or more, duty-cycle error of ``clk_amp`` at most
        0.5 %, phase steps designed to 30 ps, skew after trim +-5 ps.
-     - Model, not built yet. ``clk_amp`` duty error from bench ``clk_front``.
+     - Bench ``model`` at every corner (``width_ui`` with every term).
+       ``clk_amp`` duty error 0.10 / 0.12 / 0.05 % from bench ``clk_front``
+       (``runs/clk_front_*.txt``).
    * - R4
      - Pulse width spread moves the lock range to 73 MHz at fast, and at slow
        the lowest detune codes sit near 250 MHz where the ring can lock 2:1.
      - major
-     - Pulse width from a kit rppd and MIM delay, 7-bit DAC whose lowest code
-       stays above 300 MHz at slow.
-     - Bench ``clk_front``: 183 / 155 / 153 ps at typ, slow and fast, outside
-       the window (listed). Bench ``ring`` at typ: 153 MHz one-sided lock
-       range with these pulses. ``make ring-slow``: code 0 free-running at
-       366 MHz, code 127 locked, recorded in ``runs/ring_slow.txt``.
+     - Pulse width from an RC delay plus two gate delays (100 to 200 ps at
+       every corner and crossing), lock range held by row ``ilo_lock``,
+       7-bit DAC whose lowest code stays above 300 MHz at slow.
+     - Bench ``clk_front``: 127 / 156 / 106 ps at typ, slow and fast, 111 to
+       173 ps at the crossings (rows ``pulse_width_hot`` and
+       ``pulse_width_cold``). Bench ``ilo_alone``: 200.1 / 140.4 / 115.2 MHz
+       one-sided lock range on the ring alone. ``make ring-span``: code 0 at
+       311 MHz at slow. The 2:1 case is rejected by the logic (case
+       ``lock21``).
    * - R5
      - The phase sweep and CI cost far more CPU time than planned.
      - major
      - The full sweep belongs to bench ``ilo_phase``; other benches measure
        few codes and interpolate.
-     - Bench ``lane`` at typ (``signoff sim``): 4.8 CPU s a simulated ns,
-       875 s for the 182 ns lane and 736 s to pick its codes, on a loaded
-       machine; 3.4 CPU s a simulated ns on a quiet one. Bench ``ring``: 0.64 CPU s a simulated ns, of which
-       the four ``clk_buf`` are most.
+     - Every bench prints ``cpu_s``. CPU_FIGURES
    * - R6
      - Logic cell budget too small for a sequencer per lane.
      - major
      - One shared sequencer, 14,000 cells.
-     - Flow bench, not built yet.
+     - ``make logic-cells`` (``runs/logic_cells.txt``): 18,347 cells mapped
+       to the kit's typical Liberty, over the budget (listed). The flow bench
+       is not built yet.
    * - R7
      - rsil spreads -31 % to +43 % over corners, outside the termination's
        tolerance.
@@ -97,30 +105,194 @@ Second reading
        slicer about 74 ps late.
      - major
      - ``clk_buf`` trim of 8 bits spanning at least +-320 ps with an LSB of
-       5 ps or less at every corner. The sequencer must flag a slicer whose
-       two eye edges are not both found (logic, not built yet).
+       5 ps or less at every corner. The sequencer flags a slicer whose two
+       eye edges are not both found (``no_edges``) and leaves its trim at
+       the sweep's code.
      - Rows ``trim_range`` and ``trim_lsb`` of bench ``clk_trim`` at every
-       corner.
+       corner. Case ``no_edges`` of bench ``logic`` (DONE, flagged, clock
+       trims left at 128).
    * - S2
      - Codes are frozen after training, so a 2 % drift of the ring's
        free-running frequency moves a node three stages after the injected
        one by about 71 ps, the whole margin.
      - major
-     - Background detune correction or a drift monitor that requests
-       retraining (logic, not built yet).
+     - A recentre request reruns the detune steps of the lane's phase_sel
+       about the trained code. Background correction is not built.
      - ``make ring-drift`` (``runs/ring_drift.txt``, schematic, typical
        process): at a fixed code the free-running ring moves by -4.1 % and
        +3.7 % over 1.14 to 1.26 V and by -12.6 % and +12.9 % over -40 to
-       105 C, so the case holds and is worse than stated. A bench that trains
-       at one supply and temperature and measures phase at another is not
-       built yet (listed).
+       105 C, so the case holds and is worse than stated. The ring of the
+       training work moves -4.3 / +3.9 % and -12.3 / +12.3 %. Cases
+       ``typ_recentre_drift`` and ``fast_recentre_drift`` of bench ``logic``
+       recentre after a 15 C step and run error-free. A bench that trains at
+       one supply and temperature and measures phase at another is not built
+       yet (listed).
    * - S3
      - The sweep prefers the DAC's centre code, which is not zero detune at a
        fast corner, and can pick a code 15 MHz from losing lock.
      - major
      - Detune measured from the middle of the locking codes found for each
-       ``phase_sel`` (logic, not built yet).
-     - Logic bench on slow and fast tables, not built yet.
+       ``phase_sel``, which breaks ties between equal runs.
+     - Cases ``slow`` (locking codes 55 to 100) and ``fast`` (0 to 41) of
+       bench ``logic``.
+
+Second round
+------------
+
+After the first lane the plan was changed (signed injection, 8-bit clock
+trim, drift requests, model and lane benches, the drawn ring) and read again
+against the first lane's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - A switch across the pair gives every lock a twin 1 ns away, so
+       ``phase_sel`` 0 and 2 become one setting.
+     - critical
+     - Each injection point pulls its node down, pulls the following node
+       of the other stage down and pulls the partner node up. Every device
+       pulls one way only.
+     - Bench ``ilo_phase`` at typ (``runs/ilo_phase_typ.txt``): both start
+       states agree within 2.7 ps, ``phase_sel`` p+2 lies within 9.7 ps of
+       1000 ps from p. The union of the four points still leaves a 315 ps
+       gap (listed under ``phase_step``).
+   * - R9
+     - ``ilo_phase`` and the model bench cost more than planned.
+     - major
+     - ``ilo_phase`` runs slicer 0's buffer whole and cuts the others to
+       their first stage. The model's phase sweep does the same and takes
+       the other slicer clocks from the ring's edges plus slicer 0's buffer
+       delay.
+     - Every bench prints ``cpu_s``. ``ilo_phase`` still costs about
+       60 CPU-min a corner (listed as ``ilo_phase_cpu``). MODEL_CPU
+   * - R10
+     - A retrain or recentre request during traffic ends a working lane in
+       FAIL.
+     - major
+     - A request is taken only after 64 clean PRBS7 words, and is otherwise
+       refused with ``not_idle``. A recentre that finds nothing restores the
+       trained codes.
+     - Bench ``logic``: cases ``typ_not_idle`` and ``fast_not_idle`` (codes
+       unchanged, no FIFO reset), ``typ_recentre_drift`` and
+       ``fast_recentre_drift`` (error-free after the recentre).
+   * - R11
+     - The model's width left out the duty-cycle residue and the slicer
+       aperture.
+     - major
+     - Both come from block runs at the corner: alternate locked periods
+       of slicer 0's clock, and a narrow pulse stepped across the clock edge.
+     - ``tests/test_model_jitter.py``: a known alternate-period shift moves
+       ``width_ui`` by exactly that amount. Bench ``model`` prints
+       ``duty_ui`` and ``aperture_ui``.
+   * - R12
+     - Bench ``model`` had no trained code.
+     - minor
+     - Bench ``model`` trains the logic in Icarus on its own tables and
+       measures H(f) at the trained code.
+     - Benches ``model`` and ``lane`` print the trained ``phase_sel``,
+       ``detune`` and trims.
+   * - R13
+     - One fine DAC range cannot hold zero detune near mid-code at both
+       ends of the range.
+     - minor
+     - A 2-bit coarse range on the ring bias, set by the sequencer.
+     - ``make ring-span``: zero detune at code 54 / 92 / 35 at typ, slow and
+       fast, code 0 above 300 MHz at slow. The coarse range is not built
+       (listed as ``dac_coarse_range``).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The code search started in the ring's dead zone, and the ring bench's
+       phases were measured from a detuned reference.
+     - critical
+     - The ring's phase response is smooth (``doc/notes/ilo-flat-phase-response.rst``).
+       Lock is accepted only with no slip over 100 ns and recovery from a
+       50 ps step of the injection phase. The ring bench refers its phases
+       to the zero-detune code.
+     - Bench ``ilo_phase`` at typ: no step between neighbouring codes of one
+       injection point above 18.5 ps. Bench ``ilo_alone`` at every corner.
+   * - L2
+     - ``clk_buf`` is a 1.5 ns open-loop delay whose drift the drift figures
+       left out, and which adds clock-to-data delay that the model did not
+       see.
+     - major
+     - The model's drift figure includes ``clk_buf``'s delay drift, and the
+       lane's real clock-to-data mismatch is measured beside the 5 UI.
+     - Bench ``model``: ``clk_buf_ps_per_c``, ``clock_ps_per_c``,
+       ``mismatch_ui`` and the drift a trained lane tolerates. MODEL_L2
+   * - L3
+     - Offset calibration ran with an ideal ``vref`` and all four slicer
+       clocks on one edge.
+     - major
+     - The calibration deck has the receiver's ``vref`` network, shared pad
+       path and quadrature clocks, and reads the residual through the pad
+       at the trims found.
+     - Row ``offset_trimmed``: 2.7 / 2.3 / 3.7 mV worst of 12 samples at
+       typ, slow and fast (``runs/slicer_offset_*.txt``).
+   * - L4
+     - At ss, 1.14 V, -40 C a 20 mV overdrive resolved in 1.034 ns and
+       ``rx_calmux`` read 1439 ohm.
+     - major
+     - ``rx_calmux``'s pMOS wells tie to ``vref`` and are twice as wide
+       (454 ohm there). The slicer is not mended yet.
+     - Row ``resolve_cold``: 1.005 ns, missed (listed with the attempts in
+       ``doc/notes/slicer-cold-corner.rst``).
+   * - L5
+     - Lock and phase windows were too short to see a slip, and the benches
+       measured before ``clk_amp`` had settled.
+     - major
+     - ``clk_amp`` has a replica bias and settles within 17.4 ns at the
+       worst point. Lock needs no slip over 100 ns.
+     - Bench ``clk_front`` (``duty_first_pct`` after 20 ns). Bench
+       ``ilo_alone``. The lane settles 40 ns.
+   * - L6
+     - Benches drove their blocks from kinder sources than the lane.
+     - minor
+     - ``demux.sp`` sits behind the real slicers and latches,
+       ``slicer_speed.sp`` is clocked through a ``clk_buf`` and loaded as in
+       the receiver, and the 20 fF on ``ck0`` left the code decks.
+     - Benches ``demux`` (431 ps of setup at slow, ``runs/demux.txt``) and
+       ``slicer_speed``.
+   * - L7
+     - Checks could pass without running.
+     - critical
+     - ``tests/all.tcl`` fails on any file error. Every silent path of the
+       benches fails. The lane's stand-ins come only from a command-line
+       argument in ``make lane-isolate``, which no configuration runs.
+     - ``make test`` (TEST_COUNTS). ``doc/notes`` of the bench repairs.
+   * - L8
+     - Measurement code had no tests.
+     - major
+     - Tests with known answers, both orders where a worst is picked, and
+       garbled inputs.
+     - ``tests/slicer_cal.test``, ``tests/spice_run.test``,
+       ``tests/lane_codes.test``, ``tests/test_fit_line3.py``,
+       ``tests/test_model_*.py``.
+   * - L9
+     - The injection pulse vanished at ff, 1.14 V, 105 C.
+     - critical
+     - The width is an RC delay plus two gate delays, never a difference
+       (``doc/notes/pulse_inj-crossed-corners.rst``).
+     - Rows ``pulse_width_hot`` (ff, 1.14 V, 105 C, at least 100 ps) and
+       ``pulse_width_cold`` (ss, 1.14 V, -40 C, at most 200 ps).
 
 Found while building the first lane
 -----------------------------------
@@ -131,15 +303,16 @@ benches, all on the schematic.
 - The injection pulse cannot hold 100 to 125 ps at every corner when its
   width comes from a kit rppd and MIM delay alone, because the two move the
   same way over the kit's corners (about +22 % and -20 % for the RC product)
-  while the gates around them spread further. ``pulse_inj`` gives 183, 155
-  and 153 ps at typ, slow and fast, so the lock range is wider than planned at
-  typ (153 MHz or more) and the DAC's code range cuts it at slow and fast.
-  The width needs a term with the opposite spread, or a replica of the ring
-  stage. Listed in ``signoff/pending``.
-- The locked phase has a dead zone near zero detune, where it jumps by 40 to
-  70 degrees (``doc/notes/ilo-phase-gap.rst``), so not every phase is reached
-  on one injection point. The phase-step row will show it once
-  ``ilo_phase`` exists.
-- ``clk_amp`` settles its self-bias with a 15 ns time constant, and the ring's
-  phase keeps moving until about 90 ns after power-up. The lane and its code
-  decks settle 100 ns before they measure.
+  while the gates around them spread further. The plan's window is now 100
+  to 200 ps, which the RC-plus-gate-delay width holds.
+- The first ring's locked phase had a dead zone near zero detune, where it
+  jumped by 40 to 70 degrees (``doc/notes/ilo-phase-gap.rst``). The ring of
+  the training work has none, but its strong injection holds the pulled node
+  until the pulse ends, so one edge of each phase is pinned to the pulse and
+  the duty cycle takes up the detune. Slicers sample on rising edges, so for
+  ``phase_sel`` 2 slicer 0's clock moves only 78 ps over the whole DAC, and
+  the union of the four points leaves a 315 ps gap at typ. Injection that
+  leaves both edges free is the next step for the ring.
+- ``clk_amp`` settled its self-bias with a 15 ns time constant, so the first
+  lane settled 100 ns. The replica bias settles within 17.4 ns and the lane
+  now settles 40 ns.
