@@ -162,6 +162,19 @@ def settled_phase(edges, references):
     return None
 
 
+def still_phase(edges, references, limit=30.0):
+    """Last pair-averaged phase (ps) when the pairs still move by less than limit
+    ps a period at the end of the dwell, else None."""
+    phase = phases(edges, references, PERIOD_PS)
+    if phase.size < 4:
+        return None
+    phase = np.unwrap(phase[0] + wrap(phase - phase[0], PERIOD_PS), period=PERIOD_PS)
+    pairs = (phase[:-1] + phase[1:]) / 2
+    if abs(pairs[-1] - pairs[-2]) >= limit:
+        return None
+    return float(pairs[-1] % PERIOD_PS)
+
+
 def classify(edges, window_start, window_stop, references):
     """Lock state, ring MHz and slicer phases (ps) from the edges in one dwell.
 
@@ -177,6 +190,12 @@ def classify(edges, window_start, window_stop, references):
     period = (first[-1] - first[0]) / (first.size - 1)
     if abs(period - PERIOD_PS) < 50.0:
         times = [settled_phase(e, references) for e in inside]
+        if all(t is not None for t in times):
+            return 0, 500.0, times
+        # At slow the ring relocks with a time constant longer than the dwell.
+        # A dwell that still moves less than 30 ps a period at its end is taken
+        # as locked at its last pair-averaged phase.
+        times = [still_phase(e, references) for e in inside]
         if all(t is not None for t in times):
             return 0, 500.0, times
     for ratio in (2.0, 0.5, 1.5, 2 / 3, 3.0):

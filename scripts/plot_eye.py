@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "becil.sim.lane" / "spec" / "lane" / "typ"
 OUTPUT = ROOT / "doc" / "plots" / "eye_typ.png"
 UI = 500e-12
-SETTLE = 60e-9
+# the lane bench folds eye_mv from its settle time over the rest of the run
+SETTLE = 40e-9
 
 
 def read_table(path):
@@ -32,8 +33,8 @@ def main():
     pad = table["v(rx_pad_d)"]
     keep = time >= SETTLE
 
-    # two UI wide, starting half a UI before the folding origin
-    phase = np.mod(time[keep] - SETTLE + UI / 2, 2 * UI) - UI / 2
+    # two UI wide from the folding origin of eye_mv
+    phase = np.mod(time[keep] - SETTLE, 2 * UI)
     order = np.argsort(time[keep])
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     start = 0
@@ -45,7 +46,7 @@ def main():
         start = stop
     axes.set_xlabel("time in two UI (ps)")
     axes.set_ylabel("receiver pad (V)")
-    axes.set_title("Pad eye, typical corner, transistor lane")
+    axes.set_title("Pad eye, typ, transistor lane (schematic)")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)

@@ -340,3 +340,19 @@ def test_buffered_edges_without_clock_fail():
     ring = [np.arange(10) * 2000.0 + 500.0 * k for k in range(4)]
     with pytest.raises(blocks.InputError):
         blocks.buffered_edges(ring, np.array([]))
+
+
+# SLOW RELOCK
+def test_still_phase_takes_the_last_pair_of_a_slow_settling():
+    references = np.arange(12) * 4000.0
+    # 20 ps a period, steps not shrinking: still within the 30 ps limit
+    clock = 700.0 + np.arange(20) * 2000.0 - 20.0 * np.arange(20)
+    assert blocks.still_phase(clock, references) == pytest.approx(700.0 - 20.0 * 18.5)
+    assert blocks.still_phase(clock, references, limit=15.0) is None
+
+
+def test_still_phase_rejects_a_slipping_ring():
+    references = np.arange(12) * 4000.0
+    clock = 700.0 + np.arange(20) * 1960.0
+    assert blocks.still_phase(clock, references) is None
+    assert blocks.classify([clock] * 4, 0, 40000, references)[0] == 1
