@@ -29,11 +29,16 @@ proc write_deck {dir name lines} {
 }
 
 proc simulate {dir name} {
-    global cpu
     set script "cd '$dir' && ngspice -b -o '$name.log' '$name.sp' >/dev/null 2>&1; status=\$?; times > '$name.cpu'; exit \$status"
     if {[catch {exec bash -c $script} message]} {
         error "ilo_phase: ngspice failed in $dir: $message"
     }
+    return [finished $dir $name]
+}
+
+# Log check, CPU and waves of a deck that has run.
+proc finished {dir name} {
+    global cpu
     set handle [open [file join $dir $name.log]]
     set log [read $handle]
     close $handle
@@ -46,6 +51,15 @@ proc simulate {dir name} {
     set cpu [expr {$cpu + [ring::child_cpu [read $handle]]}]
     close $handle
     return [ring::read_waves [file join $dir waves.txt]]
+}
+
+# The eight sweep decks run four at a time, one ngspice thread each, so that the
+# bench's wall time stays near the lane's.
+proc simulate_all {dirs} {
+    set script {cd "$1" && name=$(basename "$1") && ngspice -b -o "$name.log" "$name.sp" >/dev/null 2>&1; status=$?; times > "$name.cpu"; exit $status}
+    if {[catch {exec bash -c "printf '%s\\n' \"\$@\" | xargs -P 4 -I DIR bash -c '$script' _ DIR" _ {*}$dirs} message]} {
+        error "ilo_phase: a sweep deck failed: $message"
+    }
 }
 
 proc header {} {
@@ -163,8 +177,14 @@ proc sweep {sel direction state codes} {
     lappend lines ".control" "save v(pad) v(ck0)" "tran 2p ${stop}n 0 10p" "set wr_singlescale" \
         "set wr_vecnames" "wrdata waves.txt v(pad) v(ck0)" ".endc" ".end"
     write_deck $dir $name $lines
+    return $dir
+}
 
-    set waves [simulate $dir $name]
+proc sweep_read {sel direction codes} {
+    global folder start_ns dwell_ns vdd vtt unsettled
+    set name sel${sel}_$direction
+    set dir [file join $folder $name]
+    set waves [finished $dir $name]
     set times [dict get $waves time]
     set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
     set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
@@ -185,8 +205,16 @@ proc codes_from {start last} {
 }
 
 set unsettled [dict create]
+set dirs {}
 foreach sel {0 1 2 3} {
-    dict set sweeps $sel [list [sweep $sel up 0 [codes_from $zero 127]] [sweep $sel down 1 [codes_from $zero 0]]]
+    lappend dirs [sweep $sel up 0 [codes_from $zero 127]] [sweep $sel down 1 [codes_from $zero 0]]
+}
+if {[catch {simulate_all $dirs} message]} {
+    puts stderr $message
+    exit 1
+}
+foreach sel {0 1 2 3} {
+    dict set sweeps $sel [list [sweep_read $sel up [codes_from $zero 127]] [sweep_read $sel down [codes_from $zero 0]]]
 }
 if {[catch {ring::phase_summary $sweeps} lines]} {
     puts stderr "ilo_phase: $lines"
