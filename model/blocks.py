@@ -314,7 +314,10 @@ def slicer_timing(inputs):
                 flips[deficit / area].append(value)
         if kind == "overdrive":
             if not decision:
-                raise InputError(f"slicer_timing: slicer {k} misses {value:g} mV of overdrive")
+                # the threshold comes from the offset deck, so a small overdrive can
+                # fall short here; sensitivity() then bounds it by the larger one
+                resolve.setdefault(value, []).append(None)
+                continue
             split = np.abs(table[f"v(op{k})"] - table[f"v(on{k})"])
             after = (t > edge) & (t < edge + 1000.0)
             resolved = crossings(t[after], split[after], 0.8 * vdd, "rise")
@@ -364,7 +367,13 @@ def sampling_function(windows, step):
 def sensitivity(resolve, available_ns):
     """Least overdrive (mV) that resolves within available_ns, from regeneration
     t = t0 + tau ln(1/v) through the worst slicer's times at two overdrives."""
-    (low, t_low), (high, t_high) = sorted((v, max(ts)) for v, ts in resolve.items())
+    (low, times_low), (high, times_high) = sorted(resolve.items())
+    if None in times_high:
+        raise InputError(f"slicer_timing: a slicer misses {high:g} mV of overdrive")
+    if None in times_low:
+        # no regeneration constant: the resolved overdrive bounds the sensitivity
+        return float(high), float("nan")
+    t_low, t_high = max(times_low), max(times_high)
     if t_low <= t_high:
         raise InputError("slicer_timing: resolution is not slower at the smaller overdrive")
     tau = (t_low - t_high) / np.log(high / low)

@@ -45,7 +45,7 @@ def build(inputs):
         "sampling_centroid_ps": round(float((offsets_ps * weights).sum()), 1),
         "sampling_area": round(stack_area, 3),
         "aperture_cut": int(cut),
-        "regeneration_ps": round(tau_ns * 1000, 1),
+        "regeneration_ps": round(tau_ns * 1000, 1) if tau_ns == tau_ns else "unmeasured",
         "regeneration_uv": round(regeneration_mv * 1000, 3),
         "clk_buf_mid_ps": round(buffer_delay, 1),
     }

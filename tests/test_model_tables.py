@@ -356,3 +356,18 @@ def test_still_phase_rejects_a_slipping_ring():
     clock = 700.0 + np.arange(20) * 1960.0
     assert blocks.still_phase(clock, references) is None
     assert blocks.classify([clock] * 4, 0, 40000, references)[0] == 1
+
+
+# SENSITIVITY
+def test_sensitivity_bounded_by_the_larger_overdrive_when_the_smaller_misses():
+    value, tau = blocks.sensitivity({5.0: [None, 0.3], 20.0: [0.25, 0.2]}, 0.7)
+    assert value == 20.0 and tau != tau
+    with pytest.raises(InputError):
+        blocks.sensitivity({5.0: [0.3], 20.0: [None]}, 0.7)
+
+
+def test_sensitivity_extrapolates_regeneration():
+    # t = 0.2 + 0.1 ln(20 / v): 5 mV at 0.3386 ns; 0.7 ns needs 20 exp(-5) mV
+    value, tau = blocks.sensitivity({20.0: [0.2], 5.0: [0.2 + 0.1 * np.log(4.0)]}, 0.7)
+    assert tau == pytest.approx(0.1)
+    assert value == pytest.approx(20.0 * np.exp(-5.0))
