@@ -173,7 +173,7 @@ def budget(inputs, codes, model):
                ("opening_ui", open_ps / UI_PS), ("isi_xtalk_ui", 1 - open_ps / UI_PS)]
     figures += list(terms.items())
     figures += [
-        ("q", q), ("eye_mv", inner.max() * 1e3), ("eye_centre_ps", centre),
+        ("q", q), ("inner_eye_mv", inner.max() * 1e3), ("eye_centre_ps", centre),
         ("offset_residual_mv", residual * 1e3), ("sensitivity_mv", sensitivity * 1e3),
         ("aperture_ps", params["aperture_ps"]), ("sampling_centroid_ps", params["sampling_centroid_ps"]),
         ("sampling_area", params["sampling_area"]), ("duty_ps", h["duty_ps"]),
