@@ -103,7 +103,7 @@ test mean-delay-no-column {a table without the buffer's column fails} -setup {
     removeFile delay.txt
 } -returnCodes error -match glob -result {*no column v(out64)*}
 
-test clock-receiver-loads {every slicer clock carries its wire, slicer and latch, and ck0 nothing more} -setup {
+test clock-receiver-loads {slicer 0's clock carries its wire, slicer and latch, the other phases a first buffer stage each} -setup {
     set path [makeFile {} receiver.sp]
 } -body {
     set fh [open $path w]
@@ -112,11 +112,12 @@ test clock-receiver-loads {every slicer clock carries its wire, slicer and latch
     set fh [open $path]
     set text [read $fh]
     close $fh
-    list [regexp -all -line {^Xslice\d ck|^Xslice\d vref vref ck\d } $text] [regexp -all -line {^Xw_ck\d ck\d 0 cparasitic C=6f$} $text] \
-        [regexp -all {ck0 0 cparasitic} $text] [regexp -all -line {^Xlatch\d } $text]
+    list [regexp -all -line {^Xslice0 vref vref ck0 } $text] [regexp -all -line {^Xw_ck0 ck0 0 cparasitic C=6f$} $text] \
+        [regexp -all -line {^Xlatch0 op0 on0 } $text] [regexp -all -line {^Xslice[123] } $text] \
+        [lsort [regexp -all -inline -line {^Xfirst_[pn]\d+ first\d+ ph\d+} $text]]
 } -cleanup {
     removeFile receiver.sp
-} -result {4 4 1 4}
+} -result {1 1 1 0 {{Xfirst_n180 first180 ph180} {Xfirst_n270 first270 ph270} {Xfirst_n90 first90 ph90} {Xfirst_p180 first180 ph180} {Xfirst_p270 first270 ph270} {Xfirst_p90 first90 ph90}}}
 
 test write-bits {streams become strings of digits and times picoseconds} -setup {
     set path [makeFile {} bits.txt]
