@@ -159,10 +159,11 @@ against the first lane's measured figures.
      - Each injection point pulls its node down, pulls the following node
        of the other stage down and pulls the partner node up. Every device
        pulls one way only.
-     - Bench ``ilo_phase`` at typ (``runs/ilo_phase_typ.txt``): both start
-       states agree within 2.7 ps, ``phase_sel`` p+2 lies within 9.7 ps of
-       1000 ps from p. The union of the four points still leaves a 315 ps
-       gap (listed under ``phase_step``).
+     - Bench ``ilo_phase`` in the signoff run: both start states agree
+       within 2.8 / 1.1 / 0.2 ps at typ, slow and fast, and ``phase_sel``
+       p+2 lies within 8.0 / 14.1 / 26.9 ps of 1000 ps from p, so fast
+       misses the 20 ps check. The union of the four points leaves a 108.5 /
+       93.8 / 268.6 ps gap (listed under ``phase_step``).
    * - R9
      - ``ilo_phase`` and the model bench cost more than planned.
      - major
@@ -171,7 +172,9 @@ against the first lane's measured figures.
        the other slicer clocks from the ring's edges plus slicer 0's buffer
        delay.
      - Every bench prints ``cpu_s``. ``ilo_phase`` still costs about
-       60 CPU-min a corner (listed as ``ilo_phase_cpu``). MODEL_CPU
+       60 CPU-min a corner (listed as ``ilo_phase_cpu``), now in four decks at
+       a time. Bench ``model`` costs about 17 CPU-min at typ against 8, of
+       which the phase sweep is 9.6 (listed as ``bench_cpu``).
    * - R10
      - A retrain or recentre request during traffic ends a working lane in
        FAIL.
@@ -227,8 +230,12 @@ Review of the first lane
        Lock is accepted only with no slip over 100 ns and recovery from a
        50 ps step of the injection phase. The ring bench refers its phases
        to the zero-detune code.
-     - Bench ``ilo_phase`` at typ: no step between neighbouring codes of one
-       injection point above 18.5 ps. Bench ``ilo_alone`` at every corner.
+     - Bench ``ilo_phase``: with the first injection pulse no step between
+       neighbouring codes of one point exceeded 18.5 ps at typ. With the
+       shorter pulse of the crossed-corner work the points reach further but
+       the phase runs steeply near the lock edges, with steps of up to
+       140 ps there (``runs/ilo_phase_typ.txt``). Bench ``ilo_alone`` at
+       every corner.
    * - L2
      - ``clk_buf`` is a 1.5 ns open-loop delay whose drift the drift figures
        left out, and which adds clock-to-data delay that the model did not
@@ -237,7 +244,11 @@ Review of the first lane
      - The model's drift figure includes ``clk_buf``'s delay drift, and the
        lane's real clock-to-data mismatch is measured beside the 5 UI.
      - Bench ``model``: ``clk_buf_ps_per_c``, ``clock_ps_per_c``,
-       ``mismatch_ui`` and the drift a trained lane tolerates. MODEL_L2
+       ``mismatch_ui`` and the drift a trained lane tolerates. At typ the
+       clock path from the pad to slicer 0 is 3.8 ns, so this lane's own
+       mismatch is 7.6 UI against the model's 5. ``clk_buf`` moves 0.33 ps/C
+       and the sampling clock -0.83 ps/C in all, and a trained lane holds for
+       176 C or 77 mV (``runs/lane_typ.txt``).
    * - L3
      - Offset calibration ran with an ideal ``vref`` and all four slicer
        clocks on one edge.
@@ -277,7 +288,7 @@ Review of the first lane
      - ``tests/all.tcl`` fails on any file error. Every silent path of the
        benches fails. The lane's stand-ins come only from a command-line
        argument in ``make lane-isolate``, which no configuration runs.
-     - ``make test`` (TEST_COUNTS). ``doc/notes`` of the bench repairs.
+     - ``make test`` (185 Tcl tests, 102 pytest cases). ``doc/notes`` of the bench repairs.
    * - L8
      - Measurement code had no tests.
      - major
@@ -309,10 +320,13 @@ benches, all on the schematic.
   jumped by 40 to 70 degrees (``doc/notes/ilo-phase-gap.rst``). The ring of
   the training work has none, but its strong injection holds the pulled node
   until the pulse ends, so one edge of each phase is pinned to the pulse and
-  the duty cycle takes up the detune. Slicers sample on rising edges, so for
-  ``phase_sel`` 2 slicer 0's clock moves only 78 ps over the whole DAC, and
-  the union of the four points leaves a 315 ps gap at typ. Injection that
-  leaves both edges free is the next step for the ring.
+  the duty cycle takes up the detune. Slicers sample on rising edges, so with
+  the first 183 ps pulse slicer 0's clock moved only 78 ps over the whole DAC
+  for ``phase_sel`` 2, and the four points left a 315 ps gap at typ. The
+  127 ps pulse of the crossed-corner work pins less (58 degrees for
+  ``phase_sel`` 2, a 108.5 ps gap at typ), but the gap is still well above
+  the 40 ps row. Injection that leaves both edges free is the next step for
+  the ring.
 - ``clk_amp`` settled its self-bias with a 15 ns time constant, so the first
   lane settled 100 ns. The replica bias settles within 17.4 ns and the lane
   now settles 40 ns.

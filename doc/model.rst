@@ -234,7 +234,7 @@ tables. It takes the locked setting whose slicer 0 sample is nearest the eye's
 maximum, the trim code of least offset and the clock trims that bring each
 slicer onto the maximum.
 
-The temporary bench ``model_blocks`` (``bench/model_blocks.tcl``) runs the
+The bench ``model_blocks`` (``bench/model_blocks.tcl``) runs the
 chain at one corner: ``blocks::run``, ``tables``, ``pick``, ``blocks::jitter``
 and ``budget``.
 
@@ -242,74 +242,63 @@ Tables for the logic bench
 --------------------------
 
 ``tests/cases/model_typ``, ``model_slow`` and ``model_fast`` hold the tables
-of the schematic at each corner. They were made by ``make model-tables-typ``
-(and ``-slow``, ``-fast``), which runs
-``signoff sim signoff/becil.toml model_blocks --corner CORNER -j 1`` and
-copies the run's ``tables`` folder. The run's figures are recorded in
-``runs/model_CORNER.txt``.
+of the schematic at each corner, copied from the ``tables`` folder of bench
+``lane`` in the signoff run (``python3 -m model tables`` on that run's block
+simulations). ``make model-tables-typ`` (and ``-slow``, ``-fast``) makes them
+again through ``bench/model_blocks.tcl`` and records the run in
+``runs/model_CORNER.txt``. The logic bench does not train on them yet.
 
 Results
 -------
 
-Model figures from schematic blocks, bench ``model_blocks`` at each corner,
-recorded with their commands in ``runs/model_typ.txt``, ``model_slow.txt`` and
-``model_fast.txt``. The codes come from ``pick``, not from the Icarus
-training.
+Model figures from the schematic blocks, from bench ``lane`` of the signoff run
+(the same script as bench ``model``, whose figures are identical), at the
+codes that the logic trained on the model's own tables (``runs/lane_*.txt``).
 
 ==========================  ========  ========  ========
 Figure                      typ       slow      fast
 ==========================  ========  ========  ========
-codes (phase_sel, detune)   3, 69     2, 104    1, 45
-``width_ui``                0.022     -0.020    0.030
-``width_without_step_ui``   0.584     0.610     0.562
-``tracking_mhz``            209       >250      149
-``opening_ui``              0.976     0.977     0.978
+``width_ui``                0.333     0.253     0.264
+``width_without_step_ui``   0.585     0.614     0.546
+``tracking_mhz``            >250      127.4     244.2
+``opening_ui``              0.973     0.972     0.950
 ``rj_ui``                   0.281     0.281     0.281
-``correlated_ui``           0.076     0.042     0.113
-``half_step_ui``            0.562     0.631     0.533
-``skew_ui``                 0.004     0.007     0.004
-``duty_ui``                 0.025     0.025     0.014
-``aperture_ui``             0.006     0.012     0.003
-``aperture_ps`` (window)    190       >260      140
-``eye_mv`` at the slicer    434       411       457
-``offset_residual_mv``      0.75      0.11      0.28
-``sensitivity_mv``          4.22      4.25      4.22
-``clock_delay_ns``          4.53      4.40      2.21
-``mismatch_ui``             7.5       8.8       2.3
-``correlated_lane_ui``      0.107     0.087     0.079
-``clk_buf_mid_ps``          1036      1425      758
-``clk_buf_ps_per_c``        0.33      0.53      1.07
-``clock_ps_per_c``          -2.7      0.35      -7.9
-``clock_ps_per_v``          -2603     -2749     -3309
-``drift_c``                 54        439       18
-``drift_mv``                56        55        42
-CPU s (blocks + jitter)     2398      2236      2769
+``correlated_ui``           0.042     0.049     0.087
+``half_step_ui``            0.252     0.361     0.282
+``skew_ui``                 0.010     0.009     0.006
+``duty_ui``                 0.052     0.012     0.026
+``aperture_ui``             0.002     0.006     0.004
+``inner_eye_mv``            441       417       462
+``offset_residual_mv``      1.66      1.46      1.99
+``sensitivity_mv``          4.23      4.26      24.2
+``clock_delay_ns``          3.82      6.66      2.35
+``mismatch_ui``             7.6       10.8      3.4
+``correlated_lane_ui``      0.073     0.111     0.068
+``sine_check_pct``          4.3       10.1      7.7
+``clk_buf_mid_ps``          1036      1419      758
+``clk_buf_ps_per_c``        0.33      0.20      1.03
+``clock_ps_per_c``          -0.83     -0.52     -0.67
+``clock_ps_per_v``          -1905     -3835     -1371
+``drift_c``                 176       298       203
+``drift_mv``                77        40        100
+CPU s (blocks, training,    1398      1298      1530
+jitter transfer)
 ==========================  ========  ========  ========
 
 What the figures say:
 
-- The eye itself is nearly square (``opening_ui`` 0.98). The row fails on the
-  phase-step term, because the locked phases of slicer 0's clock leave a gap
-  of 562 ps at typical, 631 ps at slow and 533 ps at fast. Part of the gap is the ring's known
-  phase jumps near zero detune, and part is the sweep's 10 ns dwell, which
-  counts a slowly settling code as unlocked.
-- The ring tracks the forwarded clock within one or two injections. The
-  tracking bandwidth is 209 MHz at typical, 149 MHz at fast and above the
-  250 MHz that a 2 ns sample can show at slow, against the 100 MHz of
-  fbit/4L. The 100 MHz sine agrees with the step within 4 % at typical and
-  3 % at slow, but not at fast (24 %), where the step's gain at 100 MHz is
-  1.19.
-- The forwarded clock's jitter reaches slicer 0 4.5 ns after the pad at
-  typical, 4.4 ns at slow and 2.2 ns at fast. Less the ring's own lag, that is
-  7.5, 8.8 and 2.3 UI of clock-to-data mismatch, against the 5 UI that the
-  specification assumes. ``clk_buf`` alone gives 1.04 ns at typical
-  when the ring drives it, against 1.47 ns from a 60 ps bench edge.
-- The sampling point moves by 2.6 to 3.3 ps for each 1 mV of supply, mostly
-  through ``clk_buf``, so a supply step of 42 to 56 mV uses the margin. A
-  temperature step of 54 C does at typical and 18 C at fast, which sets the
-  recentre interval.
+- The eye itself is nearly square (``opening_ui`` 0.95 to 0.97), and the
+  half phase step is the largest term. It comes from the gaps that the ring's
+  pinned edge leaves between the four injection points.
+- At fast the 5 mV overdrive of the slicer timing run did not flip any
+  slicer, so the sensitivity is bounded by the 20 mV that did, plus Q times
+  the assumed input noise.
+- Tracking at typ is above what a 2 ns sample of the step can show.
+- The forwarded clock reaches slicer 0 3.8 ns after the pad at typ, 6.7 ns at
+  slow and 2.4 ns at fast, so this lane's own clock-to-data mismatch is 7.6,
+  10.8 and 3.4 UI against the 5 UI of the specification.
+- A supply step of 40 mV at slow uses the timing margin, which sets the
+  recentre interval more than temperature does.
 
-The model's pad eye of the lane's own bit streams (``lane_eye`` with the
-streams of ``bench/lane.tcl``, a 100 to 182 ns window) is 456.7 mV at typical,
-435.3 mV at slow and 469.8 mV at fast, against 443.2, 416.3 and 464.9 mV on the
-transistor lane of the last sign-off run, 3.0 %, 4.6 % and 1.1 % apart.
+The model's pad eye of the lane's own bit streams is within 3.9 % of the
+transistor pad eye at typ and 5.5 % at slow (``model_error_pct``).

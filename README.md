@@ -19,51 +19,69 @@ Hossain and Carusone ("A 6.8mW 7.4Gb/s clock-forwarded receiver with up to
 ```
 
 Leaf cells are xschem schematics in `cells/` (ports in `doc/cells.rst`); the
-transmitter, receiver and lane levels are SPICE in `spice/`. Benches are in
-`bench/`, the channel model is `bench/line3.sp`, and the notes are in `doc/`.
+transmitter, receiver and lane levels are SPICE in `spice/`. The training
+logic is SystemVerilog in `rtl/` with its Icarus bench in `tb/`
+(`doc/logic.rst`), and the peak-distortion model is Python in `model/`
+(`doc/model.rst`). Benches are in `bench/`, the channel model is
+`bench/line3.sp`, and the notes are in `doc/`.
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet); none is from the
-model, which is not built yet. "signoff run" is the whole run of
-`signoff run signoff/becil.toml` on a clean clone (`.ci/run`), whose lane bench
-(`bench/lane.tcl`) picks its codes from block simulations at each corner and
-then runs the whole transistor lane; other rows name their bench, run with
-`signoff sim` at the corners given.
+Every figure is from the schematic (no block is drawn yet) or from the model,
+as the Source column says. The lane trains itself: at each corner the bench
+simulates the blocks, the Python model (`model/`) turns them into tables, the
+SystemVerilog sequencer (`rtl/`) trains on those tables in Icarus, and the
+whole transistor lane then runs PRBS7 on the codes that the logic found.
+"signoff run" is the whole run of `signoff run` on a clean clone (`.ci/run`);
+other figures name the file under `runs/` that recorded them, with its
+command.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| PRBS7 errors, whole lane, typ / slow / fast | 0 / 0 / 0, in 160 / 160 / 152 bits compared after lock | 0 errors, 127 bits or more | signoff run |
-| Vertical eye at the receiver pad, typ / slow / fast | 443.2 / 416.3 / 464.9 mV | 200 mV at slow | signoff run |
-| Energy per bit, typ (slow / fast) | 4.74 (3.94 / 5.63) pJ/bit | 18 pJ/bit at typ | signoff run |
-| CPU time of the lane, typ | 954 s for 182 ns (5.2 s a simulated ns with CI's other benches running), and 1077 s to pick the codes | | signoff run |
-| Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | signoff run (the project's line model) |
-| Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | signoff run |
-| Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | signoff run |
-| 20 mV overdrive resolved, slow | 0.586 ns | 0.7 ns | signoff run |
-| Residual slicer offset after trim, worst of four | 4.14 mV, worst of 12 mismatch samples at each corner | 12 mV (stretch 6 mV) | signoff run |
-| Slicer offset before trim, worst of four | 17.3 mV | trim range +-40 mV | signoff run |
-| Clock trim span, typ / slow / fast | 872 / 987 / 795 ps | 640 ps | signoff run |
-| Clock trim largest step, typ / slow / fast | 3.85 / 4.43 / 3.41 ps | 5 ps | signoff run |
-| clk_amp duty-cycle error, typ / slow / fast | 0.17 / 0.25 / 0.06 % | 0.5 % | clk_front |
-| Injection pulse width, typ / slow / fast | 183 / 155 / 153 ps | 100 to 125 ps (missed) | clk_front |
-| One-sided lock range, typ / slow | 152.8 or more / 102.8 or more MHz | 110 to 125 MHz (missed) | ring, typ and slow |
-| Phase skew of the four clocks before / after trim, typ, at 0 and +62 degrees | 75 / 0.7 and 168 / 3.4 ps | 5 ps after trim | ring, typ |
-| CPU time of the ring bench | 0.64 s a simulated ns | | `make ring` (runs/ring_typ.txt) |
-| Detune extremes at slow | code 0 free-running at 366 MHz, code 127 locked | above 300 MHz | `make ring-slow` |
-| Free-running ring at a fixed code over 1.14 to 1.26 V / -40 to 105 C | -4.1 to +3.7 % / -12.6 to +12.9 % | | `make ring-drift` |
+| Figure | Value | Limit | Source | Run |
+|---|---|---|---|---|
+| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 152 / 160 / 160 bits compared after lock | 0 errors, 127 bits or more | schematic | signoff run (runs/lane_*.txt) |
+| Vertical eye at the receiver pad, typ / slow / fast | 438.9 / 411.5 / 466.2 mV | 200 mV at slow | schematic | signoff run |
+| Energy per bit, typ (slow) | 4.87 (4.10) pJ/bit; at typ TX 1.94, RX 1.55, vtt 1.19, forwarded clock and its termination 0.19 | 18 pJ/bit at typ | schematic | signoff run |
+| Model pad eye against the transistor pad eye, typ / slow / fast | 3.91 / 5.45 / 0.84 % | 20 % | model against schematic | signoff run |
+| Horizontal opening at an estimated 1e-12, typ / slow / fast | 0.333 / 0.253 / 0.264 UI (0.59 / 0.61 UI at typ / slow without the half phase step) | 0.25 UI | model | signoff run |
+| Tracking bandwidth, typ / slow / fast | above 250 (the most a 2 ns sample shows) / 127.4 / 244.2 MHz | stretch 75 to 125 MHz (missed) | model | signoff run |
+| Trained codes, typ / slow (phase_sel, detune; clock trims) | 1, 68; 105 113 121 101 / 1, 87; 149 146 151 151 | | logic on the model | signoff run |
+| Logic bench | 24 cases, 0 failures, 0 unknown outputs after reset, 152 CPU s | 0 and 0 | RTL | runs/logic_typ.txt |
+| Logic size | 18,347 cells mapped to the kit's typical Liberty (4,717 flip-flops) | plan: 14,000 (missed) | Yosys | runs/logic_cells.txt |
+| Residual slicer offset after trim through the pad, worst of four, typ / slow / fast | 2.73 / 2.27 / 3.67 mV, worst of 12 mismatch samples | 12 mV (stretch 6 mV) | schematic | runs/slicer_offset_*.txt |
+| Slicer offset before trim, worst of four, typ / slow / fast | 16.5 / 16.8 / 16.3 mV | trim range +-40 mV | schematic | runs/slicer_offset_*.txt |
+| 20 mV overdrive resolved, slow / ss 1.14 V -40 C | 0.551 / 1.005 ns | 0.7 ns (cold missed) | schematic | runs/slicer_speed_corners.txt, runs/crossed_slicer_speed.txt |
+| Injection pulse width, typ / slow / fast / crossings | 127 / 156 / 106 / 111 to 173 ps | 100 to 200 ps | schematic | runs/clk_front_*.txt, runs/crossed_clk_front.txt |
+| clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
+| One-sided lock range of the ring alone, typ / slow / fast | 200.1 / 140.4 / 115.2 MHz | 110 MHz | schematic | runs/ilo_alone_*.txt |
+| Largest locked-phase step of slicer 0's clock, typ / slow / fast | 108.5 / 93.8 / 268.6 ps; at typ the four injection points cover 190 / 134 / 58 / 159 degrees; at fast the two start states disagree | 40 ps (missed) | schematic | signoff run |
+| Detune DAC, code 0 / 127 and zero-detune code, typ / slow / fast | 342 / 638 MHz, 54; 311 / 542 MHz, 92; 378 / 727 MHz, 35 | code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
+| Free-running ring at a fixed code over 1.14 to 1.26 V / -40 to 105 C | -4.3 to +3.9 % / -12.3 to +12.3 % | | schematic | runs/ring_drift.txt |
+| Drift a trained lane tolerates, and its own clock-to-data mismatch, typ / slow | 176 C or 77 mV, 7.6 UI / 298 C or 40 mV, 10.8 UI | | model | signoff run |
+| Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
+| Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
+| Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
+| Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
+| CPU of the lane bench at typ | 2070 s: 1398 for block runs, training and jitter transfer, 672 for the 122 ns lane (5.5 s a simulated ns) | | | signoff run |
+| CPU of the clean-clone run | CI_CPU | | | signoff run |
 
 Rows that are not met or not built yet are listed with their reasons in
-`signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line model,
-from `scripts/plot_channel.py`) and `doc/plots/eye_typ.png` (the receiver pad
-at typ in the signoff run, from `scripts/plot_eye.py`); `make plots` remakes
-them after a lane run.
+`signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line
+model), `doc/plots/eye_typ.png` (the pad eye of the signoff run's lane at typ,
+folded from the lane's settle time as `eye_mv` is),
+`doc/plots/training_trace.png` (the logic's training at typ on the model's
+tables, from the same lane run),
+`doc/plots/phase_detune.png` (locked phase of slicer 0's clock against detune
+for the four injection points, from `runs/ilo_phase_typ.txt`, the signoff
+run's ilo_phase bench at typ) and
+`doc/plots/model_margin.png` (the model's eye at the slicer for each
+corner); `make plots` and `make phase-plot` remake them.
 
 ## Set-up and use
 
-The project needs ngspice 45, xschem, Tcl 8.6 with tcllib, Python 3 with
-numpy and pytest, the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the
-sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is
+The project needs ngspice 45, xschem, Icarus Verilog, Tcl 8.6 with tcllib,
+Python 3 with numpy, scipy, pytest and matplotlib, the SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. Yosys is used
+only by `make logic-cells`. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`.
 
@@ -77,4 +95,9 @@ Pass the tests:
 
 `.ci/run` installs the packages, netlists every cell, runs the tests, runs
 `signoff run` on each configuration in `signoff/` and prints the pending list.
-Longer sweeps are make targets whose results are kept under `runs/`.
+Longer sweeps are make targets whose results are kept under `runs/`:
+`make ilo-alone`, `make ilo-phase`, `make ring-span`, `make ring-drift`,
+`make crossed` (each block's shortest bench at the crossed corners),
+`make slicer-trim`, `make demux-corners`, `make logic`, `make logic-cells` and
+`make model-tables`. `make lane-isolate STAND_IN="clk_amp"` runs the lane with
+behavioural stand-ins to isolate a failing block; no configuration runs it.
