@@ -256,8 +256,8 @@ Review of the first lane
      - The calibration deck has the receiver's ``vref`` network, shared pad
        path and quadrature clocks, and reads the residual through the pad
        at the trims found.
-     - Row ``offset_trimmed``: 2.7 / 2.3 / 3.7 mV worst of 12 samples at
-       typ, slow and fast (``runs/slicer_offset_*.txt``).
+     - Row ``offset_trimmed``: 4.10 mV, worst of 12 samples at each corner
+       (signoff run).
    * - L4
      - At ss, 1.14 V, -40 C a 20 mV overdrive resolved in 1.034 ns and
        ``rx_calmux`` read 1439 ohm.

@@ -47,8 +47,8 @@ command.
 | Trained codes, typ / slow (phase_sel, detune; clock trims) | 1, 68; 105 113 121 101 / 1, 87; 149 146 151 151 | | logic on the model | signoff run |
 | Logic bench | 24 cases, 0 failures, 0 unknown outputs after reset, 152 CPU s | 0 and 0 | RTL | runs/logic_typ.txt |
 | Logic size | 18,347 cells mapped to the kit's typical Liberty (4,717 flip-flops) | plan: 14,000 (missed) | Yosys | runs/logic_cells.txt |
-| Residual slicer offset after trim through the pad, worst of four, typ / slow / fast | 2.73 / 2.27 / 3.67 mV, worst of 12 mismatch samples | 12 mV (stretch 6 mV) | schematic | runs/slicer_offset_*.txt |
-| Slicer offset before trim, worst of four, typ / slow / fast | 16.5 / 16.8 / 16.3 mV | trim range +-40 mV | schematic | runs/slicer_offset_*.txt |
+| Residual slicer offset after trim through the pad, worst of four | 4.10 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | signoff run |
+| Slicer offset before trim, worst of four | 2.1 to 15.5 mV over the 36 samples | trim range +-40 mV | schematic | signoff run |
 | 20 mV overdrive resolved, slow / ss 1.14 V -40 C | 0.551 / 1.005 ns | 0.7 ns (cold missed) | schematic | runs/slicer_speed_corners.txt, runs/crossed_slicer_speed.txt |
 | Injection pulse width, typ / slow / fast / crossings | 127 / 156 / 106 / 111 to 173 ps | 100 to 200 ps | schematic | runs/clk_front_*.txt, runs/crossed_clk_front.txt |
 | clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
