@@ -70,7 +70,12 @@ Findings
      - major
      - The full sweep belongs to bench ``ilo_phase``; other benches measure
        few codes and interpolate.
-     - Every bench prints ``cpu_s``. CPU_FIGURES
+     - Every bench prints ``cpu_s`` and ``.ci/run`` lists them. The
+       clean-clone run took 481 CPU-min and 77.5 minutes on 8 cores:
+       ``ilo_phase`` 78 to 80 CPU-min a corner, ``lane`` 32 to 38 (23 of
+       them block runs, training and jitter transfer), ``model`` 20 to 22,
+       ``slicer_offset`` 36 to 55 CPU s a sample. Over the plan (listed as
+       ``ilo_phase_cpu`` and ``bench_cpu``).
    * - R6
      - Logic cell budget too small for a sequencer per lane.
      - major

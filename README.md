@@ -62,7 +62,7 @@ command.
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
 | Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
 | CPU of the lane bench at typ | 2070 s: 1398 for block runs, training and jitter transfer, 672 for the 122 ns lane (5.5 s a simulated ns) | | | signoff run |
-| CPU of the clean-clone run | CI_CPU | | | signoff run |
+| CPU of the clean-clone run | 481 CPU-min, 77.5 minutes on 8 cores; ilo_phase 78 to 80 CPU-min a corner, lane 32 to 38, model 20 to 22 | plan: about 250 CPU-min and 35 minutes (missed) | | signoff run |
 
 Rows that are not met or not built yet are listed with their reasons in
 `signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line
