@@ -46,10 +46,10 @@ proc blocks::code_pwl {schedule bit} {
     return "PWL([join $points { }])"
 }
 
-# Receiver clock path from the forwarded clock's pad to the four slicers and
-# their latches. Code nets must be driven by the caller. rx_demux and clk_div2
-# are left off the slicer clocks: with them the sweep costs 3.5 CPU s a
-# simulated ns against 2.5, so their clock-pin load is missing here.
+# Receiver clock path from the forwarded clock's pad to slicer 0 and its latch;
+# the other three phases see only the first stage of their buffers. Code nets
+# must be driven by the caller. rx_demux and clk_div2 are left off, so their
+# clock-pin load is missing here.
 proc blocks::clock_receiver {fh} {
     puts $fh "Xw_cin rx_pad_c 0 cparasitic C=5f"
     puts $fh "Xamp rx_pad_c clk vdd_rx 0 clk_amp"

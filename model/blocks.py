@@ -140,16 +140,22 @@ def trim_table(inputs):
 
 
 # PHASE SWEEP
-def settled_phase(edges, references):
-    """Phase (ps) that a geometric settling of the pair-averaged phases tends to,
-    or None when the steps do not shrink. Pairs cancel the alternation of
-    the duty-cycle residue."""
+def pair_phases(edges, references):
+    """Unwrapped means of neighbouring edges' phases (ps), or None under four
+    edges. Pairs cancel the alternation of the duty-cycle residue."""
     phase = phases(edges, references, PERIOD_PS)
     if phase.size < 4:
         return None
-    phase = phase[0] + wrap(phase - phase[0], PERIOD_PS)
-    phase = np.unwrap(phase, period=PERIOD_PS)
-    pairs = (phase[:-1] + phase[1:]) / 2
+    phase = np.unwrap(phase[0] + wrap(phase - phase[0], PERIOD_PS), period=PERIOD_PS)
+    return (phase[:-1] + phase[1:]) / 2
+
+
+def settled_phase(edges, references):
+    """Phase (ps) that a geometric settling of the pair-averaged phases tends to,
+    or None when the steps do not shrink."""
+    pairs = pair_phases(edges, references)
+    if pairs is None:
+        return None
     steps = np.diff(pairs)[-3:]
     last = steps[-1]
     # pairs scatter by a few ps where alternate edges sit 160 ps apart
@@ -165,11 +171,9 @@ def settled_phase(edges, references):
 def still_phase(edges, references, limit=30.0):
     """Last pair-averaged phase (ps) when the pairs still move by less than limit
     ps a period at the end of the dwell, else None."""
-    phase = phases(edges, references, PERIOD_PS)
-    if phase.size < 4:
+    pairs = pair_phases(edges, references)
+    if pairs is None:
         return None
-    phase = np.unwrap(phase[0] + wrap(phase - phase[0], PERIOD_PS), period=PERIOD_PS)
-    pairs = (phase[:-1] + phase[1:]) / 2
     if abs(pairs[-1] - pairs[-2]) >= limit:
         return None
     return float(pairs[-1] % PERIOD_PS)
@@ -180,8 +184,9 @@ def classify(edges, window_start, window_stop, references):
 
     edges is a list of four arrays of rising edges (ps), slicer 0 first. A 10 ns
     dwell holds about five edges and the ring relocks in 4 to 8 ns, so the
-    locked phase is the limit of its settling (settled_phase), and a dwell
-    whose phase steps do not shrink is not locked 1:1.
+    locked phase is the limit of its settling (settled_phase), or, where the
+    steps do not shrink but stay under 30 ps a period, its last phase
+    (still_phase); any other dwell is not locked 1:1.
     """
     inside = [e[(e >= window_start) & (e < window_stop)] for e in edges]
     first = inside[0]
