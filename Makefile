@@ -63,7 +63,7 @@ model-tables-%: netlist
 
 # LOGIC
 # bench logic at its one corner; training of lane 0 on one folder of tables
-TABLES ?= tests/cases/logic/typ
+TABLES ?= tests/cases/model_typ
 
 logic:
 	signoff sim signoff/becil.toml logic --corner typ -j 1 | tee runs/logic_typ.txt
@@ -76,7 +76,7 @@ train:
 	$(PYTHON) scripts/plot_training.py build/train/trace.csv
 
 logic-tables:
-	tclsh tests/cases/logic/make_tables.tcl tests/cases/logic
+	tclsh tests/cases/logic/make_tables.tcl tests/cases/model_typ tests/cases/logic
 
 # Yosys cells of becil_top, generic and mapped to the kit's typical Liberty
 # (no buffering or placement), recorded with the commands that made them

@@ -36,21 +36,31 @@ module becil_fifo #(
     assign wr_clear = !wr_release[1];
 
     // WRITE SIDE
-    logic [7:0] memory [0:7];
-    logic       lap_tag [0:7];            // write lap of each entry
-    logic [3:0] wr_count;                 // address, then lap
-    logic [3:0] wr_gray;
+    // Each entry has a clock gate of its own in place of a load enable on
+    // every bit.
+    logic [7:0][7:0] memory;
+    logic [7:0]      lap_tag;             // inverted write lap, so reset clears it
+    logic [3:0]      wr_count;            // address, then lap
+    logic [3:0]      wr_gray;
 
-    always @(posedge wr_clk)
-        if (wr_run) memory[wr_count[2:0]] <= wr_data;
+    for (genvar i = 0; i < 8; i++) begin : entry
+        logic entry_clk;
+
+        becil_clock_gate gate (.clk(wr_clk), .enable(wr_run && wr_count[2:0] == 3'(i)), .gated_clk(entry_clk));
+
+        always @(posedge entry_clk)
+            memory[i] <= wr_data;
+
+        always @(posedge entry_clk or posedge wr_clear)
+            if (wr_clear) lap_tag[i] <= 1'b0;
+            else          lap_tag[i] <= !wr_count[3];
+    end
 
     always @(posedge wr_clk or posedge wr_clear)
         if (wr_clear) begin
             wr_count <= '0;
             wr_gray  <= '0;
-            for (int i = 0; i < 8; i++) lap_tag[i] <= 1'b1;
         end else begin
-            lap_tag[wr_count[2:0]] <= wr_count[3];
             wr_count <= wr_count + 4'd1;
             wr_gray  <= (wr_count + 4'd1) ^ ((wr_count + 4'd1) >> 1);
         end
@@ -88,7 +98,7 @@ module becil_fifo #(
             if (reading) begin
                 rd_data  <= memory[rd_count[2:0]];
                 rd_count <= rd_count + 4'd1;
-                if (tag_read != rd_count[3]) slip <= 1'b1;
+                if (tag_read == rd_count[3]) slip <= 1'b1;
             end
         end
 

@@ -1,4 +1,4 @@
-// One receive lane with its transmitter pattern, checker and code registers.
+// One receive lane with its checker and code registers.
 module becil_lane (
     input  logic        bit_clk,
     input  logic        word_clk,
@@ -14,7 +14,6 @@ module becil_lane (
     output logic [6:0]  detune,
 
     // DATA
-    output logic [7:0]  tx_d,
     output logic [15:0] rx_word,
     output logic        rx_word_valid,
 
@@ -84,40 +83,53 @@ module becil_lane (
 
     assign idle = clean_words[6];
 
-    // TRANSMIT PATTERN
-    logic [15:0] tx_word;
-
-    becil_prbs_gen generator (.clk(word_clk), .rst_n(rst_n), .word(tx_word));
-    becil_tx_gear tx_gear (.bit_clk(bit_clk), .word_clk(word_clk), .rst_n(rst_n), .word(tx_word), .tx_d(tx_d));
-
     // CODE AND STATUS REGISTERS
+    // The codes load through clock gates, one for each field that the
+    // write bus sets, because a load enable costs a multiplexer a bit.
     logic [1:0] status;
     logic [4:0] flags;
+    logic [3:0][5:0] trim;
+    logic [3:0][7:0] clk_trim;
+    logic phase_clk;
+
+    becil_clock_gate phase_gate (.clk(word_clk), .enable(select && write_phase), .gated_clk(phase_clk));
+
+    always @(posedge phase_clk or negedge rst_n)
+        if (!rst_n) begin
+            phase_sel <= 2'd0;
+            detune    <= 7'd64;
+        end else begin
+            phase_sel <= phase_value;
+            detune    <= detune_value;
+        end
+
+    for (genvar k = 0; k < 4; k++) begin : slicer
+        logic trim_clk, clk_trim_clk;
+
+        becil_clock_gate trim_gate (.clk(word_clk), .enable(select && write_trim[k]), .gated_clk(trim_clk));
+        becil_clock_gate clk_trim_gate (.clk(word_clk), .enable(select && write_clk_trim[k]), .gated_clk(clk_trim_clk));
+
+        // slicers 1 and 3 take the high half of each pair
+        always @(posedge trim_clk or negedge rst_n)
+            if (!rst_n) trim[k] <= 6'd32;
+            else        trim[k] <= k % 2 ? trim_pair[11:6] : trim_pair[5:0];
+
+        always @(posedge clk_trim_clk or negedge rst_n)
+            if (!rst_n) clk_trim[k] <= 8'd128;
+            else        clk_trim[k] <= k % 2 ? clk_trim_pair[15:8] : clk_trim_pair[7:0];
+    end
+
+    assign {trim3, trim2, trim1, trim0} = trim;
+    assign {clk_trim3, clk_trim2, clk_trim1, clk_trim0} = clk_trim;
 
     always @(posedge word_clk or negedge rst_n)
         if (!rst_n) begin
-            trim0 <= 6'd32; trim1 <= 6'd32; trim2 <= 6'd32; trim3 <= 6'd32;
-            clk_trim0 <= 8'd128; clk_trim1 <= 8'd128; clk_trim2 <= 8'd128; clk_trim3 <= 8'd128;
-            cal_en    <= 1'b0;
-            phase_sel <= 2'd0;
-            detune    <= 7'd64;
-            status    <= '0;
-            flags     <= '0;
+            cal_en <= 1'b0;
+            status <= '0;
+            flags  <= '0;
         end else if (select) begin
-            if (write_phase) begin
-                phase_sel <= phase_value;
-                detune    <= detune_value;
-            end
-            if (write_cal)         cal_en    <= cal_value;
-            if (write_trim[0])     trim0     <= trim_pair[5:0];
-            if (write_trim[1])     trim1     <= trim_pair[11:6];
-            if (write_trim[2])     trim2     <= trim_pair[5:0];
-            if (write_trim[3])     trim3     <= trim_pair[11:6];
-            if (write_clk_trim[0]) clk_trim0 <= clk_trim_pair[7:0];
-            if (write_clk_trim[1]) clk_trim1 <= clk_trim_pair[15:8];
-            if (write_clk_trim[2]) clk_trim2 <= clk_trim_pair[7:0];
-            if (write_clk_trim[3]) clk_trim3 <= clk_trim_pair[15:8];
-            if (write_status)      status    <= status_value;
+            if (write_cal)    cal_en <= cal_value;
+            if (write_status) status <= status_value;
             flags <= (flags_clear ? 5'd0 : flags) | flags_set;
         end
 

@@ -45,7 +45,7 @@ module becil_regs (
             lane_write[i] = reg_write && lane_space && lane_addressed == 4'(i);
 
     // GLOBAL REGISTERS
-    logic [7:0] bit_errors [0:15];          // per bit position, observed lane
+    logic [5:0] bit_errors [0:15];          // per bit position, observed lane
 
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -65,8 +65,8 @@ module becil_regs (
             start   <= 1'b0;
             request <= 1'b0;
             for (int i = 0; i < 16; i++)
-                if (checked && error_slicer[i] && bit_errors[i] != 8'hff)
-                    bit_errors[i] <= bit_errors[i] + 8'd1;
+                if (checked && error_slicer[i] && bit_errors[i] != 6'h3f)
+                    bit_errors[i] <= bit_errors[i] + 6'd1;
             if (reg_write && !lane_space)
                 case (global_index)
                     5'h00: start <= reg_wdata[0];
@@ -94,7 +94,7 @@ module becil_regs (
         if (lane_space)
             reg_rdata = lane_rdata[16 * lane_addressed +: 16];
         else if (global_index[4])
-            reg_rdata = {8'd0, bit_errors[global_index[3:0]]};
+            reg_rdata = {10'd0, bit_errors[global_index[3:0]]};
         else
             case (global_index)
                 5'h00:   reg_rdata = {8'd0, step, lane, busy};

@@ -153,6 +153,23 @@ module becil_seq (
                              (candidate_length == best_length && candidate_distance < best_distance);
     end
 
+    // GOOD SETTINGS
+    // One bit a code, shifted in from the top during the sweep and out of
+    // bit 0 during the scan, so bit 0 always holds scan_code.
+    logic good_clk, good_shift, good_in;
+
+    assign good_shift = state == SWEEP_EVAL || state == SCAN;
+    assign good_in    = state == SWEEP_EVAL && words == 9'(window) && !fifo_slip && !stream_error;
+
+    becil_clock_gate good_gate (.clk(clk), .enable(good_shift), .gated_clk(good_clk));
+
+    always @(posedge good_clk or negedge rst_n)
+        if (!rst_n) good <= '0;
+        else        good <= {good_in, good[127:1]};
+
+    logic scan_in_span;
+    assign scan_in_span = 7'(scan_code - code_low) <= 7'(code_high - code_low);
+
     logic [9:0] slicer_ones;
     always @*
         slicer_ones = 10'(word[slicer]) + 10'(word[4 + slicer]) + 10'(word[8 + slicer]) + 10'(word[12 + slicer]);
@@ -160,7 +177,7 @@ module becil_seq (
     // more ones than zeros, so the threshold is still below vref
     logic density_high, trim_bad;
     assign density_high = ones > 10'(2 * words);
-    assign trim_bad     = words != 9'(window) || slicer_error[slicer] || fifo_slip;
+    assign trim_bad     = words != 9'(window) || slicer_error[slicer] || stream_error || fifo_slip;
 
     assign busy          = state != IDLE;
     assign observed_lane = busy ? lane : error_lane;
@@ -210,7 +227,6 @@ module becil_seq (
             code_low         <= '0;
             code_high        <= '0;
             scan_code        <= '0;
-            good             <= '0;
             lock_found       <= 1'b0;
             lock_low         <= '0;
             lock_high        <= '0;
@@ -402,7 +418,6 @@ module becil_seq (
                 end
 
                 PHASE_BEGIN: begin
-                    good       <= '0;
                     lock_found <= 1'b0;
                     lock_low   <= '0;
                     lock_high  <= '0;
@@ -423,13 +438,12 @@ module becil_seq (
 
                 SWEEP_EVAL: begin
                     if (words == 9'(window) && !fifo_slip) begin
-                        good[sweep_code] <= !stream_error;
                         if (!lock_found) lock_low <= sweep_code;
                         lock_high  <= sweep_code;
                         lock_found <= 1'b1;
                     end
                     if (sweep_code == code_high) begin
-                        scan_code  <= code_low;
+                        scan_code  <= code_high + 7'd1;
                         run_length <= '0;
                         state      <= SCAN;
                     end else begin
@@ -438,8 +452,10 @@ module becil_seq (
                     end
                 end
 
+                // Codes outside a recentre's span hold bits of an earlier
+                // sweep and are skipped.
                 SCAN: begin
-                    if (good[scan_code]) begin
+                    if (good[0] && scan_in_span) begin
                         run_length <= candidate_length;
                         run_start  <= candidate_start;
                         if (candidate_better) begin
@@ -497,6 +513,9 @@ module becil_seq (
                 // CLOCK TRIM
                 // Each side steps out four codes at a time to the first bad
                 // code, then back in one code at a time to the first good one.
+                // A stream error counts as bad too, because a slicer that
+                // crosses into its neighbour's bit still passes its own check,
+                // and a nearly square eye closes for less than four codes.
                 TRIM_START: begin
                     trim_code   <= 8'd124;
                     last_good   <= 8'd128;

@@ -129,6 +129,18 @@ module becil_top #(
         end
     end
 
+    // TRANSMIT PATTERN
+    // Every lane sends the same PRBS7 from one generator. Generators of their
+    // own would start from the same seed on the same clock, so they would
+    // repeat this one.
+    logic [15:0] tx_word;
+    logic [7:0]  tx_byte;
+
+    becil_prbs_gen generator (.clk(word_clk), .rst_n(word_rst_n), .word(tx_word));
+    becil_tx_gear tx_gear (.bit_clk(bit_clk), .word_clk(word_clk), .rst_n(word_rst_n), .word(tx_word), .tx_d(tx_byte));
+
+    assign tx_d = {LANES{tx_byte}};
+
     // LANES
     logic [LANES-1:0] lane_slip, lane_idle;
 
@@ -143,7 +155,7 @@ module becil_top #(
             .clk_trim0(clk_trim0[8*i +: 8]), .clk_trim1(clk_trim1[8*i +: 8]),
             .clk_trim2(clk_trim2[8*i +: 8]), .clk_trim3(clk_trim3[8*i +: 8]),
             .cal_en(cal_en[i]), .phase_sel(phase_sel[2*i +: 2]), .detune(detune[7*i +: 7]),
-            .tx_d(tx_d[8*i +: 8]), .rx_word(rx_word[16*i +: 16]), .rx_word_valid(rx_word_valid[i]),
+            .rx_word(rx_word[16*i +: 16]), .rx_word_valid(rx_word_valid[i]),
             .flush(flush && busy && seq_lane == 4'(i)), .select(selected),
             .write_phase(bus_write_phase), .phase_value(bus_phase), .detune_value(bus_detune),
             .write_cal(bus_write_cal), .cal_value(bus_cal),

@@ -24,7 +24,7 @@ module becil_lane_model #(
     int    noise_uv, sensitivity_uv;
     real   relock_ns;
     string corner;
-    int    eye_centre_ps;
+    int    eye_centre_ps, eye_edge_ps;      // widest opening, and the closure between bits
     bit    loaded = 0;
 
     // BENCH CONDITIONS
@@ -36,6 +36,8 @@ module becil_lane_model #(
 
     localparam real RX_DELAY_PS = 700.0;    // ring edge to rx_clk250
     localparam int  LATENCY_BITS = 64;
+    localparam real MEASURE_BYTES = 76.0;   // FIFO restart to the end of a 32-cycle window
+    localparam real FIFO_MARGIN = 3.5;      // entries either side of the starting fill
 
     int seed = SEED;
 
@@ -98,11 +100,13 @@ module becil_lane_model #(
         fh = $fopen({dir, "/eye.txt"}, "r");
         if (fh == 0) begin $display("lane_model: no %s/eye.txt", dir); $fatal(1); end
         eye_centre_ps = 0;
+        eye_edge_ps   = 0;
         for (int i = 0; i < 500; i++) begin
             count = $fscanf(fh, "%d %f\n", a, y);
             if (count != 2 || a != i) fail_table("eye.txt", i);
             eye_mv[i] = y;
             if (y > eye_mv[eye_centre_ps]) eye_centre_ps = i;
+            if (y < eye_mv[eye_edge_ps])   eye_edge_ps = i;
         end
         if (!$feof(fh)) begin
             count = $fscanf(fh, "%d", a);
@@ -200,19 +204,31 @@ module becil_lane_model #(
         return eye_at(t) * 1000.0 / 2.0 > threshold + sensitivity_uv;
     endfunction
 
-    // index of the bit whose UI holds pad time t
+    // index of the bit whose UI holds pad time t; the decision changes bit
+    // where the eye is most closed, which need not be 250 ps from its peak
     function automatic longint bit_at(input real t);
-        return longint'($floor((t - (eye_centre_ps - 250.0)) / 500.0));
+        return longint'($floor((t - eye_edge_ps) / 500.0));
     endfunction
 
     // EXPECTED RESULTS
     // The same rules as the sequencer, applied to the tables: a setting is
     // good when the ring locks 1:1, every slicer at clock trim 128 lands
     // inside its eye, and the four decisions are consecutive bits.
+    // A ring that is not locked 1:1 still counts as locking for the
+    // sequencer when its FIFO neither runs dry nor overflows within one
+    // measurement. The tables mark codes that had not settled within the
+    // model's dwell as free-running, and most of them run within 3 % of
+    // 500 MHz, so they hold the FIFO and set the lock edges.
     function automatic bit locking_at(input int sel, input int code);
-        int setting;
+        int setting, state;
+        real error;
         setting = setting_of(sel, code);
-        return state_of(setting) == 0 && setting != slip_setting;
+        state   = state_of(setting);
+        if (setting == slip_setting && setting >= 0 || state == 3) return 0;
+        if (state == 0) return 1;
+        error = frequency_of(sel, code, setting) / 500.0 - 1.0;
+        if (error < 0) error = -error;
+        return error * MEASURE_BYTES < FIFO_MARGIN;
     endfunction
 
     function automatic bit good_at(input int sel, input int code, input bit trained_trims);
@@ -220,7 +236,7 @@ module becil_lane_model #(
         real t;
         longint first;
         setting = setting_of(sel, code);
-        if (!locking_at(sel, code)) return 0;
+        if (state_of(setting) != 0 || !locking_at(sel, code)) return 0;
         for (int k = 0; k < 4; k++) begin
             t = sample_ps(setting, k, trained_trims ? trim_code_of(k) : 128);
             if (!right_at(t, k, offset_code_of(k))) return 0;
@@ -260,18 +276,25 @@ module becil_lane_model #(
         return best_sel << 16 | best_code << 8 | (best_length > 255 ? 255 : best_length);
     endfunction
 
-    // centre of slicer k's eye in clock trim codes, -1 if an edge is missing
+    // centre of slicer k's eye in clock trim codes, -1 if an edge is missing;
+    // an edge is a closed eye or the first instant in a neighbouring bit
+    function automatic bit trim_right(input int setting, input int slicer, input int clock_trim);
+        real t;
+        t = sample_ps(setting, slicer, clock_trim);
+        return right_at(t, slicer, offset_code_of(slicer)) && bit_at(t) == bit_at(sample_ps(setting, slicer, 128));
+    endfunction
+
     function automatic int trim_centre(input int sel, input int code, input int slicer);
         int setting, low, high;
         setting = setting_of(sel, code);
         low = -1; high = -1;
         for (int c = 127; c >= 0; c--)
-            if (!right_at(sample_ps(setting, slicer, c), slicer, offset_code_of(slicer))) begin
+            if (!trim_right(setting, slicer, c)) begin
                 low = c + 1;
                 break;
             end
         for (int c = 129; c <= 255; c++)
-            if (!right_at(sample_ps(setting, slicer, c), slicer, offset_code_of(slicer))) begin
+            if (!trim_right(setting, slicer, c)) begin
                 high = c - 1;
                 break;
             end
@@ -279,11 +302,11 @@ module becil_lane_model #(
         return (low + high) / 2;
     endfunction
 
-    // distance of a slicer's sampling instant from its eye centre, ps
+    // distance of a slicer's sampling instant from the middle of its bit, ps
     function automatic real centre_error_ps(input int slicer);
         real t, d;
         t = sample_ps(setting_of(phase_sel, detune), slicer, trim_code_of(slicer));
-        d = t - eye_centre_ps;
+        d = t - eye_edge_ps - 250.0;
         d = d - 500.0 * $floor(d / 500.0 + 0.5);
         return d;
     endfunction
@@ -294,12 +317,6 @@ module becil_lane_model #(
 
     function automatic real offset_lsb_uv(input int slicer);
         return (threshold_uv[64 * slicer + 63] - threshold_uv[64 * slicer]) / 63.0;
-    endfunction
-
-    function automatic real mhz_per_code(input int sel, input int code);
-        int setting;
-        setting = sel * 128 + (code > 126 ? 126 : code);
-        return ring_mhz[setting + 1] - ring_mhz[setting];
     endfunction
 
     // TRANSMITTED STREAM
@@ -398,8 +415,9 @@ module becil_lane_model #(
                     end
                 if (edge_time - 2000.0 > $realtime) #(edge_time - 2000.0 - $realtime);
                 rx_d = next_d;
-                since_change = $realtime - (relock_end - relock_ns * 1000.0);
-                if (setting == slip_setting && !relocking && since_change > 350000.0 && swallowed < 5) begin
+                // inside the window that follows the relock wait, flush and fill
+                since_change = $realtime - relock_end;
+                if (setting == slip_setting && !relocking && since_change > 200000.0 && swallowed < 5) begin
                     swallowed = swallowed + 1;
                     #4000;
                 end else begin

@@ -161,15 +161,15 @@ module becil_tb;
     task automatic check_trained(input string name, input int lane, input lane_codes_t c);
         int best, sel, code, centre, errors, slips;
         real lsb, error_ps, worst_ps;
-        bit pass;
+        bit pass, edges_missing;
         string detail;
 
+        pass = 1;
         if (lane == 0) best = model[0].lane.best_setting(0, 3, 0, 127, 0);
         else           best = model[1].lane.best_setting(0, 3, 0, 127, 0);
         sel  = best >> 16 & 3;
         code = best >> 8 & 255;
 
-        pass = c.status == 2 && c.flags == 0;
         detail = codes_text(c);
 
         // offset residuals within 1.2 trim LSB
@@ -186,18 +186,24 @@ module becil_tb;
         if ((best & 255) == 0 || c.phase_sel != sel || c.detune > code + 1 || c.detune + 1 < code) pass = 0;
         detail = {detail, $sformatf(" expected=%0d/%0d run=%0d", sel, code, best & 255)};
 
-        // clock trims against each eye's centre
+        // clock trims against each eye's centre; a slicer with an edge out
+        // of reach must keep 128 and flag no_edges
         worst_ps = 0;
+        edges_missing = 0;
         for (int k = 0; k < 4; k++) begin
             centre = lane == 0 ? model[0].lane.trim_centre(c.phase_sel, c.detune, k)
                                : model[1].lane.trim_centre(c.phase_sel, c.detune, k);
-            if (centre < 0 || clk_trim_of(c, k) > centre + 2 || clk_trim_of(c, k) + 2 < centre) pass = 0;
+            if (centre < 0) begin
+                edges_missing = 1;
+                if (clk_trim_of(c, k) != 128) pass = 0;
+            end else if (clk_trim_of(c, k) > centre + 2 || clk_trim_of(c, k) + 2 < centre) pass = 0;
             error_ps = lane == 0 ? model[0].lane.centre_error_ps(k) : model[1].lane.centre_error_ps(k);
             if (error_ps < 0) error_ps = -error_ps;
             if (error_ps > worst_ps) worst_ps = error_ps;
             detail = {detail, $sformatf(" centre%0d=%0d", k, centre)};
         end
         detail = {detail, $sformatf(" worst_centre_error_ps=%.1f", worst_ps)};
+        if (c.status != 2 || c.flags != (edges_missing ? 5'b00100 : 5'b00000)) pass = 0;
 
         // error-free traffic after training
         wait_words(64);
@@ -278,7 +284,7 @@ module becil_tb;
     logic [2047:0] tables0, tables1 = 0, followup;
     logic [255:0]  name0, name1;
     logic [2047:0] codes_path, trace_path;
-    real   shift0, shift1;
+    real   shift0, shift1, ring_mhz_per_c, dac_mhz_per_code;
     int    cycles, expected_flags, bound;
     bit    hung;
     lane_codes_t codes, trained, latest;
@@ -309,6 +315,11 @@ module becil_tb;
             if ($value$plusargs("shift1=%f", shift1)) model[1].lane.shift_ps = shift1;
         end
         if (!$value$plusargs("followup=%s", followup)) followup = 0;
+        if (followup != 0 && !($value$plusargs("ring_mhz_per_c=%f", ring_mhz_per_c) &&
+                               $value$plusargs("dac_mhz_per_code=%f", dac_mhz_per_code) && dac_mhz_per_code > 0)) begin
+            $display("becil_tb: +followup needs +ring_mhz_per_c and +dac_mhz_per_code");
+            $fatal(1);
+        end
 
         // a slip in the window of the setting that would have won
         if ($test$plusargs("slip")) begin
@@ -385,8 +396,8 @@ module becil_tb;
             model[0].lane.live_data = 0;
             wait_words(200);
 
-            // 15 C of ring drift at about 0.9 MHz/C, then a recentre
-            drift = int'($floor(13.5 / model[0].lane.mhz_per_code(trained.phase_sel, trained.detune) + 0.5));
+            // 15 C of ring drift, then a recentre
+            drift = int'($floor(15.0 * ring_mhz_per_c / dac_mhz_per_code + 0.5));
             model[0].lane.drift_codes = drift;
             wait_words(50);
             traffic_errors(0, 500, errors, slips);

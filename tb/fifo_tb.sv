@@ -25,7 +25,7 @@ module fifo_tb;
         .bit_clk(bit_clk), .word_clk(word_clk), .rst_n(rst_n),
         .rx_clk250(rx_clk250), .rx_d(rx_d),
         .trim0(), .trim1(), .trim2(), .trim3(), .clk_trim0(), .clk_trim1(), .clk_trim2(), .clk_trim3(),
-        .cal_en(), .phase_sel(), .detune(), .tx_d(), .rx_word(rx_word), .rx_word_valid(rx_word_valid),
+        .cal_en(), .phase_sel(), .detune(), .rx_word(rx_word), .rx_word_valid(rx_word_valid),
         .flush(1'b0), .select(1'b0), .write_phase(1'b0), .phase_value(2'd0), .detune_value(7'd0),
         .write_cal(1'b0), .cal_value(1'b0), .write_trim(4'd0), .trim_pair(12'd0),
         .write_clk_trim(4'd0), .clk_trim_pair(16'd0), .write_status(1'b0), .status_value(2'd0),

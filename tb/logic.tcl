@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set tables_root [file join $root tests cases logic]
+set tables_root [file join $root tests cases]
 set table_files {offset.txt phase.txt trim.txt eye.txt params.txt}
 
 foreach tool {iverilog vvp} {
@@ -18,27 +18,30 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file mkdir $dir
 
 # CASES: name, tables, bench arguments
+# The corner cases train on the model's tables of the signoff run. The drift
+# of the requests is 15 C of the ring at that run's MHz/C and DAC MHz a code
+# (runs/lane_typ.txt, runs/lane_fast.txt), because a locked code of the phase
+# table holds the locked frequency, not the free-running one.
 # The clock-to-data shifts are multiples of 312.5 ps around the 2 ns circle,
 # so that no two of them fall on the same place in the UI.
-set typ [file join $tables_root typ]
 set cases [list \
-    [list typ          typ          {+followup=yes}] \
-    [list slow         slow         {}] \
-    [list fast         fast         {+followup=retrain}] \
-    [list two_lanes    typ          {+two_lanes +shift=0 +shift1=1250 +name0=delay_0000 +name1=delay_1250}] \
-    [list delay_0188   typ          {+shift=187.5}] \
-    [list delay_0313   typ          {+shift=312.5}] \
-    [list delay_0625   typ          {+shift=625}] \
-    [list delay_0938   typ          {+shift=937.5}] \
-    [list delay_1563   typ          {+shift=1562.5}] \
-    [list delay_1875   typ          {+shift=1875}] \
-    [list offset_range offset_range {+expect_flags=1 +bound=3300}] \
-    [list stopped      stopped      {}] \
-    [list lock21       lock21       {+clean_ratio}] \
-    [list no_eye       no_eye       {+expect_flags=2}] \
-    [list no_edges     no_edges     {+expect_flags=4 +expect_status=2}] \
-    [list watchdog     typ          {+expect_flags=8 +watchdog=16 +bound=4200}] \
-    [list fifo_slip    typ          {+slip}] \
+    [list typ          model_typ          {+followup=yes +ring_mhz_per_c=0.9283 +dac_mhz_per_code=2.048}] \
+    [list slow         model_slow         {}] \
+    [list fast         model_fast         {+followup=retrain +ring_mhz_per_c=1.184 +dac_mhz_per_code=2.493}] \
+    [list two_lanes    model_typ          {+two_lanes +shift=0 +shift1=1250 +name0=delay_0000 +name1=delay_1250}] \
+    [list delay_0188   model_typ          {+shift=187.5}] \
+    [list delay_0313   model_typ          {+shift=312.5}] \
+    [list delay_0625   model_typ          {+shift=625}] \
+    [list delay_0938   model_typ          {+shift=937.5}] \
+    [list delay_1563   model_typ          {+shift=1562.5}] \
+    [list delay_1875   model_typ          {+shift=1875}] \
+    [list offset_range logic/offset_range {+expect_flags=1 +bound=3300}] \
+    [list stopped      logic/stopped      {}] \
+    [list lock21       logic/lock21       {+clean_ratio}] \
+    [list no_eye       logic/no_eye       {+expect_flags=2}] \
+    [list no_edges     logic/no_edges     {+expect_flags=4 +expect_status=2}] \
+    [list watchdog     model_typ          {+expect_flags=8 +watchdog=16 +bound=4200}] \
+    [list fifo_slip    model_typ          {+slip}] \
 ]
 
 foreach case $cases {

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set generator [file join $root tests cases logic make_tables.tcl]
+set model_typ [file join $root tests cases model_typ]
 set train [file join $root tb train.tcl]
 set scratch [makeDirectory logic_scratch]
 
@@ -22,7 +23,7 @@ proc write_lines {path lines} {
 proc copy_tables {name} {
     set folder [file join $::scratch $name]
     file delete -force $folder
-    file copy [file join $::scratch typ] $folder
+    file copy $::model_typ $folder
     return $folder
 }
 
@@ -35,61 +36,69 @@ proc train {args} {
     return [list 0 $output]
 }
 
-exec tclsh $generator $scratch typ offset_range
+proc state_count {path state} {
+    llength [lsearch -all -index 2 -exact [read_lines $path] $state]
+}
 
-# SYNTHETIC TABLES
-test tables-lines {every file has its contract's line count} -body {
-    lmap name {offset phase trim eye} {llength [read_lines [file join $scratch typ $name.txt]]}
+exec tclsh $generator $model_typ $scratch
+
+# SPECIAL CASES FROM THE MODEL'S TYP TABLES
+test tables-lines {every derived file keeps its contract's line count} -body {
+    lmap name {offset phase trim eye} {llength [read_lines [file join $scratch stopped $name.txt]]}
 } -result {256 512 256 500}
 
-test tables-offset {slicer 0 at typ: 12 mV raw, 1.3 mV a code, zero crossing between codes 22 and 23} -body {
-    set lines [read_lines [file join $scratch typ offset.txt]]
-    list [lindex $lines 22] [lindex $lines 23] [lindex $lines 32]
-} -result {{0 22 -1076} {0 23 221} {0 32 12009}}
+test tables-offset {slicer 2 moves by 70 mV and slicer 0 stays} -body {
+    set lines [read_lines [file join $scratch offset_range offset.txt]]
+    list [lindex $lines 0] [lindex $lines 128] [lindex $lines 191]
+} -result {{0 0 -56607} {2 0 14824} {2 63 126246}}
 
-test tables-lock {typ locks from code 22 to 66 at every phase_sel, +-55 MHz about code 44} -body {
-    set locked {}
-    foreach line [read_lines [file join $scratch typ phase.txt]] {
-        if {[lindex $line 2] == 0} {dict lappend locked [lindex $line 0] [lindex $line 1]}
-    }
-    lmap sel {0 1 2 3} {list [lindex [dict get $locked $sel] 0] [lindex [dict get $locked $sel] end]}
-} -result {{22 66} {22 66} {22 66} {22 66}}
+test tables-stopped {four settings stop, two of them around the typ best} -body {
+    set lines [read_lines [file join $scratch stopped phase.txt]]
+    list [state_count [file join $scratch stopped phase.txt] 3] [lindex $lines [expr {128 + 68}]] [lindex $lines 511]
+} -result {4 {1 68 3 0.00 0 0 0 0} {3 127 3 0.00 0 0 0 0}}
 
-test tables-phase-order {phase_sel 1 sits 500 ps after phase_sel 0 at the same code} -body {
-    set lines [read_lines [file join $scratch typ phase.txt]]
-    set t0 [lindex [lindex $lines 44] 4]
-    set t1 [lindex [lindex $lines [expr {128 + 44}]] 4]
-    format %.2f [expr {fmod($t1 - $t0 + 2000.0, 2000.0)}]
-} -result 500.00
+test tables-lock21 {the 55 free-running codes lock 2:1 and no code stays free} -body {
+    set path [file join $scratch lock21 phase.txt]
+    list [state_count $path 0] [state_count $path 1] [state_count $path 2] [lindex [read_lines $path] 13]
+} -result {457 0 55 {0 13 2 250.00 0 0 0 0}}
 
-test tables-eye {eye centre at 180 ps with 300 mV, closed 137.5 ps after it} -body {
-    set lines [read_lines [file join $scratch typ eye.txt]]
-    set best [lindex [lsort -real -decreasing -index 1 $lines] 0]
-    list $best [format %.0f [lindex [lindex $lines [expr {180 + 138}]] 1]]
-} -result {{180 300.000} -2}
+test tables-eye {the eye is lowered to -10 mV at its peak} -body {
+    set lines [read_lines [file join $scratch no_eye eye.txt]]
+    list [lindex [lsort -real -decreasing -index 1 $lines] 0 1] [lindex $lines 382]
+} -result {-10.000 {382 -473.720}}
 
-test tables-trim {clock trim is 0 at code 128 and 3.4 ps a code} -body {
-    set lines [read_lines [file join $scratch typ trim.txt]]
-    list [lindex $lines 128] [lindex $lines 129] [lindex $lines 127]
-} -result {{128 0.000} {129 3.401} {127 -3.401}}
+test tables-trim {clock trim scaled to a twentieth} -body {
+    set lines [read_lines [file join $scratch no_edges trim.txt]]
+    list [lindex $lines 0] [lindex $lines 128] [lindex $lines 255]
+} -result {{0 -22.218} {128 0.000} {255 21.393}}
 
 test tables-unknown {an unknown case fails} -body {
-    catch {exec tclsh $generator $scratch nocase 2>@1} output
+    catch {exec tclsh $generator $model_typ $scratch nocase 2>@1} output
 } -result 1
 
-# TRAINING, known answers from the typ tables
-# trim k is the highest code whose threshold is below zero: offsets 12.0,
-# -18.0, 6.5 and -9.0 mV at 1.3 mV a code from 32 give 22, 45, 27 and 38.
-# At detune 38 the ring runs 15 MHz slow, so slicer 0's edge sits 53.7 ps
-# late at 1653.7 ps, 26.3 ps before the eye centre at 180 ps (mod 500), which
-# is 7.7 trim codes: clock trim 136.
-test train-typ {typ tables give the hand-derived codes} -body {
-    lassign [train [file join $scratch typ] [file join $scratch codes.txt] [file join $scratch trace.csv]] status
+test tables-no-source {a source folder without tables fails} -body {
+    catch {exec tclsh $generator [file join $scratch nothing] $scratch stopped 2>@1} output
+} -result 1
+
+# TRAINING ON THE MODEL'S TYP TABLES
+# trim k must be the highest code whose threshold in offset.txt is below zero.
+# The phase setting and clock trim 0 are those of the logic bench's typ case.
+test train-typ {typ tables give the offset table's trims and the bench's phase} -body {
+    lassign [train $model_typ [file join $scratch codes.txt] [file join $scratch trace.csv]] status
     set codes [join [read_lines [file join $scratch codes.txt]]]
+    set expected {}
+    foreach k {0 1 2 3} {
+        set highest -1
+        foreach line [read_lines [file join $model_typ offset.txt]] {
+            lassign $line slicer code uv
+            if {$slicer == $k && $uv < 0} {set highest $code}
+        }
+        lappend expected $highest
+    }
     list $status [dict get $codes phase_sel] [dict get $codes detune] \
-        [lmap k {0 1 2 3} {dict get $codes trim$k}] [dict get $codes clk_trim0] \
+        [expr {[lmap k {0 1 2 3} {dict get $codes trim$k}] eq $expected}] [dict get $codes clk_trim0] \
         [dict get $codes status] [dict get $codes flags]
-} -result {0 0 38 {22 45 27 38} 136 DONE none}
+} -result {0 1 77 1 111 DONE none}
 
 test train-trace {the trace has a header and a line for every sweep setting} -body {
     set lines [read_lines [file join $scratch trace.csv]]
