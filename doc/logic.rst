@@ -2,7 +2,8 @@ Training logic
 ==============
 
 The logic is SystemVerilog in ``rtl/``. ``becil_top`` holds 16 lanes, one
-shared sequencer and a register port. The sequencer trains the enabled lanes
+shared sequencer, one PRBS7 generator for the transmitters and a register
+port. The sequencer trains the enabled lanes
 one after another: offset calibration of the four slicers, a sweep of the 512
 phase settings, then the clock trim of each slicer. Every wait has a fixed
 length or a time-out, and a watchdog ends a lane that runs too long, so a
@@ -18,8 +19,8 @@ code registers run on ``word_clk``.
 Lane
 ----
 
-``becil_lane`` contains the receive path, the transmit pattern, a checker and
-the lane's code registers.
+``becil_lane`` contains the receive path, a checker and the lane's code
+registers.
 
 - ``rx_d[7:0]`` is written on ``rx_clk250`` into an eight-entry FIFO
   (``becil_fifo``) with a Gray write pointer, and read on every ``bit_clk``
@@ -34,12 +35,22 @@ the lane's code registers.
   is released on ``rx_clk250``, so a stopped ring holds it in reset.
 - ``becil_rx_gear`` pairs two bytes into a 16-bit word on ``word_clk``, bit 0
   earliest.
-- ``becil_prbs_gen`` makes PRBS7 (x^7 + x^6 + 1), 16 bits a word, and
-  ``becil_tx_gear`` sends it as two bytes of ``tx_d`` on ``bit_clk``.
 - ``becil_prbs_chk`` seeds itself from the data: every bit is checked
   against the bits six and seven before it. The lane counts words with an
   error, and counts clean words up to 64, which is the ``idle`` condition
   for requests.
+
+In ``becil_top``, ``becil_prbs_gen`` makes PRBS7 (x^7 + x^6 + 1), 16 bits a
+word, and ``becil_tx_gear`` sends it as two bytes on ``bit_clk`` to the
+``tx_d`` of every lane. Generators of their own would start from the same seed
+on the same clock, so every lane sent the same pattern before as well.
+
+Registers that load rarely take their clock through a latch-based gate
+(``becil_clock_gate``) in place of a load enable on every bit, because the kit
+has no enable flip-flop. The gated groups are each FIFO entry with its lap bit,
+the ``phase_sel`` and ``detune`` pair and each slicer's trim and clock trim of
+a lane, and the sequencer's map of good settings. Counters keep their enables,
+since a gate costs more than it saves on them.
 
 Sequencer
 ---------
@@ -69,15 +80,19 @@ Training runs in three steps.
    counts over ``window`` cycles. A setting is locking if a full window of
    words arrived with no slip, and good if it is locking and had no error.
    Unlocked codes, a stopped ring and 2:1 locking are therefore bad, because
-   the FIFO runs dry or overflows at any rate other than 250 MHz. For each
-   ``phase_sel`` the good codes are scanned for runs. The longest run wins,
+   the FIFO runs dry or overflows at any rate far from 250 MHz. A ring that
+   has not quite locked can still hold the FIFO through a window and count as
+   locking, but its data fail the check. The good bits of one ``phase_sel``
+   are shifted into a 128-bit register and then scanned for runs. The longest run wins,
    and between runs of equal length the one whose centre is nearest the
    middle of the locking codes of its own ``phase_sel`` wins (code 64 is not
    zero detune). The lane gets the centre code of that run, relocks and
    flushes. With no good setting it ends in ``FAIL`` with ``no_eye``.
 3. Each slicer's clock trim is stepped out from 128 four codes at a time
-   until a window shows a slicer error, a slip or a short window, then back
-   in one code at a time to the first good code. This is done below and
+   until a window shows a slicer error, a stream error, a slip or a short
+   window, then back in one code at a time to the first good code. The
+   stream error marks the edge where the slicer starts to sample its
+   neighbour's bit, which its own check cannot see. This is done below and
    above 128, and the trim is set midway between the two last good codes.
    If either side reaches code 0 or 255 without an error, the slicer keeps
    128 and the lane is flagged ``no_edges``.
@@ -166,8 +181,8 @@ Address      Name                Type  Fields (default)
 0x007        ``WATCHDOG``        R/W   [15:0] limit of a lane, units of 256 cycles (512)
 0x008        ``ERROR_LANE``      R/W   [3:0] lane whose bit errors are counted while idle;
                                        a write clears the counts
-0x010-0x01F  ``BIT_ERRORS``      R     [7:0] slicer-check errors of bit position n,
-                                       saturating, observed lane
+0x010-0x01F  ``BIT_ERRORS``      R     [5:0] slicer-check errors of bit position n,
+                                       saturating at 63, observed lane
 lane + 0     ``STATUS``          R     [1:0] status, [6:2] flags, [7] idle, [8] FIFO slip
 lane + 1     ``PHASE``           R/W   [1:0] ``phase_sel``, [8:2] ``detune`` (64), [9] ``cal_en``
 lane + 2     ``TRIM01``          R/W   [5:0] ``trim0``, [13:8] ``trim1`` (32)
@@ -179,9 +194,9 @@ lane + 6     ``ERROR_WORDS``     R/W   [7:0] words with a stream error, saturati
 ===========  ==================  ====  ======================================================
 
 The bench and ``tb/train.tcl`` set ``RELOCK`` from the tables' ``relock_ns``
-(rounded up to cycles, plus two) and ``RECENTRE_SPAN`` to 32, because the
-good run of a typical lane is 15 to 25 codes long and a recentre must see
-both of its ends after a drift of five or six codes.
+(rounded up to cycles, plus two) and ``RECENTRE_SPAN`` to 32, so that a
+recentre sees both ends of a good run of up to about 50 codes after a drift of
+seven codes.
 
 Bench
 -----
@@ -198,50 +213,62 @@ and answers the codes that the RTL drives. Slicer k samples at its table edge
 plus the clock trim delay (plus a bench clock-to-data shift), within the
 same ring period as slicer 0. A decision is right when half the eye opening
 at that instant exceeds the threshold at its trim code plus the sensitivity,
-and a seeded random bit otherwise. With ``cal_en`` high a decision is one when
+and a seeded random bit otherwise. The decision moves to the next bit where
+the eye is most closed, which on the model's tables is not 250 ps from the
+peak. With ``cal_en`` high a decision is one when
 a seeded normal sample of ``noise_uv`` exceeds the threshold. Unlocked rings
 run ``rx_clk250`` at half the ring frequency with random decisions, stopped
 rings hold it low, and a code change gives random decisions for
-``relock_ns``.
+``relock_ns``. The model marks codes whose ring had not settled within its
+dwell as free-running, and most of them run within 3 % of 500 MHz. The
+expected result counts such a code as locking, as the RTL does, when its rate
+error over one measurement (76 bytes) stays below 3.5 FIFO entries.
 
 For every trained lane the bench computes the best setting from the tables
 by the sequencer's own rules and requires the same ``phase_sel``, a detune
 within one code, offset residuals within 1.2 trim LSB, clock trims within two
 codes of each eye centre, and then 1,000 words of traffic with no error word
-and no slip. The training cases use a ``becil_top`` of two lanes, because the
+and no slip. An eye centre is midway between the two edges that the
+sequencer looks for, a closed eye or the first instant in another bit. Where
+the tables put an edge out of trim reach, the slicer must keep 128 and the
+lane must be flagged ``no_edges``. The training cases use a ``becil_top`` of two lanes, because the
 lane model drives at most two. The reset test uses all sixteen. The
-two-lane case also passed once on the full top (``iverilog -g2012`` of the
+two-lane case also passes on the full top (``iverilog -g2012`` of the
 same files without ``-Pbecil_tb.LANES=2``, then ``vvp`` with ``+two_lanes
-+shift=0 +shift1=1250``), in 96 CPU seconds against 24.
++shift=0 +shift1=1250``), on the model's typ tables, in 44 CPU seconds against 32.
 
-Until the model writes real corner tables the cases use synthetic tables
-from ``tests/cases/logic/make_tables.tcl`` (``make logic-tables``), made to
-resemble the first lane: zero detune near code 44 at 2.5 MHz a code, each
-``phase_sel`` locked over +-55 MHz and +-55 degrees about its own centre,
-raw slicer offsets up to 18 mV with a 1.3 mV trim LSB, 3.4 ps a clock-trim
-code, and a 300 mV eye 0.55 UI wide. Slow and fast are shifted and scaled by
-10 to 40 %.
+The corner cases train on the model's tables of the clean-clone signoff run
+(the run of ``runs/lane_*.txt``, committed under ``tests/cases/model_typ``,
+``model_slow`` and ``model_fast``). The cases of shapes that the corner
+tables lack are the typ tables with one change, made by
+``tests/cases/logic/make_tables.tcl`` (``make logic-tables``). The drift of
+the requests is 15 C at the ring's MHz/C over the DAC's MHz a code from the
+same run (0.928 and 2.048 at typ, 1.184 and 2.493 at fast, so seven codes
+at both), because a locked code of the phase table holds 500 MHz rather than
+its free-running frequency.
 
 ===================  ===========================================================
 Case                 What it checks
 ===================  ===========================================================
-typ, slow, fast      training on each corner's tables against the tables' best
+typ, slow, fast      training on each corner's model tables against the
+                     tables' best
 typ_not_idle,        retrain and recentre on random data: refused, ``not_idle``,
 fast_not_idle        codes unchanged, no FIFO reset
-typ_recentre_drift,  15 C of ring drift (13.5 MHz, 5 codes at typ and fast),
-fast_recentre_drift  then a recentre: the tables' best in its window, no errors
+typ_recentre_drift,  15 C of ring drift (seven codes at typ and fast), then
+fast_recentre_drift  a recentre: the tables' best in its window, no errors
 fast_retrain_drift   an accepted retrain after the drift
 delay_0000 ..        eight clock-to-data shifts, multiples of 312.5 ps within the
 delay_1875           2 ns circle, each at its own place in the UI (62.5 ps apart);
                      lanes 0 and 1 are trained in turn for 0 and 1250 ps
-offset_range         slicer 2 offset of 58 mV: ``FAIL offset_range`` within
-                     3,300 cycles
-stopped              rings stopped at four settings, two of them the typ best
-lock21               codes below 300 MHz lock 2:1 and give a clean decimated
-                     stream, which must still score bad
-no_eye               eye closed at every instant: ``FAIL no_eye``
-no_edges             clock trim of 0.3 ps a code, so no edge is in reach:
-                     ``DONE``, ``no_edges``, every clock trim at 128
+offset_range         slicer 2 thresholds raised by 70 mV, past the trim's reach
+                     of 56.6 mV: ``FAIL offset_range`` within 3,300 cycles
+stopped              rings stopped at four settings (1/67, 1/68, 2/5, 3/127)
+lock21               every free-running code of the typ tables locks 2:1 and
+                     gives a clean decimated stream, which must still score bad
+no_eye               eye lowered by its peak and 10 mV, closed at every
+                     instant: ``FAIL no_eye``
+no_edges             clock trim delays scaled by 0.05 (+-22 ps), so no edge is
+                     in reach: ``DONE``, ``no_edges``, every clock trim at 128
 watchdog             a watchdog limit of 16 x 256 cycles, shorter than a
                      training: ``FAIL timeout`` within 4,200 cycles
 fifo_slip            five ``rx_clk250`` edges swallowed inside the window of the
@@ -256,25 +283,35 @@ reset (x_outputs)    ``becil_top`` with 16 lanes, every ``rx_clk250`` still and
 Results
 -------
 
-``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the synthetic
+``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
 tables (``make logic``, recorded in ``runs/logic_typ.txt``): 24 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 152.0`` (Icarus 13, on a
-machine shared with other work), against the planned 3 CPU minutes. A
-training case takes 6 to 13 CPU seconds, most of it in the 512-setting
-sweep. The run of two lanes takes 24, and the fast case with its three
-requests 15.
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 184.3`` (Icarus 13, on a
+machine shared with other work), just over the planned 3 CPU minutes. A
+training case takes 8 to 11 CPU seconds, most of it in the 512-setting
+sweep. The run of two lanes takes 32, and the fast case with its three
+requests 18.
 
 ========  =========  ======  ============  ===============  ==================
 Tables    phase_sel  detune  offset trims  clock trims      worst centre error
 ========  =========  ======  ============  ===============  ==================
-typ       0          38      22 45 27 38   136 132 137 131  1.3 ps
-slow      0          92      22 46 26 39   114 118 115 117  2.1 ps
-fast      0          33      22 46 26 39   108 112 109 111  1.5 ps
+typ       1          77      33 32 32 32   111 124 137 102  2.8 ps
+slow      1          91      31 31 31 31   152 151 156 153  3.8 ps
+fast      0          40      33 34 33 33   134 139 134 127  3.2 ps
 ========  =========  ======  ============  ===============  ==================
 
 The centre error is the distance of each slicer's sampling instant from the
-centre of the synthetic eye, from the lane model. It is not a margin of the
-circuit.
+middle of its bit in the lane model. It is not a margin of the circuit. The
+phase settings differ from those that bench lane used in the signoff run
+(1/68, 1/87 and 1/32), because that run's lane model changed bit 250 ps from
+the eye's peak.
+
+At two of the eight clock-to-data shifts (187.5 and 625 ps) the chosen
+setting leaves one slicer so near a closure that its far edge is beyond the
+trim range. That slicer keeps 128, 190 and 214 ps from the middle of its bit,
+and the lane is flagged ``no_edges``, as the tables predict. The good runs of
+the model's typ tables are 82 codes long, longer than the recentre window, so
+a recentre after seven codes of drift moves detune by one code there (77 to
+78), against eight at fast (40 to 48).
 
 ``tclsh tb/train.tcl TABLES_DIR CODES_FILE [TRACE_FILE]`` trains lane 0 on
 one folder of tables and writes ``codes.txt`` (``name value`` lines, flags
@@ -287,11 +324,25 @@ Size
 ----
 
 ``make logic-cells`` records the Yosys count of ``becil_top``
-(``runs/logic_cells.txt``): 17,786 generic cells, of which 4,717 are
-flip-flops. Mapped to the SG13G2 typical Liberty with ``dfflibmap`` and
-``abc`` (no buffering or placement) it is 18,347 cells, against the plan's
-budget of 14,000. Each lane has about 950 mapped cells and 254 flip-flops, of
-which 66 are codes and 72 the FIFO memory and its lap bits. The sequencer and
-the registers take about 3,000. Sharing one PRBS7 generator between the
-lanes would save about 1,000 cells, at the price of the same pattern on
-neighbouring lanes. The count from the stock flow is later work.
+(``runs/logic_cells.txt``): 16,411 generic cells, of which 4,310 are
+flip-flops and 273 latches. Mapped to the SG13G2 typical Liberty with
+``dfflibmap`` and ``abc`` (no buffering or placement) it is 13,886 cells,
+against the plan's budget of 14,000. Each clock gate maps to a latch, an
+inverter and an AND gate.
+
+==================  ==========  ======  ===========================================
+Module (alone)      Cells       Flops   Main change
+==================  ==========  ======  ===========================================
+``becil_lane``      640 (811)   229     PRBS7 generator moved to the top, codes
+                                        loaded through clock gates
+``becil_fifo``      285 (343)   106     entries loaded through clock gates
+``becil_seq``       2,282       449     good map shifted through one clock gate
+                    (2,788)             instead of written and read by address
+``becil_regs``      995         170     ``BIT_ERRORS`` narrowed from 8 to 6 bits
+                    (1,214)
+==================  ==========  ======  ===========================================
+
+The counts in brackets are those before the change (18,347 for the whole
+top). The FIFO is counted within the lane. Each module is synthesised alone,
+so the sum differs from the whole top, where Yosys merges logic across
+modules. The count from the stock flow is later work.
