@@ -224,18 +224,18 @@ dwell as free-running, and most of them run within 3 % of 500 MHz. The
 expected result counts such a code as locking, as the RTL does, when its rate
 error over one measurement (76 bytes) stays below 3.5 FIFO entries.
 
-For every trained lane the bench computes the best setting from the tables
-by the sequencer's own rules and requires the same ``phase_sel``, a detune
-within one code, offset residuals within 1.2 trim LSB, clock trims within two
-codes of each eye centre, and then 1,000 words of traffic with no error word
-and no slip. An eye centre is midway between the two edges that the
-sequencer looks for, a closed eye or the first instant in another bit. Where
-the tables put an edge out of trim reach, the slicer must keep 128 and the
-lane must be flagged ``no_edges``. The training cases use a ``becil_top`` of two lanes, because the
-lane model drives at most two. The reset test uses all sixteen. The
-two-lane case also passes on the full top (``iverilog -g2012`` of the
-same files without ``-Pbecil_tb.LANES=2``, then ``vvp`` with ``+two_lanes
-+shift=0 +shift1=1250``), on the model's typ tables, in 44 CPU seconds against 32.
+For every trained lane the bench computes the best setting from the tables by
+the sequencer's own rules and requires the same ``phase_sel``, a detune within
+one code, offset residuals within 1.2 trim LSB, clock trims within two codes
+of each eye centre, and then 1,000 words of traffic with no error word and no
+slip. An eye centre is midway between the two edges that the sequencer looks
+for, a closed eye or the first instant in another bit. Where the tables put an
+edge out of trim reach, the slicer must keep 128 and the lane must be flagged
+``no_edges``. The training cases use a ``becil_top`` of two lanes, because the
+lane model drives at most two. The reset test uses all sixteen. The two-lane
+case also passes on the full top (``iverilog -g2012`` of the same files
+without ``-Pbecil_tb.LANES=2``, then ``vvp`` with ``+two_lanes +shift=0
++shift1=1250``), on the model's typ tables, in 44 CPU seconds against 32.
 
 The corner cases train on the model's tables of the clean-clone signoff run
 (the run of ``runs/lane_*.txt``, committed under ``tests/cases/model_typ``,
