@@ -262,7 +262,8 @@ delay_1875           2 ns circle, each at its own place in the UI (62.5 ps apart
                      lanes 0 and 1 are trained in turn for 0 and 1250 ps
 offset_range         slicer 2 thresholds raised by 70 mV, past the trim's reach
                      of 56.6 mV: ``FAIL offset_range`` within 3,300 cycles
-stopped              rings stopped at four settings (1/67, 1/68, 2/5, 3/127)
+stopped              rings stopped at four settings (1/76, 1/77, 2/5, 3/127),
+                     two of them the typ best
 lock21               every free-running code of the typ tables locks 2:1 and
                      gives a clean decimated stream, which must still score bad
 no_eye               eye lowered by its peak and 10 mV, closed at every
@@ -285,11 +286,11 @@ Results
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
 tables (``make logic``, recorded in ``runs/logic_typ.txt``): 24 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 184.3`` (Icarus 13, on a
-machine shared with other work), just over the planned 3 CPU minutes. A
-training case takes 8 to 11 CPU seconds, most of it in the 512-setting
-sweep. The run of two lanes takes 32, and the fast case with its three
-requests 18.
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 191.4`` (Icarus 13, on a
+machine shared with other work), 6 % over the planned 3 CPU minutes. A
+training case takes 8 to 12 CPU seconds, most of it in the 512-setting sweep.
+The run of two lanes takes 32, and the fast case with its three requests 22.
+The same cases took 173 CPU seconds before the clock gates.
 
 ========  =========  ======  ============  ===============  ==================
 Tables    phase_sel  detune  offset trims  clock trims      worst centre error

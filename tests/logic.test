@@ -40,6 +40,11 @@ proc state_count {path state} {
     llength [lsearch -all -index 2 -exact [read_lines $path] $state]
 }
 
+# line of the model's typ tables
+proc source_line {name index} {
+    lindex [read_lines [file join $::model_typ $name]] $index
+}
+
 exec tclsh $generator $model_typ $scratch
 
 # SPECIAL CASES FROM THE MODEL'S TYP TABLES
@@ -49,28 +54,38 @@ test tables-lines {every derived file keeps its contract's line count} -body {
 
 test tables-offset {slicer 2 moves by 70 mV and slicer 0 stays} -body {
     set lines [read_lines [file join $scratch offset_range offset.txt]]
-    list [lindex $lines 0] [lindex $lines 128] [lindex $lines 191]
-} -result {{0 0 -56607} {2 0 14824} {2 63 126246}}
+    list [expr {[lindex $lines 0] eq [source_line offset.txt 0]}] \
+        [expr {[lindex $lines 128 2] - [lindex [source_line offset.txt 128] 2]}] \
+        [expr {[lindex $lines 191 2] - [lindex [source_line offset.txt 191] 2]}]
+} -result {1 70000 70000}
 
 test tables-stopped {four settings stop, two of them around the typ best} -body {
     set lines [read_lines [file join $scratch stopped phase.txt]]
-    list [state_count [file join $scratch stopped phase.txt] 3] [lindex $lines [expr {128 + 68}]] [lindex $lines 511]
-} -result {4 {1 68 3 0.00 0 0 0 0} {3 127 3 0.00 0 0 0 0}}
+    list [expr {[state_count [file join $scratch stopped phase.txt] 3] - [state_count [file join $model_typ phase.txt] 3]}] \
+        [lindex $lines [expr {128 + 77}]] [lindex $lines 511]
+} -result {4 {1 77 3 0.00 0 0 0 0} {3 127 3 0.00 0 0 0 0}}
 
-test tables-lock21 {the 55 free-running codes lock 2:1 and no code stays free} -body {
+test tables-lock21 {every free-running code locks 2:1 and no code stays free} -body {
     set path [file join $scratch lock21 phase.txt]
-    list [state_count $path 0] [state_count $path 1] [state_count $path 2] [lindex [read_lines $path] 13]
-} -result {457 0 55 {0 13 2 250.00 0 0 0 0}}
+    set source [file join $model_typ phase.txt]
+    list [expr {[state_count $path 0] - [state_count $source 0]}] [state_count $path 1] \
+        [expr {[state_count $path 2] - [state_count $source 1] - [state_count $source 2]}] \
+        [lsort -unique [lmap line [lsearch -all -inline -index 2 -exact [read_lines $path] 2] {lindex $line 3}]]
+} -result {0 0 0 250.00}
 
-test tables-eye {the eye is lowered to -10 mV at its peak} -body {
+test tables-eye {the eye is lowered to -10 mV at its peak, every instant alike} -body {
     set lines [read_lines [file join $scratch no_eye eye.txt]]
-    list [lindex [lsort -real -decreasing -index 1 $lines] 0 1] [lindex $lines 382]
-} -result {-10.000 {382 -473.720}}
+    set peak [lindex [lsort -real -decreasing -index 1 [read_lines [file join $model_typ eye.txt]]] 0 1]
+    list [lindex [lsort -real -decreasing -index 1 $lines] 0 1] \
+        [format %.3f [expr {[lindex $lines 382 1] - [lindex [source_line eye.txt 382] 1] + $peak}]]
+} -result {-10.000 -10.000}
 
 test tables-trim {clock trim scaled to a twentieth} -body {
     set lines [read_lines [file join $scratch no_edges trim.txt]]
-    list [lindex $lines 0] [lindex $lines 128] [lindex $lines 255]
-} -result {{0 -22.218} {128 0.000} {255 21.393}}
+    lmap index {0 128 255} {
+        format %.3f [expr {[lindex $lines $index 1] - 0.05 * [lindex [source_line trim.txt $index] 1]}]
+    }
+} -result {0.000 0.000 0.000}
 
 test tables-unknown {an unknown case fails} -body {
     catch {exec tclsh $generator $model_typ $scratch nocase 2>@1} output
@@ -82,8 +97,8 @@ test tables-no-source {a source folder without tables fails} -body {
 
 # TRAINING ON THE MODEL'S TYP TABLES
 # trim k must be the highest code whose threshold in offset.txt is below zero.
-# The phase setting and clock trim 0 are those of the logic bench's typ case.
-test train-typ {typ tables give the offset table's trims and the bench's phase} -body {
+# The phase and clock trims are checked against the tables by the logic bench.
+test train-typ {typ tables give the offset table's trims and a lane in DONE} -body {
     lassign [train $model_typ [file join $scratch codes.txt] [file join $scratch trace.csv]] status
     set codes [join [read_lines [file join $scratch codes.txt]]]
     set expected {}
@@ -95,10 +110,9 @@ test train-typ {typ tables give the offset table's trims and the bench's phase} 
         }
         lappend expected $highest
     }
-    list $status [dict get $codes phase_sel] [dict get $codes detune] \
-        [expr {[lmap k {0 1 2 3} {dict get $codes trim$k}] eq $expected}] [dict get $codes clk_trim0] \
+    list $status [expr {[lmap k {0 1 2 3} {dict get $codes trim$k}] eq $expected}] \
         [dict get $codes status] [dict get $codes flags]
-} -result {0 1 77 1 111 DONE none}
+} -result {0 1 DONE none}
 
 test train-trace {the trace has a header and a line for every sweep setting} -body {
     set lines [read_lines [file join $scratch trace.csv]]

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 
-# Each special case is the model's typ tables with one change. The typ
-# training picks phase_sel 1, detune 68 on them (runs/lane_typ.txt).
+# Each special case is the model's typ tables with one change. The logic
+# bench trains them to phase_sel 1, detune 77 (runs/logic_typ.txt).
 set cases {
     offset_range {offset_shift {2 70000}}
-    stopped      {stopped {{1 67} {1 68} {2 5} {3 127}}}
+    stopped      {stopped {{1 76} {1 77} {2 5} {3 127}}}
     lock21       {lock21 1}
     no_eye       {eye_close 10.0}
     no_edges     {trim_scale 0.05}
