@@ -41,8 +41,9 @@ Findings
        window of word clocks, a time-out on every wait.
      - Bench ``logic``: case ``fifo_phase_walk`` (16 steps over 4 ns,
        170,000 words, none lost), cases ``stopped``, ``lock21`` and
-       ``fifo_slip``, and the reset test with every ``rx_clk250`` still
-       (``x_outputs`` 0).
+       ``fifo_slip`` (built from the model's typ tables with one stated
+       change each, ``tests/cases/logic/make_tables.tcl``), and the reset test
+       with every ``rx_clk250`` still (``x_outputs`` 0).
    * - R3
      - The timing budget summed to exactly 0.75 UI and two terms were low,
        leaving 0.23 UI against 0.25 UI.
@@ -80,9 +81,12 @@ Findings
      - Logic cell budget too small for a sequencer per lane.
      - major
      - One shared sequencer, 14,000 cells.
-     - ``make logic-cells`` (``runs/logic_cells.txt``): 18,347 cells mapped
-       to the kit's typical Liberty, over the budget (listed). The flow bench
-       is not built yet.
+     - ``make logic-cells`` (``runs/logic_cells.txt``): 13,886 cells mapped
+       to the kit's typical Liberty, within the budget (18,347 before). Clock
+       gates on the FIFO entries, the lane codes and the sequencer's map of
+       good settings, one PRBS7 generator in ``becil_top`` and a 6-bit
+       ``BIT_ERRORS`` saved the difference. The flow bench is not built yet,
+       and it must time the gated clocks.
    * - R7
      - rsil spreads -31 % to +43 % over corners, outside the termination's
        tolerance.
@@ -189,7 +193,9 @@ against the first lane's measured figures.
        trained codes.
      - Bench ``logic``: cases ``typ_not_idle`` and ``fast_not_idle`` (codes
        unchanged, no FIFO reset), ``typ_recentre_drift`` and
-       ``fast_recentre_drift`` (error-free after the recentre).
+       ``fast_recentre_drift`` (error-free after a recentre from 15 C of ring
+       drift, seven codes at typ and at fast from the signoff run's MHz per C
+       and MHz per code).
    * - R11
      - The model's width left out the duty-cycle residue and the slicer
        aperture.

@@ -45,8 +45,8 @@ command.
 | Horizontal opening at an estimated 1e-12, typ / slow / fast | 0.333 / 0.253 / 0.264 UI (0.59 / 0.61 UI at typ / slow without the half phase step) | 0.25 UI | model | signoff run |
 | Tracking bandwidth, typ / slow / fast | above 250 (the most a 2 ns sample shows) / 127.4 / 244.2 MHz | stretch 75 to 125 MHz (missed) | model | signoff run |
 | Trained codes, typ / slow (phase_sel, detune; clock trims) | 1, 68; 105 113 121 101 / 1, 87; 149 146 151 151 | | logic on the model | signoff run |
-| Logic bench | 24 cases, 0 failures, 0 unknown outputs after reset, 152 CPU s | 0 and 0 | RTL | runs/logic_typ.txt |
-| Logic size | 18,347 cells mapped to the kit's typical Liberty (4,717 flip-flops) | plan: 14,000 (missed) | Yosys | runs/logic_cells.txt |
+| Logic bench | 24 cases, 0 failures, 0 unknown outputs after reset, 191 CPU s; the corner cases train on the model's tables of the signoff run | 0 and 0 | RTL | runs/logic_typ.txt |
+| Logic size | 13,886 cells mapped to the kit's typical Liberty (4,310 flip-flops, 273 latches) | plan: 14,000 (met) | Yosys | runs/logic_cells.txt |
 | Residual slicer offset after trim through the pad, worst of four | 4.10 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | signoff run |
 | Slicer offset before trim, worst of four | 2.1 to 15.5 mV over the 36 samples | trim range +-40 mV | schematic | signoff run |
 | 20 mV overdrive resolved, slow / ss 1.14 V -40 C | 0.551 / 1.005 ns | 0.7 ns (cold missed) | schematic | runs/slicer_speed_corners.txt, runs/crossed_slicer_speed.txt |
