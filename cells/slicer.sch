@@ -28,19 +28,19 @@ C {lab_pin.sym} 20 -800 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {Same width as the pair, so it drops
 about 20 mV and leaves the pair its headroom} -60 -750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -800 0 0 {name=M2 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.71p ad=2.66p ps=23.12u pd=15.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -800 0 0 {name=M2 l=0.25u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.38p ad=1.33p ps=15.36u pd=7.76u}
 C {lab_pin.sym} 420 -830 2 0 {name=l5 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 380 -800 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 -770 2 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 -800 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {nMOS pair. At 0.57 V common mode over a 20 mV tail
-an nMOS gets 0.55 V of gate drive and a pMOS the same,
-but per um at 0.52 V the nMOS carries 8.6 uA (typ) and
-4.8 uA (slow) against 6.3 and 3.0 uA for the pMOS.
-14 um discharges the integrating nodes in time for
-0.7 ns at slow, and holds the pair offset near 4 mV rms.} 340 -750 0 0 0.2 0.2 {}
+T {nMOS pair, 0.25 um long. The halo implant puts the
+threshold of a 0.13 um device near 0.53 V at ss and -40 C
+against 0.44 V at 0.25 um, so at 0.57 V the longer device
+carries 11.8 uA/um there against 3.1 uA/um. 7 um keeps
+the 22 fF input load and about the gate area of a 14 um
+pair at 0.13 um, with less drain load on xp and xn.} 340 -750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -800 0 0 {name=M3 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.71p ad=2.66p ps=23.12u pd=15.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -800 0 0 {name=M3 l=0.25u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.38p ad=1.33p ps=15.36u pd=7.76u}
 C {lab_pin.sym} 820 -830 2 0 {name=l9 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 780 -800 0 0 {name=l10 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 820 -770 2 0 {name=l11 sig_type=std_logic lab=tail}
@@ -291,115 +291,114 @@ xn those of the clear bits. A fixed off-unit on xp and fixed on-units on xn
 set the centre (M42, M49). A larger load on xp raises the
 threshold, about 1.7 mV a code at typical. Groups are drawn as fingers of one
 device, not as multiples, so the kit gives each group its own width spread.} -40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M36 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M36 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 370 2 0 {name=l141 sig_type=std_logic lab=b0}
 C {lab_pin.sym} -20 400 0 0 {name=l142 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 430 2 0 {name=l143 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 400 2 0 {name=l144 sig_type=std_logic lab=VSS}
-T {Unit; 0.28 um length sets
-the LSB near 1.7 mV} -60 450 0 0 0.2 0.2 {}
+T {Unit; 0.2 um length sets
+the LSB near 1.8 mV at typical} -60 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M37 l=0.3u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.057p ps=1.96u pd=1.06u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M37 l=0.2u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.057p ps=1.96u pd=1.06u}
 C {lab_pin.sym} 420 370 2 0 {name=l145 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 380 400 0 0 {name=l146 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 420 430 2 0 {name=l147 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 420 400 2 0 {name=l148 sig_type=std_logic lab=VSS}
 T {Two units} 340 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M38 l=0.3u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.159p ad=0.114p ps=3.02u pd=2.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M38 l=0.2u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.159p ad=0.114p ps=3.02u pd=2.12u}
 C {lab_pin.sym} 820 370 2 0 {name=l149 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 780 400 0 0 {name=l150 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 820 430 2 0 {name=l151 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 820 400 2 0 {name=l152 sig_type=std_logic lab=VSS}
 T {Four units} 740 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M39 l=0.3u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.273p ad=0.228p ps=5.14u pd=4.24u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M39 l=0.2u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.273p ad=0.228p ps=5.14u pd=4.24u}
 C {lab_pin.sym} 1220 370 2 0 {name=l153 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1180 400 0 0 {name=l154 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1220 430 2 0 {name=l155 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1220 400 2 0 {name=l156 sig_type=std_logic lab=VSS}
 T {Eight units} 1140 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M40 l=0.3u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.501p ad=0.456p ps=9.38u pd=8.48u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M40 l=0.2u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.501p ad=0.456p ps=9.38u pd=8.48u}
 C {lab_pin.sym} 1620 370 2 0 {name=l157 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 1580 400 0 0 {name=l158 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1620 430 2 0 {name=l159 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 1620 400 2 0 {name=l160 sig_type=std_logic lab=VSS}
 T {16 units} 1540 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M41 l=0.3u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.957p ad=0.912p ps=17.86u pd=16.96u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M41 l=0.2u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.957p ad=0.912p ps=17.86u pd=16.96u}
 C {lab_pin.sym} 2020 370 2 0 {name=l161 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 1980 400 0 0 {name=l162 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2020 430 2 0 {name=l163 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 2020 400 2 0 {name=l164 sig_type=std_logic lab=VSS}
 T {32 units} 1940 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M42 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M42 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2420 370 2 0 {name=l165 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 400 0 0 {name=l166 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2420 430 2 0 {name=l167 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 400 2 0 {name=l168 sig_type=std_logic lab=VSS}
 T {Always off; pairs with one unit of M49} 2340 450 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M43 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M43 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 670 2 0 {name=l169 sig_type=std_logic lab=p0}
 C {lab_pin.sym} -20 700 0 0 {name=l170 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 730 2 0 {name=l171 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 20 700 2 0 {name=l172 sig_type=std_logic lab=VSS}
 T {Mirror of M36} -60 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M44 l=0.3u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.057p ps=1.96u pd=1.06u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M44 l=0.2u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.057p ps=1.96u pd=1.06u}
 C {lab_pin.sym} 420 670 2 0 {name=l173 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 380 700 0 0 {name=l174 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 420 730 2 0 {name=l175 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 420 700 2 0 {name=l176 sig_type=std_logic lab=VSS}
 T {Two units} 340 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=M45 l=0.3u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.159p ad=0.114p ps=3.02u pd=2.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=M45 l=0.2u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.159p ad=0.114p ps=3.02u pd=2.12u}
 C {lab_pin.sym} 820 670 2 0 {name=l177 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 780 700 0 0 {name=l178 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 820 730 2 0 {name=l179 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 820 700 2 0 {name=l180 sig_type=std_logic lab=VSS}
 T {Four units} 740 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M46 l=0.3u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.273p ad=0.228p ps=5.14u pd=4.24u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M46 l=0.2u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.273p ad=0.228p ps=5.14u pd=4.24u}
 C {lab_pin.sym} 1220 670 2 0 {name=l181 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1180 700 0 0 {name=l182 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1220 730 2 0 {name=l183 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1220 700 2 0 {name=l184 sig_type=std_logic lab=VSS}
 T {Eight units} 1140 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=M47 l=0.3u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.501p ad=0.456p ps=9.38u pd=8.48u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=M47 l=0.2u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.501p ad=0.456p ps=9.38u pd=8.48u}
 C {lab_pin.sym} 1620 670 2 0 {name=l185 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 1580 700 0 0 {name=l186 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1620 730 2 0 {name=l187 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 1620 700 2 0 {name=l188 sig_type=std_logic lab=VSS}
 T {16 units} 1540 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=M48 l=0.3u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.957p ad=0.912p ps=17.86u pd=16.96u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=M48 l=0.2u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.957p ad=0.912p ps=17.86u pd=16.96u}
 C {lab_pin.sym} 2020 670 2 0 {name=l189 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 1980 700 0 0 {name=l190 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2020 730 2 0 {name=l191 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 2020 700 2 0 {name=l192 sig_type=std_logic lab=VSS}
 T {32 units} 1940 750 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=M49 l=0.3u w=0.9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.18p ad=0.18p ps=3.36u pd=3.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=M49 l=0.2u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.273p ad=0.228p ps=5.14u pd=4.24u}
 C {lab_pin.sym} 2420 670 2 0 {name=l193 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 700 0 0 {name=l194 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2420 730 2 0 {name=l195 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 700 2 0 {name=l196 sig_type=std_logic lab=VSS}
-T {Always on, 15 units. One unit balances
-the off unit M42. The other 14 cancel the
-+14 mV that the mux resistance on in (and
-none on ref) adds through kickback, at every
-corner, so code 32 reads near zero in the
-receiver.} 2340 750 0 0 0.2 0.2 {}
+T {Always on, 8 units. One unit balances
+the off unit M42. The other 7 cancel the
+offset that the mux resistance on in (and
+none on ref) adds through kickback, so
+code 32 reads near zero in the receiver.} 2340 750 0 0 0.2 0.2 {}
 
 T {WIRE LOADS} -40 950 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 1070 0 0 {name=l197 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 1130 0 0 {name=l198 sig_type=std_logic lab=VSS}
-T {20 um to the four gate fingers} -60 1150 0 0 0.2 0.2 {}
+T {20 um to the two gate fingers} -60 1150 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 400 1100 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 400 1070 0 0 {name=l199 sig_type=std_logic lab=ref}
