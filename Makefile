@@ -93,9 +93,19 @@ logic-cells:
 	  grep -E '^ +[0-9]+ +[0-9.E+]+ +(cells|sg13g2_)' build/yosys/sg13g2.txt; } > runs/logic_cells.txt
 	cat runs/logic_cells.txt
 
-# slicer trim reach and step, and the demux behind the slicers, at every corner
+# slicer trim reach and step at every corner and crossing, and the demux behind the slicers
 slicer-trim: netlist
-	for corner in typ slow fast; do signoff sim signoff/becil.toml slicer_trim --corner $$corner -j 1 || exit 1; done | tee runs/slicer_trim.txt
+	@command="signoff sim bench/crossed.toml slicer_trim --corner typ,slow,fast,$(CROSSED_CORNERS) --samples 0 -j 1 --out build/slicer_trim"; \
+	{ echo "$$command"; echo; } > runs/slicer_trim.txt; \
+	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/slicer_trim.txt 2>&1; \
+	status=$$?; echo "exit status $$status" >> runs/slicer_trim.txt; cat runs/slicer_trim.txt; exit $$status
+
+# one bench at the three corners, recorded as runs/BENCH_corners.txt (slicer_speed, tx)
+corners-%: netlist
+	@command="signoff sim signoff/becil.toml $* --corner typ,slow,fast -j 1 --out build/$*_corners"; \
+	{ echo "$$command"; echo; } > runs/$*_corners.txt; \
+	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/$*_corners.txt 2>&1; \
+	status=$$?; echo "exit status $$status" >> runs/$*_corners.txt; cat runs/$*_corners.txt; exit $$status
 
 demux-corners: netlist
 	for corner in typ slow fast; do signoff sim signoff/becil.toml demux --corner $$corner -j 1 || exit 1; done | tee runs/demux.txt

@@ -41,9 +41,42 @@ neighbouring codes reaches 3.3 (slow) and 3.6 mV (fast) in single samples.
 Resolution time
 ---------------
 
-The row is still missed at the cold point (1.005 ns). The input pair runs
-below threshold there, and in a StrongARM the regeneration current also
-flows through the pair. What we tried:
+With the 14 um pair at 0.13 um the row was missed at the cold point
+(1.005 ns). The pair runs below threshold there, and in a StrongARM the
+regeneration current also flows through the pair.
+
+The cause is the pair's length. The kit's nMOS has a strong halo implant, so
+its threshold falls as the channel gets longer. At ss and -40 C, with 0.57 V
+on gate and drain, a 1 um wide device carries 3.1 uA at 0.13 um, 7.3 uA at
+0.18 um, 11.8 uA at 0.25 um and 14.4 uA at 0.35 um (threshold 0.53 V at
+0.13 um and 0.44 V at 0.25 um). At ss and 105 C the same step from 0.13 to
+0.25 um only takes 10.6 to 20.2 uA. The shortest pair is therefore the
+slowest choice at the cold point.
+
+The pair is now 7 um at 0.25 um. Its gate area (1.75 um2 against 1.82 um2)
+and so its mismatch are about those of the old pair. Its input capacitance
+while evaluating is 22.2 fF at ss and -40 C against 22.1 fF before (ac at
+1 GHz with clk high), so the time constant behind rx_calmux stays near 10 ps.
+The pair's drain load on xp and xn is half the old one, which raised the
+trim's gain, so the trim units are 0.20 um long instead of 0.30 um and M49
+has 8 units instead of 6.
+
+``slicer_speed``, schematic (``runs/slicer_speed_corners.txt``,
+``runs/crossed_slicer_speed.txt``):
+
+=========================  ===========  ==========  ========
+Point                      before (ns)  after (ns)  pwr_uw
+=========================  ===========  ==========  ========
+typ                        0.388        0.371       57.2
+slow                       0.551        0.534       49.9
+fast                       0.274        0.261       66.2
+ss, 1.14 V, -40 C, wcs     1.005        0.636       46.8
+ff, 1.14 V, 105 C, bcs     0.283        0.310       58.6
+ss, 1.14 V, 105 C, bcs     0.547        0.529       49.3
+ff, 1.26 V, -40 C, wcs     0.277        0.264       66.8
+=========================  ===========  ==========  ========
+
+What we tried, in order:
 
 - Input pair 36 um and tail 28 um: 0.647 ns, but the trim reach at slow fell
   to -3.4 to +39.9 mV, because the pair's drain capacitance dilutes the trim
@@ -56,8 +89,71 @@ flows through the pair. What we tried:
   +-44 mV at every corner and crossing. The worst residual rose to 7.7 mV at
   fast (stretch 6 mV missed) and the largest step to 4.4 mV, and in two
   12-sample runs at typical ngspice ended without a message in one sample
-  each (``runs/slicer_offset_*_assist.txt``). We left it out until that crash
-  is understood.
+  each (``runs/slicer_offset_*_assist.txt``). Both devices conduct from the
+  start of evaluation, since both outputs are high then, so they add a
+  current that the input does not steer, and their own mismatch.
+- The same variant rerun at typical up to the sample that had failed
+  (9 samples, same seed, bench and schematic in a scratch copy of the tree)
+  ran to the end, and sample 9 gave a residual of 2.2 mV and a raw offset of
+  29.0 mV (``runs/slicer_offset_typ_assist_rerun.txt``). The crash did not come
+  back, and the bench's session log only records that ngspice closed its
+  output, so we could not tell which failure it was. We left the variant out,
+  since the longer pair below meets the row without its offset cost.
+- Pair 6 um at 0.30 um with 0.30 um trim units: 0.707 ns at the cold point
+  and 0.609 ns at slow.
+- Pair 8 um at 0.25 um: 0.637 ns and 0.534 ns with 0.30 um trim units, and
+  0.593 ns and 0.507 ns with 0.20 um units, but 25.0 fF of input load, which
+  gives 11.4 ps behind the mux at the cold point.
+- Pair 7 um at 0.25 um with 0.20 um units, kept.
+
+Trim reach and step
+-------------------
+
+A trim unit moves the threshold by about the pair's current over its
+transconductance times the unit's share of the node capacitance. I/gm is
+smallest at ss and -40 C, where the pair sits near weak inversion at 0.57 V,
+and largest at ff and 105 C with vref at 0.63 V. Between these two points the
+trim's span moved by 2.7 to 2.9 to one in every sizing we ran, and the
+largest step is 1.3 to 1.5 times the mean step, because the offset grows
+faster than the code at the upper end. A span of 80 mV at the cold point
+then needs a largest step of about 80 x 2.7 x 1.4 / 63 = 4.8 mV at the hot
+point. The plan's +-40 mV reach and 3 mV step cannot both hold with a six-bit
+capacitive trim, and the slicer's ports leave no room for a seventh bit. We
+kept the step near its old size and took the reach that follows.
+
+Unit length with the 8 um pair at 0.25 um and 6 always-on units, without
+mismatch (``slicer_trim``, runs in ``/tmp``):
+
+=========  ==========================  ===========================
+Unit (um)  ss, 1.14 V, -40 C (mV)      ff, 1.14 V, 105 C (mV)
+=========  ==========================  ===========================
+0.20       -26.0 to +36.4, step 1.34   -88.2 to +82.6, step 3.51
+0.25       -35.2 to +44.2, step 1.80   -109.1 to +104.9, step 4.26
+0.28       -39.3 to +48.4, step 1.81   -119.6 to +116.6, step 4.96
+0.30       -41.7 to +50.7, step 2.31   code 0 beyond -128 mV
+=========  ==========================  ===========================
+
+Kept design without mismatch (``make slicer-trim``, ``runs/slicer_trim.txt``,
+worst of the four slicers):
+
+=========================  ===============  ============  ==========
+Point                      reach (mV)       largest step  code 32
+=========================  ===============  ============  ==========
+typ                        -63.7 to +54.6   2.70          -7.3
+slow                       -55.4 to +47.5   1.87          -5.5
+fast                       -74.4 to +62.6   3.21          -9.9
+ss, 1.14 V, -40 C, wcs     -29.9 to +33.0   1.32          +0.7
+ff, 1.14 V, 105 C, bcs     -95.7 to +78.7   3.15          -12.6
+ss, 1.14 V, 105 C, bcs     -56.4 to +48.4   2.13          -5.5
+ff, 1.26 V, -40 C, wcs     -73.9 to +62.2   3.25          -10.0
+=========================  ===============  ============  ==========
+
+The old design gave -25.5 to +31.3 mV at the cold point and a largest step of
+2.66 mV at fast and 3.28 mV at ff, 1.14 V, 105 C. The largest step now lies
+between codes 62 and 63. The sampled offset bench no longer reads the reach
+or the step, so these figures are nominal.
+
+RESIDUAL_PLACEHOLDER
 
 Latch
 -----
@@ -82,7 +178,13 @@ Run
 Hand-written prototype decks outside the repository, then
 ``signoff sim bench/crossed.toml slicer_speed`` and
 ``signoff sim bench/crossed.toml slicer_offset --samples 0`` at typ, slow,
-fast and the crossings, for each step above. Recorded runs:
-``runs/slicer_speed_corners.txt``, ``runs/slicer_offset_slow.txt``,
-``runs/slicer_offset_typ.txt``, ``runs/slicer_offset_fast.txt`` and
-``make crossed-slicer_speed crossed-slicer_offset``.
+fast and the crossings, for each step of the calibration mux. The older
+recorded runs ``runs/slicer_offset_slow.txt``, ``runs/slicer_offset_typ.txt``
+and ``runs/slicer_offset_fast.txt`` belong to the 14 um pair.
+
+For the pair length, a device sweep by hand at ss, -40 C and 105 C, then
+``signoff sim bench/crossed.toml slicer_speed`` and ``slicer_trim`` on
+netlists edited in a scratch copy of the tree for each step above. Recorded
+runs of the kept design: ``make corners-slicer_speed``, ``make slicer-trim``,
+``make crossed-slicer_speed crossed-slicer_offset`` and ``runs/slicer_offset.txt``
+(12 samples at each corner).
