@@ -153,7 +153,26 @@ The old design gave -25.5 to +31.3 mV at the cold point and a largest step of
 between codes 62 and 63. The sampled offset bench no longer reads the reach
 or the step, so these figures are nominal.
 
-RESIDUAL_PLACEHOLDER
+With 12 mismatch samples at each corner (``runs/slicer_offset.txt``, worst of
+four slicers):
+
+=======  =============  ==============  ============================
+Corner   Residual (mV)  Raw (mV)        Old residual / raw (mV)
+=======  =============  ==============  ============================
+typ      1.66 to 2.57   5.2 to 18.0     1.10 to 2.08 / 6.9 to 18.9
+slow     0.81 to 1.89   3.5 to 16.1     0.16 to 1.92 / 3.4 to 14.9
+fast     2.88 to 4.89   7.9 to 20.1     2.69 to 4.01 / 11.7 to 23.1
+=======  =============  ==============  ============================
+
+The worst residual rose by 0.9 mV at fast with the larger step there, and is
+still inside the 6 mV stretch. Two samples at each crossing
+(``make crossed-slicer_offset``) gave residuals of 0.53 to 0.85 mV at
+ss, 1.14 V, -40 C, 3.00 to 3.31 mV at ff, 1.14 V, 105 C, 1.13 to 1.26 mV at
+ss, 1.14 V, 105 C and 3.92 to 4.07 mV at ff, 1.26 V, -40 C.
+
+Behind the slicers, ``make crossed-demux`` had no word errors at any crossing,
+and its worst retiming setup is 260 ps at ss, 1.14 V, -40 C, against 431 ps
+at the slow corner in the last recorded run.
 
 Latch
 -----
