@@ -289,7 +289,7 @@ its driver line. A low line inverts the channel and adds about 0.6 fF, a
 high line leaves only the overlap. xp takes the units of the set bits and
 xn those of the clear bits. A fixed off-unit on xp and fixed on-units on xn
 set the centre (M42, M49). A larger load on xp raises the
-threshold, about 1.7 mV a code at typical. Groups are drawn as fingers of one
+threshold, about 1.9 mV a code at typical. Groups are drawn as fingers of one
 device, not as multiples, so the kit gives each group its own width spread.} -40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M36 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 370 2 0 {name=l141 sig_type=std_logic lab=b0}
@@ -297,7 +297,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l142 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 430 2 0 {name=l143 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 400 2 0 {name=l144 sig_type=std_logic lab=VSS}
 T {Unit; 0.2 um length sets
-the LSB near 1.8 mV at typical} -60 450 0 0 0.2 0.2 {}
+the LSB near 1.9 mV at typical} -60 450 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M37 l=0.2u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.057p ps=1.96u pd=1.06u}
 C {lab_pin.sym} 420 370 2 0 {name=l145 sig_type=std_logic lab=b1}
