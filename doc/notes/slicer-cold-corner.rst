@@ -172,8 +172,9 @@ ss, 1.14 V, 105 C and 3.92 to 4.07 mV at ff, 1.26 V, -40 C.
 
 Behind the slicers, ``make crossed-demux`` had no word errors at any crossing,
 and its worst retiming setup is 260 ps at ss, 1.14 V, -40 C. ``make
-demux-corners`` gave 651, 498 and 751 ps at typ, slow and fast, against 598,
-431 and 711 ps with the 14 um pair.
+demux-corners`` gave 651, 498 and 751 ps at typ, slow and fast
+(``runs/slicer_demux_corners.txt``), against 598, 431 and 711 ps with the
+14 um pair.
 
 Latch
 -----
