@@ -274,9 +274,14 @@ Review of the first lane
        ``rx_calmux`` read 1439 ohm.
      - major
      - ``rx_calmux``'s pMOS wells tie to ``vref`` and are twice as wide
-       (454 ohm there). The slicer is not mended yet.
-     - Row ``resolve_cold``: 1.005 ns, missed (listed with the attempts in
-       ``doc/notes/slicer-cold-corner.rst``).
+       (454 ohm there). The slicer's input pair is 7 um at 0.25 um instead
+       of 14 um at 0.13 um, because the longer device has the lower threshold
+       in this kit. ``tx_drv``'s output and slew stages are twice as wide.
+     - Row ``resolve_cold``: 0.636 ns at ss, 1.14 V, -40 C (0.534 ns at
+       slow, ``make crossed-slicer_speed``). ``make crossed-tx``: edges 76.5
+       and 76.4 ps there. The trim reaches -29.9 to +33.0 mV at that point
+       against the plan's +-40 mV, and its largest step is 3.25 mV at ff,
+       1.26 V, -40 C against 3 mV (``runs/slicer_trim.txt``, both listed).
    * - L5
      - Lock and phase windows were too short to see a slip, and the benches
        measured before ``clk_amp`` had settled.

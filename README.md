@@ -47,9 +47,11 @@ command.
 | Trained codes, typ / slow (phase_sel, detune; clock trims) | 1, 68; 105 113 121 101 / 1, 87; 149 146 151 151 | | logic on the model | signoff run |
 | Logic bench | 24 cases, 0 failures, 0 unknown outputs after reset, 191 CPU s; the corner cases train on the model's tables of the signoff run | 0 and 0 | RTL | runs/logic_typ.txt |
 | Logic size | 13,886 cells mapped to the kit's typical Liberty (4,310 flip-flops, 273 latches) | plan: 14,000 (met) | Yosys | runs/logic_cells.txt |
-| Residual slicer offset after trim through the pad, worst of four | 4.10 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | signoff run |
-| Slicer offset before trim, worst of four | 2.1 to 15.5 mV over the 36 samples | trim range +-40 mV | schematic | signoff run |
-| 20 mV overdrive resolved, slow / ss 1.14 V -40 C | 0.551 / 1.005 ns | 0.7 ns (cold missed) | schematic | runs/slicer_speed_corners.txt, runs/crossed_slicer_speed.txt |
+| Residual slicer offset after trim through the pad, worst of four | 4.89 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | runs/slicer_offset.txt |
+| Slicer offset before trim, worst of four | 3.5 to 20.1 mV over the 36 samples | trim range +-40 mV | schematic | runs/slicer_offset.txt |
+| 20 mV overdrive resolved, slow / ss 1.14 V -40 C | 0.534 / 0.636 ns | 0.7 ns | schematic | runs/slicer_speed_corners.txt, runs/crossed_slicer_speed.txt |
+| Slicer trim reach at ss 1.14 V -40 C; largest step, worst point | -29.9 to +33.0 mV; 3.25 mV | plan: +-40 mV; 3 mV (both missed) | schematic, no mismatch | runs/slicer_trim.txt |
+| tx_drv pad edge, fast / ss 1.14 V -40 C | 42.5 / 76.5 ps | plan: 40 to 80 ps | schematic | runs/tx_corners.txt, runs/crossed_tx.txt |
 | Injection pulse width, typ / slow / fast / crossings | 127 / 156 / 106 / 111 to 173 ps | 100 to 200 ps | schematic | runs/clk_front_*.txt, runs/crossed_clk_front.txt |
 | clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
 | One-sided lock range of the ring alone, typ / slow / fast | 200.1 / 140.4 / 115.2 MHz | 110 MHz | schematic | runs/ilo_alone_*.txt |
@@ -98,6 +100,6 @@ Pass the tests:
 Longer sweeps are make targets whose results are kept under `runs/`:
 `make ilo-alone`, `make ilo-phase`, `make ring-span`, `make ring-drift`,
 `make crossed` (each block's shortest bench at the crossed corners),
-`make slicer-trim`, `make demux-corners`, `make logic`, `make logic-cells` and
+`make slicer-trim` (the trim at every corner and crossing), `make corners-BENCH`, `make demux-corners`, `make logic`, `make logic-cells` and
 `make model-tables`. `make lane-isolate STAND_IN="clk_amp"` runs the lane with
 behavioural stand-ins to isolate a failing block; no configuration runs it.
