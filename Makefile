@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: slicer-trim demux-corners
 .PHONY: ilo-alone ilo-phase ring-span phase-plot
 .PHONY: crossed
+.PHONY: drift
 
 all: netlist
 
@@ -122,6 +123,16 @@ ring-span: netlist
 
 phase-plot:
 	$(PYTHON) scripts/plot_phase.py runs/ilo_phase_typ.txt
+
+# trained clock phase at +-15 C and +-5 % supply about the corner (findings L2, R10)
+drift: drift-typ drift-slow drift-fast
+
+drift-%: netlist
+	@command="signoff sim signoff/becil.toml drift --corner $* -j 1"; \
+	echo "\$$ $$command" > runs/drift_$*.txt; \
+	$$command >> runs/drift_$*.txt 2>&1; status=$$?; \
+	{ echo; echo 'As the bench printed it:'; cat build/signoff/becil.sim.drift/spec/drift/$*/command.log; } >> runs/drift_$*.txt; \
+	cat runs/drift_$*.txt; exit $$status
 
 # CROSSED CORNERS
 # each block's shortest bench at the crossings of the specified range (bench/crossed.toml), failures kept

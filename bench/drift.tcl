@@ -1,0 +1,537 @@
+#!/usr/bin/env tclsh
+
+set bench_dir [file dirname [file normalize [info script]]]
+source [file join $bench_dir measure.tcl]
+source [file join $bench_dir spice_run.tcl]
+source [file join $bench_dir ring_lib.tcl]
+source [file join $bench_dir blocks.tcl]
+
+namespace eval drift {
+    variable period_ps 2000.0
+    variable target_mhz 500.0
+    variable free_codes {16 40 64 88 112 127}
+    variable free_dwell_ns 10.0
+    variable sweep_step 6
+    variable sweep_settle_ns 24.0
+    variable sweep_dwell_ns 12.0
+    variable point_settle_ns 28.0
+    variable point_window_ns 16.0
+    variable temp_step 15.0
+    variable supply_step 0.05
+    variable temp_range {-40.0 105.0}
+    variable supply_range {1.14 1.26}
+    variable locked_deg 45.0
+    variable settle_ps 1.0              ;# halves of the window may differ by this much
+    variable lock_drift_ps 5.0          ;# pair against pair in a sweep dwell
+    # Bench lane's margin_ps in the recorded sign-off run (runs/lane_*.txt). The
+    # bench does not run the model, so the figure is carried here and printed.
+    variable model_margin_ps {typ 146.3 slow 153.5 fast 136.5}
+}
+
+# MEASUREMENT
+
+# MHz in each window, given as {start stop} in s, from the rising edges inside it.
+# Fails where a window holds fewer than two edges.
+proc drift::dwell_mhz {edges windows} {
+    set result {}
+    foreach window $windows {
+        lassign $window from stop
+        set inside [lmap t $edges {expr {$t >= $from && $t < $stop ? $t : [continue]}}]
+        if {[llength $inside] < 2} {
+            error "drift: the ring does not run between [format %.1f [expr {$from * 1e9}]] and [format %.1f [expr {$stop * 1e9}]] ns"
+        }
+        lappend result [expr {1e-6 * ([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+    }
+    return $result
+}
+
+# Code at which the free-running frequency crosses target, interpolated between
+# the two codes that bracket it. codes rise and mhz must rise with them.
+proc drift::zero_code {codes mhz target} {
+    if {[llength $codes] != [llength $mhz] || [llength $codes] < 2} {
+        error "drift: zero_code needs two codes or more, each with a frequency"
+    }
+    foreach a [lrange $mhz 0 end-1] b [lrange $mhz 1 end] {
+        if {![string is double -strict $a] || ![string is double -strict $b] || $b <= $a} {
+            error "drift: the free-running ring does not run faster at every higher code"
+        }
+    }
+    foreach code_a [lrange $codes 0 end-1] code_b [lrange $codes 1 end] a [lrange $mhz 0 end-1] b [lrange $mhz 1 end] {
+        if {$target >= $a && $target <= $b} {
+            return [expr {$code_a + ($code_b - $code_a) * ($target - $a) / ($b - $a)}]
+        }
+    }
+    error "drift: $target MHz lies outside the free-running span [format %.1f [lindex $mhz 0]] to [format %.1f [lindex $mhz end]] MHz"
+}
+
+# Detune code at a locked phase of degrees (Adler's relation), from the zero-detune
+# code and the lock band's edge on one side: sin(degrees) of the way to the edge.
+proc drift::trained_code {zero edge degrees} {
+    set pi [expr {acos(-1)}]
+    set code [expr {round($zero + sin($degrees * $pi / 180.0) * ($edge - $zero))}]
+    if {$code < 0 || $code > 127} {
+        error "drift: trained code $code lies outside the DAC"
+    }
+    return $code
+}
+
+# Codes of a sweep, each dwell_ns long after the first's start_ns, read from the
+# four clock edges in the last 8 ns of each dwell (phases: pairs of edge time and
+# phase against the pad). A code holds lock where both pairs of edges agree within
+# tolerance and the phase moved less than 300 ps from the code before. Returns
+# {code phase} pairs up to the first code that does not hold lock.
+proc drift::sweep_phases {phases codes start_ns dwell_ns tolerance} {
+    set result {}
+    set previous ""
+    set index 0
+    foreach code $codes {
+        set end [expr {($start_ns + $dwell_ns * $index) * 1e-9}]
+        set begin [expr {$end - 8e-9}]
+        incr index
+        set window [lmap {time phase} $phases {expr {$time >= $begin && $time < $end ? $phase : [continue]}}]
+        if {[llength $window] != 4} {
+            break
+        }
+        set window [ring::unwrap $window]
+        set first [ring::mean [lrange $window 0 1]]
+        set value [ring::mean [lrange $window 2 3]]
+        if {abs($value - $first) > $tolerance} {
+            break
+        }
+        if {$previous ne ""} {
+            set value [lindex [ring::unwrap [list $previous $value]] 1]
+            if {abs($value - $previous) > 300.0} {
+                break
+            }
+        }
+        lappend result $code $value
+        set previous $value
+    }
+    return $result
+}
+
+# Slope in ps a code at code, from the swept codes on either side of it.
+proc drift::code_slope {points code} {
+    set below ""
+    set above ""
+    foreach {swept phase} $points {
+        if {$swept <= $code} {
+            set below [list $swept $phase]
+        }
+        if {$swept > $code && $above eq ""} {
+            set above [list $swept $phase]
+        }
+    }
+    if {$below eq "" || $above eq ""} {
+        error "drift: code $code is not inside the locked sweep"
+    }
+    lassign $below code_a phase_a
+    lassign $above code_b phase_b
+    set step [expr {$phase_b - $phase_a}]
+    set step [expr {$step - 2000.0 * round($step / 2000.0)}]
+    return [expr {$step / double($code_b - $code_a)}]
+}
+
+# Reading of one point: phases (pairs of edge time and phase) inside a window
+# from start to stop, in s, split in halves. Returns a dict: phase_ps (mean),
+# settled (halves within settle_ps), locked (ring::steady on the window).
+proc drift::reading {phases start stop settle_ps} {
+    set middle [expr {($start + $stop) / 2.0}]
+    set early {}
+    set late {}
+    set all {}
+    foreach {time phase} $phases {
+        if {$time < $start || $time >= $stop} {
+            continue
+        }
+        lappend all $phase
+        if {$time < $middle} {
+            lappend early $phase
+        } else {
+            lappend late $phase
+        }
+    }
+    if {[llength $early] < 2 || [llength $late] < 2} {
+        error "drift: the window holds [llength $early] and [llength $late] clock edges in its halves, so the ring is not running"
+    }
+    # whole pad periods in each half, since alternate edges sit some 10 ps apart
+    set whole [expr {[llength $early] == [llength $late] && [llength $early] % 2 == 0}]
+    set all [ring::unwrap $all]
+    set first [ring::mean [lrange $all 0 [llength $early]-1]]
+    set second [ring::mean [lrange $all [llength $early] end]]
+    set mean [ring::modulo [ring::mean $all]]
+    set locked [expr {$whole && [llength $all] >= 8 && [ring::steady $all]}]
+    return [dict create phase_ps $mean move_ps [expr {$second - $first}] \
+        settled [expr {$whole && abs($second - $first) <= $settle_ps}] locked $locked]
+}
+
+# Shift of b against a in ps, wrapped into half a period either side.
+proc drift::shift {a b} {
+    variable period_ps
+    set step [expr {$b - $a}]
+    return [expr {$step - $period_ps * round($step / $period_ps)}]
+}
+
+# Slope across points given as {x shift} pairs, from the lowest to the highest x,
+# and the steeper of the slopes from the middle point to each side. middle is
+# the x of the training point. Returns {chord worst}.
+proc drift::slopes {points middle} {
+    if {[llength $points] < 4} {
+        error "drift: a slope needs two points or more"
+    }
+    set sorted [lsort -real -index 0 [lmap {x y} $points {list $x $y}]]
+    lassign [lindex $sorted 0] x_low y_low
+    lassign [lindex $sorted end] x_high y_high
+    if {$x_high <= $x_low} {
+        error "drift: the points do not span a range"
+    }
+    set chord [expr {double($y_high - $y_low) / ($x_high - $x_low)}]
+    set centre ""
+    foreach point $sorted {
+        if {abs([lindex $point 0] - $middle) < 1e-9} {
+            set centre [lindex $point 1]
+        }
+    }
+    if {$centre eq ""} {
+        error "drift: no point at the training value $middle"
+    }
+    set worst 0.0
+    foreach point $sorted {
+        lassign $point x y
+        if {abs($x - $middle) < 1e-9} {
+            continue
+        }
+        set slope [expr {double($y - $centre) / ($x - $middle)}]
+        if {abs($slope) > abs($worst)} {
+            set worst $slope
+        }
+    }
+    return [list $chord $worst]
+}
+
+# Points around value, one step either side, clamped into range; a side that
+# clamps onto the value itself is dropped.
+proc drift::around {value step range} {
+    lassign $range low high
+    set result {}
+    foreach side [list [expr {$value - $step}] [expr {$value + $step}]] {
+        set side [expr {min($high, max($low, $side))}]
+        if {abs($side - $value) > 1e-9} {
+            lappend result $side
+        }
+    }
+    return $result
+}
+
+# DECKS
+
+proc drift::level {bit supply} {
+    expr {$bit ? $supply : 0}
+}
+
+# Clock path of rx as blocks::clock_receiver connects it, fed from a 50 ohm source
+# with 60 ps edges through pad_esd and rx_term. The pad clock keeps the corner's
+# supply, so only the receiver moves with supply. With clock 0 the pad sees one
+# edge, which starts the ring, and the ring runs free. schedule holds {time code}
+# pairs of detune, time in s.
+proc drift::deck {dir name temperature supply sel schedule tstop tstart clock vectors} {
+    global env
+    set fh [open [file join $dir $name.sp] w]
+    puts $fh "Becil drift, clock path at $temperature C and $supply V"
+    puts $fh ".include $env(SIGNOFF_HEADER)"
+    puts $fh ".include $env(SIGNOFF_NETLIST)"
+    puts $fh ".temp $temperature"
+    puts $fh "Vdd_rx vdd_rx 0 $supply"
+    puts $fh "Vtt_c vtt_c 0 {vtt}"
+    puts $fh "Vref vref 0 {vref}"
+    if {$clock} {
+        puts $fh "Vclock clock_s 0 PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)"
+    } else {
+        puts $fh "Vclock clock_s 0 PWL(0 0 1n 0 1.06n {vdd} 3n {vdd} 3.06n 0)"
+    }
+    puts $fh "Rclock clock_s rx_pad_c 50"
+    puts $fh "Xesd_c rx_pad_c vdd_rx 0 pad_esd"
+    puts $fh "Xterm_c rx_pad_c vtt_c 0 rx_term"
+    foreach bit [ring::bits $sel 2] i {0 1} {
+        puts $fh "Vsel$i sel$i 0 [level $bit $supply]"
+    }
+
+    # detune from the schedule, 50 ps edges
+    for {set i 0} {$i < 7} {incr i} {
+        set value [expr {([lindex $schedule 1] >> $i) & 1}]
+        set points [list 0 [level $value $supply]]
+        foreach {start code} [lrange $schedule 2 end] {
+            set next [expr {($code >> $i) & 1}]
+            if {$next != $value} {
+                lappend points [format %.4e $start] [level $value $supply] \
+                    [format %.4e [expr {$start + 50e-12}]] [level $next $supply]
+                set value $next
+            }
+        }
+        puts $fh "Vdt$i dt$i 0 PWL([join $points { }])"
+    }
+
+    # clock trims at mid-code 128
+    for {set k 0} {$k < 4} {incr k} {
+        foreach bit [ring::bits 128 8] i {0 1 2 3 4 5 6 7} {
+            puts $fh "Vc${k}t$i c${k}t$i 0 [level $bit $supply]"
+        }
+    }
+    blocks::clock_receiver $fh
+
+    # 10 ps steps hold edge times to about 1 ps (bench/ring_lib.tcl)
+    puts $fh ".control"
+    puts $fh "set wr_singlescale"
+    puts $fh "set wr_vecnames"
+    puts $fh "option numdgt=7"
+    puts $fh "save [join $vectors { }]"
+    puts $fh "tran 2p $tstop $tstart 10p"
+    puts $fh "wrdata $name.txt [join $vectors { }]"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+}
+
+# Runs a deck, checks its temperature and returns {cpu waves}.
+proc drift::simulate {dir name temperature} {
+    set cpu [spice::run $dir $name.sp]
+    set text [spice::read_text [file join $dir $name.log]]
+    if {![regexp {Doing analysis at TEMP = ([-0-9.]+)} $text -> used] || abs($used - $temperature) > 0.01} {
+        error "drift: $name did not run at $temperature C"
+    }
+    return [list $cpu [ring::read_waves [file join $dir $name.txt]]]
+}
+
+proc drift::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# BENCH
+
+proc drift::main {} {
+    global env
+    variable period_ps
+    variable target_mhz
+    variable free_codes
+    variable free_dwell_ns
+    variable sweep_step
+    variable sweep_settle_ns
+    variable sweep_dwell_ns
+    variable point_settle_ns
+    variable point_window_ns
+    variable temp_step
+    variable supply_step
+    variable temp_range
+    variable supply_range
+    variable locked_deg
+    variable settle_ps
+    variable lock_drift_ps
+    variable model_margin_ps
+
+    foreach cell {pad_esd rx_term clk_amp pulse_inj ilo ilo_dac clk_buf slicer sr_latch} {
+        if {![ring::has_cell $cell]} {
+            error "drift: the netlist holds no $cell"
+        }
+    }
+    set dir [file normalize [ring::setting SIGNOFF_DIR]]
+    file mkdir $dir
+    spice::write_init $dir
+    set corner [ring::setting SIGNOFF_CORNER]
+    set vdd [ring::corner_value vdd]
+    set vtt [ring::corner_value vtt]
+    set temp [ring::corner_value temp]
+    set cpu 0.0
+    set sel 0
+
+    # ZERO DETUNE, free-running ring in the clock path
+    set schedule {}
+    set dwells {}
+    set t 0.0
+    foreach code $free_codes {
+        set length [expr {$free_dwell_ns + ($t == 0.0 ? 4.0 : 0.0)}]
+        lappend schedule [expr {$t * 1e-9}] $code
+        # the last 8 ns of each dwell; the ring follows a new code within a period
+        lappend dwells [list [expr {($t + $length - 8.0) * 1e-9}] [expr {($t + $length) * 1e-9}]]
+        set t [expr {$t + $length}]
+    }
+    deck $dir free $temp $vdd $sel $schedule ${t}n 0 0 {v(ph0)}
+    lassign [simulate $dir free $temp] run waves
+    set cpu [expr {$cpu + $run}]
+    set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]]
+    set free [dwell_mhz $edges $dwells]
+    puts "* free-running MHz at codes [join $free_codes { }]: [join [lmap mhz $free {format %.1f $mhz}] { }]"
+    set zero [zero_code $free_codes $free $target_mhz]
+    set zero_code [expr {round($zero)}]
+    figure zero_code $zero_code
+
+    # LOCK BAND above zero detune, phase_sel 0
+    set codes {}
+    for {set code $zero_code} {$code < 127} {incr code $sweep_step} {
+        lappend codes $code
+    }
+    lappend codes 127
+    set schedule [list 0 [lindex $codes 0]]
+    set t $sweep_settle_ns
+    foreach code [lrange $codes 1 end] {
+        lappend schedule [expr {$t * 1e-9}] $code
+        set t [expr {$t + $sweep_dwell_ns}]
+    }
+    set tstop [expr {$sweep_settle_ns + $sweep_dwell_ns * ([llength $codes] - 1)}]
+    deck $dir sweep $temp $vdd $sel $schedule ${tstop}n 0 1 {v(rx_pad_c) v(ck0)}
+    lassign [simulate $dir sweep $temp] run waves
+    set cpu [expr {$cpu + $run}]
+    set times [dict get $waves time]
+    set phases [ring::phases [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]] \
+        [ring::rising $times [dict get $waves v(rx_pad_c)] $vtt]]
+    set swept [sweep_phases $phases $codes $sweep_settle_ns $sweep_dwell_ns $lock_drift_ps]
+    if {[llength $swept] < 4} {
+        error "drift: phase_sel $sel does not hold lock above the zero-detune code $zero_code"
+    }
+    puts "* slicer 0 clock phase, code:ps [join [lmap {code phase} $swept {format %d:%.1f $code [ring::modulo $phase]}] { }]"
+    set edge [lindex $swept end-1]
+    figure lock_code_hi $edge
+    figure band_clipped [expr {$edge == 127}]
+    set trained [trained_code $zero $edge $locked_deg]
+    figure phase_sel $sel
+    figure detune $trained
+    figure clk_trim 128
+    set ps_per_code [code_slope $swept $trained]
+    figure phase_ps_per_code $ps_per_code
+
+    # POINTS at the trained codes
+    set points [list train $temp $vdd]
+    foreach value [around $temp $temp_step $temp_range] {
+        lappend points [expr {$value < $temp ? "cold" : "hot"}] $value $vdd
+    }
+    foreach value [around $vdd [expr {$vdd * $supply_step}] $supply_range] {
+        lappend points [expr {$value < $vdd ? "low" : "high"}] $temp $value
+    }
+    set stop [expr {$point_settle_ns + $point_window_ns}]
+    set start [expr {$point_settle_ns * 1e-9}]
+    set readings {}
+    set all_locked 1
+    foreach {label temperature supply} $points {
+        deck $dir point_$label $temperature $supply $sel [list 0 $trained] ${stop}n [expr {$point_settle_ns - 8}]n 1 \
+            {v(rx_pad_c) v(ph0) v(ck0)}
+        lassign [simulate $dir point_$label $temperature] run waves
+        set cpu [expr {$cpu + $run}]
+        set times [dict get $waves time]
+        set pad [ring::rising $times [dict get $waves v(rx_pad_c)] $vtt]
+        set clock [reading [ring::phases [ring::rising $times [dict get $waves v(ck0)] [expr {$supply / 2}]] $pad] \
+            $start [expr {$stop * 1e-9}] $settle_ps]
+        set ring [reading [ring::phases [ring::rising $times [dict get $waves v(ph0)] [expr {$supply / 2}]] $pad] \
+            $start [expr {$stop * 1e-9}] $settle_ps]
+        set locked [expr {[dict get $clock locked] && [dict get $clock settled]}]
+        set all_locked [expr {$all_locked && $locked}]
+        dict set readings $label [list $temperature $supply [dict get $clock phase_ps] [dict get $ring phase_ps]]
+        figure temp_$label $temperature
+        figure vdd_$label $supply
+        figure phase_ps_$label [dict get $clock phase_ps]
+        figure ring_ps_$label [dict get $ring phase_ps]
+        figure settle_move_ps_$label [dict get $clock move_ps]
+        figure locked_$label $locked
+    }
+
+    # SLOPES against the training point
+    lassign [dict get $readings train] - - clock_0 ring_0
+    figure lead_deg_train [expr {-[shift [lindex $swept 1] $clock_0] * 360.0 / $period_ps}]
+    set by_temp {}
+    set by_supply {}
+    set ring_by_temp {}
+    set ring_by_supply {}
+    set buffer_by_temp {}
+    set buffer_by_supply {}
+    foreach {label reading} $readings {
+        lassign $reading temperature supply clock ring
+        set shift [shift $clock_0 $clock]
+        set ring_shift [shift $ring_0 $ring]
+        if {$label ne "train"} {
+            figure shift_ps_$label $shift
+        }
+        if {$supply == $vdd} {
+            lappend by_temp $temperature $shift
+            lappend ring_by_temp $temperature $ring_shift
+            lappend buffer_by_temp $temperature [expr {$shift - $ring_shift}]
+        }
+        if {$temperature == $temp} {
+            lappend by_supply $supply $shift
+            lappend ring_by_supply $supply $ring_shift
+            lappend buffer_by_supply $supply [expr {$shift - $ring_shift}]
+        }
+    }
+    lassign [slopes $by_temp $temp] ps_per_c worst_per_c
+    lassign [slopes $by_supply $vdd] ps_per_v worst_per_v
+    lassign [slopes $ring_by_temp $temp] ring_ps_per_c -
+    lassign [slopes $buffer_by_temp $temp] buffer_ps_per_c -
+    lassign [slopes $ring_by_supply $vdd] ring_ps_per_v -
+    lassign [slopes $buffer_by_supply $vdd] buffer_ps_per_v -
+    figure ps_per_c $ps_per_c
+    figure worst_ps_per_c $worst_per_c
+    figure ring_ps_per_c $ring_ps_per_c
+    figure clk_buf_ps_per_c $buffer_ps_per_c
+    figure ps_per_v $ps_per_v
+    figure worst_ps_per_v $worst_per_v
+    figure ring_ps_per_v $ring_ps_per_v
+    figure clk_buf_ps_per_v $buffer_ps_per_v
+
+    # MODEL on the bench's own figures: locked ps a MHz from the sweep and the
+    # free-running DAC slope about the trained code, times the free-running ring's
+    # MHz a C (or a V) at that code, plus clk_buf's share from the points
+    set mhz_per_code ""
+    foreach code_a [lrange $free_codes 0 end-1] code_b [lrange $free_codes 1 end] a [lrange $free 0 end-1] b [lrange $free 1 end] {
+        if {$trained >= $code_a && $trained <= $code_b} {
+            set mhz_per_code [expr {($b - $a) / ($code_b - $code_a)}]
+        }
+    }
+    if {$mhz_per_code eq ""} {
+        set mhz_per_code [expr {([lindex $free end] - [lindex $free end-1]) / ([lindex $free_codes end] - [lindex $free_codes end-1])}]
+    }
+    set ps_per_mhz [expr {$ps_per_code / $mhz_per_code}]
+    set free_by_temp {}
+    set free_by_supply {}
+    foreach {label temperature supply} $points {
+        deck $dir free_$label $temperature $supply $sel [list 0 $trained] 14n 0 0 {v(ph0)}
+        lassign [simulate $dir free_$label $temperature] run waves
+        set cpu [expr {$cpu + $run}]
+        set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$supply / 2}]]
+        set mhz [lindex [dwell_mhz $edges {{6e-9 14e-9}}] 0]
+        if {$supply == $vdd} {
+            lappend free_by_temp $temperature $mhz
+        }
+        if {$temperature == $temp} {
+            lappend free_by_supply $supply $mhz
+        }
+    }
+    lassign [slopes $free_by_temp $temp] free_mhz_per_c -
+    lassign [slopes $free_by_supply $vdd] free_mhz_per_v -
+    set predicted [expr {$ps_per_mhz * $free_mhz_per_c + $buffer_ps_per_c}]
+    figure dac_mhz_per_code $mhz_per_code
+    figure locked_ps_per_mhz $ps_per_mhz
+    figure free_mhz_per_c $free_mhz_per_c
+    figure free_mhz_per_v $free_mhz_per_v
+    figure model_ring_ps_per_c [expr {$ps_per_mhz * $free_mhz_per_c}]
+    figure model_ps_per_c $predicted
+    figure model_ring_ps_per_v [expr {$ps_per_mhz * $free_mhz_per_v}]
+    figure model_ps_per_v [expr {$ps_per_mhz * $free_mhz_per_v + $buffer_ps_per_v}]
+
+    # RECENTRE INTERVAL from the model's margin at this corner
+    if {![dict exists $model_margin_ps $corner]} {
+        error "drift: no model margin for corner $corner"
+    }
+    set margin [dict get $model_margin_ps $corner]
+    figure margin_ps $margin
+    figure recentre_c [expr {$worst_per_c == 0 ? 1e9 : $margin / abs($worst_per_c)}]
+    figure recentre_mv [expr {$worst_per_v == 0 ? 1e9 : $margin / abs($worst_per_v) * 1000}]
+    figure all_locked $all_locked
+    figure cpu_s $cpu
+    if {!$all_locked} {
+        error "drift: a point slipped, lost lock or had not settled"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {drift::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

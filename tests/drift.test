@@ -1,0 +1,101 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench drift.tcl]
+
+proc check {name condition} {
+    uplevel 1 [list test $name {} -body [list expr $condition] -result 1]
+}
+proc fails {name script} {
+    uplevel 1 [list test $name {} -body $script -returnCodes error -match glob -result *]
+}
+
+# Rising edges of a ring at mhz from start to stop, in s.
+proc edges {mhz start stop} {
+    set period [expr {1e-6 / $mhz}]
+    set result {}
+    for {set t $start} {$t < $stop} {set t [expr {$t + $period}]} {
+        lappend result $t
+    }
+    return $result
+}
+
+# Pairs of edge time and phase for edges every 2 ns from start, phase given by a
+# proc of the edge's index.
+proc phase_pairs {start count script} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {$start + $i * 2e-9}] [apply [list i $script] $i]
+    }
+    return $result
+}
+
+# FREE-RUNNING FREQUENCY OF EACH WINDOW
+set mhz [drift::dwell_mhz [concat [edges 400 0 20e-9] [edges 500 20e-9 40e-9]] {{0 20e-9} {20e-9 40e-9}}]
+check "400 and 500 MHz in their dwells" {abs([lindex $mhz 0] - 400) < 0.01 && abs([lindex $mhz 1] - 500) < 0.01}
+check "a period twice as long reads half the frequency" {abs([drift::dwell_mhz [edges 250 0 20e-9] {{0 20e-9}}] - 250) < 0.01}
+fails "a window with one edge" {drift::dwell_mhz [edges 500 0 10e-9] {{0 10e-9} {10e-9 11.9e-9}}}
+fails "no edges at all" {drift::dwell_mhz {} {{0 10e-9}}}
+
+# ZERO-DETUNE CODE
+check "500 MHz halfway between 480 and 520" {abs([drift::zero_code {32 48 64} {460 480 520} 500] - 56) < 1e-9}
+check "500 MHz at a quarter of the way" {abs([drift::zero_code {32 48} {490 530} 500] - 36) < 1e-9}
+fails "a DAC that slows the ring" {drift::zero_code {32 48 64} {520 500 480} 500}
+fails "500 MHz beyond the span" {drift::zero_code {32 48} {400 450} 500}
+fails "codes without frequencies" {drift::zero_code {32 48 64} {400 450} 500}
+fails "a garbled frequency" {drift::zero_code {32 48} {400 abc} 500}
+
+# TRAINED CODE, SIN 45 DEGREES OF THE WAY TO THE EDGE
+check "54 to 122 gives 102" {[drift::trained_code 54 122 45] == 102}
+check "90 degrees reaches the edge" {[drift::trained_code 54 122 90] == 122}
+check "a lower edge gives a code below zero detune" {[drift::trained_code 54 0 45] == 16}
+fails "a code outside the DAC" {drift::trained_code 120 300 45}
+
+# LOCKED SWEEP
+# codes 50 54 58 62 every 8 ns after 30 ns; each dwell's last 8 ns holds four edges
+set codes {50 54 58 62}
+set steady [phase_pairs 22.5e-9 16 {expr {1000.0 - 20.0 * ($i / 4)}}]
+set swept [drift::sweep_phases $steady $codes 30.0 8.0 5.0]
+check "four codes at 1000 980 960 940 ps" {[lmap {code phase} $swept {format %d:%.0f $code $phase}] eq {50:1000 54:980 58:960 62:940}}
+check "slope of -5 ps a code" {abs([drift::code_slope $swept 56] + 5.0) < 1e-9}
+set slipping [phase_pairs 22.5e-9 16 {expr {$i < 8 ? 1000.0 : 1000.0 + 40.0 * ($i - 8)}}]
+check "a code whose phase runs on ends the band" {[lmap {code phase} [drift::sweep_phases $slipping $codes 30.0 8.0 5.0] {set code}] eq {50 54}}
+set jumping [phase_pairs 22.5e-9 16 {expr {$i < 12 ? 1000.0 : 1500.0}}]
+check "a jump of 500 ps ends the band" {[lmap {code phase} [drift::sweep_phases $jumping $codes 30.0 8.0 5.0] {set code}] eq {50 54 58}}
+set wrapping [phase_pairs 22.5e-9 16 {expr {fmod(2010.0 - 20.0 * ($i / 4), 2000.0)}}]
+check "a sweep through the wrap stays locked" {[llength [drift::sweep_phases $wrapping $codes 30.0 8.0 5.0]] == 8}
+fails "a code outside the sweep" {drift::code_slope $swept 70}
+
+# READING OF ONE POINT
+set flat [phase_pairs 40.5e-9 8 {expr {$i % 2 ? 306.0 : 300.0}}]
+set reading [drift::reading $flat 40e-9 56e-9 1.0]
+check "alternate edges 6 ps apart read their mean" {abs([dict get $reading phase_ps] - 303.0) < 1e-9}
+check "a flat window is settled and locked" {[dict get $reading settled] && [dict get $reading locked]}
+set moving [phase_pairs 40.5e-9 8 {expr {300.0 + 0.5 * $i}}]
+set reading [drift::reading $moving 40e-9 56e-9 1.0]
+check "a phase still moving 2 ps between halves has not settled" {![dict get $reading settled] && abs([dict get $reading move_ps] - 2.0) < 1e-9}
+set wrapped [phase_pairs 40.5e-9 8 {expr {$i % 2 ? 4.0 : 1996.0}}]
+check "a window across the wrap reads 0 ps" {abs(fmod([dict get [drift::reading $wrapped 40e-9 56e-9 1.0] phase_ps] + 1000.0, 2000.0) - 1000.0) < 1e-9}
+set slipping [phase_pairs 40.5e-9 8 {expr {300.0 + 100.0 * $i}}]
+check "a slipping point is not locked" {![dict get [drift::reading $slipping 40e-9 56e-9 1.0] locked]}
+set missing [phase_pairs 40.5e-9 7 {expr {300.0}}]
+check "an odd count of edges is neither settled nor locked" {[dict get [drift::reading $missing 40e-9 56e-9 1.0] locked] == 0}
+fails "an empty window" {drift::reading $flat 60e-9 70e-9 1.0}
+
+# SHIFTS AND SLOPES, BOTH ORDERS
+check "shift across the wrap" {abs([drift::shift 1990 10] - 20) < 1e-9 && abs([drift::shift 10 1990] + 20) < 1e-9}
+lassign [drift::slopes {10 -30 25 0 40 15} 25] chord worst
+check "chord of -30 and 15 ps over 30 C" {abs($chord - 1.5) < 1e-9}
+check "worst side is the cold one at +2 ps a C" {abs($worst - 2.0) < 1e-9}
+lassign [drift::slopes {40 -30 25 0 10 15} 25] chord worst
+check "other order: chord -1.5, worst -2 ps a C on the hot side" {abs($chord + 1.5) < 1e-9 && abs($worst + 2.0) < 1e-9}
+lassign [drift::slopes {25 0 40 -12} 25] chord worst
+check "one side only" {abs($chord + 0.8) < 1e-9 && abs($worst + 0.8) < 1e-9}
+fails "one point only" {drift::slopes {25 0} 25}
+fails "no training point" {drift::slopes {10 1 40 2} 25}
+fails "no span" {drift::slopes {25 0 25 1} 25}
+
+# POINTS AROUND THE TRAINING POINT
+check "both sides inside the range" {[drift::around 25 15 {-40 105}] eq {10 40}}
+check "hot side clamps onto the corner and is dropped" {[drift::around 105 15 {-40 105}] eq {90}}
+check "cold side clamps to the range" {[drift::around -30 15 {-40 105}] eq {-40 -15}}
