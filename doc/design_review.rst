@@ -259,7 +259,17 @@ Review of the first lane
        clock path from the pad to slicer 0 is 3.8 ns, so this lane's own
        mismatch is 7.6 UI against the model's 5. ``clk_buf`` moves 0.33 ps/C
        and the sampling clock -0.83 ps/C in all, and a trained lane holds for
-       176 C or 77 mV (``runs/lane_typ.txt``).
+       176 C or 77 mV (``runs/lane_typ.txt``). Bench ``drift`` (``make
+       drift``, ``runs/drift_*.txt``) holds phase_sel 0 at 45 degrees of
+       Adler lead (detune 99 / 117 / 74) and moves the receiver's supply by
+       5 % and its temperature by 15 C. Every point stays locked. Slicer 0's
+       clock moves -1.26 / -0.29 / -1.29 ps/C at typ, slow and fast, within
+       0.14 ps/C of the model's formula on the same block figures, of which
+       ``clk_buf`` gives +0.44 / +0.29 / +0.45 ps/C. Supply moves it 4.4 /
+       6.1 / 3.3 ps/mV, 1.4 to 1.7 times the formula, because the model leaves
+       out the supply dependence of ``clk_amp`` and ``pulse_inj``. A trained
+       lane therefore needs a recentre after 31 / 25 / 41 mV of supply change
+       or about 100 C (listed as ``drift_supply``).
    * - L3
      - Offset calibration ran with an ideal ``vref`` and all four slicer
        clocks on one edge.

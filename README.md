@@ -58,6 +58,7 @@ command.
 | Largest locked-phase step of slicer 0's clock, typ / slow / fast | 108.5 / 93.8 / 268.6 ps; at typ the four injection points cover 190 / 134 / 58 / 159 degrees; at fast the two start states disagree | 40 ps (missed) | schematic | signoff run |
 | Detune DAC, code 0 / 127 and zero-detune code, typ / slow / fast | 342 / 638 MHz, 54; 311 / 542 MHz, 92; 378 / 727 MHz, 35 | code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
 | Free-running ring at a fixed code over 1.14 to 1.26 V / -40 to 105 C | -4.3 to +3.9 % / -12.3 to +12.3 % | | schematic | runs/ring_drift.txt |
+| Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.26 / -0.29 / -1.29 ps/C and -4.4 / -6.1 / -3.3 ps/mV, all points locked; recentre after 104 / 537 / 106 C or 31 / 25 / 41 mV | | schematic | runs/drift_*.txt |
 | Drift a trained lane tolerates, and its own clock-to-data mismatch, typ / slow | 176 C or 77 mV, 7.6 UI / 298 C or 40 mV, 10.8 UI | | model | signoff run |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
@@ -98,7 +99,7 @@ Pass the tests:
 `.ci/run` installs the packages, netlists every cell, runs the tests, runs
 `signoff run` on each configuration in `signoff/` and prints the pending list.
 Longer sweeps are make targets whose results are kept under `runs/`:
-`make ilo-alone`, `make ilo-phase`, `make ring-span`, `make ring-drift`,
+`make ilo-alone`, `make ilo-phase`, `make ring-span`, `make ring-drift`, `make drift`,
 `make crossed` (each block's shortest bench at the crossed corners),
 `make slicer-trim` (the trim at every corner and crossing), `make corners-BENCH`, `make demux-corners`, `make logic`, `make logic-cells` and
 `make model-tables`. `make lane-isolate STAND_IN="clk_amp"` runs the lane with
