@@ -13,11 +13,12 @@ foreach cell {pad_esd rx_term clk_amp pulse_inj ilo ilo_dac clk_buf} {
 set vdd [ring::corner_value vdd]
 set vtt [ring::corner_value vtt]
 
-# Each code dwells two pad periods (8 ns) after a 40 ns start at the zero-detune code.
-# The pulses after rising and falling pad edges pull the ring to phases some 10 ps
-# apart, so a phase is the mean of the two ring edges of one pad period.
+# Each deck starts at the zero-detune code and steps one code at a time once the
+# phase of slicer 0's clock has settled (control_lines), in windows of one pad period.
 set start_ns 40.0
-set dwell_ns 8.0
+set window_ns 4.0
+set limit_ns 40.0
+set watch_ns 40.0
 set cpu 0.0
 
 proc write_deck {dir name lines} {
@@ -43,6 +44,10 @@ proc finished {dir name} {
     set log [read $handle]
     close $handle
     foreach line [split $log \n] {
+        # A window without two clock edges is an expected miss of the controller.
+        if {[regexp {^Error: measure\s+edge_[ab]\s} $line]} {
+            continue
+        }
         if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted} $line]} {
             error "ilo_phase: $line (see $dir)"
         }
@@ -51,15 +56,6 @@ proc finished {dir name} {
     set cpu [expr {$cpu + [ring::child_cpu [read $handle]]}]
     close $handle
     return [ring::read_waves [file join $dir waves.txt]]
-}
-
-# The eight sweep decks run four at a time, one ngspice thread each, so that the
-# bench's wall time stays near the lane's.
-proc simulate_all {dirs} {
-    set script {cd "$1" && name=$(basename "$1") && ngspice -b -o "$name.log" "$name.sp" >/dev/null 2>&1; status=$?; times > "$name.cpu"; exit $status}
-    if {[catch {exec bash -c "printf '%s\\n' \"\$@\" | xargs -P 4 -I DIR bash -c '$script' _ DIR" _ {*}$dirs} message]} {
-        error "ilo_phase: a sweep deck failed: $message"
-    }
 }
 
 proc header {} {
@@ -122,28 +118,83 @@ if {[lsearch -exact $argv --span] >= 0} {
 
 # DECKS: one phase_sel, codes from the start code outward one at a time
 
-proc code_source {index codes} {
-    global start_ns dwell_ns
-    set previous [expr {([lindex $codes 0] >> $index) & 1}]
-    set points [list 0 [expr {$previous ? "{vdd}" : 0}]]
-    set time $start_ns
-    foreach code [lrange $codes 1 end] {
-        set bit [expr {($code >> $index) & 1}]
-        if {$bit != $previous} {
-            lappend points [format %.4fn $time] [expr {$previous ? "{vdd}" : 0}] \
-                [format %.4fn [expr {$time + 0.05}]] [expr {$bit ? "{vdd}" : 0}]
-            set previous $bit
-        }
-        set time [expr {$time + $dwell_ns}]
+# Nutmeg controller of one sweep. At the end of every pad-period window it reads the
+# first two rising edges of ck0 in the window and compares each with the same edge
+# of the window before. A code is accepted once both agree within 1 ps, no sooner
+# than two windows after its change. A code whose step exceeds twice the first step
+# (10 ps at least) is watched until 40 ns after its change and rejected if the
+# phase moves by more than 5 ps. A code not settled 40 ns after its change ends the
+# sweep. The controller prints one "dwell:" line for each accepted code.
+# Nutmeg lines that bring a shift between same-type edges into -1 to 1 ns; an edge that
+# crossed the window boundary is compared with the other type, 2 ns off.
+proc wrap {name} {
+    return [list "if $name > 1e-9" "let $name = $name - 2e-9" "end" "if $name < -1e-9" "let $name = $name + 2e-9" "end"]
+}
+
+proc control_lines {codes} {
+    global start_ns window_ns limit_ns watch_ns vdd
+    set half [format %.4g [expr {$vdd / 2}]]
+    set window [expr {$window_ns * 1e-9}]
+    set stop [expr {$start_ns + $limit_ns * [llength $codes] + 100.0}]
+    set lines [list ".control" "save v(pad) v(ck0)"]
+    for {set index 0} {$index < 7} {incr index} {
+        lappend lines "compose bits$index values [lmap code $codes {expr {($code >> $index) & 1 ? $vdd : 0}}]"
     }
-    return "PWL([join $points { }])"
+    lappend lines "compose codes values $codes" \
+        "let count = [llength $codes]" "let index = 0" "let code = codes\[0\]" \
+        "let pause = $window" "let least = ${start_ns}e-9" "let limit = [expr {$start_ns + $limit_ns}]e-9" \
+        "let begin = 0" "let previous_a = -1" "let previous_b = -1" "let drift = 0" "let hold = 0" \
+        "let centre = -1" "let watch = 0" "let running = 1" \
+        "stop when time > \$&pause" "tran 2p ${stop}n 0 10p"
+    lappend lines "while running > 0.5" \
+        "let from = pause - [expr {$window - 0.1e-9}]" "let edge_a = -1" "let edge_b = -1" \
+        "meas tran edge_a when v(ck0)=$half rise=1 td=\$&from" \
+        "meas tran edge_b when v(ck0)=$half rise=2 td=\$&from" \
+        "let settled = 0" "if edge_a > 0 & edge_b > 0"
+    lappend lines "if previous_a > 0 & previous_b > 0" \
+        "let shift_a = edge_a - previous_a - $window" "let shift_b = edge_b - previous_b - $window" \
+        {*}[wrap shift_a] {*}[wrap shift_b] "let drift = drift + shift_a" \
+        "if abs(shift_a) <= 1e-12 & abs(shift_b) <= 1e-12" "let settled = 1" "end" \
+        "end" "end" "let previous_a = edge_a" "let previous_b = edge_b"
+
+    # SLIP WATCH
+    lappend lines "let accept = 0" \
+        "if watch > 0.5" \
+        "if abs(drift - hold) > 5e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
+        "if running > 0.5 & pause >= begin + ${watch_ns}e-9" "let accept = 1" "end" \
+        "else" \
+        "if settled > 0.5 & pause >= least" \
+        "let threshold = 10e-12" \
+        "if index > 0.5 & centre < 0" "let centre = abs(drift)" "end" \
+        "if centre > 5e-12" "let threshold = 2 * centre" "end" \
+        "if index > 0.5 & abs(drift) > threshold" "let watch = 1" "let hold = drift" "else" "let accept = 1" "end" \
+        "else" \
+        "if pause >= limit" "echo \"dwell: unsettled \$&code\"" "let running = 0" "end" \
+        "end" \
+        "end"
+
+    # NEXT CODE
+    lappend lines "if accept > 0.5" \
+        "echo \"dwell: code \$&code end \$&pause\"" \
+        "let index = index + 1" \
+        "if index >= count" "let running = 0" "end" \
+        "end" \
+        "if accept > 0.5 & running > 0.5" "let code = codes\[index\]"
+    for {set index 0} {$index < 7} {incr index} {
+        lappend lines "let level = bits$index\[index\]" "alter vcode$index dc = level"
+    }
+    lappend lines "let begin = pause" "let least = pause + [expr {2 * $window - 0.05e-9}]" \
+        "let limit = pause + ${limit_ns}e-9" "let drift = 0" "let watch = 0" "end" \
+        "if running > 0.5" "let pause = pause + $window" "delete all" "stop when time > \$&pause" "resume" "end" \
+        "end" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt v(pad) v(ck0)" ".endc" ".end"
+    return $lines
 }
 
 proc sweep {sel direction state codes} {
-    global folder start_ns dwell_ns vdd vtt unsettled
+    global folder vdd
     set name sel${sel}_$direction
     set dir [file join $folder $name]
-    set stop [expr {$start_ns + $dwell_ns * ([llength $codes] - 1)}]
     lassign [ring::bits $sel 2] sel0 sel1
     set lines [header]
     lappend lines "* PAD CLOCK, 50 ohm and 60 ps edges" \
@@ -152,9 +203,11 @@ proc sweep {sel direction state codes} {
     lappend lines "Xamp pad clock vdd 0 clk_amp" \
         "Vsel0 sel0 0 [expr {$sel0 ? "{vdd}" : 0}]" "Vsel1 sel1 0 [expr {$sel1 ? "{vdd}" : 0}]" \
         "Xinject clock sel0 sel1 p0 p1 p2 p3 vdd 0 pulse_inj"
+
+    # Code bits are stepped by the controller, through 10 kohm for edges of a few tens of ps.
     lappend lines "* RING AND DAC"
-    for {set index 0} {$index < 7} {incr index} {
-        lappend lines "Vcode$index d$index 0 [code_source $index $codes]"
+    foreach bit [ring::bits [lindex $codes 0] 7] index {0 1 2 3 4 5 6} {
+        lappend lines "Vcode$index level$index 0 DC [expr {$bit ? $vdd : 0}]" "Rcode$index level$index d$index 10k"
     }
     lappend lines "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo" \
         "Xdac d0 d1 d2 d3 d4 d5 d6 tune vdd 0 ilo_dac"
@@ -167,30 +220,50 @@ proc sweep {sel direction state codes} {
     # the other phases see the first stage of their buffers.
     lappend lines "* BUFFERS" \
         "Xbuffer0 ph0 0 0 0 0 0 0 0 vdd ck0 vdd 0 clk_buf" "Xwire0 ck0 0 cparasitic C=6f" \
- {*}[ring::load ck0]
+        {*}[ring::load ck0]
     foreach phase {90 180 270} {
         lappend lines \
             "XfirstP$phase first$phase ph$phase vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u" \
             "XfirstN$phase first$phase ph$phase 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
             "Xwire$phase first$phase 0 cparasitic C=4f"
     }
-    lappend lines ".control" "save v(pad) v(ck0)" "tran 2p ${stop}n 0 10p" "set wr_singlescale" \
-        "set wr_vecnames" "wrdata waves.txt v(pad) v(ck0)" ".endc" ".end"
+    lappend lines {*}[control_lines $codes]
     write_deck $dir $name $lines
-    return $dir
+    return [list $dir $name]
+}
+
+# Accepted codes and their window ends from the controller's lines in the log.
+proc dwells {dir name} {
+    set handle [open [file join $dir $name.log]]
+    set log [read $handle]
+    close $handle
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp {^dwell: code (\S+) end (\S+)$} $line -> code end]} {
+            if {![string is double -strict $code] || ![string is double -strict $end]} {
+                error "ilo_phase: garbled controller line in $dir: $line"
+            }
+            lappend result [expr {round($code)}] $end
+        } elseif {[regexp {^dwell: (slip|unsettled) } $line]} {
+            continue
+        } elseif {[regexp {^dwell:} $line]} {
+            error "ilo_phase: garbled controller line in $dir: $line"
+        }
+    }
+    return $result
 }
 
 proc sweep_read {sel direction codes} {
-    global folder start_ns dwell_ns vdd vtt unsettled
-    set name sel${sel}_$direction
-    set dir [file join $folder $name]
-    set waves [finished $dir $name]
+    global folder vdd vtt unsettled simulated_ns
+    lassign [sweep $sel $direction [expr {$direction eq "up" ? 0 : 1}] $codes] dir name
+    set waves [simulate $dir $name]
     set times [dict get $waves time]
+    set simulated_ns [expr {$simulated_ns + 1e9 * [lindex $times end]}]
     set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
     set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
     set phases [ring::phases $clock $pad]
 
-    lassign [ring::code_phases $phases $codes $start_ns $dwell_ns] result count
+    lassign [ring::dwell_phases $phases [dwells $dir $name]] result count
     dict incr unsettled $name $count
     return $result
 }
@@ -204,17 +277,16 @@ proc codes_from {start last} {
     return $codes
 }
 
+# Decks run one after another on one core.
 set unsettled [dict create]
-set dirs {}
+set simulated_ns 0.0
 foreach sel {0 1 2 3} {
-    lappend dirs [sweep $sel up 0 [codes_from $zero 127]] [sweep $sel down 1 [codes_from $zero 0]]
-}
-if {[catch {simulate_all $dirs} message]} {
-    puts stderr $message
-    exit 1
-}
-foreach sel {0 1 2 3} {
-    dict set sweeps $sel [list [sweep_read $sel up [codes_from $zero 127]] [sweep_read $sel down [codes_from $zero 0]]]
+    if {[catch {
+        dict set sweeps $sel [list [sweep_read $sel up [codes_from $zero 127]] [sweep_read $sel down [codes_from $zero 0]]]
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
 }
 if {[catch {ring::phase_summary $sweeps} lines]} {
     puts stderr "ilo_phase: $lines"
@@ -230,6 +302,7 @@ figure zero_code $zero
 figure mhz_per_code $slope
 puts [join $lines \n]
 figure unsettled_codes [tcl::mathop::+ 0 {*}[dict values $unsettled]]
+figure simulated_ns $simulated_ns
 figure cpu_s $cpu
 foreach line $lines {
     if {[regexp {^(start_state_ps|opposite_error_ps) = (\S+)$} $line -> name value]} {

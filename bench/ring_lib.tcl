@@ -558,47 +558,52 @@ proc ring::overlap {a b} {
 
 # PHASE SWEEP
 
-# Locked phase of each code of a sweep whose codes change every dwell_ns after
-# start_ns, from phases (pairs of edge time and phase against the pad). A code is
-# read from the last pad period of its dwell, the mean of two ring edges, since
-# the pulses after rising and falling pad edges pull the ring some 10 ps apart.
-# It has settled when the pad period before gives the same within 1 ps. The sweep
-# ends at the first code without four edges in its last 8 ns or whose phase moves
-# by more than 300 ps (a slip). Returns the pairs of code and unwrapped phase, and
-# the count of codes that had not settled.
-proc ring::code_phases {phases codes start_ns dwell_ns} {
-    if {$dwell_ns < 8.0} {
-        error "ring: a dwell of $dwell_ns ns holds less than two pad periods"
-    }
+# Locked phase of each accepted code of a sweep, from phases (pairs of edge time and
+# phase against the pad) and dwells (pairs of code and the end in s of its last window,
+# which starts 0.1 ns after the window before ends, as the controller of ilo_phase reads it). A code is read as the mean of the two ring edges of that
+# window, since the pulses after rising and falling pad edges pull the ring some 10 ps
+# apart. It has settled when the window before gives the same within 1 ps. The sweep
+# ends at the first code without two edges in its window or whose phase moves by more
+# than 300 ps (a slip). Returns the pairs of code and unwrapped phase, and the count of
+# codes that had not settled.
+proc ring::dwell_phases {phases dwells} {
     set points {}
     set unsettled 0
     set previous ""
-    set index -1
-    foreach code $codes {
-        incr index
-        set end [expr {($start_ns + $dwell_ns * $index) * 1e-9}]
-        set begin [expr {$end - 8e-9}]
-        set window {}
-        foreach {time phase} $phases {
-            if {$time >= $begin && $time < $end} {
-                lappend window $phase
-            }
+    foreach {code end} $dwells {
+        if {![string is double -strict $end]} {
+            error "ring: window end $end of code $code is not a time"
         }
-        if {[llength $window] != 4} {
+        set windows {}
+        foreach offset {4e-9 0.0} {
+            set stop [expr {$end - $offset}]
+            set window {}
+            foreach {time phase} $phases {
+                if {$time > $stop - 3.9e-9 && $time <= $stop} {
+                    lappend window $phase
+                }
+            }
+            lappend windows $window
+        }
+        lassign $windows before window
+        if {[llength $window] != 2} {
             break
         }
-        set window [ring::unwrap $window]
-        set earlier [ring::mean [lrange $window 0 1]]
-        set value [ring::mean [lrange $window 2 3]]
+        set value [ring::mean [ring::unwrap $window]]
         if {$previous ne ""} {
             set value [lindex [ring::unwrap [list $previous $value]] 1]
             if {abs($value - $previous) > 300.0} {
                 break
             }
         }
-        set earlier [expr {$earlier - 2000.0 * round(($earlier - $value) / 2000.0)}]
-        if {abs($value - $earlier) > 1.0} {
+        if {[llength $before] != 2} {
             incr unsettled
+        } else {
+            set earlier [ring::mean [ring::unwrap $before]]
+            set earlier [expr {$earlier - 2000.0 * round(($earlier - $value) / 2000.0)}]
+            if {abs($value - $earlier) > 1.0} {
+                incr unsettled
+            }
         }
         lappend points $code $value
         set previous $value

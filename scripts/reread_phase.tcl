@@ -3,30 +3,34 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench ring_lib.tcl]
 
-if {[llength $argv] != 6} {
-    puts stderr "usage: reread_phase.tcl RUN_FOLDER ZERO_CODE VDD VTT START_NS DWELL_NS"
+if {[llength $argv] != 3} {
+    puts stderr "usage: reread_phase.tcl RUN_FOLDER VDD VTT"
     exit 1
 }
-lassign $argv folder zero vdd vtt start_ns dwell_ns
+lassign $argv folder vdd vtt
 
+set unsettled 0
 foreach sel {0 1 2 3} {
     set pair {}
-    foreach direction {up down} last {127 0} {
-        set step [expr {$last >= $zero ? 1 : -1}]
-        set codes {}
-        for {set code $zero} {$step * ($last - $code) >= 0} {incr code $step} {
-            lappend codes $code
+    foreach direction {up down} {
+        set name sel${sel}_$direction
+        set handle [open [file join $folder $name $name.log]]
+        set dwells {}
+        foreach line [split [read $handle] \n] {
+            if {[regexp {^dwell: code (\S+) end (\S+)$} $line -> code end]} {
+                lappend dwells [expr {round($code)}] $end
+            }
         }
-        set waves [ring::read_waves [file join $folder sel${sel}_$direction waves.txt]]
+        close $handle
+        set waves [ring::read_waves [file join $folder $name waves.txt]]
         set times [dict get $waves time]
         set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
         set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
-        lassign [ring::code_phases [ring::phases $clock $pad] $codes $start_ns $dwell_ns] points count
+        lassign [ring::dwell_phases [ring::phases $clock $pad] $dwells] points count
         lappend pair $points
         incr unsettled $count
     }
     dict set sweeps $sel $pair
 }
-puts "zero_code = $zero"
 puts [join [ring::phase_summary $sweeps] \n]
 puts "unsettled_codes = $unsettled"

@@ -127,8 +127,8 @@ check "overlap across the wrap" {abs([ring::overlap {1500 2100} {0 600}] - 100) 
 check "overlap of long arcs" {abs([ring::overlap {0 1600} {500 2100}] - 1100) < 1e-9}
 check "overlap of unwrapped arcs" {abs([ring::overlap {-300 300} {2200 2800}] - 100) < 1e-9}
 # CODE PHASES OF A SWEEP
-# ring edges every 2 ns from 1.5 ns; each code adds 5 ps from its third edge on,
-# with a kick of 6 ps on its second edge; pad edges every 4 ns from 0.
+# ring edges every 2 ns from 1.5 ns, two pad periods a code; each code adds 5 ps
+# from its third edge on, with a kick of 6 ps on its second edge
 proc sweep_edges {count {slip_at -1}} {
     set phases {}
     set value 100.0
@@ -150,14 +150,28 @@ proc sweep_edges {count {slip_at -1}} {
     }
     return $phases
 }
-lassign [ring::code_phases [sweep_edges 6] {10 11 12 13 14 15} 8.0 8.0] points count
-check "five ps a code from the last pad period" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {10:100 11:105 12:110 13:115 14:120 15:125}}
-check "codes with a kick in the pad period before are unsettled" {$count == 5}
-lassign [ring::code_phases [sweep_edges 6 3] {10 11 12 13 14 15} 8.0 8.0] points count
+proc sweep_dwells {codes} {
+    set dwells {}
+    set index 0
+    foreach code $codes {
+        incr index
+        lappend dwells $code [expr {(8.0 * $index + 0.5) * 1e-9}]
+    }
+    return $dwells
+}
+lassign [ring::dwell_phases [sweep_edges 6] [sweep_dwells {10 11 12 13 14 15}]] points count
+check "five ps a code from the last window" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {10:100 11:105 12:110 13:115 14:120 15:125}}
+check "codes with a kick in the window before are unsettled" {$count == 5}
+lassign [ring::dwell_phases [sweep_edges 6] [sweep_dwells {15 14 13 12 11 10}]] points count
+check "codes in the order of the dwells, downwards too" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {15:100 14:105 13:110 12:115 11:120 10:125}}
+lassign [ring::dwell_phases [sweep_edges 6 3] [sweep_dwells {10 11 12 13 14 15}]] points count
 check "a slip ends the sweep" {[llength $points] == 6}
-lassign [ring::code_phases [lrange [sweep_edges 6] 0 end-2] {10 11 12 13 14 15} 8.0 8.0] points count
-check "a code with three edges ends the sweep" {[llength $points] == 10}
-fails "a dwell shorter than two pad periods" {ring::code_phases [sweep_edges 6] {10 11} 8.0 6.0}
+lassign [ring::dwell_phases [lrange [sweep_edges 6] 0 end-2] [sweep_dwells {10 11 12 13 14 15}]] points count
+check "a code with one edge in its window ends the sweep" {[llength $points] == 10}
+set dwells [sweep_dwells {10 11 12}]
+lset dwells 3 x
+fails "a garbled window end" {ring::dwell_phases [sweep_edges 3] $dwells}
+check "no dwells, no points" {[lindex [ring::dwell_phases [sweep_edges 3] {}] 0] eq {}}
 
 # SUMMARY OF EIGHT SWEEPS
 # four points 500 ps apart, each 5 ps a code over codes 40 to 60
