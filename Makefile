@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: model-tables logic train logic-tables logic-cells
 .PHONY: slicer-trim demux-corners
 .PHONY: ilo-alone ilo-phase ring-span phase-plot
-.PHONY: crossed
+.PHONY: crossed crossed-ring
 
 all: netlist
 
@@ -108,11 +108,15 @@ ilo-alone: netlist
 	    signoff sim signoff/ilo.toml ilo_alone --corner $$corner -j 1; } | tee runs/ilo_alone_$$corner.txt; \
 	done
 
+# CORNER=typ|slow|fast; each corner has its own run folder, so corners can run side by side.
+# ILO_PHASE_JOBS=2 runs two decks at a time instead of four.
+CORNER ?= typ
 ilo-phase: netlist
-	echo "\$$ signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1" > runs/ilo_phase_$(CORNER).txt
-	signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 >> runs/ilo_phase_$(CORNER).txt
+	echo "\$$ $${ILO_PHASE_JOBS:+ILO_PHASE_JOBS=$$ILO_PHASE_JOBS }signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 --out build/ilo_phase/$(CORNER)" > runs/ilo_phase_$(CORNER).txt
+	/usr/bin/time -f 'CPU %U s user, %S s system' signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 \
+	  --out build/ilo_phase/$(CORNER) >> runs/ilo_phase_$(CORNER).txt 2>&1
 	{ echo; echo 'As the bench printed it:'; \
-	  cat build/signoff/becil.sim.ilo_phase/spec/ilo_phase/$(CORNER)/command.log; } >> runs/ilo_phase_$(CORNER).txt
+	  cat build/ilo_phase/$(CORNER)/spec/ilo_phase/$(CORNER)/command.log; } >> runs/ilo_phase_$(CORNER).txt
 
 ring-span: netlist
 	for corner in typ slow fast; do \
@@ -130,7 +134,17 @@ CROSSED_CORNERS := slow_cold,fast_hot,slow_bcs,fast_wcs
 # mismatch samples: a few for the offset bench, none elsewhere
 samples_slicer_offset := 2
 
-crossed: $(addprefix crossed-,$(CROSSED))
+crossed: $(addprefix crossed-,$(CROSSED)) crossed-ring
+
+# ring alone (ilo_lock) and the DAC span at the same crossings
+crossed-ring: netlist
+	@for pair in ilo_alone:ilo_alone ring_span:ilo_span; do \
+	  bench=$${pair%%:*}; record=runs/crossed_$${pair##*:}.txt; \
+	  command="signoff sim bench/crossed.toml $$bench --corner $(CROSSED_CORNERS) -j 1 --out build/crossed/$$bench"; \
+	  { echo "$$command"; echo; } > $$record; \
+	  /usr/bin/time -f 'CPU %U s user, %S s system' $$command 2>&1 | tee -a $$record; \
+	  echo "exit status $${PIPESTATUS[0]}" | tee -a $$record; \
+	done
 
 crossed-%: netlist
 	@command="signoff sim bench/crossed.toml $* --corner $(CROSSED_CORNERS) --samples $(or $(samples_$*),0) -j 1 --out build/crossed/$*"; \

@@ -253,10 +253,11 @@ proc dwells {dir name} {
     return $result
 }
 
-proc sweep_read {sel direction codes} {
+proc sweep_read {sel direction} {
     global folder vdd vtt unsettled simulated_ns
-    lassign [sweep $sel $direction [expr {$direction eq "up" ? 0 : 1}] $codes] dir name
-    set waves [simulate $dir $name]
+    set name sel${sel}_$direction
+    set dir [file join $folder $name]
+    set waves [finished $dir $name]
     set times [dict get $waves time]
     set simulated_ns [expr {$simulated_ns + 1e9 * [lindex $times end]}]
     set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
@@ -277,13 +278,30 @@ proc codes_from {start last} {
     return $codes
 }
 
-# Decks run one after another on one core.
+# The eight decks run four at a time, one ngspice thread each. One after another
+# they would cost about 100 minutes of wall time a corner, more than the lane.
+# ILO_PHASE_JOBS sets another count for a run by hand on a shared machine.
+set jobs 4
+if {[info exists env(ILO_PHASE_JOBS)]} {
+    set jobs $env(ILO_PHASE_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 8} {
+        puts stderr "ilo_phase: ILO_PHASE_JOBS must be 1 to 8, not $jobs"
+        exit 1
+    }
+}
+set dirs {}
+foreach sel {0 1 2 3} {
+    lappend dirs [lindex [sweep $sel up 0 [codes_from $zero 127]] 0] [lindex [sweep $sel down 1 [codes_from $zero 0]] 0]
+}
+set script {cd "$1" && name=$(basename "$1") && ngspice -b -o "$name.log" "$name.sp" >/dev/null 2>&1; status=$?; times > "$name.cpu"; exit $status}
+if {[catch {exec bash -c "printf '%s\\n' \"\$@\" | xargs -P $jobs -I DIR bash -c '$script' _ DIR" _ {*}$dirs} message]} {
+    puts stderr "ilo_phase: a sweep deck failed: $message"
+    exit 1
+}
 set unsettled [dict create]
 set simulated_ns 0.0
 foreach sel {0 1 2 3} {
-    if {[catch {
-        dict set sweeps $sel [list [sweep_read $sel up [codes_from $zero 127]] [sweep_read $sel down [codes_from $zero 0]]]
-    } message]} {
+    if {[catch {dict set sweeps $sel [list [sweep_read $sel up] [sweep_read $sel down]]} message]} {
         puts stderr $message
         exit 1
     }
