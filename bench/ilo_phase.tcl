@@ -118,81 +118,8 @@ if {[lsearch -exact $argv --span] >= 0} {
 
 # DECKS: one phase_sel, codes from the start code outward one at a time
 
-# Nutmeg controller of one sweep. At the end of every pad-period window it reads the
-# first two rising edges of ck0 in the window and compares each with the same edge
-# of the window before. A code is accepted once both agree within 1 ps, no sooner
-# than two windows after its change. A code whose step exceeds twice the first step
-# (10 ps at least) is watched until 40 ns after its change and rejected if the
-# phase moves by more than 5 ps. A code not settled 40 ns after its change ends the
-# sweep. The controller prints one "dwell:" line for each accepted code.
-# Nutmeg lines that bring a shift between same-type edges into -1 to 1 ns; an edge that
-# crossed the window boundary is compared with the other type, 2 ns off.
-proc wrap {name} {
-    return [list "if $name > 1e-9" "let $name = $name - 2e-9" "end" "if $name < -1e-9" "let $name = $name + 2e-9" "end"]
-}
-
-proc control_lines {codes} {
-    global start_ns window_ns limit_ns watch_ns vdd
-    set half [format %.4g [expr {$vdd / 2}]]
-    set window [expr {$window_ns * 1e-9}]
-    set stop [expr {$start_ns + $limit_ns * [llength $codes] + 100.0}]
-    set lines [list ".control" "save v(pad) v(ck0)"]
-    for {set index 0} {$index < 7} {incr index} {
-        lappend lines "compose bits$index values [lmap code $codes {expr {($code >> $index) & 1 ? $vdd : 0}}]"
-    }
-    lappend lines "compose codes values $codes" \
-        "let count = [llength $codes]" "let index = 0" "let code = codes\[0\]" \
-        "let pause = $window" "let least = ${start_ns}e-9" "let limit = [expr {$start_ns + $limit_ns}]e-9" \
-        "let begin = 0" "let previous_a = -1" "let previous_b = -1" "let drift = 0" "let hold = 0" \
-        "let centre = -1" "let watch = 0" "let running = 1" \
-        "stop when time > \$&pause" "tran 2p ${stop}n 0 10p"
-    lappend lines "while running > 0.5" \
-        "let from = pause - [expr {$window - 0.1e-9}]" "let edge_a = -1" "let edge_b = -1" \
-        "meas tran edge_a when v(ck0)=$half rise=1 td=\$&from" \
-        "meas tran edge_b when v(ck0)=$half rise=2 td=\$&from" \
-        "let settled = 0" "if edge_a > 0 & edge_b > 0"
-    lappend lines "if previous_a > 0 & previous_b > 0" \
-        "let shift_a = edge_a - previous_a - $window" "let shift_b = edge_b - previous_b - $window" \
-        {*}[wrap shift_a] {*}[wrap shift_b] "let drift = drift + shift_a" \
-        "if abs(shift_a) <= 1e-12 & abs(shift_b) <= 1e-12" "let settled = 1" "end" \
-        "end" "end" "let previous_a = edge_a" "let previous_b = edge_b"
-
-    # SLIP WATCH
-    lappend lines "let accept = 0" \
-        "if watch > 0.5" \
-        "if abs(drift - hold) > 5e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
-        "if running > 0.5 & pause >= begin + ${watch_ns}e-9" "let accept = 1" "end" \
-        "else" \
-        "if settled > 0.5 & pause >= least" \
-        "let threshold = 10e-12" \
-        "if index > 0.5 & centre < 0" "let centre = abs(drift)" "end" \
-        "if centre > 5e-12" "let threshold = 2 * centre" "end" \
-        "if index > 0.5 & abs(drift) > threshold" "let watch = 1" "let hold = drift" "else" "let accept = 1" "end" \
-        "else" \
-        "if pause >= limit" "echo \"dwell: unsettled \$&code\"" "let running = 0" "end" \
-        "end" \
-        "end"
-
-    # NEXT CODE
-    lappend lines "if accept > 0.5" \
-        "echo \"dwell: code \$&code end \$&pause\"" \
-        "let index = index + 1" \
-        "if index >= count" "let running = 0" "end" \
-        "end" \
-        "if accept > 0.5 & running > 0.5" "let code = codes\[index\]"
-    for {set index 0} {$index < 7} {incr index} {
-        lappend lines "let level = bits$index\[index\]" "alter vcode$index dc = level"
-    }
-    lappend lines "let begin = pause" "let least = pause + [expr {2 * $window - 0.05e-9}]" \
-        "let limit = pause + ${limit_ns}e-9" "let drift = 0" "let watch = 0" "end" \
-        "if running > 0.5" "let pause = pause + $window" "delete all" "stop when time > \$&pause" "resume" "end" \
-        "end" \
-        "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt v(pad) v(ck0)" ".endc" ".end"
-    return $lines
-}
-
 proc sweep {sel direction state codes} {
-    global folder vdd
+    global folder vdd start_ns window_ns limit_ns watch_ns
     set name sel${sel}_$direction
     set dir [file join $folder $name]
     lassign [ring::bits $sel 2] sel0 sel1
@@ -227,7 +154,7 @@ proc sweep {sel direction state codes} {
             "XfirstN$phase first$phase ph$phase 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
             "Xwire$phase first$phase 0 cparasitic C=4f"
     }
-    lappend lines {*}[control_lines $codes]
+    lappend lines {*}[ring::sweep_control $codes $vdd $start_ns $window_ns $limit_ns $watch_ns]
     write_deck $dir $name $lines
     return [list $dir $name]
 }

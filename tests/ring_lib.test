@@ -173,6 +173,48 @@ lset dwells 3 x
 fails "a garbled window end" {ring::dwell_phases [sweep_edges 3] $dwells}
 check "no dwells, no points" {[lindex [ring::dwell_phases [sweep_edges 3] {}] 0] eq {}}
 
+# SWEEP CONTROLLER
+# A behavioural clock 5 ps later a code, 40 ps more from code 20 on, and drifting by
+# 5 ps a ns from code 22 on. Codes 16 to 23 with a start of 12 ns, a watch of 20 ns
+# and a limit of 16 ns.
+proc controller_run {} {
+    set dir [file join [::tcltest::temporaryDirectory] controller]
+    file mkdir $dir
+    set handle [open [file join $dir .spiceinit] w]; puts $handle "set num_threads=1"; close $handle
+    set lines [list "* controller" "Vpad pad 0 PULSE(0 1.2 1n 60p 60p 1.94n 4n)" "Rpad pad 0 1k"]
+    set code {}
+    foreach bit [ring::bits 16 7] index {0 1 2 3 4 5 6} {
+        lappend lines "Vcode$index level$index 0 DC [expr {$bit ? 1.2 : 0}]" "Rcode$index level$index d$index 10k" \
+            "Cload$index d$index 0 1f"
+        lappend code "(v(d$index) > 0.6 ? [expr {1 << $index}] : 0)"
+    }
+    set code "([join $code +])"
+    set delay "(100e-12 + 5e-12 * $code + ($code >= 20 ? 40e-12 : 0) + ($code >= 22 ? 5e-3 * time : 0))"
+    lappend lines "Bclock ck0 0 V = 0.6 + 0.6 * sin(2 * pi * (time - $delay) / 2e-9)" "Rclock ck0 0 1k"
+    lappend lines {*}[ring::sweep_control {16 17 18 19 20 21 22 23} 1.2 12.0 4.0 16.0 20.0]
+    set handle [open [file join $dir controller.sp] w]; puts $handle [join $lines \n]; close $handle
+    exec bash -c "cd '$dir' && ngspice -b -o controller.log controller.sp >/dev/null 2>&1"
+    set handle [open [file join $dir controller.log]]; set log [read $handle]; close $handle
+    file delete -force $dir
+    return [lmap line [split $log \n] {expr {[string match "dwell: *" $line] ? [string range $line 7 end] : [continue]}}]
+}
+set dwell_lines [controller_run]
+proc dwell_end {lines code} {
+    foreach line $lines {
+        if {[regexp "^code $code end (\\S+)\$" $line -> end]} {
+            return [expr {round($end * 1e9)}]
+        }
+    }
+    return ""
+}
+check "start code accepted at the end of the start" {[dwell_end $dwell_lines 16] == 12}
+check "a settled code is accepted two windows after its change" {[dwell_end $dwell_lines 17] == 20 && [dwell_end $dwell_lines 19] == 36}
+check "a step of 45 ps is watched for 20 ns" {[dwell_end $dwell_lines 20] == 56}
+check "a small step after the watch is accepted again" {[dwell_end $dwell_lines 21] == 64}
+check "a drifting code ends the sweep unaccepted" {[lindex $dwell_lines end] eq "unsettled 22" && [dwell_end $dwell_lines 23] eq ""}
+fails "a sweep without codes" {ring::sweep_control {} 1.2 40.0 4.0 40.0 40.0}
+fails "a code beyond seven bits" {ring::sweep_control {127 128} 1.2 40.0 4.0 40.0 40.0}
+
 # SUMMARY OF EIGHT SWEEPS
 # four points 500 ps apart, each 5 ps a code over codes 40 to 60
 proc point {offset from to step} {
