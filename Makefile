@@ -113,10 +113,11 @@ ilo-alone: netlist
 CORNER ?= typ
 ilo-phase: netlist
 	echo "\$$ $${ILO_PHASE_JOBS:+ILO_PHASE_JOBS=$$ILO_PHASE_JOBS }signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 --out build/ilo_phase/$(CORNER)" > runs/ilo_phase_$(CORNER).txt
-	/usr/bin/time -f 'CPU %U s user, %S s system' signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 \
-	  --out build/ilo_phase/$(CORNER) >> runs/ilo_phase_$(CORNER).txt 2>&1
+	@status=0; /usr/bin/time -f 'CPU %U s user, %S s system' signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 \
+	  --out build/ilo_phase/$(CORNER) >> runs/ilo_phase_$(CORNER).txt 2>&1 || status=$$?; \
 	{ echo; echo 'As the bench printed it:'; \
-	  cat build/ilo_phase/$(CORNER)/spec/ilo_phase/$(CORNER)/command.log; } >> runs/ilo_phase_$(CORNER).txt
+	  cat build/ilo_phase/$(CORNER)/spec/ilo_phase/$(CORNER)/command.log; } >> runs/ilo_phase_$(CORNER).txt; \
+	exit $$status
 
 ring-span: netlist
 	for corner in typ slow fast; do \

@@ -68,3 +68,62 @@ and 2 over the whole code range, so the four points do not close the circle.
 This is not fixed. The injection has to leave both edges free to move (weaker
 injection with the flat zone kept out, or injection spread over both edges of
 the pair) before the phase step row can be met.
+
+Why one edge stays
+------------------
+
+The waveforms of the locked ring show what the pulse does. At typical with
+pulses on p2 and 23 uA of tune current, ring0 is at its low rail when the
+pulse comes, M52 drives ring90 from mid-swing to ground within the pulse, and
+ring0 then rises along the same path after every pulse. Each pulse puts the
+ring into the same state, so an edge that follows the pulse by a fraction x of
+the period moves with detune by only about x times the change of the free
+period (up to 440 ps on the fast side and 560 ps on the slow side at the
+lock edges). Slicer 0's clock rises about 500 ps after the pulse for
+phase_sel 2 and about 1.6 ns after it for phase_sel 0, which matches the 58
+and 190 degrees found by ``ilo_phase``. Added over the four injection points,
+which sit 500 ps apart, the arcs come to about 1.5 + 4 x0 times that change
+(x0 below 0.25), which cannot close the circle with 10 degrees of overlap
+even where the DAC spans the whole lock band. The ring needs a pulse that moves
+the state part of the way (a phase response with a slope of about -0.5 rather
+than -1) while it still shifts the ring by up to a quarter of the period at
+the lock edges.
+
+We tried to get there by weakening the pull and by slowing the stages. Each
+attempt was a hand-made deck at typical outside the repository: the ring
+alone, pulses of 120 ps on p2 through 50 ohm every 2 ns, and the tune current
+ramped from 8 to 45 uA over 300 ns after 40 ns at 8 uA. We read the rising
+edge of ph0 against the pulse, which on the schematic moves from 609 to 470
+ps over the ramp.
+
+- Injection nMOS M22 to M25 at 1 um instead of 2.3 um. The edge still stays
+  between 690 and 428 ps, and near 35 uA the ring falls into a second lock
+  with the edge near 1.8 ns. At 0.5 um the same happens near 31 uA. With the
+  partner pMOS M62 to M65 widened to 4 um as well the edge moves from 756 to
+  463 ps.
+- Every injection device at half width, and at 0.3 times. At half width the
+  edge jumps from about 1050 to 505 ps near 21 uA and the lock breaks above 33
+  uA. At 0.3 times the ring locks only in parts of the ramp.
+- The next-stage pull-down M50 to M53 at 0.6 um. The edge jumps by about 550
+  ps near 21 uA, the flat zone that those devices removed.
+- Latch pairs M10 to M13 and M18 to M21 at 0.7 um. The edge stays between
+  614 and 460 ps.
+- Pull-ups starved like the pull-downs, each stage's pMOS fed from a 16 um
+  pMOS on the tune gate (4 times the diode, as the nMOS tails). Now the edge
+  moves from 1895 to 1470 ps between 8 and 16 uA and from 1343 to 576 ps
+  between 26 and 44 uA, both edges of the node follow detune and the ring
+  draws 296 uA instead of 383 uA. Between 17 and 25 uA, in the middle of
+  the ramp, the ring does not lock at all (periods from 1.3 to 2.7 ns), and injection
+  devices 1.5 times as wide do not change that. With 8 um sources the ring
+  is too slow and locks at half rate over most of the ramp. With both sources
+  and tails at 6.4 times the diode (26 um and 13 um), meant to bring 500 MHz
+  down to about 24 uA, the ring also locked at half rate between 22 and 28 uA
+  and at 2 ns only above 31 uA.
+
+The starved pull-ups come closest, but a ring with a hole in its lock band is
+worse than today's, so the schematic is unchanged and the phase
+step row stays open. The next step is to find the zone without lock in the
+starved ring with the single-pulse measurement above (we expect a stretch of
+the period where a pulse on p2 finds ring0, ring90 and ring180 already where it
+pulls them and the nodes at rest), and to size a current-limited injection
+(an nMOS switch in series with a copy of the tail) for a slope of about -0.5.
