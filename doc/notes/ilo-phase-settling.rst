@@ -47,7 +47,7 @@ found no slip there.
 
 The price is time. The eight decks simulated 7868 ns and cost 6513 CPU s
 (109 CPU-min), against 78 to 80 CPU-min for the fixed dwell and 15 in the
-plan. Each code needs three pad periods, and the watched codes (mostly the
+plan. Most codes need three pad periods, and the watched codes (mostly the
 steep codes below zero detune on phase_sel 0 and 1) need ten. Reading a code
 any sooner would need a settling check that does not compare whole pad
 periods.
