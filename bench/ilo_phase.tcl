@@ -13,11 +13,12 @@ foreach cell {pad_esd rx_term clk_amp pulse_inj ilo ilo_dac clk_buf} {
 set vdd [ring::corner_value vdd]
 set vtt [ring::corner_value vtt]
 
-# Each code dwells two pad periods (8 ns) after a 40 ns start at the zero-detune code.
-# The pulses after rising and falling pad edges pull the ring to phases some 10 ps
-# apart, so a phase is the mean of the two ring edges of one pad period.
+# Each deck starts at the zero-detune code and steps one code at a time once the
+# phase of slicer 0's clock has settled (control_lines), in windows of one pad period.
 set start_ns 40.0
-set dwell_ns 8.0
+set window_ns 4.0
+set limit_ns 40.0
+set watch_ns 40.0
 set cpu 0.0
 
 proc write_deck {dir name lines} {
@@ -43,6 +44,10 @@ proc finished {dir name} {
     set log [read $handle]
     close $handle
     foreach line [split $log \n] {
+        # A window without two clock edges is an expected miss of the controller.
+        if {[regexp {^Error: measure\s+edge_[ab]\s} $line]} {
+            continue
+        }
         if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted} $line]} {
             error "ilo_phase: $line (see $dir)"
         }
@@ -51,15 +56,6 @@ proc finished {dir name} {
     set cpu [expr {$cpu + [ring::child_cpu [read $handle]]}]
     close $handle
     return [ring::read_waves [file join $dir waves.txt]]
-}
-
-# The eight sweep decks run four at a time, one ngspice thread each, so that the
-# bench's wall time stays near the lane's.
-proc simulate_all {dirs} {
-    set script {cd "$1" && name=$(basename "$1") && ngspice -b -o "$name.log" "$name.sp" >/dev/null 2>&1; status=$?; times > "$name.cpu"; exit $status}
-    if {[catch {exec bash -c "printf '%s\\n' \"\$@\" | xargs -P 4 -I DIR bash -c '$script' _ DIR" _ {*}$dirs} message]} {
-        error "ilo_phase: a sweep deck failed: $message"
-    }
 }
 
 proc header {} {
@@ -122,28 +118,10 @@ if {[lsearch -exact $argv --span] >= 0} {
 
 # DECKS: one phase_sel, codes from the start code outward one at a time
 
-proc code_source {index codes} {
-    global start_ns dwell_ns
-    set previous [expr {([lindex $codes 0] >> $index) & 1}]
-    set points [list 0 [expr {$previous ? "{vdd}" : 0}]]
-    set time $start_ns
-    foreach code [lrange $codes 1 end] {
-        set bit [expr {($code >> $index) & 1}]
-        if {$bit != $previous} {
-            lappend points [format %.4fn $time] [expr {$previous ? "{vdd}" : 0}] \
-                [format %.4fn [expr {$time + 0.05}]] [expr {$bit ? "{vdd}" : 0}]
-            set previous $bit
-        }
-        set time [expr {$time + $dwell_ns}]
-    }
-    return "PWL([join $points { }])"
-}
-
 proc sweep {sel direction state codes} {
-    global folder start_ns dwell_ns vdd vtt unsettled
+    global folder vdd start_ns window_ns limit_ns watch_ns
     set name sel${sel}_$direction
     set dir [file join $folder $name]
-    set stop [expr {$start_ns + $dwell_ns * ([llength $codes] - 1)}]
     lassign [ring::bits $sel 2] sel0 sel1
     set lines [header]
     lappend lines "* PAD CLOCK, 50 ohm and 60 ps edges" \
@@ -152,9 +130,11 @@ proc sweep {sel direction state codes} {
     lappend lines "Xamp pad clock vdd 0 clk_amp" \
         "Vsel0 sel0 0 [expr {$sel0 ? "{vdd}" : 0}]" "Vsel1 sel1 0 [expr {$sel1 ? "{vdd}" : 0}]" \
         "Xinject clock sel0 sel1 p0 p1 p2 p3 vdd 0 pulse_inj"
+
+    # Code bits are stepped by the controller, through 10 kohm for edges of a few tens of ps.
     lappend lines "* RING AND DAC"
-    for {set index 0} {$index < 7} {incr index} {
-        lappend lines "Vcode$index d$index 0 [code_source $index $codes]"
+    foreach bit [ring::bits [lindex $codes 0] 7] index {0 1 2 3 4 5 6} {
+        lappend lines "Vcode$index level$index 0 DC [expr {$bit ? $vdd : 0}]" "Rcode$index level$index d$index 10k"
     }
     lappend lines "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo" \
         "Xdac d0 d1 d2 d3 d4 d5 d6 tune vdd 0 ilo_dac"
@@ -167,30 +147,51 @@ proc sweep {sel direction state codes} {
     # the other phases see the first stage of their buffers.
     lappend lines "* BUFFERS" \
         "Xbuffer0 ph0 0 0 0 0 0 0 0 vdd ck0 vdd 0 clk_buf" "Xwire0 ck0 0 cparasitic C=6f" \
- {*}[ring::load ck0]
+        {*}[ring::load ck0]
     foreach phase {90 180 270} {
         lappend lines \
             "XfirstP$phase first$phase ph$phase vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u" \
             "XfirstN$phase first$phase ph$phase 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
             "Xwire$phase first$phase 0 cparasitic C=4f"
     }
-    lappend lines ".control" "save v(pad) v(ck0)" "tran 2p ${stop}n 0 10p" "set wr_singlescale" \
-        "set wr_vecnames" "wrdata waves.txt v(pad) v(ck0)" ".endc" ".end"
+    lappend lines {*}[ring::sweep_control $codes $vdd $start_ns $window_ns $limit_ns $watch_ns]
     write_deck $dir $name $lines
-    return $dir
+    return [list $dir $name]
 }
 
-proc sweep_read {sel direction codes} {
-    global folder start_ns dwell_ns vdd vtt unsettled
+# Accepted codes and their window ends from the controller's lines in the log.
+proc dwells {dir name} {
+    set handle [open [file join $dir $name.log]]
+    set log [read $handle]
+    close $handle
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp {^dwell: code (\S+) end (\S+)$} $line -> code end]} {
+            if {![string is double -strict $code] || ![string is double -strict $end]} {
+                error "ilo_phase: garbled controller line in $dir: $line"
+            }
+            lappend result [expr {round($code)}] $end
+        } elseif {[regexp {^dwell: (slip|unsettled) } $line]} {
+            continue
+        } elseif {[regexp {^dwell:} $line]} {
+            error "ilo_phase: garbled controller line in $dir: $line"
+        }
+    }
+    return $result
+}
+
+proc sweep_read {sel direction} {
+    global folder vdd vtt unsettled simulated_ns
     set name sel${sel}_$direction
     set dir [file join $folder $name]
     set waves [finished $dir $name]
     set times [dict get $waves time]
+    set simulated_ns [expr {$simulated_ns + 1e9 * [lindex $times end]}]
     set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
     set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
     set phases [ring::phases $clock $pad]
 
-    lassign [ring::code_phases $phases $codes $start_ns $dwell_ns] result count
+    lassign [ring::dwell_phases $phases [dwells $dir $name]] result count
     dict incr unsettled $name $count
     return $result
 }
@@ -204,17 +205,33 @@ proc codes_from {start last} {
     return $codes
 }
 
-set unsettled [dict create]
+# The eight decks run four at a time, one ngspice thread each. One after another
+# they would cost about 100 minutes of wall time a corner, more than the lane.
+# ILO_PHASE_JOBS sets another count for a run by hand on a shared machine.
+set jobs 4
+if {[info exists env(ILO_PHASE_JOBS)]} {
+    set jobs $env(ILO_PHASE_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 8} {
+        puts stderr "ilo_phase: ILO_PHASE_JOBS must be 1 to 8, not $jobs"
+        exit 1
+    }
+}
 set dirs {}
 foreach sel {0 1 2 3} {
-    lappend dirs [sweep $sel up 0 [codes_from $zero 127]] [sweep $sel down 1 [codes_from $zero 0]]
+    lappend dirs [lindex [sweep $sel up 0 [codes_from $zero 127]] 0] [lindex [sweep $sel down 1 [codes_from $zero 0]] 0]
 }
-if {[catch {simulate_all $dirs} message]} {
-    puts stderr $message
+set script {cd "$1" && name=$(basename "$1") && ngspice -b -o "$name.log" "$name.sp" >/dev/null 2>&1; status=$?; times > "$name.cpu"; exit $status}
+if {[catch {exec bash -c "printf '%s\\n' \"\$@\" | xargs -P $jobs -I DIR bash -c '$script' _ DIR" _ {*}$dirs} message]} {
+    puts stderr "ilo_phase: a sweep deck failed: $message"
     exit 1
 }
+set unsettled [dict create]
+set simulated_ns 0.0
 foreach sel {0 1 2 3} {
-    dict set sweeps $sel [list [sweep_read $sel up [codes_from $zero 127]] [sweep_read $sel down [codes_from $zero 0]]]
+    if {[catch {dict set sweeps $sel [list [sweep_read $sel up] [sweep_read $sel down]]} message]} {
+        puts stderr $message
+        exit 1
+    }
 }
 if {[catch {ring::phase_summary $sweeps} lines]} {
     puts stderr "ilo_phase: $lines"
@@ -230,6 +247,7 @@ figure zero_code $zero
 figure mhz_per_code $slope
 puts [join $lines \n]
 figure unsettled_codes [tcl::mathop::+ 0 {*}[dict values $unsettled]]
+figure simulated_ns $simulated_ns
 figure cpu_s $cpu
 foreach line $lines {
     if {[regexp {^(start_state_ps|opposite_error_ps) = (\S+)$} $line -> name value]} {

@@ -558,52 +558,138 @@ proc ring::overlap {a b} {
 
 # PHASE SWEEP
 
-# Locked phase of each code of a sweep whose codes change every dwell_ns after
-# start_ns, from phases (pairs of edge time and phase against the pad). A code is
-# read from the last pad period of its dwell, the mean of two ring edges, since
-# the pulses after rising and falling pad edges pull the ring some 10 ps apart.
-# It has settled when the pad period before gives the same within 1 ps. The sweep
-# ends at the first code without four edges in its last 8 ns or whose phase moves
-# by more than 300 ps (a slip). Returns the pairs of code and unwrapped phase, and
-# the count of codes that had not settled.
-proc ring::code_phases {phases codes start_ns dwell_ns} {
-    if {$dwell_ns < 8.0} {
-        error "ring: a dwell of $dwell_ns ns holds less than two pad periods"
-    }
+# Locked phase of each accepted code of a sweep, from phases (pairs of edge time and
+# phase against the pad) and dwells (pairs of code and the end in s of its last window,
+# which starts 0.1 ns after the window before ends, as the controller of ilo_phase reads it). A code is read as the mean of the two ring edges of that
+# window, since the pulses after rising and falling pad edges pull the ring some 10 ps
+# apart. It has settled when the window before gives the same within 1 ps. The sweep
+# ends at the first code without two edges in its window or whose phase moves by more
+# than 300 ps (a slip). Returns the pairs of code and unwrapped phase, and the count of
+# codes that had not settled.
+proc ring::dwell_phases {phases dwells} {
     set points {}
     set unsettled 0
     set previous ""
-    set index -1
-    foreach code $codes {
-        incr index
-        set end [expr {($start_ns + $dwell_ns * $index) * 1e-9}]
-        set begin [expr {$end - 8e-9}]
-        set window {}
-        foreach {time phase} $phases {
-            if {$time >= $begin && $time < $end} {
-                lappend window $phase
-            }
+    foreach {code end} $dwells {
+        if {![string is double -strict $end]} {
+            error "ring: window end $end of code $code is not a time"
         }
-        if {[llength $window] != 4} {
+        set windows {}
+        foreach offset {4e-9 0.0} {
+            set stop [expr {$end - $offset}]
+            set window {}
+            foreach {time phase} $phases {
+                if {$time > $stop - 3.9e-9 && $time <= $stop} {
+                    lappend window $phase
+                }
+            }
+            lappend windows $window
+        }
+        lassign $windows before window
+        if {[llength $window] != 2} {
             break
         }
-        set window [ring::unwrap $window]
-        set earlier [ring::mean [lrange $window 0 1]]
-        set value [ring::mean [lrange $window 2 3]]
+        set value [ring::mean [ring::unwrap $window]]
         if {$previous ne ""} {
             set value [lindex [ring::unwrap [list $previous $value]] 1]
             if {abs($value - $previous) > 300.0} {
                 break
             }
         }
-        set earlier [expr {$earlier - 2000.0 * round(($earlier - $value) / 2000.0)}]
-        if {abs($value - $earlier) > 1.0} {
+        if {[llength $before] != 2} {
             incr unsettled
+        } else {
+            set earlier [ring::mean [ring::unwrap $before]]
+            set earlier [expr {$earlier - 2000.0 * round(($earlier - $value) / 2000.0)}]
+            if {abs($value - $earlier) > 1.0} {
+                incr unsettled
+            }
         }
         lappend points $code $value
         set previous $value
     }
     return [list $points $unsettled]
+}
+
+# SWEEP CONTROLLER
+
+# Nutmeg lines that bring a shift between same-type edges into -1 to 1 ns; an edge that
+# crossed the window boundary is compared with the other type, 2 ns off.
+proc ring::wrap {name} {
+    return [list "if $name > 1e-9" "let $name = $name - 2e-9" "end" "if $name < -1e-9" "let $name = $name + 2e-9" "end"]
+}
+
+# Control lines of one ilo_phase sweep, which steps the DC sources vcode0 to vcode6
+# through codes (times in ns). At the end of every window it reads the first two
+# rising edges of ck0 in the window and compares each with the same edge of the
+# window before. A code is accepted once both agree within 1 ps, no sooner than two
+# windows after its change. A code whose step exceeds twice the first step (10 ps at
+# least) is watched until watch_ns after its change and rejected if the phase moves
+# by more than 5 ps. A code not settled limit_ns after its change ends the sweep.
+# Each accepted code prints a line "dwell: code C end T".
+proc ring::sweep_control {codes vdd start_ns window_ns limit_ns watch_ns} {
+    if {[llength $codes] == 0} {
+        error "ring: a sweep needs one code or more"
+    }
+    foreach code $codes {
+        ring::bits $code 7
+    }
+    set half [format %.4g [expr {$vdd / 2}]]
+    set window [expr {$window_ns * 1e-9}]
+    set stop [expr {$start_ns + $limit_ns * [llength $codes] + 100.0}]
+    set lines [list ".control" "save v(pad) v(ck0)"]
+    for {set index 0} {$index < 7} {incr index} {
+        lappend lines "compose bits$index values [lmap code $codes {expr {($code >> $index) & 1 ? $vdd : 0}}]"
+    }
+    lappend lines "compose codes values $codes" \
+        "let count = [llength $codes]" "let index = 0" "let code = codes\[0\]" \
+        "let pause = $window" "let least = ${start_ns}e-9" "let limit = [expr {$start_ns + $limit_ns}]e-9" \
+        "let begin = 0" "let previous_a = -1" "let previous_b = -1" "let drift = 0" "let hold = 0" \
+        "let centre = -1" "let watch = 0" "let running = 1" \
+        "stop when time > \$&pause" "tran 2p ${stop}n 0 10p"
+    lappend lines "while running > 0.5" \
+        "let from = pause - [expr {$window - 0.1e-9}]" "let edge_a = -1" "let edge_b = -1" \
+        "meas tran edge_a when v(ck0)=$half rise=1 td=\$&from" \
+        "meas tran edge_b when v(ck0)=$half rise=2 td=\$&from" \
+        "let settled = 0" "if edge_a > 0 & edge_b > 0"
+    lappend lines "if previous_a > 0 & previous_b > 0" \
+        "let shift_a = edge_a - previous_a - $window" "let shift_b = edge_b - previous_b - $window" \
+        {*}[ring::wrap shift_a] {*}[ring::wrap shift_b] "let drift = drift + shift_a" \
+        "if abs(shift_a) <= 1e-12 & abs(shift_b) <= 1e-12" "let settled = 1" "end" \
+        "end" "end" "let previous_a = edge_a" "let previous_b = edge_b"
+
+    # SLIP WATCH
+    lappend lines "let accept = 0" \
+        "if watch > 0.5" \
+        "if abs(drift - hold) > 5e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
+        "if running > 0.5 & pause >= begin + ${watch_ns}e-9" "let accept = 1" "end" \
+        "else" \
+        "if settled > 0.5 & pause >= least" \
+        "let threshold = 10e-12" \
+        "if index > 0.5 & centre < 0" "let centre = abs(drift)" "end" \
+        "if centre > 5e-12" "let threshold = 2 * centre" "end" \
+        "if index > 0.5 & abs(drift) > threshold" "let watch = 1" "let hold = drift" "else" "let accept = 1" "end" \
+        "else" \
+        "if pause >= limit" "echo \"dwell: unsettled \$&code\"" "let running = 0" "end" \
+        "end" \
+        "end"
+
+    # NEXT CODE
+    lappend lines "if accept > 0.5" \
+        "echo \"dwell: code \$&code end \$&pause\"" \
+        "let index = index + 1" \
+        "if index >= count" "let running = 0" "end" \
+        "end" \
+        "if accept > 0.5 & running > 0.5" "let code = codes\[index\]"
+    for {set index 0} {$index < 7} {incr index} {
+        lappend lines "let level = bits$index\[index\]" "alter vcode$index dc = level"
+    }
+    lappend lines "let begin = pause" "let least = pause + [expr {2 * $window - 0.05e-9}]" \
+        "let limit = pause + ${limit_ns}e-9" "let drift = 0" "let watch = 0" "end" \
+        "if running > 0.5" "let pause = pause + $window" "delete all" "stop when time > \$&pause" "resume" "end" \
+        "end" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt v(pad) v(ck0)" ".endc" ".end"
+    return $lines
 }
 
 # Figures of the eight sweeps. sweeps maps each phase_sel to its up and down lists

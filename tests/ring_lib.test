@@ -127,8 +127,8 @@ check "overlap across the wrap" {abs([ring::overlap {1500 2100} {0 600}] - 100) 
 check "overlap of long arcs" {abs([ring::overlap {0 1600} {500 2100}] - 1100) < 1e-9}
 check "overlap of unwrapped arcs" {abs([ring::overlap {-300 300} {2200 2800}] - 100) < 1e-9}
 # CODE PHASES OF A SWEEP
-# ring edges every 2 ns from 1.5 ns; each code adds 5 ps from its third edge on,
-# with a kick of 6 ps on its second edge; pad edges every 4 ns from 0.
+# ring edges every 2 ns from 1.5 ns, two pad periods a code; each code adds 5 ps
+# from its third edge on, with a kick of 6 ps on its second edge
 proc sweep_edges {count {slip_at -1}} {
     set phases {}
     set value 100.0
@@ -150,14 +150,70 @@ proc sweep_edges {count {slip_at -1}} {
     }
     return $phases
 }
-lassign [ring::code_phases [sweep_edges 6] {10 11 12 13 14 15} 8.0 8.0] points count
-check "five ps a code from the last pad period" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {10:100 11:105 12:110 13:115 14:120 15:125}}
-check "codes with a kick in the pad period before are unsettled" {$count == 5}
-lassign [ring::code_phases [sweep_edges 6 3] {10 11 12 13 14 15} 8.0 8.0] points count
+proc sweep_dwells {codes} {
+    set dwells {}
+    set index 0
+    foreach code $codes {
+        incr index
+        lappend dwells $code [expr {(8.0 * $index + 0.5) * 1e-9}]
+    }
+    return $dwells
+}
+lassign [ring::dwell_phases [sweep_edges 6] [sweep_dwells {10 11 12 13 14 15}]] points count
+check "five ps a code from the last window" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {10:100 11:105 12:110 13:115 14:120 15:125}}
+check "codes with a kick in the window before are unsettled" {$count == 5}
+lassign [ring::dwell_phases [sweep_edges 6] [sweep_dwells {15 14 13 12 11 10}]] points count
+check "codes in the order of the dwells, downwards too" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {15:100 14:105 13:110 12:115 11:120 10:125}}
+lassign [ring::dwell_phases [sweep_edges 6 3] [sweep_dwells {10 11 12 13 14 15}]] points count
 check "a slip ends the sweep" {[llength $points] == 6}
-lassign [ring::code_phases [lrange [sweep_edges 6] 0 end-2] {10 11 12 13 14 15} 8.0 8.0] points count
-check "a code with three edges ends the sweep" {[llength $points] == 10}
-fails "a dwell shorter than two pad periods" {ring::code_phases [sweep_edges 6] {10 11} 8.0 6.0}
+lassign [ring::dwell_phases [lrange [sweep_edges 6] 0 end-2] [sweep_dwells {10 11 12 13 14 15}]] points count
+check "a code with one edge in its window ends the sweep" {[llength $points] == 10}
+set dwells [sweep_dwells {10 11 12}]
+lset dwells 3 x
+fails "a garbled window end" {ring::dwell_phases [sweep_edges 3] $dwells}
+check "no dwells, no points" {[lindex [ring::dwell_phases [sweep_edges 3] {}] 0] eq {}}
+
+# SWEEP CONTROLLER
+# A behavioural clock 5 ps later a code, 40 ps more from code 20 on, and drifting by
+# 5 ps a ns from code 22 on. Codes 16 to 23 with a start of 12 ns, a watch of 20 ns
+# and a limit of 16 ns.
+proc controller_run {} {
+    set dir [file join [::tcltest::temporaryDirectory] controller]
+    file mkdir $dir
+    set handle [open [file join $dir .spiceinit] w]; puts $handle "set num_threads=1"; close $handle
+    set lines [list "* controller" "Vpad pad 0 PULSE(0 1.2 1n 60p 60p 1.94n 4n)" "Rpad pad 0 1k"]
+    set code {}
+    foreach bit [ring::bits 16 7] index {0 1 2 3 4 5 6} {
+        lappend lines "Vcode$index level$index 0 DC [expr {$bit ? 1.2 : 0}]" "Rcode$index level$index d$index 10k" \
+            "Cload$index d$index 0 1f"
+        lappend code "(v(d$index) > 0.6 ? [expr {1 << $index}] : 0)"
+    }
+    set code "([join $code +])"
+    set delay "(100e-12 + 5e-12 * $code + ($code >= 20 ? 40e-12 : 0) + ($code >= 22 ? 5e-3 * time : 0))"
+    lappend lines "Bclock ck0 0 V = 0.6 + 0.6 * sin(2 * pi * (time - $delay) / 2e-9)" "Rclock ck0 0 1k"
+    lappend lines {*}[ring::sweep_control {16 17 18 19 20 21 22 23} 1.2 12.0 4.0 16.0 20.0]
+    set handle [open [file join $dir controller.sp] w]; puts $handle [join $lines \n]; close $handle
+    exec bash -c "cd '$dir' && ngspice -b -o controller.log controller.sp >/dev/null 2>&1"
+    set handle [open [file join $dir controller.log]]; set log [read $handle]; close $handle
+    file delete -force $dir
+    return [lmap line [split $log \n] {expr {[string match "dwell: *" $line] ? [string range $line 7 end] : [continue]}}]
+}
+set dwell_lines [controller_run]
+proc dwell_end {lines code} {
+    foreach line $lines {
+        if {[regexp "^code $code end (\\S+)\$" $line -> end]} {
+            return [expr {round($end * 1e9)}]
+        }
+    }
+    return ""
+}
+check "start code accepted at the end of the start" {[dwell_end $dwell_lines 16] == 12}
+check "a settled code is accepted two windows after its change" {[dwell_end $dwell_lines 17] == 20 && [dwell_end $dwell_lines 19] == 36}
+check "a step of 45 ps is watched for 20 ns" {[dwell_end $dwell_lines 20] == 56}
+check "a small step after the watch is accepted again" {[dwell_end $dwell_lines 21] == 64}
+check "a drifting code ends the sweep unaccepted" {[lindex $dwell_lines end] eq "unsettled 22" && [dwell_end $dwell_lines 23] eq ""}
+fails "a sweep without codes" {ring::sweep_control {} 1.2 40.0 4.0 40.0 40.0}
+fails "a code beyond seven bits" {ring::sweep_control {127 128} 1.2 40.0 4.0 40.0 40.0}
 
 # SUMMARY OF EIGHT SWEEPS
 # four points 500 ps apart, each 5 ps a code over codes 40 to 60
