@@ -218,8 +218,10 @@ against the first lane's measured figures.
      - minor
      - A 2-bit coarse range on the ring bias, set by the sequencer.
      - ``make ring-span``: zero detune at code 54 / 92 / 35 at typ, slow and
-       fast, code 0 above 300 MHz at slow. The coarse range is not built
-       (listed as ``dac_coarse_range``).
+       fast, code 0 above 300 MHz at slow. ``make crossed-ring``: at ss,
+       1.14 V, -40 C code 127 gives only 456 MHz, and at ff, 1.14 V, 105 C
+       zero detune is code 18, so one fine range cannot do it. The coarse
+       range is not built (listed as ``dac_coarse_range``).
 
 Review of the first lane
 ------------------------

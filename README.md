@@ -57,6 +57,8 @@ command.
 | One-sided lock range of the ring alone, typ / slow / fast | 200.1 / 140.4 / 115.2 MHz | 110 MHz | schematic | runs/ilo_alone_*.txt |
 | Largest locked-phase step of slicer 0's clock, typ / slow / fast | 108.5 / 93.8 / 268.6 ps; at typ the four injection points cover 190 / 134 / 58 / 159 degrees; at fast the two start states disagree | 40 ps (missed) | schematic | signoff run |
 | Detune DAC, code 0 / 127 and zero-detune code, typ / slow / fast | 342 / 638 MHz, 54; 311 / 542 MHz, 92; 378 / 727 MHz, 35 | code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
+| One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 137.3 / 115.2 / 144.0 / 118.0 MHz | 110 MHz | schematic | runs/crossed_ilo_alone.txt |
+| Detune DAC at the same crossings, code 0 / 127 and zero-detune code | 234 / 456 MHz, 500 MHz out of reach; 453 / 787 MHz, 18; 343 / 577 MHz, 68; 323 / 627 MHz, 66 | plan: zero detune within reach, coarse range where one range cannot (missed) | schematic | runs/crossed_ilo_span.txt |
 | Free-running ring at a fixed code over 1.14 to 1.26 V / -40 to 105 C | -4.3 to +3.9 % / -12.3 to +12.3 % | | schematic | runs/ring_drift.txt |
 | Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.26 / -0.29 / -1.29 ps/C and -4.4 / -6.1 / -3.3 ps/mV, all points locked; recentre after 104 / 537 / 106 C or 31 / 25 / 41 mV | | schematic | runs/drift_*.txt |
 | Drift a trained lane tolerates, and its own clock-to-data mismatch, typ / slow | 176 C or 77 mV, 7.6 UI / 298 C or 40 mV, 10.8 UI | | model | signoff run |
