@@ -5,7 +5,7 @@ CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlist lane lane-isolate test signoff plots ring ring-slow ring-drift clean
-.PHONY: model-tables logic train logic-tables logic-cells
+.PHONY: model-tables model-cpu logic train logic-tables logic-cells
 .PHONY: slicer-trim demux-corners
 .PHONY: ilo-alone ilo-phase ring-span phase-plot
 .PHONY: crossed
@@ -49,6 +49,15 @@ ring-slow: netlist
 ring-drift: netlist
 	signoff sim signoff/becil.toml ring_free --corner typ --at vdd=1.14,1.2,1.26 -j 1 | tee runs/ring_drift.txt
 	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
+
+# BENCH MODEL at one corner with the CPU of each deck (model-cpu-typ, -slow, -fast)
+model-cpu: model-cpu-typ
+
+model-cpu-%: netlist
+	echo '$$ signoff sim signoff/becil.toml model --corner $* -j 1' > runs/model_cpu_$*.txt
+	signoff sim signoff/becil.toml model --corner $* -j 1 | tee -a runs/model_cpu_$*.txt
+	{ echo; echo 'All figures as the bench printed them:'; \
+	  grep -E '^[a-z_0-9]+ = ' build/signoff/becil.sim.model/spec/model/$*/command.log; } >> runs/model_cpu_$*.txt
 
 # MODEL TABLES for the logic bench, one corner (model-tables-typ, -slow, -fast)
 model-tables: model-tables-typ model-tables-slow model-tables-fast

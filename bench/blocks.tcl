@@ -16,6 +16,8 @@ namespace eval blocks {
     variable jitter_step 20e-12
     variable jitter_sine_mhz 100
     variable jitter_sine 20e-12       ;# peak
+    variable deck_cpu {}              ;# CPU s of each deck of the last run
+    variable python /usr/bin/python3
 }
 
 # MANIFEST
@@ -463,22 +465,60 @@ proc blocks::run {dir header cells timing inputs} {
     if {![dict exists $timing vref]} {
         dict set timing vref $env(SIGNOFF_VREF)
     }
-    set cpu 0.0
-    set cpu [expr {$cpu + [pulses $dir $header $cells $timing $inputs]}]
+    variable deck_cpu
+    set deck_cpu {}
+    dict set deck_cpu pulses [pulses $dir $header $cells $timing $inputs]
     set result [offsets $dir $inputs]
-    set cpu [expr {$cpu + [dict get $result cpu]}]
+    dict set deck_cpu offsets [dict get $result cpu]
     set thresholds {}
     foreach row [dict get $result offsets] {
         lappend thresholds [list [lindex $row [lsearch $offset_codes 32]]]
     }
-    set cpu [expr {$cpu + [trims $dir $header $cells $timing $inputs]}]
+    dict set deck_cpu trims [trims $dir $header $cells $timing $inputs]
     set delay [mean_delay [file join $dir trims.txt] out128 [dict get $timing vdd]]
-    set cpu [expr {$cpu + [slicer_timing $dir $header $cells $timing $inputs $thresholds $delay]}]
-    set cpu [expr {$cpu + [drift $dir $header $cells $timing $inputs]}]
-    set cpu [expr {$cpu + [phase_sweep $dir $header $cells $timing $inputs]}]
+    dict set deck_cpu slicer_timing [slicer_timing $dir $header $cells $timing $inputs $thresholds $delay]
+    dict set deck_cpu drift [drift $dir $header $cells $timing $inputs]
+    dict set deck_cpu phase_sweep [phase_sweep $dir $header $cells $timing $inputs]
+    set cpu [tcl::mathop::+ {*}[dict values $deck_cpu]]
     write_manifest [file join $inputs corner.manifest] [dict create corner $env(SIGNOFF_CORNER) \
         vdd [dict get $timing vdd] vtt [dict get $timing vtt] vref [dict get $timing vref] temp $env(SIGNOFF_TEMP)]
     return $cpu
+}
+
+# MODEL AND CODES
+# Runs python3 -m model from the project root and returns what it printed.
+proc blocks::model {args} {
+    variable root
+    variable python
+    set here [pwd]
+    cd $root
+    set status [catch {exec $python -m model {*}$args 2>@1} output]
+    cd $here
+    if {$status} {
+        error "python3 -m model $args failed: $output"
+    }
+    return $output
+}
+
+# Codes from name value lines (the training's codes.txt or the model's pick)
+# as a dict, which must hold every name given.
+proc blocks::codes {text names} {
+    set codes [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            error "blocks: unreadable code line: $line"
+        }
+        dict set codes {*}$line
+    }
+    foreach name $names {
+        if {![dict exists $codes $name]} {
+            error "blocks: no code $name"
+        }
+    }
+    return $codes
 }
 
 # BITS OF A LANE RUN

@@ -64,69 +64,60 @@ set timing [dict create vdd $vdd vtt $vtt tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9
 # CODES FROM THE LOGIC, TRAINED ON THE MODEL
 source [file join $bench_dir lane_codes.tcl]
 source [file join $bench_dir blocks.tcl]
-set python /usr/bin/python3
 set cpu_start [spice::children_cpu]
-proc model_command {args} {
-    global python root
-    set here [pwd]
-    cd $root
-    set status [catch {exec $python -m model {*}$args 2>@1} output]
-    cd $here
-    if {$status} {
-        puts stderr "lane: model $args failed: $output"
+set code_names {phase_sel detune trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3}
+
+# A failed step ends the bench; the CPU seconds of each are printed with the
+# model's figures.
+set step_cpu {}
+proc step {name script} {
+    global step_cpu
+    set before [spice::children_cpu]
+    if {[catch {uplevel 1 $script} message]} {
+        puts stderr "lane: $name failed: $message"
         exit 1
     }
-    return $output
-}
-proc read_codes {path} {
-    set fh [open $path]
-    set codes [dict create]
-    foreach line [split [read $fh] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 2} {
-            close $fh
-            error "lane: unreadable line in $path: $line"
-        }
-        dict set codes {*}$line
-    }
-    close $fh
-    foreach name {status phase_sel detune trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3} {
-        if {![dict exists $codes $name]} {
-            error "lane: $path has no $name"
-        }
-    }
-    return $codes
+    dict set step_cpu $name [expr {[spice::children_cpu] - $before}]
+    return $message
 }
 
 set inputs [file join $dir model_inputs]
 set tables [file join $dir tables]
-if {[catch {blocks::run $dir $env(SIGNOFF_HEADER) $cells $timing $inputs} message]} {
-    puts stderr "lane: block simulations failed: $message"
-    exit 1
-}
-model_command tables $inputs $tables
 set codes_file [file join $dir codes.txt]
-if {[catch {exec tclsh [file join $root tb train.tcl] $tables $codes_file [file join $dir training.csv] 2>@1} output]} {
-    puts stderr "lane: training failed: $output"
+step blocks {
+    blocks::run $dir $env(SIGNOFF_HEADER) $cells $timing $inputs
+}
+step tables {
+    blocks::model tables $inputs $tables
+}
+# tb/train.tcl refuses a garbled codes file and any status but DONE
+step training {
+    exec tclsh [file join $root tb train.tcl] $tables $codes_file [file join $dir training.csv] 2>@1
+}
+if {[catch {
+    set fh [open $codes_file]
+    set text [read $fh]
+    close $fh
+    blocks::codes $text $code_names
+} codes]} {
+    puts stderr "lane: $codes"
     exit 1
 }
-set codes [read_codes $codes_file]
-if {[dict get $codes status] ne "DONE"} {
-    puts stderr "lane: training ended [dict get $codes status] with flags [dict get $codes flags]"
-    exit 1
-}
-foreach name {phase_sel detune trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3} {
+foreach name $code_names {
     puts "$name = [dict get $codes $name]"
 }
 
 # JITTER TRANSFER AND BUDGET AT THE TRAINED CODES
-if {[catch {blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs} message]} {
-    puts stderr "lane: jitter transfer run failed: $message"
-    exit 1
+step jitter {
+    blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs
 }
-foreach line [split [model_command budget $inputs $codes_file] \n] {
+set budget [step budget {
+    blocks::model budget $inputs $codes_file
+}]
+dict for {name seconds} [dict merge $step_cpu $blocks::deck_cpu] {
+    puts [format "%s_cpu_s = %.1f" $name $seconds]
+}
+foreach line [split $budget \n] {
     if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
         puts "$name = $value"
     } elseif {[string trim $line] ne ""} {
@@ -256,7 +247,7 @@ puts "eye_mv = [format %.1f [expr {$eye * 1e3}]]"
 # the model's pad eye of the very streams that the lane ran, over the same window
 set bits_file [file join $dir lane_bits.txt]
 blocks::write_bits $bits_file $sent $neighbour_a $neighbour_b $settle [lindex $times end]
-if {![regexp {eye_mv = ([-0-9.eE+]+)} [model_command lane_eye $inputs $bits_file] -> model_eye]} {
+if {![regexp {eye_mv = ([-0-9.eE+]+)} [step lane_eye {blocks::model lane_eye $inputs $bits_file}] -> model_eye]} {
     puts stderr "lane: the model printed no lane eye"
     exit 1
 }

@@ -20,16 +20,10 @@ spice::write_init $dir
 set cells [spice::cells_file $env(SIGNOFF_NETLIST) {} [file join $dir cells_all.spice]]
 set timing [dict create vdd $env(SIGNOFF_VDD) vtt $env(SIGNOFF_VTT) vref $env(SIGNOFF_VREF) \
     tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9 tx_data_delay 2.0e-9]
-set python /usr/bin/python3
 
 proc model {args} {
-    global python root
-    set here [pwd]
-    cd $root
-    set status [catch {exec $python -m model {*}$args 2>@1} output]
-    cd $here
-    if {$status} {
-        puts stderr "model_blocks: python3 -m model $args failed: $output"
+    if {[catch {blocks::model {*}$args} output]} {
+        puts stderr "model_blocks: $output"
         exit 1
     }
     return $output
@@ -46,12 +40,13 @@ puts "blocks_cpu_s = [format %.1f $cpu]"
 
 # TABLES AND CODES
 model tables $inputs $tables
+set picked [model pick $tables]
 set fh [open [file join $dir codes.txt] w]
-puts -nonewline $fh [model pick $tables]
+puts -nonewline $fh $picked
 close $fh
-set codes [dict create]
-foreach {name value} [regexp -all -inline {\S+} [model pick $tables]] {
-    dict set codes $name $value
+if {[catch {blocks::codes $picked {phase_sel detune clk_trim0 clk_trim1 clk_trim2 clk_trim3}} codes]} {
+    puts stderr "model_blocks: $codes"
+    exit 1
 }
 foreach name {phase_sel detune clk_trim0 clk_trim1 clk_trim2 clk_trim3} {
     puts "$name = [dict get $codes $name]"

@@ -201,13 +201,19 @@ Procedure                                                 Does
 ========================================================  ============================================
 ``blocks::run dir header cells timing inputs``            every block run above except jitter; writes
                                                           the model's inputs into ``inputs``; returns
-                                                          CPU s
+                                                          CPU s and keeps each deck's CPU s in
+                                                          ``blocks::deck_cpu``
 ``blocks::jitter dir header cells timing codes inputs``   step and sine run at ``codes`` (a dict with
                                                           ``phase_sel``, ``detune``,
                                                           ``clk_trim0..3``); writes ``jitter.*`` into
                                                           ``inputs``; returns CPU s
 ``blocks::write_bits path victim a b start stop``         the lane's three bit lists and its eye
                                                           window (s) for ``lane_eye``
+``blocks::model command args``                            runs ``python3 -m model`` from the project
+                                                          root and returns its output; fails with
+                                                          the model's message
+``blocks::codes text names``                              ``name value`` lines as a dict; fails on a
+                                                          line of another shape or a missing name
 ========================================================  ============================================
 
 ``timing`` is the dict of ``bench/lane.tcl`` (``vdd``, ``vtt``,
@@ -302,3 +308,13 @@ What the figures say:
 
 The model's pad eye of the lane's own bit streams is within 3.9 % of the
 transistor pad eye at typ and 5.5 % at slow (``model_error_pct``).
+
+Benches ``model`` and ``lane`` print the CPU seconds of each deck
+(``pulses_cpu_s``, ``offsets_cpu_s``, ``trims_cpu_s``,
+``slicer_timing_cpu_s``, ``drift_cpu_s``, ``phase_sweep_cpu_s``) and of each
+step (``blocks_cpu_s``, ``tables_cpu_s``, ``training_cpu_s``,
+``jitter_cpu_s``, ``budget_cpu_s``). The CPU seconds of the table above come
+from the signoff run, with every core busy. The same chain at typ cost 939 s
+and 1101 s in two runs with three to six other benches on the machine, of
+which the phase sweep was 466 s and 586 s. The split, and why no deck can be shortened without moving a
+figure, are in the note on the model bench's CPU.

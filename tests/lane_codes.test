@@ -135,6 +135,27 @@ test write-bits-garbled {a stream with another value fails} -body {
     blocks::write_bits /tmp/unused.txt {1 0 2} {0} {1} 0 1
 } -returnCodes error -match glob -result {*neither 0 nor 1*}
 
+# CODES
+test codes-known {name value lines become a dict, blank lines skipped} -body {
+    blocks::codes "phase_sel 2\n\ndetune 68\nstatus DONE\n" {phase_sel detune}
+} -result {phase_sel 2 detune 68 status DONE}
+
+test codes-missing {a code the caller needs must be there} -body {
+    blocks::codes "phase_sel 2\n" {phase_sel detune}
+} -returnCodes error -match glob -result {*no code detune*}
+
+test codes-garbled {a line of three words fails} -body {
+    blocks::codes "phase_sel 2\ndetune 68 1\n" {phase_sel detune}
+} -returnCodes error -match glob -result {*unreadable code line: detune 68 1*}
+
+test codes-unbalanced {a line that is no Tcl list fails} -body {
+    blocks::codes "phase_sel \{2\n" {phase_sel}
+} -returnCodes error -match glob -result {*unreadable code line*}
+
+test model-garbled {a model command on a missing input folder fails} -body {
+    blocks::model budget /nonexistent/inputs /nonexistent/codes.txt
+} -returnCodes error -match glob -result {*python3 -m model budget*failed*}
+
 # LOG PARSING OF THE CODE PICK
 # spice::run is replaced by one that writes a given log, so no simulator runs.
 proc fake_run {text} {
