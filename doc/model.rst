@@ -315,6 +315,6 @@ Benches ``model`` and ``lane`` print the CPU seconds of each deck
 step (``blocks_cpu_s``, ``tables_cpu_s``, ``training_cpu_s``,
 ``jitter_cpu_s``, ``budget_cpu_s``). The CPU seconds of the table above come
 from the signoff run, with every core busy. The same chain at typ cost 939 s
-and 1101 s in two runs with three to six other benches on the machine, of
-which the phase sweep was 466 s and 586 s. The split, and why no deck can be shortened without moving a
-figure, are in the note on the model bench's CPU.
+and 1101 s in two runs at load averages of about 4 and 5.6, of which the phase
+sweep was 466 s and 586 s. The split, and why no deck can be shortened without
+moving a figure, are in the note "Model bench CPU by deck".

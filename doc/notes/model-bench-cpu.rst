@@ -1,13 +1,12 @@
 Model bench CPU by deck
 =======================
 
-Bench ``model`` cost 939 CPU seconds at typical with three or four other
-benches running on the machine, against 480 s (8 CPU minutes) in the plan. The
-same work cost 1398 s in the clean-clone signoff run, where every core was
-busy, and 1101 s in a second run with five or six other benches running,
-all with identical figures and codes. The bench now prints the CPU seconds of
-each deck and step, so the split below (the 939 s run) comes from the bench
-itself.
+Bench ``model`` cost 939 CPU seconds at typical at a load average of about 4
+on the 8 cores, against 480 s (8 CPU minutes) in the plan. The same work cost
+1398 s in the clean-clone signoff run, where every core was busy, and 1101 s
+in a second run at a load average of about 5.6, all with identical figures and
+codes. The bench now prints the CPU seconds of each deck and step, so the
+split below (the 939 s run) comes from the bench itself.
 
 ===============  ============  =============  ===========
 Step             CPU s         Simulated ns   CPU s a ns
@@ -42,7 +41,7 @@ The settles that looked long have not ended either:
 - In the drift decks the ring's frequency settles within one period, but the
   ``clk_buf`` delay still moves by up to 1.7 ps between the 10 to 20 ns and
   the 20 to 30 ns windows. ``clk_buf_ps_per_c`` is 6.6 ps over the 20 C step,
-  so a shorter run would move it by a quarter.
+  and a 20 ns run would move it by about 7 %.
 - In the trim deck the delays after the first edge agree within 0.6 ps, and
   an 8 ns run moves the trim table by 0.12 ps at typical. At slow, the codes
   that delay by more than the 2 ns period pair their first output edge with
