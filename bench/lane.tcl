@@ -225,7 +225,7 @@ puts $deck ".end"
 close $deck
 
 set cpu [spice::run $dir lane.sp]
-puts "lane_cpu_s = $cpu"
+puts [format "lane_cpu_s = %.1f" $cpu]
 puts "cpu_s_per_ns = [format %.3f [expr {$cpu / ($tstop * 1e9)}]]"
 
 # MEASUREMENTS
