@@ -57,18 +57,21 @@ time.
 Result
 ------
 
-The block chain stays at 930 to 1090 CPU s a corner on a partly loaded
-machine and about 1400 s in a full signoff run, since the CPU seconds of the
-same deck grow with the load (the phase sweep took 466 s in one run and 586 s
-in the other). Reaching the plan's 8 CPU minutes
-would take a sweep that reads fewer codes or a shorter dwell, which changes
-what the model measures, so it is left as a pending row.
+The block chain and jitter run stay at 930 to 1130 CPU s a corner on a partly
+loaded machine and about 1400 s in a full signoff run, since the CPU seconds
+of the same deck grow with the load (the phase sweep took 466, 586 and 601 s
+in three runs). Reaching the plan's 8 CPU minutes would take a sweep that
+reads fewer codes or a shorter dwell, which changes what the model measures,
+so it is left as a pending row. Bench ``lane`` adds the 122 ns transistor
+lane, which cost 604 CPU s (4.95 s a simulated ns) in a run at a load average
+of about 7, for 1750 s in all against the plan's 17 CPU minutes.
 
 Run
 ---
 
-``signoff sim signoff/becil.toml model --corner typ -j 1`` on the schematic,
-with the figures ``NAME_cpu_s`` of the bench. The settles were read from the
+``signoff sim signoff/becil.toml model --corner typ -j 1`` and
+``signoff sim signoff/becil.toml lane --corner typ -j 1`` on the schematic,
+with the figures ``NAME_cpu_s`` of the benches. The settles were read from the
 run's ``phase_sweep.txt``, ``drift_base.txt``, ``drift_other.txt`` and
 ``trims.txt``, and the simulator settings were timed on its ``trims.sp`` by
 hand.
