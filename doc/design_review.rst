@@ -180,10 +180,17 @@ against the first lane's measured figures.
        their first stage. The model's phase sweep does the same and takes
        the other slicer clocks from the ring's edges plus slicer 0's buffer
        delay.
-     - Every bench prints ``cpu_s``. ``ilo_phase`` still costs about
-       60 CPU-min a corner (listed as ``ilo_phase_cpu``), now in four decks at
-       a time. Bench ``model`` costs about 17 CPU-min at typ against 8, of
-       which the phase sweep is 9.6 (listed as ``bench_cpu``).
+     - Every bench prints ``cpu_s``, and benches ``model`` and ``lane``
+       print the CPU of every deck. ``ilo_phase`` now dwells on each code
+       until slicer 0's clock has settled within 1 ps and watches large steps
+       for 40 ns, which costs 109 CPU-min at typ in four decks at a time
+       (``doc/notes/ilo-phase-settling.rst``, listed as ``ilo_phase_cpu``).
+       At typ the block runs and jitter runs of bench ``model`` cost 939 to
+       1145 CPU s at load averages of 4 to 7, half of it the phase sweep,
+       whose 10 ns dwells hold relocks of up to 9.9 ns. The start-up, drift
+       and trim runs are still settling at their ends, so none was shortened
+       (``doc/notes/model-bench-cpu.rst``, listed as ``bench_cpu``). The same
+       deck costs up to 1.5 times as much CPU on a loaded machine.
    * - R10
      - A retrain or recentre request during traffic ends a working lane in
        FAIL.
