@@ -254,8 +254,12 @@ Review of the first lane
        neighbouring codes of one point exceeded 18.5 ps at typ. With the
        shorter pulse of the crossed-corner work the points reach further but
        the phase runs steeply near the lock edges, with steps of up to
-       140 ps there (``runs/ilo_phase_typ.txt``). Bench ``ilo_alone`` at
-       every corner.
+       140 ps there. With every code settled within 1 ps, neighbouring
+       codes of ``phase_sel`` 1 and 2 differ by at most 54 and 37 ps at typ,
+       and those of 0 and 3 by up to 184 and 186 ps at codes 120 to 121 near
+       the upper lock edge, watched 40 ns without a slip
+       (``runs/ilo_phase_typ.txt``). Bench ``ilo_alone`` at every corner and
+       at the four crossings (``runs/crossed_ilo_alone.txt``).
    * - L2
      - ``clk_buf`` is a 1.5 ns open-loop delay whose drift the drift figures
        left out, and which adds clock-to-data delay that the model did not
@@ -308,7 +312,10 @@ Review of the first lane
      - ``clk_amp`` has a replica bias and settles within 17.4 ns at the
        worst point. Lock needs no slip over 100 ns.
      - Bench ``clk_front`` (``duty_first_pct`` after 20 ns). Bench
-       ``ilo_alone``. The lane settles 40 ns.
+       ``ilo_alone``. The lane settles 40 ns. Bench ``ilo_phase`` accepts a
+       code only once two pad periods agree within 1 ps and rejects a large
+       step that moves by more than 5 ps in a 40 ns watch
+       (``tests/ring_lib.test`` on a behavioural clock).
    * - L6
      - Benches drove their blocks from kinder sources than the lane.
      - minor
@@ -360,8 +367,19 @@ benches, all on the schematic.
   for ``phase_sel`` 2, and the four points left a 315 ps gap at typ. The
   127 ps pulse of the crossed-corner work pins less (58 degrees for
   ``phase_sel`` 2, a 108.5 ps gap at typ), but the gap is still well above
-  the 40 ps row. Injection that leaves both edges free is the next step for
-  the ring.
+  the 40 ps row. Each pulse puts the ring into the same state, so an edge
+  that follows the pulse by a fraction of the period moves with detune by
+  only that fraction of the change of the free period. Closing the circle
+  needs a pulse that moves the state part of the way, a phase response with
+  a slope near -0.5 instead of -1. Five changes of the injection, the latch
+  and the pull-ups did not reach it (``doc/notes/ilo-flat-phase-response.rst``).
+- The slicer's capacitive trim gain follows the input pair's I/gm, which
+  moves 2.7 to one between ss, 1.14 V, -40 C and ff, 1.14 V, 105 C. With six
+  bits the plan's reach of +-40 mV at the cold crossing and its 3 mV step at
+  the hot one cannot both hold (``doc/notes/slicer-cold-corner.rst``).
+- A trained lane's sampling phase moves 3.3 to 6.1 ps per mV of receiver
+  supply, so supply, not temperature, sets the recentre interval (bench
+  ``drift``).
 - ``clk_amp`` settled its self-bias with a 15 ns time constant, so the first
   lane settled 100 ns. The replica bias settles within 17.4 ns and the lane
   now settles 40 ns.
