@@ -74,10 +74,10 @@ Rows that are not met or not built yet are listed with their reasons in
 model), `doc/plots/eye_typ.png` (the pad eye of the signoff run's lane at typ,
 folded from the lane's settle time as `eye_mv` is),
 `doc/plots/training_trace.png` (the logic's training at typ on the model's
-tables, from the same lane run),
+tables of the signoff run, `tests/cases/model_typ`),
 `doc/plots/phase_detune.png` (locked phase of slicer 0's clock against detune
-for the four injection points, from `runs/ilo_phase_typ.txt`, the signoff
-run's ilo_phase bench at typ) and
+for the four injection points, from `runs/ilo_phase_typ.txt`, made by
+`make ilo-phase CORNER=typ` with every code settled) and
 `doc/plots/model_margin.png` (the model's eye at the slicer for each
 corner); `make plots` and `make phase-plot` remake them.
 
