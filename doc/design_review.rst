@@ -227,8 +227,14 @@ against the first lane's measured figures.
      - ``make ring-span``: zero detune at code 54 / 92 / 35 at typ, slow and
        fast, code 0 above 300 MHz at slow. ``make crossed-ring``: at ss,
        1.14 V, -40 C code 127 gives only 456 MHz, and at ff, 1.14 V, 105 C
-       zero detune is code 18, so one fine range cannot do it. The coarse
-       range is not built (listed as ``dac_coarse_range``).
+       zero detune is code 18, so one fine range cannot do it. On branch
+       ``wip-coarse``, ``ilo_dac`` scales its unit current 2:3:5:6 with two
+       coarse inputs, and bench ``ring_coarse`` puts zero detune at fine codes
+       44 to 80 at the picked coarse code at every corner and crossing, at 1.6
+       to 2.8 MHz a code (``runs/ring_span_coarse.txt``). It is not wired
+       through the lane, the logic and the model yet, and the sequencer's
+       pick needs the ring free-running, so ``pulse_inj`` needs an
+       injection-off state (listed as ``dac_coarse_range``).
 
 Review of the first lane
 ------------------------
