@@ -395,7 +395,8 @@ proc blocks::phase_sweep {dir header cells timing inputs} {
 # The free-running ring at one detune code with its clk_buf at code 128 and a
 # slicer, at vdd -5 %, vdd and +5 % in one deck, and again at a second
 # temperature. The first deck adds a ring at a second code for the DAC's MHz a
-# code.
+# code. Each ring gets one pulse on p0 at 1 ns, because a ring left at its
+# balanced operating point can stay there in a noiseless transient.
 proc blocks::drift {dir header cells timing inputs} {
     variable drift_codes
     variable drift_step
@@ -426,7 +427,9 @@ proc blocks::drift {dir header cells timing inputs} {
             foreach bit [spice::code_bits $code 7] b {0 1 2 3 4 5 6} {
                 lappend nets [expr {$bit ? "vdd$i" : "0"}]
             }
-            puts $fh "Xring$i 0 0 0 0 tune$i ph0_$i ph90_$i ph180_$i ph270_$i vdd$i 0 ilo"
+            puts $fh "Vstart$i start$i 0 PWL(0 0 1n 0 1.06n $supply 1.17n $supply 1.23n 0)"
+            puts $fh "Rstart$i start$i kick$i 50"
+            puts $fh "Xring$i kick$i 0 0 0 tune$i ph0_$i ph90_$i ph180_$i ph270_$i vdd$i 0 ilo"
             puts $fh "Xdac$i [join $nets { }] tune$i vdd$i 0 ilo_dac"
             puts $fh "Xbuf$i ph0_$i vdd$i 0 0 0 0 0 0 0 ck$i vdd$i 0 clk_buf"
             puts $fh "Xw_ck$i ck$i 0 cparasitic C=6f"
