@@ -127,3 +127,118 @@ starved ring with the single-pulse measurement above (we expect a stretch of
 the period where a pulse on p2 finds ring0, ring90 and ring180 already where it
 pulls them and the nodes at rest), and to size a current-limited injection
 (an nMOS switch in series with a copy of the tail) for a slope of about -0.5.
+
+Starved ring, continued
+-----------------------
+
+The cell of attempt 10 below is kept on branch ``wip-ring2``, with its runs
+recorded here as ``runs/ilo_*_ring2.txt``. The main line still has the ring
+of the training work, because its slow and fast sweeps, the DAC's reach on it
+and the lane on it have not been run.
+
+We went on from the starved pull-ups with hand-made ngspice decks at typical
+outside the repository: the ring alone with its ph outputs loaded as in bench
+``ilo_alone``, pulses of 120 ps through 50 ohm every 2 ns, and an ideal tune
+current ramped from 8 to 45 uA over 300 ns after 40 ns at 8 uA. A second copy
+of the ring in the same deck runs free on the same ramp, so every pulse has the
+free-running frequency beside it. A pulse counts as locked where ph0 rises
+exactly once in its 2 ns and that edge moves by less than 60 ps against the
+pulses before and after. Single-pulse responses used 20 copies of the ring
+with one pulse each, spread over one free period after the ph0 rising edge,
+and read ph0 10 ns later. Lock edges below are free-running frequencies.
+
+6. The hole of the last attempt. Free-running, the starved ring ran at 180 MHz
+   at 8 uA, 341 MHz at 20 uA, 383 MHz at 24 uA and 510 MHz at 40 uA, so 500
+   MHz lay near 38 uA and the hole (17 to 25 uA) lay 110 to 195 MHz below it.
+   In the hole ph0 still rises once every 2 ns, but the edge alternates between
+   two positions from pulse to pulse (1140 and 1871 ps after the pulse at 18
+   uA), which gives the periods of 1.3 and 2.7 ns seen before. At 20 uA each
+   pulse has to advance the ring by 929 ps, and the single-pulse response has
+   a slope of -2.4 to -2.5 there. Beyond -2 the locked point of the
+   pulse-to-pulse phase map is unstable and the phase flips about it every
+   pulse. Below 16 uA the needed advance lies past the jump of the response,
+   so each pulse resets the ring and forces a lock far outside the band. The
+   hole is therefore neither the stuck state (ilo-stuck-state) nor a second
+   mode nor a half-rate lock. The ring was simply more than 110 MHz slow there.
+7. Attempt 5 re-centred with M1 at 2.5 um, so that the sources and tails carry
+   6.4 times the tune current. With pulses on p2 the ring locked from 399 MHz
+   to the end of the ramp (646 MHz), and the rising edge of ph0 moved from
+   1439 to 547 ps, mostly below 530 MHz. The lower edge is the period-two
+   orbit again.
+8. Changes to attempt 7, with the lower lock edge on p2. Latch pMOS M10, M12,
+   M18 and M20 back on VDD: a forced lock down to 112 MHz, but ph0 moves only
+   from 979 to 526 ps and stays near 600 ps above 520 MHz. Partner pMOS M62 to
+   M65 fed from top_a and top_b: 416 MHz. The same at 0.5 um: 408 MHz, and at
+   4 um: 393 MHz. Injection nMOS M22 to M25 and M50 to M53 at 0.6 times: 424
+   MHz, and above 612 MHz a second lock with the edge near the pulse. The same
+   at 1.5 times: 386 MHz. The injection nMOS in series with one shared tail of
+   12.8 times the tune current (the current-limited injection proposed above):
+   lock only from 420 to 485 MHz. Stronger injection lowers the edge, and
+   current-limited injection does not help.
+9. Attempt 7 with the injection nMOS 1.5 times as wide (M22 to M25 3.45 um,
+   M50 to M53 3 um). At typical the four injection points locked from 379,
+   407, 386 and 386 MHz (p0 to p3) to the end of the ramp at 624 MHz. At 26 uA
+   (497 MHz free) the single-pulse response on p2 falls monotonically from
+   +951 to -861 ps with one reset jump. Its slope is -0.32 to -0.75 for pulses
+   700 to 1400 ps after the ph0 edge (around zero advance), -1.0 to -1.3 on the
+   delay side and -1.7 to -2.4 for advances above 500 ps. There is no flat
+   zone. At slow, however, the ring saturates at 533 MHz (60 uA) and cannot
+   reach the upper side of the band.
+10. Attempt 9 with the node gate loads M42 to M49 at 0.6 um, and M1 at 3 um
+    (5.3 times) to put 500 MHz near 20 uA at typical. Free-running it gives
+    397 MHz at 14 uA, 500 MHz at 20 uA, 599 MHz at 28 uA and 705 MHz at 40 uA
+    at typical, and 393, 497, 612 and 645 MHz at 16, 26, 48 and 60 uA at slow.
+    At typical the points locked from 397, 434, 405 and 405 MHz (p0 to p3) up
+    to 705, 705, 685 and 705 MHz, at slow p0 and p2 from 393 and 392 MHz to
+    the end of the ramp at 645 MHz. Over 14 to 39 uA at typical the rising
+    edge of ph0 covers 1290 to 2238 ps after the pulse for p0, 930 to 2047
+    ps for p1, 600 to 1455 ps for p2 and 1650 to 2784 ps for p3, so the four
+    arcs overlap by 180 ps or more and close the circle. Neighbouring pulses
+    of this ramp lie 0.21 uA apart, about one DAC code, and the largest move
+    of the edge between them is 44 ps (p0 near 19 uA). With the full node
+    loads of attempt 9 it was 27 ps.
+11. Attempt 10 with the partner pMOS at 4 um, and the same with the injection
+    nMOS at 2 times: the lower edges came to 420 and 425 MHz, and 404 and 419
+    MHz (p0 and p1), no better.
+
+Attempt 10 is now the schematic. Bench ``ilo_alone`` (pulses on p0) gave
+these figures on it:
+
+======  ==========  ==================  ===========  ============
+corner  centre uA   lock edges (MHz)    lock (MHz)   ring (uA)
+======  ==========  ==================  ===========  ============
+typ     20.2        367 to 711          133          280
+slow    26.3        364 to 709          136          281
+fast    17.9        311 to 685          185          292
+======  ==========  ==================  ===========  ============
+
+The bench finds the lower edge by bisection from half the centre current and
+accepts a phase that swings by up to 40 ps, so it does not see the period-two
+orbit near the lower edge or a stretch without lock inside the band. On the
+ramps the swing dies out only at about 400 MHz on p0 and p2 at typical and 420
+MHz at fast, and at 405 to 434 MHz on p1 and p3 at typical. At fast with
+pulses on p0 the ramp also left the lock for seven pulses near 604 MHz and came
+back.
+
+Bench ``ilo_phase`` at typical (``make ilo-phase CORNER=typ
+ILO_PHASE_JOBS=2``, schematic, 6068 CPU s) put zero detune at code 37 and
+found a largest step of 136.0 ps, against 143.6 ps before. The four points now
+cover 180, 144, 47 and 210 degrees, and every gap around the circle but one is
+38.7 ps or less. The one gap lies between the ends of two sweeps, phase_sel 2
+at code 36 (937 ps) and phase_sel 1 at code 112 (1073 ps). Neither sweep ended
+in a slip. Phase_sel 2 stopped at code 35 because its edge did not settle
+within 1 ps in the 40 ns the bench allows, and phase_sel 1 stopped at code 113
+near its upper lock edge, where the second edge of each pad period still moved
+by up to 10 ps. Near zero detune the steps are 45 to 52 ps a code on every
+point (2.57 MHz a code), and up to 62 ps at the lower lock edge of phase_sel 1.
+A step near zero detune shrinks only by about 0.6 a pad period, which puts the
+slope of the response there near -0.25 with the pulses of pulse_inj (we did
+not measure it directly on this ring). The small slope and the steeper
+frequency of the lighter nodes together give the large steps.
+
+The phase step row therefore stays open. The starved ring moves both edges,
+and its four arcs overlap, so the circle can close once the response near zero
+advance is about -0.5 instead of -0.25 and the frequency per code is lower, for
+example with the node loads of attempt 9 (27 ps between ramp pulses) and a
+ring fast enough at slow by other means. The lower lock edge at typical (about
+400 MHz) must also move down by 10 to 45 MHz.
