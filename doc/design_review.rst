@@ -168,11 +168,15 @@ against the first lane's measured figures.
      - Each injection point pulls its node down, pulls the following node
        of the other stage down and pulls the partner node up. Every device
        pulls one way only.
-     - Bench ``ilo_phase`` in the signoff run: both start states agree
-       within 2.8 / 1.1 / 0.2 ps at typ, slow and fast, and ``phase_sel``
-       p+2 lies within 8.0 / 14.1 / 26.9 ps of 1000 ps from p, so fast
-       misses the 20 ps check. The union of the four points leaves a 108.5 /
-       93.8 / 268.6 ps gap (listed under ``phase_step``).
+     - Bench ``ilo_phase`` in the signoff run, with every code settled
+       within 1 ps: at typ both start states agree within 2.8 ps,
+       ``phase_sel`` 2 lies 8.0 ps from 1000 ps after ``phase_sel`` 0, and
+       the union of the four points leaves a 143.6 ps gap. At slow and fast
+       the sweep stops at its start code, which does not lock for
+       ``phase_sel`` 3 and 0 (listed under ``phase_step``). The starved ring
+       of branch ``wip-ring2`` leaves 136.0 ps at typ, with every other gap
+       38.7 ps or less (``runs/ilo_phase_typ_ring2.txt``, attempts 6 to 11 in
+       ``doc/notes/ilo-flat-phase-response.rst``).
    * - R9
      - ``ilo_phase`` and the model bench cost more than planned.
      - major
