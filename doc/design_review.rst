@@ -279,10 +279,10 @@ Review of the first lane
        lane's real clock-to-data mismatch is measured beside the 5 UI.
      - Bench ``model``: ``clk_buf_ps_per_c``, ``clock_ps_per_c``,
        ``mismatch_ui`` and the drift a trained lane tolerates. At typ the
-       clock path from the pad to slicer 0 is 3.8 ns, so this lane's own
-       mismatch is 7.6 UI against the model's 5. ``clk_buf`` moves 0.33 ps/C
-       and the sampling clock -0.83 ps/C in all, and a trained lane holds for
-       176 C or 77 mV (``runs/lane_typ.txt``). Bench ``drift`` (``make
+       clock path from the pad to slicer 0 is 4.8 ns at the trained code, so
+       this lane's own mismatch is 9.7 UI against the model's 5. ``clk_buf``
+       moves 0.29 ps/C and the sampling clock -2.30 ps/C in all, and a
+       trained lane holds for 63 C or 59 mV (``runs/lane_typ.txt``). Bench ``drift`` (``make
        drift``, ``runs/drift_*.txt``) holds phase_sel 0 at 45 degrees of
        Adler lead (detune 99 / 117 / 74) and moves the receiver's supply by
        5 % and its temperature by 15 C. Every point stays locked. Slicer 0's

@@ -113,16 +113,16 @@ gap today.
 =======================  ==========================================================
 Term                     Definition
 =======================  ==========================================================
-``rj_ui``                2 Q sigma, with sigma = 0.02 UI rms and Q = 7.034 at 1e-12
-``correlated_ui``        0.2 UIpp x abs(1 - H(f) exp(-j 2 pi f 5 UI)) at 20 MHz
-``half_step_ui``         half the largest gap between neighbouring locked phases of
+``rj_ui``                   0.281     0.281     0.281
+``correlated_ui``           0.044     0.051     0.077
+``half_step_ui``            0.238     0.326     0.285
                          slicer 0's clock in the phase table, over every locked
                          setting sorted around the 2 ns circle
-``skew_ui``              twice the worst slicer's distance from the centre of the
+``skew_ui``                 0.014     0.017     0.007
                          opening at the trained codes
-``duty_ui``              difference between the mean alternate periods of slicer
+``duty_ui``                 0.055     0.019     0.040
                          0's clock at the trained codes
-``aperture_ui``          opening lost to the slicer's sampling function (below)
+``aperture_ui``             0.002     0.006     0.003
 =======================  ==========================================================
 
 The residual offset is the worst slicer's threshold at its trained trim code.
@@ -172,7 +172,7 @@ own lag as 1/(2 pi f3dB) (none where H stays above -3 dB) and call the rest the 
 (``transport_ns``, ``mismatch_ui``), which is the real clock-to-data mismatch of
 this lane because data and clock lines are matched. The budget uses H with the
 transport delay taken out and the 5 UI of the specification, and
-``correlated_lane_ui`` gives the residual with the lane's own delay instead.
+``correlated_lane_ui``      0.099     0.110     0.052
 
 Drift
 -----
@@ -252,7 +252,7 @@ of the schematic at each corner, copied from the ``tables`` folder of bench
 ``lane`` in the signoff run (``python3 -m model tables`` on that run's block
 simulations). ``make model-tables-typ`` (and ``-slow``, ``-fast``) makes them
 again through ``bench/model_blocks.tcl`` and records the run in
-``runs/model_CORNER.txt``. The logic bench does not train on them yet.
+``runs/model_CORNER.txt``. The logic bench's corner cases train on them.
 
 Results
 -------
@@ -264,30 +264,30 @@ codes that the logic trained on the model's own tables (``runs/lane_*.txt``).
 ==========================  ========  ========  ========
 Figure                      typ       slow      fast
 ==========================  ========  ========  ========
-``width_ui``                0.333     0.253     0.264
-``width_without_step_ui``   0.585     0.614     0.546
-``tracking_mhz``            >250      127.4     244.2
-``opening_ui``              0.973     0.972     0.950
+``width_ui``                0.340     0.271     0.255
+``width_without_step_ui``   0.578     0.597     0.540
+``tracking_mhz``            >250      129.9     121.7
+``opening_ui``              0.974     0.971     0.948
 ``rj_ui``                   0.281     0.281     0.281
-``correlated_ui``           0.042     0.049     0.087
-``half_step_ui``            0.252     0.361     0.282
-``skew_ui``                 0.010     0.009     0.006
-``duty_ui``                 0.052     0.012     0.026
-``aperture_ui``             0.002     0.006     0.004
-``inner_eye_mv``            441       417       462
-``offset_residual_mv``      1.66      1.46      1.99
-``sensitivity_mv``          4.23      4.26      24.2
-``clock_delay_ns``          3.82      6.66      2.35
-``mismatch_ui``             7.6       10.8      3.4
-``correlated_lane_ui``      0.073     0.111     0.068
-``sine_check_pct``          4.3       10.1      7.7
-``clk_buf_mid_ps``          1036      1419      758
-``clk_buf_ps_per_c``        0.33      0.20      1.03
-``clock_ps_per_c``          -0.83     -0.52     -0.67
-``clock_ps_per_v``          -1905     -3835     -1371
-``drift_c``                 176       298       203
-``drift_mv``                77        40        100
-CPU s (blocks, training,    1398      1298      1530
+``correlated_ui``           0.044     0.051     0.077
+``half_step_ui``            0.238     0.326     0.285
+``skew_ui``                 0.014     0.017     0.007
+``duty_ui``                 0.055     0.019     0.040
+``aperture_ui``             0.002     0.006     0.003
+``inner_eye_mv``            447       420       449
+``offset_residual_mv``      1.83      0.61      1.43
+``sensitivity_mv``          4.22      4.29      24.22
+``clock_delay_ns``          4.83      6.44      2.77
+``mismatch_ui``             9.7       10.4      2.9
+``correlated_lane_ui``      0.099     0.110     0.052
+``sine_check_pct``          9.7       7.9       25.1
+``clk_buf_mid_ps``          1036      1417      758
+``clk_buf_ps_per_c``        0.29      0.17      1.04
+``clock_ps_per_c``          -2.30     -0.48     1.04
+``clock_ps_per_v``          -2464     -3695     -906
+``drift_c``                 63        312       130
+``drift_mv``                59        40        149
+CPU s (blocks, training,    1236      1176      1356
 jitter transfer)
 ==========================  ========  ========  ========
 
@@ -300,14 +300,14 @@ What the figures say:
   slicer, so the sensitivity is bounded by the 20 mV that did, plus Q times
   the assumed input noise.
 - Tracking at typ is above what a 2 ns sample of the step can show.
-- The forwarded clock reaches slicer 0 3.8 ns after the pad at typ, 6.7 ns at
-  slow and 2.4 ns at fast, so this lane's own clock-to-data mismatch is 7.6,
-  10.8 and 3.4 UI against the 5 UI of the specification.
+- The forwarded clock reaches slicer 0 4.8 ns after the pad at typ, 6.4 ns at
+  slow and 2.8 ns at fast, so this lane's own clock-to-data mismatch is 9.7,
+  10.4 and 2.9 UI against the 5 UI of the specification.
 - A supply step of 40 mV at slow uses the timing margin, which sets the
   recentre interval more than temperature does.
 
-The model's pad eye of the lane's own bit streams is within 3.9 % of the
-transistor pad eye at typ and 5.5 % at slow (``model_error_pct``).
+The model's pad eye of the lane's own bit streams is within 2.66 % of the
+transistor pad eye at typ, 9.55 % at slow and 0.36 % at fast (``model_error_pct``).
 
 Benches ``model`` and ``lane`` print the CPU seconds of each deck
 (``pulses_cpu_s``, ``offsets_cpu_s``, ``trims_cpu_s``,
