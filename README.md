@@ -66,8 +66,8 @@ command.
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
 | Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
-| CPU of benches model and lane at typ | 2070 s in the signoff run (1398 for block runs, training and jitter transfer, 672 for the 122 ns lane); 1750 s at a load average of about 7 (1145 + 604), of which the phase sweep is 601 | plan: 8 and 17 CPU-min (missed) | schematic | runs/lane_cpu_typ.txt |
-| CPU of the clean-clone run | 481 CPU-min, 77.5 minutes on 8 cores; ilo_phase 78 to 80 CPU-min a corner, lane 32 to 38, model 20 to 22 | plan: about 250 CPU-min and 35 minutes (missed) | | signoff run |
+| CPU of benches model and lane at typ | 1211 and 1960 s in the signoff run (lane: 1236 for block runs, training and jitter transfer, 724 for the 122 ns lane); 1750 s at a load average of about 7 (1145 + 604), of which the phase sweep is 601 | plan: 8 and 17 CPU-min (missed) | schematic | signoff run, runs/lane_cpu_typ.txt |
+| CPU of the clean-clone run | 80 minutes on 8 cores; the bench runs that print cpu_s took 359 CPU-min: ilo_phase 125 at typ (slow and fast stop at their start code), lane 30 to 37 a corner, model 19 to 23, slicer_offset 36 samples of 35 to 51 s | plan: about 250 CPU-min and 35 minutes (missed) | | signoff run |
 
 Rows that are not met or not built yet are listed with their reasons in
 `signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line
