@@ -30,18 +30,19 @@ proc blocks::write_manifest {path values} {
     close $fh
 }
 
-proc blocks::level {bit} {
-    expr {$bit ? {{vdd}} : 0}
+proc blocks::level {bit {high {{vdd}}}} {
+    expr {$bit ? $high : 0}
 }
 
-# PWL of a code bit that follows a schedule of {time code} pairs, 50 ps edges.
-proc blocks::code_pwl {schedule bit} {
+# PWL of a code bit that follows a schedule of {time code} pairs, 50 ps edges,
+# between 0 and high.
+proc blocks::code_pwl {schedule bit {high {{vdd}}}} {
     set value [expr {([lindex $schedule 1] >> $bit) & 1}]
-    set points [list 0 [level $value]]
+    set points [list 0 [level $value $high]]
     foreach {start code} [lrange $schedule 2 end] {
         set next [expr {($code >> $bit) & 1}]
         if {$next != $value} {
-            lappend points [format %.4e $start] [level $value] [format %.4e [expr {$start + 50e-12}]] [level $next]
+            lappend points [format %.4e $start] [level $value $high] [format %.4e [expr {$start + 50e-12}]] [level $next $high]
             set value $next
         }
     }

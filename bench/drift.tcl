@@ -225,10 +225,6 @@ proc drift::around {value step range} {
 
 # DECKS
 
-proc drift::level {bit supply} {
-    expr {$bit ? $supply : 0}
-}
-
 # Clock path of rx as blocks::clock_receiver connects it, fed from a 50 ohm source
 # with 60 ps edges through pad_esd and rx_term. The pad clock keeps the corner's
 # supply, so only the receiver moves with supply. With clock 0 the pad sees one
@@ -253,28 +249,18 @@ proc drift::deck {dir name temperature supply sel schedule tstop tstart clock ve
     puts $fh "Xesd_c rx_pad_c vdd_rx 0 pad_esd"
     puts $fh "Xterm_c rx_pad_c vtt_c 0 rx_term"
     foreach bit [ring::bits $sel 2] i {0 1} {
-        puts $fh "Vsel$i sel$i 0 [level $bit $supply]"
+        puts $fh "Vsel$i sel$i 0 [blocks::level $bit $supply]"
     }
 
     # detune from the schedule, 50 ps edges
     for {set i 0} {$i < 7} {incr i} {
-        set value [expr {([lindex $schedule 1] >> $i) & 1}]
-        set points [list 0 [level $value $supply]]
-        foreach {start code} [lrange $schedule 2 end] {
-            set next [expr {($code >> $i) & 1}]
-            if {$next != $value} {
-                lappend points [format %.4e $start] [level $value $supply] \
-                    [format %.4e [expr {$start + 50e-12}]] [level $next $supply]
-                set value $next
-            }
-        }
-        puts $fh "Vdt$i dt$i 0 PWL([join $points { }])"
+        puts $fh "Vdt$i dt$i 0 [blocks::code_pwl $schedule $i $supply]"
     }
 
     # clock trims at mid-code 128
     for {set k 0} {$k < 4} {incr k} {
         foreach bit [ring::bits 128 8] i {0 1 2 3 4 5 6 7} {
-            puts $fh "Vc${k}t$i c${k}t$i 0 [level $bit $supply]"
+            puts $fh "Vc${k}t$i c${k}t$i 0 [blocks::level $bit $supply]"
         }
     }
     blocks::clock_receiver $fh
