@@ -156,7 +156,7 @@ proc sweep {sel direction state codes} {
     }
     lappend lines {*}[ring::sweep_control $codes $vdd $start_ns $window_ns $limit_ns $watch_ns]
     write_deck $dir $name $lines
-    return [list $dir $name]
+    return $dir
 }
 
 # Accepted codes and their window ends from the controller's lines in the log.
@@ -218,7 +218,7 @@ if {[info exists env(ILO_PHASE_JOBS)]} {
 }
 set dirs {}
 foreach sel {0 1 2 3} {
-    lappend dirs [lindex [sweep $sel up 0 [codes_from $zero 127]] 0] [lindex [sweep $sel down 1 [codes_from $zero 0]] 0]
+    lappend dirs [sweep $sel up 0 [codes_from $zero 127]] [sweep $sel down 1 [codes_from $zero 0]]
 }
 set script {cd "$1" && name=$(basename "$1") && ngspice -b -o "$name.log" "$name.sp" >/dev/null 2>&1; status=$?; times > "$name.cpu"; exit $status}
 if {[catch {exec bash -c "printf '%s\\n' \"\$@\" | xargs -P $jobs -I DIR bash -c '$script' _ DIR" _ {*}$dirs} message]} {
