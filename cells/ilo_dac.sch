@@ -12,6 +12,8 @@ C {ipin.sym} -600 -280 0 0 {name=p4 lab=d3}
 C {ipin.sym} -600 -240 0 0 {name=p5 lab=d4}
 C {ipin.sym} -600 -200 0 0 {name=p6 lab=d5}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=d6}
+C {ipin.sym} -800 -400 0 0 {name=p11 lab=c0}
+C {ipin.sym} -800 -360 0 0 {name=p12 lab=c1}
 C {iopin.sym} -600 -120 0 0 {name=p8 lab=tune}
 C {iopin.sym} -600 -80 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -600 -40 0 0 {name=p10 lab=VSS}
@@ -68,18 +70,18 @@ C {lab_pin.sym} 2820 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {kicks pbias low from the zero-current state} 2860 -60 0 0 0.2 0.2 {}
 
 T {UNIT BIAS} -100 280 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M8 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 20 370 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 400 0 0 {name=l32 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 20 430 0 0 {name=l33 sig_type=std_logic lab=unit}
-C {lab_pin.sym} 20 400 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {1/16 of M1 into the unit diode} 60 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M9 l=2u w=0.3u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M8 l=1u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 370 0 0 {name=l201 sig_type=std_logic lab=leg0}
+C {lab_pin.sym} -20 400 0 0 {name=l202 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 430 0 0 {name=l203 sig_type=std_logic lab=unit}
+C {lab_pin.sym} 20 400 0 0 {name=l204 sig_type=std_logic lab=VDD}
+T {fixed leg, 2/16 of M1, coarse code 0} 60 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M9 l=2u w=0.3u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 420 370 0 0 {name=l35 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 380 400 0 0 {name=l36 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 420 430 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {eleven units, so one unit is about 0.21 uA (one code)} 460 340 0 0 0.2 0.2 {}
+T {36 units, so one code is 0.13 to 0.37 uA over the coarse codes at typ} 460 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M10 l=2u w=0.3u ng=1 m=55 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 820 370 0 0 {name=l39 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 400 0 0 {name=l40 sig_type=std_logic lab=unit}
@@ -312,11 +314,11 @@ C {lab_pin.sym} 2420 1800 0 0 {name=l186 sig_type=std_logic lab=VSS}
 T {as M34} 2460 1740 0 0 0.2 0.2 {}
 
 T {WIRE LOADS} -100 2050 0 0 0.4 0.4 {}
-T {0.1 fF/um: 30 um for tune to the ring, 25 um along the unit gate line, 10 um for the reference nodes} -100 2090 0 0 0.2 0.2 {}
+T {0.1 fF/um: 30 um for tune to the ring, 35 um along the unit gate line, 10 um for the reference nodes and coarse gates, 5 um for each leg source} -100 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l187 sig_type=std_logic lab=tune}
 C {lab_pin.sym} 0 2230 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 2200 0 0 {name=C2 model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 2200 0 0 {name=C2 model=cparasitic C=3.5f spiceprefix=X}
 C {lab_pin.sym} 200 2170 0 0 {name=l189 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 200 2230 0 0 {name=l190 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 2200 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
@@ -325,3 +327,75 @@ C {lab_pin.sym} 400 2230 0 0 {name=l192 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 2200 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 600 2170 0 0 {name=l193 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 600 2230 0 0 {name=l194 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 2200 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 800 2170 0 0 {name=l241 sig_type=std_logic lab=leg0}
+C {lab_pin.sym} 800 2230 0 0 {name=l242 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 2200 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1000 2170 0 0 {name=l243 sig_type=std_logic lab=leg1}
+C {lab_pin.sym} 1000 2230 0 0 {name=l244 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2200 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1200 2170 0 0 {name=l245 sig_type=std_logic lab=leg2}
+C {lab_pin.sym} 1200 2230 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 2200 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1400 2170 0 0 {name=l247 sig_type=std_logic lab=coarse0_n}
+C {lab_pin.sym} 1400 2230 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 2170 0 0 {name=l249 sig_type=std_logic lab=coarse1_n}
+C {lab_pin.sym} 1600 2230 0 0 {name=l250 sig_type=std_logic lab=VSS}
+
+T {COARSE RANGE} -100 2400 0 0 0.4 0.4 {}
+T {switched legs scale the unit current, and with it the base and every bit, as 2:3:5:6 over coarse codes 0 to 3. Each leg is switched at its source.} -100 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2550 0 0 {name=M47 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 2520 0 0 {name=l205 sig_type=std_logic lab=leg1}
+C {lab_pin.sym} -20 2550 0 0 {name=l206 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 2580 0 0 {name=l207 sig_type=std_logic lab=unit}
+C {lab_pin.sym} 20 2550 0 0 {name=l208 sig_type=std_logic lab=VDD}
+T {one leg on c0, as M8} 60 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2550 0 0 {name=M48 l=1u w=0.5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 420 2520 0 0 {name=l209 sig_type=std_logic lab=leg2}
+C {lab_pin.sym} 380 2550 0 0 {name=l210 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 420 2580 0 0 {name=l211 sig_type=std_logic lab=unit}
+C {lab_pin.sym} 420 2550 0 0 {name=l212 sig_type=std_logic lab=VDD}
+T {three legs on c1, as M8} 460 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2550 0 0 {name=M49 l=0.13u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 820 2520 0 0 {name=l213 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 2550 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 2580 0 0 {name=l215 sig_type=std_logic lab=leg0}
+C {lab_pin.sym} 820 2550 0 0 {name=l216 sig_type=std_logic lab=VDD}
+T {always closed, same drop a leg as M50 and M51} 860 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2550 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1220 2520 0 0 {name=l217 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 2550 0 0 {name=l218 sig_type=std_logic lab=coarse0_n}
+C {lab_pin.sym} 1220 2580 0 0 {name=l219 sig_type=std_logic lab=leg1}
+C {lab_pin.sym} 1220 2550 0 0 {name=l220 sig_type=std_logic lab=VDD}
+T {c0 switch, wide for a small drop against the leg's Vsg} 1260 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2550 0 0 {name=M51 l=0.13u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1620 2520 0 0 {name=l221 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 2550 0 0 {name=l222 sig_type=std_logic lab=coarse1_n}
+C {lab_pin.sym} 1620 2580 0 0 {name=l223 sig_type=std_logic lab=leg2}
+C {lab_pin.sym} 1620 2550 0 0 {name=l224 sig_type=std_logic lab=VDD}
+T {c1 switch, one finger a leg} 1660 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2850 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 20 2820 0 0 {name=l225 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2850 0 0 {name=l226 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 20 2880 0 0 {name=l227 sig_type=std_logic lab=coarse0_n}
+C {lab_pin.sym} 20 2850 0 0 {name=l228 sig_type=std_logic lab=VDD}
+T {static code, as M33} 60 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2850 0 0 {name=M53 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 420 2820 0 0 {name=l229 sig_type=std_logic lab=coarse0_n}
+C {lab_pin.sym} 380 2850 0 0 {name=l230 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 420 2880 0 0 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2850 0 0 {name=l232 sig_type=std_logic lab=VSS}
+T {as M34} 460 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2850 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 820 2820 0 0 {name=l233 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 2850 0 0 {name=l234 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 820 2880 0 0 {name=l235 sig_type=std_logic lab=coarse1_n}
+C {lab_pin.sym} 820 2850 0 0 {name=l236 sig_type=std_logic lab=VDD}
+T {as M33} 860 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2850 0 0 {name=M55 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1220 2820 0 0 {name=l237 sig_type=std_logic lab=coarse1_n}
+C {lab_pin.sym} 1180 2850 0 0 {name=l238 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1220 2880 0 0 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2850 0 0 {name=l240 sig_type=std_logic lab=VSS}
+T {as M34} 1260 2790 0 0 0.2 0.2 {}

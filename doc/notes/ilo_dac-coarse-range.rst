@@ -1,0 +1,176 @@
+ilo_dac: two-bit coarse range
+=============================
+
+One fine range of ilo_dac does not hold 500 MHz at every point of the
+specified range. With the single range, zero detune sat at code 54, 92 and 35
+at typ, slow and fast, code 127 reached only 456 MHz at ss, 1.14 V, -40 C, and
+zero detune fell to code 18 at ff, 1.14 V, 105 C. Part of the spread comes from
+the DAC itself. Its reference is flat over the three corners but not at the
+crossings, where code 127 gave 22.4 uA at ss, 1.14 V, -40 C against 39.1 uA at
+typical.
+
+Design
+------
+
+Two static inputs c0 and c1 scale the unit current of the DAC, so the always-on
+base (55 units) and every bit scale together. The pMOS copy of the reference
+that feeds the unit diode is split into legs of the former unit bias device
+(0.5 um by 1 um), and the unit diode grows from 11 to 36 units to bring the
+scale at coarse code 0 down to about 0.6 of the former DAC.
+
+========  =============================  ==========================================
+device    size                           role
+========  =============================  ==========================================
+M8        pMOS 0.5/1 um, 2 fingers       fixed leg, on at every coarse code
+M47       pMOS 0.5/1 um, 1 finger        leg switched by c0
+M48       pMOS 0.5/1 um, 3 fingers       legs switched by c1
+M49       pMOS 2/0.13 um, 2 fingers      closed switch in M8's source
+M50, M51  pMOS 2/0.13 um, 1 and 3        source switches of c0 and c1
+M52..M55  inverters, as M33 and M34      coarse0_n and coarse1_n
+M9        nMOS 0.3/2 um, 36 (was 11)     unit diode
+========  =============================  ==========================================
+
+The legs give 2, 3, 5 and 6 units at coarse codes 0 to 3. Each leg has its own
+source switch with one finger a leg, and the fixed leg has a closed dummy, so
+every leg sees the same drop and the ratios hold. The measured output at typ is
+7.5, 10.9, 17.5 and 20.7 uA at fine code 0 (0.63, 0.92, 1.48 and 1.76 of the
+former 11.8 uA). The upper legs give up to 8 % less than their size (2.77
+rather than 3 times coarse code 0), which the pick absorbs. Fine code 127
+stays 3.23 to 3.32 times code 0 at every coarse code and corner, so the
+steering switches keep their headroom up to the largest output, 103 uA at
+coarse code 3 at ff, 1.14 V, 105 C. The reference itself gives 44 % less
+than at typ at ss, 1.14 V, -40 C and 57 % more at ff, 1.14 V, 105 C.
+
+We chose scaling over a fixed base current added per coarse code. Near
+zero detune the ring's frequency goes as about the 0.5 power of its current,
+so the step per fine code is about 0.5 x 500 MHz / (55 + z) with z the zero
+detune code. With scaling this depends only on where zero detune sits in the
+fine range, not on the corner, and gives about 2.9 to 1.7 MHz a code between
+codes 32 and 96. With an added base the step is set by the unit current against
+the whole tune current. With the former unit current and the measured tune
+current at 500 MHz that is about 3.8 MHz a code at ff, 1.14 V, 105 C and
+1.1 MHz a code at ss, 1.14 V, -40 C.
+
+Wire loads are 0.5 fF on each leg source, 1 fF on each coarse gate line and
+3.5 fF (was 2.5 fF) on the longer unit gate line.
+
+Results
+-------
+
+The bench ring_coarse runs the ring and the DAC free-running at fine codes 0,
+32, 96 and 127 for each coarse code, interpolates the fine code of 500 MHz and
+corrects it with two runs near it. The step is the slope over eight codes from
+zero detune towards the middle. Schematic, c0 and c1 tied as DC levels. The
+zero-detune fine code of each coarse code, with the one nearest code 64
+marked:
+
+==================  ========  ========  ========  ========
+corner              coarse 0  coarse 1  coarse 2  coarse 3
+==================  ========  ========  ========  ========
+typ                 121.3     **66.6**  19.9      8.3
+slow                above     107.3     **44.9**  29.0
+fast                89.6      **43.8**  6.8       below
+ss 1.14 V -40 C     above     above     97.6      **73.5**
+ff 1.14 V 105 C     **49.4**  17.2      below     below
+ss 1.14 V 105 C     above     **80.4**  27.9      15.1
+ff 1.26 V -40 C     above     **77.2**  26.7      14.2
+==================  ========  ========  ========  ========
+
+"above" means that fine code 127 is still slower than 500 MHz, and "below"
+that fine code 0 is already faster. At the marked coarse code:
+
+==================  ======  =========  ===========  ==============  ==========
+corner              coarse  MHz at 0   MHz at 127   MHz a code      ring+DAC
+==================  ======  =========  ===========  ==============  ==========
+typ                 1       323.6      611.1        1.78            407 uA
+slow                2       379.5      606.1        1.92            416 uA
+fast                1       359.2      693.4        2.76            428 uA
+ss 1.14 V -40 C     3       325.1      577.3        1.83            345 uA
+ff 1.14 V 105 C     0       352.5      654.6        2.49            449 uA
+ss 1.14 V 105 C     1       324.9      558.3        1.57            405 uA
+ff 1.26 V -40 C     1       306.9      596.8        2.20            406 uA
+==================  ======  =========  ===========  ==============  ==========
+
+Every corner and crossing has a coarse code with zero detune between fine
+codes 32 and 96, the step there is 1.6 to 2.8 MHz a code, and the lowest
+setting of the marked code is above 300 MHz at every slow point (325 MHz at
+the coldest). The step still varies by 1.8 to 1 over the points, because zero
+detune lands anywhere from code 44 to 80.
+
+Power stays near the former design. With the former DAC at its zero-detune
+code (hand-made decks of the same kind) ring and DAC drew 405 uA at typ
+against 407 uA now. The DAC's own draw (reference, legs and dumped bits) moves
+by less than 20 uA: 38 against 57 uA at ss, 1.14 V, -40 C, where the former
+DAC could not reach 500 MHz, and 129 against 111 uA at ff, 1.14 V, 105 C.
+
+Picking the coarse code
+-----------------------
+
+The bench's own pick (zero detune nearest fine code 64) needs the free-running
+frequency. A short sweep of one phase_sel, taking the coarse code whose locking
+codes are most nearly centred, cannot make that pick. At typ with phase_sel 0
+the ring locks at fine codes 0 and 127 at coarse code 1 and at fine codes 0
+and 16 at coarse code 0, free-running at 262 MHz there (hand-made decks with
+clk_amp and pulse_inj, no clk_buf, 80 ns each). The locking codes fill the
+whole fine range at both codes, while zero detune is at 66.6 and 121.3.
+
+We propose that the sequencer counts the free-running ring:
+
+- With injection off, count rx_clk250 over 512 word_clk cycles at fine codes 32
+  and 96 for each coarse code. Zero detune gives 1024 counts, and one count is
+  about 0.5 MHz of the ring.
+- Interpolate the fine code of 1024 counts at each coarse code and take the
+  coarse code whose code lies nearest 64. Start the phase sweep there.
+- If no coarse code holds it between 0 and 127, end the lane in FAIL with a new
+  flag coarse_range.
+- A recentre keeps the coarse code. A retrain repeats the count.
+
+The eight counts take about 40 us a lane. The count needs an injection-off
+state, which pulse_inj does not have today. A sparse phase sweep at every
+coarse code would avoid the analog change, but we have not found a rule on it
+that picks correctly and have not simulated one.
+
+Integration
+-----------
+
+- ilo_dac ports are now d0 .. d6 c0 c1 tune VDD VSS. ``spice/rx.sp`` needs two
+  more ports (ct0 ct1 beside dt0 .. dt6) into Xdac, and ``spice/lane.sp`` passes
+  them through.
+- pulse_inj needs an enable (or a fifth select state) that stops the pulses
+  for the count, with its own bench.
+- The benches that place ilo_dac need c0 c1: ``bench/ilo_phase.tcl`` (both
+  decks), ``bench/ring_lib.tcl`` (an option -coarse), ``bench/lane_codes.tcl``,
+  ``bench/blocks.tcl`` and the stand-in in ``bench/behavioural.sp``. ilo_phase
+  and the lane should run at the coarse code that ring_coarse picks. ring_coarse
+  can replace ring_span.
+- becil_lane gets a coarse[1:0] output written with phase_sel and detune,
+  reset to 1 (the pick at typ and fast), and read back in the spare bits of
+  register 1 ({4'd0, coarse, cal_en, detune, phase_sel}). becil_top carries a
+  coarse bus beside detune, and becil_regs an override of it.
+- becil_seq gets a coarse step between calibration and the phase sweep, with
+  the count above, a rx_clk250 counter in becil_lane brought to word_clk, and
+  the flag coarse_range.
+- The model writes, for each corner, the free-running MHz at fine codes 32 and
+  96 for the four coarse codes and its pick, and runs its phase sweep at the
+  picked coarse code only. The lane model in the logic bench answers the count
+  from that table and treats a phase sweep at any other coarse code as a
+  contract failure. The three corner tables pick 1, 2 and 1, so the logic
+  bench needs edited tables for picks 0 and 3 and for no pick.
+
+Cost
+----
+
+The model's phase sweep cost 585.5 CPU s at typ. It is unchanged at the picked
+code. The eight free-running decks for the count table cost about 12 CPU s
+each, about 95 CPU s a corner. Sweeping the phase at all four coarse codes
+instead would cost about 2340 CPU s a corner, 29 CPU minutes more.
+
+ring_coarse itself took 275 to 325 CPU s a corner (23 to 27 decks).
+
+Runs
+----
+
+``signoff sim bench/coarse.toml ring_coarse --corner typ,slow,fast,slow_cold,fast_hot,slow_bcs,fast_wcs -j 1 --out build/coarse/all``,
+recorded with its figures in ``runs/ring_span_coarse.txt``. The comparison
+with the former DAC and the lock checks were hand-made decks outside the
+repository.
