@@ -60,9 +60,9 @@ Results
 The bench ring_coarse runs the ring and the DAC free-running at fine codes 0,
 32, 96 and 127 for each coarse code, interpolates the fine code of 500 MHz and
 corrects it with two runs near it. The step is the slope over eight codes from
-zero detune towards the middle. Schematic, c0 and c1 tied as DC levels. The
-zero-detune fine code of each coarse code, with the one nearest code 64
-marked:
+zero detune towards the middle. The runs are on the schematic, with c0 and c1
+tied as DC levels. The zero-detune fine code of each coarse code, with the one
+nearest code 64 marked:
 
 ==================  ========  ========  ========  ========
 corner              coarse 0  coarse 1  coarse 2  coarse 3
@@ -111,8 +111,10 @@ frequency. A short sweep of one phase_sel, taking the coarse code whose locking
 codes are most nearly centred, cannot make that pick. At typ with phase_sel 0
 the ring locks at fine codes 0 and 127 at coarse code 1 and at fine codes 0
 and 16 at coarse code 0, free-running at 262 MHz there (hand-made decks with
-clk_amp and pulse_inj, no clk_buf, 80 ns each). The locking codes fill the
-whole fine range at both codes, while zero detune is at 66.6 and 121.3.
+clk_amp and pulse_inj, no clk_buf, 80 ns each). The locking codes reach both
+ends of the fine range at coarse code 1. At coarse code 0 we ran only the low
+codes, but code 127 there runs free at 508 MHz and can be expected to lock as
+well. Zero detune is at 66.6 and 121.3, yet both bands look equally centred.
 
 We propose that the sequencer counts the free-running ring:
 
@@ -148,7 +150,7 @@ Integration
   register 1 ({4'd0, coarse, cal_en, detune, phase_sel}). becil_top carries a
   coarse bus beside detune, and becil_regs an override of it.
 - becil_seq gets a coarse step between calibration and the phase sweep, with
-  the count above, a rx_clk250 counter in becil_lane brought to word_clk, and
+  the count above, an rx_clk250 counter in becil_lane brought to word_clk, and
   the flag coarse_range.
 - The model writes, for each corner, the free-running MHz at fine codes 32 and
   96 for the four coarse codes and its pick, and runs its phase sweep at the
@@ -161,11 +163,12 @@ Cost
 ----
 
 The model's phase sweep cost 585.5 CPU s at typ. It is unchanged at the picked
-code. The eight free-running decks for the count table cost about 12 CPU s
-each, about 95 CPU s a corner. Sweeping the phase at all four coarse codes
+code. The eight free-running decks for the count table cost about 10 CPU s
+each, about 85 CPU s a corner. Sweeping the phase at all four coarse codes
 instead would cost about 2340 CPU s a corner, 29 CPU minutes more.
 
-ring_coarse itself took 275 to 325 CPU s a corner (23 to 27 decks).
+ring_coarse itself took 200 to 298 CPU s a corner (21 to 28 decks of 40 ns),
+1750 CPU s for the seven points.
 
 Runs
 ----
