@@ -6,8 +6,8 @@ source [file join [file dirname [file normalize [info script]]] .. bench ring_co
 proc check {name condition} {
     uplevel 1 [list test $name {} -body [list expr $condition] -result 1]
 }
-proc fails {name script} {
-    uplevel 1 [list test coarse-$name {} -body $script -returnCodes error -match glob -result *]
+proc fails {name script {pattern *}} {
+    uplevel 1 [list test coarse-$name {} -body $script -returnCodes error -match glob -result $pattern]
 }
 
 # FREQUENCY
@@ -53,5 +53,18 @@ check "coarse-negative measure read" {[coarse::measured $log ring_a] == -1.5e-04
 fails "missing measure" {coarse::measured $log dac_a}
 fails "repeated measure" {coarse::measured "$log$log" tune_a}
 fails "garbled measure" {coarse::measured "dac_a = failed\n" dac_a}
+
+# NETLIST
+set scratch [makeDirectory coarse_netlist]
+set env(SIGNOFF_DIR) $scratch
+set old [makeFile ".subckt ilo p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS\n.ends\n.subckt ilo_dac d0 d1 d2 d3 d4 d5 d6 tune VDD VSS\n.ends" old.spice $scratch]
+set env(SIGNOFF_NETLIST) $old
+fails "DAC without coarse inputs" {coarse::main} {*no coarse inputs*}
+set env(SIGNOFF_NETLIST) [makeFile ".subckt ilo_dac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune VDD VSS\n.ends" dac.spice $scratch]
+fails "no ring" {coarse::main} {*holds no ilo}
+set env(SIGNOFF_NETLIST) [file join $scratch missing.spice]
+fails "missing netlist" {coarse::main} {*missing.spice*}
+unset env(SIGNOFF_NETLIST)
+fails "netlist not set" {coarse::main} {*SIGNOFF_NETLIST is not set*}
 
 cleanupTests
