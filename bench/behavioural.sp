@@ -120,7 +120,7 @@ R1 x out 1k
 C1 out VSS 25f
 .ends clk_amp
 
-.subckt pulse_inj clk sel0 sel1 p0 p1 p2 p3 VDD VSS
+.subckt pulse_inj clk sel0 sel1 en p0 p1 p2 p3 VDD VSS
 * smooth analog XOR of clk and clk 110 ps late, so the pulse edges carry no
 * time-step jitter; the delay is an ideal line behind a buffer
 B1 level VSS V = 0.5 * (1 + tanh((V(clk) - V(VDD) / 2) / 0.02))
@@ -129,10 +129,11 @@ R1 late VSS 1k
 B2 pulse VSS V = V(level) + V(late) - 2 * V(level) * V(late)
 B3 s0 VSS V = V(sel0) > V(VDD) / 2 ? 1 : 0
 B4 s1 VSS V = V(sel1) > V(VDD) / 2 ? 1 : 0
-B5 x0 VSS V = V(VDD) * V(pulse) * (1 - V(s0)) * (1 - V(s1))
-B6 x1 VSS V = V(VDD) * V(pulse) * V(s0) * (1 - V(s1))
-B7 x2 VSS V = V(VDD) * V(pulse) * (1 - V(s0)) * V(s1)
-B8 x3 VSS V = V(VDD) * V(pulse) * V(s0) * V(s1)
+B9 on VSS V = V(en) > V(VDD) / 2 ? V(pulse) : 0
+B5 x0 VSS V = V(VDD) * V(on) * (1 - V(s0)) * (1 - V(s1))
+B6 x1 VSS V = V(VDD) * V(on) * V(s0) * (1 - V(s1))
+B7 x2 VSS V = V(VDD) * V(on) * (1 - V(s0)) * V(s1)
+B8 x3 VSS V = V(VDD) * V(on) * V(s0) * V(s1)
 R2 x0 p0 100
 R3 x1 p1 100
 R4 x2 p2 100
@@ -171,8 +172,10 @@ B4 ph270 VSS V = V(d270)
 R8 tune VSS 10k
 .ends ilo
 
-.subckt ilo_dac d0 d1 d2 d3 d4 d5 d6 tune VDD VSS
-R1 tune VDD 100k
+.subckt ilo_dac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune VDD VSS
+* 55 base units and the code, times 2, 3, 5 or 6 legs of 68 nA as c0 and c1 select
+B1 VDD tune I = 68n * (2 + (V(c0) > V(VDD) / 2 ? 1 : 0) + 3 * (V(c1) > V(VDD) / 2 ? 1 : 0))
++ * (55 + (V(d0) + 2*V(d1) + 4*V(d2) + 8*V(d3) + 16*V(d4) + 32*V(d5) + 64*V(d6)) / V(VDD))
 .ends ilo_dac
 
 .subckt clk_buf in t0 t1 t2 t3 t4 t5 t6 t7 out VDD VSS

@@ -9,6 +9,7 @@ namespace eval blocks {
     variable offset_codes {0 8 16 24 31 32 40 48 56 63}
     variable trim_codes {0 32 64 96 127 128 160 192 224 255}
     variable drift_codes {64 96}
+    variable coarse_codes {32 96}     ;# fine codes of the free-running count
     variable drift_step 20            ;# C, second temperature of the drift runs
     variable aperture_steps {-40 260 10} ;# ps from the slicer's clock edge
     variable pulse_mv 66.7            ;# 5-10-5 ps pulse, 1 mV ns
@@ -50,15 +51,20 @@ proc blocks::code_pwl {schedule bit {high {{vdd}}}} {
 }
 
 # Receiver clock path from the forwarded clock's pad to slicer 0 and its latch;
-# the other three phases see only the first stage of their buffers. Code nets
-# must be driven by the caller. rx_demux and clk_div2 are left off, so their
-# clock-pin load is missing here.
-proc blocks::clock_receiver {fh} {
+# the other three phases see only the first stage of their buffers. The coarse
+# code and the injection enable are tied here at the level high; sel, detune
+# and the clock trims must be driven by the caller. rx_demux and clk_div2 are
+# left off, so their clock-pin load is missing here.
+proc blocks::clock_receiver {fh coarse {inject 1} {high {{vdd}}}} {
+    foreach bit [spice::code_bits $coarse 2] i {0 1} {
+        puts $fh "Vct$i ct$i 0 [level $bit $high]"
+    }
+    puts $fh "Vinj_en inj_en 0 [level $inject $high]"
     puts $fh "Xw_cin rx_pad_c 0 cparasitic C=5f"
     puts $fh "Xamp rx_pad_c clk vdd_rx 0 clk_amp"
-    puts $fh "Xpulse clk sel0 sel1 p0 p1 p2 p3 vdd_rx 0 pulse_inj"
+    puts $fh "Xpulse clk sel0 sel1 inj_en p0 p1 p2 p3 vdd_rx 0 pulse_inj"
     puts $fh "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd_rx 0 ilo"
-    puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 tune vdd_rx 0 ilo_dac"
+    puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd_rx 0 ilo_dac"
     puts $fh "Xbuf0 ph0 c0t0 c0t1 c0t2 c0t3 c0t4 c0t5 c0t6 c0t7 ck0 vdd_rx 0 clk_buf"
     puts $fh "Xw_ck0 ck0 0 cparasitic C=6f"
     puts $fh "Xslice0 vref vref ck0 0 0 0 0 0 vdd_rx op0 on0 vdd_rx 0 slicer"
@@ -342,9 +348,9 @@ proc blocks::slicer_timing {dir header cells timing inputs thresholds buffer_del
 
 # PHASE SWEEP
 # The forwarded clock through its driver and line into the receiver's clock
-# path. After settling, detune steps through every eighth code for each
-# phase_sel in turn, with the clock trims at 128.
-proc blocks::phase_sweep {dir header cells timing inputs} {
+# path at one coarse code. After settling, detune steps through every eighth
+# code for each phase_sel in turn, with the clock trims at 128.
+proc blocks::phase_sweep {dir header cells timing inputs coarse} {
     variable settle
     variable dwell
     variable sel_dwell
@@ -379,7 +385,7 @@ proc blocks::phase_sweep {dir header cells timing inputs} {
             puts $fh "Vc${k}t$i c${k}t$i 0 [level $bit]"
         }
     }
-    clock_receiver $fh
+    clock_receiver $fh $coarse
     control $fh $tstop 0 phase_sweep.txt {v(rx_pad_c) v(ph0) v(ph90) v(ph180) v(ph270) v(ck0)}
     close $fh
     set cpu [spice::run $dir phase_sweep.sp]
@@ -392,13 +398,89 @@ proc blocks::phase_sweep {dir header cells timing inputs} {
     return $cpu
 }
 
+# FREE-RUNNING COUNT
+# The receiver's clock path with its injection off (pulse_inj en low) at each
+# coarse code and the fine codes of the count, one deck each, as the sequencer
+# counts the ring before the phase sweep. The pad clock runs as in the lane.
+# One pulse on p0 through a bench resistor at 1 ns starts the ring, because a
+# ring at its balanced operating point can stay there in a noiseless transient;
+# the pulse source's 50 ohm stays on p0 at 0 V, beside the held-low output of
+# pulse_inj. Returns {cpu table}, table a list of {coarse fine mhz}.
+proc blocks::free_counts {dir header cells timing inputs} {
+    variable coarse_codes
+    variable period
+    set vdd [dict get $timing vdd]
+    set cpu 0.0
+    set table {}
+    foreach coarse {0 1 2 3} {
+        foreach fine $coarse_codes {
+            set name free_c${coarse}_$fine
+            set fh [open [file join $dir $name.sp] w]
+            puts $fh "Becil model, free-running ring at coarse $coarse and fine $fine, injection off"
+            puts $fh ".include $header"
+            puts $fh ".include $cells"
+            puts $fh "Vdd_rx vdd_rx 0 {vdd}"
+            puts $fh "Vtt_c vtt_c 0 {vtt}"
+            puts $fh "Vref vref 0 {vref}"
+            puts $fh "Vclock clock_s 0 PULSE(0 {vdd} 1n 60p 60p [expr {$period - 60e-12}] [expr {2 * $period}])"
+            puts $fh "Rclock clock_s rx_pad_c 50"
+            puts $fh "Xesd_c rx_pad_c vdd_rx 0 pad_esd"
+            puts $fh "Xterm_c rx_pad_c vtt_c 0 rx_term"
+            puts $fh "Vkick kick 0 PWL(0 0 1n 0 1.04n {vdd} 1.12n {vdd} 1.16n 0)"
+            puts $fh "Rkick kick p0 50"
+            puts $fh "Vsel0 sel0 0 0"
+            puts $fh "Vsel1 sel1 0 0"
+            foreach bit [spice::code_bits $fine 7] i {0 1 2 3 4 5 6} {
+                puts $fh "Vdt$i dt$i 0 [level $bit]"
+            }
+            for {set k 0} {$k < 4} {incr k} {
+                foreach bit [spice::code_bits 128 8] i {0 1 2 3 4 5 6 7} {
+                    puts $fh "Vc${k}t$i c${k}t$i 0 [level $bit]"
+                }
+            }
+            clock_receiver $fh $coarse 0
+            # 2 ps steps as bench ring_coarse; the edges after 20 ns give the MHz
+            puts $fh ".control"
+            puts $fh "set wr_singlescale"
+            puts $fh "set wr_vecnames"
+            puts $fh "option numdgt=7"
+            puts $fh "save v(ph0)"
+            puts $fh "tran 2p 40n 18n 10p"
+            puts $fh "wrdata $name.txt v(ph0)"
+            puts $fh ".endc"
+            puts $fh ".end"
+            close $fh
+            set cpu [expr {$cpu + [spice::run $dir $name.sp]}]
+            set waves [measure::read_table [file join $dir $name.txt]]
+            set edges [lmap t [measure::crossings [measure::column $waves time] [measure::column $waves v(ph0)] [expr {$vdd / 2}] rise] {
+                expr {$t >= 20e-9 ? $t : [continue]}}]
+            lappend table [list $coarse $fine [free_mhz $edges]]
+        }
+    }
+    set fh [open [file join $inputs free_counts.txt] w]
+    foreach row $table {
+        lassign $row coarse fine mhz
+        puts $fh "$coarse $fine [format %.2f $mhz]"
+    }
+    close $fh
+    return [list $cpu $table]
+}
+
+# MHz from rising edge times (s), first to last; fails on fewer than three.
+proc blocks::free_mhz {edges} {
+    if {[llength $edges] < 3} {
+        error "blocks: [llength $edges] ring edges, the ring does not run"
+    }
+    return [expr {1e-6 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
 # DRIFT
 # The free-running ring at one detune code with its clk_buf at code 128 and a
 # slicer, at vdd -5 %, vdd and +5 % in one deck, and again at a second
 # temperature. The first deck adds a ring at a second code for the DAC's MHz a
 # code. Each ring gets one pulse on p0 at 1 ns, because a ring left at its
 # balanced operating point can stay there in a noiseless transient.
-proc blocks::drift {dir header cells timing inputs} {
+proc blocks::drift {dir header cells timing inputs coarse} {
     variable drift_codes
     variable drift_step
     variable period
@@ -431,6 +513,9 @@ proc blocks::drift {dir header cells timing inputs} {
             puts $fh "Vstart$i start$i 0 PWL(0 0 1n 0 1.06n $supply 1.17n $supply 1.23n 0)"
             puts $fh "Rstart$i start$i kick$i 50"
             puts $fh "Xring$i kick$i 0 0 0 tune$i ph0_$i ph90_$i ph180_$i ph270_$i vdd$i 0 ilo"
+            foreach bit [spice::code_bits $coarse 2] {
+                lappend nets [expr {$bit ? "vdd$i" : "0"}]
+            }
             puts $fh "Xdac$i [join $nets { }] tune$i vdd$i 0 ilo_dac"
             puts $fh "Xbuf$i ph0_$i vdd$i 0 0 0 0 0 0 0 ck$i vdd$i 0 clk_buf"
             puts $fh "Xw_ck$i ck$i 0 cparasitic C=6f"
@@ -461,7 +546,9 @@ proc blocks::drift {dir header cells timing inputs} {
 # ALL BLOCKS
 # Runs every block simulation of one corner in dir and writes the model's
 # inputs into the folder inputs. timing is the lane's dict (vdd, vtt,
-# tx_clk_delay, tx_ck_delay, tx_data_delay) and may hold vref. Returns CPU s.
+# tx_clk_delay, tx_ck_delay, tx_data_delay) and may hold vref. The ring decks
+# run at the coarse code that the model picks from the free-running count.
+# Returns CPU s.
 proc blocks::run {dir header cells timing inputs} {
     global env
     variable offset_codes
@@ -471,6 +558,12 @@ proc blocks::run {dir header cells timing inputs} {
     }
     variable deck_cpu
     set deck_cpu {}
+    lassign [free_counts $dir $header $cells $timing $inputs] free_cpu
+    dict set deck_cpu free_counts $free_cpu
+    set picked [model coarse [file join $inputs free_counts.txt]]
+    if {![regexp {^coarse (\d)$} [string trim $picked] -> coarse]} {
+        error "blocks: the model's coarse pick is unreadable: $picked"
+    }
     dict set deck_cpu pulses [pulses $dir $header $cells $timing $inputs]
     set result [offsets $dir $inputs]
     dict set deck_cpu offsets [dict get $result cpu]
@@ -481,11 +574,12 @@ proc blocks::run {dir header cells timing inputs} {
     dict set deck_cpu trims [trims $dir $header $cells $timing $inputs]
     set delay [mean_delay [file join $dir trims.txt] out128 [dict get $timing vdd]]
     dict set deck_cpu slicer_timing [slicer_timing $dir $header $cells $timing $inputs $thresholds $delay]
-    dict set deck_cpu drift [drift $dir $header $cells $timing $inputs]
-    dict set deck_cpu phase_sweep [phase_sweep $dir $header $cells $timing $inputs]
+    dict set deck_cpu drift [drift $dir $header $cells $timing $inputs $coarse]
+    dict set deck_cpu phase_sweep [phase_sweep $dir $header $cells $timing $inputs $coarse]
     set cpu [tcl::mathop::+ {*}[dict values $deck_cpu]]
     write_manifest [file join $inputs corner.manifest] [dict create corner $env(SIGNOFF_CORNER) \
-        vdd [dict get $timing vdd] vtt [dict get $timing vtt] vref [dict get $timing vref] temp $env(SIGNOFF_TEMP)]
+        vdd [dict get $timing vdd] vtt [dict get $timing vtt] vref [dict get $timing vref] temp $env(SIGNOFF_TEMP) \
+        coarse $coarse]
     return $cpu
 }
 
@@ -546,7 +640,7 @@ proc blocks::write_bits {path victim neighbour_a neighbour_b start stop} {
 # JITTER TRANSFER
 # Slicer 0's clock at the given codes while the forwarded clock's phase steps
 # by jitter_step after settling, then is modulated by a sine. codes is a dict
-# with phase_sel, detune and clk_trim0..3. Returns CPU s.
+# with phase_sel, detune, coarse and clk_trim0..3. Returns CPU s.
 proc blocks::jitter {dir header cells timing codes inputs} {
     variable settle
     variable period
@@ -606,7 +700,7 @@ proc blocks::jitter {dir header cells timing codes inputs} {
             puts $fh "Vc${k}t$i c${k}t$i 0 [level $bit]"
         }
     }
-    clock_receiver $fh
+    clock_receiver $fh [dict get $codes coarse]
     control $fh $tstop [expr {$settle - 4e-9}] jitter.txt {v(rx_pad_c) v(ck0)}
     close $fh
     set cpu [spice::run $dir jitter.sp]
@@ -615,6 +709,6 @@ proc blocks::jitter {dir header cells timing codes inputs} {
         step_ps [expr {$step_at * 1e12}] step_size_ps [expr {$jitter_step * 1e12}] \
         sine_ps [expr {$sine_at * 1e12}] sine_mhz $jitter_sine_mhz sine_peak_ps [expr {$jitter_sine * 1e12}] \
         stop_ps [expr {$tstop * 1e12}] vdd [dict get $timing vdd] vtt [dict get $timing vtt] \
-        phase_sel $sel detune $detune]
+        phase_sel $sel detune $detune coarse [dict get $codes coarse]]
     return $cpu
 }

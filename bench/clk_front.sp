@@ -6,6 +6,7 @@ Vdd vdd 0 {vdd}
 Vtt vtt 0 {vtt}
 Vdut vdut 0 {vdd}
 Vdut300 vdut300 0 {vdd}
+Vdut_off vdut_off 0 {vdd}
 
 * CLOCK SOURCES
 * Both swing around vtt and halve into the 50 ohm termination: 600 and 300 mVpp at the pad.
@@ -14,22 +15,31 @@ Vclk source 0 pulse({vtt-swing} {vtt+swing} 1n 60p 60p 1.94n 4n)
 Rsource source pad 50
 Vclk300 source300 0 pulse({vtt-swing300} {vtt+swing300} 1n 60p 60p 1.94n 4n)
 Rsource300 source300 pad300 50
+Vclk_off source_off 0 pulse({vtt-swing} {vtt+swing} 1n 60p 60p 1.94n 4n)
+Rsource_off source_off pad_off 50
 
 * SELECT CODE
-* sel1 high and sel0 low select p2.
+* sel1 high and sel0 low select p2. The third front end has its injection off.
 Vsel0 sel0 0 0
 Vsel1 sel1 0 {vdd}
+Ven en 0 {vdd}
+Ven_off en_off 0 0
 
 * DEVICES UNDER TEST
 Xesd pad vdd 0 pad_esd
 Xterm pad vtt 0 rx_term
 Xamp pad clk vdut 0 clk_amp
-Xinj clk sel0 sel1 p0 p1 p2 p3 vdut 0 pulse_inj
+Xinj clk sel0 sel1 en p0 p1 p2 p3 vdut 0 pulse_inj
 
 Xesd300 pad300 vdd 0 pad_esd
 Xterm300 pad300 vtt 0 rx_term
 Xamp300 pad300 clk300 vdut300 0 clk_amp
-Xinj300 clk300 sel0 sel1 q0 q1 q2 q3 vdut300 0 pulse_inj
+Xinj300 clk300 sel0 sel1 en q0 q1 q2 q3 vdut300 0 pulse_inj
+
+Xesd_off pad_off vdd 0 pad_esd
+Xterm_off pad_off vtt 0 rx_term
+Xamp_off pad_off clk_off vdut_off 0 clk_amp
+Xinj_off clk_off sel0 sel1 en_off r0 r1 r2 r3 vdut_off 0 pulse_inj
 
 * LOADS
 * Each output sees the gate of one ring injection device and 10 um of route.
@@ -49,6 +59,14 @@ XV0 q0 0 cparasitic C=1f
 XV1 q1 0 cparasitic C=1f
 XV2 q2 0 cparasitic C=1f
 XV3 q3 0 cparasitic C=1f
+XN0 0 r0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN1 0 r1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN2 0 r2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN3 0 r3 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XU0 r0 0 cparasitic C=1f
+XU1 r1 0 cparasitic C=1f
+XU2 r2 0 cparasitic C=1f
+XU3 r3 0 cparasitic C=1f
 
 * RUN
 * The clock starts at 1 ns and the replica bias settles within 20 ns. Everything below is measured over the next ten periods.
@@ -135,6 +153,20 @@ XV3 q3 0 cparasitic C=1f
 .meas tran bot1 min v(p1) from=21n to=61n
 .meas tran bot3 min v(p3) from=21n to=61n
 .meas tran off_max_mv param='max(max(max(top0,top1),top3),-min(min(bot0,bot1),bot3))*1e3'
+
+* INJECTION OFF
+* en low: every output must stay at ground while the clock runs.
+.meas tran top_off0 max v(r0) from=21n to=61n
+.meas tran top_off1 max v(r1) from=21n to=61n
+.meas tran top_off2 max v(r2) from=21n to=61n
+.meas tran top_off3 max v(r3) from=21n to=61n
+.meas tran bot_off0 min v(r0) from=21n to=61n
+.meas tran bot_off1 min v(r1) from=21n to=61n
+.meas tran bot_off2 min v(r2) from=21n to=61n
+.meas tran bot_off3 min v(r3) from=21n to=61n
+.meas tran disabled_max_mv param='max(max(max(top_off0,top_off1),max(top_off2,top_off3)),-min(min(bot_off0,bot_off1),min(bot_off2,bot_off3)))*1e3'
+.meas tran ioff avg i(Vdut_off) from=21n to=61n
+.meas tran pwr_disabled_uw param='-ioff*vdd*1e6'
 
 * 300 MVPP INPUT
 .meas tran k1 trig v(clk300) val={half} rise=1 td=21n targ v(clk300) val={half} fall=1 td=21n

@@ -65,7 +65,7 @@ set timing [dict create vdd $vdd vtt $vtt tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9
 source [file join $bench_dir lane_codes.tcl]
 source [file join $bench_dir blocks.tcl]
 set cpu_start [spice::children_cpu]
-set code_names {phase_sel detune trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3}
+set code_names {phase_sel detune coarse trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3}
 
 # A failed step ends the bench; the CPU seconds of each are printed with the
 # model's figures.
@@ -179,8 +179,13 @@ puts $deck "* CODES"
 puts $deck "Vcal cal 0 0"
 set levels {}
 lappend levels sel0 [expr {[dict get $codes phase_sel] & 1}] sel1 [expr {([dict get $codes phase_sel] >> 1) & 1}]
+# injection stays on in every transistor run of the lane
+lappend levels inj_en 1
 foreach bit [spice::code_bits [dict get $codes detune] 7] i {0 1 2 3 4 5 6} {
     lappend levels dt$i $bit
+}
+foreach bit [spice::code_bits [dict get $codes coarse] 2] i {0 1} {
+    lappend levels ct$i $bit
 }
 for {set k 0} {$k < 4} {incr k} {
     foreach bit [spice::code_bits [dict get $codes trim$k] 6] i {0 1 2 3 4 5} {
@@ -196,7 +201,7 @@ foreach {net bit} $levels {
 puts $deck ""
 puts $deck "* LANE"
 # in the lane's port order, which groups the slicer trims before the clock trims
-set code_nets {sel0 sel1 dt0 dt1 dt2 dt3 dt4 dt5 dt6}
+set code_nets {sel0 sel1 inj_en dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1}
 foreach prefix {s c} width {6 8} {
     for {set k 0} {$k < 4} {incr k} {
         for {set i 0} {$i < $width} {incr i} {

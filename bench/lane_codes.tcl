@@ -166,7 +166,7 @@ proc lane_codes::data_centre {dir header cells timing} {
 # Forwarded clock through the transmitter's clock driver and line, then the
 # receiver's clock path to the four slicers. Returns lock state, frequency and
 # the phase of each slicer clock against the rising vtt crossing at the pad.
-proc lane_codes::clock_path {dir header cells timing sel detune trims tag} {
+proc lane_codes::clock_path {dir header cells timing sel detune coarse trims tag} {
     variable period
     variable settle
     variable window
@@ -177,6 +177,10 @@ proc lane_codes::clock_path {dir header cells timing sel detune trims tag} {
     for {set i 0} {$i < 7} {incr i} {
         lappend levels dt$i [expr {($detune >> $i) & 1}]
     }
+    foreach bit [spice::code_bits $coarse 2] i {0 1} {
+        lappend levels ct$i $bit
+    }
+    lappend levels inj_en 1
     for {set k 0} {$k < 4} {incr k} {
         for {set i 0} {$i < 8} {incr i} {
             lappend levels c${k}t$i [expr {([lindex $trims $k] >> $i) & 1}]
@@ -187,9 +191,9 @@ proc lane_codes::clock_path {dir header cells timing sel detune trims tag} {
     }
     puts $fh "Xw_cin rx_pad_c 0 cparasitic C=5f"
     puts $fh "Xamp rx_pad_c clk vdd_rx 0 clk_amp"
-    puts $fh "Xpulse clk sel0 sel1 p0 p1 p2 p3 vdd_rx 0 pulse_inj"
+    puts $fh "Xpulse clk sel0 sel1 inj_en p0 p1 p2 p3 vdd_rx 0 pulse_inj"
     puts $fh "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd_rx 0 ilo"
-    puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 tune vdd_rx 0 ilo_dac"
+    puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd_rx 0 ilo_dac"
     set k 0
     foreach phase {0 90 180 270} {
         puts $fh "Xbuf$k ph$phase c${k}t0 c${k}t1 c${k}t2 c${k}t3 c${k}t4 c${k}t5 c${k}t6 c${k}t7 ck$k vdd_rx 0 clk_buf"
@@ -245,10 +249,11 @@ proc lane_codes::clock_path {dir header cells timing sel detune trims tag} {
 }
 
 # FREE-RUNNING RING
-# The ring and its DAC alone with no injection; returns MHz at one detune code.
-proc lane_codes::free_mhz {dir header cells vdd code} {
+# The ring and its DAC alone with no injection; returns MHz at one detune
+# code and coarse code.
+proc lane_codes::free_mhz {dir header cells vdd code coarse} {
     set fh [open [file join $dir free_$code.sp] w]
-    puts $fh "Becil lane, free-running ring at detune $code"
+    puts $fh "Becil lane, free-running ring at detune $code, coarse $coarse"
     puts $fh ".include $header"
     puts $fh ".include $cells"
     puts $fh "Vdd_rx vdd_rx 0 {vdd}"
@@ -256,6 +261,10 @@ proc lane_codes::free_mhz {dir header cells vdd code} {
     foreach bit [spice::code_bits $code 7] i {0 1 2 3 4 5 6} {
         puts $fh "Vdt$i dt$i 0 [expr {$bit ? {{vdd}} : 0}]"
         lappend nets dt$i
+    }
+    foreach bit [spice::code_bits $coarse 2] i {0 1} {
+        puts $fh "Vct$i ct$i 0 [expr {$bit ? {{vdd}} : 0}]"
+        lappend nets ct$i
     }
     puts $fh "Xring 0 0 0 0 tune ph0 ph90 ph180 ph270 vdd_rx 0 ilo"
     puts $fh "Xdac [join $nets { }] tune vdd_rx 0 ilo_dac"
@@ -324,7 +333,8 @@ proc lane_codes::trim_step {dir header cells timing} {
 
 # PICK
 # timing holds vdd, vtt and the bench's tx_clk_delay, tx_ck_delay and tx_data_delay.
-proc lane_codes::pick {dir header cells timing} {
+# Every ring run is at the given coarse code.
+proc lane_codes::pick {dir header cells timing coarse} {
     variable ui
     variable period
     variable max_iterations
@@ -351,7 +361,7 @@ proc lane_codes::pick {dir header cells timing} {
     set target [expr {1e-6 / $period}]
     set free [dict create]
     foreach code {32 96} {
-        set run [free_mhz $dir $header $cells $vdd $code]
+        set run [free_mhz $dir $header $cells $vdd $code $coarse]
         set cpu [expr {$cpu + [dict get $run cpu]}]
         dict set free $code [dict get $run mhz]
     }
@@ -365,7 +375,7 @@ proc lane_codes::pick {dir header cells timing} {
         if {[dict exists $free $code]} {
             break
         }
-        set run [free_mhz $dir $header $cells $vdd $code]
+        set run [free_mhz $dir $header $cells $vdd $code $coarse]
         set cpu [expr {$cpu + [dict get $run cpu]}]
         dict set free $code [dict get $run mhz]
     }
@@ -380,7 +390,7 @@ proc lane_codes::pick {dir header cells timing} {
     set runs [dict create]
     set code $zero_code
     for {set i 0} {$i < $max_iterations} {incr i} {
-        set run [clock_path $dir $header $cells $timing $sel $code $mid "d$code"]
+        set run [clock_path $dir $header $cells $timing $sel $code $coarse $mid "d$code"]
         set cpu [expr {$cpu + [dict get $run cpu]}]
         if {![dict get $run locked]} {
             error "lane_codes: ring not locked at detune $code"
@@ -426,7 +436,7 @@ proc lane_codes::pick {dir header cells timing} {
     }
 
     # the trimmed clocks, once, for the error left
-    set check [clock_path $dir $header $cells $timing $sel $detune $clock_trims "trimmed"]
+    set check [clock_path $dir $header $cells $timing $sel $detune $coarse $clock_trims "trimmed"]
     set cpu [expr {$cpu + [dict get $check cpu]}]
     if {![dict get $check locked]} {
         error "lane_codes: ring not locked with the clock trims"
@@ -436,7 +446,7 @@ proc lane_codes::pick {dir header cells timing} {
         set skew_post [expr {max($skew_post, abs([wrap [expr {$phase - $centre}] $ui]))}]
     }
 
-    set result [dict create phase_sel $sel detune $detune]
+    set result [dict create phase_sel $sel detune $detune coarse $coarse]
     for {set k 0} {$k < 4} {incr k} {
         dict set result trim$k [lindex $trims $k]
         dict set result clk_trim$k [lindex $clock_trims $k]

@@ -10,6 +10,8 @@ foreach cell {clk_amp pulse_inj} {
     }
 }
 set front real
+# the model's coarse pick at typ and at slow (runs/ring_span_coarse.txt)
+set coarse [expr {[lsearch -exact $argv --r4-slow] >= 0 ? 2 : 1}]
 
 proc figure {name value} {
     if {$value eq ""} {
@@ -20,14 +22,14 @@ proc figure {name value} {
 }
 
 proc locked_run {code args} {
-    global folder front
-    return [ring::run [file join $folder lock] -front $front -buffers 0 -code $code \
+    global folder front coarse
+    return [ring::run [file join $folder lock] -front $front -buffers 0 -code $code -coarse $coarse \
         -settle 25 -window 8 -name lock {*}$args]
 }
 
 proc free_run {code} {
-    global folder front
-    return [ring::free_mhz [file join $folder free] $code -front $front -buffers 0 \
+    global folder front coarse
+    return [ring::free_mhz [file join $folder free] $code -front $front -buffers 0 -coarse $coarse \
         -settle 10 -window 5 -name free]
 }
 
@@ -186,7 +188,7 @@ proc code_for {target} {
 
 # Delay per trim code from two extra clk_buf on ph0 at codes 64 and 192. They load
 # ph0 more than the other phases, so this run gives no skew figure.
-set probe_run [ring::run [file join $folder slope] -front $front -code $centre -buffers 0 \
+set probe_run [ring::run [file join $folder slope] -front $front -code $centre -coarse $coarse -buffers 0 \
     -probes {0 64 0 192} -settle 15 -window 4 -name slope]
 lassign [dict get $probe_run probes] early late
 set slope [expr {($late - $early) / 128.0}]
@@ -195,7 +197,7 @@ figure trim_ps_per_code $slope
 foreach {label target} {0 0 p25 25 m25 -25 p45 45 m45 -45} {
     set code [code_for $target]
     set name [file join $folder skew_$label]
-    set before [ring::run $name -front $front -code $code -settle 15 -window 4 -name pre]
+    set before [ring::run $name -front $front -code $code -coarse $coarse -settle 15 -window 4 -name pre]
     if {![dict get $before locked]} {
         puts stderr "ring: code $code for $target degrees did not lock"
         exit 1
@@ -213,7 +215,7 @@ foreach {label target} {0 0 p25 25 m25 -25 p45 45 m45 -45} {
     # Trims from the measured deviations, then one correction from the trimmed run.
     set trims [lmap offset $offsets {expr {max(0, min(255, 128 - round($offset / $slope)))}}]
     for {set pass 0} {$pass < 2} {incr pass} {
-        set after [ring::run $name -front $front -code $code -trims $trims -settle 15 -window 4 -name post]
+        set after [ring::run $name -front $front -code $code -coarse $coarse -trims $trims -settle 15 -window 4 -name post]
         set left [ring::deviations [dict get $after edges]]
         if {[ring::worst $left] <= 5.0} {
             break

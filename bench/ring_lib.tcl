@@ -59,11 +59,11 @@ proc ring::bits {code count} {
 
 # DECK
 
-# Options: -sel -code -trims -inject -front (real or bench) -buffers (1 or 0)
+# Options: -sel -code -coarse -trims -inject -front (real or bench) -buffers (1 or 0)
 # -settle and -window (periods of 2 ns), -probes (pairs of phase and trim code, each an
 # extra clk_buf on that phase) and -name.
 proc ring::options {arguments} {
-    set options [dict create -sel 0 -code 64 -trims {128 128 128 128} -inject 1 \
+    set options [dict create -sel 0 -code 64 -coarse 1 -trims {128 128 128 128} -inject 1 \
         -front real -buffers 1 -settle 30 -window 10 -probes {} -name ring]
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
@@ -120,7 +120,7 @@ proc ring::deck_text {options} {
     if {[dict get $options -front] eq "real"} {
         lappend lines "Xamp pad clock vdd 0 clk_amp"
         lappend lines "Vsel0 sel0 0 [expr {$sel0 ? "{vdd}" : 0}]" "Vsel1 sel1 0 [expr {$sel1 ? "{vdd}" : 0}]"
-        lappend lines "Xinject clock sel0 sel1 p0 p1 p2 p3 vdd 0 pulse_inj"
+        lappend lines "Xinject clock sel0 sel1 vdd p0 p1 p2 p3 vdd 0 pulse_inj"
     } else {
         # Bench pulses, 110 ps wide at half swing, 120 ps after each pad edge.
         for {set k 0} {$k < 4} {incr k} {
@@ -142,6 +142,10 @@ proc ring::deck_text {options} {
     foreach bit [ring::bits [dict get $options -code] 7] index {0 1 2 3 4 5 6} {
         lappend lines "Vcode$index d$index 0 [expr {$bit ? "{vdd}" : 0}]"
         lappend code_nodes d$index
+    }
+    foreach bit [ring::bits [dict get $options -coarse] 2] index {0 1} {
+        lappend lines "Vcoarse$index c$index 0 [expr {$bit ? "{vdd}" : 0}]"
+        lappend code_nodes c$index
     }
     lappend lines "Xdac [join $code_nodes] tune vring 0 ilo_dac" ""
 

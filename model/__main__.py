@@ -18,14 +18,25 @@ def command_tables(options):
 
 
 def command_pick(options):
-    codes = budgets.pick(tables.read(options.tables))
+    contract = tables.read(options.tables)
+    codes = budgets.pick(contract)
+    codes = {"phase_sel": codes.pop("phase_sel"), "detune": codes.pop("detune"),
+             "coarse": int(contract["params"]["coarse"]), **codes}
     for name, value in codes.items():
         print(f"{name} {value}")
+
+
+def command_coarse(options):
+    coarse, _ = tables.coarse_pick(tables.read_coarse(options.table))
+    print(f"coarse {coarse}")
 
 
 def command_budget(options):
     model = tables.build(options.inputs)
     codes = budgets.read_codes(options.codes)
+    if codes["coarse"] != model["params"]["coarse"]:
+        raise InputError(f"{options.codes}: coarse {codes['coarse']}, but the phase sweep ran at "
+                         f"coarse {model['params']['coarse']}")
     for name, value in budgets.budget(options.inputs, codes, model):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -64,13 +75,16 @@ def command_lane_eye(options):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     sub = parser.add_subparsers(dest="command", required=True)
-    p = sub.add_parser("tables", help="write the five tables of the logic bench")
+    p = sub.add_parser("tables", help="write the six tables of the logic bench")
     p.add_argument("inputs")
     p.add_argument("outdir")
     p.set_defaults(run=command_tables)
     p = sub.add_parser("pick", help="codes from the tables alone")
     p.add_argument("tables")
     p.set_defaults(run=command_pick)
+    p = sub.add_parser("coarse", help="coarse code of the phase sweep from the free-running table")
+    p.add_argument("table")
+    p.set_defaults(run=command_coarse)
     p = sub.add_parser("budget", help="horizontal opening, tracking and drift at the given codes")
     p.add_argument("inputs")
     p.add_argument("codes")

@@ -23,14 +23,14 @@ def read_codes(path):
     if codes.get("status", "DONE") != "DONE":
         raise InputError(f"{path}: training ended in {codes['status']} ({codes.get('flags', 'no flags')})")
     result = {}
-    for name in ["phase_sel", "detune"] + [f"trim{k}" for k in range(4)] + [f"clk_trim{k}" for k in range(4)]:
+    for name in ["phase_sel", "detune", "coarse"] + [f"trim{k}" for k in range(4)] + [f"clk_trim{k}" for k in range(4)]:
         if name not in codes:
             raise InputError(f"{path}: no {name}")
         try:
             result[name] = int(codes[name])
         except ValueError:
             raise InputError(f"{path}: {name} is not an integer") from None
-    limits = {"phase_sel": 3, "detune": 127, **{f"trim{k}": 63 for k in range(4)},
+    limits = {"phase_sel": 3, "detune": 127, "coarse": 3, **{f"trim{k}": 63 for k in range(4)},
               **{f"clk_trim{k}": 255 for k in range(4)}}
     for name, high in limits.items():
         if not 0 <= result[name] <= high:

@@ -10,6 +10,39 @@ UI_PS = 500
 NOISE_UV = 600          # assumed, see doc/model.rst
 RESOLVE_NS = 0.7        # the specification's resolution time of a decision
 BER = 1e-12
+TARGET_MHZ = 500.0
+COARSE_KEYS = [(c, f) for c in range(4) for f in (32, 96)]
+
+
+def coarse_pick(free):
+    """Coarse code and its zero-detune fine code from the free-running MHz at
+    fine codes 32 and 96 (a dict of coarse code and (f32, f96)). The code whose
+    zero detune lies in 0 to 127 nearest 64 wins, the lower code on a tie."""
+    best = None
+    for coarse in range(4):
+        if coarse not in free:
+            raise InputError(f"no free-running frequencies for coarse code {coarse}")
+        f32, f96 = free[coarse]
+        if f96 <= f32:
+            continue
+        zero = 32 + 64 * (TARGET_MHZ - f32) / (f96 - f32)
+        if 0 <= zero <= 127 and (best is None or abs(zero - 64) < abs(best[1] - 64)):
+            best = (coarse, zero)
+    if best is None:
+        raise InputError("coarse_range: no coarse code puts zero detune between fine codes 0 and 127")
+    return best
+
+
+def read_coarse(path):
+    """coarse fine mhz lines, coarse 0 to 3 each at fine codes 32 then 96, as a
+    dict of coarse code and (f32, f96)."""
+    rows = read_rows(path, (int, int, float))
+    if [tuple(row[:2]) for row in rows] != COARSE_KEYS:
+        raise InputError(f"{path}: lines are not coarse 0 to 3 at fine codes 32 and 96 in order")
+    for row in rows:
+        if row[2] <= 0:
+            raise InputError(f"{path}: {row[2]} MHz is not a frequency")
+    return {c: (rows[2 * c][2], rows[2 * c + 1][2]) for c in range(4)}
 
 
 def build(inputs):
@@ -20,6 +53,11 @@ def build(inputs):
     vtt = get_number(corner, "vtt", "corner.manifest")
     if "corner" not in corner:
         raise InputError("corner.manifest: no corner")
+    free = read_coarse(inputs / "free_counts.txt")
+    coarse, _ = coarse_pick(free)
+    if corner.get("coarse") != str(coarse):
+        raise InputError(f"corner.manifest: the ring decks ran at coarse code {corner.get('coarse', 'none')}, "
+                         f"the free-running table picks {coarse}")
 
     windows, step, resolve, cut = blocks.slicer_timing(inputs)
     offsets_ps, weights, stack_area = blocks.sampling_function(windows, step)
@@ -48,9 +86,10 @@ def build(inputs):
         "regeneration_ps": round(tau_ns * 1000, 1) if tau_ns == tau_ns else "unmeasured",
         "regeneration_uv": round(regeneration_mv * 1000, 3),
         "clk_buf_mid_ps": round(buffer_delay, 1),
+        "coarse": coarse,
     }
     return {"eye": (t, inner), "eye_raw": (t, raw), "offsets": offsets, "trims": trims, "phases": phases,
-            "params": params, "points": points}
+            "params": params, "points": points, "free": free}
 
 
 def write(model, folder):
@@ -77,10 +116,13 @@ def write(model, folder):
     with open(folder / "params.txt", "w") as out:
         for name, value in model["params"].items():
             out.write(f"{name} {value}\n")
+    with open(folder / "coarse.txt", "w") as out:
+        for coarse, fine in COARSE_KEYS:
+            out.write(f"{coarse} {fine} {model['free'][coarse][fine == 96]:.2f}\n")
 
 
 def read(folder):
-    """The five contract files of one corner, checked for shape."""
+    """The six contract files of one corner, checked for shape."""
     folder = Path(folder)
     offset = read_rows(folder / "offset.txt", (int, int, int))
     phase = read_rows(folder / "phase.txt", (int, int, int, float, float, float, float, float))
@@ -94,13 +136,17 @@ def read(folder):
     for name, (rows, keys) in expected.items():
         if [tuple(row[:len(keys[0])]) for row in rows] != keys:
             raise InputError(f"{folder / name}: lines are not in the contract's order")
-    for name in ("noise_uv", "sensitivity_uv", "relock_ns", "corner"):
+    for name in ("noise_uv", "sensitivity_uv", "relock_ns", "corner", "coarse"):
         if name not in params:
             raise InputError(f"{folder / 'params.txt'}: no {name}")
+    free = read_coarse(folder / "coarse.txt")
+    if params["coarse"] != str(coarse_pick(free)[0]):
+        raise InputError(f"{folder / 'params.txt'}: coarse {params['coarse']} is not the pick of coarse.txt")
     return {
         "offset": np.array([row[2] for row in offset], dtype=float).reshape(4, 64) * 1e-6,
         "phase": phase,
         "trim": np.array([row[1] for row in trim]),
         "eye": np.array([row[1] for row in eye]),
         "params": params,
+        "coarse": free,
     }

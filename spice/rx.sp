@@ -1,7 +1,7 @@
 * Becil receiver slice: data and forwarded-clock pads, ring, four slicers, demux
 
-.subckt rx pad_d pad_c vtt vttc vref cal sel0 sel1
-+ dt0 dt1 dt2 dt3 dt4 dt5 dt6
+.subckt rx pad_d pad_c vtt vttc vref cal sel0 sel1 inj_en
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1
 + s0t0 s0t1 s0t2 s0t3 s0t4 s0t5
 + s1t0 s1t1 s1t2 s1t3 s1t4 s1t5
 + s2t0 s2t1 s2t2 s2t3 s2t4 s2t5
@@ -46,9 +46,9 @@ Xw_d3 d3 VSS cparasitic C=3f
 * FORWARDED CLOCK
 Xw_cin pad_c VSS cparasitic C=5f
 Xamp pad_c clk VDD VSS clk_amp
-Xpulse clk sel0 sel1 p0 p1 p2 p3 VDD VSS pulse_inj
+Xpulse clk sel0 sel1 inj_en p0 p1 p2 p3 VDD VSS pulse_inj
 Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS ilo
-Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 tune VDD VSS ilo_dac
+Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune VDD VSS ilo_dac
 
 * CLOCK BUFFERS, ABOUT 60 UM TO EACH SLICER
 Xbuf0 ph0 c0t0 c0t1 c0t2 c0t3 c0t4 c0t5 c0t6 c0t7 ck0 VDD VSS clk_buf

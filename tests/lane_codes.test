@@ -107,7 +107,7 @@ test clock-receiver-loads {slicer 0's clock carries its wire, slicer and latch, 
     set path [makeFile {} receiver.sp]
 } -body {
     set fh [open $path w]
-    blocks::clock_receiver $fh
+    blocks::clock_receiver $fh 1
     close $fh
     set fh [open $path]
     set text [read $fh]
@@ -118,6 +118,50 @@ test clock-receiver-loads {slicer 0's clock carries its wire, slicer and latch, 
 } -cleanup {
     removeFile receiver.sp
 } -result {1 1 1 0 {{Xfirst_n180 first180 ph180} {Xfirst_n270 first270 ph270} {Xfirst_n90 first90 ph90} {Xfirst_p180 first180 ph180} {Xfirst_p270 first270 ph270} {Xfirst_p90 first90 ph90}}}
+
+test clock-receiver-codes {coarse code 2 ties ct1 high and ct0 low; injection on by default, off on request} -setup {
+    set path [makeFile {} receiver.sp]
+} -body {
+    set result {}
+    foreach inject {1 0} {
+        set fh [open $path w]
+        blocks::clock_receiver $fh 2 $inject 1.1
+        close $fh
+        set fh [open $path]
+        set text [read $fh]
+        close $fh
+        lappend result [regexp -all -inline -line {^V(?:ct\d|inj_en) .*$} $text]
+    }
+    lappend result [regexp -all -line {^Xpulse clk sel0 sel1 inj_en p0 p1 p2 p3 } $text] \
+        [regexp -all -line {^Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune } $text]
+} -cleanup {
+    removeFile receiver.sp
+} -result {{{Vct0 ct0 0 0} {Vct1 ct1 0 1.1} {Vinj_en inj_en 0 1.1}} {{Vct0 ct0 0 0} {Vct1 ct1 0 1.1} {Vinj_en inj_en 0 0}} 1 1}
+
+test clock-receiver-bad-coarse {a coarse code outside 0 to 3 fails} -setup {
+    set path [makeFile {} receiver.sp]
+} -body {
+    set fh [open $path w]
+    catch {blocks::clock_receiver $fh 4} message
+    close $fh
+    set message
+} -cleanup {
+    removeFile receiver.sp
+} -match glob -result {*does not fit in 2 bits*}
+
+test free-mhz-edges {ten periods of 2 ns read 500 MHz, 2.5 ns 400 MHz} -body {
+    set edges {}
+    set slow {}
+    for {set n 0} {$n <= 10} {incr n} {
+        lappend edges [expr {20e-9 + $n * 2e-9}]
+        lappend slow [expr {20e-9 + $n * 2.5e-9}]
+    }
+    list [format %.2f [blocks::free_mhz $edges]] [format %.2f [blocks::free_mhz $slow]]
+} -result {500.00 400.00}
+
+test free-mhz-stopped {two edges are no running ring} -body {
+    blocks::free_mhz {20e-9 22e-9}
+} -returnCodes error -match glob -result {*does not run*}
 
 test write-bits {streams become strings of digits and times picoseconds} -setup {
     set path [makeFile {} bits.txt]
@@ -177,7 +221,7 @@ test free-mhz-known {ten periods over 20 ns read 500 MHz} -setup {
     set dir [makeDirectory free]
     fake_run "free_result 1.0e-8 3.0e-8"
 } -body {
-    set result [lane_codes::free_mhz $dir header.spice cells.spice 1.2 44]
+    set result [lane_codes::free_mhz $dir header.spice cells.spice 1.2 44 1]
     list [format %.1f [dict get $result mhz]] [dict get $result cpu]
 } -cleanup {
     real_run
@@ -188,7 +232,7 @@ test free-mhz-dead {a ring with no edges fails} -setup {
     set dir [makeDirectory free]
     fake_run "no measure"
 } -body {
-    lane_codes::free_mhz $dir header.spice cells.spice 1.2 44
+    lane_codes::free_mhz $dir header.spice cells.spice 1.2 44 1
 } -cleanup {
     real_run
     removeDirectory free

@@ -111,7 +111,68 @@ def synthetic_model():
             "offsets": np.tile(np.linspace(-0.05, 0.05, 64), (4, 1)),
             "trims": np.arange(256) * 3.0 - 384.0,
             "phases": phases,
-            "params": {"noise_uv": 600, "sensitivity_uv": 1200, "relock_ns": 6.0, "corner": "made_up"}}
+            "params": {"noise_uv": 600, "sensitivity_uv": 1200, "relock_ns": 6.0, "corner": "made_up", "coarse": 1},
+            "free": TYP_FREE}
+
+
+# free-running MHz at fine codes 32 and 96, bench ring_coarse at typ
+TYP_FREE = {0: (339.98, 459.99), 1: (419.4, 558.02), 2: (538.91, 692.82), 3: (570.0, 720.0)}
+
+
+def test_coarse_pick_of_the_typical_ring():
+    coarse, zero = tables.coarse_pick(TYP_FREE)
+    assert coarse == 1
+    assert zero == pytest.approx(32 + 64 * 80.6 / 138.62, abs=0.01)
+
+
+def test_coarse_pick_takes_the_nearest_and_the_lower_on_a_tie():
+    # zero detune at 60 and 68 (a tie), 100 and out of range
+    tie = {0: (500 - 28 * 2.0, 500 + 36 * 2.0), 1: (500 - 36 * 2.0, 500 + 28 * 2.0),
+           2: (500 - 68 * 2.0, 500 - 4 * 2.0), 3: (600.0, 700.0)}
+    assert tables.coarse_pick(tie)[0] == 0
+    swapped = {0: tie[1], 1: tie[0], 2: tie[2], 3: tie[3]}
+    assert tables.coarse_pick(swapped)[0] == 0
+    later = {0: tie[2], 1: tie[3], 2: tie[1], 3: tie[0]}
+    assert tables.coarse_pick(later)[0] == 2
+    # 70 beats 50 in either order
+    near = {0: (500 - 18 * 2.0, 500 + 46 * 2.0), 1: (500 - 38 * 2.0, 500 + 26 * 2.0), 2: (600.0, 700.0), 3: (600.0, 700.0)}
+    assert tables.coarse_pick(near)[0] == 1
+    assert tables.coarse_pick({0: near[1], 1: near[0], 2: near[2], 3: near[3]})[0] == 0
+
+
+def test_coarse_pick_ends_of_the_range_and_none():
+    # zero detune exactly at 127 counts, a falling pair never does
+    edge = {0: (500 - 95 * 1.0, 500 - 31 * 1.0), 1: (700.0, 600.0), 2: (600.0, 700.0), 3: (600.0, 700.0)}
+    assert tables.coarse_pick(edge) == (0, pytest.approx(127.0))
+    with pytest.raises(InputError, match="coarse_range"):
+        tables.coarse_pick({0: (300.0, 400.0), 1: (700.0, 600.0), 2: (540.0, 560.0), 3: (650.0, 900.0)})
+    with pytest.raises(InputError):
+        tables.coarse_pick({0: TYP_FREE[0], 1: TYP_FREE[1], 2: TYP_FREE[2]})
+
+
+def test_coarse_table_shape_and_order(tmp_path):
+    path = tmp_path / "coarse.txt"
+    lines = [f"{c} {f} {TYP_FREE[c][f == 96]:.2f}" for c in range(4) for f in (32, 96)]
+    path.write_text("\n".join(lines) + "\n")
+    assert tables.read_coarse(path)[1] == (419.4, 558.02)
+    for garbled in (lines[1:] + lines[:1], lines[:-1], [line.replace("558.02", "fast") for line in lines],
+                    [line.replace(" 96 ", " 95 ") for line in lines], [lines[0] + " 1"] + lines[1:]):
+        path.write_text("\n".join(garbled) + "\n")
+        with pytest.raises(InputError):
+            tables.read_coarse(path)
+    path.write_text("")
+    with pytest.raises(InputError):
+        tables.read_coarse(path)
+
+
+def test_command_line_coarse(tmp_path, capsys):
+    path = tmp_path / "free_counts.txt"
+    path.write_text("".join(f"{c} {f} {TYP_FREE[c][f == 96]:.2f}\n" for c in range(4) for f in (32, 96)))
+    assert main(["coarse", str(path)]) == 0
+    assert capsys.readouterr().out == "coarse 1\n"
+    path.write_text("".join(f"{c} {f} {300 + f:.2f}\n" for c in range(4) for f in (32, 96)))
+    assert main(["coarse", str(path)]) == 1
+    assert "coarse_range" in capsys.readouterr().err
 
 
 def test_contract_round_trip_and_pick(tmp_path):
@@ -120,7 +181,9 @@ def test_contract_round_trip_and_pick(tmp_path):
     assert len(lines) == 512 and lines[0].startswith("0 0 1 400.00 0 0 0 0")
     assert (tmp_path / "trim.txt").read_text().splitlines()[128] == "128 0.00"
     assert len((tmp_path / "eye.txt").read_text().splitlines()) == 500
+    assert (tmp_path / "coarse.txt").read_text().splitlines()[3] == "1 96 558.02"
     contract = tables.read(tmp_path)
+    assert contract["params"]["coarse"] == "1"
     codes = budgets.pick(contract)
     assert codes["status"] == "DONE"
     sel, detune = codes["phase_sel"], codes["detune"]
@@ -140,11 +203,20 @@ def test_contract_read_rejects_bad_files(tmp_path):
     (tmp_path / "params.txt").write_text("noise_uv 600\n")
     with pytest.raises(InputError):
         tables.read(tmp_path)
+    model = synthetic_model()
+    model["params"]["coarse"] = 2
+    tables.write(model, tmp_path)
+    with pytest.raises(InputError, match="not the pick"):
+        tables.read(tmp_path)
+    tables.write(synthetic_model(), tmp_path)
+    (tmp_path / "coarse.txt").unlink()
+    with pytest.raises(InputError):
+        tables.read(tmp_path)
 
 
 def test_codes_file(tmp_path):
     path = tmp_path / "codes.txt"
-    good = "phase_sel 1\ndetune 40\n" + "".join(f"trim{k} 30\nclk_trim{k} 128\n" for k in range(4))
+    good = "phase_sel 1\ndetune 40\ncoarse 2\n" + "".join(f"trim{k} 30\nclk_trim{k} 128\n" for k in range(4))
     path.write_text(good + "status DONE\nflags none\n")
     assert budgets.read_codes(path)["detune"] == 40
     path.write_text(good + "status FAIL\nflags no_eye\n")
@@ -154,6 +226,13 @@ def test_codes_file(tmp_path):
     with pytest.raises(InputError):
         budgets.read_codes(path)
     path.write_text(good.replace("trim2 30\n", ""))
+    with pytest.raises(InputError):
+        budgets.read_codes(path)
+    for bad in ("coarse 4", "coarse x"):
+        path.write_text(good.replace("coarse 2", bad))
+        with pytest.raises(InputError):
+            budgets.read_codes(path)
+    path.write_text(good.replace("coarse 2\n", ""))
     with pytest.raises(InputError):
         budgets.read_codes(path)
 
