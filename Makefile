@@ -60,6 +60,16 @@ model-cpu-%: netlist
 	{ echo; echo 'All figures as the bench printed them:'; \
 	  grep -E '^[a-z_0-9]+ = ' build/signoff/becil.sim.model/spec/model/$*/command.log; } >> runs/model_cpu_$*.txt
 
+# BENCH LANE at one corner, recorded with every figure (lane-record-typ, -slow, -fast);
+# each corner has its own run folder, so corners can run side by side
+lane-record-%: netlist
+	@command="signoff sim signoff/becil.toml lane --corner $* -j 1 --out build/lane_$*"; \
+	echo "\$$ $$command" > runs/lane_$*.txt; \
+	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/lane_$*.txt 2>&1; status=$$?; \
+	{ echo; echo 'All figures as the bench printed them:'; \
+	  grep -E '^[a-z_0-9]+ = ' build/lane_$*/spec/lane/$*/command.log; } >> runs/lane_$*.txt; \
+	cat runs/lane_$*.txt; exit $$status
+
 # MODEL TABLES for the logic bench, one corner (model-tables-typ, -slow, -fast)
 model-tables: model-tables-typ model-tables-slow model-tables-fast
 
