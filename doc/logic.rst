@@ -4,8 +4,9 @@ Training logic
 The logic is SystemVerilog in ``rtl/``. ``becil_top`` holds 16 lanes, one
 shared sequencer, one PRBS7 generator for the transmitters and a register
 port. The sequencer trains the enabled lanes
-one after another: offset calibration of the four slicers, a sweep of the 512
-phase settings, then the clock trim of each slicer. Every wait has a fixed
+one after another: offset calibration of the four slicers, a count of the
+free-running ring that picks the coarse range, a sweep of the 512 phase
+settings at that range, then the clock trim of each slicer. Every wait has a fixed
 length or a time-out, and a watchdog ends a lane that runs too long, so a
 lane always ends in ``DONE`` or ``FAIL``.
 
@@ -35,6 +36,11 @@ registers.
   is released on ``rx_clk250``, so a stopped ring holds it in reset.
 - ``becil_rx_gear`` pairs two bytes into a 16-bit word on ``word_clk``, bit 0
   earliest.
+- The FIFO's write pointer, after its synchroniser on ``bit_clk``, doubles as
+  a count of ``rx_clk250`` edges modulo 16 (``ring_count``). The sequencer
+  reads it on ``word_clk`` for the coarse count, so no counter of its own
+  runs on the ring clock. It moves by at most four between two ``word_clk``
+  edges, even with the ring at 940 MHz.
 - ``becil_prbs_chk`` seeds itself from the data: every bit is checked
   against the bits six and seven before it. The lane counts words with an
   error, and counts clean words up to 64, which is the ``idle`` condition
@@ -48,7 +54,7 @@ on the same clock, so every lane sent the same pattern before as well.
 Registers that load rarely take their clock through a latch-based gate
 (``becil_clock_gate``) in place of a load enable on every bit, because the kit
 has no enable flip-flop. The gated groups are each FIFO entry with its lap bit,
-the ``phase_sel`` and ``detune`` pair and each slicer's trim and clock trim of
+the ``phase_sel``, ``detune``, ``coarse`` and ``inj_en`` group and each slicer's trim and clock trim of
 a lane, and the sequencer's map of good settings. Counters keep their enables,
 since a gate costs more than it saves on them.
 
@@ -67,7 +73,7 @@ over a window of ``word_clk`` cycles. The settling time is the relock wait
 after a phase change and 8 cycles after a trim change. The 8 cycles cover the
 FIFO, the gear and the two words of checker history.
 
-Training runs in three steps.
+Training runs in four steps.
 
 1. Calibration sets ``cal_en`` and measures each slicer first at trim 0 and
    63. Unless the decisions are mostly ones at code 0 and mostly zeros at
@@ -75,7 +81,17 @@ Training runs in three steps.
    six-step binary search finds the highest code with more ones than zeros.
    A window with fewer words than ``cal_window`` (a stopped ring) ends the
    lane with ``timeout``.
-2. The phase sweep sets every ``phase_sel`` and ``detune`` in turn, with all
+2. The coarse count clears ``inj_en``, so the ring runs free, and counts
+   ``rx_clk250`` over 512 cycles at fine codes 32 and 96 of each coarse code,
+   after a wait of ``relock`` cycles. A ring at 500 MHz gives 1024 edges, and
+   one edge is 0.49 MHz of the ring. From the two counts the sequencer finds
+   the fine code z of 500 MHz by linear interpolation and keeps the coarse
+   code whose z lies nearest 64 within 0 to 127, the lower code on a tie.
+   Without such a code the lane ends in ``FAIL`` with ``coarse_range``, and a
+   window with no edge (a stopped ring) ends it with ``timeout``. The lane then
+   gets the chosen code with ``inj_en`` set, before the sweep. The step takes
+   about 4,300 cycles (35 us).
+3. The phase sweep sets every ``phase_sel`` and ``detune`` in turn, with all
    clock trims at 128. It waits ``relock`` cycles, flushes the FIFO and
    counts over ``window`` cycles. A setting is locking if a full window of
    words arrived with no slip, and good if it is locking and had no error.
@@ -88,7 +104,7 @@ Training runs in three steps.
    middle of the locking codes of its own ``phase_sel`` wins (code 64 is not
    zero detune). The lane gets the centre code of that run, relocks and
    flushes. With no good setting it ends in ``FAIL`` with ``no_eye``.
-3. Each slicer's clock trim is stepped out from 128 four codes at a time
+4. Each slicer's clock trim is stepped out from 128 four codes at a time
    until a window shows a slicer error, a stream error, a slip or a short
    window, then back in one code at a time to the first good code. The
    stream error marks the edge where the slicer starts to sample its
@@ -97,6 +113,13 @@ Training runs in three steps.
    If either side reaches code 0 or 255 without an error, the slicer keeps
    128 and the lane is flagged ``no_edges``.
 
+The pick uses integers only. With S twice 1024 less both counts and d the
+count at fine 96 less the count at fine 32, z - 64 is 32 S / d. The sequencer
+divides 128 |S| by d one bit a cycle, which gives four times the distance of
+z from 64, and the first bit already rejects |S| > 2d. A code is a candidate
+when d > 0 and z lies within 0 to 127 exactly, and a later code must be
+strictly nearer to replace an earlier one.
+
 Runs are counted along ``detune`` within one ``phase_sel``, never across
 ``phase_sel`` values, because neighbouring codes of two injection points are
 not neighbours in phase.
@@ -104,10 +127,11 @@ not neighbours in phase.
 Requests
 --------
 
-A retrain request reruns the phase sweep and the clock trims of one lane,
-keeping its offset trims. A recentre request sweeps only the current
-``phase_sel`` over the trained detune plus or minus ``recentre_span`` codes,
-with the trained clock trims, and takes the centre of the longest good run.
+A retrain request reruns the coarse count, the phase sweep and the clock
+trims of one lane, keeping its offset trims. A recentre request keeps the
+coarse code and sweeps only the current ``phase_sel`` over the trained detune
+plus or minus ``recentre_span`` codes, with the trained clock trims, and takes
+the centre of the longest good run.
 If it finds none it restores the trained codes and sets ``no_eye`` but leaves
 the status at ``DONE``.
 
@@ -121,8 +145,9 @@ Times
 -----
 
 At the defaults (``window`` 32, ``cal_window`` 64) one setting of the sweep
-takes about ``relock`` + 44 cycles, so a whole training at ``relock`` 17 is
-about 37,600 ``word_clk`` cycles (0.30 ms) for one lane, and a recentre over
+takes about ``relock`` + 44 cycles, so a whole training at ``relock`` 4 is
+about 38,200 ``word_clk`` cycles (0.31 ms) for one lane, of which the coarse
+count takes about 4,300, and a recentre over
 65 codes about 3,900 cycles (31 us). A lane with a slicer beyond its trim
 range ends within 32 measurements of at most 101 cycles, 3,300 cycles
 (26 us), after the start. The watchdog default of 512 x 256 cycles (1.05 ms)
@@ -147,6 +172,8 @@ Port                        Width        Dir    Function
 ``cal_en``                  16           out    slicer inputs to ``vref``
 ``phase_sel``               16 x 2       out    injection point
 ``detune``                  16 x 7       out    ring detune DAC, a higher code runs faster
+``coarse``                  16 x 2       out    coarse range of the detune DAC, unit current 2:3:5:6
+``inj_en``                  16           out    injection pulses on, low only during the coarse count
 ``tx_d``                    16 x 8       out    PRBS7 for the transmitter, bit 0 first
 ``rx_word``                 16 x 16      out    received word on ``word_clk``, bit 0 first
 ``rx_word_valid``           16           out    ``rx_word`` holds data read from the FIFO
@@ -162,16 +189,16 @@ Registers
 Global registers have ``reg_addr[8]`` low. A lane's registers are at
 ``256 + 8 x lane + index``. A write to a lane's code registers overrides its
 codes and is ignored while the sequencer is busy. Status values are 0
-``IDLE``, 1 ``BUSY``, 2 ``DONE`` and 3 ``FAIL``. The five flag bits are, from
-bit 0, ``offset_range``, ``no_eye``, ``no_edges``, ``timeout`` and
-``not_idle``.
+``IDLE``, 1 ``BUSY``, 2 ``DONE`` and 3 ``FAIL``. The six flag bits are, from
+bit 0, ``offset_range``, ``no_eye``, ``no_edges``, ``timeout``, ``not_idle``
+and ``coarse_range``. A write to ``PHASE`` sets ``inj_en`` as well.
 
 ===========  ==================  ====  ======================================================
 Address      Name                Type  Fields (default)
 ===========  ==================  ====  ======================================================
 0x000        ``CONTROL``         R/W   write bit 0: start training of the enabled lanes;
                                        read [0] busy, [4:1] lane, [7:5] step (1 calibration,
-                                       2 sweep, 3 clock trim)
+                                       2 sweep, 3 clock trim, 4 coarse count)
 0x001        ``LANE_ENABLE``     R/W   [15:0] lanes to train (0x0001)
 0x002        ``REQUEST``         R/W   a write requests [3:0] lane, [4] recentre, else retrain
 0x003        ``WINDOW``          R/W   [7:0] word_clk cycles a setting (32)
@@ -183,8 +210,9 @@ Address      Name                Type  Fields (default)
                                        a write clears the counts
 0x010-0x01F  ``BIT_ERRORS``      R     [5:0] slicer-check errors of bit position n,
                                        saturating at 63, observed lane
-lane + 0     ``STATUS``          R     [1:0] status, [6:2] flags, [7] idle, [8] FIFO slip
-lane + 1     ``PHASE``           R/W   [1:0] ``phase_sel``, [8:2] ``detune`` (64), [9] ``cal_en``
+lane + 0     ``STATUS``          R     [1:0] status, [7:2] flags, [8] idle, [9] FIFO slip
+lane + 1     ``PHASE``           R/W   [1:0] ``phase_sel``, [8:2] ``detune`` (64), [9] ``cal_en``,
+                                       [11:10] ``coarse`` (1)
 lane + 2     ``TRIM01``          R/W   [5:0] ``trim0``, [13:8] ``trim1`` (32)
 lane + 3     ``TRIM23``          R/W   [5:0] ``trim2``, [13:8] ``trim3`` (32)
 lane + 4     ``CLK_TRIM01``      R/W   [7:0] ``clk_trim0``, [15:8] ``clk_trim1`` (128)
@@ -208,8 +236,13 @@ case, then ``failures`` (cases missed), ``x_outputs`` and ``cpu_s``. It stops
 with a non-zero exit when Icarus is missing, a table file is missing or
 garbled, or a simulation gives no result.
 
-The lane model (``tb/becil_lane_model.sv``) reads one corner's five tables
-and answers the codes that the RTL drives. Slicer k samples at its table edge
+The lane model (``tb/becil_lane_model.sv``) reads one corner's six tables
+and answers the codes that the RTL drives. With ``inj_en`` low it runs
+``rx_clk250`` at half the free-running frequency of ``coarse.txt``, on the
+line through fine codes 32 and 96 of the coarse code driven, with random
+decisions. The phase table holds for the coarse code in ``params.txt``
+(``coarse``). Loading fails when ``coarse.txt`` picks another code, and a
+sweep setting at another coarse code counts against the case. Slicer k samples at its table edge
 plus the clock trim delay (plus a bench clock-to-data shift), within the
 same ring period as slicer 0. A decision is right when half the eye opening
 at that instant exceeds the threshold at its trim code plus the sensitivity,
@@ -225,7 +258,8 @@ expected result counts such a code as locking, as the RTL does, when its rate
 error over one measurement (76 bytes) stays below 3.5 FIFO entries.
 
 For every trained lane the bench computes the best setting from the tables by
-the sequencer's own rules and requires the same ``phase_sel``, a detune within
+the sequencer's own rules and requires the coarse code that ``coarse.txt``
+picks, no sweep setting at another coarse code, the same ``phase_sel``, a detune within
 one code, offset residuals within 1.2 trim LSB, clock trims within two codes
 of each eye centre, and then 1,000 words of traffic with no error word and no
 slip. An eye centre is midway between the two edges that the sequencer looks
@@ -239,7 +273,11 @@ without ``-Pbecil_tb.LANES=2``, then ``vvp`` with ``+two_lanes +shift=0
 
 The corner cases train on the model's tables of the clean-clone signoff run
 (the run of ``runs/lane_*.txt``, committed under ``tests/cases/model_typ``,
-``model_slow`` and ``model_fast``). The cases of shapes that the corner
+``model_slow`` and ``model_fast``). Their ``coarse.txt`` and ``coarse`` are
+provisional. They hold the free-running ring and DAC of bench ring_coarse at
+fine codes 32 and 96 (``runs/ring_span_coarse.txt``, schematic, without
+pulse_inj), which pick 1, 2 and 1, while their phase tables still come from
+the single-range DAC. The cases of shapes that the corner
 tables lack are the typ tables with one change, made by
 ``tests/cases/logic/make_tables.tcl`` (``make logic-tables``). The drift of
 the requests is 15 C at the ring's MHz/C over the DAC's MHz a code from the
@@ -274,6 +312,11 @@ watchdog             a watchdog limit of 16 x 256 cycles, shorter than a
                      training: ``FAIL timeout`` within 4,200 cycles
 fifo_slip            five ``rx_clk250`` edges swallowed inside the window of the
                      setting that would have won
+coarse_low,          free-running rows of ff, 1.14 V, 105 C and ss, 1.14 V,
+coarse_high          -40 C, which pick coarse codes 0 and 3: trained as typ,
+                     at the picked code
+coarse_none          every free-running frequency scaled by 0.6, so no code
+                     holds 500 MHz: ``FAIL coarse_range`` within 6,600 cycles
 fifo_phase_walk      ``rx_clk250`` stepped against ``bit_clk`` over 4 ns in 16
                      steps of 10,000 words, on one lane: no word lost
 reset (x_outputs)    ``becil_top`` with 16 lanes, every ``rx_clk250`` still and

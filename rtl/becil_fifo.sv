@@ -10,7 +10,8 @@ module becil_fifo #(
     output logic [7:0] rd_data,
     output logic       rd_valid,
     output logic       rd_clear,          // read side held in reset
-    output logic       slip               // underflow or overflow, sticky until the next flush
+    output logic       slip,              // underflow or overflow, sticky until the next flush
+    output logic [3:0] wr_seen            // write count as synchronised to rd_clk
 );
 
     // RESET, read side first
@@ -66,7 +67,7 @@ module becil_fifo #(
         end
 
     // READ SIDE
-    logic [3:0] wr_gray_meta, wr_gray_sync, wr_seen;
+    logic [3:0] wr_gray_meta, wr_gray_sync;
     logic [3:0] rd_count;
     logic [3:0] fill;
     logic       reading;

@@ -12,6 +12,8 @@ module becil_lane (
     output logic        cal_en,
     output logic [1:0]  phase_sel,
     output logic [6:0]  detune,
+    output logic [1:0]  coarse,
+    output logic        inj_en,
 
     // DATA
     output logic [15:0] rx_word,
@@ -23,6 +25,8 @@ module becil_lane (
     input  logic        write_phase,
     input  logic [1:0]  phase_value,
     input  logic [6:0]  detune_value,
+    input  logic [1:0]  coarse_value,
+    input  logic        inj_en_value,
     input  logic        write_cal,
     input  logic        cal_value,
     input  logic [3:0]  write_trim,
@@ -31,9 +35,10 @@ module becil_lane (
     input  logic [15:0] clk_trim_pair,
     input  logic        write_status,
     input  logic [1:0]  status_value,
-    input  logic [4:0]  flags_set,
+    input  logic [5:0]  flags_set,
     input  logic        flags_clear,
     output logic        fifo_slip,
+    output logic [3:0]  ring_count,         // rx_clk250 edges modulo 16, on bit_clk
     output logic        idle,               // 64 clean PRBS7 words in a row
 
     // REGISTER READ
@@ -49,7 +54,7 @@ module becil_lane (
     becil_fifo fifo (
         .wr_clk(rx_clk250), .rd_clk(bit_clk), .rst_n(rst_n), .flush(flush),
         .wr_data(rx_d), .rd_data(fifo_data), .rd_valid(fifo_valid), .rd_clear(fifo_clear),
-        .slip(fifo_slip)
+        .slip(fifo_slip), .wr_seen(ring_count)
     );
 
     becil_rx_gear rx_gear (
@@ -87,7 +92,7 @@ module becil_lane (
     // The codes load through clock gates, one for each field that the
     // write bus sets, because a load enable costs a multiplexer a bit.
     logic [1:0] status;
-    logic [4:0] flags;
+    logic [5:0] flags;
     logic [3:0][5:0] trim;
     logic [3:0][7:0] clk_trim;
     logic phase_clk;
@@ -98,9 +103,13 @@ module becil_lane (
         if (!rst_n) begin
             phase_sel <= 2'd0;
             detune    <= 7'd64;
+            coarse    <= 2'd1;
+            inj_en    <= 1'b1;
         end else begin
             phase_sel <= phase_value;
             detune    <= detune_value;
+            coarse    <= coarse_value;
+            inj_en    <= inj_en_value;
         end
 
     for (genvar k = 0; k < 4; k++) begin : slicer
@@ -130,13 +139,13 @@ module becil_lane (
         end else if (select) begin
             if (write_cal)    cal_en <= cal_value;
             if (write_status) status <= status_value;
-            flags <= (flags_clear ? 5'd0 : flags) | flags_set;
+            flags <= (flags_clear ? 6'd0 : flags) | flags_set;
         end
 
     always @* begin
         case (reg_index)
-            3'd0:    reg_rdata = {7'd0, fifo_slip, idle, flags, status};
-            3'd1:    reg_rdata = {6'd0, cal_en, detune, phase_sel};
+            3'd0:    reg_rdata = {6'd0, fifo_slip, idle, flags, status};
+            3'd1:    reg_rdata = {4'd0, coarse, cal_en, detune, phase_sel};
             3'd2:    reg_rdata = {2'd0, trim1, 2'd0, trim0};
             3'd3:    reg_rdata = {2'd0, trim3, 2'd0, trim2};
             3'd4:    reg_rdata = {clk_trim1, clk_trim0};

@@ -27,6 +27,8 @@ module becil_seq (
     input  logic        idle,
     input  logic [1:0]  current_phase_sel,
     input  logic [6:0]  current_detune,
+    input  logic [1:0]  current_coarse,
+    input  logic [3:0]  ring_count,         // rx_clk250 edges modulo 16
     output logic        checked,
     output logic [15:0] error_slicer,
 
@@ -35,6 +37,8 @@ module becil_seq (
     output logic        write_phase,
     output logic [1:0]  phase_sel,
     output logic [6:0]  detune,
+    output logic [1:0]  coarse,
+    output logic        inj_en,
     output logic        write_cal,
     output logic        cal_en,
     output logic [3:0]  write_trim,
@@ -43,20 +47,26 @@ module becil_seq (
     output logic [7:0]  clk_trim,
     output logic        write_status,
     output logic [1:0]  status,
-    output logic [4:0]  flags_set,
+    output logic [5:0]  flags_set,
     output logic        flags_clear
 );
 
     localparam logic [1:0] BUSY = 2'd1, DONE = 2'd2, FAIL = 2'd3;
-    localparam logic [4:0] OFFSET_RANGE = 5'b00001, NO_EYE = 5'b00010, NO_EDGES = 5'b00100,
-                           TIMEOUT = 5'b01000, NOT_IDLE = 5'b10000;
+    localparam logic [5:0] OFFSET_RANGE = 6'b000001, NO_EYE = 6'b000010, NO_EDGES = 6'b000100,
+                           TIMEOUT = 6'b001000, NOT_IDLE = 6'b010000, COARSE_RANGE = 6'b100000;
     localparam logic [7:0] FILL_TIMEOUT = 8'd24;
     localparam logic [7:0] CAL_SETTLE = 8'd8, TRIM_SETTLE = 8'd8;   // FIFO, gear and checker history
+
+    // The ring count runs over 512 word_clk cycles, so a ring at 500 MHz
+    // gives 1024 edges of rx_clk250 and one edge is 0.49 MHz of the ring.
+    localparam logic [13:0] COUNT_ZERO = 14'd2048;                  // twice the count at 500 MHz
+    localparam logic [6:0]  FINE_LOW = 7'd32, FINE_HIGH = 7'd96;
 
     typedef enum logic [1:0] {TRAIN, RETRAIN, RECENTRE} mode_t;
     typedef enum logic [4:0] {
         IDLE, NEXT_LANE, LANE_START, REQUEST_WAIT, REQUEST_CHECK,
         CAL_SET, CAL_EVAL, CAL_NEXT,
+        COARSE_SET, COARSE_COUNT, COARSE_EVAL, COARSE_NEXT,
         SWEEP_BEGIN, PHASE_BEGIN, SWEEP_SET, SWEEP_EVAL, SCAN, PHASE_END, PICK, SETTLE_EVAL,
         TRIM_START, TRIM_SET, TRIM_EVAL, TRIM_DONE,
         FINISH, FAILED, LANE_END,
@@ -90,7 +100,7 @@ module becil_seq (
     logic [3:0]  pending_lane;
     logic [15:0] lanes_left;
     logic [23:0] watchdog;
-    logic [4:0]  fail_flags;
+    logic [5:0]  fail_flags;
 
     logic [7:0]  timer, measure_window;
     logic        measure_flush;
@@ -103,6 +113,16 @@ module becil_seq (
     logic [1:0]  cal_phase;                 // code 0, code 63, search
     logic [2:0]  search_bit;
     logic [5:0]  cal_code;
+
+    logic [3:0]  ring_previous;
+    logic [3:0]  ring_edges;
+    logic [9:0]  count_timer;
+    logic        count_high, count_seen, count_above, coarse_found;
+    logic [13:0] count_sum;                 // twice the 500 MHz count less both counts, then the remainder
+    logic [12:0] count_span;                // count at fine 96 less count at fine 32
+    logic [3:0]  divide_step;
+    logic [8:0]  quotient;
+    logic [1:0]  best_coarse;
 
     logic [1:0]  sweep_phase;
     logic [6:0]  sweep_code, code_low, code_high, scan_code;
@@ -153,6 +173,34 @@ module becil_seq (
                              (candidate_length == best_length && candidate_distance < best_distance);
     end
 
+    // RING COUNT
+    // ring_count is the FIFO's write pointer after its synchroniser, so it
+    // moves by at most four between word_clk edges even at 940 MHz.
+    assign ring_edges = ring_count - ring_previous;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) ring_previous <= '0;
+        else        ring_previous <= ring_count;
+
+    // COARSE PICK
+    // The fine code of 500 MHz is z = 64 + 32 S / d, with S = 2 x 1024 less
+    // the counts at fine 32 and 96 and d their difference. The quotient is
+    // floor(128 |S| / d), four times |z - 64|, found one bit a cycle against
+    // 2d. The first bit rejects |S| > 2d, below code 0 or above code 128.
+    logic [14:0] difference;
+    logic [13:0] remainder_left;
+    logic        quotient_bit, candidate;
+    logic [8:0]  quotient_next;
+
+    always @* begin
+        difference     = {1'b0, count_sum} - {1'b0, count_span, 1'b0};
+        quotient_bit   = !difference[14];
+        remainder_left = quotient_bit ? difference[13:0] : count_sum;
+        quotient_next  = {quotient[7:0], quotient_bit};
+        // above code 64 the limit is code 127, a quotient of 252
+        candidate      = !count_above || quotient_next < 9'd252 || quotient_next == 9'd252 && remainder_left == 0;
+    end
+
     // GOOD SETTINGS
     // One bit a code, shifted in from the top during the sweep and out of
     // bit 0 during the scan, so bit 0 always holds scan_code.
@@ -185,6 +233,7 @@ module becil_seq (
     always @*
         case (state)
             CAL_SET, CAL_EVAL, CAL_NEXT:                          step = 3'd1;
+            COARSE_SET, COARSE_COUNT, COARSE_EVAL, COARSE_NEXT:   step = 3'd4;
             SWEEP_BEGIN, PHASE_BEGIN, SWEEP_SET, SWEEP_EVAL,
             SCAN, PHASE_END, PICK, SETTLE_EVAL:                   step = 3'd2;
             TRIM_START, TRIM_SET, TRIM_EVAL, TRIM_DONE:           step = 3'd3;
@@ -195,7 +244,7 @@ module becil_seq (
                     default:    step = 3'd2;
                 endcase
             IDLE:                                                 step = 3'd0;
-            default:                                              step = 3'd4;
+            default:                                              step = 3'd5;
         endcase
 
     always @(posedge clk or negedge rst_n)
@@ -222,6 +271,16 @@ module becil_seq (
             cal_phase        <= '0;
             search_bit       <= '0;
             cal_code         <= '0;
+            count_timer      <= '0;
+            count_high       <= 1'b0;
+            count_seen       <= 1'b0;
+            count_above      <= 1'b0;
+            coarse_found     <= 1'b0;
+            count_sum        <= '0;
+            count_span       <= '0;
+            divide_step      <= '0;
+            quotient         <= '0;
+            best_coarse      <= '0;
             sweep_phase      <= '0;
             sweep_code       <= '0;
             code_low         <= '0;
@@ -248,6 +307,8 @@ module becil_seq (
             write_phase      <= 1'b0;
             phase_sel        <= '0;
             detune           <= '0;
+            coarse           <= 2'd1;
+            inj_en           <= 1'b1;
             write_cal        <= 1'b0;
             cal_en           <= 1'b0;
             write_trim       <= '0;
@@ -330,10 +391,18 @@ module becil_seq (
                     end else begin
                         trained_phase <= current_phase_sel;
                         trained_code  <= current_detune;
+                        coarse        <= current_coarse;
+                        inj_en        <= 1'b1;
                         write_status  <= 1'b1;
                         status        <= BUSY;
                         flags_clear   <= 1'b1;
-                        state         <= SWEEP_BEGIN;
+                        coarse_found  <= 1'b0;
+                        count_high    <= 1'b0;
+                        if (mode == RECENTRE) state <= SWEEP_BEGIN;
+                        else begin
+                            coarse <= 2'd0;
+                            state  <= COARSE_SET;
+                        end
                     end
 
                 // OFFSET CALIBRATION
@@ -389,12 +458,97 @@ module becil_seq (
                     trim               <= cal_code;
                     cal_phase          <= '0;
                     if (slicer == 2'd3) begin
-                        write_cal <= 1'b1;
-                        cal_en    <= 1'b0;
-                        state     <= SWEEP_BEGIN;
+                        write_cal    <= 1'b1;
+                        cal_en       <= 1'b0;
+                        coarse       <= 2'd0;
+                        coarse_found <= 1'b0;
+                        count_high   <= 1'b0;
+                        state        <= COARSE_SET;
                     end else begin
                         slicer <= slicer + 2'd1;
                         state  <= CAL_SET;
+                    end
+                end
+
+                // COARSE CODE
+                // The ring runs free with injection off, and each coarse
+                // code is counted at fine 32 and then 96. The relock wait
+                // comes first within the count timer.
+                COARSE_SET: begin
+                    write_phase <= 1'b1;
+                    phase_sel   <= '0;
+                    detune      <= count_high ? FINE_HIGH : FINE_LOW;
+                    inj_en      <= 1'b0;
+                    count_timer <= {2'b10, relock};     // relock wait, then 512 counted
+                    count_seen  <= 1'b0;
+                    if (!count_high) begin
+                        count_sum  <= COUNT_ZERO;
+                        count_span <= '0;
+                    end
+                    state <= COARSE_COUNT;
+                end
+
+                COARSE_COUNT: begin
+                    if (!count_timer[9]) begin
+                        count_sum  <= count_sum - 14'(ring_edges);
+                        count_span <= count_high ? count_span + 13'(ring_edges) : count_span - 13'(ring_edges);
+                        if (ring_edges != 0) count_seen <= 1'b1;
+                    end
+                    if (count_timer == 0) begin
+                        divide_step <= '0;
+                        state       <= COARSE_EVAL;
+                    end else count_timer <= count_timer - 10'd1;
+                end
+
+                // step 0 takes the counts, steps 1 to 9 divide
+                COARSE_EVAL:
+                    if (divide_step == 0) begin
+                        if (!count_seen) begin
+                            fail_flags <= TIMEOUT;
+                            state      <= FAILED;
+                        end else if (!count_high) begin
+                            count_high <= 1'b1;
+                            state      <= COARSE_SET;
+                        end else if (count_span[12] || count_span == 0) begin
+                            state <= COARSE_NEXT;
+                        end else begin
+                            count_above <= !count_sum[13];
+                            count_sum   <= count_sum[13] ? -count_sum : count_sum;
+                            quotient    <= '0;
+                            divide_step <= 4'd1;
+                        end
+                    end else begin
+                        quotient    <= quotient_next;
+                        count_sum   <= {remainder_left[12:0], 1'b0};
+                        divide_step <= divide_step + 4'd1;
+                        if (divide_step == 4'd1 && quotient_bit && remainder_left != 0)
+                            state <= COARSE_NEXT;
+                        else if (divide_step == 4'd9) begin
+                            if (candidate && (!coarse_found || quotient_next < best_distance)) begin
+                                coarse_found  <= 1'b1;
+                                best_distance <= quotient_next;
+                                best_coarse   <= coarse;
+                            end
+                            state <= COARSE_NEXT;
+                        end
+                    end
+
+                // Lower coarse codes win ties, since a later code must be
+                // strictly nearer code 64.
+                COARSE_NEXT: begin
+                    count_high <= 1'b0;
+                    if (coarse != 2'd3) begin
+                        coarse <= coarse + 2'd1;
+                        state  <= COARSE_SET;
+                    end else if (!coarse_found) begin
+                        fail_flags <= COARSE_RANGE;
+                        state      <= FAILED;
+                    end else begin
+                        write_phase <= 1'b1;
+                        detune      <= 7'd64;
+                        coarse      <= best_coarse;
+                        inj_en      <= 1'b1;
+                        state       <= SWEEP_BEGIN;
                     end
                 end
 

@@ -14,6 +14,8 @@ module becil_top #(
     output logic [LANES-1:0]   cal_en,
     output logic [2*LANES-1:0] phase_sel,
     output logic [7*LANES-1:0] detune,
+    output logic [2*LANES-1:0] coarse,
+    output logic [LANES-1:0]   inj_en,
 
     // DATA
     output logic [8*LANES-1:0]  tx_d,
@@ -61,16 +63,17 @@ module becil_top #(
     // SEQUENCER
     logic [15:0] observed_word;
     logic        observed_valid, observed_slip, observed_idle;
-    logic [1:0]  observed_phase_sel;
+    logic [1:0]  observed_phase_sel, observed_coarse;
     logic [6:0]  observed_detune;
+    logic [3:0]  observed_ring_count;
 
-    logic        flush, write_phase, write_cal, cal_value, write_status, flags_clear;
-    logic [1:0]  phase_value, status_value;
+    logic        flush, write_phase, write_cal, cal_value, write_status, flags_clear, inj_en_value;
+    logic [1:0]  phase_value, status_value, coarse_value;
     logic [6:0]  detune_value;
     logic [3:0]  write_trim, write_clk_trim;
     logic [5:0]  trim_value;
     logic [7:0]  clk_trim_value;
-    logic [4:0]  flags_set;
+    logic [5:0]  flags_set;
 
     becil_seq seq (
         .clk(word_clk), .rst_n(word_rst_n),
@@ -80,8 +83,10 @@ module becil_top #(
         .busy(busy), .lane(seq_lane), .observed_lane(observed_lane), .step(step),
         .word(observed_word), .word_valid(observed_valid), .fifo_slip(observed_slip), .idle(observed_idle),
         .current_phase_sel(observed_phase_sel), .current_detune(observed_detune),
+        .current_coarse(observed_coarse), .ring_count(observed_ring_count),
         .checked(checked), .error_slicer(error_slicer),
         .flush(flush), .write_phase(write_phase), .phase_sel(phase_value), .detune(detune_value),
+        .coarse(coarse_value), .inj_en(inj_en_value),
         .write_cal(write_cal), .cal_en(cal_value), .write_trim(write_trim), .trim(trim_value),
         .write_clk_trim(write_clk_trim), .clk_trim(clk_trim_value),
         .write_status(write_status), .status(status_value), .flags_set(flags_set), .flags_clear(flags_clear)
@@ -94,8 +99,8 @@ module becil_top #(
     logic        port_codes;
     logic [3:0]  port_lane;
     logic [2:0]  port_index;
-    logic        bus_write_phase, bus_write_cal, bus_cal;
-    logic [1:0]  bus_phase;
+    logic        bus_write_phase, bus_write_cal, bus_cal, bus_inj_en;
+    logic [1:0]  bus_phase, bus_coarse;
     logic [6:0]  bus_detune;
     logic [3:0]  bus_write_trim, bus_write_clk_trim;
     logic [11:0] bus_trim;
@@ -110,6 +115,8 @@ module becil_top #(
             bus_write_phase    = write_phase;
             bus_phase          = phase_value;
             bus_detune         = detune_value;
+            bus_coarse         = coarse_value;
+            bus_inj_en         = inj_en_value;
             bus_write_cal      = write_cal;
             bus_cal            = cal_value;
             bus_write_trim     = write_trim;
@@ -120,6 +127,8 @@ module becil_top #(
             bus_write_phase    = port_index == 3'd1;
             bus_phase          = reg_wdata[1:0];
             bus_detune         = reg_wdata[8:2];
+            bus_coarse         = reg_wdata[11:10];
+            bus_inj_en         = 1'b1;
             bus_write_cal      = port_index == 3'd1;
             bus_cal            = reg_wdata[9];
             bus_write_trim     = port_index == 3'd2 ? 4'b0011 : port_index == 3'd3 ? 4'b1100 : 4'b0000;
@@ -143,6 +152,7 @@ module becil_top #(
 
     // LANES
     logic [LANES-1:0] lane_slip, lane_idle;
+    logic [4*LANES-1:0] lane_ring_count;
 
     for (genvar i = 0; i < LANES; i++) begin : lane
         logic selected;
@@ -155,15 +165,17 @@ module becil_top #(
             .clk_trim0(clk_trim0[8*i +: 8]), .clk_trim1(clk_trim1[8*i +: 8]),
             .clk_trim2(clk_trim2[8*i +: 8]), .clk_trim3(clk_trim3[8*i +: 8]),
             .cal_en(cal_en[i]), .phase_sel(phase_sel[2*i +: 2]), .detune(detune[7*i +: 7]),
+            .coarse(coarse[2*i +: 2]), .inj_en(inj_en[i]),
             .rx_word(rx_word[16*i +: 16]), .rx_word_valid(rx_word_valid[i]),
             .flush(flush && busy && seq_lane == 4'(i)), .select(selected),
             .write_phase(bus_write_phase), .phase_value(bus_phase), .detune_value(bus_detune),
+            .coarse_value(bus_coarse), .inj_en_value(bus_inj_en),
             .write_cal(bus_write_cal), .cal_value(bus_cal),
             .write_trim(bus_write_trim), .trim_pair(bus_trim),
             .write_clk_trim(bus_write_clk_trim), .clk_trim_pair(bus_clk_trim),
             .write_status(write_status && busy), .status_value(status_value),
-            .flags_set(busy ? flags_set : 5'd0), .flags_clear(flags_clear && busy),
-            .fifo_slip(lane_slip[i]), .idle(lane_idle[i]),
+            .flags_set(busy ? flags_set : 6'd0), .flags_clear(flags_clear && busy),
+            .fifo_slip(lane_slip[i]), .idle(lane_idle[i]), .ring_count(lane_ring_count[4*i +: 4]),
             .clear_errors(lane_write[i] && lane_index == 3'd6),
             .reg_index(lane_index), .reg_rdata(lane_rdata[16*i +: 16])
         );
@@ -174,11 +186,13 @@ module becil_top #(
     end
 
     // OBSERVED LANE
-    assign observed_word      = rx_word[16*observed_lane +: 16];
-    assign observed_valid     = rx_word_valid[observed_lane];
-    assign observed_slip      = lane_slip[observed_lane];
-    assign observed_idle      = lane_idle[observed_lane];
-    assign observed_phase_sel = phase_sel[2*observed_lane +: 2];
-    assign observed_detune    = detune[7*observed_lane +: 7];
+    assign observed_word       = rx_word[16*observed_lane +: 16];
+    assign observed_valid      = rx_word_valid[observed_lane];
+    assign observed_slip       = lane_slip[observed_lane];
+    assign observed_idle       = lane_idle[observed_lane];
+    assign observed_phase_sel  = phase_sel[2*observed_lane +: 2];
+    assign observed_detune     = detune[7*observed_lane +: 7];
+    assign observed_coarse     = coarse[2*observed_lane +: 2];
+    assign observed_ring_count = lane_ring_count[4*observed_lane +: 4];
 
 endmodule

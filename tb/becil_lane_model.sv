@@ -10,6 +10,8 @@ module becil_lane_model #(
     input  logic       cal_en,
     input  logic [1:0] phase_sel,
     input  logic [6:0] detune,
+    input  logic [1:0] coarse,
+    input  logic       inj_en,
     output logic       rx_clk250,
     output logic [7:0] rx_d
 );
@@ -21,6 +23,10 @@ module becil_lane_model #(
     real   edge_ps      [0:2047];           // setting * 4 + slicer
     real   trim_delay   [0:255];
     real   eye_mv       [0:499];
+    real   free_mhz     [0:7];              // coarse * 2 + (fine 96)
+    int    table_coarse, picked_coarse;     // params' coarse, -1 when coarse.txt has no candidate
+    int    foreign_answers = 0;             // sweep settings at another coarse code
+    bit    sweeping = 0;                    // set by the bench while the sequencer sweeps this lane
     int    noise_uv, sensitivity_uv;
     real   relock_ns;
     string corner;
@@ -50,7 +56,7 @@ module becil_lane_model #(
         int fh, count, a, b, c;
         real x, y, t0, t1, t2, t3;
         logic [255:0] key, word;
-        bit have_noise, have_sensitivity, have_relock, have_corner;
+        bit have_noise, have_sensitivity, have_relock, have_corner, have_coarse;
 
         fh = $fopen({dir, "/offset.txt"}, "r");
         if (fh == 0) begin $display("lane_model: no %s/offset.txt", dir); $fatal(1); end
@@ -114,9 +120,22 @@ module becil_lane_model #(
         end
         $fclose(fh);
 
+        fh = $fopen({dir, "/coarse.txt"}, "r");
+        if (fh == 0) begin $display("lane_model: no %s/coarse.txt", dir); $fatal(1); end
+        for (int i = 0; i < 8; i++) begin
+            count = $fscanf(fh, "%d %d %f\n", a, b, x);
+            if (count != 3 || a != i / 2 || b != (i % 2 ? 96 : 32) || x <= 0) fail_table("coarse.txt", i);
+            free_mhz[i] = x;
+        end
+        if (!$feof(fh)) begin
+            count = $fscanf(fh, "%d", a);
+            if (count == 1) fail_table("coarse.txt", 8);
+        end
+        $fclose(fh);
+
         fh = $fopen({dir, "/params.txt"}, "r");
         if (fh == 0) begin $display("lane_model: no %s/params.txt", dir); $fatal(1); end
-        {have_noise, have_sensitivity, have_relock, have_corner} = 4'b0;
+        {have_noise, have_sensitivity, have_relock, have_corner, have_coarse} = 5'b0;
         while (!$feof(fh)) begin
             count = $fscanf(fh, "%s ", key);
             if (count != 1) break;
@@ -126,6 +145,8 @@ module becil_lane_model #(
                 have_sensitivity = $fscanf(fh, "%d\n", sensitivity_uv) == 1;
             end else if (key == "relock_ns") begin
                 have_relock = $fscanf(fh, "%f\n", relock_ns) == 1;
+            end else if (key == "coarse") begin
+                have_coarse = $fscanf(fh, "%d\n", table_coarse) == 1;
             end else begin
                 count = $fscanf(fh, "%s\n", word);
                 if (count != 1) fail_table("params.txt", 0);
@@ -136,12 +157,49 @@ module becil_lane_model #(
             end
         end
         $fclose(fh);
-        if (!(have_noise && have_sensitivity && have_relock && have_corner) || noise_uv <= 0 || relock_ns <= 0) begin
-            $display("lane_model: %s/params.txt lacks noise_uv, sensitivity_uv, relock_ns or corner", dir);
+        if (!(have_noise && have_sensitivity && have_relock && have_corner && have_coarse) || noise_uv <= 0 ||
+            relock_ns <= 0 || table_coarse < 0 || table_coarse > 3) begin
+            $display("lane_model: %s/params.txt lacks noise_uv, sensitivity_uv, relock_ns, corner or coarse", dir);
+            $fatal(1);
+        end
+        picked_coarse = coarse_pick();
+        if (picked_coarse >= 0 && picked_coarse != table_coarse) begin
+            $display("lane_model: %s/params.txt has coarse %0d where coarse.txt picks %0d", dir, table_coarse,
+                     picked_coarse);
             $fatal(1);
         end
         loaded = 1;
     endtask
+
+    // COARSE CODE
+    // The fine code of 500 MHz at each coarse code, and the pick: the code
+    // whose zero lies nearest 64 within 0 to 127, the lower on a tie.
+    function automatic real zero_code(input int c);
+        return 32.0 + 64.0 * (500.0 - free_mhz[2 * c]) / (free_mhz[2 * c + 1] - free_mhz[2 * c]);
+    endfunction
+
+    function automatic int coarse_pick;
+        int  pick;
+        real z, distance, best;
+        pick = -1;
+        best = 1.0e9;
+        for (int c = 0; c < 4; c++) begin
+            if (free_mhz[2 * c + 1] <= free_mhz[2 * c]) continue;
+            z = zero_code(c);
+            if (z < 0.0 || z > 127.0) continue;
+            distance = z > 64.0 ? z - 64.0 : 64.0 - z;
+            if (distance < best) begin
+                best = distance;
+                pick = c;
+            end
+        end
+        return pick;
+    endfunction
+
+    // free-running ring with injection off, on the line through fine 32 and 96
+    function automatic real free_running_mhz(input int c, input int code);
+        return free_mhz[2 * c] + (code - drift_codes - 32) * (free_mhz[2 * c + 1] - free_mhz[2 * c]) / 64.0;
+    endfunction
 
     // LOOK-UPS
     function automatic int setting_of(input int sel, input int code);
@@ -351,8 +409,8 @@ module becil_lane_model #(
     // RING CLOCK AND DATA
     // Per-slicer sampling results are cached until a code or a bench
     // condition changes, because each costs a table walk.
-    int     setting, state, last_code, swallowed, cached_drift;
-    real    period_ps, edge_time, relock_end, phase_ps, since_change;
+    int     setting, state, last_code, swallowed, cached_drift, last_foreign;
+    real    period_ps, edge_time, relock_end, phase_ps, since_change, free_edge;
     bit     relocking;
     logic [7:0]  next_d, random_d;
     logic [65:0] key, cached_key;
@@ -382,6 +440,8 @@ module becil_lane_model #(
         relock_end   = 0;
         swallowed    = 0;
         cached_drift = -1000;
+        last_foreign = -1;
+        free_edge    = -1.0;
         forever begin
             key = {phase_sel, detune, trim0, trim1, trim2, trim3, clk_trim0, clk_trim1, clk_trim2, clk_trim3, cal_en};
             if (key !== cached_key || drift_codes != cached_drift) refresh;
@@ -391,6 +451,28 @@ module becil_lane_model #(
                 last_code  = phase_sel * 128 + detune;
             end
             relocking = $realtime < relock_end;
+
+            // the phase table belongs to the coarse code of params.txt
+            if (sweeping && inj_en && coarse != table_coarse) begin
+                if (last_code != last_foreign) foreign_answers++;
+                last_foreign = last_code;
+            end else last_foreign = -1;
+
+            // Edges with injection off are kept on an absolute time line, so
+            // that a count over thousands of periods carries no rounding.
+            if (!inj_en) begin
+                period_ps = 2.0e6 / free_running_mhz(coarse, detune);
+                if (free_edge < $realtime) free_edge = $realtime;
+                rx_d = 8'($urandom(seed));
+                free_edge = free_edge + period_ps / 2.0;
+                #(free_edge - $realtime);
+                rx_clk250 = 1'b1;
+                free_edge = free_edge + period_ps / 2.0;
+                #(free_edge - $realtime);
+                rx_clk250 = 1'b0;
+                continue;
+            end
+            free_edge = -1.0;
 
             if (state == 3) begin
                 rx_clk250 = 1'b0;

@@ -22,6 +22,8 @@ module becil_tb;
     logic [LANES-1:0]   cal_en;
     logic [2*LANES-1:0] phase_sel;
     logic [7*LANES-1:0] detune;
+    logic [2*LANES-1:0] coarse;
+    logic [LANES-1:0]   inj_en;
     logic [8*LANES-1:0] tx_d;
     logic [16*LANES-1:0] rx_word;
     logic [LANES-1:0]   rx_word_valid;
@@ -39,8 +41,11 @@ module becil_tb;
             .clk_trim0(clk_trim0[8*i +: 8]), .clk_trim1(clk_trim1[8*i +: 8]),
             .clk_trim2(clk_trim2[8*i +: 8]), .clk_trim3(clk_trim3[8*i +: 8]),
             .cal_en(cal_en[i]), .phase_sel(phase_sel[2*i +: 2]), .detune(detune[7*i +: 7]),
+            .coarse(coarse[2*i +: 2]), .inj_en(inj_en[i]),
             .rx_clk250(rx_clk250[i]), .rx_d(rx_d[8*i +: 8])
         );
+
+        always @(posedge word_clk) lane.sweeping = dut.seq.step == 3'd2 && dut.seq.lane == 4'(i);
     end
     if (LANES > 2) begin : still
         assign rx_clk250[LANES-1:2] = '0;
@@ -83,9 +88,10 @@ module becil_tb;
 
     typedef struct packed {
         logic [1:0]      status;
-        logic [4:0]      flags;
+        logic [5:0]      flags;
         logic [1:0]      phase_sel;
         logic [6:0]      detune;
+        logic [1:0]      coarse;
         logic [3:0][5:0] trim;
         logic [3:0][7:0] clk_trim;
         logic            slip;
@@ -94,10 +100,10 @@ module becil_tb;
     task automatic read_lane(input int lane, output lane_codes_t codes);
         int value;
         read_register(lane_address(lane, 0), value);
-        codes.status = value & 3; codes.flags = value >> 2 & 31;
-        codes.slip = value >> 8 & 1;
+        codes.status = value & 3; codes.flags = value >> 2 & 63;
+        codes.slip = value >> 9 & 1;
         read_register(lane_address(lane, 1), value);
-        codes.phase_sel = value & 3; codes.detune = value >> 2 & 127;
+        codes.phase_sel = value & 3; codes.detune = value >> 2 & 127; codes.coarse = value >> 10 & 3;
         read_register(lane_address(lane, 2), value);
         codes.trim[0] = value & 63; codes.trim[1] = value >> 8 & 63;
         read_register(lane_address(lane, 3), value);
@@ -117,8 +123,8 @@ module becil_tb;
     endfunction
 
     function automatic string codes_text(input lane_codes_t c);
-        return $sformatf("status=%0d flags=%05b phase_sel=%0d detune=%0d trim=%0d,%0d,%0d,%0d clk_trim=%0d,%0d,%0d,%0d",
-                         c.status, c.flags, c.phase_sel, c.detune, c.trim[0], c.trim[1], c.trim[2], c.trim[3],
+        return $sformatf("status=%0d flags=%06b coarse=%0d phase_sel=%0d detune=%0d trim=%0d,%0d,%0d,%0d clk_trim=%0d,%0d,%0d,%0d",
+                         c.status, c.flags, c.coarse, c.phase_sel, c.detune, c.trim[0], c.trim[1], c.trim[2], c.trim[3],
                          c.clk_trim[0], c.clk_trim[1], c.clk_trim[2], c.clk_trim[3]);
     endfunction
 
@@ -154,12 +160,12 @@ module becil_tb;
         wait_words(words);
         read_register(lane_address(lane, 6), errors);
         read_register(lane_address(lane, 0), value);
-        slips = value >> 8 & 1;
+        slips = value >> 9 & 1;
     endtask
 
     // TRAINED LANE AGAINST THE TABLES
     task automatic check_trained(input string name, input int lane, input lane_codes_t c);
-        int best, sel, code, centre, errors, slips;
+        int best, sel, code, centre, errors, slips, pick, foreign;
         real lsb, error_ps, worst_ps;
         bit pass, edges_missing;
         string detail;
@@ -171,6 +177,12 @@ module becil_tb;
         code = best >> 8 & 255;
 
         detail = codes_text(c);
+
+        // coarse code of the count, and no sweep at another one
+        pick    = lane == 0 ? model[0].lane.picked_coarse : model[1].lane.picked_coarse;
+        foreign = lane == 0 ? model[0].lane.foreign_answers : model[1].lane.foreign_answers;
+        if (c.coarse != pick || foreign != 0) pass = 0;
+        detail = {detail, $sformatf(" expected_coarse=%0d foreign_sweep_codes=%0d", pick, foreign)};
 
         // offset residuals within 1.2 trim LSB
         for (int k = 0; k < 4; k++) begin
@@ -203,7 +215,7 @@ module becil_tb;
             detail = {detail, $sformatf(" centre%0d=%0d", k, centre)};
         end
         detail = {detail, $sformatf(" worst_centre_error_ps=%.1f", worst_ps)};
-        if (c.status != 2 || c.flags != (edges_missing ? 5'b00100 : 5'b00000)) pass = 0;
+        if (c.status != 2 || c.flags != (edges_missing ? 6'b000100 : 6'b000000)) pass = 0;
 
         // error-free traffic after training
         wait_words(64);
@@ -265,10 +277,12 @@ module becil_tb;
         if (c.flags[2]) flags = {flags, ",no_edges"};
         if (c.flags[3] || hung) flags = {flags, ",timeout"};
         if (c.flags[4]) flags = {flags, ",not_idle"};
+        if (c.flags[5]) flags = {flags, ",coarse_range"};
         if (flags.len() == 0) flags = "none";
         else                  flags = flags.substr(1, flags.len() - 1);
         $fdisplay(fh, "phase_sel %0d", c.phase_sel);
         $fdisplay(fh, "detune %0d", c.detune);
+        $fdisplay(fh, "coarse %0d", c.coarse);
         for (int k = 0; k < 4; k++) $fdisplay(fh, "trim%0d %0d", k, trim_of(c, k));
         for (int k = 0; k < 4; k++) $fdisplay(fh, "clk_trim%0d %0d", k, clk_trim_of(c, k));
         $fdisplay(fh, "status %s", c.status == 2 && !hung ? "DONE" : "FAIL");
@@ -355,8 +369,9 @@ module becil_tb;
             // a lane with no edges keeps the sweep's clock trims
             report($sformatf("%0s", case_name),
                    !hung && codes.status == expected_status && codes.flags == expected_flags && cycles <= bound &&
-                   (expected_flags != 4 || codes.clk_trim == {4{8'd128}}),
-                   $sformatf("%s cycles=%0d bound=%0d", codes_text(codes), cycles, bound));
+                   (expected_flags != 4 || codes.clk_trim == {4{8'd128}}) && model[0].lane.foreign_answers == 0,
+                   $sformatf("%s cycles=%0d bound=%0d foreign_sweep_codes=%0d", codes_text(codes), cycles, bound,
+                             model[0].lane.foreign_answers));
         end else if ($test$plusargs("two_lanes")) begin
                 train(3, cycles, hung);
                 if (hung) report(case_name, 0, "sequencer still busy");
@@ -389,8 +404,9 @@ module becil_tb;
             write_register(2, 16);          // recentre lane 0
             wait_idle(cycles);
             read_lane(0, latest);
-            report($sformatf("%0s_not_idle", case_name), latest.flags == 5'b10000 && latest.status == trained.status &&
+            report($sformatf("%0s_not_idle", case_name), latest.flags == 6'b010000 && latest.status == trained.status &&
                    latest.phase_sel == trained.phase_sel && latest.detune == trained.detune &&
+                   latest.coarse == trained.coarse &&
                    latest.trim == trained.trim && latest.clk_trim == trained.clk_trim && flushes == 0,
                    $sformatf("%s fifo_resets=%0d", codes_text(latest), flushes));
             model[0].lane.live_data = 0;
@@ -412,7 +428,8 @@ module becil_tb;
             code = best >> 8 & 255;
             wait_words(64);
             traffic_errors(0, 1000, errors, slips);
-            report($sformatf("%0s_recentre_drift", case_name), latest.status == 2 && latest.flags == 0 && latest.phase_sel == sel &&
+            report($sformatf("%0s_recentre_drift", case_name), latest.status == 2 && latest.flags == 0 &&
+                   latest.coarse == trained.coarse && model[0].lane.foreign_answers == 0 && latest.phase_sel == sel &&
                    latest.detune <= code + 1 && latest.detune + 1 >= code && errors == 0 && slips == 0,
                    $sformatf("%s trained_detune=%0d expected=%0d cycles=%0d error_words=%0d/1000 slips=%0d",
                              codes_text(latest), trained.detune, code, cycles, errors, slips));

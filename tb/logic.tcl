@@ -2,7 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tables_root [file join $root tests cases]
-set table_files {offset.txt phase.txt trim.txt eye.txt params.txt}
+set table_files {offset.txt phase.txt trim.txt eye.txt params.txt coarse.txt}
 
 foreach tool {iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
@@ -42,6 +42,9 @@ set cases [list \
     [list no_edges     logic/no_edges     {+expect_flags=4 +expect_status=2}] \
     [list watchdog     model_typ          {+expect_flags=8 +watchdog=16 +bound=4200}] \
     [list fifo_slip    model_typ          {+slip}] \
+    [list coarse_low   logic/coarse_low   {}] \
+    [list coarse_high  logic/coarse_high  {}] \
+    [list coarse_none  logic/coarse_none  {+expect_flags=32 +bound=6600}] \
 ]
 
 foreach case $cases {

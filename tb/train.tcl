@@ -21,7 +21,7 @@ foreach tool {iverilog vvp} {
         exit 1
     }
 }
-foreach name {offset.txt phase.txt trim.txt eye.txt params.txt} {
+foreach name {offset.txt phase.txt trim.txt eye.txt params.txt coarse.txt} {
     if {![file readable [file join $tables $name]]} {
         puts stderr "train: missing table [file join $tables $name]"
         exit 1
@@ -59,7 +59,7 @@ foreach line [split [string trim [read $fh]] \n] {
     dict set result {*}$line
 }
 close $fh
-foreach name {phase_sel detune trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3 status flags} {
+foreach name {phase_sel detune coarse trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3 status flags} {
     if {![dict exists $result $name]} {
         puts stderr "train: $codes has no $name"
         exit 1

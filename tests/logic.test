@@ -87,6 +87,15 @@ test tables-trim {clock trim scaled to a twentieth} -body {
     }
 } -result {0.000 0.000 0.000}
 
+test tables-coarse {coarse rows and pick replaced, or every row scaled by 0.6} -body {
+    list [lindex [read_lines [file join $scratch coarse_low coarse.txt]] 0] \
+        [lsearch -inline [read_lines [file join $scratch coarse_low params.txt]] coarse*] \
+        [lindex [read_lines [file join $scratch coarse_high coarse.txt]] 7] \
+        [lsearch -inline [read_lines [file join $scratch coarse_high params.txt]] coarse*] \
+        [lindex [read_lines [file join $scratch coarse_none coarse.txt]] 7] \
+        [expr {[read_lines [file join $scratch coarse_none params.txt]] eq [read_lines [file join $model_typ params.txt]]}]
+} -result {{0 32 453.37} {coarse 0} {3 96 535.46} {coarse 3} {3 96 444.76} 1}
+
 test tables-unknown {an unknown case fails} -body {
     catch {exec tclsh $generator $model_typ $scratch nocase 2>@1} output
 } -result 1
@@ -113,6 +122,18 @@ test train-typ {typ tables give the offset table's trims and a lane in DONE} -bo
     list $status [expr {[lmap k {0 1 2 3} {dict get $codes trim$k}] eq $expected}] \
         [dict get $codes status] [dict get $codes flags]
 } -result {0 1 DONE none}
+
+test train-coarse {codes.txt gives the coarse code of the count right after detune} -body {
+    set lines [read_lines [file join $scratch codes.txt]]
+    set at [lsearch $lines detune*]
+    lindex $lines [expr {$at + 1}]
+} -result {coarse 1}
+
+test train-coarse-none {no coarse code holds 500 MHz: FAIL coarse_range} -body {
+    lassign [train --allow-fail [file join $scratch coarse_none] [file join $scratch none.txt]] status
+    set codes [join [read_lines [file join $scratch none.txt]]]
+    list $status [dict get $codes status] [dict get $codes flags]
+} -result {0 FAIL coarse_range}
 
 test train-trace {the trace has a header and a line for every sweep setting} -body {
     set lines [read_lines [file join $scratch trace.csv]]
@@ -165,6 +186,46 @@ test train-params {params without relock_ns fail} -body {
     write_lines $path [lsearch -all -inline -not [read_lines $path] relock_ns*]
     lindex [train $folder [file join $scratch codes_params.txt]] 0
 } -result 1
+
+test train-coarse-missing {tables without coarse.txt fail} -body {
+    set folder [copy_tables coarse_missing]
+    file delete [file join $folder coarse.txt]
+    lindex [train $folder [file join $scratch codes_coarse_missing.txt]] 0
+} -result 1
+
+test train-coarse-order {coarse rows with fine 96 before fine 32 fail} -body {
+    set folder [copy_tables coarse_order]
+    set path [file join $folder coarse.txt]
+    set lines [read_lines $path]
+    write_lines $path [lreplace $lines 2 3 [lindex $lines 3] [lindex $lines 2]]
+    lassign [train $folder [file join $scratch codes_coarse_order.txt]] status output
+    list $status [string match *garbled* $output]
+} -result {1 1}
+
+test train-coarse-short {seven coarse rows fail} -body {
+    set folder [copy_tables coarse_short]
+    set path [file join $folder coarse.txt]
+    write_lines $path [lrange [read_lines $path] 0 end-1]
+    lassign [train $folder [file join $scratch codes_coarse_short.txt]] status output
+    list $status [string match *garbled* $output]
+} -result {1 1}
+
+test train-coarse-params {params without coarse fail} -body {
+    set folder [copy_tables coarse_params]
+    set path [file join $folder params.txt]
+    write_lines $path [lsearch -all -inline -not [read_lines $path] coarse*]
+    lindex [train $folder [file join $scratch codes_coarse_params.txt]] 0
+} -result 1
+
+test train-coarse-disagree {params coarse other than the pick of coarse.txt fails} -body {
+    set folder [copy_tables coarse_disagree]
+    set path [file join $folder params.txt]
+    write_lines $path [lmap line [read_lines $path] {
+        expr {[lindex $line 0] eq "coarse" ? "coarse 2" : $line}
+    }]
+    lassign [train $folder [file join $scratch codes_coarse_disagree.txt]] status output
+    list $status [string match {*coarse 2 where coarse.txt picks 1*} $output]
+} -result {1 1}
 
 test bench-no-icarus {the logic bench fails without Icarus} -body {
     set status [catch {exec env PATH=/usr/bin:/bin tclsh [file join $root tb logic.tcl] 2>@1} output]

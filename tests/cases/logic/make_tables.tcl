@@ -2,13 +2,20 @@
 
 # Each special case is the model's typ tables with one change. The logic
 # bench trains them to phase_sel 1, detune 77 (runs/logic_typ.txt).
+# The coarse rows of coarse_low and coarse_high are the free-running ring at
+# fine 32 and 96 at ff, 1.14 V, 105 C and ss, 1.14 V, -40 C (bench
+# ring_coarse, runs/ring_span_coarse.txt), which pick coarse codes 0 and 3.
 set cases {
     offset_range {offset_shift {2 70000}}
     stopped      {stopped {{1 76} {1 77} {2 5} {3 127}}}
     lock21       {lock21 1}
     no_eye       {eye_close 10.0}
     no_edges     {trim_scale 0.05}
+    coarse_low   {coarse_rows {453.37 599.51 549.71 707.45 685.40 835.47 734.64 873.39} coarse_pick 0}
+    coarse_high  {coarse_rows {232.02 320.22 291.25 394.74 381.79 497.56 417.35 535.46} coarse_pick 3}
+    coarse_none  {coarse_scale 0.6}
 }
+set table_names {offset phase trim eye params coarse}
 
 proc read_lines {path} {
     set fh [open $path]
@@ -26,7 +33,7 @@ proc write_lines {path lines} {
 proc make_case {source dir change} {
     file delete -force $dir
     file mkdir $dir
-    foreach name {offset phase trim eye params} {
+    foreach name $::table_names {
         file copy [file join $source $name.txt] [file join $dir $name.txt]
     }
     dict with change {}
@@ -71,6 +78,27 @@ proc make_case {source dir change} {
         write_lines $path $lines
     }
 
+    # COARSE, other free-running rows with their pick, or every row slowed
+    if {[info exists coarse_rows] || [info exists coarse_scale]} {
+        set path [file join $dir coarse.txt]
+        set lines {}
+        foreach line [read_lines $path] mhz [expr {[info exists coarse_rows] ? $coarse_rows : {}}] {
+            lassign $line coarse fine source_mhz
+            if {[info exists coarse_scale]} {set mhz [expr {$source_mhz * $coarse_scale}]}
+            lappend lines [format "%d %d %.2f" $coarse $fine $mhz]
+        }
+        write_lines $path $lines
+    }
+    if {[info exists coarse_pick]} {
+        set path [file join $dir params.txt]
+        set lines {}
+        foreach line [read_lines $path] {
+            if {[lindex $line 0] eq "coarse"} {set line "coarse $coarse_pick"}
+            lappend lines $line
+        }
+        write_lines $path $lines
+    }
+
     # EYE, lowered by its peak and a margin, so closed at every instant
     if {[info exists eye_close]} {
         set path [file join $dir eye.txt]
@@ -90,7 +118,7 @@ if {$argc < 2} {
     exit 1
 }
 lassign $argv source output
-foreach name {offset phase trim eye params} {
+foreach name $table_names {
     if {![file readable [file join $source $name.txt]]} {
         puts stderr "make_tables: missing [file join $source $name.txt]"
         exit 1
