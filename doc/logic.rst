@@ -312,6 +312,9 @@ watchdog             a watchdog limit of 16 x 256 cycles, shorter than a
                      training: ``FAIL timeout`` within 4,200 cycles
 fifo_slip            five ``rx_clk250`` edges swallowed inside the window of the
                      setting that would have won
+typ_coarse_override  coarse code 2 written through the port, then a recentre:
+                     the lane keeps code 2 and the lane model counts the
+                     sweep against the case, which checks the bench itself
 coarse_low,          free-running rows of ff, 1.14 V, 105 C and ss, 1.14 V,
 coarse_high          -40 C, which pick coarse codes 0 and 3: trained as typ,
                      at the picked code
@@ -328,20 +331,28 @@ Results
 -------
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
-tables (``make logic``, recorded in ``runs/logic_typ.txt``): 24 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 191.4`` (Icarus 13, on a
-machine shared with other work), 6 % over the planned 3 CPU minutes. A
-training case takes 8 to 12 CPU seconds, most of it in the 512-setting sweep.
-The run of two lanes takes 32, and the fast case with its three requests 22.
-The same cases took 173 CPU seconds before the clock gates.
+tables (``make logic``, recorded in ``runs/logic_typ.txt``): 28 cases,
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 240.1`` (Icarus 13, on a
+machine shared with other work), 33 % over the planned 3 CPU minutes. A
+training case takes 9 to 14 CPU seconds, most of it in the 512-setting sweep,
+and the coarse count adds about one. The run of two lanes takes 32, and the
+fast case with its three requests 25. The 24 cases before the coarse count
+took 191 CPU seconds.
 
-========  =========  ======  ============  ===============  ==================
-Tables    phase_sel  detune  offset trims  clock trims      worst centre error
-========  =========  ======  ============  ===============  ==================
-typ       1          77      33 32 32 32   111 124 137 102  2.8 ps
-slow      1          91      31 31 31 31   152 151 156 153  3.8 ps
-fast      0          40      33 34 33 33   134 139 134 127  3.2 ps
-========  =========  ======  ============  ===============  ==================
+========  ======  =========  ======  ============  ===============  ==================
+Tables    coarse  phase_sel  detune  offset trims  clock trims      worst centre error
+========  ======  =========  ======  ============  ===============  ==================
+typ       1       1          77      33 32 32 32   111 124 137 102  2.8 ps
+slow      2       1          91      31 31 31 31   152 151 156 153  3.8 ps
+fast      1       0          40      33 34 33 33   134 139 134 127  3.2 ps
+========  ======  =========  ======  ============  ===============  ==================
+
+The coarse codes are those of the provisional ``coarse.txt`` files. With the
+counts of the lane model the distance of z from 64 came out as 5, 14.5 and
+18 codes at typ, slow and fast, and 11.5 and 12.75 codes for
+``coarse_low`` and ``coarse_high``. In ``coarse_none`` the nearest code
+(coarse 3) has |S| = 418 against 2d = 384, so the lane ends after about
+6,500 cycles.
 
 The centre error is the distance of each slicer's sampling instant from the
 middle of its bit in the lane model. It is not a margin of the circuit. The
@@ -368,25 +379,31 @@ Size
 ----
 
 ``make logic-cells`` records the Yosys count of ``becil_top``
-(``runs/logic_cells.txt``): 16,411 generic cells, of which 4,310 are
+(``runs/logic_cells.txt``): 17,548 generic cells, of which 4,439 are
 flip-flops and 273 latches. Mapped to the SG13G2 typical Liberty with
-``dfflibmap`` and ``abc`` (no buffering or placement) it is 13,886 cells,
-against the plan's budget of 14,000. Each clock gate maps to a latch, an
-inverter and an AND gate.
+``dfflibmap`` and ``abc`` (no buffering or placement) it is 14,952 cells,
+952 over the plan's budget of 14,000. Before the coarse count it was 13,886.
+Each clock gate maps to a latch, an inverter and an AND gate.
+
+The coarse count costs about 620 cells in the sequencer (65 flip-flops, two
+accumulators, a subtractor for the division and the comparisons) and 18 in
+each lane (``coarse``, ``inj_en``, the sixth flag and the wider read-back),
+288 in all. The other 158 are the selection of the observed lane's
+``ring_count`` and ``coarse`` in the top and the spread of optimising the
+whole top at once. No lane has a counter on its ring clock, because
+the FIFO's synchronised write pointer already counts ``rx_clk250``.
 
 ==================  ==========  ======  ===========================================
 Module (alone)      Cells       Flops   Main change
 ==================  ==========  ======  ===========================================
-``becil_lane``      640 (811)   229     PRBS7 generator moved to the top, codes
-                                        loaded through clock gates
-``becil_fifo``      285 (343)   106     entries loaded through clock gates
-``becil_seq``       2,282       449     good map shifted through one clock gate
-                    (2,788)             instead of written and read by address
+``becil_lane``      658 (640)   233     ``coarse``, ``inj_en``, the sixth flag
+``becil_fifo``      294 (285)   106     write pointer brought out as ``ring_count``
+``becil_seq``       2,903       514     coarse count and pick
+                    (2,282)
 ``becil_regs``      995         170     ``BIT_ERRORS`` narrowed from 8 to 6 bits
                     (1,214)
 ==================  ==========  ======  ===========================================
 
-The counts in brackets are those before the change (18,347 for the whole
-top). The FIFO is counted within the lane. Each module is synthesised alone,
+The counts in brackets are those before the coarse count. The FIFO is counted within the lane. Each module is synthesised alone,
 so the sum differs from the whole top, where Yosys merges logic across
 modules. The count from the stock flow is later work.

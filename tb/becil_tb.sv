@@ -354,6 +354,11 @@ module becil_tb;
             train(1, cycles, hung);
             read_lane(0, codes);
             write_codes($sformatf("%0s", codes_path), codes, hung);
+            if (model[0].lane.foreign_answers != 0) begin
+                $display("becil_tb: %0d sweep settings at a coarse code other than the tables' %0d",
+                         model[0].lane.foreign_answers, model[0].lane.table_coarse);
+                $fatal(1);
+            end
             $display("trained %s cycles=%0d", codes_text(codes), cycles);
             if (trace != 0) $fclose(trace);
             $finish;
@@ -440,6 +445,23 @@ module becil_tb;
                 wait_idle(cycles);
                 read_lane(0, latest);
                 check_trained($sformatf("%0s_retrain_drift", case_name), 0, latest);
+            end
+
+            // Another coarse code written through the port, then a recentre,
+            // which keeps it: the lane model must count that sweep against
+            // the case, so this case passes only when it does.
+            if ($test$plusargs("coarse_override")) begin
+                int foreign;
+                read_lane(0, trained);
+                foreign = model[0].lane.foreign_answers;
+                write_register(lane_address(0, 1), 2 << 10 | trained.detune << 2 | trained.phase_sel);
+                wait_words(200);
+                write_register(2, 16);
+                wait_idle(cycles);
+                read_lane(0, latest);
+                foreign = model[0].lane.foreign_answers - foreign;
+                report($sformatf("%0s_coarse_override", case_name), latest.coarse == 2 && foreign > 0,
+                       $sformatf("%s foreign_sweep_codes=%0d", codes_text(latest), foreign));
             end
         end
 

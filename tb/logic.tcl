@@ -25,7 +25,7 @@ file mkdir $dir
 # The clock-to-data shifts are multiples of 312.5 ps around the 2 ns circle,
 # so that no two of them fall on the same place in the UI.
 set cases [list \
-    [list typ          model_typ          {+followup=yes +ring_mhz_per_c=0.9283 +dac_mhz_per_code=2.048}] \
+    [list typ          model_typ          {+followup=yes +ring_mhz_per_c=0.9283 +dac_mhz_per_code=2.048 +coarse_override}] \
     [list slow         model_slow         {}] \
     [list fast         model_fast         {+followup=retrain +ring_mhz_per_c=1.184 +dac_mhz_per_code=2.493}] \
     [list two_lanes    model_typ          {+two_lanes +shift=0 +shift1=1250 +name0=delay_0000 +name1=delay_1250}] \
