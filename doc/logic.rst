@@ -90,7 +90,8 @@ Training runs in four steps.
    Without such a code the lane ends in ``FAIL`` with ``coarse_range``, and a
    window with no edge (a stopped ring) ends it with ``timeout``. The lane then
    gets the chosen code with ``inj_en`` set, before the sweep. The step takes
-   about 4,300 cycles (35 us).
+   eight windows of ``relock`` + 515 cycles and the division, about 4,200
+   cycles (34 us) at ``relock`` 4.
 3. The phase sweep sets every ``phase_sel`` and ``detune`` in turn, with all
    clock trims at 128. It waits ``relock`` cycles, flushes the FIFO and
    counts over ``window`` cycles. A setting is locking if a full window of
@@ -145,10 +146,10 @@ Times
 -----
 
 At the defaults (``window`` 32, ``cal_window`` 64) one setting of the sweep
-takes about ``relock`` + 44 cycles, so a whole training at ``relock`` 4 is
-about 38,200 ``word_clk`` cycles (0.31 ms) for one lane, of which the coarse
-count takes about 4,300, and a recentre over
-65 codes about 3,900 cycles (31 us). A lane with a slicer beyond its trim
+takes about ``relock`` + 44 cycles. A whole training of one lane on the typ
+tables (``relock`` 4) took 38,208 ``word_clk`` cycles (0.31 ms) in the bench,
+of which the coarse count took about 4,200. A recentre over 65 codes takes
+about 3,900 cycles (31 us). A lane with a slicer beyond its trim
 range ends within 32 measurements of at most 101 cycles, 3,300 cycles
 (26 us), after the start. The watchdog default of 512 x 256 cycles (1.05 ms)
 must be raised with a longer ``window`` or ``relock``.
