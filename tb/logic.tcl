@@ -2,7 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tables_root [file join $root tests cases]
-set table_files {offset.txt phase.txt trim.txt eye.txt params.txt}
+set table_files {offset.txt phase.txt trim.txt eye.txt params.txt coarse.txt}
 
 foreach tool {iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
@@ -25,7 +25,7 @@ file mkdir $dir
 # The clock-to-data shifts are multiples of 312.5 ps around the 2 ns circle,
 # so that no two of them fall on the same place in the UI.
 set cases [list \
-    [list typ          model_typ          {+followup=yes +ring_mhz_per_c=0.9283 +dac_mhz_per_code=2.048}] \
+    [list typ          model_typ          {+followup=yes +ring_mhz_per_c=0.9283 +dac_mhz_per_code=2.048 +coarse_override}] \
     [list slow         model_slow         {}] \
     [list fast         model_fast         {+followup=retrain +ring_mhz_per_c=1.184 +dac_mhz_per_code=2.493}] \
     [list two_lanes    model_typ          {+two_lanes +shift=0 +shift1=1250 +name0=delay_0000 +name1=delay_1250}] \
@@ -42,6 +42,9 @@ set cases [list \
     [list no_edges     logic/no_edges     {+expect_flags=4 +expect_status=2}] \
     [list watchdog     model_typ          {+expect_flags=8 +watchdog=16 +bound=4200}] \
     [list fifo_slip    model_typ          {+slip}] \
+    [list coarse_low   logic/coarse_low   {}] \
+    [list coarse_high  logic/coarse_high  {}] \
+    [list coarse_none  logic/coarse_none  {+expect_flags=32 +bound=6600}] \
 ]
 
 foreach case $cases {
