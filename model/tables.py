@@ -102,7 +102,8 @@ def write(model, folder):
     with open(folder / "phase.txt", "w") as out:
         for sel, code, state, mhz, times in model["phases"]:
             if state == 0:
-                text = " ".join(f"{x:.1f}" for x in times)
+                # rounded before the wrap, so 1999.96 ps reads 0.0 and not 2000.0
+                text = " ".join(f"{round(x, 1) % blocks.PERIOD_PS:.1f}" for x in times)
             else:
                 text = "0 0 0 0"
             out.write(f"{sel} {code} {state} {mhz:.2f} {text}\n")

@@ -193,6 +193,15 @@ def test_contract_round_trip_and_pick(tmp_path):
     assert abs((t0 + trim0 - 240 + 250) % 500 - 250) <= 1.5
 
 
+def test_phase_times_wrap_after_rounding(tmp_path):
+    model = synthetic_model()
+    sel, code, state, mhz, times = model["phases"][150]
+    model["phases"][150] = (sel, code, state, mhz, [1999.96, 1999.94, 0.04, 1000.0])
+    tables.write(model, tmp_path)
+    line = (tmp_path / "phase.txt").read_text().splitlines()[150]
+    assert line.split()[4:] == ["0.0", "1999.9", "0.0", "1000.0"]
+
+
 def test_contract_read_rejects_bad_files(tmp_path):
     tables.write(synthetic_model(), tmp_path)
     lines = (tmp_path / "eye.txt").read_text().splitlines()
