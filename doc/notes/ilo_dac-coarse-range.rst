@@ -9,10 +9,12 @@ the DAC itself. Its reference is flat over the three corners but not at the
 crossings, where code 127 gave 22.4 uA at ss, 1.14 V, -40 C against 39.1 uA at
 typical.
 
-The cell with the coarse inputs, its bench ``ring_coarse`` (``bench/ring_coarse.tcl``,
-``bench/coarse.toml``) and the bench's tests are kept on branch ``wip-coarse``
-until the new ports are wired through ``rx.sp``, the lane, the logic and the
-model. The cell on the main line still has the single range.
+The coarse inputs are wired through the receiver, the lane, the logic and the
+model. Before the phase sweep the sequencer stops the injection and counts the
+free-running ring at two fine codes of each coarse code, and the model picks
+the coarse code of its own phase sweep by the same rule from the same
+free-running frequencies. The cell's own bench is ``ring_coarse``
+(``bench/ring_coarse.tcl``, ``bench/coarse.toml``).
 
 Design
 ------
@@ -121,56 +123,60 @@ ends of the fine range at coarse code 1. At coarse code 0 we ran only the low
 codes, but code 127 there runs free at 508 MHz and can be expected to lock as
 well. Zero detune is at 66.6 and 121.3, yet both bands look equally centred.
 
-We propose that the sequencer counts the free-running ring:
+The sequencer therefore counts the free-running ring with injection off
+(pulse_inj's input en, ``inj_en`` of rx), at fine codes 32 and 96 for each
+coarse code. For each coarse code c the fine code of 500 MHz is
+z = 32 + 64 (500 - f32) / (f96 - f32). Of the codes with z from 0 to 127 (and
+f96 above f32) the one nearest 64 is picked, the lower one on a tie. Without
+one the lane ends in FAIL with the flag coarse_range. The phase sweep runs at
+the picked code only, a recentre keeps it and a retrain counts again.
 
-- With injection off, count rx_clk250 over 512 word_clk cycles at fine codes 32
-  and 96 for each coarse code. Zero detune gives 1024 counts, and one count is
-  about 0.5 MHz of the ring.
-- Interpolate the fine code of 1024 counts at each coarse code and take the
-  coarse code whose code lies nearest 64. Start the phase sweep there.
-- If no coarse code holds it between 0 and 127, end the lane in FAIL with a new
-  flag coarse_range.
-- A recentre keeps the coarse code. A retrain repeats the count.
+The model applies the same rule to eight decks of the receiver's clock path
+with the pad clock running, pulse_inj's en low and the clock trims at 128,
+one for each coarse code and fine code, each started by one pulse on p0 at
+1 ns. Its ring decks (phase sweep and drift) then run at the picked code, and
+its tables carry the eight frequencies (``coarse.txt``) and the pick
+(``coarse`` in ``params.txt``).
 
-The eight counts take about 40 us a lane. The count needs an injection-off
-state, which pulse_inj does not have today. A sparse phase sweep at every
-coarse code would avoid the analog change, but we have not found a rule on it
-that picks correctly and have not simulated one.
+At each corner the model's free-running frequencies lie within 0.1 MHz of
+bench ring_coarse's, although its decks hold the whole clock path with the pad
+clock running. The fine code of 500 MHz by the rule, in parentheses where it
+lies outside 0 to 127:
+
+======  ===============  ===============  ===============  ===============  =====
+corner  coarse 0         coarse 1         coarse 2         coarse 3         pick
+======  ===============  ===============  ===============  ===============  =====
+typ     117.3            69.2             15.8             (-3.3)           1
+slow    (153.4)          104.8            49.5             28.2             2
+fast    90.5             45.8             (-1.7)           (-18.0)          1
+======  ===============  ===============  ===============  ===============  =====
+
+The picks, 1, 2 and 1, are the bench's. The frequencies are in the tables'
+``coarse.txt`` (``tests/cases/model_*``).
 
 Integration
 -----------
 
-- ilo_dac ports are now d0 .. d6 c0 c1 tune VDD VSS. ``spice/rx.sp`` needs two
-  more ports (ct0 ct1 beside dt0 .. dt6) into Xdac, and ``spice/lane.sp`` passes
-  them through.
-- pulse_inj needs an enable (or a fifth select state) that stops the pulses
-  for the count, with its own bench.
-- The benches that place ilo_dac need c0 c1: ``bench/ilo_phase.tcl`` (both
-  decks), ``bench/ring_lib.tcl`` (an option -coarse), ``bench/lane_codes.tcl``,
-  ``bench/blocks.tcl`` and the stand-in in ``bench/behavioural.sp``. ilo_phase
-  and the lane should run at the coarse code that ring_coarse picks. ring_coarse
-  can replace ring_span.
-- becil_lane gets a coarse[1:0] output written with phase_sel and detune,
-  reset to 1 (the pick at typ and fast), and read back in the spare bits of
-  register 1 ({4'd0, coarse, cal_en, detune, phase_sel}). becil_top carries a
-  coarse bus beside detune, and becil_regs an override of it.
-- becil_seq gets a coarse step between calibration and the phase sweep, with
-  the count above, an rx_clk250 counter in becil_lane brought to word_clk, and
-  the flag coarse_range.
-- The model writes, for each corner, the free-running MHz at fine codes 32 and
-  96 for the four coarse codes and its pick, and runs its phase sweep at the
-  picked coarse code only. The lane model in the logic bench answers the count
-  from that table and treats a phase sweep at any other coarse code as a
-  contract failure. The three corner tables pick 1, 2 and 1, so the logic
-  bench needs edited tables for picks 0 and 3 and for no pick.
+- ilo_dac ports are d0 .. d6 c0 c1 tune VDD VSS, pulse_inj's are
+  clk sel0 sel1 en p0 .. p3 VDD VSS. ``spice/rx.sp`` carries inj_en after
+  sel1 and ct0 ct1 after dt6, and ``spice/lane.sp`` passes them through.
+- The lane bench reads ``coarse`` from the trained codes, ties ct0 ct1 to it
+  and ties inj_en high.
+- becil_lane and becil_top carry coarse[1:0] beside detune, reset to 1, read
+  back in the spare bits of register 1 ({4'd0, coarse, cal_en, detune,
+  phase_sel}).
 
 Cost
 ----
 
-The model's phase sweep cost 585.5 CPU s at typ. It is unchanged at the picked
-code. The eight free-running decks for the count table cost about 10 CPU s
-each, about 85 CPU s a corner. Sweeping the phase at all four coarse codes
-instead would cost about 2340 CPU s a corner, 29 CPU minutes more.
+The model's phase sweep is unchanged at the picked code. The eight
+free-running decks of the model cost 422, 407 and 425 CPU s at typ, slow and
+fast (bench model at typ, bench lane at slow and fast, with the machine
+loaded), about 53 CPU s a deck against the 10 CPU s of a ring_coarse deck,
+because each holds the pad clock, clk_amp, pulse_inj and the clock buffers
+over 40 ns in 2 ps steps. They add about a quarter to the block runs of
+benches model and lane. Sweeping the phase at all four coarse codes instead would cost about 2340
+CPU s a corner, 29 CPU minutes more.
 
 ring_coarse itself took 200 to 298 CPU s a corner (21 to 28 decks of 40 ns),
 1750 CPU s for the seven points.
@@ -179,6 +185,9 @@ Runs
 ----
 
 ``signoff sim bench/coarse.toml ring_coarse --corner typ,slow,fast,slow_cold,fast_hot,slow_bcs,fast_wcs -j 1 --out build/coarse/all``,
-recorded with its figures in ``runs/ring_span_coarse.txt``. The comparison
+recorded with its figures in ``runs/ring_span_coarse.txt``. The model's table
+comes from ``signoff sim signoff/becil.toml model --corner typ -j 1`` and
+bench lane at slow and fast (``make lane-record-CORNER``, ``runs/lane_*.txt``),
+all on the schematic. The comparison
 with the former DAC and the lock checks were hand-made decks outside the
 repository.
