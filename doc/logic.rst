@@ -241,7 +241,8 @@ The lane model (``tb/becil_lane_model.sv``) reads one corner's six tables
 and answers the codes that the RTL drives. With ``inj_en`` low it runs
 ``rx_clk250`` at half the free-running frequency of ``coarse.txt``, on the
 line through fine codes 32 and 96 of the coarse code driven, with random
-decisions. The phase table holds for the coarse code in ``params.txt``
+decisions, and a coarse code whose rows are 0 has a stopped ring. The phase
+table holds for the coarse code in ``params.txt``
 (``coarse``). Loading fails when ``coarse.txt`` picks another code, and a
 sweep setting at another coarse code counts against the case. Slicer k samples at its table edge
 plus the clock trim delay (plus a bench clock-to-data shift), within the
@@ -321,6 +322,8 @@ coarse_high          -40 C, which pick coarse codes 0 and 3: trained as typ,
                      at the picked code
 coarse_none          every free-running frequency scaled by 0.6, so no code
                      holds 500 MHz: ``FAIL coarse_range`` within 6,600 cycles
+coarse_stop          the ring stopped at coarse code 0 with injection off:
+                     ``FAIL timeout`` within 3,000 cycles
 fifo_phase_walk      ``rx_clk250`` stepped against ``bit_clk`` over 4 ns in 16
                      steps of 10,000 words, on one lane: no word lost
 reset (x_outputs)    ``becil_top`` with 16 lanes, every ``rx_clk250`` still and
@@ -332,13 +335,14 @@ Results
 -------
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
-tables (``make logic``, recorded in ``runs/logic_typ.txt``): 28 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 240.1`` (Icarus 13, on a
-machine shared with other work), 33 % over the planned 3 CPU minutes. A
-training case takes 9 to 14 CPU seconds, most of it in the 512-setting sweep,
-and the coarse count adds about one. The run of two lanes takes 32, and the
-fast case with its three requests 25. The 24 cases before the coarse count
-took 191 CPU seconds.
+tables (``make logic``, recorded in ``runs/logic_typ.txt``): 29 cases,
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 250.6`` (Icarus 13, on a
+machine shared with other work), 39 % over the planned 3 CPU minutes. A
+training case takes 8 to 13 CPU seconds, most of it in the 512-setting sweep,
+and the coarse count adds about one. The run of two lanes takes 39, and the
+fast case with its three requests 29. The 24 cases before the coarse count
+took 191 CPU seconds, and the same 28 cases 240 in an earlier run of this
+version on a less loaded machine.
 
 ========  ======  =========  ======  ============  ===============  ==================
 Tables    coarse  phase_sel  detune  offset trims  clock trims      worst centre error
@@ -380,26 +384,27 @@ Size
 ----
 
 ``make logic-cells`` records the Yosys count of ``becil_top``
-(``runs/logic_cells.txt``): 17,548 generic cells, of which 4,439 are
+(``runs/logic_cells.txt``): 17,563 generic cells, of which 4,439 are
 flip-flops and 273 latches. Mapped to the SG13G2 typical Liberty with
-``dfflibmap`` and ``abc`` (no buffering or placement) it is 14,952 cells,
-952 over the plan's budget of 14,000. Before the coarse count it was 13,886.
+``dfflibmap`` and ``abc`` (no buffering or placement) it is 14,798 cells,
+798 over the plan's budget of 14,000. Before the coarse count it was 13,886.
 Each clock gate maps to a latch, an inverter and an AND gate.
 
-The coarse count costs about 620 cells in the sequencer (65 flip-flops, two
-accumulators, a subtractor for the division and the comparisons) and 18 in
-each lane (``coarse``, ``inj_en``, the sixth flag and the wider read-back),
-288 in all. The other 158 are the selection of the observed lane's
-``ring_count`` and ``coarse`` in the top and the spread of optimising the
-whole top at once. No lane has a counter on its ring clock, because
-the FIFO's synchronised write pointer already counts ``rx_clk250``.
+The coarse count adds 656 cells to the sequencer synthesised alone (65
+flip-flops, two accumulators, the subtractor of the division and the
+comparisons) and 18 to each lane (``coarse``, ``inj_en``, the sixth flag and
+the wider read-back). The whole top grows by 912, because Yosys merges logic
+across modules and ``abc`` moves by a few dozen cells with any change. Of
+that, the accumulator of the count difference and the division cost about
+250. No lane has a counter on its ring clock, because the FIFO's synchronised
+write pointer already counts ``rx_clk250``.
 
 ==================  ==========  ======  ===========================================
 Module (alone)      Cells       Flops   Main change
 ==================  ==========  ======  ===========================================
 ``becil_lane``      658 (640)   233     ``coarse``, ``inj_en``, the sixth flag
 ``becil_fifo``      294 (285)   106     write pointer brought out as ``ring_count``
-``becil_seq``       2,903       514     coarse count and pick
+``becil_seq``       2,938       514     coarse count and pick
                     (2,282)
 ``becil_regs``      995         170     ``BIT_ERRORS`` narrowed from 8 to 6 bits
                     (1,214)

@@ -121,7 +121,7 @@ module becil_seq (
     logic [13:0] count_sum;                 // twice the 500 MHz count less both counts, then the remainder
     logic [12:0] count_span;                // count at fine 96 less count at fine 32
     logic [3:0]  divide_step;
-    logic [8:0]  quotient;
+    logic [7:0]  quotient;                  // bits found so far
     logic [1:0]  best_coarse;
 
     logic [1:0]  sweep_phase;
@@ -196,7 +196,7 @@ module becil_seq (
         difference     = {1'b0, count_sum} - {1'b0, count_span, 1'b0};
         quotient_bit   = !difference[14];
         remainder_left = quotient_bit ? difference[13:0] : count_sum;
-        quotient_next  = {quotient[7:0], quotient_bit};
+        quotient_next  = {quotient, quotient_bit};
         // above code 64 the limit is code 127, a quotient of 252
         candidate      = !count_above || quotient_next < 9'd252 || quotient_next == 9'd252 && remainder_left == 0;
     end
@@ -518,7 +518,7 @@ module becil_seq (
                             divide_step <= 4'd1;
                         end
                     end else begin
-                        quotient    <= quotient_next;
+                        quotient    <= quotient_next[7:0];
                         count_sum   <= {remainder_left[12:0], 1'b0};
                         divide_step <= divide_step + 4'd1;
                         if (divide_step == 4'd1 && quotient_bit && remainder_left != 0)

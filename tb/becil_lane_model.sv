@@ -23,7 +23,7 @@ module becil_lane_model #(
     real   edge_ps      [0:2047];           // setting * 4 + slicer
     real   trim_delay   [0:255];
     real   eye_mv       [0:499];
-    real   free_mhz     [0:7];              // coarse * 2 + (fine 96)
+    real   free_mhz     [0:7];              // coarse * 2 + (fine 96), 0 for a stopped ring
     int    table_coarse, picked_coarse;     // params' coarse, -1 when coarse.txt has no candidate
     int    foreign_answers = 0;             // sweep settings at another coarse code
     bit    sweeping = 0;                    // set by the bench while the sequencer sweeps this lane
@@ -124,7 +124,7 @@ module becil_lane_model #(
         if (fh == 0) begin $display("lane_model: no %s/coarse.txt", dir); $fatal(1); end
         for (int i = 0; i < 8; i++) begin
             count = $fscanf(fh, "%d %d %f\n", a, b, x);
-            if (count != 3 || a != i / 2 || b != (i % 2 ? 96 : 32) || x <= 0) fail_table("coarse.txt", i);
+            if (count != 3 || a != i / 2 || b != (i % 2 ? 96 : 32) || x < 0) fail_table("coarse.txt", i);
             free_mhz[i] = x;
         end
         if (!$feof(fh)) begin
@@ -460,6 +460,12 @@ module becil_lane_model #(
 
             // Edges with injection off are kept on an absolute time line, so
             // that a count over thousands of periods carries no rounding.
+            if (!inj_en && free_running_mhz(coarse, detune) <= 0) begin
+                rx_clk250 = 1'b0;
+                free_edge = -1.0;
+                #4000;
+                continue;
+            end
             if (!inj_en) begin
                 period_ps = 2.0e6 / free_running_mhz(coarse, detune);
                 if (free_edge < $realtime) free_edge = $realtime;

@@ -45,6 +45,7 @@ set cases [list \
     [list coarse_low   logic/coarse_low   {}] \
     [list coarse_high  logic/coarse_high  {}] \
     [list coarse_none  logic/coarse_none  {+expect_flags=32 +bound=6600}] \
+    [list coarse_stop  logic/coarse_stop  {+expect_flags=8 +bound=3000}] \
 ]
 
 foreach case $cases {

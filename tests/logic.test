@@ -96,6 +96,11 @@ test tables-coarse {coarse rows and pick replaced, or every row scaled by 0.6} -
         [expr {[read_lines [file join $scratch coarse_none params.txt]] eq [read_lines [file join $model_typ params.txt]]}]
 } -result {{0 32 453.37} {coarse 0} {3 96 535.46} {coarse 3} {3 96 444.76} 1}
 
+test tables-coarse-stop {coarse code 0 stopped, the other rows kept} -body {
+    set lines [read_lines [file join $scratch coarse_stop coarse.txt]]
+    list [lrange $lines 0 1] [expr {[lrange $lines 2 end] eq [lrange [read_lines [file join $model_typ coarse.txt]] 2 end]}]
+} -result {{{0 32 0.00} {0 96 0.00}} 1}
+
 test tables-unknown {an unknown case fails} -body {
     catch {exec tclsh $generator $model_typ $scratch nocase 2>@1} output
 } -result 1

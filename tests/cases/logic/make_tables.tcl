@@ -14,6 +14,7 @@ set cases {
     coarse_low   {coarse_rows {453.37 599.51 549.71 707.45 685.40 835.47 734.64 873.39} coarse_pick 0}
     coarse_high  {coarse_rows {232.02 320.22 291.25 394.74 381.79 497.56 417.35 535.46} coarse_pick 3}
     coarse_none  {coarse_scale 0.6}
+    coarse_stop  {coarse_stopped 0}
 }
 set table_names {offset phase trim eye params coarse}
 
@@ -78,13 +79,17 @@ proc make_case {source dir change} {
         write_lines $path $lines
     }
 
-    # COARSE, other free-running rows with their pick, or every row slowed
-    if {[info exists coarse_rows] || [info exists coarse_scale]} {
+    # COARSE, other free-running rows with their pick, every row slowed, or
+    # the ring stopped at one coarse code
+    if {[info exists coarse_rows] || [info exists coarse_scale] || [info exists coarse_stopped]} {
         set path [file join $dir coarse.txt]
         set lines {}
         foreach line [read_lines $path] mhz [expr {[info exists coarse_rows] ? $coarse_rows : {}}] {
             lassign $line coarse fine source_mhz
             if {[info exists coarse_scale]} {set mhz [expr {$source_mhz * $coarse_scale}]}
+            if {[info exists coarse_stopped]} {
+                set mhz [expr {$coarse == $coarse_stopped ? 0.0 : $source_mhz}]
+            }
             lappend lines [format "%d %d %.2f" $coarse $fine $mhz]
         }
         write_lines $path $lines
