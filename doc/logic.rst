@@ -6,8 +6,8 @@ shared sequencer, one PRBS7 generator for the transmitters and a register
 port. The sequencer trains the enabled lanes
 one after another: offset calibration of the four slicers, a count of the
 free-running ring that picks the coarse range, a sweep of the 512 phase
-settings at that range, then the clock trim of each slicer. Every wait has a fixed
-length or a time-out, and a watchdog ends a lane that runs too long, so a
+settings at that range, then the clock trim of each slicer. Every wait has a
+fixed length or a time-out, and a watchdog ends a lane that runs too long, so a
 lane always ends in ``DONE`` or ``FAIL``.
 
 Three clocks come from the forwarded clock at the receiver. ``bit_clk``
@@ -54,9 +54,10 @@ on the same clock, so every lane sent the same pattern before as well.
 Registers that load rarely take their clock through a latch-based gate
 (``becil_clock_gate``) in place of a load enable on every bit, because the kit
 has no enable flip-flop. The gated groups are each FIFO entry with its lap bit,
-the ``phase_sel``, ``detune``, ``coarse`` and ``inj_en`` group and each slicer's trim and clock trim of
-a lane, and the sequencer's map of good settings. Counters keep their enables,
-since a gate costs more than it saves on them.
+the ``phase_sel``, ``detune``, ``coarse`` and ``inj_en`` group and each
+slicer's trim and clock trim of a lane, and the sequencer's map of good
+settings. Counters keep their enables, since a gate costs more than it saves
+on them.
 
 Sequencer
 ---------
@@ -242,9 +243,9 @@ and answers the codes that the RTL drives. With ``inj_en`` low it runs
 ``rx_clk250`` at half the free-running frequency of ``coarse.txt``, on the
 line through fine codes 32 and 96 of the coarse code driven, with random
 decisions, and a coarse code whose rows are 0 has a stopped ring. The phase
-table holds for the coarse code in ``params.txt``
-(``coarse``). Loading fails when ``coarse.txt`` picks another code, and a
-sweep setting at another coarse code counts against the case. Slicer k samples at its table edge
+table holds for the coarse code in ``params.txt`` (``coarse``). Loading fails
+when ``coarse.txt`` picks another code, and a sweep setting at another coarse
+code counts against the case. Slicer k samples at its table edge
 plus the clock trim delay (plus a bench clock-to-data shift), within the
 same ring period as slicer 0. A decision is right when half the eye opening
 at that instant exceeds the threshold at its trim code plus the sensitivity,
@@ -261,8 +262,8 @@ error over one measurement (76 bytes) stays below 3.5 FIFO entries.
 
 For every trained lane the bench computes the best setting from the tables by
 the sequencer's own rules and requires the coarse code that ``coarse.txt``
-picks, no sweep setting at another coarse code, the same ``phase_sel``, a detune within
-one code, offset residuals within 1.2 trim LSB, clock trims within two codes
+picks, no sweep setting at another coarse code, the same ``phase_sel``, a
+detune within one code, offset residuals within 1.2 trim LSB, clock trims within two codes
 of each eye centre, and then 1,000 words of traffic with no error word and no
 slip. An eye centre is midway between the two edges that the sequencer looks
 for, a closed eye or the first instant in another bit. Where the tables put an
@@ -341,8 +342,8 @@ machine shared with other work), 39 % over the planned 3 CPU minutes. A
 training case takes 8 to 13 CPU seconds, most of it in the 512-setting sweep,
 and the coarse count adds about one. The run of two lanes takes 39, and the
 fast case with its three requests 29. The 24 cases before the coarse count
-took 191 CPU seconds, and the same 28 cases 240 in an earlier run of this
-version on a less loaded machine.
+took 191 CPU seconds, and the 28 cases before ``coarse_stop`` took 240 in a
+run an hour earlier.
 
 ========  ======  =========  ======  ============  ===============  ==================
 Tables    coarse  phase_sel  detune  offset trims  clock trims      worst centre error
@@ -410,6 +411,6 @@ Module (alone)      Cells       Flops   Main change
                     (1,214)
 ==================  ==========  ======  ===========================================
 
-The counts in brackets are those before the coarse count. The FIFO is counted within the lane. Each module is synthesised alone,
-so the sum differs from the whole top, where Yosys merges logic across
-modules. The count from the stock flow is later work.
+The counts in brackets are those before the coarse count. The FIFO is counted
+within the lane. Each module is synthesised alone, so the sum differs from
+the whole top, where Yosys merges logic across modules. The count from the stock flow is later work.
