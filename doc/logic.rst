@@ -337,13 +337,13 @@ Results
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
 tables (``make logic``, recorded in ``runs/logic_typ.txt``): 29 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 250.6`` (Icarus 13, on a
-machine shared with other work), 39 % over the planned 3 CPU minutes. A
-training case takes 8 to 13 CPU seconds, most of it in the 512-setting sweep,
-and the coarse count adds about one. The run of two lanes takes 39, and the
-fast case with its three requests 29. The 24 cases before the coarse count
-took 191 CPU seconds, and the 28 cases before ``coarse_stop`` took 240 in a
-run an hour earlier.
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 219.8`` (Icarus 13, on a
+machine shared with other work), 22 % over the planned 3 CPU minutes. A
+training case takes 7 to 15 CPU seconds, most of it in the 512-setting sweep,
+and the coarse count adds about one. The run of two lanes takes 30, and the
+fast case with its three requests 21. The 24 cases before the coarse count
+took 191 CPU seconds. Two earlier runs of the new cases took 240 and 251 with
+the machine more loaded.
 
 ========  ======  =========  ======  ============  ===============  ==================
 Tables    coarse  phase_sel  detune  offset trims  clock trims      worst centre error
@@ -385,19 +385,19 @@ Size
 ----
 
 ``make logic-cells`` records the Yosys count of ``becil_top``
-(``runs/logic_cells.txt``): 17,563 generic cells, of which 4,439 are
+(``runs/logic_cells.txt``): 17,502 generic cells, of which 4,439 are
 flip-flops and 273 latches. Mapped to the SG13G2 typical Liberty with
-``dfflibmap`` and ``abc`` (no buffering or placement) it is 14,798 cells,
-798 over the plan's budget of 14,000. Before the coarse count it was 13,886.
+``dfflibmap`` and ``abc`` (no buffering or placement) it is 14,868 cells,
+868 over the plan's budget of 14,000. Before the coarse count it was 13,886.
 Each clock gate maps to a latch, an inverter and an AND gate.
 
-The coarse count adds 656 cells to the sequencer synthesised alone (65
+The coarse count adds 619 cells to the sequencer synthesised alone (65
 flip-flops, two accumulators, the subtractor of the division and the
 comparisons) and 18 to each lane (``coarse``, ``inj_en``, the sixth flag and
-the wider read-back). The whole top grows by 912, because Yosys merges logic
-across modules and ``abc`` moves by a few dozen cells with any change. Of
-that, the accumulator of the count difference and the division cost about
-250. No lane has a counter on its ring clock, because the FIFO's synchronised
+the wider read-back). The whole top grows by 982, because Yosys merges logic
+across modules. ``abc`` also moves the top by about 70 cells between two
+codings of the same logic (14,798 and 14,868 in our runs). The accumulator of
+the count difference and the division are about 250 of the sequencer's 619. No lane has a counter on its ring clock, because the FIFO's synchronised
 write pointer already counts ``rx_clk250``.
 
 ==================  ==========  ======  ===========================================
@@ -405,7 +405,7 @@ Module (alone)      Cells       Flops   Main change
 ==================  ==========  ======  ===========================================
 ``becil_lane``      658 (640)   233     ``coarse``, ``inj_en``, the sixth flag
 ``becil_fifo``      294 (285)   106     write pointer brought out as ``ring_count``
-``becil_seq``       2,938       514     coarse count and pick
+``becil_seq``       2,901       514     coarse count and pick
                     (2,282)
 ``becil_regs``      995         170     ``BIT_ERRORS`` narrowed from 8 to 6 bits
                     (1,214)

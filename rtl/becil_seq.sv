@@ -391,17 +391,18 @@ module becil_seq (
                     end else begin
                         trained_phase <= current_phase_sel;
                         trained_code  <= current_detune;
-                        coarse        <= current_coarse;
                         inj_en        <= 1'b1;
                         write_status  <= 1'b1;
                         status        <= BUSY;
                         flags_clear   <= 1'b1;
-                        coarse_found  <= 1'b0;
-                        count_high    <= 1'b0;
-                        if (mode == RECENTRE) state <= SWEEP_BEGIN;
-                        else begin
-                            coarse <= 2'd0;
-                            state  <= COARSE_SET;
+                        if (mode == RECENTRE) begin
+                            coarse <= current_coarse;
+                            state  <= SWEEP_BEGIN;
+                        end else begin
+                            coarse       <= 2'd0;
+                            coarse_found <= 1'b0;
+                            count_high   <= 1'b0;
+                            state        <= COARSE_SET;
                         end
                     end
 
