@@ -6,8 +6,8 @@ shared sequencer, one PRBS7 generator for the transmitters and a register
 port. The sequencer trains the enabled lanes
 one after another: offset calibration of the four slicers, a count of the
 free-running ring that picks the coarse range, a sweep of the 512 phase
-settings at that range, then the clock trim of each slicer. Every wait has a fixed
-length or a time-out, and a watchdog ends a lane that runs too long, so a
+settings at that range, then the clock trim of each slicer. Every wait has a
+fixed length or a time-out, and a watchdog ends a lane that runs too long, so a
 lane always ends in ``DONE`` or ``FAIL``.
 
 Three clocks come from the forwarded clock at the receiver. ``bit_clk``
@@ -54,9 +54,10 @@ on the same clock, so every lane sent the same pattern before as well.
 Registers that load rarely take their clock through a latch-based gate
 (``becil_clock_gate``) in place of a load enable on every bit, because the kit
 has no enable flip-flop. The gated groups are each FIFO entry with its lap bit,
-the ``phase_sel``, ``detune``, ``coarse`` and ``inj_en`` group and each slicer's trim and clock trim of
-a lane, and the sequencer's map of good settings. Counters keep their enables,
-since a gate costs more than it saves on them.
+the ``phase_sel``, ``detune``, ``coarse`` and ``inj_en`` group and each
+slicer's trim and clock trim of a lane, and the sequencer's map of good
+settings. Counters keep their enables, since a gate costs more than it saves
+on them.
 
 Sequencer
 ---------
@@ -241,9 +242,10 @@ The lane model (``tb/becil_lane_model.sv``) reads one corner's six tables
 and answers the codes that the RTL drives. With ``inj_en`` low it runs
 ``rx_clk250`` at half the free-running frequency of ``coarse.txt``, on the
 line through fine codes 32 and 96 of the coarse code driven, with random
-decisions. The phase table holds for the coarse code in ``params.txt``
-(``coarse``). Loading fails when ``coarse.txt`` picks another code, and a
-sweep setting at another coarse code counts against the case. Slicer k samples at its table edge
+decisions, and a coarse code whose rows are 0 has a stopped ring. The phase
+table holds for the coarse code in ``params.txt`` (``coarse``). Loading fails
+when ``coarse.txt`` picks another code, and a sweep setting at another coarse
+code counts against the case. Slicer k samples at its table edge
 plus the clock trim delay (plus a bench clock-to-data shift), within the
 same ring period as slicer 0. A decision is right when half the eye opening
 at that instant exceeds the threshold at its trim code plus the sensitivity,
@@ -260,8 +262,8 @@ error over one measurement (76 bytes) stays below 3.5 FIFO entries.
 
 For every trained lane the bench computes the best setting from the tables by
 the sequencer's own rules and requires the coarse code that ``coarse.txt``
-picks, no sweep setting at another coarse code, the same ``phase_sel``, a detune within
-one code, offset residuals within 1.2 trim LSB, clock trims within two codes
+picks, no sweep setting at another coarse code, the same ``phase_sel``, a
+detune within one code, offset residuals within 1.2 trim LSB, clock trims within two codes
 of each eye centre, and then 1,000 words of traffic with no error word and no
 slip. An eye centre is midway between the two edges that the sequencer looks
 for, a closed eye or the first instant in another bit. Where the tables put an
@@ -321,6 +323,8 @@ coarse_high          -40 C, which pick coarse codes 0 and 3: trained as typ,
                      at the picked code
 coarse_none          every free-running frequency scaled by 0.6, so no code
                      holds 500 MHz: ``FAIL coarse_range`` within 6,600 cycles
+coarse_stop          the ring stopped at coarse code 0 with injection off:
+                     ``FAIL timeout`` within 3,000 cycles
 fifo_phase_walk      ``rx_clk250`` stepped against ``bit_clk`` over 4 ns in 16
                      steps of 10,000 words, on one lane: no word lost
 reset (x_outputs)    ``becil_top`` with 16 lanes, every ``rx_clk250`` still and
@@ -332,13 +336,14 @@ Results
 -------
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
-tables (``make logic``, recorded in ``runs/logic_typ.txt``): 28 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 240.1`` (Icarus 13, on a
-machine shared with other work), 33 % over the planned 3 CPU minutes. A
-training case takes 9 to 14 CPU seconds, most of it in the 512-setting sweep,
-and the coarse count adds about one. The run of two lanes takes 32, and the
-fast case with its three requests 25. The 24 cases before the coarse count
-took 191 CPU seconds.
+tables (``make logic``, recorded in ``runs/logic_typ.txt``): 29 cases,
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 219.8`` (Icarus 13, on a
+machine shared with other work), 22 % over the planned 3 CPU minutes. A
+training case takes 7 to 15 CPU seconds, most of it in the 512-setting sweep,
+and the coarse count adds about one. The run of two lanes takes 30, and the
+fast case with its three requests 21. The 24 cases before the coarse count
+took 191 CPU seconds. Two earlier runs of the new cases took 240 and 251 with
+the machine more loaded.
 
 ========  ======  =========  ======  ============  ===============  ==================
 Tables    coarse  phase_sel  detune  offset trims  clock trims      worst centre error
@@ -380,31 +385,32 @@ Size
 ----
 
 ``make logic-cells`` records the Yosys count of ``becil_top``
-(``runs/logic_cells.txt``): 17,548 generic cells, of which 4,439 are
+(``runs/logic_cells.txt``): 17,502 generic cells, of which 4,439 are
 flip-flops and 273 latches. Mapped to the SG13G2 typical Liberty with
-``dfflibmap`` and ``abc`` (no buffering or placement) it is 14,952 cells,
-952 over the plan's budget of 14,000. Before the coarse count it was 13,886.
+``dfflibmap`` and ``abc`` (no buffering or placement) it is 14,868 cells,
+868 over the plan's budget of 14,000. Before the coarse count it was 13,886.
 Each clock gate maps to a latch, an inverter and an AND gate.
 
-The coarse count costs about 620 cells in the sequencer (65 flip-flops, two
-accumulators, a subtractor for the division and the comparisons) and 18 in
-each lane (``coarse``, ``inj_en``, the sixth flag and the wider read-back),
-288 in all. The other 158 are the selection of the observed lane's
-``ring_count`` and ``coarse`` in the top and the spread of optimising the
-whole top at once. No lane has a counter on its ring clock, because
-the FIFO's synchronised write pointer already counts ``rx_clk250``.
+The coarse count adds 619 cells to the sequencer synthesised alone (65
+flip-flops, two accumulators, the subtractor of the division and the
+comparisons) and 18 to each lane (``coarse``, ``inj_en``, the sixth flag and
+the wider read-back). The whole top grows by 982, because Yosys merges logic
+across modules. ``abc`` also moves the top by about 70 cells between two
+codings of the same logic (14,798 and 14,868 in our runs). The accumulator of
+the count difference and the division are about 250 of the sequencer's 619. No lane has a counter on its ring clock, because the FIFO's synchronised
+write pointer already counts ``rx_clk250``.
 
 ==================  ==========  ======  ===========================================
 Module (alone)      Cells       Flops   Main change
 ==================  ==========  ======  ===========================================
 ``becil_lane``      658 (640)   233     ``coarse``, ``inj_en``, the sixth flag
 ``becil_fifo``      294 (285)   106     write pointer brought out as ``ring_count``
-``becil_seq``       2,903       514     coarse count and pick
+``becil_seq``       2,901       514     coarse count and pick
                     (2,282)
 ``becil_regs``      995         170     ``BIT_ERRORS`` narrowed from 8 to 6 bits
                     (1,214)
 ==================  ==========  ======  ===========================================
 
-The counts in brackets are those before the coarse count. The FIFO is counted within the lane. Each module is synthesised alone,
-so the sum differs from the whole top, where Yosys merges logic across
-modules. The count from the stock flow is later work.
+The counts in brackets are those before the coarse count. The FIFO is counted
+within the lane. Each module is synthesised alone, so the sum differs from
+the whole top, where Yosys merges logic across modules. The count from the stock flow is later work.
