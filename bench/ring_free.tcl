@@ -15,8 +15,8 @@ set dir $env(SIGNOFF_DIR)
 file mkdir $dir
 spice::write_init $dir
 
-# zero detune and the lane's code at typ
-foreach code {54 74} {
-    set run [lane_codes::free_mhz $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) $code]
+# zero detune and the lane's code at typ, both at coarse code 1
+foreach code {69 86} {
+    set run [lane_codes::free_mhz $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) $code 1]
     puts [format "free_mhz_%d = %.2f" $code [dict get $run mhz]]
 }

@@ -4,7 +4,7 @@ Peak-distortion model
 The model predicts the lane's eye and timing margin at one corner from a small
 set of block simulations run at that corner. It is Python (numpy and scipy) in
 ``model/``, and the block simulations are Tcl procedures in
-``bench/blocks.tcl``. The model writes the five tables that the logic bench
+``bench/blocks.tcl``. The model writes the six tables that the logic bench
 trains on, prints the horizontal opening at an estimated 1e-12 with every term
 of the timing budget, and builds the pad eye of the transistor lane's own bit
 streams for the comparison with the transistor eye.
@@ -21,6 +21,9 @@ each, and writes their waveforms and a manifest for each into an input folder.
 ==============  =====================================================  ============================
 Run             Deck                                                   Gives
 ==============  =====================================================  ============================
+free_counts     receiver clock path with injection off (pulse_inj's    free-running MHz at fine
+                ``en`` low), the ring started by one kick on p0; fine  codes 32 and 96 of each
+                codes 32 and 96 at each coarse code, 40 ns each        coarse code, and the pick
 pulses          whole transmitter, data and clock lines, receiver      victim pulse and both
                 pads, four calibration muxes and slicers; one victim   crosstalk pulses at the
                 bit, then one bit on each neighbour, 8 ns apart        slicer input and the pad,
@@ -63,7 +66,7 @@ exceptions:
 Tables
 ------
 
-The tables follow the contract of the logic bench (five plain files, one
+The tables follow the contract of the logic bench (six plain files, one
 record a line). We fill them as follows.
 
 - ``offset.txt``: a monotone cubic (PCHIP) through the bisected codes, in uV.
@@ -87,6 +90,12 @@ record a line). We fill them as follows.
   locked and an unlocked sample takes the state of the nearer one. A code whose
   ring is still far from settled after 10 ns is not locked by this rule, so the
   table errs toward fewer locked settings.
+- ``coarse.txt``: the free-running MHz of the ``free_counts`` decks at fine
+  codes 32 and 96 of each coarse code. The pick takes the coarse code whose
+  interpolated fine code of 500 MHz lies nearest 64, the lower one on a tie,
+  and fails with ``coarse_range`` when none lies within 0 to 127. The phase
+  sweep, drift and jitter decks all run at the picked code, which
+  ``params.txt`` carries as ``coarse``.
 - ``eye.txt``: the peak-distortion inner opening at the slicer input, as the
   slicer sees it through its sampling function (below). At each instant the
   cursor is the best one, every other sample of the victim pulse subtracts its
@@ -226,7 +235,8 @@ Python, run from the project root with ``/usr/bin/python3 -m model``:
 =============================  ===========================================================
 Command                        Does
 =============================  ===========================================================
-``tables INPUTS OUTDIR``       writes offset.txt, phase.txt, trim.txt, eye.txt, params.txt
+``tables INPUTS OUTDIR``       writes coarse.txt, offset.txt, phase.txt, trim.txt, eye.txt, params.txt
+``coarse TABLE``                the coarse pick from a ``free_counts.txt`` table
 ``pick TABLES``                codes from the tables alone, as ``name value`` lines
 ``budget INPUTS CODES``        ``width_ui``, ``tracking_mhz``, every term and the drift
                                figures as ``name = value`` lines; needs the jitter run

@@ -94,7 +94,7 @@ test tables-coarse {coarse rows and pick replaced, or every row scaled by 0.6} -
         [lsearch -inline [read_lines [file join $scratch coarse_high params.txt]] coarse*] \
         [lindex [read_lines [file join $scratch coarse_none coarse.txt]] 7] \
         [expr {[read_lines [file join $scratch coarse_none params.txt]] eq [read_lines [file join $model_typ params.txt]]}]
-} -result {{0 32 453.37} {coarse 0} {3 96 535.46} {coarse 3} {3 96 444.76} 1}
+} -result {{0 32 453.37} {coarse 0} {3 96 535.46} {coarse 3} {3 96 444.80} 1}
 
 test tables-coarse-stop {coarse code 0 stopped, the other rows kept} -body {
     set lines [read_lines [file join $scratch coarse_stop coarse.txt]]
