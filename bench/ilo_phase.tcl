@@ -10,6 +10,13 @@ foreach cell {pad_esd rx_term clk_amp pulse_inj ilo ilo_dac clk_buf} {
         exit 1
     }
 }
+set handle [open [ring::setting SIGNOFF_NETLIST]]
+set netlist [read $handle]
+close $handle
+if {![regexp -nocase -line {^\.subckt\s+ilo_dac\s+d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd vss\s*$} $netlist]} {
+    puts stderr "ilo_phase: ilo_dac has no coarse inputs c0 c1 in the expected order"
+    exit 1
+}
 set vdd [ring::corner_value vdd]
 set vtt [ring::corner_value vtt]
 
@@ -27,14 +34,6 @@ proc write_deck {dir name lines} {
     set handle [open [file join $dir $name.sp] w]
     puts $handle [join $lines \n]
     close $handle
-}
-
-proc simulate {dir name} {
-    set script "cd '$dir' && ngspice -b -o '$name.log' '$name.sp' >/dev/null 2>&1; status=\$?; times > '$name.cpu'; exit \$status"
-    if {[catch {exec bash -c $script} message]} {
-        error "ilo_phase: ngspice failed in $dir: $message"
-    }
-    return [finished $dir $name]
 }
 
 # Log check, CPU and waves of a deck that has run.
@@ -64,11 +63,25 @@ proc header {} {
         "Vref vref 0 {vref}" "Vload vload 0 {vdd}"]
 }
 
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc table_figures {} {
+    global table
+    foreach coarse {0 1 2 3} {
+        lassign [dict get $table $coarse] low high
+        figure free_mhz_c${coarse}_32 $low
+        figure free_mhz_c${coarse}_96 $high
+    }
+}
+
 # ZERO DETUNE: ring and DAC alone, started by one pulse on p0
 
-proc free_mhz {code} {
+proc free_deck {coarse code} {
     global folder
-    set dir [file join $folder free_$code]
+    set name free_c${coarse}_$code
+    set dir [file join $folder $name]
     set lines [header]
     lappend lines "Vstart drive0 0 PWL(0 0 1n 0 1.04n {vdd} 1.12n {vdd} 1.16n 0)" "Rstart drive0 p0 50"
     foreach k {1 2 3} {
@@ -77,48 +90,109 @@ proc free_mhz {code} {
     foreach bit [ring::bits $code 7] index {0 1 2 3 4 5 6} {
         lappend lines "Vcode$index d$index 0 [expr {$bit ? "{vdd}" : 0}]"
     }
+    lappend lines {*}[coarse_sources $coarse]
     lappend lines "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo" \
-        "Xdac d0 d1 d2 d3 d4 d5 d6 tune vdd 0 ilo_dac"
+        "Xdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd 0 ilo_dac"
     foreach phase {0 90 180 270} {
         lappend lines {*}[ring::load ph$phase]
     }
     lappend lines ".control" "save v(ph0)" "tran 2p 40n 0 10p" "set wr_singlescale" "set wr_vecnames" \
         "wrdata waves.txt v(ph0)" ".endc" ".end"
-    write_deck $dir free $lines
-    set waves [simulate $dir free]
+    write_deck $dir $name $lines
+    return $dir
+}
+
+proc coarse_sources {coarse} {
+    lassign [ring::bits $coarse 2] c0 c1
+    return [list "Vcoarse0 c0 0 [expr {$c0 ? "{vdd}" : 0}]" "Vcoarse1 c1 0 [expr {$c1 ? "{vdd}" : 0}]"]
+}
+
+proc free_read {dir} {
     global vdd
+    set name [file tail $dir]
+    set waves [finished $dir $name]
     set edges [ring::after [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]] 20e-9]
     if {[llength $edges] < 3} {
-        error "ilo_phase: the ring does not run at code $code"
+        error "ilo_phase: the ring does not run in $name"
     }
     return [expr {1e-6 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
-set bottom [free_mhz 0]
-set low [free_mhz 32]
-set high [free_mhz 96]
-if {$high <= $low} {
-    puts stderr "ilo_phase: the ring does not run faster at a higher code"
+# Decks in their own folders, jobs at a time, each deck named as its folder.
+proc run_decks {dirs} {
+    global jobs
+    set script {cd "$1" && name=$(basename "$1") && ngspice -b -o "$name.log" "$name.sp" >/dev/null 2>&1; status=$?; times > "$name.cpu"; exit $status}
+    if {[catch {exec bash -c "printf '%s\\n' \"\$@\" | xargs -P $jobs -I DIR bash -c '$script' _ DIR" _ {*}$dirs} message]} {
+        error "ilo_phase: a deck failed: $message"
+    }
+}
+
+# The decks run four at a time, one ngspice thread each. One after another the
+# sweeps would cost about 100 minutes of wall time a corner, more than the lane.
+# ILO_PHASE_JOBS sets another count for a run by hand on a shared machine.
+set jobs 4
+if {[info exists env(ILO_PHASE_JOBS)]} {
+    set jobs $env(ILO_PHASE_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 8} {
+        puts stderr "ilo_phase: ILO_PHASE_JOBS must be 1 to 8, not $jobs"
+        exit 1
+    }
+}
+
+# Coarse code by the rule that the sequencer applies to its counts, then the start
+# code from one more run at the interpolated code.
+set table [dict create]
+set dirs {}
+foreach coarse {0 1 2 3} {
+    lappend dirs [free_deck $coarse 32] [free_deck $coarse 96]
+}
+if {[catch {
+    run_decks $dirs
+    foreach coarse {0 1 2 3} {
+        dict set table $coarse [list [free_read [file join $folder free_c${coarse}_32]] \
+            [free_read [file join $folder free_c${coarse}_96]]]
+    }
+    lassign [ring::coarse_pick $table] coarse interpolated
+} message]} {
+    puts stderr $message
     exit 1
 }
+if {$coarse < 0} {
+    table_figures
+    puts stderr "ilo_phase: no coarse code puts zero detune between fine codes 0 and 127 (coarse_range)"
+    exit 1
+}
+lassign [dict get $table $coarse] low high
 set slope [expr {($high - $low) / 64.0}]
-set zero [expr {max(0, min(127, round(32 + (500.0 - $low) / $slope)))}]
-set mhz [free_mhz $zero]
+set zero [expr {max(0, min(127, round($interpolated)))}]
+set span [expr {[lsearch -exact $argv --span] >= 0}]
+set ends [expr {$span ? {0 127} : {0}}]
+if {[catch {
+    run_decks [lsort -unique [lmap code [list $zero {*}$ends] {free_deck $coarse $code}]]
+    set mhz [free_read [file join $folder free_c${coarse}_$zero]]
+    set bottom [free_read [file join $folder free_c${coarse}_0]]
+    if {$span} {
+        set top [free_read [file join $folder free_c${coarse}_127]]
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}
 set zero [expr {max(0, min(127, round($zero + (500.0 - $mhz) / $slope)))}]
 
 # With --span the bench stops after the free-running span of the DAC (R13).
-if {[lsearch -exact $argv --span] >= 0} {
-    set top [free_mhz 127]
-    foreach {name value} [list free_mhz_0 $bottom free_mhz_32 $low free_mhz_96 $high free_mhz_127 $top \
-            zero_code $zero mhz_per_code $slope cpu_s $cpu] {
-        puts [format "%s = %.6g" $name $value]
+if {$span} {
+    table_figures
+    foreach {name value} [list coarse_code $coarse interpolated_zero_code $interpolated free_mhz_0 $bottom \
+            free_mhz_32 $low free_mhz_96 $high free_mhz_127 $top zero_code $zero mhz_per_code $slope cpu_s $cpu] {
+        figure $name $value
     }
     exit 0
 }
 
 # DECKS: one phase_sel, codes from the start code outward one at a time
 
-proc sweep {sel direction state codes} {
+proc sweep {sel direction state coarse codes} {
     global folder vdd start_ns window_ns limit_ns watch_ns
     set name sel${sel}_$direction
     set dir [file join $folder $name]
@@ -136,8 +210,9 @@ proc sweep {sel direction state codes} {
     foreach bit [ring::bits [lindex $codes 0] 7] index {0 1 2 3 4 5 6} {
         lappend lines "Vcode$index level$index 0 DC [expr {$bit ? $vdd : 0}]" "Rcode$index level$index d$index 10k"
     }
+    lappend lines {*}[coarse_sources $coarse]
     lappend lines "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo" \
-        "Xdac d0 d1 d2 d3 d4 d5 d6 tune vdd 0 ilo_dac"
+        "Xdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd 0 ilo_dac"
     if {$state == 0} {
         lappend lines ".ic v(xring.ring0)={vdd} v(xring.ring180)=0"
     } else {
@@ -205,24 +280,12 @@ proc codes_from {start last} {
     return $codes
 }
 
-# The eight decks run four at a time, one ngspice thread each. One after another
-# they would cost about 100 minutes of wall time a corner, more than the lane.
-# ILO_PHASE_JOBS sets another count for a run by hand on a shared machine.
-set jobs 4
-if {[info exists env(ILO_PHASE_JOBS)]} {
-    set jobs $env(ILO_PHASE_JOBS)
-    if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 8} {
-        puts stderr "ilo_phase: ILO_PHASE_JOBS must be 1 to 8, not $jobs"
-        exit 1
-    }
-}
 set dirs {}
 foreach sel {0 1 2 3} {
-    lappend dirs [sweep $sel up 0 [codes_from $zero 127]] [sweep $sel down 1 [codes_from $zero 0]]
+    lappend dirs [sweep $sel up 0 $coarse [codes_from $zero 127]] [sweep $sel down 1 $coarse [codes_from $zero 0]]
 }
-set script {cd "$1" && name=$(basename "$1") && ngspice -b -o "$name.log" "$name.sp" >/dev/null 2>&1; status=$?; times > "$name.cpu"; exit $status}
-if {[catch {exec bash -c "printf '%s\\n' \"\$@\" | xargs -P $jobs -I DIR bash -c '$script' _ DIR" _ {*}$dirs} message]} {
-    puts stderr "ilo_phase: a sweep deck failed: $message"
+if {[catch {run_decks $dirs} message]} {
+    puts stderr $message
     exit 1
 }
 set unsettled [dict create]
@@ -238,10 +301,9 @@ if {[catch {ring::phase_summary $sweeps} lines]} {
     exit 1
 }
 
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
+table_figures
+figure coarse_code $coarse
+figure interpolated_zero_code $interpolated
 figure free_mhz_0 $bottom
 figure zero_code $zero
 figure mhz_per_code $slope

@@ -3,6 +3,11 @@ namespace eval ring {
     variable cpu_seconds 0.0
     variable simulated_ns 0.0
     variable runs 0
+
+    # A phase window of the sweep starts this long before the window before it ends, so
+    # that it holds two ring edges whatever their phase. A start 0.1 ns after that end
+    # left a gap in which a locked ring was never read.
+    variable window_lead 50e-12
 }
 
 # ENVIRONMENT
@@ -55,6 +60,48 @@ proc ring::bits {code count} {
         lappend result [expr {($code >> $bit) & 1}]
     }
     return $result
+}
+
+# COARSE RANGE
+
+# Coarse code of ilo_dac for the phase sweep, from table (a dict of coarse code 0 to 3
+# and the free-running MHz at fine codes 32 and 96). Each coarse code puts zero detune
+# at fine code 32 + 64 (500 - f32) / (f96 - f32). Of those that lie in 0 to 127 with
+# f96 above f32, the one nearest 64 wins, the lower coarse code on a tie. Returns the
+# coarse code and its zero-detune fine code, or -1 and "" when none qualifies.
+proc ring::coarse_pick {table} {
+    set best -1
+    set best_zero ""
+    foreach coarse {0 1 2 3} {
+        if {![dict exists $table $coarse]} {
+            error "ring: no free-running figures for coarse code $coarse"
+        }
+        set pair [dict get $table $coarse]
+        if {[llength $pair] != 2} {
+            error "ring: coarse code $coarse needs two frequencies, not \"$pair\""
+        }
+        lassign $pair low high
+        foreach value $pair {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "ring: free-running frequency $value at coarse code $coarse is not a frequency"
+            }
+        }
+        if {$high <= $low} {
+            continue
+        }
+        set zero [expr {32.0 + 64.0 * (500.0 - $low) / ($high - $low)}]
+        if {$zero < 0.0 || $zero > 127.0} {
+            continue
+        }
+        if {$best < 0 || abs($zero - 64.0) < abs($best_zero - 64.0)} {
+            set best $coarse
+            set best_zero $zero
+        }
+    }
+    if {[dict size $table] != 4} {
+        error "ring: coarse codes [lsort [dict keys $table]] are not 0 to 3"
+    }
+    return [list $best $best_zero]
 }
 
 # DECK
@@ -558,14 +605,36 @@ proc ring::overlap {a b} {
 
 # PHASE SWEEP
 
+# Phases of the first two edges after the start of the window that ends at stop (s),
+# as the controller of ilo_phase reads them, or fewer when the second comes after stop.
+# The window starts window_lead before the window before it ends.
+proc ring::window_phases {phases stop} {
+    variable window_lead
+    set start [expr {$stop - 4e-9 - $window_lead}]
+    set window {}
+    foreach {time phase} $phases {
+        if {$time > $start} {
+            # the controller's run stops one time step (10 ps at most) after stop
+            if {$time > $stop + 10e-12} {
+                break
+            }
+            lappend window $phase
+            if {[llength $window] == 2} {
+                break
+            }
+        }
+    }
+    return $window
+}
+
 # Locked phase of each accepted code of a sweep, from phases (pairs of edge time and
-# phase against the pad) and dwells (pairs of code and the end in s of its last window,
-# which starts 0.1 ns after the window before ends, as the controller of ilo_phase reads it). A code is read as the mean of the two ring edges of that
-# window, since the pulses after rising and falling pad edges pull the ring some 10 ps
-# apart. It has settled when the window before gives the same within 1 ps. The sweep
-# ends at the first code without two edges in its window or whose phase moves by more
-# than 300 ps (a slip). Returns the pairs of code and unwrapped phase, and the count of
-# codes that had not settled.
+# phase against the pad) and dwells (pairs of code and the end in s of its last window).
+# A code is read as the mean of the two ring edges of that window, since the pulses
+# after rising and falling pad edges pull the ring some 10 ps apart. It has settled
+# when the window before gives the same within 1 ps. The sweep ends at the first code
+# without two edges in its window or whose phase moves by more than 300 ps (a slip).
+# Returns the pairs of code and unwrapped phase, and the count of codes that had not
+# settled.
 proc ring::dwell_phases {phases dwells} {
     set points {}
     set unsettled 0
@@ -576,14 +645,7 @@ proc ring::dwell_phases {phases dwells} {
         }
         set windows {}
         foreach offset {4e-9 0.0} {
-            set stop [expr {$end - $offset}]
-            set window {}
-            foreach {time phase} $phases {
-                if {$time > $stop - 3.9e-9 && $time <= $stop} {
-                    lappend window $phase
-                }
-            }
-            lappend windows $window
+            lappend windows [ring::window_phases $phases [expr {$end - $offset}]]
         }
         lassign $windows before window
         if {[llength $window] != 2} {
@@ -621,13 +683,15 @@ proc ring::wrap {name} {
 
 # Control lines of one ilo_phase sweep, which steps the DC sources vcode0 to vcode6
 # through codes (times in ns). At the end of every window it reads the first two
-# rising edges of ck0 in the window and compares each with the same edge of the
-# window before. A code is accepted once both agree within 1 ps, no sooner than two
-# windows after its change. A code whose step exceeds twice the first step (10 ps at
-# least) is watched until watch_ns after its change and rejected if the phase moves
-# by more than 5 ps. A code not settled limit_ns after its change ends the sweep.
-# Each accepted code prints a line "dwell: code C end T".
+# rising edges of ck0 after the window's start (window_lead before the window before
+# ends) and compares each with the same edge of the window before. A code is accepted
+# once both agree within 1 ps, no sooner than two windows after its change. A code
+# whose step exceeds twice the first step (10 ps at least) is watched until watch_ns
+# after its change and rejected if the phase moves by more than 5 ps. A code not
+# settled limit_ns after its change ends the sweep. Each accepted code prints a line
+# "dwell: code C end T".
 proc ring::sweep_control {codes vdd start_ns window_ns limit_ns watch_ns} {
+    variable window_lead
     if {[llength $codes] == 0} {
         error "ring: a sweep needs one code or more"
     }
@@ -648,7 +712,7 @@ proc ring::sweep_control {codes vdd start_ns window_ns limit_ns watch_ns} {
         "let centre = -1" "let watch = 0" "let running = 1" \
         "stop when time > \$&pause" "tran 2p ${stop}n 0 10p"
     lappend lines "while running > 0.5" \
-        "let from = pause - [expr {$window - 0.1e-9}]" "let edge_a = -1" "let edge_b = -1" \
+        "let from = pause - [expr {$window + $window_lead}]" "let edge_a = -1" "let edge_b = -1" \
         "meas tran edge_a when v(ck0)=$half rise=1 td=\$&from" \
         "meas tran edge_b when v(ck0)=$half rise=2 td=\$&from" \
         "let settled = 0" "if edge_a > 0 & edge_b > 0"

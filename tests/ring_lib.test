@@ -168,6 +168,14 @@ lassign [ring::dwell_phases [sweep_edges 6 3] [sweep_dwells {10 11 12 13 14 15}]
 check "a slip ends the sweep" {[llength $points] == 6}
 lassign [ring::dwell_phases [lrange [sweep_edges 6] 0 end-2] [sweep_dwells {10 11 12 13 14 15}]] points count
 check "a code with one edge in its window ends the sweep" {[llength $points] == 10}
+# windows that end 0.98 ns later, so that each window's first edge comes 20 ps after
+# the window before ends
+set late [concat {*}[lmap {code end} [sweep_dwells {10 11 12 13 14 15}] {list $code [expr {$end + 0.98e-9}]}]]
+lassign [ring::dwell_phases [sweep_edges 6] $late] points count
+check "edges just after the window before ends are read" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {10:100 11:105 12:110 13:115 14:120 15:125} && $count == 5}
+check "window edges 20 ps after the window before ends" {[ring::window_phases {3.5e-9 10.0 4.52e-9 20.0 6.52e-9 30.0 8.52e-9 40.0} 8.5e-9] eq {20.0 30.0}}
+check "window edges 40 ps before it" {[ring::window_phases {4.46e-9 20.0 6.46e-9 30.0 8.46e-9 40.0} 8.5e-9] eq {20.0 30.0}}
+check "a second edge after the end is not read" {[ring::window_phases {4.6e-9 20.0 8.6e-9 30.0} 8.5e-9] eq {20.0}}
 set dwells [sweep_dwells {10 11 12}]
 lset dwells 3 x
 fails "a garbled window end" {ring::dwell_phases [sweep_edges 3] $dwells}
@@ -177,7 +185,7 @@ check "no dwells, no points" {[lindex [ring::dwell_phases [sweep_edges 3] {}] 0]
 # A behavioural clock 5 ps later a code, 40 ps more from code 20 on, and drifting by
 # 5 ps a ns from code 22 on. Codes 16 to 23 with a start of 12 ns, a watch of 20 ns
 # and a limit of 16 ns.
-proc controller_run {} {
+proc controller_run {{offset 100e-12}} {
     set dir [file join [::tcltest::temporaryDirectory] controller]
     file mkdir $dir
     set handle [open [file join $dir .spiceinit] w]; puts $handle "set num_threads=1"; close $handle
@@ -189,7 +197,7 @@ proc controller_run {} {
         lappend code "(v(d$index) > 0.6 ? [expr {1 << $index}] : 0)"
     }
     set code "([join $code +])"
-    set delay "(100e-12 + 5e-12 * $code + ($code >= 20 ? 40e-12 : 0) + ($code >= 22 ? 5e-3 * time : 0))"
+    set delay "($offset + 5e-12 * $code + ($code >= 20 ? 40e-12 : 0) + ($code >= 22 ? 5e-3 * time : 0))"
     lappend lines "Bclock ck0 0 V = 0.6 + 0.6 * sin(2 * pi * (time - $delay) / 2e-9)" "Rclock ck0 0 1k"
     lappend lines {*}[ring::sweep_control {16 17 18 19 20 21 22 23} 1.2 12.0 4.0 16.0 20.0]
     set handle [open [file join $dir controller.sp] w]; puts $handle [join $lines \n]; close $handle
@@ -212,6 +220,11 @@ check "a settled code is accepted two windows after its change" {[dwell_end $dwe
 check "a step of 45 ps is watched for 20 ns" {[dwell_end $dwell_lines 20] == 56}
 check "a small step after the watch is accepted again" {[dwell_end $dwell_lines 21] == 64}
 check "a drifting code ends the sweep unaccepted" {[lindex $dwell_lines end] eq "unsettled 22" && [dwell_end $dwell_lines 23] eq ""}
+# Window ends fall on multiples of 4 ns, so a clock 40 ps later than that at code 16
+# sits where windows that started 0.1 ns after the window before found one edge only.
+set dwell_lines [controller_run -40e-12]
+check "a clock just after the window end is read" {[dwell_end $dwell_lines 16] == 12 && [dwell_end $dwell_lines 17] == 20 && [dwell_end $dwell_lines 20] == 56}
+check "a drifting code still ends the sweep" {[lindex $dwell_lines end] eq "unsettled 22"}
 fails "a sweep without codes" {ring::sweep_control {} 1.2 40.0 4.0 40.0 40.0}
 fails "a code beyond seven bits" {ring::sweep_control {127 128} 1.2 40.0 4.0 40.0 40.0}
 
@@ -245,6 +258,26 @@ dict unset sweeps 3
 fails "a missing phase_sel" {ring::phase_summary $sweeps}
 dict set sweeps 3 [list {50 1500.0} {}]
 fails "a phase_sel not locked at the start" {ring::phase_summary $sweeps}
+
+# COARSE PICK
+# zero detune at fine codes 112, 64, 16 and none for coarse codes 0 to 3
+set table {0 {350.0 430.0} 1 {450.0 550.0} 2 {490.0 610.0} 3 {560.0 680.0}}
+check "pick of zero detune at 64" {[ring::coarse_pick $table] eq {1 64.0}}
+check "pick independent of key order" {[ring::coarse_pick [dict create 3 {560.0 680.0} 2 {490.0 610.0} 1 {450.0 550.0} 0 {350.0 430.0}]] eq {1 64.0}}
+check "nearest 64 from above" {[lindex [ring::coarse_pick {0 {420.0 480.0} 1 {450.0 510.0} 2 {600.0 700.0} 3 {700.0 800.0}}] 0] == 1}
+check "nearest 64, the other way" {[lindex [ring::coarse_pick {0 {450.0 510.0} 1 {420.0 480.0} 2 {600.0 700.0} 3 {700.0 800.0}}] 0] == 0}
+check "tie goes to the lower coarse code" {[ring::coarse_pick {0 {300.0 400.0} 1 {472.0 536.0} 2 {464.0 528.0} 3 {700.0 800.0}}] eq {1 60.0}}
+check "tie, the other way" {[ring::coarse_pick {0 {300.0 400.0} 1 {464.0 528.0} 2 {472.0 536.0} 3 {700.0 800.0}}] eq {1 68.0}}
+check "zero detune at fine code 0 counts" {[ring::coarse_pick {0 {200.0 300.0} 1 {520.0 560.0} 2 {600.0 700.0} 3 {700.0 800.0}}] eq {1 0.0}}
+check "just below fine code 0 does not" {[lindex [ring::coarse_pick {0 {200.0 300.0} 1 {520.1 560.1} 2 {600.0 700.0} 3 {700.0 800.0}}] 0] == -1}
+check "zero detune at fine code 127 counts" {[lindex [ring::coarse_pick {0 {405.0 469.0} 1 {600.0 700.0} 2 {600.0 700.0} 3 {700.0 800.0}}] 0] == 0}
+check "a ring no faster at fine code 96 is passed over" {[lindex [ring::coarse_pick {0 {480.0 470.0} 1 {300.0 400.0} 2 {460.0 540.0} 3 {700.0 800.0}}] 0] == 2}
+check "no coarse code in range" {[ring::coarse_pick {0 {200.0 300.0} 1 {250.0 350.0} 2 {300.0 400.0} 3 {350.0 450.0}}] eq {-1 {}}}
+fails "a missing coarse code" {ring::coarse_pick {0 {350.0 430.0} 1 {450.0 550.0} 2 {490.0 610.0}}}
+fails "a fifth coarse code" {ring::coarse_pick [dict set table 4 {500.0 600.0}]}
+fails "a garbled frequency" {ring::coarse_pick {0 {350.0 x} 1 {450.0 550.0} 2 {490.0 610.0} 3 {560.0 680.0}}}
+fails "one frequency for a coarse code" {ring::coarse_pick {0 {350.0} 1 {450.0 550.0} 2 {490.0 610.0} 3 {560.0 680.0}}}
+fails "a ring that does not run" {ring::coarse_pick {0 {0.0 430.0} 1 {450.0 550.0} 2 {490.0 610.0} 3 {560.0 680.0}}}
 
 fails "an arc that ends before it starts" {ring::overlap {600 0} {500 1100}}
 
