@@ -106,11 +106,11 @@ proc ring::coarse_pick {table} {
 
 # DECK
 
-# Options: -sel -code -trims -inject -front (real or bench) -buffers (1 or 0)
-# -settle and -window (periods of 2 ns), -probes (pairs of phase and trim code, each an
-# extra clk_buf on that phase) and -name.
+# Options: -sel -code -coarse (of ilo_dac, 1 at reset) -trims -inject -front (real or
+# bench) -buffers (1 or 0) -settle and -window (periods of 2 ns), -probes (pairs of
+# phase and trim code, each an extra clk_buf on that phase) and -name.
 proc ring::options {arguments} {
-    set options [dict create -sel 0 -code 64 -trims {128 128 128 128} -inject 1 \
+    set options [dict create -sel 0 -code 64 -coarse 1 -trims {128 128 128 128} -inject 1 \
         -front real -buffers 1 -settle 30 -window 10 -probes {} -name ring]
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
@@ -126,6 +126,7 @@ proc ring::options {arguments} {
             error "ring: $key must be a count of periods, 2 or more"
         }
     }
+    ring::bits [dict get $options -coarse] 2
     if {[dict get $options -front] ni {real bench}} {
         error "ring: -front is real or bench"
     }
@@ -190,7 +191,10 @@ proc ring::deck_text {options} {
         lappend lines "Vcode$index d$index 0 [expr {$bit ? "{vdd}" : 0}]"
         lappend code_nodes d$index
     }
-    lappend lines "Xdac [join $code_nodes] tune vring 0 ilo_dac" ""
+    foreach bit [ring::bits [dict get $options -coarse] 2] index {0 1} {
+        lappend lines "Vcoarse$index c$index 0 [expr {$bit ? "{vdd}" : 0}]"
+    }
+    lappend lines "Xdac [join $code_nodes] c0 c1 tune vring 0 ilo_dac" ""
 
     # Each output carries a slicer clock input copied as about 20 fF of kit gates,
     # fed from its own supply so that the load does not count in vdd.

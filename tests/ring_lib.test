@@ -81,6 +81,14 @@ fails "three edges" {ring::deviations {1 2 3}}
 fails "code too wide" {ring::bits 128 7}
 fails "unknown option" {ring::options {-speed 3}}
 fails "settle not a count" {ring::options {-settle 1.5}}
+fails "coarse code too wide" {ring::options {-coarse 4}}
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) netlist.spice
+set deck [ring::deck_text [ring::options {-code 5 -coarse 2}]]
+check "coarse code 2 ties c1 high and c0 low" {[string match "*\nVcoarse0 c0 0 0\nVcoarse1 c1 0 {vdd}\n*" $deck]}
+check "DAC placed with its coarse inputs" {[string match "*\nXdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vring 0 ilo_dac\n*" $deck]}
+check "coarse code 1 at reset" {[string match "*\nVcoarse0 c0 0 {vdd}\nVcoarse1 c1 0 0\n*" [ring::deck_text [ring::options {}]]]}
+unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 set quiet [waves {100e-12 600e-12 1100e-12 1600e-12}]
 dict set quiet v(out90) [lrepeat [llength [dict get $quiet time]] 0.0]
 fails "an output that never rises" {ring::measure $quiet $options}
