@@ -71,9 +71,10 @@ a few ps a pad period after 40 ns, and the arcs leave gaps of 185.5 and 76.8
 ps. At fast the gaps are 232.2 and 105.7 ps, phase_sel 2 steps by 148 and 268
 ps between codes 110 and 112, and phase_sel 2 lies 30.0 ps from 1000 ps after
 phase_sel 0, so the bench stops with "start states or opposite settings
-disagree" (limit 20 ps) and the row gets no figure there. We did not rerun
-typ, so the figure of 143.6 ps in the signoff run of 207172d stands only as
-the gap of the old windows.
+disagree" (limit 20 ps) and the row gets no figure there. A run at typ was
+stopped by hand before its last three decks, so typ has no figure on the
+coarse range. The 143.6 ps of the signoff run of 207172d was the gap of the
+old windows and no measure of the ring.
 
 At slow the reader counted one accepted code as unsettled (phase_sel 3, code
 65). One edge sat 4 ps after a window's start, which ``meas`` skipped and the
