@@ -19,8 +19,8 @@ pad period. A window started 0.1 ns after the window before ended, so there was
 a gap of 100 ps in which an edge belonged to no window. Windows end on
 multiples of 4 ns and the pad clock crosses vtt 1.03 to 1.04 ns after them,
 so a clock locked about 965 to 1065 ps after the pad edge lost one of its two
-edges in every window. Each window then failed its second measure (``edge_b``), the code
-never settled, and the sweep ended. An edge a few ps after the start of a
+edges in every window. Each window then failed its second measure
+(``edge_b``), the code never settled, and the sweep ended. An edge a few ps after the start of a
 window was also missed by ``meas``, which widened the gap on its upper side.
 
 The same gap ended sweeps elsewhere. At typ in that run, phase_sel 2 stopped
