@@ -236,7 +236,7 @@ Python, run from the project root with ``/usr/bin/python3 -m model``:
 Command                        Does
 =============================  ===========================================================
 ``tables INPUTS OUTDIR``       writes coarse.txt, offset.txt, phase.txt, trim.txt, eye.txt, params.txt
-``coarse TABLE``                the coarse pick from a ``free_counts.txt`` table
+``coarse TABLE``                the coarse pick from a table as ``coarse.txt``
 ``pick TABLES``                codes from the tables alone, as ``name value`` lines
 ``budget INPUTS CODES``        ``width_ui``, ``tracking_mhz``, every term and the drift
                                figures as ``name = value`` lines; needs the jitter run
