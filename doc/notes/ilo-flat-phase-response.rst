@@ -242,3 +242,14 @@ advance is about -0.5 instead of -0.25 and the frequency per code is lower, for
 example with the node loads of attempt 9 (27 ps between ramp pulses) and a
 ring fast enough at slow by other means. The lower lock edge at typical (about
 400 MHz) must also move down by 10 to 45 MHz.
+
+Correction
+----------
+
+The one gap of attempt 11 (937 to 1073 ps) and the 143.6 ps of the ring on
+the main line both lie across the 100 ps blind zone between the windows of the
+sweep controller, which stopped each sweep there and has since been fixed
+(``doc/notes/ilo-phase-start-code.rst``). Phase_sel 2 at code 35 and
+phase_sel 1 at code 113 may well be locked. With every other gap at 38.7 ps or
+less, the starved ring of branch ``wip-ring2`` should be run again with the
+fixed controller before any other change to the ring.

@@ -51,3 +51,12 @@ plan. Most codes need three pad periods, and the watched codes (mostly the
 steep codes below zero detune on phase_sel 0 and 1) need ten. Reading a code
 any sooner would need a settling check that does not compare whole pad
 periods.
+
+Correction
+----------
+
+The loss of lock of phase_sel 1 at code 110 was the bench's own blind zone.
+The controller's windows left 100 ps between them, so a clock locked about
+1 ns after the pad edge never showed two edges in a window
+(``doc/notes/ilo-phase-start-code.rst``). The 143.6 ps is therefore no figure
+of the ring.
