@@ -38,15 +38,15 @@ command.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 160 / 160 / 152 bits compared after lock | 0 errors, 127 bits or more | schematic | signoff run (runs/lane_*.txt) |
-| Vertical eye at the receiver pad, typ / slow / fast | 442.1 / 394.7 / 454.6 mV | 200 mV at slow | schematic | signoff run |
-| Energy per bit, typ (slow) | 5.33 (4.46) pJ/bit; at typ TX 2.41, RX 1.54, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | schematic | signoff run |
-| Model pad eye against the transistor pad eye, typ / slow / fast | 2.66 / 9.55 / 0.36 % | 20 % | model against schematic | signoff run |
-| Horizontal opening at an estimated 1e-12, typ / slow / fast | 0.340 / 0.271 / 0.255 UI (0.58 / 0.60 / 0.54 UI without the half phase step) | 0.25 UI | model | signoff run |
-| Tracking bandwidth, typ / slow / fast | above 250 (the most a 2 ns sample shows) / 129.9 / 121.7 MHz | stretch 75 to 125 MHz (fast met, typ and slow missed) | model | signoff run |
-| Trained codes, typ / slow / fast (phase_sel, detune; clock trims) | 3, 77; 139 105 114 127 / 1, 90; 153 152 157 155 / 2, 38; 136 128 133 135 | | logic on the model | signoff run |
+| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 152 / 152 / 160 bits compared after lock | 0 errors, 127 bits or more | schematic | runs/lane_*.txt |
+| Vertical eye at the receiver pad, typ / slow / fast | 442.2 / 394.8 / 454.6 mV | 200 mV at slow | schematic | runs/lane_*.txt |
+| Energy per bit, typ / slow / fast | 5.32 / 4.49 / 6.41 pJ/bit; at typ TX 2.41, RX 1.54, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | schematic | runs/lane_*.txt |
+| Model pad eye against the transistor pad eye, typ / slow / fast | 2.62 / 9.53 / 0.35 % | 20 % | model against schematic | runs/lane_*.txt |
+| Horizontal opening at an estimated 1e-12, typ / slow / fast | 0.344 / 0.277 / 0.273 UI (0.57 / 0.60 / 0.54 UI without the half phase step) | 0.25 UI | model | runs/lane_*.txt |
+| Tracking bandwidth, typ / slow / fast | above 250 (the most a 2 ns sample shows) / 142.8 / 120.7 MHz | stretch 75 to 125 MHz (fast met, typ and slow missed) | model | runs/lane_*.txt |
+| Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 3, 86, 1; 133 104 112 123 / 0, 47, 2; 158 162 157 158 / 2, 47, 1; 136 128 133 136 | | logic on the model | runs/lane_*.txt |
 | Logic bench | 24 cases, 0 failures, 0 unknown outputs after reset, 191 CPU s; the corner cases train on the model's tables of the signoff run | 0 and 0 | RTL | runs/logic_typ.txt |
-| Logic size | 13,886 cells mapped to the kit's typical Liberty (4,310 flip-flops, 273 latches) | plan: 14,000 (met) | Yosys | runs/logic_cells.txt |
+| Logic size | 14,868 cells mapped to the kit's typical Liberty (4,439 flip-flops, 273 latches); 13,886 before the coarse count | plan: 14,000 (missed by 868) | Yosys | runs/logic_cells.txt |
 | Residual slicer offset after trim through the pad, worst of four | 4.89 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | runs/slicer_offset.txt |
 | Slicer offset before trim, worst of four | 3.5 to 20.1 mV over the 36 samples | trim range +-40 mV | schematic | runs/slicer_offset.txt |
 | 20 mV overdrive resolved, slow / ss 1.14 V -40 C | 0.534 / 0.636 ns | 0.7 ns | schematic | runs/slicer_speed_corners.txt, runs/crossed_slicer_speed.txt |
@@ -56,10 +56,10 @@ command.
 | clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
 | One-sided lock range of the ring alone, typ / slow / fast | 200.1 / 140.4 / 115.2 MHz | 110 MHz | schematic | runs/ilo_alone_*.txt |
 | Largest locked-phase step of slicer 0's clock, typ | 143.6 ps with every code settled; the four injection points cover 190 / 124 / 51 / 159 degrees; at slow and fast the sweep stops at a start code that does not lock; 136.0 ps on the starved ring of branch wip-ring2 | 40 ps (missed) | schematic | signoff run, runs/ilo_phase_typ_ring2.txt |
-| Detune DAC, code 0 / 127 and zero-detune code, typ / slow / fast | 342 / 638 MHz, 54; 311 / 542 MHz, 92; 378 / 727 MHz, 35 | code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
+| Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 1, 324 / 611 MHz, 67, 2.17 / 2, 380 / 606 MHz, 44, 1.63 / 1, 359 / 693 MHz, 43, 2.54 | fine code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
 | One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 137.3 / 115.2 / 144.0 / 118.0 MHz | 110 MHz | schematic | runs/crossed_ilo_alone.txt |
-| Detune DAC at the same crossings, code 0 / 127 and zero-detune code | 234 / 456 MHz, 500 MHz out of reach; 453 / 787 MHz, 18; 343 / 577 MHz, 68; 323 / 627 MHz, 66 | plan: zero detune within reach, coarse range where one range cannot (missed) | schematic | runs/crossed_ilo_span.txt |
-| Free-running ring at a fixed code over 1.14 to 1.26 V / -40 to 105 C | -4.3 to +3.9 % / -12.3 to +12.3 % | | schematic | runs/ring_drift.txt |
+| Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 73.5 / 0, 49.4 / 1, 80.4 / 1, 77.2 | plan: zero detune within reach (met) | schematic | runs/ring_span_coarse.txt |
+| Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
 | Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.26 / -0.29 / -1.29 ps/C and -4.4 / -6.1 / -3.3 ps/mV, all points locked; recentre after 104 / 537 / 106 C or 31 / 25 / 41 mV | | schematic | runs/drift_*.txt |
 | Drift a trained lane tolerates, and its own clock-to-data mismatch, typ / slow / fast | 63 C or 59 mV, 9.7 UI / 312 C or 40 mV, 10.4 UI / 130 C or 149 mV, 2.9 UI | | model | signoff run |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
