@@ -23,9 +23,6 @@ namespace eval drift {
     variable locked_deg 45.0
     variable settle_ps 1.0              ;# halves of the window may differ by this much
     variable lock_drift_ps 5.0          ;# pair against pair in a sweep dwell
-    # Bench lane's margin_ps in the recorded sign-off run (runs/lane_*.txt). The
-    # bench does not run the model, so the figure is carried here and printed.
-    variable model_margin_ps {typ 146.3 slow 153.5 fast 136.5}
 }
 
 # MEASUREMENT
@@ -75,37 +72,29 @@ proc drift::trained_code {zero edge degrees} {
     return $code
 }
 
-# Codes of a sweep, each dwell_ns long after the first's start_ns, read from the
-# four clock edges in the last 8 ns of each dwell (phases: pairs of edge time and
-# phase against the pad). A code holds lock where both pairs of edges agree within
-# tolerance and the phase moved less than 300 ps from the code before. Returns
-# {code phase} pairs up to the first code that does not hold lock.
+# Codes of a sweep, each dwell_ns long after the first's start_ns, read by
+# ring::dwell_phases from the last 4 ns of each dwell and again from the 4 ns
+# before (phases: pairs of edge time and phase against the pad). A code holds lock
+# where both readings agree within tolerance. Returns {code phase} pairs up to the
+# first code that does not hold lock.
 proc drift::sweep_phases {phases codes start_ns dwell_ns tolerance} {
-    set result {}
-    set previous ""
+    set late {}
+    set early {}
     set index 0
     foreach code $codes {
         set end [expr {($start_ns + $dwell_ns * $index) * 1e-9}]
-        set begin [expr {$end - 8e-9}]
+        lappend late $code $end
+        lappend early $code [expr {$end - 4e-9}]
         incr index
-        set window [lmap {time phase} $phases {expr {$time >= $begin && $time < $end ? $phase : [continue]}}]
-        if {[llength $window] != 4} {
+    }
+    lassign [ring::dwell_phases $phases $late] late -
+    lassign [ring::dwell_phases $phases $early] early -
+    set result {}
+    foreach {code value} $late {code_early before} $early {
+        if {$code_early ne $code || abs([shift $before $value]) > $tolerance} {
             break
-        }
-        set window [ring::unwrap $window]
-        set first [ring::mean [lrange $window 0 1]]
-        set value [ring::mean [lrange $window 2 3]]
-        if {abs($value - $first) > $tolerance} {
-            break
-        }
-        if {$previous ne ""} {
-            set value [lindex [ring::unwrap [list $previous $value]] 1]
-            if {abs($value - $previous) > 300.0} {
-                break
-            }
         }
         lappend result $code $value
-        set previous $value
     }
     return $result
 }
@@ -170,6 +159,55 @@ proc drift::shift {a b} {
     variable period_ps
     set step [expr {$b - $a}]
     return [expr {$step - $period_ps * round($step / $period_ps)}]
+}
+
+# Falling crossings of level, in s.
+proc drift::falling {times values level} {
+    return [ring::rising $times [lmap value $values {expr {-$value}}] [expr {-$level}]]
+}
+
+# Mean lag in ps of the edges inside a window (start to stop, in s) behind the
+# latest reference edge at or before each. Fails on fewer than four edges.
+proc drift::lag {edges references start stop} {
+    set lags {}
+    set index -1
+    set count [llength $references]
+    foreach edge $edges {
+        if {$edge < $start || $edge >= $stop} {
+            continue
+        }
+        while {$index + 1 < $count && [lindex $references $index+1] <= $edge} {
+            incr index
+        }
+        if {$index < 0} {
+            error "drift: an edge at [format %.3f [expr {$edge * 1e9}]] ns comes before every reference edge"
+        }
+        lappend lags [expr {($edge - [lindex $references $index]) * 1e12}]
+    }
+    if {[llength $lags] < 4} {
+        error "drift: [llength $lags] edges in the window, four or more are needed"
+    }
+    return [ring::mean $lags]
+}
+
+# Mean width in ps of the pulses that rise inside a window, each to the first
+# fall after its rise.
+proc drift::width {rises falls start stop} {
+    set widths {}
+    foreach rise $rises {
+        if {$rise < $start || $rise >= $stop} {
+            continue
+        }
+        set index [lsearch -real -sorted -bisect -increasing $falls $rise]
+        if {$index + 1 >= [llength $falls]} {
+            error "drift: a pulse at [format %.3f [expr {$rise * 1e9}]] ns does not fall"
+        }
+        lappend widths [expr {([lindex $falls $index+1] - $rise) * 1e12}]
+    }
+    if {[llength $widths] < 4} {
+        error "drift: [llength $widths] pulses in the window, four or more are needed"
+    }
+    return [ring::mean $widths]
 }
 
 # Slope across points given as {x shift} pairs, from the lowest to the highest x,
@@ -312,7 +350,6 @@ proc drift::main {} {
     variable locked_deg
     variable settle_ps
     variable lock_drift_ps
-    variable model_margin_ps
 
     foreach cell {pad_esd rx_term clk_amp pulse_inj ilo ilo_dac clk_buf slicer sr_latch} {
         if {![ring::has_cell $cell]} {
@@ -322,7 +359,6 @@ proc drift::main {} {
     set dir [file normalize [ring::setting SIGNOFF_DIR]]
     file mkdir $dir
     spice::write_init $dir
-    set corner [ring::setting SIGNOFF_CORNER]
     set vdd [ring::corner_value vdd]
     set vtt [ring::corner_value vtt]
     set temp [ring::corner_value temp]
@@ -398,71 +434,89 @@ proc drift::main {} {
     set all_locked 1
     foreach {label temperature supply} $points {
         deck $dir point_$label $temperature $supply $sel [list 0 $trained] ${stop}n [expr {$point_settle_ns - 8}]n 1 \
-            {v(rx_pad_c) v(ph0) v(ck0)}
+            {v(rx_pad_c) v(clk) v(p0) v(ph0) v(ck0)}
         lassign [simulate $dir point_$label $temperature] run waves
         set cpu [expr {$cpu + $run}]
         set times [dict get $waves time]
         set pad [ring::rising $times [dict get $waves v(rx_pad_c)] $vtt]
+
+        # clk_amp and pulse_inj after either pad edge
+        set pad_edges [lsort -real [concat $pad [falling $times [dict get $waves v(rx_pad_c)] $vtt]]]
+        set half [expr {$supply / 2}]
+        set amp_edges [lsort -real [concat [ring::rising $times [dict get $waves v(clk)] $half] \
+            [falling $times [dict get $waves v(clk)] $half]]]
+        set pulse_rises [ring::rising $times [dict get $waves v(p0)] $half]
+        set amp_ps [lag $amp_edges $pad_edges $start [expr {$stop * 1e-9}]]
+        set inject_ps [lag $pulse_rises $pad_edges $start [expr {$stop * 1e-9}]]
+        set width_ps [width $pulse_rises [falling $times [dict get $waves v(p0)] $half] $start [expr {$stop * 1e-9}]]
         set clock [reading [ring::phases [ring::rising $times [dict get $waves v(ck0)] [expr {$supply / 2}]] $pad] \
             $start [expr {$stop * 1e-9}] $settle_ps]
         set ring [reading [ring::phases [ring::rising $times [dict get $waves v(ph0)] [expr {$supply / 2}]] $pad] \
             $start [expr {$stop * 1e-9}] $settle_ps]
         set locked [expr {[dict get $clock locked] && [dict get $clock settled]}]
         set all_locked [expr {$all_locked && $locked}]
-        dict set readings $label [list $temperature $supply [dict get $clock phase_ps] [dict get $ring phase_ps]]
+        dict set readings $label [list $temperature $supply [dict get $clock phase_ps] [dict get $ring phase_ps] \
+            $amp_ps $inject_ps $width_ps]
         figure temp_$label $temperature
         figure vdd_$label $supply
         figure phase_ps_$label [dict get $clock phase_ps]
         figure ring_ps_$label [dict get $ring phase_ps]
+        figure clk_amp_ps_$label $amp_ps
+        figure inject_ps_$label $inject_ps
+        figure pulse_width_ps_$label $width_ps
         figure settle_move_ps_$label [dict get $clock move_ps]
         figure locked_$label $locked
     }
 
-    # SLOPES against the training point
-    lassign [dict get $readings train] - - clock_0 ring_0
+    # SLOPES against the training point, for the whole path and each stage
+    lassign [dict get $readings train] - - clock_0 ring_0 amp_0 inject_0 width_0
     figure lead_deg_train [expr {-[shift [lindex $swept 1] $clock_0] * 360.0 / $period_ps}]
-    set by_temp {}
-    set by_supply {}
-    set ring_by_temp {}
-    set ring_by_supply {}
-    set buffer_by_temp {}
-    set buffer_by_supply {}
+    set series {}
     foreach {label reading} $readings {
-        lassign $reading temperature supply clock ring
+        lassign $reading temperature supply clock ring amp inject width
         set shift [shift $clock_0 $clock]
         set ring_shift [shift $ring_0 $ring]
+        set inject_shift [expr {$inject - $inject_0}]
         if {$label ne "train"} {
             figure shift_ps_$label $shift
         }
+        set axes {}
         if {$supply == $vdd} {
-            lappend by_temp $temperature $shift
-            lappend ring_by_temp $temperature $ring_shift
-            lappend buffer_by_temp $temperature [expr {$shift - $ring_shift}]
+            lappend axes c $temperature
         }
         if {$temperature == $temp} {
-            lappend by_supply $supply $shift
-            lappend ring_by_supply $supply $ring_shift
-            lappend buffer_by_supply $supply [expr {$shift - $ring_shift}]
+            lappend axes v $supply
+        }
+        foreach {axis x} $axes {
+            foreach name {clock ring clk_amp inject locked clk_buf pulse_width} \
+                value [list $shift $ring_shift [expr {$amp - $amp_0}] $inject_shift \
+                    [expr {$ring_shift - $inject_shift}] [expr {$shift - $ring_shift}] [expr {$width - $width_0}]] {
+                dict lappend series $name,$axis $x $value
+            }
         }
     }
-    lassign [slopes $by_temp $temp] ps_per_c worst_per_c
-    lassign [slopes $by_supply $vdd] ps_per_v worst_per_v
-    lassign [slopes $ring_by_temp $temp] ring_ps_per_c -
-    lassign [slopes $buffer_by_temp $temp] buffer_ps_per_c -
-    lassign [slopes $ring_by_supply $vdd] ring_ps_per_v -
-    lassign [slopes $buffer_by_supply $vdd] buffer_ps_per_v -
-    figure ps_per_c $ps_per_c
-    figure worst_ps_per_c $worst_per_c
-    figure ring_ps_per_c $ring_ps_per_c
-    figure clk_buf_ps_per_c $buffer_ps_per_c
-    figure ps_per_v $ps_per_v
-    figure worst_ps_per_v $worst_per_v
-    figure ring_ps_per_v $ring_ps_per_v
-    figure clk_buf_ps_per_v $buffer_ps_per_v
+    set slope {}
+    foreach axis {c v} middle [list $temp $vdd] {
+        foreach name {clock ring clk_amp inject locked clk_buf pulse_width} {
+            lassign [slopes [dict get $series $name,$axis] $middle] chord worst
+            dict set slope $name,$axis $chord
+            if {$name eq "clock"} {
+                dict set slope worst,$axis $worst
+            }
+        }
+    }
+    figure ps_per_c [dict get $slope clock,c]
+    figure worst_ps_per_c [dict get $slope worst,c]
+    figure ps_per_v [dict get $slope clock,v]
+    figure worst_ps_per_v [dict get $slope worst,v]
+    foreach name {ring clk_amp inject locked clk_buf pulse_width} {
+        figure ${name}_ps_per_c [dict get $slope $name,c]
+        figure ${name}_ps_per_v [dict get $slope $name,v]
+    }
 
     # MODEL on the bench's own figures: locked ps a MHz from the sweep and the
     # free-running DAC slope about the trained code, times the free-running ring's
-    # MHz a C (or a V) at that code, plus clk_buf's share from the points
+    # MHz a C (or a V) at that code, plus the injection path and clk_buf from the points
     set mhz_per_code ""
     foreach code_a [lrange $free_codes 0 end-1] code_b [lrange $free_codes 1 end] a [lrange $free 0 end-1] b [lrange $free 1 end] {
         if {$trained >= $code_a && $trained <= $code_b} {
@@ -490,24 +544,17 @@ proc drift::main {} {
     }
     lassign [slopes $free_by_temp $temp] free_mhz_per_c -
     lassign [slopes $free_by_supply $vdd] free_mhz_per_v -
-    set predicted [expr {$ps_per_mhz * $free_mhz_per_c + $buffer_ps_per_c}]
     figure dac_mhz_per_code $mhz_per_code
     figure locked_ps_per_mhz $ps_per_mhz
     figure free_mhz_per_c $free_mhz_per_c
     figure free_mhz_per_v $free_mhz_per_v
-    figure model_ring_ps_per_c [expr {$ps_per_mhz * $free_mhz_per_c}]
-    figure model_ps_per_c $predicted
-    figure model_ring_ps_per_v [expr {$ps_per_mhz * $free_mhz_per_v}]
-    figure model_ps_per_v [expr {$ps_per_mhz * $free_mhz_per_v + $buffer_ps_per_v}]
-
-    # RECENTRE INTERVAL from the model's margin at this corner
-    if {![dict exists $model_margin_ps $corner]} {
-        error "drift: no model margin for corner $corner"
+    foreach axis {c v} free [list $free_mhz_per_c $free_mhz_per_v] {
+        set ring_part [expr {$ps_per_mhz * $free}]
+        set model [expr {$ring_part + [dict get $slope inject,$axis] + [dict get $slope clk_buf,$axis]}]
+        figure model_ring_ps_per_$axis $ring_part
+        figure model_ps_per_$axis $model
+        figure model_ratio_$axis [expr {$model / [dict get $slope clock,$axis]}]
     }
-    set margin [dict get $model_margin_ps $corner]
-    figure margin_ps $margin
-    figure recentre_c [expr {$worst_per_c == 0 ? 1e9 : $margin / abs($worst_per_c)}]
-    figure recentre_mv [expr {$worst_per_v == 0 ? 1e9 : $margin / abs($worst_per_v) * 1000}]
     figure all_locked $all_locked
     figure cpu_s $cpu
     if {!$all_locked} {

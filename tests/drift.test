@@ -82,6 +82,24 @@ set missing [phase_pairs 40.5e-9 7 {expr {300.0}}]
 check "an odd count of edges is neither settled nor locked" {[dict get [drift::reading $missing 40e-9 56e-9 1.0] locked] == 0}
 fails "an empty window" {drift::reading $flat 60e-9 70e-9 1.0}
 
+# STAGE DELAYS AFTER EITHER PAD EDGE
+# pad edges every 1 ns from 0.2 ns, an output 300 ps behind each
+set pad [edges 1000 0.2e-9 20e-9]
+set output [lmap t $pad {expr {$t + 300e-12}}]
+check "300 ps behind every pad edge" {abs([drift::lag $output $pad 5e-9 15e-9] - 300.0) < 1e-6}
+set uneven [lmap t $pad {expr {$t + (round($t * 1e9) % 2 ? 340e-12 : 260e-12)}}]
+check "alternate lags of 260 and 340 ps read their mean" {abs([drift::lag $uneven $pad 5e-9 15e-9] - 300.0) < 1e-6}
+check "an edge is read against the latest pad edge, not the next" {abs([drift::lag [lmap t $pad {expr {$t + 700e-12}}] $pad 5e-9 15e-9] - 700.0) < 1e-6}
+fails "fewer than four edges in the window" {drift::lag $output $pad 5e-9 7e-9}
+fails "edges before every pad edge" {drift::lag {1e-9 2e-9 3e-9 4e-9} {5e-9 6e-9} 0 10e-9}
+set rises [lmap t $pad {expr {$t + 300e-12}}]
+set falls [lmap t $pad {expr {$t + 420e-12}}]
+check "pulses 120 ps wide" {abs([drift::width $rises $falls 5e-9 15e-9] - 120.0) < 1e-6}
+check "pulses 620 ps wide are not read as the fall before" {abs([drift::width $rises [lmap t $pad {expr {$t + 920e-12}}] 5e-9 15e-9] - 620.0) < 1e-6}
+fails "a pulse that never falls" {drift::width $rises [lrange $falls 0 10] 5e-9 20e-9}
+set wave_times {0 1 2 3 4 5}
+check "falling crossings at half swing" {[drift::falling $wave_times {1 1 0 0 1 0} 0.5] eq {1.5 4.5}}
+
 # SHIFTS AND SLOPES, BOTH ORDERS
 check "shift across the wrap" {abs([drift::shift 1990 10] - 20) < 1e-9 && abs([drift::shift 10 1990] + 20) < 1e-9}
 lassign [drift::slopes {10 -30 25 0 40 15} 25] chord worst
