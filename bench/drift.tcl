@@ -330,6 +330,110 @@ proc drift::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# Clock path at one point, held at code from the start. Returns a dict: clock and
+# ring (phase of ck0 and ph0 against the pad, ps), clk_amp and inject (lag of clk
+# and of the p0 pulse behind either pad edge, ps), width (p0 pulse, ps), locked,
+# temperature, supply and cpu_s. Prints each figure with the point's name.
+proc drift::point {dir name temperature supply sel code vtt} {
+    variable point_settle_ns
+    variable point_window_ns
+    variable settle_ps
+    set stop [expr {($point_settle_ns + $point_window_ns) * 1e-9}]
+    set start [expr {$point_settle_ns * 1e-9}]
+    deck $dir point_$name $temperature $supply $sel [list 0 $code] ${stop} [expr {($point_settle_ns - 8) * 1e-9}] 1 \
+        {v(rx_pad_c) v(clk) v(p0) v(ph0) v(ck0)}
+    lassign [simulate $dir point_$name $temperature] cpu waves
+    set times [dict get $waves time]
+    set half [expr {$supply / 2}]
+    set pad [ring::rising $times [dict get $waves v(rx_pad_c)] $vtt]
+
+    # clk_amp and pulse_inj after either pad edge
+    set pad_edges [lsort -real [concat $pad [falling $times [dict get $waves v(rx_pad_c)] $vtt]]]
+    set amp_edges [lsort -real [concat [ring::rising $times [dict get $waves v(clk)] $half] \
+        [falling $times [dict get $waves v(clk)] $half]]]
+    set pulse_rises [ring::rising $times [dict get $waves v(p0)] $half]
+    set amp_ps [lag $amp_edges $pad_edges $start $stop]
+    set inject_ps [lag $pulse_rises $pad_edges $start $stop]
+    set width_ps [width $pulse_rises [falling $times [dict get $waves v(p0)] $half] $start $stop]
+
+    # ck0 and ph0 against the pad
+    set clock [reading [ring::phases [ring::rising $times [dict get $waves v(ck0)] $half] $pad] $start $stop $settle_ps]
+    set ring [reading [ring::phases [ring::rising $times [dict get $waves v(ph0)] $half] $pad] $start $stop $settle_ps]
+    set locked [expr {[dict get $clock locked] && [dict get $clock settled]}]
+    figure temp_$name $temperature
+    figure vdd_$name $supply
+    figure phase_ps_$name [dict get $clock phase_ps]
+    figure ring_ps_$name [dict get $ring phase_ps]
+    figure clk_amp_ps_$name $amp_ps
+    figure inject_ps_$name $inject_ps
+    figure pulse_width_ps_$name $width_ps
+    figure settle_move_ps_$name [dict get $clock move_ps]
+    figure locked_$name $locked
+    return [dict create temperature $temperature supply $supply clock [dict get $clock phase_ps] \
+        ring [dict get $ring phase_ps] clk_amp $amp_ps inject $inject_ps width $width_ps locked $locked cpu_s $cpu]
+}
+
+# Slopes a C and a V (chords) of the whole clock path and of each stage, from
+# readings of drift::point keyed by label, against the one labelled train. The
+# locked ring is ph0 behind the p0 pulse, clk_buf is ck0 behind ph0. Prints each
+# with prefix and returns them as a dict keyed stage,c and stage,v, with the
+# clock path's steeper side as worst,c and worst,v.
+proc drift::stage_slopes {prefix readings temp vdd} {
+    set train [dict get $readings train]
+    set series {}
+    foreach {label reading} $readings {
+        set shift [shift [dict get $train clock] [dict get $reading clock]]
+        set ring_shift [shift [dict get $train ring] [dict get $reading ring]]
+        set inject_shift [expr {[dict get $reading inject] - [dict get $train inject]}]
+        if {$label ne "train"} {
+            figure ${prefix}shift_ps_$label $shift
+        }
+        set values [list clock $shift ring $ring_shift \
+            clk_amp [expr {[dict get $reading clk_amp] - [dict get $train clk_amp]}] inject $inject_shift \
+            locked [expr {$ring_shift - $inject_shift}] clk_buf [expr {$shift - $ring_shift}] \
+            pulse_width [expr {[dict get $reading width] - [dict get $train width]}]]
+        if {[dict get $reading supply] == $vdd} {
+            foreach {name value} $values {
+                dict lappend series $name,c [dict get $reading temperature] $value
+            }
+        }
+        if {[dict get $reading temperature] == $temp} {
+            foreach {name value} $values {
+                dict lappend series $name,v [dict get $reading supply] $value
+            }
+        }
+    }
+    set result {}
+    foreach axis {c v} middle [list $temp $vdd] {
+        foreach name {clock ring clk_amp inject locked clk_buf pulse_width} {
+            lassign [slopes [dict get $series $name,$axis] $middle] chord worst
+            dict set result $name,$axis $chord
+            if {$name eq "clock"} {
+                dict set result worst,$axis $worst
+                figure ${prefix}ps_per_$axis $chord
+                figure ${prefix}worst_ps_per_$axis $worst
+            } else {
+                figure ${prefix}${name}_ps_per_$axis $chord
+            }
+        }
+    }
+    return $result
+}
+
+# MHz a code of the free-running ring about code, from the two measured codes
+# that bracket it, or the top two above the last.
+proc drift::local_slope {codes mhz code} {
+    foreach code_a [lrange $codes 0 end-1] code_b [lrange $codes 1 end] a [lrange $mhz 0 end-1] b [lrange $mhz 1 end] {
+        if {$code >= $code_a && $code <= $code_b} {
+            return [expr {($b - $a) / double($code_b - $code_a)}]
+        }
+    }
+    if {$code < [lindex $codes 0]} {
+        error "drift: code $code lies below the free-running codes"
+    }
+    return [expr {([lindex $mhz end] - [lindex $mhz end-1]) / double([lindex $codes end] - [lindex $codes end-1])}]
+}
+
 # BENCH
 
 proc drift::main {} {
@@ -341,14 +445,11 @@ proc drift::main {} {
     variable sweep_step
     variable sweep_settle_ns
     variable sweep_dwell_ns
-    variable point_settle_ns
-    variable point_window_ns
     variable temp_step
     variable supply_step
     variable temp_range
     variable supply_range
     variable locked_deg
-    variable settle_ps
     variable lock_drift_ps
 
     foreach cell {pad_esd rx_term clk_amp pulse_inj ilo ilo_dac clk_buf slicer sr_latch} {
@@ -420,7 +521,9 @@ proc drift::main {} {
     set ps_per_code [code_slope $swept $trained]
     figure phase_ps_per_code $ps_per_code
 
-    # POINTS at the trained codes
+    # POINTS at the trained code, and at the zero-detune code for the ring's own
+    # delay behind its pulse, which is taken there and applied at the trained code
+    # as the model does
     set points [list train $temp $vdd]
     foreach value [around $temp $temp_step $temp_range] {
         lappend points [expr {$value < $temp ? "cold" : "hot"}] $value $vdd
@@ -428,132 +531,64 @@ proc drift::main {} {
     foreach value [around $vdd [expr {$vdd * $supply_step}] $supply_range] {
         lappend points [expr {$value < $vdd ? "low" : "high"}] $temp $value
     }
-    set stop [expr {$point_settle_ns + $point_window_ns}]
-    set start [expr {$point_settle_ns * 1e-9}]
-    set readings {}
     set all_locked 1
-    foreach {label temperature supply} $points {
-        deck $dir point_$label $temperature $supply $sel [list 0 $trained] ${stop}n [expr {$point_settle_ns - 8}]n 1 \
-            {v(rx_pad_c) v(clk) v(p0) v(ph0) v(ck0)}
-        lassign [simulate $dir point_$label $temperature] run waves
-        set cpu [expr {$cpu + $run}]
-        set times [dict get $waves time]
-        set pad [ring::rising $times [dict get $waves v(rx_pad_c)] $vtt]
-
-        # clk_amp and pulse_inj after either pad edge
-        set pad_edges [lsort -real [concat $pad [falling $times [dict get $waves v(rx_pad_c)] $vtt]]]
-        set half [expr {$supply / 2}]
-        set amp_edges [lsort -real [concat [ring::rising $times [dict get $waves v(clk)] $half] \
-            [falling $times [dict get $waves v(clk)] $half]]]
-        set pulse_rises [ring::rising $times [dict get $waves v(p0)] $half]
-        set amp_ps [lag $amp_edges $pad_edges $start [expr {$stop * 1e-9}]]
-        set inject_ps [lag $pulse_rises $pad_edges $start [expr {$stop * 1e-9}]]
-        set width_ps [width $pulse_rises [falling $times [dict get $waves v(p0)] $half] $start [expr {$stop * 1e-9}]]
-        set clock [reading [ring::phases [ring::rising $times [dict get $waves v(ck0)] [expr {$supply / 2}]] $pad] \
-            $start [expr {$stop * 1e-9}] $settle_ps]
-        set ring [reading [ring::phases [ring::rising $times [dict get $waves v(ph0)] [expr {$supply / 2}]] $pad] \
-            $start [expr {$stop * 1e-9}] $settle_ps]
-        set locked [expr {[dict get $clock locked] && [dict get $clock settled]}]
-        set all_locked [expr {$all_locked && $locked}]
-        dict set readings $label [list $temperature $supply [dict get $clock phase_ps] [dict get $ring phase_ps] \
-            $amp_ps $inject_ps $width_ps]
-        figure temp_$label $temperature
-        figure vdd_$label $supply
-        figure phase_ps_$label [dict get $clock phase_ps]
-        figure ring_ps_$label [dict get $ring phase_ps]
-        figure clk_amp_ps_$label $amp_ps
-        figure inject_ps_$label $inject_ps
-        figure pulse_width_ps_$label $width_ps
-        figure settle_move_ps_$label [dict get $clock move_ps]
-        figure locked_$label $locked
-    }
-
-    # SLOPES against the training point, for the whole path and each stage
-    lassign [dict get $readings train] - - clock_0 ring_0 amp_0 inject_0 width_0
-    figure lead_deg_train [expr {-[shift [lindex $swept 1] $clock_0] * 360.0 / $period_ps}]
-    set series {}
-    foreach {label reading} $readings {
-        lassign $reading temperature supply clock ring amp inject width
-        set shift [shift $clock_0 $clock]
-        set ring_shift [shift $ring_0 $ring]
-        set inject_shift [expr {$inject - $inject_0}]
-        if {$label ne "train"} {
-            figure shift_ps_$label $shift
-        }
-        set axes {}
-        if {$supply == $vdd} {
-            lappend axes c $temperature
-        }
-        if {$temperature == $temp} {
-            lappend axes v $supply
-        }
-        foreach {axis x} $axes {
-            foreach name {clock ring clk_amp inject locked clk_buf pulse_width} \
-                value [list $shift $ring_shift [expr {$amp - $amp_0}] $inject_shift \
-                    [expr {$ring_shift - $inject_shift}] [expr {$shift - $ring_shift}] [expr {$width - $width_0}]] {
-                dict lappend series $name,$axis $x $value
-            }
-        }
-    }
     set slope {}
-    foreach axis {c v} middle [list $temp $vdd] {
-        foreach name {clock ring clk_amp inject locked clk_buf pulse_width} {
-            lassign [slopes [dict get $series $name,$axis] $middle] chord worst
-            dict set slope $name,$axis $chord
-            if {$name eq "clock"} {
-                dict set slope worst,$axis $worst
-            }
+    foreach code [list $trained $zero_code] prefix {"" zero_} {
+        set readings {}
+        foreach {label temperature supply} $points {
+            set reading [point $dir $prefix$label $temperature $supply $sel $code $vtt]
+            set cpu [expr {$cpu + [dict get $reading cpu_s]}]
+            set all_locked [expr {$all_locked && [dict get $reading locked]}]
+            dict set readings $label $reading
         }
-    }
-    figure ps_per_c [dict get $slope clock,c]
-    figure worst_ps_per_c [dict get $slope worst,c]
-    figure ps_per_v [dict get $slope clock,v]
-    figure worst_ps_per_v [dict get $slope worst,v]
-    foreach name {ring clk_amp inject locked clk_buf pulse_width} {
-        figure ${name}_ps_per_c [dict get $slope $name,c]
-        figure ${name}_ps_per_v [dict get $slope $name,v]
+        if {$prefix eq ""} {
+            figure lead_deg_train [expr {-[shift [lindex $swept 1] [dict get $readings train clock]] * 360.0 / $period_ps}]
+        }
+        dict set slope $code [stage_slopes $prefix $readings $temp $vdd]
     }
 
-    # MODEL on the bench's own figures: locked ps a MHz from the sweep and the
-    # free-running DAC slope about the trained code, times the free-running ring's
-    # MHz a C (or a V) at that code, plus the injection path and clk_buf from the points
-    set mhz_per_code ""
-    foreach code_a [lrange $free_codes 0 end-1] code_b [lrange $free_codes 1 end] a [lrange $free 0 end-1] b [lrange $free 1 end] {
-        if {$trained >= $code_a && $trained <= $code_b} {
-            set mhz_per_code [expr {($b - $a) / ($code_b - $code_a)}]
+    # FREE-RUNNING RING at both codes, and the model on the bench's own figures:
+    # locked ps a MHz from the sweep and the free-running DAC slope, times the
+    # free-running ring's MHz a C (or a V), plus the injection path, the ring's
+    # delay behind its pulse from the zero-detune code and clk_buf
+    set model {}
+    foreach code [list $trained $zero_code] prefix {"" zero_} {
+        set mhz_per_code [local_slope $free_codes $free $code]
+        set ps_per_mhz [expr {[code_slope $swept $code] / $mhz_per_code}]
+        set free_by_temp {}
+        set free_by_supply {}
+        foreach {label temperature supply} $points {
+            deck $dir free_$prefix$label $temperature $supply $sel [list 0 $code] 14n 0 0 {v(ph0)}
+            lassign [simulate $dir free_$prefix$label $temperature] run waves
+            set cpu [expr {$cpu + $run}]
+            set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$supply / 2}]]
+            set mhz [lindex [dwell_mhz $edges {{6e-9 14e-9}}] 0]
+            if {$supply == $vdd} {
+                lappend free_by_temp $temperature $mhz
+            }
+            if {$temperature == $temp} {
+                lappend free_by_supply $supply $mhz
+            }
+        }
+        figure ${prefix}dac_mhz_per_code $mhz_per_code
+        figure ${prefix}locked_ps_per_mhz $ps_per_mhz
+        foreach axis {c v} by [list $free_by_temp $free_by_supply] middle [list $temp $vdd] {
+            set free_mhz [lindex [slopes $by $middle] 0]
+            set ring_part [expr {$ps_per_mhz * $free_mhz}]
+            figure ${prefix}free_mhz_per_$axis $free_mhz
+            figure ${prefix}model_ring_ps_per_$axis $ring_part
+            dict set model $code ring,$axis $ring_part
+            # locked ring behind its pulse less its free-running share
+            dict set model $code lock,$axis [expr {[dict get $slope $code locked,$axis] - $ring_part}]
+            figure ${prefix}lock_ps_per_$axis [dict get $model $code lock,$axis]
         }
     }
-    if {$mhz_per_code eq ""} {
-        set mhz_per_code [expr {([lindex $free end] - [lindex $free end-1]) / ([lindex $free_codes end] - [lindex $free_codes end-1])}]
-    }
-    set ps_per_mhz [expr {$ps_per_code / $mhz_per_code}]
-    set free_by_temp {}
-    set free_by_supply {}
-    foreach {label temperature supply} $points {
-        deck $dir free_$label $temperature $supply $sel [list 0 $trained] 14n 0 0 {v(ph0)}
-        lassign [simulate $dir free_$label $temperature] run waves
-        set cpu [expr {$cpu + $run}]
-        set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$supply / 2}]]
-        set mhz [lindex [dwell_mhz $edges {{6e-9 14e-9}}] 0]
-        if {$supply == $vdd} {
-            lappend free_by_temp $temperature $mhz
-        }
-        if {$temperature == $temp} {
-            lappend free_by_supply $supply $mhz
-        }
-    }
-    lassign [slopes $free_by_temp $temp] free_mhz_per_c -
-    lassign [slopes $free_by_supply $vdd] free_mhz_per_v -
-    figure dac_mhz_per_code $mhz_per_code
-    figure locked_ps_per_mhz $ps_per_mhz
-    figure free_mhz_per_c $free_mhz_per_c
-    figure free_mhz_per_v $free_mhz_per_v
-    foreach axis {c v} free [list $free_mhz_per_c $free_mhz_per_v] {
-        set ring_part [expr {$ps_per_mhz * $free}]
-        set model [expr {$ring_part + [dict get $slope inject,$axis] + [dict get $slope clk_buf,$axis]}]
-        figure model_ring_ps_per_$axis $ring_part
-        figure model_ps_per_$axis $model
-        figure model_ratio_$axis [expr {$model / [dict get $slope clock,$axis]}]
+    foreach axis {c v} {
+        set terms [dict get $slope $trained]
+        set predicted [expr {[dict get $model $trained ring,$axis] + [dict get $terms inject,$axis] \
+            + [dict get $model $zero_code lock,$axis] + [dict get $terms clk_buf,$axis]}]
+        figure model_ps_per_$axis $predicted
+        figure model_ratio_$axis [expr {$predicted / [dict get $terms clock,$axis]}]
     }
     figure all_locked $all_locked
     figure cpu_s $cpu

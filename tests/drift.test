@@ -113,6 +113,43 @@ fails "one point only" {drift::slopes {25 0} 25}
 fails "no training point" {drift::slopes {10 1 40 2} 25}
 fails "no span" {drift::slopes {25 0 25 1} 25}
 
+# STAGE SLOPES
+# a point as drift::point returns it; ring, pulse and clk_buf move by their own slopes
+proc reading {temperature supply ring_ps inject_ps buffer_ps} {
+    dict create temperature $temperature supply $supply clock [expr {fmod($ring_ps + $buffer_ps + 4000.0, 2000.0)}] \
+        ring [expr {fmod($ring_ps + 4000.0, 2000.0)}] clk_amp 140.0 inject $inject_ps width 127.0 locked 1 cpu_s 1.0
+}
+proc stage_readings {order} {
+    set points [dict create \
+        train [reading 25 1.2 1990.0 672.0 1036.0] \
+        cold [reading 10 1.2 2020.0 670.0 1030.0] \
+        hot [reading 40 1.2 1960.0 674.0 1042.0] \
+        low [reading 25 1.14 2150.0 744.0 1150.0] \
+        high [reading 25 1.26 1850.0 614.0 930.0]]
+    set result {}
+    foreach label $order {
+        dict set result $label [dict get $points $label]
+    }
+    return $result
+}
+foreach order {{train cold hot low high} {high low hot cold train}} {
+    set slope [drift::stage_slopes "" [stage_readings $order] 25 1.2]
+    check "clock -1.6 ps a C and -4333 ps a V, across the wrap ($order)" \
+        {abs([dict get $slope clock,c] + 1.6) < 1e-6 && abs([dict get $slope clock,v] + 4333.333333) < 1e-3}
+    check "pulse -1083 ps a V, ring behind it -1417 ps a V ($order)" \
+        {abs([dict get $slope inject,v] + 1083.333333) < 1e-3 && abs([dict get $slope locked,v] + 1416.666667) < 1e-3}
+    check "clk_buf -1833 ps a V and +0.4 ps a C ($order)" \
+        {abs([dict get $slope clk_buf,v] + 1833.333333) < 1e-3 && abs([dict get $slope clk_buf,c] - 0.4) < 1e-6}
+    check "worst side of the supply is the low one ($order)" {abs([dict get $slope worst,v] + 4566.666667) < 1e-3}
+}
+fails "no training point" {drift::stage_slopes "" [dict remove [stage_readings {train cold hot low high}] train] 25 1.2}
+
+# DAC SLOPE ABOUT A CODE
+check "2 MHz a code between 40 and 64" {abs([drift::local_slope {16 40 64} {400 440 488} 50] - 2.0) < 1e-9}
+check "above the last code the top pair's slope" {abs([drift::local_slope {16 40 64} {400 440 488} 70] - 2.0) < 1e-9}
+check "a lower pair's slope below its top" {abs([drift::local_slope {16 40 64} {400 440 488} 20] - 40.0 / 24) < 1e-9}
+fails "below the first code" {drift::local_slope {16 40 64} {400 440 488} 10}
+
 # POINTS AROUND THE TRAINING POINT
 check "both sides inside the range" {[drift::around 25 15 {-40 105}] eq {10 40}}
 check "hot side clamps onto the corner and is dropped" {[drift::around 105 15 {-40 105}] eq {90}}
