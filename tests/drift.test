@@ -132,8 +132,16 @@ proc stage_readings {order} {
     }
     return $result
 }
+# figures are collected rather than printed
+rename drift::figure drift::print_figure
+proc drift::figure {name value} {
+    lappend ::printed $name
+}
 foreach order {{train cold hot low high} {high low hot cold train}} {
-    set slope [drift::stage_slopes "" [stage_readings $order] 25 1.2]
+    set printed {}
+    set slope [drift::stage_slopes zero_ [stage_readings $order] 25 1.2]
+    check "prefixed figures for every stage ($order)" \
+        {"zero_ps_per_v" in $printed && "zero_locked_ps_per_c" in $printed && "zero_shift_ps_low" in $printed}
     check "clock -1.6 ps a C and -4333 ps a V, across the wrap ($order)" \
         {abs([dict get $slope clock,c] + 1.6) < 1e-6 && abs([dict get $slope clock,v] + 4333.333333) < 1e-3}
     check "pulse -1083 ps a V, ring behind it -1417 ps a V ($order)" \
@@ -143,6 +151,8 @@ foreach order {{train cold hot low high} {high low hot cold train}} {
     check "worst side of the supply is the low one ($order)" {abs([dict get $slope worst,v] + 4566.666667) < 1e-3}
 }
 fails "no training point" {drift::stage_slopes "" [dict remove [stage_readings {train cold hot low high}] train] 25 1.2}
+rename drift::figure {}
+rename drift::print_figure drift::figure
 
 # DAC SLOPE ABOUT A CODE
 check "2 MHz a code between 40 and 64" {abs([drift::local_slope {16 40 64} {400 440 488} 50] - 2.0) < 1e-9}
