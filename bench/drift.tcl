@@ -354,7 +354,8 @@ proc drift::point {dir name temperature supply sel code vtt} {
     set pulse_rises [ring::rising $times [dict get $waves v(p0)] $half]
     set amp_ps [lag $amp_edges $pad_edges $start $stop]
     set inject_ps [lag $pulse_rises $pad_edges $start $stop]
-    set width_ps [width $pulse_rises [falling $times [dict get $waves v(p0)] $half] $start $stop]
+    # the last pulse of the run may be cut by its end
+    set width_ps [width $pulse_rises [falling $times [dict get $waves v(p0)] $half] $start [expr {$stop - 1e-9}]]
 
     # ck0 and ph0 against the pad
     set clock [reading [ring::phases [ring::rising $times [dict get $waves v(ck0)] $half] $pad] $start $stop $settle_ps]
