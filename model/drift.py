@@ -36,9 +36,11 @@ def _wrapped(step, modulo):
     return step - modulo * round(step / modulo)
 
 
-def ring_lag(t, pulse, ring, supply, after, modulo=2000.0):
+def ring_lag(t, pulse, ring, supply, after, modulo=2000.0, settle_ps=5.0):
     """Lag (ps) of the ring's rising edges behind the latest injection pulse,
-    as a circular mean over the period, for edges after a time."""
+    as a circular mean over the period, for edges after a time. The halves of
+    the window must agree within settle_ps, since a ring near its lock edge
+    is still moving there and its lag would not be a locked phase."""
     pulses = crossings(t, pulse, supply / 2, "rise")
     lags = []
     for edge in crossings(t, ring, supply / 2, "rise"):
@@ -47,6 +49,10 @@ def ring_lag(t, pulse, ring, supply, after, modulo=2000.0):
             lags.append(edge - earlier[-1])
     if len(lags) < 4:
         raise InputError(f"drift: {len(lags)} ring edges after the injection pulses, four or more are needed")
+    half = len(lags) // 2
+    move = _wrapped(_circular_mean(lags[half:], modulo) - _circular_mean(lags[:half], modulo), modulo)
+    if abs(move) > settle_ps:
+        raise InputError(f"drift: the path ring at {supply:g} V moves {move:.1f} ps behind its pulse, so it is not locked")
     return _circular_mean(lags, modulo)
 
 

@@ -67,6 +67,16 @@ def test_ring_lag_behind_the_latest_pulse():
         drift.ring_lag(TIMES, pulse, np.zeros_like(TIMES), supply, 10000.0)
 
 
+def test_ring_lag_of_a_ring_still_moving_fails():
+    supply = 1.2
+    pulse = pulses(TIMES, 672.0, 120.0, supply)
+    # 2 ps a period slower than the pulses, so the halves lie some 20 ps apart
+    slipping = np.where(np.mod(TIMES - 1672.0 - 546.0, 2002.0) < 1000.0, supply, 0.0)
+    with pytest.raises(InputError):
+        drift.ring_lag(TIMES, pulse, slipping, supply, 10000.0)
+    assert drift.ring_lag(TIMES, pulse, slipping, supply, 10000.0, settle_ps=40.0) == pytest.approx(546.0 + 20.0, abs=15.0)
+
+
 def test_tolerated_step_either_sign():
     assert drift.tolerated(146.0, -4.0) == pytest.approx(36.5)
     assert drift.tolerated(146.0, 4.0) == pytest.approx(36.5)
