@@ -72,29 +72,39 @@ proc drift::trained_code {zero edge degrees} {
     return $code
 }
 
-# Codes of a sweep, each dwell_ns long after the first's start_ns, read by
-# ring::dwell_phases from the last 4 ns of each dwell and again from the 4 ns
-# before (phases: pairs of edge time and phase against the pad). A code holds lock
-# where both readings agree within tolerance. Returns {code phase} pairs up to the
-# first code that does not hold lock.
+# Codes of a sweep, each dwell_ns long after the first's start_ns, read from the
+# four clock edges in the last 8 ns of each dwell (phases: pairs of edge time and
+# phase against the pad). ring::dwell_phases is not used because its 3.9 ns
+# windows read a single edge where the clock edge sits in the 0.1 ns between
+# them, as at fast. A code holds lock where both pairs of edges agree within
+# tolerance and the phase moved less than 300 ps from the code before. Returns
+# {code phase} pairs up to the first code that does not hold lock.
 proc drift::sweep_phases {phases codes start_ns dwell_ns tolerance} {
-    set late {}
-    set early {}
+    set result {}
+    set previous ""
     set index 0
     foreach code $codes {
         set end [expr {($start_ns + $dwell_ns * $index) * 1e-9}]
-        lappend late $code $end
-        lappend early $code [expr {$end - 4e-9}]
+        set begin [expr {$end - 8e-9}]
         incr index
-    }
-    lassign [ring::dwell_phases $phases $late] late -
-    lassign [ring::dwell_phases $phases $early] early -
-    set result {}
-    foreach {code value} $late {code_early before} $early {
-        if {$code_early ne $code || abs([shift $before $value]) > $tolerance} {
+        set window [lmap {time phase} $phases {expr {$time >= $begin && $time < $end ? $phase : [continue]}}]
+        if {[llength $window] != 4} {
             break
         }
+        set window [ring::unwrap $window]
+        set first [ring::mean [lrange $window 0 1]]
+        set value [ring::mean [lrange $window 2 3]]
+        if {abs($value - $first) > $tolerance} {
+            break
+        }
+        if {$previous ne ""} {
+            set value [lindex [ring::unwrap [list $previous $value]] 1]
+            if {abs($value - $previous) > 300.0} {
+                break
+            }
+        }
         lappend result $code $value
+        set previous $value
     }
     return $result
 }

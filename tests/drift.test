@@ -65,6 +65,9 @@ check "a jump of 500 ps ends the band" {[lmap {code phase} [drift::sweep_phases 
 set wrapping [phase_pairs 22.5e-9 16 {expr {fmod(2010.0 - 20.0 * ($i / 4), 2000.0)}}]
 check "a sweep through the wrap stays locked" {[llength [drift::sweep_phases $wrapping $codes 30.0 8.0 5.0]] == 8}
 fails "a code outside the sweep" {drift::code_slope $swept 70}
+set late_edges [phase_pairs 16.09e-9 10 {expr {1055.0}}]
+check "clock edges 0.09 ns after each 4 ns boundary, as at fast" \
+    {[lmap {code phase} [drift::sweep_phases $late_edges {36 42} 24.0 12.0 5.0] {set code}] eq {36 42}}
 
 # READING OF ONE POINT
 set flat [phase_pairs 40.5e-9 8 {expr {$i % 2 ? 306.0 : 300.0}}]
