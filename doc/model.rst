@@ -32,8 +32,10 @@ trims           ten ``clk_buf`` at codes 0, 32, 64, 96, 127, 128,      added del
 slicer_timing   four slicers behind their muxes and own ``clk_buf``    sampling function, aperture,
                 on quadrature clocks, ``vref`` network of rx.sp        resolution time at 5 and 20 mV
 drift           free-running ring driving its ``clk_buf`` and a        MHz/C, MHz/V, MHz a code,
-                slicer, at vdd -5 %, vdd, +5 %, and at a second        ps/C and ps/V of the buffer
-                temperature 20 C away
+                slicer, at vdd -5 %, vdd, +5 %, and at a second        ps/C and ps/V of the buffer,
+                temperature 20 C away; beside each, the pad clock      of the injection pulse and
+                through ``clk_amp`` and ``pulse_inj`` into a ring of   of the locked ring behind it
+                its own at code 64
 phase_sweep     forwarded clock through its driver and line, the       lock state, ring MHz and the
                 receiver clock path with slicer 0's buffer, slicer     four slicer clock phases at
                 and latch whole; every eighth detune code of each      every eighth code
@@ -177,18 +179,79 @@ transport delay taken out and the 5 UI of the specification, and
 Drift
 -----
 
-A trained lane's sampling point moves with the ring's free-running frequency
-and with ``clk_buf``'s delay. The locked phase moves by ``locked_ps_per_mhz``
-(the phase table's slope at the trained code over the DAC's MHz a code), so
+A trained lane samples at the forwarded clock's pad edge plus four delays,
+each of which moves with temperature and supply:
+
+- the injection path, ``clk_amp`` and ``pulse_inj`` from the pad to the pulse
+  on p0 (672 ps at typ);
+- the locked ring's phase behind its pulse, which moves with the ring's
+  free-running frequency by ``locked_ps_per_mhz`` (the phase table's slope at
+  the trained code over the DAC's MHz a code);
+- the same ring's own delay from pulse to ph0 at a fixed detune, which moves
+  like a gate delay;
+- ``clk_buf`` from ph0 to the slicer clock.
+
+So
 
 - ``clock_ps_per_c`` = ``locked_ps_per_mhz`` x ``ring_mhz_per_c`` +
-  ``clk_buf_ps_per_c``, and likewise per volt;
+  ``inject_ps_per_c`` + ``lock_ps_per_c`` + ``clk_buf_ps_per_c``, and likewise
+  per volt;
+- ``lock_ps_per_c`` is the drift of the path ring's ph0 behind its pulse less
+  its free-running share, the phase table's slope at the path ring's code
+  (64, phase_sel 0) over the DAC's MHz a code, times ``ring_mhz_per_c``;
 - ``margin_ps`` = half the opening without the phase-step term
   (``width_without_step_ui`` x UI / 2), because the trims of a trained lane
   already centre each slicer;
 - ``drift_c`` = ``margin_ps`` / ``clock_ps_per_c`` is the temperature step that
   a trained lane tolerates, and so the recentre interval; ``drift_mv`` is the
   supply step.
+
+The ring's own term is taken at code 64 and used at the trained code. Bench
+``drift`` finds it depends on the lock point: at typ it is -829 ps/V at the
+zero-detune code and -568 ps/V at the trained code (45 degrees of lead). We
+take most of it to be delay. The part that changes with the lead fits an
+injection strength that rises with supply, which we have not measured.
+
+Bench ``drift`` (``make drift``, schematic) checks the formula on a trained
+lane. It holds phase_sel 0 at 45 degrees of lead, steps the receiver's supply
+by 5 % and its temperature by 15 C, and splits slicer 0's shift into the four
+stages above. It takes the ring's own term at the zero-detune code and applies
+it at the trained code, as the model does with code 64.
+
+Slopes in ps/mV (ps/C where marked), bench ``drift`` at each corner
+(``runs/drift_*.txt``), and the model's own drift runs by hand with the path
+at the bench's trained code:
+
+=====================================  ===============  ===============  ===============
+Figure                                 typ              slow             fast
+=====================================  ===============  ===============  ===============
+trained detune, phase_sel 0            99               117              74
+slicer 0's clock, chord / worst side   -4.36 / -4.77    -6.07 / -6.07    -3.33 / -3.33
+injection path                         -1.09            -1.52            -0.78
+ring, free-running share               -0.82            -1.89            -0.56
+ring's own delay, trained code         -0.57            -0.10            -0.62
+ring's own delay, zero detune          -0.83            -0.12            -0.73
+``clk_buf``                            -1.87            -2.56            -1.38
+formula before (ring share, clk_buf)   -2.70            -4.45            -1.93
+formula now                            -4.62            -6.09            -3.44
+ps/C, measured / formula now           -1.26 / -1.33    -0.28 / -0.29    -1.29 / -1.43
+model's own drift runs                 -4.24            not locked       -3.06
+=====================================  ===============  ===============  ===============
+
+The model's own runs differ from the bench in the free-running share (its
+rings run at code 64, and its phase table is sampled every eighth code). At
+slow the path ring at code 64 sits 44 MHz below 500 MHz, at its lock edge,
+and is still moving after 30 ns at -5 % supply, so the model stops there. Its
+rings must run at the picked coarse code, where zero detune lies at fine
+codes 44 to 80.
+
+The recentre interval is the model's ``drift_mv`` and ``drift_c``, from the
+run's own margin. Bench ``drift`` does not run the model, so it prints slopes
+and no interval. With the margins of the signoff run of 207172d (144.5, 149.2
+and 135.0 ps) the measured worst sides give 30 / 25 / 41 mV at typ / slow /
+fast against the specified +-60 mV. ``clk_buf`` is 43 % of the slope at typ,
+and the slope would have to fall to 2.4 ps/mV at typ and 2.5 at slow to hold
++-60 mV.
 
 Interfaces
 ----------
