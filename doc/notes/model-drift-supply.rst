@@ -50,6 +50,14 @@ Fix
 - The bench takes the ring's own term at the zero-detune code and applies it
   at the trained code, as the model applies code 64's.
 
+On the bench's own figures the formula now gives 1.06 / 1.00 / 1.03 of the
+measured slope at typical / slow / fast (0.62 / 0.73 / 0.58 before). The
+model's own drift runs with the path give -4.24 and -3.06 ps/mV at the bench's
+codes at typical and fast, 0.97 and 0.92 of the bench. At slow their path ring
+at code 64 sits at its lock edge and is still moving at -5 % supply, so the
+model stops with that message until the drift runs move to the picked coarse
+code.
+
 The drift runs' path and the ``clk_buf`` code belong to ``blocks::drift`` and
 are to be merged with the coarse-range ports.
 
