@@ -65,6 +65,9 @@ check "a jump of 500 ps ends the band" {[lmap {code phase} [drift::sweep_phases 
 set wrapping [phase_pairs 22.5e-9 16 {expr {fmod(2010.0 - 20.0 * ($i / 4), 2000.0)}}]
 check "a sweep through the wrap stays locked" {[llength [drift::sweep_phases $wrapping $codes 30.0 8.0 5.0]] == 8}
 fails "a code outside the sweep" {drift::code_slope $swept 70}
+set late_edges [phase_pairs 16.09e-9 10 {expr {1055.0}}]
+check "clock edges 0.09 ns after each 4 ns boundary, as at fast" \
+    {[lmap {code phase} [drift::sweep_phases $late_edges {36 42} 24.0 12.0 5.0] {set code}] eq {36 42}}
 
 # READING OF ONE POINT
 set flat [phase_pairs 40.5e-9 8 {expr {$i % 2 ? 306.0 : 300.0}}]
@@ -82,6 +85,24 @@ set missing [phase_pairs 40.5e-9 7 {expr {300.0}}]
 check "an odd count of edges is neither settled nor locked" {[dict get [drift::reading $missing 40e-9 56e-9 1.0] locked] == 0}
 fails "an empty window" {drift::reading $flat 60e-9 70e-9 1.0}
 
+# STAGE DELAYS AFTER EITHER PAD EDGE
+# pad edges every 1 ns from 0.2 ns, an output 300 ps behind each
+set pad [edges 1000 0.2e-9 20e-9]
+set output [lmap t $pad {expr {$t + 300e-12}}]
+check "300 ps behind every pad edge" {abs([drift::lag $output $pad 5e-9 15e-9] - 300.0) < 1e-6}
+set uneven [lmap t $pad {expr {$t + (round($t * 1e9) % 2 ? 340e-12 : 260e-12)}}]
+check "alternate lags of 260 and 340 ps read their mean" {abs([drift::lag $uneven $pad 5e-9 15e-9] - 300.0) < 1e-6}
+check "an edge is read against the latest pad edge, not the next" {abs([drift::lag [lmap t $pad {expr {$t + 700e-12}}] $pad 5e-9 15e-9] - 700.0) < 1e-6}
+fails "fewer than four edges in the window" {drift::lag $output $pad 5e-9 7e-9}
+fails "edges before every pad edge" {drift::lag {1e-9 2e-9 3e-9 4e-9} {5e-9 6e-9} 0 10e-9}
+set rises [lmap t $pad {expr {$t + 300e-12}}]
+set falls [lmap t $pad {expr {$t + 420e-12}}]
+check "pulses 120 ps wide" {abs([drift::width $rises $falls 5e-9 15e-9] - 120.0) < 1e-6}
+check "pulses 620 ps wide are not read as the fall before" {abs([drift::width $rises [lmap t $pad {expr {$t + 920e-12}}] 5e-9 15e-9] - 620.0) < 1e-6}
+fails "a pulse that never falls" {drift::width $rises [lrange $falls 0 10] 5e-9 20e-9}
+set wave_times {0 1 2 3 4 5}
+check "falling crossings at half swing" {[drift::falling $wave_times {1 1 0 0 1 0} 0.5] eq {1.5 4.5}}
+
 # SHIFTS AND SLOPES, BOTH ORDERS
 check "shift across the wrap" {abs([drift::shift 1990 10] - 20) < 1e-9 && abs([drift::shift 10 1990] + 20) < 1e-9}
 lassign [drift::slopes {10 -30 25 0 40 15} 25] chord worst
@@ -94,6 +115,53 @@ check "one side only" {abs($chord + 0.8) < 1e-9 && abs($worst + 0.8) < 1e-9}
 fails "one point only" {drift::slopes {25 0} 25}
 fails "no training point" {drift::slopes {10 1 40 2} 25}
 fails "no span" {drift::slopes {25 0 25 1} 25}
+
+# STAGE SLOPES
+# a point as drift::point returns it; ring, pulse and clk_buf move by their own slopes
+proc reading {temperature supply ring_ps inject_ps buffer_ps} {
+    dict create temperature $temperature supply $supply clock [expr {fmod($ring_ps + $buffer_ps + 4000.0, 2000.0)}] \
+        ring [expr {fmod($ring_ps + 4000.0, 2000.0)}] clk_amp 140.0 inject $inject_ps width 127.0 locked 1 cpu_s 1.0
+}
+proc stage_readings {order} {
+    set points [dict create \
+        train [reading 25 1.2 1990.0 672.0 1036.0] \
+        cold [reading 10 1.2 2020.0 670.0 1030.0] \
+        hot [reading 40 1.2 1960.0 674.0 1042.0] \
+        low [reading 25 1.14 2150.0 744.0 1150.0] \
+        high [reading 25 1.26 1850.0 614.0 930.0]]
+    set result {}
+    foreach label $order {
+        dict set result $label [dict get $points $label]
+    }
+    return $result
+}
+# figures are collected rather than printed
+rename drift::figure drift::print_figure
+proc drift::figure {name value} {
+    lappend ::printed $name
+}
+foreach order {{train cold hot low high} {high low hot cold train}} {
+    set printed {}
+    set slope [drift::stage_slopes zero_ [stage_readings $order] 25 1.2]
+    check "prefixed figures for every stage ($order)" \
+        {"zero_ps_per_v" in $printed && "zero_locked_ps_per_c" in $printed && "zero_shift_ps_low" in $printed}
+    check "clock -1.6 ps a C and -4333 ps a V, across the wrap ($order)" \
+        {abs([dict get $slope clock,c] + 1.6) < 1e-6 && abs([dict get $slope clock,v] + 4333.333333) < 1e-3}
+    check "pulse -1083 ps a V, ring behind it -1417 ps a V ($order)" \
+        {abs([dict get $slope inject,v] + 1083.333333) < 1e-3 && abs([dict get $slope locked,v] + 1416.666667) < 1e-3}
+    check "clk_buf -1833 ps a V and +0.4 ps a C ($order)" \
+        {abs([dict get $slope clk_buf,v] + 1833.333333) < 1e-3 && abs([dict get $slope clk_buf,c] - 0.4) < 1e-6}
+    check "worst side of the supply is the low one ($order)" {abs([dict get $slope worst,v] + 4566.666667) < 1e-3}
+}
+fails "no training point" {drift::stage_slopes "" [dict remove [stage_readings {train cold hot low high}] train] 25 1.2}
+rename drift::figure {}
+rename drift::print_figure drift::figure
+
+# DAC SLOPE ABOUT A CODE
+check "2 MHz a code between 40 and 64" {abs([drift::local_slope {16 40 64} {400 440 488} 50] - 2.0) < 1e-9}
+check "above the last code the top pair's slope" {abs([drift::local_slope {16 40 64} {400 440 488} 70] - 2.0) < 1e-9}
+check "a lower pair's slope below its top" {abs([drift::local_slope {16 40 64} {400 440 488} 20] - 40.0 / 24) < 1e-9}
+fails "below the first code" {drift::local_slope {16 40 64} {400 440 488} 10}
 
 # POINTS AROUND THE TRAINING POINT
 check "both sides inside the range" {[drift::around 25 15 {-40 105}] eq {10 40}}
