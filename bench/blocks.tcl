@@ -479,7 +479,11 @@ proc blocks::free_mhz {edges} {
 # slicer, at vdd -5 %, vdd and +5 % in one deck, and again at a second
 # temperature. The first deck adds a ring at a second code for the DAC's MHz a
 # code. Each ring gets one pulse on p0 at 1 ns, because a ring left at its
-# balanced operating point can stay there in a noiseless transient.
+# balanced operating point can stay there in a noiseless transient. Beside each
+# supply of a deck (not the second code) the pad clock runs through pad_esd,
+# rx_term, clk_amp and pulse_inj into a ring of its own at the first code, for
+# the injection pulse's lag behind the pad and the locked ring's behind the pulse.
+# Every ring runs at the picked coarse code.
 proc blocks::drift {dir header cells timing inputs coarse} {
     variable drift_codes
     variable drift_step
@@ -517,12 +521,39 @@ proc blocks::drift {dir header cells timing inputs coarse} {
                 lappend nets [expr {$bit ? "vdd$i" : "0"}]
             }
             puts $fh "Xdac$i [join $nets { }] tune$i vdd$i 0 ilo_dac"
-            puts $fh "Xbuf$i ph0_$i vdd$i 0 0 0 0 0 0 0 ck$i vdd$i 0 clk_buf"
+            puts $fh "Xbuf$i ph0_$i 0 0 0 0 0 0 0 vdd$i ck$i vdd$i 0 clk_buf"
             puts $fh "Xw_ck$i ck$i 0 cparasitic C=6f"
             puts $fh "Xload$i vref vref ck$i 0 0 0 0 0 vdd$i op$i on$i vdd$i 0 slicer"
             lappend vectors v(ph0_$i) v(ck$i)
             lappend rows $run $i $temperature $supply $code
             incr i
+        }
+
+        # injection path, 50 ohm and 60 ps edges from a source at the corner's vdd
+        puts $fh "Vtt vtt 0 {vtt}"
+        puts $fh "Vclock clock_s 0 PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)"
+        set code [lindex $drift_codes 0]
+        set j 0
+        foreach scale [lrange $scales 0 2] {
+            set supply [expr {$vdd * $scale}]
+            set nets {}
+            foreach bit [concat [spice::code_bits $code 7] [spice::code_bits $coarse 2]] {
+                lappend nets [expr {$bit ? "vdd$j" : "0"}]
+            }
+            puts $fh "Rclock$j clock_s pad$j 50"
+            puts $fh "Xesd_p$j pad$j vdd$j 0 pad_esd"
+            puts $fh "Xterm_p$j pad$j vtt 0 rx_term"
+            puts $fh "Xw_pad$j pad$j 0 cparasitic C=5f"
+            puts $fh "Xamp_p$j pad$j clk_p$j vdd$j 0 clk_amp"
+            puts $fh "Xpulse_p$j clk_p$j 0 0 vdd$j inj$j q1_$j q2_$j q3_$j vdd$j 0 pulse_inj"
+            puts $fh "Xring_p$j inj$j q1_$j q2_$j q3_$j tune_p$j lock$j lock90_$j lock180_$j lock270_$j vdd$j 0 ilo"
+            puts $fh "Xdac_p$j [join $nets { }] tune_p$j vdd$j 0 ilo_dac"
+            puts $fh "Xfirst_p$j first$j lock$j vdd$j vdd$j sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u"
+            puts $fh "Xfirst_n$j first$j lock$j 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+            puts $fh "Xw_first$j first$j 0 cparasitic C=4f"
+            lappend vectors v(pad$j) v(inj$j) v(lock$j)
+            lappend rows path_$run $j $temperature $supply $code
+            incr j
         }
         control $fh 30n 0 drift_$run.txt $vectors
         close $fh

@@ -280,6 +280,7 @@ proc drift::around {value step range} {
 # pairs of detune, time in s.
 proc drift::deck {dir name temperature supply sel schedule tstop tstart clock vectors} {
     global env
+    variable coarse
     set fh [open [file join $dir $name.sp] w]
     puts $fh "Becil drift, clock path at $temperature C and $supply V"
     puts $fh ".include $env(SIGNOFF_HEADER)"
@@ -311,7 +312,7 @@ proc drift::deck {dir name temperature supply sel schedule tstop tstart clock ve
             puts $fh "Vc${k}t$i c${k}t$i 0 [blocks::level $bit $supply]"
         }
     }
-    blocks::clock_receiver $fh
+    blocks::clock_receiver $fh $coarse 1 $supply
 
     # 10 ps steps hold edge times to about 1 ps (bench/ring_lib.tcl)
     puts $fh ".control"
@@ -476,6 +477,26 @@ proc drift::main {} {
     set temp [ring::corner_value temp]
     set cpu 0.0
     set sel 0
+
+    # COARSE CODE, by the sequencer's rule from fine codes 32 and 96
+    variable coarse
+    set table {}
+    foreach coarse {0 1 2 3} {
+        set schedule [list 0.0 32 [expr {($free_dwell_ns + 4.0) * 1e-9}] 96]
+        set stop [expr {2 * $free_dwell_ns + 4.0}]
+        set dwells [list [list [expr {($free_dwell_ns - 4.0) * 1e-9}] [expr {($free_dwell_ns + 4.0) * 1e-9}]] \
+            [list [expr {($stop - 8.0) * 1e-9}] [expr {$stop * 1e-9}]]]
+        deck $dir coarse_$coarse $temp $vdd $sel $schedule ${stop}n 0 0 {v(ph0)}
+        lassign [simulate $dir coarse_$coarse $temp] run waves
+        set cpu [expr {$cpu + $run}]
+        set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]]
+        dict set table $coarse [dwell_mhz $edges $dwells]
+    }
+    lassign [ring::coarse_pick $table] coarse coarse_zero
+    if {$coarse < 0} {
+        error "drift: no coarse code puts zero detune within fine codes 0 to 127 (coarse_range)"
+    }
+    figure coarse_code $coarse
 
     # ZERO DETUNE, free-running ring in the clock path
     set schedule {}
