@@ -81,12 +81,18 @@ Findings
      - Logic cell budget too small for a sequencer per lane.
      - major
      - One shared sequencer, 14,000 cells.
-     - ``make logic-cells`` (``runs/logic_cells.txt``): 13,886 cells mapped
-       to the kit's typical Liberty, within the budget (18,347 before). Clock
-       gates on the FIFO entries, the lane codes and the sequencer's map of
-       good settings, one PRBS7 generator in ``becil_top`` and a 6-bit
-       ``BIT_ERRORS`` saved the difference. The flow bench is not built yet,
-       and it must time the gated clocks.
+     - ``make logic-cells`` (``runs/logic_cells.txt``): 14,868 cells mapped
+       to the kit's typical Liberty, 868 over the budget (listed as
+       ``logic_cells``). Clock gates on the FIFO entries, the lane codes and
+       the sequencer's map of good settings, one PRBS7 generator in
+       ``becil_top`` and a 6-bit ``BIT_ERRORS`` had brought it from 18,347
+       to 13,886. The coarse count and pick then added about 620 cells to the
+       sequencer and 18 to each lane, although no lane counts its own ring
+       clock. Narrower counters, one subtractor shared by the count, the
+       absolute value and the division, and an ``inj_en`` decoded from the
+       lane select were tried and moved the total by less than the 70 cells
+       that Yosys's mapping spreads between equivalent codings. The flow
+       bench is not built yet, and it must time the gated clocks.
    * - R7
      - rsil spreads -31 % to +43 % over corners, outside the termination's
        tolerance.
@@ -228,17 +234,23 @@ against the first lane's measured figures.
        ends of the range.
      - minor
      - A 2-bit coarse range on the ring bias, set by the sequencer.
-     - ``make ring-span``: zero detune at code 54 / 92 / 35 at typ, slow and
-       fast, code 0 above 300 MHz at slow. ``make crossed-ring``: at ss,
-       1.14 V, -40 C code 127 gives only 456 MHz, and at ff, 1.14 V, 105 C
-       zero detune is code 18, so one fine range cannot do it. On branch
-       ``wip-coarse``, ``ilo_dac`` scales its unit current 2:3:5:6 with two
-       coarse inputs, and bench ``ring_coarse`` puts zero detune at fine codes
-       44 to 80 at the picked coarse code at every corner and crossing, at 1.6
-       to 2.8 MHz a code (``runs/ring_span_coarse.txt``). It is not wired
-       through the lane, the logic and the model yet, and the sequencer's
-       pick needs the ring free-running, so ``pulse_inj`` needs an
-       injection-off state (listed as ``dac_coarse_range``).
+     - With one fine range (``make crossed-ring`` before the coarse range),
+       code 127 gave only 456 MHz at ss, 1.14 V, -40 C, and zero detune was
+       code 18 at ff, 1.14 V, 105 C. ``ilo_dac`` now scales its unit current
+       2:3:5:6 with two coarse inputs (``doc/notes/ilo_dac-coarse-range.rst``),
+       and ``pulse_inj`` has an enable, so the sequencer counts the
+       free-running ring at fine codes 32 and 96 of each coarse code and picks
+       the coarse code whose zero detune lies nearest code 64. ``make
+       ring-span`` picks 1 / 2 / 1 at typ, slow and fast with zero detune at
+       fine code 67 / 44 / 43 and fine code 0 at 324 / 380 / 359 MHz
+       (``runs/ring_span_*.txt``). ``make crossed-ring`` picks 3 / 0 / 1 / 1
+       at the four crossings with zero detune at 74 / 49 / 81 / 77
+       (``runs/crossed_ilo_span.txt``). Bench ``lane`` trains at coarse 1, 2
+       and 1 with 0 errors (``runs/lane_*.txt``). Bench ``logic``: cases
+       ``coarse_low`` and ``coarse_high`` pick 0 and 3, ``coarse_none`` ends
+       in FAIL ``coarse_range`` within 6,600 cycles, ``coarse_stop`` in FAIL
+       ``timeout``, and ``typ_coarse_override`` checks the bench's own check
+       of a sweep at a foreign coarse code.
 
 Review of the first lane
 ------------------------
@@ -286,13 +298,14 @@ Review of the first lane
        drift``, ``runs/drift_*.txt``) holds phase_sel 0 at 45 degrees of
        Adler lead (detune 99 / 117 / 74) and moves the receiver's supply by
        5 % and its temperature by 15 C. Every point stays locked. Slicer 0's
-       clock moves -1.26 / -0.29 / -1.29 ps/C at typ, slow and fast, within
-       0.14 ps/C of the model's formula on the same block figures, of which
-       ``clk_buf`` gives +0.44 / +0.29 / +0.45 ps/C. Supply moves it 4.4 /
-       6.1 / 3.3 ps/mV, 1.4 to 1.7 times the formula, because the model leaves
-       out the supply dependence of ``clk_amp`` and ``pulse_inj``. A trained
-       lane therefore needs a recentre after 31 / 25 / 41 mV of supply change
-       or about 100 C (listed as ``drift_supply``).
+       clock moves -1.26 / -0.28 / -1.29 ps/C at typ, slow and fast, and
+       4.4 / 6.1 / 3.3 ps/mV of supply. The formula had left out the
+       injection path (``clk_amp`` and ``pulse_inj``, a quarter of the supply
+       slope at typ) and the locked ring's own delay behind its pulse. With
+       both it gives 1.06 / 1.00 / 1.03 of the bench's supply slope
+       (``doc/notes/model-drift-supply.rst``). ``clk_buf`` is 41 to 43 % of
+       that slope. A trained lane needs a recentre after 30 / 25 / 41 mV of
+       supply change or about 100 C (listed as ``drift_supply``).
    * - L3
      - Offset calibration ran with an ideal ``vref`` and all four slicer
        clocks on one edge.

@@ -53,12 +53,13 @@ command.
 | Slicer trim reach at ss 1.14 V -40 C; largest step, worst point | -29.9 to +33.0 mV; 3.25 mV | plan: +-40 mV; 3 mV (both missed) | schematic, no mismatch | runs/slicer_trim.txt |
 | tx_drv pad edge, fast / ss 1.14 V -40 C | 42.5 / 76.5 ps | plan: 40 to 80 ps | schematic | runs/tx_corners.txt, runs/crossed_tx.txt |
 | Injection pulse width, typ / slow / fast / crossings | 127 / 156 / 106 / 111 to 173 ps | 100 to 200 ps | schematic | runs/clk_front_*.txt, runs/crossed_clk_front.txt |
+| Injection off (pulse_inj en low), highest excursion of any p line, typ / slow / fast | 18.6 / 15.7 / 21.1 mV, as on an unselected output; the pulse widths with en high within 0.03 ps of the cell without the enable | | schematic | runs/clk_front_*.txt |
 | clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
 | One-sided lock range of the ring alone, typ / slow / fast | 200.1 / 140.4 / 115.2 MHz | 110 MHz | schematic | runs/ilo_alone_*.txt |
 | Largest locked-phase step of slicer 0's clock, typ | 143.6 ps with every code settled; the four injection points cover 190 / 124 / 51 / 159 degrees; at slow and fast the sweep stops at a start code that does not lock; 136.0 ps on the starved ring of branch wip-ring2 | 40 ps (missed) | schematic | signoff run, runs/ilo_phase_typ_ring2.txt |
 | Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 1, 324 / 611 MHz, 67, 2.17 / 2, 380 / 606 MHz, 44, 1.63 / 1, 359 / 693 MHz, 43, 2.54 | fine code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
 | One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 137.3 / 115.2 / 144.0 / 118.0 MHz | 110 MHz | schematic | runs/crossed_ilo_alone.txt |
-| Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 73.5 / 0, 49.4 / 1, 80.4 / 1, 77.2 | plan: zero detune within reach (met) | schematic | runs/ring_span_coarse.txt |
+| Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 74 / 0, 49 / 1, 81 / 1, 77 | plan: zero detune within reach (met) | schematic | runs/crossed_ilo_span.txt |
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
 | Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.26 / -0.29 / -1.29 ps/C and -4.4 / -6.1 / -3.3 ps/mV, all points locked; recentre after 104 / 537 / 106 C or 31 / 25 / 41 mV | | schematic | runs/drift_*.txt |
 | Drift a trained lane tolerates, and its own clock-to-data mismatch, typ / slow / fast | 63 C or 59 mV, 9.7 UI / 312 C or 40 mV, 10.4 UI / 130 C or 149 mV, 2.9 UI | | model | signoff run |
