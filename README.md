@@ -45,7 +45,7 @@ command.
 | Horizontal opening at an estimated 1e-12, typ / slow / fast | 0.344 / 0.277 / 0.273 UI (0.57 / 0.60 / 0.54 UI without the half phase step) | 0.25 UI | model | runs/lane_*.txt |
 | Tracking bandwidth, typ / slow / fast | above 250 (the most a 2 ns sample shows) / 142.8 / 120.7 MHz | stretch 75 to 125 MHz (fast met, typ and slow missed) | model | runs/lane_*.txt |
 | Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 3, 86, 1; 133 104 112 123 / 0, 47, 2; 158 162 157 158 / 2, 47, 1; 136 128 133 136 | | logic on the model | runs/lane_*.txt |
-| Logic bench | 24 cases, 0 failures, 0 unknown outputs after reset, 191 CPU s; the corner cases train on the model's tables of the signoff run | 0 and 0 | RTL | runs/logic_typ.txt |
+| Logic bench | 29 cases, 0 failures, 0 unknown outputs after reset, 242 CPU s; the corner cases train on the model's tables with the coarse range (tests/cases/model_*) | 0 and 0 | RTL | runs/logic_typ.txt |
 | Logic size | 14,868 cells mapped to the kit's typical Liberty (4,439 flip-flops, 273 latches); 13,886 before the coarse count | plan: 14,000 (missed by 868) | Yosys | runs/logic_cells.txt |
 | Residual slicer offset after trim through the pad, worst of four | 4.89 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | runs/slicer_offset.txt |
 | Slicer offset before trim, worst of four | 3.5 to 20.1 mV over the 36 samples | trim range +-40 mV | schematic | runs/slicer_offset.txt |
@@ -56,12 +56,12 @@ command.
 | Injection off (pulse_inj en low), highest excursion of any p line, typ / slow / fast | 18.6 / 15.7 / 21.1 mV, as on an unselected output; the pulse widths with en high within 0.03 ps of the cell without the enable | | schematic | runs/clk_front_*.txt |
 | clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
 | One-sided lock range of the ring alone, typ / slow / fast | 200.1 / 140.4 / 115.2 MHz | 110 MHz | schematic | runs/ilo_alone_*.txt |
-| Largest locked-phase step of slicer 0's clock, typ | 143.6 ps with every code settled; the four injection points cover 190 / 124 / 51 / 159 degrees; at slow and fast the sweep stops at a start code that does not lock; 136.0 ps on the starved ring of branch wip-ring2 | 40 ps (missed) | schematic | signoff run, runs/ilo_phase_typ_ring2.txt |
+| Largest locked-phase step of slicer 0's clock, slow / fast | 185.6 ps at coarse code 2, every point locking fine codes 15 to 116 / 232.2 ps at coarse code 1, where the bench stops because phase_sel 2 lies 30.0 ps off 1000 ps after phase_sel 0; the 143.6 ps at typ of the single-range ring was the blind zone of the sweep's old windows | 40 ps (missed) | schematic | runs/ilo_phase_slow.txt, runs/ilo_phase_fast.txt |
 | Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 1, 324 / 611 MHz, 67, 2.17 / 2, 380 / 606 MHz, 44, 1.63 / 1, 359 / 693 MHz, 43, 2.54 | fine code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
 | One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 137.3 / 115.2 / 144.0 / 118.0 MHz | 110 MHz | schematic | runs/crossed_ilo_alone.txt |
 | Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 74 / 0, 49 / 1, 81 / 1, 77 | plan: zero detune within reach (met) | schematic | runs/crossed_ilo_span.txt |
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
-| Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.26 / -0.29 / -1.29 ps/C and -4.4 / -6.1 / -3.3 ps/mV, all points locked; recentre after 104 / 537 / 106 C or 31 / 25 / 41 mV | | schematic | runs/drift_*.txt |
+| Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.28 / -0.28 / -1.29 ps/C and -4.4 / -6.1 / -3.3 ps/mV, all points locked; of the supply slope clk_buf -1.87 / -2.56 / -1.38 and the injection path -1.09 / -1.52 / -0.78 ps/mV, and the model's formula gives 1.05 / 1.00 / 1.03 of it; typ on the coarse range (detune 110, the band clipped at code 127), slow and fast on the single fine range | | schematic | runs/drift_*.txt |
 | Drift a trained lane tolerates, and its own clock-to-data mismatch, typ / slow / fast | 63 C or 59 mV, 9.7 UI / 312 C or 40 mV, 10.4 UI / 130 C or 149 mV, 2.9 UI | | model | signoff run |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
