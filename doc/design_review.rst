@@ -174,15 +174,18 @@ against the first lane's measured figures.
      - Each injection point pulls its node down, pulls the following node
        of the other stage down and pulls the partner node up. Every device
        pulls one way only.
-     - Bench ``ilo_phase`` in the signoff run, with every code settled
-       within 1 ps: at typ both start states agree within 2.8 ps,
-       ``phase_sel`` 2 lies 8.0 ps from 1000 ps after ``phase_sel`` 0, and
-       the union of the four points leaves a 143.6 ps gap. At slow and fast
-       the sweep stops at its start code, which does not lock for
-       ``phase_sel`` 3 and 0 (listed under ``phase_step``). The starved ring
-       of branch ``wip-ring2`` leaves 136.0 ps at typ, with every other gap
-       38.7 ps or less (``runs/ilo_phase_typ_ring2.txt``, attempts 6 to 11 in
-       ``doc/notes/ilo-flat-phase-response.rst``).
+     - Bench ``ilo_phase`` with every code settled within 1 ps, on the
+       coarse range. The 100 ps gap between the old sweep windows hid a
+       clock locked about 1 ns after the pad edge and ended sweeps there, so
+       the earlier 143.6 ps at typ (and 136.0 ps of the starved ring of
+       branch ``wip-ring2``) measured the bench and not the ring
+       (``doc/notes/ilo-phase-start-code.rst``). With overlapping windows, at
+       slow the start states agree within 1.2 ps, ``phase_sel`` 2 lies
+       13.3 ps from 1000 ps after ``phase_sel`` 0, and the four points leave
+       a 185.6 ps gap. At fast the start states agree within 0.2 ps but
+       ``phase_sel`` 2 lies 30.0 ps off, so the bench stops there with the
+       largest gap at 232.2 ps (``runs/ilo_phase_slow.txt``,
+       ``runs/ilo_phase_fast.txt``, listed under ``phase_step``).
    * - R9
      - ``ilo_phase`` and the model bench cost more than planned.
      - major
@@ -305,7 +308,9 @@ Review of the first lane
        both it gives 1.06 / 1.00 / 1.03 of the bench's supply slope
        (``doc/notes/model-drift-supply.rst``). ``clk_buf`` is 41 to 43 % of
        that slope. A trained lane needs a recentre after 30 / 25 / 41 mV of
-       supply change or about 100 C (listed as ``drift_supply``).
+       supply change or about 100 C. The plan gives no bound on that
+       interval, which goes into the datasheet, so the row that listed the
+       model's disagreement has left the pending list.
    * - L3
      - Offset calibration ran with an ideal ``vref`` and all four slicer
        clocks on one edge.
