@@ -253,3 +253,18 @@ sweep controller, which stopped each sweep there and has since been fixed
 phase_sel 1 at code 113 may well be locked. With every other gap at 38.7 ps or
 less, the starved ring of branch ``wip-ring2`` should be run again with the
 fixed controller before any other change to the ring.
+
+Starved ring with the fixed controller
+--------------------------------------
+
+We ran the starved ring of attempt 11 again on the coarse range, with the
+sweep's windows overlapping (branch ``wip-ring3``, ``runs/ilo_phase_typ_ring2.txt``).
+At typ the pick is coarse code 1 with zero detune at fine code 46. Every point
+locks from code 4 to 6 up to 127, except phase_sel 1, which stops at code 35,
+and the four arcs cover 170, 138, 160 and 198 degrees. The largest gap is
+38.4 ps, which meets the 40 ps row at typ. The start states agree within
+2.9 ps and phase_sel 2 lies 8.2 ps off 1000 ps. The steps within one point
+are up to 48 ps, so the union closes only because the arcs overlap.
+
+Slow and fast, the ring alone on the coarse range, the model and the lane
+have not been run on this ring. It goes to the main line once they have.
