@@ -104,6 +104,7 @@ Pass the tests:
 Longer sweeps are make targets whose results are kept under `runs/`:
 `make ilo-alone`, `make ilo-phase`, `make ring-span`, `make ring-drift`, `make drift`,
 `make crossed` (each block's shortest bench at the crossed corners),
+`make lane-record-CORNER` (bench lane at one corner with its command and CPU),
 `make slicer-trim` (the trim at every corner and crossing), `make corners-BENCH`, `make demux-corners`, `make logic`, `make logic-cells` and
 `make model-tables`. `make lane-isolate STAND_IN="clk_amp"` runs the lane with
 behavioural stand-ins to isolate a failing block; no configuration runs it.
