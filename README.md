@@ -62,12 +62,12 @@ command.
 | Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 74 / 0, 49 / 1, 81 / 1, 77 | plan: zero detune within reach (met) | schematic | runs/crossed_ilo_span.txt |
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
 | Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.28 / -0.28 / -1.29 ps/C and -4.4 / -6.1 / -3.3 ps/mV, all points locked; of the supply slope clk_buf -1.87 / -2.56 / -1.38 and the injection path -1.09 / -1.52 / -0.78 ps/mV, and the model's formula gives 1.05 / 1.00 / 1.03 of it; typ on the coarse range (detune 110, the band clipped at code 127), slow and fast on the single fine range | | schematic | runs/drift_*.txt |
-| Drift a trained lane tolerates, and its own clock-to-data mismatch, typ / slow / fast | 63 C or 59 mV, 9.7 UI / 312 C or 40 mV, 10.4 UI / 130 C or 149 mV, 2.9 UI | | model | signoff run |
+| Drift a trained lane tolerates, and its own clock-to-data mismatch, typ / slow / fast | 73 C or 30 mV, 9.5 UI / 1543 C or 23 mV, 11.2 UI / 211 C or 52 mV, 2.5 UI | | model | runs/model_cpu_*.txt |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
 | Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
-| CPU of benches model and lane at typ | 1211 and 1960 s in the signoff run (lane: 1236 for block runs, training and jitter transfer, 724 for the 122 ns lane); 1750 s at a load average of about 7 (1145 + 604), of which the phase sweep is 601 | plan: 8 and 17 CPU-min (missed) | schematic | signoff run, runs/lane_cpu_typ.txt |
+| CPU of benches model and lane, typ / slow / fast | model 1707 / 1606 / 1929 s (three corners side by side); lane 2325 / 2159 / 2512 s, of which the 122 ns transistor lane 715 / 574 / 778; in the block runs the phase sweep takes 573 to 702 s, the eight free-running decks of the coarse pick 336 to 425 and the drift decks 180 to 280 | plan: 8 and 17 CPU-min (missed) | schematic | runs/model_cpu_*.txt, runs/lane_*.txt |
 | CPU of the clean-clone run | 80 minutes on 8 cores; the bench runs that print cpu_s took 359 CPU-min: ilo_phase 125 at typ (slow and fast stop at their start code), lane 30 to 37 a corner, model 19 to 23, slicer_offset 36 samples of 35 to 51 s | plan: about 250 CPU-min and 35 minutes (missed) | | signoff run |
 
 Rows that are not met or not built yet are listed with their reasons in
