@@ -78,7 +78,7 @@ folded from the lane's settle time as `eye_mv` is),
 tables of the signoff run, `tests/cases/model_typ`),
 `doc/plots/phase_detune.png` (locked phase of slicer 0's clock against detune
 for the four injection points, from `runs/ilo_phase_typ.txt`, made by
-`make ilo-phase CORNER=typ` with every code settled) and
+`make ilo-phase CORNER=typ` with every code settled, on the single fine range and with the sweep windows that hid a clock locked about 1 ns after the pad edge, so it is to be redrawn from a run on the coarse range) and
 `doc/plots/model_margin.png` (the model's eye at the slicer for each
 corner); `make plots` and `make phase-plot` remake them.
 
