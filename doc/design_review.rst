@@ -299,7 +299,7 @@ Review of the first lane
        moves 0.29 ps/C and the sampling clock -2.30 ps/C in all, and a
        trained lane holds for 63 C or 59 mV (``runs/lane_typ.txt``). Bench ``drift`` (``make
        drift``, ``runs/drift_*.txt``) holds phase_sel 0 at 45 degrees of
-       Adler lead (detune 99 / 117 / 74) and moves the receiver's supply by
+       Adler phase (detune 99 / 117 / 74) and moves the receiver's supply by
        5 % and its temperature by 15 C. Every point stays locked. Slicer 0's
        clock moves -1.26 / -0.28 / -1.29 ps/C at typ, slow and fast, and
        4.4 / 6.1 / 3.3 ps/mV of supply. The formula had left out the

@@ -217,12 +217,12 @@ So
 
 The ring's own term is taken at code 64 and used at the trained code. Bench
 ``drift`` finds it depends on the lock point: at typ it is -829 ps/V at the
-zero-detune code and -568 ps/V at the trained code (45 degrees of lead). We
-take most of it to be delay. The part that changes with the lead fits an
+zero-detune code and -568 ps/V at the trained code (45 degrees of locked phase). We
+take most of it to be delay. The part that changes with the locked phase fits an
 injection strength that rises with supply, which we have not measured.
 
 Bench ``drift`` (``make drift``, schematic) checks the formula on a trained
-lane. It holds phase_sel 0 at 45 degrees of lead, steps the receiver's supply
+lane. It holds phase_sel 0 at 45 degrees of locked phase, steps the receiver's supply
 by 5 % and its temperature by 15 C, and splits slicer 0's shift into the four
 stages above. It takes the ring's own term at the zero-detune code and applies
 it at the trained code, as the model does with code 64.
