@@ -295,11 +295,13 @@ Review of the first lane
      - Bench ``model``: ``clk_buf_ps_per_c``, ``clock_ps_per_c``,
        ``mismatch_ui`` and the drift a trained lane tolerates. At typ the
        clock path from the pad to slicer 0 is 4.8 ns at the trained code, so
-       this lane's own mismatch is 9.7 UI against the model's 5. ``clk_buf``
-       moves 0.29 ps/C and the sampling clock -2.30 ps/C in all, and a
-       trained lane holds for 63 C or 59 mV (``runs/lane_typ.txt``). Bench ``drift`` (``make
-       drift``, ``runs/drift_*.txt``) holds phase_sel 0 at 45 degrees of
-       Adler phase (detune 99 / 117 / 74) and moves the receiver's supply by
+       this lane's own mismatch is 9.5 UI against the model's 5. ``clk_buf``
+       moves 0.30 ps/C and the sampling clock -1.93 ps/C in all, and a
+       trained lane holds for 73 C or 30 mV (``runs/model_cpu_typ.txt``).
+       Bench ``drift`` (``make drift``, ``runs/drift_*.txt``) holds
+       phase_sel 0 at 45 degrees of Adler phase (detune 110 on the coarse
+       range at typ, 117 / 74 on the single fine range at slow and fast) and
+       moves the receiver's supply by
        5 % and its temperature by 15 C. Every point stays locked. Slicer 0's
        clock moves -1.26 / -0.28 / -1.29 ps/C at typ, slow and fast, and
        4.4 / 6.1 / 3.3 ps/mV of supply. The formula had left out the
