@@ -10,10 +10,7 @@ foreach cell {pad_esd rx_term clk_amp pulse_inj ilo ilo_dac clk_buf} {
         exit 1
     }
 }
-set handle [open [ring::setting SIGNOFF_NETLIST]]
-set netlist [read $handle]
-close $handle
-if {![regexp -nocase -line {^\.subckt\s+ilo_dac\s+d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd vss\s*$} $netlist]} {
+if {![ring::has_cell ilo_dac {d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd vss}]} {
     puts stderr "ilo_phase: ilo_dac has no coarse inputs c0 c1 in the expected order"
     exit 1
 }

@@ -173,10 +173,7 @@ proc coarse::main {} {
             error "coarse: the netlist holds no $cell"
         }
     }
-    set handle [open [ring::setting SIGNOFF_NETLIST]]
-    set netlist [read $handle]
-    close $handle
-    if {![regexp -nocase -line {^\.subckt\s+ilo_dac\s+d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd vss\s*$} $netlist]} {
+    if {![ring::has_cell ilo_dac {d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd vss}]} {
         error "coarse: ilo_dac has no coarse inputs c0 c1 in the expected order"
     }
 

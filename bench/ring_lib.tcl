@@ -27,11 +27,15 @@ proc ring::corner_value {name} {
     return $value
 }
 
-proc ring::has_cell {cell} {
+# With ports, the subcircuit line must list exactly those ports in that order.
+proc ring::has_cell {cell {ports {}}} {
     set handle [open [ring::setting SIGNOFF_NETLIST]]
     set text [read $handle]
     close $handle
-    return [regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]
+    if {[llength $ports] == 0} {
+        return [regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]
+    }
+    return [regexp -nocase -line "^\\.subckt\\s+$cell\\s+[join $ports { }]\\s*\$" $text]
 }
 
 proc ring::write_spiceinit {dir} {

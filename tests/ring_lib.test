@@ -89,6 +89,17 @@ check "coarse code 2 ties c1 high and c0 low" {[string match "*\nVcoarse0 c0 0 0
 check "DAC placed with its coarse inputs" {[string match "*\nXdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vring 0 ilo_dac\n*" $deck]}
 check "coarse code 1 at reset" {[string match "*\nVcoarse0 c0 0 {vdd}\nVcoarse1 c1 0 0\n*" [ring::deck_text [ring::options {}]]]}
 unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+set scratch [makeDirectory ring_netlist]
+set env(SIGNOFF_NETLIST) [makeFile ".subckt ilo_dac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune VDD VSS\n.ends\n.subckt old d0 d1 tune VDD VSS\n.ends" ports.spice $scratch]
+set dac_ports {d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd vss}
+check "cell with its ports in order" {[ring::has_cell ilo_dac $dac_ports]}
+check "cell by name alone" {[ring::has_cell old]}
+check "ports out of order" {![ring::has_cell ilo_dac {d0 d1 d2 d3 d4 d5 d6 c1 c0 tune vdd vss}]}
+check "a port missing" {![ring::has_cell old {d0 tune vdd vss}]}
+check "a cell not there" {![ring::has_cell ilo $dac_ports]}
+set env(SIGNOFF_NETLIST) [file join $scratch missing.spice]
+fails "missing netlist" {ring::has_cell ilo_dac $dac_ports}
+unset env(SIGNOFF_NETLIST)
 set quiet [waves {100e-12 600e-12 1100e-12 1600e-12}]
 dict set quiet v(out90) [lrepeat [llength [dict get $quiet time]] 0.0]
 fails "an output that never rises" {ring::measure $quiet $options}
