@@ -108,11 +108,11 @@ proc free_read {dir} {
     global vdd
     set name [file tail $dir]
     set waves [finished $dir $name]
-    set edges [ring::after [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]] 20e-9]
-    if {[llength $edges] < 3} {
-        error "ilo_phase: the ring does not run in $name"
+    set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]]
+    if {[catch {ring::edge_mhz $edges 20e-9} mhz]} {
+        error "ilo_phase: $name: $mhz"
     }
-    return [expr {1e-6 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    return $mhz
 }
 
 # Decks in their own folders, jobs at a time, each deck named as its folder.

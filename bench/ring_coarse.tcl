@@ -9,15 +9,6 @@ namespace eval coarse {
 
 # MEASUREMENT
 
-# Frequency in MHz from the rising edges (s) at or after start.
-proc coarse::mhz {edges start} {
-    set edges [ring::after $edges $start]
-    if {[llength $edges] < 3} {
-        error "coarse: [llength $edges] edges after [expr {$start * 1e9}] ns, the ring does not run"
-    }
-    return [expr {1e-6 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
-}
-
 # Fine code of zero detune by linear interpolation in points (a dict of fine code and
 # MHz), or "below" when even the lowest code runs faster than the target and "above"
 # when even the highest runs slower.
@@ -156,7 +147,7 @@ proc coarse::run {folder range code} {
     set waves [ring::read_waves [file join $dir waves.txt]]
     set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]]
     # currents into the positive node of each source are negative for a supply
-    return [dict create mhz [coarse::mhz $edges 20e-9] \
+    return [dict create mhz [ring::edge_mhz $edges 20e-9] \
         tune_ua [expr {1e6 * [coarse::measured $log tune_a]}] \
         dac_ua [expr {-1e6 * [coarse::measured $log dac_a]}] \
         ring_ua [expr {-1e6 * [coarse::measured $log ring_a]}]]

@@ -38,6 +38,15 @@ proc ring::has_cell {cell {ports {}}} {
     return [regexp -nocase -line "^\\.subckt\\s+$cell\\s+[join $ports { }]\\s*\$" $text]
 }
 
+# Frequency in MHz from the rising edges (s) at or after start.
+proc ring::edge_mhz {edges start} {
+    set edges [ring::after $edges $start]
+    if {[llength $edges] < 3} {
+        error "ring: [llength $edges] edges after [expr {$start * 1e9}] ns, the ring does not run"
+    }
+    return [expr {1e-6 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
 proc ring::write_spiceinit {dir} {
     set osdi [file join [ring::setting PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
     set lines [list "set num_threads=1" "set ng_nomodcheck"]

@@ -18,10 +18,10 @@ proc edges {period count {first 1e-9}} {
     }
     return $result
 }
-check "coarse-500 MHz" {abs([coarse::mhz [edges 2e-9 20] 0] - 500.0) < 1e-6}
-check "coarse-250 MHz" {abs([coarse::mhz [edges 4e-9 10] 0] - 250.0) < 1e-6}
-check "coarse-edges before start are dropped" {abs([coarse::mhz [concat 0.1e-9 0.3e-9 [edges 2e-9 10 20e-9]] 10e-9] - 500.0) < 1e-6}
-fails "two edges" {coarse::mhz [edges 2e-9 5] 7e-9}
+check "coarse-500 MHz" {abs([ring::edge_mhz [edges 2e-9 20] 0] - 500.0) < 1e-6}
+check "coarse-250 MHz" {abs([ring::edge_mhz [edges 4e-9 10] 0] - 250.0) < 1e-6}
+check "coarse-edges before start are dropped" {abs([ring::edge_mhz [concat 0.1e-9 0.3e-9 [edges 2e-9 10 20e-9]] 10e-9] - 500.0) < 1e-6}
+fails "two edges" {ring::edge_mhz [edges 2e-9 5] 7e-9}
 
 # ZERO DETUNE
 set rising {0 400.0 32 450.0 96 550.0 127 600.0}
