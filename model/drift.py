@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from .io import InputError, read_rows, read_wrdata
-from .waveform import crossings
+from .waveform import circular_mean, crossings, wrap
 
 PERIOD_PS = 2000.0
 
@@ -27,15 +27,6 @@ def tolerated(margin_ps, clock_ps_per_unit):
     return margin_ps / abs(clock_ps_per_unit) if clock_ps_per_unit else float("inf")
 
 
-def _circular_mean(values, modulo):
-    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(values) / modulo)))
-    return float(np.mod(angle * modulo / (2 * np.pi), modulo))
-
-
-def _wrapped(step, modulo):
-    return step - modulo * round(step / modulo)
-
-
 def ring_lag(t, pulse, ring, supply, after, modulo=2000.0, settle_ps=5.0):
     """Lag (ps) of the ring's rising edges behind the latest injection pulse,
     as a circular mean over the period, for edges after a time. The halves of
@@ -50,10 +41,10 @@ def ring_lag(t, pulse, ring, supply, after, modulo=2000.0, settle_ps=5.0):
     if len(lags) < 4:
         raise InputError(f"drift: {len(lags)} ring edges after the injection pulses, four or more are needed")
     half = len(lags) // 2
-    move = _wrapped(_circular_mean(lags[half:], modulo) - _circular_mean(lags[:half], modulo), modulo)
+    move = float(wrap(circular_mean(lags[half:], modulo) - circular_mean(lags[:half], modulo), modulo))
     if abs(move) > settle_ps:
         raise InputError(f"drift: the path ring at {supply:g} V moves {move:.1f} ps behind its pulse, so it is not locked")
-    return _circular_mean(lags, modulo)
+    return float(circular_mean(lags, modulo))
 
 
 def injection_lag(t, pad, pulse, supply, after):
@@ -111,6 +102,6 @@ def injection_path(inputs, after=10000.0):
         "inject_ps_per_c": (other - middle) / (other_c - temperature),
         "inject_ps_per_v": (high - low) / (high_v - low_v),
         "path_lock_ps": middle_ring,
-        "path_lock_ps_per_c": _wrapped(other_ring - middle_ring, PERIOD_PS) / (other_c - temperature),
-        "path_lock_ps_per_v": _wrapped(high_ring - low_ring, PERIOD_PS) / (high_v - low_v),
+        "path_lock_ps_per_c": float(wrap(other_ring - middle_ring, PERIOD_PS)) / (other_c - temperature),
+        "path_lock_ps_per_v": float(wrap(high_ring - low_ring, PERIOD_PS)) / (high_v - low_v),
     }
