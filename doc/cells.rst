@@ -68,17 +68,19 @@ Cell       Ports                                                                
 clk_amp    in out VDD VSS                                                       AC-coupled inverter amplifier for the
                                                                                  250 MHz forwarded clock, biased by a replica
                                                                                  of its first stage
-pulse_inj  clk sel0 sel1 p0 p1 p2 p3 VDD VSS                                    one pulse per edge of clk (500 MHz), width
+pulse_inj  clk sel0 sel1 en p0 p1 p2 p3 VDD VSS                                 one pulse per edge of clk (500 MHz), width
                                                                                  from a kit rppd and MIM delay plus two gate
                                                                                  delays, routed to pK where K = 2 sel1 + sel0;
-                                                                                 others held low
+                                                                                 others held low, and all four while en is
+                                                                                 low; each pK carries 3 fF of route to the ring
 ilo        p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS                        two-stage differential ring; each injection
                                                                                  point pulls its node and the following node
                                                                                  of the other stage down and the partner node
                                                                                  up, so that the ring locks with ph(90K)
                                                                                  nearest the pulse
-ilo_dac    d0 d1 d2 d3 d4 d5 d6 tune VDD VSS                                    7-bit current-steering detune DAC; a higher
-                                                                                 code runs the ring faster
+ilo_dac    d0 d1 d2 d3 d4 d5 d6 c0 c1 tune VDD VSS                              7-bit current-steering detune DAC; a higher
+                                                                                 code runs the ring faster; the coarse code
+                                                                                 2 c1 + c0 scales the unit current 2:3:5:6
 clk_buf    in t0 t1 t2 t3 t4 t5 t6 t7 out VDD VSS                               clock buffer with 8-bit delay trim, code 128
                                                                                  is mid-range, a higher code adds delay
 clk_div2   in out VDD VSS                                                       divides a 500 MHz phase by two (rx_clk250)
