@@ -5,7 +5,7 @@ module becil_prbs_chk (
     input  logic [15:0] word,
     input  logic        word_valid,
     output logic        checked,        // word and its two predecessors valid
-    output logic [15:0] error_stream,   // against the whole serial stream
+    output logic [15:0] error_stream,   // against the whole serial stream, bit 0 also for a flat word
     output logic [15:0] error_slicer    // against the slicer's own bits
 );
 
@@ -34,7 +34,12 @@ module becil_prbs_chk (
 
     assign checked = word_valid && previous_valid && earlier_valid;
 
-    assign error_stream = bits[47:32] ^ bits[41:26] ^ bits[40:25];
+    // A word with no transition also counts as an error, because a line
+    // stuck at 0 passes the recurrence (the XOR of zero words is zero).
+    logic flat;
+    assign flat = word == 16'h0000 || word == 16'hffff;
+
+    assign error_stream = (bits[47:32] ^ bits[41:26] ^ bits[40:25]) | {15'd0, flat};
     assign error_slicer = bits[47:32] ^ bits[23:8] ^ bits[19:4];
 
 endmodule

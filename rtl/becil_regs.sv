@@ -22,6 +22,7 @@ module becil_regs (
     output logic [7:0]   relock,
     output logic [7:0]   cal_window,
     output logic [6:0]   recentre_span,
+    output logic [6:0]   half_eye,          // clock trim codes
     output logic [15:0]  watchdog_limit,
     output logic [3:0]   error_lane,
     input  logic         busy,
@@ -58,6 +59,7 @@ module becil_regs (
             relock           <= 8'd24;
             cal_window       <= 8'd64;
             recentre_span    <= 7'd16;
+            half_eye         <= 7'd71;
             watchdog_limit   <= 16'd512;
             error_lane       <= '0;
             for (int i = 0; i < 16; i++) bit_errors[i] <= '0;
@@ -81,6 +83,7 @@ module becil_regs (
                     5'h05: cal_window     <= reg_wdata[7:0];
                     5'h06: recentre_span  <= reg_wdata[6:0];
                     5'h07: watchdog_limit <= reg_wdata;
+                    5'h09: half_eye       <= reg_wdata[6:0];
                     5'h08: begin
                         error_lane <= reg_wdata[3:0];
                         for (int i = 0; i < 16; i++) bit_errors[i] <= '0;
@@ -106,6 +109,7 @@ module becil_regs (
                 5'h06:   reg_rdata = {9'd0, recentre_span};
                 5'h07:   reg_rdata = watchdog_limit;
                 5'h08:   reg_rdata = {12'd0, error_lane};
+                5'h09:   reg_rdata = {9'd0, half_eye};
                 default: reg_rdata = '0;
             endcase
 

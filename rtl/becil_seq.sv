@@ -13,6 +13,7 @@ module becil_seq (
     input  logic [7:0]  relock,             // word_clk cycles after a phase change
     input  logic [7:0]  cal_window,
     input  logic [6:0]  recentre_span,
+    input  logic [6:0]  half_eye,           // clock trim codes from an edge to the eye centre
     input  logic [15:0] watchdog_limit,     // units of 256 word_clk cycles
     input  logic [3:0]  error_lane,
     output logic        busy,
@@ -139,7 +140,10 @@ module becil_seq (
     logic [6:0]  trained_code;
 
     logic [7:0]  trim_code, edge_low, last_good, outward_code, inward_code, edge_code;
-    logic        trim_rising, trim_fine, low_found;
+    logic        trim_rising, trim_fine, trim_first, low_found;
+    logic        density_high, trim_bad;
+    logic [7:0]  edge_high;
+    logic [8:0]  low_placed, high_placed;   // half an eye from the one edge found, bit 8 out of range
 
     // next trim code away from and toward 128, and the end of the range
     always @* begin
@@ -152,6 +156,9 @@ module becil_seq (
             inward_code  = trim_code + 8'd1;
             edge_code    = 8'd0;
         end
+        edge_high   = trim_bad ? inward_code : trim_code;
+        low_placed  = 9'(edge_low) + 9'(half_eye);
+        high_placed = 9'(edge_high) - 9'(half_eye);
     end
 
     // SCAN CANDIDATE
@@ -204,10 +211,11 @@ module becil_seq (
     // GOOD SETTINGS
     // One bit a code, shifted in from the top during the sweep and out of
     // bit 0 during the scan, so bit 0 always holds scan_code.
-    logic good_clk, good_shift, good_in;
+    logic good_clk, good_shift, good_in, sweep_bad;
 
     assign good_shift = state == SWEEP_EVAL || state == SCAN;
-    assign good_in    = state == SWEEP_EVAL && words == 9'(window) && !fifo_slip && !stream_error;
+    assign sweep_bad  = words != 9'(window) || fifo_slip || stream_error;
+    assign good_in    = state == SWEEP_EVAL && !sweep_bad;
 
     becil_clock_gate good_gate (.clk(clk), .enable(good_shift), .gated_clk(good_clk));
 
@@ -223,7 +231,6 @@ module becil_seq (
         slicer_ones = 10'(word[slicer]) + 10'(word[4 + slicer]) + 10'(word[8 + slicer]) + 10'(word[12 + slicer]);
 
     // more ones than zeros, so the threshold is still below vref
-    logic density_high, trim_bad;
     assign density_high = ones > 10'(2 * words);
     assign trim_bad     = words != 9'(window) || slicer_error[slicer] || stream_error || fifo_slip;
 
@@ -301,6 +308,7 @@ module becil_seq (
             edge_low         <= '0;
             last_good        <= '0;
             trim_fine        <= 1'b0;
+            trim_first       <= 1'b0;
             trim_rising      <= 1'b0;
             low_found        <= 1'b0;
             flush            <= 1'b0;
@@ -555,19 +563,19 @@ module becil_seq (
 
                 // PHASE SWEEP
                 SWEEP_BEGIN: begin
-                    best_length   <= '0;
-                    best_distance <= '1;
+                    best_length    <= '0;
+                    best_distance  <= '1;
+                    write_clk_trim <= 4'hf;
+                    clk_trim       <= 8'd128;
                     if (mode == RECENTRE) begin
                         sweep_phase <= trained_phase;
                         code_low    <= trained_code > recentre_span ? trained_code - recentre_span : 7'd0;
                         code_high   <= 8'(trained_code) + 8'(recentre_span) > 8'd127 ? 7'd127
                                        : trained_code + recentre_span;
                     end else begin
-                        write_clk_trim <= 4'hf;
-                        clk_trim       <= 8'd128;
-                        sweep_phase    <= '0;
-                        code_low       <= 7'd0;
-                        code_high      <= 7'd127;
+                        sweep_phase <= '0;
+                        code_low    <= 7'd0;
+                        code_high   <= 7'd127;
                     end
                     state <= PHASE_BEGIN;
                 end
@@ -658,11 +666,22 @@ module becil_seq (
                     end
                 end
 
+                // A chosen setting that fails its settle window ends a
+                // training. A recentre then goes back to the trained setting
+                // with its clock trims at 128 and flags no_eye.
                 SETTLE_EVAL:
-                    if (mode == RECENTRE) state <= FINISH;
-                    else begin
+                    if (!sweep_bad) begin
                         slicer <= '0;
                         state  <= TRIM_START;
+                    end else if (mode != RECENTRE) begin
+                        fail_flags <= NO_EYE;
+                        state      <= FAILED;
+                    end else begin
+                        write_phase <= 1'b1;
+                        phase_sel   <= trained_phase;
+                        detune      <= trained_code;
+                        flags_set   <= NO_EYE;
+                        state       <= FINISH;
                     end
 
                 // CLOCK TRIM
@@ -672,8 +691,9 @@ module becil_seq (
                 // crosses into its neighbour's bit still passes its own check,
                 // and a nearly square eye closes for less than four codes.
                 TRIM_START: begin
-                    trim_code   <= 8'd124;
+                    trim_code   <= 8'd128;
                     last_good   <= 8'd128;
+                    trim_first  <= 1'b1;
                     trim_rising <= 1'b0;
                     trim_fine   <= 1'b0;
                     low_found   <= 1'b0;
@@ -692,7 +712,18 @@ module becil_seq (
 
                 TRIM_EVAL: begin
                     state <= TRIM_SET;
-                    if (!trim_bad && !trim_fine && trim_code != edge_code) begin
+                    if (trim_first) begin
+                        // code 128 first, where the settle window passed
+                        trim_first <= 1'b0;
+                        trim_code  <= 8'd124;
+                        if (trim_bad && mode == RECENTRE) begin
+                            flags_set <= NO_EYE;
+                            state     <= TRIM_DONE;
+                        end else if (trim_bad) begin
+                            fail_flags <= NO_EYE;
+                            state      <= FAILED;
+                        end
+                    end else if (!trim_bad && !trim_fine && trim_code != edge_code) begin
                         last_good <= trim_code;
                         trim_code <= outward_code;
                     end else if (trim_bad && trim_code != inward_code && inward_code != last_good) begin
@@ -708,13 +739,18 @@ module becil_seq (
                             last_good   <= 8'd128;
                             trim_code   <= 8'd132;
                         end else begin
+                            // With one edge in reach the trim goes half an eye
+                            // from it, and with none it stays at 128.
                             write_clk_trim[slicer] <= 1'b1;
+                            if (!(trim_bad || trim_fine) || !low_found) flags_set <= NO_EDGES;
                             if ((trim_bad || trim_fine) && low_found)
-                                clk_trim <= 8'((9'(edge_low) + 9'(trim_bad ? inward_code : trim_code)) >> 1);
-                            else begin
-                                clk_trim  <= 8'd128;
-                                flags_set <= NO_EDGES;
-                            end
+                                clk_trim <= 8'((9'(edge_low) + 9'(edge_high)) >> 1);
+                            else if (low_found)
+                                clk_trim <= low_placed[8] ? 8'd255 : low_placed[7:0];
+                            else if (trim_bad || trim_fine)
+                                clk_trim <= high_placed[8] ? 8'd0 : high_placed[7:0];
+                            else
+                                clk_trim <= 8'd128;
                             state <= TRIM_DONE;
                         end
                     end

@@ -47,7 +47,7 @@ module becil_top #(
     logic [15:0]  lane_enable, watchdog_limit, error_slicer;
     logic [3:0]   request_lane, error_lane, seq_lane, observed_lane;
     logic [7:0]   window, relock, cal_window;
-    logic [6:0]   recentre_span;
+    logic [6:0]   recentre_span, half_eye;
     logic [2:0]   step;
 
     becil_regs regs (
@@ -56,7 +56,7 @@ module becil_top #(
         .lane_write(lane_write), .lane_index(lane_index), .lane_rdata(lane_rdata),
         .start(start), .lane_enable(lane_enable), .request(request), .request_lane(request_lane),
         .request_recentre(request_recentre), .window(window), .relock(relock), .cal_window(cal_window),
-        .recentre_span(recentre_span), .watchdog_limit(watchdog_limit), .error_lane(error_lane),
+        .recentre_span(recentre_span), .half_eye(half_eye), .watchdog_limit(watchdog_limit), .error_lane(error_lane),
         .busy(busy), .lane(seq_lane), .step(step), .checked(checked), .error_slicer(error_slicer)
     );
 
@@ -79,7 +79,7 @@ module becil_top #(
         .clk(word_clk), .rst_n(word_rst_n),
         .start(start), .lane_enable(lane_enable), .request(request), .request_lane(request_lane),
         .request_recentre(request_recentre), .window(window), .relock(relock), .cal_window(cal_window),
-        .recentre_span(recentre_span), .watchdog_limit(watchdog_limit), .error_lane(error_lane),
+        .recentre_span(recentre_span), .half_eye(half_eye), .watchdog_limit(watchdog_limit), .error_lane(error_lane),
         .busy(busy), .lane(seq_lane), .observed_lane(observed_lane), .step(step),
         .word(observed_word), .word_valid(observed_valid), .fifo_slip(observed_slip), .idle(observed_idle),
         .current_phase_sel(observed_phase_sel), .current_detune(observed_detune),

@@ -37,6 +37,9 @@ module becil_lane_model #(
     real   shift_ps      = 0;               // clock to data
     int    drift_codes   = 0;               // ring drift in detune codes
     bit    live_data     = 0;               // random data in place of tx_d
+    bit    zero_data     = 0;               // a line idling at 0 in place of tx_d
+    bit    stuck_zero    = 0;               // every decision 0 once cal_en is low
+    int    broken_setting = -1;             // random decisions at this setting
     bit    clean_ratio   = 0;               // other-ratio locks sample the stream
     int    slip_setting  = -1;              // swallow edges at this setting
 
@@ -268,15 +271,11 @@ module becil_lane_model #(
         return longint'($floor((t - eye_edge_ps) / 500.0));
     endfunction
 
-    // EXPECTED RESULTS
-    // The same rules as the sequencer, applied to the tables: a setting is
-    // good when the ring locks 1:1, every slicer at clock trim 128 lands
-    // inside its eye, and the four decisions are consecutive bits.
-    // A ring that is not locked 1:1 still counts as locking for the
-    // sequencer when its FIFO neither runs dry nor overflows within one
-    // measurement. The tables mark codes that had not settled within the
-    // model's dwell as free-running, and most of them run within 3 % of
-    // 500 MHz, so they hold the FIFO and set the lock edges.
+    // LOCKING
+    // A ring that is not locked 1:1 still holds the FIFO through one
+    // measurement when its rate error stays within the FIFO's margin. The
+    // tables mark codes that had not settled within the model's dwell as
+    // free-running, and most of them run within 3 % of 500 MHz.
     function automatic bit locking_at(input int sel, input int code);
         int setting, state;
         real error;
@@ -289,7 +288,9 @@ module becil_lane_model #(
         return error * MEASURE_BYTES < FIFO_MARGIN;
     endfunction
 
-    function automatic bit good_at(input int sel, input int code, input bit trained_trims);
+    // A setting works when the ring locks 1:1, every slicer lands inside its
+    // eye at the trims given, and the four decisions are consecutive bits.
+    function automatic bit works_at(input int sel, input int code, input bit trained_trims);
         int setting;
         real t;
         longint first;
@@ -304,23 +305,23 @@ module becil_lane_model #(
         return 1;
     endfunction
 
-    // best setting as {phase_sel, detune, run length}, length 0 for none
-    function automatic int best_setting(input int sel_low, input int sel_high, input int code_low, input int code_high,
-                                        input bit trained_trims);
+    // Setting that the sequencer's own rule would pick, as {phase_sel,
+    // detune}. It only aims the FIFO slip of a case and never judges one.
+    function automatic int sequencer_pick;
         int best_length, best_sel, best_code, best_distance, length, start, lock_low, lock_high, distance;
         bit found;
         best_length = 0; best_sel = 0; best_code = 0; best_distance = 1 << 20;
-        for (int sel = sel_low; sel <= sel_high; sel++) begin
+        for (int sel = 0; sel <= 3; sel++) begin
             found = 0; lock_low = 0; lock_high = 0;
-            for (int code = code_low; code <= code_high; code++)
+            for (int code = 0; code <= 127; code++)
                 if (locking_at(sel, code)) begin
                     if (!found) lock_low = code;
                     lock_high = code;
                     found = 1;
                 end
             length = 0; start = 0;
-            for (int code = code_low; code <= code_high; code++)
-                if (good_at(sel, code, trained_trims)) begin
+            for (int code = 0; code <= 127; code++)
+                if (works_at(sel, code, 0)) begin
                     if (length == 0) start = code;
                     length = length + 1;
                     distance = 2 * start + length - 1 - lock_low - lock_high;
@@ -331,43 +332,158 @@ module becil_lane_model #(
                     end
                 end else length = 0;
         end
-        return best_sel << 16 | best_code << 8 | (best_length > 255 ? 255 : best_length);
+        return best_sel << 8 | best_code;
     endfunction
 
-    // centre of slicer k's eye in clock trim codes, -1 if an edge is missing;
-    // an edge is a closed eye or the first instant in a neighbouring bit
+    // EYE MARGIN
+    // A slicer's eye centre is the middle of the instants within one bit
+    // where its decision is right at its offset trim. Its opening is judged
+    // by the distance of its sampling instant from that centre.
+    real eye_middle_ps [0:3];               // pad time modulo 500
+    real eye_half_ps   [0:3];
+
+    task automatic find_eyes;
+        int first, last;
+        for (int k = 0; k < 4; k++) begin
+            first = -1; last = -1;
+            for (int i = 0; i < 500; i++)
+                if (right_at(eye_edge_ps + i, k, offset_code_of(k))) begin
+                    if (first < 0) first = i;
+                    last = i;
+                end
+            if (first < 0) begin
+                eye_middle_ps[k] = eye_edge_ps + 250.0;
+                eye_half_ps[k]   = 0;
+            end else begin
+                eye_middle_ps[k] = eye_edge_ps + (first + last) / 2.0;
+                eye_half_ps[k]   = (last - first + 1) / 2.0;
+            end
+        end
+    endtask
+
+    // signed distance of a slicer's sampling instant from its eye centre
+    function automatic real centre_distance_ps(input int setting, input int slicer, input int clock_trim);
+        real d;
+        d = sample_ps(setting, slicer, clock_trim) - eye_middle_ps[slicer];
+        return d - 500.0 * $floor(d / 500.0 + 0.5);
+    endfunction
+
+    function automatic real centre_error_ps(input int slicer);
+        real d;
+        d = centre_distance_ps(setting_of(phase_sel, detune), slicer, trim_code_of(slicer));
+        return d < 0 ? -d : d;
+    endfunction
+
+    // clock trim that brings a slicer nearest the centre of the bit it
+    // samples at code 128
+    function automatic int nearest_trim(input int setting, input int slicer);
+        real target, error, best_error;
+        int best;
+        target = -centre_distance_ps(setting, slicer, 128);
+        best = 128; best_error = 1.0e9;
+        for (int c = 0; c < 256; c++) begin
+            error = trim_delay[c] - target;
+            if (error < 0) error = -error;
+            if (error < best_error) begin
+                best_error = error;
+                best = c;
+            end
+        end
+        return best;
+    endfunction
+
+    // The widest opening over the settings that work at the trims given:
+    // the one whose worst slicer lies nearest its eye centre. Returned as
+    // phase_sel * 128 + detune, -1 for none, with that distance.
+    task automatic widest_setting(input int sel_low, input int sel_high, input int code_low, input int code_high,
+                                  input bit trained_trims, output int best, output real best_worst);
+        real worst, d;
+        best_worst = 1.0e9; best = -1;
+        for (int sel = sel_low; sel <= sel_high; sel++)
+            for (int code = code_low; code <= code_high; code++) begin
+                if (!works_at(sel, code, trained_trims)) continue;
+                worst = 0;
+                for (int k = 0; k < 4; k++) begin
+                    d = centre_distance_ps(setting_of(sel, code), k, trained_trims ? trim_code_of(k) : 128);
+                    if (d < 0) d = -d;
+                    if (d > worst) worst = d;
+                end
+                if (worst < best_worst) begin
+                    best_worst = worst;
+                    best = sel * 128 + code;
+                end
+            end
+    endtask
+
+    // An edge is a closed eye or the first instant in a neighbouring bit.
     function automatic bit trim_right(input int setting, input int slicer, input int clock_trim);
         real t;
         t = sample_ps(setting, slicer, clock_trim);
         return right_at(t, slicer, offset_code_of(slicer)) && bit_at(t) == bit_at(sample_ps(setting, slicer, 128));
     endfunction
 
-    function automatic int trim_centre(input int sel, input int code, input int slicer);
-        int setting, low, high;
+    // both edges of a slicer's eye within the clock trim's range
+    function automatic bit edges_in_reach(input int sel, input int code, input int slicer);
+        int setting;
+        bit low, high;
         setting = setting_of(sel, code);
-        low = -1; high = -1;
-        for (int c = 127; c >= 0; c--)
-            if (!trim_right(setting, slicer, c)) begin
-                low = c + 1;
-                break;
-            end
-        for (int c = 129; c <= 255; c++)
-            if (!trim_right(setting, slicer, c)) begin
-                high = c - 1;
-                break;
-            end
-        if (low < 0 || high < 0) return -1;
-        return (low + high) / 2;
+        low = 0; high = 0;
+        for (int c = 127; c >= 0 && !low; c--)
+            if (!trim_right(setting, slicer, c)) low = 1;
+        for (int c = 129; c <= 255 && !high; c++)
+            if (!trim_right(setting, slicer, c)) high = 1;
+        return low && high;
     endfunction
 
-    // distance of a slicer's sampling instant from the middle of its bit, ps
-    function automatic real centre_error_ps(input int slicer);
-        real t, d;
-        t = sample_ps(setting_of(phase_sel, detune), slicer, trim_code_of(slicer));
-        d = t - eye_edge_ps - 250.0;
-        d = d - 500.0 * $floor(d / 500.0 + 0.5);
-        return d;
+    // Half the eye in clock trim codes at the trim's mean step, less half a
+    // code, because the sequencer counts from its last good code.
+    function automatic int half_eye_codes;
+        real half, step;
+        half = 0;
+        for (int k = 0; k < 4; k++) half = half + eye_half_ps[k] / 4.0;
+        step = (trim_delay[255] - trim_delay[0]) / 255.0;
+        if (step <= 0 || half / step - 0.5 > 127.0) return 127;
+        return $rtoi(half / step);
     endfunction
+
+    // JUDGEMENT OF A TRAINED LANE
+    // A slicer may sit at most CENTRE_LIMIT_PS further from its eye centre
+    // than the clock trim nearest that centre would put it. Two edges found
+    // one code apart put the centre within one trim step (3.4 to 4.4 ps at
+    // the three corners). A slicer placed from one edge also carries the
+    // trim's step error over half an eye (steps of 3.1 to 3.5 ps about a
+    // mean of 3.4 ps at typ, over about 70 codes), and 25 ps still leaves
+    // 218 of the 243 ps half eye of the typ tables.
+    localparam real CENTRE_LIMIT_PS = 25.0;
+
+    task automatic judge_centres(output string text, output bit pass, output bit edges_missing);
+        int setting, nearest;
+        real error, best, worst, excess, unreachable;
+        string detail;
+        find_eyes;
+        setting = setting_of(phase_sel, detune);
+        pass = setting >= 0 && state_of(setting) == 0;
+        edges_missing = 0;
+        worst = 0; excess = 0; unreachable = 0;
+        detail = "nearest_trims=";
+        for (int k = 0; k < 4; k++) begin
+            if (!pass) break;
+            nearest = nearest_trim(setting, k);
+            best  = centre_distance_ps(setting, k, nearest);
+            error = centre_distance_ps(setting, k, trim_code_of(k));
+            if (best < 0) best = -best;
+            if (error < 0) error = -error;
+            if (error > worst) worst = error;
+            if (best > unreachable) unreachable = best;
+            if (error - best > excess) excess = error - best;
+            if (!edges_in_reach(phase_sel, detune, k)) edges_missing = 1;
+            if (k > 0) detail = {detail, ","};
+            detail = {detail, $sformatf("%0d", nearest)};
+        end
+        if (excess > CENTRE_LIMIT_PS) pass = 0;
+        text = $sformatf("%s worst_centre_error_ps=%.1f unreachable_ps=%.1f centre_limit_ps=%.0f", detail, worst,
+                         unreachable, CENTRE_LIMIT_PS);
+    endtask
 
     function automatic int threshold_at(input int slicer, input int code);
         return threshold_uv[64 * slicer + code];
@@ -382,7 +498,7 @@ module becil_lane_model #(
     longint     sent_count = 0;
 
     always @(posedge bit_clk) begin
-        sent[sent_count % 512] = live_data ? 8'($urandom(seed)) : tx_d;
+        sent[sent_count % 512] = live_data ? 8'($urandom(seed)) : zero_data ? 8'd0 : tx_d;
         sent_count = sent_count + 1;
     end
 
@@ -409,7 +525,7 @@ module becil_lane_model #(
     // RING CLOCK AND DATA
     // Per-slicer sampling results are cached until a code or a bench
     // condition changes, because each costs a table walk.
-    int     setting, state, last_code, swallowed, cached_drift, last_foreign;
+    int     setting, state, last_code, swallowed, cached_drift, cached_broken, last_foreign;
     real    period_ps, edge_time, relock_end, phase_ps, since_change, free_edge;
     bit     relocking;
     logic [7:0]  next_d, random_d;
@@ -425,11 +541,12 @@ module becil_lane_model #(
         if (state == 0)
             for (int k = 0; k < 4; k++) begin
                 t = sample_ps(setting, k, trim_code_of(k));
-                in_eye[k]     = right_at(t, k, offset_code_of(k));
+                in_eye[k]     = right_at(t, k, offset_code_of(k)) && setting != broken_setting;
                 bit_offset[k] = bit_at(t - 6000.0) - LATENCY_BITS;
             end
-        cached_key   = key;
-        cached_drift = drift_codes;
+        cached_key    = key;
+        cached_drift  = drift_codes;
+        cached_broken = broken_setting;
     endtask
 
     initial begin
@@ -444,7 +561,7 @@ module becil_lane_model #(
         free_edge    = -1.0;
         forever begin
             key = {phase_sel, detune, trim0, trim1, trim2, trim3, clk_trim0, clk_trim1, clk_trim2, clk_trim3, cal_en};
-            if (key !== cached_key || drift_codes != cached_drift) refresh;
+            if (key !== cached_key || drift_codes != cached_drift || broken_setting != cached_broken) refresh;
             if (phase_sel * 128 + detune != last_code) begin
                 relock_end = $realtime + relock_ns * 1000.0;
                 swallowed  = 0;
@@ -502,7 +619,7 @@ module becil_lane_model #(
                             next_d[4 * half + k] = sent_bit(index);
                     end
                 if (edge_time - 2000.0 > $realtime) #(edge_time - 2000.0 - $realtime);
-                rx_d = next_d;
+                rx_d = stuck_zero && !cal_en ? 8'd0 : next_d;
                 // inside the window that follows the relock wait, flush and fill
                 since_change = $realtime - relock_end;
                 if (setting == slip_setting && !relocking && since_change > 200000.0 && swallowed < 5) begin
@@ -524,7 +641,7 @@ module becil_lane_model #(
                         for (int k = 0; k < 4; k++)
                             next_d[4 * half + k] = decide(k, $realtime + (half * 4 + k + 0.5) * period_ps / 8.0,
                                                           relocking, state);
-                rx_d = next_d;
+                rx_d = stuck_zero && !cal_en ? 8'd0 : next_d;
                 #(period_ps / 2.0);
                 rx_clk250 = 1'b1;
                 #(period_ps / 2.0);

@@ -164,18 +164,16 @@ module becil_tb;
     endtask
 
     // TRAINED LANE AGAINST THE TABLES
+    // The codes are judged by each slicer's distance from its eye centre in
+    // the tables. The setting with the widest opening at the sweep's trims
+    // is printed beside the lane's own for reference.
     task automatic check_trained(input string name, input int lane, input lane_codes_t c);
-        int best, sel, code, centre, errors, slips, pick, foreign;
-        real lsb, error_ps, worst_ps;
-        bit pass, edges_missing;
-        string detail;
+        int errors, slips, pick, foreign, widest;
+        real lsb, widest_ps, own_ps, d;
+        bit pass, centred, edges_missing;
+        string detail, centres;
 
         pass = 1;
-        if (lane == 0) best = model[0].lane.best_setting(0, 3, 0, 127, 0);
-        else           best = model[1].lane.best_setting(0, 3, 0, 127, 0);
-        sel  = best >> 16 & 3;
-        code = best >> 8 & 255;
-
         detail = codes_text(c);
 
         // coarse code of the count, and no sweep at another one
@@ -194,28 +192,25 @@ module becil_tb;
             detail = {detail, $sformatf(" residual%0d_uv=%0d", k, threshold)};
         end
 
-        // phase against the best setting of the tables
-        if ((best & 255) == 0 || c.phase_sel != sel || c.detune > code + 1 || c.detune + 1 < code) pass = 0;
-        detail = {detail, $sformatf(" expected=%0d/%0d run=%0d", sel, code, best & 255)};
-
-        // clock trims against each eye's centre; a slicer with an edge out
-        // of reach must keep 128 and flag no_edges
-        worst_ps = 0;
-        edges_missing = 0;
-        for (int k = 0; k < 4; k++) begin
-            centre = lane == 0 ? model[0].lane.trim_centre(c.phase_sel, c.detune, k)
-                               : model[1].lane.trim_centre(c.phase_sel, c.detune, k);
-            if (centre < 0) begin
-                edges_missing = 1;
-                if (clk_trim_of(c, k) != 128) pass = 0;
-            end else if (clk_trim_of(c, k) > centre + 2 || clk_trim_of(c, k) + 2 < centre) pass = 0;
-            error_ps = lane == 0 ? model[0].lane.centre_error_ps(k) : model[1].lane.centre_error_ps(k);
-            if (error_ps < 0) error_ps = -error_ps;
-            if (error_ps > worst_ps) worst_ps = error_ps;
-            detail = {detail, $sformatf(" centre%0d=%0d", k, centre)};
-        end
-        detail = {detail, $sformatf(" worst_centre_error_ps=%.1f", worst_ps)};
+        // clock trims against each eye centre; a slicer with an edge out of
+        // reach must flag no_edges
+        if (lane == 0) model[0].lane.judge_centres(centres, centred, edges_missing);
+        else           model[1].lane.judge_centres(centres, centred, edges_missing);
+        if (!centred) pass = 0;
         if (c.status != 2 || c.flags != (edges_missing ? 6'b000100 : 6'b000000)) pass = 0;
+
+        // widest opening of the sweep, and the lane's own at trim 128
+        if (lane == 0) model[0].lane.widest_setting(0, 3, 0, 127, 0, widest, widest_ps);
+        else           model[1].lane.widest_setting(0, 3, 0, 127, 0, widest, widest_ps);
+        own_ps = 0;
+        for (int k = 0; k < 4; k++) begin
+            d = lane == 0 ? model[0].lane.centre_distance_ps(model[0].lane.setting_of(c.phase_sel, c.detune), k, 128)
+                          : model[1].lane.centre_distance_ps(model[1].lane.setting_of(c.phase_sel, c.detune), k, 128);
+            if (d < 0) d = -d;
+            if (d > own_ps) own_ps = d;
+        end
+        detail = {detail, $sformatf(" widest=%0d/%0d widest_ps=%.1f own_ps=%.1f %s", widest / 128, widest % 128,
+                                    widest_ps, own_ps, centres)};
 
         // error-free traffic after training
         wait_words(64);
@@ -290,6 +285,14 @@ module becil_tb;
         $fclose(fh);
     endtask
 
+    // The setting that the sweep picks gives random data from then on.
+    bit settle_fail = 0;
+    always @(posedge word_clk)
+        if (settle_fail && dut.seq.state == dut.seq.PICK && model[0].lane.broken_setting < 0) begin
+            model[0].lane.broken_setting = dut.seq.best_phase * 128 + dut.seq.best_code;
+            $display("note broken setting phase_sel=%0d detune=%0d", dut.seq.best_phase, dut.seq.best_code);
+        end
+
     // FIFO RESETS OF LANE 0
     int flushes = 0;
     always @(posedge dut.lane[0].lane.fifo.rd_clear) flushes++;
@@ -300,7 +303,8 @@ module becil_tb;
     logic [2047:0] codes_path, trace_path;
     real   shift0, shift1, ring_mhz_per_c, dac_mhz_per_code;
     int    cycles, expected_flags, bound;
-    bit    hung;
+    bit    hung, centred, edges_missing;
+    string centres;
     lane_codes_t codes, trained, latest;
 
     initial begin
@@ -337,11 +341,13 @@ module becil_tb;
 
         // a slip in the window of the setting that would have won
         if ($test$plusargs("slip")) begin
-            int best;
-            best = model[0].lane.best_setting(0, 3, 0, 127, 0);
-            model[0].lane.slip_setting = (best >> 16 & 3) * 128 + (best >> 8 & 255);
-            $display("note slip at phase_sel=%0d detune=%0d", best >> 16 & 3, best >> 8 & 255);
+            int pick;
+            pick = model[0].lane.sequencer_pick();
+            model[0].lane.slip_setting = (pick >> 8 & 3) * 128 + (pick & 255);
+            $display("note slip at phase_sel=%0d detune=%0d", pick >> 8 & 3, pick & 255);
         end
+        if ($test$plusargs("stuck_zero")) model[0].lane.stuck_zero = 1;
+        settle_fail = $test$plusargs("settle_fail");
 
         repeat (10) @(posedge word_clk);
         rst_n = 1;
@@ -349,6 +355,8 @@ module becil_tb;
         // relock wait from the tables, in word_clk cycles with two to spare
         write_register(4, int'($ceil(model[0].lane.relock_ns / 8.0)) + 2);
         write_register(6, 32);              // recentre span
+        model[0].lane.find_eyes;
+        write_register(9, model[0].lane.half_eye_codes());
 
         if ($value$plusargs("codes=%s", codes_path)) begin
             train(1, cycles, hung);
@@ -372,11 +380,18 @@ module becil_tb;
             train(1, cycles, hung);
             read_lane(0, codes);
             // a lane with no edges keeps the sweep's clock trims
+            centred = 1;
+            centres = "";
+            if (expected_status == 2) begin
+                model[0].lane.judge_centres(centres, centred, edges_missing);
+                centres = {" ", centres};
+            end
             report($sformatf("%0s", case_name),
                    !hung && codes.status == expected_status && codes.flags == expected_flags && cycles <= bound &&
-                   (expected_flags != 4 || codes.clk_trim == {4{8'd128}}) && model[0].lane.foreign_answers == 0,
-                   $sformatf("%s cycles=%0d bound=%0d foreign_sweep_codes=%0d", codes_text(codes), cycles, bound,
-                             model[0].lane.foreign_answers));
+                   (expected_flags != 4 || codes.clk_trim == {4{8'd128}}) && model[0].lane.foreign_answers == 0 &&
+                   centred,
+                   $sformatf("%s cycles=%0d bound=%0d foreign_sweep_codes=%0d%s", codes_text(codes), cycles, bound,
+                             model[0].lane.foreign_answers, centres));
         end else if ($test$plusargs("two_lanes")) begin
                 train(3, cycles, hung);
                 if (hung) report(case_name, 0, "sequencer still busy");
@@ -397,16 +412,34 @@ module becil_tb;
 
         // REQUESTS ON A TRAINED LANE
         if (followup != 0) begin
-            int errors, slips, value, best, drift, sel, code;
+            int errors, slips, value, drift, expected;
+            real expected_ps;
 
-            // live traffic that is not PRBS7: both requests refused
+            // a line idling at 0 passes the PRBS7 recurrence: both requests refused
             read_lane(0, trained);
-            model[0].lane.live_data = 1;
+            model[0].lane.zero_data = 1;
             wait_words(200);
             flushes = 0;
             write_register(2, 0);           // retrain lane 0
             wait_idle(cycles);
             write_register(2, 16);          // recentre lane 0
+            wait_idle(cycles);
+            read_lane(0, latest);
+            report($sformatf("%0s_zero_line", case_name), latest.flags == 6'b010000 && latest.status == trained.status &&
+                   latest.phase_sel == trained.phase_sel && latest.detune == trained.detune &&
+                   latest.coarse == trained.coarse &&
+                   latest.trim == trained.trim && latest.clk_trim == trained.clk_trim && flushes == 0,
+                   $sformatf("%s fifo_resets=%0d", codes_text(latest), flushes));
+            model[0].lane.zero_data = 0;
+            wait_words(200);
+
+            // live traffic that is not PRBS7: both requests refused
+            model[0].lane.live_data = 1;
+            wait_words(200);
+            flushes = 0;
+            write_register(2, 0);
+            wait_idle(cycles);
+            write_register(2, 16);
             wait_idle(cycles);
             read_lane(0, latest);
             report($sformatf("%0s_not_idle", case_name), latest.flags == 6'b010000 && latest.status == trained.status &&
@@ -417,27 +450,27 @@ module becil_tb;
             model[0].lane.live_data = 0;
             wait_words(200);
 
-            // 15 C of ring drift, then a recentre
+            // 15 C of ring drift, then a recentre, judged against the drifted
+            // eye centres; the expected detune is where the trained trims
+            // would meet them
             drift = int'($floor(15.0 * ring_mhz_per_c / dac_mhz_per_code + 0.5));
             model[0].lane.drift_codes = drift;
             wait_words(50);
             traffic_errors(0, 500, errors, slips);
             $display("note drift_codes=%0d error_words_before_recentre=%0d", drift, errors);
+            model[0].lane.find_eyes;
+            model[0].lane.widest_setting(trained.phase_sel, trained.phase_sel, 0, 127, 1, expected, expected_ps);
             write_register(2, 16);
             wait_idle(cycles);
             read_lane(0, latest);
-            best = model[0].lane.best_setting(trained.phase_sel, trained.phase_sel,
-                                              trained.detune > 32 ? trained.detune - 32 : 0,
-                                              trained.detune + 32 > 127 ? 127 : trained.detune + 32, 1);
-            sel = best >> 16 & 3;
-            code = best >> 8 & 255;
+            model[0].lane.judge_centres(centres, centred, edges_missing);
             wait_words(64);
             traffic_errors(0, 1000, errors, slips);
             report($sformatf("%0s_recentre_drift", case_name), latest.status == 2 && latest.flags == 0 &&
-                   latest.coarse == trained.coarse && model[0].lane.foreign_answers == 0 && latest.phase_sel == sel &&
-                   latest.detune <= code + 1 && latest.detune + 1 >= code && errors == 0 && slips == 0,
-                   $sformatf("%s trained_detune=%0d expected=%0d cycles=%0d error_words=%0d/1000 slips=%0d",
-                             codes_text(latest), trained.detune, code, cycles, errors, slips));
+                   latest.coarse == trained.coarse && model[0].lane.foreign_answers == 0 &&
+                   latest.phase_sel == trained.phase_sel && centred && errors == 0 && slips == 0,
+                   $sformatf("%s trained_detune=%0d expected_detune=%0d cycles=%0d %s error_words=%0d/1000 slips=%0d",
+                             codes_text(latest), trained.detune, expected % 128, cycles, centres, errors, slips));
 
             // a retrain on clean PRBS7 after the drift
             if ($sformatf("%0s", followup) == "retrain") begin

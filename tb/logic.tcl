@@ -42,6 +42,8 @@ set cases [list \
     [list no_edges     logic/no_edges     {+expect_flags=4 +expect_status=2}] \
     [list watchdog     model_typ          {+expect_flags=8 +watchdog=16 +bound=4200}] \
     [list fifo_slip    model_typ          {+slip}] \
+    [list stuck_zero   model_typ          {+stuck_zero +expect_flags=2}] \
+    [list settle_fail  model_typ          {+settle_fail +expect_flags=2}] \
     [list coarse_low   logic/coarse_low   {}] \
     [list coarse_high  logic/coarse_high  {}] \
     [list coarse_none  logic/coarse_none  {+expect_flags=32 +bound=6600}] \
