@@ -5,7 +5,7 @@ module becil_prbs_chk (
     input  logic [15:0] word,
     input  logic        word_valid,
     output logic        checked,        // word and its two predecessors valid
-    output logic [15:0] error_stream,   // against the whole serial stream, bit 0 also for a flat word
+    output logic [15:0] error_stream,   // against the whole serial stream, bit 0 also for a zero word
     output logic [15:0] error_slicer    // against the slicer's own bits
 );
 
@@ -34,12 +34,9 @@ module becil_prbs_chk (
 
     assign checked = word_valid && previous_valid && earlier_valid;
 
-    // A word with no transition also counts as an error, because a line
-    // stuck at 0 passes the recurrence (the XOR of zero words is zero).
-    logic flat;
-    assign flat = word == 16'h0000 || word == 16'hffff;
-
-    assign error_stream = (bits[47:32] ^ bits[41:26] ^ bits[40:25]) | {15'd0, flat};
+    // An all-zero word also counts as an error, because the XOR of zero
+    // words is zero. An all-ones word already fails the recurrence.
+    assign error_stream = (bits[47:32] ^ bits[41:26] ^ bits[40:25]) | {15'd0, word == 16'h0000};
     assign error_slicer = bits[47:32] ^ bits[23:8] ^ bits[19:4];
 
 endmodule

@@ -142,8 +142,9 @@ module becil_seq (
     logic [7:0]  trim_code, edge_low, last_good, outward_code, inward_code, edge_code;
     logic        trim_rising, trim_fine, trim_first, low_found;
     logic        density_high, trim_bad;
-    logic [7:0]  edge_high;
-    logic [8:0]  low_placed, high_placed;   // half an eye from the one edge found, bit 8 out of range
+    logic [7:0]  edge_high, trim_anchor;
+    logic [8:0]  trim_offset, trim_sum;     // bit 8 of a one-edge sum marks a code out of range
+    logic        both_found;
 
     // next trim code away from and toward 128, and the end of the range
     always @* begin
@@ -157,8 +158,10 @@ module becil_seq (
             edge_code    = 8'd0;
         end
         edge_high   = trim_bad ? inward_code : trim_code;
-        low_placed  = 9'(edge_low) + 9'(half_eye);
-        high_placed = 9'(edge_high) - 9'(half_eye);
+        both_found  = (trim_bad || trim_fine) && low_found;
+        trim_anchor = low_found ? edge_low : edge_high;
+        trim_offset = both_found ? {1'b0, edge_high} : low_found ? 9'(half_eye) : -9'(half_eye);
+        trim_sum    = {1'b0, trim_anchor} + trim_offset;
     end
 
     // SCAN CANDIDATE
@@ -742,13 +745,11 @@ module becil_seq (
                             // With one edge in reach the trim goes half an eye
                             // from it, and with none it stays at 128.
                             write_clk_trim[slicer] <= 1'b1;
-                            if (!(trim_bad || trim_fine) || !low_found) flags_set <= NO_EDGES;
-                            if ((trim_bad || trim_fine) && low_found)
-                                clk_trim <= 8'((9'(edge_low) + 9'(edge_high)) >> 1);
-                            else if (low_found)
-                                clk_trim <= low_placed[8] ? 8'd255 : low_placed[7:0];
-                            else if (trim_bad || trim_fine)
-                                clk_trim <= high_placed[8] ? 8'd0 : high_placed[7:0];
+                            if (!both_found) flags_set <= NO_EDGES;
+                            if (both_found)
+                                clk_trim <= trim_sum[8:1];
+                            else if (low_found || trim_bad || trim_fine)
+                                clk_trim <= trim_sum[8] ? {8{low_found}} : trim_sum[7:0];
                             else
                                 clk_trim <= 8'd128;
                             state <= TRIM_DONE;
