@@ -42,9 +42,11 @@ registers.
   runs on the ring clock. It moves by at most four between two ``word_clk``
   edges, even with the ring at 940 MHz.
 - ``becil_prbs_chk`` seeds itself from the data: every bit is checked
-  against the bits six and seven before it. The lane counts words with an
-  error, and counts clean words up to 64, which is the ``idle`` condition
-  for requests.
+  against the bits six and seven before it. An all-zero word passes that
+  check (the XOR of zero words is zero), so it is counted as an error too.
+  An all-ones word already fails it. The lane counts words with an error,
+  and counts clean words up to 64, which is the ``idle`` condition for
+  requests, so a line idling at 0 is never idle.
 
 In ``becil_top``, ``becil_prbs_gen`` makes PRBS7 (x^7 + x^6 + 1), 16 bits a
 word, and ``becil_tx_gear`` sends it as two bytes on ``bit_clk`` to the
@@ -100,20 +102,31 @@ Training runs in four steps.
    Unlocked codes, a stopped ring and 2:1 locking are therefore bad, because
    the FIFO runs dry or overflows at any rate far from 250 MHz. A ring that
    has not quite locked can still hold the FIFO through a window and count as
-   locking, but its data fail the check. The good bits of one ``phase_sel``
-   are shifted into a 128-bit register and then scanned for runs. The longest run wins,
+   locking, but its data fail the check. Data stuck at 0 are bad as well,
+   because every word is a zero word. The good bits of one ``phase_sel``
+   are shifted into a 128-bit register and then scanned for runs. The
+   longest run wins,
    and between runs of equal length the one whose centre is nearest the
    middle of the locking codes of its own ``phase_sel`` wins (code 64 is not
-   zero detune). The lane gets the centre code of that run, relocks and
-   flushes. With no good setting it ends in ``FAIL`` with ``no_eye``.
-4. Each slicer's clock trim is stepped out from 128 four codes at a time
-   until a window shows a slicer error, a stream error, a slip or a short
-   window, then back in one code at a time to the first good code. The
-   stream error marks the edge where the slicer starts to sample its
-   neighbour's bit, which its own check cannot see. This is done below and
-   above 128, and the trim is set midway between the two last good codes.
-   If either side reaches code 0 or 255 without an error, the slicer keeps
-   128 and the lane is flagged ``no_edges``.
+   zero detune). The lane gets the centre code of that run, relocks,
+   flushes and measures it once more over a settle window. With no good
+   setting, or a settle window that is not good, the lane ends in ``FAIL``
+   with ``no_eye``.
+4. Each slicer's clock trim is measured at 128 first, and a bad window
+   there ends the lane in ``FAIL`` with ``no_eye``. The trim is then
+   stepped out four codes at a time until a window shows a slicer error, a
+   stream error, a slip or a short window, then back in one code at a time
+   to the first good code. The stream error marks the edge where the slicer
+   starts to sample its neighbour's bit, which its own check cannot see.
+   This is done below and above 128, and the trim is set midway between the
+   two last good codes.
+
+Where only one side of a slicer finds an edge, its trim is placed
+``HALF_EYE`` codes from that edge toward the other side (clipped to 0 or
+255), and the lane is flagged ``no_edges``. Where neither side finds one,
+the slicer keeps 128 and the lane is flagged ``no_edges``. Keeping 128 with
+one edge found had left a slicer up to 205 ps from its eye centre in the
+bench.
 
 The pick uses integers only. With S twice 1024 less both counts and d the
 count at fine 96 less the count at fine 32, z - 64 is 32 S / d. The sequencer
@@ -131,14 +144,29 @@ Requests
 
 A retrain request reruns the coarse count, the phase sweep and the clock
 trims of one lane, keeping its offset trims. A recentre request keeps the
-coarse code and sweeps only the current ``phase_sel`` over the trained detune
-plus or minus ``recentre_span`` codes, with the trained clock trims, and takes
-the centre of the longest good run.
-If it finds none it restores the trained codes and sets ``no_eye`` but leaves
-the status at ``DONE``.
+coarse code, sets the clock trims to 128 and sweeps only the current
+``phase_sel`` over the trained detune plus or minus ``recentre_span`` codes.
+It takes the centre of the longest good run, judges it over the settle
+window and then centres the clock trims as a training does.
+
+The detune step alone cannot follow a drift. The phases move by different
+amounts per code (at typ slicer 0 by about 5 ps and slicer 1 by less than
+1 ps), and a good run that reaches code 127 has its centre pulled toward the
+trained code. On the typ tables, seven codes of drift left a detune-only
+recentre at the trained code 86 with one slicer 38.9 ps from its eye centre,
+where code 93 would have put every slicer within 4.2 ps. The clock trims
+take up what the detune leaves.
+
+A recentre whose sweep finds no good setting restores the trained
+``phase_sel`` and detune, sets ``no_eye`` and leaves the status at
+``DONE``. It still centres the clock trims there if the settle window
+passes. A recentre whose settle window fails also goes back to the trained
+setting with ``no_eye``, and its clock trims stay at 128. A bad window at
+trim 128 in a recentre flags ``no_eye`` and leaves that slicer at 128
+instead of ending in ``FAIL``.
 
 A request is taken only when the lane's own checker has seen 64 clean PRBS7
-words in a row. Otherwise the sequencer sets ``not_idle`` and leaves the codes
+words in a row, none of them all zero. Otherwise the sequencer sets ``not_idle`` and leaves the codes
 and the FIFO alone. A FIFO slip does not block a request, because the flush
 that the request brings is what clears it. Requests wait while a training is
 running.
@@ -148,9 +176,10 @@ Times
 
 At the defaults (``window`` 32, ``cal_window`` 64) one setting of the sweep
 takes about ``relock`` + 44 cycles. A whole training of one lane on the typ
-tables (``relock`` 4) took 38,208 ``word_clk`` cycles (0.31 ms) in the bench,
-of which the coarse count took about 4,200. A recentre over 65 codes takes
-about 3,900 cycles (31 us). A lane with a slicer beyond its trim
+tables (``relock`` 4) took 38,464 ``word_clk`` cycles (0.31 ms) in the bench,
+of which the coarse count took about 4,200. A recentre over 65 codes with
+its clock trims took 10,000 cycles (80 us) at typ and 10,528 at fast, of
+which the detune steps are about 3,900. A lane with a slicer beyond its trim
 range ends within 32 measurements of at most 101 cycles, 3,300 cycles
 (26 us), after the start. The watchdog default of 512 x 256 cycles (1.05 ms)
 must be raised with a longer ``window`` or ``relock``.
@@ -210,6 +239,8 @@ Address      Name                Type  Fields (default)
 0x007        ``WATCHDOG``        R/W   [15:0] limit of a lane, units of 256 cycles (512)
 0x008        ``ERROR_LANE``      R/W   [3:0] lane whose bit errors are counted while idle;
                                        a write clears the counts
+0x009        ``HALF_EYE``        R/W   [6:0] clock trim codes from a lone edge to the
+                                       trim's placement (71)
 0x010-0x01F  ``BIT_ERRORS``      R     [5:0] slicer-check errors of bit position n,
                                        saturating at 63, observed lane
 lane + 0     ``STATUS``          R     [1:0] status, [7:2] flags, [8] idle, [9] FIFO slip
@@ -226,7 +257,10 @@ lane + 6     ``ERROR_WORDS``     R/W   [7:0] words with a stream error, saturati
 The bench and ``tb/train.tcl`` set ``RELOCK`` from the tables' ``relock_ns``
 (rounded up to cycles, plus two) and ``RECENTRE_SPAN`` to 32, so that a
 recentre sees both ends of a good run of up to about 50 codes after a drift of
-seven codes.
+seven codes. They set ``HALF_EYE`` to half the eye's open width in
+``eye.txt`` (the mean over the four slicers at their offset trims) divided by
+the clock trim's mean step, rounded down: 71, 61 and 76 codes on the typ,
+slow and fast tables. The default is the typ value.
 
 Bench
 -----
@@ -256,23 +290,50 @@ a seeded normal sample of ``noise_uv`` exceeds the threshold. Unlocked rings
 run ``rx_clk250`` at half the ring frequency with random decisions, stopped
 rings hold it low, and a code change gives random decisions for
 ``relock_ns``. The model marks codes whose ring had not settled within its
-dwell as free-running, and most of them run within 3 % of 500 MHz. The
-expected result counts such a code as locking, as the RTL does, when its rate
-error over one measurement (76 bytes) stays below 3.5 FIFO entries.
+dwell as free-running, and most of them run within 3 % of 500 MHz. Such a
+code holds the FIFO, as in the RTL, when its rate error over one
+measurement (76 bytes) stays below 3.5 FIFO entries. The lane model's copy
+of the sequencer's pick uses that rule, and it only aims the slip of
+``fifo_slip``.
 
-For every trained lane the bench computes the best setting from the tables by
-the sequencer's own rules and requires the coarse code that ``coarse.txt``
-picks, no sweep setting at another coarse code, the same ``phase_sel``, a
-detune within one code, offset residuals within 1.2 trim LSB, clock trims within two codes
-of each eye centre, and then 1,000 words of traffic with no error word and no
-slip. An eye centre is midway between the two edges that the sequencer looks
-for, a closed eye or the first instant in another bit. Where the tables put an
-edge out of trim reach, the slicer must keep 128 and the lane must be flagged
-``no_edges``. The training cases use a ``becil_top`` of two lanes, because the
+Every trained lane is judged by the eye margin of the tables, never by the
+sequencer's own rules. A slicer's eye centre is the middle of the instants
+within one bit where its decision is right at its offset trim, and its
+opening is judged by the distance of its sampling instant from that centre.
+The bench requires:
+
+- the coarse code that ``coarse.txt`` picks, and no sweep setting at another
+  coarse code;
+- offset residuals within 1.2 trim LSB;
+- every slicer at most 25 ps further from its eye centre than the clock trim
+  nearest that centre would put it;
+- ``no_edges`` exactly when the tables put an edge of a slicer's eye beyond
+  the trim's reach at the lane's setting;
+- 1,000 words of traffic with no error word and no slip.
+
+The line of a case gives ``worst_centre_error_ps`` (the worst slicer's
+distance), ``unreachable_ps`` (the worst distance left at the nearest trims)
+and ``nearest_trims``. Beside the lane's own setting it prints the setting
+with the widest opening at clock trim 128 (``widest``, the working setting
+whose worst slicer lies nearest its eye centre) with that distance
+(``widest_ps``), and the lane's own distance at 128 (``own_ps``). These are
+not judged, because the clock trims move every slicer to its centre after
+the sweep. A recentre after a drift is judged the same way against the
+drifted eye centres, and its line gives the detune at which the trained
+trims would meet them (``expected_detune``).
+
+The limit of 25 ps comes from the trim and the eye. Two edges found one code
+apart put the centre within one trim step, at most 3.6, 4.1 and 3.2 ps in
+the typ, slow and fast tables. A slicer placed from one edge adds the
+spread of the steps over half an eye, up to 9.7 ps at slow (about 62 codes
+of 3.3 to 4.1 ps about their mean), and half a code of rounding in
+``HALF_EYE``. That sums to about 16 ps, and 25 ps still leaves 218 ps of the
+243 ps half eye of the typ tables. The training cases use a ``becil_top`` of two lanes, because the
 lane model drives at most two. The reset test uses all sixteen. The two-lane
 case also passes on the full top (``iverilog -g2012`` of the same files
 without ``-Pbecil_tb.LANES=2``, then ``vvp`` with ``+two_lanes +shift=0
-+shift1=1250``), on the model's typ tables, in 44 CPU seconds against 32.
++shift1=1250``), on the model's typ tables. That was last run before the
+changes of this section, in 44 CPU seconds against 32.
 
 The corner cases train on the model's tables of the clean-clone signoff run
 (the run of ``runs/lane_*.txt``, committed under ``tests/cases/model_typ``,
@@ -291,12 +352,14 @@ its free-running frequency.
 ===================  ===========================================================
 Case                 What it checks
 ===================  ===========================================================
-typ, slow, fast      training on each corner's model tables against the
-                     tables' best
+typ, slow, fast      training on each corner's model tables, judged by the
+                     tables' eye centres
+typ_zero_line,       retrain and recentre on a line idling at 0: refused,
+fast_zero_line       ``not_idle``, codes unchanged, no FIFO reset
 typ_not_idle,        retrain and recentre on random data: refused, ``not_idle``,
 fast_not_idle        codes unchanged, no FIFO reset
 typ_recentre_drift,  15 C of ring drift (seven codes at typ and fast), then
-fast_recentre_drift  a recentre: the tables' best in its window, no errors
+fast_recentre_drift  a recentre: judged by the drifted eye centres, no errors
 fast_retrain_drift   an accepted retrain after the drift
 delay_0000 ..        eight clock-to-data shifts, multiples of 312.5 ps within the
 delay_1875           2 ns circle, each at its own place in the UI (62.5 ps apart);
@@ -315,6 +378,9 @@ watchdog             a watchdog limit of 16 x 256 cycles, shorter than a
                      training: ``FAIL timeout`` within 4,200 cycles
 fifo_slip            five ``rx_clk250`` edges swallowed inside the window of the
                      setting that would have won
+stuck_zero           every decision 0 once calibration is over: ``FAIL no_eye``
+settle_fail          random decisions at the setting that the sweep picks, from
+                     the pick on: ``FAIL no_eye``
 typ_coarse_override  coarse code 2 written through the port, then a recentre:
                      the lane keeps code 2 and the lane model counts the
                      sweep against the case, which checks the bench itself
@@ -336,43 +402,55 @@ Results
 -------
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
-tables (``make logic``, recorded in ``runs/logic_typ.txt``): 29 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 219.8`` (Icarus 13, on a
-machine shared with other work), 22 % over the planned 3 CPU minutes. A
-training case takes 7 to 15 CPU seconds, most of it in the 512-setting sweep,
-and the coarse count adds about one. The run of two lanes takes 30, and the
-fast case with its three requests 21. The 24 cases before the coarse count
-took 191 CPU seconds. Two earlier runs of the new cases took 240 and 251 with
-the machine more loaded.
+tables (``make logic``, recorded in ``runs/logic_typ.txt``): 33 cases,
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = CPU_RECORDED`` (Icarus 13, on a
+machine shared with other work, CPU_LOAD). A run of ``tclsh tb/logic.tcl``
+by hand with the machine less loaded took 263.7. A training case takes 10
+to 16 CPU seconds, most of it in the 512-setting sweep. The run of two lanes
+takes about 43, the fast case with its four requests 30 and the typ case
+with its four 20. The two zero-line cases, ``stuck_zero``, ``settle_fail``
+and the clock trims of the recentres added about 21 CPU seconds to the 242
+of the run before them.
 
 ========  ======  =========  ======  ============  ===============  ==================
 Tables    coarse  phase_sel  detune  offset trims  clock trims      worst centre error
 ========  ======  =========  ======  ============  ===============  ==================
-typ       1       1          77      33 32 32 32   111 124 137 102  2.8 ps
-slow      2       1          91      31 31 31 31   152 151 156 153  3.8 ps
-fast      1       0          40      33 34 33 33   134 139 134 127  3.2 ps
+typ       1       3          86      35 35 35 35   133 104 112 123  4.2 ps
+slow      2       0          47      35 35 35 35   158 162 157 158  3.1 ps
+fast      1       2          47      36 36 36 36   136 128 133 136  1.2 ps
 ========  ======  =========  ======  ============  ===============  ==================
 
-The coarse codes are those of the provisional ``coarse.txt`` files. With the
-counts of the lane model the distance of z from 64 came out as 5, 14.5 and
-18 codes at typ, slow and fast, and 11.5 and 12.75 codes for
-``coarse_low`` and ``coarse_high``. In ``coarse_none`` the nearest code
-(coarse 3) has |S| = 418 against 2d = 384, so the lane ends after about
-6,500 cycles.
+The codes are those that bench lane used in the signoff run
+(``runs/lane_*.txt``), because the changes to the checker, the settle
+window and the clock trim moved none of them on these tables. The coarse
+codes are those of the provisional ``coarse.txt`` files. With the counts of
+the lane model the distance of z from 64 came out as 5, 14.5 and 18 codes at
+typ, slow and fast, and 11.5 and 12.75 codes for ``coarse_low`` and
+``coarse_high``. In ``coarse_none`` the nearest code (coarse 3) has
+|S| = 418 against 2d = 384, so the lane ends after about 6,500 cycles.
 
-The centre error is the distance of each slicer's sampling instant from the
-middle of its bit in the lane model. It is not a margin of the circuit. The
-phase settings differ from those that bench lane used in the signoff run
-(1/68, 1/87 and 1/32), because that run's lane model changed bit 250 ps from
-the eye's peak.
+The centre error is the distance of each slicer's sampling instant from its
+eye centre in the lane model. It is not a margin of the circuit. In every
+trained case it is 1.2 to 4.3 ps, with 1.0 to 1.7 ps left at the nearest
+trims. In ``no_edges`` it is 83.5 ps with 61.3 ps beyond the trim's reach
+of 22 ps.
 
 At two of the eight clock-to-data shifts (187.5 and 625 ps) the chosen
-setting leaves one slicer so near a closure that its far edge is beyond the
-trim range. That slicer keeps 128, 190 and 214 ps from the middle of its bit,
-and the lane is flagged ``no_edges``, as the tables predict. The good runs of
-the model's typ tables are 82 codes long, longer than the recentre window, so
-a recentre after seven codes of drift moves detune by one code there (77 to
-78), against eight at fast (40 to 48).
+setting puts one slicer's far edge beyond the trim range. That slicer is
+placed from its near edge and ends 4.3 and 3.7 ps from its eye centre,
+where keeping 128 had left it 194.0 and 205.4 ps away, and the lane is
+flagged ``no_edges``, as the tables predict.
+
+After seven codes of drift a recentre keeps detune 86 at typ and moves 47
+to 51 at fast, where the trained trims would have needed 93 and 54. The
+clock trims of the recentre then put every slicer within 2.6 and 1.6 ps of
+its drifted eye centre.
+
+The setting with the widest opening at trim 128 differs from the
+sequencer's in most cases: 3/98 at 79.3 ps against 3/86 at 83.5 ps at typ,
+and 0/29 at 48.8 ps against 0/47 at 131.8 ps at slow. The widest lies at one
+end of a good run in most cases, next to a lock edge at slow and at code 127
+in ``delay_0625``, where a small drift loses it.
 
 ``tclsh tb/train.tcl TABLES_DIR CODES_FILE [TRACE_FILE]`` trains lane 0 on
 one folder of tables and writes ``codes.txt`` (``name value`` lines, flags
@@ -385,32 +463,39 @@ Size
 ----
 
 ``make logic-cells`` records the Yosys count of ``becil_top``
-(``runs/logic_cells.txt``): 17,502 generic cells, of which 4,439 are
+(``runs/logic_cells.txt``): 18,004 generic cells, of which 4,447 are
 flip-flops and 273 latches. Mapped to the SG13G2 typical Liberty with
-``dfflibmap`` and ``abc`` (no buffering or placement) it is 14,868 cells,
-868 over the plan's budget of 14,000. Before the coarse count it was 13,886.
-Each clock gate maps to a latch, an inverter and an AND gate.
+``dfflibmap`` and ``abc`` (no buffering or placement) it is 15,139 cells,
+1,139 over the plan's budget of 14,000. Before the changes to the checker,
+the settle window, the clock trim and the recentre it was 14,868, and before
+the coarse count 13,886. Each clock gate maps to a latch, an inverter and an
+AND gate.
 
-The coarse count adds 619 cells to the sequencer synthesised alone (65
-flip-flops, two accumulators, the subtractor of the division and the
-comparisons) and 18 to each lane (``coarse``, ``inj_en``, the sixth flag and
-the wider read-back). The whole top grows by 982, because Yosys merges logic
-across modules. ``abc`` also moves the top by about 70 cells between two
-codings of the same logic (14,798 and 14,868 in our runs). The accumulator of
-the count difference and the division are about 250 of the sequencer's 619. No lane has a counter on its ring clock, because the FIFO's synchronised
-write pointer already counts ``rx_clk250``.
+Of the 271 cells added, the sequencer synthesised alone grows by 141 (the
+settle and trim-128 decisions, the recentre's return to its trained setting,
+and the placement from one edge, which shares one adder with the centre
+between two edges). ``HALF_EYE`` adds 60 to the register block, and the
+zero-word test about five to each of the 17 checkers. Only the all-zero
+word is tested, because an all-ones word already fails the recurrence, and
+testing both cost about 100 cells more. ``abc`` moves the top by about 70
+cells between two codings of the same logic (14,798 and 14,868 in earlier
+runs). No lane has a counter on its ring clock, because the FIFO's
+synchronised write pointer already counts ``rx_clk250``.
 
 ==================  ==========  ======  ===========================================
 Module (alone)      Cells       Flops   Main change
 ==================  ==========  ======  ===========================================
-``becil_lane``      658 (640)   233     ``coarse``, ``inj_en``, the sixth flag
-``becil_fifo``      294 (285)   106     write pointer brought out as ``ring_count``
-``becil_seq``       2,901       514     coarse count and pick
-                    (2,282)
-``becil_regs``      995         170     ``BIT_ERRORS`` narrowed from 8 to 6 bits
-                    (1,214)
+``becil_lane``      686 (658)   233     zero word in the checker
+``becil_fifo``      294 (294)   106
+``becil_prbs_chk``  132 (125)   30      zero word counted as a stream error
+``becil_seq``       3,042       515     settle window, trim from 128, one-edge
+                    (2,901)             placement, recentre with clock trims
+``becil_regs``      1,055       177     ``HALF_EYE``
+                    (995)
 ==================  ==========  ======  ===========================================
 
-The counts in brackets are those before the coarse count. The FIFO is counted
-within the lane. Each module is synthesised alone, so the sum differs from
-the whole top, where Yosys merges logic across modules. The count from the stock flow is later work.
+The counts in brackets are those before these changes. The FIFO and one
+checker are counted within the lane, and one checker within the sequencer.
+Each module is synthesised alone, so the sum differs from the whole top,
+where Yosys merges logic across modules. The count from the stock flow is
+later work.
