@@ -475,9 +475,10 @@ Of the 271 cells added, the sequencer synthesised alone grows by 141 (the
 settle and trim-128 decisions, the recentre's return to its trained setting,
 and the placement from one edge, which shares one adder with the centre
 between two edges). ``HALF_EYE`` adds 60 to the register block, and the
-zero-word test about five to each of the 17 checkers. Only the all-zero
-word is tested, because an all-ones word already fails the recurrence, and
-testing both cost about 100 cells more. ``abc`` moves the top by about 70
+zero-word test adds 7 to the checker synthesised alone, of which there are
+17. Only the all-zero word is tested, because an all-ones word already fails
+the recurrence. A first coding that tested both words and placed a one-edge
+trim with two adders of its own came to 15,235. ``abc`` moves the top by about 70
 cells between two codings of the same logic (14,798 and 14,868 in earlier
 runs). No lane has a counter on its ring clock, because the FIFO's
 synchronised write pointer already counts ``rx_clk250``.
