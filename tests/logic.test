@@ -232,6 +232,87 @@ test train-coarse-disagree {params coarse other than the pick of coarse.txt fail
     list $status [string match {*coarse 2 where coarse.txt picks 1*} $output]
 } -result {1 1}
 
+# LANE MODEL'S EYE FUNCTIONS ON SYNTHETIC TABLES
+# An eye open from 100 to 399 ps and a clock trim of 2 ps a code. At
+# phase_sel 0, detune 64 the slicers sit +40, -30, 0 and 0 ps from their
+# centres, and at detune 65 +10, +10, +10 and +10 ps.
+set lane_model_vvp [file join $scratch lane_model.vvp]
+exec iverilog -g2012 -o $lane_model_vvp [file join $root tb becil_lane_model.sv] \
+    [file join $root tb lane_model_tb.sv] 2>@1
+
+proc synthetic_tables {name {trim_ps 2.0} {swap 0}} {
+    set folder [copy_tables $name]
+    set lines {}
+    for {set i 0} {$i < 500} {incr i} {
+        lappend lines [format "%d %.3f" $i [expr {$i >= 100 && $i < 400 ? 100.0 : -10.0}]]
+    }
+    write_lines [file join $folder eye.txt] $lines
+    set lines {}
+    for {set i 0} {$i < 256} {incr i} {lappend lines [format "%d %.3f" $i [expr {$trim_ps * ($i - 128)}]]}
+    write_lines [file join $folder trim.txt] $lines
+    set path [file join $folder phase.txt]
+    set lines [read_lines $path]
+    set wide {500.00 289.5 719.5 1249.5 1749.5}
+    set narrow {500.00 259.5 759.5 1259.5 1759.5}
+    if {$swap} {lassign [list $narrow $wide] wide narrow}
+    lset lines 64 "0 64 0 $wide"
+    lset lines 65 "0 65 0 $narrow"
+    write_lines $path $lines
+    return $folder
+}
+
+proc lane_model {folder args} {
+    exec vvp -n $::lane_model_vvp +tables=$folder {*}$args 2>@1
+}
+
+proc field {text name} {
+    regexp -line "^$name (.*)$" $text -> value
+    return $value
+}
+
+set synthetic [synthetic_tables synthetic]
+
+test model-eye {eye centre, half eye and HALF_EYE in codes} -body {
+    field [lane_model $synthetic] eye
+} -result {middle=249.5 half=150.0 half_eye_codes=75}
+
+test model-distance {signed distance of each slicer from its eye centre} -body {
+    field [lane_model $synthetic] distance
+} -result {40.0 -30.0 0.0 0.0}
+
+test model-nearest {clock trim nearest each centre} -body {
+    field [lane_model $synthetic] nearest
+} -result {108 143 128 128}
+
+test model-widest {widest opening at trim 128, both orders} -body {
+    list [field [lane_model $synthetic] widest] \
+        [field [lane_model [synthetic_tables synthetic_swapped 2.0 1]] widest]
+} -result {{65 10.0} {64 10.0}}
+
+test model-judge {25 ps limit on the worst slicer, at slicer 0 and at slicer 3} -body {
+    set text [lane_model $synthetic "+trims=108,143,128,128;128,143,128,128;118,143,128,128;108,143,128,115"]
+    lmap line [regexp -all -inline -line {^judge .*$} $text] {
+        regexp {pass=(\d) .*worst_centre_error_ps=(\S+)} $line -> pass worst
+        list $pass $worst
+    }
+} -result {{1 0.0} {0 40.0} {1 20.0} {0 26.0}}
+
+test model-reach {a trim of 0.25 ps a code: no edges in reach, HALF_EYE at 127} -body {
+    set text [lane_model [synthetic_tables synthetic_short 0.25] +trims=128,128,128,128]
+    regexp {edges_missing=(\d) .*unreachable_ps=(\S+)} [field $text judge] -> missing unreachable
+    list [field $text eye] $missing $unreachable
+} -result {{middle=249.5 half=150.0 half_eye_codes=127} 1 8.0}
+
+test model-garbled-trims {a garbled list of clock trims fails} -body {
+    catch {lane_model $synthetic +trims=108,143}
+} -result 1
+
+test model-no-eye {tables without eye.txt fail} -body {
+    set folder [synthetic_tables synthetic_missing]
+    file delete [file join $folder eye.txt]
+    catch {lane_model $folder}
+} -result 1
+
 test bench-no-icarus {the logic bench fails without Icarus} -body {
     set status [catch {exec env PATH=/usr/bin:/bin tclsh [file join $root tb logic.tcl] 2>@1} output]
     list $status [string match *iverilog* $output]
