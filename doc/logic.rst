@@ -240,7 +240,7 @@ Address      Name                Type  Fields (default)
 0x008        ``ERROR_LANE``      R/W   [3:0] lane whose bit errors are counted while idle;
                                        a write clears the counts
 0x009        ``HALF_EYE``        R/W   [6:0] clock trim codes from a lone edge to the
-                                       trim's placement (71)
+                                       trim's placement (70)
 0x010-0x01F  ``BIT_ERRORS``      R     [5:0] slicer-check errors of bit position n,
                                        saturating at 63, observed lane
 lane + 0     ``STATUS``          R     [1:0] status, [7:2] flags, [8] idle, [9] FIFO slip
@@ -259,7 +259,7 @@ The bench and ``tb/train.tcl`` set ``RELOCK`` from the tables' ``relock_ns``
 recentre sees both ends of a good run of up to about 50 codes after a drift of
 seven codes. They set ``HALF_EYE`` to half the eye's open width in
 ``eye.txt`` (the mean over the four slicers at their offset trims) divided by
-the clock trim's mean step, rounded down: 71, 61 and 76 codes on the typ,
+the clock trim's mean step, rounded down: 70, 61 and 75 codes on the typ,
 slow and fast tables. The default is the typ value.
 
 Bench
@@ -325,15 +325,18 @@ trims would meet them (``expected_detune``).
 The limit of 25 ps comes from the trim and the eye. Two edges found one code
 apart put the centre within one trim step, at most 3.6, 4.1 and 3.2 ps in
 the typ, slow and fast tables. A slicer placed from one edge adds the
-spread of the steps over half an eye, up to 9.7 ps at slow (about 62 codes
-of 3.3 to 4.1 ps about their mean), and half a code of rounding in
+spread of the steps over half an eye, up to 9.6 ps at slow (61 codes of
+3.3 to 4.1 ps about their mean), and half a code of rounding in
 ``HALF_EYE``. That sums to about 16 ps, and 25 ps still leaves 218 ps of the
-243 ps half eye of the typ tables. The training cases use a ``becil_top`` of two lanes, because the
-lane model drives at most two. The reset test uses all sixteen. The two-lane
+243 ps half eye of the typ tables.
+
+The training cases use a ``becil_top`` of two lanes, because the lane model
+drives at most two. The reset test uses all sixteen. The two-lane
 case also passes on the full top (``iverilog -g2012`` of the same files
 without ``-Pbecil_tb.LANES=2``, then ``vvp`` with ``+two_lanes +shift=0
-+shift1=1250``), on the model's typ tables. That was last run before the
-changes of this section, in 44 CPU seconds against 32.
++shift1=1250``), on the model's typ tables, in 80 CPU seconds against 43
+for the two-lane top, both run with the machine loaded (a load average of
+about 7 on 8 cores).
 
 The corner cases train on the model's tables of the clean-clone signoff run
 (the run of ``runs/lane_*.txt``, committed under ``tests/cases/model_typ``,
@@ -366,8 +369,8 @@ delay_1875           2 ns circle, each at its own place in the UI (62.5 ps apart
                      lanes 0 and 1 are trained in turn for 0 and 1250 ps
 offset_range         slicer 2 thresholds raised by 70 mV, past the trim's reach
                      of 56.6 mV: ``FAIL offset_range`` within 3,300 cycles
-stopped              rings stopped at four settings (1/76, 1/77, 2/5, 3/127),
-                     two of them the typ best
+stopped              rings stopped at four settings (1/76, 1/77, 2/5, 3/127);
+                     1/76 and 1/77 were the typ pick of earlier tables
 lock21               every free-running code of the typ tables locks 2:1 and
                      gives a clean decimated stream, which must still score bad
 no_eye               eye lowered by its peak and 10 mV, closed at every

@@ -59,7 +59,7 @@ module becil_regs (
             relock           <= 8'd24;
             cal_window       <= 8'd64;
             recentre_span    <= 7'd16;
-            half_eye         <= 7'd71;
+            half_eye         <= 7'd70;
             watchdog_limit   <= 16'd512;
             error_lane       <= '0;
             for (int i = 0; i < 16; i++) bit_errors[i] <= '0;

@@ -357,6 +357,7 @@ module becil_tb;
         write_register(6, 32);              // recentre span
         model[0].lane.find_eyes;
         write_register(9, model[0].lane.half_eye_codes());
+        $display("note half_eye=%0d", model[0].lane.half_eye_codes());
 
         if ($value$plusargs("codes=%s", codes_path)) begin
             train(1, cycles, hung);

@@ -22,7 +22,7 @@ Fix
 The trim of such a slicer is now placed ``HALF_EYE`` codes from the edge that
 was found, toward the side without one, and the lane is still flagged
 ``no_edges``. ``HALF_EYE`` is a register that the bench and ``tb/train.tcl``
-set from the tables (half the open eye over the trim's mean step: 71, 61 and
-76 codes at typ, slow and fast). The bench now judges every slicer's distance
+set from the tables (half the open eye over the trim's mean step: 70, 61 and
+75 codes at typ, slow and fast). The bench now judges every slicer's distance
 from its eye centre against 25 ps. Both cases then ended 4.3 and 3.7 ps from
 the centre.

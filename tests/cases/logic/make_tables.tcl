@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 
 # Each special case is the model's typ tables with one change. The logic
-# bench trains them to phase_sel 1, detune 77 (runs/logic_typ.txt).
+# bench trains the typ tables to phase_sel 3, detune 86 (runs/logic_typ.txt).
+# The stopped settings 1/76 and 1/77 were the typ pick of earlier tables.
 # The coarse rows of coarse_low and coarse_high are the free-running ring at
 # fine 32 and 96 at ff, 1.14 V, 105 C and ss, 1.14 V, -40 C (bench
 # ring_coarse, runs/ring_span_coarse.txt), which pick coarse codes 0 and 3.
