@@ -406,14 +406,15 @@ Results
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
 tables (``make logic``, recorded in ``runs/logic_typ.txt``): 33 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = CPU_RECORDED`` (Icarus 13, on a
-machine shared with other work, CPU_LOAD). A run of ``tclsh tb/logic.tcl``
-by hand with the machine less loaded took 263.7. A training case takes 10
-to 16 CPU seconds, most of it in the 512-setting sweep. The run of two lanes
-takes about 43, the fast case with its four requests 30 and the typ case
-with its four 20. The two zero-line cases, ``stuck_zero``, ``settle_fail``
-and the clock trims of the recentres added about 21 CPU seconds to the 242
-of the run before them.
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 334.4`` (Icarus 13, on a
+machine shared with other work, at a load average of about 7 on 8 cores).
+That is 11 % over the plan's target of 5 CPU minutes for this bench. An earlier run of the same cases by hand (``tclsh tb/logic.tcl``)
+with the machine less loaded took 263.7. In that run a training case took 7
+to 14 CPU seconds, most of it in the 512-setting sweep, the run of two lanes
+42, the fast case with its four requests 31 and the typ case with its four
+20. The two zero-line cases, ``stuck_zero``, ``settle_fail`` and the clock
+trims of the recentres added about 21 CPU seconds to the 242 of the run
+before them.
 
 ========  ======  =========  ======  ============  ===============  ==================
 Tables    coarse  phase_sel  detune  offset trims  clock trims      worst centre error
@@ -468,20 +469,21 @@ Size
 ``make logic-cells`` records the Yosys count of ``becil_top``
 (``runs/logic_cells.txt``): 18,004 generic cells, of which 4,447 are
 flip-flops and 273 latches. Mapped to the SG13G2 typical Liberty with
-``dfflibmap`` and ``abc`` (no buffering or placement) it is 15,139 cells,
-1,139 over the plan's budget of 14,000. Before the changes to the checker,
+``dfflibmap`` and ``abc`` (no buffering or placement) it is 15,121 cells,
+1,121 over the plan's budget of 14,000. Before the changes to the checker,
 the settle window, the clock trim and the recentre it was 14,868, and before
 the coarse count 13,886. Each clock gate maps to a latch, an inverter and an
 AND gate.
 
-Of the 271 cells added, the sequencer synthesised alone grows by 141 (the
+Of the 253 cells added, the sequencer synthesised alone grows by 141 (the
 settle and trim-128 decisions, the recentre's return to its trained setting,
 and the placement from one edge, which shares one adder with the centre
-between two edges). ``HALF_EYE`` adds 60 to the register block, and the
+between two edges). ``HALF_EYE`` adds 57 to the register block, and the
 zero-word test adds 7 to the checker synthesised alone, of which there are
 17. Only the all-zero word is tested, because an all-ones word already fails
 the recurrence. A first coding that tested both words and placed a one-edge
-trim with two adders of its own came to 15,235. ``abc`` moves the top by about 70
+trim with two adders of its own came to 15,235, and the present logic
+with a reset value of 71 in ``HALF_EYE`` in place of 70 to 15,139. ``abc`` moves the top by about 70
 cells between two codings of the same logic (14,798 and 14,868 in earlier
 runs). No lane has a counter on its ring clock, because the FIFO's
 synchronised write pointer already counts ``rx_clk250``.
@@ -494,7 +496,7 @@ Module (alone)      Cells       Flops   Main change
 ``becil_prbs_chk``  132 (125)   30      zero word counted as a stream error
 ``becil_seq``       3,042       515     settle window, trim from 128, one-edge
                     (2,901)             placement, recentre with clock trims
-``becil_regs``      1,055       177     ``HALF_EYE``
+``becil_regs``      1,052       177     ``HALF_EYE``
                     (995)
 ==================  ==========  ======  ===========================================
 
