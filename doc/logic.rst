@@ -150,12 +150,13 @@ It takes the centre of the longest good run, judges it over the settle
 window and then centres the clock trims as a training does.
 
 The detune step alone cannot follow a drift. The phases move by different
-amounts per code (at typ slicer 0 by about 5 ps and slicer 1 by less than
-1 ps), and a good run that reaches code 127 has its centre pulled toward the
-trained code. On the typ tables, seven codes of drift left a detune-only
-recentre at the trained code 86 with one slicer 38.9 ps from its eye centre,
-where code 93 would have put every slicer within 4.2 ps. The clock trims
-take up what the detune leaves.
+amounts per code (in the typ phase table slicer 0 by about 5 ps and slicer
+1 by less than 1 ps), and a good run that reaches code 127 has its centre
+pulled toward the trained code. On the typ tables, seven codes of drift left
+a detune-only recentre at the trained code 86 with one slicer 38.9 ps from
+its eye centre, where the trained trims would have needed detune 93 (the
+bench of this section run on the logic before these changes). The clock
+trims take up what the detune leaves.
 
 A recentre whose sweep finds no good setting restores the trained
 ``phase_sel`` and detune, sets ``no_eye`` and leaves the status at
