@@ -409,13 +409,17 @@ Results
 tables (``make logic``, recorded in ``runs/logic_typ.txt``): 33 cases,
 ``failures = 0``, ``x_outputs = 0``, ``cpu_s = 334.4`` (Icarus 13, on a
 machine shared with other work, at a load average of about 7 on 8 cores).
-That is 11 % over the plan's target of 5 CPU minutes for this bench. An earlier run of the same cases by hand (``tclsh tb/logic.tcl``)
-with the machine less loaded took 263.7. In that run a training case took 7
-to 14 CPU seconds, most of it in the 512-setting sweep, the run of two lanes
-42, the fast case with its four requests 31 and the typ case with its four
-20. The two zero-line cases, ``stuck_zero``, ``settle_fail`` and the clock
-trims of the recentres added about 21 CPU seconds to the 242 of the run
-before them.
+That is 11 % over the plan's target of 5 CPU minutes for this bench. In
+that run a training case took 8.5 to 14.8 CPU seconds, most of it in the
+512-setting sweep, the run of two lanes 45.2, the fast case with its four
+requests 35.5 and the typ case with its four 25.9.
+
+The CPU of this bench moves with the load of the machine. Run back to back
+by hand at a load average of about 7 (``runs/logic_cpu_compare.txt``), the
+bench and logic before these changes took 264.1 CPU seconds for 29 cases
+and the present ones 278.3 for 33. The two zero-line cases,
+``stuck_zero``, ``settle_fail`` and the clock trims of the recentres add
+about 14 to 21 CPU seconds.
 
 ========  ======  =========  ======  ============  ===============  ==================
 Tables    coarse  phase_sel  detune  offset trims  clock trims      worst centre error
