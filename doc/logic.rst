@@ -418,8 +418,8 @@ The CPU of this bench moves with the load of the machine. Run back to back
 by hand at a load average of about 7 (``runs/logic_cpu_compare.txt``), the
 bench and logic before these changes took 264.1 CPU seconds for 29 cases
 and the present ones 278.3 for 33. The two zero-line cases,
-``stuck_zero``, ``settle_fail`` and the clock trims of the recentres add
-about 14 to 21 CPU seconds.
+``stuck_zero``, ``settle_fail`` and the clock trims of the recentres
+account for the 14 CPU seconds between them.
 
 ========  ======  =========  ======  ============  ===============  ==================
 Tables    coarse  phase_sel  detune  offset trims  clock trims      worst centre error
