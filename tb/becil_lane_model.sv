@@ -449,11 +449,10 @@ module becil_lane_model #(
     // JUDGEMENT OF A TRAINED LANE
     // A slicer may sit at most CENTRE_LIMIT_PS further from its eye centre
     // than the clock trim nearest that centre would put it. Two edges found
-    // one code apart put the centre within one trim step (3.4 to 4.4 ps at
-    // the three corners). A slicer placed from one edge also carries the
-    // trim's step error over half an eye (steps of 3.1 to 3.5 ps about a
-    // mean of 3.4 ps at typ, over about 70 codes), and 25 ps still leaves
-    // 218 of the 243 ps half eye of the typ tables.
+    // one code apart put the centre within one trim step (at most 4.1 ps in
+    // the corner tables). A slicer placed from one edge adds the spread of
+    // the steps over half an eye (up to 9.6 ps at slow) and half a code of
+    // rounding. The limit still leaves 218 of the 243 ps half eye at typ.
     localparam real CENTRE_LIMIT_PS = 25.0;
 
     task automatic judge_centres(output string text, output bit pass, output bit edges_missing);

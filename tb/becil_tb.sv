@@ -451,9 +451,9 @@ module becil_tb;
             model[0].lane.live_data = 0;
             wait_words(200);
 
-            // 15 C of ring drift, then a recentre, judged against the drifted
-            // eye centres; the expected detune is where the trained trims
-            // would meet them
+            // 15 C of ring drift, then a recentre judged against the drifted
+            // eye centres. The expected detune is where the trained trims
+            // would meet them.
             drift = int'($floor(15.0 * ring_mhz_per_c / dac_mhz_per_code + 0.5));
             model[0].lane.drift_codes = drift;
             wait_words(50);
