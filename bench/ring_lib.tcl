@@ -4,9 +4,9 @@ namespace eval ring {
     variable simulated_ns 0.0
     variable runs 0
 
-    # A phase window of the sweep starts this long before the window before it ends, so
-    # that it holds two ring edges whatever their phase. A start 0.1 ns after that end
-    # left a gap in which a locked ring was never read.
+    # The sweep reads the edges of the last 6 ns before each pause and this much more, so
+    # that it holds three ring edges whatever their phase. Windows with no margin left a
+    # gap in which a locked ring was never read.
     variable window_lead 50e-12
 }
 
@@ -622,21 +622,41 @@ proc ring::overlap {a b} {
 
 # PHASE SWEEP
 
-# Phases of the first two edges after the start of the window that ends at stop (s),
-# as the controller of ilo_phase reads them, or fewer when the second comes after stop.
-# The window starts window_lead before the window before it ends.
-proc ring::window_phases {phases stop} {
+# Median delay (s) from each edge of earlier to the first edge of later after it.
+proc ring::lag {earlier later} {
+    set delays {}
+    set index 0
+    set count [llength $later]
+    foreach edge $earlier {
+        while {$index < $count && [lindex $later $index] <= $edge} {
+            incr index
+        }
+        if {$index == $count} {
+            break
+        }
+        lappend delays [expr {[lindex $later $index] - $edge}]
+    }
+    if {[llength $delays] == 0} {
+        error "ring: no edge follows another, so there is no delay"
+    }
+    set delays [lsort -real $delays]
+    return [lindex $delays [expr {[llength $delays] / 2}]]
+}
+
+# Phases of the first three edges after stop - 6 ns - window_lead, as the controller of
+# ilo_phase reads them at a pause at stop (s), or fewer when the third comes after stop.
+# The run stops one time step after stop, so an edge up to step (s) later is still read.
+proc ring::window_phases {phases stop {step 20e-12}} {
     variable window_lead
-    set start [expr {$stop - 4e-9 - $window_lead}]
+    set start [expr {$stop - 6e-9 - $window_lead}]
     set window {}
     foreach {time phase} $phases {
         if {$time > $start} {
-            # the controller's run stops one time step (10 ps at most) after stop
-            if {$time > $stop + 10e-12} {
+            if {$time > $stop + $step} {
                 break
             }
             lappend window $phase
-            if {[llength $window] == 2} {
+            if {[llength $window] == 3} {
                 break
             }
         }
@@ -645,14 +665,15 @@ proc ring::window_phases {phases stop} {
 }
 
 # Locked phase of each accepted code of a sweep, from phases (pairs of edge time and
-# phase against the pad) and dwells (pairs of code and the end in s of its last window).
-# A code is read as the mean of the two ring edges of that window, since the pulses
-# after rising and falling pad edges pull the ring some 10 ps apart. It has settled
-# when the window before gives the same within 1 ps. The sweep ends at the first code
-# without two edges in its window or whose phase moves by more than 300 ps (a slip).
-# Returns the pairs of code and unwrapped phase, and the count of codes that had not
-# settled.
-proc ring::dwell_phases {phases dwells} {
+# phase against the pad) and dwells (pairs of code and its pause in s). A code is read
+# from the last three clock edges at its pause as the mean of the second and third.
+# These follow a rising and a falling pad edge, whose pulses pull the ring some 10 ps
+# apart. The code has settled when the first and third edges, which follow like pad
+# edges, agree within 1 ps. The sweep ends at the first code without three edges or
+# whose phase moves by more than 300 ps (a slip). Returns the pairs of code and
+# unwrapped phase, and the count of codes that had not settled.
+proc ring::dwell_phases {phases dwells {step 20e-12}} {
+    variable period_ps
     set points {}
     set unsettled 0
     set previous ""
@@ -660,29 +681,20 @@ proc ring::dwell_phases {phases dwells} {
         if {![string is double -strict $end]} {
             error "ring: window end $end of code $code is not a time"
         }
-        set windows {}
-        foreach offset {4e-9 0.0} {
-            lappend windows [ring::window_phases $phases [expr {$end - $offset}]]
-        }
-        lassign $windows before window
-        if {[llength $window] != 2} {
+        set window [ring::window_phases $phases $end $step]
+        if {[llength $window] != 3} {
             break
         }
-        set value [ring::mean [ring::unwrap $window]]
+        lassign [ring::unwrap $window] first second third
+        set value [expr {($second + $third) / 2.0}]
         if {$previous ne ""} {
             set value [lindex [ring::unwrap [list $previous $value]] 1]
             if {abs($value - $previous) > 300.0} {
                 break
             }
         }
-        if {[llength $before] != 2} {
+        if {abs($third - $first) > 1.0} {
             incr unsettled
-        } else {
-            set earlier [ring::mean [ring::unwrap $before]]
-            set earlier [expr {$earlier - 2000.0 * round(($earlier - $value) / 2000.0)}]
-            if {abs($value - $earlier) > 1.0} {
-                incr unsettled
-            }
         }
         lappend points $code $value
         set previous $value
@@ -690,24 +702,59 @@ proc ring::dwell_phases {phases dwells} {
     return [list $points $unsettled]
 }
 
+# Accepted codes and their pauses (s) from the "dwell:" lines of a controller's log.
+# Returns the pairs of code and pause, and the way the sweep ended: slip, unsettled
+# or last (every code accepted). A log without its end line fails.
+proc ring::dwell_lines {text} {
+    set dwells {}
+    set ending ""
+    foreach line [split $text \n] {
+        if {![string match "dwell:*" $line]} {
+            continue
+        }
+        if {$ending ne ""} {
+            error "ring: controller line after the sweep ended: $line"
+        }
+        if {[regexp {^dwell: code (\S+) end (\S+)$} $line -> code end]} {
+            if {![string is double -strict $code] || ![string is double -strict $end]} {
+                error "ring: garbled controller line: $line"
+            }
+            lappend dwells [expr {round($code)}] $end
+        } elseif {[regexp {^dwell: (slip|unsettled|last) (\S+)$} $line -> ending code]} {
+            if {![string is double -strict $code]} {
+                error "ring: garbled controller line: $line"
+            }
+        } else {
+            error "ring: garbled controller line: $line"
+        }
+    }
+    if {$ending eq ""} {
+        error "ring: the controller never ended its sweep"
+    }
+    return [list $dwells $ending]
+}
+
 # SWEEP CONTROLLER
 
-# Nutmeg lines that bring a shift between same-type edges into -1 to 1 ns; an edge that
-# crossed the window boundary is compared with the other type, 2 ns off.
+# Nutmeg lines that bring a time into -1 to 1 ns, modulo the 2 ns of the ring.
 proc ring::wrap {name} {
     return [list "if $name > 1e-9" "let $name = $name - 2e-9" "end" "if $name < -1e-9" "let $name = $name + 2e-9" "end"]
 }
 
 # Control lines of one ilo_phase sweep, which steps the DC sources vcode0 to vcode6
-# through codes (times in ns). At the end of every window it reads the first two
-# rising edges of ck0 after the window's start (window_lead before the window before
-# ends) and compares each with the same edge of the window before. A code is accepted
-# once both agree within 1 ps, no sooner than two windows after its change. A code
-# whose step exceeds twice the first step (10 ps at least) is watched until watch_ns
-# after its change and rejected if the phase moves by more than 5 ps. A code not
-# settled limit_ns after its change ends the sweep. Each accepted code prints a line
-# "dwell: code C end T".
-proc ring::sweep_control {codes vdd start_ns window_ns limit_ns watch_ns} {
+# through codes (times in ns, the step cap in ps). The run pauses every 2 ns and reads
+# the first three rising edges of node after the pause less 6 ns and window_lead. The
+# first and third follow like pad edges, so the code has settled once they agree within
+# 1 ps, with the first edge 2 ns or more after the change; the first edge after a
+# change still carries the DAC's kick. The phase is the mean of the second and third
+# edges, and its move since the change is summed from pause to pause. A code whose move
+# exceeds twice the first step (10 ps at least) is watched until watch_ns after its
+# change and ends the sweep with a slip if it moves by 5 ps more. A move beyond 500 ps
+# is a slip, and a code not settled limit_ns after its change ends the sweep. Each
+# accepted code prints "dwell: code C end T", and the end "dwell: slip C",
+# "dwell: unsettled C" or "dwell: last C". saves lists further vectors for waves.txt,
+# and the run goes on for tail_ns after the sweep ends.
+proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {saves {}} {tail_ns 0}} {
     variable window_lead
     if {[llength $codes] == 0} {
         error "ring: a sweep needs one code or more"
@@ -715,43 +762,55 @@ proc ring::sweep_control {codes vdd start_ns window_ns limit_ns watch_ns} {
     foreach code $codes {
         ring::bits $code 7
     }
+    foreach {name value} [list start_ns $start_ns limit_ns $limit_ns watch_ns $watch_ns step_ps $step_ps] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "ring: $name must be a positive number, not $value"
+        }
+    }
+    if {![string is double -strict $tail_ns] || $tail_ns < 0} {
+        error "ring: tail_ns must be 0 or more, not $tail_ns"
+    }
     set half [format %.4g [expr {$vdd / 2}]]
-    set window [expr {$window_ns * 1e-9}]
-    set stop [expr {$start_ns + $limit_ns * [llength $codes] + 100.0}]
-    set lines [list ".control" "save v(pad) v(ck0)"]
+    set stop [expr {$start_ns + max($limit_ns, $watch_ns) * [llength $codes] + 100.0}]
+    set vectors [list v(pad) v($node) {*}$saves]
+    set lines [list ".control" "save [join $vectors]"]
     for {set index 0} {$index < 7} {incr index} {
         lappend lines "compose bits$index values [lmap code $codes {expr {($code >> $index) & 1 ? $vdd : 0}}]"
     }
     lappend lines "compose codes values $codes" \
         "let count = [llength $codes]" "let index = 0" "let code = codes\[0\]" \
-        "let pause = $window" "let least = ${start_ns}e-9" "let limit = [expr {$start_ns + $limit_ns}]e-9" \
-        "let begin = 0" "let previous_a = -1" "let previous_b = -1" "let drift = 0" "let hold = 0" \
+        "let pause = 2e-9" "let least = [expr {$start_ns - 0.05}]e-9" "let limit = [expr {$start_ns + $limit_ns - 0.05}]e-9" \
+        "let begin = -1" "let last = -1" "let move = 0" "let hold = 0" \
         "let centre = -1" "let watch = 0" "let running = 1" \
-        "stop when time > \$&pause" "tran 2p ${stop}n 0 10p"
-    lappend lines "while running > 0.5" \
-        "let from = pause - [expr {$window + $window_lead}]" "let edge_a = -1" "let edge_b = -1" \
-        "meas tran edge_a when v(ck0)=$half rise=1 td=\$&from" \
-        "meas tran edge_b when v(ck0)=$half rise=2 td=\$&from" \
-        "let settled = 0" "if edge_a > 0 & edge_b > 0"
-    lappend lines "if previous_a > 0 & previous_b > 0" \
-        "let shift_a = edge_a - previous_a - $window" "let shift_b = edge_b - previous_b - $window" \
-        {*}[ring::wrap shift_a] {*}[ring::wrap shift_b] "let drift = drift + shift_a" \
-        "if abs(shift_a) <= 1e-12 & abs(shift_b) <= 1e-12" "let settled = 1" "end" \
-        "end" "end" "let previous_a = edge_a" "let previous_b = edge_b"
+        "stop when time > \$&pause" "tran 2p ${stop}n 0 ${step_ps}p"
 
-    # SLIP WATCH
+    # READING
+    lappend lines "while running > 0.5" \
+        "let from = pause - [expr {6e-9 + $window_lead}]" "let edge_1 = -1" "let edge_2 = -1" "let edge_3 = -1" \
+        "meas tran edge_1 when v($node)=$half rise=1 td=\$&from" \
+        "meas tran edge_2 when v($node)=$half rise=2 td=\$&from" \
+        "meas tran edge_3 when v($node)=$half rise=3 td=\$&from" \
+        "let settled = 0" \
+        "if edge_1 > 0 & edge_2 > 0 & edge_3 > 0" \
+        "let reading = (edge_2 + edge_3) / 2" "let like = edge_3 - edge_1 - 4e-9" \
+        "if abs(like) <= 1e-12 & edge_1 >= begin + 2e-9" "let settled = 1" "end" \
+        "if last > 0" "let shift = reading - last - 2e-9" {*}[ring::wrap shift] "let move = move + shift" "end" \
+        "let last = reading" \
+        "else" "let last = -1" "end" \
+        "let threshold = 10e-12" "if centre > 5e-12" "let threshold = 2 * centre" "end"
+
+    # SLIP WATCH AND SETTLING
     lappend lines "let accept = 0" \
         "if watch > 0.5" \
-        "if abs(drift - hold) > 5e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
-        "if running > 0.5 & pause >= begin + ${watch_ns}e-9" "let accept = 1" "end" \
+        "if abs(move - hold) > 5e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
+        "if running > 0.5 & pause >= begin + [expr {$watch_ns - 0.05}]e-9" "let accept = 1" "end" \
         "else" \
         "if settled > 0.5 & pause >= least" \
-        "let threshold = 10e-12" \
-        "if index > 0.5 & centre < 0" "let centre = abs(drift)" "end" \
-        "if centre > 5e-12" "let threshold = 2 * centre" "end" \
-        "if index > 0.5 & abs(drift) > threshold" "let watch = 1" "let hold = drift" "else" "let accept = 1" "end" \
+        "if index > 0.5 & centre < 0" "let centre = abs(move)" "end" \
+        "if index > 0.5 & abs(move) > threshold" "let watch = 1" "let hold = move" "else" "let accept = 1" "end" \
         "else" \
-        "if pause >= limit" "echo \"dwell: unsettled \$&code\"" "let running = 0" "end" \
+        "if abs(move) > 500e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
+        "if running > 0.5 & pause >= limit" "echo \"dwell: unsettled \$&code\"" "let running = 0" "end" \
         "end" \
         "end"
 
@@ -759,17 +818,21 @@ proc ring::sweep_control {codes vdd start_ns window_ns limit_ns watch_ns} {
     lappend lines "if accept > 0.5" \
         "echo \"dwell: code \$&code end \$&pause\"" \
         "let index = index + 1" \
-        "if index >= count" "let running = 0" "end" \
+        "if index >= count" "echo \"dwell: last \$&code\"" "let running = 0" "end" \
         "end" \
         "if accept > 0.5 & running > 0.5" "let code = codes\[index\]"
     for {set index 0} {$index < 7} {incr index} {
         lappend lines "let level = bits$index\[index\]" "alter vcode$index dc = level"
     }
-    lappend lines "let begin = pause" "let least = pause + [expr {2 * $window - 0.05e-9}]" \
-        "let limit = pause + ${limit_ns}e-9" "let drift = 0" "let watch = 0" "end" \
-        "if running > 0.5" "let pause = pause + $window" "delete all" "stop when time > \$&pause" "resume" "end" \
-        "end" \
-        "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt v(pad) v(ck0)" ".endc" ".end"
+    lappend lines "let begin = pause" "let least = pause" "let limit = pause + [expr {$limit_ns - 0.05}]e-9" \
+        "let move = 0" "let watch = 0" "end" \
+        "if running > 0.5" "let pause = pause + 2e-9" "delete all" "stop when time > \$&pause" "resume" "end" \
+        "end"
+    if {$tail_ns > 0} {
+        lappend lines "let pause = pause + ${tail_ns}e-9" "delete all" "stop when time > \$&pause" "resume"
+    }
+    lappend lines \
+        "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt [join $vectors]" ".endc" ".end"
     return $lines
 }
 

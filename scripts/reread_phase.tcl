@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Reads the eight sweeps of an ilo_phase run folder again and prints its figures.
+# Reads the eight sweeps of an ilo_phase run folder again on ph0 and prints its figures.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench ring_lib.tcl]
 
@@ -15,20 +15,16 @@ foreach sel {0 1 2 3} {
     foreach direction {up down} {
         set name sel${sel}_$direction
         set handle [open [file join $folder $name $name.log]]
-        set dwells {}
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^dwell: code (\S+) end (\S+)$} $line -> code end]} {
-                lappend dwells [expr {round($code)}] $end
-            }
-        }
+        lassign [ring::dwell_lines [read $handle]] dwells ending
         close $handle
         set waves [ring::read_waves [file join $folder $name waves.txt]]
         set times [dict get $waves time]
         set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
-        set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
+        set clock [ring::rising $times [dict get $waves v(ph0)] [expr {$vdd / 2}]]
         lassign [ring::dwell_phases [ring::phases $clock $pad] $dwells] points count
         lappend pair $points
         incr unsettled $count
+        puts "* $name ended: $ending"
     }
     dict set sweeps $sel $pair
 }

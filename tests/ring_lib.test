@@ -146,19 +146,24 @@ check "overlap across the wrap" {abs([ring::overlap {1500 2100} {0 600}] - 100) 
 check "overlap of long arcs" {abs([ring::overlap {0 1600} {500 2100}] - 1100) < 1e-9}
 check "overlap of unwrapped arcs" {abs([ring::overlap {-300 300} {2200 2800}] - 100) < 1e-9}
 # CODE PHASES OF A SWEEP
-# ring edges every 2 ns from 1.5 ns, two pad periods a code; each code adds 5 ps
-# from its third edge on, with a kick of 6 ps on its second edge
-proc sweep_edges {count {slip_at -1}} {
+# Ring edges every 2 ns from 1.5 ns, four a code, with its pause 1 ns after its last
+# edge. Edges after a falling pad edge (odd) are 10 ps later. From the second edge of a
+# code on the phase is 5 ps a code later, and codes in kicked take a kick of 6 ps on
+# that edge.
+proc sweep_edges {count {kicked {}} {slip_at -1}} {
     set phases {}
     set value 100.0
     for {set index 0} {$index < $count} {incr index} {
         foreach edge {0 1 2 3} {
             set time [expr {(8.0 * $index + 2.0 * $edge + 1.5) * 1e-9}]
-            set phase [expr {$edge >= 2 && $index > 0 ? $value + 5.0 : $value}]
-            if {$edge == 1 && $index > 0} {
+            set phase [expr {$edge >= 1 && $index > 0 ? $value + 5.0 : $value}]
+            if {$edge % 2} {
+                set phase [expr {$phase + 10.0}]
+            }
+            if {$edge == 1 && $index in $kicked} {
                 set phase [expr {$phase + 6.0}]
             }
-            if {$index == $slip_at && $edge >= 2} {
+            if {$index == $slip_at && $edge >= 1} {
                 set phase [expr {$phase + 700.0}]
             }
             lappend phases $time [ring::modulo $phase]
@@ -173,38 +178,52 @@ proc sweep_dwells {codes} {
     set dwells {}
     set index 0
     foreach code $codes {
+        lappend dwells $code [expr {(8.0 * $index + 8.5) * 1e-9}]
         incr index
-        lappend dwells $code [expr {(8.0 * $index + 0.5) * 1e-9}]
     }
     return $dwells
 }
+proc point_list {points} {
+    return [lmap {code value} $points {format %d:%.0f $code $value}]
+}
 lassign [ring::dwell_phases [sweep_edges 6] [sweep_dwells {10 11 12 13 14 15}]] points count
-check "five ps a code from the last window" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {10:100 11:105 12:110 13:115 14:120 15:125}}
-check "codes with a kick in the window before are unsettled" {$count == 5}
+check "five ps a code, mean of unlike edges" {[point_list $points] eq {10:105 11:110 12:115 13:120 14:125 15:130} && $count == 0}
+lassign [ring::dwell_phases [sweep_edges 6 {1 3 5}] [sweep_dwells {10 11 12 13 14 15}]] points count
+check "kicked codes are unsettled and read the same" {[point_list $points] eq {10:105 11:110 12:115 13:120 14:125 15:130} && $count == 3}
 lassign [ring::dwell_phases [sweep_edges 6] [sweep_dwells {15 14 13 12 11 10}]] points count
-check "codes in the order of the dwells, downwards too" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {15:100 14:105 13:110 12:115 11:120 10:125}}
-lassign [ring::dwell_phases [sweep_edges 6 3] [sweep_dwells {10 11 12 13 14 15}]] points count
-check "a slip ends the sweep" {[llength $points] == 6}
-lassign [ring::dwell_phases [lrange [sweep_edges 6] 0 end-2] [sweep_dwells {10 11 12 13 14 15}]] points count
-check "a code with one edge in its window ends the sweep" {[llength $points] == 10}
-# windows that end 0.98 ns later, so that each window's first edge comes 20 ps after
-# the window before ends
-set late [concat {*}[lmap {code end} [sweep_dwells {10 11 12 13 14 15}] {list $code [expr {$end + 0.98e-9}]}]]
-lassign [ring::dwell_phases [sweep_edges 6] $late] points count
-check "edges just after the window before ends are read" {[lmap {code value} $points {format %d:%.0f $code $value}] eq {10:100 11:105 12:110 13:115 14:120 15:125} && $count == 5}
-check "window edges 20 ps after the window before ends" {[ring::window_phases {3.5e-9 10.0 4.52e-9 20.0 6.52e-9 30.0 8.52e-9 40.0} 8.5e-9] eq {20.0 30.0}}
-check "window edges 40 ps before it" {[ring::window_phases {4.46e-9 20.0 6.46e-9 30.0 8.46e-9 40.0} 8.5e-9] eq {20.0 30.0}}
-check "a second edge after the end is not read" {[ring::window_phases {4.6e-9 20.0 8.6e-9 30.0} 8.5e-9] eq {20.0}}
+check "codes in the order of the dwells, downwards too" {[point_list $points] eq {15:105 14:110 13:115 12:120 11:125 10:130}}
+lassign [ring::dwell_phases [sweep_edges 6 {} 3] [sweep_dwells {10 11 12 13 14 15}]] points count
+check "a slip ends the sweep" {[point_list $points] eq {10:105 11:110 12:115}}
+lassign [ring::dwell_phases [lrange [sweep_edges 6] 0 end-4] [sweep_dwells {10 11 12 13 14 15}]] points count
+check "a code with two edges in its window ends the sweep" {[llength $points] == 10}
+set window {2.44e-9 5.0 2.46e-9 10.0 4.5e-9 20.0 6.5e-9 30.0 8.51e-9 40.0}
+check "window edges from 50 ps before 6 ns" {[ring::window_phases $window 8.5e-9] eq {10.0 20.0 30.0}}
+check "a third edge up to a time step after the pause" {[ring::window_phases [lrange $window 4 end] 8.5e-9 20e-12] eq {20.0 30.0 40.0}}
+check "a third edge beyond the time step is not read" {[ring::window_phases [lrange $window 4 end] 8.5e-9 5e-12] eq {20.0 30.0}}
 set dwells [sweep_dwells {10 11 12}]
 lset dwells 3 x
-fails "a garbled window end" {ring::dwell_phases [sweep_edges 3] $dwells}
+fails "a garbled pause" {ring::dwell_phases [sweep_edges 3] $dwells}
 check "no dwells, no points" {[lindex [ring::dwell_phases [sweep_edges 3] {}] 0] eq {}}
+check "buffer delay of 1.4 ns" {abs([ring::lag {1e-9 3e-9 5e-9} {2.4e-9 4.4e-9 6.4e-9}] - 1.4e-9) < 1e-15}
+check "median delay past one late edge" {abs([ring::lag {1e-9 3e-9 5e-9} {1.2e-9 3.9e-9 5.2e-9}] - 0.2e-9) < 1e-15}
+check "a later edge at the same time is not its own" {abs([ring::lag {1e-9 3e-9} {1e-9 1.5e-9 3.5e-9}] - 0.5e-9) < 1e-15}
+fails "no later edges" {ring::lag {1e-9 3e-9} {0.5e-9}}
+
+# CONTROLLER LINES
+set log "Circuit: x\ndwell: code 16 end 1.2E-08\nnote\ndwell: code 17 end 2E-08\ndwell: slip 18\n"
+check "dwells and the end of a sweep" {[ring::dwell_lines $log] eq {{16 1.2E-08 17 2E-08} slip}}
+check "a sweep that ends on its last code" {[lindex [ring::dwell_lines "dwell: code 5 end 4E-08\ndwell: last 5"] 1] eq "last"}
+fails "a garbled code line" {ring::dwell_lines "dwell: code 16 end x\ndwell: last 16"}
+fails "a garbled end line" {ring::dwell_lines "dwell: code 16 end 1.2E-08\ndwell: unsettled"}
+fails "an unknown controller line" {ring::dwell_lines "dwell: code 16 end 1.2E-08\ndwell: paused 17\ndwell: last 16"}
+fails "a sweep without its end line" {ring::dwell_lines "dwell: code 16 end 1.2E-08"}
+fails "a code after the end line" {ring::dwell_lines "dwell: slip 16\ndwell: code 17 end 2E-08"}
 
 # SWEEP CONTROLLER
-# A behavioural clock 5 ps later a code, 40 ps more from code 20 on, and drifting by
-# 5 ps a ns from code 22 on. Codes 16 to 23 with a start of 12 ns, a watch of 20 ns
-# and a limit of 16 ns.
-proc controller_run {{offset 100e-12}} {
+# A behavioural clock 5 ps later a code and 40 ps more from code 20 on, stepped through
+# codes 16 to 23 with a start of 12 ns and a watch of 20 ns. extra is added to the delay
+# in s (code and time in it).
+proc controller_run {{offset 100e-12} {extra 0} {limit 16.0}} {
     set dir [file join [::tcltest::temporaryDirectory] controller]
     file mkdir $dir
     set handle [open [file join $dir .spiceinit] w]; puts $handle "set num_threads=1"; close $handle
@@ -215,17 +234,17 @@ proc controller_run {{offset 100e-12}} {
             "Cload$index d$index 0 1f"
         lappend code "(v(d$index) > 0.6 ? [expr {1 << $index}] : 0)"
     }
+    set extra [string map [list code "([join $code +])"] $extra]
     set code "([join $code +])"
-    set delay "($offset + 5e-12 * $code + ($code >= 20 ? 40e-12 : 0) + ($code >= 22 ? 5e-3 * time : 0))"
+    set delay "($offset + 5e-12 * $code + ($code >= 20 ? 40e-12 : 0) + $extra)"
     lappend lines "Bclock ck0 0 V = 0.6 + 0.6 * sin(2 * pi * (time - $delay) / 2e-9)" "Rclock ck0 0 1k"
-    lappend lines {*}[ring::sweep_control {16 17 18 19 20 21 22 23} 1.2 12.0 4.0 16.0 20.0]
+    lappend lines {*}[ring::sweep_control {16 17 18 19 20 21 22 23} 1.2 ck0 12.0 $limit 20.0 20.0]
     set handle [open [file join $dir controller.sp] w]; puts $handle [join $lines \n]; close $handle
     exec bash -c "cd '$dir' && ngspice -b -o controller.log controller.sp >/dev/null 2>&1"
     set handle [open [file join $dir controller.log]]; set log [read $handle]; close $handle
     file delete -force $dir
     return [lmap line [split $log \n] {expr {[string match "dwell: *" $line] ? [string range $line 7 end] : [continue]}}]
 }
-set dwell_lines [controller_run]
 proc dwell_end {lines code} {
     foreach line $lines {
         if {[regexp "^code $code end (\\S+)\$" $line -> end]} {
@@ -234,18 +253,46 @@ proc dwell_end {lines code} {
     }
     return ""
 }
+proc dwell_ends {lines} {
+    return [lmap code {16 17 18 19 20 21 22 23} {dwell_end $lines $code}]
+}
+# drifting by 5 ps a ns from code 22 on
+set drift {(code >= 22 ? 5e-3 * (time - 64e-9) : 0)}
+set dwell_lines [controller_run 100e-12 $drift]
 check "start code accepted at the end of the start" {[dwell_end $dwell_lines 16] == 12}
-check "a settled code is accepted two windows after its change" {[dwell_end $dwell_lines 17] == 20 && [dwell_end $dwell_lines 19] == 36}
+check "a settled code is accepted 8 ns after its change" {[dwell_end $dwell_lines 17] == 20 && [dwell_end $dwell_lines 19] == 36}
 check "a step of 45 ps is watched for 20 ns" {[dwell_end $dwell_lines 20] == 56}
 check "a small step after the watch is accepted again" {[dwell_end $dwell_lines 21] == 64}
 check "a drifting code ends the sweep unaccepted" {[lindex $dwell_lines end] eq "unsettled 22" && [dwell_end $dwell_lines 23] eq ""}
-# Window ends fall on multiples of 4 ns, so a clock 40 ps later than that at code 16
-# sits where windows that started 0.1 ns after the window before found one edge only.
-set dwell_lines [controller_run -40e-12]
-check "a clock just after the window end is read" {[dwell_end $dwell_lines 16] == 12 && [dwell_end $dwell_lines 17] == 20 && [dwell_end $dwell_lines 20] == 56}
+set accepted [dwell_ends $dwell_lines]
+# Pause times fall on multiples of 2 ns, so a clock 40 ps later than that sits where
+# windows with no lead lose an edge.
+set dwell_lines [controller_run -40e-12 $drift]
+check "a clock just after the pause is read" {[dwell_ends $dwell_lines] eq $accepted}
 check "a drifting code still ends the sweep" {[lindex $dwell_lines end] eq "unsettled 22"}
-fails "a sweep without codes" {ring::sweep_control {} 1.2 40.0 4.0 40.0 40.0}
-fails "a code beyond seven bits" {ring::sweep_control {127 128} 1.2 40.0 4.0 40.0 40.0}
+# edges after a rising and a falling pad edge 10 ps apart
+set dwell_lines [controller_run 100e-12 "(v(pad) > 0.6 ? 10e-12 : 0) + $drift"]
+check "like edges are compared with like" {[dwell_ends $dwell_lines] eq $accepted}
+set dwell_lines [controller_run 100e-12 {(code >= 23 ? 2e-12 * (time - 72e-9) : 0)}]
+check "every code accepted ends on the last" {[dwell_end $dwell_lines 23] ne "" && [lindex $dwell_lines end] eq "last 23"}
+# a beat: 100 ps a ns from code 22 on
+set dwell_lines [controller_run 100e-12 {(code >= 22 ? 0.1 * (time - 64e-9) : 0)}]
+check "a beat ends the sweep on a slip" {[lindex $dwell_lines end] eq "slip 22" && [dwell_end $dwell_lines 21] == 64}
+# code 20 settles, then moves by 10 ps from 46 ns on during its watch
+set dwell_lines [controller_run 100e-12 {(code >= 20 && time > 46e-9 ? 10e-12 : 0)}]
+check "a move during the watch ends the sweep on a slip" {[lindex $dwell_lines end] eq "slip 20" && [dwell_end $dwell_lines 20] eq ""}
+# code 21 settles with a 20 ps tail of 8 ns, which takes longer than 16 ns
+set tail {(code >= 21 ? 20e-12 * exp(-(time - 56e-9) / 8e-9) : 0)}
+set dwell_lines [controller_run 100e-12 $tail 16.0]
+check "a slow code ends a sweep with a short limit" {[lindex $dwell_lines end] eq "unsettled 21"}
+set dwell_lines [controller_run 100e-12 $tail 40.0]
+check "and is accepted with a longer dwell" {[dwell_end $dwell_lines 21] > 64 && [dwell_end $dwell_lines 21] < 96 && [lindex $dwell_lines end] eq "last 23"}
+fails "a sweep without codes" {ring::sweep_control {} 1.2 ph0 40.0 100.0 40.0 20.0}
+fails "a code beyond seven bits" {ring::sweep_control {127 128} 1.2 ph0 40.0 100.0 40.0 20.0}
+fails "a step cap that is not a number" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20p}
+check "a tail of 4 ns after the sweep" {[lsearch -exact [ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20.0 {} 4.0] "let pause = pause + 4.0e-9"] > 0}
+check "no tail by default" {[lsearch -glob [ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20.0] "let pause = pause + 4*"] < 0}
+fails "a negative tail" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20.0 {} -4.0}
 
 # SUMMARY OF EIGHT SWEEPS
 # four points 500 ps apart, each 5 ps a code over codes 40 to 60
