@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all deps netlist lane lane-isolate test signoff plots ring ring-slow ring-drift clean
 .PHONY: model-tables model-cpu logic train logic-tables logic-cells
 .PHONY: slicer-trim demux-corners
-.PHONY: ilo-alone ilo-phase ilo-phase-both ring-span phase-plot
+.PHONY: ilo-alone ilo-phase ring-span phase-plot
 .PHONY: crossed crossed-ring
 .PHONY: drift
 
@@ -141,23 +141,14 @@ ilo-alone: netlist
 # CORNER=typ|slow|fast; each corner has its own run folder, so corners can run side by side.
 # The bench runs one deck at a time. JOBS=N runs N at once through the variable
 # ilo_phase_jobs of the configuration, which its command passes as --jobs.
-# ilo-phase-both reads ck0 and ph0 on the same decks, with slicer 0's buffer whole.
 CORNER ?= typ
 ilo-phase: netlist
-	@$(call phase_record,signoff/becil.toml,ilo_phase,ilo_phase)
-
-ilo-phase-both: netlist
-	@$(call phase_record,bench/ilo_phase.toml,ilo_phase_both,ilo_phase_both)
-
-# configuration, bench, and the name of the record and run folder
-define phase_record
-command="signoff sim $(1) $(2) --corner $(CORNER) -j 1 --out build/$(3)/$(CORNER)$(if $(JOBS), -D ilo_phase_jobs=$(JOBS))"; \
-echo "\$$ $$command" > runs/$(3)_$(CORNER).txt; \
-status=0; /usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/$(3)_$(CORNER).txt 2>&1 || status=$$?; \
-{ echo; echo 'As the bench printed it:'; \
-  cat build/$(3)/$(CORNER)/spec/$(2)/$(CORNER)/command.log; } >> runs/$(3)_$(CORNER).txt; \
-cat runs/$(3)_$(CORNER).txt; exit $$status
-endef
+	@command="signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 --out build/ilo_phase/$(CORNER)$(if $(JOBS), -D ilo_phase_jobs=$(JOBS))"; \
+	echo "\$$ $$command" > runs/ilo_phase_$(CORNER).txt; \
+	status=0; /usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/ilo_phase_$(CORNER).txt 2>&1 || status=$$?; \
+	{ echo; echo 'As the bench printed it:'; \
+	  cat build/ilo_phase/$(CORNER)/spec/ilo_phase/$(CORNER)/command.log; } >> runs/ilo_phase_$(CORNER).txt; \
+	cat runs/ilo_phase_$(CORNER).txt; exit $$status
 
 ring-span: netlist
 	for corner in typ slow fast; do \

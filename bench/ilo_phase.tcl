@@ -19,13 +19,11 @@ set vtt [ring::corner_value vtt]
 
 # OPTIONS
 set span 0
-set both 0
 set jobs 1
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set option [lindex $argv $index]
     switch -- $option {
         --span {set span 1}
-        --both {set both 1}
         --jobs {
             incr index
             set jobs [lindex $argv $index]
@@ -35,21 +33,18 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
             }
         }
         default {
-            puts stderr "ilo_phase: unknown option \"$option\"; options are --span, --both and --jobs N"
+            puts stderr "ilo_phase: unknown option \"$option\"; options are --span and --jobs N"
             exit 1
         }
     }
 }
 
 # Each deck starts at the zero-detune code and steps one code at a time once the ring
-# has settled (ring::sweep_control). The sweep reads the ring's own output ph0, with
-# slicer 0's buffer cut to its first stage like the other three. --both keeps that
-# buffer whole and reads its output ck0 as well, on the same dwells.
+# has settled (ring::sweep_control).
 set start_ns 40.0
 set limit_ns 100.0
 set watch_ns 40.0
 set step_ps 20.0
-set node ph0
 set cpu 0.0
 
 proc write_deck {dir name lines} {
@@ -204,7 +199,7 @@ if {$span} {
 # DECKS: one phase_sel, codes from the start code outward one at a time
 
 proc sweep {sel direction state coarse codes} {
-    global folder vdd start_ns limit_ns watch_ns step_ps node both
+    global folder vdd start_ns limit_ns watch_ns step_ps
     set name sel${sel}_$direction
     set dir [file join $folder $name]
     lassign [ring::bits $sel 2] sel0 sel1
@@ -229,44 +224,33 @@ proc sweep {sel direction state coarse codes} {
     } else {
         lappend lines ".ic v(xring.ring0)=0 v(xring.ring180)={vdd}"
     }
-    # With --both, slicer 0's buffer whole at mid-code with the slicer's clock input as
-    # kit gates; otherwise it is cut to its first stage like the other phases.
-    lappend lines "* BUFFERS"
-    set cut {90 180 270}
-    if {$both} {
-        lappend lines "Xbuffer0 ph0 0 0 0 0 0 0 0 vdd ck0 vdd 0 clk_buf" "Xwire0 ck0 0 cparasitic C=6f" \
-            {*}[ring::load ck0]
-    } else {
-        set cut {0 90 180 270}
-    }
-    foreach phase $cut {
+    # Slicer 0's buffer whole at mid-code with the slicer's clock input as kit gates;
+    # the other phases see the first stage of their buffers. The ring's own output ph0
+    # is no substitute for ck0, since the injection pulse dips it through vdd/2.
+    lappend lines "* BUFFERS" \
+        "Xbuffer0 ph0 0 0 0 0 0 0 0 vdd ck0 vdd 0 clk_buf" "Xwire0 ck0 0 cparasitic C=6f" \
+        {*}[ring::load ck0]
+    foreach phase {90 180 270} {
         lappend lines \
             "XfirstP$phase first$phase ph$phase vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u" \
             "XfirstN$phase first$phase ph$phase 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
             "Xwire$phase first$phase 0 cparasitic C=4f"
     }
-    # ck0 is read one buffer delay after ph0, so --both runs 4 ns past the last code.
-    if {$both} {
-        lappend lines {*}[ring::sweep_control $codes $vdd $node $start_ns $limit_ns $watch_ns $step_ps {v(ck0)} 4.0]
-    } else {
-        lappend lines {*}[ring::sweep_control $codes $vdd $node $start_ns $limit_ns $watch_ns $step_ps]
-    }
+    lappend lines {*}[ring::sweep_control $codes $vdd ck0 $start_ns $limit_ns $watch_ns $step_ps]
     write_deck $dir $name $lines
     return $dir
 }
 
-# Accepted codes of a deck read on ph0, and with --both on ck0: a dict of node and its
-# list of code and phase pairs. ck0 is read on the same ring edges as ph0, in windows
-# one buffer delay later. The way the sweep ended goes to endings.
+# Accepted codes of a deck and their phases. The way the sweep ended goes to endings.
 proc sweep_read {sel direction} {
-    global both
-    global folder vdd vtt unsettled simulated_ns endings step_ps delays
+    global folder vdd vtt unsettled simulated_ns endings step_ps
     set name sel${sel}_$direction
     set dir [file join $folder $name]
     set waves [finished $dir $name]
     set times [dict get $waves time]
     set simulated_ns [expr {$simulated_ns + 1e9 * [lindex $times end]}]
     set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
+    set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
 
     set handle [open [file join $dir $name.log]]
     set log [read $handle]
@@ -276,21 +260,9 @@ proc sweep_read {sel direction} {
     }
     lassign $parsed dwells ending
     dict set endings $name "$ending after code [lindex $dwells end-1]"
-    set result [dict create]
-    set ring [ring::rising $times [dict get $waves v(ph0)] [expr {$vdd / 2}]]
-    set outputs [list ph0 $ring $dwells]
-    if {$both} {
-        set buffered [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
-        set delay [ring::lag $ring $buffered]
-        lappend outputs ck0 $buffered [lmap {code end} $dwells {list $code [expr {$end + $delay}]}]
-        dict set delays $name $delay
-    }
-    foreach {output edges ends} $outputs {
-        lassign [ring::dwell_phases [ring::phases $edges $pad] [concat {*}$ends] [expr {$step_ps * 1e-12}]] points count
-        dict incr unsettled $output $count
-        dict set result $output $points
-    }
-    return $result
+    lassign [ring::dwell_phases [ring::phases $clock $pad] $dwells [expr {$step_ps * 1e-12}]] points count
+    incr unsettled $count
+    return $points
 }
 
 proc codes_from {start last} {
@@ -310,31 +282,19 @@ if {[catch {run_decks $dirs} message]} {
     puts stderr $message
     exit 1
 }
-set unsettled [dict create]
+set unsettled 0
 set endings [dict create]
 set simulated_ns 0.0
-set delays [dict create]
-set nodes [expr {$both ? {ck0 ph0} : {ph0}}]
 foreach sel {0 1 2 3} {
-    if {[catch {
-        set up [sweep_read $sel up]
-        set down [sweep_read $sel down]
-        foreach output $nodes {
-            dict set sweeps $output $sel [list [dict get $up $output] [dict get $down $output]]
-        }
-    } message]} {
+    if {[catch {dict set sweeps $sel [list [sweep_read $sel up] [sweep_read $sel down]]} message]} {
         puts stderr $message
         exit 1
     }
 }
-foreach output $nodes {
-    if {[catch {ring::phase_summary [dict get $sweeps $output]} summary]} {
-        puts stderr "ilo_phase: $output: $summary"
-        exit 1
-    }
-    dict set summaries $output $summary
+if {[catch {ring::phase_summary $sweeps} lines]} {
+    puts stderr "ilo_phase: $lines"
+    exit 1
 }
-set lines [dict get $summaries [lindex $nodes 0]]
 
 table_figures
 figure coarse_code $coarse
@@ -342,35 +302,12 @@ figure interpolated_zero_code $interpolated
 figure free_mhz_0 $bottom
 figure zero_code $zero
 figure mhz_per_code $slope
-puts "* read on [lindex $nodes 0]"
 puts [join $lines \n]
-figure unsettled_codes [dict get $unsettled [lindex $nodes 0]]
+figure unsettled_codes $unsettled
 dict for {name ending} $endings {
     puts "* $name ended: $ending"
 }
 figure sweeps_ended_unsettled [llength [lsearch -all [dict values $endings] unsettled*]]
-
-# BOTH WAYS
-# The same dwells read on the ring's output and on slicer 0's buffered clock.
-if {$both} {
-    foreach line [dict get $summaries ph0] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set ring_figures $name $value
-        } elseif {[string match "\\* phase_sel *" $line]} {
-            puts "* ph0[string range $line 1 end]"
-        }
-    }
-    foreach name {max_step_ps start_state_ps opposite_error_ps} {
-        figure ph0_$name [dict get $ring_figures $name]
-    }
-    figure ph0_unsettled_codes [dict get $unsettled ph0]
-    foreach line $lines {
-        regexp {^max_step_ps = (\S+)$} $line -> buffered
-    }
-    figure both_ways_step_ps [expr {abs($buffered - [dict get $ring_figures max_step_ps])}]
-    figure buffer_delay_ps_min [expr {1e12 * [tcl::mathfunc::min {*}[dict values $delays]]}]
-    figure buffer_delay_ps_max [expr {1e12 * [tcl::mathfunc::max {*}[dict values $delays]]}]
-}
 figure simulated_ns $simulated_ns
 figure cpu_s $cpu
 foreach line $lines {

@@ -622,27 +622,6 @@ proc ring::overlap {a b} {
 
 # PHASE SWEEP
 
-# Median delay (s) from each edge of earlier to the first edge of later after it.
-proc ring::lag {earlier later} {
-    set delays {}
-    set index 0
-    set count [llength $later]
-    foreach edge $earlier {
-        while {$index < $count && [lindex $later $index] <= $edge} {
-            incr index
-        }
-        if {$index == $count} {
-            break
-        }
-        lappend delays [expr {[lindex $later $index] - $edge}]
-    }
-    if {[llength $delays] == 0} {
-        error "ring: no edge follows another, so there is no delay"
-    }
-    set delays [lsort -real $delays]
-    return [lindex $delays [expr {[llength $delays] / 2}]]
-}
-
 # Phases of the first three edges after stop - 6 ns - window_lead, as the controller of
 # ilo_phase reads them at a pause at stop (s), or fewer when the third comes after stop.
 # The run stops one time step after stop, so an edge up to step (s) later is still read.
@@ -749,12 +728,12 @@ proc ring::wrap {name} {
 # change still carries the DAC's kick. The phase is the mean of the second and third
 # edges, and its move since the change is summed from pause to pause. A code whose move
 # exceeds twice the first step (10 ps at least) is watched until watch_ns after its
-# change and ends the sweep with a slip if it moves by 5 ps more. A move beyond 500 ps
-# is a slip, and a code not settled limit_ns after its change ends the sweep. Each
+# change and ends the sweep with a slip if it moves by 5 ps more. After the start code a
+# move beyond 500 ps is a slip, and a code not settled limit_ns after its change ends
+# the sweep. Each
 # accepted code prints "dwell: code C end T", and the end "dwell: slip C",
-# "dwell: unsettled C" or "dwell: last C". saves lists further vectors for waves.txt,
-# and the run goes on for tail_ns after the sweep ends.
-proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {saves {}} {tail_ns 0}} {
+# "dwell: unsettled C" or "dwell: last C".
+proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
     variable window_lead
     if {[llength $codes] == 0} {
         error "ring: a sweep needs one code or more"
@@ -767,12 +746,9 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {sav
             error "ring: $name must be a positive number, not $value"
         }
     }
-    if {![string is double -strict $tail_ns] || $tail_ns < 0} {
-        error "ring: tail_ns must be 0 or more, not $tail_ns"
-    }
     set half [format %.4g [expr {$vdd / 2}]]
     set stop [expr {$start_ns + max($limit_ns, $watch_ns) * [llength $codes] + 100.0}]
-    set vectors [list v(pad) v($node) {*}$saves]
+    set vectors [list v(pad) v($node)]
     set lines [list ".control" "save [join $vectors]"]
     for {set index 0} {$index < 7} {incr index} {
         lappend lines "compose bits$index values [lmap code $codes {expr {($code >> $index) & 1 ? $vdd : 0}}]"
@@ -809,7 +785,7 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {sav
         "if index > 0.5 & centre < 0" "let centre = abs(move)" "end" \
         "if index > 0.5 & abs(move) > threshold" "let watch = 1" "let hold = move" "else" "let accept = 1" "end" \
         "else" \
-        "if abs(move) > 500e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
+        "if index > 0.5 & abs(move) > 500e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
         "if running > 0.5 & pause >= limit" "echo \"dwell: unsettled \$&code\"" "let running = 0" "end" \
         "end" \
         "end"
@@ -827,11 +803,7 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {sav
     lappend lines "let begin = pause" "let least = pause" "let limit = pause + [expr {$limit_ns - 0.05}]e-9" \
         "let move = 0" "let watch = 0" "end" \
         "if running > 0.5" "let pause = pause + 2e-9" "delete all" "stop when time > \$&pause" "resume" "end" \
-        "end"
-    if {$tail_ns > 0} {
-        lappend lines "let pause = pause + ${tail_ns}e-9" "delete all" "stop when time > \$&pause" "resume"
-    }
-    lappend lines \
+        "end" \
         "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt [join $vectors]" ".endc" ".end"
     return $lines
 }

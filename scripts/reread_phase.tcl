@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Reads the eight sweeps of an ilo_phase run folder again on ph0 and prints its figures.
+# Reads the eight sweeps of an ilo_phase run folder again and prints its figures.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench ring_lib.tcl]
 
@@ -20,7 +20,7 @@ foreach sel {0 1 2 3} {
         set waves [ring::read_waves [file join $folder $name waves.txt]]
         set times [dict get $waves time]
         set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
-        set clock [ring::rising $times [dict get $waves v(ph0)] [expr {$vdd / 2}]]
+        set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
         lassign [ring::dwell_phases [ring::phases $clock $pad] $dwells] points count
         lappend pair $points
         incr unsettled $count

@@ -204,10 +204,6 @@ set dwells [sweep_dwells {10 11 12}]
 lset dwells 3 x
 fails "a garbled pause" {ring::dwell_phases [sweep_edges 3] $dwells}
 check "no dwells, no points" {[lindex [ring::dwell_phases [sweep_edges 3] {}] 0] eq {}}
-check "buffer delay of 1.4 ns" {abs([ring::lag {1e-9 3e-9 5e-9} {2.4e-9 4.4e-9 6.4e-9}] - 1.4e-9) < 1e-15}
-check "median delay past one late edge" {abs([ring::lag {1e-9 3e-9 5e-9} {1.2e-9 3.9e-9 5.2e-9}] - 0.2e-9) < 1e-15}
-check "a later edge at the same time is not its own" {abs([ring::lag {1e-9 3e-9} {1e-9 1.5e-9 3.5e-9}] - 0.5e-9) < 1e-15}
-fails "no later edges" {ring::lag {1e-9 3e-9} {0.5e-9}}
 
 # CONTROLLER LINES
 set log "Circuit: x\ndwell: code 16 end 1.2E-08\nnote\ndwell: code 17 end 2E-08\ndwell: slip 18\n"
@@ -275,6 +271,9 @@ set dwell_lines [controller_run 100e-12 "(v(pad) > 0.6 ? 10e-12 : 0) + $drift"]
 check "like edges are compared with like" {[dwell_ends $dwell_lines] eq $accepted}
 set dwell_lines [controller_run 100e-12 {(code >= 23 ? 2e-12 * (time - 72e-9) : 0)}]
 check "every code accepted ends on the last" {[dwell_end $dwell_lines 23] ne "" && [lindex $dwell_lines end] eq "last 23"}
+# the start code pulled in from 1120 ps away over its first 28 ns
+set dwell_lines [controller_run 100e-12 "(time < 28e-9 ? 0.04 * time - 1.12e-9 : 0)" 40.0]
+check "a start code that pulls in from far is accepted" {[string match "code 16 end *" [lindex $dwell_lines 0]] && [lindex $dwell_lines end] eq "last 23"}
 # a beat: 100 ps a ns from code 22 on
 set dwell_lines [controller_run 100e-12 {(code >= 22 ? 0.1 * (time - 64e-9) : 0)}]
 check "a beat ends the sweep on a slip" {[lindex $dwell_lines end] eq "slip 22" && [dwell_end $dwell_lines 21] == 64}
@@ -290,9 +289,6 @@ check "and is accepted with a longer dwell" {[dwell_end $dwell_lines 21] > 64 &&
 fails "a sweep without codes" {ring::sweep_control {} 1.2 ph0 40.0 100.0 40.0 20.0}
 fails "a code beyond seven bits" {ring::sweep_control {127 128} 1.2 ph0 40.0 100.0 40.0 20.0}
 fails "a step cap that is not a number" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20p}
-check "a tail of 4 ns after the sweep" {[lsearch -exact [ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20.0 {} 4.0] "let pause = pause + 4.0e-9"] > 0}
-check "no tail by default" {[lsearch -glob [ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20.0] "let pause = pause + 4*"] < 0}
-fails "a negative tail" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20.0 {} -4.0}
 
 # SUMMARY OF EIGHT SWEEPS
 # four points 500 ps apart, each 5 ps a code over codes 40 to 60
