@@ -62,8 +62,8 @@ proc finished {dir name} {
     set log [read $handle]
     close $handle
     foreach line [split $log \n] {
-        # A window without three clock edges is an expected miss of the controller.
-        if {[regexp {^Error: measure\s+edge_[123]\s} $line]} {
+        # The controller's search for an edge not yet simulated is an expected miss.
+        if {[regexp {^Error: measure\s+next\s} $line]} {
             continue
         }
         if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted} $line]} {

@@ -4,10 +4,9 @@ namespace eval ring {
     variable simulated_ns 0.0
     variable runs 0
 
-    # The sweep reads the edges of the last 6 ns before each pause and this much more, so
-    # that it holds three ring edges whatever their phase. Windows with no margin left a
-    # gap in which a locked ring was never read.
-    variable window_lead 50e-12
+    # The sweep's newest edge must lie within this time before a pause, or the ring has
+    # stopped.
+    variable edge_age 2.5e-9
 }
 
 # ENVIRONMENT
@@ -622,25 +621,22 @@ proc ring::overlap {a b} {
 
 # PHASE SWEEP
 
-# Phases of the first three edges after stop - 6 ns - window_lead, as the controller of
-# ilo_phase reads them at a pause at stop (s), or fewer when the third comes after stop.
-# The run stops one time step after stop, so an edge up to step (s) later is still read.
+# Phases of the last three edges up to stop (s), as the controller of ilo_phase reads
+# them at a pause at stop, or fewer when the last is older than edge_age. The run stops
+# one time step after stop, so an edge up to step (s) later is still read.
 proc ring::window_phases {phases stop {step 20e-12}} {
-    variable window_lead
-    set start [expr {$stop - 6e-9 - $window_lead}]
+    variable edge_age
     set window {}
     foreach {time phase} $phases {
-        if {$time > $start} {
-            if {$time > $stop + $step} {
-                break
-            }
-            lappend window $phase
-            if {[llength $window] == 3} {
-                break
-            }
+        if {$time > $stop + $step} {
+            break
         }
+        lappend window $time $phase
     }
-    return $window
+    if {[llength $window] == 0 || [lindex $window end-1] <= $stop - $edge_age} {
+        return {}
+    }
+    return [lmap {time phase} [lrange $window end-5 end] {set phase}]
 }
 
 # Locked phase of each accepted code of a sweep, from phases (pairs of edge time and
@@ -722,7 +718,7 @@ proc ring::wrap {name} {
 
 # Control lines of one ilo_phase sweep, which steps the DC sources vcode0 to vcode6
 # through codes (times in ns, the step cap in ps). The run pauses every 2 ns and reads
-# the first three rising edges of node after the pause less 6 ns and window_lead. The
+# the last three rising edges of node, the newest within edge_age of the pause. The
 # first and third follow like pad edges, so the code has settled once they agree within
 # 1 ps, with the first edge 2 ns or more after the change; the first edge after a
 # change still carries the DAC's kick. The phase is the mean of the second and third
@@ -734,7 +730,7 @@ proc ring::wrap {name} {
 # accepted code prints "dwell: code C end T", and the end "dwell: slip C",
 # "dwell: unsettled C" or "dwell: last C".
 proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
-    variable window_lead
+    variable edge_age
     if {[llength $codes] == 0} {
         error "ring: a sweep needs one code or more"
     }
@@ -758,16 +754,19 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
         "let pause = 2e-9" "let least = [expr {$start_ns - 0.05}]e-9" "let limit = [expr {$start_ns + $limit_ns - 0.05}]e-9" \
         "let begin = -1" "let last = -1" "let move = 0" "let hold = 0" \
         "let centre = -1" "let watch = 0" "let running = 1" \
+        "let known = 0" "let edge_1 = -1" "let edge_2 = -1" "let edge_3 = -1" \
         "stop when time > \$&pause" "tran 2p ${stop}n 0 ${step_ps}p"
 
     # READING
+    # Edges are counted from the start of the run. A meas with td misreads an edge that
+    # lies within one time step after td by several ps.
     lappend lines "while running > 0.5" \
-        "let from = pause - [expr {6e-9 + $window_lead}]" "let edge_1 = -1" "let edge_2 = -1" "let edge_3 = -1" \
-        "meas tran edge_1 when v($node)=$half rise=1 td=\$&from" \
-        "meas tran edge_2 when v($node)=$half rise=2 td=\$&from" \
-        "meas tran edge_3 when v($node)=$half rise=3 td=\$&from" \
+        "let more = 1" "while more > 0.5" "let rank = known + 1" "let next = -1" \
+        "meas tran next when v($node)=$half rise=\$&rank" \
+        "if next > 0" "let edge_1 = edge_2" "let edge_2 = edge_3" "let edge_3 = next" "let known = rank" \
+        "else" "let more = 0" "end" "end" \
         "let settled = 0" \
-        "if edge_1 > 0 & edge_2 > 0 & edge_3 > 0" \
+        "if edge_1 > 0 & edge_3 > pause - $edge_age" \
         "let reading = (edge_2 + edge_3) / 2" "let like = edge_3 - edge_1 - 4e-9" \
         "if abs(like) <= 1e-12 & edge_1 >= begin + 2e-9" "let settled = 1" "end" \
         "if last > 0" "let shift = reading - last - 2e-9" {*}[ring::wrap shift] "let move = move + shift" "end" \

@@ -196,10 +196,11 @@ lassign [ring::dwell_phases [sweep_edges 6 {} 3] [sweep_dwells {10 11 12 13 14 1
 check "a slip ends the sweep" {[point_list $points] eq {10:105 11:110 12:115}}
 lassign [ring::dwell_phases [lrange [sweep_edges 6] 0 end-4] [sweep_dwells {10 11 12 13 14 15}]] points count
 check "a code with two edges in its window ends the sweep" {[llength $points] == 10}
-set window {2.44e-9 5.0 2.46e-9 10.0 4.5e-9 20.0 6.5e-9 30.0 8.51e-9 40.0}
-check "window edges from 50 ps before 6 ns" {[ring::window_phases $window 8.5e-9] eq {10.0 20.0 30.0}}
-check "a third edge up to a time step after the pause" {[ring::window_phases [lrange $window 4 end] 8.5e-9 20e-12] eq {20.0 30.0 40.0}}
-check "a third edge beyond the time step is not read" {[ring::window_phases [lrange $window 4 end] 8.5e-9 5e-12] eq {20.0 30.0}}
+set window {2.46e-9 10.0 4.5e-9 20.0 6.5e-9 30.0 8.51e-9 40.0}
+check "the last three edges, one up to a time step after the pause" {[ring::window_phases $window 8.5e-9 20e-12] eq {20.0 30.0 40.0}}
+check "an edge beyond the time step is not read" {[ring::window_phases $window 8.5e-9 5e-12] eq {10.0 20.0 30.0}}
+check "two edges are not a window" {[ring::window_phases [lrange $window 4 end] 8.5e-9] eq {30.0 40.0}}
+check "no window from a stopped ring" {[ring::window_phases $window 11.5e-9] eq {}}
 set dwells [sweep_dwells {10 11 12}]
 lset dwells 3 x
 fails "a garbled pause" {ring::dwell_phases [sweep_edges 3] $dwells}
@@ -261,11 +262,13 @@ check "a step of 45 ps is watched for 20 ns" {[dwell_end $dwell_lines 20] == 56}
 check "a small step after the watch is accepted again" {[dwell_end $dwell_lines 21] == 64}
 check "a drifting code ends the sweep unaccepted" {[lindex $dwell_lines end] eq "unsettled 22" && [dwell_end $dwell_lines 23] eq ""}
 set accepted [dwell_ends $dwell_lines]
-# Pause times fall on multiples of 2 ns, so a clock 40 ps later than that sits where
-# windows with no lead lose an edge.
+# Pause times fall on multiples of 2 ns, and a clock 40 ps later sits just after them.
 set dwell_lines [controller_run -40e-12 $drift]
 check "a clock just after the pause is read" {[dwell_ends $dwell_lines] eq $accepted}
 check "a drifting code still ends the sweep" {[lindex $dwell_lines end] eq "unsettled 22"}
+# a ring that stops at 30 ns
+set dwell_lines [controller_run 100e-12 "(time > 30e-9 ? time - 30e-9 : 0)"]
+check "a stopped ring ends the sweep" {[dwell_end $dwell_lines 18] == 28 && [lindex $dwell_lines end] eq "unsettled 19"}
 # edges after a rising and a falling pad edge 10 ps apart
 set dwell_lines [controller_run 100e-12 "(v(pad) > 0.6 ? 10e-12 : 0) + $drift"]
 check "like edges are compared with like" {[dwell_ends $dwell_lines] eq $accepted}
