@@ -40,11 +40,12 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 }
 
 # Each deck starts at the zero-detune code and steps one code at a time once the ring
-# has settled (ring::sweep_control).
+# has settled (ring::sweep_control). A 20 ps step cap made ck0 wander by up to 10 ps
+# between like edges at fast, so that codes near 100 never settled.
 set start_ns 40.0
 set limit_ns 100.0
 set watch_ns 40.0
-set step_ps 20.0
+set step_ps 10.0
 set cpu 0.0
 
 proc write_deck {dir name lines} {
