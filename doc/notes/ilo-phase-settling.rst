@@ -60,3 +60,10 @@ The controller's windows left 100 ps between them, so a clock locked about
 1 ns after the pad edge never showed two edges in a window
 (``doc/notes/ilo-phase-start-code.rst``). The 143.6 ps is therefore no figure
 of the ring.
+
+Later change
+------------
+
+The controller now pauses every 2 ns and compares the first and third of the
+last three edges of ck0, which follow like pad edges, so a settled code takes
+8 to 12 ns. A code may dwell up to 100 ns (``doc/notes/ilo-phase-cpu.rst``).

@@ -1,0 +1,127 @@
+ilo_phase: CPU of the phase sweep
+=================================
+
+Bench ``ilo_phase`` runs eight sweep decks a corner, two for each phase_sel,
+each stepping the detune DAC one code at a time outward from the zero-detune
+code until the first slip. It cost 6513, 6601 and 7010 CPU s at typ, slow and
+fast (110 to 117 CPU-min, ``runs/ilo_phase_*.txt`` before this change),
+against 1200 s in the plan. CI also ran four decks a corner at once, which
+put more ngspice on the machine than it has cores.
+
+Where the CPU goes
+------------------
+
+We cut the bench's own deck for phase_sel 0 at typ (coarse code 1, a few
+codes from the zero-detune code 67) and ran it by hand with ``rusage all`` at
+the end of its control section. The deck holds 372 MOS: pulse_inj 114,
+clk_buf 120, ilo 65, ilo_dac 55, clk_amp 10 and eight more in the cut
+buffers and the slicer load.
+
+- Matrix load (device evaluation) is 94 % of the CPU. The time step sits at
+  its cap almost everywhere (10383 points in 100 ns at a 10 ps cap), with 3.5
+  to 3.9 Newton iterations a point, so the CPU follows the devices, the cap
+  and the simulated time.
+- The per-window stop and resume and the ``meas`` calls over the whole vector
+  cost little. Everything outside the transient analysis, the deck's parse
+  included, is 1 to 2 s of a 75 s deck, and 500 ``meas`` calls on a
+  100,000-point vector take under 0.1 s.
+- The dwells are the simulated time. A settled code took 12 ns or more (the
+  kicked pad period and two equal ones), a watched code 40 ns, and each deck
+  spent 40 ns at its start code. About 480 codes are read a corner.
+
+The CPU of one Newton iteration varied from 1.3 to 3.3 ms on the same deck
+with the load of the machine (load average 4 to 7.5 on 8 cores), so the
+iteration counts compare decks better than the CPU seconds.
+
+=====================================  ========  =========  ===========  ==========  =====
+Trial deck, phase_sel 0 at typ         Step cap  Simulated  Time points  Iterations  CPU s
+=====================================  ========  =========  ===========  ==========  =====
+codes 67 to 72, old controller, ck0    10 ps     100 ns     10383        36067       74.4
+the same                               20 ps     100 ns     5549         21635       45.3
+the same, buffer cut, read on ph0      20 ps     96 ns      5194         19066       27.6
+codes 67 to 127, new controller, ck0   10 ps     626 ns     65425        228486      677.7
+=====================================  ========  =========  ===========  ==========  =====
+
+Changes
+-------
+
+- The controller pauses every 2 ns instead of every pad period. At each pause
+  it reads the last three rising edges of ck0. The first and third follow
+  like pad edges, so a code has settled once they agree within 1 ps, with the
+  first of them at least 2 ns after the code change. The phase is the mean of
+  the second and third edge, one after each pad edge, as before.
+- The controller counts the edges of ck0 from the start of the run instead of
+  measuring them after a start time (``meas`` with ``td``). ``meas`` read an
+  edge that lay within one time step after ``td`` about 5 ps early, and in a
+  trial at fast the like edges of one code then stayed 3 to 5 ps apart for
+  100 ns. The old record at slow met the same hazard, where ``meas`` skipped
+  an edge 4 ps after a window's start (``doc/notes/ilo-phase-start-code.rst``).
+- Every code may dwell up to 100 ns before an unsettled code ends the sweep
+  (40 ns before). Codes in the middle of the band settle in 8 to 12 ns, so
+  only the slow codes near the ends of the band use it.
+- After the start code a phase move of more than 500 ps since the code change
+  ends the sweep as a slip, so a beat ends it without waiting for the limit.
+  The start code is exempt because the ring pulls in from its initial state.
+  Every log ends with one line that says how the sweep ended (slip,
+  unsettled or last), and the bench prints it for each deck.
+- The watch (a code whose step exceeds twice the first step, 10 ps at least,
+  held 40 ns after its change and ended as a slip on a 5 ps move), the start
+  from both ring states and the 40 ns start are unchanged.
+- The decks run one at a time unless ``--jobs N`` (1 to 8) says otherwise, in
+  place of the variable ILO_PHASE_JOBS.
+
+On the whole typ deck of phase_sel 0 upward (codes 67 to 127) the 61 codes
+took 9.8 ns each on average (8 ns for 8 codes, 10 ns for 51, 12 ns for 1),
+against 12 ns or more before. A code takes 8 ns only where the second edge
+after the change already lies within 1 ps of its final phase, and most codes
+need one more pair. The watched codes keep their 40 ns. In the trial run at
+20 ps, the typ deck going down from code 67 watched 19 of its 47 codes, which
+took 760 of its 1138 ns (``runs/ilo_phase_step20_trial.txt``).
+
+Step cap
+--------
+
+The plan puts the sweep at a 20 ps cap, from one typ deck on which every phase
+moved by about 9 ps and each step by less than 0.3 ps. We kept 10 ps. On the
+flat part of the curves the plan's figures roughly hold, but where the phase
+runs steeply or the ring settles slowly the 20 ps cap reads a different
+ring.
+
+- typ, phase_sel 0, codes 67 to 127 (whole deck, new controller): every phase
+  8.3 to 11.3 ps later at 20 ps, the steps within 0.75 ps, the largest step
+  5.47 ps against 5.31 ps.
+- typ, phase_sel 0, codes 22 down to 16 (cut deck, steep part): code 19 reads
+  245.5 ps at 20 ps against 264.0 ps at 10 ps, so two steps change by 18 ps.
+- fast, phase_sel 0, codes 100 to 104 (cut deck): at 10 ps each code settles
+  in 8 to 10 ns. At 20 ps code 101 takes 92 ns and the like edges wander by
+  up to 10 ps. In the trial of the whole bench at 20 ps, phase_sel 0 upward
+  ended unsettled after code 102, where the old record locks to code 127, and
+  from code 90 to 102 its steps scatter from 0.3 to 6.3 ps against 2.3 to
+  4.2 ps in the old record.
+- slow, phase_sel 0 upward (trial of the whole bench at 20 ps): the phase
+  jumps by 251 ps from code 112 to 113, where the old record at 10 ps moves
+  by 3.5 ps.
+
+The ring's output
+-----------------
+
+Reading the ring's own output ph0 with slicer 0's buffer cut to its first
+stage, like the other three phases, takes another 39 % of the CPU away, and
+on a trial deck at typ ph0 and ck0 gave the same steps within 1.1 ps. We do
+not use it. In a trial of the whole bench at fast on ph0 (20 ps cap),
+phase_sel 0 upward ended on a false slip at code 96. There the injection
+pulse on p0 pulls ph0 down while it is high, to 0.23 V at 461.6 ns, so ph0
+crosses vdd/2 twice more in a period. The old record on ck0 locks to code 127
+there, so clk_buf does not pass the dip to ck0. A reading on ph0 would read
+less than the bench claims, and the trial was stopped without a both-ways
+record.
+
+Runs
+----
+
+RESULTS
+
+What remains
+------------
+
+REMAINS
