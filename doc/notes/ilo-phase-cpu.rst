@@ -98,9 +98,6 @@ ring.
   ended unsettled after code 102, where the old record locks to code 127, and
   from code 90 to 102 its steps scatter from 0.3 to 6.3 ps against 2.3 to
   4.2 ps in the old record.
-- slow, phase_sel 0 upward (trial of the whole bench at 20 ps): the phase
-  jumps by 251 ps from code 112 to 113, where the old record at 10 ps moves
-  by 3.5 ps.
 
 The ring's output
 -----------------
@@ -119,9 +116,59 @@ record.
 Runs
 ----
 
-RESULTS
+At a 10 ps cap and one deck at a time a corner takes about as long as its CPU
+(100 minutes or more), so the three corners of ``make ilo-phase`` could not
+be recorded in the time left. We recorded slow only, with three decks at a
+time through ``bench/ilo_phase.toml`` (``runs/ilo_phase_slow_jobs3.txt``,
+schematic, load average about 7 on the 8 cores). Slow has the same coarse
+code (2) and start code (44) as its old record, and it is the corner of the
+settling limit of design review T11.
+
+========================  =====================  =====================
+Bench ilo_phase at slow   old record             new record
+========================  =====================  =====================
+cpu_s                     6601                   6348
+simulated_ns              7020                   7458
+codes read                about 410              495
+max_step_ps               185.6                  199.6
+locking codes, sel 0      15 to 116              0 to 127
+sel 1                     15 to 116              18 to 127
+sel 2                     15 to 116              18 to 111
+sel 3                     15 to 116              1 to 127
+start_state_ps            1.20                   1.07
+opposite_error_ps         13.3                   12.2
+unsettled_codes           1                      7
+========================  =====================  =====================
+
+No sweep ended on its settling rule. Five ended on the last code of the DAC
+and three on a slip (phase_sel 1 after code 4, phase_sel 2 after code 111,
+phase_sel 3 after code 1). The reader ends a curve at a step of more than
+300 ps, so phase_sel 1 and 2 count from code 18, where they step by 343 and
+237 ps. The 495 codes took 11.1 ns each on average outside the 55 watched
+codes (37 codes 8 ns, 240 codes 10 ns, 155 codes 12 ns or more).
+
+The new record reads the phase of phase_sel 0, 1 and 3 stepping by 254 to
+256 ps between codes 111 and 112, where the old record read steps of 3 to 4
+ps up to code 116. The watch held code 112 for 40 ns with no further move.
+The same jump, one code later, showed in the trial at 20 ps, so it does not
+come from the step cap. The old controller took code 112 before the ring had
+moved, and the new one, which waits for the same 1 ps agreement of like
+edges, did not; we have not found out why.
 
 What remains
 ------------
 
-REMAINS
+The bench reads more of the band than before for about the same CPU, and
+stays at about 106 CPU-min a corner against the plan's 20. The settled codes
+alone cost about 60 CPU-min: some 480 codes at 10 to 12 ns, at 0.8 to 1.0 CPU
+s a simulated ns for the 372 MOS at a 10 ps cap. The watched codes, 40 ns
+each, add about 2200 ns at slow and the eight starts 320 ns. The two means
+of the plan that would take most of the rest both read less than the bench
+claims on this ring: the 20 ps cap moves the steep codes by up to 18 ps and
+stalls the sweep at fast, and ph0 carries the injection's dip. A 15 ps cap
+has not been tried.
+
+The sign-off configuration still runs ``tclsh bench/ilo_phase.tcl`` with one
+deck at a time, so in CI a corner of ilo_phase holds one core for about as
+long as its CPU. ``make ilo-phase JOBS=N`` needs the variable
+ilo_phase_jobs in the configuration, which passes it as ``--jobs``.
