@@ -143,8 +143,8 @@ unsettled_codes           1                      7
 No sweep ended on its settling rule. Five ended on the last code of the DAC
 and three on a slip (phase_sel 1 after code 4, phase_sel 2 after code 111,
 phase_sel 3 after code 1). The reader ends a curve at a step of more than
-300 ps, so phase_sel 1 and 2 count from code 18, where they step by 343 and
-237 ps. The 495 codes took 11.1 ns each on average outside the 55 watched
+300 ps or a window without three edges, so phase_sel 1 and 2 count from code
+18, though their controllers went on to codes 4 and 0. The 495 codes took 11.1 ns each on average outside the 55 watched
 codes (37 codes 8 ns, 240 codes 10 ns, 155 codes 12 ns or more).
 
 The new record reads the phase of phase_sel 0, 1 and 3 stepping by 254 to
@@ -159,10 +159,10 @@ What remains
 ------------
 
 The bench reads more of the band than before for about the same CPU, and
-stays at about 106 CPU-min a corner against the plan's 20. The settled codes
-alone cost about 60 CPU-min: some 480 codes at 10 to 12 ns, at 0.8 to 1.0 CPU
-s a simulated ns for the 372 MOS at a 10 ps cap. The watched codes, 40 ns
-each, add about 2200 ns at slow and the eight starts 320 ns. The two means
+stays at about 106 CPU-min a corner against the plan's 20. At slow the 432
+settled codes that were not watched took 4770 simulated ns, about 68 CPU-min
+at the 0.85 CPU s a ns of this run (372 MOS at a 10 ps cap). The 55 watched
+codes add 2200 ns and the eight starts 320 ns. The two means
 of the plan that would take most of the rest both read less than the bench
 claims on this ring: the 20 ps cap moves the steep codes by up to 18 ps and
 stalls the sweep at fast, and ph0 carries the injection's dip. A 15 ps cap
