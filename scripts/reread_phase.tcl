@@ -21,7 +21,7 @@ foreach sel {0 1 2 3} {
         set times [dict get $waves time]
         set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
         set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
-        lassign [ring::dwell_phases [ring::phases $clock $pad] $dwells] points count
+        lassign [ring::dwell_phases [ring::phases $clock $pad] $dwells 10e-12] points count
         lappend pair $points
         incr unsettled $count
         puts "* $name ended: $ending"
