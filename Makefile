@@ -139,15 +139,16 @@ ilo-alone: netlist
 	done
 
 # CORNER=typ|slow|fast; each corner has its own run folder, so corners can run side by side.
-# ILO_PHASE_JOBS=2 runs two decks at a time instead of four.
+# The bench runs one deck at a time. JOBS=N runs N at once through the variable
+# ilo_phase_jobs of the configuration, which its command passes as --jobs.
 CORNER ?= typ
 ilo-phase: netlist
-	echo "\$$ $${ILO_PHASE_JOBS:+ILO_PHASE_JOBS=$$ILO_PHASE_JOBS }signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 --out build/ilo_phase/$(CORNER)" > runs/ilo_phase_$(CORNER).txt
-	@status=0; /usr/bin/time -f 'CPU %U s user, %S s system' signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 \
-	  --out build/ilo_phase/$(CORNER) >> runs/ilo_phase_$(CORNER).txt 2>&1 || status=$$?; \
+	@command="signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 --out build/ilo_phase/$(CORNER)$(if $(JOBS), -D ilo_phase_jobs=$(JOBS))"; \
+	echo "\$$ $$command" > runs/ilo_phase_$(CORNER).txt; \
+	status=0; /usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/ilo_phase_$(CORNER).txt 2>&1 || status=$$?; \
 	{ echo; echo 'As the bench printed it:'; \
 	  cat build/ilo_phase/$(CORNER)/spec/ilo_phase/$(CORNER)/command.log; } >> runs/ilo_phase_$(CORNER).txt; \
-	exit $$status
+	cat runs/ilo_phase_$(CORNER).txt; exit $$status
 
 ring-span: netlist
 	for corner in typ slow fast; do \

@@ -15,20 +15,16 @@ foreach sel {0 1 2 3} {
     foreach direction {up down} {
         set name sel${sel}_$direction
         set handle [open [file join $folder $name $name.log]]
-        set dwells {}
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^dwell: code (\S+) end (\S+)$} $line -> code end]} {
-                lappend dwells [expr {round($code)}] $end
-            }
-        }
+        lassign [ring::dwell_lines [read $handle]] dwells ending
         close $handle
         set waves [ring::read_waves [file join $folder $name waves.txt]]
         set times [dict get $waves time]
         set pad [ring::rising $times [dict get $waves v(pad)] $vtt]
         set clock [ring::rising $times [dict get $waves v(ck0)] [expr {$vdd / 2}]]
-        lassign [ring::dwell_phases [ring::phases $clock $pad] $dwells] points count
+        lassign [ring::dwell_phases [ring::phases $clock $pad] $dwells 10e-12] points count
         lappend pair $points
         incr unsettled $count
+        puts "* $name ended: $ending"
     }
     dict set sweeps $sel $pair
 }
