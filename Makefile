@@ -139,7 +139,7 @@ ilo-alone: netlist
 	done
 
 # CORNER=typ|slow|fast; each corner has its own run folder, so corners can run side by side.
-# The bench runs one deck at a time. JOBS=N runs N at once through the variable
+# The bench runs ilo_phase_jobs decks at a time (2). JOBS=N runs N at once through the variable
 # ilo_phase_jobs of the configuration, which its command passes as --jobs.
 CORNER ?= typ
 ilo-phase: netlist
