@@ -158,14 +158,16 @@ ring-span: netlist
 phase-plot:
 	$(PYTHON) scripts/plot_phase.py runs/ilo_phase_typ.txt
 
-# trained clock phase at +-15 C and +-5 % supply about the corner (findings L2, R10)
+# trained clock phase at +-15 C and +-5 % supply about the corner, within the
+# specified range, and the drift a trained lane tolerates (findings L2, R10);
+# each corner has its own run folder, so corners can run side by side
 drift: drift-typ drift-slow drift-fast
 
 drift-%: netlist
-	@command="signoff sim signoff/becil.toml drift --corner $* -j 1"; \
+	@command="signoff sim signoff/becil.toml drift --corner $* -j 1 --out build/drift_$*"; \
 	echo "\$$ $$command" > runs/drift_$*.txt; \
 	$$command >> runs/drift_$*.txt 2>&1; status=$$?; \
-	{ echo; echo 'As the bench printed it:'; cat build/signoff/becil.sim.drift/spec/drift/$*/command.log; } >> runs/drift_$*.txt; \
+	{ echo; echo 'As the bench printed it:'; cat build/drift_$*/spec/drift/$*/command.log; } >> runs/drift_$*.txt; \
 	cat runs/drift_$*.txt; exit $$status
 
 # CROSSED CORNERS

@@ -8,9 +8,7 @@ namespace eval blocks {
     variable sweep_codes {0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127}
     variable offset_codes {0 8 16 24 31 32 40 48 56 63}
     variable trim_codes {0 32 64 96 127 128 160 192 224 255}
-    variable drift_codes {64 96}
     variable coarse_codes {32 96}     ;# fine codes of the free-running count
-    variable drift_step 20            ;# C, second temperature of the drift runs
     variable aperture_steps {-40 260 10} ;# ps from the slicer's clock edge
     variable pulse_mv 66.7            ;# 5-10-5 ps pulse, 1 mV ns
     variable deficits_mv {2 3 5 8}    ;# one for each slicer
@@ -399,16 +397,18 @@ proc blocks::phase_sweep {dir header cells timing inputs coarse} {
 }
 
 # FREE-RUNNING COUNT
-# The receiver's clock path with its injection off (pulse_inj en low) at each
-# coarse code and the fine codes of the count, one deck each, as the sequencer
-# counts the ring before the phase sweep. The pad clock runs as in the lane.
-# One pulse on p0 through a bench resistor at 1 ns starts the ring, because a
-# ring at its balanced operating point can stay there in a noiseless transient;
-# the pulse source's 50 ohm stays on p0 at 0 V, beside the held-low output of
-# pulse_inj. Returns {cpu table}, table a list of {coarse fine mhz}.
+# The ring and ilo_dac alone at each coarse code and the fine codes of the
+# count, one deck each, as bench ilo_phase counts them: one pulse on p0 through
+# 50 ohm at 1 ns starts the ring, because a ring at its balanced operating
+# point can stay there in a noiseless transient, and each phase drives the
+# first-stage load of ring::load. Returns {cpu table}, table a list of
+# {coarse fine mhz}.
 proc blocks::free_counts {dir header cells timing inputs} {
+    variable root
     variable coarse_codes
-    variable period
+    if {![namespace exists ::ring]} {
+        uplevel #0 [list source [file join $root bench ring_lib.tcl]]
+    }
     set vdd [dict get $timing vdd]
     set cpu 0.0
     set table {}
@@ -416,30 +416,28 @@ proc blocks::free_counts {dir header cells timing inputs} {
         foreach fine $coarse_codes {
             set name free_c${coarse}_$fine
             set fh [open [file join $dir $name.sp] w]
-            puts $fh "Becil model, free-running ring at coarse $coarse and fine $fine, injection off"
+            puts $fh "Becil model, free-running ring at coarse $coarse and fine $fine"
             puts $fh ".include $header"
             puts $fh ".include $cells"
-            puts $fh "Vdd_rx vdd_rx 0 {vdd}"
-            puts $fh "Vtt_c vtt_c 0 {vtt}"
-            puts $fh "Vref vref 0 {vref}"
-            puts $fh "Vclock clock_s 0 PULSE(0 {vdd} 1n 60p 60p [expr {$period - 60e-12}] [expr {2 * $period}])"
-            puts $fh "Rclock clock_s rx_pad_c 50"
-            puts $fh "Xesd_c rx_pad_c vdd_rx 0 pad_esd"
-            puts $fh "Xterm_c rx_pad_c vtt_c 0 rx_term"
-            puts $fh "Vkick kick 0 PWL(0 0 1n 0 1.04n {vdd} 1.12n {vdd} 1.16n 0)"
-            puts $fh "Rkick kick p0 50"
-            puts $fh "Vsel0 sel0 0 0"
-            puts $fh "Vsel1 sel1 0 0"
+            puts $fh "Vdd vdd 0 {vdd}"
+            puts $fh "Vload vload 0 {vdd}"
+            puts $fh "Vstart drive0 0 PWL(0 0 1n 0 1.04n {vdd} 1.12n {vdd} 1.16n 0)"
+            puts $fh "Rstart drive0 p0 50"
+            foreach k {1 2 3} {
+                puts $fh "Rquiet$k p$k 0 50"
+            }
             foreach bit [spice::code_bits $fine 7] i {0 1 2 3 4 5 6} {
                 puts $fh "Vdt$i dt$i 0 [level $bit]"
             }
-            for {set k 0} {$k < 4} {incr k} {
-                foreach bit [spice::code_bits 128 8] i {0 1 2 3 4 5 6 7} {
-                    puts $fh "Vc${k}t$i c${k}t$i 0 [level $bit]"
-                }
+            foreach bit [spice::code_bits $coarse 2] i {0 1} {
+                puts $fh "Vct$i ct$i 0 [level $bit]"
             }
-            clock_receiver $fh $coarse 0
-            # 2 ps steps as bench ring_coarse; the edges after 20 ns give the MHz
+            puts $fh "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo"
+            puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd 0 ilo_dac"
+            foreach phase {0 90 180 270} {
+                puts $fh [join [ring::load ph$phase] \n]
+            }
+            # 2 ps steps as bench ilo_phase; the edges after 20 ns give the MHz
             puts $fh ".control"
             puts $fh "set wr_singlescale"
             puts $fh "set wr_vecnames"
@@ -474,106 +472,6 @@ proc blocks::free_mhz {edges} {
     return [expr {1e-6 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
-# DRIFT
-# The free-running ring at one detune code with its clk_buf at code 128 and a
-# slicer, at vdd -5 %, vdd and +5 % in one deck, and again at a second
-# temperature. The first deck adds a ring at a second code for the DAC's MHz a
-# code. Each ring gets one pulse on p0 at 1 ns, because a ring left at its
-# balanced operating point can stay there in a noiseless transient. Beside each
-# supply of a deck (not the second code) the pad clock runs through pad_esd,
-# rx_term, clk_amp and pulse_inj into a ring of its own at the first code, for
-# the injection pulse's lag behind the pad and the locked ring's behind the pulse.
-# Every ring runs at the picked coarse code.
-proc blocks::drift {dir header cells timing inputs coarse} {
-    variable drift_codes
-    variable drift_step
-    variable period
-    global env
-    set temp $env(SIGNOFF_TEMP)
-    set other [expr {$temp + $drift_step <= 105 ? $temp + $drift_step : $temp - $drift_step}]
-    set vdd [dict get $timing vdd]
-    set cpu 0.0
-    set rows {}
-    foreach run {base other} temperature [list $temp $other] scales [list {0.95 1.0 1.05} {1.0}] {
-        set fh [open [file join $dir drift_$run.sp] w]
-        puts $fh "Becil model, ring and clock buffer drift at $temperature C"
-        puts $fh ".include $header"
-        puts $fh ".include $cells"
-        puts $fh ".temp $temperature"
-        puts $fh "Vref vref 0 {vref}"
-        set vectors {}
-        if {$run eq "base"} {
-            lappend scales 1.0
-        }
-        set i 0
-        foreach scale $scales {
-            set supply [expr {$vdd * $scale}]
-            set code [lindex $drift_codes [expr {$i == 3}]]
-            puts $fh "Vdd$i vdd$i 0 $supply"
-            set nets {}
-            foreach bit [spice::code_bits $code 7] b {0 1 2 3 4 5 6} {
-                lappend nets [expr {$bit ? "vdd$i" : "0"}]
-            }
-            puts $fh "Vstart$i start$i 0 PWL(0 0 1n 0 1.06n $supply 1.17n $supply 1.23n 0)"
-            puts $fh "Rstart$i start$i kick$i 50"
-            puts $fh "Xring$i kick$i 0 0 0 tune$i ph0_$i ph90_$i ph180_$i ph270_$i vdd$i 0 ilo"
-            foreach bit [spice::code_bits $coarse 2] {
-                lappend nets [expr {$bit ? "vdd$i" : "0"}]
-            }
-            puts $fh "Xdac$i [join $nets { }] tune$i vdd$i 0 ilo_dac"
-            puts $fh "Xbuf$i ph0_$i 0 0 0 0 0 0 0 vdd$i ck$i vdd$i 0 clk_buf"
-            puts $fh "Xw_ck$i ck$i 0 cparasitic C=6f"
-            puts $fh "Xload$i vref vref ck$i 0 0 0 0 0 vdd$i op$i on$i vdd$i 0 slicer"
-            lappend vectors v(ph0_$i) v(ck$i)
-            lappend rows $run $i $temperature $supply $code
-            incr i
-        }
-
-        # injection path, 50 ohm and 60 ps edges from a source at the corner's vdd
-        puts $fh "Vtt vtt 0 {vtt}"
-        puts $fh "Vclock clock_s 0 PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)"
-        set code [lindex $drift_codes 0]
-        set j 0
-        foreach scale [lrange $scales 0 2] {
-            set supply [expr {$vdd * $scale}]
-            set nets {}
-            foreach bit [concat [spice::code_bits $code 7] [spice::code_bits $coarse 2]] {
-                lappend nets [expr {$bit ? "vdd$j" : "0"}]
-            }
-            puts $fh "Rclock$j clock_s pad$j 50"
-            puts $fh "Xesd_p$j pad$j vdd$j 0 pad_esd"
-            puts $fh "Xterm_p$j pad$j vtt 0 rx_term"
-            puts $fh "Xw_pad$j pad$j 0 cparasitic C=5f"
-            puts $fh "Xamp_p$j pad$j clk_p$j vdd$j 0 clk_amp"
-            puts $fh "Xpulse_p$j clk_p$j 0 0 vdd$j inj$j q1_$j q2_$j q3_$j vdd$j 0 pulse_inj"
-            puts $fh "Xring_p$j inj$j q1_$j q2_$j q3_$j tune_p$j lock$j lock90_$j lock180_$j lock270_$j vdd$j 0 ilo"
-            puts $fh "Xdac_p$j [join $nets { }] tune_p$j vdd$j 0 ilo_dac"
-            puts $fh "Xfirst_p$j first$j lock$j vdd$j vdd$j sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u"
-            puts $fh "Xfirst_n$j first$j lock$j 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
-            puts $fh "Xw_first$j first$j 0 cparasitic C=4f"
-            lappend vectors v(pad$j) v(inj$j) v(lock$j)
-            lappend rows path_$run $j $temperature $supply $code
-            incr j
-        }
-        control $fh 30n 0 drift_$run.txt $vectors
-        close $fh
-        set cpu [expr {$cpu + [spice::run $dir drift_$run.sp]}]
-        set fh [open [file join $dir drift_$run.log]]
-        set log [read $fh]
-        close $fh
-        if {![regexp {Doing analysis at TEMP = ([-0-9.]+)} $log -> used] || abs($used - $temperature) > 0.01} {
-            error "blocks: drift_$run did not run at $temperature C"
-        }
-        file copy -force [file join $dir drift_$run.txt] [file join $inputs drift_$run.txt]
-    }
-    set fh [open [file join $inputs drift.manifest] w]
-    foreach {run i temperature supply code} $rows {
-        puts $fh "$run $i $temperature $supply $code"
-    }
-    close $fh
-    return $cpu
-}
-
 # ALL BLOCKS
 # Runs every block simulation of one corner in dir and writes the model's
 # inputs into the folder inputs. timing is the lane's dict (vdd, vtt,
@@ -605,7 +503,6 @@ proc blocks::run {dir header cells timing inputs} {
     dict set deck_cpu trims [trims $dir $header $cells $timing $inputs]
     set delay [mean_delay [file join $dir trims.txt] out128 [dict get $timing vdd]]
     dict set deck_cpu slicer_timing [slicer_timing $dir $header $cells $timing $inputs $thresholds $delay]
-    dict set deck_cpu drift [drift $dir $header $cells $timing $inputs $coarse]
     dict set deck_cpu phase_sweep [phase_sweep $dir $header $cells $timing $inputs $coarse]
     set cpu [tcl::mathop::+ {*}[dict values $deck_cpu]]
     write_manifest [file join $inputs corner.manifest] [dict create corner $env(SIGNOFF_CORNER) \

@@ -417,6 +417,10 @@ proc drift::stage_slopes {prefix readings temp vdd} {
     }
     set result {}
     foreach axis {c v} middle [list $temp $vdd] {
+        # an axis left with the training point alone has no slope
+        if {[llength [dict get $series clock,$axis]] < 4} {
+            continue
+        }
         foreach name {clock ring clk_amp inject locked clk_buf pulse_width} {
             lassign [slopes [dict get $series $name,$axis] $middle] chord worst
             dict set result $name,$axis $chord
@@ -444,6 +448,27 @@ proc drift::local_slope {codes mhz code} {
         error "drift: code $code lies below the free-running codes"
     }
     return [expr {([lindex $mhz end] - [lindex $mhz end-1]) / double([lindex $codes end] - [lindex $codes end-1])}]
+}
+
+# Rows of drift_points.txt for the model: code, label, temperature, supply,
+# clock, ring and injection phase (ps), free-running MHz and locked.
+proc drift::write_points {path rows} {
+    set fh [open $path w]
+    foreach row $rows {
+        if {[llength $row] != 9} {
+            close $fh
+            error "drift: a point row needs nine fields, not \"$row\""
+        }
+        lassign $row code label temperature supply clock ring inject mhz locked
+        foreach value [list $temperature $supply $clock $ring $inject $mhz] {
+            if {![string is double -strict $value]} {
+                close $fh
+                error "drift: $value in the row of point $label is not a number"
+            }
+        }
+        puts $fh [format "%d %s %g %g %.3f %.3f %.3f %.4f %d" $code $label $temperature $supply $clock $ring $inject $mhz $locked]
+    }
+    close $fh
 }
 
 # BENCH
@@ -564,7 +589,7 @@ proc drift::main {} {
         lappend points [expr {$value < $vdd ? "low" : "high"}] $temp $value
     }
     set all_locked 1
-    set slope {}
+    set rows {}
     foreach code [list $trained $zero_code] prefix {"" zero_} {
         set readings {}
         foreach {label temperature supply} $points {
@@ -573,60 +598,56 @@ proc drift::main {} {
             set all_locked [expr {$all_locked && [dict get $reading locked]}]
             dict set readings $label $reading
         }
+        if {![dict get $readings train locked]} {
+            error "drift: the ring does not hold lock at the training point of code $code"
+        }
         if {$prefix eq ""} {
             figure lead_deg_train [expr {-[shift [lindex $swept 1] [dict get $readings train clock]] * 360.0 / $period_ps}]
         }
-        dict set slope $code [stage_slopes $prefix $readings $temp $vdd]
-    }
+        # a point that does not hold lock is kept out of the slopes; the model
+        # takes it as the limit of the drift on its side
+        stage_slopes $prefix [dict filter $readings script {label reading} {dict get $reading locked}] $temp $vdd
 
-    # FREE-RUNNING RING at both codes, and the model on the bench's own figures:
-    # locked ps a MHz from the sweep and the free-running DAC slope, times the
-    # free-running ring's MHz a C (or a V), plus the injection path, the ring's
-    # delay behind its pulse from the zero-detune code and clk_buf
-    set model {}
-    foreach code [list $trained $zero_code] prefix {"" zero_} {
-        set mhz_per_code [local_slope $free_codes $free $code]
-        set ps_per_mhz [expr {[code_slope $swept $code] / $mhz_per_code}]
-        set free_by_temp {}
-        set free_by_supply {}
+        # free-running ring at each point, for the share of the locked drift
+        # that follows the ring's own frequency
         foreach {label temperature supply} $points {
             deck $dir free_$prefix$label $temperature $supply $sel [list 0 $code] 14n 0 0 {v(ph0)}
             lassign [simulate $dir free_$prefix$label $temperature] run waves
             set cpu [expr {$cpu + $run}]
             set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$supply / 2}]]
             set mhz [lindex [dwell_mhz $edges {{6e-9 14e-9}}] 0]
-            if {$supply == $vdd} {
-                lappend free_by_temp $temperature $mhz
-            }
-            if {$temperature == $temp} {
-                lappend free_by_supply $supply $mhz
-            }
-        }
-        figure ${prefix}dac_mhz_per_code $mhz_per_code
-        figure ${prefix}locked_ps_per_mhz $ps_per_mhz
-        foreach axis {c v} by [list $free_by_temp $free_by_supply] middle [list $temp $vdd] {
-            set free_mhz [lindex [slopes $by $middle] 0]
-            set ring_part [expr {$ps_per_mhz * $free_mhz}]
-            figure ${prefix}free_mhz_per_$axis $free_mhz
-            figure ${prefix}model_ring_ps_per_$axis $ring_part
-            dict set model $code ring,$axis $ring_part
-            # locked ring behind its pulse less its free-running share
-            dict set model $code lock,$axis [expr {[dict get $slope $code locked,$axis] - $ring_part}]
-            figure ${prefix}lock_ps_per_$axis [dict get $model $code lock,$axis]
+            figure ${prefix}free_mhz_$label $mhz
+            set reading [dict get $readings $label]
+            lappend rows [list $code $label $temperature $supply [dict get $reading clock] [dict get $reading ring] \
+                [dict get $reading inject] $mhz [dict get $reading locked]]
         }
     }
-    foreach axis {c v} {
-        set terms [dict get $slope $trained]
-        set predicted [expr {[dict get $model $trained ring,$axis] + [dict get $terms inject,$axis] \
-            + [dict get $model $zero_code lock,$axis] + [dict get $terms clk_buf,$axis]}]
-        figure model_ps_per_$axis $predicted
-        figure model_ratio_$axis [expr {$predicted / [dict get $terms clock,$axis]}]
+
+    # MODEL on the bench's own readings: locked ps a MHz from the sweep and the
+    # free-running DAC slope, times the free-running ring's MHz a C (or a V),
+    # plus the injection path, the ring's delay behind its pulse from the
+    # zero-detune code and clk_buf, against the margin of a lane on the
+    # eye_width row
+    set fh [open [file join $dir drift.manifest] w]
+    foreach {name value} [list temp $temp vdd $vdd trained_code $trained zero_code $zero_code \
+            trained_ps_per_code $ps_per_code zero_ps_per_code [code_slope $swept $zero_code] \
+            trained_mhz_per_code [local_slope $free_codes $free $trained] \
+            zero_mhz_per_code [local_slope $free_codes $free $zero_code]] {
+        puts $fh "$name $value"
     }
+    close $fh
+    write_points [file join $dir drift_points.txt] $rows
+    set before [spice::children_cpu]
+    foreach line [split [blocks::model drift $dir] \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            puts "$name = $value"
+        } elseif {[string trim $line] ne ""} {
+            error "drift: unparsed model line: $line"
+        }
+    }
+    figure model_cpu_s [expr {[spice::children_cpu] - $before}]
     figure all_locked $all_locked
     figure cpu_s $cpu
-    if {!$all_locked} {
-        error "drift: a point slipped, lost lock or had not settled"
-    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

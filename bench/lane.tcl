@@ -108,21 +108,26 @@ foreach name $code_names {
 }
 
 # JITTER TRANSFER AND BUDGET AT THE TRAINED CODES
-step jitter {
-    blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs
+# Bench model only: no row of bench lane reads them.
+if {$bench eq "model"} {
+    step jitter {
+        blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs
+    }
+    set budget [step budget {
+        blocks::model budget $inputs $codes_file
+    }]
 }
-set budget [step budget {
-    blocks::model budget $inputs $codes_file
-}]
 dict for {name seconds} [dict merge $step_cpu $blocks::deck_cpu] {
     puts [format "%s_cpu_s = %.1f" $name $seconds]
 }
-foreach line [split $budget \n] {
-    if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
-        puts "$name = $value"
-    } elseif {[string trim $line] ne ""} {
-        puts stderr "lane: unparsed model line: $line"
-        exit 1
+if {$bench eq "model"} {
+    foreach line [split $budget \n] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
+            puts "$name = $value"
+        } elseif {[string trim $line] ne ""} {
+            puts stderr "lane: unparsed model line: $line"
+            exit 1
+        }
     }
 }
 puts [format "codes_cpu_s = %.1f" [expr {[spice::children_cpu] - $cpu_start}]]

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import budget as budgets
+from . import drift
 from . import tables
 from .eye import waveform
 from .io import InputError, get_number, read_pairs
@@ -39,6 +40,12 @@ def command_budget(options):
                          f"coarse {model['params']['coarse']}")
     for name, value in budgets.budget(options.inputs, codes, model):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def command_drift(options):
+    manifest, points = drift.read_points(options.folder)
+    for name, value in drift.figures(manifest, points):
+        print(f"{name} = {value:.4g}")
 
 
 def read_bits(path):
@@ -85,10 +92,13 @@ def main(argv=None):
     p = sub.add_parser("coarse", help="coarse code of the phase sweep from the free-running table")
     p.add_argument("table")
     p.set_defaults(run=command_coarse)
-    p = sub.add_parser("budget", help="horizontal opening, tracking and drift at the given codes")
+    p = sub.add_parser("budget", help="horizontal opening, tracking and margin at the given codes")
     p.add_argument("inputs")
     p.add_argument("codes")
     p.set_defaults(run=command_budget)
+    p = sub.add_parser("drift", help="drift figures and tolerance from bench drift's readings")
+    p.add_argument("folder")
+    p.set_defaults(run=command_drift)
     p = sub.add_parser("lane_eye", help="model pad eye of the lane's bit streams")
     p.add_argument("inputs")
     p.add_argument("bits")

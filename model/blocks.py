@@ -385,48 +385,6 @@ def sensitivity(resolve, available_ns):
     return float(low * np.exp(-(available_ns - t_low) / tau)), float(tau)
 
 
-# DRIFT
-def drift(inputs):
-    """Free-running ring and clk_buf drift: MHz/C, MHz/V, MHz a detune code, ps/C
-    and ps/V, the buffer driven by the ring as in the lane."""
-    inputs = Path(inputs)
-    rows = read_rows(inputs / "drift.manifest", (str, int, float, float, int))
-    figures = {}
-    for run in ("base", "other"):
-        table = read_wrdata(inputs / f"drift_{run}.txt")
-        t = _ps(table)
-        for name, i, temperature, supply, code in rows:
-            if name != run:
-                continue
-            for column in (f"v(ph0_{i})", f"v(ck{i})"):
-                if column not in table:
-                    raise InputError(f"drift_{run}.txt: no column {column}")
-            edges = crossings(t, table[f"v(ph0_{i})"], supply / 2, "rise")
-            edges = edges[edges > 10000]
-            if edges.size < 4:
-                raise InputError(f"drift_{run}: the ring does not oscillate at {supply:g} V, {temperature:g} C")
-            mhz = 1e6 * (edges.size - 1) / (edges[-1] - edges[0])
-            delay = _mean_delay(t, table[f"v(ph0_{i})"], table[f"v(ck{i})"], supply, 10000)
-            figures[(run, i)] = (temperature, supply, code, mhz, delay)
-    try:
-        low, base, high, other_code = (figures[("base", i)] for i in range(4))
-        other = figures[("other", 0)]
-    except KeyError as missing:
-        raise InputError(f"drift: no run {missing}") from None
-    return {
-        "ring_mhz": base[3],
-        "ring_mhz_per_c": (other[3] - base[3]) / (other[0] - base[0]),
-        "ring_mhz_per_v": (high[3] - low[3]) / (high[1] - low[1]),
-        "dac_mhz_per_code": (other_code[3] - base[3]) / (other_code[2] - base[2]),
-        "buf_delay_ps": base[4],
-        "buf_delay_other_ps": other[4],
-        "temp_c": base[0],
-        "other_temp_c": other[0],
-        "buf_ps_per_c": (other[4] - base[4]) / (other[0] - base[0]),
-        "buf_ps_per_v": (high[4] - low[4]) / (high[1] - low[1]),
-    }
-
-
 # JITTER RUN
 def jitter_run(inputs):
     """Edges of the pad clock (both directions) and slicer 0's clock, with the run's manifest."""

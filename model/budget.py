@@ -3,7 +3,6 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks
-from . import drift
 from . import eye as eyes
 from . import jitter
 from .io import InputError, read_pairs
@@ -130,7 +129,7 @@ def width_ui(open_ps, terms):
 
 
 def budget(inputs, codes, model):
-    """Every term of the horizontal opening and the drift figures, as (name, value) pairs."""
+    """Every term of the horizontal opening, and the margin that drift may use, as (name, value) pairs."""
     t, inner = model["eye"]
     offsets = model["offsets"]
     trims = model["trims"]
@@ -187,32 +186,10 @@ def budget(inputs, codes, model):
         ("sine_check_pct", 100 * abs(h["sine_gain"] - h["step_gain"]) / abs(h["step_gain"])),
     ]
 
-    # drift that a trained lane tolerates
-    d = blocks.drift(inputs)
-    path = drift.injection_path(inputs)
-    slope = phase_slope(model["phases"], sel, detune)
-    ps_per_mhz = slope / d["dac_mhz_per_code"]
-    # the path ring sees the pulses of phase_sel 0
-    path_ps_per_mhz = phase_slope(model["phases"], 0, path["code"]) / d["dac_mhz_per_code"]
-    lock_per_c = drift.lock_slope(path["path_lock_ps_per_c"], path_ps_per_mhz, d["ring_mhz_per_c"])
-    lock_per_v = drift.lock_slope(path["path_lock_ps_per_v"], path_ps_per_mhz, d["ring_mhz_per_v"])
-    clock_per_c = drift.clock_slope(ps_per_mhz, d["ring_mhz_per_c"], path["inject_ps_per_c"], lock_per_c, d["buf_ps_per_c"])
-    clock_per_v = drift.clock_slope(ps_per_mhz, d["ring_mhz_per_v"], path["inject_ps_per_v"], lock_per_v, d["buf_ps_per_v"])
-    # a trained lane's trims already centre each slicer, so the phase step is no part of its margin
-    margin = max(0.0, width + terms["half_step_ui"]) * UI_PS / 2
+    # margin of the trained lane, which bench drift's clock slopes use up
     figures += [
-        ("ring_mhz_per_c", d["ring_mhz_per_c"]), ("ring_mhz_per_v", d["ring_mhz_per_v"]),
-        ("dac_mhz_per_code", d["dac_mhz_per_code"]), ("locked_ps_per_mhz", ps_per_mhz),
-        ("clk_buf_mid_ps", d["buf_delay_ps"]), ("clk_buf_other_ps", d["buf_delay_other_ps"]),
-        ("clk_buf_other_c", d["other_temp_c"]),
-        ("clk_buf_ps_per_c", d["buf_ps_per_c"]), ("clk_buf_ps_per_v", d["buf_ps_per_v"]),
-        ("inject_ps", path["inject_ps"]),
-        ("inject_ps_per_c", path["inject_ps_per_c"]), ("inject_ps_per_v", path["inject_ps_per_v"]),
-        ("lock_ps_per_c", lock_per_c), ("lock_ps_per_v", lock_per_v),
-        ("clock_ps_per_c", clock_per_c), ("clock_ps_per_v", clock_per_v),
-        ("margin_ps", margin),
-        ("drift_c", drift.tolerated(margin, clock_per_c)),
-        ("drift_mv", 1000 * drift.tolerated(margin, clock_per_v)),
+        ("locked_ps_per_code", phase_slope(model["phases"], sel, detune)),
+        ("margin_ps", max(0.0, width + terms["half_step_ui"]) * UI_PS / 2),
     ]
     return figures
 

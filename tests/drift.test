@@ -154,6 +154,10 @@ foreach order {{train cold hot low high} {high low hot cold train}} {
     check "worst side of the supply is the low one ($order)" {abs([dict get $slope worst,v] + 4566.666667) < 1e-3}
 }
 fails "no training point" {drift::stage_slopes "" [dict remove [stage_readings {train cold hot low high}] train] 25 1.2}
+set printed {}
+set slope [drift::stage_slopes "" [dict remove [stage_readings {train cold hot low high}] low high] 25 1.2]
+check "an axis with the training point alone has no slope" \
+    {![dict exists $slope clock,v] && "ps_per_v" ni $printed && abs([dict get $slope clock,c] + 1.6) < 1e-6}
 rename drift::figure {}
 rename drift::print_figure drift::figure
 
@@ -162,6 +166,17 @@ check "2 MHz a code between 40 and 64" {abs([drift::local_slope {16 40 64} {400 
 check "above the last code the top pair's slope" {abs([drift::local_slope {16 40 64} {400 440 488} 70] - 2.0) < 1e-9}
 check "a lower pair's slope below its top" {abs([drift::local_slope {16 40 64} {400 440 488} 20] - 40.0 / 24) < 1e-9}
 fails "below the first code" {drift::local_slope {16 40 64} {400 440 488} 10}
+
+# POINT ROWS FOR THE MODEL
+set rows_file [file join [temporaryDirectory] drift_points.txt]
+drift::write_points $rows_file {{110 train 25 1.2 1532.24 61.997 672.01 566.41 1} {67 hot 40 1.2 10 20 30 512.1 0}}
+set fh [open $rows_file]
+set written [read $fh]
+close $fh
+check "two rows in the model's order" \
+    {$written eq "110 train 25 1.2 1532.240 61.997 672.010 566.4100 1\n67 hot 40 1.2 10.000 20.000 30.000 512.1000 0\n"}
+fails "a row short of a field" {drift::write_points $rows_file {{110 train 25 1.2 1532.24 61.997 672.01 1}}}
+fails "a phase that is not a number" {drift::write_points $rows_file {{110 train 25 1.2 abc 61.997 672.01 566.41 1}}}
 
 # POINTS AROUND THE TRAINING POINT
 check "both sides inside the range" {[drift::around 25 15 {-40 105}] eq {10 40}}

@@ -268,4 +268,75 @@ test trim-step-garbled {a log without the result line fails} -setup {
     removeDirectory trim
 } -returnCodes error -match glob -result {*printed no delays*}
 
+# FREE-RUNNING COUNT
+# spice::run is replaced by one that writes ph0 of a ring whose period follows
+# the deck's coarse and fine code, or a stopped ring for the code in ::dead.
+proc fake_ring {} {
+    rename ::spice::run ::spice::run_real
+    proc ::spice::run {dir deck} {
+        regexp {free_c(\d)_(\d+)} $deck -> coarse fine
+        set fh [open [file join $dir $deck]]
+        set ::free_deck [read $fh]
+        close $fh
+        set mhz [expr {400.0 + 50.0 * $coarse + $fine}]
+        set period [expr {1e-6 / $mhz}]
+        set fh [open [file join $dir [file rootname $deck].txt] w]
+        puts $fh " time v(ph0)"
+        for {set t 18e-9} {$t < 40e-9} {set t [expr {$t + 10e-12}]} {
+            set high [expr {fmod($t, $period) < $period / 2}]
+            if {"$coarse $fine" eq $::dead} {
+                set high 0
+            }
+            puts $fh [format "%.6e %.3f" $t [expr {$high ? 1.2 : 0.0}]]
+        }
+        close $fh
+        return 2.0
+    }
+}
+proc real_ring {} {
+    rename ::spice::run {}
+    rename ::spice::run_real ::spice::run
+}
+
+test free-counts-known {each deck reads its own MHz, in the table's order} -setup {
+    set dir [makeDirectory counts]
+    set ::dead {}
+    fake_ring
+} -body {
+    lassign [blocks::free_counts $dir header.spice cells.spice {vdd 1.2} $dir] cpu table
+    set fh [open [file join $dir free_counts.txt]]
+    set text [read $fh]
+    close $fh
+    list $cpu [lmap row $table {format "%d %d %.0f" {*}$row}] [llength [split [string trim $text] \n]]
+} -cleanup {
+    real_ring
+    removeDirectory counts
+} -result {16.0 {{0 32 432} {0 96 496} {1 32 482} {1 96 546} {2 32 532} {2 96 596} {3 32 582} {3 96 646}} 8}
+
+test free-counts-ring-alone {the deck holds the ring, its DAC and their loads only} -setup {
+    set dir [makeDirectory counts]
+    set ::dead {}
+    fake_ring
+} -body {
+    blocks::free_counts $dir header.spice cells.spice {vdd 1.2} $dir
+    list [regexp -line {^Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo$} $::free_deck] \
+        [regexp -line {^Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd 0 ilo_dac$} $::free_deck] \
+        [regexp -all -line {^XloadP_ph} $::free_deck] [regexp {clk_amp|pulse_inj|clk_buf|slicer} $::free_deck] \
+        [regexp -line {^Vct0 ct0 0 \{vdd\}$} $::free_deck] [regexp -line {^Vct1 ct1 0 \{vdd\}$} $::free_deck]
+} -cleanup {
+    real_ring
+    removeDirectory counts
+} -result {1 1 4 0 1 1}
+
+test free-counts-stopped {a ring that stops at one code fails} -setup {
+    set dir [makeDirectory counts]
+    set ::dead {2 96}
+    fake_ring
+} -body {
+    blocks::free_counts $dir header.spice cells.spice {vdd 1.2} $dir
+} -cleanup {
+    real_ring
+    removeDirectory counts
+} -returnCodes error -match glob -result {*does not run*}
+
 cleanupTests

@@ -1,49 +1,47 @@
-import numpy as np
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from model import drift
 from model.io import InputError
 
-TIMES = np.arange(0.0, 30000.0, 2.0)
+ROOT = Path(__file__).resolve().parent.parent
+POINTS = {"train": (25.0, 1.2), "cold": (10.0, 1.2), "hot": (40.0, 1.2), "low": (25.0, 1.14), "high": (25.0, 1.26)}
+MANIFEST = {"temp": 25, "vdd": 1.2, "trained_code": 100, "zero_code": 67, "trained_ps_per_code": -3.0,
+            "zero_ps_per_code": -2.0, "trained_mhz_per_code": 2.0, "zero_mhz_per_code": 2.5}
 
 
-def pad_clock(times, high=0.9, low=0.3):
-    """250 MHz pad clock, rising at 1 ns and every 4 ns after."""
-    return np.where(np.mod(times - 1000.0, 4000.0) < 2000.0, high, low)
+def point_row(code, label, temperature, supply, locked=1):
+    """One bench row with linear drift: at the trained code the free ring moves
+    0.9 MHz/C and 300 MHz/V, the pulse 0.2 ps/C and -400 ps/V, ph0 -1.3 ps/C and
+    -800 ps/V and clk_buf 0.3 ps/C and -1500 ps/V; at the zero-detune code the
+    free ring moves 0.8 MHz/C and 280 MHz/V and ph0 behind its pulse -0.9 ps/C
+    and -1200 ps/V."""
+    dt, dv = temperature - 25.0, supply - 1.2
+    inject = 672.0 + 0.2 * dt - 400.0 * dv
+    if code == 100:
+        mhz = 566.0 + 0.9 * dt + 300.0 * dv
+        ring = (60.0 - 1.3 * dt - 800.0 * dv) % 2000.0
+        clock = (ring + 1040.0 + 0.3 * dt - 1500.0 * dv) % 2000.0
+    else:
+        mhz = 500.0 + 0.8 * dt + 280.0 * dv
+        ring = (inject + 1900.0 - 0.9 * dt - 1200.0 * dv) % 2000.0
+        clock = (ring + 1040.0) % 2000.0
+    return f"{code} {label} {temperature:g} {supply:g} {clock:.3f} {ring:.3f} {inject:.3f} {mhz:.4f} {locked}"
 
 
-def pulses(times, lag, width, supply):
-    """A pulse lag ps after every pad edge, width ps wide."""
-    return np.where(np.mod(times - 1000.0 - lag, 2000.0) < width, supply, 0.0)
+def write_bench(folder, unlocked=(), order=None, manifest=MANIFEST, skip=()):
+    labels = order or list(POINTS)
+    rows = [point_row(code, label, *POINTS[label], locked=int((code, label) not in unlocked))
+            for code in (100, 67) for label in labels if (code, label) not in skip]
+    (folder / "drift_points.txt").write_text("\n".join(rows) + "\n")
+    (folder / "drift.manifest").write_text("".join(f"{name} {value}\n" for name, value in manifest.items()))
 
 
-def ring(times, lag, supply):
-    """A 500 MHz ring rising lag ps after the first pulse."""
-    return np.where(np.mod(times - 1000.0 - lag, 2000.0) < 1000.0, supply, 0.0)
-
-
-def write_run(folder, name, paths):
-    """paths: (index, supply, pulse lag ps, ring lag ps) of the path instances in drift_NAME.txt."""
-    columns = {}
-    for i, supply, lag, ring_lag in paths:
-        columns[f"v(pad{i})"] = pad_clock(TIMES)
-        columns[f"v(inj{i})"] = pulses(TIMES, lag, 120.0, supply)
-        columns[f"v(lock{i})"] = ring(TIMES, lag + ring_lag, supply)
-    names = list(columns)
-    with open(folder / f"drift_{name}.txt", "w") as out:
-        out.write(" time " + " ".join(names) + "\n")
-        for index, t in enumerate(TIMES):
-            out.write(f"{t * 1e-12:.9e} " + " ".join(f"{columns[n][index]:.4f}" for n in names) + "\n")
-
-
-def write_paths(folder, manifest):
-    # the ring lags 60, 6 and -80 ps, so at 1.26 V it leads its pulse and reads 1920 ps
-    write_run(folder, "base", [(4, 1.14, 700.0, 60.0), (5, 1.2, 672.0, 6.0), (6, 1.26, 650.0, 1920.0)])
-    write_run(folder, "other", [(1, 1.2, 678.0, 1994.0)])
-    (folder / "drift.manifest").write_text(manifest)
-
-
-ROWS = ["path_base 4 25 1.14 64", "path_base 5 25 1.2 64", "path_base 6 25 1.26 64", "path_other 1 40 1.2 64"]
+def figures(folder):
+    return dict(drift.figures(*drift.read_points(folder)))
 
 
 def test_clock_slope_adds_its_four_parts():
@@ -56,75 +54,113 @@ def test_lock_slope_takes_out_the_free_running_share():
     assert drift.lock_slope(-1.9, -1.8, 1.0) == pytest.approx(-0.1)
 
 
-def test_ring_lag_behind_the_latest_pulse():
-    supply = 1.2
-    pulse = pulses(TIMES, 672.0, 120.0, supply)
-    assert drift.ring_lag(TIMES, pulse, ring(TIMES, 672.0 + 546.0, supply), supply, 10000.0) \
-        == pytest.approx(546.0, abs=2.0)
-    assert drift.ring_lag(TIMES, pulse, ring(TIMES, 672.0 + 1546.0, supply), supply, 10000.0) \
-        == pytest.approx(1546.0, abs=2.0)
-    with pytest.raises(InputError):
-        drift.ring_lag(TIMES, pulse, np.zeros_like(TIMES), supply, 10000.0)
-
-
-def test_ring_lag_of_a_ring_still_moving_fails():
-    supply = 1.2
-    pulse = pulses(TIMES, 672.0, 120.0, supply)
-    # 2 ps a period slower than the pulses, so the halves lie some 20 ps apart
-    slipping = np.where(np.mod(TIMES - 1672.0 - 546.0, 2002.0) < 1000.0, supply, 0.0)
-    with pytest.raises(InputError):
-        drift.ring_lag(TIMES, pulse, slipping, supply, 10000.0)
-    assert drift.ring_lag(TIMES, pulse, slipping, supply, 10000.0, settle_ps=40.0) == pytest.approx(546.0 + 20.0, abs=15.0)
-
-
 def test_tolerated_step_either_sign():
     assert drift.tolerated(146.0, -4.0) == pytest.approx(36.5)
     assert drift.tolerated(146.0, 4.0) == pytest.approx(36.5)
     assert drift.tolerated(146.0, 0.0) == float("inf")
 
 
-def test_lag_reads_the_rising_edge_after_either_pad_edge():
-    supply = 1.2
-    assert drift.injection_lag(TIMES, pad_clock(TIMES), pulses(TIMES, 672.0, 120.0, supply), supply, 10000.0) \
-        == pytest.approx(672.0, abs=2.0)
-    # a pulse more than half a pad interval late is still read against its own edge
-    assert drift.injection_lag(TIMES, pad_clock(TIMES), pulses(TIMES, 1300.0, 120.0, supply), supply, 10000.0) \
-        == pytest.approx(1300.0, abs=2.0)
+def test_margin_is_half_the_row_opening():
+    assert drift.MARGIN_PS == pytest.approx(62.5)
 
 
-def test_lag_without_pulses_fails():
-    with pytest.raises(InputError):
-        drift.injection_lag(TIMES, pad_clock(TIMES), np.zeros_like(TIMES), 1.2, 10000.0)
-    with pytest.raises(InputError):
-        drift.injection_lag(TIMES, pad_clock(TIMES), pulses(TIMES, 672.0, 120.0, 1.2), 1.2, 40000.0)
+@pytest.mark.parametrize("order", [list(POINTS), list(POINTS)[::-1]])
+def test_figures_of_a_linear_drift(tmp_path, order):
+    write_bench(tmp_path, order=order)
+    result = figures(tmp_path)
+    assert result["locked_ps_per_mhz"] == pytest.approx(-1.5)
+    assert result["dac_mhz_per_code"] == pytest.approx(2.0)
+    assert result["ring_mhz_per_c"] == pytest.approx(0.9, rel=1e-3)
+    assert result["ring_mhz_per_v"] == pytest.approx(300.0, rel=1e-3)
+    # -0.9 ps/C behind the pulse less -0.8 ps/MHz of 0.8 MHz/C
+    assert result["lock_ps_per_c"] == pytest.approx(-0.26, abs=1e-3)
+    assert result["lock_ps_per_v"] == pytest.approx(-976.0, rel=1e-3)
+    assert result["clock_ps_per_c"] == pytest.approx(-1.11, abs=1e-3)
+    assert result["clock_ps_per_v"] == pytest.approx(-3326.0, rel=1e-3)
+    assert result["model_ratio_c"] == pytest.approx(1.11, abs=1e-3)
+    assert result["drift_c"] == pytest.approx(62.5 / 1.11, rel=1e-3)
+    assert result["drift_mv"] == pytest.approx(62.5 / 3326.0 * 1000.0, rel=1e-3)
+    assert "lock_limit_c" not in result and "lock_limit_mv" not in result
 
 
-@pytest.mark.parametrize("order", [ROWS, ROWS[::-1]])
-def test_injection_path_slopes(tmp_path, order):
-    write_paths(tmp_path, "\n".join(["base 0 25 1.14 64"] + order) + "\n")
-    path = drift.injection_path(tmp_path)
-    assert path["inject_ps"] == pytest.approx(672.0, abs=2.0)
-    assert path["inject_ps_per_v"] == pytest.approx(-50.0 / 0.12, rel=0.01)
-    assert path["inject_ps_per_c"] == pytest.approx(0.4, abs=0.02)
-    assert path["code"] == 64
-    assert path["path_lock_ps"] == pytest.approx(6.0, abs=2.0)
-    assert path["path_lock_ps_per_v"] == pytest.approx(-140.0 / 0.12, rel=0.02)
-    assert path["path_lock_ps_per_c"] == pytest.approx(-0.8, abs=0.1)
+@pytest.mark.parametrize("lost, kept", [("hot", "cold"), ("cold", "hot")])
+def test_an_unlocked_point_limits_the_drift(tmp_path, lost, kept):
+    write_bench(tmp_path, unlocked={(100, lost)})
+    result = figures(tmp_path)
+    assert result["lock_limit_c"] == pytest.approx(15.0)
+    assert result["drift_c"] == pytest.approx(15.0)
+    # the slope comes from the training point and the side that holds lock
+    assert result["clock_ps_per_c"] == pytest.approx(-1.11, abs=1e-3)
+    assert "lock_limit_mv" not in result
 
 
-def test_injection_path_missing_or_garbled(tmp_path):
-    write_paths(tmp_path, "\n".join(ROWS[:3]) + "\n")
+def test_the_nearer_unlocked_point_limits_in_either_order(tmp_path):
+    points = dict(POINTS, cold=(15.0, 1.2))
+    for lost in ({(100, "cold"), (100, "hot")}, {(100, "hot"), (100, "cold")}):
+        rows = [point_row(code, label, *points[label], locked=int((code, label) not in lost))
+                for code in (100, 67) for label in points]
+        (tmp_path / "drift_points.txt").write_text("\n".join(rows) + "\n")
+        (tmp_path / "drift.manifest").write_text("".join(f"{n} {v}\n" for n, v in MANIFEST.items()))
+        result = figures(tmp_path)
+        assert result["lock_limit_c"] == pytest.approx(10.0)
+        assert result["drift_c"] == pytest.approx(10.0)
+        assert "clock_ps_per_c" not in result
+
+
+def test_a_large_margin_is_cut_by_the_lock_limit_on_supply(tmp_path):
+    write_bench(tmp_path, unlocked={(100, "low")})
+    result = dict(drift.figures(*drift.read_points(tmp_path), margin_ps=1000.0))
+    assert result["lock_limit_mv"] == pytest.approx(60.0)
+    assert result["drift_mv"] == pytest.approx(60.0)
+    assert result["drift_c"] == pytest.approx(1000.0 / 1.11, rel=1e-3)
+
+
+def test_unlocked_training_point_fails(tmp_path):
+    write_bench(tmp_path, unlocked={(100, "train")})
     with pytest.raises(InputError):
-        drift.injection_path(tmp_path)
-    (tmp_path / "drift.manifest").write_text("\n".join(ROWS[:3] + ["path_other 1 25 1.2 64"]) + "\n")
+        drift.read_points(tmp_path)
+    write_bench(tmp_path, unlocked={(67, "train")})
     with pytest.raises(InputError):
-        drift.injection_path(tmp_path)
-    (tmp_path / "drift.manifest").write_text("\n".join(ROWS[:3] + ["path_other 1 forty 1.2 64"]) + "\n")
+        drift.read_points(tmp_path)
+
+
+def test_missing_or_garbled_readings_fail(tmp_path):
+    write_bench(tmp_path, skip={(67, "hot")})
     with pytest.raises(InputError):
-        drift.injection_path(tmp_path)
-    (tmp_path / "drift.manifest").write_text("\n".join(ROWS[:2] + ["path_base 9 25 1.26 64", ROWS[3]]) + "\n")
+        drift.read_points(tmp_path)
+    write_bench(tmp_path, manifest={k: v for k, v in MANIFEST.items() if k != "zero_mhz_per_code"})
     with pytest.raises(InputError):
-        drift.injection_path(tmp_path)
-    (tmp_path / "drift.manifest").write_text("\n".join(ROWS[:3] + ["path_other 1 40 1.2 72"]) + "\n")
+        drift.read_points(tmp_path)
+    write_bench(tmp_path, manifest=dict(MANIFEST, temp="warm"))
     with pytest.raises(InputError):
-        drift.injection_path(tmp_path)
+        drift.read_points(tmp_path)
+    write_bench(tmp_path)
+    text = (tmp_path / "drift_points.txt").read_text()
+    (tmp_path / "drift_points.txt").write_text(text.replace(" 1\n", " 2\n", 1))
+    with pytest.raises(InputError):
+        drift.read_points(tmp_path)
+    (tmp_path / "drift_points.txt").write_text(text.replace("cold 10", "cold ten", 1))
+    with pytest.raises(InputError):
+        drift.read_points(tmp_path)
+    (tmp_path / "drift_points.txt").write_text(text.replace("100 hot", "99 hot", 1))
+    with pytest.raises(InputError):
+        drift.read_points(tmp_path)
+    (tmp_path / "drift_points.txt").write_text(text + text.splitlines()[1] + "\n")
+    with pytest.raises(InputError):
+        drift.read_points(tmp_path)
+    (tmp_path / "drift_points.txt").unlink()
+    with pytest.raises(InputError):
+        drift.read_points(tmp_path)
+
+
+def test_command_prints_the_figures(tmp_path):
+    write_bench(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "model", "drift", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(lines["drift_c"]) == pytest.approx(56.31, abs=0.01)
+    (tmp_path / "drift.manifest").write_text("temp 25\n")
+    done = subprocess.run([sys.executable, "-m", "model", "drift", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "no vdd" in done.stderr

@@ -317,41 +317,6 @@ def square_columns(times, period, delay, high):
     return np.where(np.mod(times - delay, period) < period / 2, high, 0.0)
 
 
-def write_drift_run(folder, rings, name):
-    """rings: (index, supply, ring period ps, buffer delay ps) rows of one run."""
-    times = np.arange(0.0, 30000.0, 2.0)
-    columns = {}
-    for i, supply, period, delay in rings:
-        columns[f"v(ph0_{i})"] = square_columns(times, period, 100.0, supply)
-        columns[f"v(ck{i})"] = square_columns(times, period, 100.0 + delay, supply)
-    names = list(columns)
-    with open(folder / f"drift_{name}.txt", "w") as out:
-        out.write(" time " + " ".join(names) + "\n")
-        for index, t in enumerate(times):
-            out.write(f"{t * 1e-12:.9e} " + " ".join(f"{columns[n][index]:.4f}" for n in names) + "\n")
-
-
-def test_drift_figures(tmp_path):
-    write_drift_run(tmp_path, [(0, 1.14, 2100.0, 1480.0), (1, 1.2, 2000.0, 1470.0), (2, 1.26, 1900.0, 1462.0),
-                               (3, 1.2, 1800.0, 1470.0)], "base")
-    write_drift_run(tmp_path, [(0, 1.2, 1950.0, 1490.0)], "other")
-    (tmp_path / "drift.manifest").write_text("base 0 25 1.14 64\nbase 1 25 1.2 64\nbase 2 25 1.26 64\nbase 3 25 1.2 96\nother 0 45 1.2 64\n")
-    d = blocks.drift(tmp_path)
-    assert d["ring_mhz"] == pytest.approx(500.0, rel=1e-3)
-    assert d["ring_mhz_per_c"] == pytest.approx((1e6 / 1950 - 500) / 20, rel=0.01)
-    assert d["ring_mhz_per_v"] == pytest.approx((1e6 / 1900 - 1e6 / 2100) / 0.12, rel=0.01)
-    assert d["dac_mhz_per_code"] == pytest.approx((1e6 / 1800 - 500) / 32, rel=0.01)
-    assert d["buf_ps_per_c"] == pytest.approx(1.0, abs=0.05)
-    assert d["buf_ps_per_v"] == pytest.approx(-18 / 0.12, rel=0.02)
-
-
-def test_drift_missing_run(tmp_path):
-    write_drift_run(tmp_path, [(0, 1.2, 2000.0, 1470.0)], "base")
-    (tmp_path / "drift.manifest").write_text("base 0 25 1.2 64\n")
-    with pytest.raises(InputError):
-        blocks.drift(tmp_path)
-
-
 def test_settling_time_of_a_decaying_phase():
     references = edges(0.0, 4000.0, 20)
     # slicer 0 starts 40 ps late and halves its error every edge after a code change at 10 ns
