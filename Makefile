@@ -51,14 +51,17 @@ ring-drift: netlist
 	signoff sim signoff/becil.toml ring_free --corner typ --at vdd=1.14,1.2,1.26 -j 1 | tee runs/ring_drift.txt
 	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
 
-# BENCH MODEL at one corner with the CPU of each deck (model-cpu-typ, -slow, -fast)
+# BENCH MODEL at one corner with the CPU of each deck (model-cpu-typ, -slow, -fast);
+# each corner has its own run folder, so corners can run side by side
 model-cpu: model-cpu-typ
 
 model-cpu-%: netlist
-	echo '$$ signoff sim signoff/becil.toml model --corner $* -j 1' > runs/model_cpu_$*.txt
-	signoff sim signoff/becil.toml model --corner $* -j 1 | tee -a runs/model_cpu_$*.txt
+	@command="signoff sim signoff/becil.toml model --corner $* -j 1 --out build/model_$*"; \
+	echo "\$$ $$command" > runs/model_cpu_$*.txt; \
+	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/model_cpu_$*.txt 2>&1; status=$$?; \
 	{ echo; echo 'All figures as the bench printed them:'; \
-	  grep -E '^[a-z_0-9]+ = ' build/signoff/becil.sim.model/spec/model/$*/command.log; } >> runs/model_cpu_$*.txt
+	  grep -E '^[a-z_0-9]+ = ' build/model_$*/spec/model/$*/command.log; } >> runs/model_cpu_$*.txt; \
+	cat runs/model_cpu_$*.txt; exit $$status
 
 # BENCH LANE at one corner, recorded with every figure (lane-record-typ, -slow, -fast);
 # each corner has its own run folder, so corners can run side by side
