@@ -275,10 +275,9 @@ proc drift::around {value step range} {
 
 # Clock path of rx as blocks::clock_receiver connects it, fed from a 50 ohm source
 # with 60 ps edges through pad_esd and rx_term. The pad clock keeps the corner's
-# supply, so only the receiver moves with supply. With clock 0 the pad sees one
-# edge, which starts the ring, and the ring runs free. schedule holds {time code}
+# supply, so only the receiver moves with supply. schedule holds {time code}
 # pairs of detune, time in s.
-proc drift::deck {dir name temperature supply sel schedule tstop tstart clock vectors} {
+proc drift::deck {dir name temperature supply sel schedule tstop tstart vectors} {
     global env
     variable coarse
     set fh [open [file join $dir $name.sp] w]
@@ -289,11 +288,7 @@ proc drift::deck {dir name temperature supply sel schedule tstop tstart clock ve
     puts $fh "Vdd_rx vdd_rx 0 $supply"
     puts $fh "Vtt_c vtt_c 0 {vtt}"
     puts $fh "Vref vref 0 {vref}"
-    if {$clock} {
-        puts $fh "Vclock clock_s 0 PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)"
-    } else {
-        puts $fh "Vclock clock_s 0 PWL(0 0 1n 0 1.06n {vdd} 3n {vdd} 3.06n 0)"
-    }
+    puts $fh "Vclock clock_s 0 PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)"
     puts $fh "Rclock clock_s rx_pad_c 50"
     puts $fh "Xesd_c rx_pad_c vdd_rx 0 pad_esd"
     puts $fh "Xterm_c rx_pad_c vtt_c 0 rx_term"
@@ -327,6 +322,48 @@ proc drift::deck {dir name temperature supply sel schedule tstop tstart clock ve
     close $fh
 }
 
+# Free-running ring and ilo_dac alone at the picked coarse code, as
+# blocks::free_counts runs them, at a temperature and receiver supply; one
+# pulse on p0 at 1 ns starts the ring. schedule holds {time code} pairs of
+# detune, time in s.
+proc drift::ring_deck {dir name temperature supply schedule tstop} {
+    global env
+    variable coarse
+    set fh [open [file join $dir $name.sp] w]
+    puts $fh "Becil drift, free-running ring at $temperature C and $supply V"
+    puts $fh ".include $env(SIGNOFF_HEADER)"
+    puts $fh ".include $env(SIGNOFF_NETLIST)"
+    puts $fh ".temp $temperature"
+    puts $fh "Vdd vdd 0 $supply"
+    puts $fh "Vload vload 0 $supply"
+    puts $fh "Vstart drive0 0 PWL(0 0 1n 0 1.04n $supply 1.12n $supply 1.16n 0)"
+    puts $fh "Rstart drive0 p0 50"
+    foreach k {1 2 3} {
+        puts $fh "Rquiet$k p$k 0 50"
+    }
+    for {set i 0} {$i < 7} {incr i} {
+        puts $fh "Vdt$i dt$i 0 [blocks::code_pwl $schedule $i $supply]"
+    }
+    foreach bit [ring::bits $coarse 2] i {0 1} {
+        puts $fh "Vct$i ct$i 0 [blocks::level $bit $supply]"
+    }
+    puts $fh "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo"
+    puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd 0 ilo_dac"
+    foreach phase {0 90 180 270} {
+        puts $fh [join [ring::load ph$phase] \n]
+    }
+    puts $fh ".control"
+    puts $fh "set wr_singlescale"
+    puts $fh "set wr_vecnames"
+    puts $fh "option numdgt=7"
+    puts $fh "save v(ph0)"
+    puts $fh "tran 2p $tstop 0 10p"
+    puts $fh "wrdata $name.txt v(ph0)"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+}
+
 # Runs a deck, checks its temperature and returns {cpu waves}.
 proc drift::simulate {dir name temperature} {
     set cpu [spice::run $dir $name.sp]
@@ -351,7 +388,7 @@ proc drift::point {dir name temperature supply sel code vtt} {
     variable settle_ps
     set stop [expr {($point_settle_ns + $point_window_ns) * 1e-9}]
     set start [expr {$point_settle_ns * 1e-9}]
-    deck $dir point_$name $temperature $supply $sel [list 0 $code] ${stop} [expr {($point_settle_ns - 8) * 1e-9}] 1 \
+    deck $dir point_$name $temperature $supply $sel [list 0 $code] ${stop} [expr {($point_settle_ns - 8) * 1e-9}] \
         {v(rx_pad_c) v(clk) v(p0) v(ph0) v(ck0)}
     lassign [simulate $dir point_$name $temperature] cpu waves
     set times [dict get $waves time]
@@ -503,19 +540,20 @@ proc drift::main {} {
     set cpu 0.0
     set sel 0
 
-    # COARSE CODE, by the sequencer's rule from fine codes 32 and 96
+    # COARSE CODE, by the sequencer's rule from the ring-alone counts of the
+    # model's blocks at fine codes 32 and 96
     variable coarse
+    set counts [file join $dir counts]
+    file mkdir $counts
+    lassign [blocks::free_counts $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [dict create vdd $vdd] $counts] run rows
+    set cpu [expr {$cpu + $run}]
     set table {}
-    foreach coarse {0 1 2 3} {
-        set schedule [list 0.0 32 [expr {($free_dwell_ns + 4.0) * 1e-9}] 96]
-        set stop [expr {2 * $free_dwell_ns + 4.0}]
-        set dwells [list [list [expr {($free_dwell_ns - 4.0) * 1e-9}] [expr {($free_dwell_ns + 4.0) * 1e-9}]] \
-            [list [expr {($stop - 8.0) * 1e-9}] [expr {$stop * 1e-9}]]]
-        deck $dir coarse_$coarse $temp $vdd $sel $schedule ${stop}n 0 0 {v(ph0)}
-        lassign [simulate $dir coarse_$coarse $temp] run waves
-        set cpu [expr {$cpu + $run}]
-        set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]]
-        dict set table $coarse [dwell_mhz $edges $dwells]
+    foreach row $rows {
+        lassign $row count_coarse fine mhz
+        dict lappend table $count_coarse $mhz
+    }
+    dict for {count_coarse pair} $table {
+        puts "* free-running MHz at coarse $count_coarse, fine codes 32 and 96: [join [lmap mhz $pair {format %.2f $mhz}] { }]"
     }
     lassign [ring::coarse_pick $table] coarse coarse_zero
     if {$coarse < 0} {
@@ -523,7 +561,7 @@ proc drift::main {} {
     }
     figure coarse_code $coarse
 
-    # ZERO DETUNE, free-running ring in the clock path
+    # ZERO DETUNE, free-running ring
     set schedule {}
     set dwells {}
     set t 0.0
@@ -534,7 +572,7 @@ proc drift::main {} {
         lappend dwells [list [expr {($t + $length - 8.0) * 1e-9}] [expr {($t + $length) * 1e-9}]]
         set t [expr {$t + $length}]
     }
-    deck $dir free $temp $vdd $sel $schedule ${t}n 0 0 {v(ph0)}
+    ring_deck $dir free $temp $vdd $schedule ${t}n
     lassign [simulate $dir free $temp] run waves
     set cpu [expr {$cpu + $run}]
     set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]]
@@ -557,7 +595,7 @@ proc drift::main {} {
         set t [expr {$t + $sweep_dwell_ns}]
     }
     set tstop [expr {$sweep_settle_ns + $sweep_dwell_ns * ([llength $codes] - 1)}]
-    deck $dir sweep $temp $vdd $sel $schedule ${tstop}n 0 1 {v(rx_pad_c) v(ck0)}
+    deck $dir sweep $temp $vdd $sel $schedule ${tstop}n 0 {v(rx_pad_c) v(ck0)}
     lassign [simulate $dir sweep $temp] run waves
     set cpu [expr {$cpu + $run}]
     set times [dict get $waves time]
@@ -611,7 +649,7 @@ proc drift::main {} {
         # free-running ring at each point, for the share of the locked drift
         # that follows the ring's own frequency
         foreach {label temperature supply} $points {
-            deck $dir free_$prefix$label $temperature $supply $sel [list 0 $code] 14n 0 0 {v(ph0)}
+            ring_deck $dir free_$prefix$label $temperature $supply [list 0 $code] 14n
             lassign [simulate $dir free_$prefix$label $temperature] run waves
             set cpu [expr {$cpu + $run}]
             set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$supply / 2}]]

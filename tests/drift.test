@@ -167,6 +167,30 @@ check "above the last code the top pair's slope" {abs([drift::local_slope {16 40
 check "a lower pair's slope below its top" {abs([drift::local_slope {16 40 64} {400 440 488} 20] - 40.0 / 24) < 1e-9}
 fails "below the first code" {drift::local_slope {16 40 64} {400 440 488} 10}
 
+# FREE-RUNNING RING DECK
+set ring_dir [makeDirectory ring_deck]
+set saved_env [array get env SIGNOFF_*]
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set drift::coarse 2
+drift::ring_deck $ring_dir free_hot 40 1.14 {0 64 10e-9 96} 24n
+set fh [open [file join $ring_dir free_hot.sp]]
+set ring_text [read $fh]
+close $fh
+check "the ring and its DAC at the point's temperature and supply" \
+    {[regexp -line {^\.temp 40$} $ring_text] && [regexp -line {^Vdd vdd 0 1\.14$} $ring_text]
+     && [regexp -line {^Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo$} $ring_text]
+     && [regexp -line {^Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd 0 ilo_dac$} $ring_text]}
+check "coarse code 2 on ct1 at the point's supply, ct0 low" \
+    {[regexp -line {^Vct0 ct0 0 0$} $ring_text] && [regexp -line {^Vct1 ct1 0 1\.14$} $ring_text]}
+check "detune steps from 64 to 96 at 10 ns on dt5" {[regexp -line {^Vdt5 dt5 0 PWL\(0 0 1\.0000e-08 0 1\.0050e-08 1\.14\)$} $ring_text]}
+check "a load on every phase and no clock path" \
+    {[regexp -all -line {^XloadN_ph} $ring_text] == 4 && ![regexp {clk_amp|pulse_inj|clk_buf|slicer} $ring_text]}
+fails "a coarse code outside the DAC" {set drift::coarse 4; drift::ring_deck $ring_dir bad 25 1.2 {0 64} 14n}
+unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+array set env $saved_env
+removeDirectory ring_deck
+
 # POINT ROWS FOR THE MODEL
 set rows_file [file join [temporaryDirectory] drift_points.txt]
 drift::write_points $rows_file {{110 train 25 1.2 1532.24 61.997 672.01 566.41 1} {67 hot 40 1.2 10 20 30 512.1 0}}
