@@ -21,8 +21,8 @@ each, and writes their waveforms and a manifest for each into an input folder.
 ==============  =====================================================  ============================
 Run             Deck                                                   Gives
 ==============  =====================================================  ============================
-free_counts     receiver clock path with injection off (pulse_inj's    free-running MHz at fine
-                ``en`` low), the ring started by one kick on p0; fine  codes 32 and 96 of each
+free_counts     ring and ``ilo_dac`` alone with the phase loads of     free-running MHz at fine
+                bench ``ilo_phase``, started by one kick on p0; fine   codes 32 and 96 of each
                 codes 32 and 96 at each coarse code, 40 ns each        coarse code, and the pick
 pulses          whole transmitter, data and clock lines, receiver      victim pulse and both
                 pads, four calibration muxes and slicers; one victim   crosstalk pulses at the
@@ -34,11 +34,6 @@ trims           ten ``clk_buf`` at codes 0, 32, 64, 96, 127, 128,      added del
                 160, 192, 224 and 255, each loaded by a slicer
 slicer_timing   four slicers behind their muxes and own ``clk_buf``    sampling function, aperture,
                 on quadrature clocks, ``vref`` network of rx.sp        resolution time at 5 and 20 mV
-drift           free-running ring driving its ``clk_buf`` and a        MHz/C, MHz/V, MHz a code,
-                slicer, at vdd -5 %, vdd, +5 %, and at a second        ps/C and ps/V of the buffer,
-                temperature 20 C away; beside each, the pad clock      of the injection pulse and
-                through ``clk_amp`` and ``pulse_inj`` into a ring of   of the locked ring behind it
-                its own at code 64
 phase_sweep     forwarded clock through its driver and line, the       lock state, ring MHz and the
                 receiver clock path with slicer 0's buffer, slicer     four slicer clock phases at
                 and latch whole; every eighth detune code of each      every eighth code
@@ -96,7 +91,7 @@ record a line). We fill them as follows.
   codes 32 and 96 of each coarse code. The pick takes the coarse code whose
   interpolated fine code of 500 MHz lies nearest 64, the lower one on a tie,
   and fails with ``coarse_range`` when none lies within 0 to 127. The phase
-  sweep, drift and jitter decks all run at the picked code, which
+  sweep and the jitter run are at the picked code, which
   ``params.txt`` carries as ``coarse``.
 - ``eye.txt``: the peak-distortion inner opening at the slicer input, as the
   slicer sees it through its sampling function (below). At each instant the
@@ -194,7 +189,7 @@ each of which moves with temperature and supply:
 - the injection path, ``clk_amp`` and ``pulse_inj`` from the pad to the pulse
   on p0 (672 ps at typ);
 - the locked ring's phase behind its pulse, which moves with the ring's
-  free-running frequency by ``locked_ps_per_mhz`` (the phase table's slope at
+  free-running frequency by ``locked_ps_per_mhz`` (the locked phase's slope at
   the trained code over the DAC's MHz a code);
 - the same ring's own delay from pulse to ph0 at a fixed detune, which moves
   like a gate delay;
@@ -205,62 +200,57 @@ So
 - ``clock_ps_per_c`` = ``locked_ps_per_mhz`` x ``ring_mhz_per_c`` +
   ``inject_ps_per_c`` + ``lock_ps_per_c`` + ``clk_buf_ps_per_c``, and likewise
   per volt;
-- ``lock_ps_per_c`` is the drift of the path ring's ph0 behind its pulse less
-  its free-running share, the phase table's slope at the path ring's code
-  (64, phase_sel 0) over the DAC's MHz a code, times ``ring_mhz_per_c``;
-- ``margin_ps`` = half the opening without the phase-step term
-  (``width_without_step_ui`` x UI / 2), because the trims of a trained lane
-  already centre each slicer;
+- ``lock_ps_per_c`` is the drift of ph0 behind its pulse at the zero-detune
+  code less its free-running share there;
 - ``drift_c`` = ``margin_ps`` / ``clock_ps_per_c`` is the temperature step that
   a trained lane tolerates, and so the recentre interval; ``drift_mv`` is the
   supply step.
 
-The ring's own term is taken at code 64 and used at the trained code. Bench
-``drift`` finds it depends on the lock point: at typ it is -829 ps/V at the
-zero-detune code and -568 ps/V at the trained code (45 degrees of locked phase). We
-take most of it to be delay. The part that changes with the locked phase fits an
-injection strength that rises with supply, which we have not measured.
+The drift figures come from bench ``drift`` (``make drift-CORNER``,
+``runs/drift_CORNER.txt``, schematic) and not from bench model, whose block
+decks hold no drift runs. The bench trains a lane of its own: phase_sel 0 at
+45 degrees of locked phase, clock trims at 128. It steps the temperature by
+15 C and the receiver's supply by 5 % within the specified -40 to 105 C and
+1.14 to 1.26 V, so at a corner on the edge of the range a step goes one way
+only. At each point it reads slicer 0's clock, ph0 and the p0 pulse against
+the pad at the trained code and at the zero-detune code, and the free-running
+ring (the ring and ``ilo_dac`` alone, as the coarse count runs them) at both
+codes. ``python3 -m model drift`` then reads those points
+(``drift.manifest`` and ``drift_points.txt`` in the bench's folder) and prints
+the model's figures:
 
-Bench ``drift`` (``make drift``, schematic) checks the formula on a trained
-lane. It holds phase_sel 0 at 45 degrees of locked phase, steps the receiver's supply
-by 5 % and its temperature by 15 C, and splits slicer 0's shift into the four
-stages above. It takes the ring's own term at the zero-detune code and applies
-it at the trained code, as the model does with code 64.
+=======================  ===================================================
+Figure                   Meaning
+=======================  ===================================================
+``ring_mhz_per_c``, _v   free-running ring at the trained code, chord across
+                         the points
+``dac_mhz_per_code``     free-running MHz a code about the trained code
+``locked_ps_per_mhz``    locked phase's slope at the trained code over
+                         ``dac_mhz_per_code``
+``lock_ps_per_c``, _v    the ring's own delay behind its pulse (above)
+``clock_ps_per_c``, _v   the formula above
+``model_ratio_c``, _v    the formula over the measured chord of slicer 0's
+                         clock
+``margin_ps``            62.5 ps, half of the 0.25 UI of the eye_width row
+``drift_c``, _mv         ``margin_ps`` over the formula's slope, and no more
+                         than ``lock_limit_c`` or ``lock_limit_mv``
+``lock_limit_c``, _mv    step to the nearest point where the ring does not
+                         hold lock, printed only where there is one
+=======================  ===================================================
 
-Slopes in ps/mV (ps/C where marked), bench ``drift`` at each corner
-(``runs/drift_*.txt``), and the model's own drift runs by hand with the path
-at the bench's trained code:
+A point where the ring does not hold lock is left out of every slope, and the
+run goes on. If the training point itself does not hold lock, the bench
+fails. The bench's own stage slopes (``ps_per_c``, ``inject_ps_per_c``,
+``locked_ps_per_c``, ``clk_buf_ps_per_c`` and the rest, with ``zero_`` at the
+zero-detune code) are printed beside the model's figures.
 
-=====================================  ===============  ===============  ===============
-Figure                                 typ              slow             fast
-=====================================  ===============  ===============  ===============
-trained detune, phase_sel 0            99               117              74
-slicer 0's clock, chord / worst side   -4.36 / -4.77    -6.07 / -6.07    -3.33 / -3.33
-injection path                         -1.09            -1.52            -0.78
-ring, free-running share               -0.82            -1.89            -0.56
-ring's own delay, trained code         -0.57            -0.10            -0.62
-ring's own delay, zero detune          -0.83            -0.12            -0.73
-``clk_buf``                            -1.87            -2.56            -1.38
-formula before (ring share, clk_buf)   -2.70            -4.45            -1.93
-formula now                            -4.62            -6.09            -3.44
-ps/C, measured / formula now           -1.26 / -1.33    -0.28 / -0.29    -1.29 / -1.43
-model's own drift runs                 -4.24            not locked       -3.06
-=====================================  ===============  ===============  ===============
-
-The model's own runs differ from the bench in the free-running share (its
-rings run at code 64, and its phase table is sampled every eighth code). At
-slow the path ring at code 64 sits 44 MHz below 500 MHz, at its lock edge,
-and is still moving after 30 ns at -5 % supply, so the model stops there. Its
-rings must run at the picked coarse code, where zero detune lies at fine
-codes 44 to 80.
-
-The recentre interval is the model's ``drift_mv`` and ``drift_c``, from the
-run's own margin. Bench ``drift`` does not run the model, so it prints slopes
-and no interval. With the margins of the signoff run of 207172d (144.5, 149.2
-and 135.0 ps) the measured worst sides give 30 / 25 / 41 mV at typ / slow /
-fast against the specified +-60 mV. ``clk_buf`` is 43 % of the slope at typ,
-and the slope would have to fall to 2.4 ps/mV at typ and 2.5 at slow to hold
-+-60 mV.
+The margin is that of a lane that just meets the eye_width row, because the
+bench does not build an eye. Bench ``model`` prints the trained lane's own
+``margin_ps`` (half of ``width_without_step_ui``, because the trims of a
+trained lane already centre each slicer) and ``locked_ps_per_code`` at its
+trained codes. Its own recentre interval is its ``margin_ps`` over bench
+drift's ``clock_ps_per_c`` (or ``_v``) at the same corner, for example
+139.8 ps (``runs/model_cpu_typ.txt``) over the typ slope below.
 
 Interfaces
 ----------
@@ -301,8 +291,11 @@ Command                        Does
 ``tables INPUTS OUTDIR``       writes coarse.txt, offset.txt, phase.txt, trim.txt, eye.txt, params.txt
 ``coarse TABLE``                the coarse pick from a table as ``coarse.txt``
 ``pick TABLES``                codes from the tables alone, as ``name value`` lines
-``budget INPUTS CODES``        ``width_ui``, ``tracking_mhz``, every term and the drift
-                               figures as ``name = value`` lines; needs the jitter run
+``budget INPUTS CODES``        ``width_ui``, ``tracking_mhz``, every term, ``margin_ps`` and
+                               ``locked_ps_per_code`` as ``name = value`` lines; needs the
+                               jitter run
+``drift FOLDER``               the drift figures and tolerance from bench ``drift``'s
+                               ``drift.manifest`` and ``drift_points.txt``
 ``lane_eye INPUTS BITS``       ``eye_mv``, the model's pad eye of the lane's bit streams,
                                measured as ``measure::eye_height`` measures the pad
 =============================  ===========================================================
@@ -355,16 +348,12 @@ Figure                      typ       slow      fast
 ``correlated_lane_ui``      0.099     0.110     0.052
 ``sine_check_pct``          9.7       7.9       25.1
 ``clk_buf_mid_ps``          1036      1417      758
-``clk_buf_ps_per_c``        0.29      0.17      1.04
-``clock_ps_per_c``          -2.30     -0.48     1.04
-``clock_ps_per_v``          -2464     -3695     -906
-``drift_c``                 63        312       130
-``drift_mv``                59        40        149
 CPU s (blocks, training,    1236      1176      1356
 jitter transfer)
 ==========================  ========  ========  ========
 
-What the figures say:
+The drift figures that this run also printed now come from bench ``drift``
+(above). What the figures say:
 
 - The eye itself is nearly square (``opening_ui`` 0.95 to 0.97), and the
   half phase step is the largest term. It comes from the gaps that the ring's
@@ -376,18 +365,16 @@ What the figures say:
 - The forwarded clock reaches slicer 0 4.8 ns after the pad at typ, 6.4 ns at
   slow and 2.8 ns at fast, so this lane's own clock-to-data mismatch is 9.7,
   10.4 and 2.9 UI against the 5 UI of the specification.
-- A supply step of 40 mV at slow uses the timing margin, which sets the
-  recentre interval more than temperature does.
 
 The model's pad eye of the lane's own bit streams is within 2.66 % of the
 transistor pad eye at typ, 9.55 % at slow and 0.36 % at fast (``model_error_pct``).
 
 Benches ``model`` and ``lane`` print the CPU seconds of each deck
-(``pulses_cpu_s``, ``offsets_cpu_s``, ``trims_cpu_s``,
-``slicer_timing_cpu_s``, ``drift_cpu_s``, ``phase_sweep_cpu_s``) and of each
-step (``blocks_cpu_s``, ``tables_cpu_s``, ``training_cpu_s``,
-``jitter_cpu_s``, ``budget_cpu_s``). The CPU seconds of the table above come
-from the signoff run, with every core busy. The same chain at typ cost 939 s
-and 1101 s in two runs at load averages of about 4 and 5.6, of which the phase
-sweep was 466 s and 586 s. The split, and why no deck can be shortened without
-moving a figure, are in the note "Model bench CPU by deck".
+(``free_counts_cpu_s``, ``pulses_cpu_s``, ``offsets_cpu_s``, ``trims_cpu_s``,
+``slicer_timing_cpu_s``, ``phase_sweep_cpu_s``) and of each step
+(``blocks_cpu_s``, ``tables_cpu_s``, ``training_cpu_s``, and in bench model
+``jitter_cpu_s`` and ``budget_cpu_s``; in bench lane ``lane_cpu_s``). The CPU
+seconds of the table above come from the signoff run, with every core busy,
+and include the drift decks that bench model no longer runs. The split of
+both benches, and why no deck can be shortened without moving a figure, are
+in the note "Model and lane bench CPU by deck".

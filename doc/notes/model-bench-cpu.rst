@@ -1,77 +1,138 @@
-Model bench CPU by deck
-=======================
+Model and lane bench CPU by deck
+================================
 
-Bench ``model`` cost 939 CPU seconds at typical at a load average of about 4
-on the 8 cores, against 480 s (8 CPU minutes) in the plan. The same work cost
-1398 s in the clean-clone signoff run, where every core was busy, and 1101 s
-in a second run at a load average of about 5.6, all with identical figures and
-codes. The bench now prints the CPU seconds of each deck and step, so the
-split below (the 939 s run) comes from the bench itself.
-
-===============  ============  =============  ===========
-Step             CPU s         Simulated ns   CPU s a ns
-===============  ============  =============  ===========
-pulses           33.7          38             0.89
-offsets          104.9         10 runs of 22  0.49
-trims            42.4          12             3.5
-slicer_timing    141.5         73.5           1.9
-drift            72.4          2 x 30         1.2
-phase_sweep      466.4         750            0.62
-jitter           68.7          108            0.64
-tables           0.8
-training         7.0
-budget           1.2
-total            939.0
-===============  ============  =============  ===========
+Benches ``model`` and ``lane`` are one script (``bench/lane.tcl``). Both run
+the block decks of ``bench/blocks.tcl`` and train the logic on the model's
+tables. Model goes on to the jitter run and the budget, and lane to the 122 ns
+transistor lane. Before the split below, bench lane cost 2159 to 2512 CPU s a
+corner and bench model 1606 to 1929 s (``runs/lane_*.txt`` and
+``runs/model_cpu_*.txt`` as recorded at bb23d92), against the plan's 1800 s
+(30 CPU minutes) for lane and 1200 s (20 CPU minutes) for model.
 
 Cause
 -----
 
-The phase sweep is half of the chain, and each of its 68 dwells is already as
-short as the reading allows. The longest relock is 9.9 ns of the 10 ns dwell
-(``relock_ns``), so a shorter dwell or a coarser code step leaves codes that
-have not settled and moves the lock bands.
+- Bench lane ran every step of bench model, although no lane row reads the
+  drift decks (79 to 89 s), the jitter run (85 to 117 s) or the budget.
+- The free-running count that picks the coarse code ran the whole receiver
+  clock path with its injection off, eight decks of 40 ns at a 10 ps step
+  limit, for 336 to 425 s a corner. Only the ring's frequency is read.
+- Bench model ran the drift decks (180 to 280 s), which step the supply 5 %
+  either side of the corner's own. At slow that puts the ring at 1.083 V,
+  below the specified 1.14 V, and a ring that did not lock there ended the
+  whole bench.
 
-The settles that looked long have not ended either:
+Fix
+---
 
-- In the sweep's first dwell, slicer 0's pair phase is within 1.5 ps of its
-  final value after 16 ns but still moves about 0.04 ps a ns at 40 ns
-  (353.3 ps at 20 ns, 351.6 ps at 50 ns). Starting the codes 20 ns earlier
-  would move every phase of the table by about 1 ps.
-- In the drift decks the ring's frequency settles within one period, but the
-  ``clk_buf`` delay still moves by up to 1.7 ps between the 10 to 20 ns and
-  the 20 to 30 ns windows. ``clk_buf_ps_per_c`` is 6.6 ps over the 20 C step,
-  and a 20 ns run would move it by about 7 %.
-- In the trim deck the delays after the first edge agree within 0.6 ps, and
-  an 8 ns run moves the trim table by 0.12 ps at typical. At slow, the codes
-  that delay by more than the 2 ns period pair their first output edge with
-  the second input edge, and that first edge is up to 5 ps off. A shorter run
-  would give it a third of the mean instead of a quarter, for 14 CPU s.
+- Bench lane runs only the decks that the tables need: ``free_counts``
+  (``coarse.txt``), ``pulses`` and ``slicer_timing`` (``eye.txt`` and the
+  sensitivity in ``params.txt``), ``offsets`` (``offset.txt``), ``trims``
+  (``trim.txt``) and ``phase_sweep`` (``phase.txt`` and ``relock_ns``). Then
+  the logic trains, and the lane deck and the model's pad eye of the same bit
+  streams run as before. The jitter run and the budget belong to bench model
+  alone.
+- The drift decks are gone from ``blocks::run``. The budget prints
+  ``margin_ps`` and ``locked_ps_per_code`` at the trained codes in place of the
+  drift figures.
+- The free-running count runs the ring and ``ilo_dac`` alone, as bench
+  ``ilo_phase`` does, with each phase loaded by ``ring::load`` and the ring
+  started by one pulse on p0. A deck costs about 9 s instead of 42 s.
+- Drift is bench ``drift`` alone (``make drift-CORNER``,
+  ``runs/drift_CORNER.txt``), whose points stay within 1.14 to 1.26 V and
+  -40 to 105 C. At a corner on the edge of the range a step goes one way
+  only. The bench passes its readings to ``python3 -m model drift``, which
+  gives the drift figures. A point where the ring does not hold lock is left
+  out of the slopes and bounds the drift on its side to its own step, and the
+  run goes on.
 
-The simulator settings give nothing either. On the trim deck a 40 ps step
-limit took 51.7 CPU s against 48.2 s at 20 ps, a 20 ps output step 48.0 s,
-and KLU 51.1 s. Device evaluation is about 70 % of the time at 3.5 Newton
-iterations a time point, so the cost follows the devices and the simulated
-time.
+The free-running MHz at typ moved by less than 0.1 MHz, so the pick is the
+same:
+
+===========  ===================  ===================
+Coarse code  clock path, 32 / 96  ring alone, 32 / 96
+===========  ===================  ===================
+0            339.99 / 460.02      339.98 / 459.99
+1            419.42 / 558.09      419.40 / 558.02
+2            538.97 / 692.92      538.91 / 692.82
+3            585.82 / 741.34      585.75 / 741.26
+pick         1, fine code 69.2    1, fine code 69.2
+===========  ===================  ===================
+
+The clock-path column is ``tests/cases/model_typ/coarse.txt``, made before the
+3 fF routes on p0 to p3.
 
 Result
 ------
 
-The block chain and jitter run stay at 930 to 1130 CPU s a corner on a partly
-loaded machine and about 1400 s in a full signoff run, since the CPU seconds
-of the same deck grow with the load (the phase sweep took 466, 586 and 601 s
-in three runs). Reaching the plan's 8 CPU minutes would take a sweep that
-reads fewer codes or a shorter dwell, which changes what the model measures,
-so it is left as a pending row. Bench ``lane`` adds the 122 ns transistor
-lane, which cost 604 CPU s (4.95 s a simulated ns) in a run at a load average
-of about 7, for 1750 s in all against the plan's 17 CPU minutes.
+CPU s of each deck and step at typ, from the benches' own ``NAME_cpu_s``:
+
+=================  ==============  ==============  ==============  ==============
+Step               lane before     lane after      model before    model after
+=================  ==============  ==============  ==============  ==============
+free_counts        336.4           69.7            355.6           78.8
+pulses             30.5            27.4            32.8            37.6
+offsets            89.9            100.1           114.0           130.7
+trims              59.7            55.9            61.3            48.5
+slicer_timing      179.2           170.7           176.2           145.9
+drift              78.9                            218.3
+phase_sweep        701.6           711.6           641.2           723.0
+tables, training   14.0            13.2            10.6            14.3
+jitter             116.6                           95.5            103.3
+budget             1.5                             1.2             1.3
+lane deck          715.1           648.0
+total (cpu_s)      2324.8          1797.8          1707.3          1284.0
+=================  ==============  ==============  ==============  ==============
+
+Bench lane comes to 1797.8 s at typ, and the whole process to 1804 s of user
+and system time. Bench model comes to 1284.0 s, 84 s over its target. Both
+ran side by side at a load average of 5 to 8 on the 8 cores, and the same
+deck costs more under load: the phase sweep has taken 466, 586, 601, 641,
+702, 712 and 723 s in seven runs at typ, the first at a load average of about
+4 and the last two at 5 to 8. Neither bench has the margin to hold its target
+in a full signoff run, where every core is busy.
+
+What is left is the phase sweep, the lane deck, the slicer timing and the
+offset bisection. We did not find a cut in them that leaves the figures as
+they are:
+
+- Each of the sweep's 68 dwells is as short as the reading allows. The
+  longest relock is 9.4 ns of the 10 ns dwell (``relock_ns`` of this run), so
+  a shorter dwell or a coarser code step moves the lock bands. An earlier run
+  showed slicer 0's pair phase still moving about 0.04 ps a ns at 40 ns in the
+  first dwell, so a shorter settle would move every phase of the table by
+  about 1 ps.
+- The sweep, the trims and the lane deck already run at a 20 ps step limit.
+  Earlier hand timings of the trim deck gave 51.7 CPU s at a 40 ps limit, 48.0 s
+  with a 20 ps output step and 51.1 s with KLU, against 48.2 s. Device
+  evaluation is about 70 % of the time, so the cost follows the devices and
+  the simulated time.
+- A deck's start costs 0.8 CPU s (a free-running deck cut to 1 ns), so merging
+  decks gains little. Every deck saves only the vectors that are read.
+
+Trained codes
+-------------
+
+At typ the logic now trains to phase_sel 0, detune 86 with clock trims 121,
+132, 103 and 110, against phase_sel 3, detune 86 with 133, 104, 112 and 123
+before. The slicer trims (35) and the coarse code (1) are unchanged. The two
+settings put the four slicer clocks at the same four instants within 2.9 ps:
+phase_sel 3 moves the ring by a quarter of its period (one UI), so each slicer
+takes its neighbour's place, and each clock trim lies within two codes of its
+neighbour's old one. The 3 fF routes on p0 to p3 and the junctions of
+``sr_latch`` moved the phases of both settings by 1.7 to 2.9 ps, and the
+training's pick moved from one near tie to the other. Training the logic again
+on the new tables with one old file swapped in gives phase_sel 3 only for the
+old ``phase.txt``, and the old free-running table, the only input that the
+ring-alone count moved, leaves the new codes as they are. The lane at typ
+still runs error-free, now on 160 bits (152 before), with a pad eye of
+442.3 mV (442.2) and a model agreement of 2.60 % (2.62).
 
 Run
 ---
 
-``signoff sim signoff/becil.toml model --corner typ -j 1`` and
-``signoff sim signoff/becil.toml lane --corner typ -j 1`` on the schematic,
-with the figures ``NAME_cpu_s`` of the benches. The settles were read from the
-run's ``phase_sweep.txt``, ``drift_base.txt``, ``drift_other.txt`` and
-``trims.txt``, and the simulator settings were timed on its ``trims.sp`` by
-hand.
+``make lane-record-typ`` and ``make model-cpu-typ`` on the schematic with the
+scripts of d1aebd9, side by side (``runs/lane_typ.txt``,
+``runs/model_cpu_typ.txt``). The codes were checked with ``tb/train.tcl`` by
+hand on copies of the model run's ``tables`` folder and
+``tests/cases/model_typ``.
