@@ -244,6 +244,33 @@ fails. The bench's own stage slopes (``ps_per_c``, ``inject_ps_per_c``,
 ``locked_ps_per_c``, ``clk_buf_ps_per_c`` and the rest, with ``zero_`` at the
 zero-detune code) are printed beside the model's figures.
 
+Bench ``drift`` on the schematic (``runs/drift_typ.txt``,
+``runs/drift_slow.txt``), slopes in ps/mV unless marked:
+
+==========================================  ===============  ===============
+Figure                                      typ              slow
+==========================================  ===============  ===============
+coarse code, zero-detune and trained code   1, 67, 110       2, 46, 88
+slicer 0's clock, chord / worst side        -4.37 / -4.79    -10.48 / -10.48
+injection path                              -1.10            -1.54
+ring behind its pulse, trained code         -1.40            -6.46
+``clk_buf``                                 -1.87            -2.48
+``ring_mhz_per_v`` (MHz/V)                  447              761
+``clock_ps_per_v``, ``model_ratio_v``       -4.58, 1.05      -5.54, 0.53
+ps/C, chord / ``clock_ps_per_c``            -1.29 / -1.19    -0.12 / +0.02
+``drift_c``, ``drift_mv`` at 62.5 ps        52.5 C, 13.7 mV  3402 C, 11.3 mV
+points out of lock                          none             none
+==========================================  ===============  ===============
+
+At typ the band is clipped at code 127, so the trained code, 45 degrees of
+the clipped band, locks at 30 degrees (``lead_deg_train``). At slow the corner sits at 1.14 V and 105 C, so the
+supply steps up only and the temperature down only. There the formula gives
+only 0.53 of the supply slope: the ring behind its pulse moves -6.46 ps/mV at
+the trained code, 18 codes below the band's edge, while its free-running
+share is -1.56 ps/mV and the zero-detune term +0.04. We have not measured why
+the locked phase moves so much more near the edge. The earlier record at slow,
+on the single fine range at code 117, gave a ratio of 1.00.
+
 The margin is that of a lane that just meets the eye_width row, because the
 bench does not build an eye. Bench ``model`` prints the trained lane's own
 ``margin_ps`` (half of ``width_without_step_ui``, because the trims of a

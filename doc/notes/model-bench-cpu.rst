@@ -44,7 +44,9 @@ Fix
   only. The bench passes its readings to ``python3 -m model drift``, which
   gives the drift figures. A point where the ring does not hold lock is left
   out of the slopes and bounds the drift on its side to its own step, and the
-  run goes on.
+  run goes on. Its free-running readings run on the ring alone as well, and it
+  cost 1025.7 CPU s at typ and 789.3 s at slow (note "Drift bench: time-out at
+  typ").
 
 The free-running MHz at typ moved by less than 0.1 MHz, so the pick is the
 same:
