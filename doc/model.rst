@@ -292,6 +292,10 @@ Procedure                                                 Does
                                                           the model's inputs into ``inputs``; returns
                                                           CPU s and keeps each deck's CPU s in
                                                           ``blocks::deck_cpu``
+``blocks::free_counts dir header cells timing inputs``    the eight ring-alone decks of the coarse
+                                                          count (bench ``drift`` uses them too);
+                                                          writes ``free_counts.txt`` into
+                                                          ``inputs``; returns ``{cpu table}``
 ``blocks::jitter dir header cells timing codes inputs``   step and sine run at ``codes`` (a dict with
                                                           ``phase_sel``, ``detune``,
                                                           ``clk_trim0..3``); writes ``jitter.*`` into
