@@ -19,8 +19,9 @@ file mkdir $dir
 spice::write_init $dir
 
 # ARGUMENTS
-# The first argument names the bench: model stops after the model's figures at
-# the trained codes, lane goes on to the whole transistor lane on those codes.
+# The first argument names the bench: model runs the jitter transfer and the
+# budget at the trained codes and stops, lane leaves them out and goes on to
+# the whole transistor lane on those codes.
 # --stand-in CELLS swaps the named cells for the behavioural stand-ins of
 # bench/behavioural.sp, to isolate a failing block (make lane-isolate); no
 # sign-off configuration passes it.
@@ -108,7 +109,6 @@ foreach name $code_names {
 }
 
 # JITTER TRANSFER AND BUDGET AT THE TRAINED CODES
-# Bench model only: no row of bench lane reads them.
 if {$bench eq "model"} {
     step jitter {
         blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs

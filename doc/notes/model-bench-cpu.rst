@@ -87,7 +87,10 @@ total (cpu_s)      2324.8          1797.8          1707.3          1284.0
 =================  ==============  ==============  ==============  ==============
 
 Bench lane comes to 1797.8 s at typ, and the whole process to 1804 s of user
-and system time. Bench model comes to 1284.0 s, 84 s over its target. Both
+and system time. At slow and fast it comes to 1856.2 and 2161.4 s (2159.4 and
+2512.3 before), of which the phase sweep is 686.7 and 785.6 s and the lane
+deck 680.0 and 818.1 s; those two decks alone take 1367 s at slow and 1604 s
+at fast. Bench model comes to 1284.0 s, 84 s over its target. Both
 ran side by side at a load average of 5 to 8 on the 8 cores, and the same
 deck costs more under load: the phase sweep has taken 466, 586, 601, 641,
 702, 712 and 723 s in seven runs at typ, the first at a load average of about
@@ -130,11 +133,25 @@ ring-alone count moved, leaves the new codes as they are. The lane at typ
 still runs error-free, now on 160 bits (152 before), with a pad eye of
 442.3 mV (442.2) and a model agreement of 2.60 % (2.62).
 
+The same holds at the other corners. At slow the logic trains to detune 51
+with clock trims 164, 168, 159 and 162 (47 with 158, 162, 157 and 158
+before), and at fast to detune 48 with 135, 128, 134 and 137 (47 with 136,
+128, 133 and 136); phase_sel (0 and 2), the coarse code (2 and 1) and the
+slicer trims (35 and 36) are unchanged. With the old ``phase.txt`` of
+``tests/cases/model_slow`` or ``model_fast`` in place of the new one, the
+training gives the old codes at both corners. At slow the routes moved slicer
+0's phases by 4 to 6 ps and left 97 of phase_sel 0's codes locked (100
+before), and the pick moved by four codes, about 26 ps of slicer 0's phase.
+Both lanes run error-free on 152 bits, with pad eyes of 394.8 and 454.7 mV
+(394.8 and 454.6 before) and model agreements of 9.53 and 0.34 %.
+
 Run
 ---
 
 ``make lane-record-typ`` and ``make model-cpu-typ`` on the schematic with the
 scripts of d1aebd9, side by side (``runs/lane_typ.txt``,
-``runs/model_cpu_typ.txt``). The codes were checked with ``tb/train.tcl`` by
+``runs/model_cpu_typ.txt``), then ``make -o netlist lane-record-slow`` and
+``lane-record-fast`` side by side, and ``model-cpu-slow`` and ``model-cpu-fast``
+after them. The codes were checked with ``tb/train.tcl`` by
 hand on copies of the model run's ``tables`` folder and
 ``tests/cases/model_typ``.
