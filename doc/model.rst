@@ -403,8 +403,8 @@ transistor pad eye at typ, 9.55 % at slow and 0.36 % at fast (``model_error_pct`
 Benches ``model`` and ``lane`` print the CPU seconds of each deck
 (``free_counts_cpu_s``, ``pulses_cpu_s``, ``offsets_cpu_s``, ``trims_cpu_s``,
 ``slicer_timing_cpu_s``, ``phase_sweep_cpu_s``) and of each step
-(``blocks_cpu_s``, ``tables_cpu_s``, ``training_cpu_s``, and in bench model
-``jitter_cpu_s`` and ``budget_cpu_s``; in bench lane ``lane_cpu_s``). The CPU
+(``blocks_cpu_s``, ``tables_cpu_s``, ``training_cpu_s``, and ``jitter_cpu_s``
+and ``budget_cpu_s`` in bench model or ``lane_cpu_s`` in bench lane). The CPU
 seconds of the table above come from the signoff run, with every core busy,
 and include the drift decks that bench model no longer runs. The split of
 both benches, and why no deck can be shortened without moving a figure, are

@@ -89,13 +89,19 @@ total (cpu_s)      2324.8          1797.8          1707.3          1284.0
 Bench lane comes to 1797.8 s at typ, and the whole process to 1804 s of user
 and system time. At slow and fast it comes to 1856.2 and 2161.4 s (2159.4 and
 2512.3 before), of which the phase sweep is 686.7 and 785.6 s and the lane
-deck 680.0 and 818.1 s; those two decks alone take 1367 s at slow and 1604 s
-at fast. Bench model comes to 1284.0 s, 84 s over its target. Both
-ran side by side at a load average of 5 to 8 on the 8 cores, and the same
-deck costs more under load: the phase sweep has taken 466, 586, 601, 641,
-702, 712 and 723 s in seven runs at typ, the first at a load average of about
-4 and the last two at 5 to 8. Neither bench has the margin to hold its target
-in a full signoff run, where every core is busy.
+deck 680.0 and 818.1 s. Those two decks alone take 1367 s at slow and 1604 s
+at fast. Bench model comes to 1284.0 s at typ, 84 s over its target, and to
+731.5 and 996.5 s at slow and fast (1605.6 and 1928.7 before).
+
+The same deck costs up to about twice as much when the machine is busy. The
+phase sweep at slow wrote the same 40186 time points in both benches and took
+686.7 s in bench lane at a load average of about 7 and 310.1 s in bench model
+at about 4. At typ it has taken 466, 586, 601, 641, 702, 712 and 723 s in
+seven runs. The runs above went two at a time beside other work, at load
+averages from about 3 to 8 on the 8 cores, so the corners of one bench are not
+comparable with each other. Bench lane meets its target only at typ, by 2 s,
+and bench model only at slow and fast. Neither has the margin to hold its
+target in a full signoff run, where every core is busy.
 
 What is left is the phase sweep, the lane deck, the slicer timing and the
 offset bisection. We did not find a cut in them that leaves the figures as
@@ -136,7 +142,7 @@ still runs error-free, now on 160 bits (152 before), with a pad eye of
 The same holds at the other corners. At slow the logic trains to detune 51
 with clock trims 164, 168, 159 and 162 (47 with 158, 162, 157 and 158
 before), and at fast to detune 48 with 135, 128, 134 and 137 (47 with 136,
-128, 133 and 136); phase_sel (0 and 2), the coarse code (2 and 1) and the
+128, 133 and 136). Phase_sel (0 and 2), the coarse code (2 and 1) and the
 slicer trims (35 and 36) are unchanged. With the old ``phase.txt`` of
 ``tests/cases/model_slow`` or ``model_fast`` in place of the new one, the
 training gives the old codes at both corners. At slow the routes moved slicer
