@@ -48,7 +48,7 @@ Fix
   cost 1025.7 CPU s at typ and 789.3 s at slow (note "Drift bench: time-out at
   typ").
 
-The free-running MHz at typ moved by less than 0.1 MHz, so the pick is the
+The free-running MHz at typ moved by 0.1 MHz at most, so the pick is the
 same:
 
 ===========  ===================  ===================
