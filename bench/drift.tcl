@@ -275,10 +275,9 @@ proc drift::around {value step range} {
 
 # Clock path of rx as blocks::clock_receiver connects it, fed from a 50 ohm source
 # with 60 ps edges through pad_esd and rx_term. The pad clock keeps the corner's
-# supply, so only the receiver moves with supply. With clock 0 the pad sees one
-# edge, which starts the ring, and the ring runs free. schedule holds {time code}
+# supply, so only the receiver moves with supply. schedule holds {time code}
 # pairs of detune, time in s.
-proc drift::deck {dir name temperature supply sel schedule tstop tstart clock vectors} {
+proc drift::deck {dir name temperature supply sel schedule tstop tstart vectors} {
     global env
     variable coarse
     set fh [open [file join $dir $name.sp] w]
@@ -289,11 +288,7 @@ proc drift::deck {dir name temperature supply sel schedule tstop tstart clock ve
     puts $fh "Vdd_rx vdd_rx 0 $supply"
     puts $fh "Vtt_c vtt_c 0 {vtt}"
     puts $fh "Vref vref 0 {vref}"
-    if {$clock} {
-        puts $fh "Vclock clock_s 0 PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)"
-    } else {
-        puts $fh "Vclock clock_s 0 PWL(0 0 1n 0 1.06n {vdd} 3n {vdd} 3.06n 0)"
-    }
+    puts $fh "Vclock clock_s 0 PULSE(0 {vdd} 1n 60p 60p 1.94n 4n)"
     puts $fh "Rclock clock_s rx_pad_c 50"
     puts $fh "Xesd_c rx_pad_c vdd_rx 0 pad_esd"
     puts $fh "Xterm_c rx_pad_c vtt_c 0 rx_term"
@@ -327,6 +322,48 @@ proc drift::deck {dir name temperature supply sel schedule tstop tstart clock ve
     close $fh
 }
 
+# Free-running ring and ilo_dac alone at the picked coarse code, as
+# blocks::free_counts runs them, at a temperature and receiver supply; one
+# pulse on p0 at 1 ns starts the ring. schedule holds {time code} pairs of
+# detune, time in s.
+proc drift::ring_deck {dir name temperature supply schedule tstop} {
+    global env
+    variable coarse
+    set fh [open [file join $dir $name.sp] w]
+    puts $fh "Becil drift, free-running ring at $temperature C and $supply V"
+    puts $fh ".include $env(SIGNOFF_HEADER)"
+    puts $fh ".include $env(SIGNOFF_NETLIST)"
+    puts $fh ".temp $temperature"
+    puts $fh "Vdd vdd 0 $supply"
+    puts $fh "Vload vload 0 $supply"
+    puts $fh "Vstart drive0 0 PWL(0 0 1n 0 1.04n $supply 1.12n $supply 1.16n 0)"
+    puts $fh "Rstart drive0 p0 50"
+    foreach k {1 2 3} {
+        puts $fh "Rquiet$k p$k 0 50"
+    }
+    for {set i 0} {$i < 7} {incr i} {
+        puts $fh "Vdt$i dt$i 0 [blocks::code_pwl $schedule $i $supply]"
+    }
+    foreach bit [ring::bits $coarse 2] i {0 1} {
+        puts $fh "Vct$i ct$i 0 [blocks::level $bit $supply]"
+    }
+    puts $fh "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo"
+    puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd 0 ilo_dac"
+    foreach phase {0 90 180 270} {
+        puts $fh [join [ring::load ph$phase] \n]
+    }
+    puts $fh ".control"
+    puts $fh "set wr_singlescale"
+    puts $fh "set wr_vecnames"
+    puts $fh "option numdgt=7"
+    puts $fh "save v(ph0)"
+    puts $fh "tran 2p $tstop 0 10p"
+    puts $fh "wrdata $name.txt v(ph0)"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+}
+
 # Runs a deck, checks its temperature and returns {cpu waves}.
 proc drift::simulate {dir name temperature} {
     set cpu [spice::run $dir $name.sp]
@@ -351,7 +388,7 @@ proc drift::point {dir name temperature supply sel code vtt} {
     variable settle_ps
     set stop [expr {($point_settle_ns + $point_window_ns) * 1e-9}]
     set start [expr {$point_settle_ns * 1e-9}]
-    deck $dir point_$name $temperature $supply $sel [list 0 $code] ${stop} [expr {($point_settle_ns - 8) * 1e-9}] 1 \
+    deck $dir point_$name $temperature $supply $sel [list 0 $code] ${stop} [expr {($point_settle_ns - 8) * 1e-9}] \
         {v(rx_pad_c) v(clk) v(p0) v(ph0) v(ck0)}
     lassign [simulate $dir point_$name $temperature] cpu waves
     set times [dict get $waves time]
@@ -417,6 +454,10 @@ proc drift::stage_slopes {prefix readings temp vdd} {
     }
     set result {}
     foreach axis {c v} middle [list $temp $vdd] {
+        # an axis left with the training point alone has no slope
+        if {[llength [dict get $series clock,$axis]] < 4} {
+            continue
+        }
         foreach name {clock ring clk_amp inject locked clk_buf pulse_width} {
             lassign [slopes [dict get $series $name,$axis] $middle] chord worst
             dict set result $name,$axis $chord
@@ -444,6 +485,27 @@ proc drift::local_slope {codes mhz code} {
         error "drift: code $code lies below the free-running codes"
     }
     return [expr {([lindex $mhz end] - [lindex $mhz end-1]) / double([lindex $codes end] - [lindex $codes end-1])}]
+}
+
+# Rows of drift_points.txt for the model: code, label, temperature, supply,
+# clock, ring and injection phase (ps), free-running MHz and locked.
+proc drift::write_points {path rows} {
+    set fh [open $path w]
+    foreach row $rows {
+        if {[llength $row] != 9} {
+            close $fh
+            error "drift: a point row needs nine fields, not \"$row\""
+        }
+        lassign $row code label temperature supply clock ring inject mhz locked
+        foreach value [list $temperature $supply $clock $ring $inject $mhz] {
+            if {![string is double -strict $value]} {
+                close $fh
+                error "drift: $value in the row of point $label is not a number"
+            }
+        }
+        puts $fh [format "%d %s %g %g %.3f %.3f %.3f %.4f %d" $code $label $temperature $supply $clock $ring $inject $mhz $locked]
+    }
+    close $fh
 }
 
 # BENCH
@@ -478,19 +540,20 @@ proc drift::main {} {
     set cpu 0.0
     set sel 0
 
-    # COARSE CODE, by the sequencer's rule from fine codes 32 and 96
+    # COARSE CODE, by the sequencer's rule from the ring-alone counts of the
+    # model's blocks at fine codes 32 and 96
     variable coarse
+    set counts [file join $dir counts]
+    file mkdir $counts
+    lassign [blocks::free_counts $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [dict create vdd $vdd] $counts] run rows
+    set cpu [expr {$cpu + $run}]
     set table {}
-    foreach coarse {0 1 2 3} {
-        set schedule [list 0.0 32 [expr {($free_dwell_ns + 4.0) * 1e-9}] 96]
-        set stop [expr {2 * $free_dwell_ns + 4.0}]
-        set dwells [list [list [expr {($free_dwell_ns - 4.0) * 1e-9}] [expr {($free_dwell_ns + 4.0) * 1e-9}]] \
-            [list [expr {($stop - 8.0) * 1e-9}] [expr {$stop * 1e-9}]]]
-        deck $dir coarse_$coarse $temp $vdd $sel $schedule ${stop}n 0 0 {v(ph0)}
-        lassign [simulate $dir coarse_$coarse $temp] run waves
-        set cpu [expr {$cpu + $run}]
-        set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]]
-        dict set table $coarse [dwell_mhz $edges $dwells]
+    foreach row $rows {
+        lassign $row count_coarse fine mhz
+        dict lappend table $count_coarse $mhz
+    }
+    dict for {count_coarse pair} $table {
+        puts "* free-running MHz at coarse $count_coarse, fine codes 32 and 96: [join [lmap mhz $pair {format %.2f $mhz}] { }]"
     }
     lassign [ring::coarse_pick $table] coarse coarse_zero
     if {$coarse < 0} {
@@ -498,7 +561,7 @@ proc drift::main {} {
     }
     figure coarse_code $coarse
 
-    # ZERO DETUNE, free-running ring in the clock path
+    # ZERO DETUNE, free-running ring
     set schedule {}
     set dwells {}
     set t 0.0
@@ -509,7 +572,7 @@ proc drift::main {} {
         lappend dwells [list [expr {($t + $length - 8.0) * 1e-9}] [expr {($t + $length) * 1e-9}]]
         set t [expr {$t + $length}]
     }
-    deck $dir free $temp $vdd $sel $schedule ${t}n 0 0 {v(ph0)}
+    ring_deck $dir free $temp $vdd $schedule ${t}n
     lassign [simulate $dir free $temp] run waves
     set cpu [expr {$cpu + $run}]
     set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$vdd / 2}]]
@@ -532,7 +595,7 @@ proc drift::main {} {
         set t [expr {$t + $sweep_dwell_ns}]
     }
     set tstop [expr {$sweep_settle_ns + $sweep_dwell_ns * ([llength $codes] - 1)}]
-    deck $dir sweep $temp $vdd $sel $schedule ${tstop}n 0 1 {v(rx_pad_c) v(ck0)}
+    deck $dir sweep $temp $vdd $sel $schedule ${tstop}n 0 {v(rx_pad_c) v(ck0)}
     lassign [simulate $dir sweep $temp] run waves
     set cpu [expr {$cpu + $run}]
     set times [dict get $waves time]
@@ -564,7 +627,7 @@ proc drift::main {} {
         lappend points [expr {$value < $vdd ? "low" : "high"}] $temp $value
     }
     set all_locked 1
-    set slope {}
+    set rows {}
     foreach code [list $trained $zero_code] prefix {"" zero_} {
         set readings {}
         foreach {label temperature supply} $points {
@@ -573,60 +636,56 @@ proc drift::main {} {
             set all_locked [expr {$all_locked && [dict get $reading locked]}]
             dict set readings $label $reading
         }
+        if {![dict get $readings train locked]} {
+            error "drift: the ring does not hold lock at the training point of code $code"
+        }
         if {$prefix eq ""} {
             figure lead_deg_train [expr {-[shift [lindex $swept 1] [dict get $readings train clock]] * 360.0 / $period_ps}]
         }
-        dict set slope $code [stage_slopes $prefix $readings $temp $vdd]
-    }
+        # a point that does not hold lock is kept out of the slopes; the model
+        # takes it as the limit of the drift on its side
+        stage_slopes $prefix [dict filter $readings script {label reading} {dict get $reading locked}] $temp $vdd
 
-    # FREE-RUNNING RING at both codes, and the model on the bench's own figures:
-    # locked ps a MHz from the sweep and the free-running DAC slope, times the
-    # free-running ring's MHz a C (or a V), plus the injection path, the ring's
-    # delay behind its pulse from the zero-detune code and clk_buf
-    set model {}
-    foreach code [list $trained $zero_code] prefix {"" zero_} {
-        set mhz_per_code [local_slope $free_codes $free $code]
-        set ps_per_mhz [expr {[code_slope $swept $code] / $mhz_per_code}]
-        set free_by_temp {}
-        set free_by_supply {}
+        # free-running ring at each point, for the share of the locked drift
+        # that follows the ring's own frequency
         foreach {label temperature supply} $points {
-            deck $dir free_$prefix$label $temperature $supply $sel [list 0 $code] 14n 0 0 {v(ph0)}
+            ring_deck $dir free_$prefix$label $temperature $supply [list 0 $code] 14n
             lassign [simulate $dir free_$prefix$label $temperature] run waves
             set cpu [expr {$cpu + $run}]
             set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {$supply / 2}]]
             set mhz [lindex [dwell_mhz $edges {{6e-9 14e-9}}] 0]
-            if {$supply == $vdd} {
-                lappend free_by_temp $temperature $mhz
-            }
-            if {$temperature == $temp} {
-                lappend free_by_supply $supply $mhz
-            }
-        }
-        figure ${prefix}dac_mhz_per_code $mhz_per_code
-        figure ${prefix}locked_ps_per_mhz $ps_per_mhz
-        foreach axis {c v} by [list $free_by_temp $free_by_supply] middle [list $temp $vdd] {
-            set free_mhz [lindex [slopes $by $middle] 0]
-            set ring_part [expr {$ps_per_mhz * $free_mhz}]
-            figure ${prefix}free_mhz_per_$axis $free_mhz
-            figure ${prefix}model_ring_ps_per_$axis $ring_part
-            dict set model $code ring,$axis $ring_part
-            # locked ring behind its pulse less its free-running share
-            dict set model $code lock,$axis [expr {[dict get $slope $code locked,$axis] - $ring_part}]
-            figure ${prefix}lock_ps_per_$axis [dict get $model $code lock,$axis]
+            figure ${prefix}free_mhz_$label $mhz
+            set reading [dict get $readings $label]
+            lappend rows [list $code $label $temperature $supply [dict get $reading clock] [dict get $reading ring] \
+                [dict get $reading inject] $mhz [dict get $reading locked]]
         }
     }
-    foreach axis {c v} {
-        set terms [dict get $slope $trained]
-        set predicted [expr {[dict get $model $trained ring,$axis] + [dict get $terms inject,$axis] \
-            + [dict get $model $zero_code lock,$axis] + [dict get $terms clk_buf,$axis]}]
-        figure model_ps_per_$axis $predicted
-        figure model_ratio_$axis [expr {$predicted / [dict get $terms clock,$axis]}]
+
+    # MODEL on the bench's own readings: locked ps a MHz from the sweep and the
+    # free-running DAC slope, times the free-running ring's MHz a C (or a V),
+    # plus the injection path, the ring's delay behind its pulse from the
+    # zero-detune code and clk_buf, against the margin of a lane on the
+    # eye_width row
+    set fh [open [file join $dir drift.manifest] w]
+    foreach {name value} [list temp $temp vdd $vdd trained_code $trained zero_code $zero_code \
+            trained_ps_per_code $ps_per_code zero_ps_per_code [code_slope $swept $zero_code] \
+            trained_mhz_per_code [local_slope $free_codes $free $trained] \
+            zero_mhz_per_code [local_slope $free_codes $free $zero_code]] {
+        puts $fh "$name $value"
     }
+    close $fh
+    write_points [file join $dir drift_points.txt] $rows
+    set before [spice::children_cpu]
+    foreach line [split [blocks::model drift $dir] \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            puts "$name = $value"
+        } elseif {[string trim $line] ne ""} {
+            error "drift: unparsed model line: $line"
+        }
+    }
+    figure model_cpu_s [expr {[spice::children_cpu] - $before}]
     figure all_locked $all_locked
     figure cpu_s $cpu
-    if {!$all_locked} {
-        error "drift: a point slipped, lost lock or had not settled"
-    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

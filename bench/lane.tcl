@@ -19,8 +19,9 @@ file mkdir $dir
 spice::write_init $dir
 
 # ARGUMENTS
-# The first argument names the bench: model stops after the model's figures at
-# the trained codes, lane goes on to the whole transistor lane on those codes.
+# The first argument names the bench: model runs the jitter transfer and the
+# budget at the trained codes and stops, lane leaves them out and goes on to
+# the whole transistor lane on those codes.
 # --stand-in CELLS swaps the named cells for the behavioural stand-ins of
 # bench/behavioural.sp, to isolate a failing block (make lane-isolate); no
 # sign-off configuration passes it.
@@ -108,21 +109,25 @@ foreach name $code_names {
 }
 
 # JITTER TRANSFER AND BUDGET AT THE TRAINED CODES
-step jitter {
-    blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs
+if {$bench eq "model"} {
+    step jitter {
+        blocks::jitter $dir $env(SIGNOFF_HEADER) $cells $timing $codes $inputs
+    }
+    set budget [step budget {
+        blocks::model budget $inputs $codes_file
+    }]
 }
-set budget [step budget {
-    blocks::model budget $inputs $codes_file
-}]
 dict for {name seconds} [dict merge $step_cpu $blocks::deck_cpu] {
     puts [format "%s_cpu_s = %.1f" $name $seconds]
 }
-foreach line [split $budget \n] {
-    if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
-        puts "$name = $value"
-    } elseif {[string trim $line] ne ""} {
-        puts stderr "lane: unparsed model line: $line"
-        exit 1
+if {$bench eq "model"} {
+    foreach line [split $budget \n] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
+            puts "$name = $value"
+        } elseif {[string trim $line] ne ""} {
+            puts stderr "lane: unparsed model line: $line"
+            exit 1
+        }
     }
 }
 puts [format "codes_cpu_s = %.1f" [expr {[spice::children_cpu] - $cpu_start}]]
