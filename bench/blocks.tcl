@@ -14,8 +14,8 @@ namespace eval blocks {
     variable aperture_steps {-40 260 10} ;# ps from the slicer's clock edge
     variable pulse_mv 66.7            ;# 5-10-5 ps pulse, 1 mV ns
     variable deficits_mv {2 3 5 8}    ;# one for each slicer
-    variable jitter_step 20e-12
-    variable jitter_sine_mhz 100
+    variable jitter_step 40e-12
+    variable jitter_sine_mhz 20
     variable jitter_sine 20e-12       ;# peak
     variable deck_cpu {}              ;# CPU s of each deck of the last run
     variable python /usr/bin/python3
@@ -670,8 +670,11 @@ proc blocks::write_bits {path victim neighbour_a neighbour_b start stop} {
 
 # JITTER TRANSFER
 # Slicer 0's clock at the given codes while the forwarded clock's phase steps
-# by jitter_step after settling, then is modulated by a sine. codes is a dict
-# with phase_sel, detune, coarse and clk_trim0..3. Returns CPU s.
+# by jitter_step, then is modulated by a sine. The step comes 20 ns after the
+# settling time, where the bench's own drift is slow enough to be taken as a
+# line, and the sine follows once the step has settled; the run ends one sine
+# period and 10 ns after the sine starts. codes is a dict with phase_sel,
+# detune, coarse and clk_trim0..3. Returns CPU s.
 proc blocks::jitter {dir header cells timing codes inputs} {
     variable settle
     variable period
@@ -679,10 +682,10 @@ proc blocks::jitter {dir header cells timing codes inputs} {
     variable jitter_sine_mhz
     variable jitter_sine
     file mkdir $inputs
-    set step_at [expr {$settle + 8e-9}]
-    set sine_at [expr {$step_at + 30e-9}]
+    set step_at [expr {$settle + 20e-9}]
+    set sine_at [expr {$step_at + 26e-9}]
     set sine_period [expr {1e-6 / $jitter_sine_mhz}]
-    set tstop [expr {$sine_at + 3 * $sine_period}]
+    set tstop [expr {$sine_at + $sine_period + 10e-9}]
     set start [dict get $timing tx_clk_delay]
     set half [expr {$period}]
     set edge 50e-12

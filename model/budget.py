@@ -17,6 +17,11 @@ SJ_PP_UI = 0.2
 SJ_HZ = 20e6
 MISMATCH_UI = 5
 NYQUIST_HZ = 250e6
+SETTLED = 0.01          # of the pad's step
+MOVED = 0.05            # of the step, for the fixed delay
+HOLD_PS = 10000.0       # end of the step window, settled
+DRIFT_PS = 12000.0      # before the step, for the drift line
+SINE_ERROR = 0.05       # sine check, against the step's prediction
 
 
 def read_codes(path):
@@ -73,11 +78,12 @@ def opening_centre(inner, level):
 
 
 def duty_residue(edges):
-    """Difference between the mean even and odd periods of a clock, ps."""
+    """Peak-to-peak movement of a clock's sampling instant between its even and
+    odd periods: half the difference of their mean lengths, ps."""
     periods = np.diff(np.sort(edges))
     if periods.size < 2:
         raise InputError("too few clock periods for the duty-cycle residue")
-    return float(abs(periods[0::2].mean() - periods[1::2].mean()))
+    return float(abs(periods[0::2].mean() - periods[1::2].mean()) / 2)
 
 
 def transfer(inputs):
@@ -90,37 +96,59 @@ def transfer(inputs):
     if moved.size == 0:
         raise InputError("jitter run: the pad clock did not step")
     pad_step = pad[moved[0]]
-    held = (pad > pad_step + 2000) & (pad < sine_at)
-    step = pad_deviation[held].mean()
+    size = pad_deviation[(pad >= pad_step) & (pad < sine_at)].mean()
+
+    # step response less the drift
     clock, clock_deviation = jitter.edge_deviation(clock, PERIOD_PS, step_at)
-    after = (clock > pad_step) & (clock < sine_at)
+    since = clock - pad_step
+    hold = (sine_at - HOLD_PS - pad_step, sine_at - pad_step)
+    near = since > -DRIFT_PS
+    less_drift, jump = jitter.step_without_drift(since[near], clock_deviation[near], 0.0, hold)
+    # a locked ring follows the whole step, so the response is judged against the pad's
+    response = less_drift / size
+    after = (since[near] > 0) & (since[near] < hold[1])
     if after.sum() < 5:
         raise InputError("jitter run: too few clock edges after the step")
-    times = (clock[after] - pad_step) * 1e-12
-    response = clock_deviation[after] / step
+    times = since[near][after] * 1e-12
+    step = response[after]
+    settle = jitter.settling_time(times, step, SETTLED)
+    if settle is None or settle > hold[0] * 1e-12:
+        raise InputError(f"jitter run: the step of slicer 0's clock is not within {100 * SETTLED:g} % of "
+                         f"the pad's before the last {HOLD_PS / 1000:g} ns of the step window")
+    delay = jitter.fixed_delay(times, step, MOVED)
     frequencies = np.arange(0.5e6, NYQUIST_HZ + 1, 0.5e6)
-    gain = jitter.transfer_from_step(times, response, frequencies)
-    tracking = jitter.corner(frequencies, gain)
-    delay = jitter.group_delay_dc(times, response)
+    gain = jitter.transfer_from_step(times, step, frequencies)
 
-    # sine check, after one period of settling
+    # sine check over one period from the first edge that can follow it
     f = values["sine_mhz"] * 1e6
-    start = sine_at + 1e12 / f
-    pad_phasor = jitter.sine_phasor(pad[pad > start] * 1e-12, pad_deviation[pad > start], f)
-    clock_phasor = jitter.sine_phasor(clock[clock > start] * 1e-12, clock_deviation[clock > start], f)
-    sine_gain = clock_phasor / pad_phasor
-    step_gain = jitter.transfer_from_step(times, response, [f])[0]
+    if f != SJ_HZ:
+        raise InputError(f"jitter run: the sine is at {f / 1e6:g} MHz, not the budget's {SJ_HZ / 1e6:g} MHz")
+    period = 1e12 / f
+    start = sine_at + pad_step - step_at
+    window = (clock[near] >= start + delay * 1e12) & (clock[near] < start + delay * 1e12 + period)
+    driven = (pad >= start) & (pad < start + period)
+    if window.sum() < period / PERIOD_PS - 1 or driven.sum() < period / PERIOD_PS - 1:
+        raise InputError(f"jitter run: less than one period of the {f / 1e6:g} MHz sine after the clock's delay")
+    at = clock[near][window]
+    measured = jitter.sine_phasor(at * 1e-12, less_drift[window], f)
+    predicted = jitter.step_prediction((pad - pad_step) * 1e-12, pad_deviation, times, step, (at - pad_step) * 1e-12)
+    predicted = jitter.sine_phasor(at * 1e-12, predicted, f)
+    drive = jitter.sine_phasor(pad[driven] * 1e-12, pad_deviation[driven], f)
+    error = abs(measured - predicted) / abs(predicted)
+    if not error <= SINE_ERROR:
+        raise InputError(f"jitter run: at {f / 1e6:g} MHz slicer 0's clock lies {100 * error:.1f} % from the "
+                         f"step's prediction, above {100 * SINE_ERROR:g} %")
 
-    quiet = np.concatenate((clock[clock < step_at], clock[(clock > pad_step + 20000) & (clock < sine_at)]))
-    segments = [clock[clock < step_at], clock[(clock > pad_step + 20000) & (clock < sine_at)]]
+    segments = [clock[clock < pad_step], clock[(since > hold[0]) & (since < hold[1])]]
     residues = [duty_residue(s) for s in segments if s.size >= 3]
-    if not residues or quiet.size < 3:
+    if not residues:
         raise InputError("jitter run: too few quiet clock edges for the duty-cycle residue")
     return {
-        "times": times, "response": response, "frequencies": frequencies, "gain": gain,
-        "tracking_hz": tracking, "delay_s": delay, "settled": float(response[-1]),
-        "sine_gain": sine_gain, "step_gain": step_gain, "sine_hz": f,
-        "duty_ps": max(residues),
+        "times": times, "response": step, "frequencies": frequencies, "gain": gain,
+        "tracking_hz": jitter.corner(frequencies, gain), "delay_s": delay,
+        "group_delay_s": jitter.group_delay_dc(times, step), "settled": jump / size, "settle_s": settle,
+        "sine_hz": f, "sine_gain": measured / drive, "step_gain": jitter.transfer_from_step(times, step, [f])[0],
+        "sine_error": error, "duty_ps": max(residues),
     }
 
 
@@ -129,8 +157,9 @@ def width_ui(open_ps, terms):
     return open_ps / UI_PS - sum(terms.values())
 
 
-def budget(inputs, codes, model):
-    """Every term of the horizontal opening and the drift figures, as (name, value) pairs."""
+def horizontal(model, codes, h):
+    """Terms and figures of the horizontal opening at the trained codes, given
+    the jitter transfer h; returns the figures, the terms and width_ui."""
     t, inner = model["eye"]
     offsets = model["offsets"]
     trims = model["trims"]
@@ -147,12 +176,11 @@ def budget(inputs, codes, model):
         raise InputError(f"phase_sel {sel}, detune {detune} is not locked 1:1 in the tables")
     errors = sampling_errors(row[4], trims, [codes[f"clk_trim{k}"] for k in range(4)], centre)
 
-    h = transfer(inputs)
+    # the ring's own transfer, with the clock path's fixed delay taken out
     tracking = h["tracking_hz"]
-    lag = 1 / (2 * np.pi * tracking) if tracking else 0.0
-    transport = h["delay_s"] - lag
     gain_20 = jitter.transfer_from_step(h["times"], h["response"], [SJ_HZ])[0]
-    ring_20 = gain_20 * np.exp(2j * np.pi * SJ_HZ * transport)
+    ring_20 = gain_20 * np.exp(2j * np.pi * SJ_HZ * h["delay_s"])
+    own_ui = jitter.correlated_residual(ring_20, SJ_HZ, h["delay_s"], SJ_PP_UI)
 
     q = jitter.q_factor(BER)
     terms = {
@@ -165,27 +193,36 @@ def budget(inputs, codes, model):
         "aperture_ui": (open_ps - eyes.opening(inner, level, 1.0)) / UI_PS,
     }
     width = width_ui(open_ps, terms)
+    lag = h["group_delay_s"] - h["delay_s"]
 
     # with one sample a 2 ns period, a gain still above -3 dB at 250 MHz leaves only a floor
     figures = [("width_ui", width),
+               ("width_own_ui", width + terms["correlated_ui"] - own_ui),
                ("tracking_mhz", tracking / 1e6 if tracking else NYQUIST_HZ / 1e6),
                ("tracking_above_nyquist", int(tracking is None)),
                ("width_without_step_ui", width + terms["half_step_ui"]),
                ("opening_ui", open_ps / UI_PS), ("isi_xtalk_ui", 1 - open_ps / UI_PS)]
     figures += list(terms.items())
     figures += [
+        ("correlated_own_ui", own_ui),
         ("q", q), ("inner_eye_mv", inner.max() * 1e3), ("eye_centre_ps", centre),
         ("offset_residual_mv", residual * 1e3), ("sensitivity_mv", sensitivity * 1e3),
         ("aperture_ps", params["aperture_ps"]), ("sampling_centroid_ps", params["sampling_centroid_ps"]),
         ("sampling_area", params["sampling_area"]), ("duty_ps", h["duty_ps"]),
         ("skew_ps", max(abs(e) for e in errors)), ("largest_step_ps", 2 * terms["half_step_ui"] * UI_PS),
-        ("clock_delay_ns", h["delay_s"] * 1e9), ("ring_lag_ns", lag * 1e9), ("transport_ns", transport * 1e9),
-        ("mismatch_ui", transport / (UI_PS * 1e-12)),
-        ("correlated_lane_ui", SJ_PP_UI * abs(1 - gain_20)),
-        ("step_settled", h["settled"]),
+        ("clock_delay_ns", h["group_delay_s"] * 1e9), ("ring_lag_ns", lag * 1e9),
+        ("transport_ns", h["delay_s"] * 1e9), ("mismatch_ui", h["delay_s"] / (UI_PS * 1e-12)),
+        ("step_settled", h["settled"]), ("step_settle_ns", h["settle_s"] * 1e9),
         ("sine_mhz", h["sine_hz"] / 1e6), ("sine_gain", abs(h["sine_gain"])), ("step_gain", abs(h["step_gain"])),
-        ("sine_check_pct", 100 * abs(h["sine_gain"] - h["step_gain"]) / abs(h["step_gain"])),
+        ("sine_check_pct", 100 * h["sine_error"]),
     ]
+    return figures, terms, width
+
+
+def budget(inputs, codes, model):
+    """Every term of the horizontal opening and the drift figures, as (name, value) pairs."""
+    figures, terms, width = horizontal(model, codes, transfer(inputs))
+    sel, detune = codes["phase_sel"], codes["detune"]
 
     # drift that a trained lane tolerates
     d = blocks.drift(inputs)

@@ -30,17 +30,75 @@ def edge_deviation(edges, period, reference_stop):
     return edges, deviation
 
 
-def transfer_from_step(times, response, frequencies):
-    """H(f) of a sampled step response: the transform of its differences.
+def step_without_drift(times, deviation, step_time, hold):
+    """A step of deviation at step_time, less the bench's own drift.
 
-    The response is taken as settled at 1 after the last sample.
+    The drift is a line common to the edges before the step and to those in
+    hold (start, stop), where the step must have settled, and the step is the
+    jump between the two. Returns the deviation less the line, and the jump.
     """
+    times = np.asarray(times, dtype=float)
+    deviation = np.asarray(deviation, dtype=float)
+    before = times < step_time
+    held = (times > hold[0]) & (times < hold[1])
+    if before.sum() < 2 or held.sum() < 2:
+        raise InputError("too few edges before the step or in its hold window to fit the drift")
+    use = before | held
+    basis = np.column_stack((np.ones(use.sum()), times[use] - step_time, held[use].astype(float)))
+    (offset, slope, jump), *_ = np.linalg.lstsq(basis, deviation[use], rcond=None)
+    return deviation - offset - slope * (times - step_time), float(jump)
+
+
+def settling_time(times, response, tolerance):
+    """Time after which the response stays within tolerance of 1, judged on the
+    mean of each pair of neighbouring samples, so that an alternation of even
+    and odd edges is not read as settling; None if the last pair is outside."""
+    times = np.asarray(times, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if response.size < 2:
+        raise InputError("too few samples to judge settling")
+    pairs = (response[1:] + response[:-1]) / 2
+    outside = np.nonzero(np.abs(pairs - 1) > tolerance)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == pairs.size - 1:
+        return None
+    return float(times[outside[-1] + 1])
+
+
+def fixed_delay(times, response, threshold):
+    """Time of the first sample that has moved by more than threshold of the step."""
+    moved = np.nonzero(np.abs(np.asarray(response, dtype=float)) > threshold)[0]
+    if moved.size == 0:
+        raise InputError("no edge moved after the step")
+    return float(np.asarray(times, dtype=float)[moved[0]])
+
+
+def transfer_from_step(times, response, frequencies):
+    """H(f) of a settled, sampled step response: the transform of its
+    differences, with the remainder to 1 placed one sample after the last."""
     times = np.asarray(times, dtype=float)
     response = np.asarray(response, dtype=float)
     delta = np.diff(np.concatenate(([0.0], response, [1.0])))
     at = np.concatenate((times, [times[-1] + (times[-1] - times[-2])]))
     f = np.asarray(frequencies, dtype=float)
     return (delta[None, :] * np.exp(-2j * np.pi * f[:, None] * at[None, :])).sum(axis=1)
+
+
+def step_prediction(input_times, input_values, times, response, at):
+    """Output at the times at of a sampled path with this step response, for an
+    input that holds input_values from each of input_times on. Each lag takes
+    the response sample nearest to it, 0 before the first sample and 1 after
+    the last."""
+    input_times = np.asarray(input_times, dtype=float)
+    moves = np.diff(np.concatenate(([0.0], np.asarray(input_values, dtype=float))))
+    times = np.asarray(times, dtype=float)
+    response = np.concatenate(([0.0], np.asarray(response, dtype=float), [1.0]))
+    spacing = np.median(np.diff(times))
+    edges = np.concatenate(([times[0] - spacing / 2], (times[1:] + times[:-1]) / 2, [times[-1] + spacing / 2]))
+    lag = np.asarray(at, dtype=float)[:, None] - input_times[None, :]
+    shape = response[np.searchsorted(edges, lag)]
+    return (shape * moves[None, :]).sum(axis=1)
 
 
 def corner(frequencies, gain):
@@ -65,11 +123,12 @@ def group_delay_dc(times, response):
 
 
 def sine_phasor(times, values, frequency):
-    """Least-squares phasor of a sine at frequency (with an offset)."""
+    """Least-squares phasor of a sine at frequency, with an offset and a slope."""
     times = np.asarray(times, dtype=float)
     w = 2 * np.pi * frequency
-    basis = np.column_stack((np.cos(w * times), np.sin(w * times), np.ones_like(times)))
-    (a, b, _), *_ = np.linalg.lstsq(basis, np.asarray(values, dtype=float), rcond=None)
+    centred = times - times.mean()
+    basis = np.column_stack((np.cos(w * times), np.sin(w * times), np.ones_like(times), centred))
+    (a, b, _, _), *_ = np.linalg.lstsq(basis, np.asarray(values, dtype=float), rcond=None)
     # a cos + b sin = Re{(a - jb) exp(jwt)}
     return a - 1j * b
 

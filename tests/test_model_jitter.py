@@ -49,16 +49,30 @@ def test_correlated_residual():
     assert jitter.correlated_residual(1.0, 20e6, 2.5e-9, 0.2) == pytest.approx(0.4 * np.sin(np.pi * 20e6 * 2.5e-9))
 
 
+def test_correlated_residual_of_a_lagging_tracker():
+    # H = 1/(1 + j0.2) lags, so the mismatch adds to its lag: 0.1003 UI; with
+    # the exponent's sign swapped the lag would cancel it, 0.0234 UI
+    gain = 1 / (1 + 0.2j)
+    assert jitter.correlated_residual(gain, 20e6, 2.5e-9, 0.2) == pytest.approx(0.100287, abs=1e-5)
+
+
 def test_sine_phasor():
     t = np.linspace(0, 100e-9, 51)
     values = 3 * np.cos(2 * np.pi * 50e6 * t - 0.4) + 1
     assert jitter.sine_phasor(t, values, 50e6) == pytest.approx(3 * np.exp(-0.4j))
 
 
+def test_sine_phasor_ignores_a_ramp():
+    t = np.arange(25) * 2e-9
+    values = 20 * np.sin(2 * np.pi * 20e6 * t) + 5 + 0.02e9 * t
+    assert jitter.sine_phasor(t, values, 20e6) == pytest.approx(-20j, abs=1e-9)
+
+
 @pytest.mark.parametrize("shift", [4.0, -4.0])
 def test_duty_residue_both_orders(shift):
+    # periods 2000 + shift and 2000 - shift: every odd edge sits shift from its grid
     edges = np.cumsum([0.0] + [2000 + shift, 2000 - shift] * 5)
-    assert budgets.duty_residue(edges) == pytest.approx(2 * abs(shift))
+    assert budgets.duty_residue(edges) == pytest.approx(abs(shift))
 
 
 def test_edge_deviation_grid_by_parity():
@@ -93,23 +107,29 @@ def test_sampling_errors_worst(errors):
     assert max(abs(e) for e in result) == pytest.approx(7.0)
 
 
-def write_jitter_run(folder, alternate=0.0, a=0.3, step=20.0, sine_peak=20.0):
-    """Pad edges of a 250 MHz clock (one every 2 ns), and slicer 0's clock as a
-    first-order tracker with one update an edge; odd clock edges moved by
-    alternate ps."""
-    step_at, sine_at, stop = 108000.0, 138000.0, 168000.0
-    frequency = 100e6
-    pad, clock = [], []
-    y = 0.0
-    for n in range(int(96000 / 2000), int(stop / 2000)):
+def write_jitter_run(folder, a=0.3, lag=2, alternate=0.0, drift=0.0, tail=0.0, sine_gain=1.0):
+    """Pad edges of a 250 MHz clock (one every 2 ns) as bench jitter moves them,
+    and slicer 0's clock as a first-order tracker (pole a, one update an edge)
+    of the pad edge lag edges earlier, 1.5 ns after its own pad edge. Options:
+    odd clock edges moved by alternate ps, a drift of the clock in ps/ns, a
+    share tail of the step that follows a pole at 0.96, and the clock's
+    response to the sine scaled by sine_gain."""
+    step_at, sine_at, stop = 60000.0, 86000.0, 146000.0
+    step, peak, frequency = 40.0, 20.0, 20e6
+    pad, clock, inputs = [], [], []
+    fast = slow = 0.0
+    for n in range(int(36000 / 2000), int(stop / 2000)):
         t = n * 2000.0 + 300.0
-        x = (step if t >= step_at else 0.0)
-        if t >= sine_at:
-            x += sine_peak * np.sin(2 * np.pi * frequency * (t - sine_at) * 1e-12)
-        pad.append(t + x)
-        y = a * y + (1 - a) * x
-        clock.append(t + 1500.0 + y + (alternate if n % 2 else 0.0))
-    grid = sorted({round(e + d, 3) for e in pad + clock for d in (-10.0, 10.0)} | {96000.0, stop})
+        x = step if t >= step_at else 0.0
+        sine = peak * np.sin(2 * np.pi * frequency * (t - sine_at) * 1e-12) if t >= sine_at else 0.0
+        pad.append(t + x + sine)
+        inputs.append(x + sine_gain * sine)
+        u = inputs[-1 - lag] if len(inputs) > lag else 0.0
+        fast = a * fast + (1 - a) * u
+        slow = 0.96 * slow + 0.04 * u
+        y = (1 - tail) * fast + tail * slow
+        clock.append(t + 1500.0 + y + (alternate if n % 2 else 0.0) + drift * (t - 36000.0) / 1000)
+    grid = sorted({round(e + d, 3) for e in pad + clock for d in (-10.0, 10.0)} | {36000.0, stop})
 
     def square(edges, rising_only):
         values = []
@@ -130,18 +150,47 @@ def write_jitter_run(folder, alternate=0.0, a=0.3, step=20.0, sine_peak=20.0):
         for row in zip(grid, pad_values, clock_values):
             out.write(f"{row[0] * 1e-12:.12e} {row[1]} {row[2]}\n")
     (folder / "jitter.manifest").write_text(
-        f"step_ps {step_at}\nstep_size_ps {step}\nsine_ps {sine_at}\nsine_mhz 100\nsine_peak_ps {sine_peak}\n"
+        f"step_ps {step_at}\nstep_size_ps {step}\nsine_ps {sine_at}\nsine_mhz 20\nsine_peak_ps {peak}\n"
         f"stop_ps {stop}\nvdd 1.2\nvtt 0.6\nphase_sel 0\ndetune 64\n")
 
 
-def test_transfer_of_a_first_order_tracker(tmp_path):
-    write_jitter_run(tmp_path)
+@pytest.mark.parametrize("drift", [0.0, -0.03])
+def test_transfer_of_a_first_order_tracker(tmp_path, drift):
+    write_jitter_run(tmp_path, drift=drift)
     h = budgets.transfer(tmp_path)
     a, period = 0.3, 2e-9
     cosine = (1 + a * a - 2 * (1 - a) ** 2) / (2 * a)
     assert h["tracking_hz"] == pytest.approx(np.arccos(cosine) / (2 * np.pi * period), rel=0.02)
-    assert abs(h["sine_gain"]) == pytest.approx(abs(h["step_gain"]), rel=0.03)
-    assert h["duty_ps"] == pytest.approx(0.0, abs=1e-6)
+    # the first clock edge after the pad's moves 0.7 of the 40 ps step, two edges and 1.5 ns later
+    delay = 2 * 2000 + 1500 + 0.7 * 40 - 40
+    # that edge (at 64.3 ns) has drifted since the first edge of the record (at 36 ns)
+    assert h["delay_s"] == pytest.approx((delay + drift * 28.3) * 1e-12, abs=0.01e-12)
+    z = np.exp(-2j * np.pi * 20e6 * period)
+    expected = (1 - a) * np.exp(-2j * np.pi * 20e6 * delay * 1e-12) / (1 - a * z)
+    assert h["step_gain"] == pytest.approx(expected, abs=3e-3)
+    # the drift leaves a small alternation, since each parity's grid is fitted apart
+    assert h["settled"] == pytest.approx(1.0, abs=2e-3)
+    assert h["sine_error"] < 0.005
+    # the sine's own start is inside its one-period window, so the raw gain is near H only
+    assert h["sine_gain"] == pytest.approx(expected, abs=0.03)
+    assert h["duty_ps"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_transfer_refuses_a_step_that_has_not_settled(tmp_path):
+    # 8 % of the step follows a pole at 0.96, so 4.9 % is left at the sine
+    write_jitter_run(tmp_path, tail=0.08)
+    with pytest.raises(InputError, match="not within 1 %"):
+        budgets.transfer(tmp_path)
+
+
+@pytest.mark.parametrize("gain, fails", [(0.9, True), (0.97, False), (1.03, False), (1.1, True)])
+def test_sine_check_limit(tmp_path, gain, fails):
+    write_jitter_run(tmp_path, sine_gain=gain)
+    if fails:
+        with pytest.raises(InputError, match="prediction"):
+            budgets.transfer(tmp_path)
+    else:
+        assert budgets.transfer(tmp_path)["sine_error"] == pytest.approx(abs(gain - 1), abs=0.005)
 
 
 @pytest.mark.parametrize("shift", [3.0, -3.0])
@@ -151,18 +200,101 @@ def test_alternate_period_shift_moves_width_exactly(tmp_path, shift):
     plain = budgets.width_ui(300.0, terms)
     write_jitter_run(tmp_path, alternate=shift)
     residue = budgets.transfer(tmp_path)["duty_ps"]
-    assert residue == pytest.approx(2 * abs(shift))
+    # the sampling instant of every other edge moves by shift, and the width by as much
+    assert residue == pytest.approx(abs(shift), abs=0.005)
     terms["duty_ui"] = residue / budgets.UI_PS
-    assert plain - budgets.width_ui(300.0, terms) == pytest.approx(2 * abs(shift) / budgets.UI_PS, abs=1e-12)
+    assert plain - budgets.width_ui(300.0, terms) == pytest.approx(abs(shift) / budgets.UI_PS, abs=1e-5)
 
 
 def test_jitter_run_missing(tmp_path):
     with pytest.raises(InputError):
         budgets.transfer(tmp_path)
     write_jitter_run(tmp_path)
-    (tmp_path / "jitter.manifest").write_text("step_ps 108000\n")
+    (tmp_path / "jitter.manifest").write_text("step_ps 60000\n")
     with pytest.raises(InputError):
         budgets.transfer(tmp_path)
+
+
+def test_sine_away_from_the_budget_frequency(tmp_path):
+    write_jitter_run(tmp_path)
+    manifest = tmp_path / "jitter.manifest"
+    manifest.write_text(manifest.read_text().replace("sine_mhz 20", "sine_mhz 100"))
+    with pytest.raises(InputError, match="not the budget's 20 MHz"):
+        budgets.transfer(tmp_path)
+
+
+def two_pole_step(count, delay=4e-9, fast=0.38, slow=0.96, tail=0.08, period=2e-9):
+    """Samples of a step response from delay on: 1 - (1 - tail) fast^(n+1) - tail slow^(n+1)."""
+    n = np.arange(count)
+    return delay + n * period, 1 - (1 - tail) * fast ** (n + 1) - tail * slow ** (n + 1)
+
+
+def test_settled_step_gives_the_analytic_residual():
+    # a ring with an 8 % slow tail behind 4 ns of fixed delay; analytic
+    # residual at 5 UI 0.0916 UI, where the step cut at 30 ns and closed to 1
+    # there read 0.073 UI
+    f, period, mismatch = 20e6, 2e-9, 2.5e-9
+    z = np.exp(-2j * np.pi * f * period)
+    ring = 0.92 * 0.62 / (1 - 0.38 * z) + 0.08 * 0.04 / (1 - 0.96 * z)
+    analytic = jitter.correlated_residual(ring, f, mismatch, 0.2)
+    assert analytic == pytest.approx(0.0916, abs=1e-4)
+
+    times, response = two_pole_step(80)
+    settle = jitter.settling_time(times, response, 0.01)
+    assert settle == pytest.approx(4e-9 + 2e-9 * 50)
+    delay = jitter.fixed_delay(times, response, 0.05)
+    assert delay == pytest.approx(4e-9)
+    gain = jitter.transfer_from_step(times, response, [f])[0] * np.exp(2j * np.pi * f * delay)
+    assert jitter.correlated_residual(gain, f, mismatch, 0.2) == pytest.approx(analytic, abs=5e-4)
+
+    short = times < 34e-9
+    assert jitter.settling_time(times[short], response[short], 0.01) is None
+
+
+def test_step_without_drift_takes_out_a_line():
+    times = np.arange(-12000.0, 26000.0, 2000.0)
+    step = np.where(times >= 4000, 40.0, 0.0)
+    deviation = 3.0 - 0.02 * times + step * 0.99
+    less_drift, jump = jitter.step_without_drift(times, deviation, 0.0, (14000, 26000))
+    assert jump == pytest.approx(39.6)
+    assert less_drift == pytest.approx(step * 0.99, abs=1e-9)
+
+
+def test_step_without_drift_too_few_edges():
+    times = np.arange(0.0, 10000.0, 2000.0)
+    with pytest.raises(InputError):
+        jitter.step_without_drift(times, np.zeros_like(times), 0.0, (4000, 10000))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_time_on_pairs(order):
+    # an alternation of +-1.5 % about 1 is settled; a pair 2 % low is not
+    times = np.arange(10) * 2.0
+    response = np.array([0.5, 0.9, 1.03, 0.97, 1.015, 0.985, 1.015, 0.985, 1.015, 0.985])
+    assert jitter.settling_time(times, response, 0.01) == pytest.approx(4.0)
+    response[4:6] = [0.97, 0.99][::order]
+    assert jitter.settling_time(times, response, 0.01) == pytest.approx(10.0)
+
+
+def test_fixed_delay_first_moved_edge():
+    times = np.arange(6) * 2.0 + 1.0
+    assert jitter.fixed_delay(times, [0.01, -0.02, 0.3, 0.9, 1.0, 1.0], 0.05) == pytest.approx(5.0)
+    assert jitter.fixed_delay(times, [0.01, -0.2, 0.3, 0.9, 1.0, 1.0], 0.05) == pytest.approx(3.0)
+    with pytest.raises(InputError):
+        jitter.fixed_delay(times, [0.0] * 6, 0.05)
+
+
+def test_step_prediction_of_a_sampled_tracker():
+    # y[n] = 0.5 y[n-1] + 0.5 x[n-1], edges every 2 ns, the output 1.5 ns after its input edge
+    rng = np.random.default_rng(3)
+    x = rng.normal(size=30)
+    y = np.zeros(30)
+    for n in range(1, 30):
+        y[n] = 0.5 * y[n - 1] + 0.5 * x[n - 1]
+    edges = np.arange(30) * 2.0
+    times, response = np.arange(1, 40) * 2.0 + 1.5, 1 - 0.5 ** np.arange(1, 40)
+    predicted = jitter.step_prediction(edges, x, times, response, edges + 1.5)
+    assert predicted == pytest.approx(y, abs=1e-9)
 
 
 @pytest.mark.parametrize("detune, slope", [(21, -1.25), (30, -5.0)])
