@@ -14,9 +14,9 @@ namespace eval blocks {
     variable aperture_steps {-40 260 10} ;# ps from the slicer's clock edge
     variable pulse_mv 66.7            ;# 5-10-5 ps pulse, 1 mV ns
     variable deficits_mv {2 3 5 8}    ;# one for each slicer
-    variable jitter_step 40e-12
+    variable jitter_step 100e-12
     variable jitter_sine_mhz 20
-    variable jitter_sine 20e-12       ;# peak
+    variable jitter_sine 40e-12       ;# peak
     variable deck_cpu {}              ;# CPU s of each deck of the last run
     variable python /usr/bin/python3
 }

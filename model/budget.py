@@ -20,7 +20,7 @@ NYQUIST_HZ = 250e6
 SETTLED = 0.01          # of the pad's step
 MOVED = 0.05            # of the step, for the fixed delay
 HOLD_PS = 10000.0       # end of the step window, settled
-DRIFT_PS = 12000.0      # before the step, for the drift line
+REFERENCE_PS = 8000.0   # before the step, the clock's reference
 SINE_ERROR = 0.05       # sine check, against the step's prediction
 
 
@@ -98,19 +98,20 @@ def transfer(inputs):
     pad_step = pad[moved[0]]
     size = pad_deviation[(pad >= pad_step) & (pad < sine_at)].mean()
 
-    # step response less the drift
+    # step response against the clock just before it
     clock, clock_deviation = jitter.edge_deviation(clock, PERIOD_PS, step_at)
     since = clock - pad_step
+    reference = (since > -REFERENCE_PS) & (since < 0)
+    if reference.sum() < 4:
+        raise InputError("jitter run: too few clock edges just before the step")
+    offset = clock_deviation - clock_deviation[reference].mean()
     hold = (sine_at - HOLD_PS - pad_step, sine_at - pad_step)
-    near = since > -DRIFT_PS
-    less_drift, jump = jitter.step_without_drift(since[near], clock_deviation[near], 0.0, hold)
-    # a locked ring follows the whole step, so the response is judged against the pad's
-    response = less_drift / size
-    after = (since[near] > 0) & (since[near] < hold[1])
-    if after.sum() < 5:
+    held = (since > hold[0]) & (since < hold[1])
+    after = (since > 0) & (since < hold[1])
+    if after.sum() < 5 or held.sum() < 4:
         raise InputError("jitter run: too few clock edges after the step")
-    times = since[near][after] * 1e-12
-    step = response[after]
+    times = since[after] * 1e-12
+    step = offset[after] / size
     settle = jitter.settling_time(times, step, SETTLED)
     if settle is None or settle > hold[0] * 1e-12:
         raise InputError(f"jitter run: the step of slicer 0's clock is not within {100 * SETTLED:g} % of "
@@ -125,12 +126,12 @@ def transfer(inputs):
         raise InputError(f"jitter run: the sine is at {f / 1e6:g} MHz, not the budget's {SJ_HZ / 1e6:g} MHz")
     period = 1e12 / f
     start = sine_at + pad_step - step_at
-    window = (clock[near] >= start + delay * 1e12) & (clock[near] < start + delay * 1e12 + period)
+    window = (clock >= start + delay * 1e12) & (clock < start + delay * 1e12 + period)
     driven = (pad >= start) & (pad < start + period)
     if window.sum() < period / PERIOD_PS - 1 or driven.sum() < period / PERIOD_PS - 1:
         raise InputError(f"jitter run: less than one period of the {f / 1e6:g} MHz sine after the clock's delay")
-    at = clock[near][window]
-    measured = jitter.sine_phasor(at * 1e-12, less_drift[window], f)
+    at = clock[window]
+    measured = jitter.sine_phasor(at * 1e-12, offset[window], f)
     predicted = jitter.step_prediction((pad - pad_step) * 1e-12, pad_deviation, times, step, (at - pad_step) * 1e-12)
     predicted = jitter.sine_phasor(at * 1e-12, predicted, f)
     drive = jitter.sine_phasor(pad[driven] * 1e-12, pad_deviation[driven], f)
@@ -146,7 +147,7 @@ def transfer(inputs):
     return {
         "times": times, "response": step, "frequencies": frequencies, "gain": gain,
         "tracking_hz": jitter.corner(frequencies, gain), "delay_s": delay,
-        "group_delay_s": jitter.group_delay_dc(times, step), "settled": jump / size, "settle_s": settle,
+        "group_delay_s": jitter.group_delay_dc(times, step), "settled": offset[held].mean() / size, "settle_s": settle,
         "sine_hz": f, "sine_gain": measured / drive, "step_gain": jitter.transfer_from_step(times, step, [f])[0],
         "sine_error": error, "duty_ps": max(residues),
     }

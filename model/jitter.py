@@ -30,38 +30,20 @@ def edge_deviation(edges, period, reference_stop):
     return edges, deviation
 
 
-def step_without_drift(times, deviation, step_time, hold):
-    """A step of deviation at step_time, less the bench's own drift.
-
-    The drift is a line common to the edges before the step and to those in
-    hold (start, stop), where the step must have settled, and the step is the
-    jump between the two. Returns the deviation less the line, and the jump.
-    """
-    times = np.asarray(times, dtype=float)
-    deviation = np.asarray(deviation, dtype=float)
-    before = times < step_time
-    held = (times > hold[0]) & (times < hold[1])
-    if before.sum() < 2 or held.sum() < 2:
-        raise InputError("too few edges before the step or in its hold window to fit the drift")
-    use = before | held
-    basis = np.column_stack((np.ones(use.sum()), times[use] - step_time, held[use].astype(float)))
-    (offset, slope, jump), *_ = np.linalg.lstsq(basis, deviation[use], rcond=None)
-    return deviation - offset - slope * (times - step_time), float(jump)
-
-
-def settling_time(times, response, tolerance):
+def settling_time(times, response, tolerance, span=4):
     """Time after which the response stays within tolerance of 1, judged on the
-    mean of each pair of neighbouring samples, so that an alternation of even
-    and odd edges is not read as settling; None if the last pair is outside."""
+    mean of each span neighbouring samples, so that a short pattern of the
+    clock's own edges is not read as settling; None if the last mean is
+    outside."""
     times = np.asarray(times, dtype=float)
     response = np.asarray(response, dtype=float)
-    if response.size < 2:
+    if response.size < span:
         raise InputError("too few samples to judge settling")
-    pairs = (response[1:] + response[:-1]) / 2
-    outside = np.nonzero(np.abs(pairs - 1) > tolerance)[0]
+    means = np.convolve(response, np.ones(span) / span, mode="valid")
+    outside = np.nonzero(np.abs(means - 1) > tolerance)[0]
     if outside.size == 0:
         return float(times[0])
-    if outside[-1] == pairs.size - 1:
+    if outside[-1] == means.size - 1:
         return None
     return float(times[outside[-1] + 1])
 

@@ -115,7 +115,7 @@ def write_jitter_run(folder, a=0.3, lag=2, alternate=0.0, drift=0.0, tail=0.0, s
     share tail of the step that follows a pole at 0.96, and the clock's
     response to the sine scaled by sine_gain."""
     step_at, sine_at, stop = 60000.0, 86000.0, 146000.0
-    step, peak, frequency = 40.0, 20.0, 20e6
+    step, peak, frequency = 100.0, 40.0, 20e6
     pad, clock, inputs = [], [], []
     fast = slow = 0.0
     for n in range(int(36000 / 2000), int(stop / 2000)):
@@ -154,22 +154,22 @@ def write_jitter_run(folder, a=0.3, lag=2, alternate=0.0, drift=0.0, tail=0.0, s
         f"stop_ps {stop}\nvdd 1.2\nvtt 0.6\nphase_sel 0\ndetune 64\n")
 
 
-@pytest.mark.parametrize("drift", [0.0, -0.03])
-def test_transfer_of_a_first_order_tracker(tmp_path, drift):
+# the clock's own drift stays in the response, 0.4 ps over the step window at -0.015 ps/ns
+@pytest.mark.parametrize("drift, tolerance", [(0.0, 3e-3), (-0.015, 8e-3)])
+def test_transfer_of_a_first_order_tracker(tmp_path, drift, tolerance):
     write_jitter_run(tmp_path, drift=drift)
     h = budgets.transfer(tmp_path)
     a, period = 0.3, 2e-9
     cosine = (1 + a * a - 2 * (1 - a) ** 2) / (2 * a)
     assert h["tracking_hz"] == pytest.approx(np.arccos(cosine) / (2 * np.pi * period), rel=0.02)
-    # the first clock edge after the pad's moves 0.7 of the 40 ps step, two edges and 1.5 ns later
-    delay = 2 * 2000 + 1500 + 0.7 * 40 - 40
+    # the first clock edge after the pad's moves 0.7 of the 100 ps step, two edges and 1.5 ns later
+    delay = 2 * 2000 + 1500 + 0.7 * 100 - 100
     # that edge (at 64.3 ns) has drifted since the first edge of the record (at 36 ns)
     assert h["delay_s"] == pytest.approx((delay + drift * 28.3) * 1e-12, abs=0.01e-12)
     z = np.exp(-2j * np.pi * 20e6 * period)
     expected = (1 - a) * np.exp(-2j * np.pi * 20e6 * delay * 1e-12) / (1 - a * z)
-    assert h["step_gain"] == pytest.approx(expected, abs=3e-3)
-    # the drift leaves a small alternation, since each parity's grid is fitted apart
-    assert h["settled"] == pytest.approx(1.0, abs=2e-3)
+    assert h["step_gain"] == pytest.approx(expected, abs=tolerance)
+    assert h["settled"] == pytest.approx(1.0, abs=tolerance)
     assert h["sine_error"] < 0.005
     # the sine's own start is inside its one-period window, so the raw gain is near H only
     assert h["sine_gain"] == pytest.approx(expected, abs=0.03)
@@ -241,7 +241,7 @@ def test_settled_step_gives_the_analytic_residual():
 
     times, response = two_pole_step(80)
     settle = jitter.settling_time(times, response, 0.01)
-    assert settle == pytest.approx(4e-9 + 2e-9 * 50)
+    assert settle == pytest.approx(4e-9 + 2e-9 * 49)
     delay = jitter.fixed_delay(times, response, 0.05)
     assert delay == pytest.approx(4e-9)
     gain = jitter.transfer_from_step(times, response, [f])[0] * np.exp(2j * np.pi * f * delay)
@@ -251,29 +251,24 @@ def test_settled_step_gives_the_analytic_residual():
     assert jitter.settling_time(times[short], response[short], 0.01) is None
 
 
-def test_step_without_drift_takes_out_a_line():
-    times = np.arange(-12000.0, 26000.0, 2000.0)
-    step = np.where(times >= 4000, 40.0, 0.0)
-    deviation = 3.0 - 0.02 * times + step * 0.99
-    less_drift, jump = jitter.step_without_drift(times, deviation, 0.0, (14000, 26000))
-    assert jump == pytest.approx(39.6)
-    assert less_drift == pytest.approx(step * 0.99, abs=1e-9)
-
-
-def test_step_without_drift_too_few_edges():
-    times = np.arange(0.0, 10000.0, 2000.0)
-    with pytest.raises(InputError):
-        jitter.step_without_drift(times, np.zeros_like(times), 0.0, (4000, 10000))
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_settling_time_on_pairs(order):
     # an alternation of +-1.5 % about 1 is settled; a pair 2 % low is not
     times = np.arange(10) * 2.0
     response = np.array([0.5, 0.9, 1.03, 0.97, 1.015, 0.985, 1.015, 0.985, 1.015, 0.985])
-    assert jitter.settling_time(times, response, 0.01) == pytest.approx(4.0)
+    assert jitter.settling_time(times, response, 0.01, span=2) == pytest.approx(4.0)
     response[4:6] = [0.97, 0.99][::order]
-    assert jitter.settling_time(times, response, 0.01) == pytest.approx(10.0)
+    assert jitter.settling_time(times, response, 0.01, span=2) == pytest.approx(10.0)
+
+
+def test_settling_time_on_four_edges():
+    # a pattern of four edges, +-3 %, about 1 from the third edge on
+    times = np.arange(12) * 2.0
+    response = np.array([0.3, 0.8] + [1.03, 1.02, 0.97, 0.98] * 2 + [1.03, 1.02])
+    assert jitter.settling_time(times, response, 0.01) == pytest.approx(4.0)
+    assert jitter.settling_time(times, response, 0.01, span=2) is None
+    response[-4:] -= 0.02
+    assert jitter.settling_time(times, response, 0.01) is None
 
 
 def test_fixed_delay_first_moved_edge():
