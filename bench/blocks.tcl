@@ -671,10 +671,11 @@ proc blocks::write_bits {path victim neighbour_a neighbour_b start stop} {
 # JITTER TRANSFER
 # Slicer 0's clock at the given codes while the forwarded clock's phase steps
 # by jitter_step, then is modulated by a sine. The step comes 20 ns after the
-# settling time, where the bench's own drift is slow enough to be taken as a
-# line, and the sine follows once the step has settled; the run ends one sine
-# period and 10 ns after the sine starts. codes is a dict with phase_sel,
-# detune, coarse and clk_trim0..3. Returns CPU s.
+# settling time, where the clock's own drift from power-up moves it by less
+# than 1 % of the step over the step's window, and the sine follows once the
+# step has settled; the run ends one sine period and 10 ns after the sine
+# starts. codes is a dict with phase_sel, detune, coarse and clk_trim0..3.
+# Returns CPU s.
 proc blocks::jitter {dir header cells timing codes inputs} {
     variable settle
     variable period

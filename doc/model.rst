@@ -43,9 +43,9 @@ phase_sweep     forwarded clock through its driver and line, the       lock stat
                 receiver clock path with slicer 0's buffer, slicer     four slicer clock phases at
                 and latch whole; every eighth detune code of each      every eighth code
                 phase_sel, 10 ns each, after 40 ns of settling
-jitter          as phase_sweep at the trained codes; the forwarded     step response and one sine
-                clock steps by 20 ps, then carries a 20 ps, 100 MHz    of slicer 0's clock phase
-                sine
+jitter          as phase_sweep at the trained codes; the forwarded     step response, fixed delay
+                clock steps by 40 ps at 60 ns, then from 86 ns         and one sine period of
+                carries a 20 ps, 20 MHz sine for one period and 10 ns  slicer 0's clock phase
 ==============  =====================================================  ============================
 
 Blocks are fed and loaded as ``spice/rx.sp`` feeds and loads them, with these
@@ -124,17 +124,32 @@ gap today.
 =======================  ==========================================================
 Term                     Definition
 =======================  ==========================================================
-``rj_ui``                   0.281     0.281     0.281
-``correlated_ui``           0.044     0.051     0.077
-``half_step_ui``            0.238     0.326     0.285
+``rj_ui``                2 Q x 0.02 UI rms, with Q = 7.03 at 1e-12
+``correlated_ui``        0.2 UIpp x \|1 - H_ring(f) exp(-j 2 pi f 5 UI)\| at
+                         20 MHz, H_ring being H(f) with the clock path's fixed
+                         delay taken out
+``half_step_ui``         half the largest gap between neighbouring phases of
                          slicer 0's clock in the phase table, over every locked
                          setting sorted around the 2 ns circle
-``skew_ui``                 0.014     0.017     0.007
-                         opening at the trained codes
-``duty_ui``                 0.055     0.019     0.040
-                         0's clock at the trained codes
-``aperture_ui``             0.002     0.006     0.003
+``skew_ui``              twice the largest distance of a slicer's sampling
+                         instant from the centre of the opening at the trained
+                         codes, since an eye centred on the worst slicer loses it
+                         at both edges
+``duty_ui``              the movement of slicer 0's sampling instant between its
+                         even and odd periods (half the difference of their mean
+                         lengths) in the quiet parts of the jitter run
+``aperture_ui``          opening lost to the slicer's sampling function
 =======================  ==========================================================
+
+The specification states the eye at 5 UI of clock-to-data mismatch, but this
+lane's own clock path is longer. ``width_own_ui`` is the same opening with the
+correlated residual taken at the lane's own fixed delay (``mismatch_ui``)
+instead, ``correlated_own_ui`` = 0.2 UIpp x \|1 - H(f)\|, since the data
+reach the slicer with the pad's timing.
+
+The duty term is the alternate-period residue measured at the trained codes.
+With the later injection the plan replaces it by D_in \|s\| / (2 - \|s\|), the
+input's edge alternation passed by the ring's phase response.
 
 The residual offset is the worst slicer's threshold at its trained trim code.
 The sensitivity is the overdrive that regenerates to 0.8 vdd of output split
@@ -166,24 +181,58 @@ nearly square.
 Jitter transfer
 ---------------
 
-H(f) is the transform of the differences of slicer 0's clock phase after a
-20 ps step of the forwarded clock, sampled at every rising edge and normalized
-by the step measured at the pad. The response is taken as settled at 1 after
-the last sample. The tracking bandwidth ``tracking_mhz`` is the first -3 dB
-point. With one sample a 2 ns period H is known up to 250 MHz, and where it
-stays above -3 dB there, ``tracking_mhz`` prints 250 and
-``tracking_above_nyquist`` is 1. The same run then modulates the clock with a
-100 MHz sine, and ``sine_check_pct`` compares the measured gain with H at that
-frequency.
+The jitter run holds the trained codes and moves the forwarded clock's edges
+at the transmitter. After 60 ns the phase steps by 100 ps, and 26 ns later a
+20 MHz sine of 40 ps peak starts. The pad's edges and slicer 0's rising edges
+are read as deviations from a 2 ns grid fitted before the step, to even and
+odd edges apart.
 
-H includes the clock path's own delay from the pad to slicer 0 (clock
-amplifier, injector, ring and ``clk_buf``). Its low-frequency delay is the
-first moment of the step's differences (``clock_delay_ns``). We take the ring's
-own lag as 1/(2 pi f3dB) (none where H stays above -3 dB) and call the rest the transport delay
-(``transport_ns``, ``mismatch_ui``), which is the real clock-to-data mismatch of
-this lane because data and clock lines are matched. The budget uses H with the
-transport delay taken out and the 5 UI of the specification, and
-``correlated_lane_ui``      0.099     0.110     0.052
+- Step response. Slicer 0's deviation is taken against its mean over the
+  8 ns before the pad's first moved edge, over the pad's step. A locked ring
+  follows the whole step, so the mean of every four neighbouring edges must
+  lie within 1 % of 1 from some edge (``step_settle_ns``) before the last
+  10 ns of the 26 ns window, or the model stops. ``step_settled`` is the mean
+  over those last 10 ns.
+- Fixed delay. ``transport_ns`` is the time from the pad's first moved edge to
+  the first edge of slicer 0's clock that moves by more than 5 % of the step.
+  It is the lane's own clock-to-data mismatch (``mismatch_ui``), because data
+  and clock lines are matched.
+- H(f) is the transform of the settled response's differences at their edge
+  times from the pad's step, with the remainder to 1 (under 1 %) placed one
+  edge after the window. ``clock_delay_ns`` is its first moment and
+  ``ring_lag_ns`` that less the fixed delay. The tracking bandwidth
+  ``tracking_mhz`` is the first -3 dB point. With one sample a 2 ns period H
+  is known up to 250 MHz, and where it stays above -3 dB there,
+  ``tracking_mhz`` prints 250 and ``tracking_above_nyquist`` is 1.
+
+Three things set the step and its reading.
+
+- Slicer 0's edges scatter about their grid by up to 3 ps at some codes (typ's
+  trained codes on the current cells, and fast), in a pattern that repeats
+  every four to six edges. Four edges are two periods of the forwarded clock,
+  and their mean takes out an alternation of even and odd edges as well.
+- The clock still drifts from power-up by 0.015 to 0.04 ps a ns near 60 ns, so
+  0.4 to 0.8 ps over the window. A line fitted to the edges before the step
+  and after it took the scatter for drift and read a step 2 % short, so the
+  drift stays in the response, and a 100 ps step keeps it under 1 %.
+- The sine check below bounds what the scatter and the drift leave in H.
+
+The sine checks H at the budget's frequency. One period of slicer 0's clock,
+from the fixed delay after the sine reaches the pad, is fitted with a phasor,
+an offset and a slope, and so is the output that the step response predicts
+for the pad's measured edges (each edge's move times the response sample
+nearest its lag). The prediction carries the sine's start as the run does, so
+no settling time is needed before the fit. ``sine_check_pct`` is the
+difference of the two phasors over the predicted one, and above 5 % the model
+stops. At 20 MHz, 5 % is the phase of 0.4 ns of delay, half the smallest
+delay (0.85 ns) that the unsettled step added before, and it moves
+``correlated_ui`` by at most 0.01 UI (0.2 UI x 5 %). ``sine_gain`` is the raw
+gain from pad to clock over that period and ``step_gain`` \|H\| at 20 MHz.
+
+The run is 146 ns: 40 ns of settling and 20 ns before the step, 26 ns for the
+step (it settles within 9.7 ns at typ's trained codes and 8.7 ns at slow's
+old ones, and 10 ns must follow), and 60 ns for one sine period after a fixed
+delay of up to 10 ns.
 
 Drift
 -----
@@ -333,6 +382,12 @@ Results
 Model figures from the schematic blocks, from bench ``lane`` of the signoff run
 (the same script as bench ``model``, whose figures are identical), at the
 codes that the logic trained on the model's own tables (``runs/lane_*.txt``).
+That run had the first jitter transfer (a 20 ps step read for 30 ns and closed
+to 1 at its end) and counted twice the duty movement, so its ``width_ui``,
+``width_without_step_ui``, ``correlated_ui``, ``duty_ui``,
+``clock_delay_ns``, ``mismatch_ui``, ``correlated_lane_ui`` (now
+``correlated_own_ui``), ``sine_check_pct`` and drift tolerances are of that
+method. The figures of the settled step follow the table.
 
 ==========================  ========  ========  ========
 Figure                      typ       slow      fast
@@ -364,6 +419,34 @@ CPU s (blocks, training,    1236      1176      1356
 jitter transfer)
 ==========================  ========  ========  ========
 
+Bench ``model`` at typ with the settled step (``runs/model_cpu_typ.txt``,
+commit 584ba7e, schematic), at the codes that the logic trained there
+(phase_sel 0, detune 86, coarse 1):
+
+==========================  ========
+Figure                      typ
+==========================  ========
+``width_ui``                0.349
+``width_own_ui``            0.322
+``width_without_step_ui``   0.587
+``tracking_mhz``            >250
+``correlated_ui``           0.065
+``correlated_own_ui``       0.092
+``duty_ui``                 0.027
+``transport_ns``            3.63
+``mismatch_ui``             7.26
+``clock_delay_ns``          3.85
+``step_settled``            0.994
+``step_settle_ns``          9.6
+``sine_check_pct``          1.4
+``jitter_cpu_s``            125.8
+``cpu_s``                   1963
+==========================  ========
+
+The jitter deck cost 125.8 CPU s for its 146 ns, against 95.5 s for the
+108 ns deck in the record before (three corners side by side there, six to
+seven other simulations on the 8 cores here).
+
 What the figures say:
 
 - The eye itself is nearly square (``opening_ui`` 0.95 to 0.97), and the
@@ -373,9 +456,11 @@ What the figures say:
   slicer, so the sensitivity is bounded by the 20 mV that did, plus Q times
   the assumed input noise.
 - Tracking at typ is above what a 2 ns sample of the step can show.
-- The forwarded clock reaches slicer 0 4.8 ns after the pad at typ, 6.4 ns at
-  slow and 2.8 ns at fast, so this lane's own clock-to-data mismatch is 9.7,
-  10.4 and 2.9 UI against the 5 UI of the specification.
+- The first moved edge of slicer 0's clock comes 3.63 ns after the pad's at
+  typ, so this lane's own clock-to-data mismatch is 7.26 UI against the 5 UI
+  of the specification, and the opening there is 0.027 UI narrower. The first
+  method's 9.7, 10.4 and 2.9 UI were first moments, which held the ring's lag
+  and the unsettled remainder.
 - A supply step of 40 mV at slow uses the timing margin, which sets the
   recentre interval more than temperature does.
 
