@@ -230,9 +230,8 @@ delay (0.85 ns) that the unsettled step added before, and it moves
 gain from pad to clock over that period and ``step_gain`` \|H\| at 20 MHz.
 
 The run is 146 ns: 40 ns of settling and 20 ns before the step, 26 ns for the
-step (it settles within 9.7 ns at typ's trained codes and 8.7 ns at slow's
-old ones, and 10 ns must follow), and 60 ns for one sine period after a fixed
-delay of up to 10 ns.
+step (it settles within 9.7 ns at typ's trained codes, and 10 ns must
+follow), and 60 ns for one sine period after a fixed delay of up to 10 ns.
 
 Drift
 -----
