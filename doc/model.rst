@@ -418,33 +418,36 @@ CPU s (blocks, training,    1236      1176      1356
 jitter transfer)
 ==========================  ========  ========  ========
 
-Bench ``model`` at typ with the settled step (``runs/model_cpu_typ.txt``,
-commit 584ba7e, schematic), at the codes that the logic trained there
-(phase_sel 0, detune 86, coarse 1):
+Bench ``model`` with the settled step (``runs/model_cpu_typ.txt`` at commit
+584ba7e and ``runs/model_cpu_slow.txt`` at c66ebc0, schematic), at the codes
+that the logic trained there (phase_sel 0, detune 86, coarse 1 at typ;
+phase_sel 0, detune 51, coarse 2 at slow). Fast has not run with it.
 
-==========================  ========
-Figure                      typ
-==========================  ========
-``width_ui``                0.349
-``width_own_ui``            0.322
-``width_without_step_ui``   0.587
-``tracking_mhz``            >250
-``correlated_ui``           0.065
-``correlated_own_ui``       0.092
-``duty_ui``                 0.027
-``transport_ns``            3.63
-``mismatch_ui``             7.26
-``clock_delay_ns``          3.85
-``step_settled``            0.994
-``step_settle_ns``          9.6
-``sine_check_pct``          1.4
-``jitter_cpu_s``            125.8
-``cpu_s``                   1963
-==========================  ========
+==========================  ========  ========
+Figure                      typ       slow
+==========================  ========  ========
+``width_ui``                0.349     0.280
+``width_own_ui``            0.322     0.227
+``width_without_step_ui``   0.587     0.585
+``tracking_mhz``            >250      >250
+``correlated_ui``           0.065     0.068
+``correlated_own_ui``       0.092     0.122
+``half_step_ui``            0.238     0.305
+``duty_ui``                 0.027     0.011
+``transport_ns``            3.63      4.71
+``mismatch_ui``             7.26      9.41
+``clock_delay_ns``          3.85      5.07
+``step_settled``            0.994     0.992
+``step_settle_ns``          9.6       6.7
+``sine_check_pct``          1.4       1.9
+``jitter_cpu_s``            125.8     122.9
+``cpu_s``                   1963      1151
+==========================  ========  ========
 
-The jitter deck cost 125.8 CPU s for its 146 ns, against 95.5 s for the
-108 ns deck in the record before (three corners side by side there, six to
-seven other simulations on the 8 cores here).
+The jitter deck cost 125.8 and 122.9 CPU s for its 146 ns at typ and slow,
+against 95.5 and 78.3 s for the 108 ns deck in the records before (three
+corners side by side there; six to seven other simulations on the 8 cores
+for typ here, about five for slow).
 
 What the figures say:
 
@@ -456,10 +459,11 @@ What the figures say:
   the assumed input noise.
 - Tracking at typ is above what a 2 ns sample of the step can show.
 - The first moved edge of slicer 0's clock comes 3.63 ns after the pad's at
-  typ, so this lane's own clock-to-data mismatch is 7.26 UI against the 5 UI
-  of the specification, and the opening there is 0.027 UI narrower. The first
-  method's 9.7, 10.4 and 2.9 UI were first moments, which held the ring's lag
-  and the unsettled remainder.
+  typ and 4.71 ns at slow, so this lane's own clock-to-data mismatch is 7.26
+  and 9.41 UI against the 5 UI of the specification, and the opening there is
+  0.027 and 0.053 UI narrower. At slow it is 0.227 UI, below the 0.25 UI of
+  eye_width. The first method's 9.7, 10.4 and 2.9 UI were first moments,
+  which held the ring's lag and the unsettled remainder.
 - A supply step of 40 mV at slow uses the timing margin, which sets the
   recentre interval more than temperature does.
 

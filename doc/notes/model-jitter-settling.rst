@@ -75,4 +75,7 @@ CPU s, 146 ns            143.3                  124.9                  174.8
 Five to seven other simulations shared the 8 cores during these runs. Slow
 needs the 100 ps step, since its drift takes a 40 ps step 2 % short. Bench
 ``model`` at typ (``make model-cpu-typ``, ``runs/model_cpu_typ.txt``) trained
-the same codes and gave the same figures, with ``jitter_cpu_s`` 125.8.
+the same codes and gave the same figures, with ``jitter_cpu_s`` 125.8. At
+slow (``runs/model_cpu_slow.txt``, trained codes phase_sel 0, detune 51) the
+100 ps step settled within 6.7 ns to 0.992 of the pad's, and the sine check
+read 1.9 %.
