@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all deps netlist lane lane-isolate test signoff plots ring ring-slow ring-drift clean
 .PHONY: model-tables model-cpu logic train logic-tables logic-cells
 .PHONY: slicer-trim demux-corners
-.PHONY: ilo-alone ilo-phase ring-span phase-plot
+.PHONY: ilo-alone lane-lock ilo-phase ring-span phase-plot
 .PHONY: crossed crossed-ring
 .PHONY: drift
 
@@ -132,11 +132,24 @@ demux-corners: netlist
 
 # ring alone at every corner (ilo_lock), and the phase sweep with its lock bands and
 # coverage (R4, R8, R13); the recorded figures name the command that made them
-ilo-alone: netlist
-	for corner in typ slow fast; do \
-	  { echo "\$$ signoff sim signoff/ilo.toml ilo_alone --corner $$corner -j 1"; \
-	    signoff sim signoff/ilo.toml ilo_alone --corner $$corner -j 1; } | tee runs/ilo_alone_$$corner.txt; \
-	done
+ilo-alone: ilo-alone-typ ilo-alone-slow ilo-alone-fast
+
+ilo-alone-%: netlist
+	@command="signoff sim signoff/ilo.toml ilo_alone --corner $* -j 1 --out build/ilo_alone/$*"; \
+	echo "\$$ $$command" > runs/ilo_alone_$*.txt; \
+	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/ilo_alone_$*.txt 2>&1; status=$$?; \
+	{ echo; echo 'As the bench printed it:'; cat build/ilo_alone/$*/spec/ilo_alone/$*/command.log; } >> runs/ilo_alone_$*.txt; \
+	cat runs/ilo_alone_$*.txt; exit $$status
+
+# lock range of the ring through the pad, clk_amp and pulse_inj (no row reads it)
+lane-lock: lane-lock-typ lane-lock-slow lane-lock-fast
+
+lane-lock-%: netlist
+	@command="signoff sim signoff/becil.toml lane_lock --corner $* -j 1 --out build/lane_lock/$*"; \
+	echo "\$$ $$command" > runs/lane_lock_$*.txt; \
+	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/lane_lock_$*.txt 2>&1; status=$$?; \
+	{ echo; echo 'As the bench printed it:'; cat build/lane_lock/$*/spec/lane_lock/$*/command.log; } >> runs/lane_lock_$*.txt; \
+	cat runs/lane_lock_$*.txt; exit $$status
 
 # CORNER=typ|slow|fast; each corner has its own run folder, so corners can run side by side.
 # ILO_PHASE_JOBS=2 runs two decks at a time instead of four.

@@ -582,6 +582,526 @@ proc ring::steady {phases {limit 40.0} {drift 4.0}} {
     return [expr {$span <= $limit && abs($last - $first) <= $drift}]
 }
 
+# LOCK RANGE
+
+# Injection times in ns, one every 2 ns from 1 ns up to stop_ns, each 50 ps later
+# from step_ns on.
+proc ring::event_times {stop_ns step_ns} {
+    set times {}
+    for {set k 0} {1.0 + 2.0 * $k < $stop_ns - 0.2} {incr k} {
+        set time [expr {1.0 + 2.0 * $k}]
+        lappend times [expr {$time >= $step_ns ? $time + 0.05 : $time}]
+    }
+    return $times
+}
+
+# Verdict on one lock run from phases (pairs of edge time and phase against the
+# injection times), the end of settling, the 50 ps step and the end of the run (s).
+# The watch runs from settle to step; tail is the last 10 ns. locked needs a steady
+# watch with no change of swing_limit ps or more from one edge to the next, and after
+# the step no slip, a return within 5 ps of the phase before it, and no such change in
+# the tail. steady is the same verdict without the swing limit. travel_ps is the
+# span of the unwrapped phase from settle on, which a slip makes large.
+proc ring::lock_verdict {phases settle step stop {swing_limit 5.0}} {
+    set watch {}
+    set after {}
+    set tail {}
+    foreach {time phase} $phases {
+        if {$time >= $settle && $time < $step} {
+            lappend watch $phase
+        } elseif {$time >= $step} {
+            lappend after $phase
+            if {$time >= $stop - 10e-9} {
+                lappend tail $phase
+            }
+        }
+    }
+    set result [dict create locked 0 steady 0 swing_ps "" recovered_ps "" travel_ps 0.0]
+    set all [ring::unwrap [concat $watch $after]]
+    if {[llength $all] > 0} {
+        dict set result travel_ps [expr {[tcl::mathfunc::max {*}$all] - [tcl::mathfunc::min {*}$all]}]
+    }
+    if {[llength $watch] < 40 || [llength $tail] < 4 || ![ring::steady $watch]} {
+        return $result
+    }
+    # even counts, so that an alternation does not bias the means
+    set watch [ring::unwrap $watch]
+    set before [ring::mean [lrange $watch end-3 end]]
+    set joined [ring::unwrap [concat [lrange $watch end-3 end] $after]]
+    if {[ring::largest_step $joined] > 200.0} {
+        return $result
+    }
+    set tail [lrange $joined end-[expr {2 * ([llength $tail] / 2) - 1}] end]
+    set recovered [expr {[ring::mean $tail] - $before}]
+    set swing [expr {max([ring::largest_step $watch], [ring::largest_step $tail])}]
+    dict set result swing_ps $swing
+    dict set result recovered_ps $recovered
+    if {abs($recovered) > 5.0} {
+        return $result
+    }
+    dict set result steady 1
+    dict set result locked [expr {$swing < $swing_limit}]
+    return $result
+}
+
+# Current (A) for a free-running frequency (MHz) on points, pairs of current and MHz,
+# interpolated on log current against log frequency; "" outside the points.
+proc ring::current_for {points mhz} {
+    set points [lsort -real -index 0 $points]
+    if {[llength $points] < 2} {
+        error "ring: two free-running points or more are needed"
+    }
+    foreach point $points {
+        lassign $point current value
+        if {![string is double -strict $current] || ![string is double -strict $value] || $current <= 0 || $value <= 0} {
+            error "ring: free-running point \"$point\" is not a current and a frequency"
+        }
+    }
+    foreach earlier [lrange $points 0 end-1] later [lrange $points 1 end] {
+        lassign $earlier current_a mhz_a
+        lassign $later current_b mhz_b
+        if {$mhz_b <= $mhz_a} {
+            error "ring: the free-running ring is no faster at [format %.3g $current_b] A than at [format %.3g $current_a] A"
+        }
+        if {$mhz >= $mhz_a && $mhz <= $mhz_b} {
+            set fraction [expr {log($mhz / $mhz_a) / log($mhz_b / $mhz_a)}]
+            return [expr {exp(log($current_a) + $fraction * log($current_b / $current_a))}]
+        }
+    }
+    return ""
+}
+
+# Free-running MHz at current (A) on points, interpolated as in ring::current_for;
+# "" outside the points.
+proc ring::mhz_for {points current} {
+    set swapped [lmap point $points {list [lindex $point 1] [lindex $point 0]}]
+    return [ring::current_for $swapped $current]
+}
+
+# Lock edges of a ring on a tune current. free takes a current (A) and returns the
+# free-running MHz, locked takes a current and returns 1 or 0. Both sides of 500 MHz
+# are tried at each distance of ladder (MHz) until one fails, at currents interpolated
+# between free runs (seeds first, more added by factors of 2.5 where a distance lies
+# outside them). The side that failed is bisected on log current until its bracket
+# spans resolution MHz or less on the interpolation, and its furthest locked current
+# is run free for its figure. The other side is run free at its furthest locked
+# current, and taken further and bisected the same way only where that comes short
+# of the first side's figure.
+# Returns a dict: lock_mhz, centre (current for 500 MHz), points, and for each of lo
+# and hi: edge (A), mhz (free-running at edge) and bisected (0 where only a bound).
+proc ring::lock_search {free locked {ladder {110 160 220 300 400}} {resolution 2.0} {seeds {8e-6 20e-6 50e-6}}} {
+    set points {}
+    foreach current $seeds {
+        ring::search_free points $free $current
+    }
+    set centre [ring::search_current points $free 500.0]
+    if {$centre eq ""} {
+        error "ring: the free-running ring does not reach 500 MHz"
+    }
+    foreach side {lo hi} {
+        dict set sides $side [dict create inside $centre outside "" tried 0.0 bisected 0 mhz ""]
+    }
+
+    # LADDER, both sides at each distance
+    set failed {}
+    foreach distance $ladder {
+        foreach side {lo hi} {
+            if {[ring::search_try sides $side $distance points $free $locked] eq "0"} {
+                lappend failed $side
+            }
+        }
+        if {[llength $failed] > 0} {
+            break
+        }
+    }
+    if {[llength $failed] == 0} {
+        error "ring: still locked [lindex $ladder end] MHz from 500 MHz on both sides, so the edges are out of reach"
+    }
+
+    # EDGES
+    set first [lindex $failed 0]
+    set figure [ring::search_edge sides $first points $free $locked $centre $resolution]
+    set other [expr {$first eq "lo" ? "hi" : "lo"}]
+    if {$other in $failed} {
+        set figure [expr {min($figure, [ring::search_edge sides $other points $free $locked $centre $resolution])}]
+    } else {
+        set reach [ring::search_reach sides $other points $free]
+        foreach distance $ladder {
+            if {$reach >= $figure || [dict get $sides $other outside] ne ""} {
+                break
+            }
+            if {$distance > [dict get $sides $other tried]} {
+                if {[ring::search_try sides $other $distance points $free $locked] eq "1"} {
+                    set reach [ring::search_reach sides $other points $free]
+                }
+            }
+        }
+        if {$reach < $figure} {
+            if {[dict get $sides $other outside] eq ""} {
+                error "ring: the $other side locks as far as the ring was run, yet short of the $first side"
+            }
+            set figure [expr {min($figure, [ring::search_edge sides $other points $free $locked $centre $resolution])}]
+        }
+    }
+
+    set result [dict create lock_mhz $figure centre $centre points [lsort -real -index 0 $points]]
+    foreach side {lo hi} {
+        dict set result $side [dict create edge [dict get $sides $side inside] \
+            mhz [dict get $sides $side mhz] bisected [dict get $sides $side bisected]]
+    }
+    return $result
+}
+
+# Free-running MHz at current, run once and kept in points.
+proc ring::search_free {points_name free current} {
+    upvar 1 $points_name points
+    foreach point $points {
+        if {[lindex $point 0] == $current} {
+            return [lindex $point 1]
+        }
+    }
+    set mhz [{*}$free $current]
+    lappend points [list $current $mhz]
+    return $mhz
+}
+
+# Current for mhz, with free runs added by factors of 2.5 beyond the points, at most
+# six; "" where the ring does not run or does not reach that far.
+proc ring::search_current {points_name free mhz} {
+    upvar 1 $points_name points
+    for {set added 0} {$added <= 6} {incr added} {
+        if {[catch {ring::current_for $points $mhz} current]} {
+            return ""
+        }
+        if {$current ne "" || $added == 6} {
+            return $current
+        }
+        set sorted [lsort -real -index 0 $points]
+        if {$mhz < [lindex $sorted 0 1]} {
+            set next [expr {[lindex $sorted 0 0] / 2.5}]
+        } else {
+            set next [expr {[lindex $sorted end 0] * 2.5}]
+        }
+        if {[catch {ring::search_free points $free $next}]} {
+            return ""
+        }
+    }
+    return ""
+}
+
+# One lock run at distance MHz on side; returns 1, 0, or "" where out of reach.
+proc ring::search_try {sides_name side distance points_name free locked} {
+    upvar 1 $sides_name sides $points_name points
+    dict set sides $side tried $distance
+    set mhz [expr {$side eq "lo" ? 500.0 - $distance : 500.0 + $distance}]
+    if {$mhz <= 0} {
+        return ""
+    }
+    set current [ring::search_current points $free $mhz]
+    if {$current eq ""} {
+        return ""
+    }
+    set outcome [expr {[{*}$locked $current] ? 1 : 0}]
+    dict set sides $side [expr {$outcome ? "inside" : "outside"}] $current
+    return $outcome
+}
+
+# Bisection of a side on log current between its locked and unlocked ends, then its
+# figure from a free run at the locked end. The centre is run only where nothing
+# else locked on that side.
+proc ring::search_edge {sides_name side points_name free locked centre resolution} {
+    upvar 1 $sides_name sides $points_name points
+    for {set step 0} {$step < 16} {incr step} {
+        set inside [dict get $sides $side inside]
+        set outside [dict get $sides $side outside]
+        if {abs([ring::mhz_for $points $outside] - [ring::mhz_for $points $inside]) <= $resolution} {
+            break
+        }
+        set middle [expr {sqrt($inside * $outside)}]
+        dict set sides $side [expr {[{*}$locked $middle] ? "inside" : "outside"}] $middle
+    }
+    if {[dict get $sides $side inside] == $centre && ![{*}$locked $centre]} {
+        error "ring: no lock at the 500 MHz tune current [format %.3g $centre] A"
+    }
+    dict set sides $side bisected 1
+    return [ring::search_reach sides $side points $free]
+}
+
+# Distance from 500 MHz of the free run at a side's furthest locked current.
+proc ring::search_reach {sides_name side points_name free} {
+    upvar 1 $sides_name sides $points_name points
+    set mhz [ring::search_free points $free [dict get $sides $side inside]]
+    dict set sides $side mhz $mhz
+    return [expr {$side eq "lo" ? 500.0 - $mhz : $mhz - 500.0}]
+}
+
+# Deck of the ring alone on a tune current (A) for benches ilo_alone and lane_lock,
+# with its four phases loaded as in the lane. events are injection times in ns. With
+# front bench each starts a pulse of 120 ps at half swing (40 ps edges) on p0 through
+# 50 ohm. With front real the pad clock changes at each, rising first, through 50 ohm
+# with 60 ps edges, and reaches p0 to p3 through rx_term, pad_esd, clk_amp and
+# pulse_inj at phase_sel 0. With watch_ns the run stops at a slip after that time
+# (ring::slip_control); without it, it saves the ring's supply current.
+proc ring::alone_deck {current events stop_ns front {watch_ns ""}} {
+    set lines [list "* ring alone, tune [format %.4g $current] A, $front injection" \
+        ".include \"[ring::setting SIGNOFF_HEADER]\"" ".include \"[ring::setting SIGNOFF_NETLIST]\"" ""]
+    lappend lines "* SUPPLIES" "Vring vring 0 {vdd}" "Vload vload 0 {vdd}"
+    set points [list 0 0]
+    if {$front eq "bench"} {
+        foreach start $events {
+            foreach {offset level} [list 0 0 0.04 "{vdd}" 0.12 "{vdd}" 0.16 0] {
+                lappend points [format %.4fn [expr {$start + $offset}]] $level
+            }
+        }
+        lappend lines "" "* BENCH PULSES" "Vpulse drive0 0 PWL([join $points { }])" "Rpulse drive0 p0 50"
+        foreach k {1 2 3} {
+            lappend lines "Rquiet$k p$k 0 50"
+        }
+    } elseif {$front eq "real"} {
+        set level 0
+        foreach time $events {
+            set next [expr {$level eq "0" ? "{vdd}" : "0"}]
+            lappend points [format %.4fn $time] $level [format %.4fn [expr {$time + 0.06}]] $next
+            set level $next
+        }
+        lappend lines "Vdd vdd 0 {vdd}" "Vtt vtt 0 {vtt}" "" "* PAD CLOCK AND FRONT" \
+            "Vclock source 0 PWL([join $points { }])" "Rsource source pad 50" \
+            "Xterm pad vtt 0 rx_term" "Xesd pad vdd 0 pad_esd" "Xwire pad 0 cparasitic C=5f" \
+            "Xamp pad clock vdd 0 clk_amp" "Xinject clock 0 0 vdd p0 p1 p2 p3 vdd 0 pulse_inj"
+    } else {
+        error "ring: front is bench or real, not $front"
+    }
+    lappend lines "" "* RING" "Itune tune 0 $current" "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vring 0 ilo"
+    foreach phase {0 90 180 270} {
+        lappend lines {*}[ring::load ph$phase]
+    }
+    lappend lines "" "* RUN"
+    if {$watch_ns eq ""} {
+        lappend lines ".control" "save v(ph0) i(vring)" "tran 2p ${stop_ns}n 0 10p" \
+            "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt v(ph0)" \
+            "meas tran ring_current avg i(vring) from=[expr {$stop_ns - 20}]n to=${stop_ns}n" ".endc"
+    } else {
+        lappend lines {*}[ring::slip_control [ring::corner_value vdd] $watch_ns $stop_ns]
+    }
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# Control lines that run to stop_ns and, from watch_ns on, read the first two rising
+# edges of ph0 in the last 4 ns of every 4 ns. The shift of the first against the first
+# of the window before is summed, and the run stops with a line "slip: T" once the sum
+# passes 400 ps, the window holds no edge, or its two edges are not 1.5 to 2.5 ns
+# apart (a ring that an injection pulse restarts gives a second edge in 2 ns).
+proc ring::slip_control {vdd watch_ns stop_ns} {
+    set half [format %.4g [expr {$vdd / 2}]]
+    set lines [list ".control" "save v(ph0)" "let check = [expr {$watch_ns + 4.0}]e-9" \
+        "let previous = -1" "let drift = 0" "let running = 1" \
+        "stop when time > \$&check" "tran 2p ${stop_ns}n 0 10p"]
+    lappend lines "while running > 0.5" \
+        "let from = check - 4e-9" "let edge = -1" "let second = -1" \
+        "meas tran edge when v(ph0)=$half rise=1 td=\$&from" \
+        "meas tran second when v(ph0)=$half rise=2 td=\$&from" \
+        "let apart = 2e-9" "if second > edge" "let apart = second - edge" "end" \
+        "if edge < from | abs(apart - 2e-9) > 0.5e-9" "echo \"slip: \$&check\"" "let running = 0" "else" \
+        "if previous > 0" "let shift = edge - previous - 4e-9" {*}[ring::wrap shift] \
+        "let drift = drift + shift" \
+        "if abs(drift) > 400e-12" "echo \"slip: \$&check\"" "let running = 0" "end" \
+        "end" "let previous = edge" "end"
+    lappend lines "if running > 0.5" "let check = check + 4e-9" "delete all" \
+        "if check < [expr {$stop_ns - 0.5}]e-9" "stop when time > \$&check" "else" "let running = 0" "end" \
+        "resume" "end" "end"
+    lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt v(ph0)" ".endc"
+    return $lines
+}
+
+# Runs deck text in dir as name.sp. Returns a dict: edges (rising crossings of ph0 at
+# half supply, s), ring_current (A, "" without), slip (time of the controller's stop,
+# "" without) and cpu_s. A failed edge measure of the slip controller is expected.
+proc ring::alone_run {dir name text} {
+    file mkdir $dir
+    ring::write_spiceinit $dir
+    set handle [open [file join $dir $name.sp] w]
+    puts $handle $text
+    close $handle
+    file delete -force [file join $dir waves.txt] [file join $dir $name.log]
+    set script "cd '$dir' && ngspice -b -o '$name.log' '$name.sp' >/dev/null 2>&1; status=\$?; times > '$name.cpu'; exit \$status"
+    set status [catch {exec bash -c $script} message]
+    set log [file join $dir $name.log]
+    if {![file exists $log]} {
+        error "ring: ngspice left no log in $dir: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "ring: ngspice failed in $dir, see $log"
+    }
+    set slip ""
+    foreach line [split $text \n] {
+        if {[regexp {^Error: measure\s+(edge|second)\s} $line]} {
+            continue
+        }
+        if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|Unable to open} $line]} {
+            error "ring: $line (see $log)"
+        }
+        if {[regexp {^slip: (\S+)$} $line -> slip] && ![string is double -strict $slip]} {
+            error "ring: garbled line \"$line\" in $log"
+        }
+    }
+    set current ""
+    if {[regexp -line {^ring_current\s*=\s*(\S+)} $text -> current] && ![string is double -strict $current]} {
+        error "ring: garbled supply current in $log"
+    }
+    set handle [open [file join $dir $name.cpu]]
+    set cpu [ring::child_cpu [read $handle]]
+    close $handle
+    set waves [ring::read_waves [file join $dir waves.txt]]
+    set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {[ring::corner_value vdd] / 2}]]
+    return [dict create edges $edges ring_current $current slip $slip cpu_s $cpu \
+        simulated_ns [expr {1e9 * [lindex [dict get $waves time] end]}]]
+}
+
+# A ring that has not settled in time fails the watch's drift rule, so a short settling
+# can only narrow the lock range. The rings so far settle in two pulses, but clk_amp's
+# bias takes up to 17.4 ns after the pad clock starts, so the real front settles longer.
+namespace eval ring {
+    variable lock_settle_ns {bench 20.0 real 40.0}
+    variable lock_watch_ns 100.0
+    variable lock_recover_ns 20.0
+}
+
+# One lock run at a tune current (A): settling, the watch, then the 50 ps step and the
+# recovery. Returns the dict of ring::lock_verdict with cpu_s and simulated_ns.
+proc ring::lock_test {dir current front} {
+    variable lock_watch_ns
+    variable lock_recover_ns
+    set lock_settle_ns [dict get $ring::lock_settle_ns $front]
+    set step_ns [expr {1.0 + $lock_settle_ns + $lock_watch_ns}]
+    set stop_ns [expr {$step_ns + $lock_recover_ns}]
+    set events [ring::event_times $stop_ns $step_ns]
+    set run [ring::alone_run $dir lock [ring::alone_deck $current $events $stop_ns $front [expr {1.0 + $lock_settle_ns}]]]
+    set references [lmap time $events {expr {($time + 0.08) * 1e-9}}]
+    set verdict [ring::lock_verdict [ring::phases [dict get $run edges] $references] \
+        [expr {(1.0 + $lock_settle_ns) * 1e-9}] [expr {$step_ns * 1e-9}] [expr {$stop_ns * 1e-9}]]
+    if {[dict get $run slip] ne "" && ![ring::slip_seen [dict get $run edges] [expr {(1.0 + $lock_settle_ns) * 1e-9}] \
+            [dict get $run slip] [dict get $verdict travel_ps]]} {
+        error "ring: the run in $dir stopped for a slip that its edges do not show"
+    }
+    return [dict merge $verdict [dict filter $run key cpu_s simulated_ns slip]]
+}
+
+# Whether edges (s) after settle show what stops the slip controller at stop (s): a
+# phase travel of 300 ps or more, two edges less than 1.5 or more than 2.5 ns apart,
+# or no edge in the last 4 ns.
+proc ring::slip_seen {edges settle stop travel_ps} {
+    if {$travel_ps >= 300.0} {
+        return 1
+    }
+    set edges [ring::after $edges $settle]
+    if {[llength $edges] == 0 || [lindex $edges end] < $stop - 4e-9} {
+        return 1
+    }
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        if {abs($later - $earlier - 2e-9) > 0.5e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Free run of the ring alone at a tune current (A), started by one bench pulse: MHz
+# from the edges of the last 20 ns of 30, and the supply current over them.
+proc ring::alone_free {dir current} {
+    set run [ring::alone_run $dir free [ring::alone_deck $current {1.0} 30.0 bench]]
+    if {[dict get $run ring_current] eq ""} {
+        error "ring: no supply current in $dir"
+    }
+    dict set run mhz [ring::edge_mhz [dict get $run edges] 10e-9]
+    dict set run ring_current [expr {-[dict get $run ring_current]}]
+    return $run
+}
+
+# Bench ilo_alone (front bench) or lane_lock (front real) in folder: the search with
+# a comment line for every run, then "name = value" lines. A side that the search
+# did not bisect gives only reach_lo_mhz or reach_hi_mhz, the distance from 500 MHz
+# that it was seen to lock. swing_rejects counts runs that held steady but were
+# rejected for their pulse-to-pulse swing.
+proc ring::lock_bench {folder front} {
+    variable lock_state [dict create folder $folder front $front cpu 0.0 ns 0.0 runs 0 rejects 0 supply {}]
+    set result [ring::lock_search ring::bench_free ring::bench_locked]
+    set supply [lsort -real -index 0 [dict get $lock_state supply]]
+    set centre [dict get $result centre]
+
+    # ring supply at 500 MHz, linear in the tune current between free runs
+    set ring_current ""
+    foreach earlier [lrange $supply 0 end-1] later [lrange $supply 1 end] {
+        lassign $earlier current_a supply_a
+        lassign $later current_b supply_b
+        if {$centre >= $current_a && $centre <= $current_b && $current_b > $current_a} {
+            set ring_current [expr {$supply_a + ($centre - $current_a) * ($supply_b - $supply_a) / ($current_b - $current_a)}]
+        }
+    }
+    if {$ring_current eq ""} {
+        error "ring: no free run on either side of the 500 MHz tune current"
+    }
+
+    set figures [list centre_ua [expr {$centre * 1e6}]]
+    foreach side {lo hi} {
+        set edge [dict get $result $side]
+        set distance [expr {abs([dict get $edge mhz] - 500.0)}]
+        if {[dict get $edge bisected]} {
+            lappend figures edge_${side}_ua [expr {[dict get $edge edge] * 1e6}] \
+                free_${side}_mhz [dict get $edge mhz] lock_${side}_mhz $distance
+        } else {
+            lappend figures reach_${side}_mhz $distance
+        }
+    }
+    lappend figures lock_mhz [dict get $result lock_mhz] ring_ua [expr {$ring_current * 1e6}] \
+        swing_rejects [dict get $lock_state rejects] runs [dict get $lock_state runs] \
+        simulated_ns [dict get $lock_state ns] cpu_s [dict get $lock_state cpu]
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+proc ring::bench_tally {run} {
+    variable lock_state
+    dict set lock_state cpu [expr {[dict get $lock_state cpu] + [dict get $run cpu_s]}]
+    dict set lock_state ns [expr {[dict get $lock_state ns] + [dict get $run simulated_ns]}]
+    dict incr lock_state runs
+}
+
+proc ring::bench_free {current} {
+    variable lock_state
+    set run [ring::alone_free [file join [dict get $lock_state folder] free_[dict get $lock_state runs]] $current]
+    ring::bench_tally $run
+    dict lappend lock_state supply [list $current [dict get $run ring_current]]
+    puts [format "* free %.4g uA: %.2f MHz" [expr {$current * 1e6}] [dict get $run mhz]]
+    return [dict get $run mhz]
+}
+
+proc ring::bench_locked {current} {
+    variable lock_state
+    set dir [file join [dict get $lock_state folder] lock_[dict get $lock_state runs]]
+    set run [ring::lock_test $dir $current [dict get $lock_state front]]
+    ring::bench_tally $run
+    if {[dict get $run steady] && ![dict get $run locked]} {
+        dict incr lock_state rejects
+    }
+    if {[dict get $run locked]} {
+        set verdict locked
+    } elseif {[dict get $run steady]} {
+        set verdict "steady, swing too large"
+    } else {
+        set verdict "not locked"
+    }
+    set swing [dict get $run swing_ps]
+    puts [format "* lock %.4g uA: %s, swing %s ps%s" [expr {$current * 1e6}] $verdict \
+        [expr {$swing eq "" ? "-" : [format %.1f $swing]}] \
+        [expr {[dict get $run slip] eq "" ? "" : ", stopped at a slip"}]]
+    return [dict get $run locked]
+}
+
 # Largest gap between neighbouring phases around the period, in ps.
 proc ring::largest_gap {phases} {
     variable period_ps
