@@ -685,8 +685,8 @@ proc ring::mhz_for {points current} {
 # outside them). The side that failed is bisected on log current until its bracket
 # spans resolution MHz or less on the interpolation, and its furthest locked current
 # is run free for its figure. The other side is run free at its furthest locked
-# current, and taken further and bisected the same way only where that comes short
-# of the first side's figure.
+# current. Where that comes short of the first side's figure, it is tried again just
+# beyond that figure, and bisected the same way only where it does not lock there.
 # Returns a dict: lock_mhz, centre (current for 500 MHz), points, and for each of lo
 # and hi: edge (A), mhz (free-running at edge) and bisected (0 where only a bound).
 proc ring::lock_search {free locked {ladder {110 160 220 300 400}} {resolution 2.0} {seeds {8e-6 20e-6 50e-6}}} {
@@ -699,7 +699,7 @@ proc ring::lock_search {free locked {ladder {110 160 220 300 400}} {resolution 2
         error "ring: the free-running ring does not reach 500 MHz"
     }
     foreach side {lo hi} {
-        dict set sides $side [dict create inside $centre outside "" tried 0.0 bisected 0 mhz ""]
+        dict set sides $side [dict create inside $centre outside "" bisected 0 mhz ""]
     }
 
     # LADDER, both sides at each distance
@@ -725,16 +725,13 @@ proc ring::lock_search {free locked {ladder {110 160 220 300 400}} {resolution 2
     if {$other in $failed} {
         set figure [expr {min($figure, [ring::search_edge sides $other points $free $locked $centre $resolution])}]
     } else {
+        # short of the figure on the interpolation: try just beyond it, twice at most
         set reach [ring::search_reach sides $other points $free]
-        foreach distance $ladder {
-            if {$reach >= $figure || [dict get $sides $other outside] ne ""} {
+        for {set tries 0} {$reach < $figure && $tries < 2} {incr tries} {
+            if {[ring::search_try sides $other [expr {$figure + $resolution}] points $free $locked] ne "1"} {
                 break
             }
-            if {$distance > [dict get $sides $other tried]} {
-                if {[ring::search_try sides $other $distance points $free $locked] eq "1"} {
-                    set reach [ring::search_reach sides $other points $free]
-                }
-            }
+            set reach [ring::search_reach sides $other points $free]
         }
         if {$reach < $figure} {
             if {[dict get $sides $other outside] eq ""} {
@@ -792,7 +789,6 @@ proc ring::search_current {points_name free mhz} {
 # One lock run at distance MHz on side; returns 1, 0, or "" where out of reach.
 proc ring::search_try {sides_name side distance points_name free locked} {
     upvar 1 $sides_name sides $points_name points
-    dict set sides $side tried $distance
     set mhz [expr {$side eq "lo" ? 500.0 - $distance : 500.0 + $distance}]
     if {$mhz <= 0} {
         return ""
@@ -972,7 +968,7 @@ namespace eval ring {
 
 # One lock run at a tune current (A): settling, the watch, then the 50 ps step and the
 # recovery. Returns the dict of ring::lock_verdict with cpu_s and simulated_ns.
-proc ring::lock_test {dir current front} {
+proc ring::lock_test {dir current front {swing_limit 5.0}} {
     variable lock_watch_ns
     variable lock_recover_ns
     set lock_settle_ns [dict get $ring::lock_settle_ns $front]
@@ -982,7 +978,7 @@ proc ring::lock_test {dir current front} {
     set run [ring::alone_run $dir lock [ring::alone_deck $current $events $stop_ns $front [expr {1.0 + $lock_settle_ns}]]]
     set references [lmap time $events {expr {($time + 0.08) * 1e-9}}]
     set verdict [ring::lock_verdict [ring::phases [dict get $run edges] $references] \
-        [expr {(1.0 + $lock_settle_ns) * 1e-9}] [expr {$step_ns * 1e-9}] [expr {$stop_ns * 1e-9}]]
+        [expr {(1.0 + $lock_settle_ns) * 1e-9}] [expr {$step_ns * 1e-9}] [expr {$stop_ns * 1e-9}] $swing_limit]
     if {[dict get $run slip] ne "" && ![ring::slip_seen [dict get $run edges] [expr {(1.0 + $lock_settle_ns) * 1e-9}] \
             [dict get $run slip] [dict get $verdict travel_ps]]} {
         error "ring: the run in $dir stopped for a slip that its edges do not show"
@@ -1022,12 +1018,14 @@ proc ring::alone_free {dir current} {
 }
 
 # Bench ilo_alone (front bench) or lane_lock (front real) in folder: the search with
-# a comment line for every run, then "name = value" lines. A side that the search
+# a comment line for every run, then "name = value" lines. swing_limit (ps) is the
+# pulse-to-pulse limit of lock; a larger one is only for runs by hand. A side that the search
 # did not bisect gives only reach_lo_mhz or reach_hi_mhz, the distance from 500 MHz
 # that it was seen to lock. swing_rejects counts runs that held steady but were
 # rejected for their pulse-to-pulse swing.
-proc ring::lock_bench {folder front} {
-    variable lock_state [dict create folder $folder front $front cpu 0.0 ns 0.0 runs 0 rejects 0 supply {}]
+proc ring::lock_bench {folder front {swing_limit 5.0}} {
+    variable lock_state [dict create folder $folder front $front swing $swing_limit cpu 0.0 ns 0.0 runs 0 \
+        rejects 0 supply {}]
     set result [ring::lock_search ring::bench_free ring::bench_locked]
     set supply [lsort -real -index 0 [dict get $lock_state supply]]
     set centre [dict get $result centre]
@@ -1083,7 +1081,7 @@ proc ring::bench_free {current} {
 proc ring::bench_locked {current} {
     variable lock_state
     set dir [file join [dict get $lock_state folder] lock_[dict get $lock_state runs]]
-    set run [ring::lock_test $dir $current [dict get $lock_state front]]
+    set run [ring::lock_test $dir $current [dict get $lock_state front] [dict get $lock_state swing]]
     ring::bench_tally $run
     if {[dict get $run steady] && ![dict get $run locked]} {
         dict incr lock_state rejects

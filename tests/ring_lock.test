@@ -172,5 +172,61 @@ check "a clock 20 ps slower a ns stops after 400 ps" {[set stop [slip_run "20e-3
 check "a clock 20 ps faster a ns stops too" {[set stop [slip_run "-20e-3 * (time - 20e-9)"]] ne "" && $stop > 40e-9 && $stop < 48.5e-9}
 check "a clock at 1 GHz stops at the first window" {[set stop [slip_run "-(time - 20e-9)"]] ne "" && $stop > 20e-9 && $stop < 26.5e-9}
 
+# BENCH FIGURES
+# The synthetic ring with stand-ins for its runs: locked from 200 to 630 MHz, steady
+# but swinging by 8 ps from 620 MHz up, and drawing 15 times its tune current.
+rename ring::alone_free saved_alone_free
+rename ring::lock_test saved_lock_test
+proc ring::alone_free {dir current} {
+    return [dict create mhz [expr {500.0 * sqrt($current / 20e-6)}] ring_current [expr {15.0 * $current}] \
+        cpu_s 1.0 simulated_ns 30.0]
+}
+proc ring::lock_test {dir current front {swing_limit 5.0}} {
+    set mhz [expr {500.0 * sqrt($current / 20e-6)}]
+    set steady [expr {$mhz >= 200.0 && $mhz <= 630.0}]
+    set swing [expr {$mhz >= 620.0 ? 8.0 : 0.5}]
+    return [dict create locked [expr {$steady && $swing < $swing_limit}] steady $steady swing_ps $swing \
+        recovered_ps 0.0 travel_ps 0.0 slip "" cpu_s 2.0 simulated_ns 141.0]
+}
+proc bench_lines {{swing_limit 5.0}} {
+    set lines {}
+    rename ::puts saved_puts
+    proc ::puts {text} {
+        upvar #0 bench_output output
+        lappend output $text
+    }
+    set ::bench_output {}
+    set status [catch {ring::lock_bench [::tcltest::temporaryDirectory] bench $swing_limit} message]
+    rename ::puts {}
+    rename saved_puts ::puts
+    if {$status} {
+        error $message
+    }
+    return $::bench_output
+}
+proc bench_value {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            return $value
+        }
+    }
+    return ""
+}
+set lines [bench_lines]
+check "the swing limit sets the figure" {[bench_value $lines lock_mhz] <= 120.0 && [bench_value $lines lock_mhz] >= 118.0}
+check "the high side is bisected" {[bench_value $lines lock_hi_mhz] == [bench_value $lines lock_mhz] && [bench_value $lines edge_hi_ua] ne ""}
+check "the low side is a bound only" {[bench_value $lines reach_lo_mhz] >= 120.0 && [bench_value $lines edge_lo_ua] eq ""}
+check "steady runs rejected for their swing are counted" {[bench_value $lines swing_rejects] >= 1}
+check "ring supply at 500 MHz" {abs([bench_value $lines ring_ua] - 300.0) < 3.0}
+check "CPU summed over every run" {abs([bench_value $lines cpu_s] - ([bench_value $lines runs] + [llength [lsearch -all $lines "* lock *"]])) < 1e-6}
+check "a comment line for every run" {[llength [lsearch -all $lines "\\* *"]] == [bench_value $lines runs]}
+set lines [bench_lines 10.0]
+check "a limit above the swing leaves the steady band" {[bench_value $lines lock_mhz] <= 130.0 && [bench_value $lines lock_mhz] >= 128.0}
+check "and rejects nothing" {[bench_value $lines swing_rejects] == 0}
+rename ring::alone_free {}
+rename ring::lock_test {}
+rename saved_alone_free ring::alone_free
+rename saved_lock_test ring::lock_test
+
 unset env(SIGNOFF_VDD)
 cleanupTests
