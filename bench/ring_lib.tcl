@@ -722,23 +722,19 @@ proc ring::lock_search {free locked {ladder {110 160 220 300 400}} {resolution 2
     set first [lindex $failed 0]
     set figure [ring::search_edge sides $first points $free $locked $centre $resolution]
     set other [expr {$first eq "lo" ? "hi" : "lo"}]
-    if {$other in $failed} {
-        set figure [expr {min($figure, [ring::search_edge sides $other points $free $locked $centre $resolution])}]
-    } else {
-        # short of the figure on the interpolation: try just beyond it, twice at most
+    # short of the figure on the interpolation: try just beyond it, twice at most
+    set reach [ring::search_reach sides $other points $free]
+    for {set tries 0} {$reach < $figure && $tries < 2} {incr tries} {
+        if {[ring::search_try sides $other [expr {$figure + $resolution}] points $free $locked] ne "1"} {
+            break
+        }
         set reach [ring::search_reach sides $other points $free]
-        for {set tries 0} {$reach < $figure && $tries < 2} {incr tries} {
-            if {[ring::search_try sides $other [expr {$figure + $resolution}] points $free $locked] ne "1"} {
-                break
-            }
-            set reach [ring::search_reach sides $other points $free]
+    }
+    if {$reach < $figure} {
+        if {[dict get $sides $other outside] eq ""} {
+            error "ring: the $other side locks as far as the ring was run, yet short of the $first side"
         }
-        if {$reach < $figure} {
-            if {[dict get $sides $other outside] eq ""} {
-                error "ring: the $other side locks as far as the ring was run, yet short of the $first side"
-            }
-            set figure [expr {min($figure, [ring::search_edge sides $other points $free $locked $centre $resolution])}]
-        }
+        set figure [expr {min($figure, [ring::search_edge sides $other points $free $locked $centre $resolution])}]
     }
 
     set result [dict create lock_mhz $figure centre $centre points [lsort -real -index 0 $points]]
@@ -836,9 +832,10 @@ proc ring::search_reach {sides_name side points_name free} {
 # front bench each starts a pulse of 120 ps at half swing (40 ps edges) on p0 through
 # 50 ohm. With front real the pad clock changes at each, rising first, through 50 ohm
 # with 60 ps edges, and reaches p0 to p3 through rx_term, pad_esd, clk_amp and
-# pulse_inj at phase_sel 0. With watch_ns the run stops at a slip after that time
-# (ring::slip_control); without it, it saves the ring's supply current.
-proc ring::alone_deck {current events stop_ns front {watch_ns ""}} {
+# pulse_inj at phase_sel 0. With watch_ns the run stops at a slip after that time,
+# or at a swing of swing_ps before step_ns (ring::slip_control); without it, it saves
+# the ring's supply current.
+proc ring::alone_deck {current events stop_ns front {watch_ns ""} {step_ns ""} {swing_ps 5.0}} {
     set lines [list "* ring alone, tune [format %.4g $current] A, $front injection" \
         ".include \"[ring::setting SIGNOFF_HEADER]\"" ".include \"[ring::setting SIGNOFF_NETLIST]\"" ""]
     lappend lines "* SUPPLIES" "Vring vring 0 {vdd}" "Vload vload 0 {vdd}"
@@ -877,7 +874,7 @@ proc ring::alone_deck {current events stop_ns front {watch_ns ""}} {
             "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt v(ph0)" \
             "meas tran ring_current avg i(vring) from=[expr {$stop_ns - 20}]n to=${stop_ns}n" ".endc"
     } else {
-        lappend lines {*}[ring::slip_control [ring::corner_value vdd] $watch_ns $stop_ns]
+        lappend lines {*}[ring::slip_control [ring::corner_value vdd] $watch_ns $stop_ns $step_ns $swing_ps]
     }
     lappend lines ".end"
     return [join $lines \n]
@@ -887,8 +884,13 @@ proc ring::alone_deck {current events stop_ns front {watch_ns ""}} {
 # edges of ph0 in the last 4 ns of every 4 ns. The shift of the first against the first
 # of the window before is summed, and the run stops with a line "slip: T" once the sum
 # passes 400 ps, the window holds no edge, or its two edges are not 1.5 to 2.5 ns
-# apart (a ring that an injection pulse restarts gives a second edge in 2 ns).
-proc ring::slip_control {vdd watch_ns stop_ns} {
+# apart (a ring that an injection pulse restarts gives a second edge in 2 ns). Up to
+# step_ns it also stops, with "swing: T", where the two edges are swing_ps or more
+# off 2 ns.
+proc ring::slip_control {vdd watch_ns stop_ns {step_ns ""} {swing_ps 5.0}} {
+    if {$step_ns eq ""} {
+        set step_ns $stop_ns
+    }
     set half [format %.4g [expr {$vdd / 2}]]
     set lines [list ".control" "save v(ph0)" "let check = [expr {$watch_ns + 4.0}]e-9" \
         "let previous = -1" "let drift = 0" "let running = 1" \
@@ -899,6 +901,8 @@ proc ring::slip_control {vdd watch_ns stop_ns} {
         "meas tran second when v(ph0)=$half rise=2 td=\$&from" \
         "let apart = 2e-9" "if second > edge" "let apart = second - edge" "end" \
         "if edge < from | abs(apart - 2e-9) > 0.5e-9" "echo \"slip: \$&check\"" "let running = 0" "else" \
+        "if check < ${step_ns}e-9 & abs(apart - 2e-9) >= ${swing_ps}e-12" "echo \"swing: \$&check\"" \
+        "let running = 0" "end" \
         "if previous > 0" "let shift = edge - previous - 4e-9" {*}[ring::wrap shift] \
         "let drift = drift + shift" \
         "if abs(drift) > 400e-12" "echo \"slip: \$&check\"" "let running = 0" "end" \
@@ -911,8 +915,9 @@ proc ring::slip_control {vdd watch_ns stop_ns} {
 }
 
 # Runs deck text in dir as name.sp. Returns a dict: edges (rising crossings of ph0 at
-# half supply, s), ring_current (A, "" without), slip (time of the controller's stop,
-# "" without) and cpu_s. A failed edge measure of the slip controller is expected.
+# half supply, s), ring_current (A, "" without), slip and swing (time of the
+# controller's stop for either, "" without) and cpu_s. A failed edge measure of the
+# slip controller is expected.
 proc ring::alone_run {dir name text} {
     file mkdir $dir
     ring::write_spiceinit $dir
@@ -933,6 +938,7 @@ proc ring::alone_run {dir name text} {
         error "ring: ngspice failed in $dir, see $log"
     }
     set slip ""
+    set swing ""
     foreach line [split $text \n] {
         if {[regexp {^Error: measure\s+(edge|second)\s} $line]} {
             continue
@@ -940,8 +946,11 @@ proc ring::alone_run {dir name text} {
         if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|Unable to open} $line]} {
             error "ring: $line (see $log)"
         }
-        if {[regexp {^slip: (\S+)$} $line -> slip] && ![string is double -strict $slip]} {
-            error "ring: garbled line \"$line\" in $log"
+        if {[regexp {^(slip|swing): (\S+)$} $line -> kind time]} {
+            if {![string is double -strict $time]} {
+                error "ring: garbled line \"$line\" in $log"
+            }
+            set $kind $time
         }
     }
     set current ""
@@ -953,7 +962,7 @@ proc ring::alone_run {dir name text} {
     close $handle
     set waves [ring::read_waves [file join $dir waves.txt]]
     set edges [ring::rising [dict get $waves time] [dict get $waves v(ph0)] [expr {[ring::corner_value vdd] / 2}]]
-    return [dict create edges $edges ring_current $current slip $slip cpu_s $cpu \
+    return [dict create edges $edges ring_current $current slip $slip swing $swing cpu_s $cpu \
         simulated_ns [expr {1e9 * [lindex [dict get $waves time] end]}]]
 }
 
@@ -975,7 +984,8 @@ proc ring::lock_test {dir current front {swing_limit 5.0}} {
     set step_ns [expr {1.0 + $lock_settle_ns + $lock_watch_ns}]
     set stop_ns [expr {$step_ns + $lock_recover_ns}]
     set events [ring::event_times $stop_ns $step_ns]
-    set run [ring::alone_run $dir lock [ring::alone_deck $current $events $stop_ns $front [expr {1.0 + $lock_settle_ns}]]]
+    set run [ring::alone_run $dir lock \
+        [ring::alone_deck $current $events $stop_ns $front [expr {1.0 + $lock_settle_ns}] $step_ns $swing_limit]]
     set references [lmap time $events {expr {($time + 0.08) * 1e-9}}]
     set verdict [ring::lock_verdict [ring::phases [dict get $run edges] $references] \
         [expr {(1.0 + $lock_settle_ns) * 1e-9}] [expr {$step_ns * 1e-9}] [expr {$stop_ns * 1e-9}] $swing_limit]
@@ -983,7 +993,29 @@ proc ring::lock_test {dir current front {swing_limit 5.0}} {
             [dict get $run slip] [dict get $verdict travel_ps]]} {
         error "ring: the run in $dir stopped for a slip that its edges do not show"
     }
+    dict set verdict swing_stop [dict get $run swing]
+    if {[dict get $run swing] ne ""} {
+        set swing [ring::edge_swing [dict get $run edges] [expr {(1.0 + $lock_settle_ns) * 1e-9}]]
+        if {[dict get $verdict locked] || $swing < $swing_limit - 0.5} {
+            error "ring: the run in $dir stopped for a swing that its edges do not show"
+        }
+        dict set verdict swing_ps $swing
+    }
     return [dict merge $verdict [dict filter $run key cpu_s simulated_ns slip]]
+}
+
+# Largest difference in ps between 2 ns and the spacing of neighbouring edges (s)
+# after settle.
+proc ring::edge_swing {edges settle} {
+    set edges [ring::after $edges $settle]
+    if {[llength $edges] < 2} {
+        error "ring: [llength $edges] edges after [expr {$settle * 1e9}] ns have no spacing"
+    }
+    set swing 0.0
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        set swing [expr {max($swing, abs(($later - $earlier) * 1e12 - 2000.0))}]
+    }
+    return $swing
 }
 
 # Whether edges (s) after settle show what stops the slip controller at stop (s): a
@@ -1021,8 +1053,8 @@ proc ring::alone_free {dir current} {
 # a comment line for every run, then "name = value" lines. swing_limit (ps) is the
 # pulse-to-pulse limit of lock; a larger one is only for runs by hand. A side that the search
 # did not bisect gives only reach_lo_mhz or reach_hi_mhz, the distance from 500 MHz
-# that it was seen to lock. swing_rejects counts runs that held steady but were
-# rejected for their pulse-to-pulse swing.
+# that it was seen to lock. swing_rejects counts runs rejected for their
+# pulse-to-pulse swing alone, or stopped for it in the watch.
 proc ring::lock_bench {folder front {swing_limit 5.0}} {
     variable lock_state [dict create folder $folder front $front swing $swing_limit cpu 0.0 ns 0.0 runs 0 \
         rejects 0 supply {}]
@@ -1083,13 +1115,15 @@ proc ring::bench_locked {current} {
     set dir [file join [dict get $lock_state folder] lock_[dict get $lock_state runs]]
     set run [ring::lock_test $dir $current [dict get $lock_state front] [dict get $lock_state swing]]
     ring::bench_tally $run
-    if {[dict get $run steady] && ![dict get $run locked]} {
+    if {([dict get $run steady] && ![dict get $run locked]) || [dict get $run swing_stop] ne ""} {
         dict incr lock_state rejects
     }
     if {[dict get $run locked]} {
         set verdict locked
     } elseif {[dict get $run steady]} {
         set verdict "steady, swing too large"
+    } elseif {[dict get $run swing_stop] ne ""} {
+        set verdict "swing too large, stopped in the watch"
     } else {
         set verdict "not locked"
     }

@@ -73,6 +73,13 @@ check "an extra edge is a slip" {[ring::slip_seen [lsort -real [concat $edges 30
 check "a missing edge is a slip" {[ring::slip_seen [lsearch -all -inline -not -exact $edges [lindex $edges 20]] 10e-9 59e-9 20.0]}
 check "a ring that stopped is a slip" {[ring::slip_seen [lrange $edges 0 20] 10e-9 59e-9 20.0]}
 
+# EDGE SWING
+check "swing of steady edges" {[ring::edge_swing $edges 10e-9] < 1e-6}
+check "swing of one edge 6 ps late" {abs([ring::edge_swing [lreplace $edges 20 20 [expr {[lindex $edges 20] + 6e-12}]] 10e-9] - 6.0) < 1e-6}
+check "swing of one edge 6 ps early" {abs([ring::edge_swing [lreplace $edges 20 20 [expr {[lindex $edges 20] - 6e-12}]] 10e-9] - 6.0) < 1e-6}
+check "edges before settling do not count" {[ring::edge_swing [lreplace $edges 2 2 [expr {[lindex $edges 2] + 30e-12}]] 10e-9] < 1e-6}
+fails "one edge has no spacing" {ring::edge_swing {5e-9 20e-9} 10e-9}
+
 # FREE-RUNNING INTERPOLATION
 # 500 MHz at 20 uA, as the square root of the current
 set points {{5e-6 250.0} {20e-6 500.0} {80e-6 1000.0}}
@@ -124,7 +131,9 @@ check "close sides, the smaller wins" {[dict get $result lock_mhz] <= 145.0 && [
 set result [search 145.0 150.0]
 check "close sides, other order" {[dict get $result lock_mhz] <= 145.0 && [dict get $result lock_mhz] >= 143.0}
 set result [search 203.0 205.0]
-check "both fail at one distance, both bisected" {[dict get $result lo bisected] == 1 && [dict get $result hi bisected] == 1 && [dict get $result lock_mhz] >= 201.0 && [dict get $result lock_mhz] <= 203.0}
+check "both fail at one distance, the other locks beyond the figure" {[dict get $result lo bisected] == 1 && [dict get $result hi bisected] == 0 && [dict get $result lock_mhz] >= 201.0 && [dict get $result lock_mhz] <= 203.0}
+set result [search 205.0 203.0]
+check "both fail at one distance, the other side smaller" {[dict get $result lo bisected] == 1 && [dict get $result hi bisected] == 1 && [dict get $result lock_mhz] >= 201.0 && [dict get $result lock_mhz] <= 203.0}
 set result [search 60.0 300.0]
 check "below the first distance" {[dict get $result lock_mhz] <= 60.0 && [dict get $result lock_mhz] >= 58.0}
 set result [search 450.0 112.0]
@@ -150,27 +159,35 @@ fails "an unknown front" {ring::alone_deck 20e-6 {1.0} 10.0 ideal}
 unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 
 # SLIP CONTROLLER
-# A behavioural ph0 at 500 MHz, 400 ps after each 2 ns, then as given from 20 ns.
-proc slip_run {late} {
+# A behavioural ph0 at 500 MHz, 400 ps after each 2 ns, then as given from 20 ns;
+# no swing stop from step_ns on. Returns the kind and time of the stop.
+proc slip_run {late {step_ns ""}} {
     set dir [file join [::tcltest::temporaryDirectory] slip]
     file mkdir $dir
     set handle [open [file join $dir .spiceinit] w]; puts $handle "set num_threads=1"; close $handle
     set lines [list "* slip controller" "Bclock ph0 0 V = 0.6 + 0.6 * sin(2 * pi * (time - 0.9e-9 - (time > 20e-9 ? $late : 0)) / 2e-9)" \
         "Rclock ph0 0 1k"]
-    lappend lines {*}[ring::slip_control 1.2 10.0 60.0] ".end"
+    lappend lines {*}[ring::slip_control 1.2 10.0 60.0 $step_ns] ".end"
     set handle [open [file join $dir slip.sp] w]; puts $handle [join $lines \n]; close $handle
     exec bash -c "cd '$dir' && ngspice -b -o slip.log slip.sp >/dev/null 2>&1"
     set handle [open [file join $dir slip.log]]; set log [read $handle]; close $handle
     file delete -force $dir
     set stop ""
-    regexp -line {^slip: (\S+)$} $log -> stop
-    return $stop
+    regexp -line {^(slip|swing): (\S+)$} $log -> kind time
+    return [expr {[info exists kind] ? [list $kind $time] : ""}]
+}
+proc stops {result kind from to} {
+    lassign $result found time
+    return [expr {$found eq $kind && $time > $from && $time < $to}]
 }
 check "a steady clock runs to the end" {[slip_run 0] eq ""}
-check "a 50 ps step is no slip" {[slip_run 50e-12] eq ""}
-check "a clock 20 ps slower a ns stops after 400 ps" {[set stop [slip_run "20e-3 * (time - 20e-9)"]] ne "" && $stop > 40e-9 && $stop < 48.5e-9}
-check "a clock 20 ps faster a ns stops too" {[set stop [slip_run "-20e-3 * (time - 20e-9)"]] ne "" && $stop > 40e-9 && $stop < 48.5e-9}
-check "a clock at 1 GHz stops at the first window" {[set stop [slip_run "-(time - 20e-9)"]] ne "" && $stop > 20e-9 && $stop < 26.5e-9}
+check "a 50 ps step after step_ns is no stop" {[slip_run 50e-12 20.0] eq ""}
+check "a 50 ps step before it is a swing" {[stops [slip_run 50e-12] swing 20e-9 22.5e-9]}
+check "a clock 20 ps slower a ns stops after 400 ps" {[stops [slip_run "20e-3 * (time - 20e-9)" 20.0] slip 40e-9 48.5e-9]}
+check "a clock 20 ps faster a ns stops too" {[stops [slip_run "-20e-3 * (time - 20e-9)" 20.0] slip 40e-9 48.5e-9]}
+check "a clock at 1 GHz stops at the first window" {[stops [slip_run "-(time - 20e-9)" 20.0] slip 20e-9 26.5e-9]}
+check "edges alternating by 8 ps stop as a swing" {[stops [slip_run "4e-12 * sin(2 * pi * time / 4e-9)"] swing 20e-9 26.5e-9]}
+check "edges alternating by 4 ps run to the end" {[slip_run "2e-12 * sin(2 * pi * time / 4e-9)"] eq ""}
 
 # BENCH FIGURES
 # The synthetic ring with stand-ins for its runs: locked from 200 to 630 MHz, steady
@@ -186,7 +203,7 @@ proc ring::lock_test {dir current front {swing_limit 5.0}} {
     set steady [expr {$mhz >= 200.0 && $mhz <= 630.0}]
     set swing [expr {$mhz >= 620.0 ? 8.0 : 0.5}]
     return [dict create locked [expr {$steady && $swing < $swing_limit}] steady $steady swing_ps $swing \
-        recovered_ps 0.0 travel_ps 0.0 slip "" cpu_s 2.0 simulated_ns 141.0]
+        recovered_ps 0.0 travel_ps 0.0 slip "" swing_stop "" cpu_s 2.0 simulated_ns 141.0]
 }
 proc bench_lines {{swing_limit 5.0}} {
     set lines {}
