@@ -680,7 +680,9 @@ proc ring::mhz_for {points current} {
 
 # Lock edges of a ring on a tune current. free takes a current (A) and returns the
 # free-running MHz, locked takes a current and returns 1 or 0. Both sides of 500 MHz
-# are tried at each distance of ladder (MHz) until one fails, at currents interpolated
+# are tried at each distance of ladder (MHz) until one fails (the first just beyond
+# the 110 MHz of ilo_lock, so that a lock there meets the row whatever the error of
+# the interpolation), at currents interpolated
 # between free runs (seeds first, more added by factors of 2.5 where a distance lies
 # outside them). The side that failed is bisected on log current until its bracket
 # spans resolution MHz or less on the interpolation, and its furthest locked current
@@ -689,7 +691,7 @@ proc ring::mhz_for {points current} {
 # beyond that figure, and bisected the same way only where it does not lock there.
 # Returns a dict: lock_mhz, centre (current for 500 MHz), points, and for each of lo
 # and hi: edge (A), mhz (free-running at edge) and bisected (0 where only a bound).
-proc ring::lock_search {free locked {ladder {110 160 220 300 400}} {resolution 2.0} {seeds {8e-6 20e-6 50e-6}}} {
+proc ring::lock_search {free locked {ladder {112 160 220 300 400}} {resolution 2.0} {seeds {8e-6 20e-6 50e-6}}} {
     set points {}
     foreach current $seeds {
         ring::search_free points $free $current
@@ -834,8 +836,8 @@ proc ring::search_reach {sides_name side points_name free} {
 # with 60 ps edges, and reaches p0 to p3 through rx_term, pad_esd, clk_amp and
 # pulse_inj at phase_sel 0. With watch_ns the run stops at a slip after that time,
 # or at a swing of swing_ps before step_ns (ring::slip_control); without it, it saves
-# the ring's supply current.
-proc ring::alone_deck {current events stop_ns front {watch_ns ""} {step_ns ""} {swing_ps 5.0}} {
+# the ring's supply current averaged over the last average_ns.
+proc ring::alone_deck {current events stop_ns front {watch_ns ""} {step_ns ""} {swing_ps 5.0} {average_ns 20.0}} {
     set lines [list "* ring alone, tune [format %.4g $current] A, $front injection" \
         ".include \"[ring::setting SIGNOFF_HEADER]\"" ".include \"[ring::setting SIGNOFF_NETLIST]\"" ""]
     lappend lines "* SUPPLIES" "Vring vring 0 {vdd}" "Vload vload 0 {vdd}"
@@ -872,7 +874,7 @@ proc ring::alone_deck {current events stop_ns front {watch_ns ""} {step_ns ""} {
     if {$watch_ns eq ""} {
         lappend lines ".control" "save v(ph0) i(vring)" "tran 2p ${stop_ns}n 0 10p" \
             "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt v(ph0)" \
-            "meas tran ring_current avg i(vring) from=[expr {$stop_ns - 20}]n to=${stop_ns}n" ".endc"
+            "meas tran ring_current avg i(vring) from=[expr {$stop_ns - $average_ns}]n to=${stop_ns}n" ".endc"
     } else {
         lappend lines {*}[ring::slip_control [ring::corner_value vdd] $watch_ns $stop_ns $step_ns $swing_ps]
     }
@@ -1038,13 +1040,22 @@ proc ring::slip_seen {edges settle stop travel_ps} {
 }
 
 # Free run of the ring alone at a tune current (A), started by one bench pulse: MHz
-# from the edges of the last 20 ns of 30, and the supply current over them.
+# from the edges of the last 15 ns of 20, and the supply current over them. A ring
+# too slow for three edges there is run again for 40 ns and read after 10 ns.
 proc ring::alone_free {dir current} {
-    set run [ring::alone_run $dir free [ring::alone_deck $current {1.0} 30.0 bench]]
+    set run [ring::alone_run $dir free [ring::alone_deck $current {1.0} 20.0 bench "" "" 5.0 15.0]]
+    set start 5e-9
+    if {[llength [ring::after [dict get $run edges] $start]] < 3} {
+        set again [ring::alone_run $dir free [ring::alone_deck $current {1.0} 40.0 bench "" "" 5.0 30.0]]
+        dict set again cpu_s [expr {[dict get $run cpu_s] + [dict get $again cpu_s]}]
+        dict set again simulated_ns [expr {[dict get $run simulated_ns] + [dict get $again simulated_ns]}]
+        set run $again
+        set start 10e-9
+    }
     if {[dict get $run ring_current] eq ""} {
         error "ring: no supply current in $dir"
     }
-    dict set run mhz [ring::edge_mhz [dict get $run edges] 10e-9]
+    dict set run mhz [ring::edge_mhz [dict get $run edges] $start]
     dict set run ring_current [expr {-[dict get $run ring_current]}]
     return $run
 }
@@ -1053,8 +1064,9 @@ proc ring::alone_free {dir current} {
 # a comment line for every run, then "name = value" lines. swing_limit (ps) is the
 # pulse-to-pulse limit of lock; a larger one is only for runs by hand. A side that the search
 # did not bisect gives only reach_lo_mhz or reach_hi_mhz, the distance from 500 MHz
-# that it was seen to lock. swing_rejects counts runs rejected for their
-# pulse-to-pulse swing alone, or stopped for it in the watch.
+# that it was seen to lock. swing_rejects counts runs rejected for a pulse-to-pulse
+# swing of swing_limit or more, with those stopped for it in the watch (some of which
+# would fail without the limit too).
 proc ring::lock_bench {folder front {swing_limit 5.0}} {
     variable lock_state [dict create folder $folder front $front swing $swing_limit cpu 0.0 ns 0.0 runs 0 \
         rejects 0 supply {}]

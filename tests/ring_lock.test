@@ -134,6 +134,8 @@ set result [search 203.0 205.0]
 check "both fail at one distance, the other locks beyond the figure" {[dict get $result lo bisected] == 1 && [dict get $result hi bisected] == 0 && [dict get $result lock_mhz] >= 201.0 && [dict get $result lock_mhz] <= 203.0}
 set result [search 205.0 203.0]
 check "both fail at one distance, the other side smaller" {[dict get $result lo bisected] == 1 && [dict get $result hi bisected] == 1 && [dict get $result lock_mhz] >= 201.0 && [dict get $result lock_mhz] <= 203.0}
+set result [search 300.0 111.0]
+check "a side that fails just beyond 110 MHz" {[dict get $result lock_mhz] <= 111.0 && [dict get $result lock_mhz] >= 109.0}
 set result [search 60.0 300.0]
 check "below the first distance" {[dict get $result lock_mhz] <= 60.0 && [dict get $result lock_mhz] >= 58.0}
 set result [search 450.0 112.0]
@@ -149,7 +151,8 @@ set env(SIGNOFF_VDD) 1.2
 set deck [ring::alone_deck 20e-6 {1.0 3.0} 10.0 bench]
 check "bench pulse of 120 ps at half swing on p0" {[string match "*Vpulse drive0 0 PWL(0 0 1.0000n 0 1.0400n {vdd} 1.1200n {vdd} 1.1600n 0 3.0000n 0 *" $deck]}
 check "tune current" {[string match "*\nItune tune 0 20e-6\n*" $deck]}
-check "free run saves the supply current" {[string match "*meas tran ring_current avg i(vring) from=-10.0n to=10.0n*" $deck]}
+check "free run saves the supply current" {[string match "*meas tran ring_current avg i(vring) from=5.0n to=20.0n*" [ring::alone_deck 20e-6 {1.0} 20.0 bench "" "" 5.0 15.0]]}
+check "free run has no slip watch" {![string match "*slip*" [ring::alone_deck 20e-6 {1.0} 20.0 bench "" "" 5.0 15.0]]}
 set deck [ring::alone_deck 20e-6 {1.0 3.0 5.05} 8.0 real 5.0]
 check "pad clock rises, falls and rises with 60 ps edges" {[string match "*Vclock source 0 PWL(0 0 1.0000n 0 1.0600n {vdd} 3.0000n {vdd} 3.0600n 0 5.0500n 0 5.1100n {vdd})*" $deck]}
 check "pulse_inj at phase_sel 0, enabled" {[string match "*\nXinject clock 0 0 vdd p0 p1 p2 p3 vdd 0 pulse_inj\n*" $deck]}
