@@ -1,0 +1,59 @@
+ilo_alone: typical lock band broken above 609 MHz
+=================================================
+
+With the 120 ps bench pulses on p0, the ring alone at typical locks from
+500 MHz up to a free-running 609 MHz, fails from there to about 39 uA of tune
+current, and locks again from 40 uA up to the 48.8 uA at which the old bench
+placed its upper edge (700 MHz, 200.1 MHz of lock range).
+
+Cause
+-----
+
+In the gap the ring is not locked by the bench's own rule. At 35.9 to
+37.5 uA it holds the pulses for the whole 100 ns watch, but the 50 ps step of
+the pulses gives ph0 one extra rising edge, so the ring gains a cycle before
+it settles at its old phase again. At 38.5 uA it slips within the watch. The
+old bench's lock test, run by hand at 36.82 and 38.5 uA, rejects both as well.
+
+The old search doubled the tune current from the 500 MHz centre (23.6 uA),
+found lock at 47.2 uA and bisected between 47.2 and 94.4 uA, so it never ran
+a current inside the gap. Its 200.1 MHz is the far edge of a second band, not
+the edge of the band that holds 500 MHz.
+
+We take the gap to be another face of the reset injection (finding T1). The
+ring restarts on each pulse, and whether a pulse that comes 50 ps late adds
+an edge depends on where the ring's own next edge falls.
+
+Fix
+---
+
+``ring::lock_search`` goes outward from 500 MHz in steps of distance (110,
+160, 220, 300 and 400 MHz either side of 500 MHz) and bisects between the last
+step that locked and the first that did not. The first failure met on the
+way ends the band. A gap narrower than one step that lies between two steps
+that lock is still not seen, so the figure is the edge of the band as far as
+these steps show it.
+
+Runs
+----
+
+Lock runs at typical by hand (``ring::lock_test`` with the header and netlist
+of the run below, 20 ns of settling, schematic):
+
+==========  =======================================================
+Tune uA     Result
+==========  =======================================================
+35.0        locked
+35.89       extra edge after the step (in the recorded run)
+36.0        extra edge after the step
+36.82       extra edge after the step; old lock test: not locked
+37.5        extra edge after the step
+38.5        slip at 25 ns; old lock test: not locked
+40.0        locked
+44.0        locked
+47.2        locked
+==========  =======================================================
+
+``make ilo-alone`` (``runs/ilo_alone_typ.txt``, schematic) puts the upper
+edge at 35.66 uA, free-running 609.07 MHz, and the lower side beyond
+111.0 MHz. The figure at typical is 109.07 MHz, below the 110 MHz of ilo_lock.

@@ -1,0 +1,38 @@
+ilo_alone: a period-two orbit read as lock
+==========================================
+
+Bench ``ilo_alone`` counted a ring as locked where its phase against the
+pulses stayed within a 40 ps span over the 100 ns watch and drifted by 4 ps or
+less. A ring whose alternate edges sit up to 40 ps apart met that rule, so a
+stable period-two orbit at a lock edge was read as lock.
+
+Cause
+-----
+
+At slow the orbit is there. With the bench pulses, tune currents just above
+the lower edge give a ring whose edges alternate between two phases and stay
+so for the whole run: at 16.43 uA they fall 184 and 196 ps after the pulse
+(12 ps apart), at 14.46 uA 166 and 243 ps (77 ps apart). The old rule accepted
+the first. Its figure at slow (140.4 MHz, lower edge 15.81 uA) lay in that
+region.
+
+The recovery test had a smaller fault of the same kind. It compared the mean
+phase of the last 10 edges before the 50 ps step with the mean of the last
+5 edges, so an alternation moved the comparison by a tenth of its swing.
+
+Fix
+---
+
+A lock now counts only where the phase moves by less than 5 ps from one edge
+of ph0 to the next, over the whole watch and over the last 10 ns after the
+step, besides the span and drift rules of before (``ring::lock_verdict``).
+The means before the step and at the end are over 4 edges each, so that an
+alternation cancels. The slip watch in the deck stops a run at the first
+4 ns window of the watch whose two edges are 5 ps or more off 2 ns, so a
+rejected orbit costs a few ns instead of the whole run. The bench counts the
+runs rejected this way (``swing_rejects``), and ``--swing-limit`` sets another
+limit for runs by hand.
+
+The same rule holds in bench ``lane_lock``, where the pulses after the rising
+and falling pad edges are not alike and the swing includes the ring's answer
+to that alternation.
