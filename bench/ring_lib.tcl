@@ -722,8 +722,11 @@ proc ring::lock_search {free locked {ladder {112 160 220 300 400}} {resolution 2
 
     # EDGES
     set first [lindex $failed 0]
-    set figure [ring::search_edge sides $first points $free $locked $centre $resolution]
     set other [expr {$first eq "lo" ? "hi" : "lo"}]
+    set figure [ring::search_edge sides $first points $free $locked $centre $resolution]
+    if {$figure eq ""} {
+        return [ring::search_unlocked $sides $centre $points]
+    }
     # short of the figure on the interpolation: try just beyond it, twice at most
     set reach [ring::search_reach sides $other points $free]
     for {set tries 0} {$reach < $figure && $tries < 2} {incr tries} {
@@ -736,13 +739,30 @@ proc ring::lock_search {free locked {ladder {112 160 220 300 400}} {resolution 2
         if {[dict get $sides $other outside] eq ""} {
             error "ring: the $other side locks as far as the ring was run, yet short of the $first side"
         }
-        set figure [expr {min($figure, [ring::search_edge sides $other points $free $locked $centre $resolution])}]
+        set edge [ring::search_edge sides $other points $free $locked $centre $resolution]
+        if {$edge eq ""} {
+            return [ring::search_unlocked $sides $centre $points]
+        }
+        set figure [expr {min($figure, $edge)}]
     }
 
     set result [dict create lock_mhz $figure centre $centre points [lsort -real -index 0 $points]]
     foreach side {lo hi} {
         dict set result $side [dict create edge [dict get $sides $side inside] \
             mhz [dict get $sides $side mhz] bisected [dict get $sides $side bisected]]
+    }
+    return $result
+}
+
+# Result of a search whose 500 MHz current does not lock: a lock range of 0, as long
+# as some other current locked, which shows that the injection works.
+proc ring::search_unlocked {sides centre points} {
+    if {[dict get $sides lo inside] == $centre && [dict get $sides hi inside] == $centre} {
+        error "ring: no lock at the 500 MHz tune current [format %.3g $centre] A, nor at any current tried"
+    }
+    set result [dict create lock_mhz 0.0 centre $centre points [lsort -real -index 0 $points]]
+    foreach side {lo hi} {
+        dict set result $side [dict create edge "" mhz "" bisected 0]
     }
     return $result
 }
@@ -802,7 +822,7 @@ proc ring::search_try {sides_name side distance points_name free locked} {
 
 # Bisection of a side on log current between its locked and unlocked ends, then its
 # figure from a free run at the locked end. The centre is run only where nothing
-# else locked on that side.
+# else locked on that side, and "" is returned where it does not lock either.
 proc ring::search_edge {sides_name side points_name free locked centre resolution} {
     upvar 1 $sides_name sides $points_name points
     for {set step 0} {$step < 16} {incr step} {
@@ -815,7 +835,7 @@ proc ring::search_edge {sides_name side points_name free locked centre resolutio
         dict set sides $side [expr {[{*}$locked $middle] ? "inside" : "outside"}] $middle
     }
     if {[dict get $sides $side inside] == $centre && ![{*}$locked $centre]} {
-        error "ring: no lock at the 500 MHz tune current [format %.3g $centre] A"
+        return ""
     }
     dict set sides $side bisected 1
     return [ring::search_reach sides $side points $free]
@@ -1090,6 +1110,9 @@ proc ring::lock_bench {folder front {swing_limit 5.0}} {
     set figures [list centre_ua [expr {$centre * 1e6}]]
     foreach side {lo hi} {
         set edge [dict get $result $side]
+        if {[dict get $edge mhz] eq ""} {
+            continue
+        }
         set distance [expr {abs([dict get $edge mhz] - 500.0)}]
         if {[dict get $edge bisected]} {
             lappend figures edge_${side}_ua [expr {[dict get $edge edge] * 1e6}] \

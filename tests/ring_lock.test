@@ -142,6 +142,10 @@ set result [search 450.0 112.0]
 check "a low side beyond the ring's reach" {[dict get $result lock_mhz] <= 112.0 && [dict get $result lock_mhz] >= 110.0}
 fails "no edge in reach" {search 480.0 1000.0}
 fails "no lock at all" {search -1.0 -1.0}
+set result [search -20.0 300.0]
+check "a band that misses 500 MHz reads 0" {[dict get $result lock_mhz] == 0.0 && [dict get $result lo mhz] eq ""}
+set result [search 300.0 -20.0]
+check "a band that misses 500 MHz on the other side reads 0" {[dict get $result lock_mhz] == 0.0}
 fails "a free run that fails" {ring::lock_search {error "no ngspice"} {synthetic_locked 100.0 100.0}}
 
 # DECKS
