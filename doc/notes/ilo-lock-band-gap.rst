@@ -55,5 +55,6 @@ Tune uA     Result
 ==========  =======================================================
 
 ``make ilo-alone`` (``runs/ilo_alone_typ.txt``, schematic) puts the upper
-edge at 35.66 uA, free-running 609.07 MHz, and the lower side beyond
-111.0 MHz. The figure at typical is 109.07 MHz, below the 110 MHz of ilo_lock.
+edge at 35.65 uA, free-running 608.97 MHz, with the lower side locked at
+110.8 MHz. The figure at typical is 108.97 MHz, below the 110 MHz of
+ilo_lock.
