@@ -37,22 +37,29 @@ these steps show it.
 Runs
 ----
 
-Lock runs at typical by hand (``ring::lock_test`` with the header and netlist
-of the run below, 20 ns of settling, schematic):
+Lock runs at typical across the gap (``ring::lock_test`` on the header and
+netlist of the run below, schematic, ``runs/ilo_alone_typ_band.txt`` with its
+command, 190.4 CPU s):
 
-==========  =======================================================
+==========  ======================================
 Tune uA     Result
-==========  =======================================================
+==========  ======================================
 35.0        locked
-35.89       extra edge after the step (in the recorded run)
-36.0        extra edge after the step
-36.82       extra edge after the step; old lock test: not locked
-37.5        extra edge after the step
-38.5        slip at 25 ns; old lock test: not locked
+36.0        slip after the step, stopped at 125 ns
+36.82       slip after the step, stopped at 125 ns
+37.5        slip after the step, stopped at 125 ns
+38.5        slip in the watch, stopped at 25 ns
+39.0        slip in the watch, stopped at 25 ns
+39.5        slip in the watch, stopped at 25 ns
 40.0        locked
 44.0        locked
 47.2        locked
-==========  =======================================================
+48.8        swing of 5 ps or more, stopped at 25 ns
+==========  ======================================
+
+The old bench's lock test, run by hand at 36.82 and 38.5 uA on the same
+netlist, gave "not locked" at both. At 48.8 uA, the old upper edge, the
+ring now fails the 5 ps rule as well.
 
 ``make ilo-alone`` (``runs/ilo_alone_typ.txt``, schematic) puts the upper
 edge at 35.65 uA, free-running 608.97 MHz, with the lower side locked at
