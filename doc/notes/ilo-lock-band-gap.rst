@@ -2,9 +2,10 @@ ilo_alone: typical lock band broken above 609 MHz
 =================================================
 
 With the 120 ps bench pulses on p0, the ring alone at typical locks from
-500 MHz up to a free-running 609 MHz, fails from there to about 39 uA of tune
-current, and locks again from 40 uA up to the 48.8 uA at which the old bench
-placed its upper edge (700 MHz, 200.1 MHz of lock range).
+500 MHz up to a free-running 609 MHz (35.65 uA of tune current), fails from
+there to at least 39.5 uA, and locks again from 40 to at least 47.2 uA. The
+old bench placed its upper edge at 48.8 uA (700 MHz, 200.1 MHz of lock
+range).
 
 Cause
 -----
@@ -12,7 +13,8 @@ Cause
 In the gap the ring is not locked by the bench's own rule. At 35.9 to
 37.5 uA it holds the pulses for the whole 100 ns watch, but the 50 ps step of
 the pulses gives ph0 one extra rising edge, so the ring gains a cycle before
-it settles at its old phase again. At 38.5 uA it slips within the watch. The
+it settles at its old phase again. From 38.5 to 39.5 uA it slips within the
+watch. The
 old bench's lock test, run by hand at 36.82 and 38.5 uA, rejects both as well.
 
 The old search doubled the tune current from the 500 MHz centre (23.6 uA),
