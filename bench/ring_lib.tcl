@@ -680,17 +680,19 @@ proc ring::mhz_for {points current} {
 
 # Lock edges of a ring on a tune current. free takes a current (A) and returns the
 # free-running MHz, locked takes a current and returns 1 or 0. Both sides of 500 MHz
-# are tried at each distance of ladder (MHz) until one fails (the first just beyond
-# the 110 MHz of ilo_lock, so that a lock there meets the row whatever the error of
-# the interpolation), at currents interpolated
+# are tried at each distance of ladder (MHz) until one fails, at currents interpolated
 # between free runs (seeds first, more added by factors of 2.5 where a distance lies
-# outside them). The side that failed is bisected on log current until its bracket
-# spans resolution MHz or less on the interpolation, and its furthest locked current
-# is run free for its figure. The other side is run free at its furthest locked
-# current. Where that comes short of the first side's figure, it is tried again just
-# beyond that figure, and bisected the same way only where it does not lock there.
+# outside them). The first distance lies just beyond the 110 MHz of ilo_lock, so that
+# a lock there meets the row whatever the error of the interpolation. The side that
+# failed is bisected on log current until its bracket spans resolution MHz or less
+# on the interpolation, and its furthest locked current is run free for its figure.
+# The other side is run free at its furthest locked current. Where that comes short
+# of the first side's figure, it is tried again just beyond that figure, and bisected
+# the same way only where it does not lock there. Where the 500 MHz current itself
+# does not lock, the figure is 0.
 # Returns a dict: lock_mhz, centre (current for 500 MHz), points, and for each of lo
-# and hi: edge (A), mhz (free-running at edge) and bisected (0 where only a bound).
+# and hi: edge (A), mhz (free-running at edge, "" where unknown) and bisected (0 where
+# only a bound).
 proc ring::lock_search {free locked {ladder {112 160 220 300 400}} {resolution 2.0} {seeds {8e-6 20e-6 50e-6}}} {
     set points {}
     foreach current $seeds {

@@ -36,3 +36,29 @@ limit for runs by hand.
 The same rule holds in bench ``lane_lock``, where the pulses after the rising
 and falling pad edges are not alike and the swing includes the ring's answer
 to that alternation.
+
+Runs
+----
+
+``make ilo-alone`` and ``make lane-lock`` (schematic, ``runs/ilo_alone_*.txt``,
+``runs/lane_lock_*.txt``) with the rule, and the same benches run by hand
+with ``--swing-limit 1000`` on the netlist and header of those runs
+(``runs/ilo_alone_slow_no_swing.txt``, ``runs/lane_lock_typ_no_swing.txt``,
+with their commands). Where no run was rejected for its swing, the search
+takes the same path without the rule, so the figure is the same.
+
+=========  ======  ==============  ===============  ============================
+Bench      Corner  With rule MHz   Without MHz      Runs rejected for the swing
+=========  ======  ==============  ===============  ============================
+ilo_alone  typ     108.97          108.97           0
+ilo_alone  slow    126.83          141.27           4
+ilo_alone  fast    116.86          116.86           0
+lane_lock  typ     0               NOSWING_TYP      8
+lane_lock  slow    22.38           not run          10
+lane_lock  fast    110.92          110.92           0
+=========  ======  ==============  ===============  ============================
+
+Without the rule the lower edge of ilo_alone at slow lies at 15.74 uA, where
+alternate edges sit 37.2 ps apart, as in the old record (140.4 MHz at
+15.81 uA).
+
