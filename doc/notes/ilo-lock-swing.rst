@@ -53,12 +53,14 @@ Bench      Corner  With rule MHz   Without MHz      Runs rejected for the swing
 ilo_alone  typ     108.97          108.97           0
 ilo_alone  slow    126.83          141.27           4
 ilo_alone  fast    116.86          116.86           0
-lane_lock  typ     0               NOSWING_TYP      8
+lane_lock  typ     0               167.42           8
 lane_lock  slow    22.38           not run          10
 lane_lock  fast    110.92          110.92           0
 =========  ======  ==============  ===============  ============================
 
 Without the rule the lower edge of ilo_alone at slow lies at 15.74 uA, where
 alternate edges sit 37.2 ps apart, as in the old record (140.4 MHz at
-15.81 uA).
+15.81 uA). Through the clock front at typ the ring holds steady up to
+667.4 MHz, with alternate edges 39.4 ps apart there, but swings by 6.0 ps
+already at 500 MHz.
 
