@@ -72,6 +72,7 @@ Free runs                           100    140    100
 
 At 0.16 to 0.18 CPU s a ns in the new runs, the search saves 190 to 350 CPU s a
 corner, the shorter settling and recovery 40 to 55, the stops 9 to 60, and the
-free runs about 20. The CPU of one search moves with the machine's load: the
-same 1417 ns at typ cost 230, 275 and 300 CPU s in three runs of an earlier
-version within the hour, so simulated ns are the steadier measure.
+free runs about 20. The CPU of one search moves with the machine's load. The
+same 1417 ns at typ, with 30 ns free runs, cost 229.7, 275.3 and 299.7 CPU s in
+``make ilo-alone`` at 8a9cb17, 07da352 and 7bee59c within the hour (records
+since replaced), so simulated ns are the steadier measure.
