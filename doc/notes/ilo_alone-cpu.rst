@@ -18,7 +18,8 @@ about 3200 to 3500 simulated ns at 0.14 CPU s a ns.
 - Every lock run went the whole 171 ns, also where the ring slipped within the
   first few ns of the watch.
 - Each run settled for 40 ns before the watch and ran 30 ns after the 50 ps
-  step. The ring settles within two pulses wherever it locks.
+  step. In the runs we read, at typ and fast and near both edges, the phase
+  was final two pulses after the start and after the step.
 - Free runs read the frequency over the last 20 ns of 40 ns. A window from
   5 to 20 ns gives the same frequency within 0.02 MHz on every free run of the
   typ record.
@@ -29,7 +30,8 @@ Fix
 - ``ring::lock_search`` steps both sides outward by distance from 500 MHz
   (112, 160, 220, 300 and 400 MHz), at currents interpolated on log current
   and log frequency between free runs, and bisects only the side that fails
-  first, down to 2 MHz of free-running frequency. The other side is run free
+  first, down to 2 MHz of free-running frequency (the old six steps over a
+  factor of 2 resolved 1.1 % of current, 0.6 to 3.5 MHz). The other side is run free
   at its furthest lock, and only where that is short of the figure is it tried
   just beyond the figure, and bisected if it fails there.
 - The deck's control section checks ph0 every 4 ns from the start of the
