@@ -44,8 +44,9 @@ Runs
 ``runs/lane_lock_*.txt``) with the rule, and the same benches run by hand
 with ``--swing-limit 1000`` on the netlist and header of those runs
 (``runs/ilo_alone_slow_no_swing.txt``, ``runs/lane_lock_typ_no_swing.txt``,
-with their commands). Where no run was rejected for its swing, the search
-takes the same path without the rule, so the figure is the same.
+``runs/lane_lock_slow_no_swing.txt``, with their commands). Where no run was
+rejected for its swing, the search takes the same path without the rule, so
+the figure is the same.
 
 =========  ======  ==============  ===============  ============================
 Bench      Corner  With rule MHz   Without MHz      Runs rejected for the swing
@@ -54,7 +55,7 @@ ilo_alone  typ     108.97          108.97           0
 ilo_alone  slow    126.83          141.27           4
 ilo_alone  fast    116.86          116.86           0
 lane_lock  typ     0               167.42           8
-lane_lock  slow    22.38           not run          10
+lane_lock  slow    22.38           110.62           10
 lane_lock  fast    110.92          110.92           0
 =========  ======  ==============  ===============  ============================
 
