@@ -260,21 +260,15 @@ proc ring::load {node} {
 
 # SIMULATION
 
-proc ring::simulate {dir options} {
-    variable cpu_seconds
-    variable simulated_ns
-    variable runs
-    variable period_ps
-    file mkdir $dir
-    ring::write_spiceinit $dir
-    set name [dict get $options -name]
+# Writes text as dir/name.sp, runs ngspice on it and returns its log; fails
+# where ngspice fails or leaves no log. bash reports the child's CPU time in
+# name.cpu, which ngspice does not print in batch mode.
+proc ring::ngspice {dir name text} {
     set deck [file join $dir $name.sp]
     set handle [open $deck w]
-    puts $handle [ring::deck_text $options]
+    puts $handle $text
     close $handle
     file delete -force [file join $dir waves.txt] [file join $dir $name.log]
-
-    # bash reports the child's CPU time, which ngspice does not print in batch mode
     set script "cd '$dir' && ngspice -b -o '$name.log' '$name.sp' >/dev/null 2>&1; status=\$?; times > '$name.cpu'; exit \$status"
     set status [catch {exec bash -c $script} message]
     set log [file join $dir $name.log]
@@ -287,6 +281,20 @@ proc ring::simulate {dir options} {
     if {$status} {
         error "ring: ngspice failed on $deck, see $log"
     }
+    return $text
+}
+
+proc ring::simulate {dir options} {
+    variable cpu_seconds
+    variable simulated_ns
+    variable runs
+    variable period_ps
+    file mkdir $dir
+    ring::write_spiceinit $dir
+    set name [dict get $options -name]
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set text [ring::ngspice $dir $name [ring::deck_text $options]]
     foreach line [split $text \n] {
         if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|Unable to open} $line]} {
             error "ring: $line (see $log)"
@@ -944,22 +952,8 @@ proc ring::slip_control {vdd watch_ns stop_ns {step_ns ""} {swing_ps 5.0}} {
 proc ring::alone_run {dir name text} {
     file mkdir $dir
     ring::write_spiceinit $dir
-    set handle [open [file join $dir $name.sp] w]
-    puts $handle $text
-    close $handle
-    file delete -force [file join $dir waves.txt] [file join $dir $name.log]
-    set script "cd '$dir' && ngspice -b -o '$name.log' '$name.sp' >/dev/null 2>&1; status=\$?; times > '$name.cpu'; exit \$status"
-    set status [catch {exec bash -c $script} message]
     set log [file join $dir $name.log]
-    if {![file exists $log]} {
-        error "ring: ngspice left no log in $dir: $message"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {$status} {
-        error "ring: ngspice failed in $dir, see $log"
-    }
+    set text [ring::ngspice $dir $name $text]
     set slip ""
     set swing ""
     foreach line [split $text \n] {

@@ -252,5 +252,17 @@ rename ring::lock_test {}
 rename saved_alone_free ring::alone_free
 rename saved_lock_test ring::lock_test
 
+# NGSPICE RUN
+# An RC divider needs no kit: the log comes back, and a deck that ngspice
+# rejects or an unknown command must fail.
+set run_dir [file join [::tcltest::temporaryDirectory] ngspice_run]
+file mkdir $run_dir
+set good [join {"* rc" "V1 a 0 1" "R1 a b 1k" "R2 b 0 3k" ".op" ".control" "run" "print v(b)" ".endc" ".end"} \n]
+set log [ring::ngspice $run_dir rc $good]
+check "the log holds the divider's 0.75 V" {[regexp {v\(b\) = 7\.5\d*e-01} $log]}
+check "the CPU file is written" {[file exists [file join $run_dir rc.cpu]]}
+fails "a deck that ngspice cannot read fails" {ring::ngspice $run_dir bad "* bad\nV1 a 0 1\nX1 a b nothing_here\n.op\n.end"}
+file delete -force $run_dir
+
 unset env(SIGNOFF_VDD)
 cleanupTests
