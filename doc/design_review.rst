@@ -62,8 +62,10 @@ Findings
        7-bit DAC whose lowest code stays above 300 MHz at slow.
      - Bench ``clk_front``: 127 / 156 / 106 ps at typ, slow and fast, 111 to
        173 ps at the crossings (rows ``pulse_width_hot`` and
-       ``pulse_width_cold``). Bench ``ilo_alone``: 200.1 / 140.4 / 115.2 MHz
-       one-sided lock range on the ring alone. ``make ring-span``: code 0 at
+       ``pulse_width_cold``). Bench ``ilo_alone``: 108.97 / 126.83 /
+       116.86 MHz one-sided lock range on the ring alone with the 5 ps lock
+       rule of T11, so typ misses 110 MHz on the schematic where its band
+       breaks above 609 MHz (listed under ``ilo_lock``). ``make ring-span``: code 0 at
        311 MHz at slow. The 2:1 case is rejected by the logic (case
        ``lock21``).
    * - R5
@@ -376,6 +378,193 @@ Review of the first lane
        (``doc/notes/pulse_inj-crossed-corners.rst``).
      - Rows ``pulse_width_hot`` (ff, 1.14 V, 105 C, at least 100 ps) and
        ``pulse_width_cold`` (ss, 1.14 V, -40 C, at most 200 ps).
+
+Review of the trained lane
+--------------------------
+
+The lane after the training work was read again as a whole: netlists, logic
+and its bench, the model and its tests, the benches with their CPU, and the
+recorded runs. T1 waits until the rest of the specification is built, because
+the phase step has eleven recorded attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The injection nMOS pull rail to rail with about ten times the stage
+       current, so each pulse resets the ring and slicer 0's edge moves with
+       detune only in proportion to its delay after the pulse. The four arcs
+       leave 185.6 ps at slow and 232.2 ps at fast.
+     - critical
+     - Deferred until the specification is built: push-pull injection on a
+       starved ring, current-limited near the stage current, with a
+       quarter-period pulse from a ring-stage replica (P1, P2, P5).
+     - Listed under ``phase_step``. No new attempt this round. The sweep that
+       pauses every 2 ns reads 199.6 ps at slow
+       (``runs/ilo_phase_slow_jobs3.txt``).
+   * - T2
+     - The lane's own clock-to-data delay is about twice the 5 UI that the
+       specification sets for ``eye_width``, and the opening at that delay
+       falls to about 0.21 UI at slow.
+     - critical
+     - The model prints ``width_own_ui`` beside ``width_ui``, held by the
+       project row ``eye_width_own`` (0.25 UI), which stays listed until the
+       injection of T1 is built. Dropping ``clk_buf``'s unused stages waits
+       for the same change (P3).
+     - Bench ``model``: ``width_own_ui`` 0.322 at typ and 0.227 at slow against
+       ``width_ui`` 0.349 and 0.280 (``runs/model_cpu_typ.txt``,
+       ``runs/model_cpu_slow.txt``), listed under ``eye_width_own``.
+   * - T3
+     - The self-seeding PRBS7 check scored an all-zero word as clean, so a
+       lane idling at zero was taken as idle and data stuck at 0 ended DONE.
+     - critical
+     - A word with no transition (all zeros as well as all ones) counts as a
+       stream error, in idle and in scoring.
+     - Bench ``logic``: cases ``typ_zero_line`` and ``fast_zero_line`` (request
+       refused, ``not_idle``, codes unchanged, no FIFO reset) and
+       ``stuck_zero`` (FAIL ``no_eye``). On the logic before the fix the same
+       bench misses all three (``runs/logic_typ.txt``, ``doc/notes/logic-zero-
+       word.rst``).
+   * - T4
+     - A lane could end DONE with no flag and no working setting, since the
+       settle window was not judged and code 128 was never measured.
+     - critical
+     - The settle window is judged, and a bad one ends the lane in FAIL
+       ``no_eye`` (a runner-up pick would need its own registers in the shared
+       sequencer). Each trim search measures code 128 first.
+     - Bench ``logic``: case ``settle_fail`` ends FAIL ``no_eye`` after 31,296
+       cycles, where the old logic ended DONE with no flag and trims at 128
+       (``doc/notes/logic-settle-window.rst``).
+   * - T5
+     - A slicer could be left about 200 ps from its bit centre and pass.
+     - major
+     - A slicer with one edge in reach is placed ``HALF_EYE`` codes from it (a
+       register, 70 / 61 / 75 codes from the tables at typ / slow / fast) and
+       flagged ``no_edges``. The bench judges every slicer at most 25 ps from
+       its eye centre beyond what the nearest trim reaches.
+     - Bench ``logic``: ``delay_0188`` and ``delay_0625`` now 4.3 and 3.7 ps
+       from the centre (194.0 and 205.4 ps before); every trained case 1.2 to
+       4.3 ps (``doc/notes/logic-one-edge-trim.rst``).
+   * - T6
+     - The logic bench's expected result followed the sequencer's own rules,
+       so a recentre that left detune unchanged passed.
+     - major
+     - The bench judges each slicer by its distance from the eye centre in the
+       tables, never by the sequencer's rule. A recentre now sweeps at trim 128
+       and centres the clock trims again, since a detune-only recentre could
+       not follow the drifted eye (one slicer stayed 38.9 ps off at typ). It
+       takes about 80 us instead of a few.
+     - Bench ``logic``: ``typ_recentre_drift`` 2.6 ps and
+       ``fast_recentre_drift`` 1.6 ps from the drifted centres; 33 cases, 0
+       failures (``runs/logic_typ.txt``, ``doc/notes/logic-bench-own-
+       rule.rst``).
+   * - T7
+     - H(f) came from a step response that had not settled, and the remainder
+       was counted as transport delay.
+     - major
+     - A 100 ps step judged settled once the mean of four neighbouring edges
+       stays within 1 % of the pad's step, H(f) from the settled response, the
+       fixed delay from the first moved edge, and a 20 MHz sine of 40 ps
+       checked against the step's prediction, failing above 5 % (0.01 UI of
+       ``correlated_ui``).
+     - ``tests/test_model_jitter.py`` (the slow-tail case reads the analytic
+       0.0916 UI, where the old method read 0.073). Bench ``model``: settled to
+       0.994 / 0.992 in 9.6 / 6.7 ns, sine check 1.4 / 1.9 % at typ / slow;
+       mismatch 7.26 / 9.41 UI (``doc/notes/model-jitter-settling.rst``).
+   * - T8
+     - Model tests could not catch a swapped sign or a factor of 2, and the
+       duty term doubled the movement of the sampling instant.
+     - major
+     - Tests with a complex H, a hand-worked opening (``horizontal()``), and
+       the duty term as the movement of the sampling instant, half the
+       alternate-period difference.
+     - ``tests/test_model_budget.py``, ``tests/test_model_jitter.py``; a
+       swapped sign reads 0.0234 against 0.1003 UI. ``budget()`` as a whole has
+       no test of its own.
+   * - T9
+     - ``ilo_lock`` is defined with 120 ps bench pulses, while ``pulse_inj``
+       gives 106 ps at fast.
+     - major
+     - Bench ``lane_lock`` (``make lane-lock``) locks the ring through the pad,
+       ``rx_term``, ``pad_esd``, ``clk_amp`` and ``pulse_inj`` with the same 5
+       ps rule. No row reads it.
+     - ``runs/lane_lock_*.txt``: 0 / 22.4 / 110.9 MHz at typ / slow / fast with
+       the rule, 167.4 / 110.6 / 110.9 MHz without it. At typ the front leaves
+       the ring 6.0 to 6.8 ps of edge alternation even at 500 MHz, which is
+       P1's case and waits for T1 (``doc/notes/lane-lock-range.rst``).
+   * - T10
+     - CI took 7,022 of its 7,200 s on 8 cores, with 12 or more ngspice at
+       once.
+     - critical
+     - Drift left benches ``lane`` and ``model``, jitter and budget left
+       ``lane``, and the free-running counts run on the ring and ``ilo_dac``
+       alone. ``ilo_phase`` pauses every 2 ns and compares like edges, so a
+       settled code takes 8 to 12 ns instead of 12 or more. The plan's 20 ps
+       step cap and the reading of ph0 were tried and dropped, because on this
+       ring they read another phase (two steps 18 ps off at typ, a sweep that
+       never settles or slips falsely at fast). ``ilo_phase`` comes first in
+       ``becil.toml`` with two decks at a time, and ``.ci/run`` gives that
+       configuration three bench runs fewer than cores, so CI never runs more
+       ngspice than cores.
+     - Bench CPU (schematic): ``lane`` 1798 / 1856 / 2161 s at typ / slow /
+       fast against 1800, ``model`` 1963 / 1151 s at typ / slow against 1200,
+       ``ilo_phase`` 6348 s at slow against 1200 (``runs/lane_*.txt``,
+       ``runs/model_cpu_*.txt``, ``runs/ilo_phase_slow_jobs3.txt``,
+       ``doc/notes/ilo-phase-cpu.rst``). The case holds in part: ``ilo_phase``
+       alone keeps CI above its 45 minutes and 300 CPU-min (listed as
+       ``ilo_phase_cpu``, ``bench_cpu`` and ``ci_budget``).
+   * - T11
+     - ``ilo_phase`` stopped on its settling rule rather than on a slip at
+       slow, and ``ilo_alone`` took a 40 ps alternation for lock.
+     - major
+     - ``ilo_phase`` allows every code 100 ns before an unsettled code ends a
+       sweep, and ends a sweep on a move of more than 500 ps. ``ilo_alone``
+       counts a lock only where the phase swings by less than 5 ps from pulse
+       to pulse, and stops a run at a slip.
+     - At slow no sweep ends on the settling rule, five reach the DAC's end and
+       three a slip (``runs/ilo_phase_slow_jobs3.txt``). ``ilo_alone``: 108.97
+       / 126.83 / 116.86 MHz at typ / slow / fast; at slow the rule rejects a
+       37.2 ps period-two orbit that read 141.3 MHz, and at typ the old 200.1
+       MHz was a second band beyond a break just above 609 MHz, so ``ilo_lock``
+       misses at typ on the schematic (``doc/notes/ilo-lock-swing.rst``,
+       ``doc/notes/ilo-lock-band-gap.rst``).
+   * - T12
+     - Records disagreed with their runs: an empty ``runs/crossed_tx.txt``,
+       a drift figure from a run with the wrong buffer delay, a budget table
+       overwritten with results, missing ports in the cell table.
+     - minor
+     - ``make crossed-tx`` rerun (76.5 / 76.4 ps edges at ss, 1.14 V, -40 C),
+       ``doc/cells.rst`` gives ``pulse_inj``'s ``en`` and ``ilo_dac``'s ``c0
+       c1``, the drift figures come from bench ``drift``'s own runs, and the
+       README quotes the runs of this round.
+     - Reading of the records named.
+   * - T13
+     - 14 of ``sr_latch``'s 18 MOS had no junction areas, and p0 to p3 had
+       no wire load.
+     - minor
+     - The format of those devices now carries their areas, and
+       ``pulse_inj`` puts 3 fF (30 um of route) on each of p0 to p3.
+     - ``build/netlist/sr_latch.spice``; bench ``clk_front`` at typ gives
+       127.7 ps against 127.1 ps before.
+   * - T14
+     - The drift decks ran the slow corner's ring at 1.083 V, outside the
+       specified range, and a point out of lock ended the bench.
+     - major
+     - Bench ``drift`` moves supply and temperature only inside 1.14 to 1.26 V
+       and -40 to 105 C (one way at a corner on the edge). A point out of lock
+       caps the drift on its side (``lock_limit_c``, ``lock_limit_mv``) instead
+       of ending the run, and only an unlocked training point fails it. Drift
+       left benches ``lane`` and ``model``.
+     - ``make drift-typ`` and ``make drift-slow`` (``runs/drift_typ.txt``,
+       ``runs/drift_slow.txt``, every point locked); ``make drift-fast`` not
+       run this round. ``tests/drift.test``, ``tests/test_model_drift.py``.
+
 
 Found while building the first lane
 -----------------------------------
