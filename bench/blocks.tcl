@@ -581,7 +581,7 @@ proc blocks::jitter {dir header cells timing codes inputs} {
     variable jitter_sine
     file mkdir $inputs
     set step_at [expr {$settle + 20e-9}]
-    set sine_at [expr {$step_at + 26e-9}]
+    set sine_at [expr {$step_at + 40e-9}]
     set sine_period [expr {1e-6 / $jitter_sine_mhz}]
     set tstop [expr {$sine_at + $sine_period + 10e-9}]
     set start [dict get $timing tx_clk_delay]
