@@ -589,54 +589,61 @@ proc blocks::jitter {dir header cells timing codes inputs} {
     set edge 50e-12
     set pi [expr {acos(-1)}]
 
-    # clk250 edges every 2 ns, each shifted by the step and the sine
-    set points [list 0 0]
-    set level 0
-    for {set n 0} {$start + $n * $half < $tstop} {incr n} {
-        set t [expr {$start + $n * $half}]
-        set shift 0.0
-        if {$t >= $step_at} {
-            set shift $jitter_step
+    # Two runs with the same codes: one whose clk250 edges (every 2 ns) carry the
+    # step and the sine, and one without either. The model takes the step
+    # response as their difference, because the clock path is still settling by
+    # a few hundredths of a ps a ns after the 40 ns settle, which over the step
+    # window is about 1 % of the step at slow.
+    set cpu 0.0
+    foreach name {jitter jitter_base} moves {1 0} {
+        set points [list 0 0]
+        set level 0
+        for {set n 0} {$start + $n * $half < $tstop} {incr n} {
+            set t [expr {$start + $n * $half}]
+            set shift 0.0
+            if {$moves && $t >= $step_at} {
+                set shift $jitter_step
+            }
+            if {$moves && $t >= $sine_at} {
+                set shift [expr {$shift + $jitter_sine * sin(2 * $pi * ($t - $sine_at) / $sine_period)}]
+            }
+            set t [expr {$t + $shift}]
+            set next [expr {1 - $level}]
+            lappend points [format %.6e $t] [expr {$level ? {{vdd}} : 0}] [format %.6e [expr {$t + $edge}]] [expr {$next ? {{vdd}} : 0}]
+            set level $next
         }
-        if {$t >= $sine_at} {
-            set shift [expr {$shift + $jitter_sine * sin(2 * $pi * ($t - $sine_at) / $sine_period)}]
-        }
-        set t [expr {$t + $shift}]
-        set next [expr {1 - $level}]
-        lappend points [format %.6e $t] [expr {$level ? {{vdd}} : 0}] [format %.6e [expr {$t + $edge}]] [expr {$next ? {{vdd}} : 0}]
-        set level $next
-    }
 
-    set fh [open [file join $dir jitter.sp] w]
-    lane_codes::deck_head $fh "Becil model, jitter transfer" $header $cells
-    puts $fh "Vclk250 clk250_s 0 PWL([join $points { }])"
-    puts $fh "Rclk250 clk250_s clk250_tx 50"
-    puts $fh "Xdrv_c clk250_tx tx_pad_c vdd_clk 0 tx_drv"
-    puts $fh "Xesd_tx_c tx_pad_c vdd_clk 0 pad_esd"
-    puts $fh "Xline_c near_c tx_pad_c near_e far_c rx_pad_c far_e 0 line3"
-    foreach net {near_c near_e far_c far_e} {
-        puts $fh "Rq_$net $net vtt_n 50"
-    }
-    puts $fh "Vtt_n vtt_n 0 {vtt}"
-    puts $fh "Xesd_c rx_pad_c vdd_rx 0 pad_esd"
-    puts $fh "Xterm_c rx_pad_c vtt_c 0 rx_term"
-    set sel [dict get $codes phase_sel]
-    set detune [dict get $codes detune]
-    puts $fh "Vsel0 sel0 0 [level [expr {$sel & 1}]]"
-    puts $fh "Vsel1 sel1 0 [level [expr {($sel >> 1) & 1}]]"
-    foreach bit [spice::code_bits $detune 7] i {0 1 2 3 4 5 6} {
-        puts $fh "Vdt$i dt$i 0 [level $bit]"
-    }
-    for {set k 0} {$k < 4} {incr k} {
-        foreach bit [spice::code_bits [dict get $codes clk_trim$k] 8] i {0 1 2 3 4 5 6 7} {
-            puts $fh "Vc${k}t$i c${k}t$i 0 [level $bit]"
+        set fh [open [file join $dir $name.sp] w]
+        lane_codes::deck_head $fh "Becil model, jitter transfer" $header $cells
+        puts $fh "Vclk250 clk250_s 0 PWL([join $points { }])"
+        puts $fh "Rclk250 clk250_s clk250_tx 50"
+        puts $fh "Xdrv_c clk250_tx tx_pad_c vdd_clk 0 tx_drv"
+        puts $fh "Xesd_tx_c tx_pad_c vdd_clk 0 pad_esd"
+        puts $fh "Xline_c near_c tx_pad_c near_e far_c rx_pad_c far_e 0 line3"
+        foreach net {near_c near_e far_c far_e} {
+            puts $fh "Rq_$net $net vtt_n 50"
         }
+        puts $fh "Vtt_n vtt_n 0 {vtt}"
+        puts $fh "Xesd_c rx_pad_c vdd_rx 0 pad_esd"
+        puts $fh "Xterm_c rx_pad_c vtt_c 0 rx_term"
+        set sel [dict get $codes phase_sel]
+        set detune [dict get $codes detune]
+        puts $fh "Vsel0 sel0 0 [level [expr {$sel & 1}]]"
+        puts $fh "Vsel1 sel1 0 [level [expr {($sel >> 1) & 1}]]"
+        foreach bit [spice::code_bits $detune 7] i {0 1 2 3 4 5 6} {
+            puts $fh "Vdt$i dt$i 0 [level $bit]"
+        }
+        for {set k 0} {$k < 4} {incr k} {
+            foreach bit [spice::code_bits [dict get $codes clk_trim$k] 8] i {0 1 2 3 4 5 6 7} {
+                puts $fh "Vc${k}t$i c${k}t$i 0 [level $bit]"
+            }
+        }
+        clock_receiver $fh [dict get $codes coarse]
+        control $fh $tstop [expr {$settle - 4e-9}] $name.txt {v(rx_pad_c) v(ck0)}
+        close $fh
+        set cpu [expr {$cpu + [spice::run $dir $name.sp]}]
+        file copy -force [file join $dir $name.txt] [file join $inputs $name.txt]
     }
-    clock_receiver $fh [dict get $codes coarse]
-    control $fh $tstop [expr {$settle - 4e-9}] jitter.txt {v(rx_pad_c) v(ck0)}
-    close $fh
-    set cpu [spice::run $dir jitter.sp]
-    file copy -force [file join $dir jitter.txt] [file join $inputs jitter.txt]
     write_manifest [file join $inputs jitter.manifest] [dict create \
         step_ps [expr {$step_at * 1e12}] step_size_ps [expr {$jitter_step * 1e12}] \
         sine_ps [expr {$sine_at * 1e12}] sine_mhz $jitter_sine_mhz sine_peak_ps [expr {$jitter_sine * 1e12}] \

@@ -180,10 +180,14 @@ The jitter run holds the trained codes and moves the forwarded clock's edges
 at the transmitter. After 60 ns the phase steps by 100 ps, and 40 ns later a
 20 MHz sine of 40 ps peak starts. The pad's edges and slicer 0's rising edges
 are read as deviations from a 2 ns grid fitted before the step, to even and
-odd edges apart.
+odd edges apart. A second run holds the same codes with neither step nor
+sine (``jitter_base.txt``), because after the lane's 40 ns settle slicer 0's
+clock still drifts by about 0.04 ps a ns at slow, which over the step window
+is more than 1 % of the step.
 
-- Step response. Slicer 0's deviation is taken against its mean over the
-  8 ns before the pad's first moved edge, over the pad's step. A locked ring
+- Step response. Slicer 0's deviation, less the same edge's deviation in the
+  run without step, is taken against its mean over the 8 ns before the pad's
+  first moved edge, over the pad's step. A locked ring
   follows the whole step, so the mean of every four neighbouring edges must
   lie within 1 % of 1 from some edge (``step_settle_ns``) before the last
   10 ns of the 40 ns window, or the model stops. ``step_settled`` is the mean
@@ -224,7 +228,7 @@ delay (0.85 ns) that the unsettled step added before, and it moves
 ``correlated_ui`` by at most 0.01 UI (0.2 UI x 5 %). ``sine_gain`` is the raw
 gain from pad to clock over that period and ``step_gain`` \|H\| at 20 MHz.
 
-The run is 160 ns: 40 ns of settling and 20 ns before the step, 40 ns for the
+Each run is 160 ns: 40 ns of settling and 20 ns before the step, 40 ns for the
 step, and 60 ns for one sine period after a fixed delay of up to 10 ns. At
 typ's trained codes the step settles within 9.7 ns, but at fast slicer 0's
 edges carry a pattern of about 1 ps that leaves a 4 ps dip 14 ns after the

@@ -387,7 +387,8 @@ def sensitivity(resolve, available_ns):
 
 # JITTER RUN
 def jitter_run(inputs):
-    """Edges of the pad clock (both directions) and slicer 0's clock, with the run's manifest."""
+    """Edges of the pad clock (both directions) and slicer 0's clock, with the
+    run's manifest, and slicer 0's clock in the same run without step or sine."""
     inputs = Path(inputs)
     manifest = read_pairs(inputs / "jitter.manifest")
     where = "jitter.manifest"
@@ -397,4 +398,6 @@ def jitter_run(inputs):
     t = _ps(table)
     pad = np.sort(crossings(t, table["v(rx_pad_c)"], values["vtt"], "both"))
     clock = crossings(t, table["v(ck0)"], values["vdd"] / 2, "rise")
-    return values, pad, clock
+    base = read_wrdata(inputs / "jitter_base.txt", ("v(ck0)",))
+    still = crossings(_ps(base), base["v(ck0)"], values["vdd"] / 2, "rise")
+    return values, pad, clock, still

@@ -87,7 +87,7 @@ def duty_residue(edges):
 
 def transfer(inputs):
     """Jitter transfer from the step and the sine of the jitter run."""
-    values, pad, clock = blocks.jitter_run(inputs)
+    values, pad, clock, still = blocks.jitter_run(inputs)
     step_at = values["step_ps"]
     sine_at = values["sine_ps"]
     pad, pad_deviation = jitter.edge_deviation(pad, PERIOD_PS, step_at)
@@ -97,8 +97,13 @@ def transfer(inputs):
     pad_step = pad[moved[0]]
     size = pad_deviation[(pad >= pad_step) & (pad < sine_at)].mean()
 
-    # step response against the clock just before it
+    # step response against the clock just before it, less the same edge of the
+    # run without step or sine, which holds the clock path's own settling
     clock, clock_deviation = jitter.edge_deviation(clock, PERIOD_PS, step_at)
+    still, still_deviation = jitter.edge_deviation(still, PERIOD_PS, step_at)
+    if still.size < clock.size or np.any(np.abs(still[:clock.size] - clock) > PERIOD_PS / 2):
+        raise InputError("jitter run: the run without step does not hold the same clock edges")
+    clock_deviation = clock_deviation - still_deviation[:clock.size]
     since = clock - pad_step
     reference = (since > -REFERENCE_PS) & (since < 0)
     if reference.sum() < 4:

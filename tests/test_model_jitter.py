@@ -107,31 +107,34 @@ def test_sampling_errors_worst(errors):
     assert max(abs(e) for e in result) == pytest.approx(7.0)
 
 
-def write_jitter_run(folder, a=0.3, lag=2, alternate=0.0, drift=0.0, tail=0.0, sine_gain=1.0):
+def write_jitter_run(folder, a=0.3, lag=2, alternate=0.0, drift=0.0, tail=0.0, sine_gain=1.0, still=True):
     """Pad edges of a 250 MHz clock (one every 2 ns) as bench jitter moves them,
     and slicer 0's clock as a first-order tracker (pole a, one update an edge)
-    of the pad edge lag edges earlier, 1.5 ns after its own pad edge. Options:
-    odd clock edges moved by alternate ps, a drift of the clock in ps/ns, a
-    share tail of the step that follows a pole at 0.96, and the clock's
-    response to the sine scaled by sine_gain."""
+    of the pad edge lag edges earlier, 1.5 ns after its own pad edge, with the
+    same run without step or sine as jitter_base.txt unless still is false.
+    Options: odd clock edges moved by alternate ps, a drift of the clock in
+    ps/ns, a share tail of the step that follows a pole at 0.96, and the
+    clock's response to the sine scaled by sine_gain."""
     step_at, sine_at, stop = 60000.0, 86000.0, 146000.0
-    step, peak, frequency = 100.0, 40.0, 20e6
-    pad, clock, inputs = [], [], []
-    fast = slow = 0.0
-    for n in range(int(36000 / 2000), int(stop / 2000)):
-        t = n * 2000.0 + 300.0
-        x = step if t >= step_at else 0.0
-        sine = peak * np.sin(2 * np.pi * frequency * (t - sine_at) * 1e-12) if t >= sine_at else 0.0
-        pad.append(t + x + sine)
-        inputs.append(x + sine_gain * sine)
-        u = inputs[-1 - lag] if len(inputs) > lag else 0.0
-        fast = a * fast + (1 - a) * u
-        slow = 0.96 * slow + 0.04 * u
-        y = (1 - tail) * fast + tail * slow
-        clock.append(t + 1500.0 + y + (alternate if n % 2 else 0.0) + drift * (t - 36000.0) / 1000)
-    grid = sorted({round(e + d, 3) for e in pad + clock for d in (-10.0, 10.0)} | {36000.0, stop})
+    peak, frequency = 40.0, 20e6
 
-    def square(edges, rising_only):
+    def edges(step, peak):
+        pad, clock, inputs = [], [], []
+        fast = slow = 0.0
+        for n in range(int(36000 / 2000), int(stop / 2000)):
+            t = n * 2000.0 + 300.0
+            x = step if t >= step_at else 0.0
+            sine = peak * np.sin(2 * np.pi * frequency * (t - sine_at) * 1e-12) if t >= sine_at else 0.0
+            pad.append(t + x + sine)
+            inputs.append(x + sine_gain * sine)
+            u = inputs[-1 - lag] if len(inputs) > lag else 0.0
+            fast = a * fast + (1 - a) * u
+            slow = 0.96 * slow + 0.04 * u
+            y = (1 - tail) * fast + tail * slow
+            clock.append(t + 1500.0 + y + (alternate if n % 2 else 0.0) + drift * (t - 36000.0) / 1000)
+        return pad, clock
+
+    def square(grid, edges, rising_only):
         values = []
         for t in grid:
             before = sum(1 for e in edges if e <= t)
@@ -143,19 +146,22 @@ def write_jitter_run(folder, a=0.3, lag=2, alternate=0.0, drift=0.0, tail=0.0, s
                 values.append(0.9 if before % 2 else 0.3)
         return values
 
-    pad_values = square(pad, False)
-    clock_values = square(clock, True)
-    with open(folder / "jitter.txt", "w") as out:
-        out.write(" time v(rx_pad_c) v(ck0)\n")
-        for row in zip(grid, pad_values, clock_values):
-            out.write(f"{row[0] * 1e-12:.12e} {row[1]} {row[2]}\n")
+    runs = [("jitter.txt", 100.0, peak)] + ([("jitter_base.txt", 0.0, 0.0)] if still else [])
+    for name, step, height in runs:
+        pad, clock = edges(step, height)
+        grid = sorted({round(e + d, 3) for e in pad + clock for d in (-10.0, 10.0)} | {36000.0, stop})
+        with open(folder / name, "w") as out:
+            out.write(" time v(rx_pad_c) v(ck0)\n")
+            for row in zip(grid, square(grid, pad, False), square(grid, clock, True)):
+                out.write(f"{row[0] * 1e-12:.12e} {row[1]} {row[2]}\n")
     (folder / "jitter.manifest").write_text(
-        f"step_ps {step_at}\nstep_size_ps {step}\nsine_ps {sine_at}\nsine_mhz 20\nsine_peak_ps {peak}\n"
+        f"step_ps {step_at}\nstep_size_ps 100.0\nsine_ps {sine_at}\nsine_mhz 20\nsine_peak_ps {peak}\n"
         f"stop_ps {stop}\nvdd 1.2\nvtt 0.6\nphase_sel 0\ndetune 64\n")
 
 
-# the clock's own drift stays in the response, 0.4 ps over the step window at -0.015 ps/ns
-@pytest.mark.parametrize("drift, tolerance", [(0.0, 3e-3), (-0.015, 8e-3)])
+# the clock's own drift leaves the response with the run without step, even at
+# -0.04 ps/ns (1.2 ps over the step window, as at slow)
+@pytest.mark.parametrize("drift, tolerance", [(0.0, 3e-3), (-0.04, 3e-3)])
 def test_transfer_of_a_first_order_tracker(tmp_path, drift, tolerance):
     write_jitter_run(tmp_path, drift=drift)
     h = budgets.transfer(tmp_path)
@@ -180,6 +186,25 @@ def test_transfer_refuses_a_step_that_has_not_settled(tmp_path):
     # 8 % of the step follows a pole at 0.96, so 4.9 % is left at the sine
     write_jitter_run(tmp_path, tail=0.08)
     with pytest.raises(InputError, match="not within 1 %"):
+        budgets.transfer(tmp_path)
+
+
+def test_transfer_needs_the_run_without_step(tmp_path):
+    write_jitter_run(tmp_path, still=False)
+    with pytest.raises(InputError):
+        budgets.transfer(tmp_path)
+
+
+def test_transfer_refuses_a_base_run_of_other_edges(tmp_path):
+    write_jitter_run(tmp_path)
+    lines = (tmp_path / "jitter_base.txt").read_text().splitlines()
+    # the base run's clock a whole period late from its tenth rising edge on
+    shifted = [lines[0]]
+    for line in lines[1:]:
+        t, pad, clock = line.split()
+        shifted.append(f"{float(t) + (2e-9 if float(t) > 56e-9 else 0.0):.12e} {pad} {clock}")
+    (tmp_path / "jitter_base.txt").write_text("\n".join(shifted) + "\n")
+    with pytest.raises(InputError):
         budgets.transfer(tmp_path)
 
 
