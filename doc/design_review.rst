@@ -468,15 +468,21 @@ the phase step has eleven recorded attempts.
      - H(f) came from a step response that had not settled, and the remainder
        was counted as transport delay.
      - major
-     - A 100 ps step judged settled once the mean of four neighbouring edges
-       stays within 1 % of the pad's step, H(f) from the settled response, the
-       fixed delay from the first moved edge, and a 20 MHz sine of 40 ps
-       checked against the step's prediction, failing above 5 % (0.01 UI of
-       ``correlated_ui``).
+     - A 100 ps step in a 40 ns window judged settled once the mean of four
+       neighbouring edges stays within 1 % of the pad's step, taken against a
+       second run with the same codes and neither step nor sine, H(f) from the
+       settled response, the fixed delay from the first moved edge, and a 20
+       MHz sine of 40 ps checked against the step's prediction, failing above 5
+       % (0.01 UI of ``correlated_ui``). The window grew from 26 ns for a 4 ps
+       dip at fast, and the second run came after the clean-clone run stopped
+       at slow on the clock path's own drift of 0.04 ps a ns.
      - ``tests/test_model_jitter.py`` (the slow-tail case reads the analytic
-       0.0916 UI, where the old method read 0.073). Bench ``model``: settled to
-       0.994 / 0.992 in 9.6 / 6.7 ns, sine check 1.4 / 1.9 % at typ / slow;
-       mismatch 7.26 / 9.41 UI (``doc/notes/model-jitter-settling.rst``).
+       0.0916 UI, where the old method read 0.073; a drift of -0.04 ps a ns; a
+       missing or mismatched second run). Jitter decks on the signoff run's
+       inputs: settled to 0.997 / 1.000 / 1.001 in 3.6 / 6.7 / 16.1 ns, sine
+       check 1.9 / 2.1 / 2.3 % at typ / slow / fast; mismatch 7.26 / 9.41 /
+       4.17 UI (``doc/notes/model-jitter-settling.rst``, ``doc/notes/model-
+       jitter-fast.rst``, ``doc/notes/model-jitter-drift.rst``).
    * - T8
      - Model tests could not catch a swapped sign or a factor of 2, and the
        duty term doubled the movement of the sampling instant.
