@@ -32,50 +32,55 @@ as the Source column says. The lane trains itself: at each corner the bench
 simulates the blocks, the Python model (`model/`) turns them into tables, the
 SystemVerilog sequencer (`rtl/`) trains on those tables in Icarus, and the
 whole transistor lane then runs PRBS7 on the codes that the logic found.
-"signoff run" is the whole run of `signoff run` on a clean clone (`.ci/run`);
-other figures name the file under `runs/` that recorded them, with its
-command.
+"signoff run" is the whole run of `signoff run` on a clean clone (`.ci/run`)
+of commit e2224a3. That run ended SIGNOFF FAIL: bench model stopped at slow on
+its jitter step (the clock path's own drift, fixed since with a second jitter
+run and recorded in `runs/model_cpu_slow.txt`), and the schematic item of
+ilo_lock at typ had no pending row (listed since). Other figures name the
+file under `runs/` that recorded them, with its command.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 152 / 152 / 160 bits compared after lock | 0 errors, 127 bits or more | schematic | runs/lane_*.txt |
-| Vertical eye at the receiver pad, typ / slow / fast | 442.2 / 394.8 / 454.6 mV | 200 mV at slow | schematic | runs/lane_*.txt |
-| Energy per bit, typ / slow / fast | 5.32 / 4.49 / 6.41 pJ/bit; at typ TX 2.41, RX 1.54, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | schematic | runs/lane_*.txt |
-| Model pad eye against the transistor pad eye, typ / slow / fast | 2.62 / 9.53 / 0.35 % | 20 % | model against schematic | runs/lane_*.txt |
-| Horizontal opening at an estimated 1e-12, typ / slow / fast | 0.344 / 0.277 / 0.273 UI (0.57 / 0.60 / 0.54 UI without the half phase step) | 0.25 UI | model | runs/lane_*.txt |
-| Tracking bandwidth, typ / slow / fast | above 250 (the most a 2 ns sample shows) / 142.8 / 120.7 MHz | stretch 75 to 125 MHz (fast met, typ and slow missed) | model | runs/lane_*.txt |
-| Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 3, 86, 1; 133 104 112 123 / 0, 47, 2; 158 162 157 158 / 2, 47, 1; 136 128 133 136 | | logic on the model | runs/lane_*.txt |
-| Logic bench | 29 cases, 0 failures, 0 unknown outputs after reset, 242 CPU s; the corner cases train on the model's tables with the coarse range (tests/cases/model_*) | 0 and 0 | RTL | runs/logic_typ.txt |
-| Logic size | 14,868 cells mapped to the kit's typical Liberty (4,439 flip-flops, 273 latches); 13,886 before the coarse count | plan: 14,000 (missed by 868) | Yosys | runs/logic_cells.txt |
-| Residual slicer offset after trim through the pad, worst of four | 4.89 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | runs/slicer_offset.txt |
-| Slicer offset before trim, worst of four | 3.5 to 20.1 mV over the 36 samples | trim range +-40 mV | schematic | runs/slicer_offset.txt |
-| 20 mV overdrive resolved, slow / ss 1.14 V -40 C | 0.534 / 0.636 ns | 0.7 ns | schematic | runs/slicer_speed_corners.txt, runs/crossed_slicer_speed.txt |
+| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 160 / 152 / 152 bits compared after lock | 0 errors, 127 bits or more | schematic | runs/lane_*.txt |
+| Vertical eye at the receiver pad, typ / slow / fast | 442.3 / 394.8 / 454.7 mV | 200 mV at slow | schematic | runs/lane_*.txt |
+| Energy per bit, typ / slow / fast | 5.32 / 4.49 / 6.42 pJ/bit; at typ TX 2.41, RX 1.54, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | schematic | runs/lane_*.txt |
+| Model pad eye against the transistor pad eye, typ / slow / fast | 2.60 / 9.53 / 0.34 % | 20 % | model against schematic | runs/lane_*.txt |
+| Horizontal opening at an estimated 1e-12 with 5 UI of clock-to-data mismatch, typ / slow / fast | 0.351 / 0.281 / 0.369 UI (0.589 / 0.586 / 0.578 UI without the half phase step) | 0.25 UI | model | signoff run (typ, fast), runs/model_cpu_slow.txt (slow) |
+| The same at the lane's own clock-to-data delay, typ / slow / fast | 0.323 / 0.227 / 0.379 UI at 7.26 / 9.41 / 4.17 UI of delay | project row 0.25 UI (slow missed, listed) | model | signoff run (typ, fast), runs/model_cpu_slow.txt (slow) |
+| Tracking bandwidth, typ / slow / fast | above 250 MHz (the most a 2 ns sample shows) at every corner | stretch 75 to 125 MHz (missed) | model | signoff run (typ, fast), runs/model_cpu_slow.txt (slow) |
+| Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 0, 86, 1; 121 132 103 110 / 0, 51, 2; 164 168 159 162 / 2, 48, 1; 135 128 134 137 | | logic on the model | runs/lane_*.txt |
+| Logic bench | 33 cases, 0 failures, 0 unknown outputs after reset; every trained slicer within 1.2 to 4.3 ps of its eye centre (limit 25 ps beyond the trim's reach); 334 CPU s at a load average of about 7, 278 s back to back with the bench before this round's 264 s | 0 and 0; plan: 5 CPU-min (missed at load) | RTL | runs/logic_typ.txt, runs/logic_cpu_compare.txt |
+| Logic size | 15,121 cells mapped to the kit's typical Liberty (4,447 flip-flops, 273 latches); 14,868 before the zero-word check, HALF_EYE and the one-edge trim placement | plan: 14,000 (missed by 1,121) | Yosys | runs/logic_cells.txt |
+| Residual slicer offset after trim through the pad, worst of four | 4.89 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | signoff run |
+| Slicer offset before trim, worst of four | 3.5 to 20.1 mV over the 36 samples | trim range +-40 mV | schematic | signoff run |
+| 20 mV overdrive resolved, slow / ss 1.14 V -40 C | 0.534 / 0.636 ns | 0.7 ns | schematic | signoff run |
 | Slicer trim reach at ss 1.14 V -40 C; largest step, worst point | -29.9 to +33.0 mV; 3.25 mV | plan: +-40 mV; 3 mV (both missed) | schematic, no mismatch | runs/slicer_trim.txt |
 | tx_drv pad edge, fast / ss 1.14 V -40 C | 42.5 / 76.5 ps | plan: 40 to 80 ps | schematic | runs/tx_corners.txt, runs/crossed_tx.txt |
-| Injection pulse width, typ / slow / fast / crossings | 127 / 156 / 106 / 111 to 173 ps | 100 to 200 ps | schematic | runs/clk_front_*.txt, runs/crossed_clk_front.txt |
+| Injection pulse width, typ / slow / fast / ff 1.14 V 105 C / ss 1.14 V -40 C | 127 / 156 / 106 ps before p0 to p3 carried their 3 fF route (127.7 ps at typ with it, by hand) / 109.5 / 171.3 ps | 100 to 200 ps | schematic | runs/clk_front_*.txt, signoff run |
 | Injection off (pulse_inj en low), highest excursion of any p line, typ / slow / fast | 18.6 / 15.7 / 21.1 mV, as on an unselected output; the pulse widths with en high within 0.03 ps of the cell without the enable | | schematic | runs/clk_front_*.txt |
 | clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
-| One-sided lock range of the ring alone, typ / slow / fast | 200.1 / 140.4 / 115.2 MHz | 110 MHz | schematic | runs/ilo_alone_*.txt |
-| Largest locked-phase step of slicer 0's clock, slow / fast | 185.6 ps at coarse code 2, every point locking fine codes 15 to 116 / 232.2 ps at coarse code 1, where the bench stops because phase_sel 2 lies 30.0 ps off 1000 ps after phase_sel 0; the 143.6 ps at typ of the single-range ring was the blind zone of the sweep's old windows | 40 ps (missed) | schematic | runs/ilo_phase_slow.txt, runs/ilo_phase_fast.txt |
+| One-sided lock range of the ring alone, typ / slow / fast, a lock swinging less than 5 ps from pulse to pulse | 108.97 / 126.83 / 116.86 MHz; the typ band breaks just above 609 MHz, which the bench before this round jumped over to read 200.1 MHz | 110 MHz (typ missed, listed) | schematic | runs/ilo_alone_*.txt |
+| Lock range through pad, clk_amp and pulse_inj, typ / slow / fast, same 5 ps rule | 0 / 22.4 / 110.9 MHz (167.4 / 110.6 / 110.9 MHz without the rule); at typ the front leaves the ring 6.0 ps of edge alternation even at 500 MHz | | schematic | runs/lane_lock_*.txt |
+| Largest locked-phase step of slicer 0's clock, typ / slow / fast | 100.2 / 199.6 / 193.9 ps; at fast the bench ends without a figure, because phase_sel 2 lies 31.0 ps off 1000 ps after phase_sel 0 | 40 ps (missed, listed) | schematic | signoff run, runs/ilo_phase_slow_jobs3.txt |
 | Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 1, 324 / 611 MHz, 67, 2.17 / 2, 380 / 606 MHz, 44, 1.63 / 1, 359 / 693 MHz, 43, 2.54 | fine code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
-| One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 137.3 / 115.2 / 144.0 / 118.0 MHz | 110 MHz | schematic | runs/crossed_ilo_alone.txt |
+| One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs, bench before the 5 ps rule and the band search | 137.3 / 115.2 / 144.0 / 118.0 MHz | 110 MHz | schematic | runs/crossed_ilo_alone.txt |
 | Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 74 / 0, 49 / 1, 81 / 1, 77 | plan: zero detune within reach (met) | schematic | runs/crossed_ilo_span.txt |
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
-| Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.28 / -0.28 / -1.29 ps/C and -4.4 / -6.1 / -3.3 ps/mV, all points locked; of the supply slope clk_buf -1.87 / -2.56 / -1.38 and the injection path -1.09 / -1.52 / -0.78 ps/mV, and the model's formula gives 1.05 / 1.00 / 1.03 of it; typ on the coarse range (detune 110, the band clipped at code 127), slow and fast on the single fine range | | schematic | runs/drift_*.txt |
-| Drift a trained lane tolerates, and its own clock-to-data mismatch, typ / slow / fast | 73 C or 30 mV, 9.5 UI / 1543 C or 23 mV, 11.2 UI / 211 C or 52 mV, 2.5 UI | | model | runs/model_cpu_*.txt |
+| Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow | -1.29 / -0.12 ps/C and -4.37 / -10.48 ps/mV, every point locked and within 1.14 to 1.26 V and -40 to 105 C; of the supply slope at typ clk_buf -1.87 and the injection path -1.10 ps/mV, and the model's formula gives 1.05 / 0.53 of it; fast not run this round | | schematic | runs/drift_typ.txt, runs/drift_slow.txt |
+| Drift a trained lane tolerates, typ / slow | 52.5 C or 13.7 mV / 3402 C or 11.3 mV against half the 0.25 UI row (62.5 ps); against the model's own margin at typ (146.8 ps) about 123 C or 32 mV | | model | runs/drift_typ.txt, runs/drift_slow.txt, runs/model_cpu_typ.txt |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
 | Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
-| CPU of benches model and lane, typ / slow / fast | model 1707 / 1606 / 1929 s (three corners side by side); lane 2325 / 2159 / 2512 s, of which the 122 ns transistor lane 715 / 574 / 778; in the block runs the phase sweep takes 573 to 702 s, the eight free-running decks of the coarse pick 336 to 425 and the drift decks 180 to 280 | plan: 8 and 17 CPU-min (missed) | schematic | runs/model_cpu_*.txt, runs/lane_*.txt |
-| CPU of the clean-clone run | 80 minutes on 8 cores; the bench runs that print cpu_s took 359 CPU-min: ilo_phase 125 at typ (slow and fast stop at their start code), lane 30 to 37 a corner, model 19 to 23, slicer_offset 36 samples of 35 to 51 s | plan: about 250 CPU-min and 35 minutes (missed) | | signoff run |
+| CPU of benches in the signoff run | lane 1689 / 1561 / 1891 s at typ / slow / fast; model 1119 / 1384 s at typ / fast (1285 s at slow with the jitter run without step, runs/model_cpu_slow.txt); ilo_phase 6893 / 6885 / 5971 s; logic 298 s; slicer_offset 1406 s for 36 samples; ilo_alone 9.8 CPU-min for three corners | plan: lane 30, model 20, ilo_phase 20, logic 5 CPU-min (ilo_phase missed) | schematic | signoff run |
+| CPU of the clean-clone run | 83.6 minutes on 8 cores; signoff run 524.8 CPU-min on becil and 9.8 on ilo; the bench runs that print cpu_s 510.6 CPU-min, of which ilo_phase 329 | plan: 300 CPU-min and 45 minutes before the flow and the faults (missed, listed as ci_budget) | | signoff run |
 
 Rows that are not met or not built yet are listed with their reasons in
 `signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line
 model), `doc/plots/eye_typ.png` (the pad eye of the signoff run's lane at typ,
 folded from the lane's settle time as `eye_mv` is),
 `doc/plots/training_trace.png` (the logic's training at typ on the model's
-tables of the signoff run, `tests/cases/model_typ`),
+tables in `tests/cases/model_typ`, redrawn by `make train` on this round's logic),
 `doc/plots/phase_detune.png` (locked phase of slicer 0's clock against detune
 for the four injection points, from `runs/ilo_phase_typ.txt`, made by
 `make ilo-phase CORNER=typ` with every code settled, on the single fine range and with the sweep windows that hid a clock locked about 1 ns after the pad edge, so it is to be redrawn from a run on the coarse range) and
@@ -102,7 +107,7 @@ Pass the tests:
 `.ci/run` installs the packages, netlists every cell, runs the tests, runs
 `signoff run` on each configuration in `signoff/` and prints the pending list.
 Longer sweeps are make targets whose results are kept under `runs/`:
-`make ilo-alone`, `make ilo-phase`, `make ring-span`, `make ring-drift`, `make drift`,
+`make ilo-alone`, `make lane-lock`, `make ilo-phase`, `make ring-span`, `make ring-drift`, `make drift`,
 `make crossed` (each block's shortest bench at the crossed corners),
 `make lane-record-CORNER` (bench lane at one corner with its command and CPU),
 `make slicer-trim` (the trim at every corner and crossing), `make corners-BENCH`, `make demux-corners`, `make logic`, `make logic-cells` and
