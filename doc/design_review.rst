@@ -518,13 +518,16 @@ the phase step has eleven recorded attempts.
        ``becil.toml`` with two decks at a time, and ``.ci/run`` gives that
        configuration three bench runs fewer than cores, so CI never runs more
        ngspice than cores.
-     - Bench CPU (schematic): ``lane`` 1798 / 1856 / 2161 s at typ / slow /
-       fast against 1800, ``model`` 1963 / 1151 s at typ / slow against 1200,
-       ``ilo_phase`` 6348 s at slow against 1200 (``runs/lane_*.txt``,
-       ``runs/model_cpu_*.txt``, ``runs/ilo_phase_slow_jobs3.txt``,
-       ``doc/notes/ilo-phase-cpu.rst``). The case holds in part: ``ilo_phase``
-       alone keeps CI above its 45 minutes and 300 CPU-min (listed as
-       ``ilo_phase_cpu``, ``bench_cpu`` and ``ci_budget``).
+     - Clean-clone run of e2224a3: 83.6 minutes on 8 cores, signoff run 524.8
+       CPU-min on becil and 9.8 on ilo. Bench CPU there: ``lane`` 1689 / 1561 /
+       1891 s at typ / slow / fast against 1800, ``model`` 1119 / 1384 s at typ
+       / fast against 1200 (1285 s at slow with the second jitter run,
+       ``runs/model_cpu_slow.txt``), ``ilo_phase`` 6893 / 6885 / 5971 s against
+       1200, ``logic`` 298 s (``doc/notes/ilo-phase-cpu.rst``,
+       ``doc/notes/model-bench-cpu.rst``). The case holds in part:
+       ``ilo_phase`` alone is 329 CPU-min and, started after the lanes, sets
+       the wall time (listed as ``ilo_phase_cpu``, ``bench_cpu`` and
+       ``ci_budget``).
    * - T11
      - ``ilo_phase`` stopped on its settling rule rather than on a slip at
        slow, and ``ilo_alone`` took a 40 ps alternation for lock.
