@@ -14,14 +14,9 @@ if {![ring::has_cell pulse_inj {clk sel0 sel1 en p0 p1 p2 p3 vdd vss}]} {
     puts stderr "lane_lock: pulse_inj does not have the ports clk sel0 sel1 en p0 p1 p2 p3 vdd vss"
     exit 1
 }
-set swing_limit 5.0
-set index [lsearch -exact $argv --swing-limit]
-if {$index >= 0} {
-    set swing_limit [lindex $argv $index+1]
-    if {![string is double -strict $swing_limit] || $swing_limit <= 0} {
-        puts stderr "lane_lock: --swing-limit needs a positive number of ps"
-        exit 1
-    }
+if {[catch {ring::swing_option $argv} swing_limit]} {
+    puts stderr "lane_lock: $swing_limit"
+    exit 1
 }
 if {[catch {ring::lock_bench $folder real $swing_limit} message]} {
     puts stderr "lane_lock: $message"

@@ -1075,6 +1075,20 @@ proc ring::alone_free {dir current} {
     return $run
 }
 
+# Swing limit in ps of a lock bench's command line: --swing-limit PS, 5 unless
+# given; fails on a value that is not a positive number.
+proc ring::swing_option {arguments} {
+    set index [lsearch -exact $arguments --swing-limit]
+    if {$index < 0} {
+        return 5.0
+    }
+    set limit [lindex $arguments $index+1]
+    if {![string is double -strict $limit] || $limit <= 0} {
+        error "--swing-limit needs a positive number of ps"
+    }
+    return $limit
+}
+
 # Bench ilo_alone (front bench) or lane_lock (front real) in folder: the search with
 # a comment line for every run, then "name = value" lines. swing_limit (ps) is the
 # pulse-to-pulse limit of lock; a larger one is only for runs by hand. A side that the search

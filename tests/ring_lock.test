@@ -264,5 +264,12 @@ check "the CPU file is written" {[file exists [file join $run_dir rc.cpu]]}
 fails "a deck that ngspice cannot read fails" {ring::ngspice $run_dir bad "* bad\nV1 a 0 1\nX1 a b nothing_here\n.op\n.end"}
 file delete -force $run_dir
 
+# SWING OPTION
+check "swing limit 5 ps unless given" {[ring::swing_option {}] == 5.0}
+check "swing limit as given" {[ring::swing_option {--swing-limit 12.5}] == 12.5}
+fails "a swing limit that is no number fails" {ring::swing_option {--swing-limit abc}}
+fails "a swing limit of zero fails" {ring::swing_option {--swing-limit 0}}
+fails "a swing limit with no value fails" {ring::swing_option {--swing-limit}}
+
 unset env(SIGNOFF_VDD)
 cleanupTests
