@@ -39,13 +39,16 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     }
 }
 
-# Each deck starts at the zero-detune code and steps one code at a time once the ring
-# has settled (ring::sweep_control). A 20 ps step cap made ck0 wander by up to 10 ps
-# between like edges at fast, so that codes near 100 never settled.
+# Each deck starts at the zero-detune code and steps outward once the ring has settled
+# (ring::sweep_control), several codes at a time where the phase moves by less than
+# refine_ps over them. A 20 ps step cap made ck0 wander by up to 10 ps between like
+# edges at fast, so that codes near 100 never settled, and 15 ps did the same.
 set start_ns 40.0
 set limit_ns 100.0
 set watch_ns 40.0
 set step_ps 10.0
+set refine_ps 20.0
+set stride_max 8
 set cpu 0.0
 
 proc write_deck {dir name lines} {
@@ -200,7 +203,7 @@ if {$span} {
 # DECKS: one phase_sel, codes from the start code outward one at a time
 
 proc sweep {sel direction state coarse codes} {
-    global folder vdd start_ns limit_ns watch_ns step_ps
+    global folder vdd start_ns limit_ns watch_ns step_ps refine_ps stride_max
     set name sel${sel}_$direction
     set dir [file join $folder $name]
     lassign [ring::bits $sel 2] sel0 sel1
@@ -237,14 +240,14 @@ proc sweep {sel direction state coarse codes} {
             "XfirstN$phase first$phase ph$phase 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
             "Xwire$phase first$phase 0 cparasitic C=4f"
     }
-    lappend lines {*}[ring::sweep_control $codes $vdd ck0 $start_ns $limit_ns $watch_ns $step_ps]
+    lappend lines {*}[ring::sweep_control $codes $vdd ck0 $start_ns $limit_ns $watch_ns $step_ps $refine_ps $stride_max]
     write_deck $dir $name $lines
     return $dir
 }
 
 # Accepted codes of a deck and their phases. The way the sweep ended goes to endings.
 proc sweep_read {sel direction} {
-    global folder vdd vtt unsettled simulated_ns endings step_ps
+    global folder vdd vtt unsettled simulated_ns endings step_ps codes_read
     set name sel${sel}_$direction
     set dir [file join $folder $name]
     set waves [finished $dir $name]
@@ -259,11 +262,16 @@ proc sweep_read {sel direction} {
     if {[catch {ring::dwell_lines $log} parsed]} {
         error "ilo_phase: $name: $parsed"
     }
-    lassign $parsed dwells ending
-    dict set endings $name "$ending after code [lindex $dwells end-1]"
+    lassign $parsed dwells ending confirmed
+    if {$confirmed eq ""} {
+        dict set endings $name "$ending after code [lindex $dwells end-1], no code held at the band end"
+    } else {
+        dict set endings $name "$ending after code [lindex $dwells end-1], band end $confirmed"
+    }
+    incr codes_read [expr {[llength $dwells] / 2}]
     lassign [ring::dwell_phases [ring::phases $clock $pad] $dwells [expr {$step_ps * 1e-12}]] points count
     incr unsettled $count
-    return $points
+    return [ring::confirmed_points $points $confirmed]
 }
 
 proc codes_from {start last} {
@@ -284,6 +292,7 @@ if {[catch {run_decks $dirs} message]} {
     exit 1
 }
 set unsettled 0
+set codes_read 0
 set endings [dict create]
 set simulated_ns 0.0
 foreach sel {0 1 2 3} {
@@ -308,6 +317,7 @@ figure unsettled_codes $unsettled
 dict for {name ending} $endings {
     puts "* $name ended: $ending"
 }
+figure codes_read $codes_read
 figure sweeps_ended_unsettled [llength [lsearch -all [dict values $endings] unsettled*]]
 figure simulated_ns $simulated_ns
 figure cpu_s $cpu

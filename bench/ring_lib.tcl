@@ -1275,11 +1275,13 @@ proc ring::dwell_phases {phases dwells {step 20e-12}} {
 }
 
 # Accepted codes and their pauses (s) from the "dwell:" lines of a controller's log.
-# Returns the pairs of code and pause, and the way the sweep ended: slip, unsettled
-# or last (every code accepted). A log without its end line fails.
+# Returns the pairs of code and pause, the way the sweep ended (slip, unsettled or
+# last) and the code that confirmed the end of the band, empty where none held. A log
+# without its end line fails.
 proc ring::dwell_lines {text} {
     set dwells {}
     set ending ""
+    set confirmed ""
     foreach line [split $text \n] {
         if {![string match "dwell:*" $line]} {
             continue
@@ -1287,11 +1289,23 @@ proc ring::dwell_lines {text} {
         if {$ending ne ""} {
             error "ring: controller line after the sweep ended: $line"
         }
+        if {$confirmed ne "" && ![regexp {^dwell: (slip|unsettled|last) } $line]} {
+            error "ring: controller line after the band end was confirmed: $line"
+        }
         if {[regexp {^dwell: code (\S+) end (\S+)$} $line -> code end]} {
             if {![string is double -strict $code] || ![string is double -strict $end]} {
                 error "ring: garbled controller line: $line"
             }
             lappend dwells [expr {round($code)}] $end
+        } elseif {[regexp {^dwell: confirm (\S+) end (\S+)$} $line -> code end]} {
+            if {![string is double -strict $code] || ![string is double -strict $end]} {
+                error "ring: garbled controller line: $line"
+            }
+            set confirmed [expr {round($code)}]
+        } elseif {[regexp {^dwell: reject (\S+)$} $line -> code]} {
+            if {![string is double -strict $code]} {
+                error "ring: garbled controller line: $line"
+            }
         } elseif {[regexp {^dwell: (slip|unsettled|last) (\S+)$} $line -> ending code]} {
             if {![string is double -strict $code]} {
                 error "ring: garbled controller line: $line"
@@ -1303,7 +1317,30 @@ proc ring::dwell_lines {text} {
     if {$ending eq ""} {
         error "ring: the controller never ended its sweep"
     }
-    return [list $dwells $ending]
+    return [list $dwells $ending $confirmed]
+}
+
+# Points of a sweep (pairs of code and phase, from its start code outward) up to the
+# code that confirmed the band end; none where no code was confirmed.
+proc ring::confirmed_points {points confirmed} {
+    if {$confirmed eq ""} {
+        return {}
+    }
+    if {![string is integer -strict $confirmed]} {
+        error "ring: confirmed code $confirmed is not a code"
+    }
+    if {[llength $points] == 0} {
+        return {}
+    }
+    set start [lindex $points 0]
+    set kept {}
+    foreach {code phase} $points {
+        if {($confirmed - $start) * ($code - $confirmed) > 0 || ($confirmed == $start && $code != $start)} {
+            break
+        }
+        lappend kept $code $phase
+    }
+    return $kept
 }
 
 # SWEEP CONTROLLER
@@ -1314,19 +1351,25 @@ proc ring::wrap {name} {
 }
 
 # Control lines of one ilo_phase sweep, which steps the DC sources vcode0 to vcode6
-# through codes (times in ns, the step cap in ps). The run pauses every 2 ns and reads
-# the last three rising edges of node, the newest within edge_age of the pause. The
-# first and third follow like pad edges, so the code has settled once they agree within
-# 1 ps, with the first edge 2 ns or more after the change; the first edge after a
-# change still carries the DAC's kick. The phase is the mean of the second and third
-# edges, and its move since the change is summed from pause to pause. A code whose move
-# exceeds twice the first step (10 ps at least) is watched until watch_ns after its
-# change and ends the sweep with a slip if it moves by 5 ps more. After the start code a
-# move beyond 500 ps is a slip, and a code not settled limit_ns after its change ends
-# the sweep. Each
-# accepted code prints "dwell: code C end T", and the end "dwell: slip C",
-# "dwell: unsettled C" or "dwell: last C".
-proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
+# through codes (times in ns, the step cap and refine in ps). The run pauses every 2 ns
+# and reads the last three rising edges of node, the newest within edge_age of the
+# pause. The first and third follow like pad edges, so a code has settled once they
+# agree within 1 ps, with the first edge 2 ns or more after the change; the first edge
+# after a change still carries the DAC's kick. The phase is the mean of the second and
+# third edges, and its move since the change is summed from pause to pause.
+#
+# Codes are taken stride apart, up to stride_max, where the last accepted step was
+# small enough that the next one should stay within refine. A code reached with a
+# stride above 1 whose move exceeds refine, or that slips or does not settle, is not
+# accepted: the sweep goes back to the code after the last accepted one and goes on one
+# code at a time. So the codes left out lie between accepted codes less than refine
+# apart. After the start code a move beyond 500 ps is a slip, and a code not settled
+# limit_ns after its change ends the sweep. The end of the band is then confirmed: the
+# last accepted code is taken again, and once settled it must hold within 5 ps for
+# watch_ns, or it is rejected and the code before it is tried. Lines printed:
+# "dwell: code C end T" for each accepted code, "dwell: reject C", "dwell: confirm C end T",
+# and the end "dwell: slip C", "dwell: unsettled C" or "dwell: last C".
+proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {refine_ps 20.0} {stride_max 8}} {
     variable edge_age
     if {[llength $codes] == 0} {
         error "ring: a sweep needs one code or more"
@@ -1334,13 +1377,16 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
     foreach code $codes {
         ring::bits $code 7
     }
-    foreach {name value} [list start_ns $start_ns limit_ns $limit_ns watch_ns $watch_ns step_ps $step_ps] {
+    foreach {name value} [list start_ns $start_ns limit_ns $limit_ns watch_ns $watch_ns step_ps $step_ps refine_ps $refine_ps] {
         if {![string is double -strict $value] || $value <= 0} {
             error "ring: $name must be a positive number, not $value"
         }
     }
+    if {![string is integer -strict $stride_max] || $stride_max < 1} {
+        error "ring: stride_max must be a whole number of codes, 1 or more, not $stride_max"
+    }
     set half [format %.4g [expr {$vdd / 2}]]
-    set stop [expr {$start_ns + max($limit_ns, $watch_ns) * [llength $codes] + 100.0}]
+    set stop [expr {$start_ns + 2 * ($limit_ns + $watch_ns) * [llength $codes] + 100.0}]
     set vectors [list v(pad) v($node)]
     set lines [list ".control" "save [join $vectors]"]
     for {set index 0} {$index < 7} {incr index} {
@@ -1349,8 +1395,9 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
     lappend lines "compose codes values $codes" \
         "let count = [llength $codes]" "let index = 0" "let code = codes\[0\]" \
         "let pause = 2e-9" "let least = [expr {$start_ns - 0.05}]e-9" "let limit = [expr {$start_ns + $limit_ns - 0.05}]e-9" \
-        "let begin = -1" "let last = -1" "let move = 0" "let hold = 0" \
-        "let centre = -1" "let watch = 0" "let running = 1" \
+        "let begin = -1" "let last = -1" "let move = 0" "let hold = 0" "let running = 1" \
+        "let base = -1" "let stride = 1" "let exempt = 1" "let confirming = 0" "let watch = 0" \
+        "let watch_from = 0" "let ending = 0" "let end_code = -1" "let refine = ${refine_ps}e-12" \
         "let known = 0" "let edge_1 = -1" "let edge_2 = -1" "let edge_3 = -1" \
         "stop when time > \$&pause" "tran 2p ${stop}n 0 ${step_ps}p"
 
@@ -1368,36 +1415,70 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
         "if abs(like) <= 1e-12 & edge_1 >= begin + 2e-9" "let settled = 1" "end" \
         "if last > 0" "let shift = reading - last - 2e-9" {*}[ring::wrap shift] "let move = move + shift" "end" \
         "let last = reading" \
-        "else" "let last = -1" "end" \
-        "let threshold = 10e-12" "if centre > 5e-12" "let threshold = 2 * centre" "end"
+        "else" "let last = -1" "end"
 
-    # SLIP WATCH AND SETTLING
-    lappend lines "let accept = 0" \
-        "if watch > 0.5" \
-        "if abs(move - hold) > 5e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
-        "if running > 0.5 & pause >= begin + [expr {$watch_ns - 0.05}]e-9" "let accept = 1" "end" \
-        "else" \
+    # SWEEP
+    # outcome 1 accepts the code, 2 goes back to the code after the last accepted one,
+    # 3 ends the sweep on a slip and 4 on an unsettled code
+    lappend lines "let outcome = 0" "let target = -1" \
+        "if confirming < 0.5" \
         "if settled > 0.5 & pause >= least" \
-        "if index > 0.5 & centre < 0" "let centre = abs(move)" "end" \
-        "if index > 0.5 & abs(move) > threshold" "let watch = 1" "let hold = move" "else" "let accept = 1" "end" \
+        "if stride > 1.5 & abs(move) > refine" "let outcome = 2" "else" "let outcome = 1" "end" \
         "else" \
-        "if index > 0.5 & abs(move) > 500e-12" "echo \"dwell: slip \$&code\"" "let running = 0" "end" \
-        "if running > 0.5 & pause >= limit" "echo \"dwell: unsettled \$&code\"" "let running = 0" "end" \
+        "if exempt < 0.5 & abs(move) > 500e-12" "let outcome = 3" "end" \
+        "if outcome < 0.5 & pause >= limit" "let outcome = 4" "end" \
+        "if outcome > 2.5 & stride > 1.5" "let outcome = 2" "end" \
+        "end" \
+        "if outcome > 0.5 & outcome < 1.5" \
+        "echo \"dwell: code \$&code end \$&pause\"" \
+        "let step = 0" "if base >= 0" "let step = abs(move) / stride" "end" \
+        "let stride = $stride_max" \
+        "if base < 0" "let stride = 1" "end" \
+        "if base >= 0 & step * $stride_max > refine" "let stride = floor(refine / step)" "end" \
+        "if stride < 1" "let stride = 1" "end" \
+        "let base = index" \
+        "if index >= count - 1" \
+        "let ending = 3" "let end_code = code" "let confirming = 1" "let watch = 1" "let hold = move" "let watch_from = pause" \
+        "else" \
+        "let target = base + stride" "if target > count - 1" "let target = count - 1" "end" \
+        "let stride = target - base" "let exempt = 0" \
+        "end" \
+        "end" \
+        "if outcome > 1.5 & outcome < 2.5" "let target = base + 1" "let stride = 1" "let exempt = 1" "end" \
+        "if outcome > 2.5" \
+        "let ending = outcome - 2" "let end_code = code" \
+        "if base < 0" "let running = 0" "else" "let confirming = 1" "let watch = 0" "let target = base" "let exempt = 1" "end" \
+        "end" \
+        "else"
+
+    # BAND END
+    lappend lines "if watch > 0.5" \
+        "if abs(move - hold) > 5e-12" \
+        "echo \"dwell: reject \$&code\"" "let target = index - 1" "let watch = 0" \
+        "if target < 0" "let running = 0" "end" \
+        "else" \
+        "if pause >= watch_from + [expr {$watch_ns - 0.05}]e-9" "echo \"dwell: confirm \$&code end \$&pause\"" "let running = 0" "end" \
+        "end" \
+        "else" \
+        "if settled > 0.5 & pause >= least" "let watch = 1" "let hold = move" "let watch_from = pause" \
+        "else" \
+        "if pause >= limit" "echo \"dwell: reject \$&code\"" "let target = index - 1" "if target < 0" "let running = 0" "end" "end" \
+        "end" \
         "end" \
         "end"
 
-    # NEXT CODE
-    lappend lines "if accept > 0.5" \
-        "echo \"dwell: code \$&code end \$&pause\"" \
-        "let index = index + 1" \
-        "if index >= count" "echo \"dwell: last \$&code\"" "let running = 0" "end" \
+    # END LINE AND NEXT CODE
+    lappend lines "if running < 0.5" \
+        "if ending > 2.5" "echo \"dwell: last \$&end_code\"" "end" \
+        "if ending > 0.5 & ending < 1.5" "echo \"dwell: slip \$&end_code\"" "end" \
+        "if ending > 1.5 & ending < 2.5" "echo \"dwell: unsettled \$&end_code\"" "end" \
         "end" \
-        "if accept > 0.5 & running > 0.5" "let code = codes\[index\]"
+        "if running > 0.5 & target >= 0" "let index = target" "let code = codes\[index\]"
     for {set index 0} {$index < 7} {incr index} {
         lappend lines "let level = bits$index\[index\]" "alter vcode$index dc = level"
     }
     lappend lines "let begin = pause" "let least = pause" "let limit = pause + [expr {$limit_ns - 0.05}]e-9" \
-        "let move = 0" "let watch = 0" "end" \
+        "let move = 0" "end" \
         "if running > 0.5" "let pause = pause + 2e-9" "delete all" "stop when time > \$&pause" "resume" "end" \
         "end" \
         "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt [join $vectors]" ".endc" ".end"

@@ -28,14 +28,19 @@ if {[llength $cells] == 0} {
     exit 1
 }
 
+# Each netlist is written in a folder of its own and renamed into place, so a bench
+# running beside this script never reads a half-written or deleted netlist.
+set scratch [file join $root build netlist.[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
 set failed {}
 foreach cell $cells {
     set sch [file join $root cells $cell.sch]
-    set spice [file join $out $cell.spice]
-    file delete -force $spice
+    set spice [file join $scratch $cell.spice]
     if {[catch {exec xschem -n -s -q -x --rcfile $rcfile \
             --tcl {set top_is_subckt 1; set undo_type memory} \
-            -o $out $sch 2>@1} log]} {
+            -o $scratch $sch 2>@1} log]} {
         puts stderr "netlist: xschem failed on $cell: $log"
     }
     # a netlist must exist, hold its subcircuit, and leave no pin or net unresolved
@@ -51,8 +56,10 @@ foreach cell $cells {
         lappend failed $cell
         continue
     }
+    file rename -force $spice [file join $out $cell.spice]
     puts "netlist: $cell"
 }
+file delete -force $scratch
 
 if {[llength $failed] > 0} {
     puts stderr "netlist: failed: $failed"

@@ -207,20 +207,33 @@ fails "a garbled pause" {ring::dwell_phases [sweep_edges 3] $dwells}
 check "no dwells, no points" {[lindex [ring::dwell_phases [sweep_edges 3] {}] 0] eq {}}
 
 # CONTROLLER LINES
-set log "Circuit: x\ndwell: code 16 end 1.2E-08\nnote\ndwell: code 17 end 2E-08\ndwell: slip 18\n"
-check "dwells and the end of a sweep" {[ring::dwell_lines $log] eq {{16 1.2E-08 17 2E-08} slip}}
-check "a sweep that ends on its last code" {[lindex [ring::dwell_lines "dwell: code 5 end 4E-08\ndwell: last 5"] 1] eq "last"}
+set log "Circuit: x\ndwell: code 16 end 1.2E-08\nnote\ndwell: code 17 end 2E-08\ndwell: confirm 17 end 4E-08\ndwell: slip 18\n"
+check "dwells, band end and the end of a sweep" {[ring::dwell_lines $log] eq {{16 1.2E-08 17 2E-08} slip 17}}
+check "a sweep that ends on its last code" {[lindex [ring::dwell_lines "dwell: code 5 end 4E-08\ndwell: confirm 5 end 6E-08\ndwell: last 5"] 1] eq "last"}
+set log "dwell: code 16 end 1.2E-08\ndwell: code 17 end 2E-08\ndwell: reject 17\ndwell: reject 16\ndwell: unsettled 18"
+check "a band end that never held" {[ring::dwell_lines $log] eq {{16 1.2E-08 17 2E-08} unsettled {}}}
 fails "a garbled code line" {ring::dwell_lines "dwell: code 16 end x\ndwell: last 16"}
 fails "a garbled end line" {ring::dwell_lines "dwell: code 16 end 1.2E-08\ndwell: unsettled"}
+fails "a garbled confirm line" {ring::dwell_lines "dwell: code 16 end 1.2E-08\ndwell: confirm 16\ndwell: last 16"}
 fails "an unknown controller line" {ring::dwell_lines "dwell: code 16 end 1.2E-08\ndwell: paused 17\ndwell: last 16"}
 fails "a sweep without its end line" {ring::dwell_lines "dwell: code 16 end 1.2E-08"}
 fails "a code after the end line" {ring::dwell_lines "dwell: slip 16\ndwell: code 17 end 2E-08"}
+fails "a code after the band end" {ring::dwell_lines "dwell: code 16 end 1E-08\ndwell: confirm 16 end 3E-08\ndwell: code 17 end 4E-08\ndwell: last 17"}
+
+# BAND END
+set up {20 1.0 21 2.0 23 3.0 24 4.0}
+check "points up to the band end" {[ring::confirmed_points $up 23] eq {20 1.0 21 2.0 23 3.0}}
+check "a band end between read codes" {[ring::confirmed_points $up 22] eq {20 1.0 21 2.0}}
+check "points down to the band end" {[ring::confirmed_points {20 1.0 19 2.0 17 3.0} 18] eq {20 1.0 19 2.0}}
+check "a band end at the start code" {[ring::confirmed_points $up 20] eq {20 1.0}}
+check "no band end, no points" {[ring::confirmed_points $up ""] eq {}}
+fails "a band end that is not a code" {ring::confirmed_points $up 2x}
 
 # SWEEP CONTROLLER
 # A behavioural clock 5 ps later a code and 40 ps more from code 20 on, stepped through
-# codes 16 to 23 with a start of 12 ns and a watch of 20 ns. extra is added to the delay
-# in s (code and time in it).
-proc controller_run {{offset 100e-12} {extra 0} {limit 16.0}} {
+# codes 16 to 23 with a start of 12 ns and a band-end watch of 20 ns. extra is added to
+# the delay in s (code and time in it).
+proc controller_run {{offset 100e-12} {extra 0} {limit 16.0} {stride_max 1} {refine 20.0}} {
     set dir [file join [::tcltest::temporaryDirectory] controller]
     file mkdir $dir
     set handle [open [file join $dir .spiceinit] w]; puts $handle "set num_threads=1"; close $handle
@@ -235,7 +248,7 @@ proc controller_run {{offset 100e-12} {extra 0} {limit 16.0}} {
     set code "([join $code +])"
     set delay "($offset + 5e-12 * $code + ($code >= 20 ? 40e-12 : 0) + $extra)"
     lappend lines "Bclock ck0 0 V = 0.6 + 0.6 * sin(2 * pi * (time - $delay) / 2e-9)" "Rclock ck0 0 1k"
-    lappend lines {*}[ring::sweep_control {16 17 18 19 20 21 22 23} 1.2 ck0 12.0 $limit 20.0 20.0]
+    lappend lines {*}[ring::sweep_control {16 17 18 19 20 21 22 23} 1.2 ck0 12.0 $limit 20.0 20.0 $refine $stride_max]
     set handle [open [file join $dir controller.sp] w]; puts $handle [join $lines \n]; close $handle
     exec bash -c "cd '$dir' && ngspice -b -o controller.log controller.sp >/dev/null 2>&1"
     set handle [open [file join $dir controller.log]]; set log [read $handle]; close $handle
@@ -253,45 +266,78 @@ proc dwell_end {lines code} {
 proc dwell_ends {lines} {
     return [lmap code {16 17 18 19 20 21 22 23} {dwell_end $lines $code}]
 }
+proc accepted_codes {lines} {
+    return [lmap line $lines {expr {[regexp {^code (\d+) end} $line -> code] ? $code : [continue]}}]
+}
+proc band_end {lines} {
+    foreach line $lines {
+        if {[regexp {^confirm (\d+) end} $line -> code]} {
+            return $code
+        }
+    }
+    return ""
+}
+
+# one code at a time
 # drifting by 5 ps a ns from code 22 on
 set drift {(code >= 22 ? 5e-3 * (time - 64e-9) : 0)}
 set dwell_lines [controller_run 100e-12 $drift]
 check "start code accepted at the end of the start" {[dwell_end $dwell_lines 16] == 12}
 check "a settled code is accepted 8 ns after its change" {[dwell_end $dwell_lines 17] == 20 && [dwell_end $dwell_lines 19] == 36}
-check "a step of 45 ps is watched for 20 ns" {[dwell_end $dwell_lines 20] == 56}
-check "a small step after the watch is accepted again" {[dwell_end $dwell_lines 21] == 64}
-check "a drifting code ends the sweep unaccepted" {[lindex $dwell_lines end] eq "unsettled 22" && [dwell_end $dwell_lines 23] eq ""}
+check "a step of 45 ps is accepted once settled" {[dwell_end $dwell_lines 20] == 44}
+check "a drifting code ends the sweep unaccepted" {[lindex $dwell_lines end] eq "unsettled 22" && [dwell_end $dwell_lines 22] eq ""}
+check "the code before it holds the band end" {[band_end $dwell_lines] == 21}
 set accepted [dwell_ends $dwell_lines]
 # Pause times fall on multiples of 2 ns, and a clock 40 ps later sits just after them.
 set dwell_lines [controller_run -40e-12 $drift]
 check "a clock just after the pause is read" {[dwell_ends $dwell_lines] eq $accepted}
-check "a drifting code still ends the sweep" {[lindex $dwell_lines end] eq "unsettled 22"}
+check "a drifting code still ends the sweep" {[lindex $dwell_lines end] eq "unsettled 22" && [band_end $dwell_lines] == 21}
 # a ring that stops at 30 ns
 set dwell_lines [controller_run 100e-12 "(time > 30e-9 ? time - 30e-9 : 0)"]
 check "a stopped ring ends the sweep" {[dwell_end $dwell_lines 18] == 28 && [lindex $dwell_lines end] eq "unsettled 19"}
+check "and no code holds the band end" {[band_end $dwell_lines] eq "" && [lsearch $dwell_lines "reject 16"] >= 0}
 # edges after a rising and a falling pad edge 10 ps apart
 set dwell_lines [controller_run 100e-12 "(v(pad) > 0.6 ? 10e-12 : 0) + $drift"]
 check "like edges are compared with like" {[dwell_ends $dwell_lines] eq $accepted}
-set dwell_lines [controller_run 100e-12 {(code >= 23 ? 2e-12 * (time - 72e-9) : 0)}]
-check "every code accepted ends on the last" {[dwell_end $dwell_lines 23] ne "" && [lindex $dwell_lines end] eq "last 23"}
+set dwell_lines [controller_run]
+check "every code accepted ends on the last" {[dwell_end $dwell_lines 23] == 68 && [lindex $dwell_lines end] eq "last 23"}
+check "and the last code holds the band end" {[band_end $dwell_lines] == 23 && [lsearch -glob $dwell_lines "confirm 23 end 8.8E-08"] >= 0}
+# the last code drifts by 2 ps a ns after it is accepted
+set dwell_lines [controller_run 100e-12 {(code >= 23 && time > 70e-9 ? 2e-3 * (time - 70e-9) : 0)}]
+check "a last code that drifts in its watch is rejected" {[lsearch $dwell_lines "reject 23"] >= 0 && [band_end $dwell_lines] == 22}
+# code 21 and above move by 10 ps at 75 ns, in the watch of code 23
+set dwell_lines [controller_run 100e-12 {(code >= 21 && time > 75e-9 ? 10e-12 : 0)}]
+check "a move of 10 ps in the watch rejects the code" {[lsearch $dwell_lines "reject 23"] >= 0 && [band_end $dwell_lines] == 22 && [lindex $dwell_lines end] eq "last 23"}
 # the start code pulled in from 1120 ps away over its first 28 ns
 set dwell_lines [controller_run 100e-12 "(time < 28e-9 ? 0.04 * time - 1.12e-9 : 0)" 40.0]
 check "a start code that pulls in from far is accepted" {[string match "code 16 end *" [lindex $dwell_lines 0]] && [lindex $dwell_lines end] eq "last 23"}
 # a beat: 100 ps a ns from code 22 on
-set dwell_lines [controller_run 100e-12 {(code >= 22 ? 0.1 * (time - 64e-9) : 0)}]
-check "a beat ends the sweep on a slip" {[lindex $dwell_lines end] eq "slip 22" && [dwell_end $dwell_lines 21] == 64}
-# code 20 settles, then moves by 10 ps from 46 ns on during its watch
-set dwell_lines [controller_run 100e-12 {(code >= 20 && time > 46e-9 ? 10e-12 : 0)}]
-check "a move during the watch ends the sweep on a slip" {[lindex $dwell_lines end] eq "slip 20" && [dwell_end $dwell_lines 20] eq ""}
+set dwell_lines [controller_run 100e-12 {(code >= 22 ? 0.1 * (time - 52e-9) : 0)}]
+check "a beat ends the sweep on a slip" {[lindex $dwell_lines end] eq "slip 22" && [dwell_end $dwell_lines 21] == 52 && [band_end $dwell_lines] == 21}
 # code 21 settles with a 20 ps tail of 8 ns, which takes longer than 16 ns
 set tail {(code >= 21 ? 20e-12 * exp(-(time - 56e-9) / 8e-9) : 0)}
 set dwell_lines [controller_run 100e-12 $tail 16.0]
-check "a slow code ends a sweep with a short limit" {[lindex $dwell_lines end] eq "unsettled 21"}
+check "a slow code ends a sweep with a short limit" {[lindex $dwell_lines end] eq "unsettled 21" && [band_end $dwell_lines] == 20}
 set dwell_lines [controller_run 100e-12 $tail 40.0]
-check "and is accepted with a longer dwell" {[dwell_end $dwell_lines 21] > 64 && [dwell_end $dwell_lines 21] < 96 && [lindex $dwell_lines end] eq "last 23"}
+check "and is accepted with a longer dwell" {[dwell_end $dwell_lines 21] > 60 && [dwell_end $dwell_lines 21] < 84 && [lindex $dwell_lines end] eq "last 23"}
+
+# several codes at a time
+set dwell_lines [controller_run 100e-12 0 16.0 8]
+check "a step of 45 ps among four codes is read code by code" {[accepted_codes $dwell_lines] eq {16 17 18 19 20 21 23}}
+check "and the band end is the last code" {[band_end $dwell_lines] == 23 && [lindex $dwell_lines end] eq "last 23"}
+set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0)} 16.0 8 22.0]
+check "5 ps a code is read four codes apart" {[accepted_codes $dwell_lines] eq {16 17 21 23}}
+set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0)} 16.0 8 4.0]
+check "and code by code with a refine below the step" {[accepted_codes $dwell_lines] eq {16 17 18 19 20 21 22 23}}
+set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0)} 16.0 2]
+check "strides are held to stride_max" {[accepted_codes $dwell_lines] eq {16 17 19 21 23}}
+set dwell_lines [controller_run 100e-12 {(code >= 22 ? 0.1 * (time - 40e-9) : 0) + (code >= 20 ? -40e-12 : 0)} 16.0 8]
+check "a slip after a stride is read again code by code" {[lindex $dwell_lines end] eq "slip 22" && [band_end $dwell_lines] == 21 && [lindex [accepted_codes $dwell_lines] end] == 21}
 fails "a sweep without codes" {ring::sweep_control {} 1.2 ph0 40.0 100.0 40.0 20.0}
 fails "a code beyond seven bits" {ring::sweep_control {127 128} 1.2 ph0 40.0 100.0 40.0 20.0}
 fails "a step cap that is not a number" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20p}
+fails "a refine that is not positive" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 10.0 0}
+fails "a stride of no codes" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 10.0 20.0 0}
 
 # SUMMARY OF EIGHT SWEEPS
 # four points 500 ps apart, each 5 ps a code over codes 40 to 60
