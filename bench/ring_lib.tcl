@@ -252,10 +252,62 @@ proc ring::deck_text {options} {
     return [join $lines \n]
 }
 
+namespace eval ring {
+    variable free_ring_file [file join [file dirname [file dirname [file normalize [info script]]]] spice free_ring.sp]
+}
+
+# Devices of ring_load in free_ring_file, flat on node. Each device and inner net
+# takes the suffix _node, and the supply port keeps its name.
 proc ring::load {node} {
-    return [list \
-        "XloadP_$node sink_$node $node vload vload sg13_lv_pmos w=6.5u l=0.13u ng=1 m=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u" \
-        "XloadN_$node sink_$node $node 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=1 m=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u"]
+    variable free_ring_file
+    set handle [open $free_ring_file]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n[ \t]*\+} $text { } text
+
+    # CARDS OF RING_LOAD
+    set ports {}
+    set cards {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq "ring_load"} {
+            set ports [lrange $words 2 end]
+        } elseif {[llength $ports] > 0} {
+            if {$first eq ".ends"} {
+                break
+            }
+            if {$first ne "" && ![string match {[*]*} $first]} {
+                lappend cards $words
+            }
+        }
+    }
+    if {[llength $ports] != 2 || [llength $cards] == 0} {
+        error "ring: $free_ring_file holds no ring_load with an input and a supply port"
+    }
+    lassign $ports input supply
+
+    # FLAT DEVICES
+    set result {}
+    foreach words $cards {
+        if {![string match -nocase x* [lindex $words 0]]} {
+            error "ring: ring_load may hold only subcircuit calls, not [lindex $words 0]"
+        }
+        # nets run up to the model, the last word without "="
+        set model [expr {[llength $words] - 1 - [lsearch -not [lreverse $words] *=*]}]
+        set renamed [list [lindex $words 0]_$node]
+        foreach net [lrange $words 1 $model-1] {
+            if {$net eq $input} {
+                lappend renamed $node
+            } elseif {$net eq $supply || $net eq "0"} {
+                lappend renamed $net
+            } else {
+                lappend renamed ${net}_$node
+            }
+        }
+        lappend result [join [concat $renamed [lrange $words $model end]]]
+    }
+    return $result
 }
 
 # SIMULATION
