@@ -397,12 +397,9 @@ proc blocks::phase_sweep {dir header cells timing inputs coarse} {
 }
 
 # FREE-RUNNING COUNT
-# The ring and ilo_dac alone at each coarse code and the fine codes of the
-# count, one deck each, as bench ilo_phase counts them: one pulse on p0 through
-# 50 ohm at 1 ns starts the ring, because a ring at its balanced operating
-# point can stay there in a noiseless transient, and each phase drives the
-# first-stage load of ring::load. Returns {cpu table}, table a list of
-# {coarse fine mhz}.
+# free_ring of spice/free_ring.sp at each coarse code and the fine codes of the
+# count, one deck each, as bench ilo_phase counts them, with its start pulse at
+# 1 ns. Returns {cpu table}, table a list of {coarse fine mhz}.
 proc blocks::free_counts {dir header cells timing inputs} {
     variable root
     variable coarse_codes
@@ -419,24 +416,17 @@ proc blocks::free_counts {dir header cells timing inputs} {
             puts $fh "Becil model, free-running ring at coarse $coarse and fine $fine"
             puts $fh ".include $header"
             puts $fh ".include $cells"
+            puts $fh ".include $ring::free_ring_file"
             puts $fh "Vdd vdd 0 {vdd}"
             puts $fh "Vload vload 0 {vdd}"
             puts $fh "Vstart drive0 0 PWL(0 0 1n 0 1.04n {vdd} 1.12n {vdd} 1.16n 0)"
-            puts $fh "Rstart drive0 p0 50"
-            foreach k {1 2 3} {
-                puts $fh "Rquiet$k p$k 0 50"
-            }
             foreach bit [spice::code_bits $fine 7] i {0 1 2 3 4 5 6} {
                 puts $fh "Vdt$i dt$i 0 [level $bit]"
             }
             foreach bit [spice::code_bits $coarse 2] i {0 1} {
                 puts $fh "Vct$i ct$i 0 [level $bit]"
             }
-            puts $fh "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo"
-            puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd 0 ilo_dac"
-            foreach phase {0 90 180 270} {
-                puts $fh [join [ring::load ph$phase] \n]
-            }
+            puts $fh "Xfree drive0 dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 ph0 vdd vload free_ring"
             # 2 ps steps as bench ilo_phase; the edges after 20 ns give the MHz
             puts $fh ".control"
             puts $fh "set wr_singlescale"

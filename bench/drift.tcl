@@ -322,10 +322,9 @@ proc drift::deck {dir name temperature supply sel schedule tstop tstart vectors}
     close $fh
 }
 
-# Free-running ring and ilo_dac alone at the picked coarse code, as
-# blocks::free_counts runs them, at a temperature and receiver supply; one
-# pulse on p0 at 1 ns starts the ring. schedule holds {time code} pairs of
-# detune, time in s.
+# free_ring at the picked coarse code, as blocks::free_counts runs it, at a
+# temperature and receiver supply, with its start pulse at 1 ns. schedule holds
+# {time code} pairs of detune, time in s.
 proc drift::ring_deck {dir name temperature supply schedule tstop} {
     global env
     variable coarse
@@ -333,25 +332,18 @@ proc drift::ring_deck {dir name temperature supply schedule tstop} {
     puts $fh "Becil drift, free-running ring at $temperature C and $supply V"
     puts $fh ".include $env(SIGNOFF_HEADER)"
     puts $fh ".include $env(SIGNOFF_NETLIST)"
+    puts $fh ".include $ring::free_ring_file"
     puts $fh ".temp $temperature"
     puts $fh "Vdd vdd 0 $supply"
     puts $fh "Vload vload 0 $supply"
     puts $fh "Vstart drive0 0 PWL(0 0 1n 0 1.04n $supply 1.12n $supply 1.16n 0)"
-    puts $fh "Rstart drive0 p0 50"
-    foreach k {1 2 3} {
-        puts $fh "Rquiet$k p$k 0 50"
-    }
     for {set i 0} {$i < 7} {incr i} {
         puts $fh "Vdt$i dt$i 0 [blocks::code_pwl $schedule $i $supply]"
     }
     foreach bit [ring::bits $coarse 2] i {0 1} {
         puts $fh "Vct$i ct$i 0 [blocks::level $bit $supply]"
     }
-    puts $fh "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo"
-    puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd 0 ilo_dac"
-    foreach phase {0 90 180 270} {
-        puts $fh [join [ring::load ph$phase] \n]
-    }
+    puts $fh "Xfree drive0 dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 ph0 vdd vload free_ring"
     puts $fh ".control"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"

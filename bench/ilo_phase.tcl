@@ -103,19 +103,13 @@ proc free_deck {coarse code} {
     set name free_c${coarse}_$code
     set dir [file join $folder $name]
     set lines [header]
-    lappend lines "Vstart drive0 0 PWL(0 0 1n 0 1.04n {vdd} 1.12n {vdd} 1.16n 0)" "Rstart drive0 p0 50"
-    foreach k {1 2 3} {
-        lappend lines "Rquiet$k p$k 0 50"
-    }
+    lappend lines ".include \"$ring::free_ring_file\"" \
+        "Vstart drive0 0 PWL(0 0 1n 0 1.04n {vdd} 1.12n {vdd} 1.16n 0)"
     foreach bit [ring::bits $code 7] index {0 1 2 3 4 5 6} {
         lappend lines "Vcode$index d$index 0 [expr {$bit ? "{vdd}" : 0}]"
     }
     lappend lines {*}[coarse_sources $coarse]
-    lappend lines "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo" \
-        "Xdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd 0 ilo_dac"
-    foreach phase {0 90 180 270} {
-        lappend lines {*}[ring::load ph$phase]
-    }
+    lappend lines "Xfree drive0 d0 d1 d2 d3 d4 d5 d6 c0 c1 ph0 vdd vload free_ring"
     lappend lines ".control" "save v(ph0)" "tran 2p 40n 0 10p" "set wr_singlescale" "set wr_vecnames" \
         "wrdata waves.txt v(ph0)" ".endc" ".end"
     write_deck $dir $name $lines

@@ -177,15 +177,18 @@ drift::ring_deck $ring_dir free_hot 40 1.14 {0 64 10e-9 96} 24n
 set fh [open [file join $ring_dir free_hot.sp]]
 set ring_text [read $fh]
 close $fh
-check "the ring and its DAC at the point's temperature and supply" \
+check "free_ring at the point's temperature and supply" \
     {[regexp -line {^\.temp 40$} $ring_text] && [regexp -line {^Vdd vdd 0 1\.14$} $ring_text]
-     && [regexp -line {^Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo$} $ring_text]
-     && [regexp -line {^Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd 0 ilo_dac$} $ring_text]}
+     && [regexp -line {^Vload vload 0 1\.14$} $ring_text]
+     && [lsearch -exact [split $ring_text \n] ".include $ring::free_ring_file"] >= 0
+     && [regexp -line {^Xfree drive0 dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 ph0 vdd vload free_ring$} $ring_text]}
+check "start pulse at the point's supply" \
+    {[regexp -line {^Vstart drive0 0 PWL\(0 0 1n 0 1\.04n 1\.14 1\.12n 1\.14 1\.16n 0\)$} $ring_text]}
 check "coarse code 2 on ct1 at the point's supply, ct0 low" \
     {[regexp -line {^Vct0 ct0 0 0$} $ring_text] && [regexp -line {^Vct1 ct1 0 1\.14$} $ring_text]}
 check "detune steps from 64 to 96 at 10 ns on dt5" {[regexp -line {^Vdt5 dt5 0 PWL\(0 0 1\.0000e-08 0 1\.0050e-08 1\.14\)$} $ring_text]}
-check "a load on every phase and no clock path" \
-    {[regexp -all -line {^XloadN_ph} $ring_text] == 4 && ![regexp {clk_amp|pulse_inj|clk_buf|slicer} $ring_text]}
+check "free_ring is the only subcircuit call, with no clock path" \
+    {[regexp -all -line {^X} $ring_text] == 1 && ![regexp {clk_amp|pulse_inj|clk_buf|slicer} $ring_text]}
 fails "a coarse code outside the DAC" {set drift::coarse 4; drift::ring_deck $ring_dir bad 25 1.2 {0 64} 14n}
 unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 array set env $saved_env

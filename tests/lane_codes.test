@@ -313,20 +313,22 @@ test free-counts-known {each deck reads its own MHz, in the table's order} -setu
     removeDirectory counts
 } -result {16.0 {{0 32 432} {0 96 496} {1 32 482} {1 96 546} {2 32 532} {2 96 596} {3 32 582} {3 96 646}} 8}
 
-test free-counts-ring-alone {the deck holds the ring, its DAC and their loads only} -setup {
+test free-counts-ring-alone {the deck holds free_ring, its start pulse and its codes only} -setup {
     set dir [makeDirectory counts]
     set ::dead {}
     fake_ring
 } -body {
     blocks::free_counts $dir header.spice cells.spice {vdd 1.2} $dir
-    list [regexp -line {^Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo$} $::free_deck] \
-        [regexp -line {^Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd 0 ilo_dac$} $::free_deck] \
-        [regexp -all -line {^XloadP_ph} $::free_deck] [regexp {clk_amp|pulse_inj|clk_buf|slicer} $::free_deck] \
-        [regexp -line {^Vct0 ct0 0 \{vdd\}$} $::free_deck] [regexp -line {^Vct1 ct1 0 \{vdd\}$} $::free_deck]
+    set cards [lsearch -all -inline -regexp [split $::free_deck \n] {^[VRCX]}]
+    list [lsearch -exact [split $::free_deck \n] ".include $ring::free_ring_file"] \
+        [lsearch -all -inline -regexp $cards {^X}] [regexp {clk_amp|pulse_inj|clk_buf|slicer} $::free_deck] \
+        [regexp -line {^Vstart drive0 0 PWL\(0 0 1n 0 1\.04n \{vdd\} 1\.12n \{vdd\} 1\.16n 0\)$} $::free_deck] \
+        [regexp -line {^Vct0 ct0 0 \{vdd\}$} $::free_deck] [regexp -line {^Vct1 ct1 0 \{vdd\}$} $::free_deck] \
+        [regexp -line {^Vdt4 dt4 0 0$} $::free_deck] [regexp -line {^Vdt5 dt5 0 \{vdd\}$} $::free_deck] [llength $cards]
 } -cleanup {
     real_ring
     removeDirectory counts
-} -result {1 1 4 0 1 1}
+} -result {3 {{Xfree drive0 dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 ph0 vdd vload free_ring}} 0 1 1 1 1 1 13}
 
 test free-counts-stopped {a ring that stops at one code fails} -setup {
     set dir [makeDirectory counts]
