@@ -1,0 +1,54 @@
+Drift bench at fast: a runt on ph0 read as the ring's edge
+==========================================================
+
+``make drift-fast`` on the coarse range ended with every point locked and
+exit status 0, but printed ``drift_c = 1.971``: a trained lane at fast would
+need a recentre after 2 C. The measured clock path does not move that much.
+Slicer 0's clock moves -1.33 ps/C (``ps_per_c``), and the p0 pulse and
+``clk_amp`` move by less than 0.2 ps/C. The stage slopes disagree with that:
+``ring_ps_per_c`` +28.8 and ``clk_buf_ps_per_c`` -30.2, where the zero-detune
+code gives -1.89 and +0.46.
+
+Cause
+-----
+
+At the hot point (-25 C, 1.26 V, fine code 87 of coarse code 1) the free-running
+ring runs at 625.8 MHz, and each p0 pulse pulls ph0 from 1.26 V down to 0.40 V.
+ph0 falls 569 ps after the pad edge, inside the pulse, rises again at 610 ps
+and falls for good at 980 ps. At the training point, 15 C colder, the pulse
+takes ph0 only down to 1.24 V. ``ck0`` behind ``clk_buf`` has one clean edge
+a period at both points, so the lock reading, which uses ``ck0``, is right.
+
+``drift::point`` reads the ring as every rising crossing of ph0 at half the
+supply against the pad, and does not check that there is one a period. At the
+hot point it averages the true edges (1695.4 and 1694.0 ps) with the runt's
+(610.2 and 615.6 ps) and reads ``ring_ps_hot = 153.8`` instead of about
+1694.7. The ring's shift then becomes +432 ps over 15 C, and ``clk_buf``,
+which is the clock less the ring, takes up the same amount with the other
+sign. The model adds ``clk_buf_ps_per_c`` into ``clock_ps_per_c`` (-31.7
+instead of the measured -1.33), so ``model_ratio_c`` reads 23.8 and ``drift_c``
+1.97 C.
+
+The supply figures do not use the hot point and hold: ``ps_per_v`` -3.34
+ps/mV, ``model_ratio_v`` 1.01 and ``drift_mv`` 18.6 mV.
+
+Fix
+---
+
+Not made. The bench should read the ring from one rising edge of ph0 a
+period, or fail where a period holds more than one, as ``drift::reading``
+already checks whole periods for the clock. Run by hand on the same
+``drift_points.txt`` with the hot point's ring at 1694.7 ps, ``python3 -m
+model drift`` gives ``clock_ps_per_c`` -1.10, ``model_ratio_c`` 0.83 and
+``drift_c`` 56.7 C; this is no record.
+
+The runt shows that at 15 C above the training point at fast the injection
+fights the ring hard, 125.8 MHz above the injected 500 MHz, near the ring's
+own lock range at the fast corner (116.86 MHz, ``runs/ilo_alone_fast.txt``). The bench
+still counts the point as locked.
+
+Run
+---
+
+``make drift-fast`` on the schematic (``runs/drift_fast.txt``); the edges are
+read from ``point_hot.txt`` and ``point_train.txt`` in its folder.
