@@ -65,7 +65,10 @@ Findings
        ``pulse_width_cold``). Bench ``ilo_alone``: 108.97 / 126.83 /
        116.86 MHz one-sided lock range on the ring alone with the 5 ps lock
        rule of T11, so typ misses 110 MHz on the schematic where its band
-       breaks above 609 MHz (listed under ``ilo_lock``). ``make ring-span``: code 0 at
+       breaks above 609 MHz (listed under ``ilo_lock``). With the same rule
+       the four crossings (ss 1.14 V -40 C, ff 1.14 V 105 C, ss bcs, ff wcs)
+       give 122.12 / 115.49 / 129.60 / 116.96 MHz
+       (``runs/crossed_ilo_alone.txt``). ``make ring-span``: code 0 at
        311 MHz at slow. The 2:1 case is rejected by the logic (case
        ``lock21``).
    * - R5
@@ -301,15 +304,15 @@ Review of the first lane
        moves 0.30 ps/C and the sampling clock -1.93 ps/C in all, and a
        trained lane holds for 73 C or 30 mV (``runs/model_cpu_typ.txt``).
        Bench ``drift`` (``make drift``, ``runs/drift_*.txt``) holds
-       phase_sel 0 at 45 degrees of Adler phase (detune 110 on the coarse
-       range at typ, 117 / 74 on the single fine range at slow and fast) and
+       phase_sel 0 at 45 degrees of Adler phase (detune 110 / 87 on the
+       coarse range at typ and fast, 117 on the single fine range at slow) and
        moves the receiver's supply by
        5 % and its temperature by 15 C. Every point stays locked. Slicer 0's
-       clock moves -1.26 / -0.28 / -1.29 ps/C at typ, slow and fast, and
+       clock moves -1.26 / -0.28 / -1.33 ps/C at typ, slow and fast, and
        4.4 / 6.1 / 3.3 ps/mV of supply. The formula had left out the
        injection path (``clk_amp`` and ``pulse_inj``, a quarter of the supply
        slope at typ) and the locked ring's own delay behind its pulse. With
-       both it gives 1.06 / 1.00 / 1.03 of the bench's supply slope
+       both it gives 1.06 / 1.00 / 1.01 of the bench's supply slope
        (``doc/notes/model-drift-supply.rst``). ``clk_buf`` is 41 to 43 % of
        that slope. A trained lane needs a recentre after 30 / 25 / 41 mV of
        supply change or about 100 C. The plan gives no bound on that
@@ -571,8 +574,11 @@ the phase step has eleven recorded attempts.
        of ending the run, and only an unlocked training point fails it. Drift
        left benches ``lane`` and ``model``.
      - ``make drift-typ`` and ``make drift-slow`` (``runs/drift_typ.txt``,
-       ``runs/drift_slow.txt``, every point locked); ``make drift-fast`` not
-       run this round. ``tests/drift.test``, ``tests/test_model_drift.py``.
+       ``runs/drift_slow.txt``, every point locked); ``make drift-fast``
+       (``runs/drift_fast.txt``, every point locked, a trained lane holds
+       18.6 mV of supply; its 1.97 C comes from a runt on ph0 that the bench
+       read as the ring's edge, ``doc/notes/drift-ring-runt-edge.rst``).
+       ``tests/drift.test``, ``tests/test_model_drift.py``.
 
 
 Found while building the first lane
