@@ -212,6 +212,8 @@ check "dwells, band end and the end of a sweep" {[ring::dwell_lines $log] eq {{1
 check "a sweep that ends on its last code" {[lindex [ring::dwell_lines "dwell: code 5 end 4E-08\ndwell: confirm 5 end 6E-08\ndwell: last 5"] 1] eq "last"}
 set log "dwell: code 16 end 1.2E-08\ndwell: code 17 end 2E-08\ndwell: reject 17\ndwell: reject 16\ndwell: unsettled 18"
 check "a band end that never held" {[ring::dwell_lines $log] eq {{16 1.2E-08 17 2E-08} unsettled {}}}
+set log "dwell: code 16 end 1.2E-08\ndwell: refine 19\ndwell: code 17 end 2E-08\ndwell: confirm 17 end 4E-08\ndwell: last 17"
+check "a code left for the codes before it" {[ring::dwell_lines $log] eq {{16 1.2E-08 17 2E-08} last 17}}
 fails "a garbled code line" {ring::dwell_lines "dwell: code 16 end x\ndwell: last 16"}
 fails "a garbled end line" {ring::dwell_lines "dwell: code 16 end 1.2E-08\ndwell: unsettled"}
 fails "a garbled confirm line" {ring::dwell_lines "dwell: code 16 end 1.2E-08\ndwell: confirm 16\ndwell: last 16"}
@@ -323,9 +325,10 @@ check "and is accepted with a longer dwell" {[dwell_end $dwell_lines 21] > 60 &&
 
 # several codes at a time
 set dwell_lines [controller_run 100e-12 0 16.0 8]
-check "a step of 45 ps among four codes is read code by code" {[accepted_codes $dwell_lines] eq {16 17 18 19 20 21 23}}
+check "a step of 45 ps is read on both sides" {[accepted_codes $dwell_lines] eq {16 17 19 20 21 23}}
+check "and the code beyond it is left for the codes before it" {[lsearch $dwell_lines "refine 21"] >= 0}
 check "and the band end is the last code" {[band_end $dwell_lines] == 23 && [lindex $dwell_lines end] eq "last 23"}
-set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0)} 16.0 8 22.0]
+set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0)} 16.0 8 31.0]
 check "5 ps a code is read four codes apart" {[accepted_codes $dwell_lines] eq {16 17 21 23}}
 set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0)} 16.0 8 4.0]
 check "and code by code with a refine below the step" {[accepted_codes $dwell_lines] eq {16 17 18 19 20 21 22 23}}
