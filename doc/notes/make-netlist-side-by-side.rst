@@ -19,13 +19,19 @@ other run is still netlisting could read a half-written cell.
 Fix
 ---
 
-We run ``make netlist`` once and start the corners with ``make -o netlist``
-(for example ``make -o netlist lane-record-slow``), which takes the netlists
-as they are. The recorded runs name the bench command, which is the same
-either way.
+``scripts/netlist.tcl`` now has xschem write each cell into a folder of its
+own (``build/netlist.PID``) and renames the checked netlist into
+``build/netlist``. A rename replaces the file in one step, so a second run, or
+a bench that reads the netlists meanwhile, finds either the old netlist or the
+new one, never none. Corners can be started side by side with plain ``make``
+again; ``make -o netlist`` still skips the netlisting.
 
 Run
 ---
 
 ``make drift-typ`` and ``make drift-slow`` started together, and
 ``make netlist`` again alone before ``make drift-slow``.
+
+After the fix, two ``scripts/netlist.tcl`` runs started together in one clone
+both exited 0 with all 15 cells, and the netlists matched those of the main
+checkout apart from the schematic path in their first line.
