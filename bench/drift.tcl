@@ -176,6 +176,60 @@ proc drift::falling {times values level} {
     return [ring::rising $times [lmap value $values {expr {-$value}}] [expr {-$level}]]
 }
 
+# One rising crossing of level a period, in s, for each whole period from start
+# up to stop: of the crossings that rise inside a period, the one followed by the
+# longest time above level. A pulse that pulls an output low while it is high
+# leaves a short runt after it, which this passes over. Fails on a period
+# without a crossing and on a crossing that does not fall before the data end.
+proc drift::period_edges {name times values level start stop period} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "drift: $name has [llength $times] times and [llength $values] values"
+    }
+    set previous -Inf
+    foreach time $times value $values {
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "drift: $name holds a sample that is not a number: $time $value"
+        }
+        if {$time <= $previous} {
+            error "drift: the times of $name do not rise at [format %.4f [expr {$time * 1e9}]] ns"
+        }
+        set previous $time
+    }
+    set count [expr {$period > 0 ? int(floor(($stop - $start) / $period + 1e-6)) : 0}]
+    if {$count < 1} {
+        error "drift: no whole period of [format %.1f [expr {$period * 1e12}]] ps between the window's ends for $name"
+    }
+
+    set rises [ring::rising $times $values $level]
+    set falls [falling $times $values $level]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set from [expr {$start + $k * $period}]
+        set to [expr {$from + $period}]
+        set best ""
+        set longest -1.0
+        foreach rise $rises {
+            if {$rise < $from || $rise >= $to} {
+                continue
+            }
+            set index [lsearch -real -sorted -bisect -increasing $falls $rise]
+            if {$index + 1 >= [llength $falls]} {
+                error "drift: $name rises at [format %.3f [expr {$rise * 1e9}]] ns and does not fall before the data end"
+            }
+            set high [expr {[lindex $falls $index+1] - $rise}]
+            if {$high > $longest} {
+                set best $rise
+                set longest $high
+            }
+        }
+        if {$best eq ""} {
+            error "drift: $name has no rising crossing between [format %.3f [expr {$from * 1e9}]] and [format %.3f [expr {$to * 1e9}]] ns"
+        }
+        lappend result $best
+    }
+    return $result
+}
+
 # Mean lag in ps of the edges inside a window (start to stop, in s) behind the
 # latest reference edge at or before each. Fails on fewer than four edges.
 proc drift::lag {edges references start stop} {
@@ -378,9 +432,13 @@ proc drift::point {dir name temperature supply sel code vtt} {
     variable point_settle_ns
     variable point_window_ns
     variable settle_ps
+    variable period_ps
     set stop [expr {($point_settle_ns + $point_window_ns) * 1e-9}]
     set start [expr {$point_settle_ns * 1e-9}]
-    deck $dir point_$name $temperature $supply $sel [list 0 $code] ${stop} [expr {($point_settle_ns - 8) * 1e-9}] \
+    set period [expr {$period_ps * 1e-12}]
+
+    # one period past the window, so that ph0 falls after its last edge
+    deck $dir point_$name $temperature $supply $sel [list 0 $code] [expr {$stop + $period}] [expr {($point_settle_ns - 8) * 1e-9}] \
         {v(rx_pad_c) v(clk) v(p0) v(ph0) v(ck0)}
     lassign [simulate $dir point_$name $temperature] cpu waves
     set times [dict get $waves time]
@@ -399,7 +457,10 @@ proc drift::point {dir name temperature supply sel code vtt} {
 
     # ck0 and ph0 against the pad
     set clock [reading [ring::phases [ring::rising $times [dict get $waves v(ck0)] $half] $pad] $start $stop $settle_ps]
-    set ring [reading [ring::phases [ring::rising $times [dict get $waves v(ph0)] $half] $pad] $start $stop $settle_ps]
+    # ph0 from its edge with the longest high time a period, because at fast the
+    # p0 pulse can pull ph0 below half supply while it is high and leave a runt
+    set ring_edges [period_edges ph0 $times [dict get $waves v(ph0)] $half $start $stop $period]
+    set ring [reading [ring::phases $ring_edges $pad] $start $stop $settle_ps]
     set locked [expr {[dict get $clock locked] && [dict get $clock settled]}]
     figure temp_$name $temperature
     figure vdd_$name $supply

@@ -103,6 +103,98 @@ fails "a pulse that never falls" {drift::width $rises [lrange $falls 0 10] 5e-9 
 set wave_times {0 1 2 3 4 5}
 check "falling crossings at half swing" {[drift::falling $wave_times {1 1 0 0 1 0} 0.5] eq {1.5 4.5}}
 
+# ONE RING EDGE A PERIOD
+# A 0 to 1.2 V wave with 2 ns periods from 0, high over each {rise fall} pair of
+# every period but those in skip (ps into the period, fall may run into the next).
+# Every crossing of 0.6 V sits midway along a 40 ps ramp. Returns {times values}.
+proc ring_wave {count highs {skip {}}} {
+    set changes {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {$k in $skip} {
+            continue
+        }
+        foreach pair $highs {
+            lassign $pair rise fall
+            lappend changes [list [expr {(2000.0 * $k + $rise) * 1e-12}] 1.2] [list [expr {(2000.0 * $k + $fall) * 1e-12}] 0.0]
+        }
+    }
+    set times {0.0}
+    set values {0.0}
+    set level 0.0
+    foreach change [lsort -real -index 0 $changes] {
+        lassign $change time next
+        lappend times [expr {$time - 20e-12}] [expr {$time + 20e-12}]
+        lappend values $level $next
+        set level $next
+    }
+    lappend times [expr {2000e-12 * ($count + 1)}]
+    lappend values $level
+    return [list $times $values]
+}
+proc same_times {a b} {
+    if {[llength $a] != [llength $b]} {
+        return 0
+    }
+    foreach x $a y $b {
+        if {abs($x - $y) > 1e-15} {
+            return 0
+        }
+    }
+    return 1
+}
+proc every_period {first count} {
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [expr {$first + $k * 2e-9}]
+    }
+    return $result
+}
+
+# hot point at fast: the pulse pulls ph0 down from 569 to 610 ps, so a runt
+# stays high to 980 ps and the ring's own edge rises at 1695 ps
+lassign [ring_wave 10 {{610 980} {1695 2569}}] times values
+check "runt first in each period: the ring's edges at 1695 ps, eight of them" \
+    {[same_times [drift::period_edges ph0 $times $values 0.6 2e-9 18e-9 2e-9] [every_period 3.695e-9 8]]}
+check "runt after the edge in each period: the same edges" \
+    {[same_times [drift::period_edges ph0 $times $values 0.6 3e-9 19e-9 2e-9] [every_period 3.695e-9 8]]}
+set pad [every_period 0 10]
+set reading [drift::reading [ring::phases [drift::period_edges ph0 $times $values 0.6 2e-9 18e-9 2e-9] $pad] 2e-9 18e-9 1.0]
+check "the ring reads 1695 ps against the pad, not the runt's 610 ps or a mean of both" \
+    {abs([dict get $reading phase_ps] - 1695.0) < 1e-6 && [dict get $reading settled]}
+
+# a runt that outlasts what is left of the edge's high time wins, as it must
+lassign [ring_wave 10 {{400 1250} {1300 1670}}] times values
+check "edge pulled low 850 ps after it rises, runt 370 ps: the edge" \
+    {[same_times [drift::period_edges ph0 $times $values 0.6 1e-9 17e-9 2e-9] [every_period 2.4e-9 8]]}
+
+lassign [ring_wave 10 {{1721 2980}}] times values
+set every [lmap t [ring::rising $times $values 0.6] {expr {$t >= 2e-9 && $t < 18e-9 ? $t : [continue]}}]
+check "a clean wave gives every rising crossing, as before" \
+    {[llength $every] == 8 && [same_times [drift::period_edges ph0 $times $values 0.6 2e-9 18e-9 2e-9] $every]}
+check "a clean wave reads the same phase as before, 1721 ps" \
+    {abs([dict get [drift::reading [ring::phases [drift::period_edges ph0 $times $values 0.6 2e-9 18e-9 2e-9] $pad] 2e-9 18e-9 1.0] phase_ps]
+        - [dict get [drift::reading [ring::phases $every $pad] 2e-9 18e-9 1.0] phase_ps]) < 1e-9
+     && abs([dict get [drift::reading [ring::phases $every $pad] 2e-9 18e-9 1.0] phase_ps] - 1721.0) < 1e-6}
+
+proc refuses {name pattern script} {
+    uplevel 1 [list test $name {} -body $script -returnCodes error -match glob -result $pattern]
+}
+lassign [ring_wave 10 {{1721 2980}} {5}] times values
+refuses "a period without an edge" {*no rising crossing between 10.000 and 12.000 ns} \
+    {drift::period_edges ph0 $times $values 0.6 2e-9 18e-9 2e-9}
+refuses "an edge that does not fall before the data end" {*rises at 1.000 ns and does not fall*} \
+    {drift::period_edges ph0 {0 0.98e-9 1.02e-9 3e-9} {0 0 1.2 1.2} 0.6 0 2e-9 2e-9}
+lassign [ring_wave 10 {{1721 2980}}] times values
+refuses "times and values of different lengths" {*times and*values} \
+    {drift::period_edges ph0 [lrange $times 1 end] $values 0.6 2e-9 18e-9 2e-9}
+refuses "a garbled sample" {*not a number*} \
+    {drift::period_edges ph0 $times [lreplace $values 7 7 1.2x] 0.6 2e-9 18e-9 2e-9}
+refuses "times that do not rise" {*do not rise*} \
+    {drift::period_edges ph0 [lreplace $times 5 5 [lindex $times 4]] $values 0.6 2e-9 18e-9 2e-9}
+refuses "a window shorter than a period" {*no whole period*} \
+    {drift::period_edges ph0 $times $values 0.6 2e-9 3.5e-9 2e-9}
+refuses "no data" {*0 times and 0 values} {drift::period_edges ph0 {} {} 0.6 2e-9 18e-9 2e-9}
+
 # SHIFTS AND SLOPES, BOTH ORDERS
 check "shift across the wrap" {abs([drift::shift 1990 10] - 20) < 1e-9 && abs([drift::shift 10 1990] + 20) < 1e-9}
 lassign [drift::slopes {10 -30 25 0 40 15} 25] chord worst
