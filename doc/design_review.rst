@@ -304,20 +304,22 @@ Review of the first lane
        moves 0.30 ps/C and the sampling clock -1.93 ps/C in all, and a
        trained lane holds for 73 C or 30 mV (``runs/model_cpu_typ.txt``).
        Bench ``drift`` (``make drift``, ``runs/drift_*.txt``) holds
-       phase_sel 0 at 45 degrees of Adler phase (detune 110 / 87 on the
-       coarse range at typ and fast, 117 on the single fine range at slow) and
-       moves the receiver's supply by
-       5 % and its temperature by 15 C. Every point stays locked. Slicer 0's
-       clock moves -1.26 / -0.28 / -1.33 ps/C at typ, slow and fast, and
-       4.4 / 6.1 / 3.3 ps/mV of supply. The formula had left out the
-       injection path (``clk_amp`` and ``pulse_inj``, a quarter of the supply
-       slope at typ) and the locked ring's own delay behind its pulse. With
-       both it gives 1.06 / 1.00 / 1.01 of the bench's supply slope
-       (``doc/notes/model-drift-supply.rst``). ``clk_buf`` is 41 to 43 % of
-       that slope. A trained lane needs a recentre after 30 / 25 / 41 mV of
-       supply change or about 100 C. The plan gives no bound on that
-       interval, which goes into the datasheet, so the row that listed the
-       model's disagreement has left the pending list.
+       phase_sel 0 at 45 degrees of Adler phase (detune 110 / 88 / 87 at
+       coarse code 1 / 2 / 1 at typ, slow and fast) and moves the receiver's
+       supply by 5 % and its temperature by 15 C. Every point stays locked.
+       Slicer 0's clock moves -1.29 / -0.12 / -1.33 ps/C at typ, slow and
+       fast, and 4.37 / 10.48 / 3.34 ps/mV of supply. The formula had left
+       out the injection path (``clk_amp`` and ``pulse_inj``, a quarter of
+       the supply slope at typ) and the locked ring's own delay behind its
+       pulse. With both it gives 1.05 / 0.53 / 1.01 of the bench's supply
+       slope (``doc/notes/model-drift-supply.rst``). At slow the locked ring
+       at the trained code, 18 codes below the band's edge, moves far more
+       than its free-running share (``doc/model.rst``). ``clk_buf`` is 43 /
+       24 / 41 % of that slope. Against half the 0.25 UI row (62.5 ps) a
+       trained lane needs a recentre after 13.7 / 11.3 / 18.6 mV of supply
+       change, or 52.5 C at typ and 56.7 C at fast. The plan gives no bound
+       on that interval, which goes into the datasheet, so the row that
+       listed the model's disagreement has left the pending list.
    * - L3
      - Offset calibration ran with an ideal ``vref`` and all four slicer
        clocks on one edge.
@@ -576,8 +578,9 @@ the phase step has eleven recorded attempts.
      - ``make drift-typ`` and ``make drift-slow`` (``runs/drift_typ.txt``,
        ``runs/drift_slow.txt``, every point locked); ``make drift-fast``
        (``runs/drift_fast.txt``, every point locked, a trained lane holds
-       18.6 mV of supply; its 1.97 C comes from a runt on ph0 that the bench
-       read as the ring's edge, ``doc/notes/drift-ring-runt-edge.rst``).
+       18.6 mV of supply or 56.7 C, with ph0 read from one edge a period
+       because of a runt at the hot point,
+       ``doc/notes/drift-ring-runt-edge.rst``).
        ``tests/drift.test``, ``tests/test_model_drift.py``.
 
 
@@ -611,7 +614,7 @@ benches, all on the schematic.
   moves 2.7 to one between ss, 1.14 V, -40 C and ff, 1.14 V, 105 C. With six
   bits the plan's reach of +-40 mV at the cold crossing and its 3 mV step at
   the hot one cannot both hold (``doc/notes/slicer-cold-corner.rst``).
-- A trained lane's sampling phase moves 3.3 to 6.1 ps per mV of receiver
+- A trained lane's sampling phase moves 3.3 to 10.5 ps per mV of receiver
   supply, so supply, not temperature, sets the recentre interval (bench
   ``drift``).
 - ``clk_amp`` settled its self-bias with a 15 ns time constant, so the first

@@ -314,16 +314,17 @@ ring behind its pulse, trained code         -1.40            -6.46            -1
 ``clk_buf``                                 -1.87            -2.48            -1.38
 ``ring_mhz_per_v`` (MHz/V)                  447              761              364
 ``clock_ps_per_v``, ``model_ratio_v``       -4.58, 1.05      -5.54, 0.53      -3.36, 1.01
-ps/C, chord / ``clock_ps_per_c``            -1.29 / -1.19    -0.12 / +0.02    -1.33 / -31.7
-``drift_c``, ``drift_mv`` at 62.5 ps        52.5 C, 13.7 mV  3402 C, 11.3 mV  1.97 C, 18.6 mV
+ps/C, chord / ``clock_ps_per_c``            -1.29 / -1.19    -0.12 / +0.02    -1.33 / -1.10
+``drift_c``, ``drift_mv`` at 62.5 ps        52.5 C, 13.7 mV  3402 C, 11.3 mV  56.7 C, 18.6 mV
 points out of lock                          none             none             none
 ==========================================  ===============  ===============  ===============
 
 At fast the corner sits at 1.26 V and -40 C, so the supply steps down only
-and the temperature up only. Its ``clock_ps_per_c`` and ``drift_c`` are not
-the ring's: at the hot point a runt on ph0 inside each injection pulse adds a
-second rising crossing, which the bench reads as part of the ring's edge, and
-``clk_buf``'s share takes up the error (``doc/notes/drift-ring-runt-edge.rst``).
+and the temperature up only. At the hot point each injection pulse pulls ph0
+below half the supply while it is high and leaves a runt, so the bench reads
+the ring from one rising edge a period, the one with the longest high time
+(``doc/notes/drift-ring-runt-edge.rst``). The formula gives 0.83 of the
+temperature slope there.
 
 At typ the band is clipped at code 127, so the trained code, 45 degrees of
 the clipped band, locks at 30 degrees (``lead_deg_train``). At slow the corner sits at 1.14 V and 105 C, so the
