@@ -1413,11 +1413,14 @@ proc ring::wrap {name} {
 # Codes are taken stride apart, up to stride_max, where the last accepted step was
 # small enough that the next one should stay within two thirds of refine. A code
 # reached with a stride above 1 whose move exceeds refine, or that slips or does not
-# settle, is not accepted: the sweep goes back to the code after the last accepted one
-# and goes on one code at a time. So the codes left out lie between accepted codes
-# less than refine apart. After the start code a move beyond 500 ps is a slip, and a
-# code not settled limit_ns after its change ends the sweep. The move of a code taken
-# after going back counts from its first reading, since the jump back is no slip. The end of the band is then confirmed: the
+# settle, or whose move differs by more than 1 ps from the last accepted step a code
+# times the stride, is not accepted: the sweep goes back to the code after the last
+# accepted one and goes on one code at a time. So the codes left out lie between
+# accepted codes less than refine apart, and a turn of the curve among them reaches
+# less than 1 ps beyond them. After the start code a move beyond 500 ps is a
+# slip, and a code not settled limit_ns after its change ends the sweep. The move of a
+# code taken after going back counts from its first reading, since the jump back is no
+# slip, and after a slip or an unsettled code the ring may pull in from any phase. The end of the band is then confirmed: the
 # last accepted code is taken again, and once settled it must hold within 5 ps for
 # watch_ns, or it is rejected and the code before it is tried. Lines printed:
 # "dwell: code C end T" for each accepted code, "dwell: refine C" for a code left for
@@ -1452,7 +1455,7 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {ref
         "let begin = -1" "let last = -1" "let move = 0" "let hold = 0" "let running = 1" \
         "let base = -1" "let stride = 1" "let exempt = 1" "let rebase = 0" "let backed = 0" \
         "let confirming = 0" "let watch = 0" \
-        "let watch_from = 0" "let ending = 0" "let end_code = -1" "let refine = ${refine_ps}e-12" \
+        "let watch_from = 0" "let ending = 0" "let end_code = -1" "let refine = ${refine_ps}e-12" "let slope = 0" \
         "let known = 0" "let edge_1 = -1" "let edge_2 = -1" "let edge_3 = -1" \
         "stop when time > \$&pause" "tran 2p ${stop}n 0 ${step_ps}p"
 
@@ -1477,17 +1480,22 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {ref
     # outcome 1 accepts the code, 2 goes back to the code after the last accepted one,
     # 3 ends the sweep on a slip and 4 on an unsettled code
     lappend lines "let outcome = 0" "let target = -1" \
+        "let pulled = 0" \
         "if confirming < 0.5" \
         "if settled > 0.5 & pause >= least" \
-        "if stride > 1.5 & abs(move) > refine" "let outcome = 2" "else" "let outcome = 1" "end" \
+        "let outcome = 1" \
+        "if stride > 1.5" \
+        "if abs(move) > refine | abs(move - slope * stride) > 1e-12" "let outcome = 2" "end" \
+        "end" \
         "else" \
         "if exempt < 0.5 & abs(move) > 500e-12" "let outcome = 3" "end" \
         "if outcome < 0.5 & pause >= limit" "let outcome = 4" "end" \
-        "if outcome > 2.5 & stride > 1.5" "let outcome = 2" "end" \
+        "if outcome > 2.5 & stride > 1.5" "let outcome = 2" "let pulled = 1" "end" \
         "end" \
         "if outcome > 0.5 & outcome < 1.5" \
         "echo \"dwell: code \$&code end \$&pause\"" \
         "let step = 0" "if base >= 0" "let step = abs(move) / stride" "end" \
+        "let slope = 0" "if base >= 0 & backed < 0.5" "let slope = move / stride" "end" \
         "let stride = $stride_max" \
         "if base >= 0 & 1.5 * step * $stride_max > refine" "let stride = floor(refine / (1.5 * step))" "end" \
         "if stride < 1 | base < 0 | backed > 0.5" "let stride = 1" "end" \
@@ -1500,7 +1508,7 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {ref
         "end" \
         "end" \
         "if outcome > 1.5 & outcome < 2.5" "echo \"dwell: refine \$&code\"" "let target = base + 1" "let stride = 1" \
-        "let exempt = 0" "let backed = 1" "end" \
+        "let exempt = pulled" "let backed = 1" "end" \
         "if outcome > 2.5" \
         "let ending = outcome - 2" "let end_code = code" \
         "if base < 0" "let running = 0" "else" "let confirming = 1" "let watch = 0" "let target = base" "end" \
