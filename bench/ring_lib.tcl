@@ -1413,11 +1413,12 @@ proc ring::wrap {name} {
 # Codes are taken stride apart, up to stride_max, where the last accepted step was
 # small enough that the next one should stay within two thirds of refine. A code
 # reached with a stride above 1 whose move exceeds refine, or that slips or does not
-# settle, or whose move differs by more than 1 ps from the last accepted step a code
-# times the stride, is not accepted: the sweep goes back to the code after the last
-# accepted one and goes on one code at a time. So the codes left out lie between
-# accepted codes less than refine apart, and a turn of the curve among them reaches
-# less than 1 ps beyond them. After the start code a move beyond 500 ps is a
+# settle, or whose move turns against the last accepted step or falls short of half
+# that step a code times the stride (a prediction of 2 ps or more), is not accepted:
+# the sweep goes back to the code after the last accepted one and goes on one code at
+# a time. So the codes left out lie between accepted codes less than refine apart, and
+# a turn of the curve among them reaches beyond them by less than half the predicted
+# move, or about 2.5 ps where that is under 2 ps. After the start code a move beyond 500 ps is a
 # slip, and a code not settled limit_ns after its change ends the sweep. The move of a
 # code taken after going back counts from its first reading, since the jump back is no
 # slip, and after a slip or an unsettled code the ring may pull in from any phase. The end of the band is then confirmed: the
@@ -1485,7 +1486,9 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {ref
         "if settled > 0.5 & pause >= least" \
         "let outcome = 1" \
         "if stride > 1.5" \
-        "if abs(move) > refine | abs(move - slope * stride) > 1e-12" "let outcome = 2" "end" \
+        "let predicted = slope * stride" \
+        "if abs(move) > refine | (move * slope < 0 & abs(move) > 0.5e-12)" "let outcome = 2" "end" \
+        "if abs(predicted) > 2e-12 & abs(move) < 0.5 * abs(predicted)" "let outcome = 2" "end" \
         "end" \
         "else" \
         "if exempt < 0.5 & abs(move) > 500e-12" "let outcome = 3" "end" \

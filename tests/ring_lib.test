@@ -339,9 +339,12 @@ check "a beat after a stride is read again code by code, pulling in to its limit
 # 5 ps a code up to code 19 and 5 ps a code back from there
 set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0) + (code > 19 ? -10e-12 * (code - 19) : 0)} 16.0 8 31.0]
 check "a turn of the curve within a stride is read code by code" {[accepted_codes $dwell_lines] eq {16 17 18 19 20 21 23}}
-# 5 ps a code up to code 19 and 1 ps a code from there
-set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0) + (code > 19 ? -4e-12 * (code - 19) : 0)} 16.0 8 31.0]
+# 5 ps a code up to code 19 and -1 ps a code from there
+set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0) + (code > 19 ? -6e-12 * (code - 19) : 0)} 16.0 8 31.0]
 check "a curve that flattens within a stride is read code by code" {[lrange [accepted_codes $dwell_lines] 0 4] eq {16 17 18 19 20}}
+# 5 ps a code up to code 19 and 7 ps a code from there
+set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0) + (code > 19 ? 2e-12 * (code - 19) : 0)} 16.0 8 31.0]
+check "a curve that steepens within refine is not read again" {[lrange [accepted_codes $dwell_lines] 0 2] eq {16 17 21}}
 fails "a sweep without codes" {ring::sweep_control {} 1.2 ph0 40.0 100.0 40.0 20.0}
 fails "a code beyond seven bits" {ring::sweep_control {127 128} 1.2 ph0 40.0 100.0 40.0 20.0}
 fails "a step cap that is not a number" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20p}
