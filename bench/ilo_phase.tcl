@@ -39,16 +39,15 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     }
 }
 
-# Each deck starts at the zero-detune code and steps outward once the ring has settled
-# (ring::sweep_control), several codes at a time where the phase moves by less than
-# refine_ps over them. A 20 ps step cap made ck0 wander by up to 10 ps between like
-# edges at fast, so that codes near 100 never settled, and 15 ps did the same.
+# Each deck starts at the zero-detune code and steps outward one code at a time once
+# the ring has settled (ring::sweep_control). A 20 ps step cap made ck0 wander by up
+# to 10 ps between like edges at fast, so that codes near 100 never settled, and 15 ps
+# did the same. Codes are never skipped and taken later, because near a jump to the
+# ring's second lock state a code taken again from beyond the jump reads that state.
 set start_ns 40.0
 set limit_ns 100.0
 set watch_ns 40.0
 set step_ps 10.0
-set refine_ps 20.0
-set stride_max 8
 set cpu 0.0
 
 proc write_deck {dir name lines} {
@@ -197,7 +196,7 @@ if {$span} {
 # DECKS: one phase_sel, codes from the start code outward one at a time
 
 proc sweep {sel direction state coarse codes} {
-    global folder vdd start_ns limit_ns watch_ns step_ps refine_ps stride_max
+    global folder vdd start_ns limit_ns watch_ns step_ps
     set name sel${sel}_$direction
     set dir [file join $folder $name]
     lassign [ring::bits $sel 2] sel0 sel1
@@ -234,7 +233,7 @@ proc sweep {sel direction state coarse codes} {
             "XfirstN$phase first$phase ph$phase 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
             "Xwire$phase first$phase 0 cparasitic C=4f"
     }
-    lappend lines {*}[ring::sweep_control $codes $vdd ck0 $start_ns $limit_ns $watch_ns $step_ps $refine_ps $stride_max]
+    lappend lines {*}[ring::sweep_control $codes $vdd ck0 $start_ns $limit_ns $watch_ns $step_ps]
     write_deck $dir $name $lines
     return $dir
 }

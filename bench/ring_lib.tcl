@@ -1354,7 +1354,7 @@ proc ring::dwell_lines {text} {
                 error "ring: garbled controller line: $line"
             }
             set confirmed [expr {round($code)}]
-        } elseif {[regexp {^dwell: (?:reject|refine) (\S+)$} $line -> code]} {
+        } elseif {[regexp {^dwell: reject (\S+)$} $line -> code]} {
             if {![string is double -strict $code]} {
                 error "ring: garbled controller line: $line"
             }
@@ -1403,31 +1403,21 @@ proc ring::wrap {name} {
 }
 
 # Control lines of one ilo_phase sweep, which steps the DC sources vcode0 to vcode6
-# through codes (times in ns, the step cap and refine in ps). The run pauses every 2 ns
-# and reads the last three rising edges of node, the newest within edge_age of the
-# pause. The first and third follow like pad edges, so a code has settled once they
+# through codes one at a time (times in ns, the step cap in ps). The run pauses every
+# 2 ns and reads the last three rising edges of node, the newest within edge_age of
+# the pause. The first and third follow like pad edges, so a code has settled once they
 # agree within 1 ps, with the first edge 2 ns or more after the change; the first edge
 # after a change still carries the DAC's kick. The phase is the mean of the second and
-# third edges, and its move since the change is summed from pause to pause.
+# third edges, and its move since the change is summed from pause to pause. After the
+# start code a move beyond 500 ps is a slip, and a code not settled limit_ns after its
+# change ends the sweep.
 #
-# Codes are taken stride apart, up to stride_max, where the last accepted step was
-# small enough that the next one should stay within two thirds of refine. A code
-# reached with a stride above 1 whose move exceeds refine, or that slips or does not
-# settle, or whose move turns against the last accepted step or falls short of half
-# that step a code times the stride (a prediction of 2 ps or more), is not accepted:
-# the sweep goes back to the code after the last accepted one and goes on one code at
-# a time. So the codes left out lie between accepted codes less than refine apart, and
-# a turn of the curve among them reaches beyond them by less than half the predicted
-# move, or about 2.5 ps where that is under 2 ps. After the start code a move beyond 500 ps is a
-# slip, and a code not settled limit_ns after its change ends the sweep. The move of a
-# code taken after going back counts from its first reading, since the jump back is no
-# slip, and after a slip or an unsettled code the ring may pull in from any phase. The end of the band is then confirmed: the
-# last accepted code is taken again, and once settled it must hold within 5 ps for
-# watch_ns, or it is rejected and the code before it is tried. Lines printed:
-# "dwell: code C end T" for each accepted code, "dwell: refine C" for a code left for
-# the codes before it, "dwell: reject C", "dwell: confirm C end T", and the end
-# "dwell: slip C", "dwell: unsettled C" or "dwell: last C".
-proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {refine_ps 20.0} {stride_max 8}} {
+# Only the end of the band is watched: the last accepted code is taken again, and once
+# settled it must hold within 5 ps for watch_ns, or it is rejected and the code before
+# it is tried. Lines printed: "dwell: code C end T" for each accepted code, "dwell:
+# reject C", "dwell: confirm C end T", and the end "dwell: slip C", "dwell: unsettled
+# C" or "dwell: last C".
+proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
     variable edge_age
     if {[llength $codes] == 0} {
         error "ring: a sweep needs one code or more"
@@ -1435,13 +1425,10 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {ref
     foreach code $codes {
         ring::bits $code 7
     }
-    foreach {name value} [list start_ns $start_ns limit_ns $limit_ns watch_ns $watch_ns step_ps $step_ps refine_ps $refine_ps] {
+    foreach {name value} [list start_ns $start_ns limit_ns $limit_ns watch_ns $watch_ns step_ps $step_ps] {
         if {![string is double -strict $value] || $value <= 0} {
             error "ring: $name must be a positive number, not $value"
         }
-    }
-    if {![string is integer -strict $stride_max] || $stride_max < 1} {
-        error "ring: stride_max must be a whole number of codes, 1 or more, not $stride_max"
     }
     set half [format %.4g [expr {$vdd / 2}]]
     set stop [expr {$start_ns + 2 * ($limit_ns + $watch_ns) * [llength $codes] + 100.0}]
@@ -1454,9 +1441,8 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {ref
         "let count = [llength $codes]" "let index = 0" "let code = codes\[0\]" \
         "let pause = 2e-9" "let least = [expr {$start_ns - 0.05}]e-9" "let limit = [expr {$start_ns + $limit_ns - 0.05}]e-9" \
         "let begin = -1" "let last = -1" "let move = 0" "let hold = 0" "let running = 1" \
-        "let base = -1" "let stride = 1" "let exempt = 1" "let rebase = 0" "let backed = 0" \
-        "let confirming = 0" "let watch = 0" \
-        "let watch_from = 0" "let ending = 0" "let end_code = -1" "let refine = ${refine_ps}e-12" "let slope = 0" \
+        "let base = -1" "let exempt = 1" "let confirming = 0" "let watch = 0" \
+        "let watch_from = 0" "let ending = 0" "let end_code = -1" \
         "let known = 0" "let edge_1 = -1" "let edge_2 = -1" "let edge_3 = -1" \
         "stop when time > \$&pause" "tran 2p ${stop}n 0 ${step_ps}p"
 
@@ -1472,46 +1458,29 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {ref
         "if edge_1 > 0 & edge_3 > pause - $edge_age" \
         "let reading = (edge_2 + edge_3) / 2" "let like = edge_3 - edge_1 - 4e-9" \
         "if abs(like) <= 1e-12 & edge_1 >= begin + 2e-9" "let settled = 1" "end" \
-        "if last > 0" "let shift = reading - last - 2e-9" {*}[ring::wrap shift] \
-        "if rebase > 0.5" "let rebase = 0" "else" "let move = move + shift" "end" "end" \
+        "if last > 0" "let shift = reading - last - 2e-9" {*}[ring::wrap shift] "let move = move + shift" "end" \
         "let last = reading" \
         "else" "let last = -1" "end"
 
     # SWEEP
-    # outcome 1 accepts the code, 2 goes back to the code after the last accepted one,
-    # 3 ends the sweep on a slip and 4 on an unsettled code
+    # outcome 1 accepts the code, 3 ends the sweep on a slip and 4 on an unsettled code
     lappend lines "let outcome = 0" "let target = -1" \
-        "let pulled = 0" \
         "if confirming < 0.5" \
         "if settled > 0.5 & pause >= least" \
         "let outcome = 1" \
-        "if stride > 1.5" \
-        "let predicted = slope * stride" \
-        "if abs(move) > refine | (move * slope < 0 & abs(move) > 0.5e-12)" "let outcome = 2" "end" \
-        "if abs(predicted) > 2e-12 & abs(move) < 0.5 * abs(predicted)" "let outcome = 2" "end" \
-        "end" \
         "else" \
         "if exempt < 0.5 & abs(move) > 500e-12" "let outcome = 3" "end" \
         "if outcome < 0.5 & pause >= limit" "let outcome = 4" "end" \
-        "if outcome > 2.5 & stride > 1.5" "let outcome = 2" "let pulled = 1" "end" \
         "end" \
         "if outcome > 0.5 & outcome < 1.5" \
         "echo \"dwell: code \$&code end \$&pause\"" \
-        "let step = 0" "if base >= 0" "let step = abs(move) / stride" "end" \
-        "let slope = 0" "if base >= 0 & backed < 0.5" "let slope = move / stride" "end" \
-        "let stride = $stride_max" \
-        "if base >= 0 & 1.5 * step * $stride_max > refine" "let stride = floor(refine / (1.5 * step))" "end" \
-        "if stride < 1 | base < 0 | backed > 0.5" "let stride = 1" "end" \
         "let base = index" \
         "if index >= count - 1" \
         "let ending = 3" "let end_code = code" "let confirming = 1" "let watch = 1" "let hold = move" "let watch_from = pause" \
         "else" \
-        "let target = base + stride" "if target > count - 1" "let target = count - 1" "end" \
-        "let stride = target - base" "let exempt = 0" "let backed = 0" \
+        "let target = base + 1" "let exempt = 0" \
         "end" \
         "end" \
-        "if outcome > 1.5 & outcome < 2.5" "echo \"dwell: refine \$&code\"" "let target = base + 1" "let stride = 1" \
-        "let exempt = pulled" "let backed = 1" "end" \
         "if outcome > 2.5" \
         "let ending = outcome - 2" "let end_code = code" \
         "if base < 0" "let running = 0" "else" "let confirming = 1" "let watch = 0" "let target = base" "end" \
@@ -1545,7 +1514,7 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps {ref
         lappend lines "let level = bits$index\[index\]" "alter vcode$index dc = level"
     }
     lappend lines "let begin = pause" "let least = pause" "let limit = pause + [expr {$limit_ns - 0.05}]e-9" \
-        "let move = 0" "let rebase = backed + confirming" "end" \
+        "let move = 0" "end" \
         "if running > 0.5" "let pause = pause + 2e-9" "delete all" "stop when time > \$&pause" "resume" "end" \
         "end" \
         "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt [join $vectors]" ".endc" ".end"

@@ -212,8 +212,6 @@ check "dwells, band end and the end of a sweep" {[ring::dwell_lines $log] eq {{1
 check "a sweep that ends on its last code" {[lindex [ring::dwell_lines "dwell: code 5 end 4E-08\ndwell: confirm 5 end 6E-08\ndwell: last 5"] 1] eq "last"}
 set log "dwell: code 16 end 1.2E-08\ndwell: code 17 end 2E-08\ndwell: reject 17\ndwell: reject 16\ndwell: unsettled 18"
 check "a band end that never held" {[ring::dwell_lines $log] eq {{16 1.2E-08 17 2E-08} unsettled {}}}
-set log "dwell: code 16 end 1.2E-08\ndwell: refine 19\ndwell: code 17 end 2E-08\ndwell: confirm 17 end 4E-08\ndwell: last 17"
-check "a code left for the codes before it" {[ring::dwell_lines $log] eq {{16 1.2E-08 17 2E-08} last 17}}
 fails "a garbled code line" {ring::dwell_lines "dwell: code 16 end x\ndwell: last 16"}
 fails "a garbled end line" {ring::dwell_lines "dwell: code 16 end 1.2E-08\ndwell: unsettled"}
 fails "a garbled confirm line" {ring::dwell_lines "dwell: code 16 end 1.2E-08\ndwell: confirm 16\ndwell: last 16"}
@@ -235,7 +233,7 @@ fails "a band end that is not a code" {ring::confirmed_points $up 2x}
 # A behavioural clock 5 ps later a code and 40 ps more from code 20 on, stepped through
 # codes 16 to 23 with a start of 12 ns and a band-end watch of 20 ns. extra is added to
 # the delay in s (code and time in it).
-proc controller_run {{offset 100e-12} {extra 0} {limit 16.0} {stride_max 1} {refine 20.0}} {
+proc controller_run {{offset 100e-12} {extra 0} {limit 16.0}} {
     set dir [file join [::tcltest::temporaryDirectory] controller]
     file mkdir $dir
     set handle [open [file join $dir .spiceinit] w]; puts $handle "set num_threads=1"; close $handle
@@ -250,7 +248,7 @@ proc controller_run {{offset 100e-12} {extra 0} {limit 16.0} {stride_max 1} {ref
     set code "([join $code +])"
     set delay "($offset + 5e-12 * $code + ($code >= 20 ? 40e-12 : 0) + $extra)"
     lappend lines "Bclock ck0 0 V = 0.6 + 0.6 * sin(2 * pi * (time - $delay) / 2e-9)" "Rclock ck0 0 1k"
-    lappend lines {*}[ring::sweep_control {16 17 18 19 20 21 22 23} 1.2 ck0 12.0 $limit 20.0 20.0 $refine $stride_max]
+    lappend lines {*}[ring::sweep_control {16 17 18 19 20 21 22 23} 1.2 ck0 12.0 $limit 20.0 20.0]
     set handle [open [file join $dir controller.sp] w]; puts $handle [join $lines \n]; close $handle
     exec bash -c "cd '$dir' && ngspice -b -o controller.log controller.sp >/dev/null 2>&1"
     set handle [open [file join $dir controller.log]]; set log [read $handle]; close $handle
@@ -268,9 +266,6 @@ proc dwell_end {lines code} {
 proc dwell_ends {lines} {
     return [lmap code {16 17 18 19 20 21 22 23} {dwell_end $lines $code}]
 }
-proc accepted_codes {lines} {
-    return [lmap line $lines {expr {[regexp {^code (\d+) end} $line -> code] ? $code : [continue]}}]
-}
 proc band_end {lines} {
     foreach line $lines {
         if {[regexp {^confirm (\d+) end} $line -> code]} {
@@ -280,7 +275,6 @@ proc band_end {lines} {
     return ""
 }
 
-# one code at a time
 # drifting by 5 ps a ns from code 22 on
 set drift {(code >= 22 ? 5e-3 * (time - 64e-9) : 0)}
 set dwell_lines [controller_run 100e-12 $drift]
@@ -323,33 +317,9 @@ check "a slow code ends a sweep with a short limit" {[lindex $dwell_lines end] e
 set dwell_lines [controller_run 100e-12 $tail 40.0]
 check "and is accepted with a longer dwell" {[dwell_end $dwell_lines 21] > 60 && [dwell_end $dwell_lines 21] < 84 && [lindex $dwell_lines end] eq "last 23"}
 
-# several codes at a time
-set dwell_lines [controller_run 100e-12 0 16.0 8]
-check "a step of 45 ps is read on both sides" {[accepted_codes $dwell_lines] eq {16 17 19 20 21 23}}
-check "and the code beyond it is left for the codes before it" {[lsearch $dwell_lines "refine 21"] >= 0}
-check "and the band end is the last code" {[band_end $dwell_lines] == 23 && [lindex $dwell_lines end] eq "last 23"}
-set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0)} 16.0 8 31.0]
-check "5 ps a code is read four codes apart" {[accepted_codes $dwell_lines] eq {16 17 21 23}}
-set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0)} 16.0 8 4.0]
-check "and code by code with a refine below the step" {[accepted_codes $dwell_lines] eq {16 17 18 19 20 21 22 23}}
-set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0)} 16.0 2]
-check "strides are held to stride_max" {[accepted_codes $dwell_lines] eq {16 17 19 21 23}}
-set dwell_lines [controller_run 100e-12 {(code >= 22 ? 0.1 * (time - 40e-9) : 0) + (code >= 20 ? -40e-12 : 0)} 16.0 8]
-check "a beat after a stride is read again code by code, pulling in to its limit" {[lindex $dwell_lines end] eq "unsettled 22" && [band_end $dwell_lines] == 21 && [lindex [accepted_codes $dwell_lines] end] == 21}
-# 5 ps a code up to code 19 and 5 ps a code back from there
-set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0) + (code > 19 ? -10e-12 * (code - 19) : 0)} 16.0 8 31.0]
-check "a turn of the curve within a stride is read code by code" {[accepted_codes $dwell_lines] eq {16 17 18 19 20 21 23}}
-# 5 ps a code up to code 19 and -1 ps a code from there
-set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0) + (code > 19 ? -6e-12 * (code - 19) : 0)} 16.0 8 31.0]
-check "a curve that flattens within a stride is read code by code" {[lrange [accepted_codes $dwell_lines] 0 4] eq {16 17 18 19 20}}
-# 5 ps a code up to code 19 and 7 ps a code from there
-set dwell_lines [controller_run 100e-12 {(code >= 20 ? -40e-12 : 0) + (code > 19 ? 2e-12 * (code - 19) : 0)} 16.0 8 31.0]
-check "a curve that steepens within refine is not read again" {[lrange [accepted_codes $dwell_lines] 0 2] eq {16 17 21}}
 fails "a sweep without codes" {ring::sweep_control {} 1.2 ph0 40.0 100.0 40.0 20.0}
 fails "a code beyond seven bits" {ring::sweep_control {127 128} 1.2 ph0 40.0 100.0 40.0 20.0}
 fails "a step cap that is not a number" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 20p}
-fails "a refine that is not positive" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 10.0 0}
-fails "a stride of no codes" {ring::sweep_control {1 2} 1.2 ph0 40.0 100.0 40.0 10.0 20.0 0}
 
 # SUMMARY OF EIGHT SWEEPS
 # four points 500 ps apart, each 5 ps a code over codes 40 to 60
