@@ -99,6 +99,29 @@ ring.
   from code 90 to 102 its steps scatter from 0.3 to 6.3 ps against 2.3 to
   4.2 ps in the old record.
 
+We then cut the two hard places of the bench's own decks again (clean-clone
+run of e2224a3, schematic) and ran them at several caps and both integration
+methods. Each cut deck starts at its first code from the deck's own initial
+state, so its phases are not those of the whole sweep, but the variants
+compare with each other.
+
+==============================  =======================================  ======================================
+Cap and method                  typ, phase_sel 0, codes 22 to 16 (steps)  fast, phase_sel 0, codes 98 to 104
+==============================  =======================================  ======================================
+5 ps, trapezoidal               33.2 42.7 46.1 26.5 5.4 2.7               3.5 to 4.9 ps a code, settled
+10 ps, trapezoidal              33.1 42.7 46.0 27.7 5.1 3.0               3.1 to 4.8 ps a code, settled
+12.5 ps, trapezoidal            33.6 42.1 46.1 28.2 5.7 2.6               3.1 to 4.9 ps a code, settled
+15 ps, trapezoidal              not run                                   code 101 never settles
+20 ps, trapezoidal              false slip at code 21                     steps -0.6 to 9.3 ps, code 104 takes 88 ns
+10 ps, Gear                     30.1 37.8 43.2 38.2 11.0 4.0              3.1 to 4.2 ps a code
+20 ps, Gear                     false slip at code 21                     2.7 to 3.7 ps a code
+==============================  =======================================  ======================================
+
+So 10 ps reads the steps of 5 ps within 1.2 ps, Gear's damping moves a step
+by 11.7 ps, and the cap at which fast stops settling lies between 12.5 and
+15 ps. We kept 10 ps, since 12.5 ps saves a fifth of the time points with
+that edge close by.
+
 The ring's output
 -----------------
 
@@ -112,6 +135,70 @@ crosses vdd/2 twice more in a period. The old record on ck0 locks to code 127
 there, so clk_buf does not pass the dip to ck0. A reading on ph0 would read
 less than the bench claims, and the trial was stopped without a both-ways
 record.
+
+Band end
+--------
+
+The watch of every large step held 34 to 55 codes a corner for 40 ns each in
+the clean-clone run of e2224a3, almost all of them well inside the band. It
+assumed that an unlocked code can lie inside the band. The lock band of an
+injection-locked ring is one range of detune, and a code that slips slowly
+beyond its edge is followed by codes further out that slip faster and end
+the sweep, so watching the last accepted code finds the edge. The
+controller (``ring::sweep_control``) now accepts every code once settled. When
+the sweep ends (a slip, an unsettled code or the DAC's last code), the last
+accepted code is taken again and must hold within 5 ps for 40 ns once
+settled, or it is rejected and the code before it is tried. The bench keeps
+the codes up to the one that held (``ring::confirmed_points``). A jump to the
+ring's second lock state inside the band (184 ps at typ, 254 ps at slow) is
+read like any other code. ``tests/ring_lib.test`` runs the controller on a
+behavioural clock with a band end that drifts or moves 10 ps in its watch, a
+beat, a slow code and a ring that stops.
+
+Strides, tried
+--------------
+
+In that run 452 of the 502 steps at typ moved the phase by less than 10 ps.
+We let the controller take the next code as many codes on (1 to 8) as should
+move the phase by two thirds of 20 ps at the last step a code. A code reached
+over more than one code whose move exceeded 20 ps, turned against the last
+step or fell short of half the predicted move sent the sweep back to the code
+after the last accepted one, one code at a time. The largest gap can then
+only be read high, and above 20 ps it is the one that every code gives
+where the curve does not turn among skipped codes (branch ``wip-stride``,
+with its tests). A first rule that went back wherever the move left a line
+by more than 1 ps went back at most strides at fast, where the steps scatter
+by a ps from code to code.
+
+==========================  ================  ================  ================
+Bench ilo_phase             typ               slow              fast
+==========================  ================  ================  ================
+cpu_s, every code           6893              6885              5971
+cpu_s, strides              4434              4587              FAST_CPU
+max_step_ps, every code     100.2             199.6             193.9
+max_step_ps, strides        103.0             222.1             FAST_STEP
+codes read, strides         245               259               278       
+==========================  ================  ================  ================
+
+The every-code figures are those of the clean-clone run of e2224a3 (typ in
+``runs/ilo_phase_typ_old.txt``), and the strides runs are
+``runs/ilo_phase_*_stride.txt``, all on the schematic. We dropped the strides
+for two reasons.
+
+- At slow the sweep of phase_sel 2 went from code 106 to 114, beyond the jump
+  to the ring's second lock state at code 112, and then back to code 107. The
+  ring stayed in the second state, 300 ps or more from the curve, so the
+  reader ended the curve at code 106 where the code-by-code sweep reads it
+  to code 111, and the largest gap grew by 22.5 ps. A code taken again from
+  beyond such a jump reads the other state, and no rule in the controller can
+  go back to the first one.
+- At typ the largest gap lies between phase_sel 3 at code 16 and phase_sel 2
+  at code 127. The codes above 80 of the upward sweeps read 1.1 to 2.9 ps
+  later than in the code-by-code run, growing with the code, and code 127 of
+  phase_sel 2 by 2.9 ps. The strides reach code 127 at about 250 ns instead
+  of 600 ns, so the clock path is still settling by a few ps when it is
+  read. The code-by-code figure carries the same settling, only less of it.
+  Code 14 of phase_sel 2, at the turn of its curve, read 16.7 ps earlier.
 
 Runs
 ----
