@@ -105,17 +105,17 @@ methods. Each cut deck starts at its first code from the deck's own initial
 state, so its phases are not those of the whole sweep, but the variants
 compare with each other.
 
-==============================  =======================================  ======================================
-Cap and method                  typ, phase_sel 0, codes 22 to 16 (steps)  fast, phase_sel 0, codes 98 to 104
-==============================  =======================================  ======================================
-5 ps, trapezoidal               33.2 42.7 46.1 26.5 5.4 2.7               3.5 to 4.9 ps a code, settled
-10 ps, trapezoidal              33.1 42.7 46.0 27.7 5.1 3.0               3.1 to 4.8 ps a code, settled
-12.5 ps, trapezoidal            33.6 42.1 46.1 28.2 5.7 2.6               3.1 to 4.9 ps a code, settled
-15 ps, trapezoidal              not run                                   code 101 never settles
-20 ps, trapezoidal              false slip at code 21                     steps -0.6 to 9.3 ps, code 104 takes 88 ns
-10 ps, Gear                     30.1 37.8 43.2 38.2 11.0 4.0              3.1 to 4.2 ps a code
-20 ps, Gear                     false slip at code 21                     2.7 to 3.7 ps a code
-==============================  =======================================  ======================================
+==============================  ==========================================  ============================================
+Cap and method                  typ, phase_sel 0, codes 22 to 16 (steps)    fast, phase_sel 0, codes 98 to 104
+==============================  ==========================================  ============================================
+5 ps, trapezoidal               33.2 42.7 46.1 26.5 5.4 2.7                 3.5 to 4.9 ps a code, settled
+10 ps, trapezoidal              33.1 42.7 46.0 27.7 5.1 3.0                 3.1 to 4.8 ps a code, settled
+12.5 ps, trapezoidal            33.6 42.1 46.1 28.2 5.7 2.6                 3.1 to 4.9 ps a code, settled
+15 ps, trapezoidal              not run                                     code 101 never settles
+20 ps, trapezoidal              false slip at code 21                       steps -0.6 to 9.3 ps, code 104 takes 88 ns
+10 ps, Gear                     30.1 37.8 43.2 38.2 11.0 4.0                3.1 to 4.2 ps a code
+20 ps, Gear                     false slip at code 21                       2.7 to 3.7 ps a code
+==============================  ==========================================  ============================================
 
 So 10 ps reads the steps of 5 ps within 1.2 ps, Gear's damping moves a step
 by 11.7 ps, and the cap at which fast stops settling lies between 12.5 and
@@ -174,10 +174,10 @@ by a ps from code to code.
 Bench ilo_phase             typ               slow              fast
 ==========================  ================  ================  ================
 cpu_s, every code           6893              6885              5971
-cpu_s, strides              4434              4587              FAST_CPU
+cpu_s, strides              4434              4587              4412
 max_step_ps, every code     100.2             199.6             193.9
-max_step_ps, strides        103.0             222.1             FAST_STEP
-codes read, strides         245               259               278       
+max_step_ps, strides        103.0             222.1             194.2
+codes read, strides         245               259               278
 ==========================  ================  ================  ================
 
 The every-code figures are those of the clean-clone run of e2224a3 (typ in
