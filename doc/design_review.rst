@@ -519,10 +519,16 @@ the phase step has eleven recorded attempts.
        settled code takes 8 to 12 ns instead of 12 or more. The plan's 20 ps
        step cap and the reading of ph0 were tried and dropped, because on this
        ring they read another phase (two steps 18 ps off at typ, a sweep that
-       never settles or slips falsely at fast). ``ilo_phase`` comes first in
-       ``becil.toml`` with two decks at a time, and ``.ci/run`` gives that
-       configuration three bench runs fewer than cores, so CI never runs more
-       ngspice than cores.
+       never settles or slips falsely at fast); a 12.5 ps cap reads like 10 ps
+       on the hard decks, but 15 ps already stalls at fast. ``ilo_phase``
+       watches only the band end instead of every large step, which held 34
+       to 55 codes a corner for 40 ns each. Codes taken up to eight apart on
+       the flat parts saved 26 to 36 % of the CPU and were dropped, because a
+       code taken again from beyond a jump to the ring's second lock state
+       reads that state (22.5 ps more gap at slow). ``ilo_phase`` runs two
+       decks at a time, and ``.ci/run`` gives that configuration three bench
+       runs fewer than cores, so CI never runs more ngspice than cores.
+       Netlists are renamed into place, so make targets can run side by side.
      - Clean-clone run of e2224a3: 83.6 minutes on 8 cores, signoff run 524.8
        CPU-min on becil and 9.8 on ilo. Bench CPU there: ``lane`` 1689 / 1561 /
        1891 s at typ / slow / fast against 1800, ``model`` 1119 / 1384 s at typ
@@ -538,7 +544,9 @@ the phase step has eleven recorded attempts.
        slow, and ``ilo_alone`` took a 40 ps alternation for lock.
      - major
      - ``ilo_phase`` allows every code 100 ns before an unsettled code ends a
-       sweep, and ends a sweep on a move of more than 500 ps. ``ilo_alone``
+       sweep, ends a sweep on a move of more than 500 ps, and then takes the
+       last accepted code again, which must hold within 5 ps for 40 ns or is
+       rejected for the code before it. ``ilo_alone``
        counts a lock only where the phase swings by less than 5 ps from pulse
        to pulse, and stops a run at a slip.
      - At slow no sweep ends on the settling rule, five reach the DAC's end and

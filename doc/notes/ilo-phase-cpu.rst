@@ -64,9 +64,10 @@ Changes
   The start code is exempt because the ring pulls in from its initial state.
   Every log ends with one line that says how the sweep ended (slip,
   unsettled or last), and the bench prints it for each deck.
-- The watch (a code whose step exceeds twice the first step, 10 ps at least,
+- The watch (a code whose step exceeded twice the first step, 10 ps at least,
   held 40 ns after its change and ended as a slip on a 5 ps move), the start
-  from both ring states and the 40 ns start are unchanged.
+  from both ring states and the 40 ns start were kept in that round. The
+  watch has since moved to the band end (below).
 - The decks run one at a time unless ``--jobs N`` (1 to 8) says otherwise, in
   place of the variable ILO_PHASE_JOBS.
 
@@ -200,8 +201,8 @@ for two reasons.
   read. The code-by-code figure carries the same settling, only less of it.
   Code 14 of phase_sel 2, at the turn of its curve, read 16.7 ps earlier.
 
-Runs
-----
+Runs of the 2 ns pauses
+-----------------------
 
 At a 10 ps cap and one deck at a time a corner takes about as long as its CPU
 (100 minutes or more), so the three corners of ``make ilo-phase`` could not
@@ -245,17 +246,14 @@ edges, did not; we have not found out why.
 What remains
 ------------
 
-The bench reads more of the band than before for about the same CPU, and
-stays at about 106 CPU-min a corner against the plan's 20. At slow the 432
-settled codes that were not watched took 4770 simulated ns, about 68 CPU-min
-at the 0.85 CPU s a ns of this run (372 MOS at a 10 ps cap). The 55 watched
-codes add 2200 ns and the eight starts 320 ns. The two means
-of the plan that would take most of the rest both read less than the bench
-claims on this ring: the 20 ps cap moves the steep codes by up to 18 ps and
-stalls the sweep at fast, and ph0 carries the injection's dip. A 15 ps cap
-has not been tried.
-
-The sign-off configuration still runs ``tclsh bench/ilo_phase.tcl`` with one
-deck at a time, so in CI a corner of ilo_phase holds one core for about as
-long as its CPU. ``make ilo-phase JOBS=N`` needs the variable
-ilo_phase_jobs in the configuration, which passes it as ``--jobs``.
+Every accepted code takes 8 ns or more, and the band of this ring covers
+nearly the whole DAC at every corner, so eight decks read close to 500 codes a
+corner. At the 0.85 to 1.0 CPU s a simulated ns of these decks (372 MOS at a
+10 ps cap) that alone is about 70 CPU-min a corner against the plan's 20,
+whose figure assumed the 20 ps cap and the reading of ph0. Both fail on this
+ring for the same cause as its phase step: the injection pulls a ring node
+rail to rail for about 120 ps (design review T1). The stiff pulse needs the
+10 ps cap, and its dip on ph0 needs clk_buf behind it. The push-pull,
+current-limited injection that T1 brings is to be timed again at 20 ps and
+on ph0 when it is built. The clean-clone run of this change is in the README
+and in the pending row ``ilo_phase_cpu``.
