@@ -529,16 +529,17 @@ the phase step has eleven recorded attempts.
        decks at a time, and ``.ci/run`` gives that configuration three bench
        runs fewer than cores, so CI never runs more ngspice than cores.
        Netlists are renamed into place, so make targets can run side by side.
-     - Clean-clone run of e2224a3: 83.6 minutes on 8 cores, signoff run 524.8
-       CPU-min on becil and 9.8 on ilo. Bench CPU there: ``lane`` 1689 / 1561 /
-       1891 s at typ / slow / fast against 1800, ``model`` 1119 / 1384 s at typ
-       / fast against 1200 (1285 s at slow with the second jitter run,
-       ``runs/model_cpu_slow.txt``), ``ilo_phase`` 6893 / 6885 / 5971 s against
-       1200, ``logic`` 298 s (``doc/notes/ilo-phase-cpu.rst``,
-       ``doc/notes/model-bench-cpu.rst``). The case holds in part:
-       ``ilo_phase`` alone is 329 CPU-min and, started after the lanes, sets
-       the wall time (listed as ``ilo_phase_cpu``, ``bench_cpu`` and
-       ``ci_budget``).
+     - Clean-clone run of 08ceb5d: 78.8 minutes on 8 cores, signoff run 510.6
+       CPU-min on becil and 7.8 on ilo (83.6 minutes and 524.8 CPU-min for
+       e2224a3). Bench CPU there: ``lane`` 1739 / 1618 / 1959 s at typ / slow /
+       fast against 1800, ``model`` 1307 / 1277 / 1479 s against 1200,
+       ``ilo_phase`` 6293 / 6109 / 5690 s against 1200 (6893 / 6885 / 5971
+       with the old watch), ``logic`` 260 s. The largest phase step reads
+       100.2 / 200.4 / 194.3 ps against 100.2 / 199.6 / 193.9 with the old
+       watch (``doc/notes/ilo-phase-cpu.rst``, ``runs/ilo_phase_*.txt``). The
+       case holds in part: ``ilo_phase`` alone is 301.5 CPU-min, more than CI's
+       whole budget, and waits for the injection of T1 (listed as
+       ``ilo_phase_cpu``, ``bench_cpu`` and ``ci_budget``).
    * - T11
      - ``ilo_phase`` stopped on its settling rule rather than on a slip at
        slow, and ``ilo_alone`` took a 40 ps alternation for lock.

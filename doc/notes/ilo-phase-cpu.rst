@@ -176,14 +176,20 @@ Bench ilo_phase             typ               slow              fast
 ==========================  ================  ================  ================
 cpu_s, every code           6893              6885              5971
 cpu_s, strides              4434              4587              4412
+cpu_s, band-end watch       6293              6109              5690
 max_step_ps, every code     100.2             199.6             193.9
+max_step_ps, band-end       100.2             200.4             194.3
 max_step_ps, strides        103.0             222.1             194.2
 codes read, strides         245               259               278
 ==========================  ================  ================  ================
 
 The every-code figures are those of the clean-clone run of e2224a3 (typ in
-``runs/ilo_phase_typ_old.txt``), and the strides runs are
-``runs/ilo_phase_*_stride.txt``, all on the schematic. We dropped the strides
+``runs/ilo_phase_typ_old.txt``), with the watch of every large step. The
+band-end rows are the clean-clone run of 08ceb5d (``runs/ilo_phase_*.txt``),
+which reads every code and watches only the band end, and the strides runs
+are ``runs/ilo_phase_*_stride.txt``, run three corners side by side with
+three, three and two decks at a time. All are on the schematic, and the
+clean-clone runs had two decks a corner beside the other benches of the run. We dropped the strides
 for two reasons.
 
 - At slow the sweep of phase_sel 2 went from code 106 to 114, beyond the jump

@@ -33,11 +33,9 @@ simulates the blocks, the Python model (`model/`) turns them into tables, the
 SystemVerilog sequencer (`rtl/`) trains on those tables in Icarus, and the
 whole transistor lane then runs PRBS7 on the codes that the logic found.
 "signoff run" is the whole run of `signoff run` on a clean clone (`.ci/run`)
-of commit e2224a3. That run ended SIGNOFF FAIL: bench model stopped at slow on
-its jitter step (the clock path's own drift, fixed since with a second jitter
-run and recorded in `runs/model_cpu_slow.txt`), and the schematic item of
-ilo_lock at typ had no pending row (listed since). Other figures name the
-file under `runs/` that recorded them, with its command.
+of commit 08ceb5d, with an empty HOME on 8 cores. That run ended SIGNOFF OPEN
+on both configurations: every failure is on the pending list. Other figures
+name the file under `runs/` that recorded them, with its command.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -45,9 +43,9 @@ file under `runs/` that recorded them, with its command.
 | Vertical eye at the receiver pad, typ / slow / fast | 442.3 / 394.8 / 454.7 mV | 200 mV at slow | schematic | runs/lane_*.txt |
 | Energy per bit, typ / slow / fast | 5.32 / 4.49 / 6.42 pJ/bit; at typ TX 2.41, RX 1.54, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | schematic | runs/lane_*.txt |
 | Model pad eye against the transistor pad eye, typ / slow / fast | 2.60 / 9.53 / 0.34 % | 20 % | model against schematic | runs/lane_*.txt |
-| Horizontal opening at an estimated 1e-12 with 5 UI of clock-to-data mismatch, typ / slow / fast | 0.351 / 0.281 / 0.369 UI (0.589 / 0.586 / 0.578 UI without the half phase step) | 0.25 UI | model | signoff run (typ, fast), runs/model_cpu_slow.txt (slow) |
-| The same at the lane's own clock-to-data delay, typ / slow / fast | 0.323 / 0.227 / 0.379 UI at 7.26 / 9.41 / 4.17 UI of delay | project row 0.25 UI (slow missed, listed) | model | signoff run (typ, fast), runs/model_cpu_slow.txt (slow) |
-| Tracking bandwidth, typ / slow / fast | above 250 MHz (the most a 2 ns sample shows) at every corner | stretch 75 to 125 MHz (missed) | model | signoff run (typ, fast), runs/model_cpu_slow.txt (slow) |
+| Horizontal opening at an estimated 1e-12 with 5 UI of clock-to-data mismatch, typ / slow / fast | 0.351 / 0.281 / 0.369 UI (0.589 / 0.586 / 0.578 UI without the half phase step) | 0.25 UI | model | signoff run |
+| The same at the lane's own clock-to-data delay, typ / slow / fast | 0.323 / 0.227 / 0.379 UI at 7.26 / 9.41 / 4.17 UI of delay | project row 0.25 UI (slow missed, listed) | model | signoff run |
+| Tracking bandwidth, typ / slow / fast | above 250 MHz (the most a 2 ns sample shows) at every corner | stretch 75 to 125 MHz (missed) | model | signoff run |
 | Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 0, 86, 1; 121 132 103 110 / 0, 51, 2; 164 168 159 162 / 2, 48, 1; 135 128 134 137 | | logic on the model | runs/lane_*.txt |
 | Logic bench | 33 cases, 0 failures, 0 unknown outputs after reset; every trained slicer within 1.2 to 4.3 ps of its eye centre (limit 25 ps beyond the trim's reach); 334 CPU s at a load average of about 7, 278 s back to back with the bench before this round's 264 s | 0 and 0; plan: 5 CPU-min (missed at load) | RTL | runs/logic_typ.txt, runs/logic_cpu_compare.txt |
 | Logic size | 15,121 cells mapped to the kit's typical Liberty (4,447 flip-flops, 273 latches); 14,868 before the zero-word check, HALF_EYE and the one-edge trim placement | plan: 14,000 (missed by 1,121) | Yosys | runs/logic_cells.txt |
@@ -61,7 +59,7 @@ file under `runs/` that recorded them, with its command.
 | clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
 | One-sided lock range of the ring alone, typ / slow / fast, a lock swinging less than 5 ps from pulse to pulse | 108.97 / 126.83 / 116.86 MHz; the typ band breaks just above 609 MHz, which the bench before this round jumped over to read 200.1 MHz | 110 MHz (typ missed, listed) | schematic | runs/ilo_alone_*.txt |
 | Lock range through pad, clk_amp and pulse_inj, typ / slow / fast, same 5 ps rule | 0 / 22.4 / 110.9 MHz (167.4 / 110.6 / 110.9 MHz without the rule); at typ the front leaves the ring 6.0 ps of edge alternation even at 500 MHz | | schematic | runs/lane_lock_*.txt |
-| Largest locked-phase step of slicer 0's clock, typ / slow / fast | 100.2 / 199.6 / 193.9 ps; at fast the bench ends without a figure, because phase_sel 2 lies 31.0 ps off 1000 ps after phase_sel 0 | 40 ps (missed, listed) | schematic | signoff run, runs/ilo_phase_slow_jobs3.txt |
+| Largest locked-phase step of slicer 0's clock, typ / slow / fast | 100.2 / 200.4 / 194.3 ps; at fast the bench exits after printing it, because phase_sel 2 lies 31.0 ps off 1000 ps after phase_sel 0 | 40 ps (missed, listed) | schematic | signoff run, runs/ilo_phase_*.txt |
 | Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 1, 324 / 611 MHz, 67, 2.17 / 2, 380 / 606 MHz, 44, 1.63 / 1, 359 / 693 MHz, 43, 2.54 | fine code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
 | One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs, same 5 ps rule | 122.12 / 115.49 / 129.60 / 116.96 MHz, the ss crossings held by their lower side, with 5 / 0 / 4 / 0 runs rejected for the swing (137.3 / 115.2 / 144.0 / 118.0 MHz before the rule) | 110 MHz | schematic | runs/crossed_ilo_alone.txt |
 | Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 74 / 0, 49 / 1, 81 / 1, 77 | plan: zero detune within reach (met) | schematic | runs/crossed_ilo_span.txt |
@@ -72,8 +70,8 @@ file under `runs/` that recorded them, with its command.
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
 | Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
-| CPU of benches in the signoff run | lane 1689 / 1561 / 1891 s at typ / slow / fast; model 1119 / 1384 s at typ / fast (1285 s at slow with the jitter run without step, runs/model_cpu_slow.txt); ilo_phase 6893 / 6885 / 5971 s; logic 298 s; slicer_offset 1406 s for 36 samples; ilo_alone 9.8 CPU-min for three corners | plan: lane 30, model 20, ilo_phase 20, logic 5 CPU-min (ilo_phase missed) | schematic | signoff run |
-| CPU of the clean-clone run | 83.6 minutes on 8 cores; signoff run 524.8 CPU-min on becil and 9.8 on ilo; the bench runs that print cpu_s 510.6 CPU-min, of which ilo_phase 329 | plan: 300 CPU-min and 45 minutes before the flow and the faults (missed, listed as ci_budget) | | signoff run |
+| CPU of benches in the signoff run | lane 1739 / 1618 / 1959 s at typ / slow / fast; model 1307 / 1277 / 1479 s; ilo_phase 6293 / 6109 / 5690 s (6893 / 6885 / 5971 s before the band-end watch, runs/ilo_phase_typ_old.txt); logic 260 s; slicer_offset 1620 s for 36 samples; clk_trim 312 to 334 s; ilo_alone 7.8 CPU-min for three corners | plan: lane 30, model 20, ilo_phase 20, logic 5 CPU-min (lane at fast, model and ilo_phase missed) | schematic | signoff run |
+| CPU of the clean-clone run | 78.8 minutes on 8 cores; signoff run 75.6 minutes and 510.6 CPU-min on becil, 2.6 minutes and 7.8 CPU-min on ilo; the bench runs that print cpu_s 513.2 CPU-min, of which ilo_phase 301.5 | plan: 300 CPU-min and 45 minutes before the flow and the faults (missed, listed as ci_budget) | | signoff run |
 
 Rows that are not met or not built yet are listed with their reasons in
 `signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line
@@ -82,8 +80,8 @@ folded from the lane's settle time as `eye_mv` is),
 `doc/plots/training_trace.png` (the logic's training at typ on the model's
 tables in `tests/cases/model_typ`, redrawn by `make train` on this round's logic),
 `doc/plots/phase_detune.png` (locked phase of slicer 0's clock against detune
-for the four injection points, from `runs/ilo_phase_typ.txt`, made by
-`make ilo-phase CORNER=typ` with every code settled, on the single fine range and with the sweep windows that hid a clock locked about 1 ns after the pad edge, so it is to be redrawn from a run on the coarse range) and
+for the four injection points at typ, from `runs/ilo_phase_typ.txt`, the
+signoff run's bench ilo_phase) and
 `doc/plots/model_margin.png` (the model's eye at the slicer for each
 corner); `make plots` and `make phase-plot` remake them.
 
