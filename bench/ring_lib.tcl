@@ -1463,14 +1463,15 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
         "else" "let last = -1" "end"
 
     # SWEEP
-    # outcome 1 accepts the code, 3 ends the sweep on a slip and 4 on an unsettled code
+    # outcome 1 accepts the code, 2 ends the sweep on a slip and 3 on an unsettled code;
+    # ending 1 and 2 are the same, and 3 is the last code
     lappend lines "let outcome = 0" "let target = -1" \
         "if confirming < 0.5" \
         "if settled > 0.5 & pause >= least" \
         "let outcome = 1" \
         "else" \
-        "if exempt < 0.5 & abs(move) > 500e-12" "let outcome = 3" "end" \
-        "if outcome < 0.5 & pause >= limit" "let outcome = 4" "end" \
+        "if exempt < 0.5 & abs(move) > 500e-12" "let outcome = 2" "end" \
+        "if outcome < 0.5 & pause >= limit" "let outcome = 3" "end" \
         "end" \
         "if outcome > 0.5 & outcome < 1.5" \
         "echo \"dwell: code \$&code end \$&pause\"" \
@@ -1481,8 +1482,8 @@ proc ring::sweep_control {codes vdd node start_ns limit_ns watch_ns step_ps} {
         "let target = base + 1" "let exempt = 0" \
         "end" \
         "end" \
-        "if outcome > 2.5" \
-        "let ending = outcome - 2" "let end_code = code" \
+        "if outcome > 1.5" \
+        "let ending = outcome - 1" "let end_code = code" \
         "if base < 0" "let running = 0" "else" "let confirming = 1" "let watch = 0" "let target = base" "end" \
         "end" \
         "else"
