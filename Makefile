@@ -4,14 +4,14 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lane lane-isolate test signoff plots ring ring-slow ring-drift clean
+.PHONY: all deps netlist layout layout-plot lane lane-isolate test signoff plots ring ring-slow ring-drift clean
 .PHONY: model-tables model-cpu logic train logic-tables logic-cells
 .PHONY: slicer-trim demux-corners
 .PHONY: ilo-alone lane-lock ilo-phase ring-span phase-plot
 .PHONY: crossed crossed-ring
 .PHONY: drift
 
-all: netlist
+all: netlist layout
 
 # PACKAGES, installed once on a fresh machine
 deps:
@@ -23,31 +23,43 @@ deps:
 netlist:
 	tclsh scripts/netlist.tcl
 
+# LAYOUT of the ilo, drawn from its netlist; Magic reads the script from the
+# command line and would wait at its prompt after an error, hence /dev/null
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: netlist
+	mkdir -p build/layout && rm -f build/layout/ilo.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ilo.tcl </dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@grep -E '^ilo: [0-9.]+ x' build/layout.log
+	@test -s build/layout/ilo.gds || { cat build/layout.log; echo 'layout: no build/layout/ilo.gds' >&2; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ilo.gds doc/plots/ilo_layout.png
+
 # BENCHES, one corner
-lane: deps netlist
+lane: deps layout
 	signoff sim signoff/becil.toml lane --corner $(CORNER) -j 1
 
 # lane with the behavioural stand-ins of bench/behavioural.sp for the cells in
 # STAND_IN, to isolate a failing block; never signed off
 STAND_IN ?= clk_amp
-lane-isolate: netlist
+lane-isolate: layout
 	signoff sim bench/isolate.toml lane --corner $(CORNER) -j 1 -D stand_in="$(STAND_IN)"
 
-sim-%: netlist
+sim-%: layout
 	signoff sim signoff/becil.toml $* --corner $(CORNER) -j 1
 
 # RECORDED SWEEPS
 # ring bench at typ (findings R1, R4, R5) and the detune extremes at slow (R4)
-ring: netlist
+ring: layout
 	signoff sim signoff/becil.toml ring --corner typ -j 1 | tee runs/ring_typ.txt
 	{ echo; echo 'All figures as the bench printed them:'; \
 	  grep -E '^[a-z_0-9]+ = ' build/signoff/becil.sim.ring/spec/ring/typ/command.log; } >> runs/ring_typ.txt
 
-ring-slow: netlist
+ring-slow: layout
 	signoff sim signoff/becil.toml ring_slow --corner slow -j 1 | tee runs/ring_slow.txt
 
 # free-running ring over supply and temperature at typical process (case S2)
-ring-drift: netlist
+ring-drift: layout
 	signoff sim signoff/becil.toml ring_free --corner typ --at vdd=1.14,1.2,1.26 -j 1 | tee runs/ring_drift.txt
 	signoff sim signoff/becil.toml ring_free --corner typ --at temp=-40,25,105 -j 1 | tee -a runs/ring_drift.txt
 
@@ -55,7 +67,7 @@ ring-drift: netlist
 # each corner has its own run folder, so corners can run side by side
 model-cpu: model-cpu-typ
 
-model-cpu-%: netlist
+model-cpu-%: layout
 	@command="signoff sim signoff/becil.toml model --corner $* -j 1 --out build/model_$*"; \
 	echo "\$$ $$command" > runs/model_cpu_$*.txt; \
 	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/model_cpu_$*.txt 2>&1; status=$$?; \
@@ -65,7 +77,7 @@ model-cpu-%: netlist
 
 # BENCH LANE at one corner, recorded with every figure (lane-record-typ, -slow, -fast);
 # each corner has its own run folder, so corners can run side by side
-lane-record-%: netlist
+lane-record-%: layout
 	@command="signoff sim signoff/becil.toml lane --corner $* -j 1 --out build/lane_$*"; \
 	echo "\$$ $$command" > runs/lane_$*.txt; \
 	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/lane_$*.txt 2>&1; status=$$?; \
@@ -76,7 +88,7 @@ lane-record-%: netlist
 # MODEL TABLES for the logic bench, one corner (model-tables-typ, -slow, -fast)
 model-tables: model-tables-typ model-tables-slow model-tables-fast
 
-model-tables-%: netlist
+model-tables-%: layout
 	signoff sim signoff/becil.toml model_blocks --corner $* -j 1 --out build/signoff/model_$* | tee runs/model_$*.txt
 	{ echo; echo 'All figures as the bench printed them:'; \
 	  grep -E '^[a-z_0-9]+ = ' build/signoff/model_$*/spec/model_blocks/$*/command.log; } >> runs/model_$*.txt
@@ -117,27 +129,27 @@ logic-cells:
 	cat runs/logic_cells.txt
 
 # slicer trim reach and step at every corner and crossing, and the demux behind the slicers
-slicer-trim: netlist
+slicer-trim: layout
 	@command="signoff sim bench/crossed.toml slicer_trim --corner typ,slow,fast,$(CROSSED_CORNERS) --samples 0 -j 1 --out build/slicer_trim"; \
 	{ echo "$$command"; echo; } > runs/slicer_trim.txt; \
 	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/slicer_trim.txt 2>&1; \
 	status=$$?; echo "exit status $$status" >> runs/slicer_trim.txt; cat runs/slicer_trim.txt; exit $$status
 
 # one bench at the three corners, recorded as runs/BENCH_corners.txt (slicer_speed, tx)
-corners-%: netlist
+corners-%: layout
 	@command="signoff sim signoff/becil.toml $* --corner typ,slow,fast -j 1 --out build/$*_corners"; \
 	{ echo "$$command"; echo; } > runs/$*_corners.txt; \
 	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/$*_corners.txt 2>&1; \
 	status=$$?; echo "exit status $$status" >> runs/$*_corners.txt; cat runs/$*_corners.txt; exit $$status
 
-demux-corners: netlist
+demux-corners: layout
 	for corner in typ slow fast; do signoff sim signoff/becil.toml demux --corner $$corner -j 1 || exit 1; done | tee runs/demux.txt
 
 # ring alone at every corner (ilo_lock), and the phase sweep with its lock bands and
 # coverage (R4, R8, R13); the recorded figures name the command that made them
 ilo-alone: ilo-alone-typ ilo-alone-slow ilo-alone-fast
 
-ilo-alone-%: netlist
+ilo-alone-%: layout
 	@command="signoff sim signoff/ilo.toml ilo_alone --corner $* -j 1 --out build/ilo_alone/$*"; \
 	echo "\$$ $$command" > runs/ilo_alone_$*.txt; \
 	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/ilo_alone_$*.txt 2>&1; status=$$?; \
@@ -147,7 +159,7 @@ ilo-alone-%: netlist
 # lock range of the ring through the pad, clk_amp and pulse_inj (no row reads it)
 lane-lock: lane-lock-typ lane-lock-slow lane-lock-fast
 
-lane-lock-%: netlist
+lane-lock-%: layout
 	@command="signoff sim signoff/becil.toml lane_lock --corner $* -j 1 --out build/lane_lock/$*"; \
 	echo "\$$ $$command" > runs/lane_lock_$*.txt; \
 	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/lane_lock_$*.txt 2>&1; status=$$?; \
@@ -158,7 +170,7 @@ lane-lock-%: netlist
 # The bench runs ilo_phase_jobs decks at a time (2). JOBS=N runs N at once through the variable
 # ilo_phase_jobs of the configuration, which its command passes as --jobs.
 CORNER ?= typ
-ilo-phase: netlist
+ilo-phase: layout
 	@command="signoff sim signoff/becil.toml ilo_phase --corner $(CORNER) -j 1 --out build/ilo_phase/$(CORNER)$(if $(JOBS), -D ilo_phase_jobs=$(JOBS))"; \
 	echo "\$$ $$command" > runs/ilo_phase_$(CORNER).txt; \
 	status=0; /usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/ilo_phase_$(CORNER).txt 2>&1 || status=$$?; \
@@ -166,7 +178,7 @@ ilo-phase: netlist
 	  cat build/ilo_phase/$(CORNER)/spec/ilo_phase/$(CORNER)/command.log; } >> runs/ilo_phase_$(CORNER).txt; \
 	cat runs/ilo_phase_$(CORNER).txt; exit $$status
 
-ring-span: netlist
+ring-span: layout
 	for corner in typ slow fast; do \
 	  { echo "\$$ signoff sim signoff/becil.toml ring_span --corner $$corner -j 1"; \
 	    signoff sim signoff/becil.toml ring_span --corner $$corner -j 1; } | tee runs/ring_span_$$corner.txt; \
@@ -180,7 +192,7 @@ phase-plot:
 # each corner has its own run folder, so corners can run side by side
 drift: drift-typ drift-slow drift-fast
 
-drift-%: netlist
+drift-%: layout
 	@command="signoff sim signoff/becil.toml drift --corner $* -j 1 --out build/drift_$*"; \
 	echo "\$$ $$command" > runs/drift_$*.txt; \
 	$$command >> runs/drift_$*.txt 2>&1; status=$$?; \
@@ -197,7 +209,7 @@ samples_slicer_offset := 2
 crossed: $(addprefix crossed-,$(CROSSED)) crossed-ring
 
 # ring alone (ilo_lock) and the DAC span at the same crossings
-crossed-ring: netlist
+crossed-ring: layout
 	@for pair in ilo_alone:ilo_alone ring_span:ilo_span; do \
 	  bench=$${pair%%:*}; record=runs/crossed_$${pair##*:}.txt; \
 	  command="signoff sim bench/crossed.toml $$bench --corner $(CROSSED_CORNERS) -j 1 --out build/crossed/$$bench"; \
@@ -206,7 +218,7 @@ crossed-ring: netlist
 	  echo "exit status $${PIPESTATUS[0]}" | tee -a $$record; \
 	done
 
-crossed-%: netlist
+crossed-%: layout
 	@command="signoff sim bench/crossed.toml $* --corner $(CROSSED_CORNERS) --samples $(or $(samples_$*),0) -j 1 --out build/crossed/$*"; \
 	{ echo "$$command"; echo; } > runs/crossed_$*.txt; \
 	/usr/bin/time -f 'CPU %U s user, %S s system' $$command 2>&1 | tee -a runs/crossed_$*.txt; \
@@ -218,7 +230,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF, every configuration
-signoff: netlist
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # PLOTS

@@ -273,64 +273,52 @@ C {lab_pin.sym} 1220 2800 0 0 {name=l263 sig_type=std_logic lab=VDD}
 T {as M54} 1260 2440 0 0 0.2 0.2 {}
 T {as M58} 1260 2590 0 0 0.2 0.2 {}
 T {as M62, on ring270} 1260 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 2200 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2400 2170 0 0 {name=l264 sig_type=std_logic lab=p0_n}
-C {lab_pin.sym} 2400 2230 0 0 {name=l265 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2600 2200 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2600 2170 0 0 {name=l266 sig_type=std_logic lab=p1_n}
-C {lab_pin.sym} 2600 2230 0 0 {name=l267 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2800 2200 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2800 2170 0 0 {name=l268 sig_type=std_logic lab=p2_n}
-C {lab_pin.sym} 2800 2230 0 0 {name=l269 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3000 2200 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3000 2170 0 0 {name=l270 sig_type=std_logic lab=p3_n}
-C {lab_pin.sym} 3000 2230 0 0 {name=l271 sig_type=std_logic lab=VSS}
 
 T {NODE CAPACITORS} 1500 1150 0 0 0.4 0.4 {}
 T {gate capacitors rather than MIM: thicker oxide at slow lowers them, which offsets part of the slower devices} 1500 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=M42 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=M42 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 1620 1270 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1300 0 0 {name=l102 sig_type=std_logic lab=ring0}
 C {lab_pin.sym} 1620 1330 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1300 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {gate load of the node, with M43 sized for 500 MHz near 22 uA of tune} 1660 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1450 0 0 {name=M43 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+T {gate load of the node, with M43: together with about 19 fF of drawn wiring, 500 MHz near 22 uA of tune; a quarter of the area they had before the ring was drawn} 1660 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1450 0 0 {name=M43 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 1620 1420 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 1450 0 0 {name=l106 sig_type=std_logic lab=ring0}
 C {lab_pin.sym} 1620 1480 0 0 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 1450 0 0 {name=l108 sig_type=std_logic lab=VDD}
 T {pMOS half, keeps the load up while the node is low} 1660 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=M44 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=M44 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2020 1270 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 1300 0 0 {name=l110 sig_type=std_logic lab=ring90}
 C {lab_pin.sym} 2020 1330 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1300 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {as M42} 2060 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1450 0 0 {name=M45 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1450 0 0 {name=M45 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2020 1420 0 0 {name=l113 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 1450 0 0 {name=l114 sig_type=std_logic lab=ring90}
 C {lab_pin.sym} 2020 1480 0 0 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 1450 0 0 {name=l116 sig_type=std_logic lab=VDD}
 T {as M43} 2060 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=M46 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=M46 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2420 1270 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 1300 0 0 {name=l118 sig_type=std_logic lab=ring180}
 C {lab_pin.sym} 2420 1330 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 1300 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {as M42} 2460 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1450 0 0 {name=M47 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1450 0 0 {name=M47 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2420 1420 0 0 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 1450 0 0 {name=l122 sig_type=std_logic lab=ring180}
 C {lab_pin.sym} 2420 1480 0 0 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 1450 0 0 {name=l124 sig_type=std_logic lab=VDD}
 T {as M43} 2460 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1300 0 0 {name=M48 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1300 0 0 {name=M48 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2820 1270 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 1300 0 0 {name=l126 sig_type=std_logic lab=ring270}
 C {lab_pin.sym} 2820 1330 0 0 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 1300 0 0 {name=l128 sig_type=std_logic lab=VSS}
 T {as M42} 2860 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1450 0 0 {name=M49 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1450 0 0 {name=M49 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2820 1420 0 0 {name=l129 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 1450 0 0 {name=l130 sig_type=std_logic lab=ring270}
 C {lab_pin.sym} 2820 1480 0 0 {name=l131 sig_type=std_logic lab=VDD}
@@ -435,41 +423,3 @@ C {lab_pin.sym} 2820 1830 0 0 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 1800 0 0 {name=l172 sig_type=std_logic lab=VSS}
 T {as M35} 2860 1740 0 0 0.2 0.2 {}
 
-T {WIRE LOADS} -100 2050 0 0 0.4 0.4 {}
-T {0.1 fF/um of estimated route: 20 um for ring nodes, tune and outputs, 10 um for the tails, bias and inverted pulses} -100 2090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 0 {name=l173 sig_type=std_logic lab=ring0}
-C {lab_pin.sym} 0 2230 0 0 {name=l174 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 2200 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 2170 0 0 {name=l175 sig_type=std_logic lab=ring90}
-C {lab_pin.sym} 200 2230 0 0 {name=l176 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 2200 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 2170 0 0 {name=l177 sig_type=std_logic lab=ring180}
-C {lab_pin.sym} 400 2230 0 0 {name=l178 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 2200 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 2170 0 0 {name=l179 sig_type=std_logic lab=ring270}
-C {lab_pin.sym} 600 2230 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 2200 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 2170 0 0 {name=l181 sig_type=std_logic lab=tail_a}
-C {lab_pin.sym} 800 2230 0 0 {name=l182 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 2200 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 2170 0 0 {name=l183 sig_type=std_logic lab=tail_b}
-C {lab_pin.sym} 1000 2230 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 2200 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 2170 0 0 {name=l185 sig_type=std_logic lab=tune}
-C {lab_pin.sym} 1200 2230 0 0 {name=l186 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 2200 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1400 2170 0 0 {name=l187 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1400 2230 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 2170 0 0 {name=l189 sig_type=std_logic lab=ph0}
-C {lab_pin.sym} 1600 2230 0 0 {name=l190 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 2200 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 2170 0 0 {name=l191 sig_type=std_logic lab=ph90}
-C {lab_pin.sym} 1800 2230 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 2200 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 2170 0 0 {name=l193 sig_type=std_logic lab=ph180}
-C {lab_pin.sym} 2000 2230 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 2200 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 2170 0 0 {name=l195 sig_type=std_logic lab=ph270}
-C {lab_pin.sym} 2200 2230 0 0 {name=l196 sig_type=std_logic lab=VSS}
