@@ -629,3 +629,16 @@ benches, all on the schematic.
 - ``clk_amp`` settled its self-bias with a 15 ns time constant, so the first
   lane settled 100 ns. The replica bias settles within 17.4 ns and the lane
   now settles 40 ns.
+
+Found while drawing the oscillator
+----------------------------------
+
+- The plan's wire load of 2 fF a ring node (0.1 fF/um over 20 um) was ten
+  times low for a ring whose nodes each reach eleven device terminals in two
+  rows. The first drawing had 35 to 37 fF a node and ran a third slow, with
+  coarse code 3 needed at typ. The drawing was made tighter (17.8 to 19.9 fF)
+  and the node capacitors M42 to M49 went from 1.2 x 1 um to 0.6 x 0.5 um, so
+  that slow again needs coarse code 2 (fine code 48 against 44 on the
+  schematic). The ring alone now locks 137.7 MHz or more at every corner,
+  against 108.97 MHz at typ before (``doc/notes/ilo-drawn-wiring.rst``,
+  ``signoff run signoff/ilo.toml``).

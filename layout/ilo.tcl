@@ -1,5 +1,4 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ilo.tcl
-# Writes build/layout/ilo.gds (a build product, never committed).
+# make layout runs this in Magic with the kit's magicrc and keeps build/layout/ilo.gds.
 
 # DEVICES, read from the schematic's netlist so that every size is written once
 # The tails (M4, M5) and the tune mirror (M1, M2) are drawn as fingers of
@@ -8,9 +7,12 @@
 set fingers {XM1 2 XM2 2 XM4 4 XM5 4}
 set handle [open build/netlist/ilo.spice]
 foreach line [split [read $handle] \n] {
+    if {![string match X* $line]} {
+        continue
+    }
     if {![regexp {^(XM\d+) (\S+) (\S+) (\S+) \S+ sg13_lv_([np])mos w=([0-9.]+)u l=([0-9.]+)u ng=1 m=1 } \
             $line -> name drain gate source type w l]} {
-        continue
+        error "ilo: no drawing for this device: $line"
     }
     set count [expr {[dict exists $fingers $name] ? [dict get $fingers $name] : 1}]
     foreach suffix [lrange {"" a b c d} [expr {$count > 1}] [expr {$count > 1 ? $count : 0}]] {
@@ -36,6 +38,15 @@ set columns {
     XM48 XM49   XM42 XM43
     XM33 XM32   XM41 XM40   XM27 XM26   XM35 XM34
     XM61 XM57   XM60 XM56
+}
+set placed [lsearch -all -inline -not -exact $columns -]
+if {[llength $placed] != [llength [lsort -unique $placed]]} {
+    error "ilo: a device is placed twice"
+}
+foreach name [lsort [concat [array names device] $placed]] {
+    if {![info exists device($name)] || $name ni $placed} {
+        error "ilo: $name is in the netlist or the columns, not both"
+    }
 }
 
 # RULES, um
@@ -183,16 +194,17 @@ foreach tx $tie_x {
 }
 
 # LINKS between channels, one metal4 line a net
-set spans {}
+set terminal_x {}
+set used {}
 foreach term $terminals {
     lassign $term net ch x
-    dict lappend spans $net $x
+    dict lappend terminal_x $net $x
     dict set used $net $ch 1
 }
 set wanted {}
 foreach net [dict keys $used] {
     if {[dict size [dict get $used $net]] > 1} {
-        set xs [lsort -real [dict get $spans $net]]
+        set xs [lsort -real [dict get $terminal_x $net]]
         lappend wanted [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
     }
 }
@@ -276,7 +288,6 @@ foreach port {p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS} {
 }
 
 # WRITE
-puts "ilo: c0_top $c0_top ptap $ptap_y n_top $n_top c1_top $c1_top p_bottom $p_bottom ntap $ntap_y c2_top $c2_top"
 puts "ilo: [format %.2f $width_all] x [format %.2f $height] um"
 file mkdir build/layout
 select top cell

@@ -1,0 +1,92 @@
+Drawn ilo: ring nodes with ten times the estimated wiring
+=========================================================
+
+The schematic carried 2 fF of estimated route on each ring node (0.1 fF/um
+over 20 um). The first drawing of ``layout/ilo.tcl`` passed DRC and LVS at
+once, but its capacitance-only extraction put 34.7 to 37.4 fF of wiring on
+the four ring nodes, and the ring ran a third slower. Bench ``ring_span`` at
+typ on the extracted ring:
+
+================================  ==========  ===============
+Figure                            Schematic   First drawing
+================================  ==========  ===============
+``free_mhz_c1_96``                558.0       370.6
+``free_mhz_c3_96``                741.3       492.5
+``coarse_code``                   1           3
+``zero_code``                     67          102
+================================  ==========  ===============
+
+At typ the ring needed the last coarse code to reach 500 MHz, and at slow it
+would not have reached it at all.
+
+Cause
+-----
+
+The block is two device rows with three channels of metal3 tracks: nMOS drains
+and sources below the nMOS row, every gate between the rows, pMOS drains and
+sources above the pMOS row. A ring node has drains in both outer channels and
+gates in the middle one, so it has three tracks, a metal4 link across both
+rows, and a metal2 run from each of its eleven device terminals.
+
+- The tails (M4, M5, 8 um) set the height of the nMOS row, so every nMOS drain
+  ran about 9 um down to its track, across the substrate tap.
+- Every gate shared by an nMOS and a pMOS (the latch, the forward inverter,
+  the node capacitor and the buffer, four a node) crosses the whole middle
+  channel, 12.7 um with one track for each of its 18 nets.
+- The kit generator covers each drain and source with metal2 as well as
+  metal1, and for devices under 1 um wide its gate pad meets those strips
+  closer than M2.b allows.
+- The ring tracks sat next to each other, so ring0 saw 8.4 fF to ring90.
+
+Fix
+---
+
+- The tails and the tune mirror (M1, M2) are drawn as fingers of 2 um, so no
+  row is taller than 2.3 um. LVS merges the fingers.
+- The substrate and well taps run along the outer edges, so the drains reach
+  their tracks without crossing them (every device is within 12 um of a tap).
+- Nets whose tracks do not overlap share a height in the middle channel (for
+  example ring0 with p0_n and bias with both outer buffers), which takes it
+  from 18 to 10 track heights. The script stops if two of them overlap.
+- Drains and sources stay on metal1, with one via up at their middle, and the
+  gate leaves its pad on metal1 for 0.4 um before it goes up.
+- The ring tracks are 0.7 um apart and ordered so that ring0 and ring180, and
+  ring90 and ring270, have mirrored neighbours.
+
+That brought the ring nodes to 17.8 to 19.9 fF. With the old node capacitors
+the ring barely sped up (``free_mhz_c1_96`` 373.6 MHz at typ, on a drawing with
+about 22 fF a node). We have not found why taking some 14 fF off each node
+moved it so little, and the node capacitors were resized against the drawn
+wiring instead. They were
+1.2 um by 1 um (M42 to M49), and the wiring takes the place of 2 fF of
+estimate. At 0.6 by 1 um slow still needed coarse code 3 (fine code 60). At
+0.6 by 0.5 um, a quarter of the old area, slow is back where the schematic
+was:
+
+================================  ===================  ========================
+Figure at slow                    Schematic, 1.2 x 1   Extracted, 0.6 x 0.5
+================================  ===================  ========================
+``free_mhz_c2_32``                471.4                455.1
+``free_mhz_c2_96``                576.0                586.9
+``coarse_code``                   2                    2
+``zero_code``                     44                   48
+================================  ===================  ========================
+
+Smaller node capacitors also give the injection more pull: the ring alone
+locks 188.5 / 154.2 / 137.7 MHz at typ / slow / fast on the extracted ring
+(``signoff run signoff/ilo.toml``), against 108.97 / 126.83 / 116.86 MHz on the
+schematic.
+
+The width 0.3 um was tried too and fails DRC, since the kit generator cannot
+contact a 0.3 um device at l = 1 um.
+
+Runs
+----
+
+Extracted layout unless marked. ``signoff run signoff/ilo.toml --only
+drc,lvs,pex`` after every change to the script, with the wiring summed from
+``build/signoff/ilo/netlists/ilo.spice``; ``signoff sim signoff/becil.toml
+ring_span`` at typ for the first drawing, and at typ and slow in copies of the
+tree for node capacitors of 1.2 x 1, 0.6 x 1, 0.5 x 1, 0.3 x 1, 0.6 x 0.6
+and 0.6 x 0.5 um. Four of those copies ran side by side with 16 ngspice on 8
+cores, so their ``cpu_s`` is not a measure of the bench.
