@@ -76,13 +76,13 @@ proc blocks::clock_receiver {fh coarse {inject 1} {high {{vdd}}}} {
     }
 }
 
-proc blocks::control {fh tstop tstart table vectors} {
+proc blocks::control {fh tstop tstart table vectors {step_cap 20p}} {
     puts $fh ".control"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
     puts $fh "option numdgt=7"
     puts $fh "save [join $vectors { }]"
-    puts $fh "tran 5p $tstop $tstart 20p"
+    puts $fh "tran 5p $tstop $tstart $step_cap"
     puts $fh "wrdata $table [join $vectors { }]"
     puts $fh ".endc"
     puts $fh ".end"
@@ -384,7 +384,9 @@ proc blocks::phase_sweep {dir header cells timing inputs coarse} {
         }
     }
     clock_receiver $fh $coarse
-    control $fh $tstop 0 phase_sweep.txt {v(rx_pad_c) v(ph0) v(ph90) v(ph180) v(ph270) v(ck0)}
+    # A 20 ps cap read the extracted ring's phase 7 to 10 ps late at slow and
+    # stopped on a time step too small at 141 ns; 10 ps is ilo_phase's cap.
+    control $fh $tstop 0 phase_sweep.txt {v(rx_pad_c) v(ph0) v(ph90) v(ph180) v(ph270) v(ck0)} 10p
     close $fh
     set cpu [spice::run $dir phase_sweep.sp]
     file copy -force [file join $dir phase_sweep.txt] [file join $inputs phase_sweep.txt]

@@ -77,7 +77,9 @@ ilo        p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS                        
                                                                                  point pulls its node and the following node
                                                                                  of the other stage down and the partner node
                                                                                  up, so that the ring locks with ph(90K)
-                                                                                 nearest the pulse
+                                                                                 nearest the pulse; drawn in Magic
+                                                                                 (``layout/ilo.tcl``, ``doc/layout.rst``),
+                                                                                 and every bench simulates its extraction
 ilo_dac    d0 d1 d2 d3 d4 d5 d6 c0 c1 tune VDD VSS                              7-bit current-steering detune DAC; a higher
                                                                                  code runs the ring faster; the coarse code
                                                                                  2 c1 + c0 scales the unit current 2:3:5:6
