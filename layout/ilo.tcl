@@ -22,22 +22,21 @@ foreach line [split [read $handle] \n] {
 close $handle
 
 # COLUMNS, left to right: nMOS below, pMOS above
-# The ring inverters sit in the middle, mirrored so that ring0 and ring180
-# (ring90 and ring270) see the same wiring. Each node's injection devices are
-# beside the inverters that drive it, and its capacitor and buffer beside the
-# inverters that it drives.
+# The ring inverters sit in two halves about the injection devices, mirrored so
+# that ring0 and ring180 (ring90 and ring270) see the same wiring. Each pK line
+# and its inverted copy reach only the injection devices in the middle, since
+# their wiring weakens the pulse at slow; each node's capacitor and buffer sit
+# beside the inverters that it drives.
 set columns {
     XM3 XM1a   XM4a XM1b   XM4b XM2a   XM4c XM2b   XM4d -   XM5a -   XM5b -   XM5c -   XM5d -
-    XM58 XM54   XM59 XM55
     XM39 XM38   XM31 XM30   XM37 XM36   XM29 XM28
     XM46 XM47   XM44 XM45
-    XM24 XM62   XM51 -   XM25 XM63   XM52 -
     XM7 XM6   XM15 XM14   XM13 XM12   XM21 XM20
+    XM24 XM62   XM58 XM54   XM51 -   XM25 XM63   XM59 XM55   XM52 -
+    XM50 -   XM61 XM57   XM23 XM65   XM53 -   XM60 XM56   XM22 XM64
     XM19 XM18   XM11 XM10   XM17 XM16   XM9 XM8
-    XM50 -   XM23 XM65   XM53 -   XM22 XM64
     XM48 XM49   XM42 XM43
     XM33 XM32   XM41 XM40   XM27 XM26   XM35 XM34
-    XM61 XM57   XM60 XM56
 }
 set placed [lsearch -all -inline -not -exact $columns -]
 if {[llength $placed] != [llength [lsort -unique $placed]]} {
@@ -91,8 +90,8 @@ set width_all [expr {$row_end + 2.0}]
 # places that do not overlap
 set channel(C0) {VSS ph0 ph90 ph180 ph270 buffer0 buffer90 buffer180 buffer270 p0_n p1_n p2_n p3_n
     bias tail_a ring90 ring0 ring180 ring270 tail_b}
-set channel(C1) {{bias buffer180 buffer0} p1 p0 p2 p3 {ring90 p3_n} {ring0 p0_n} {ring180 p2_n}
-    {ring270 p1_n} {buffer90 buffer270 tune}}
+set channel(C1) {{buffer180 buffer0} {bias p1} p0 p2 p3 ring90 ring0 ring180 ring270
+    {tune buffer90 p0_n p1_n p2_n p3_n buffer270}}
 set channel(C2) {ring90 ring0 ring180 ring270 buffer0 buffer90 buffer180 buffer270 p0_n p1_n p2_n p3_n
     ph0 ph90 ph180 ph270 bias tune VDD}
 
