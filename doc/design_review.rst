@@ -636,9 +636,15 @@ Found while drawing the oscillator
 - The plan's wire load of 2 fF a ring node (0.1 fF/um over 20 um) was ten
   times low for a ring whose nodes each reach eleven device terminals in two
   rows. The first drawing had 35 to 37 fF a node and ran a third slow, with
-  coarse code 3 needed at typ. The drawing was made tighter (17.8 to 19.9 fF)
-  and the node capacitors M42 to M49 went from 1.2 x 1 um to 0.6 x 0.5 um, so
-  that slow again needs coarse code 2 (fine code 48 against 44 on the
-  schematic). The ring alone now locks 137.7 MHz or more at every corner,
-  against 108.97 MHz at typ before (``doc/notes/ilo-drawn-wiring.rst``,
-  ``signoff run signoff/ilo.toml``).
+  coarse code 3 needed at typ. The drawing was made tighter and the node
+  capacitors M42 to M49 went from 1.2 x 1 um to 0.6 x 0.5 um
+  (``doc/notes/ilo-drawn-wiring.rst``).
+- The injection lines are part of the injection's load. With the pulse
+  inverters at the ends of the rows, 8 to 11 fF on each pK line and on its
+  inverted copy narrowed the lock bands at slow to detune codes 29 to 92, and
+  the model's largest phase step reached 520 ps (``width_ui`` 0.076). With the
+  injection devices and their inverters between the two halves of the ring
+  the lines carry 3.6 to 6.6 fF, and the step is 280.8 ps (runs/model_cpu_slow.txt).
+- The drawn ring nodes (19.6 to 22.6 fF) leave the DAC no detune above zero at
+  ss, 1.14 V, -40 C (fine code 124 of 127 on coarse code 3), listed as
+  ``ilo_span_cold``.

@@ -24,13 +24,18 @@ one metal2 line joins the gates across the middle channel.
 - Drains and sources go down (nMOS) or up (pMOS) on metal2 to their tracks in
   the outer channels, and gates to tracks in the middle channel. A net with
   tracks in more than one channel is joined by one metal4 line across the rows.
-- The eight ring inverters sit in the middle, the four latch inverters
-  inside and the four forward ones outside them. The columns are mirrored
-  about the centre, so
-  that ring0 and ring180, and ring90 and ring270, have mirrored devices.
-- Each node's two injection nMOS and its injection pMOS sit beside the
-  inverters that drive it, and its node capacitor and first buffer beside the
-  inverters that it drives.
+- The eight ring inverters sit in two halves, the forward inverters outside
+  and the latch inverters inside, with the twelve injection devices and the
+  four pulse inverters between the halves. The columns are mirrored about the
+  centre, so that ring0 and ring180, and ring90 and ring270, have mirrored
+  devices.
+- Each pK line and its inverted copy therefore reach only the middle of the
+  block. Their wiring is part of the injection's load: with the pulse
+  inverters at the ends of the rows, 8 to 11 fF on each line narrowed the lock
+  bands at slow until the model's largest phase step was 520 ps
+  (``doc/notes/ilo-drawn-wiring.rst``).
+- Each node's capacitor and first buffer sit beside the half of the ring that
+  the node drives.
 - The tails and the tune mirror are fingers of 2 um, so no row is taller than
   2.3 um. The substrate tap runs along the bottom edge and the well tap along
   the top, with one nwell over the pMOS row, its channel and the tap.
@@ -41,26 +46,26 @@ Figures
 
 From ``make layout`` and ``signoff run signoff/ilo.toml`` (extracted layout).
 
-==================================  ==================================
-Figure                              Value
-==================================  ==================================
-Size                                58.22 x 36.40 um
-``ilo.area_um2``                    2091.8
-``ilo.wiring_fF``                   206.5 fF over all nets
-Wiring on ring0 / 90 / 180 / 270    19.85 / 18.82 / 19.42 / 17.77 fF
-Wiring on p0 / p1 / p2 / p3         11.2 / 8.2 / 11.4 / 9.5 fF
-Wiring on ph0 / 90 / 180 / 270      9.5 / 8.8 / 8.8 / 9.2 fF
-DRC (kit KLayout deck)              0 errors
-LVS (netgen)                        match
-==================================  ==================================
+=====================================  ==================================
+Figure                                 Value
+=====================================  ==================================
+Size                                   58.22 x 36.40 um
+``ilo.area_um2``                       2091.8
+``ilo.wiring_fF``                      194.4 fF over all nets
+Wiring on ring0 / 90 / 180 / 270       22.62 / 19.58 / 22.11 / 19.79 fF
+Wiring on p0 / p1 / p2 / p3            5.89 / 3.62 / 6.09 / 4.32 fF
+Wiring on p0_n / p1_n / p2_n / p3_n    6.55 / 6.49 / 6.22 / 6.14 fF
+Wiring on ph0 / 90 / 180 / 270         9.33 / 8.77 / 7.67 / 9.01 fF
+DRC (kit KLayout deck)                 0 errors
+LVS (netgen)                           match
+=====================================  ==================================
 
 The wiring of a node counts every capacitance that the extraction hangs on it,
-to ground and to other nets. The ring nodes match within 6 % in pairs (ring0
-against ring180 2.2 %, ring90 against ring270 5.9 %). Most of the difference
-between ring90 and ring270 is their coupling to the tails (3.2 against 2.8 fF)
-and to the injection line that runs beside ring90's gate track (0.77 fF to p3
-against 0.13 fF from ring270 to p1). The four ring tracks of an outer channel
-cannot all have the same neighbours.
+to ground and to other nets. The mirrored nodes match within 2.3 % (ring0
+against ring180) and 1.1 % (ring90 against ring270). The nodes of the two
+stages differ by 13 %, ring0 and ring180 carrying more. Each slicer's clock
+has its own delay trim in ``clk_buf``, set by training, for the spacing error
+that this leaves between the four phases (review finding R1).
 
 The node capacitors (M42 to M49) were cut to a quarter of their area when the
 ring was drawn, because the drawn wiring on each node is about ten times the

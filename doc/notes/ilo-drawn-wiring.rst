@@ -73,12 +73,47 @@ Figure at slow                    Schematic, 1.2 x 1   Extracted, 0.6 x 0.5
 ================================  ===================  ========================
 
 Smaller node capacitors also give the injection more pull: the ring alone
-locks 188.5 / 154.2 / 137.7 MHz at typ / slow / fast on the extracted ring
+locked 188.5 / 154.2 / 137.7 MHz at typ / slow / fast on this drawing
 (``signoff run signoff/ilo.toml``), against 108.97 / 126.83 / 116.86 MHz on the
-schematic.
+schematic, and 184.59 / 136.59 / 136.32 MHz on the final one below
+(runs/ilo_alone_*.txt).
 
 The width 0.3 um was tried too and fails DRC, since the kit generator cannot
 contact a 0.3 um device at l = 1 um.
+
+Injection lines
+---------------
+
+With those node capacitors the lane carried PRBS7 with no errors at every
+corner, but bench model at slow read ``width_ui`` 0.0764 against the row's
+0.25 (0.2807 on the schematic). Its phase sweep locked only between detune
+codes 29 and 92, so the largest step between locked phases of slicer 0's
+clock was 520.1 ps (305 ps on the schematic). The pulse inverters (M54 to
+M61) sat at the ends of the rows, so each pK line ran from one end of the
+block to the injection devices beside the ring, and each inverted line back.
+The extraction put 8.2 to 11.4 fF on p0 to p3 and 8.2 to 11.0 fF on p0_n to
+p3_n, against nothing drawn on the schematic.
+
+The same phase-sweep deck at slow was run again with the ilo's netlist edited,
+and then with two other placements. The locked codes run from the lowest
+code that any phase select locks to the highest:
+
+=============================================  =====================  =================
+ilo netlist in the slow phase sweep            Locked detune codes    Largest step, ps
+=============================================  =====================  =================
+extracted, inverters at the ends               29 to 92               520.1
+no capacitance on p0 to p3 or p0_n to p3_n     0 to 127               198.3
+no capacitance on p0 to p3                     0 to 123               299.6
+no capacitance on p0_n to p3_n                 5 to 127               380.2
+no capacitance off the ring nodes              0 to 127               340.5
+inverters beside their injection pMOS          21 to 100              400.5
+injection devices and inverters in the middle  37 to 123              280.8
+=============================================  =====================  =================
+
+The injection devices and their inverters now sit between the two halves of
+the ring, which brings p0 to p3 to 3.6 to 6.1 fF and p0_n to p3_n to 6.1 to
+6.6 fF. The ring nodes grew to 19.6 to 22.6 fF, since they now reach across
+the middle.
 
 Runs
 ----
@@ -89,4 +124,9 @@ drc,lvs,pex`` after every change to the script, with the wiring summed from
 ring_span`` at typ for the first drawing, and at typ and slow in copies of the
 tree for node capacitors of 1.2 x 1, 0.6 x 1, 0.5 x 1, 0.3 x 1, 0.6 x 0.6
 and 0.6 x 0.5 um. Four of those copies ran side by side with 16 ngspice on 8
-cores, so their ``cpu_s`` is not a measure of the bench.
+cores, so their ``cpu_s`` is not a measure of the bench. ``make model-cpu-slow``
+on the first placement (runs/model_cpu_slow.txt was then overwritten by the run
+on the final one), and ``phase_sweep.sp`` from its folder run again by hand with
+the ilo subcircuit in ``lane_cells.spice`` edited or replaced by the
+extraction of the other placements; the locked codes and the largest step
+were read with ``model/blocks.py`` and ``model/budget.py``.

@@ -27,8 +27,11 @@ logic is SystemVerilog in `rtl/` with its Icarus bench in `tb/`
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) or from the model,
-as the Source column says. The lane trains itself: at each corner the bench
+The ilo is drawn in Magic (`doc/layout.rst`, `doc/plots/ilo_layout.png`), and
+every bench that holds it simulates its capacitance-only extraction; the other
+blocks are simulated from their schematics. The Source column says which:
+"extracted ilo" means transistors with the drawn ring, "schematic" a bench
+without the ring, or a record made before the ring was drawn. The lane trains itself: at each corner the bench
 simulates the blocks, the Python model (`model/`) turns them into tables, the
 SystemVerilog sequencer (`rtl/`) trains on those tables in Icarus, and the
 whole transistor lane then runs PRBS7 on the codes that the logic found.
@@ -39,10 +42,10 @@ name the file under `runs/` that recorded them, with its command.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 160 / 152 / 152 bits compared after lock | 0 errors, 127 bits or more | schematic | runs/lane_*.txt |
-| Vertical eye at the receiver pad, typ / slow / fast | 442.3 / 394.8 / 454.7 mV | 200 mV at slow | schematic | runs/lane_*.txt |
-| Energy per bit, typ / slow / fast | 5.32 / 4.49 / 6.42 pJ/bit; at typ TX 2.41, RX 1.54, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | schematic | runs/lane_*.txt |
-| Model pad eye against the transistor pad eye, typ / slow / fast | 2.60 / 9.53 / 0.34 % | 20 % | model against schematic | runs/lane_*.txt |
+| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 160 / 152 / 152 bits compared after lock (0 / 0 / 0 in 160 / 152 / 152 on the schematic ring) | 0 errors, 127 bits or more | extracted ilo | runs/lane_*.txt |
+| Vertical eye at the receiver pad, typ / slow / fast | 440.4 / 394.6 / 453.9 mV (442.3 / 394.8 / 454.7 on the schematic ring) | 200 mV at slow | extracted ilo | runs/lane_*.txt |
+| Energy per bit, typ / slow / fast | 5.35 / 4.50 / 6.42 pJ/bit; at typ TX 2.41, RX 1.57, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | extracted ilo | runs/lane_*.txt |
+| Model pad eye against the transistor pad eye, typ / slow / fast | 3.04 / 9.58 / 0.50 % | 20 % | model against extracted ilo | runs/lane_*.txt |
 | Horizontal opening at an estimated 1e-12 with 5 UI of clock-to-data mismatch, typ / slow / fast | 0.351 / 0.281 / 0.369 UI (0.589 / 0.586 / 0.578 UI without the half phase step) | 0.25 UI | model | signoff run |
 | The same at the lane's own clock-to-data delay, typ / slow / fast | 0.323 / 0.227 / 0.379 UI at 7.26 / 9.41 / 4.17 UI of delay | project row 0.25 UI (slow missed, listed) | model | signoff run |
 | Tracking bandwidth, typ / slow / fast | above 250 MHz (the most a 2 ns sample shows) at every corner | stretch 75 to 125 MHz (missed) | model | signoff run |
@@ -57,12 +60,13 @@ name the file under `runs/` that recorded them, with its command.
 | Injection pulse width, typ / slow / fast / ff 1.14 V 105 C / ss 1.14 V -40 C | 127 / 156 / 106 ps before p0 to p3 carried their 3 fF route (127.7 ps at typ with it, by hand) / 109.5 / 171.3 ps | 100 to 200 ps | schematic | runs/clk_front_*.txt, signoff run |
 | Injection off (pulse_inj en low), highest excursion of any p line, typ / slow / fast | 18.6 / 15.7 / 21.1 mV, as on an unselected output; the pulse widths with en high within 0.03 ps of the cell without the enable | | schematic | runs/clk_front_*.txt |
 | clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
-| One-sided lock range of the ring alone, typ / slow / fast, a lock swinging less than 5 ps from pulse to pulse | 108.97 / 126.83 / 116.86 MHz; the typ band breaks just above 609 MHz, which the bench before this round jumped over to read 200.1 MHz | 110 MHz (typ missed, listed) | schematic | runs/ilo_alone_*.txt |
-| Lock range through pad, clk_amp and pulse_inj, typ / slow / fast, same 5 ps rule | 0 / 22.4 / 110.9 MHz (167.4 / 110.6 / 110.9 MHz without the rule); at typ the front leaves the ring 6.0 ps of edge alternation even at 500 MHz | | schematic | runs/lane_lock_*.txt |
+| One-sided lock range of the ring alone, typ / slow / fast, a lock swinging less than 5 ps from pulse to pulse | 184.59 / 136.59 / 136.32 MHz (108.97 / 126.83 / 116.86 MHz on the schematic, with node capacitors four times larger) | 110 MHz | extracted layout | runs/ilo_alone_*.txt |
+| Drawn ilo | 58.22 x 36.40 um, 2091.8 um2; 194.4 fF of wiring over all nets, 19.6 to 22.6 fF on each ring node; DRC clean in the kit's KLayout deck, LVS match in netgen | | extracted layout | signoff run, doc/layout.rst |
+| Lock range through pad, clk_amp and pulse_inj, typ / slow / fast, same 5 ps rule | 0 / 22.4 / 110.9 MHz (167.4 / 110.6 / 110.9 MHz without the rule); at typ the front leaves the ring 6.0 ps of edge alternation even at 500 MHz; not run again on the drawn ring | | schematic | runs/lane_lock_*.txt |
 | Largest locked-phase step of slicer 0's clock, typ / slow / fast | 100.2 / 200.4 / 194.3 ps; at fast the bench exits after printing it, because phase_sel 2 lies 31.0 ps off 1000 ps after phase_sel 0 | 40 ps (missed, listed) | schematic | signoff run, runs/ilo_phase_*.txt |
-| Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 1, 324 / 611 MHz, 67, 2.17 / 2, 380 / 606 MHz, 44, 1.63 / 1, 359 / 693 MHz, 43, 2.54 | fine code 0 above 300 MHz at slow | schematic | runs/ring_span_*.txt |
-| One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs, same 5 ps rule | 122.12 / 115.49 / 129.60 / 116.96 MHz, the ss crossings held by their lower side, with 5 / 0 / 4 / 0 runs rejected for the swing (137.3 / 115.2 / 144.0 / 118.0 MHz before the rule) | 110 MHz | schematic | runs/crossed_ilo_alone.txt |
-| Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 74 / 0, 49 / 1, 81 / 1, 77 | plan: zero detune within reach (met) | schematic | runs/crossed_ilo_span.txt |
+| Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 2, 361 / 716 MHz, 37, 2.68 / 2, 326 / 588 MHz, 66, 1.92 / 1, 304 / 643 MHz, 67, 2.58 (schematic: 1, 324 / 611 MHz, 67 / 2, 380 / 606 MHz, 44 / 1, 359 / 693 MHz, 43) | fine code 0 above 300 MHz at slow | extracted ilo | runs/ring_span_*.txt |
+| One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs, same 5 ps rule | 125.76 / 189.81 / 136.59 / 136.32 MHz (122.12 / 115.49 / 129.60 / 116.96 MHz on the schematic); the extraction's capacitors do not follow the kit's cap corners, so ss bcs and ff wcs read as slow and fast | 110 MHz | extracted layout | runs/crossed_ilo_alone.txt |
+| Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 124 / 0, 59 / 2, 46 / 2, 43 (schematic 3, 74 / 0, 49 / 1, 81 / 1, 77); at ss 1.14 V -40 C fine code 127 gives 500.9 MHz, so the DAC has no detune left above zero there | plan: zero detune within reach (met, no margin at ss -40 C) | extracted ilo | runs/crossed_ilo_span.txt |
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
 | Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.29 / -0.12 / -1.33 ps/C and -4.37 / -10.48 / -3.34 ps/mV, every point locked and within 1.14 to 1.26 V and -40 to 105 C; of the supply slope at typ clk_buf -1.87 and the injection path -1.10 ps/mV, and the model's formula gives 1.05 / 0.53 / 1.01 of it | | schematic | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt |
 | Drift a trained lane tolerates, typ / slow / fast | 52.5 C or 13.7 mV / 3402 C or 11.3 mV / 56.7 C or 18.6 mV against half the 0.25 UI row (62.5 ps), the fast run after the bench stopped reading a runt on ph0 as the ring's edge (doc/notes/drift-ring-runt-edge.rst); against the model's own margin at typ (146.8 ps) about 123 C or 32 mV | | model | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt, runs/model_cpu_typ.txt |
@@ -87,10 +91,12 @@ corner); `make plots` and `make phase-plot` remake them.
 
 ## Set-up and use
 
-The project needs ngspice 45, xschem, Icarus Verilog, Tcl 8.6 with tcllib,
-Python 3 with numpy, scipy, pytest and matplotlib, the SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. Yosys is used
-only by `make logic-cells`. Only a run whose last line is `SIGNOFF PASS` is
+The project needs ngspice 45, xschem, Magic, Icarus Verilog, Tcl 8.6 with
+tcllib, Python 3 with numpy, scipy, pytest and matplotlib, the SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which runs the
+kit's KLayout DRC deck and netgen on the drawn ilo. Yosys is used only by
+`make logic-cells`, and KLayout's Python module (`$PYTHON_EXE`) only by
+`make layout-plot`. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`.
 
@@ -102,7 +108,8 @@ Pass the tests:
 
     make test
 
-`.ci/run` installs the packages, netlists every cell, runs the tests, runs
+`.ci/run` installs the packages, netlists every cell, draws the ilo
+(`make layout`, which writes `build/layout/ilo.gds`), runs the tests, runs
 `signoff run` on each configuration in `signoff/` and prints the pending list.
 Longer sweeps are make targets whose results are kept under `runs/`:
 `make ilo-alone`, `make lane-lock`, `make ilo-phase`, `make ring-span`, `make ring-drift`, `make drift`,
