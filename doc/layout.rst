@@ -70,3 +70,41 @@ that this leaves between the four phases (review finding R1).
 The node capacitors (M42 to M49) were cut to a quarter of their area when the
 ring was drawn, because the drawn wiring on each node is about ten times the
 2 fF that the schematic had estimated (``doc/notes/ilo-drawn-wiring.rst``).
+
+Schematic against layout
+------------------------
+
+The schematic figures are from the records and the clean-clone run before the
+ring was drawn (node capacitors 1.2 x 1 um, 2 fF of estimated wiring a node);
+the extracted ones from the records of the final placement (``runs/``) and
+the clean-clone run named in the README.
+
+=================================================  ==============================  ==============================
+Figure, typ / slow / fast                          Schematic                       Extracted ilo
+=================================================  ==============================  ==============================
+Coarse code, zero-detune fine code                 1, 67 / 2, 44 / 1, 43           2, 37 / 2, 66 / 1, 67
+Detune slope, MHz a code                           2.17 / 1.63 / 2.54              2.68 / 1.92 / 2.58
+Trained phase_sel, detune, coarse                  0, 86, 1 / 0, 51, 2 / 2, 48, 1  1, 57, 2 / 3, 74, 2 / 2, 81, 1
+Lock range of the ring alone, MHz                  108.97 / 126.83 / 116.86        184.59 / 136.59 / 136.32
+Largest step of the model's phase table, ps        237.9 / 305 / not recorded      204.5 / 280.8 / 287.9
+Largest locked-phase step of ilo_phase, ps        100.2 / 200.4 / 194.3           134.0 / 197.2 / 233.8
+Model eye width, UI                                0.351 / 0.281 / 0.369           0.392 / 0.322 / 0.288
+Model eye width at the lane's own delay, UI        0.323 / 0.227 / 0.379           0.377 / 0.255 / 0.298
+Pad eye of the lane, mV                            442.3 / 394.8 / 454.7           440.4 / 394.6 / 453.9
+PRBS7 errors in the bits compared                  0 in 160 / 152 / 152            0 in 160 / 152 / 152
+Energy per bit at typ, pJ                          5.32                            5.35
+=================================================  ==============================  ==============================
+
+- The drawn ring runs slower at a given code than the schematic did, so typ
+  moved to coarse code 2, and slow sits higher in coarse code 2. The detune
+  slope per code grew, since the node capacitors are smaller.
+- With a quarter of the node capacitance in the MOS capacitors, the same
+  pulse pulls the node further, and the ring alone locks over a wider range
+  at every corner.
+- The phase table's largest step improved at slow and typ, and the model's
+  eye width with it. At fast it grew (287.9 ps against 214.8 ps with the
+  first placement), which takes the fast eye width from 0.369 to 0.288 UI.
+  Bench ilo_phase, which reads every code, finds larger steps at typ and fast
+  than on the schematic ring; the row stays listed (phase_step).
+- The pad eye and the energy do not depend on the ring, and moved by less
+  than 2 mV and 1 %.

@@ -36,8 +36,9 @@ simulates the blocks, the Python model (`model/`) turns them into tables, the
 SystemVerilog sequencer (`rtl/`) trains on those tables in Icarus, and the
 whole transistor lane then runs PRBS7 on the codes that the logic found.
 "signoff run" is the whole run of `signoff run` on a clean clone (`.ci/run`)
-of commit 08ceb5d, with an empty HOME on 8 cores. That run ended SIGNOFF OPEN
-on both configurations: every failure is on the pending list. Other figures
+of commit 81bdcbe, with an empty HOME on 8 cores. That run ended SIGNOFF OPEN
+on becil, where every failure is on the pending list, and SIGNOFF PASS on ilo
+(DRC, LVS, extraction and the ring alone). Other figures
 name the file under `runs/` that recorded them, with its command.
 
 | Figure | Value | Limit | Source | Run |
@@ -46,10 +47,10 @@ name the file under `runs/` that recorded them, with its command.
 | Vertical eye at the receiver pad, typ / slow / fast | 440.4 / 394.6 / 453.9 mV (442.3 / 394.8 / 454.7 on the schematic ring) | 200 mV at slow | extracted ilo | runs/lane_*.txt |
 | Energy per bit, typ / slow / fast | 5.35 / 4.50 / 6.42 pJ/bit; at typ TX 2.41, RX 1.57, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | extracted ilo | runs/lane_*.txt |
 | Model pad eye against the transistor pad eye, typ / slow / fast | 3.04 / 9.58 / 0.50 % | 20 % | model against extracted ilo | runs/lane_*.txt |
-| Horizontal opening at an estimated 1e-12 with 5 UI of clock-to-data mismatch, typ / slow / fast | 0.351 / 0.281 / 0.369 UI (0.589 / 0.586 / 0.578 UI without the half phase step) | 0.25 UI | model | signoff run |
-| The same at the lane's own clock-to-data delay, typ / slow / fast | 0.323 / 0.227 / 0.379 UI at 7.26 / 9.41 / 4.17 UI of delay | project row 0.25 UI (slow missed, listed) | model | signoff run |
-| Tracking bandwidth, typ / slow / fast | above 250 MHz (the most a 2 ns sample shows) at every corner | stretch 75 to 125 MHz (missed) | model | signoff run |
-| Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 0, 86, 1; 121 132 103 110 / 0, 51, 2; 164 168 159 162 / 2, 48, 1; 135 128 134 137 | | logic on the model | runs/lane_*.txt |
+| Horizontal opening at an estimated 1e-12 with 5 UI of clock-to-data mismatch, typ / slow / fast | 0.392 / 0.322 / 0.288 UI (0.597 / 0.602 / 0.576 UI without the half phase step; 0.351 / 0.281 / 0.369 UI on the schematic ring) | 0.25 UI | model on extracted-ilo tables | signoff run |
+| The same at the lane's own clock-to-data delay, typ / slow / fast | 0.377 / 0.255 / 0.298 UI at 6.29 / 10.45 / 4.19 UI of delay (0.323 / 0.227 / 0.379 UI on the schematic ring) | project row 0.25 UI | model on extracted-ilo tables | signoff run |
+| Tracking bandwidth, typ / slow / fast | above 250 MHz (the most a 2 ns sample shows) at every corner | stretch 75 to 125 MHz (missed) | model on extracted-ilo tables | signoff run |
+| Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 1, 57, 2; 97 118 132 89 / 3, 74, 2; 148 146 145 150 / 2, 81, 1; 117 110 126 133 | | logic on the model | runs/lane_*.txt, signoff run |
 | Logic bench | 33 cases, 0 failures, 0 unknown outputs after reset; every trained slicer within 1.2 to 4.3 ps of its eye centre (limit 25 ps beyond the trim's reach); 334 CPU s at a load average of about 7, 278 s back to back with the bench before this round's 264 s | 0 and 0; plan: 5 CPU-min (missed at load) | RTL | runs/logic_typ.txt, runs/logic_cpu_compare.txt |
 | Logic size | 15,121 cells mapped to the kit's typical Liberty (4,447 flip-flops, 273 latches); 14,868 before the zero-word check, HALF_EYE and the one-edge trim placement | plan: 14,000 (missed by 1,121) | Yosys | runs/logic_cells.txt |
 | Residual slicer offset after trim through the pad, worst of four | 4.89 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | signoff run |
@@ -63,7 +64,7 @@ name the file under `runs/` that recorded them, with its command.
 | One-sided lock range of the ring alone, typ / slow / fast, a lock swinging less than 5 ps from pulse to pulse | 184.59 / 136.59 / 136.32 MHz (108.97 / 126.83 / 116.86 MHz on the schematic, with node capacitors four times larger) | 110 MHz | extracted layout | runs/ilo_alone_*.txt |
 | Drawn ilo | 58.22 x 36.40 um, 2091.8 um2; 194.4 fF of wiring over all nets, 19.6 to 22.6 fF on each ring node; DRC clean in the kit's KLayout deck, LVS match in netgen | | extracted layout | signoff run, doc/layout.rst |
 | Lock range through pad, clk_amp and pulse_inj, typ / slow / fast, same 5 ps rule | 0 / 22.4 / 110.9 MHz (167.4 / 110.6 / 110.9 MHz without the rule); at typ the front leaves the ring 6.0 ps of edge alternation even at 500 MHz; not run again on the drawn ring | | schematic | runs/lane_lock_*.txt |
-| Largest locked-phase step of slicer 0's clock, typ / slow / fast | 100.2 / 200.4 / 194.3 ps; at fast the bench exits after printing it, because phase_sel 2 lies 31.0 ps off 1000 ps after phase_sel 0 | 40 ps (missed, listed) | schematic | signoff run, runs/ilo_phase_*.txt |
+| Largest locked-phase step of slicer 0's clock, typ / slow / fast | 134.0 / 197.2 / 233.8 ps (100.2 / 200.4 / 194.3 ps on the schematic ring); at fast the bench exits after printing it, because phase_sel 2 lies 49.6 ps off 1000 ps after phase_sel 0 | 40 ps (missed, listed) | extracted ilo | signoff run, runs/ilo_phase_*.txt |
 | Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 2, 361 / 716 MHz, 37, 2.68 / 2, 326 / 588 MHz, 66, 1.92 / 1, 304 / 643 MHz, 67, 2.58 (schematic: 1, 324 / 611 MHz, 67 / 2, 380 / 606 MHz, 44 / 1, 359 / 693 MHz, 43) | fine code 0 above 300 MHz at slow | extracted ilo | runs/ring_span_*.txt |
 | One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs, same 5 ps rule | 125.76 / 189.81 / 136.59 / 136.32 MHz (122.12 / 115.49 / 129.60 / 116.96 MHz on the schematic); the extraction's capacitors do not follow the kit's cap corners, so ss bcs and ff wcs read as slow and fast | 110 MHz | extracted layout | runs/crossed_ilo_alone.txt |
 | Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 124 / 0, 59 / 2, 46 / 2, 43 (schematic 3, 74 / 0, 49 / 1, 81 / 1, 77); at ss 1.14 V -40 C fine code 127 gives 500.9 MHz, so the DAC has no detune left above zero there | plan: zero detune within reach (met, no margin at ss -40 C) | extracted ilo | runs/crossed_ilo_span.txt |
@@ -74,8 +75,8 @@ name the file under `runs/` that recorded them, with its command.
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
 | Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
-| CPU of benches in the signoff run | lane 1739 / 1618 / 1959 s at typ / slow / fast; model 1307 / 1277 / 1479 s; ilo_phase 6293 / 6109 / 5690 s (6893 / 6885 / 5971 s before the band-end watch, runs/ilo_phase_typ_old.txt); logic 260 s; slicer_offset 1620 s for 36 samples; clk_trim 312 to 334 s; ilo_alone 7.8 CPU-min for three corners | plan: lane 30, model 20, ilo_phase 20, logic 5 CPU-min (lane at fast, model and ilo_phase missed) | schematic | signoff run |
-| CPU of the clean-clone run | 78.8 minutes on 8 cores; signoff run 75.6 minutes and 510.6 CPU-min on becil, 2.6 minutes and 7.8 CPU-min on ilo; the bench runs that print cpu_s 513.2 CPU-min, of which ilo_phase 301.5 | plan: 300 CPU-min and 45 minutes before the flow and the faults (missed, listed as ci_budget) | | signoff run |
+| CPU of benches in the signoff run | lane 1384 / 1303 / 1476 s at typ / slow / fast; model 1026 / 971 / 1063 s; ilo_phase 3351 / 3475 / 3429 s (6293 / 6109 / 5690 s on the schematic ring in the run of 08ceb5d); logic 170 s; slicer_offset 1045 s for 36 samples; clk_trim 192 to 200 s; ilo_alone 7.6 CPU-min for three corners | plan: lane 30, model 20, ilo_phase 20, logic 5 CPU-min (ilo_phase missed) | extracted ilo | signoff run |
+| CPU of the clean-clone run | 59.1 minutes on 8 cores; signoff run 55.9 minutes and 324.3 CPU-min on becil, 2.8 minutes and 7.6 CPU-min on ilo; the bench runs that print cpu_s 328.6 CPU-min, of which ilo_phase 170.9 | plan: 300 CPU-min and 45 minutes before the flow and the faults (missed, listed as ci_budget) | | signoff run |
 
 Rows that are not met or not built yet are listed with their reasons in
 `signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line
@@ -87,7 +88,8 @@ tables in `tests/cases/model_typ`, redrawn by `make train` on this round's logic
 for the four injection points at typ, from `runs/ilo_phase_typ.txt`, the
 signoff run's bench ilo_phase) and
 `doc/plots/model_margin.png` (the model's eye at the slicer for each
-corner); `make plots` and `make phase-plot` remake them.
+corner) and `doc/plots/ilo_layout.png` (the drawn ilo); `make plots`,
+`make phase-plot` and `make layout-plot` remake them.
 
 ## Set-up and use
 
