@@ -78,8 +78,9 @@ locked 188.5 / 154.2 / 137.7 MHz at typ / slow / fast on this drawing
 schematic, and 184.59 / 136.59 / 136.32 MHz on the final one below
 (runs/ilo_alone_*.txt).
 
-The width 0.3 um was tried too and fails DRC, since the kit generator cannot
-contact a 0.3 um device at l = 1 um.
+The width 0.3 um was tried too and fails DRC (V1.c, V1.c1, M1.d): the
+script's via lands on the drain and source metal1 of the device, which is too
+short there. A wider landing was not tried.
 
 Injection lines
 ---------------
