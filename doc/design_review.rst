@@ -207,8 +207,10 @@ against the first lane's measured figures.
        1145 CPU s at load averages of 4 to 7, half of it the phase sweep,
        whose 10 ns dwells hold relocks of up to 9.9 ns. The start-up, drift
        and trim runs are still settling at their ends, so none was shortened
-       (``doc/notes/model-bench-cpu.rst``, listed as ``bench_cpu``). The same
-       deck costs up to 1.5 times as much CPU on a loaded machine.
+       (``doc/notes/model-bench-cpu.rst``, listed as ``bench_cpu`` until the
+       clean-clone run of 81bdcbe, on the drawn ring, read bench ``model`` at
+       1026 / 971 / 1063 CPU s and bench ``lane`` at 1384 / 1303 / 1476). The
+       same deck costs up to 1.5 times as much CPU on a loaded machine.
    * - R10
      - A retrain or recentre request during traffic ends a working lane in
        FAIL.
