@@ -131,46 +131,42 @@ set ntap_y [expr {$c2_top + 1.0}]
 set height [expr {$ntap_y + 0.9}]
 
 # PLACE DEVICES AND COLLECT TERMINALS
-# Each terminal is a metal2 run from the device to its net's track:
-# {net channel x y_device ?overhang?}, the overhang past a via at the device end.
+# Each terminal is a metal2 run from a via at the device to its net's track:
+# {net channel x y_device}. An nMOS has its active top at edge and its gate
+# above; a pMOS is flipped, with its active bottom at edge and its gate below.
+proc place {name cx edge} {
+    global terminals
+    set w [field $name w]
+    set l [field $name l]
+    if {[field $name type] eq "n"} {
+        lassign {1 {} C0} side orientation channel
+    } else {
+        lassign {-1 v C2} side orientation channel
+    }
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_[field $name type]mos w $w l $l nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
+    set oy [expr {$edge + $side * (0.095 - $w / 2.0)}]
+    box ${cx}um ${oy}um ${cx}um ${oy}um
+    getcell $cell {*}$orientation child 0 0
+    identify $name
+    set dx [expr {$l / 2.0 + 0.19}]
+    set mid [expr {$edge - $side * $w / 2.0}]
+    via via1 [expr {$cx - $dx}] $mid
+    via via1 [expr {$cx + $dx}] $mid
+    lappend terminals [list [field $name d] $channel [expr {$cx - $dx}] $mid]
+    lappend terminals [list [field $name s] $channel [expr {$cx + $dx}] $mid]
+    rect metal1 [expr {$cx - 0.13}] [expr {$edge + $side * 0.2}] [expr {$cx + 0.13}] [expr {$edge + $side * 0.77}]
+    via via1 $cx [expr {$edge + $side * 0.62}]
+    lappend terminals [list [field $name g] C1 $cx [expr {$edge + $side * 0.62}]]
+}
+
 load ilo -silent
 set terminals {}
 foreach {n p} $columns cx $column_x {
     if {$n ne "-"} {
-        set w [field $n w]
-        set l [field $n l]
-        set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
-        set oy [expr {$n_top + 0.095 - $w / 2.0}]
-        box ${cx}um ${oy}um ${cx}um ${oy}um
-        getcell $cell child 0 0
-        identify $n
-        set dx [expr {$l / 2.0 + 0.19}]
-        set mid [expr {$n_top - $w / 2.0}]
-        via via1 [expr {$cx - $dx}] $mid
-        via via1 [expr {$cx + $dx}] $mid
-        lappend terminals [list [field $n d] C0 [expr {$cx - $dx}] $mid 0.15]
-        lappend terminals [list [field $n s] C0 [expr {$cx + $dx}] $mid 0.15]
-        rect metal1 [expr {$cx - 0.13}] [expr {$n_top + 0.2}] [expr {$cx + 0.13}] [expr {$n_top + 0.77}]
-        via via1 $cx [expr {$n_top + 0.62}]
-        lappend terminals [list [field $n g] C1 $cx [expr {$n_top + 0.62}] 0.15]
+        place $n $cx $n_top
     }
     if {$p ne "-"} {
-        set w [field $p w]
-        set l [field $p l]
-        set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
-        set oy [expr {$p_bottom - 0.095 + $w / 2.0}]
-        box ${cx}um ${oy}um ${cx}um ${oy}um
-        getcell $cell v child 0 0
-        identify $p
-        set dx [expr {$l / 2.0 + 0.19}]
-        set mid [expr {$p_bottom + $w / 2.0}]
-        via via1 [expr {$cx - $dx}] $mid
-        via via1 [expr {$cx + $dx}] $mid
-        lappend terminals [list [field $p d] C2 [expr {$cx - $dx}] $mid 0.15]
-        lappend terminals [list [field $p s] C2 [expr {$cx + $dx}] $mid 0.15]
-        rect metal1 [expr {$cx - 0.13}] [expr {$p_bottom - 0.77}] [expr {$cx + 0.13}] [expr {$p_bottom - 0.2}]
-        via via1 $cx [expr {$p_bottom - 0.62}]
-        lappend terminals [list [field $p g] C1 $cx [expr {$p_bottom - 0.62}] 0.15]
+        place $p $cx $p_bottom
     }
 }
 
@@ -187,9 +183,9 @@ rect nsc 0.7 [expr {$ntap_y - 0.1}] [expr {$row_end + 1.3}] [expr {$ntap_y + 0.1
 rect metal1 0.6 [expr {$ntap_y - 0.15}] [expr {$row_end + 1.4}] [expr {$ntap_y + 0.15}]
 foreach tx $tie_x {
     via via1 $tx $ptap_y
-    lappend terminals [list VSS C0 $tx $ptap_y 0.15]
+    lappend terminals [list VSS C0 $tx $ptap_y]
     via via1 $tx $ntap_y
-    lappend terminals [list VDD C2 $tx $ntap_y 0.15]
+    lappend terminals [list VDD C2 $tx $ntap_y]
 }
 
 # LINKS between channels, one metal4 line a net
@@ -223,13 +219,10 @@ proc track_width {net} {
 }
 set extent {}
 foreach term $terminals {
-    lassign $term net ch x y overhang
-    if {$overhang eq ""} {
-        set overhang 0
-    }
+    lassign $term net ch x y
     set ty $track_y($ch,$net)
-    set lo [expr {min($y, $ty) - ($ty < $y ? 0.15 : $overhang)}]
-    set hi [expr {max($y, $ty) + ($ty > $y ? 0.15 : $overhang)}]
+    set lo [expr {min($y, $ty) - 0.15}]
+    set hi [expr {max($y, $ty) + 0.15}]
     rect metal2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
     via via2 $x $ty
     dict lappend extent $ch,$net $x
@@ -237,7 +230,7 @@ foreach term $terminals {
 dict for {net x} $link_x {
     set ys {}
     foreach ch {C0 C1 C2} {
-        if {[info exists track_y($ch,$net)] && [dict exists $extent $ch,$net]} {
+        if {[dict exists $extent $ch,$net]} {
             dict lappend extent $ch,$net $x
             via via3 $x $track_y($ch,$net)
             lappend ys $track_y($ch,$net)
@@ -274,10 +267,8 @@ dict for {key xs} $extent {
 }
 
 # PORTS, on the metal3 tracks at their left ends
-set port_track {p0 C1 p1 C1 p2 C1 p3 C1 tune C1 ph0 C0 ph90 C0 ph180 C0 ph270 C0 VDD C2 VSS C0}
 set index 1
-foreach port {p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS} {
-    set ch [dict get $port_track $port]
+dict for {port ch} {p0 C1 p1 C1 p2 C1 p3 C1 tune C1 ph0 C0 ph90 C0 ph180 C0 ph270 C0 VDD C2 VSS C0} {
     set x [lindex [lsort -real [dict get $extent $ch,$port]] 0]
     set ty $track_y($ch,$port)
     box [expr {$x - 0.3}]um [expr {$ty - 0.1}]um [expr {$x - 0.1}]um [expr {$ty + 0.1}]um

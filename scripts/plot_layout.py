@@ -2,7 +2,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ilo.gds"
