@@ -29,6 +29,13 @@ proc blocks::write_manifest {path values} {
     close $fh
 }
 
+# TX bench clocks: clk250 rises at tx_clk_delay and ck0 1.2 ns later (mod 2 ns),
+# which keeps the serializer's bit order; the words change on the falling edge
+# of clk250
+proc blocks::tx_timing {vdd vtt} {
+    dict create vdd $vdd vtt $vtt tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9 tx_data_delay 2.0e-9
+}
+
 proc blocks::level {bit {high {{vdd}}}} {
     expr {$bit ? $high : 0}
 }

@@ -57,14 +57,10 @@ set neighbour_edge 60e-12
 set settle 40e-9
 set words_run 30
 
-# TX bench clocks: clk250 rises at tx_clk_delay and ck0 1.2 ns later (mod 2 ns),
-# which keeps the serializer's bit order; the words change on the falling edge
-# of clk250
-set timing [dict create vdd $vdd vtt $vtt tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9 tx_data_delay 2.0e-9]
-
 # CODES FROM THE LOGIC, TRAINED ON THE MODEL
 source [file join $bench_dir lane_codes.tcl]
 source [file join $bench_dir blocks.tcl]
+set timing [blocks::tx_timing $vdd $vtt]
 set cpu_start [spice::children_cpu]
 set code_names {phase_sel detune coarse trim0 trim1 trim2 trim3 clk_trim0 clk_trim1 clk_trim2 clk_trim3}
 

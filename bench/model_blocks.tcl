@@ -18,8 +18,7 @@ set dir $env(SIGNOFF_DIR)
 file mkdir $dir
 spice::write_init $dir
 set cells [spice::cells_file $env(SIGNOFF_NETLIST) {} [file join $dir cells_all.spice]]
-set timing [dict create vdd $env(SIGNOFF_VDD) vtt $env(SIGNOFF_VTT) vref $env(SIGNOFF_VREF) \
-    tx_clk_delay 1.0e-9 tx_ck_delay 2.2e-9 tx_data_delay 2.0e-9]
+set timing [dict merge [blocks::tx_timing $env(SIGNOFF_VDD) $env(SIGNOFF_VTT)] [dict create vref $env(SIGNOFF_VREF)]]
 
 proc model {args} {
     if {[catch {blocks::model {*}$args} output]} {

@@ -176,6 +176,12 @@ fast    182.3 fF    45.0 ohm
 The pad row is held at typ only. At slow it still meets 220 fF with 3 fF to
 spare, mostly because the kit's wire capacitance rises by 10 %.
 
+The termination row holds every corner, so it catches a strip drawn 4.35 um
+wide and 4 um long (the planted fault fault_circuit,
+``tests/faults/fault_circuit.patch``). That reads 42.4 / 46.9 / 38.3 ohm at
+typ / slow / fast and misses the 40 ohm floor at fast only. The three channel
+runs of the fault take about 2 CPU s.
+
 Limits of the model
 -------------------
 

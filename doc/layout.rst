@@ -71,6 +71,12 @@ The node capacitors (M42 to M49) were cut to a quarter of their area when the
 ring was drawn, because the drawn wiring on each node is about ten times the
 2 fF that the schematic had estimated (``doc/notes/ilo-drawn-wiring.rst``).
 
+The fault fault_layout of ``signoff/ilo.toml`` (``tests/faults/fault_layout.patch``)
+draws the well tap's via1 at the substrate tap's height, so the well and the
+bodies of the 30 pMOS devices are left off VDD. LVS reports the well as a net of
+its own (27 nets in the layout against 26), and the planted build and LVS take
+about 10 CPU s.
+
 Schematic against layout
 ------------------------
 

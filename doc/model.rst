@@ -371,9 +371,11 @@ Procedure                                                 Does
                                                           the model's message
 ``blocks::codes text names``                              ``name value`` lines as a dict; fails on a
                                                           line of another shape or a missing name
+``blocks::tx_timing vdd vtt``                             the bench clocks of the transmitter as the
+                                                          dict ``timing``
 ========================================================  ============================================
 
-``timing`` is the dict of ``bench/lane.tcl`` (``vdd``, ``vtt``,
+``timing`` is the dict of ``blocks::tx_timing`` (``vdd``, ``vtt``,
 ``tx_clk_delay``, ``tx_ck_delay``, ``tx_data_delay``), and may hold ``vref``.
 The procedures also read ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``,
 ``SIGNOFF_VDD``, ``SIGNOFF_VREF``, ``SIGNOFF_TEMP`` and ``SIGNOFF_CORNER``.
@@ -393,6 +395,8 @@ Command                        Does
                                ``drift.manifest`` and ``drift_points.txt``
 ``lane_eye INPUTS BITS``       ``eye_mv``, the model's pad eye of the lane's bit streams,
                                measured as ``measure::eye_height`` measures the pad
+``pulse_eye INPUTS``           ``eye_mv`` and ``slicer_eye_mv``, the peak-distortion eye
+                               heights of the pulse run at the pad and at slicer 0's input
 =============================  ===========================================================
 
 Every command exits with 1 and a message on a missing or garbled input.
@@ -404,6 +408,16 @@ slicer onto the maximum.
 The bench ``model_blocks`` (``bench/model_blocks.tcl``) runs the
 chain at one corner: ``blocks::run``, ``tables``, ``pick``, ``blocks::jitter``
 and ``budget``.
+
+The bench ``model_pad`` (``bench/model_pad.tcl``) runs the pulse deck alone and
+prints ``pulse_eye``'s two heights. Its row eye_pad_model holds the pad eye to
+the 200 mV of eye_pad at typ only, since it is a quick check of the transmitter,
+channel and pads on the model, and eye_pad and model_agreement hold the
+transistor pad eye at their corners. It reads 449.4 mV at the pad and 448.6 mV
+at the slicer input at typ on the schematic, for 80 CPU s
+(``signoff sim signoff/becil.toml model_pad --corner typ``). The planted fault
+fault_circuit_model, tx_drv's series resistor with its width and length swapped,
+takes the pad eye to 32.0 mV.
 
 Tables for the logic bench
 --------------------------

@@ -9,7 +9,7 @@ from . import drift
 from . import tables
 from .eye import waveform
 from .io import InputError, get_number, read_pairs
-from .blocks import read_pulses
+from .blocks import eye_against_clock, read_pulses
 from .waveform import eye_height
 
 
@@ -79,6 +79,17 @@ def command_lane_eye(options):
     print(f"eye_mv = {lane_eye(options.inputs, options.bits) * 1e3:.1f}")
 
 
+def pulse_eyes(inputs):
+    """Peak-distortion eye heights (V) of the pulse run at the pad and at slicer 0's input."""
+    return {name: float(eye_against_clock(inputs, column)[1].max())
+            for name, column in (("eye_mv", "v(rx_pad_d)"), ("slicer_eye_mv", "v(in0)"))}
+
+
+def command_pulse_eye(options):
+    for name, value in pulse_eyes(options.inputs).items():
+        print(f"{name} = {value * 1e3:.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -103,6 +114,9 @@ def main(argv=None):
     p.add_argument("inputs")
     p.add_argument("bits")
     p.set_defaults(run=command_lane_eye)
+    p = sub.add_parser("pulse_eye", help="peak-distortion eye heights of the pulse run")
+    p.add_argument("inputs")
+    p.set_defaults(run=command_pulse_eye)
     options = parser.parse_args(argv)
     try:
         options.run(options)

@@ -252,8 +252,9 @@ def test_command_line_fails_on_missing_inputs(tmp_path, capsys):
     assert main(["pick", str(tmp_path)]) == 1
 
 
-def write_pulse_run(folder, height=0.4, xtalk=0.0):
-    """A bench run with a square one-UI victim bit and square neighbour bits."""
+def write_pulse_run(folder, height=0.4, xtalk=0.0, slicer_gain=1.0):
+    """A bench run with a square one-UI victim bit and square neighbour bits;
+    the slicer input is the pad's swing times slicer_gain."""
     ui, launch = 500.0, 3000.0
     times = np.arange(0.0, 38001.0, 5.0)
     victim_start = launch + 16 * ui + 1200.0
@@ -265,7 +266,7 @@ def write_pulse_run(folder, height=0.4, xtalk=0.0):
     clock = 0.6 + 0.3 * np.sign(np.sin(2 * np.pi * (times - 140.0) / 4000.0))
     with open(folder / "pulses.txt", "w") as out:
         out.write(" time v(rx_pad_d) v(in0) v(rx_pad_c)\n")
-        for row in zip(times * 1e-12, data, data, clock):
+        for row in zip(times * 1e-12, data, 0.35 + slicer_gain * (data - 0.35), clock):
             out.write(" ".join(f"{x:.9e}" for x in row) + "\n")
     (folder / "pulses.manifest").write_text(
         f"ui_ps {ui}\nvtt 0.6\nvictim_ps {launch + 16 * ui}\nvictim_bit 16\n"
@@ -291,6 +292,23 @@ def test_peak_eye_of_square_pulses(tmp_path):
     write_pulse_run(tmp_path, xtalk=0.05)
     t, inner = blocks.eye_against_clock(tmp_path)
     assert inner.max() == pytest.approx(0.4 - 0.1)
+
+
+def test_command_line_pulse_eye(tmp_path, capsys):
+    write_pulse_run(tmp_path, xtalk=0.05, slicer_gain=0.5)
+    assert main(["pulse_eye", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.split("\n") == ["eye_mv = 300.0", "slicer_eye_mv = 150.0", ""]
+
+
+def test_command_line_pulse_eye_garbled(tmp_path, capsys):
+    write_pulse_run(tmp_path)
+    text = (tmp_path / "pulses.txt").read_text().replace("v(rx_pad_d)", "v(pad)")
+    (tmp_path / "pulses.txt").write_text(text)
+    assert main(["pulse_eye", str(tmp_path)]) == 1
+    assert "no column v(rx_pad_d)" in capsys.readouterr().err
+    write_pulse_run(tmp_path)
+    (tmp_path / "pulses.manifest").unlink()
+    assert main(["pulse_eye", str(tmp_path)]) == 1
 
 
 def test_lane_eye_garbled_bits(tmp_path):
