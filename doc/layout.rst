@@ -74,8 +74,8 @@ ring was drawn, because the drawn wiring on each node is about ten times the
 The fault fault_layout of ``signoff/ilo.toml`` (``tests/faults/fault_layout.patch``)
 draws the well tap's via1 at the substrate tap's height, so the well and the
 bodies of the 30 pMOS devices are left off VDD. LVS reports the well as a net of
-its own (27 nets in the layout against 26), and the planted build and LVS take
-about 10 CPU s.
+its own (27 nets in the layout against 26). The planted build and LVS take
+about 8 s.
 
 Schematic against layout
 ------------------------
