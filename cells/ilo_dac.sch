@@ -314,7 +314,7 @@ C {lab_pin.sym} 2420 1800 0 0 {name=l186 sig_type=std_logic lab=VSS}
 T {as M34} 2460 1740 0 0 0.2 0.2 {}
 
 T {WIRE LOADS} -100 2050 0 0 0.4 0.4 {}
-T {0.1 fF/um: 30 um for tune to the ring, 35 um along the unit gate line, 10 um for the reference nodes and coarse gates, 5 um for each leg source} -100 2090 0 0 0.2 0.2 {}
+T {0.1 fF/um: 30 um for tune to the ring, 35 um along the unit gate line, 10 um for the reference nodes and coarse gates, 5 um for each leg source (the series pair of leg3 shares its diffusion)} -100 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l187 sig_type=std_logic lab=tune}
 C {lab_pin.sym} 0 2230 0 0 {name=l188 sig_type=std_logic lab=VSS}
@@ -342,9 +342,12 @@ C {lab_pin.sym} 1400 2230 0 0 {name=l248 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1600 2170 0 0 {name=l249 sig_type=std_logic lab=coarse1_n}
 C {lab_pin.sym} 1600 2230 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 2200 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1800 2170 0 0 {name=l251 sig_type=std_logic lab=leg3}
+C {lab_pin.sym} 1800 2230 0 0 {name=l252 sig_type=std_logic lab=VSS}
 
 T {COARSE RANGE} -100 2400 0 0 0.4 0.4 {}
-T {switched legs scale the unit current, and with it the base and every bit, as 2:3:5:6 over coarse codes 0 to 3. Each leg is switched at its source.} -100 2440 0 0 0.2 0.2 {}
+T {switched legs scale the unit current, and with it the base and every bit, as 2:3:5:8 over coarse codes 0 to 3. Each leg is switched at its source.} -100 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2550 0 0 {name=M47 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 2520 0 0 {name=l205 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} -20 2550 0 0 {name=l206 sig_type=std_logic lab=pbias}
@@ -375,6 +378,24 @@ C {lab_pin.sym} 1580 2550 0 0 {name=l222 sig_type=std_logic lab=coarse1_n}
 C {lab_pin.sym} 1620 2580 0 0 {name=l223 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1620 2550 0 0 {name=l224 sig_type=std_logic lab=VDD}
 T {c1 switch, one finger a leg} 1660 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2550 0 0 {name=M56 l=1u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2020 2520 0 0 {name=l253 sig_type=std_logic lab=leg3}
+C {lab_pin.sym} 1980 2550 0 0 {name=l254 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2020 2580 0 0 {name=l255 sig_type=std_logic lab=unit}
+C {lab_pin.sym} 2020 2550 0 0 {name=l256 sig_type=std_logic lab=VDD}
+T {two legs on c0 and c1 together, as M8, so coarse code 3 is 8 units with codes 0 to 2 unchanged} 2060 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2550 0 0 {name=M57 l=0.13u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2420 2520 0 0 {name=l257 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 2550 0 0 {name=l258 sig_type=std_logic lab=coarse0_n}
+C {lab_pin.sym} 2420 2580 0 0 {name=l259 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 2420 2550 0 0 {name=l260 sig_type=std_logic lab=VDD}
+T {c0 half of a series pair, two fingers a leg, so the pair drops as M49} 2460 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2550 0 0 {name=M58 l=0.13u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2820 2520 0 0 {name=l261 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 2780 2550 0 0 {name=l262 sig_type=std_logic lab=coarse1_n}
+C {lab_pin.sym} 2820 2580 0 0 {name=l263 sig_type=std_logic lab=leg3}
+C {lab_pin.sym} 2820 2550 0 0 {name=l264 sig_type=std_logic lab=VDD}
+T {c1 half, as M57} 2860 2490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2850 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 20 2820 0 0 {name=l225 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 2850 0 0 {name=l226 sig_type=std_logic lab=c0}

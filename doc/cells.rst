@@ -82,7 +82,7 @@ ilo        p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS                        
                                                                                  and every bench simulates its extraction
 ilo_dac    d0 d1 d2 d3 d4 d5 d6 c0 c1 tune VDD VSS                              7-bit current-steering detune DAC; a higher
                                                                                  code runs the ring faster; the coarse code
-                                                                                 2 c1 + c0 scales the unit current 2:3:5:6
+                                                                                 2 c1 + c0 scales the unit current 2:3:5:8
 clk_buf    in t0 t1 t2 t3 t4 t5 t6 t7 out VDD VSS                               clock buffer with 8-bit delay trim, code 128
                                                                                  is mid-range, a higher code adds delay
 clk_div2   in out VDD VSS                                                       divides a 500 MHz phase by two (rx_clk250)

@@ -204,7 +204,7 @@ Port                        Width        Dir    Function
 ``cal_en``                  16           out    slicer inputs to ``vref``
 ``phase_sel``               16 x 2       out    injection point
 ``detune``                  16 x 7       out    ring detune DAC, a higher code runs faster
-``coarse``                  16 x 2       out    coarse range of the detune DAC, unit current 2:3:5:6
+``coarse``                  16 x 2       out    coarse range of the detune DAC, unit current 2:3:5:8
 ``inj_en``                  16           out    injection pulses on, low only during the coarse count
 ``tx_d``                    16 x 8       out    PRBS7 for the transmitter, bit 0 first
 ``rx_word``                 16 x 16      out    received word on ``word_clk``, bit 0 first

@@ -33,11 +33,14 @@ M47       pMOS 0.5/1 um, 1 finger        leg switched by c0
 M48       pMOS 0.5/1 um, 3 fingers       legs switched by c1
 M49       pMOS 2/0.13 um, 2 fingers      closed switch in M8's source
 M50, M51  pMOS 2/0.13 um, 1 and 3        source switches of c0 and c1
+M56       pMOS 0.5/1 um, 2 fingers       legs on c0 and c1 together
+M57, M58  pMOS 2/0.13 um, 4 each         series source switches of M56
 M52..M55  inverters, as M33 and M34      coarse0_n and coarse1_n
 M9        nMOS 0.3/2 um, 36 (was 11)     unit diode
 ========  =============================  ==========================================
 
-The legs give 2, 3, 5 and 6 units at coarse codes 0 to 3. Each leg has its own
+The legs gave 2, 3, 5 and 6 units at coarse codes 0 to 3. Coarse code 3 is
+8 units since M56 was added (``ilo_dac-cold-coarse.rst``). Each leg has its own
 source switch with one finger a leg, and the fixed leg has a closed dummy, so
 every leg sees the same drop and the ratios hold. The measured output at typ is
 7.5, 10.9, 17.5 and 20.7 uA at fine code 0 (0.63, 0.92, 1.48 and 1.76 of the
