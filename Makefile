@@ -208,9 +208,10 @@ samples_slicer_offset := 2
 
 crossed: $(addprefix crossed-,$(CROSSED)) crossed-ring
 
-# ring alone (ilo_lock) and the DAC span at the same crossings
+# ring alone (ilo_lock), the DAC span, and the span with the ring nodes' wiring
+# scaled by 1.1 (row zero_detune_cold) at the same crossings
 crossed-ring: layout
-	@for pair in ilo_alone:ilo_alone ring_span:ilo_span; do \
+	@for pair in ilo_alone:ilo_alone ring_span:ilo_span ring_span_wiring:ilo_span_wiring; do \
 	  bench=$${pair%%:*}; record=runs/crossed_$${pair##*:}.txt; \
 	  command="signoff sim bench/crossed.toml $$bench --corner $(CROSSED_CORNERS) -j 1 --out build/crossed/$$bench"; \
 	  { echo "$$command"; echo; } > $$record; \

@@ -20,6 +20,8 @@ set vtt [ring::corner_value vtt]
 # OPTIONS
 set span 0
 set jobs 1
+set wiring 1.0
+set wiring_caps {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set option [lindex $argv $index]
     switch -- $option {
@@ -32,10 +34,34 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
                 exit 1
             }
         }
+        --wiring {
+            incr index
+            if {[catch {ring::wiring_factor [lindex $argv $index]} wiring]} {
+                puts stderr "ilo_phase: $wiring"
+                exit 1
+            }
+        }
         default {
-            puts stderr "ilo_phase: unknown option \"$option\"; options are --span and --jobs N"
+            puts stderr "ilo_phase: unknown option \"$option\"; options are --span, --jobs N and --wiring FACTOR"
             exit 1
         }
+    }
+}
+
+# With --wiring every deck adds a capacitor to ground on each ring node, so that the
+# node's extracted wiring counts factor times. The ilo itself is left as extracted.
+if {$wiring != 1.0} {
+    if {[catch {
+        set handle [open [ring::setting SIGNOFF_NETLIST]]
+        set wiring_caps [ring::node_capacitance [read $handle] $ring::ring_nodes]
+        close $handle
+    } message]} {
+        puts stderr "ilo_phase: $message"
+        exit 1
+    }
+    dict for {node farads} $wiring_caps {
+        puts [format "* %s wiring %.2f fF, %.2f fF added" $node [expr {$farads * 1e15}] \
+            [expr {($wiring - 1.0) * $farads * 1e15}]]
     }
 }
 
@@ -101,7 +127,7 @@ proc table_figures {} {
 # ZERO DETUNE: ring and DAC alone, started by one pulse on p0
 
 proc free_deck {coarse code} {
-    global folder
+    global folder wiring wiring_caps
     set name free_c${coarse}_$code
     set dir [file join $folder $name]
     set lines [header]
@@ -111,7 +137,8 @@ proc free_deck {coarse code} {
         lappend lines "Vcode$index d$index 0 [expr {$bit ? "{vdd}" : 0}]"
     }
     lappend lines {*}[coarse_sources $coarse]
-    lappend lines "Xfree drive0 d0 d1 d2 d3 d4 d5 d6 c0 c1 ph0 vdd vload free_ring"
+    lappend lines "Xfree drive0 d0 d1 d2 d3 d4 d5 d6 c0 c1 ph0 vdd vload free_ring" \
+        {*}[ring::wiring_lines xfree.xring $wiring_caps $wiring]
     lappend lines ".control" "save v(ph0)" "tran 2p 40n 0 10p" "set wr_singlescale" "set wr_vecnames" \
         "wrdata waves.txt v(ph0)" ".endc" ".end"
     write_deck $dir $name $lines
@@ -196,7 +223,7 @@ if {$span} {
 # DECKS: one phase_sel, codes from the start code outward one at a time
 
 proc sweep {sel direction state coarse codes} {
-    global folder vdd start_ns limit_ns watch_ns step_ps
+    global folder vdd start_ns limit_ns watch_ns step_ps wiring wiring_caps
     set name sel${sel}_$direction
     set dir [file join $folder $name]
     lassign [ring::bits $sel 2] sel0 sel1
@@ -215,7 +242,8 @@ proc sweep {sel direction state coarse codes} {
     }
     lappend lines {*}[coarse_sources $coarse]
     lappend lines "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo" \
-        "Xdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd 0 ilo_dac"
+        "Xdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd 0 ilo_dac" \
+        {*}[ring::wiring_lines xring $wiring_caps $wiring]
     if {$state == 0} {
         lappend lines ".ic v(xring.ring0)={vdd} v(xring.ring180)=0"
     } else {

@@ -1141,6 +1141,91 @@ proc ring::swing_option {arguments} {
     return $limit
 }
 
+# WIRING SCALE
+
+namespace eval ring {
+    variable ring_nodes {ring0 ring90 ring180 ring270}
+}
+
+# Factor of a bench's --wiring option, from 0.5 to 2.
+proc ring::wiring_factor {word} {
+    if {![string is double -strict $word] || $word < 0.5 || $word > 2.0} {
+        error "--wiring needs a factor from 0.5 to 2, not \"$word\""
+    }
+    return [expr {double($word)}]
+}
+
+# A SPICE value with an optional scale suffix, in base units.
+proc ring::spice_value {word} {
+    set scales {"" 1.0 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)$} $word -> number suffix]
+            || ![dict exists $scales [string tolower $suffix]]} {
+        error "ring: \"$word\" is not a capacitance"
+    }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+# Capacitance (F) on each of nodes inside the ilo subcircuit of netlist text, summed
+# over every capacitor with one end on the node, to the supplies and to other nets.
+# Fails where the ilo holds no capacitor on a node, as the schematic does.
+proc ring::node_capacitance {text nodes} {
+    regsub -all {\n[ \t]*\+} $text { } text
+    set inside 0
+    set found 0
+    set sums [dict create]
+    foreach node $nodes {
+        dict set sums $node 0.0
+    }
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq "ilo"}]
+            incr found $inside
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+        } elseif {[string match c* $first]} {
+            if {[llength $words] < 4} {
+                error "ring: capacitor card \"$line\" has no value"
+            }
+            lassign $words name plus minus value
+            set farads [ring::spice_value $value]
+            foreach node $nodes {
+                if {[string equal -nocase $plus $node] != [string equal -nocase $minus $node]} {
+                    dict set sums $node [expr {[dict get $sums $node] + $farads}]
+                }
+            }
+        }
+    }
+    if {$found != 1} {
+        error "ring: the netlist holds $found ilo subcircuits, not one"
+    }
+    dict for {node farads} $sums {
+        if {$farads <= 0.0} {
+            error "ring: the ilo puts no capacitance on $node; --wiring needs the extracted ring"
+        }
+    }
+    return $sums
+}
+
+# Capacitors to ground that bring the ring nodes of the ilo instance at path (for
+# example xring) to factor times their wiring; below 1 they are negative.
+proc ring::wiring_lines {path capacitances factor} {
+    set lines {}
+    dict for {node farads} $capacitances {
+        set added [expr {($factor - 1.0) * $farads}]
+        if {$added != 0.0} {
+            lappend lines [format "Cwiring_%s %s.%s 0 %.4e" $node $path $node $added]
+        }
+    }
+    return $lines
+}
+
 # Bench ilo_alone (front bench) or lane_lock (front real) in folder: the search with
 # a comment line for every run, then "name = value" lines. swing_limit (ps) is the
 # pulse-to-pulse limit of lock; a larger one is only for runs by hand. A side that the search
