@@ -48,12 +48,21 @@ proc blocks::code_pwl {schedule bit {high {{vdd}}}} {
     return "PWL([join $points { }])"
 }
 
+# bench/ring_lib.tcl, for the ring's loads and the free-running ring file
+proc blocks::ring_lib {} {
+    variable root
+    if {![namespace exists ::ring]} {
+        uplevel #0 [list source [file join $root bench ring_lib.tcl]]
+    }
+}
+
 # Receiver clock path from the forwarded clock's pad to slicer 0 and its latch;
 # the other three phases see only the first stage of their buffers. The coarse
 # code and the injection enable are tied here at the level high; sel, detune
 # and the clock trims must be driven by the caller. rx_demux and clk_div2 are
 # left off, so their clock-pin load is missing here.
 proc blocks::clock_receiver {fh coarse {inject 1} {high {{vdd}}}} {
+    ring_lib
     foreach bit [spice::code_bits $coarse 2] i {0 1} {
         puts $fh "Vct$i ct$i 0 [level $bit $high]"
     }
@@ -63,6 +72,9 @@ proc blocks::clock_receiver {fh coarse {inject 1} {high {{vdd}}}} {
     puts $fh "Xpulse clk sel0 sel1 inj_en p0 p1 p2 p3 vdd_rx 0 pulse_inj"
     puts $fh "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd_rx 0 ilo"
     puts $fh "Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune vdd_rx 0 ilo_dac"
+    foreach phase {0 90 180 270} {
+        puts $fh [join [ring::route ph$phase] \n]
+    }
     puts $fh "Xbuf0 ph0 c0t0 c0t1 c0t2 c0t3 c0t4 c0t5 c0t6 c0t7 ck0 vdd_rx 0 clk_buf"
     puts $fh "Xw_ck0 ck0 0 cparasitic C=6f"
     puts $fh "Xslice0 vref vref ck0 0 0 0 0 0 vdd_rx op0 on0 vdd_rx 0 slicer"
@@ -403,11 +415,8 @@ proc blocks::phase_sweep {dir header cells timing inputs coarse} {
 # count, one deck each, as bench ilo_phase counts them, with its start pulse at
 # 1 ns. Returns {cpu table}, table a list of {coarse fine mhz}.
 proc blocks::free_counts {dir header cells timing inputs} {
-    variable root
     variable coarse_codes
-    if {![namespace exists ::ring]} {
-        uplevel #0 [list source [file join $root bench ring_lib.tcl]]
-    }
+    ring_lib
     set vdd [dict get $timing vdd]
     set cpu 0.0
     set table {}

@@ -252,8 +252,11 @@ proc sweep {sel direction state coarse codes} {
     # Slicer 0's buffer whole at mid-code with the slicer's clock input as kit gates;
     # the other phases see the first stage of their buffers. The ring's own output ph0
     # is no substitute for ck0, since the injection pulse dips it through vdd/2.
-    lappend lines "* BUFFERS" \
-        "Xbuffer0 ph0 0 0 0 0 0 0 0 vdd ck0 vdd 0 clk_buf" "Xwire0 ck0 0 cparasitic C=6f" \
+    lappend lines "* ROUTES AND BUFFERS"
+    foreach phase {0 90 180 270} {
+        lappend lines {*}[ring::route ph$phase]
+    }
+    lappend lines "Xbuffer0 ph0 0 0 0 0 0 0 0 vdd ck0 vdd 0 clk_buf" "Xwire0 ck0 0 cparasitic C=6f" \
         {*}[ring::load ck0]
     foreach phase {90 180 270} {
         lappend lines \

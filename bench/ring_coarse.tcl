@@ -118,7 +118,7 @@ proc coarse::run {folder range code} {
         "Vsense tune tune_dac 0" \
         "Xdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune_dac vdac 0 ilo_dac"
     foreach phase {0 90 180 270} {
-        lappend lines {*}[ring::load ph$phase]
+        lappend lines {*}[ring::route ph$phase] {*}[ring::load ph$phase]
     }
     lappend lines ".control" "save v(ph0) i(vsense) i(vdac) i(vdd)" "tran 2p 40n 0 10p" \
         "meas tran tune_a avg i(vsense) from=20n to=40n" \

@@ -210,8 +210,9 @@ proc ring::deck_text {options} {
 
     # Each output carries a slicer clock input copied as about 20 fF of kit gates,
     # fed from its own supply so that the load does not count in vdd.
-    lappend lines "* PHASE BUFFERS AND SLICER LOADS"
+    lappend lines "* PHASE ROUTES, BUFFERS AND SLICER LOADS"
     foreach phase {0 90 180 270} trim [dict get $options -trims] {
+        lappend lines {*}[ring::route ph$phase]
         if {$buffers} {
             set trim_nodes {}
             foreach bit [ring::bits $trim 8] index {0 1 2 3 4 5 6 7} {
@@ -256,22 +257,23 @@ namespace eval ring {
     variable free_ring_file [file join [file dirname [file dirname [file normalize [info script]]]] spice free_ring.sp]
 }
 
-# Devices of ring_load in free_ring_file, flat on node. Each device and inner net
-# takes the suffix _node, and the supply port keeps its name.
-proc ring::load {node} {
+# Devices of subcircuit name in free_ring_file, flat on node. The subcircuit's first
+# port is its input and a second, where there is one, its supply. Each device and
+# inner net takes the suffix _node, and the supply port keeps its name.
+proc ring::flat {name node} {
     variable free_ring_file
     set handle [open $free_ring_file]
     set text [read $handle]
     close $handle
     regsub -all {\n[ \t]*\+} $text { } text
 
-    # CARDS OF RING_LOAD
+    # CARDS OF THE SUBCIRCUIT
     set ports {}
     set cards {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq "ring_load"} {
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
             set ports [lrange $words 2 end]
         } elseif {[llength $ports] > 0} {
             if {$first eq ".ends"} {
@@ -282,8 +284,8 @@ proc ring::load {node} {
             }
         }
     }
-    if {[llength $ports] != 2 || [llength $cards] == 0} {
-        error "ring: $free_ring_file holds no ring_load with an input and a supply port"
+    if {[llength $ports] == 0 || [llength $ports] > 2 || [llength $cards] == 0} {
+        error "ring: $free_ring_file holds no $name with an input and at most a supply port"
     }
     lassign $ports input supply
 
@@ -291,7 +293,7 @@ proc ring::load {node} {
     set result {}
     foreach words $cards {
         if {![string match -nocase x* [lindex $words 0]]} {
-            error "ring: ring_load may hold only subcircuit calls, not [lindex $words 0]"
+            error "ring: $name may hold only subcircuit calls, not [lindex $words 0]"
         }
         # nets run up to the model, the last word without "="
         set model [expr {[llength $words] - 1 - [lsearch -not [lreverse $words] *=*]}]
@@ -299,7 +301,7 @@ proc ring::load {node} {
         foreach net [lrange $words 1 $model-1] {
             if {$net eq $input} {
                 lappend renamed $node
-            } elseif {$net eq $supply || $net eq "0"} {
+            } elseif {($supply ne "" && $net eq $supply) || $net eq "0"} {
                 lappend renamed $net
             } else {
                 lappend renamed ${net}_$node
@@ -308,6 +310,16 @@ proc ring::load {node} {
         lappend result [join [concat $renamed [lrange $words $model end]]]
     }
     return $result
+}
+
+# A slicer's clock input on node.
+proc ring::load {node} {
+    return [ring::flat ring_load $node]
+}
+
+# The route from a ring output to its clk_buf, on node.
+proc ring::route {node} {
+    return [ring::flat ring_route $node]
 }
 
 # SIMULATION
@@ -949,7 +961,7 @@ proc ring::alone_deck {current events stop_ns front {watch_ns ""} {step_ns ""} {
     }
     lappend lines "" "* RING" "Itune tune 0 $current" "Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vring 0 ilo"
     foreach phase {0 90 180 270} {
-        lappend lines {*}[ring::load ph$phase]
+        lappend lines {*}[ring::route ph$phase] {*}[ring::load ph$phase]
     }
     lappend lines "" "* RUN"
     if {$watch_ns eq ""} {

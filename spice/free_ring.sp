@@ -10,6 +10,14 @@ XloadP sink in vload vload sg13_lv_pmos w=6.5u l=0.13u ng=1 m=1 as=2.21p ad=2.21
 XloadN sink in 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=1 m=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 .ends ring_load
 
+* PHASE ROUTE
+* About 20 um of route from a ring output to its clk_buf, at 0.1 fF/um, which the
+* drawn ilo does not hold. ring::route writes it flat into the ring decks, and
+* spice/rx.sp carries the same load.
+.subckt ring_route in
+Xwire in 0 cparasitic C=2f
+.ends ring_route
+
 * FREE-RUNNING RING
 * | port     | direction | use                                      |
 * |----------|-----------|------------------------------------------|
@@ -34,7 +42,11 @@ Rquiet3 p3 0 50
 Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 vdd 0 ilo
 Xdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd 0 ilo_dac
 
-* PHASE LOADS
+* PHASE ROUTES AND LOADS
+Xroute0 ph0 ring_route
+Xroute90 ph90 ring_route
+Xroute180 ph180 ring_route
+Xroute270 ph270 ring_route
 Xload0 ph0 vload ring_load
 Xload90 ph90 vload ring_load
 Xload180 ph180 vload ring_load

@@ -49,6 +49,11 @@ Xamp pad_c clk VDD VSS clk_amp
 Xpulse clk sel0 sel1 inj_en p0 p1 p2 p3 VDD VSS pulse_inj
 Xring p0 p1 p2 p3 tune ph0 ph90 ph180 ph270 VDD VSS ilo
 Xdac dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1 tune VDD VSS ilo_dac
+* about 20 um of route from each ring output to its buffer
+Xw_ph0 ph0 VSS cparasitic C=2f
+Xw_ph90 ph90 VSS cparasitic C=2f
+Xw_ph180 ph180 VSS cparasitic C=2f
+Xw_ph270 ph270 VSS cparasitic C=2f
 
 * CLOCK BUFFERS, ABOUT 60 UM TO EACH SLICER
 Xbuf0 ph0 c0t0 c0t1 c0t2 c0t3 c0t4 c0t5 c0t6 c0t7 ck0 VDD VSS clk_buf

@@ -37,14 +37,24 @@ check "the ring and its DAC on vdd" \
      && [lsearch -exact $cards "Xdac d0 d1 d2 d3 d4 d5 d6 c0 c1 tune vdd 0 ilo_dac"] >= 0}
 check "a load on every phase from vload" \
     {[llength [lsearch -all -regexp $cards {^Xload(0|90|180|270) ph\1 vload ring_load$}]] == 4}
+check "a route on every phase" \
+    {[llength [lsearch -all -regexp $cards {^Xroute(0|90|180|270) ph\1 ring_route$}]] == 4}
 check "nothing else, and no clock path" \
-    {[llength $cards] == 10 && ![regexp {clk_amp|pulse_inj|clk_buf|slicer} $cards]}
+    {[llength $cards] == 14 && ![regexp {clk_amp|pulse_inj|clk_buf|slicer} $cards]}
 
 # RING::LOAD
 check "the load on a node, flat" {[ring::load ph90] eq [list \
     "XloadP_ph90 sink_ph90 ph90 vload vload sg13_lv_pmos w=6.5u l=0.13u ng=1 m=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u" \
     "XloadN_ph90 sink_ph90 ph90 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=1 m=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u"]}
 check "every device of ring_load" {[llength [ring::load out0]] == [llength [lindex [body ring_load] 1]]}
+
+# RING::ROUTE
+check "the route on a node, flat, to ground" {[ring::route ph180] eq [list "Xwire_ph180 ph180 0 cparasitic C=2f"]}
+set handle [open [file join [file dirname $ring::free_ring_file] rx.sp]]
+set rx_lines [split [read $handle] \n]
+close $handle
+check "rx carries the same route on each ring output" \
+    {[llength [lsearch -all -regexp $rx_lines {^Xw_ph(0|90|180|270) ph\1 VSS cparasitic C=2f$}]] == 4}
 
 set saved $ring::free_ring_file
 set ring::free_ring_file [makeFile {* test
@@ -68,6 +78,15 @@ set ring::free_ring_file [makeFile {.subckt other in vload
 .ends other
 } free_ring_test.sp]
 fails "a file without ring_load" {ring::load n1}
+set ring::free_ring_file [makeFile {.subckt ring_route in
+.ends ring_route
+} free_ring_test.sp]
+fails "an empty ring_route" {ring::route n1}
+set ring::free_ring_file [makeFile {.subckt ring_route in vload extra
+Xa in 0 cparasitic C=1f
+.ends ring_route
+} free_ring_test.sp]
+fails "a route with three ports" {ring::route n1}
 removeFile free_ring_test.sp
 set ring::free_ring_file $saved
 
