@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all deps netlist layout layout-plot lane lane-isolate test signoff plots ring ring-slow ring-drift clean
 .PHONY: model-tables model-cpu logic train logic-tables logic-cells
 .PHONY: slicer-trim demux-corners
-.PHONY: ilo-alone lane-lock ilo-phase ring-span phase-plot
+.PHONY: ilo-alone lane-lock ilo-phase ring-span ring-span-wiring phase-plot
 .PHONY: crossed crossed-ring
 .PHONY: drift
 
@@ -179,10 +179,23 @@ ilo-phase: layout
 	cat runs/ilo_phase_$(CORNER).txt; exit $$status
 
 ring-span: layout
-	for corner in typ slow fast; do \
-	  { echo "\$$ signoff sim signoff/becil.toml ring_span --corner $$corner -j 1"; \
-	    signoff sim signoff/becil.toml ring_span --corner $$corner -j 1; } | tee runs/ring_span_$$corner.txt; \
+	@for corner in typ slow fast; do \
+	  command="signoff sim signoff/becil.toml ring_span --corner $$corner -j 1"; \
+	  echo "\$$ $$command" > runs/ring_span_$$corner.txt; \
+	  /usr/bin/time -f 'CPU %U s user, %S s system' $$command 2>&1 | tee -a runs/ring_span_$$corner.txt; \
+	  echo "exit status $${PIPESTATUS[0]}" | tee -a runs/ring_span_$$corner.txt; \
 	done
+
+# the span with every ring node's wiring scaled by 1.1, at the point of row
+# zero_detune_cold only: a crossing of bench/crossed.toml would run at that row's
+# temperature rather than its own
+ring-span-wiring: layout
+	@command="signoff sim signoff/becil.toml ring_span_wiring --corner slow --at temp=-40 -j 1 --out build/wiring_cold"; \
+	echo "\$$ $$command" > runs/ring_span_wiring_cold.txt; \
+	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/ring_span_wiring_cold.txt 2>&1; status=$$?; \
+	echo "exit status $$status" >> runs/ring_span_wiring_cold.txt; \
+	{ echo; echo 'As the bench printed it:'; cat build/wiring_cold/spec/ring_span_wiring/*/command.log; } >> runs/ring_span_wiring_cold.txt; \
+	cat runs/ring_span_wiring_cold.txt; exit $$status
 
 phase-plot:
 	$(PYTHON) scripts/plot_phase.py runs/ilo_phase_typ.txt
@@ -208,10 +221,9 @@ samples_slicer_offset := 2
 
 crossed: $(addprefix crossed-,$(CROSSED)) crossed-ring
 
-# ring alone (ilo_lock), the DAC span, and the span with the ring nodes' wiring
-# scaled by 1.1 (row zero_detune_cold) at the same crossings
+# ring alone (ilo_lock) and the DAC span at the same crossings
 crossed-ring: layout
-	@for pair in ilo_alone:ilo_alone ring_span:ilo_span ring_span_wiring:ilo_span_wiring; do \
+	@for pair in ilo_alone:ilo_alone ring_span:ilo_span; do \
 	  bench=$${pair%%:*}; record=runs/crossed_$${pair##*:}.txt; \
 	  command="signoff sim bench/crossed.toml $$bench --corner $(CROSSED_CORNERS) -j 1 --out build/crossed/$$bench"; \
 	  { echo "$$command"; echo; } > $$record; \
