@@ -5,7 +5,7 @@ CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlist layout layout-plot lane lane-isolate test signoff plots ring ring-slow ring-drift clean
-.PHONY: model-tables model-cpu logic train logic-tables logic-cells
+.PHONY: model-tables model-cpu logic logic-mutants train logic-tables logic-cells
 .PHONY: slicer-trim demux-corners
 .PHONY: ilo-alone lane-lock ilo-phase ring-span phase-plot
 .PHONY: crossed crossed-ring
@@ -109,6 +109,34 @@ train:
 	mkdir -p build/train
 	tclsh tb/train.tcl $(TABLES) build/train/codes.txt build/train/trace.csv
 	$(PYTHON) scripts/plot_training.py build/train/trace.csv
+
+# Each logic mutant of tests/faults is planted in a copy of rtl, tb and the
+# cases, and the whole bench runs on it; the record names the cases that
+# caught it. A mutant that no case catches, or a bench that stops, fails.
+LOGIC_MUTANTS = $(sort $(wildcard tests/faults/logic_*.patch))
+
+logic-mutants:
+	@record=runs/logic_mutants.txt; status=0; \
+	echo '$$ make logic-mutants (tclsh tb/logic.tcl on a patched copy of rtl, tb and tests/cases)' > $$record; \
+	for patch in $(LOGIC_MUTANTS); do \
+	  name=$$(basename $$patch .patch); copy=build/mutants/$$name; \
+	  rm -rf $$copy && mkdir -p $$copy/tests && cp -r rtl tb $$copy && cp -r tests/cases $$copy/tests; \
+	  patch -s -p1 -d $$copy < $$patch || { echo "$$name: patch does not apply" | tee -a $$record; status=1; continue; }; \
+	  env -u SIGNOFF_DIR tclsh $$copy/tb/logic.tcl > $$copy/logic.txt 2>&1; \
+	  failures=$$(sed -n 's/^failures = //p' $$copy/logic.txt); \
+	  cpu=$$(sed -n 's/^cpu_s = //p' $$copy/logic.txt); \
+	  caught=$$(sed -n 's/^case \([^ ]*\) MISS.*/\1/p' $$copy/logic.txt | paste -sd' '); \
+	  if [ -z "$$failures" ]; then result="bench stopped, not caught"; status=1; \
+	  elif [ "$$failures" = 0 ]; then result="MISSED by every case"; status=1; \
+	  else result="caught by $$failures cases: $$caught"; fi; \
+	  echo "$$name: $$result (cpu_s = $$cpu)" | tee -a $$record; \
+	done; \
+	echo >> $$record; echo 'Failing cases as the bench printed them:' >> $$record; \
+	for patch in $(LOGIC_MUTANTS); do \
+	  name=$$(basename $$patch .patch); \
+	  sed -n "s/^case .* MISS .*/$$name: &/p" build/mutants/$$name/logic.txt >> $$record; \
+	done; \
+	exit $$status
 
 logic-tables:
 	tclsh tests/cases/logic/make_tables.tcl tests/cases/model_typ tests/cases/logic

@@ -297,8 +297,10 @@ measurement (76 bytes) stays below 3.5 FIFO entries. The lane model's copy
 of the sequencer's pick uses that rule, and it only aims the slip of
 ``fifo_slip``.
 
-Every trained lane is judged by the eye margin of the tables, never by the
-sequencer's own rules. A slicer's eye centre is the middle of the instants
+Every trained lane is judged by the tables, the phase pick by the good runs
+that they give and the trims by their eye margin, never by the sequencer's
+own measurements. Between runs of equal length the bench accepts any, so the
+sequencer's tie-break is not copied either. A slicer's eye centre is the middle of the instants
 within one bit where its decision is right at its offset trim, and its
 opening is judged by the distance of its sampling instant from that centre.
 The bench requires:
@@ -306,22 +308,37 @@ The bench requires:
 - the coarse code that ``coarse.txt`` picks, and no sweep setting at another
   coarse code;
 - offset residuals within 1.2 trim LSB;
+- a phase pick inside a good run of the tables that is as long as any other,
+  at least 40 % of the run's length from either end;
 - every slicer at most 25 ps further from its eye centre than the clock trim
   nearest that centre would put it;
 - ``no_edges`` exactly when the tables put an edge of a slicer's eye beyond
-  the trim's reach at the lane's setting;
+  the trim's reach at the middle of that run;
 - 1,000 words of traffic with no error word and no slip.
 
-The line of a case gives ``worst_centre_error_ps`` (the worst slicer's
-distance), ``unreachable_ps`` (the worst distance left at the nearest trims)
-and ``nearest_trims``. Beside the lane's own setting it prints the setting
+A good run of the tables is a stretch of detune codes at one ``phase_sel``
+where the lane model's ring locks 1:1 and every slicer decides right at
+clock trim 128. Each code counts as one code wide, so a pick at the first
+code of a run lies half a code from its end. Half a code more is allowed,
+because a run of even length has no middle code. The flags are expected at
+the middle of the run, and not at the lane's own setting, so that a pick off
+the middle cannot set its own answer. The pick is judged before the clock
+trims, because the trims move every slicer back to its eye centre and hide
+a pick that left little margin to drift.
+
+The line of a case gives ``good_run`` (``phase_sel``/first-last code of the
+tables' run that holds the pick), ``longest_run``, ``pick_margin_codes`` and
+``pick_limit_codes``, ``run_middle`` with the ``expected_flags`` there,
+``worst_centre_error_ps`` (the worst slicer's distance), ``unreachable_ps``
+(the worst distance left at the nearest trims) and ``nearest_trims``. Beside the lane's own setting it prints the setting
 with the widest opening at clock trim 128 (``widest``, the working setting
 whose worst slicer lies nearest its eye centre) with that distance
 (``widest_ps``), and the lane's own distance at 128 (``own_ps``). These are
 not judged, because the clock trims move every slicer to its centre after
 the sweep. A recentre after a drift is judged the same way against the
-drifted eye centres, and its line gives the detune at which the trained
-trims would meet them (``expected_detune``).
+drifted eye centres, with its good runs taken within the recentre span, and
+its line gives the detune at which the trained trims would meet them
+(``expected_detune``).
 
 The limit of 25 ps comes from the trim and the eye. Two edges found one code
 apart put the centre within one trim step, at most 3.6, 4.1 and 3.2 ps in
@@ -385,6 +402,12 @@ fifo_slip            five ``rx_clk250`` edges swallowed inside the window of the
 stuck_zero           every decision 0 once calibration is over: ``FAIL no_eye``
 settle_fail          random decisions at the setting that the sweep picks, from
                      the pick on: ``FAIL no_eye``
+settle_burst         random decisions at the picked setting through its settle
+                     window only, good again from the clock trims on:
+                     ``FAIL no_eye``, which only the settle window can give
+trim_fail            random decisions at the picked setting from the first
+                     clock trim write on, after a good settle window:
+                     ``FAIL no_eye``, which only the window at trim 128 can give
 typ_coarse_override  coarse code 2 written through the port, then a recentre:
                      the lane keeps code 2 and the lane model counts the
                      sweep against the case, which checks the bench itself
@@ -402,17 +425,52 @@ reset (x_outputs)    ``becil_top`` with 16 lanes, every ``rx_clk250`` still and
                      after reset must be known
 ===================  ===========================================================
 
+Mutants
+-------
+
+Four wrong rules of the sequencer are kept as patches in ``tests/faults``,
+each headed as a deliberate test bug. ``make logic-mutants`` applies each
+to a copy of ``rtl``, ``tb`` and ``tests/cases`` under ``build/mutants``,
+runs the whole bench there and records the cases that failed in
+``runs/logic_mutants.txt``. It exits non-zero when a mutant fails no case or
+its bench stops, and such a mutant stays listed as a miss.
+
+==========================  ===============================  ==========================================
+Patch                       Wrong rule                       Cases that failed
+==========================  ===============================  ==========================================
+``logic_pick_quarter``      quarter point of the good run    19, every trained lane whose pick is
+                                                             judged and both recentres
+``logic_pick_start``        first code of the good run       24, the same 19, the four refused
+                                                             requests and ``no_edges``
+``logic_no_settle_check``   settle window not judged         ``settle_burst``
+``logic_no_trim128_check``  window at trim 128 not judged    ``trim_fail``
+==========================  ===============================  ==========================================
+
+With the quarter point the lane trained typ, slow and fast at detune 65, 38
+and 31, 114.0, 78.6 and 127.0 ps from the eye centre at trim 128, and the
+clock trims still left every slicer within 2.7 ps of its centre, so only
+the pick's margin (20.5, 9.5 and 15.5 codes against 32.7, 14.3 and 25.1)
+fails those cases. With the first code of the run every slicer was 231 to
+238 ps from its centre at trim 128 in the typ and fast cases. Without the
+check at trim 128, ``trim_fail`` ends ``DONE`` with no flag and every clock
+trim at 128, the failure of design review T4.
+
+The quarter-point patch is also the planted logic fault of
+``signoff/becil.toml`` (``fails = "spec:logic_bench"``).
+
 Results
 -------
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
-tables (``make logic``, recorded in ``runs/logic_typ.txt``): 33 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 334.4`` (Icarus 13, on a
-machine shared with other work, at a load average of about 7 on 8 cores).
-That is 11 % over the plan's target of 5 CPU minutes for this bench. In
-that run a training case took 8.5 to 14.8 CPU seconds, most of it in the
-512-setting sweep, the run of two lanes 45.2, the fast case with its four
-requests 35.5 and the typ case with its four 25.9.
+tables (``make logic``, recorded in ``runs/logic_typ.txt``): 35 cases,
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 580.1`` (Icarus 13, on a
+machine shared with other work, at a load average of 7 to 8 on 8 cores).
+In that run a training case took 17.5 to 25.3 CPU seconds, most of it in
+the 512-setting sweep, the run of two lanes 78.9, the fast case with its
+four requests 49.5 and the typ case with its four 35.3. The same bench
+before the pick judgement took 334.4 CPU seconds for 33 cases at a lower
+load, and its ``fifo_phase_walk``, which this change does not touch, took
+16.3 CPU seconds there against 30.6 here.
 
 The CPU of this bench moves with the load of the machine. Run back to back
 by hand at a load average of about 7 (``runs/logic_cpu_compare.txt``), the

@@ -484,6 +484,58 @@ module becil_lane_model #(
                          unreachable, CENTRE_LIMIT_PS);
     endtask
 
+    // PHASE PICK
+    // A good run is a stretch of detune codes at one phase_sel that works
+    // at clock trim 128 in the tables. The pick must lie in a run as long as
+    // any within the codes given, and at least PICK_SHARE of its length from
+    // either end, where each code is one code wide. Half a code is allowed
+    // because an even run has no middle code.
+    localparam real PICK_SHARE = 0.4;
+
+    function automatic int run_end(input int sel, input int code, input int code_limit, input int step);
+        while (code + step >= 0 && code + step <= 127 && (step < 0 ? code > code_limit : code < code_limit) &&
+               works_at(sel, code + step, 0))
+            code = code + step;
+        return code;
+    endfunction
+
+    task automatic judge_pick(input int sel_low, input int sel_high, input int code_low, input int code_high,
+                              input int sel, input int code, output string text, output bit pass,
+                              output int middle);
+        int longest, length, start, last;
+        real margin, limit;
+
+        longest = 0;
+        for (int s = sel_low; s <= sel_high; s++) begin
+            length = 0;
+            for (int c = code_low; c <= code_high; c++) begin
+                length = works_at(s, c, 0) ? length + 1 : 0;
+                if (length > longest) longest = length;
+            end
+        end
+
+        pass = 0; middle = -1; margin = 0;
+        start = -1; last = -1;
+        limit = PICK_SHARE * longest - 0.5;
+        if (sel >= sel_low && sel <= sel_high && code >= code_low && code <= code_high && works_at(sel, code, 0)) begin
+            start  = run_end(sel, code, code_low, -1);
+            last   = run_end(sel, code, code_high, 1);
+            length = last - start + 1;
+            margin = (code - start < last - code ? code - start : last - code) + 0.5;
+            middle = sel * 128 + start + (length - 1) / 2;
+            pass   = length == longest && margin >= limit;
+        end
+        text = $sformatf("good_run=%0d/%0d-%0d longest_run=%0d pick_margin_codes=%.1f pick_limit_codes=%.1f",
+                         sel, start, last, longest, margin, limit);
+    endtask
+
+    // every slicer with both edges in reach at a setting given as phase_sel * 128 + detune
+    function automatic bit all_edges_in_reach(input int setting);
+        for (int k = 0; k < 4; k++)
+            if (!edges_in_reach(setting / 128, setting % 128, k)) return 0;
+        return 1;
+    endfunction
+
     function automatic int threshold_at(input int slicer, input int code);
         return threshold_uv[64 * slicer + code];
     endfunction

@@ -164,14 +164,17 @@ module becil_tb;
     endtask
 
     // TRAINED LANE AGAINST THE TABLES
-    // The codes are judged by each slicer's distance from its eye centre in
-    // the tables. The setting with the widest opening at the sweep's trims
-    // is printed beside the lane's own for reference.
+    // The phase pick is judged against the good runs of the tables, and the
+    // trims by each slicer's distance from its eye centre. The flags are
+    // expected at the middle of the tables' run, never at the lane's own
+    // setting, so that a pick off the middle cannot set its own answer. The
+    // setting with the widest opening at the sweep's trims is printed beside
+    // the lane's own for reference.
     task automatic check_trained(input string name, input int lane, input lane_codes_t c);
-        int errors, slips, pick, foreign, widest;
+        int errors, slips, pick, foreign, widest, middle;
         real lsb, widest_ps, own_ps, d;
-        bit pass, centred, edges_missing;
-        string detail, centres;
+        bit pass, centred, edges_missing, picked, middle_missing;
+        string detail, centres, run;
 
         pass = 1;
         detail = codes_text(c);
@@ -192,12 +195,22 @@ module becil_tb;
             detail = {detail, $sformatf(" residual%0d_uv=%0d", k, threshold)};
         end
 
+        // phase pick in the middle of the longest good run
+        if (lane == 0) model[0].lane.judge_pick(0, 3, 0, 127, c.phase_sel, c.detune, run, picked, middle);
+        else           model[1].lane.judge_pick(0, 3, 0, 127, c.phase_sel, c.detune, run, picked, middle);
+        if (!picked) pass = 0;
+        middle_missing = middle >= 0 && (lane == 0 ? !model[0].lane.all_edges_in_reach(middle)
+                                                   : !model[1].lane.all_edges_in_reach(middle));
+        if (middle < 0) detail = {detail, $sformatf(" %s run_middle=none", run)};
+        else detail = {detail, $sformatf(" %s run_middle=%0d/%0d expected_flags=%06b", run, middle / 128, middle % 128,
+                                         middle_missing ? 6'b000100 : 6'b000000)};
+
         // clock trims against each eye centre; a slicer with an edge out of
-        // reach must flag no_edges
+        // reach at the run's middle must flag no_edges
         if (lane == 0) model[0].lane.judge_centres(centres, centred, edges_missing);
         else           model[1].lane.judge_centres(centres, centred, edges_missing);
         if (!centred) pass = 0;
-        if (c.status != 2 || c.flags != (edges_missing ? 6'b000100 : 6'b000000)) pass = 0;
+        if (c.status != 2 || c.flags != (middle_missing ? 6'b000100 : 6'b000000)) pass = 0;
 
         // widest opening of the sweep, and the lane's own at trim 128
         if (lane == 0) model[0].lane.widest_setting(0, 3, 0, 127, 0, widest, widest_ps);
@@ -285,13 +298,29 @@ module becil_tb;
         $fclose(fh);
     endtask
 
-    // The setting that the sweep picks gives random data from then on.
-    bit settle_fail = 0;
-    always @(posedge word_clk)
-        if (settle_fail && dut.seq.state == dut.seq.PICK && model[0].lane.broken_setting < 0) begin
+    // BROKEN SETTING
+    // The setting that the sweep picks gives random data from the pick on
+    // (settle_fail) or through its settle window alone (settle_burst). In
+    // trim_fail it gives random data from the first clock trim write on,
+    // after a settle window that passed.
+    bit settle_fail = 0, settle_burst = 0, trim_fail = 0, broken_once = 0;
+    always @(posedge word_clk) begin
+        if ((settle_fail || settle_burst) && dut.seq.state == dut.seq.PICK && !broken_once) begin
+            broken_once = 1;
             model[0].lane.broken_setting = dut.seq.best_phase * 128 + dut.seq.best_code;
             $display("note broken setting phase_sel=%0d detune=%0d", dut.seq.best_phase, dut.seq.best_code);
         end
+        if (settle_burst && dut.seq.state == dut.seq.SETTLE_EVAL && model[0].lane.broken_setting >= 0) begin
+            model[0].lane.broken_setting = -1;
+            $display("note setting mended after its settle window at cycle %0d", word_cycle);
+        end
+        if (trim_fail && dut.seq.state == dut.seq.TRIM_SET && !broken_once) begin
+            broken_once = 1;
+            model[0].lane.broken_setting = model[0].lane.setting_of(model[0].lane.phase_sel, model[0].lane.detune);
+            $display("note broken setting phase_sel=%0d detune=%0d from cycle %0d", model[0].lane.phase_sel,
+                     model[0].lane.detune, word_cycle);
+        end
+    end
 
     // FIFO RESETS OF LANE 0
     int flushes = 0;
@@ -347,7 +376,9 @@ module becil_tb;
             $display("note slip at phase_sel=%0d detune=%0d", pick >> 8 & 3, pick & 255);
         end
         if ($test$plusargs("stuck_zero")) model[0].lane.stuck_zero = 1;
-        settle_fail = $test$plusargs("settle_fail");
+        settle_fail  = $test$plusargs("settle_fail");
+        settle_burst = $test$plusargs("settle_burst");
+        trim_fail    = $test$plusargs("trim_fail");
 
         repeat (10) @(posedge word_clk);
         rst_n = 1;
@@ -415,6 +446,8 @@ module becil_tb;
         if (followup != 0) begin
             int errors, slips, value, drift, expected;
             real expected_ps;
+            bit picked;
+            string run;
 
             // a line idling at 0 passes the PRBS7 recurrence: both requests refused
             read_lane(0, trained);
@@ -465,13 +498,20 @@ module becil_tb;
             wait_idle(cycles);
             read_lane(0, latest);
             model[0].lane.judge_centres(centres, centred, edges_missing);
+
+            // the good run within the recentre span of 32 codes
+            model[0].lane.judge_pick(trained.phase_sel, trained.phase_sel,
+                                     trained.detune > 32 ? trained.detune - 32 : 0,
+                                     trained.detune + 32 < 127 ? trained.detune + 32 : 127,
+                                     latest.phase_sel, latest.detune, run, picked, value);
             wait_words(64);
             traffic_errors(0, 1000, errors, slips);
             report($sformatf("%0s_recentre_drift", case_name), latest.status == 2 && latest.flags == 0 &&
                    latest.coarse == trained.coarse && model[0].lane.foreign_answers == 0 &&
-                   latest.phase_sel == trained.phase_sel && centred && errors == 0 && slips == 0,
-                   $sformatf("%s trained_detune=%0d expected_detune=%0d cycles=%0d %s error_words=%0d/1000 slips=%0d",
-                             codes_text(latest), trained.detune, expected % 128, cycles, centres, errors, slips));
+                   latest.phase_sel == trained.phase_sel && picked && centred && errors == 0 && slips == 0,
+                   $sformatf("%s trained_detune=%0d expected_detune=%0d cycles=%0d %s %s error_words=%0d/1000 slips=%0d",
+                             codes_text(latest), trained.detune, expected % 128, cycles, run, centres, errors,
+                             slips));
 
             // a retrain on clean PRBS7 after the drift
             if ($sformatf("%0s", followup) == "retrain") begin

@@ -43,6 +43,34 @@ module lane_model_tb;
         lane.widest_setting(0, 0, 64, 65, 0, best, best_ps);
         $display("widest %0d %.1f", best % 128, best_ps);
 
+        // PHASE PICK at each phase_sel,detune in +picks=a,b;..., over detune
+        // codes +pick_codes=low,high (0 to 127 unless given)
+        if ($value$plusargs("picks=%s", trim_list)) begin
+            string list;
+            int low, high, middle;
+            low = 0; high = 127;
+            if ($value$plusargs("pick_codes=%s", text) && $sscanf(text, "%d,%d", low, high) != 2) begin
+                $display("lane_model_tb: garbled +pick_codes");
+                $fatal(1);
+            end
+            list = $sformatf("%0s", trim_list);
+            while (list.len() > 0) begin
+                count = $sscanf(list, "%d,%d", a, b);
+                if (count != 2) begin
+                    $display("lane_model_tb: garbled +picks");
+                    $fatal(1);
+                end
+                lane.judge_pick(0, 3, low, high, a, b, text, pass, middle);
+                if (middle < 0) $display("pick %0d,%0d pass=%0d middle=none %s", a, b, pass, text);
+                else $display("pick %0d,%0d pass=%0d middle=%0d/%0d %s", a, b, pass, middle / 128, middle % 128, text);
+                for (int i = 0; i < list.len(); i++)
+                    if (list[i] == ";") begin
+                        list = list.substr(i + 1, list.len() - 1);
+                        break;
+                    end else if (i == list.len() - 1) list = "";
+            end
+        end
+
         // JUDGEMENT at each set of clock trims in +trims=a,b,c,d;...
         if ($value$plusargs("trims=%s", trim_list)) begin
             string list;

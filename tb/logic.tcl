@@ -44,6 +44,8 @@ set cases [list \
     [list fifo_slip    model_typ          {+slip}] \
     [list stuck_zero   model_typ          {+stuck_zero +expect_flags=2}] \
     [list settle_fail  model_typ          {+settle_fail +expect_flags=2}] \
+    [list settle_burst model_typ          {+settle_burst +expect_flags=2}] \
+    [list trim_fail    model_typ          {+trim_fail +expect_flags=2}] \
     [list coarse_low   logic/coarse_low   {}] \
     [list coarse_high  logic/coarse_high  {}] \
     [list coarse_none  logic/coarse_none  {+expect_flags=32 +bound=6600}] \

@@ -313,6 +313,53 @@ test model-no-eye {tables without eye.txt fail} -body {
     catch {lane_model $folder}
 } -result 1
 
+# PHASE PICK ON SYNTHETIC RUNS
+# Every setting is stopped except two good runs: detune 40 to 59 at one
+# phase_sel and 10 to 14 at another. A pick needs 7.5 codes from either end
+# of the 20-code run.
+proc pick_tables {name long short} {
+    set folder [synthetic_tables $name]
+    set lines {}
+    for {set i 0} {$i < 512} {incr i} {
+        set sel [expr {$i / 128}]
+        set code [expr {$i % 128}]
+        if {($sel == $long && $code >= 40 && $code <= 59) || ($sel == $short && $code >= 10 && $code <= 14)} {
+            lappend lines "$sel $code 0 500.00 289.5 719.5 1249.5 1749.5"
+        } else {
+            lappend lines "$sel $code 3 0 0 0 0 0"
+        }
+    }
+    write_lines [file join $folder phase.txt] $lines
+    return $folder
+}
+
+proc picks {folder args} {
+    lmap line [regexp -all -inline -line {^pick .*$} [lane_model $folder {*}$args]] {
+        regexp {^pick (\S+) pass=(\d) middle=(\S+) .*pick_margin_codes=(\S+)} $line -> pick pass middle margin
+        list $pick $pass $middle $margin
+    }
+}
+
+test pick-margin {middle and the last codes inside the band pass, quarter point and start fail} -body {
+    picks [pick_tables pick_0_1 0 1] "+picks=0,49;0,52;0,53;0,47;0,44;0,40;0,59;1,12"
+} -result {{0,49 1 0/49 9.5} {0,52 1 0/49 7.5} {0,53 0 0/49 6.5} {0,47 1 0/49 7.5} {0,44 0 0/49 4.5} {0,40 0 0/49 0.5} {0,59 0 0/49 0.5} {1,12 0 1/12 2.5}}
+
+test pick-longest {the longer run wins in both orders of phase_sel} -body {
+    picks [pick_tables pick_2_1 2 1] "+picks=2,49;1,12"
+} -result {{2,49 1 2/49 9.5} {1,12 0 1/12 2.5}}
+
+test pick-span {a recentre span cuts the run to 45 to 59} -body {
+    picks [pick_tables pick_span 0 1] "+picks=0,52;0,49;1,12" +pick_codes=45,127
+} -result {{0,52 1 0/52 7.5} {0,49 0 0/52 4.5} {1,12 0 none 0.0}}
+
+test pick-bad-setting {a pick on a stopped setting fails} -body {
+    picks [pick_tables pick_stopped 0 1] "+picks=3,64"
+} -result {{3,64 0 none 0.0}}
+
+test pick-garbled {a garbled pick fails} -body {
+    catch {lane_model $synthetic +picks=0}
+} -result 1
+
 test bench-no-icarus {the logic bench fails without Icarus} -body {
     set status [catch {exec env PATH=/usr/bin:/bin tclsh [file join $root tb logic.tcl] 2>@1} output]
     list $status [string match *iverilog* $output]
