@@ -456,21 +456,32 @@ check at trim 128, ``trim_fail`` ends ``DONE`` with no flag and every clock
 trim at 128, the failure of design review T4.
 
 The quarter-point patch is also the planted logic fault of
-``signoff/becil.toml`` (``fails = "spec:logic_bench"``).
+``signoff/becil.toml`` (``fails = "spec:logic_bench"``). In ``signoff run
+signoff/becil.toml --only faults -j 1`` the planted rerun of row
+``logic_bench`` failed with 19 failures, as in ``make logic-mutants``, after
+about 14 minutes and 528 CPU seconds of the bench. With ``--only faults``
+signoff also reruns every spec row without the fault, ``ilo_phase``
+included, and that part of the run was stopped.
 
 Results
 -------
 
 ``signoff sim signoff/becil.toml logic --corner typ -j 1`` on the model's
 tables (``make logic``, recorded in ``runs/logic_typ.txt``): 35 cases,
-``failures = 0``, ``x_outputs = 0``, ``cpu_s = 580.1`` (Icarus 13, on a
-machine shared with other work, at a load average of 7 to 8 on 8 cores).
-In that run a training case took 17.5 to 25.3 CPU seconds, most of it in
-the 512-setting sweep, the run of two lanes 78.9, the fast case with its
-four requests 49.5 and the typ case with its four 35.3. The same bench
-before the pick judgement took 334.4 CPU seconds for 33 cases at a lower
-load, and its ``fifo_phase_walk``, which this change does not touch, took
-16.3 CPU seconds there against 30.6 here.
+``failures = 0``, ``x_outputs = 0``, ``cpu_s = 482.0`` (Icarus 13, on a
+machine shared with other work, at a load average of 5 to 8 on 8 cores).
+In that run a training case took 15.0 to 21.3 CPU seconds, most of it in
+the 512-setting sweep, the run of two lanes 56.3, the fast case with its
+four requests 37.3 and the typ case with its four 34.0. The new cases
+``settle_burst`` and ``trim_fail`` took 15.8 and 15.4. An earlier run of
+the same bench at a load of 7 to 8 took 580.1 CPU seconds (the
+``runs/logic_typ.txt`` of commit 6e5ba6a). The bench before the pick
+judgement took 334.4 CPU seconds for 33 cases in its recorded run, and its
+``fifo_phase_walk``, which this change does not touch, took 16.3 CPU seconds
+there against 23.2 and 30.6 in the two runs of this one, so most of the
+difference lies in the machine. Run by hand back to back, the typ case took
+35.1 and 37.4 CPU seconds on the bench before the pick judgement and 39.3
+and 28.2 on this one.
 
 The CPU of this bench moves with the load of the machine. Run back to back
 by hand at a load average of about 7 (``runs/logic_cpu_compare.txt``), the
