@@ -75,14 +75,18 @@ model-cpu-%: layout
 	  grep -E '^[a-z_0-9]+ = ' build/model_$*/spec/model/$*/command.log; } >> runs/model_cpu_$*.txt; \
 	cat runs/model_cpu_$*.txt; exit $$status
 
-# BENCH LANE at one corner, recorded with every figure (lane-record-typ, -slow, -fast);
-# each corner has its own run folder, so corners can run side by side
+# BENCH LANE at one corner, recorded with every figure (lane-record-typ, -slow, -fast),
+# or at a crossing of the range (lane-record-slow_cold, -fast_hot); each record has
+# its own run folder, so records can run side by side
+lane_at_slow_cold := --corner slow --at temp=-40
+lane_at_fast_hot := --corner fast --at vdd=1.14,temp=105
+
 lane-record-%: layout
-	@command="signoff sim signoff/becil.toml lane --corner $* -j 1 --out build/lane_$*"; \
+	@command="signoff sim signoff/becil.toml lane $(or $(lane_at_$*),--corner $*) -j 1 --out build/lane_$*"; \
 	echo "\$$ $$command" > runs/lane_$*.txt; \
 	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/lane_$*.txt 2>&1; status=$$?; \
 	{ echo; echo 'All figures as the bench printed them:'; \
-	  grep -E '^[a-z_0-9]+ = ' build/lane_$*/spec/lane/$*/command.log; } >> runs/lane_$*.txt; \
+	  grep -hE '^[a-z_0-9]+ = ' build/lane_$*/spec/lane/*/command.log; } >> runs/lane_$*.txt; \
 	cat runs/lane_$*.txt; exit $$status
 
 # MODEL TABLES for the logic bench, one corner (model-tables-typ, -slow, -fast)

@@ -53,9 +53,15 @@ set cells [spice::cells_file $env(SIGNOFF_NETLIST) $stand_ins [file join $dir la
 set ui 500e-12
 set word 4e-9
 set neighbour_edge 60e-12
-# clk_amp's replica bias settles within 20 ns, the ring locks within the next 20
-set settle 40e-9
 set words_run 30
+
+# The lane deck starts from power-on: supplies ramp from 0 over power_ramp, and
+# every bench source waits power_on, a whole number of words, before its
+# first edge. Bits are compared from the measured lock of rx_clk250, whose
+# rising edges must stay within lock_tolerance of their final phase.
+set power_ramp 3e-9
+set power_on 4e-9
+set lock_tolerance 25e-12
 
 # TX bench clocks: clk250 rises at tx_clk_delay and ck0 1.2 ns later (mod 2 ns),
 # which keeps the serializer's bit order; the words change on the falling edge
@@ -137,51 +143,28 @@ if {$bench eq "model"} {
 }
 
 # LANE DECK
+# bench/lane_bench.sp holds the circuit; the sources that the codes and bit
+# streams set are written here
 set total_bits [expr {$words_run * 8}]
 set sent [measure::prbs7 $total_bits]
 set neighbour_a [measure::prbs7 $total_bits 0x35]
 set neighbour_b [lreverse [measure::prbs7 $total_bits 0x4b]]
-set tstop [expr {$words_run * $word + 2e-9}]
+set tstop [expr {$power_on + $words_run * $word + 2e-9}]
 
-set deck [open [file join $dir lane.sp] w]
-puts $deck "Becil lane, corner $env(SIGNOFF_CORNER)"
-puts $deck ".include $env(SIGNOFF_HEADER)"
-puts $deck ".include $cells"
-puts $deck ".include [file join $root spice tx.sp]"
-puts $deck ".include [file join $root spice rx.sp]"
-puts $deck ".include [file join $root spice lane.sp]"
-puts $deck ".include [file join $root bench line3.sp]"
-puts $deck ""
-puts $deck "* SUPPLIES"
-puts $deck "Vdd_tx vdd_tx 0 {vdd}"
-puts $deck "Vdd_clk vdd_clk 0 {vdd}"
-puts $deck "Vdd_rx vdd_rx 0 {vdd}"
-puts $deck "Vdd_bench vdd_bench 0 {vdd}"
-puts $deck "Vtt_d vtt_d 0 {vtt}"
-puts $deck "Vtt_c vtt_c 0 {vtt}"
-puts $deck "Vtt_n vtt_n 0 {vtt}"
-puts $deck "Vref_s vref_s 0 {vref}"
-puts $deck "Rref vref_s vref 50"
-puts $deck ""
-puts $deck "* TX CLOCKS AND DATA, PRBS7"
-lane_codes::tx_sources $deck $sent $timing
-puts $deck ""
-puts $deck "* CHANNELS, data and forwarded clock, each with two neighbours"
-puts $deck "Xline_d near_a tx_pad_d near_b far_a rx_pad_d far_b 0 line3"
-puts $deck "Xline_c near_c tx_pad_c near_e far_c rx_pad_c far_e 0 line3"
-set launch [expr {[dict get $timing tx_clk_delay] + [dict get $timing tx_data_delay]}]
+set sources [open [file join $dir lane_sources.sp] w]
+puts $sources "* Written by bench/lane.tcl"
+puts $sources ".param power_ramp=$power_ramp"
+puts $sources ""
+puts $sources "* TX CLOCKS AND DATA, PRBS7"
+lane_codes::tx_sources $sources $sent [dict merge $timing [dict create power_on $power_on ramp $power_ramp]]
+puts $sources ""
+puts $sources "* NEIGHBOURS"
+set launch [expr {$power_on + [dict get $timing tx_clk_delay] + [dict get $timing tx_data_delay]}]
 foreach {net bits} [list near_a $neighbour_a near_b $neighbour_b near_c [lrange $neighbour_b 7 end] near_e [lrange $neighbour_a 11 end]] {
-    puts $deck "V$net ${net}_s 0 [spice::pwl_bits $bits $launch $ui $neighbour_edge "{vdd}"]"
-    puts $deck "R$net ${net}_s $net 50"
-    puts $deck "Xesd_$net $net vdd_bench 0 pad_esd"
+    puts $sources "V$net ${net}_s 0 [spice::pwl_bits $bits $launch $ui $neighbour_edge "{vdd}" $power_ramp]"
 }
-foreach net {far_a far_b far_c far_e} {
-    puts $deck "Xterm_$net $net vtt_n 0 rx_term"
-    puts $deck "Xesd_$net $net vdd_bench 0 pad_esd"
-}
-puts $deck ""
-puts $deck "* CODES"
-puts $deck "Vcal cal 0 0"
+puts $sources ""
+puts $sources "* CODES"
 set levels {}
 lappend levels sel0 [expr {[dict get $codes phase_sel] & 1}] sel1 [expr {([dict get $codes phase_sel] >> 1) & 1}]
 # injection stays on in every transistor run of the lane
@@ -201,40 +184,37 @@ for {set k 0} {$k < 4} {incr k} {
     }
 }
 foreach {net bit} $levels {
-    puts $deck "V$net $net 0 [expr {$bit ? {{vdd}} : 0}]"
+    puts $sources "V$net $net 0 [expr {$bit ? {PWL(0 0 {power_ramp} {vdd})} : 0}]"
 }
-puts $deck ""
-puts $deck "* LANE"
-# in the lane's port order, which groups the slicer trims before the clock trims
-set code_nets {sel0 sel1 inj_en dt0 dt1 dt2 dt3 dt4 dt5 dt6 ct0 ct1}
-foreach prefix {s c} width {6 8} {
-    for {set k 0} {$k < 4} {incr k} {
-        for {set i 0} {$i < $width} {incr i} {
-            lappend code_nets $prefix${k}t$i
-        }
-    }
+close $sources
+
+set saved "v(rx_pad_d) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_clk250) i(vdd_tx) i(vdd_clk) i(vdd_rx) i(vtt_d) i(vtt_c)"
+set deck [open [file join $dir lane.sp] w]
+puts $deck "Becil lane, corner $env(SIGNOFF_CORNER)"
+puts $deck ".include $env(SIGNOFF_HEADER)"
+puts $deck ".include $cells"
+foreach file {spice/tx.sp spice/rx.sp spice/lane.sp bench/line3.sp} {
+    puts $deck ".include [file join $root $file]"
 }
-puts $deck "Xlane d0 d1 d2 d3 d4 d5 d6 d7 clk250_tx ck0 ck90 ck180 ck270"
-puts $deck "+ tx_pad_d tx_pad_c rx_pad_d rx_pad_c vtt_d vtt_c vref cal [join $code_nets { }]"
-puts $deck "+ q0 q1 q2 q3 q4 q5 q6 q7 rx_clk250 vdd_tx vdd_clk vdd_rx 0 lane"
-puts $deck "* about 5 fF of logic input on each output"
-foreach net {q0 q1 q2 q3 q4 q5 q6 q7 rx_clk250} {
-    puts $deck "Xload_$net $net 0 cparasitic C=5f"
-}
+puts $deck ".include lane_sources.sp"
+puts $deck ".include [file join $root bench lane_bench.sp]"
 puts $deck ""
 puts $deck ".control"
 puts $deck "set wr_singlescale"
 puts $deck "set wr_vecnames"
 puts $deck "option numdgt=7"
-puts $deck "save v(rx_pad_d) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_clk250) i(vdd_tx) i(vdd_clk) i(vdd_rx) i(vtt_d) i(vtt_c)"
-puts $deck "tran 5p $tstop 0 20p"
+puts $deck "save $saved"
+puts $deck "tran 5p $tstop 0 20p uic"
 puts $deck "linearize"
-puts $deck "wrdata lane.txt v(rx_pad_d) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_clk250) i(vdd_tx) i(vdd_clk) i(vdd_rx) i(vtt_d) i(vtt_c)"
+puts $deck "wrdata lane.txt $saved"
 puts $deck ".endc"
 puts $deck ".end"
 close $deck
 
-set cpu [spice::run $dir lane.sp]
+if {[catch {spice::run $dir lane.sp} cpu]} {
+    puts stderr "lane: $cpu"
+    exit 1
+}
 puts [format "lane_cpu_s = %.1f" $cpu]
 puts "cpu_s_per_ns = [format %.3f [expr {$cpu / ($tstop * 1e9)}]]"
 
@@ -242,7 +222,19 @@ puts "cpu_s_per_ns = [format %.3f [expr {$cpu / ($tstop * 1e9)}]]"
 set table [measure::read_table [file join $dir lane.txt]]
 set times [measure::column $table time]
 
-set received [measure::sample_words $table v(rx_clk250) {v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)} [expr {$vdd / 2}] $settle]
+# start-up: the first rx_clk250 edge of the locked stretch; words are read at
+# the edges after it, so each was demultiplexed on a locked clock
+set clock_edges [measure::crossings $times [measure::column $table v(rx_clk250)] [expr {$vdd / 2}] rise]
+if {[catch {measure::lock_time $clock_edges $word $lock_tolerance [lindex $times end]} lock]} {
+    puts stderr "lane: rx_clk250 [string map {"measure: clock " ""} $lock]"
+    exit 1
+}
+set startup [dict get $lock time]
+puts "startup_ns = [format %.2f [expr {$startup * 1e9}]]"
+puts "lock_edges = [dict get $lock edges]"
+puts "lock_wander_ps = [format %.1f [expr {[dict get $lock wander] * 1e12}]]"
+
+set received [measure::sample_words $table v(rx_clk250) {v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)} [expr {$vdd / 2}] [expr {$startup + $word / 2}]]
 # the last word may be cut by the end of the run
 set received [lrange $received 0 end-8]
 set result [measure::compare_bits $sent $received]
@@ -250,13 +242,14 @@ puts "errors = [dict get $result errors]"
 puts "bits = [dict get $result bits]"
 puts "latency_bits = [dict get $result offset]"
 
-set eye [measure::eye_height $times [measure::column $table v(rx_pad_d)] $ui $vtt $settle [lindex $times end]]
+set eye [measure::eye_height $times [measure::column $table v(rx_pad_d)] $ui $vtt $startup [lindex $times end]]
 puts "eye_mv = [format %.1f [expr {$eye * 1e3}]]"
 
 # MODEL AGAINST TRANSISTORS
-# the model's pad eye of the very streams that the lane ran, over the same window
+# the model's pad eye of the very streams that the lane ran, over the same
+# window; the model's streams start power_on earlier than the deck's
 set bits_file [file join $dir lane_bits.txt]
-blocks::write_bits $bits_file $sent $neighbour_a $neighbour_b $settle [lindex $times end]
+blocks::write_bits $bits_file $sent $neighbour_a $neighbour_b [expr {$startup - $power_on}] [expr {[lindex $times end] - $power_on}]
 if {![regexp {eye_mv = ([-0-9.eE+]+)} [step lane_eye {blocks::model lane_eye $inputs $bits_file}] -> model_eye]} {
     puts stderr "lane: the model printed no lane eye"
     exit 1
@@ -266,7 +259,7 @@ puts "model_error_pct = [format %.2f [expr {100.0 * abs($model_eye - $eye * 1e3)
 
 # ENERGY
 # Supply currents flow into the + node, so a source that delivers power reads negative.
-set t_start $settle
+set t_start $startup
 set t_stop [lindex $times end]
 set seconds [expr {$t_stop - $t_start}]
 set bits_window [expr {$seconds / $ui}]

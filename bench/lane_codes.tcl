@@ -26,19 +26,23 @@ proc lane_codes::deck_head {fh title header cells} {
 }
 
 # Bench sources of the transmitter: clk250, and unless clock_only the four
-# 500 MHz phases and the eight data streams, bit j of each word on dj.
+# 500 MHz phases and the eight data streams, bit j of each word on dj. With
+# power_on and ramp in timing, every source waits power_on before its first
+# edge, and a stream that starts high ramps up with the supplies.
 proc lane_codes::tx_sources {fh bits timing {clock_only 0}} {
     variable ui
+    set power_on 0.0
+    set ramp 0
     dict with timing {}
     set word [expr {8 * $ui}]
     set edge 50e-12
-    puts $fh "Vclk250 clk250_s 0 PULSE(0 {vdd} $tx_clk_delay $edge $edge [expr {$word / 2 - $edge}] $word)"
+    puts $fh "Vclk250 clk250_s 0 PULSE(0 {vdd} [expr {$power_on + $tx_clk_delay}] $edge $edge [expr {$word / 2 - $edge}] $word)"
     puts $fh "Rclk250 clk250_s clk250_tx 50"
     if {$clock_only} {
         return
     }
     foreach phase {0 90 180 270} {
-        set delay [expr {$tx_ck_delay + $phase / 90 * $ui}]
+        set delay [expr {$power_on + $tx_ck_delay + $phase / 90 * $ui}]
         puts $fh "Vck$phase ck${phase}_s 0 PULSE(0 {vdd} $delay $edge $edge [expr {$word / 4 - $edge}] [expr {$word / 2}])"
         puts $fh "Rck$phase ck${phase}_s ck$phase 50"
     }
@@ -48,7 +52,7 @@ proc lane_codes::tx_sources {fh bits timing {clock_only 0}} {
         for {set w 0} {$w < $words} {incr w} {
             lappend stream [lindex $bits [expr {8 * $w + $j}]]
         }
-        puts $fh "Vd$j d${j}_s 0 [spice::pwl_bits $stream [expr {$tx_clk_delay + $tx_data_delay}] $word $edge "{vdd}"]"
+        puts $fh "Vd$j d${j}_s 0 [spice::pwl_bits $stream [expr {$power_on + $tx_clk_delay + $tx_data_delay}] $word $edge "{vdd}" $ramp]"
         puts $fh "Rd$j d${j}_s d$j 50"
     }
 }

@@ -151,6 +151,88 @@ proc measure::sample_words {table clock data_columns threshold t_start} {
     return $bits
 }
 
+# LOCK
+
+# Start-up time of a clock that should lock to a reference of the given
+# period, from its rising edges. The final phase is the circular mean of the
+# last four edges modulo the period. The clock is locked from the earliest
+# edge after which every edge lies within tolerance of that phase and every
+# interval within twice the tolerance of the period, so a slip, a skipped or
+# an extra edge restarts the count. The locked stretch must hold min_edges
+# edges and its last edge must come within 1.5 periods of t_end, the end of the
+# run. Returns a dict of time (the first locked edge), edges (in the stretch)
+# and wander (largest distance from the final phase in the stretch).
+proc measure::lock_time {edges period tolerance t_end {min_edges 8}} {
+    foreach {name value} [list period $period tolerance $tolerance t_end $t_end] {
+        if {![string is double -strict $value]} {
+            error "measure: lock $name $value is not a number"
+        }
+    }
+    if {$period <= 0 || $tolerance <= 0 || $tolerance >= $period / 4} {
+        error "measure: lock needs a positive period and a tolerance below a quarter of it"
+    }
+    if {![string is integer -strict $min_edges] || $min_edges < 4} {
+        error "measure: lock needs min_edges of 4 or more"
+    }
+    set previous ""
+    foreach t $edges {
+        if {![string is double -strict $t]} {
+            error "measure: edge time $t is not a number"
+        }
+        if {$previous ne "" && $t <= $previous} {
+            error "measure: edge times do not rise"
+        }
+        set previous $t
+    }
+    if {[llength $edges] < $min_edges} {
+        error "measure: clock never locks, [llength $edges] edges"
+    }
+    if {$t_end - [lindex $edges end] > 1.5 * $period} {
+        error "measure: clock stops before the end of the run, last edge at [lindex $edges end]"
+    }
+
+    # final phase
+    set pi [expr {acos(-1)}]
+    set x 0.0
+    set y 0.0
+    foreach t [lrange $edges end-3 end] {
+        set angle [expr {2 * $pi * fmod($t, $period) / $period}]
+        set x [expr {$x + cos($angle)}]
+        set y [expr {$y + sin($angle)}]
+    }
+    set final [expr {atan2($y, $x) / (2 * $pi) * $period}]
+
+    # walk back from the last edge
+    set first [expr {[llength $edges] - 1}]
+    set wander 0.0
+    for {set i $first} {$i >= 0} {incr i -1} {
+        set t [lindex $edges $i]
+        set offset [expr {fmod($t - $final, $period)}]
+        if {$offset < 0} {
+            set offset [expr {$offset + $period}]
+        }
+        if {$offset > $period / 2} {
+            set offset [expr {$offset - $period}]
+        }
+        if {abs($offset) > $tolerance} {
+            break
+        }
+        if {$i < [llength $edges] - 1} {
+            set interval [expr {[lindex $edges [expr {$i + 1}]] - $t}]
+            if {abs($interval - $period) > 2 * $tolerance} {
+                break
+            }
+        }
+        set first $i
+        set wander [expr {max($wander, abs($offset))}]
+    }
+    set count [expr {[llength $edges] - $first}]
+    if {$count < $min_edges} {
+        error "measure: clock never locks, $count edges within [expr {$tolerance * 1e12}] ps at the end"
+    }
+    return [dict create time [lindex $edges $first] edges $count wander $wander]
+}
+
 # Finds the offset of received within sent with the fewest disagreements.
 # Every offset that keeps the whole received stream inside sent is tried.
 proc measure::compare_bits {sent received} {

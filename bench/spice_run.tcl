@@ -1,5 +1,6 @@
 namespace eval spice {
     variable bench_dir [file dirname [file normalize [info script]]]
+    variable wake ""
 }
 
 # One thread a run, and the kit's compiled device models.
@@ -126,8 +127,11 @@ proc spice::children_cpu {} {
 }
 
 # Runs a deck in batch mode in dir. Fails on any error in the log, returns
-# the CPU seconds of the run.
+# the CPU seconds of the run. The log is read every second while ngspice runs,
+# and a run whose operating point or transient has failed is stopped at once:
+# ngspice would otherwise go on through the rest of its control block.
 proc spice::run {dir deck {log ""}} {
+    variable wake
     if {$log eq ""} {
         set log [file rootname $deck].log
     }
@@ -136,27 +140,61 @@ proc spice::run {dir deck {log ""}} {
     set here [pwd]
     cd $dir
     set before [children_cpu]
-    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
-    set cpu [expr {[children_cpu] - $before}]
-    cd $here
-    if {![file readable $path]} {
-        error "spice: $deck wrote no log: $message"
+    if {[catch {open |[list ngspice -b $deck -o $log 2>@1] r} chan]} {
+        cd $here
+        error "spice: ngspice did not start on $deck: $chan"
     }
-    set line [log_failure [read_text $path]]
+    cd $here
+    fconfigure $chan -blocking 0
+    fileevent $chan readable [list set [namespace current]::wake output]
+    set output ""
+    set line ""
+    while {1} {
+        append output [read $chan]
+        if {[eof $chan]} {
+            break
+        }
+        if {[file readable $path]} {
+            set line [log_failure [read_text $path]]
+            if {$line ne ""} {
+                catch {exec kill [pid $chan]}
+                break
+            }
+        }
+        set timer [after 1000 [list set [namespace current]::wake timer]]
+        vwait [namespace current]::wake
+        after cancel $timer
+    }
+    fconfigure $chan -blocking 1
+    set status [catch {close $chan} message]
+    set cpu [expr {[children_cpu] - $before}]
+    if {![file readable $path]} {
+        error "spice: $deck wrote no log: $output$message"
+    }
+    if {$line eq ""} {
+        set line [log_failure [read_text $path]]
+    }
     if {$line ne ""} {
+        if {[regexp {(?i)op failed|aborted|\mnan\M} $line]} {
+            error "spice: $deck found no operating point ($dir/$log): $line"
+        }
         error "spice: $deck failed ($dir/$log): $line"
     }
     if {$status != 0} {
-        error "spice: ngspice ended with an error on $deck: $message"
+        error "spice: ngspice ended with an error on $deck: $output$message"
     }
     return $cpu
 }
 
-# First line of an ngspice log that shows a failed run, or nothing.
+# First line of an ngspice log that shows a failed run, or nothing. A failed
+# gmin or source stepping alone is no failure, since ngspice goes on to the
+# next method; its last word on a failed operating point is "Transient op
+# failed" or an aborted simulation, and a node left at nan shows in the log.
 proc spice::log_failure {text} {
     foreach pattern {{(?i)^\s*error} {(?i)fatal} {(?i)timestep too small} {(?i)simulation interrupted}
+                     {(?i)transient op failed} {(?i)simulation\(s\) aborted}
                      {(?i)could not find} {(?i)unknown subckt} {(?i)no such vector}
-                     {(?i)^\s*meas\S*\s.*failed} {(?i)singular matrix}} {
+                     {(?i)^\s*meas\S*\s.*failed} {(?i)singular matrix} {(?i)^.*[=\s]-?nan\M}} {
         if {[regexp -line "$pattern.*\$" $text line]} {
             return $line
         }
@@ -166,8 +204,10 @@ proc spice::log_failure {text} {
 
 # DECK HELPERS
 
-# PWL source text for an NRZ stream; each bit lasts period from start.
-proc spice::pwl_bits {bits start period rise high} {
+# PWL source text for an NRZ stream; each bit lasts period from start. With
+# a ramp, the source starts at 0 and reaches its first level at ramp, which
+# must come before start.
+proc spice::pwl_bits {bits start period rise high {ramp 0}} {
     if {[llength $bits] == 0} {
         error "spice: no bits for a PWL source"
     }
@@ -176,7 +216,7 @@ proc spice::pwl_bits {bits start period rise high} {
             error "spice: bit $bit is neither 0 nor 1"
         }
     }
-    foreach {name value} [list start $start period $period rise $rise] {
+    foreach {name value} [list start $start period $period rise $rise ramp $ramp] {
         if {![string is double -strict $value]} {
             error "spice: $name $value is not a number"
         }
@@ -184,7 +224,14 @@ proc spice::pwl_bits {bits start period rise high} {
     if {$start < 0 || $period <= 0 || $rise <= 0 || $rise >= $period} {
         error "spice: a PWL stream needs start >= 0 and 0 < rise < period"
     }
-    set points [list 0 [expr {[lindex $bits 0] ? $high : 0}]]
+    if {$ramp < 0 || ($ramp > 0 && $ramp >= $start + $period)} {
+        error "spice: a PWL ramp must end before the first bit does"
+    }
+    if {$ramp > 0} {
+        set points [list 0 0 [format %.4e $ramp] [expr {[lindex $bits 0] ? $high : 0}]]
+    } else {
+        set points [list 0 [expr {[lindex $bits 0] ? $high : 0}]]
+    }
     set level [lindex $bits 0]
     set index 0
     foreach bit $bits {

@@ -167,4 +167,85 @@ test integrate-window {a window outside the waveform fails} -body {
     measure::integrate {0 1 2} {1 1 1} 0 3
 } -returnCodes error -match glob -result {*outside*}
 
+# LOCK
+# Edges of a clock that runs free at period from start and, from lock on,
+# sits on the 4 ns grid at phase; times in ns, returned in seconds.
+proc clock_edges {start period lock phase stop} {
+    set edges {}
+    for {set t $start} {$t < $lock - 1e-6} {set t [expr {$t + $period}]} {
+        lappend edges [expr {$t * 1e-9}]
+    }
+    for {set t [expr {$lock + $phase}]} {$t <= $stop} {set t [expr {$t + 4.0}]} {
+        lappend edges [expr {$t * 1e-9}]
+    }
+    return $edges
+}
+
+test lock-known {a clock that runs free at 4.2 ns and locks at 25 ns} -body {
+    set result [measure::lock_time [clock_edges 2.0 4.2 24.0 1.0 121.0] 4e-9 25e-12 122e-9]
+    list [format %.3f [expr {[dict get $result time] * 1e9}]] [dict get $result edges]
+} -result {25.000 25}
+
+test lock-settling {an edge settling onto its phase locks at the first edge within tolerance} -body {
+    set edges {}
+    foreach offset {300 100 40 24 10 0 0 0 0 0 0 0 0 0} k {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {
+        lappend edges [expr {(3e-9 + $k * 4e-9) + $offset * 1e-12}]
+    }
+    set result [measure::lock_time $edges 4e-9 25e-12 56e-9]
+    list [format %.3f [expr {[dict get $result time] * 1e9}]] [format %.1f [expr {[dict get $result wander] * 1e12}]]
+} -result {15.024 24.0}
+
+test lock-slip {a slip restarts the count} -body {
+    set edges [clock_edges 2.0 4.2 24.0 1.0 57.0]
+    foreach t [clock_edges 61.3 4.0 61.3 0 121.3] {
+        lappend edges $t
+    }
+    format %.3f [expr {[dict get [measure::lock_time $edges 4e-9 25e-12 122e-9] time] * 1e9}]
+} -result {61.300}
+
+test lock-wander-either-order {the largest distance from the phase is the wander in either order} -body {
+    set results {}
+    foreach pair {{20 -10} {-10 20}} {
+        set edges {}
+        for {set k 0} {$k < 20} {incr k} {
+            set offset [expr {$k == 4 ? [lindex $pair 0] : $k == 8 ? [lindex $pair 1] : 0}]
+            lappend edges [expr {1e-9 + $k * 4e-9 + $offset * 1e-12}]
+        }
+        lappend results [format %.1f [expr {[dict get [measure::lock_time $edges 4e-9 25e-12 78e-9] wander] * 1e12}]]
+    }
+    set results
+} -result {20.0 20.0}
+
+test lock-never {a clock 1 % off the reference never locks} -body {
+    measure::lock_time [clock_edges 2.0 4.04 120.0 0 0] 4e-9 25e-12 122e-9
+} -returnCodes error -match glob -result {*never locks*}
+
+test lock-twice-the-rate {a clock at twice the reference rate is not locked} -body {
+    measure::lock_time [clock_edges 1.0 2.0 120.0 0 0] 4e-9 25e-12 121e-9
+} -returnCodes error -match glob -result {*never locks*}
+
+test lock-skipped-edges {a clock at half the reference rate is not locked} -body {
+    measure::lock_time [clock_edges 1.0 8.0 120.0 0 0] 4e-9 25e-12 114e-9
+} -returnCodes error -match glob -result {*never locks*}
+
+test lock-stopped {a clock that stops before the end fails} -body {
+    measure::lock_time [clock_edges 1.0 4.0 1.0 0 61.0] 4e-9 25e-12 122e-9
+} -returnCodes error -match glob -result {*stops before the end*}
+
+test lock-no-edges {no edges fail} -body {
+    measure::lock_time {} 4e-9 25e-12 122e-9
+} -returnCodes error -match glob -result {*never locks*}
+
+test lock-garbled {an edge that is no number fails} -body {
+    measure::lock_time {1e-9 5e-9 x 13e-9} 4e-9 25e-12 14e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test lock-unordered {edges out of order fail} -body {
+    measure::lock_time {1e-9 9e-9 5e-9 13e-9} 4e-9 25e-12 14e-9
+} -returnCodes error -match glob -result {*do not rise*}
+
+test lock-bad-tolerance {a tolerance as wide as a quarter period fails} -body {
+    measure::lock_time [clock_edges 1.0 4.0 1.0 0 61.0] 4e-9 1e-9 62e-9
+} -returnCodes error -match glob -result {*tolerance*}
+
 cleanupTests

@@ -73,7 +73,8 @@ test cells-unterminated {a subcircuit without .ends fails} -body {
 
 # LOG SCAN OF A RUN
 # A stub ngspice on PATH copies the deck to the log, so the deck's text is the
-# log's; a deck holding "status 1" ends with that status and "no log" writes none.
+# log's; a deck holding "status 1" ends with that status, "no log" writes none
+# and "hang" keeps running for 60 s after writing the log.
 set stub_dir [makeDirectory stub_bin]
 set stub [file join $stub_dir ngspice]
 set fh [open $stub w]
@@ -82,6 +83,7 @@ deck=$2
 log=$4
 grep -q "no log" "$deck" || cp "$deck" "$log"
 grep -q "status 1" "$deck" && exit 1
+grep -q "hang" "$deck" && exec sleep 60
 exit 0}
 close $fh
 file attributes $stub -permissions 0755
@@ -124,6 +126,32 @@ test run-stale-log {a log left by an earlier run is not read as this run's} -bod
     stub_run "title\nno log\n"
 } -returnCodes error -match glob -result {*wrote no log*}
 
+test run-op-failed-at-once {a failed operating point stops the run at once} -body {
+    set start [clock milliseconds]
+    set status [catch {stub_run "title\nWarning: source stepping failed\nError: Transient op failed, timestep too small\nhang\n"} message]
+    list $status [string match {*found no operating point*Transient op failed*} $message] \
+        [expr {[clock milliseconds] - $start < 10000}]
+} -result {1 1 1}
+
+test run-aborted-at-once {an aborted analysis stops the run at once} -body {
+    set start [clock milliseconds]
+    set status [catch {stub_run "title\ntran simulation(s) aborted\nhang\n"} message]
+    list $status [string match {*found no operating point*aborted*} $message] \
+        [expr {[clock milliseconds] - $start < 10000}]
+} -result {1 1 1}
+
+test run-nan-node {a node at nan fails as a missing operating point} -body {
+    stub_run "title\nv(vdd_rx) = nan\n"
+} -returnCodes error -match glob -result {*found no operating point*nan*}
+
+test log-failure-rescued {a failed source stepping that the transient search rescues is no failure} -body {
+    spice::log_failure "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows : 2\n"
+} -result {}
+
+test log-failure-words {nan inside a word or a number is no failure} -body {
+    spice::log_failure "Circuit: nanosecond ramp\ntime = 1.0e-9 v = 0.6\n"
+} -result {}
+
 test log-failure-clean {ordinary ngspice output is no failure} -body {
     spice::log_failure "Circuit: x\nWarning: gmin stepping failed\nNote: source stepping succeeded\nNo. of Data Rows : 2\n"
 } -result {}
@@ -144,6 +172,14 @@ test pwl-known {edges start at the bit boundaries and rise to the new level} -bo
 test pwl-first-high {a stream that starts high holds high from 0} -body {
     spice::pwl_bits {1 0} 0 1e-9 1e-10 {{vdd}}
 } -result {PWL(0 {vdd} 1.0000e-09 {vdd} 1.1000e-09 0)}
+
+test pwl-ramp {a ramped stream starts at 0 and reaches its first level at the ramp} -body {
+    list [spice::pwl_bits {1 0} 4e-9 1e-9 1e-10 1.2 2e-9] [spice::pwl_bits {0 1} 4e-9 1e-9 1e-10 1.2 2e-9]
+} -result {{PWL(0 0 2.0000e-09 1.2 5.0000e-09 1.2 5.1000e-09 0)} {PWL(0 0 2.0000e-09 0 5.0000e-09 0 5.1000e-09 1.2)}}
+
+test pwl-ramp-too-long {a ramp that ends after the first bit fails} -body {
+    spice::pwl_bits {1 0} 1e-9 1e-9 1e-10 1.2 3e-9
+} -returnCodes error -match glob -result {*ramp must end before*}
 
 test pwl-empty {no bits fail} -body {
     spice::pwl_bits {} 0 1e-9 1e-10 1.2
