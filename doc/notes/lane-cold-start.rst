@@ -1,0 +1,91 @@
+Lane: no operating point at ss, 1.14 V, -40 C
+=============================================
+
+The lane bench ran its whole transistor deck from a DC operating point and
+compared bits from a fixed 40 ns. At ss, 1.14 V, -40 C
+(``signoff sim signoff/becil.toml lane --corner slow --at temp=-40 -j 1``)
+ngspice failed dynamic and true gmin stepping and source stepping, then its
+transient search for the operating point ("timestep too small" in an ESD
+diode), with most node voltages NaN, and exited 1 after 328 CPU s. Started
+from power-on (``uic``) in the design review, the same deck gave 2 errors in
+160 bits, both in the first word compared, because rx_clk250 stopped,
+restarted and locked only at about 41 ns.
+
+Cause
+-----
+
+The deck asks for a DC solution of a circuit that holds a ring oscillator and
+many bistable stages (slicers, latches, the divider and the demux), with
+mid-rail devices at their least overdrive. Without the pad ESD diodes it still
+failed, so the pads are not the cause. We did not look for the block that
+stops the solver, because no DC point is needed: the lane powers up from 0 V
+in use. The fixed 40 ns was an estimate from the typical corner, where the
+ring is locked by about 30 ns.
+
+Fix
+---
+
+- Every supply, vtt, vref and every code bit at 1 ramps from 0 V to its level
+  over 3 ns (``power_ramp``), and the transient runs with ``uic``, so every
+  node starts at 0 V with every source at 0 V. The TX clocks, data and
+  neighbour streams wait 4 ns (``power_on``, one word) before their first
+  edge.
+- Bits are compared from a measured lock. The start-up time ``startup_ns`` is
+  the first rising edge of rx_clk250 from which every later edge lies within
+  25 ps of the final phase (the circular mean of the last four edges modulo
+  4 ns) and every interval within 50 ps of 4 ns, with at least eight edges in
+  that stretch and the last edge within 6 ns of the end of the run. A clock
+  that never meets this fails the bench. Words are read at the edges after
+  that edge, and the pad eye, the model's eye and the energy are taken from it.
+- ``spice::run`` reads the log while ngspice runs. A failed operating point
+  ("Transient op failed", an aborted analysis or a node at nan) stops the run
+  at once, and the bench says that no operating point was found.
+- The fixed circuit moved from Tcl strings to ``bench/lane_bench.sp``, and
+  ``bench/lane.tcl`` writes only the sources (codes, bit streams and the
+  ramp). Apart from the ramp, the 4 ns shift and ``uic``, the element lines
+  are the same as before.
+
+Results
+-------
+
+Schematic cells with the ilo's capacitance-only extraction. The CPU seconds
+of this session's runs are about three times those of the earlier records for
+the same decks (bench lane's block decks took 2982 against 902 CPU s at typ)
+on a machine shared with other runs, so they compare only with each other.
+
+===================  ==========  ============  ======  =========  =========  ==========
+Run                  startup_ns  errors, bits  eye_mv  energy_pj  model_err  lane_cpu_s
+===================  ==========  ============  ======  =========  =========  ==========
+typ, before          (40 fixed)  0 in 160      440.4   5.352      3.04 %     407.1
+typ, power-on        32.36       0 in 176      440.4   5.339      2.98 %     1109.5
+ss, 1.14 V, -40 C    40.71       0 in 160      395.8                         1106.9
+===================  ==========  ============  ======  =========  =========  ==========
+
+At typ the trained codes are the same as before. The pad eye is unchanged,
+and energy_pj and model_error_pct moved by 0.2 % and 0.06 points because the
+window now opens at the lock. The bench sources start 4 ns later,
+so the ring locks 28.4 ns after the forwarded clock's first edge, and its
+edges then stay within 13.7 ps of their final phase (``lock_wander_ps``).
+Opening the window there rather than at 40 ns gives 16 more bits.
+
+At ss, 1.14 V, -40 C the deck ran without an operating point and locked at
+40.71 ns, 36.7 ns after the first clock edge, within 17.7 ps. These codes were
+not trained at that point, so the errors and eye there are not a record of
+bench lane (see Run). The whole bench at the two crossings of the range was
+not run to its end.
+
+Run
+---
+
+- typ, before: ``runs/lane_typ.txt`` as recorded on 81bdcbe.
+- typ, power-on: ``make lane-record-typ`` (``runs/lane_typ.txt``), on
+  ded7972, before the merge of the ring's DAC change.
+- ss, 1.14 V, -40 C: the lane deck of ``bench/lane.tcl`` run alone by a
+  driver outside the repository, with the header and cells of an interrupted
+  ``make lane-record-slow_cold`` on 68ade5e, which holds the wider coarse code
+  3 of ``ilo_dac``. Coarse 3 and detune 86 put the free-running ring of that
+  run at 500 MHz (386.9 MHz at fine code 32, 521.1 MHz at 96). phase_sel 3,
+  the clock trims 148, 146, 145 and 150 and the offset trims 35 come from the
+  slow corner's record.
+- ``make lane-record-slow_cold`` and ``make lane-record-fast_hot`` record the
+  crossings with the trained codes.
