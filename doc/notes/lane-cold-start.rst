@@ -59,20 +59,27 @@ Run                  startup_ns  errors, bits  eye_mv  energy_pj  model_err  lan
 typ, before          (40 fixed)  0 in 160      440.4   5.352      3.04 %     407.1
 typ, power-on        32.36       0 in 176      440.4   5.339      2.98 %     1109.5
 ss, 1.14 V, -40 C    40.71       0 in 160      395.8                         1106.9
+ff, 1.14 V, 105 C    no lock                                                 1116.2
 ===================  ==========  ============  ======  =========  =========  ==========
 
 At typ the trained codes are the same as before. The pad eye is unchanged,
 and energy_pj and model_error_pct moved by 0.2 % and 0.06 points because the
 window now opens at the lock. The bench sources start 4 ns later,
-so the ring locks 28.4 ns after the forwarded clock's first edge, and its
+so rx_clk250 locks 28.4 ns after the forwarded clock's first edge, and its
 edges then stay within 13.7 ps of their final phase (``lock_wander_ps``).
 Opening the window there rather than at 40 ns gives 16 more bits.
 
 At ss, 1.14 V, -40 C the deck ran without an operating point and locked at
 40.71 ns, 36.7 ns after the first clock edge, within 17.7 ps. These codes were
 not trained at that point, so the errors and eye there are not a record of
-bench lane (see Run). The whole bench at the two crossings of the range was
-not run to its end.
+bench lane (see Run).
+
+At ff, 1.14 V, 105 C with the fast corner's codes, rx_clk250 repeats a
+pattern of three periods (about 3.50, 4.26 and 4.22 ns) that averages 4 ns, so
+its edges move by up to 500 ps from cycle to cycle. The lock rule rejects it
+and the run fails, as it must. These codes were not trained there either.
+
+The whole bench at the two crossings of the range was not run to its end.
 
 Run
 ---
@@ -84,8 +91,12 @@ Run
   driver outside the repository, with the header and cells of an interrupted
   ``make lane-record-slow_cold`` on 68ade5e, which holds the wider coarse code
   3 of ``ilo_dac``. Coarse 3 and detune 86 put the free-running ring of that
-  run at 500 MHz (386.9 MHz at fine code 32, 521.1 MHz at 96). phase_sel 3,
+  run at about 500 MHz, by linear interpolation between 386.9 MHz at fine code
+  32 and 521.1 MHz at 96. phase_sel 3,
   the clock trims 148, 146, 145 and 150 and the offset trims 35 come from the
   slow corner's record.
+- ff, 1.14 V, 105 C: the same driver with that header's kit corners set to
+  ff, bcs and 105 C, and the fast corner's record codes (phase_sel 2, coarse
+  1, detune 81, clock trims 117, 110, 126 and 133, offset trims 36).
 - ``make lane-record-slow_cold`` and ``make lane-record-fast_hot`` record the
   crossings with the trained codes.
