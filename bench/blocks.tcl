@@ -12,9 +12,10 @@ namespace eval blocks {
     variable aperture_steps {-40 260 10} ;# ps from the slicer's clock edge
     variable pulse_mv 66.7            ;# 5-10-5 ps pulse, 1 mV ns
     variable deficits_mv {2 3 5 8}    ;# one for each slicer
-    variable jitter_step 100e-12
-    variable jitter_sine_mhz 20
-    variable jitter_sine 40e-12       ;# peak
+    variable jitter_step 20e-12       ;# small-signal step for the per-pulse correction
+    variable jitter_sine_mhz 100      ;# near the tracking target, where a flat ring stands apart
+    variable jitter_sine 20e-12       ;# peak
+    variable jitter_sine_periods 3
     variable deck_cpu {}              ;# CPU s of each deck of the last run
     variable python /usr/bin/python3
 }
@@ -560,22 +561,21 @@ proc blocks::write_bits {path victim neighbour_a neighbour_b start stop} {
 # JITTER TRANSFER
 # Slicer 0's clock at the given codes while the forwarded clock's phase steps
 # by jitter_step, then is modulated by a sine. The step comes 20 ns after the
-# settling time, where the clock's own drift from power-up moves it by less
-# than 1 % of the step over the step's window, and the sine follows once the
-# step has settled; the run ends one sine period and 10 ns after the sine
-# starts. codes is a dict with phase_sel, detune, coarse and clk_trim0..3.
-# Returns CPU s.
+# settling time and the sine follows once the step has settled; the run ends
+# jitter_sine_periods sine periods and 10 ns after the sine starts. codes is a
+# dict with phase_sel, detune, coarse and clk_trim0..3. Returns CPU s.
 proc blocks::jitter {dir header cells timing codes inputs} {
     variable settle
     variable period
     variable jitter_step
     variable jitter_sine_mhz
     variable jitter_sine
+    variable jitter_sine_periods
     file mkdir $inputs
     set step_at [expr {$settle + 20e-9}]
     set sine_at [expr {$step_at + 40e-9}]
     set sine_period [expr {1e-6 / $jitter_sine_mhz}]
-    set tstop [expr {$sine_at + $sine_period + 10e-9}]
+    set tstop [expr {$sine_at + $jitter_sine_periods * $sine_period + 10e-9}]
     set start [dict get $timing tx_clk_delay]
     set half [expr {$period}]
     set edge 50e-12
@@ -639,7 +639,7 @@ proc blocks::jitter {dir header cells timing codes inputs} {
     write_manifest [file join $inputs jitter.manifest] [dict create \
         step_ps [expr {$step_at * 1e12}] step_size_ps [expr {$jitter_step * 1e12}] \
         sine_ps [expr {$sine_at * 1e12}] sine_mhz $jitter_sine_mhz sine_peak_ps [expr {$jitter_sine * 1e12}] \
-        stop_ps [expr {$tstop * 1e12}] vdd [dict get $timing vdd] vtt [dict get $timing vtt] \
+        sine_periods $jitter_sine_periods stop_ps [expr {$tstop * 1e12}] vdd [dict get $timing vdd] vtt [dict get $timing vtt] \
         phase_sel $sel detune $detune coarse [dict get $codes coarse]]
     return $cpu
 }
