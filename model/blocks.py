@@ -393,7 +393,7 @@ def jitter_run(inputs):
     manifest = read_pairs(inputs / "jitter.manifest")
     where = "jitter.manifest"
     values = {name: get_number(manifest, name, where)
-              for name in ("step_ps", "step_size_ps", "sine_ps", "sine_mhz", "stop_ps", "vdd", "vtt")}
+              for name in ("step_ps", "step_size_ps", "sine_ps", "sine_mhz", "sine_periods", "stop_ps", "vdd", "vtt")}
     table = read_wrdata(inputs / "jitter.txt", ("v(rx_pad_c)", "v(ck0)"))
     t = _ps(table)
     pad = np.sort(crossings(t, table["v(rx_pad_c)"], values["vtt"], "both"))

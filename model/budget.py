@@ -16,11 +16,13 @@ SJ_PP_UI = 0.2
 SJ_HZ = 20e6
 MISMATCH_UI = 5
 NYQUIST_HZ = 250e6
+PULSE_HZ = 500e6
 SETTLED = 0.01          # of the pad's step
 MOVED = 0.05            # of the step, for the fixed delay
 HOLD_PS = 10000.0       # end of the step window, settled
 REFERENCE_PS = 8000.0   # before the step, the clock's reference
-SINE_ERROR = 0.05       # sine check, against the step's prediction
+CHECK_HZ = 100e6        # sine check of the per-pulse fit
+SINE_ERROR = 0.05       # sine check, against the fit's prediction
 
 
 def read_codes(path):
@@ -124,25 +126,42 @@ def transfer(inputs):
     frequencies = np.arange(0.5e6, NYQUIST_HZ + 1, 0.5e6)
     gain = jitter.transfer_from_step(times, step, frequencies)
 
-    # sine check over one period from the first edge that can follow it
+    # per-pulse correction from the first moved edge to the end of the window;
+    # a 1 - k below the 1 % to which the step is judged settled is not resolved
+    moved = times >= delay - 1e-15
+    k, share, misfit = jitter.per_pulse_fit(times[moved], step[moved], PERIOD_PS * 1e-12)
+    follows = k > 1 - SETTLED
+    tracking = jitter.tracking_from_k(min(k, 1 - SETTLED), PULSE_HZ)
+    fitted = np.zeros_like(step)
+    fitted[moved] = jitter.per_pulse_response(k, share, moved.sum())
+
+    # sine check of the fitted response over whole periods from the first edge that can follow
     f = values["sine_mhz"] * 1e6
-    if f != SJ_HZ:
-        raise InputError(f"jitter run: the sine is at {f / 1e6:g} MHz, not the budget's {SJ_HZ / 1e6:g} MHz")
-    period = 1e12 / f
+    if f != CHECK_HZ:
+        raise InputError(f"jitter run: the sine is at {f / 1e6:g} MHz, not the check's {CHECK_HZ / 1e6:g} MHz")
+    periods = values["sine_periods"]
+    if periods != int(periods) or periods < 2:
+        raise InputError("jitter run: the sine must run for two whole periods or more")
+    span = periods * 1e12 / f
     start = sine_at + pad_step - step_at
-    window = (clock >= start + delay * 1e12) & (clock < start + delay * 1e12 + period)
-    driven = (pad >= start) & (pad < start + period)
-    if window.sum() < period / PERIOD_PS - 1 or driven.sum() < period / PERIOD_PS - 1:
-        raise InputError(f"jitter run: less than one period of the {f / 1e6:g} MHz sine after the clock's delay")
+    window = (clock >= start + delay * 1e12) & (clock < start + delay * 1e12 + span)
+    driven = (pad >= start) & (pad < start + span)
+    if window.sum() < span / PERIOD_PS - 1 or driven.sum() < span / PERIOD_PS - 1:
+        raise InputError(f"jitter run: less than {periods:g} periods of the {f / 1e6:g} MHz sine "
+                         f"after the clock's delay")
     at = clock[window]
     measured = jitter.sine_phasor(at * 1e-12, offset[window], f)
-    predicted = jitter.step_prediction((pad - pad_step) * 1e-12, pad_deviation, times, step, (at - pad_step) * 1e-12)
+    inputs_at = (pad - pad_step) * 1e-12
+    predicted = jitter.step_prediction(inputs_at, pad_deviation, times, fitted, (at - pad_step) * 1e-12)
     predicted = jitter.sine_phasor(at * 1e-12, predicted, f)
+    from_step = jitter.step_prediction(inputs_at, pad_deviation, times, step, (at - pad_step) * 1e-12)
+    from_step = jitter.sine_phasor(at * 1e-12, from_step, f)
     drive = jitter.sine_phasor(pad[driven] * 1e-12, pad_deviation[driven], f)
     error = abs(measured - predicted) / abs(predicted)
     if not error <= SINE_ERROR:
         raise InputError(f"jitter run: at {f / 1e6:g} MHz slicer 0's clock lies {100 * error:.1f} % from the "
-                         f"step's prediction, above {100 * SINE_ERROR:g} %")
+                         f"per-pulse fit's prediction (k = {k:.3f}), above {100 * SINE_ERROR:g} %")
+    ring = per_pulse_gain(k, share, f)
 
     segments = [clock[clock < pad_step], clock[(since > hold[0]) & (since < hold[1])]]
     residues = [duty_residue(s) for s in segments if s.size >= 3]
@@ -150,11 +169,20 @@ def transfer(inputs):
         raise InputError("jitter run: too few quiet clock edges for the duty-cycle residue")
     return {
         "times": times, "response": step, "frequencies": frequencies, "gain": gain,
-        "tracking_hz": jitter.corner(frequencies, gain), "delay_s": delay,
-        "group_delay_s": jitter.group_delay_dc(times, step), "settled": offset[held].mean() / size, "settle_s": settle,
-        "sine_hz": f, "sine_gain": measured / drive, "step_gain": jitter.transfer_from_step(times, step, [f])[0],
-        "sine_error": error, "duty_ps": max(residues),
+        "k": k, "first_share": share, "fit_rms": misfit, "follows": follows, "tracking_hz": tracking,
+        "delay_s": delay, "group_delay_s": jitter.group_delay_dc(times, step),
+        "settled": offset[held].mean() / size, "settle_s": settle,
+        "sine_hz": f, "sine_gain": measured / drive, "fit_gain": ring,
+        "sine_error": error, "sine_step_error": abs(measured - from_step) / abs(from_step), "duty_ps": max(residues),
     }
+
+
+def per_pulse_gain(k, share, frequency):
+    """Gain at frequency of the fitted step response after the fixed delay:
+    the first sample's move, then a pole at 1 - k, one sample a pulse period."""
+    z = np.exp(-2j * np.pi * frequency / PULSE_HZ)
+    first = 1 - (1 - k) ** share
+    return first + (1 - first) * k * z / (1 - (1 - k) * z)
 
 
 def width_ui(open_ps, terms):
@@ -200,11 +228,12 @@ def horizontal(model, codes, h):
     width = width_ui(open_ps, terms)
     lag = h["group_delay_s"] - h["delay_s"]
 
-    # with one sample a 2 ns period, a gain still above -3 dB at 250 MHz leaves only a floor
     figures = [("width_ui", width),
                ("width_own_ui", width + terms["correlated_ui"] - own_ui),
-               ("tracking_mhz", tracking / 1e6 if tracking else NYQUIST_HZ / 1e6),
-               ("tracking_above_nyquist", int(tracking is None)),
+               ("own_delay_ui", h["group_delay_s"] / (UI_PS * 1e-12)),
+               ("tracking_mhz", tracking / 1e6),
+               ("follows_each_pulse", int(h["follows"])),
+               ("pulse_k", h["k"]), ("first_pulse_share", h["first_share"]), ("pulse_fit_rms", h["fit_rms"]),
                ("width_without_step_ui", width + terms["half_step_ui"]),
                ("opening_ui", open_ps / UI_PS), ("isi_xtalk_ui", 1 - open_ps / UI_PS)]
     figures += list(terms.items())
@@ -218,8 +247,8 @@ def horizontal(model, codes, h):
         ("clock_delay_ns", h["group_delay_s"] * 1e9), ("ring_lag_ns", lag * 1e9),
         ("transport_ns", h["delay_s"] * 1e9), ("mismatch_ui", h["delay_s"] / (UI_PS * 1e-12)),
         ("step_settled", h["settled"]), ("step_settle_ns", h["settle_s"] * 1e9),
-        ("sine_mhz", h["sine_hz"] / 1e6), ("sine_gain", abs(h["sine_gain"])), ("step_gain", abs(h["step_gain"])),
-        ("sine_check_pct", 100 * h["sine_error"]),
+        ("sine_mhz", h["sine_hz"] / 1e6), ("sine_gain", abs(h["sine_gain"])), ("fit_gain", abs(h["fit_gain"])),
+        ("sine_check_pct", 100 * h["sine_error"]), ("sine_step_pct", 100 * h["sine_step_error"]),
     ]
     return figures, terms, width
 

@@ -1,6 +1,6 @@
 import numpy as np
 from scipy.special import erfc
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 from .io import InputError
 
@@ -83,17 +83,52 @@ def step_prediction(input_times, input_values, times, response, at):
     return (shape * moves[None, :]).sum(axis=1)
 
 
-def corner(frequencies, gain):
-    """First frequency where |gain| falls to 1/sqrt(2), interpolated; None if it never does."""
-    magnitude = np.abs(gain)
-    level = 1 / np.sqrt(2)
-    below = np.nonzero(magnitude < level)[0]
-    if below.size == 0 or below[0] == 0:
-        return None
-    i = below[0]
-    f0, f1 = frequencies[i - 1], frequencies[i]
-    m0, m1 = magnitude[i - 1], magnitude[i]
-    return f0 + (m0 - level) * (f1 - f0) / (m0 - m1)
+def per_pulse_fit(times, response, period, largest=12.0):
+    """Per-pulse correction k fitted to a step response sampled once a pulse
+    period from its first moved sample on, as y = 1 - (1 - k)^(n - 1 + x) for
+    n = 1, 2, ...; x is the share of a pulse period that the first sample has
+    had to correct (1 for a ring that corrects once a pulse, less or more for
+    a continuous tracker sampled early or late). Returns k, x and the rms
+    misfit. The fit works on a = -ln(1 - k), bounded by largest."""
+    times = np.asarray(times, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if times.size != response.size or times.size < 4:
+        raise InputError("too few samples of the step for the per-pulse fit")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(response)):
+        raise InputError("the step response holds a value that is not a number")
+    steps = np.diff(times) / period
+    if np.any(np.abs(steps - np.round(steps)) > 0.1) or np.any(np.round(steps) < 1):
+        raise InputError("the step's samples are not on the pulse grid")
+    n = 1 + np.concatenate(([0.0], np.cumsum(np.round(steps))))
+    if response[-4:].mean() < 0.5:
+        raise InputError("the step response does not reach the step")
+
+    def misfit(parameters):
+        a, x = parameters
+        return 1 - np.exp(-a * (n - 1 + x)) - response
+
+    # a coarse grid first, since the misfit is flat in x where k is near 1
+    grid_a = np.geomspace(1e-3, largest, 120)
+    grid_x = np.linspace(0.02, 2.0, 100)
+    model = 1 - np.exp(-grid_a[:, None, None] * (n[None, None, :] - 1 + grid_x[None, :, None]))
+    cost = ((model - response[None, None, :]) ** 2).sum(axis=2)
+    i, j = np.unravel_index(np.argmin(cost), cost.shape)
+    fit = least_squares(misfit, [grid_a[i], grid_x[j]], bounds=([1e-3, 0.01], [largest, 2.0]))
+    a, x = fit.x
+    return float(1 - np.exp(-a)), float(x), float(np.sqrt(np.mean(fit.fun ** 2)))
+
+
+def per_pulse_response(k, x, count):
+    """The fitted step response at its first count samples."""
+    n = np.arange(1, count + 1)
+    return 1 - (1 - k) ** (n - 1 + x)
+
+
+def tracking_from_k(k, pulse_hz):
+    """Bandwidth of a per-pulse correction k, -ln(1 - k) f_pulse / 2 pi."""
+    if not 0 < k < 1:
+        raise InputError(f"per-pulse correction {k:g} has no bandwidth")
+    return -np.log(1 - k) * pulse_hz / (2 * np.pi)
 
 
 def group_delay_dc(times, response):

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from jitter_runs import write_jitter_run
 from model import budget as budgets
 from model.io import InputError
 
@@ -39,9 +40,11 @@ def hand_codes():
 def hand_transfer(delay=3e-9):
     """A ring with one pole at 0.5 a 2 ns period, behind a fixed delay."""
     n = np.arange(60)
-    return {"times": delay + 2e-9 * n, "response": 1 - 0.5 ** (n + 1), "tracking_hz": 80e6,
+    return {"times": delay + 2e-9 * n, "response": 1 - 0.5 ** (n + 1), "k": 0.5, "first_share": 1.0,
+            "fit_rms": 0.0, "follows": False, "tracking_hz": 55.2e6,
             "delay_s": delay, "group_delay_s": delay + 2e-9, "settled": 1.0, "settle_s": delay + 12e-9,
-            "sine_hz": 20e6, "sine_gain": 0.9, "step_gain": 0.94, "sine_error": 0.01, "duty_ps": 5.0}
+            "sine_hz": 100e6, "sine_gain": 0.6, "fit_gain": 0.62, "sine_error": 0.01, "sine_step_error": 0.02,
+            "duty_ps": 5.0}
 
 
 def test_budget_by_hand():
@@ -78,8 +81,11 @@ def test_budget_by_hand():
     assert figures["width_ui"] == width
     assert figures["width_own_ui"] == pytest.approx(0.196779, abs=1e-5)
     assert figures["width_without_step_ui"] == pytest.approx(0.308404, abs=1e-5)
-    assert figures["tracking_mhz"] == pytest.approx(80.0)
+    assert figures["tracking_mhz"] == pytest.approx(55.2)
+    assert figures["follows_each_pulse"] == 0
     assert figures["sine_check_pct"] == pytest.approx(1.0)
+    # the own-delay row's clock-to-data delay is the group delay, 5 ns
+    assert figures["own_delay_ui"] == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("delay, own", [(3e-9, 0.117841), (1e-9, 0.070894)])
@@ -95,3 +101,35 @@ def test_budget_unlocked_code():
     codes["phase_sel"], codes["detune"] = 2, 3
     with pytest.raises(InputError):
         budgets.horizontal(hand_model(), codes, hand_transfer())
+
+
+def test_budget_margin_by_hand(tmp_path):
+    # the jitter run of a ring with k = 0.7 (pole 0.3 a 2 ns period) whose odd
+    # clock edges sit 3 ps late
+    write_jitter_run(tmp_path, alternate=3.0)
+    figures = dict(budgets.budget(tmp_path, hand_codes(), hand_model()))
+
+    # decision level 2 (3 + 2) mV, so the raw eye 0.2 - 0.001 |t - 250| V is open 2 x 190 ps
+    assert figures["opening_ui"] == pytest.approx(0.76)
+    # 2 x 7.0345 x 0.02 UI
+    assert figures["rj_ui"] == pytest.approx(0.281379, abs=1e-6)
+    # H = 0.7 / (1 - 0.3 exp(-j w 2 ns)) = 0.97592 - 0.10263j at 20 MHz, and
+    # 1 - H exp(-j w 2.5 ns) = 0.10356 + 0.39919j, so 0.2 x 0.41240; the
+    # edges' own 14 to 20 ps moves shift the samples' times by 1e-4 of that
+    assert figures["correlated_ui"] == pytest.approx(0.082480, abs=1e-4)
+    # periods of 2003 and 1997 ps move the sampling instant by 3 ps
+    assert figures["duty_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["duty_ui"] == pytest.approx(0.006, abs=2e-5)
+    # 2 x 3.5 ps of skew, half of the 100 ps gap, and 10 ps of aperture at each edge
+    assert figures["skew_ui"] == pytest.approx(0.014)
+    assert figures["half_step_ui"] == pytest.approx(0.1)
+    assert figures["aperture_ui"] == pytest.approx(0.04)
+
+    # 0.76 - (0.281379 + 0.082480 + 0.1 + 0.014 + 0.006 + 0.04)
+    assert figures["width_ui"] == pytest.approx(0.236141, abs=1e-4)
+    # half of the opening without the step, (0.236141 + 0.1) x 500 ps / 2
+    assert figures["margin_ps"] == pytest.approx(84.035, abs=0.03)
+    # (450 - 250) ps over codes 40 to 44
+    assert figures["locked_ps_per_code"] == pytest.approx(50.0)
+    assert figures["pulse_k"] == pytest.approx(0.7, abs=1e-4)
+    assert figures["tracking_mhz"] == pytest.approx(95.81, abs=0.01)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 from scipy.special import erfc
 
+from jitter_runs import write_jitter_run
 from model import budget as budgets
 from model import jitter
 from model.io import InputError
@@ -13,33 +14,57 @@ def test_q_at_1e12():
     assert 0.5 * erfc(7.03 / np.sqrt(2)) == pytest.approx(1.03e-12, rel=0.02)
 
 
-def test_first_order_continuous_corner():
+def test_group_delay_of_a_continuous_tracker():
     tau = 1 / (2 * np.pi * 100e6)
     t = np.arange(1, 4000) * 10e-12
-    response = 1 - np.exp(-t / tau)
-    f = np.arange(1e6, 300e6, 0.25e6)
-    gain = jitter.transfer_from_step(t, response, f)
-    assert jitter.corner(f, gain) == pytest.approx(100e6, rel=0.02)
-    assert jitter.group_delay_dc(t, response) == pytest.approx(tau, rel=0.02)
+    assert jitter.group_delay_dc(t, 1 - np.exp(-t / tau)) == pytest.approx(tau, rel=0.02)
 
 
-def test_first_order_sampled_corner():
-    # one update a 2 ns period: H = (1 - a) z^-1 / (1 - a z^-1)
-    period = 2e-9
-    a = 0.3
-    n = np.arange(1, 40)
-    response = 1 - a ** n
-    f = np.arange(0.5e6, 250e6, 0.05e6)
-    gain = jitter.transfer_from_step(n * period, response, f)
-    z = np.exp(-2j * np.pi * f * period)
-    assert np.allclose(gain, (1 - a) * z / (1 - a * z), atol=1e-6)
-    cosine = (1 + a * a - 2 * (1 - a) ** 2) / (2 * a)
-    assert jitter.corner(f, gain) == pytest.approx(np.arccos(cosine) / (2 * np.pi * period), rel=1e-3)
+@pytest.mark.parametrize("phase", [0.5e-9, 1.5e-9])
+def test_per_pulse_fit_of_a_100_mhz_tracker_at_two_sample_phases(phase):
+    # a -3 dB search on the same samples read 117 and 83 MHz
+    tau = 1 / (2 * np.pi * 100e6)
+    times = phase + np.arange(20) * 2e-9
+    k, share, misfit = jitter.per_pulse_fit(times, 1 - np.exp(-times / tau), 2e-9)
+    assert jitter.tracking_from_k(k, 500e6) == pytest.approx(100e6, rel=0.05)
+    assert k == pytest.approx(1 - np.exp(-2e-9 / tau), abs=1e-4)
+    assert share == pytest.approx(phase / 2e-9, abs=1e-3)
+    assert misfit < 1e-6
 
 
-def test_corner_none_when_flat():
-    f = np.array([1e6, 2e6])
-    assert jitter.corner(f, np.array([1.0, 0.9])) is None
+@pytest.mark.parametrize("k", [0.4, 0.7, 0.9])
+def test_per_pulse_fit_of_a_ring(k):
+    # y[n] = 1 - (1 - k)^n from the first moved edge on
+    n = np.arange(1, 21)
+    fitted, share, _ = jitter.per_pulse_fit(3e-9 + (n - 1) * 2e-9, 1 - (1 - k) ** n, 2e-9)
+    assert fitted == pytest.approx(k, abs=1e-4)
+    assert share == pytest.approx(1.0, abs=1e-3)
+
+
+def test_tracking_from_k():
+    # -ln(1 - k) 500 MHz / 2 pi: 72.9 MHz at k = 0.6 and 100 MHz at 0.7154
+    assert jitter.tracking_from_k(0.6, 500e6) == pytest.approx(72.92e6, rel=1e-3)
+    assert jitter.tracking_from_k(1 - np.exp(-0.4 * np.pi), 500e6) == pytest.approx(100e6)
+    for k in (0.0, 1.0, 1.2):
+        with pytest.raises(InputError):
+            jitter.tracking_from_k(k, 500e6)
+
+
+def test_per_pulse_fit_refuses_garbled_input():
+    n = np.arange(1, 21)
+    times, response = (n - 1) * 2e-9, 1 - 0.3 ** n
+    with pytest.raises(InputError):
+        jitter.per_pulse_fit(times[:3], response[:3], 2e-9)
+    with pytest.raises(InputError):
+        jitter.per_pulse_fit(times, response[:-1], 2e-9)
+    broken = response.copy()
+    broken[5] = np.nan
+    with pytest.raises(InputError):
+        jitter.per_pulse_fit(times, broken, 2e-9)
+    with pytest.raises(InputError):
+        jitter.per_pulse_fit(times * 0.75, response, 2e-9)
+    with pytest.raises(InputError):
+        jitter.per_pulse_fit(times, np.zeros_like(response), 2e-9)
 
 
 def test_correlated_residual():
@@ -107,79 +132,49 @@ def test_sampling_errors_worst(errors):
     assert max(abs(e) for e in result) == pytest.approx(7.0)
 
 
-def write_jitter_run(folder, a=0.3, lag=2, alternate=0.0, drift=0.0, tail=0.0, sine_gain=1.0, still=True):
-    """Pad edges of a 250 MHz clock (one every 2 ns) as bench jitter moves them,
-    and slicer 0's clock as a first-order tracker (pole a, one update an edge)
-    of the pad edge lag edges earlier, 1.5 ns after its own pad edge, with the
-    same run without step or sine as jitter_base.txt unless still is false.
-    Options: odd clock edges moved by alternate ps, a drift of the clock in
-    ps/ns, a share tail of the step that follows a pole at 0.96, and the
-    clock's response to the sine scaled by sine_gain."""
-    step_at, sine_at, stop = 60000.0, 86000.0, 146000.0
-    peak, frequency = 40.0, 20e6
-
-    def edges(step, peak):
-        pad, clock, inputs = [], [], []
-        fast = slow = 0.0
-        for n in range(int(36000 / 2000), int(stop / 2000)):
-            t = n * 2000.0 + 300.0
-            x = step if t >= step_at else 0.0
-            sine = peak * np.sin(2 * np.pi * frequency * (t - sine_at) * 1e-12) if t >= sine_at else 0.0
-            pad.append(t + x + sine)
-            inputs.append(x + sine_gain * sine)
-            u = inputs[-1 - lag] if len(inputs) > lag else 0.0
-            fast = a * fast + (1 - a) * u
-            slow = 0.96 * slow + 0.04 * u
-            y = (1 - tail) * fast + tail * slow
-            clock.append(t + 1500.0 + y + (alternate if n % 2 else 0.0) + drift * (t - 36000.0) / 1000)
-        return pad, clock
-
-    def square(grid, edges, rising_only):
-        values = []
-        for t in grid:
-            before = sum(1 for e in edges if e <= t)
-            if rising_only:
-                near = min(edges, key=lambda e: abs(e - t))
-                high = abs(t - near) < 500 and t >= near
-                values.append(1.2 if high else 0.0)
-            else:
-                values.append(0.9 if before % 2 else 0.3)
-        return values
-
-    runs = [("jitter.txt", 100.0, peak)] + ([("jitter_base.txt", 0.0, 0.0)] if still else [])
-    for name, step, height in runs:
-        pad, clock = edges(step, height)
-        grid = sorted({round(e + d, 3) for e in pad + clock for d in (-10.0, 10.0)} | {36000.0, stop})
-        with open(folder / name, "w") as out:
-            out.write(" time v(rx_pad_c) v(ck0)\n")
-            for row in zip(grid, square(grid, pad, False), square(grid, clock, True)):
-                out.write(f"{row[0] * 1e-12:.12e} {row[1]} {row[2]}\n")
-    (folder / "jitter.manifest").write_text(
-        f"step_ps {step_at}\nstep_size_ps 100.0\nsine_ps {sine_at}\nsine_mhz 20\nsine_peak_ps {peak}\n"
-        f"stop_ps {stop}\nvdd 1.2\nvtt 0.6\nphase_sel 0\ndetune 64\n")
-
-
 # the clock's own drift leaves the response with the run without step, even at
-# -0.04 ps/ns (1.2 ps over the step window, as at slow)
+# -0.04 ps/ns (1.2 ps over the step window, as at slow, and 6 % of the 20 ps step)
 @pytest.mark.parametrize("drift, tolerance", [(0.0, 3e-3), (-0.04, 3e-3)])
 def test_transfer_of_a_first_order_tracker(tmp_path, drift, tolerance):
     write_jitter_run(tmp_path, drift=drift)
     h = budgets.transfer(tmp_path)
     a, period = 0.3, 2e-9
-    cosine = (1 + a * a - 2 * (1 - a) ** 2) / (2 * a)
-    assert h["tracking_hz"] == pytest.approx(np.arccos(cosine) / (2 * np.pi * period), rel=0.02)
-    # the first clock edge after the pad's moves 0.7 of the 100 ps step, two edges and 1.5 ns later
-    delay = 2 * 2000 + 1500 + 0.7 * 100 - 100
+    assert h["k"] == pytest.approx(1 - a, abs=1e-4)
+    assert h["tracking_hz"] == pytest.approx(-np.log(a) * 500e6 / (2 * np.pi), rel=1e-3)
+    assert not h["follows"]
+    # the first clock edge after the pad's moves 0.7 of the 20 ps step, two edges and 1.5 ns later
+    delay = 2 * 2000 + 1500 + 0.7 * 20 - 20
     # that edge (at 64.3 ns) has drifted since the first edge of the record (at 36 ns)
     assert h["delay_s"] == pytest.approx((delay + drift * 28.3) * 1e-12, abs=0.01e-12)
     z = np.exp(-2j * np.pi * 20e6 * period)
     expected = (1 - a) * np.exp(-2j * np.pi * 20e6 * delay * 1e-12) / (1 - a * z)
-    assert h["step_gain"] == pytest.approx(expected, abs=tolerance)
+    assert jitter.transfer_from_step(h["times"], h["response"], [20e6])[0] == pytest.approx(expected, abs=tolerance)
     assert h["settled"] == pytest.approx(1.0, abs=tolerance)
     assert h["sine_error"] < 0.005
-    # the sine's own start is inside its one-period window, so the raw gain is near H only
-    assert h["sine_gain"] == pytest.approx(expected, abs=0.03)
+    # at 100 MHz |(1 - a) / (1 - a z)| = 0.736, the sine's start inside the window
+    assert abs(h["fit_gain"]) == pytest.approx(0.7360, abs=1e-3)
+    assert abs(h["sine_gain"]) == pytest.approx(0.736, abs=0.01)
     assert h["duty_ps"] == pytest.approx(0.0, abs=0.005)
+
+
+@pytest.mark.parametrize("offset", [1500.0, 500.0])
+def test_transfer_of_a_100_mhz_tracker_at_two_sample_phases(tmp_path, offset):
+    write_jitter_run(tmp_path, tau=1e12 / (2 * np.pi * 100e6), offset=offset)
+    h = budgets.transfer(tmp_path)
+    assert h["tracking_hz"] == pytest.approx(100e6, rel=0.05)
+    assert not h["follows"]
+    assert h["sine_error"] < 0.01
+
+
+def test_transfer_of_a_ring_that_follows_each_pulse(tmp_path):
+    # the whole step in the first moved edge: reported as such, with the
+    # bandwidth of k = 0.99 (366.5 MHz) as a floor
+    write_jitter_run(tmp_path, a=0.0)
+    h = budgets.transfer(tmp_path)
+    assert h["follows"]
+    assert h["k"] > 0.99
+    assert h["tracking_hz"] == pytest.approx(-np.log(0.01) * 500e6 / (2 * np.pi))
+    assert h["sine_error"] < 0.005
 
 
 def test_transfer_refuses_a_step_that_has_not_settled(tmp_path):
@@ -240,11 +235,31 @@ def test_jitter_run_missing(tmp_path):
         budgets.transfer(tmp_path)
 
 
-def test_sine_away_from_the_budget_frequency(tmp_path):
-    write_jitter_run(tmp_path)
-    manifest = tmp_path / "jitter.manifest"
-    manifest.write_text(manifest.read_text().replace("sine_mhz 20", "sine_mhz 100"))
-    with pytest.raises(InputError, match="not the budget's 20 MHz"):
+def test_sine_away_from_the_check_frequency(tmp_path):
+    write_jitter_run(tmp_path, frequency=20e6)
+    with pytest.raises(InputError, match="not the check's 100 MHz"):
+        budgets.transfer(tmp_path)
+
+
+def test_sine_shorter_than_two_periods(tmp_path):
+    write_jitter_run(tmp_path, periods=1)
+    with pytest.raises(InputError, match="two whole periods"):
+        budgets.transfer(tmp_path)
+
+
+def test_flat_ring_fails_the_check_of_a_100_mhz_fit(tmp_path):
+    # a ring that follows each pulse, while its step reads as a 100 MHz tracker
+    write_jitter_run(tmp_path, a=0.0)
+    tracker = tmp_path / "tracker"
+    tracker.mkdir()
+    write_jitter_run(tracker, tau=1e12 / (2 * np.pi * 100e6), offset=1500.0)
+    flat = (tmp_path / "jitter.txt").read_text().splitlines()
+    follow = (tracker / "jitter.txt").read_text().splitlines()
+    cut = 1 + next(i for i, line in enumerate(flat[1:]) if float(line.split()[0]) > 98e-9)
+    cut_follow = 1 + next(i for i, line in enumerate(follow[1:]) if float(line.split()[0]) > 98e-9)
+    (tmp_path / "jitter.txt").write_text("\n".join(follow[:cut_follow] + flat[cut:]) + "\n")
+    (tmp_path / "jitter_base.txt").write_text((tracker / "jitter_base.txt").read_text())
+    with pytest.raises(InputError, match="per-pulse fit"):
         budgets.transfer(tmp_path)
 
 
