@@ -38,9 +38,10 @@ phase_sweep     forwarded clock through its driver and line, the       lock stat
                 receiver clock path with slicer 0's buffer, slicer     four slicer clock phases at
                 and latch whole; every eighth detune code of each      every eighth code
                 phase_sel, 10 ns each, after 40 ns of settling
-jitter          as phase_sweep at the trained codes; the forwarded     step response, fixed delay
-                clock steps by 40 ps at 60 ns, then from 86 ns         and one sine period of
-                carries a 20 ps, 20 MHz sine for one period and 10 ns  slicer 0's clock phase
+jitter          as phase_sweep at the trained codes; the forwarded     step response, fixed delay,
+                clock steps by 20 ps at 60 ns, then from 100 ns       per-pulse correction and
+                carries a 20 ps, 100 MHz sine for three periods and    three sine periods of
+                10 ns                                                  slicer 0's clock phase
 ==============  =====================================================  ============================
 
 Blocks are fed and loaded as ``spice/rx.sp`` feeds and loads them, with these
@@ -138,9 +139,16 @@ Term                     Definition
 
 The specification states the eye at 5 UI of clock-to-data mismatch, but this
 lane's own clock path is longer. ``width_own_ui`` is the same opening with the
-correlated residual taken at the lane's own fixed delay (``mismatch_ui``)
-instead, ``correlated_own_ui`` = 0.2 UIpp x \|1 - H(f)\|, since the data
-reach the slicer with the pad's timing.
+correlated residual of the lane's own path, ``correlated_own_ui`` = 0.2 UIpp
+x \|1 - H(f)\| at 20 MHz, with H(f) the whole measured transfer from the pad
+to slicer 0's clock, since the data reach the slicer with the pad's timing.
+At 20 MHz the phase of H(f) is that of its group delay, so the clock-to-data
+delay of this row is the group delay, the first moment of the step response
+from the pad's step. The bench prints it as ``own_delay_ui`` (and in ns as
+``clock_delay_ns``). ``mismatch_ui`` is the fixed (transport) delay, the first
+edge that moves by 5 % of the step, which is what the ring's own transfer
+removes for ``correlated_ui``; it is not the delay of the own-delay row, and
+the two differ by the ring's lag (``ring_lag_ns``).
 
 The duty term is the alternate-period residue measured at the trained codes.
 With the later injection the plan replaces it by D_in \|s\| / (2 - \|s\|), the
@@ -177,64 +185,69 @@ Jitter transfer
 ---------------
 
 The jitter run holds the trained codes and moves the forwarded clock's edges
-at the transmitter. After 60 ns the phase steps by 100 ps, and 40 ns later a
-20 MHz sine of 40 ps peak starts. The pad's edges and slicer 0's rising edges
-are read as deviations from a 2 ns grid fitted before the step, to even and
-odd edges apart. A second run holds the same codes with neither step nor
-sine (``jitter_base.txt``), because after the lane's 40 ns settle slicer 0's
-clock still drifts by about 0.04 ps a ns at slow, which over the step window
-is more than 1 % of the step.
+at the transmitter. After 60 ns the phase steps by 20 ps, and 40 ns later a
+100 MHz sine of 20 ps peak starts and runs for three periods. Both are small
+against the 2 ns period, so the ring answers in small signal. The pad's edges
+and slicer 0's rising edges are read as deviations from a 2 ns grid fitted
+before the step, to even and odd edges apart. A second run holds the same
+codes with neither step nor sine (``jitter_base.txt``), because after the
+lane's 40 ns settle slicer 0's clock still drifts by about 0.04 ps a ns at
+slow, which over the step window is several % of the step.
 
 - Step response. Slicer 0's deviation, less the same edge's deviation in the
   run without step, is taken against its mean over the 8 ns before the pad's
-  first moved edge, over the pad's step. A locked ring
-  follows the whole step, so the mean of every four neighbouring edges must
-  lie within 1 % of 1 from some edge (``step_settle_ns``) before the last
-  10 ns of the 40 ns window, or the model stops. ``step_settled`` is the mean
-  over those last 10 ns.
+  first moved edge, over the pad's step. A locked ring follows the whole
+  step, so the mean of every four neighbouring edges must lie within 1 % of 1
+  from some edge (``step_settle_ns``) before the last 10 ns of the 40 ns
+  window, or the model stops. ``step_settled`` is the mean over those last
+  10 ns.
 - Fixed delay. ``transport_ns`` is the time from the pad's first moved edge to
-  the first edge of slicer 0's clock that moves by more than 5 % of the step.
-  It is the lane's own clock-to-data mismatch (``mismatch_ui``), because data
-  and clock lines are matched.
+  the first edge of slicer 0's clock that moves by more than 5 % of the step
+  (``mismatch_ui`` in UI).
 - H(f) is the transform of the settled response's differences at their edge
   times from the pad's step, with the remainder to 1 (under 1 %) placed one
-  edge after the window. ``clock_delay_ns`` is its first moment and
-  ``ring_lag_ns`` that less the fixed delay. The tracking bandwidth
-  ``tracking_mhz`` is the first -3 dB point. With one sample a 2 ns period H
-  is known up to 250 MHz, and where it stays above -3 dB there,
-  ``tracking_mhz`` prints 250 and ``tracking_above_nyquist`` is 1.
+  edge after the window. ``clock_delay_ns`` is its first moment (the group
+  delay, ``own_delay_ui`` in UI) and ``ring_lag_ns`` that less the fixed
+  delay. ``correlated_ui`` and ``correlated_own_ui`` take H at 20 MHz.
 
-Three things set the step and its reading.
+The ring corrects its phase once a pulse, every 2 ns, so the tracking
+bandwidth comes from the per-pulse correction k. From the first moved edge to
+the end of the window the step is fitted as y[n] = 1 - (1 - k)^(n - 1 + x),
+n = 1, 2, and so on. The ring itself gives x = 1. A tracker that is
+continuous rather than sampled gives the share of a pulse period that lies
+between its start and the first sample, and at slow the ring's first moved
+edge is partial (x = 0.04), so x is fitted and not fixed. The -3 dB point of
+the sampled H(f) that the model read before moved with the sample phase
+(82 to 117 MHz for a 100 MHz tracker). The bandwidth is
 
-- Slicer 0's edges scatter about their grid by up to 3 ps at some codes (typ's
-  trained codes on the current cells, and fast), in a pattern that repeats
-  every four to six edges. Four edges are two periods of the forwarded clock,
-  and their mean takes out an alternation of even and odd edges as well.
-- The clock still drifts from power-up by 0.015 to 0.04 ps a ns near 60 ns, so
-  0.4 to 0.8 ps over the window. A line fitted to the edges before the step
-  and after it took the scatter for drift and read a step 2 % short, so the
-  drift stays in the response, and a 100 ps step keeps it under 1 %.
-- The sine check below bounds what the scatter and the drift leave in H.
+  ``tracking_mhz`` = -ln(1 - k) x 500 MHz / 2 pi,
 
-The sine checks H at the budget's frequency. One period of slicer 0's clock,
-from the fixed delay after the sine reaches the pad, is fitted with a phasor,
-an offset and a slope, and so is the output that the step response predicts
-for the pad's measured edges (each edge's move times the response sample
-nearest its lag). The prediction carries the sine's start as the run does, so
-no settling time is needed before the fit. ``sine_check_pct`` is the
-difference of the two phasors over the predicted one, and above 5 % the model
-stops. At 20 MHz, 5 % is the phase of 0.4 ns of delay, half the smallest
-delay (0.85 ns) that the unsettled step added before, and it moves
-``correlated_ui`` by at most 0.01 UI (0.2 UI x 5 %). ``sine_gain`` is the raw
-gain from pad to clock over that period and ``step_gain`` \|H\| at 20 MHz.
+so k = 0.715 gives 100 MHz and k = 0.61 gives 75 MHz. The step is judged
+settled to 1 %, so a 1 - k below 0.01 is not resolved. Where k exceeds 0.99
+the ring follows each pulse, ``follows_each_pulse`` is 1, and
+``tracking_mhz`` prints 366.5, the bandwidth at k = 0.99, as a floor. The
+bench prints ``pulse_k``, ``first_pulse_share`` (x) and ``pulse_fit_rms``
+(the fit's rms misfit in units of the step) beside it.
 
-Each run is 160 ns: 40 ns of settling and 20 ns before the step, 40 ns for the
-step, and 60 ns for one sine period after a fixed delay of up to 10 ns. At
-typ's trained codes the step settles within 9.7 ns, but at fast slicer 0's
-edges carry a pattern of about 1 ps that leaves a 4 ps dip 14 ns after the
-step, and the four-edge mean settles only at 16.1 ns
-(``doc/notes/model-jitter-fast.rst``), so the window is 40 ns with its last
-10 ns held.
+The sine checks the fit. Three periods of slicer 0's clock, from the fixed
+delay after the sine reaches the pad, are fitted with a phasor, an offset and
+a slope, and so is the output that the fitted response predicts for the
+pad's measured edges (each edge's move times the fitted response at its lag).
+The prediction carries the sine's start as the run does, so no settling time
+is needed before the fit. ``sine_check_pct`` is the difference of the two
+phasors over the predicted one, and above 5 % the model stops. At 100 MHz a
+ring of k = 0.715 has a gain of 0.75, a quarter below a ring that follows
+each pulse, so the check tells the two apart, which the earlier 20 MHz check
+could not. ``sine_gain`` is the raw gain from pad to clock over those
+periods, ``fit_gain`` the fitted response's gain at 100 MHz after the fixed
+delay, and ``sine_step_pct`` the same check against the measured step
+response instead of the fit.
+
+Each run is 140 ns: 40 ns of settling and 20 ns before the step, 40 ns for
+the step, and 30 ns for the sine after a fixed delay of up to 10 ns. At fast
+slicer 0's edges have carried a pattern of about 1 ps that left a 4 ps dip
+14 ns after a 100 ps step (``doc/notes/model-jitter-fast.rst``), so the
+window is 40 ns with its last 10 ns held.
 
 Drift
 -----
