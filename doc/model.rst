@@ -497,6 +497,38 @@ against 95.5 and 78.3 s for the 108 ns deck in the records before (three
 corners side by side there; six to seven other simulations on the 8 cores
 for typ here, about five for slow).
 
+Bench ``model`` with the 20 ps step and the per-pulse fit
+(``runs/model_cpu_typ.txt`` and ``runs/model_cpu_slow.txt``, schematic blocks
+with the extracted ilo), at the same trained codes as the signoff run
+before it (phase_sel 1, detune 57, coarse 2 at typ; phase_sel 3, detune 74,
+coarse 2 at slow):
+
+==========================  ============  ========
+Figure                      typ           slow
+==========================  ============  ========
+``width_ui``                0.392         0.272
+``width_own_ui``            0.376         0.255
+``own_delay_ui``            6.44          10.30
+``pulse_k``                 above 0.99    0.893
+``tracking_mhz``            366.5 floor   178
+``follows_each_pulse``      1             0
+``correlated_ui``           0.064         0.113
+``correlated_own_ui``       0.080         0.130
+``transport_ns``            3.15          3.22
+``clock_delay_ns``          3.22          5.15
+``sine_gain`` at 100 MHz    0.981         0.804
+``sine_check_pct``          0.91          1.61
+``jitter_cpu_s``            473.0         454.2
+``cpu_s``                   3504          3359
+==========================  ============  ========
+
+The two corners ran side by side on a machine that gave about 3.4 times the
+CPU seconds of the earlier records for the same decks, so ``cpu_s`` is not
+comparable with the tables above. At slow ``width_ui`` fell by 0.050 UI
+because the fixed delay now ends one pulse period earlier
+(``doc/notes/model-tracking-step.rst``), while ``width_own_ui`` and the group
+delay moved by less than 0.001 UI and 0.14 UI.
+
 The drift figures that these runs also printed now come from bench ``drift``
 (above). What the figures say:
 
@@ -506,7 +538,9 @@ The drift figures that these runs also printed now come from bench ``drift``
 - At fast the 5 mV overdrive of the slicer timing run did not flip any
   slicer, so the sensitivity is bounded by the 20 mV that did, plus Q times
   the assumed input noise.
-- Tracking at typ is above what a 2 ns sample of the step can show.
+- With the per-pulse fit the ring follows each pulse at typ (k above 0.99)
+  and corrects 0.893 of a phase error a pulse at slow (178 MHz), so the
+  tracking_bw stretch row is missed at both, above its 125 MHz.
 - The first moved edge of slicer 0's clock comes 3.63 ns after the pad's at
   typ and 4.71 ns at slow, so this lane's own clock-to-data mismatch is 7.26
   and 9.41 UI against the 5 UI of the specification, and the opening there is
