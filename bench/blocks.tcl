@@ -631,7 +631,9 @@ proc blocks::jitter {dir header cells timing codes inputs} {
             }
         }
         clock_receiver $fh [dict get $codes coarse]
-        control $fh $tstop [expr {$settle - 4e-9}] $name.txt {v(rx_pad_c) v(ck0)}
+        # A 5 ps step cap, because at 20 ps the pad edge's breakpoints moved the
+        # fast corner's ck0 edge 84 ps later by 1.6 ps, 8 % of the step.
+        control $fh $tstop [expr {$settle - 4e-9}] $name.txt {v(rx_pad_c) v(ck0)} 5p
         close $fh
         set cpu [expr {$cpu + [spice::run $dir $name.sp]}]
         file copy -force [file join $dir $name.txt] [file join $inputs $name.txt]

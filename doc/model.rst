@@ -244,7 +244,9 @@ delay, and ``sine_step_pct`` the same check against the measured step
 response instead of the fit.
 
 Each run is 140 ns: 40 ns of settling and 20 ns before the step, 40 ns for
-the step, and 30 ns for the sine after a fixed delay of up to 10 ns. At fast
+the step, and 30 ns for the sine after a fixed delay of up to 10 ns. The
+time step is capped at 5 ps, because at 20 ps a ck0 edge that falls just
+after a moved pad edge carried 1.6 ps of error at fast, 8 % of the step. At fast
 slicer 0's edges have carried a pattern of about 1 ps that left a 4 ps dip
 14 ns after a 100 ps step (``doc/notes/model-jitter-fast.rst``), so the
 window is 40 ns with its last 10 ns held.
@@ -521,6 +523,11 @@ Figure                      typ           slow
 ``jitter_cpu_s``            473.0         454.2
 ``cpu_s``                   3504          3359
 ==========================  ============  ========
+
+These two runs had a 20 ps cap on the jitter decks' time step. At fast the
+jitter decks alone with that cap stopped on the sine check, and with the
+5 ps cap they read ``pulse_k`` above 0.99, a sine check of 0.96 % and
+``own_delay_ui`` 4.26 (``doc/notes/model-tracking-step.rst``).
 
 The two corners ran side by side on a machine that gave about 3.4 times the
 CPU seconds of the earlier records for the same decks, so ``cpu_s`` is not

@@ -37,6 +37,13 @@ Fix
   the pad's edges must agree with slicer 0's clock within 5 % at 100 MHz,
   where a ring of k = 0.715 (100 MHz) has a gain of 0.75 and a flat one 1.
 
+- The jitter decks run with a 5 ps cap on the time step. At 20 ps the fast
+  corner's ck0 edge 84 ps after the pad's moved edge read 1.6 ps early
+  (-0.080 of the step) against the run without step, because the pad edge's
+  breakpoints changed the time grid there. That edge set the fixed delay at
+  0.08 ns, and the sine lay 19.5 % from the fit, so the model stopped. With
+  the 5 ps cap the same edge reads -0.0001 of the step.
+
 The fitted x matters at slow. There the first moved edge takes 0.087 of the
 step, the next 0.898 and the third 1.009. With x held at 1 the fit reads
 k = 0.47 (51 MHz), because the partial first edge looks like a slow start.
@@ -75,9 +82,30 @@ Figure                   typ          slow
 ``cpu_s``                3503.9       3359.0
 =======================  ===========  ===========
 
+The jitter decks alone at fast, at the codes of the fast record before this
+change (phase_sel 2, detune 81, coarse 1), with the same header and cells,
+run by hand:
+
+=======================  ===============  ===============
+Figure                   20 ps step cap   5 ps step cap
+=======================  ===============  ===============
+``transport_ns``         0.08             2.08
+``pulse_k``              0.818            above 0.99
+``follows_each_pulse``   0                1
+``sine_check_pct``       19.5 (stops)     0.96
+``own_delay_ui``         5.20             4.26
+jitter decks, CPU s      492              1427
+=======================  ===============  ===============
+
+The typ and slow runs above used the 20 ps cap.
+
 At typ the first moved edge takes 0.959 of the step and the next 1.003. With
 x held at 1 that reads k = 0.96 (255 MHz), and the 100 MHz sine cannot tell
 k = 0.96 from 1, so the ring follows each pulse to within about 4 %.
+
+The 5 ps cap costs about 2.9 times the CPU of the jitter decks at 20 ps, so
+on the earlier records' machine the decks would take about 400 CPU s and
+bench model about 1270 CPU s (21 CPU-min) a corner, above the plan's 18.
 
 The machine ran about 3.4 times slower a CPU second than for the records
 before (the phase sweep took 2121 and 2039 CPU s at typ and slow against 600
