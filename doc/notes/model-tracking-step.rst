@@ -97,7 +97,11 @@ Figure                   20 ps step cap   5 ps step cap
 jitter decks, CPU s      492              1427
 =======================  ===============  ===============
 
-The typ and slow runs above used the 20 ps cap.
+The typ and slow runs above used the 20 ps cap. The slow jitter decks alone
+at 5 ps, at the slow run's codes and run by hand (1082 CPU s for both), read
+the same partial first edge (0.085 of the step at 3.21 ns), k = 0.880
+(169 MHz), a sine check of 1.51 % and ``own_delay_ui`` 10.57, so the slow
+figures are not an error of the time step.
 
 At typ the first moved edge takes 0.959 of the step and the next 1.003. With
 x held at 1 that reads k = 0.96 (255 MHz), and the 100 MHz sine cannot tell
