@@ -21,6 +21,13 @@ module lane_model_tb;
     bit    pass, edges_missing;
     string text;
 
+    // rest of a ';'-separated list after its first item
+    function automatic string after_semicolon(string list);
+        for (int i = 0; i < list.len(); i++)
+            if (list[i] == ";") return list.substr(i + 1, list.len() - 1);
+        return "";
+    endfunction
+
     initial begin
         if (!$value$plusargs("tables=%s", tables)) begin
             $display("lane_model_tb: no +tables");
@@ -63,11 +70,7 @@ module lane_model_tb;
                 lane.judge_pick(0, 3, low, high, a, b, text, pass, middle);
                 if (middle < 0) $display("pick %0d,%0d pass=%0d middle=none %s", a, b, pass, text);
                 else $display("pick %0d,%0d pass=%0d middle=%0d/%0d %s", a, b, pass, middle / 128, middle % 128, text);
-                for (int i = 0; i < list.len(); i++)
-                    if (list[i] == ";") begin
-                        list = list.substr(i + 1, list.len() - 1);
-                        break;
-                    end else if (i == list.len() - 1) list = "";
+                list = after_semicolon(list);
             end
         end
 
@@ -85,11 +88,7 @@ module lane_model_tb;
                 #1;
                 lane.judge_centres(text, pass, edges_missing);
                 $display("judge %0d,%0d,%0d,%0d pass=%0d edges_missing=%0d %s", a, b, c, d, pass, edges_missing, text);
-                for (int i = 0; i < list.len(); i++)
-                    if (list[i] == ";") begin
-                        list = list.substr(i + 1, list.len() - 1);
-                        break;
-                    end else if (i == list.len() - 1) list = "";
+                list = after_semicolon(list);
             end
         end
         $finish;
