@@ -79,10 +79,11 @@ model-cpu-%: layout
 # or at a crossing of the range (lane-record-slow_cold, -fast_hot); each record has
 # its own run folder, so records can run side by side
 lane_at_slow_cold := --corner slow --at temp=-40
-lane_at_fast_hot := --corner fast --at vdd=1.14,temp=105
+lane_at_fast_hot := --corner fast_hot
+lane_config_fast_hot := bench/crossed.toml
 
 lane-record-%: layout
-	@command="signoff sim signoff/becil.toml lane $(or $(lane_at_$*),--corner $*) -j 1 --out build/lane_$*"; \
+	@command="signoff sim $(or $(lane_config_$*),signoff/becil.toml) lane $(or $(lane_at_$*),--corner $*) -j 1 --out build/lane_$*"; \
 	echo "\$$ $$command" > runs/lane_$*.txt; \
 	/usr/bin/time -f 'CPU %U s user, %S s system' $$command >> runs/lane_$*.txt 2>&1; status=$$?; \
 	{ echo; echo 'All figures as the bench printed them:'; \
