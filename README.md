@@ -116,7 +116,8 @@ Pass the tests:
 Longer sweeps are make targets whose results are kept under `runs/`:
 `make ilo-alone`, `make lane-lock`, `make ilo-phase`, `make ring-span`, `make ring-drift`, `make drift`,
 `make crossed` (each block's shortest bench at the crossed corners),
-`make lane-record-CORNER` (bench lane at one corner with its command and CPU),
+`make lane-record-CORNER` (bench lane at one corner with its command and CPU, and at the crossings as `lane-record-slow_cold` and `lane-record-fast_hot`),
+`make ring-span-wiring` (the cold-crossing DAC row alone), `make logic-mutants` (the logic bench on each planted logic bug),
 `make slicer-trim` (the trim at every corner and crossing), `make corners-BENCH`, `make demux-corners`, `make logic`, `make logic-cells` and
 `make model-tables`. `make lane-isolate STAND_IN="clk_amp"` runs the lane with
 behavioural stand-ins to isolate a failing block; no configuration runs it.
