@@ -51,7 +51,7 @@ name the file under `runs/` that recorded them, with its command.
 | The same at the lane's own clock-to-data delay, typ / slow / fast | 0.377 / 0.255 / 0.298 UI at 6.29 / 10.45 / 4.19 UI of delay (0.323 / 0.227 / 0.379 UI on the schematic ring) | project row 0.25 UI | model on extracted-ilo tables | signoff run |
 | Tracking bandwidth, typ / slow / fast | above 250 MHz (the most a 2 ns sample shows) at every corner | stretch 75 to 125 MHz (missed) | model on extracted-ilo tables | signoff run |
 | Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 1, 57, 2; 97 118 132 89 / 3, 74, 2; 148 146 145 150 / 2, 81, 1; 117 110 126 133 | | logic on the model | runs/lane_*.txt, signoff run |
-| Logic bench | 33 cases, 0 failures, 0 unknown outputs after reset; every trained slicer within 1.2 to 4.3 ps of its eye centre (limit 25 ps beyond the trim's reach); 334 CPU s at a load average of about 7, 278 s back to back with the bench before this round's 264 s | 0 and 0; plan: 5 CPU-min (missed at load) | RTL | runs/logic_typ.txt, runs/logic_cpu_compare.txt |
+| Logic bench | 35 cases, 0 failures, 0 unknown outputs after reset; the phase pick of every trained case at least 40 % of its good run from either end of the run in the tables (typ 41.5 codes from the nearer end against 32.7); every trained slicer within 1.2 to 4.3 ps of its eye centre (limit 25 ps beyond the trim's reach); 482 CPU s at a load average of 5 to 8 | 0 and 0; plan: 5 CPU-min (missed at load) | RTL | runs/logic_typ.txt |
 | Logic size | 15,121 cells mapped to the kit's typical Liberty (4,447 flip-flops, 273 latches); 14,868 before the zero-word check, HALF_EYE and the one-edge trim placement | plan: 14,000 (missed by 1,121) | Yosys | runs/logic_cells.txt |
 | Residual slicer offset after trim through the pad, worst of four | 4.89 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | signoff run |
 | Slicer offset before trim, worst of four | 3.5 to 20.1 mV over the 36 samples | trim range +-40 mV | schematic | signoff run |
@@ -61,13 +61,14 @@ name the file under `runs/` that recorded them, with its command.
 | Injection pulse width, typ / slow / fast / ff 1.14 V 105 C / ss 1.14 V -40 C | 127 / 156 / 106 ps before p0 to p3 carried their 3 fF route (127.7 ps at typ with it, by hand) / 109.5 / 171.3 ps | 100 to 200 ps | schematic | runs/clk_front_*.txt, signoff run |
 | Injection off (pulse_inj en low), highest excursion of any p line, typ / slow / fast | 18.6 / 15.7 / 21.1 mV, as on an unselected output; the pulse widths with en high within 0.03 ps of the cell without the enable | | schematic | runs/clk_front_*.txt |
 | clk_amp duty-cycle error 20 ns after start, typ / slow / fast | 0.10 / 0.12 / 0.05 % | 0.5 % | schematic | runs/clk_front_*.txt |
-| One-sided lock range of the ring alone, typ / slow / fast, a lock swinging less than 5 ps from pulse to pulse | 184.59 / 136.59 / 136.32 MHz (108.97 / 126.83 / 116.86 MHz on the schematic, with node capacitors four times larger) | 110 MHz | extracted layout | runs/ilo_alone_*.txt |
+| One-sided lock range of the ring alone, typ / slow / fast, a lock swinging less than 5 ps from pulse to pulse | 184.6 / 136.59 / 137.83 MHz with the route load on ph0 to ph270 (184.59 / 136.59 / 136.32 MHz before it) | 110 MHz | extracted layout | runs/ilo_alone_*.txt |
 | Drawn ilo | 58.22 x 36.40 um, 2091.8 um2; 194.4 fF of wiring over all nets, 19.6 to 22.6 fF on each ring node; DRC clean in the kit's KLayout deck, LVS match in netgen | | extracted layout | signoff run, doc/layout.rst |
 | Lock range through pad, clk_amp and pulse_inj, typ / slow / fast, same 5 ps rule | 0 / 22.4 / 110.9 MHz (167.4 / 110.6 / 110.9 MHz without the rule); at typ the front leaves the ring 6.0 ps of edge alternation even at 500 MHz; not run again on the drawn ring | | schematic | runs/lane_lock_*.txt |
 | Largest locked-phase step of slicer 0's clock, typ / slow / fast | 134.0 / 197.2 / 233.8 ps (100.2 / 200.4 / 194.3 ps on the schematic ring); at fast the bench exits after printing it, because phase_sel 2 lies 49.6 ps off 1000 ps after phase_sel 0 | 40 ps (missed, listed) | extracted ilo | signoff run, runs/ilo_phase_*.txt |
 | Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 2, 361 / 716 MHz, 37, 2.68 / 2, 326 / 588 MHz, 66, 1.92 / 1, 304 / 643 MHz, 67, 2.58 (schematic: 1, 324 / 611 MHz, 67 / 2, 380 / 606 MHz, 44 / 1, 359 / 693 MHz, 43) | fine code 0 above 300 MHz at slow | extracted ilo | runs/ring_span_*.txt |
-| One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs, same 5 ps rule | 125.76 / 189.81 / 136.59 / 136.32 MHz (122.12 / 115.49 / 129.60 / 116.96 MHz on the schematic); the extraction's capacitors do not follow the kit's cap corners, so ss bcs and ff wcs read as slow and fast | 110 MHz | extracted layout | runs/crossed_ilo_alone.txt |
-| Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 124 / 0, 59 / 2, 46 / 2, 43 (schematic 3, 74 / 0, 49 / 1, 81 / 1, 77); at ss 1.14 V -40 C fine code 127 gives 500.9 MHz, so the DAC has no detune left above zero there | plan: zero detune within reach (met, no margin at ss -40 C) | extracted ilo | runs/crossed_ilo_span.txt |
+| One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs, same 5 ps rule | 125.76 / 189.82 / 136.59 / 137.83 MHz (122.12 / 115.49 / 129.60 / 116.96 MHz on the schematic); the extraction's capacitors do not follow the kit's cap corners, so ss bcs and ff wcs read as slow and fast | 110 MHz | extracted layout | runs/crossed_ilo_alone.txt |
+| Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 84 / 0, 59 / 2, 46 / 2, 43 with coarse 3 at 8 units (3, 124 before; schematic 3, 74 / 0, 49 / 1, 81 / 1, 77) | plan: zero detune within reach (met) | extracted ilo | runs/crossed_ilo_span.txt |
+| Zero-detune fine code at ss 1.14 V -40 C with the ring-node wiring scaled by 1.1 | 96 (coarse 3, 2.01 MHz a code) | project row zero_detune_cold: 110 | extracted ilo | runs/ring_span_wiring_cold.txt |
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
 | Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.29 / -0.12 / -1.33 ps/C and -4.37 / -10.48 / -3.34 ps/mV, every point locked and within 1.14 to 1.26 V and -40 to 105 C; of the supply slope at typ clk_buf -1.87 and the injection path -1.10 ps/mV, and the model's formula gives 1.05 / 0.53 / 1.01 of it | | schematic | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt |
 | Drift a trained lane tolerates, typ / slow / fast | 52.5 C or 13.7 mV / 3402 C or 11.3 mV / 56.7 C or 18.6 mV against half the 0.25 UI row (62.5 ps), the fast run after the bench stopped reading a runt on ph0 as the ring's edge (doc/notes/drift-ring-runt-edge.rst); against the model's own margin at typ (146.8 ps) about 123 C or 32 mV | | model | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt, runs/model_cpu_typ.txt |
