@@ -53,7 +53,9 @@ set cells [spice::cells_file $env(SIGNOFF_NETLIST) $stand_ins [file join $dir la
 set ui 500e-12
 set word 4e-9
 set neighbour_edge 60e-12
-set words_run 30
+# At ff, 1.14 V, 105 C the receive clock locks at about 62 ns, where 30 words
+# left 120 bits after lock; 36 words keep 127 bits up to a lock at about 80 ns.
+set words_run 36
 
 # The lane deck starts from power-on: supplies ramp from 0 over power_ramp, and
 # every bench source waits power_on, a whole number of words, before its
