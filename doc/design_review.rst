@@ -595,6 +595,199 @@ the phase step has eleven recorded attempts.
        ``tests/drift.test``, ``tests/test_model_drift.py``.
 
 
+Review of the changed plan
+--------------------------
+
+The plan as changed after the trained lane's review was read again by one
+reviewer with only the specification and the plan. Its five cases are about
+the push-pull injection, which is built after the flow and the datasheet, so
+most of them are covered by the rows and benches that come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Pulses come from both pad edges, so alternate pulse intervals differ by
+       the front's edge alternation. A phase response slope s passes it with
+       a gain of abs(s)/(2 - abs(s)), 5.7 at s = -1.7, so steep wings turn
+       10 ps of alternation into 57 ps.
+     - critical
+     - A lock counts only where the ring copies the alternation and never
+       amplifies it (abs(s) of 1 or less), rising and falling pulses are
+       matched, and the model's duty term carries the gain.
+     - Not built. The rule and its test come with the push-pull injection
+       (listed under ``phase_step``). Today's ring is judged by the 5 ps
+       swing rule of ``ilo_alone`` and ``lane_lock``.
+   * - P2
+     - A slope of -0.4 misses the 40 ps step at 50 degrees, and one of -0.7
+       needs 164 MHz of lock range to reach 50 degrees.
+     - major
+     - Slope of -0.55 to -0.65 across +-50 degrees of every point, DAC at
+       2.8 MHz a code or less.
+     - Not built, waits on the push-pull injection (``phase_step``).
+   * - P3
+     - At slow the opening at the lane's own delay moves only 0.011 UI per UI
+       of delay, so shortening ``clk_buf`` cannot lift it to 0.25 UI.
+     - major
+     - Row ``eye_width_own`` is judged on every run.
+     - Bench ``model`` at every corner in the signoff run (row met since the
+       drawn ring, 0.377 / 0.255 / 0.298 UI in the run of 81bdcbe).
+   * - P4
+     - With only what the plan keeps, lane, model and a model fault rerun at
+       three corners came to about 400 CPU-min against 275.
+     - major
+     - Lane 30 and model 20 CPU-min a corner, the model fault on a project
+       row held at typ alone, CI never above the cores.
+     - ``.ci/run`` prints each configuration's wall and CPU time and each
+       bench run's CPU. The model fault moves row ``eye_pad_model`` of bench
+       ``model_pad`` at typ alone (63 CPU s). CI's own figures are listed
+       under ``ci_budget``.
+   * - P5
+     - The 100 to 200 ps pulse width rows contradict the quarter-period pulse
+       that the push-pull injection needs.
+     - major
+     - The width rows are replaced with the new pulse's rows when the
+       injection changes.
+     - Not built. ``pulse_width_hot`` and ``pulse_width_cold`` hold today's
+       one-shot pulse.
+
+Review of the drawn ring
+------------------------
+
+The drawn ring, the lane on it, the logic and model repairs and the cost of
+the flow were read on the landed project and tried in clones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss, 1.14 V, -40 C the drawn ring reaches 500 MHz only at fine code
+       124 of coarse 3, and with a tenth more ring-node wiring no coarse code
+       reaches it, so training ends in FAIL ``coarse_range``.
+     - major
+     - Coarse 3 of ``ilo_dac`` is 8 units through a 2-unit leg M56 behind a
+       series pair of switches on c0 and c1. The review's fix (M48 and M51
+       from 3 to 5 fingers) would also have moved coarse 2, on which typ and
+       slow train, because M48 conducts at coarse 2 as well.
+     - Row ``zero_detune_cold`` (bench ``ring_span_wiring``, wiring scaled by
+       1.1): fine code 96 against 110, 84 without the scaling, 124 before
+       (``runs/ring_span_wiring_cold.txt``, ``runs/crossed_ilo_span.txt``).
+       Coarse 0 to 2 within 0.02 MHz at typ, slow and fast
+       (``runs/ring_span_*.txt``, ``doc/notes/ilo_dac-cold-coarse.rst``).
+   * - D2
+     - The lane deck has no DC operating point at ss, 1.14 V, -40 C, and from
+       power-on it locks only at about 41 ns against the bench's fixed 40 ns,
+       leaving 2 errors in the first word.
+     - major
+     - The lane deck ramps every supply and code level from 0 over 3 ns with
+       ``uic``, and its bench sources start one word later. A failed
+       operating point or transient stops the run at once. Bits, eyes and
+       energy are read from the first rx_clk250 edge after which every edge
+       stays within 25 ps of the final phase (``startup_ns``).
+     - Bench ``lane`` at every corner of the signoff run (``startup_ns``
+       printed); typ 32.36 ns, 0 errors in 176 bits (``runs/lane_typ.txt``);
+       at ff, 1.14 V, 105 C the clock locked at 61.81 ns with 0 errors in
+       120 bits of a 30-word run (``runs/lane_fast_hot.txt``), so the bench
+       now runs 36 words; at ss, 1.14 V, -40 C the lane deck alone locked at
+       40.71 ns with 0 errors in 160 bits (``doc/notes/lane-cold-start.rst``).
+   * - D3
+     - The logic misses setup at slow by 1.09 ns after the stock flow, on
+       paths from the FIFO's bit_clk registers into the sequencer.
+     - major
+     - Register ``ring_count`` and ``fifo_slip`` on word_clk in each lane.
+     - Not built. Comes with the flow script (rows ``flow_setup`` and
+       ``flow_hold``, listed).
+   * - D4
+     - With the flow and four faults, CI replays to about 101 minutes, and 134
+       with a fault that reruns bench ``model`` at three corners.
+     - critical
+     - The locked limits list the flow rows first and the phase sweep next,
+       and every fault is aimed at its shortest bench.
+     - Four faults: ``fault_layout`` on the ilo's LVS (8 s), ``fault_circuit``
+       on row ``termination`` of the channel deck (2 CPU s),
+       ``fault_circuit_model`` on row ``eye_pad_model`` at typ alone (63 CPU
+       s) and ``fault_logic`` on ``logic_bench`` (about 9 CPU-min).
+       The clean-clone run's wall and CPU are in the README.
+   * - D5
+     - The tracking bandwidth was read from a 100 ps step sampled every 2 ns
+       with a search that stops at 250 MHz, so a ring that follows each pulse
+       reads "above 250 MHz", and a 100 MHz tracker reads 83 or 117 MHz by
+       sample phase.
+     - major
+     - A 20 ps step and a 20 ps, 100 MHz sine. The per-pulse correction k is
+       fitted after the fixed delay, with the share of a pulse period that
+       the first sample has corrected as a second parameter, and
+       ``tracking_mhz`` is -ln(1 - k) 500 MHz / 2 pi. Above k = 0.99 the bench
+       prints ``follows_each_pulse = 1`` and the figure at k = 0.99
+       (366.5 MHz) as a floor. The jitter decks run at a 5 ps step cap,
+       since at 20 ps the edge just after a moved pad edge read 1.6 ps off at
+       fast.
+     - ``tests/test_model_jitter.py``: a 100 MHz tracker at sample phases of
+       0.5 and 1.5 ns reads 100.0 MHz at both, a flat ring fails the sine
+       check, garbled input fails. Bench ``model`` at every corner of the
+       signoff run (``doc/notes/model-tracking-step.rst``).
+   * - D6
+     - The logic bench worked out its expected flags at the lane's own
+       setting, so a pick at the quarter point or the start of the good run
+       passed, and either T4 check could be removed with no case failing.
+     - major
+     - The pick must lie in a good run of the tables as long as any other, at
+       least 40 % of its length from either end, and the expected flags come
+       from the run's middle. New cases ``trim_fail`` (bad from the first
+       trim change) and ``settle_burst`` (bad through the settle window only).
+     - Bench ``logic``, 35 cases, 0 failures (``runs/logic_typ.txt``). ``make
+       logic-mutants`` (``runs/logic_mutants.txt``): the quarter-point pick
+       fails 19 cases, the start-of-run pick 24, the settle check removed
+       fails ``settle_burst`` and the trim-128 window removed fails
+       ``trim_fail``. The quarter-point pick is the planted ``fault_logic``
+       (``doc/notes/logic-phase-pick.rst``).
+   * - D7
+     - The ring's outputs lost their 2 fF route load to ``clk_buf`` when the
+       ring was drawn.
+     - minor
+     - 2 fF of kit ``cparasitic`` on each of ph0 to ph270 in ``spice/rx.sp``,
+       and the same load from ``ring_route`` in ``spice/free_ring.sp`` in every
+       ring bench.
+     - ``ring_span`` moves by 0.02 MHz or less and ``ilo_lock`` reads 184.6 /
+       136.59 / 137.83 MHz (``runs/ilo_alone_*.txt``,
+       ``doc/notes/ilo-route-load.rst``); lane and ilo_phase at every corner
+       of the signoff run. ``lane_codes::free_mhz`` (bench ``ring_free``)
+       still loads ph0 with its own 10 fF and no route.
+   * - D8
+     - The front's edge alternation (5.95 ps at typ) and its spread under
+       mismatch are not measured by any configuration.
+     - minor
+     - ``clk_front`` with mismatch samples and a row on the front as the ring
+       sees it, with the push-pull injection.
+     - Not built, waits on the push-pull injection. ``runs/lane_lock_*.txt``
+       still record the alternation at typ.
+   * - D9
+     - Minor records and tests: drift and front-lock records from the
+       schematic ring, no hand-worked ``budget()`` test, the README's
+       clock-to-data delay not the one the row uses, no row for P4.
+     - minor
+     - ``budget()`` has a margin worked by hand, the own-delay row's delay is
+       stated as the group delay (``own_delay_ui``) in the README and
+       ``doc/model.rst``, and P1 to P5 have rows of their own above. The
+       drift and front-lock records were not rerun on the drawn ring.
+     - ``tests/test_model_budget.py`` (84.035 ps; dropping any factor of 2
+       in the margin, or flipping the sign of the transport removal, fails
+       it). ``runs/drift_*.txt`` and ``runs/lane_lock_*.txt`` stay marked
+       schematic.
+
+
 Found while building the first lane
 -----------------------------------
 
@@ -648,5 +841,5 @@ Found while drawing the oscillator
   injection devices and their inverters between the two halves of the ring
   the lines carry 3.6 to 6.6 fF, and the step is 280.8 ps (runs/model_cpu_slow.txt).
 - The drawn ring nodes (19.6 to 22.6 fF) leave the DAC no detune above zero at
-  ss, 1.14 V, -40 C (fine code 124 of 127 on coarse code 3), listed as
-  ``ilo_span_cold``.
+  ss, 1.14 V, -40 C (fine code 124 of 127 on coarse code 3). Coarse 3 now
+  has 8 units (D1 above).
