@@ -43,13 +43,14 @@ name the file under `runs/` that recorded them, with its command.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 160 / 152 / 152 bits compared after lock (0 / 0 / 0 in 160 / 152 / 152 on the schematic ring) | 0 errors, 127 bits or more | extracted ilo | runs/lane_*.txt |
+| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 176 bits after a measured lock at typ (runs/lane_typ.txt, from power-on) and 152 / 152 bits after the fixed 40 ns at slow and fast (signoff run of 81bdcbe, before the power-on start) | 0 errors, 127 bits or more | extracted ilo | runs/lane_*.txt |
+| Start-up from power-on to a measured lock of rx_clk250, typ / ff 1.14 V 105 C | 32.36 / 61.81 ns; at ff 1.14 V 105 C 0 errors in 120 bits of a 30-word run (the bench now runs 36 words), eye 406.6 mV, 5.385 pJ/bit | 127 bits after lock | extracted ilo | runs/lane_typ.txt, runs/lane_fast_hot.txt |
 | Vertical eye at the receiver pad, typ / slow / fast | 440.4 / 394.6 / 453.9 mV (442.3 / 394.8 / 454.7 on the schematic ring) | 200 mV at slow | extracted ilo | runs/lane_*.txt |
 | Energy per bit, typ / slow / fast | 5.35 / 4.50 / 6.42 pJ/bit; at typ TX 2.41, RX 1.57, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | extracted ilo | runs/lane_*.txt |
 | Model pad eye against the transistor pad eye, typ / slow / fast | 3.04 / 9.58 / 0.50 % | 20 % | model against extracted ilo | runs/lane_*.txt |
 | Horizontal opening at an estimated 1e-12 with 5 UI of clock-to-data mismatch, typ / slow / fast | 0.392 / 0.322 / 0.288 UI (0.597 / 0.602 / 0.576 UI without the half phase step; 0.351 / 0.281 / 0.369 UI on the schematic ring) | 0.25 UI | model on extracted-ilo tables | signoff run |
-| The same at the lane's own clock-to-data delay, typ / slow / fast | 0.377 / 0.255 / 0.298 UI at 6.29 / 10.45 / 4.19 UI of delay (0.323 / 0.227 / 0.379 UI on the schematic ring) | project row 0.25 UI | model on extracted-ilo tables | signoff run |
-| Tracking bandwidth, typ / slow / fast | above 250 MHz (the most a 2 ns sample shows) at every corner | stretch 75 to 125 MHz (missed) | model on extracted-ilo tables | signoff run |
+| The same at the lane's own clock-to-data delay, typ / slow / fast | 0.377 / 0.255 / 0.298 UI at a group delay of 6.44 / 10.59 / 4.26 UI (typ and fast from the jitter decks of this round, slow 0.2523 UI from runs/model_cpu_slow.txt; the 5 % transport delay of 6.29 / 10.45 / 4.19 UI was quoted before) | project row 0.25 UI | model on extracted-ilo tables | signoff run of 81bdcbe, runs/model_cpu_slow.txt |
+| Tracking bandwidth from the per-pulse correction k, typ / slow / fast | the ring follows each pulse at typ (k above 0.99, printed as the 366.5 MHz floor; runs/model_cpu_typ.txt at a 20 ps jitter cap); k = 0.906 and 188.1 MHz at slow; fast follows each pulse in its jitter decks alone | stretch 75 to 125 MHz (missed) | model on extracted-ilo tables | runs/model_cpu_typ.txt, runs/model_cpu_slow.txt |
 | Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 1, 57, 2; 97 118 132 89 / 3, 74, 2; 148 146 145 150 / 2, 81, 1; 117 110 126 133 | | logic on the model | runs/lane_*.txt, signoff run |
 | Logic bench | 35 cases, 0 failures, 0 unknown outputs after reset; the phase pick of every trained case at least 40 % of its good run from either end of the run in the tables (typ 41.5 codes from the nearer end against 32.7); every trained slicer within 1.2 to 4.3 ps of its eye centre (limit 25 ps beyond the trim's reach); 482 CPU s at a load average of 5 to 8 | 0 and 0; plan: 5 CPU-min (missed at load) | RTL | runs/logic_typ.txt |
 | Logic size | 15,121 cells mapped to the kit's typical Liberty (4,447 flip-flops, 273 latches); 14,868 before the zero-word check, HALF_EYE and the one-edge trim placement | plan: 14,000 (missed by 1,121) | Yosys | runs/logic_cells.txt |
@@ -72,6 +73,7 @@ name the file under `runs/` that recorded them, with its command.
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
 | Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.29 / -0.12 / -1.33 ps/C and -4.37 / -10.48 / -3.34 ps/mV, every point locked and within 1.14 to 1.26 V and -40 to 105 C; of the supply slope at typ clk_buf -1.87 and the injection path -1.10 ps/mV, and the model's formula gives 1.05 / 0.53 / 1.01 of it | | schematic | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt |
 | Drift a trained lane tolerates, typ / slow / fast | 52.5 C or 13.7 mV / 3402 C or 11.3 mV / 56.7 C or 18.6 mV against half the 0.25 UI row (62.5 ps), the fast run after the bench stopped reading a runt on ph0 as the ring's edge (doc/notes/drift-ring-runt-edge.rst); against the model's own margin at typ (146.8 ps) about 123 C or 32 mV | | model | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt, runs/model_cpu_typ.txt |
+| Planted faults, each a patch on a copy | fault_layout (well-tap via1 at the substrate tap's height) fails ilo LVS; fault_circuit (rx_term strip w and l swapped) reads 38.3 ohm at fast against 40; fault_circuit_model (tx_drv series rppd w and l swapped) drops the model pad eye from 449.4 to 32.0 mV at typ against 200; fault_logic (quarter-point pick) fails 19 logic cases | each caught | schematic, model, RTL, extracted layout | signoff run of each fault by its helper this round |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
