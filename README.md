@@ -73,7 +73,7 @@ name the file under `runs/` that recorded them, with its command.
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
 | Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.29 / -0.12 / -1.33 ps/C and -4.37 / -10.48 / -3.34 ps/mV, every point locked and within 1.14 to 1.26 V and -40 to 105 C; of the supply slope at typ clk_buf -1.87 and the injection path -1.10 ps/mV, and the model's formula gives 1.05 / 0.53 / 1.01 of it | | schematic | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt |
 | Drift a trained lane tolerates, typ / slow / fast | 52.5 C or 13.7 mV / 3402 C or 11.3 mV / 56.7 C or 18.6 mV against half the 0.25 UI row (62.5 ps), the fast run after the bench stopped reading a runt on ph0 as the ring's edge (doc/notes/drift-ring-runt-edge.rst); against the model's own margin at typ (146.8 ps) about 123 C or 32 mV | | model | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt, runs/model_cpu_typ.txt |
-| Planted faults, each a patch on a copy | fault_layout (well-tap via1 at the substrate tap's height) fails ilo LVS; fault_circuit (rx_term strip w and l swapped) reads 38.3 ohm at fast against 40; fault_circuit_model (tx_drv series rppd w and l swapped) drops the model pad eye from 449.4 to 32.0 mV at typ against 200; fault_logic (quarter-point pick) fails 19 logic cases | each caught | schematic, model, RTL, extracted layout | signoff run of each fault by its helper this round |
+| Planted faults, each a patch on a copy | fault_layout (well-tap via1 at the substrate tap's height) fails ilo LVS; fault_circuit (rx_term strip w and l swapped) reads 38.3 ohm at fast against 40; fault_circuit_model (tx_drv series rppd w and l swapped) drops the model pad eye from 449.4 to 32.0 mV at typ against 200; fault_logic (quarter-point pick) fails 19 logic cases | each caught | schematic, model, RTL, extracted layout | signoff runs of each fault this round, outside the clean-clone run (tests/faults/) |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
