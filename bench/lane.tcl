@@ -186,7 +186,13 @@ foreach {net bit} $levels {
 }
 close $sources
 
-set saved "v(rx_pad_d) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_clk250) i(vdd_tx) i(vdd_clk) i(vdd_rx) i(vtt_d) i(vtt_c)"
+# the four slicer clocks inside the receiver, for the start-up
+set slicer_clocks {ck0 ck90 ck180 ck270}
+set saved "v(rx_pad_d) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_clk250)"
+foreach clock $slicer_clocks {
+    append saved " v(xlane.xrx.$clock)"
+}
+append saved " i(vdd_tx) i(vdd_clk) i(vdd_rx) i(vtt_d) i(vtt_c)"
 set deck [open [file join $dir lane.sp] w]
 puts $deck "Becil lane, corner $env(SIGNOFF_CORNER)"
 puts $deck ".include $env(SIGNOFF_HEADER)"
@@ -220,15 +226,22 @@ puts "cpu_s_per_ns = [format %.3f [expr {$cpu / ($tstop * 1e9)}]]"
 set table [measure::read_table [file join $dir lane.txt]]
 set times [measure::column $table time]
 
-# start-up: the first rx_clk250 edge of the locked stretch; words are read at
-# the edges after it, so each was demultiplexed on a locked clock
-set clock_edges [measure::crossings $times [measure::column $table v(rx_clk250)] [expr {$vdd / 2}] rise]
-if {[catch {measure::lock_time $clock_edges $word $lock_tolerance [lindex $times end]} lock]} {
-    puts stderr "lane: rx_clk250 [string map {"measure: clock " ""} $lock]"
+# start-up: the latest lock of rx_clk250 and the four slicer clocks. At fast
+# rx_clk250 alone locked at 25.70 ns and the first word read after it held an
+# error, so every clock that decides or retimes a bit must be settled.
+set clocks [list [list rx_clk250 [measure::crossings $times [measure::column $table v(rx_clk250)] [expr {$vdd / 2}] rise] $word]]
+foreach clock $slicer_clocks {
+    lappend clocks [list $clock [measure::crossings $times [measure::column $table v(xlane.xrx.$clock)] [expr {$vdd / 2}] rise] [expr {$word / 2}]]
+}
+if {[catch {measure::lock_all $clocks $lock_tolerance [lindex $times end]} lock]} {
+    puts stderr "lane: [string map {"measure: clock " ""} $lock]"
     exit 1
 }
 set startup [dict get $lock time]
 puts "startup_ns = [format %.2f [expr {$startup * 1e9}]]"
+dict for {clock time} [dict get $lock times] {
+    puts "lock_${clock}_ns = [format %.2f [expr {$time * 1e9}]]"
+}
 puts "lock_edges = [dict get $lock edges]"
 puts "lock_wander_ps = [format %.1f [expr {[dict get $lock wander] * 1e12}]]"
 

@@ -233,6 +233,33 @@ proc measure::lock_time {edges period tolerance t_end {min_edges 8}} {
     return [dict create time [lindex $edges $first] edges $count wander $wander]
 }
 
+# Lock of several clocks that must all hold: clocks is a list of {name edges
+# period}. The latest lock is the start-up; returns its time and clock, the
+# worst wander and each clock's lock time.
+proc measure::lock_all {clocks tolerance t_end} {
+    if {[llength $clocks] == 0} {
+        error "measure: lock of no clocks"
+    }
+    set latest ""
+    set wander 0.0
+    set times {}
+    foreach clock $clocks {
+        if {[llength $clock] != 3} {
+            error "measure: lock clock $clock is not {name edges period}"
+        }
+        lassign $clock name edges period
+        if {[catch {lock_time $edges $period $tolerance $t_end} lock]} {
+            error "$name: $lock"
+        }
+        dict set times $name [dict get $lock time]
+        set wander [expr {max($wander, [dict get $lock wander])}]
+        if {$latest eq "" || [dict get $lock time] > [dict get $latest time]} {
+            set latest [dict merge $lock [dict create clock $name]]
+        }
+    }
+    return [dict merge $latest [dict create wander $wander times $times]]
+}
+
 # Finds the offset of received within sent with the fewest disagreements.
 # Every offset that keeps the whole received stream inside sent is tried.
 proc measure::compare_bits {sent received} {

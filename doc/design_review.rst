@@ -694,8 +694,8 @@ the flow were read on the landed project and tried in clones.
      - The lane deck ramps every supply and code level from 0 over 3 ns with
        ``uic``, and its bench sources start one word later. A failed
        operating point or transient stops the run at once. Bits, eyes and
-       energy are read from the first rx_clk250 edge after which every edge
-       stays within 25 ps of the final phase (``startup_ns``).
+       energy are read from the latest lock of rx_clk250 and the four slicer
+       clocks, each edge within 25 ps of its final phase (``startup_ns``).
      - Bench ``lane`` at every corner of the signoff run (``startup_ns``
        printed); typ 32.36 ns, 0 errors in 176 bits (``runs/lane_typ.txt``);
        at ff, 1.14 V, 105 C the clock locked at 61.81 ns with 0 errors in

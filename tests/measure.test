@@ -248,4 +248,47 @@ test lock-bad-tolerance {a tolerance as wide as a quarter period fails} -body {
     measure::lock_time [clock_edges 1.0 4.0 1.0 0 61.0] 4e-9 1e-9 62e-9
 } -returnCodes error -match glob -result {*tolerance*}
 
+test lock-all-latest {the latest clock to lock sets the start-up in either order} -body {
+    set word [list word [clock_edges 2.0 4.2 24.0 1.0 121.0] 4e-9]
+    set edges {}
+    for {set t 0.5} {$t < 40.0} {set t [expr {$t + 2.1}]} {
+        lappend edges [expr {$t * 1e-9}]
+    }
+    for {set t 40.5} {$t <= 121.0} {set t [expr {$t + 2.0}]} {
+        lappend edges [expr {$t * 1e-9}]
+    }
+    set slicer [list slicer $edges 2e-9]
+    set results {}
+    foreach clocks [list [list $word $slicer] [list $slicer $word]] {
+        set result [measure::lock_all $clocks 25e-12 122e-9]
+        lappend results [dict get $result clock] [format %.3f [expr {[dict get $result time] * 1e9}]]
+    }
+    set results
+} -result {slicer 40.500 slicer 40.500}
+
+test lock-all-wander {the worst wander of any clock is kept in either order} -body {
+    set results {}
+    foreach pair {{20 0} {0 20}} {
+        set clocks {}
+        foreach name {a b} offset $pair {
+            set edges {}
+            for {set k 0} {$k < 20} {incr k} {
+                lappend edges [expr {1e-9 + $k * 4e-9 + ($k == 6 ? $offset : 0) * 1e-12}]
+            }
+            lappend clocks [list $name $edges 4e-9]
+        }
+        lappend results [format %.1f [expr {[dict get [measure::lock_all $clocks 25e-12 78e-9] wander] * 1e12}]]
+    }
+    set results
+} -result {20.0 20.0}
+
+test lock-all-one-unlocked {one clock that never locks fails and is named} -body {
+    measure::lock_all [list [list word [clock_edges 2.0 4.0 2.0 0 121.0] 4e-9] \
+        [list ck90 [clock_edges 2.0 4.04 120.0 0 0] 4e-9]] 25e-12 122e-9
+} -returnCodes error -match glob -result {ck90: *never locks*}
+
+test lock-all-garbled {a clock that is no triple fails} -body {
+    measure::lock_all {{word {1e-9 5e-9}}} 25e-12 14e-9
+} -returnCodes error -match glob -result {*not {name edges period}*}
+
 cleanupTests

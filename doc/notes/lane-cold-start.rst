@@ -37,6 +37,13 @@ Fix
   that stretch and the last edge within 6 ns of the end of the run. A clock
   that never meets this fails the bench. Words are read at the edges after
   that edge, and the pad eye, the model's eye and the energy are taken from it.
+- The same rule is applied to the four slicer clocks (2 ns period) inside the
+  receiver, and the latest of the five locks is the start-up. In the
+  clean-clone run of c0ec28a, rx_clk250 at fast locked at 25.70 ns while the
+  slicer clocks were still moving, and the first word read after it held the
+  one error of 240 bits. The lane deck of that run, rerun to 70 ns with the
+  slicer clocks saved, locks ck270 at 25.5 ns, ck0 at 36.0 ns, ck90 at
+  40.5 ns and ck180 at 41.0 ns, and has no error from 41.0 ns on.
 - ``spice::run`` reads the log while ngspice runs. A failed operating point
   ("Transient op failed", an aborted analysis or a node at nan) stops the run
   at once, and the bench says that no operating point was found.
