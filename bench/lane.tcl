@@ -59,8 +59,9 @@ set words_run 36
 
 # The lane deck starts from power-on: supplies ramp from 0 over power_ramp, and
 # every bench source waits power_on, a whole number of words, before its
-# first edge. Bits are compared from the measured lock of rx_clk250, whose
-# rising edges must stay within lock_tolerance of their final phase.
+# first edge. Bits are compared from the measured lock of rx_clk250 and the
+# slicer clocks, whose rising edges must stay within lock_tolerance of their
+# final phase.
 set power_ramp 3e-9
 set power_on 4e-9
 set lock_tolerance 25e-12

@@ -206,7 +206,7 @@ proc spice::log_failure {text} {
 
 # PWL source text for an NRZ stream; each bit lasts period from start. With
 # a ramp, the source starts at 0 and reaches its first level at ramp, which
-# must come before start.
+# must come before the first bit ends.
 proc spice::pwl_bits {bits start period rise high {ramp 0}} {
     if {[llength $bits] == 0} {
         error "spice: no bits for a PWL source"

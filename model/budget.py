@@ -151,11 +151,13 @@ def transfer(inputs):
                          f"after the clock's delay")
     at = clock[window]
     measured = jitter.sine_phasor(at * 1e-12, offset[window], f)
-    inputs_at = (pad - pad_step) * 1e-12
-    predicted = jitter.step_prediction(inputs_at, pad_deviation, times, fitted, (at - pad_step) * 1e-12)
-    predicted = jitter.sine_phasor(at * 1e-12, predicted, f)
-    from_step = jitter.step_prediction(inputs_at, pad_deviation, times, step, (at - pad_step) * 1e-12)
-    from_step = jitter.sine_phasor(at * 1e-12, from_step, f)
+
+    def sine_from(response):
+        moves = jitter.step_prediction((pad - pad_step) * 1e-12, pad_deviation, times, response, (at - pad_step) * 1e-12)
+        return jitter.sine_phasor(at * 1e-12, moves, f)
+
+    predicted = sine_from(fitted)
+    from_step = sine_from(step)
     drive = jitter.sine_phasor(pad[driven] * 1e-12, pad_deviation[driven], f)
     error = abs(measured - predicted) / abs(predicted)
     if not error <= SINE_ERROR:
