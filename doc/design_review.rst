@@ -697,11 +697,12 @@ the flow were read on the landed project and tried in clones.
        energy are read from the latest lock of rx_clk250 and the four slicer
        clocks, each edge within 25 ps of its final phase (``startup_ns``).
      - Bench ``lane`` at every corner of the signoff run (``startup_ns``
-       printed); typ 32.36 ns, 0 errors in 176 bits (``runs/lane_typ.txt``);
-       at ff, 1.14 V, 105 C the clock locked at 61.81 ns with 0 errors in
-       120 bits of a 30-word run (``runs/lane_fast_hot.txt``), so the bench
-       now runs 36 words; at ss, 1.14 V, -40 C the lane deck alone locked at
-       40.71 ns with 0 errors in 160 bits (``doc/notes/lane-cold-start.rst``).
+       printed). The whole bench at the crossings on its own trained codes:
+       ss, 1.14 V, -40 C started up at 38.79 ns with 0 errors in 208 bits on
+       coarse 3 (``runs/lane_slow_cold.txt``), and ff, 1.14 V, 105 C at
+       61.80 ns with 0 errors in 168 bits (``runs/lane_fast_hot.txt``). A
+       first 30-word record there compared only 120 bits, so the bench now
+       runs 36 words (``doc/notes/lane-cold-start.rst``).
    * - D3
      - The logic misses setup at slow by 1.09 ns after the stock flow, on
        paths from the FIFO's bit_clk registers into the sequencer.

@@ -86,7 +86,27 @@ pattern of three periods (about 3.50, 4.26 and 4.22 ns) that averages 4 ns, so
 its edges move by up to 500 ps from cycle to cycle. The lock rule rejects it
 and the run fails, as it must. These codes were not trained there either.
 
-The whole bench at the two crossings of the range was not run to its end.
+The whole bench at both crossings then ran to its end with the codes that it
+trained there, on ef13242 (``make lane-record-slow_cold`` and
+``make lane-record-fast_hot``). Each ran 36 words and read the start-up from
+the latest of the five locks.
+
+===================  ========  ==========  =========  ============  ======  =========  =========
+Crossing             codes     startup_ns  rx_clk250  errors, bits  eye_mv  energy_pj  model_err
+===================  ========  ==========  =========  ============  ======  =========  =========
+ss, 1.14 V, -40 C    3, 94, 3  38.79       38.65      0 in 208      393.3   4.347      10.36 %
+ff, 1.14 V, 105 C    2, 56, 0  61.80       61.80      0 in 168      407.3   5.372      2.42 %
+===================  ========  ==========  =========  ============  ======  =========  =========
+
+The codes are phase_sel, detune and coarse. At the cold crossing the lane
+trains on coarse 3 and fine code 94, so the wider coarse 3 is the one in use
+there, with clock trims 147, 143, 142 and 147 and offset trims 31. At the hot
+crossing the clock trims are 153, 143, 145 and 139 and the offset trims 36,
+and the slicer clocks lock between 46.09 and 57.59 ns, before rx_clk250.
+The first record at the hot crossing (a 30-word run, with vtt and vref at
+0.63 V) compared only 120 bits, which led to the 36 words. Its vtt and vref
+were the fast corner's 0.63 V against a 1.14 V supply, and the crossed
+configuration now puts them at 0.57 V, mid-rail.
 
 Run
 ---
@@ -105,5 +125,7 @@ Run
 - ff, 1.14 V, 105 C: the same driver with that header's kit corners set to
   ff, bcs and 105 C, and the fast corner's record codes (phase_sel 2, coarse
   1, detune 81, clock trims 117, 110, 126 and 133, offset trims 36).
-- ``make lane-record-slow_cold`` and ``make lane-record-fast_hot`` record the
-  crossings with the trained codes.
+- The whole bench at the crossings: ``make lane-record-slow_cold``
+  (``runs/lane_slow_cold.txt``) and ``make lane-record-fast_hot``
+  (``runs/lane_fast_hot.txt``, through ``bench/crossed.toml``), on ef13242,
+  schematic cells with the extracted ilo.
