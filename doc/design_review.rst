@@ -637,7 +637,8 @@ most of them are covered by the rows and benches that come with it.
      - major
      - Row ``eye_width_own`` is judged on every run.
      - Bench ``model`` at every corner in the signoff run (row met since the
-       drawn ring, 0.377 / 0.255 / 0.298 UI in the run of 81bdcbe).
+       drawn ring, 0.367 / 0.252 / 0.281 UI in the clean-clone run of
+       36a291f).
    * - P4
      - With only what the plan keeps, lane, model and a model fault rerun at
        three corners came to about 400 CPU-min against 275.
@@ -719,8 +720,10 @@ the flow were read on the landed project and tried in clones.
      - Four faults: ``fault_layout`` on the ilo's LVS (8 s), ``fault_circuit``
        on row ``termination`` of the channel deck (2 CPU s),
        ``fault_circuit_model`` on row ``eye_pad_model`` at typ alone (63 CPU
-       s) and ``fault_logic`` on ``logic_bench`` (about 9 CPU-min).
-       The clean-clone run's wall and CPU are in the README.
+       s) and ``fault_logic`` on ``logic_bench`` (about 9 CPU-min). In the
+       clean-clone run of 36a291f all four were caught, the three of becil
+       in 200 s side by side, and the run took 67.7 minutes on 8 cores
+       (381.0 CPU-min on becil, 8.3 on ilo).
    * - D5
      - The tracking bandwidth was read from a 100 ps step sampled every 2 ns
        with a search that stops at 250 MHz, so a ring that follows each pulse

@@ -36,23 +36,24 @@ simulates the blocks, the Python model (`model/`) turns them into tables, the
 SystemVerilog sequencer (`rtl/`) trains on those tables in Icarus, and the
 whole transistor lane then runs PRBS7 on the codes that the logic found.
 "signoff run" is the whole run of `signoff run` on a clean clone (`.ci/run`)
-of commit 81bdcbe, with an empty HOME on 8 cores. That run ended SIGNOFF OPEN
-on becil, where every failure is on the pending list, and SIGNOFF PASS on ilo
-(DRC, LVS, extraction and the ring alone). Other figures
+of commit 36a291f, with an empty HOME on 8 cores. That run ended SIGNOFF OPEN
+on becil, where every failure is on the pending list and the three planted
+faults of becil were caught, and SIGNOFF PASS on ilo (DRC, LVS, extraction,
+the ring alone and its planted fault). Other figures
 name the file under `runs/` that recorded them, with its command.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 176 bits after a measured lock at typ (runs/lane_typ.txt, from power-on) and 152 / 152 bits after the fixed 40 ns at slow and fast (signoff run of 81bdcbe, before the power-on start) | 0 errors, 127 bits or more | extracted ilo | runs/lane_*.txt |
-| Start-up from power-on to a measured lock of rx_clk250, typ / ff 1.14 V 105 C | 32.36 / 61.81 ns; at ff 1.14 V 105 C 0 errors in 120 bits of a 30-word run (the bench now runs 36 words), eye 406.6 mV, 5.385 pJ/bit | 127 bits after lock | extracted ilo | runs/lane_typ.txt, runs/lane_fast_hot.txt |
-| Vertical eye at the receiver pad, typ / slow / fast | 440.4 / 394.6 / 453.9 mV (442.3 / 394.8 / 454.7 on the schematic ring) | 200 mV at slow | extracted ilo | runs/lane_*.txt |
-| Energy per bit, typ / slow / fast | 5.35 / 4.50 / 6.42 pJ/bit; at typ TX 2.41, RX 1.57, vtt 1.18, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | extracted ilo | runs/lane_*.txt |
-| Model pad eye against the transistor pad eye, typ / slow / fast | 3.04 / 9.58 / 0.50 % | 20 % | model against extracted ilo | runs/lane_*.txt |
-| Horizontal opening at an estimated 1e-12 with 5 UI of clock-to-data mismatch, typ / slow / fast | 0.392 / 0.322 / 0.288 UI (0.597 / 0.602 / 0.576 UI without the half phase step; 0.351 / 0.281 / 0.369 UI on the schematic ring) | 0.25 UI | model on extracted-ilo tables | signoff run |
-| The same at the lane's own clock-to-data delay, typ / slow / fast | 0.377 / 0.255 / 0.298 UI at a group delay of 6.44 / 10.59 / 4.26 UI (typ and fast from the jitter decks of this round, slow 0.2523 UI from runs/model_cpu_slow.txt; the 5 % transport delay of 6.29 / 10.45 / 4.19 UI was quoted before) | project row 0.25 UI | model on extracted-ilo tables | signoff run of 81bdcbe, runs/model_cpu_slow.txt |
-| Tracking bandwidth from the per-pulse correction k, typ / slow / fast | the ring follows each pulse at typ (k above 0.99, printed as the 366.5 MHz floor; runs/model_cpu_typ.txt at a 20 ps jitter cap); k = 0.906 and 188.1 MHz at slow; fast follows each pulse in its jitter decks alone | stretch 75 to 125 MHz (missed) | model on extracted-ilo tables | runs/model_cpu_typ.txt, runs/model_cpu_slow.txt |
-| Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 1, 57, 2; 97 118 132 89 / 3, 74, 2; 148 146 145 150 / 2, 81, 1; 117 110 126 133 | | logic on the model | runs/lane_*.txt, signoff run |
-| Logic bench | 35 cases, 0 failures, 0 unknown outputs after reset; the phase pick of every trained case at least 40 % of its good run from either end of the run in the tables (typ 41.5 codes from the nearer end against 32.7); every trained slicer within 1.2 to 4.3 ps of its eye centre (limit 25 ps beyond the trim's reach); 482 CPU s at a load average of 5 to 8 | 0 and 0; plan: 5 CPU-min (missed at load) | RTL | runs/logic_typ.txt |
+| PRBS7 errors, whole lane on the logic's codes, typ / slow / fast | 0 / 0 / 0, in 200 / 176 / 208 bits after the measured start-up; 0 in 208 bits at ss 1.14 V -40 C and 0 in 168 at ff 1.14 V 105 C, each on the codes that it trained there | 0 errors, 127 bits or more | extracted ilo | signoff run, runs/lane_slow_cold.txt, runs/lane_fast_hot.txt |
+| Start-up from power-on to the latest lock of rx_clk250 and the four slicer clocks, typ / slow / fast / ss 1.14 V -40 C / ff 1.14 V 105 C | 45.59 / 54.79 / 41.00 / 38.79 / 61.80 ns (rx_clk250 alone 32.36 / 54.65 / 25.70 / 38.65 / 61.80 ns); the bench runs 36 words | 127 bits after lock | extracted ilo | signoff run, runs/lane_slow_cold.txt, runs/lane_fast_hot.txt |
+| Vertical eye at the receiver pad, typ / slow / fast / ss 1.14 V -40 C / ff 1.14 V 105 C | 441.0 / 392.7 / 456.3 / 393.3 / 407.3 mV | 200 mV at slow | extracted ilo | signoff run, runs/lane_slow_cold.txt, runs/lane_fast_hot.txt |
+| Energy per bit, typ / slow / fast | 5.33 / 4.48 / 6.40 pJ/bit; at typ TX 2.33, RX 1.56, vtt 1.24, forwarded clock and its termination 0.20 | 18 pJ/bit at typ | extracted ilo | signoff run |
+| Model pad eye against the transistor pad eye, typ / slow / fast | 2.62 / 9.99 / 0.49 % | 20 % | model against extracted ilo | signoff run |
+| Horizontal opening at an estimated 1e-12 with 5 UI of clock-to-data mismatch, typ / slow / fast | 0.382 / 0.269 / 0.283 UI | 0.25 UI | model on extracted-ilo tables | signoff run |
+| The same at the lane's own clock-to-data delay, typ / slow / fast | 0.367 / 0.252 / 0.281 UI at a group delay of 6.38 / 10.59 / 5.18 UI | project row 0.25 UI | model on extracted-ilo tables | signoff run |
+| Tracking bandwidth from the per-pulse correction k, typ / slow / fast | the ring follows each pulse at typ and fast (k above 0.99, printed as the 366.5 MHz floor); k = 0.906 and 188.1 MHz at slow | stretch 75 to 125 MHz (missed) | model on extracted-ilo tables | signoff run |
+| Trained codes, typ / slow / fast (phase_sel, detune, coarse; clock trims) | 1, 57, 2; 95 117 130 87 / 3, 76, 2; 148 145 144 150 / 1, 80, 1; 114 127 142 122; at ss 1.14 V -40 C 3, 94, 3 and at ff 1.14 V 105 C 2, 56, 0 | | logic on the model | signoff run, runs/lane_slow_cold.txt, runs/lane_fast_hot.txt |
+| Logic bench | 35 cases, 0 failures, 0 unknown outputs after reset; the phase pick of every trained case at least 40 % of its good run from either end of the run in the tables (typ 41.5 codes from the nearer end against 32.7); every trained slicer within 1.2 to 4.3 ps of its eye centre (limit 25 ps beyond the trim's reach); 214.8 CPU s in the signoff run | 0 and 0; plan: 5 CPU-min | RTL | runs/logic_typ.txt, signoff run |
 | Logic size | 15,121 cells mapped to the kit's typical Liberty (4,447 flip-flops, 273 latches); 14,868 before the zero-word check, HALF_EYE and the one-edge trim placement | plan: 14,000 (missed by 1,121) | Yosys | runs/logic_cells.txt |
 | Residual slicer offset after trim through the pad, worst of four | 4.89 mV, worst of 12 mismatch samples at each corner (at fast) | 12 mV (stretch 6 mV) | schematic | signoff run |
 | Slicer offset before trim, worst of four | 3.5 to 20.1 mV over the 36 samples | trim range +-40 mV | schematic | signoff run |
@@ -65,7 +66,7 @@ name the file under `runs/` that recorded them, with its command.
 | One-sided lock range of the ring alone, typ / slow / fast, a lock swinging less than 5 ps from pulse to pulse | 184.6 / 136.59 / 137.83 MHz with the route load on ph0 to ph270 (184.59 / 136.59 / 136.32 MHz before it) | 110 MHz | extracted layout | runs/ilo_alone_*.txt |
 | Drawn ilo | 58.22 x 36.40 um, 2091.8 um2; 194.4 fF of wiring over all nets, 19.6 to 22.6 fF on each ring node; DRC clean in the kit's KLayout deck, LVS match in netgen | | extracted layout | signoff run, doc/layout.rst |
 | Lock range through pad, clk_amp and pulse_inj, typ / slow / fast, same 5 ps rule | 0 / 22.4 / 110.9 MHz (167.4 / 110.6 / 110.9 MHz without the rule); at typ the front leaves the ring 6.0 ps of edge alternation even at 500 MHz; not run again on the drawn ring | | schematic | runs/lane_lock_*.txt |
-| Largest locked-phase step of slicer 0's clock, typ / slow / fast | 134.0 / 197.2 / 233.8 ps (100.2 / 200.4 / 194.3 ps on the schematic ring); at fast the bench exits after printing it, because phase_sel 2 lies 49.6 ps off 1000 ps after phase_sel 0 | 40 ps (missed, listed) | extracted ilo | signoff run, runs/ilo_phase_*.txt |
+| Largest locked-phase step of slicer 0's clock, typ / slow / fast | 133.9 / 196.1 / 233.4 ps with the 2 fF route load on ph0 to ph270 (134.0 / 197.2 / 233.8 ps before it, 100.2 / 200.4 / 194.3 ps on the schematic ring); at fast the bench exits after printing it, because phase_sel 2 lies 49.4 ps off 1000 ps after phase_sel 0 | 40 ps (missed, listed) | extracted ilo | signoff run, runs/ilo_phase_*.txt |
 | Coarse code and detune DAC at it, typ / slow / fast: coarse code, fine code 0 / 127, zero-detune fine code, MHz a code | 2, 361 / 716 MHz, 37, 2.68 / 2, 326 / 588 MHz, 66, 1.92 / 1, 304 / 643 MHz, 67, 2.58 (schematic: 1, 324 / 611 MHz, 67 / 2, 380 / 606 MHz, 44 / 1, 359 / 693 MHz, 43) | fine code 0 above 300 MHz at slow | extracted ilo | runs/ring_span_*.txt |
 | One-sided lock range of the ring alone at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs, same 5 ps rule | 125.76 / 189.82 / 136.59 / 137.83 MHz (122.12 / 115.49 / 129.60 / 116.96 MHz on the schematic); the extraction's capacitors do not follow the kit's cap corners, so ss bcs and ff wcs read as slow and fast | 110 MHz | extracted layout | runs/crossed_ilo_alone.txt |
 | Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 84 / 0, 59 / 2, 46 / 2, 43 with coarse 3 at 8 units (3, 124 before; schematic 3, 74 / 0, 49 / 1, 81 / 1, 77) | plan: zero detune within reach (met) | extracted ilo | runs/crossed_ilo_span.txt |
@@ -73,13 +74,13 @@ name the file under `runs/` that recorded them, with its command.
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
 | Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.29 / -0.12 / -1.33 ps/C and -4.37 / -10.48 / -3.34 ps/mV, every point locked and within 1.14 to 1.26 V and -40 to 105 C; of the supply slope at typ clk_buf -1.87 and the injection path -1.10 ps/mV, and the model's formula gives 1.05 / 0.53 / 1.01 of it | | schematic | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt |
 | Drift a trained lane tolerates, typ / slow / fast | 52.5 C or 13.7 mV / 3402 C or 11.3 mV / 56.7 C or 18.6 mV against half the 0.25 UI row (62.5 ps), the fast run after the bench stopped reading a runt on ph0 as the ring's edge (doc/notes/drift-ring-runt-edge.rst); against the model's own margin at typ (146.8 ps) about 123 C or 32 mV | | model | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt, runs/model_cpu_typ.txt |
-| Planted faults, each a patch on a copy | fault_layout (well-tap via1 at the substrate tap's height) fails ilo LVS; fault_circuit (rx_term strip w and l swapped) reads 38.3 ohm at fast against 40; fault_circuit_model (tx_drv series rppd w and l swapped) drops the model pad eye from 449.4 to 32.0 mV at typ against 200; fault_logic (quarter-point pick) fails 19 logic cases | each caught | schematic, model, RTL, extracted layout | signoff runs of each fault this round, outside the clean-clone run (tests/faults/) |
+| Planted faults, each a patch on a copy | fault_layout (well-tap via1 at the substrate tap's height) fails ilo LVS; fault_circuit (rx_term strip w and l swapped) reads 38.3 ohm at fast against 40; fault_circuit_model (tx_drv series rppd w and l swapped) drops the model pad eye from 449.4 to 32 mV at typ against 200; fault_logic (quarter-point pick) fails 19 logic cases | each caught (four of four) | schematic, model, RTL, extracted layout | signoff run (tests/faults/) |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
 | Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
-| CPU of benches in the signoff run | lane 1384 / 1303 / 1476 s at typ / slow / fast; model 1026 / 971 / 1063 s; ilo_phase 3351 / 3475 / 3429 s (6293 / 6109 / 5690 s on the schematic ring in the run of 08ceb5d); logic 170 s; slicer_offset 1045 s for 36 samples; clk_trim 192 to 200 s; ilo_alone 7.6 CPU-min for three corners | plan: lane 30, model 20, ilo_phase 20, logic 5 CPU-min (ilo_phase missed) | extracted ilo | signoff run |
-| CPU of the clean-clone run | 59.1 minutes on 8 cores; signoff run 55.9 minutes and 324.3 CPU-min on becil, 2.8 minutes and 7.6 CPU-min on ilo; the bench runs that print cpu_s 328.6 CPU-min, of which ilo_phase 170.9 | plan: 300 CPU-min and 45 minutes before the flow and the faults (missed, listed as ci_budget) | | signoff run |
+| CPU of benches in the signoff run | lane 1560 / 1474 / 1686 s at typ / slow / fast; model 1456 / 1380 / 1455 s; ilo_phase 3650 / 3831 / 3865 s; logic 215 s; slicer_offset 1121 s for 36 samples; clk_trim 206 to 211 s; ring_span_wiring 93 s; model_pad 22 s; ilo_alone 476 s for three corners | plan: lane 25, model 18, ilo_phase 28 after the push-pull injection, logic 5 CPU-min (ilo_phase missed) | extracted ilo | signoff run |
+| CPU of the clean-clone run | 67.7 minutes on 8 cores; signoff run 64.2 minutes and 381.0 CPU-min on becil (the four faults 3.3 minutes of it), 3.0 minutes and 8.3 CPU-min on ilo; the bench runs that print cpu_s 381.9 CPU-min, of which ilo_phase 189.1 | 80 minutes with the four faults (met); CI aims at 45 (missed, listed as ci_budget) | | signoff run |
 
 Rows that are not met or not built yet are listed with their reasons in
 `signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line
