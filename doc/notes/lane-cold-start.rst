@@ -103,10 +103,10 @@ trains on coarse 3 and fine code 94, so the wider coarse 3 is the one in use
 there, with clock trims 147, 143, 142 and 147 and offset trims 31. At the hot
 crossing the clock trims are 153, 143, 145 and 139 and the offset trims 36,
 and the slicer clocks lock between 46.09 and 57.59 ns, before rx_clk250.
-The first record at the hot crossing (a 30-word run, with vtt and vref at
-0.63 V) compared only 120 bits, which led to the 36 words. Its vtt and vref
-were the fast corner's 0.63 V against a 1.14 V supply, and the crossed
-configuration now puts them at 0.57 V, mid-rail.
+The first record at the hot crossing, a 30-word run, compared only 120 bits,
+which led to the 36 words. It had the fast corner's vtt and vref of 0.63 V
+against a 1.14 V supply, and the crossed configuration now puts them at
+0.57 V, mid-rail.
 
 Run
 ---
