@@ -80,7 +80,7 @@ name the file under `runs/` that recorded them, with its command.
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
 | Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
 | CPU of benches in the signoff run | lane 1560 / 1474 / 1686 s at typ / slow / fast; model 1456 / 1380 / 1455 s; ilo_phase 3650 / 3831 / 3865 s; logic 215 s; slicer_offset 1121 s for 36 samples; clk_trim 206 to 211 s; ring_span_wiring 93 s; model_pad 22 s; ilo_alone 476 s for three corners | plan: lane 25, model 18, ilo_phase 28 after the push-pull injection, logic 5 CPU-min (ilo_phase missed) | extracted ilo | signoff run |
-| CPU of the clean-clone run | 67.7 minutes on 8 cores; signoff run 64.2 minutes and 381.0 CPU-min on becil (the four faults 3.3 minutes of it), 3.0 minutes and 8.3 CPU-min on ilo; the bench runs that print cpu_s 381.9 CPU-min, of which ilo_phase 189.1 | 80 minutes with the four faults (met); CI aims at 45 (missed, listed as ci_budget) | | signoff run |
+| CPU of the clean-clone run | 67.7 minutes on 8 cores; signoff run 64.2 minutes and 381.0 CPU-min on becil (the four faults 3.3 minutes of it), 3.0 minutes and 8.3 CPU-min on ilo; the bench runs that print cpu_s 381.9 CPU-min, of which ilo_phase 189.1. A second clean-clone run of the same sources (8d6ba1b, documents only) gave every figure the same but took 77.4 minutes, 427.3 CPU-min on becil and 8.7 on ilo, its decks 8 to 17 % slower | 80 minutes with the four faults (met, 2.6 minutes to spare in the slower run); CI aims at 45 (missed, listed as ci_budget) | | signoff run, second run of 8d6ba1b |
 
 Rows that are not met or not built yet are listed with their reasons in
 `signoff/pending`. The plots are `doc/plots/channel_loss.png` (the line
