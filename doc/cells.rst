@@ -84,6 +84,12 @@ ilo_dac    d0 d1 d2 d3 d4 d5 d6 c0 c1 tune VDD VSS                              
                                                                                  code runs the ring faster; the coarse code
                                                                                  2 c1 + c0 scales the unit current 2:3:5:8
 clk_buf    in t0 t1 t2 t3 t4 t5 t6 t7 out VDD VSS                               clock buffer with 8-bit delay trim, code 128
-                                                                                 is mid-range, a higher code adds delay
+                                                                                 is mid-range; for a code applied from power-up
+                                                                                 and read within a few ns a higher code adds
+                                                                                 delay; the plates of the off capacitors float,
+                                                                                 so after a code change at run time the delay
+                                                                                 keeps a memory of earlier codes for
+                                                                                 microseconds, a step can exceed 5 ps and a
+                                                                                 lower code can give more delay
 clk_div2   in out VDD VSS                                                       divides a 500 MHz phase by two (rx_clk250)
 =========  ===================================================================  ==============================================

@@ -299,12 +299,12 @@ Review of the first lane
      - major
      - The model's drift figure includes ``clk_buf``'s delay drift, and the
        lane's real clock-to-data mismatch is measured beside the 5 UI.
-     - Bench ``model``: ``clk_buf_ps_per_c``, ``clock_ps_per_c``,
-       ``mismatch_ui`` and the drift a trained lane tolerates. At typ the
+     - Bench ``model``: ``clk_buf_ps_per_c``, ``clock_ps_per_c`` and
+       ``mismatch_ui``. At typ the
        clock path from the pad to slicer 0 is 4.8 ns at the trained code, so
        this lane's own mismatch is 9.5 UI against the model's 5. ``clk_buf``
-       moves 0.30 ps/C and the sampling clock -1.93 ps/C in all, and a
-       trained lane holds for 73 C or 30 mV (``runs/model_cpu_typ.txt``).
+       moves 0.30 ps/C and slicer 0's clock -1.93 ps/C in all
+       (``runs/model_cpu_typ.txt``).
        Bench ``drift`` (``make drift``, ``runs/drift_*.txt``) holds
        phase_sel 0 at 45 degrees of Adler phase (detune 110 / 88 / 87 at
        coarse code 1 / 2 / 1 at typ, slow and fast) and moves the receiver's
@@ -317,11 +317,12 @@ Review of the first lane
        slope (``doc/notes/model-drift-supply.rst``). At slow the locked ring
        at the trained code, 18 codes below the band's edge, moves far more
        than its free-running share (``doc/model.rst``). ``clk_buf`` is 43 /
-       24 / 41 % of that slope. Against half the 0.25 UI row (62.5 ps) a
-       trained lane needs a recentre after 13.7 / 11.3 / 18.6 mV of supply
-       change, or 52.5 C at typ and 56.7 C at fast. The plan gives no bound
-       on that interval, which goes into the datasheet, so the row that
-       listed the model's disagreement has left the pending list.
+       24 / 41 % of that slope. Slicer 0's clock moves by half the 0.25 UI
+       row (62.5 ps) after 13.7 / 11.3 / 18.6 mV of supply change, or 52.5 C
+       at typ and 56.7 C at fast. The other slicer clocks of a trained lane
+       move further, so the drift that a trained lane tolerates is not
+       established (D10). The row that listed the model's disagreement has
+       left the pending list.
    * - L3
      - Offset calibration ran with an ideal ``vref`` and all four slicer
        clocks on one edge.
@@ -588,9 +589,9 @@ the phase step has eleven recorded attempts.
        left benches ``lane`` and ``model``.
      - ``make drift-typ`` and ``make drift-slow`` (``runs/drift_typ.txt``,
        ``runs/drift_slow.txt``, every point locked); ``make drift-fast``
-       (``runs/drift_fast.txt``, every point locked, a trained lane holds
-       18.6 mV of supply or 56.7 C, with ph0 read from one edge a period
-       because of a runt at the hot point,
+       (``runs/drift_fast.txt``, every point locked, slicer 0's clock within
+       62.5 ps over 18.6 mV of supply or 56.7 C, with ph0 read from one edge
+       a period because of a runt at the hot point,
        ``doc/notes/drift-ring-runt-edge.rst``).
        ``tests/drift.test``, ``tests/test_model_drift.py``.
 
@@ -790,6 +791,12 @@ the flow were read on the landed project and tried in clones.
        in the margin, or flipping the sign of the transport removal, fails
        it). ``runs/drift_*.txt`` and ``runs/lane_lock_*.txt`` stay marked
        schematic.
+   * - D10
+     - Codes trained at typ give bit errors at -40 C and 1.26 V, and a
+       clock trim changed at run time steps over 5 ps.
+     - major
+     - Documents narrowed, no circuit change.
+     - Pending ``trained_drift`` and ``clk_trim_memory``.
 
 
 Found while building the first lane
@@ -822,9 +829,9 @@ benches, all on the schematic.
   moves 2.7 to one between ss, 1.14 V, -40 C and ff, 1.14 V, 105 C. With six
   bits the plan's reach of +-40 mV at the cold crossing and its 3 mV step at
   the hot one cannot both hold (``doc/notes/slicer-cold-corner.rst``).
-- A trained lane's sampling phase moves 3.3 to 10.5 ps per mV of receiver
-  supply, so supply, not temperature, sets the recentre interval (bench
-  ``drift``).
+- Slicer 0's clock at phase_sel 0 moves 3.3 to 10.5 ps per mV of receiver
+  supply (bench ``drift``). The other slicer clocks of a trained lane move
+  further, and the recentre interval is not established (D10).
 - ``clk_amp`` settled its self-bias with a 15 ns time constant, so the first
   lane settled 100 ns. The replica bias settles within 17.4 ns and the lane
   now settles 40 ns.

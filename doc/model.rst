@@ -30,8 +30,8 @@ pulses          whole transmitter, data and clock lines, receiver      victim pu
                                                                        against the clock's pad edge
 offsets         ``slicer_cal`` bisection at codes 0, 8, 16, 24, 31,    threshold against trim code
                 32, 40, 48, 56 and 63 of all four slicers
-trims           ten ``clk_buf`` at codes 0, 32, 64, 96, 127, 128,      added delay against code
-                160, 192, 224 and 255, each loaded by a slicer
+trims           ten ``clk_buf`` at codes 0, 32, 64, 96, 127, 128,      added delay against code,
+                160, 192, 224 and 255, each loaded by a slicer         each code held from power-up
 slicer_timing   four slicers behind their muxes and own ``clk_buf``    sampling function, aperture,
                 on quadrature clocks, ``vref`` network of rx.sp        resolution time at 5 and 20 mV
 phase_sweep     forwarded clock through its driver and line, the       lock state, ring MHz and the
@@ -39,7 +39,7 @@ phase_sweep     forwarded clock through its driver and line, the       lock stat
                 and latch whole; every eighth detune code of each      every eighth code
                 phase_sel, 10 ns each, after 40 ns of settling
 jitter          as phase_sweep at the trained codes; the forwarded     step response, fixed delay,
-                clock steps by 20 ps at 60 ns, then from 100 ns       per-pulse correction and
+                clock steps by 20 ps at 60 ns, then from 100 ns        per-pulse correction and
                 carries a 20 ps, 100 MHz sine for three periods and    three sine periods of
                 10 ns                                                  slicer 0's clock phase
 ==============  =====================================================  ============================
@@ -60,6 +60,12 @@ exceptions:
 - The trim buffers are fed from one 60 ps bench edge through 50 ohm. From that
   edge ``clk_buf`` takes 1.47 ns at code 128 and typical, against 1.04 ns when
   the ring drives it, so only the differences between codes are used.
+- Each trim buffer holds its code from power-up, and its delay is read within
+  the first few ns. The trim's step and sense hold only for such a code. Each
+  switched capacitor's plate is pulled to VSS only while its bit is 1, and
+  floats while its bit is 0, keeping the charge that earlier codes left on it
+  for microseconds. After a code change at run time the step fails the plan's
+  5 ps, and a lower code can give more delay than a higher one.
 
 Tables
 ------
@@ -130,7 +136,9 @@ Term                     Definition
 ``skew_ui``              twice the largest distance of a slicer's sampling
                          instant from the centre of the opening at the trained
                          codes, since an eye centred on the worst slicer loses it
-                         at both edges
+                         at both edges; the trim delays come from ``trim.txt``,
+                         so the memory that a trim changed at run time keeps of
+                         earlier codes is left out
 ``duty_ui``              the movement of slicer 0's sampling instant between its
                          even and odd periods (half the difference of their mean
                          lengths) in the quiet parts of the jitter run
@@ -254,8 +262,8 @@ window is 40 ns with its last 10 ns held.
 Drift
 -----
 
-A trained lane samples at the forwarded clock's pad edge plus four delays,
-each of which moves with temperature and supply:
+Slicer 0's clock at phase_sel 0 follows the forwarded clock's pad edge by
+four delays, each of which moves with temperature and supply:
 
 - the injection path, ``clk_amp`` and ``pulse_inj`` from the pad to the pulse
   on p0 (672 ps at typ);
@@ -274,8 +282,17 @@ So
 - ``lock_ps_per_c`` is the drift of ph0 behind its pulse at the zero-detune
   code less its free-running share there;
 - ``drift_c`` = ``margin_ps`` / ``clock_ps_per_c`` is the temperature step that
-  a trained lane tolerates, and so the recentre interval; ``drift_mv`` is the
-  supply step.
+  moves slicer 0's clock by ``margin_ps``, and ``drift_mv`` is the supply step.
+
+These figures are those of slicer 0's clock alone, at phase_sel 0 with the
+clock trims at 128, on the schematic ring. They are not the drift that a
+trained lane tolerates. The four slicer clocks of a trained lane do not move
+together, because their spacing changes with temperature and supply, and the
+other slicer clocks move further than slicer 0's. So the drift that a trained
+lane tolerates, and so its recentre interval, is not established. A lane
+trained at typ and held on its codes gives bit errors after cooling to -40 C
+and after a supply rise to 1.26 V (the whole lane on the extracted ilo, a run
+not recorded under ``runs/``).
 
 The drift figures come from bench ``drift`` (``make drift-CORNER``,
 ``runs/drift_CORNER.txt``, schematic) and not from bench model, whose block
@@ -352,11 +369,9 @@ on the single fine range at code 117, gave a ratio of 1.00.
 
 The margin is that of a lane that just meets the eye_width row, because the
 bench does not build an eye. Bench ``model`` prints the trained lane's own
-``margin_ps`` (half of ``width_without_step_ui``, because the trims of a
-trained lane already centre each slicer) and ``locked_ps_per_code`` at its
-trained codes. Its own recentre interval is its ``margin_ps`` over bench
-drift's ``clock_ps_per_c`` (or ``_v``) at the same corner, for example
-139.8 ps (``runs/model_cpu_typ.txt``) over the typ slope below.
+``margin_ps`` (half of ``width_without_step_ui``, because in the model the
+trims of a trained lane centre each slicer) and ``locked_ps_per_code``
+at its trained codes.
 
 Interfaces
 ----------

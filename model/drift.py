@@ -16,7 +16,7 @@ POINT_KINDS = (int, str, float, float, float, float, float, float, int)
 
 
 def clock_slope(locked_ps_per_mhz, ring_mhz_per_unit, inject_ps_per_unit, lock_ps_per_unit, buf_ps_per_unit):
-    """Shift of a trained lane's slicer clock against the pad, in ps a C or a V.
+    """Shift of slicer 0's clock at phase_sel 0 against the pad, in ps a C or a V.
     The injection pulse moves by the injection path's own drift, the locked ring
     moves against the pulse as its free-running frequency drifts and by its own
     delay from pulse to ph0 at a fixed detune, and clk_buf adds its delay drift."""

@@ -72,13 +72,13 @@ name the file under `runs/` that recorded them, with its command.
 | Coarse code and zero-detune fine code at ss 1.14 V -40 C / ff 1.14 V 105 C / ss bcs / ff wcs | 3, 84 / 0, 59 / 2, 46 / 2, 43 with coarse 3 at 8 units (3, 124 before; schematic 3, 74 / 0, 49 / 1, 81 / 1, 77) | plan: zero detune within reach (met) | extracted ilo | runs/crossed_ilo_span.txt |
 | Zero-detune fine code at ss 1.14 V -40 C with the ring-node wiring scaled by 1.1 | 96 (coarse 3, 2.01 MHz a code) | project row zero_detune_cold: 110 | extracted ilo | runs/ring_span_wiring_cold.txt |
 | Free-running ring at fine codes 69 and 86 of coarse code 1 over 1.14 to 1.26 V / -40 to 105 C | -4.6 to +4.1 % / -12.2 to +12.2 % | | schematic | runs/ring_drift.txt |
-| Trained clock phase drift, phase_sel 0 at 45 degrees of lock, typ / slow / fast | -1.29 / -0.12 / -1.33 ps/C and -4.37 / -10.48 / -3.34 ps/mV, every point locked and within 1.14 to 1.26 V and -40 to 105 C; of the supply slope at typ clk_buf -1.87 and the injection path -1.10 ps/mV, and the model's formula gives 1.05 / 0.53 / 1.01 of it | | schematic | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt |
-| Drift a trained lane tolerates, typ / slow / fast | 52.5 C or 13.7 mV / 3402 C or 11.3 mV / 56.7 C or 18.6 mV against half the 0.25 UI row (62.5 ps), the fast run after the bench stopped reading a runt on ph0 as the ring's edge (doc/notes/drift-ring-runt-edge.rst); against the model's own margin at typ (146.8 ps) about 123 C or 32 mV | | model | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt, runs/model_cpu_typ.txt |
+| Slicer 0's clock phase drift, phase_sel 0 at 45 degrees of lock, clock trims 128, typ / slow / fast | -1.29 / -0.12 / -1.33 ps/C and -4.37 / -10.48 / -3.34 ps/mV, every point locked and within 1.14 to 1.26 V and -40 to 105 C; of the supply slope at typ clk_buf -1.87 and the injection path -1.10 ps/mV, and the model's formula gives 1.05 / 0.53 / 1.01 of it | | schematic | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt |
+| Drift that moves slicer 0's clock by half the 0.25 UI row (62.5 ps), phase_sel 0 at 45 degrees of lock, clock trims 128, typ / slow / fast | 52.5 C or 13.7 mV / 3402 C or 11.3 mV / 56.7 C or 18.6 mV, the fast run after the bench stopped reading a runt on ph0 as the ring's edge (doc/notes/drift-ring-runt-edge.rst). These are slicer 0's clock alone on the schematic ring. The other slicer clocks of a trained lane move further, because the spacing of the four clocks changes with temperature and supply, so the drift that a trained lane tolerates, and so its recentre interval, is not established (listed as trained_drift). A lane trained at typ and held on its codes gives bit errors after cooling to -40 C and after a supply rise to 1.26 V (whole lane on the extracted ilo, not recorded under runs/) | | model | runs/drift_typ.txt, runs/drift_slow.txt, runs/drift_fast.txt |
 | Planted faults, each a patch on a copy | fault_layout (well-tap via1 at the substrate tap's height) fails ilo LVS; fault_circuit (rx_term strip w and l swapped) reads 38.3 ohm at fast against 40; fault_circuit_model (tx_drv series rppd w and l swapped) drops the model pad eye from 449.4 to 32 mV at typ against 200; fault_logic (quarter-point pick) fails 19 logic cases | each caught (four of four) | schematic, model, RTL, extracted layout | signoff run (tests/faults/) |
 | Channel loss at 1 GHz | 2.99 dB | 2.85 to 3.15 dB | the project's line model | signoff run |
 | Pad and ESD capacitance at 1 GHz | 199.8 fF | 180 to 220 fF | schematic | signoff run |
 | Termination, typ / slow / fast | 49.9 / 55.2 / 45.0 ohm | 40 to 60 ohm | schematic | signoff run |
-| Clock trim span and largest step, typ / slow / fast | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps | 640 ps; 5 ps | schematic | signoff run |
+| Clock trim span and largest step, typ / slow / fast, each code applied from power-up and read within a few ns | 872 / 987 / 795 ps; 3.85 / 4.43 / 3.41 ps, a higher code adding delay. After a code change at run time the step fails the plan's 5 ps and a lower code can give more delay, because the plates of the off capacitors float and keep a memory of earlier codes for microseconds (listed as clk_trim_memory) | 640 ps; 5 ps | schematic | signoff run |
 | CPU of benches in the signoff run | lane 1560 / 1474 / 1686 s at typ / slow / fast; model 1456 / 1380 / 1455 s; ilo_phase 3650 / 3831 / 3865 s; logic 215 s; slicer_offset 1121 s for 36 samples; clk_trim 206 to 211 s; ring_span_wiring 93 s; model_pad 22 s; ilo_alone 476 s for three corners | plan: lane 25, model 18, ilo_phase 28 after the push-pull injection, logic 5 CPU-min (ilo_phase missed) | extracted ilo | signoff run |
 | CPU of the clean-clone run | 67.7 minutes on 8 cores; signoff run 64.2 minutes and 381.0 CPU-min on becil (the four faults 3.3 minutes of it), 3.0 minutes and 8.3 CPU-min on ilo; the bench runs that print cpu_s 381.9 CPU-min, of which ilo_phase 189.1. A second clean-clone run of the same sources (8d6ba1b, documents only) gave every figure the same but took 77.4 minutes, 427.3 CPU-min on becil and 8.7 on ilo, its decks 8 to 17 % slower | 80 minutes with the four faults (met, 2.6 minutes to spare in the slower run); CI aims at 45 (missed, listed as ci_budget) | | signoff run, second run of 8d6ba1b |
 
